@@ -1,0 +1,144 @@
+"""The process kit: paths under $PDK_ROOT/$PDK, model corners, shipped Liberty headers.
+
+Nothing here is typed in per corner: the model sections are read from
+cornerMOSlv.lib, and each corner's voltage and temperature from the
+`operating_conditions` of the shipped Liberty file of that corner.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+from .errors import KitError, InputError
+
+# The shipped Liberty files are named sg13g2_stdcell_<kind>_<v>V_<t>C.lib; the
+# kind names the process corner of the MOS models.  This is the one mapping
+# that is a convention of the kit's file names, not a number.
+_KIND_TO_PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One characterisation corner: model section, supply, temperature, header."""
+    name: str            # e.g. 'typ', 'typ_1p50V'
+    liberty: Path        # the shipped Liberty file (header and comparison target only)
+    section: str         # cornerMOSlv.lib section, e.g. 'mos_tt'
+    voltage: float       # V, from operating_conditions
+    temperature: float   # deg C, from operating_conditions
+
+    @cached_property
+    def header(self):
+        from .liberty.reader import read_header
+        return read_header(self.liberty)
+
+
+class Kit:
+    """The IHP SG13G2 kit found from $PDK_ROOT and $PDK."""
+
+    def __init__(self, pdk_root: str | None = None, pdk: str | None = None):
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set: point it at the folder holding ihp-sg13g2")
+        pdk = pdk or os.environ.get("IFSTAC_PDK") or "ihp-sg13g2"
+        self.pdk = pdk
+        self.root = Path(root) / pdk
+        if not self.root.is_dir():
+            raise KitError(f"kit not found: {self.root} (PDK_ROOT={root}, PDK={pdk})")
+        for p in (self.spiceinit, self.corner_lib, self.cell_spice, self.cell_verilog, self.udp_verilog):
+            if not p.is_file():
+                raise KitError(f"kit file missing: {p}")
+        if shutil.which("ngspice") is None:
+            raise KitError("ngspice not found on PATH")
+
+    # kit files (read in place; run-time copies are made outside the repo)
+    @property
+    def ngspice_dir(self) -> Path:
+        return self.root / "libs.tech" / "ngspice"
+
+    @property
+    def spiceinit(self) -> Path:
+        return self.ngspice_dir / ".spiceinit"
+
+    @property
+    def corner_lib(self) -> Path:
+        return self.ngspice_dir / "models" / "cornerMOSlv.lib"
+
+    @property
+    def stdcell(self) -> Path:
+        return self.root / "libs.ref" / "sg13g2_stdcell"
+
+    @property
+    def cell_spice(self) -> Path:
+        return self.stdcell / "spice" / "sg13g2_stdcell.spice"
+
+    @property
+    def cell_verilog(self) -> Path:
+        return self.stdcell / "verilog" / "sg13g2_stdcell.v"
+
+    @property
+    def udp_verilog(self) -> Path:
+        return self.stdcell / "verilog" / "sg13g2_udp.v"
+
+    def env(self) -> dict[str, str]:
+        """Environment for ngspice: the kit's .spiceinit reads $PDK_ROOT/$PDK."""
+        e = dict(os.environ)
+        e["PDK_ROOT"] = str(self.root.parent)
+        e["PDK"] = self.pdk
+        e["OMP_NUM_THREADS"] = "1"
+        return e
+
+    @cached_property
+    def model_sections(self) -> list[str]:
+        """The `.LIB name` sections of cornerMOSlv.lib."""
+        text = self.corner_lib.read_text(errors="replace")
+        return re.findall(r"^\s*\.lib\s+(\S+)", text, re.I | re.M)
+
+    @cached_property
+    def corners(self) -> dict[str, Corner]:
+        libs = sorted((self.stdcell / "lib").glob("sg13g2_stdcell_*.lib"))
+        found: dict[str, list[tuple[float, Path, str, str]]] = {}
+        for lib in libs:
+            m = re.match(r"sg13g2_stdcell_(\w+?)_(\d+p\d+)V_(m?\d+)C\.lib$", lib.name)
+            if not m:
+                continue
+            kind, vtag, _ = m.groups()
+            found.setdefault(kind, []).append((float(vtag.replace("p", ".")), lib, vtag, m.group(0)))
+        corners = {}
+        for kind, items in found.items():
+            proc = _KIND_TO_PROCESS.get(kind)
+            section = f"mos_{proc}" if proc else None
+            if section not in self.model_sections:
+                raise KitError(f"{self.corner_lib}: no model section for Liberty corner {kind!r} (have {', '.join(self.model_sections)})")
+            items.sort()
+            for i, (_, lib, vtag, _) in enumerate(items):
+                names = [f"{kind}_{vtag}V", lib.stem.replace("sg13g2_stdcell_", "")]
+                if i == 0:
+                    names.insert(0, kind)   # the kind alone names its lowest-voltage file
+                c = _corner_from(names[0], lib, section)
+                for n in names:
+                    corners[n] = c
+        return corners
+
+    def corner(self, name: str) -> Corner:
+        try:
+            return self.corners[name]
+        except KeyError:
+            choices = sorted({c.name for c in self.corners.values()})
+            raise InputError(f"unknown corner {name!r}: expected one of {', '.join(choices)}") from None
+
+
+def _corner_from(name: str, lib: Path, section: str) -> Corner:
+    from .liberty.reader import read_header
+    h = read_header(lib)
+    oc = None
+    if getattr(h, "default_operating_conditions", None):
+        oc = h.operating_conditions.get(h.default_operating_conditions)
+    if oc is None:
+        if len(h.operating_conditions) != 1:
+            raise KitError(f"{lib}: expected one operating_conditions group, found {len(h.operating_conditions)}")
+        oc = next(iter(h.operating_conditions.values()))
+    return Corner(name=name, liberty=lib, section=section, voltage=oc.voltage, temperature=oc.temperature)

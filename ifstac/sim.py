@@ -1,0 +1,178 @@
+"""The ngspice batch runner: a folder per deck, a content-addressed cache, a pool.
+
+Each deck is written to ``<build>/runs/<name>-<hash>/deck.sp`` beside a copy of
+the kit's ``.spiceinit`` and run as ``ngspice -b deck.sp`` (argument list, no
+shell, one OpenMP thread: the deck carries ``.options num_threads=1``).  The
+hash covers the deck text, the kit files it reads and the ngspice version, so
+an unchanged deck is never run twice.  A finished run leaves ``result.json``
+(written to a temporary file, then renamed); its presence is the cache hit.
+
+A run that exits non-zero, times out, prints one of ngspice's failure lines or
+misses a requested measurement raises SimulationError naming the deck.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import SimulationError, MeasureError
+
+DEFAULT_TIMEOUT = 300.0
+
+
+@dataclass
+class Deck:
+    name: str                 # what it simulates, e.g. 'sg13g2_dfrbp_1_typ_A3_to_B5'
+    text: str                 # the rendered deck
+    measures: list[str] = field(default_factory=list)   # .measure names that must be present
+    wave: str | None = None   # wrdata file name the deck writes, if any
+
+
+@dataclass
+class Result:
+    deck: Path                # the deck file
+    measures: dict[str, float]
+    prints: dict[str, float]
+    wave: Path | None
+    cached: bool = False
+
+
+# ngspice prints these on a failed analysis (batch mode, -b):
+#   "Error: ..."                                 parse and run-time errors
+#   "doAnalyses: TRAN:  Timestep too small; ..." transient step collapse
+#   "run simulation(s) aborted"                  any aborted analysis
+#   "Warning: ... singular matrix" / "gmin stepping failed" / "source stepping failed"
+_FAIL = re.compile(r"(^Error\b.*|Timestep too small.*|simulation\(s\) aborted.*|"
+                   r"iteration limit reached.*|singular matrix.*|"
+                   r"source stepping failed.*|gmin stepping failed.*|no convergence.*|"
+                   r"Could not find library.*|couldn't be loaded.*)", re.I | re.M)
+# Benign lines that contain 'Error' but are not failures.
+_BENIGN = re.compile(r"^Error: no such vector\s+$", re.M)
+# .measure results:   "tq                  =   2.22034e-09" (optionally "... from= ... to= ...")
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+# a failed .measure:  "tq                  =  failed"
+_MEAS_FAIL = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*failed", re.M | re.I)
+# print after op:      "v(q) = 1.200000e+00" or "i(vdut) = -4.7e-10"
+_PRINT = re.compile(r"^\s*([vi]\([^)]+\)|[\w#.]+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+@lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=30).stdout
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found on PATH") from None
+    m = re.search(r"ngspice-(\S+)", out)
+    return m.group(1) if m else out.strip()[:40]
+
+
+@lru_cache(maxsize=16)
+def _file_hash(path: str) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class Runner:
+    """Runs decks in a pool of ngspice processes, with a cache under ``build``."""
+
+    def __init__(self, kit, build: Path, jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT,
+                 progress: bool | None = None):
+        self.kit = kit
+        self.build = Path(build)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.timeout = timeout
+        self.progress = sys.stderr.isatty() if progress is None else progress
+        self.runs = 0          # ngspice processes started (cache misses)
+        self.hits = 0
+
+    def key(self, deck: Deck) -> str:
+        h = hashlib.sha256()
+        h.update(deck.text.encode())
+        for p in (self.kit.spiceinit, self.kit.corner_lib, self.kit.cell_spice):
+            h.update(_file_hash(str(p)).encode())
+        h.update(ngspice_version().encode())
+        return h.hexdigest()[:16]
+
+    def folder(self, deck: Deck) -> Path:
+        return self.build / "runs" / f"{deck.name}-{self.key(deck)}"
+
+    def run(self, deck: Deck) -> Result:
+        d = self.folder(deck)
+        done = d / "result.json"
+        if done.is_file():
+            r = json.loads(done.read_text())
+            self.hits += 1
+            return Result(d / "deck.sp", r["measures"], r["prints"],
+                          d / deck.wave if deck.wave else None, cached=True)
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "deck.sp").write_text(deck.text)
+        shutil.copyfile(self.kit.spiceinit, d / ".spiceinit")
+        log = d / "ngspice.log"
+        self.runs += 1
+        try:
+            with open(log, "w") as fh:
+                proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=fh, stderr=subprocess.STDOUT,
+                                      env=self.kit.env(), timeout=self.timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{d / 'deck.sp'}: ngspice timed out after {self.timeout:g} s (log {log})") from None
+        text = log.read_text(errors="replace")
+        fail = [m.group(0).strip() for m in _FAIL.finditer(_BENIGN.sub("", text))]
+        if proc.returncode != 0 or fail:
+            msg = fail[0] if fail else f"ngspice exited with {proc.returncode}"
+            raise SimulationError(f"{d / 'deck.sp'}: {msg}")
+        failed = _MEAS_FAIL.findall(text)
+        measures = {k.lower(): float(v) for k, v in _MEAS.findall(text)}
+        missing = [m for m in deck.measures if m.lower() not in measures]
+        if failed or missing:
+            raise MeasureError(f"{d / 'deck.sp'}: measurement {(failed or missing)[0]} failed")
+        prints = {k.lower(): float(v) for k, v in _PRINT.findall(text)}
+        wave = d / deck.wave if deck.wave else None
+        if wave is not None and not wave.is_file():
+            raise SimulationError(f"{d / 'deck.sp'}: ngspice wrote no waveform {deck.wave}")
+        tmp = d / "result.json.tmp"
+        tmp.write_text(json.dumps({"measures": measures, "prints": prints}, sort_keys=True))
+        os.replace(tmp, done)
+        return Result(d / "deck.sp", measures, prints, wave)
+
+    def run_all(self, decks: list[Deck], desc: str = "ngspice") -> list[Result]:
+        """Run decks in the pool; results in the order given.  The first failure stops the batch."""
+        results: list[Result | None] = [None] * len(decks)
+        bar = None
+        if self.progress and len(decks) > 1:
+            from tqdm import tqdm
+            bar = tqdm(total=len(decks), desc=desc, unit="deck", file=sys.stderr, leave=False)
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futs = {pool.submit(self.run, dk): i for i, dk in enumerate(decks)}
+            try:
+                for f in as_completed(futs):
+                    results[futs[f]] = f.result()
+                    if bar:
+                        bar.update(1)
+            except BaseException:
+                for f in futs:
+                    f.cancel()
+                raise
+            finally:
+                if bar:
+                    bar.close()
+        return results  # type: ignore[return-value]
+
+
+def read_wrdata(path: Path) -> dict[str, "np.ndarray"]:
+    """Read ngspice ``wrdata`` output written with ``set wr_singlescale`` and ``set wr_vecnames``:
+    a header line of vector names (first is 'time' or the sweep), then one row per point."""
+    import numpy as np
+    with open(path) as fh:
+        names = fh.readline().split()
+        data = np.loadtxt(fh, ndmin=2)
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
