@@ -54,13 +54,15 @@ class Result:
 _FAIL = re.compile(r"(^Error\b.*|Timestep too small.*|simulation\(s\) aborted.*|"
                    r"iteration limit reached.*|singular matrix.*|"
                    r"source stepping failed.*|gmin stepping failed.*|no convergence.*|"
-                   r"Could not find library.*|couldn't be loaded.*)", re.I | re.M)
+                   r"no simulations run.*|Could not find library.*|couldn't be loaded.*)", re.I | re.M)
 # Benign lines that contain 'Error' but are not failures.
 _BENIGN = re.compile(r"^Error: no such vector\s+$", re.M)
 # .measure results:   "tq                  =   2.22034e-09" (optionally "... from= ... to= ...")
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
-# a failed .measure:  "tq                  =  failed"
-_MEAS_FAIL = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*failed", re.M | re.I)
+# a failed .measure:  "Error: measure  tmid  when(WHEN) : out of interval"
+#                     " .measure tran tmid when v(out)=2.0 rise=1 failed!"
+_MEAS_FAIL = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.M | re.I)
+_MEAS_ERR = re.compile(r"^Error: measure\s.*$", re.M)
 # print after op:      "v(q) = 1.200000e+00" or "i(vdut) = -4.7e-10"
 _PRINT = re.compile(r"^\s*([vi]\([^)]+\)|[\w#.]+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", re.M)
 
@@ -124,7 +126,7 @@ class Runner:
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{d / 'deck.sp'}: ngspice timed out after {self.timeout:g} s (log {log})") from None
         text = log.read_text(errors="replace")
-        fail = [m.group(0).strip() for m in _FAIL.finditer(_BENIGN.sub("", text))]
+        fail = [m.group(0).strip() for m in _FAIL.finditer(_MEAS_ERR.sub("", _BENIGN.sub("", text)))]
         if proc.returncode != 0 or fail:
             msg = fail[0] if fail else f"ngspice exited with {proc.returncode}"
             raise SimulationError(f"{d / 'deck.sp'}: {msg}")

@@ -90,8 +90,9 @@ class StaticState:
 class Bench:
     """Builds the decks of one cell at one corner."""
 
-    def __init__(self, kit, corner, cell: Cell, logic: CellLogic, cload: float = CLOAD):
+    def __init__(self, kit, corner, cell: Cell, logic: CellLogic, cload: float = CLOAD, step: float = STEP):
         self.kit, self.corner, self.cell, self.logic = kit, corner, cell, logic
+        self.step = step
         self.vdd = corner.voltage
         self.cload = cload
         missing = [p for p in logic.inputs + logic.outputs if p not in cell.ports]
@@ -223,7 +224,7 @@ class Bench:
             events.append((t, g))
             windows.append((t, t + TSEP, g))
             t += TSEP
-        tstop = t + 0.5 * STEP * 7                # no source breakpoint at tstop
+        tstop = t + 3.5 * self.step               # no source breakpoint at tstop
         nets = [n for n in self.cell.internal_nets]
         meas = []
         t_meas = t_a - 0.1e-9
@@ -235,7 +236,7 @@ class Bench:
         name = f"{self.cell.name}_{self.corner.name}_tr_{self.state_label(a)}_to_{''.join(map(str, b_inputs))}"
         text = render("transition.sp", title=f"{self.cell.name} {self.corner.name}: state "
                       f"{self.when(self.vec(a), self.expected_outputs(a))} then inputs {b_inputs}",
-                      stimulus=self.stimulus(self.vec(start), events), step=spice(STEP), tstop=spice(tstop),
+                      stimulus=self.stimulus(self.vec(start), events), step=spice(self.step), tstop=spice(tstop),
                       measures="\n".join(meas), wave="wave.txt", vectors=vectors, **self.common())
         info = dict(t_a=t_a, windows=windows, nets=nets)
         return Deck(name, text, measures=[f"n_{n}" for n in nets + self.logic.outputs], wave="wave.txt"), info
@@ -351,11 +352,10 @@ class WorstReport:
 
 def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
               limit_states: int | None = None) -> WorstReport:
-    cell = load_cell(kit, cell_name)
-    logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, cell_name)
+    bench = open_bench(kit, corner, cell_name, cload=cload)
+    cell, logic = bench.cell, bench.logic
     if not logic.regs:
         raise InputError(f"{cell_name} is not sequential: `worst` walks cells with a stored state")
-    bench = Bench(kit, corner, cell, logic, cload)
     states, parent = bench.explore()
     if limit_states:
         states = states[:limit_states]
@@ -413,3 +413,17 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
                                       "output_threshold_fall", "slew_lower_rise", "slew_lower_fall",
                                       "slew_upper_rise", "slew_upper_fall", "slew_derate")}
     return WorstReport(cell_name, corner.name, bench.vdd, corner.temperature, thr, statics, transitions, cload)
+
+
+def simulate_pair(bench: Bench, runner: Runner, a: State, b_inputs: tuple[int, ...], parent) -> Transition:
+    """One (previous state, next input) pair: deck, run, measurement."""
+    start, path = bench.path_to(a, parent)
+    deck, info = bench.transition_deck(start, path, a, b_inputs)
+    res = runner.run(deck)
+    return bench.analyse(res.deck, res.wave, a, b_inputs, info, bench.predict(a, bench.groups(a, b_inputs)))
+
+
+def open_bench(kit, corner, cell_name: str, **kw) -> Bench:
+    cell = load_cell(kit, cell_name)
+    logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, cell_name)
+    return Bench(kit, corner, cell, logic, **kw)

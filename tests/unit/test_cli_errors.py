@@ -1,0 +1,32 @@
+"""Bad input: one clear line on stderr and a non-zero exit."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+
+def run(args, env=None):
+    e = dict(os.environ)
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", "ifstac.cli"] + args, capture_output=True, text=True, env=e,
+                          timeout=120)
+
+
+@pytest.mark.parametrize("args,env,needle", [
+    (["worst", "--cell", "sg13g2_nosuch"], None, "unknown cell"),
+    (["worst", "--cell", "sg13g2_dfrbp_1", "--corner", "tt"], None, "unknown corner"),
+    (["worst", "--cell", "sg13g2_dfrbp_1", "--frobnicate"], None, "unrecognized arguments"),
+    (["worst", "--cell", "sg13g2_dfrbp_1", "--load", "5q"], None, "--load"),
+    (["worst", "--cell", "sg13g2_dfrbp_1", "--jobs", "0"], None, "--jobs"),
+    (["worst", "--cell", "sg13g2_inv_1"], None, "not sequential"),
+    (["worst", "--cell", "sg13g2_dfrbp_1"], {"PDK_ROOT": "/nonexistent"}, "kit not found"),
+    (["worst", "--cell", "sg13g2_dfrbp_1"], {"PATH": os.path.dirname(sys.executable)}, "ngspice not found"),
+    (["frob"], None, "invalid choice"),
+])
+def test_bad_input_one_line(args, env, needle, kit):
+    out = run(args, env)
+    assert out.returncode != 0
+    lines = out.stderr.strip().splitlines()
+    assert len(lines) == 1, out.stderr
+    assert needle in lines[0]

@@ -1,0 +1,112 @@
+# Ifstac
+
+```sh
+python3 -m pip install -q -e '.[test]' && ifstac worst --cell sg13g2_dfrbp_1     # set-up + main job
+python3 -m pip install -q -e '.[test]' && python3 -m pytest -q                    # set-up + tests (what .ci/run runs)
+```
+
+Both need only what the machine has: Python 3.11, ngspice 45 on `PATH`, and the
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Ifstac always runs the
+kit as `PDK=ihp-sg13g2`, whatever `$PDK` says in the shell.
+
+Ifstac is a delay calculator for the IHP SG13G2 sequential cells (flip-flops,
+scan flops, latches, clock gates). Every number it reports comes from its own
+ngspice runs on the kit's transistor netlists; the kit's shipped Liberty files
+are read only for their header (thresholds, slew derate, units, operating
+conditions) and, later, as a comparison target.
+
+## What works today
+
+| command | state |
+|---|---|
+| `ifstac worst --cell C [--corner typ] [--json] [--csv F] [--load 5f] [--jobs N]` | done (issue 2) |
+| `ifstac build`, `calc`, `validate`, `path`, `emit` | not yet written (issues 3-6) |
+
+### `ifstac worst`
+
+Walks every pair (previous state, next input vector) of a sequential cell and
+reports, for each, which outputs switch, their delay and slew, and the energy
+drawn from the cell's own supply; then the leakage of every stable state, as
+Liberty `when` strings, with the worst marked.
+
+- **States.** A state is an input vector plus the stored state. The cell's
+  function is read from the kit's Verilog model (`sg13g2_stdcell.v`, with the
+  UDP tables of `sg13g2_udp.v` evaluated by `ifstac/logic.py`). Stable states
+  are those reachable, by single input changes, from a state the inputs alone
+  force (a reset, a transparent latch). sg13g2_dfrbp_1 has 12; sg13g2_sdfbbp_1
+  has 80 (5,040 pairs).
+- **Bench** (`ifstac/decks/transition.sp`, after the test bench of the first
+  seed document): each input is driven through an `sg13g2_inv_1`, each output
+  drives an `sg13g2_inv_1` and a capacitor (`--load`, default 5 fF), and the
+  cell has its own supply `VDUT`. Each pair is one transient: the deck walks
+  the cell into state A (one input change every 2 ns), holds it, then applies B.
+- **Simultaneous changes.** When B changes a clock pin (CLK, GATE_N) and other
+  pins, the others switch first and the clock 2 ns later (setup and recovery
+  met); each output edge is timed from the group of input edges that caused it.
+- **Measurement** (`ifstac/measure.py`): delay from the input's
+  `input_threshold_pct_*` crossing at the cell pin to the output's
+  `output_threshold_pct_*` crossing; slew between `slew_lower/upper_threshold_pct_*`
+  divided by `slew_derate_from_library`; all read from the corner's Liberty
+  header. Energy is the integral of VDD x I(VDUT) over the windows.
+- **Checks.** The measured outputs are compared with the Verilog model after
+  every step: a state not reached, an output that should switch and does not,
+  a glitch, or an output not settled is reported as a note on that transition,
+  never dropped. A state whose outputs are not at a logic level in `.op` is
+  marked not stable.
+- **Leakage** (`ifstac/decks/leakage.sp`): for each stable state, the cell's
+  node voltages at the end of the settled state A in the transient seed a
+  `.nodeset`, and `.op` gives the static current. (A transient does not settle
+  the leakage: after 40 ns it still read twice the `.op` value, and only
+  approached it after 1-2 us.) A test checks it against a plain `.op` in a
+  state the inputs force.
+- **Time step.** `.tran 10p`: a test checks that delays stay within 1 ps and
+  slews within 3% of a 2 ps run.
+
+Output: a table; `--json` (SI units: s, J, W, A) with every state and every
+transition; `--csv FILE` one row per transition and switching output.
+Report for the six cells: `reports/worst_typ.md` (`python3 bench/report_worst.py`).
+
+### Corners
+
+`--corner` takes `typ`, `slow`, `fast` (the 1.20/1.08/1.32 V files) and
+`typ_1p50V`, `slow_1p35V`, `fast_1p65V`, or a Liberty file's full corner name.
+The kind (typ/slow/fast) names the section of `cornerMOSlv.lib` (mos_tt,
+mos_ss, mos_ff, checked to exist there); voltage and temperature come from
+the `operating_conditions` of the matching shipped Liberty file.
+
+## Runs, cache, errors
+
+Each deck is written to `build/runs/<what-it-simulates>-<hash>/deck.sp` beside
+a copy of the kit's `.spiceinit`, and run as `ngspice -b` with
+`.options num_threads=1`, in a pool of `--jobs` processes (default: all cores).
+The hash covers the deck, the kit files it reads and the ngspice version; a
+finished run leaves `result.json` (written to a temporary file, then renamed),
+so a rerun skips it and an interrupted run resumes. A failed, non-converged or
+unmeasured run stops the command with one line naming the deck and quoting
+ngspice; nothing is filled in. Bad input (an unknown cell, corner or option, a
+missing kit or ngspice) gives one line on stderr and a non-zero exit.
+
+## Layout
+
+```
+ifstac/
+  units.py      SPICE suffixes, parsed and printed here only
+  kit.py        kit paths, corners from cornerMOSlv.lib + Liberty operating_conditions
+  cells.py      subckts of sg13g2_stdcell.spice: ports, transistors, pin roles
+  logic.py      the kit's Verilog models and UDP tables, evaluated
+  liberty/      lark grammar and reader (whole files and the header alone)
+  decks/        transition.sp, leakage.sp and the renderer
+  sim.py        ngspice runner: folder per deck, cache, pool, timeout, errors
+  measure.py    crossings, transition times, integrals
+  worst.py      state enumeration, transition decks, leakage
+  cli.py        the command line
+bench/          bench_worst.py (1 job vs all cores), report_worst.py
+reports/        short committed reports
+tests/unit      pure tests;  tests/sim  tests that run ngspice (small)
+```
+
+## Benchmarks
+
+`python3 bench/bench_worst.py` prints the wall time of `worst` on
+sg13g2_dfrbp_1 with 1 job and with all cores, from an empty cache, and the
+ratio.
