@@ -37,7 +37,7 @@ from .units import spice
 TSEP = 2e-9        # time between input events (s): covers CLK->Q of these cells at every corner
 T0 = 0.5e-9        # first event (s)
 SRC_EDGE = 20e-12  # edge of the ideal source ahead of the shaping inverter (s)
-STEP = 10e-12      # .tran print step, which caps the internal step (s)
+STEP = 5e-12       # .tran print step, which caps the internal step (s): see test_time_step_converged
 CLOAD = 5e-15      # capacitor after each output's load inverter (F)
 SETTLED = 0.1      # an output is settled when within 10% of VDD of a rail
 
@@ -224,7 +224,7 @@ class Bench:
             events.append((t, g))
             windows.append((t, t + TSEP, g))
             t += TSEP
-        tstop = t + 3.5 * self.step               # no source breakpoint at tstop
+        tstop = t + 10 * self.step                # a step past the last window: no breakpoint at tstop
         nets = [n for n in self.cell.internal_nets]
         meas = []
         t_meas = t_a - 0.1e-9

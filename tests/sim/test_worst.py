@@ -67,17 +67,18 @@ def test_leakage_nodeset_matches_plain_op(kit, typ, runner, report):
 
 
 def test_time_step_converged(kit, typ, tmp_path):
-    """The 10 ps print step against a 2 ps one, on CLK->Q rise and a reset fall."""
+    """The print step used (STEP) against a 1 ps one, on CLK->Q rise and a reset fall."""
+    from ifstac.worst import STEP
     from ifstac.sim import Runner
     r = Runner(kit, tmp_path, progress=False)
     out = {}
-    for step in (10e-12, 2e-12):
+    for step in (STEP, 1e-12):
         b = open_bench(kit, typ, "sg13g2_dfrbp_1", step=step)
         states, parent = b.explore()
         t1 = simulate_pair(b, r, State((0, 1, 1), (0,)), (1, 1, 1), parent)
         t2 = simulate_pair(b, r, State((0, 1, 1), (1,)), (0, 1, 0), parent)
         out[step] = [(s.delay, s.slew) for s in t1.switches + t2.switches]
-    for (d10, s10), (d2, s2) in zip(out[10e-12], out[2e-12]):
+    for (d10, s10), (d2, s2) in zip(out[STEP], out[1e-12]):
         assert abs(d10 - d2) < 1e-12
         assert abs(s10 - s2) < 0.03 * s2
 

@@ -59,8 +59,11 @@ Liberty `when` strings, with the worst marked.
   the leakage: after 40 ns it still read twice the `.op` value, and only
   approached it after 1-2 us.) A test checks it against a plain `.op` in a
   state the inputs force.
-- **Time step.** `.tran 10p`: a test checks that delays stay within 1 ps and
-  slews within 3% of a 2 ps run.
+- **Time step.** `.tran 5p` (the print step caps ngspice's internal step).
+  Measured on sg13g2_dfrbp_1 at typ against a 1 ps run: delays within 0.06 ps,
+  slews within 0.4 ps (1.6%); a 10 ps step was 1.2 ps (5%) off on a 25 ps
+  slew, so it was not used. `test_time_step_converged` holds the 5 ps step to
+  1 ps in delay and 3% in slew.
 
 Output: a table; `--json` (SI units: s, J, W, A) with every state and every
 transition; `--csv FILE` one row per transition and switching output.
