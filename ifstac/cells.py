@@ -79,6 +79,19 @@ class Cell:
         return next(p for p in self.ports if ROLES.get(p) == "ground")
 
 
+def exposed(cell: Cell, nodes: list[str], name: str) -> str:
+    """A run-time copy of the subckt with internal `nodes` added as ports, so that a
+    deck can drive them with a source (the kit file itself is never changed)."""
+    lines = cell.text.splitlines()
+    head = lines[0].split()
+    if head[0].lower() != ".subckt":
+        raise KitError(f"{cell.name}: subckt text does not start with .subckt")
+    bad = [n for n in nodes if n not in cell.internal_nets]
+    if bad:
+        raise KitError(f"{cell.name}: {bad} are not internal nets")
+    return "\n".join([" ".join([head[0], name] + head[2:] + list(nodes))] + lines[1:]) + "\n"
+
+
 def read_subckts(text: str, source: str = "<netlist>") -> dict[str, Cell]:
     cells = {}
     lines = text.splitlines()

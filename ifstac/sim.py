@@ -50,10 +50,11 @@ class Result:
 #   "Error: ..."                                 parse and run-time errors
 #   "doAnalyses: TRAN:  Timestep too small; ..." transient step collapse
 #   "run simulation(s) aborted"                  any aborted analysis
-#   "Warning: ... singular matrix" / "gmin stepping failed" / "source stepping failed"
+#   "Warning: ... singular matrix" / "source stepping failed" (gmin stepping failures that
+#   source stepping then recovers are only warnings and are not matched)
 _FAIL = re.compile(r"(^Error\b.*|Timestep too small.*|simulation\(s\) aborted.*|"
                    r"iteration limit reached.*|singular matrix.*|"
-                   r"source stepping failed.*|gmin stepping failed.*|no convergence.*|"
+                   r"source stepping failed.*|no convergence.*|"
                    r"no simulations run.*|Could not find library.*|couldn't be loaded.*)", re.I | re.M)
 # Benign lines that contain 'Error' but are not failures.
 _BENIGN = re.compile(r"^Error: no such vector\s+$", re.M)
@@ -114,7 +115,9 @@ class Runner:
             self.hits += 1
             return Result(d / "deck.sp", r["measures"], r["prints"],
                           d / deck.wave if deck.wave else None, cached=True)
-        d.mkdir(parents=True, exist_ok=True)
+        if d.exists():                       # an interrupted or failed run: start clean
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
         (d / "deck.sp").write_text(deck.text)
         shutil.copyfile(self.kit.spiceinit, d / ".spiceinit")
         log = d / "ngspice.log"

@@ -1,0 +1,1 @@
+"""Two-stage current-source models (CSMs) of sequential-cell arcs."""

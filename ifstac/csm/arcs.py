@@ -1,0 +1,87 @@
+"""Timing arcs of a cell, found from its function (the kit's Verilog model).
+
+An arc is (related pin, output, output edge).  It exists when some stable
+state A and a single change of the related pin switch the output that way.
+Of the states that do, the one with the fewest 'unusual' side inputs is
+chosen (resets and sets inactive, scan disabled), so that the arc is timed
+in the state a Liberty `when`-less arc means.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..errors import InputError
+from ..worst import Bench, State
+
+# the inactive level of side inputs, preferred when choosing the arc's state
+_QUIET = {"reset": 1, "set": 1, "scan_enable": 0}
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    edge: str                 # output edge: 'rise' | 'fall'
+    pin_edge: str             # related pin edge: 'rise' | 'fall'
+    state: State              # previous state
+    timing_type: str          # Liberty timing_type
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}:{self.output}:{self.edge}"
+
+
+def _timing_type(role: str, pin_edge: str, out_edge: str, output: str) -> str:
+    if output == "GCLK":        # a clock gate passes the clock: combinational, positive unate
+        return "combinational"
+    if role == "clock":
+        return "rising_edge" if pin_edge == "rise" else "falling_edge"
+    if role == "gate":          # active-low latch enable: opens on its fall
+        return "falling_edge" if pin_edge == "fall" else "rising_edge"
+    if role in ("reset", "set"):
+        q_high = out_edge == "rise"
+        positive = output in ("Q", "GCLK")
+        return "preset" if q_high == positive else "clear"
+    return "combinational"
+
+
+def find_arcs(bench: Bench, states=None) -> list[Arc]:
+    L, cell = bench.logic, bench.cell
+    if states is None:
+        states, _ = bench.explore()
+    arcs = []
+    for p in L.inputs:
+        for o in L.outputs:
+            for edge in ("rise", "fall"):
+                best = None
+                for a in states:
+                    vec, regs = bench.vec(a), bench.regs(a)
+                    before = L.outputs_of(vec, regs)[o]
+                    v2, r2 = L.apply(vec, regs, p, 1 - vec[p])
+                    after = L.outputs_of(v2, r2)[o]
+                    if before is None or after is None or before == after:
+                        continue
+                    if (after > before) != (edge == "rise"):
+                        continue
+                    score = sum(1 for q in L.inputs if q != p and cell.role(q) in _QUIET
+                                and vec[q] != _QUIET[cell.role(q)])
+                    key = (score, a.inputs, a.regs)
+                    if best is None or key < best[0]:
+                        best = (key, a, "rise" if vec[p] == 0 else "fall")
+                if best and cell.role(p) in ("reset", "set") and best[2] != "fall":
+                    best = None     # releasing an active-low clear/preset is a recovery check, not an arc
+                if best:
+                    _, a, pin_edge = best
+                    arcs.append(Arc(p, o, edge, pin_edge, a, _timing_type(cell.role(p), pin_edge, edge, o)))
+    return arcs
+
+
+def select(arcs: list[Arc], spec: str) -> list[Arc]:
+    """'CLK:Q' -> both edges of that arc; 'CLK:Q:rise' -> one."""
+    parts = spec.split(":")
+    if len(parts) not in (2, 3):
+        raise InputError(f"--arc {spec!r}: expected PIN:OUTPUT or PIN:OUTPUT:rise|fall")
+    got = [a for a in arcs if a.pin == parts[0] and a.output == parts[1] and (len(parts) == 2 or a.edge == parts[2])]
+    if not got:
+        raise InputError(f"--arc {spec!r}: no such arc; the cell has {', '.join(sorted({a.name for a in arcs}))}")
+    return got

@@ -1,0 +1,115 @@
+"""Direct transistor-level transients of one arc: the reference the CSM is fitted to
+(training ramps) and checked against (validation waveforms it never saw).
+
+The previous state is set as in `worst`: from a state the inputs force, one
+input step every TSEP (ideal 20 ps ramps on the pins), then the related pin
+follows the waveform under test from `t_edge` on.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..decks import render
+from ..errors import InputError
+from ..sim import Deck
+from ..units import spice
+from ..worst import TSEP, T0, Bench
+
+PIN_EDGE = 20e-12       # steps that set the state (s)
+SETTLE = 1.5e-9         # after the last state step, before the edge (s)
+
+
+@dataclass(frozen=True)
+class Load:
+    """An output load: a capacitor, or a pi section C1 - R - C2 (C1 at the pin)."""
+    c1: float
+    r: float = 0.0
+    c2: float = 0.0
+
+    @property
+    def total(self) -> float:
+        return self.c1 + self.c2
+
+    @property
+    def is_pi(self) -> bool:
+        return self.r > 0 and self.c2 > 0
+
+    def label(self) -> str:
+        if self.is_pi:
+            return f"pi{spice(self.c1)}-{spice(self.r)}-{spice(self.c2)}"
+        return f"c{spice(self.c1)}"
+
+    def netlist(self, node: str) -> str:
+        if self.is_pi:
+            return (f"CL1_{node} {node} 0 {spice(self.c1)}\nRL_{node} {node} far_{node} {spice(self.r)}\n"
+                    f"CL2_{node} far_{node} 0 {spice(self.c2)}")
+        return f"CL_{node} {node} 0 {spice(self.c1)}" if self.c1 > 0 else ""
+
+
+def parse_load(spec: str) -> Load:
+    from ..units import parse_spice
+    kind, _, rest = spec.partition(":")
+    vals = rest.split(",") if rest else []
+    if kind == "c" and len(vals) == 1:
+        c = parse_spice(vals[0], f"--load {spec}")
+        if not 0 <= c < 1e-9:
+            raise InputError(f"--load {spec}: capacitance must be between 0 and 1n")
+        return Load(c)
+    if kind == "pi" and len(vals) == 3:
+        c1, r, c2 = (parse_spice(v, f"--load {spec}") for v in vals)
+        if min(c1, r, c2) < 0 or max(c1, c2) >= 1e-9 or r == 0:
+            raise InputError(f"--load {spec}: expected C1,R,C2 with C below 1n and R above 0")
+        return Load(c1, r, c2)
+    raise InputError(f"--load {spec!r}: expected c:C or pi:C1,R,C2 with SPICE suffixes (e.g. c:5f, pi:4f,300,12f)")
+
+
+def arc_events(bench: Bench, parent, arc):
+    """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge)."""
+    start, path = bench.path_to(arc.state, parent)
+    events, t = [], T0
+    for p, v in path:
+        events.append((t, {p: v}))
+        t += TSEP
+    return start, events, t + SETTLE - TSEP if path else T0 + SETTLE
+
+
+def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
+                step: float = 2e-12, tail: float = 2.5e-9) -> tuple[Deck, float]:
+    """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v)."""
+    vdd = bench.vdd
+    start, events, t_edge = arc_events(bench, parent, arc)
+    wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge
+    lines = []
+    init = bench.vec(start)
+    for p in bench.logic.inputs:
+        cur = init[p]
+        pts = [(0.0, cur * vdd)]
+        for t, ch in events:
+            if p in ch and ch[p] != cur:
+                pts += [(t, cur * vdd), (t + PIN_EDGE, ch[p] * vdd)]
+                cur = ch[p]
+        if p == arc.pin:
+            if abs(wave_v[0] - cur * vdd) > 0.05 * vdd:
+                raise InputError(f"waveform starts at {wave_v[0]:.3g} V but {p} is at {cur * vdd:.3g} V before the edge")
+            pts = [x for x in pts if x[0] < wave_t[0]] + list(zip(wave_t, wave_v))
+        pwl = " ".join(f"{t:.9e} {v:.6g}" for t, v in pts)
+        lines.append(f"V_{p} {p} 0 PWL({pwl})")
+    tstop = float(wave_t[-1]) + tail
+    tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
+    vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +
+                       [f"v(xdut.{n})" for n in record] + ["i(vdut)"])
+    text = render("direct.sp", title=name, stimulus="\n".join(lines),
+                  loads="\n".join(loads[o].netlist(o) for o in bench.logic.outputs if o in loads),
+                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=vectors,
+                  **{k: v for k, v in bench.common().items() if k != "loads"})
+    return Deck(name, text, wave="wave.txt"), t_edge
+
+
+def ramp(vdd: float, slew: float, rise: bool, lower: float, upper: float, derate: float = 1.0):
+    """A linear ramp whose Liberty transition (lower..upper, derated) is `slew`."""
+    full = slew * derate / (upper - lower)
+    t = np.array([0.0, full])
+    v = np.array([0.0, vdd]) if rise else np.array([vdd, 0.0])
+    return t, v

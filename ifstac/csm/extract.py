@@ -1,0 +1,297 @@
+"""Build the CSM of one arc from ngspice: state run, stage tables, fitted capacitances.
+
+1. State run: a direct transient of the arc (a 50 ps ramp on the related pin)
+   gives the node voltages before and after the edge and which nodes switch.
+2. Chain: from the related pin to Vint (the input of the output's driver)
+   through switching nodes (ifstac.structure).
+3. Tables: for each chain node, one deck sweeps the node and its stage's inputs
+   with nested `.dc` (a third axis by a `.control` loop); the output stage
+   I(Vint, Vout) likewise.  All other nodes are solved by ngspice at DC,
+   seeded by .nodeset from the settled state after the edge.
+4. Capacitances: each node's capacitance to ground C(V) (a piecewise-linear
+   function of its own voltage) and its Miller capacitances to its neighbours
+   are fitted by non-negative least squares so that, on training ramps,
+   sum of currents = C dV/dt holds with the table currents and the measured
+   waveforms.  The training ramps are few and never the validation waveforms.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import nnls
+
+from ..cells import exposed
+from ..decks import render
+from ..errors import FitError, MeasureError
+from ..sim import Deck, Runner, read_wrdata
+from ..structure import ccc_nodes, chain, close_chain, driver_input, stage_inputs
+from ..units import spice
+from .arcs import Arc
+from .direct import Load, direct_deck, ramp
+from .tables import Table
+
+N2 = 49          # points per axis of a 2-D table (25 mV at 1.2 V)
+N3 = 25          # points per axis of a 3-D table (50 mV at 1.2 V)
+CAP_KNOTS = 5    # knots of each node's piecewise-linear C(V)
+TRAIN_SLEWS = (30e-12, 400e-12, 1.6e-9)
+TRAIN_LOADS = (2e-15, 25e-15, 90e-15)
+STATE_SLEW = 50e-12
+MARGIN = 0.15    # table axes run from -MARGIN*VDD to (1+MARGIN)*VDD: Miller coupling drives nodes past the rails
+
+
+@dataclass
+class Stage:
+    node: str
+    inputs: list[str]                 # the pin or earlier chain nodes, then feedback nodes
+    table: Table                      # I into node: axes inputs..., node
+    cap: list[float] = field(default_factory=list)       # C(V) at the knots (F)
+    miller: dict = field(default_factory=dict)            # neighbour -> Cm (F)
+    deck: str = ""
+
+
+@dataclass
+class ArcModel:
+    cell: str
+    corner: str
+    pin: str
+    output: str
+    edge: str
+    pin_edge: str
+    timing_type: str
+    vdd: float
+    state: dict                       # the previous state's pins and outputs
+    vint: str
+    stages: list[Stage]               # chain nodes in order, the last is vint
+    out_table: Table                  # I(vint, vout) into the output node
+    out_cap: list[float]              # output's own C(V) at knots
+    out_miller: float                 # Cm vint -> output
+    v0: dict                          # node voltages before the edge
+    v1: dict                          # node voltages after the edge
+    decks: list[str]
+    fit_rms: dict = field(default_factory=dict)
+
+    def knots(self) -> np.ndarray:
+        return np.linspace(0, self.vdd, CAP_KNOTS)
+
+
+def hat(v: np.ndarray, knots: np.ndarray) -> np.ndarray:
+    """Piecewise-linear basis: column j is 1 at knot j, 0 at its neighbours."""
+    v = np.clip(np.asarray(v, float), knots[0], knots[-1])
+    out = np.zeros((len(v), len(knots)))
+    for j in range(len(knots)):
+        if j > 0:
+            m = (v >= knots[j - 1]) & (v <= knots[j])
+            out[m, j] = (v[m] - knots[j - 1]) / (knots[j] - knots[j - 1])
+        if j < len(knots) - 1:
+            m = (v >= knots[j]) & (v <= knots[j + 1])
+            out[m, j] = (knots[j + 1] - v[m]) / (knots[j + 1] - knots[j])
+    return out
+
+
+class ArcBuilder:
+    def __init__(self, bench, parent, runner: Runner, arc: Arc, netlist_cell=None):
+        self.b, self.parent, self.runner, self.arc = bench, parent, runner, arc
+        self.cell = netlist_cell or bench.cell      # the netlist the tables come from
+        self.vdd = bench.vdd
+        self.decks: list[str] = []
+        self.tag = f"{bench.cell.name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
+
+    def axis_range(self) -> tuple[float, float]:
+        return -MARGIN * self.vdd, (1 + MARGIN) * self.vdd
+
+    # 1. state run ---------------------------------------------------------
+    def state_run(self):
+        h = self.b.corner.header
+        t, v = ramp(self.vdd, STATE_SLEW, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+                    h.slew_derate)
+        deck, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
+                                   f"{self.tag}_state", self.cell.internal_nets, step=5e-12)
+        res = self.runner.run(deck)
+        self.decks.append(str(res.deck))
+        w = read_wrdata(res.wave)
+        tt = w["time"]
+        nodes = self.cell.internal_nets + self.b.logic.outputs
+        get = lambda n, at: float(np.interp(at, tt, w[f"v(xdut.{n.lower()})" if n in self.cell.internal_nets
+                                                        else f"v({n.lower()})"]))
+        v0 = {n: get(n, t_edge - 20e-12) for n in nodes}
+        v1 = {n: get(n, tt[-1]) for n in nodes}
+        o = self.arc.output
+        if (v1[o] > self.vdd / 2) != (self.arc.edge == "rise") or (v0[o] > self.vdd / 2) == (v1[o] > self.vdd / 2):
+            raise MeasureError(f"{res.deck}: {o} did not {self.arc.edge} ({v0[o]:.3f} V -> {v1[o]:.3f} V)")
+        return v0, v1, {n for n in self.cell.internal_nets if abs(v1[n] - v0[n]) > 0.5 * self.vdd}
+
+    # 3. tables --------------------------------------------------------------
+    def _pins_dc(self, after: dict) -> str:
+        return "\n".join(f"V_{p} {p} 0 {self.vdd * after[p]:g}" for p in self.b.logic.inputs)
+
+    def table_deck(self, node: str, inputs: list[str], v1: dict, pins_after: dict, out_port: bool = False) -> Deck:
+        swept = inputs + [node]
+        # nodes that do not switch in the arc and lie outside this stage are held at their
+        # settled value: left free, a storage loop elsewhere (the master latch) could flip
+        # under a quasi-static sweep, which it does not do in the transient
+        inner = ccc_nodes(self.cell, node)
+        held = [m for m in self.cell.internal_nets
+                if m not in self.switching and m not in inner and m not in swept]
+        ports = [n for n in swept if n in self.cell.internal_nets] + held
+        xname = f"{self.cell.name}_ifstac"
+        sub = exposed(self.cell, ports, xname)
+        dut = " ".join(self.b._dut_net(p) for p in self.cell.ports) + " " + " ".join(ports)
+        lo, hi = self.axis_range()
+        step_n = (hi - lo) / ((N2 if len(swept) == 2 else N3) - 1)
+        forced = []
+        for n in swept:
+            if n in self.b.logic.inputs:       # a pin swept as a stage input: replace its DC source
+                continue
+            forced.append(f"VF_{n} {n} 0 {v1[n]:.6g}")
+        for n in held:
+            forced.append(f"VH_{n} {n} 0 {v1[n]:.6g}")
+        pins = "\n".join(f"V_{p} {p} 0 {self.vdd * pins_after[p]:g}" for p in self.b.logic.inputs)
+        free = [n for n in self.cell.internal_nets if n not in ports]
+        nodeset = ".nodeset " + " ".join(f"v(xdut.{n})={v1[n]:.5g}" for n in free) if free else ""
+        src = lambda n: f"V_{n}" if n in self.b.logic.inputs else f"VF_{n}"
+        rng = f"{lo:.9g} {hi + step_n / 2:.9g} {step_n:.9g}"
+        sw = f"dc VF_{node} {rng}"
+        if len(inputs) == 1:
+            sweep = f"{sw} {src(inputs[0])} {rng}\nwrdata table.txt i(VF_{node})"
+        elif len(inputs) == 2:
+            vals = " ".join(f"{x:.9g}" for x in np.linspace(lo, hi, N3))
+            sweep = (f"set appendwrite\nforeach vk {vals}\n  alter {src(inputs[1])} dc = $vk\n"
+                     f"  {sw} {src(inputs[0])} {rng}\n  wrdata table.txt i(VF_{node})\n"
+                     f"  destroy all\nend")
+        else:
+            raise FitError(f"{self.tag}: stage of {node} has {len(inputs)} inputs")
+        text = render("stage_dc.sp", title=f"{self.tag}: I({node}) over {', '.join(swept)}", subckt=sub,
+                      pins=pins, xname=xname, forced="\n".join(forced), nodeset=nodeset, sweep=sweep,
+                      **{k: v for k, v in self.b.common().items() if k not in ("loads",)} | {"dut_ports": dut})
+        return Deck(f"{self.tag}_I_{node}", text)
+
+    def read_table(self, res, node: str, inputs: list[str]) -> Table:
+        path = res.deck.parent / "table.txt"
+        if not path.is_file():
+            raise MeasureError(f"{res.deck}: no table.txt written")
+        data = np.loadtxt(path, ndmin=2)
+        n = N2 if len(inputs) == 1 else N3
+        expect = n ** (len(inputs) + 1)
+        if data.shape[0] != expect:
+            raise MeasureError(f"{res.deck}: table has {data.shape[0]} points, expected {expect}")
+        if not np.all(np.isfinite(data[:, 1])):
+            raise MeasureError(f"{res.deck}: table has non-finite currents")
+        lo, hi = self.axis_range()
+        ax = np.linspace(lo, hi, n)
+        # rows: outermost loop (input 2), then input 1 (outer .dc source), then node (inner)
+        if len(inputs) == 1:
+            vals = data[:, 1].reshape(n, n)                 # [input, node]
+        else:
+            vals = data[:, 1].reshape(n, n, n).transpose(1, 0, 2)   # [k2, k1, node] -> [k1, k2, node]
+        return Table(inputs + [node], [ax] * (len(inputs) + 1), vals, "A")
+
+    # 4. capacitances ---------------------------------------------------------
+    def train_decks(self):
+        h = self.b.corner.header
+        decks = []
+        for s in TRAIN_SLEWS:
+            for c in TRAIN_LOADS:
+                t, v = ramp(self.vdd, s, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+                            h.slew_derate)
+                d, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(c)},
+                                        f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=2e-12)
+                decks.append((d, t_edge, c))
+        return decks
+
+    def build(self) -> ArcModel:
+        arc, b = self.arc, self.b
+        v0, v1, switching = self.state_run()
+        self.switching = switching
+        vint = driver_input(self.cell, arc.output)
+        nodes = close_chain(self.cell, arc.pin, chain(self.cell, arc.pin, vint, switching), switching)
+        if not nodes or nodes[-1] != vint:
+            raise FitError(f"{self.tag}: chain {nodes} does not end at {vint}")
+        self.chain_nodes = nodes
+        ins = stage_inputs(self.cell, arc.pin, nodes)
+        pins_after = dict(b.vec(arc.state))
+        pins_after[arc.pin] = 1 - pins_after[arc.pin]
+        v1p = dict(v1)
+        for p in b.logic.inputs:
+            v1p[p] = pins_after[p] * self.vdd
+        decks = [self.table_deck(n, ins[n], v1p, pins_after) for n in nodes]
+        decks.append(self.table_deck(arc.output, [vint], v1p, pins_after))
+        train = self.train_decks()
+        results = self.runner.run_all(decks + [d for d, _, _ in train], desc=self.tag)
+        tab_res, tr_res = results[:len(decks)], results[len(decks):]
+        self.decks += [str(r.deck) for r in results]
+        stages = [Stage(n, ins[n], self.read_table(r, n, ins[n]), deck=str(r.deck)) for n, r in zip(nodes, tab_res)]
+        out_table = self.read_table(tab_res[-1], arc.output, [vint])
+        model = ArcModel(b.cell.name, b.corner.name, arc.pin, arc.output, arc.edge, arc.pin_edge, arc.timing_type,
+                         self.vdd, {**b.vec(arc.state), **{o: int(v0[o] > self.vdd / 2) for o in b.logic.outputs}},
+                         vint, stages, out_table, [], 0.0,
+                         {n: v0[n] for n in nodes + [arc.output]}, {n: v1[n] for n in nodes + [arc.output]},
+                         self.decks)
+        waves = []
+        for (d, t_edge, c), r in zip(train, tr_res):
+            waves.append((read_wrdata(r.wave), t_edge, c))
+        fit_caps(model, waves)
+        return model
+
+
+def _neighbours(model: ArcModel) -> dict[str, list[str]]:
+    nb = {}
+    names = [s.node for s in model.stages]
+    for s in model.stages:
+        k = list(s.inputs)
+        k += [t.node for t in model.stages if s.node in t.inputs and t.node not in k]
+        if s.node == model.vint:
+            k.append(model.output)
+        nb[s.node] = k
+    return nb
+
+
+def fit_caps(model: ArcModel, waves) -> None:
+    """Fit C(V) at knots and Miller caps per node by NNLS on training transients."""
+    knots = model.knots()
+    nb = _neighbours(model)
+    series = []
+    for w, t_edge, cload in waves:
+        t = w["time"]
+        m = t >= t_edge - 50e-12
+        tt = t[m]
+        volt = {}
+        volt[model.pin] = w[f"v({model.pin.lower()})"][m]
+        volt[model.output] = w[f"v({model.output.lower()})"][m]
+        for s in model.stages:
+            volt[s.node] = w[f"v(xdut.{s.node.lower()})"][m]
+        dv = {k: np.gradient(v, tt) for k, v in volt.items()}
+        series.append((tt, volt, dv, cload))
+    for s in model.stages + [None]:
+        node = s.node if s else model.output
+        neigh = nb[node] if s else [model.vint]
+        rows, rhs = [], []
+        for tt, volt, dv, cload in series:
+            if s:
+                i_tab = s.table.many(np.column_stack([volt[k] for k in s.inputs + [node]]))
+            else:
+                i_tab = model.out_table.many(np.column_stack([volt[model.vint], volt[node]])) - cload * dv[node]
+            a = [hat(volt[node], knots) * dv[node][:, None]]
+            a += [(dv[node] - dv[k])[:, None] for k in neigh]
+            A = np.hstack(a)
+            # samples where something moves
+            act = np.abs(dv[node]) + sum(np.abs(dv[k]) for k in neigh) > 0.01 * model.vdd / 1e-12 * 0.05
+            # each training run weighs the same: small loads, where the node's own
+            # capacitances matter most, are not drowned by the large ones
+            wgt = 1.0 / (np.sqrt(np.mean(i_tab[act] ** 2)) + 1e-12)
+            rows.append(A[act] * wgt)
+            rhs.append(i_tab[act] * wgt)
+        A, y = np.vstack(rows), np.concatenate(rhs)
+        scale = 1e-15
+        x, res = nnls(A * scale, y, maxiter=2000)
+        x = x * scale
+        pred = A @ x
+        rms = float(np.sqrt(np.mean((pred - y) ** 2)) / (np.sqrt(np.mean(y ** 2)) + 1e-30))
+        model.fit_rms[node] = rms
+        cap, mil = list(x[:len(knots)]), dict(zip(neigh, x[len(knots):]))
+        if s:
+            s.cap, s.miller = [float(c) for c in cap], {k: float(v) for k, v in mil.items()}
+        else:
+            model.out_cap, model.out_miller = [float(c) for c in cap], float(mil[model.vint])

@@ -1,0 +1,1 @@
+"""Delay calculators behind one interface, registered by name."""

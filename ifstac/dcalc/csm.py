@@ -1,0 +1,109 @@
+"""Integrate an arc's CSM against an input waveform and an RC load.
+
+Unknowns: the chain nodes' voltages, the output's, and the far end of a pi
+load.  Each node n obeys Kirchhoff's current law with its fitted
+capacitances:
+
+    C_n(V_n) dV_n/dt + sum_k Cm_nk (dV_n/dt - dV_k/dt) = I_n(V_inputs, V_n)
+
+and the output adds its load (C1 at the pin, R to C2).  The input pin's
+waveform is given; its dV/dt enters the right-hand side through its Miller
+capacitance.  This is a small stiff ODE system M(V) dV/dt = f(t, V), solved
+by scipy's LSODA with a bounded step.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+from ..csm.direct import Load
+from ..csm.extract import ArcModel, hat
+from ..errors import FitError
+
+
+@dataclass
+class CsmResult:
+    t: np.ndarray
+    v_in: np.ndarray
+    nodes: dict            # node -> waveform (chain nodes and output)
+    output: str
+
+
+class Waveform:
+    """A piecewise-linear waveform with its derivative."""
+
+    def __init__(self, t, v):
+        self.t = np.asarray(t, float)
+        self.v = np.asarray(v, float)
+        self.slope = np.diff(self.v) / np.diff(self.t)
+
+    def __call__(self, x):
+        return np.interp(x, self.t, self.v)
+
+    def deriv(self, x):
+        if x <= self.t[0] or x >= self.t[-1]:
+            return 0.0
+        i = np.searchsorted(self.t, x, side="right") - 1
+        return float(self.slope[min(i, len(self.slope) - 1)])
+
+
+def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = None,
+             max_step: float = 2e-12) -> CsmResult:
+    w = Waveform(wave_t, wave_v)
+    names = [s.node for s in model.stages] + [model.output]
+    idx = {n: i for i, n in enumerate(names)}
+    pi = load.is_pi
+    n_state = len(names) + (1 if pi else 0)
+    knots = model.knots()
+    out = model.output
+    stages = model.stages
+    # constant parts of the mass matrix
+    Mc = np.zeros((n_state, n_state))
+    pin_miller = np.zeros(n_state)
+    for s in stages:
+        i = idx[s.node]
+        for k, cm in s.miller.items():
+            Mc[i, i] += cm
+            if k == model.pin:
+                pin_miller[i] += cm
+            elif k in idx:
+                Mc[i, idx[k]] -= cm
+    io, iv = idx[out], idx[model.vint]
+    Mc[io, io] += model.out_miller + load.c1
+    Mc[io, iv] -= model.out_miller
+    if pi:
+        Mc[-1, -1] = load.c2
+    caps = [np.array(s.cap) for s in stages] + [np.array(model.out_cap)]
+
+    def rhs(t, x):
+        vin = w(t)
+        val = {model.pin: vin}
+        for n in names:
+            val[n] = x[idx[n]]
+        f = np.zeros(n_state)
+        for s in stages:
+            f[idx[s.node]] = s.table(*[val[k] for k in s.inputs], val[s.node])
+        f[io] = model.out_table(val[model.vint], val[out])
+        if pi:
+            ir = (x[io] - x[-1]) / load.r
+            f[io] -= ir
+            f[-1] = ir
+        f += pin_miller * w.deriv(t)
+        M = Mc.copy()
+        for j, n in enumerate(names):
+            M[j, j] += float(hat(np.array([x[j]]), knots)[0] @ caps[j])
+        return np.linalg.solve(M, f)
+
+    x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []))
+    t0 = float(w.t[0])
+    t1 = t_end if t_end is not None else float(w.t[-1]) + 3e-9
+    sol = solve_ivp(rhs, (t0, t1), x0, method="LSODA", max_step=max_step, rtol=1e-5,
+                    atol=1e-6 * model.vdd, dense_output=False)
+    if not sol.success:
+        raise FitError(f"CSM integration of {model.cell} {model.pin}->{model.output} failed: {sol.message}")
+    nodes = {n: sol.y[idx[n]] for n in names}
+    if pi:
+        nodes["far"] = sol.y[-1]
+    return CsmResult(sol.t, w(sol.t), nodes, out)
