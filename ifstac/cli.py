@@ -39,6 +39,35 @@ def parser() -> argparse.ArgumentParser:
     w.add_argument("--csv", metavar="FILE", help="write one row per transition and switching output")
     w.add_argument("--all", action="store_true", help="list every transition in the table, not only switching ones")
     _common(w)
+
+    b = sub.add_parser("build", help="two-stage current-source models of every arc of the cells",
+                       description="Characterise each cell with ngspice into a CSM per arc: receiver C(V) per "
+                                   "input, the stage chain from the related pin to the output driver's input, and "
+                                   "the output stage I(Vint, Vout) with Miller and output capacitances. One model "
+                                   "file per cell and corner in BUILD/models.")
+    b.add_argument("--cells", required=True, help="comma-separated kit cell names")
+    b.add_argument("--force", action="store_true", help="rebuild the model files even if nothing changed")
+    _common(b)
+
+    sh = sub.add_parser("show", help="what a cell's model holds; --plot writes its tables as PNG")
+    sh.add_argument("--cell", required=True)
+    sh.add_argument("--plot", metavar="DIR", help="write one PNG per arc and one of the receivers into DIR")
+    _common(sh)
+
+    c = sub.add_parser("calc", help="integrate a cell's CSM against a waveform and an RC load",
+                       description="Delay and output slew of one arc under a tabulated input waveform (or a ramp) "
+                                   "and an RC load, from the cell's CSM (built first if missing).")
+    c.add_argument("--cell", required=True)
+    c.add_argument("--arc", required=True, help="PIN:OUTPUT, e.g. CLK:Q")
+    c.add_argument("--edge", choices=("rise", "fall"), help="output edge where the arc has both (default rise)")
+    g = c.add_mutually_exclusive_group(required=True)
+    g.add_argument("--wave", metavar="CSV", help="input waveform: time (s), voltage (V) per line")
+    g.add_argument("--slew", help="a linear ramp of this Liberty transition instead, e.g. 80p")
+    c.add_argument("--load", default="c:5f", help="c:C or pi:C1,R,C2 with SPICE suffixes (default c:5f)")
+    c.add_argument("--json", action="store_true", help='print {"delay": s, "slew": s, ...}')
+    c.add_argument("--out", metavar="CSV", help="write the output (and internal node) waveform")
+    c.add_argument("--plot", metavar="PNG", help="plot input, internal node and output")
+    _common(c)
     return ap
 
 
@@ -126,13 +155,140 @@ def cmd_worst(args) -> int:
     return 0
 
 
+def cmd_build(args) -> int:
+    from .csm.build import build_cells
+    from .csm.model import load
+    from .kit import Kit
+    from .sim import Runner
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
+    if not cells:
+        raise InputError("--cells: expected one or more cell names")
+    from .cells import load_cell
+    for c in cells:
+        load_cell(kit, c)           # unknown cells fail before anything runs
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force)
+    for p in paths:
+        m = load(p)
+        print(f"{m.cell} at {corner.name}: {p}")
+        for a in m.arcs:
+            chain = " -> ".join([a.pin] + [s.node for s in a.stages] + [a.output])
+            tabs = ", ".join(f"I({','.join(s.inputs + [s.node])}) {'x'.join(str(len(x)) for x in s.table.axes)}"
+                             for s in a.stages)
+            print(f"  {a.pin}:{a.output}:{a.edge:<4} {a.timing_type:<13} {chain}; tables {tabs}; "
+                  f"output I({a.vint},{a.output}) {'x'.join(str(len(x)) for x in a.out_table.axes)}, "
+                  f"Cm {eng(a.out_miller, 'F')}")
+        pins = sorted({r.pin for r in m.receivers})
+        print("  receivers: " + ", ".join(f"{p} {eng(m.pin_cap(p), 'F')}" for p in pins))
+    print(f"ngspice runs: {runner.runs} (cached: {runner.hits})")
+    return 0
+
+
+def cmd_show(args) -> int:
+    from .csm.model import load, model_path
+    from .kit import Kit
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    path = model_path(Path(args.build), args.cell, corner.name)
+    m = load(path)
+    print(f"{m.cell} at {m.corner['name']} ({m.corner['section']}, {m.corner['voltage']:g} V, "
+          f"{m.corner['temperature']:g} C); {path}")
+    print(f"netlist sha256 {m.netlist_sha[:16]}...; key {m.key}")
+    for a in m.arcs:
+        print(f"arc {a.pin}:{a.output}:{a.edge} ({a.timing_type}, {a.pin} {a.pin_edge}s) in state "
+              + " ".join(f"{k}={v}" for k, v in a.state.items()))
+        for s in a.stages:
+            ax = s.table.axes[0]
+            print(f"  stage {s.node:<10} I({', '.join(s.inputs + [s.node])}) grid "
+                  f"{'x'.join(str(len(x)) for x in s.table.axes)} over {ax[0]:.3f}..{ax[-1]:.3f} V; "
+                  f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in s.cap)} fF; Miller "
+                  + ", ".join(f"{k} {v * 1e15:.2f} fF" for k, v in s.miller.items())
+                  + f"; fit residual {a.fit_rms.get(s.node, float('nan')):.1%}")
+        print(f"  output     I({a.vint}, {a.output}) grid {'x'.join(str(len(x)) for x in a.out_table.axes)}; "
+              f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_cap)} fF; Miller {a.out_miller * 1e15:.2f} fF; "
+              f"fit residual {a.fit_rms.get(a.output, float('nan')):.1%}")
+        print(f"  from {len(a.decks)} decks, e.g. {a.decks[0]}")
+    for r in m.receivers:
+        print(f"receiver {r.pin} {r.edge} in {r.state}: C {min(r.c) * 1e15:.2f}..{max(r.c) * 1e15:.2f} fF, "
+              f"pin capacitance {r.cap * 1e15:.3f} fF")
+    if args.plot:
+        from .plots import plot_arc, plot_receivers
+        out = Path(args.plot)
+        for a in m.arcs:
+            print(plot_arc(a, out / f"{m.cell}_{a.pin}-{a.output}-{a.edge}.png"))
+        print(plot_receivers(m, out / f"{m.cell}_receivers.png"))
+    return 0
+
+
+def cmd_calc(args) -> int:
+    import numpy as np
+    from .csm.arcs import select
+    from .csm.build import build_cells
+    from .csm.direct import parse_load, ramp
+    from .csm.model import load, model_path
+    from .dcalc.csm import calc
+    from .kit import Kit
+    from .sim import Runner
+    from .waveform import check_wave, read_wave, write_wave
+    ld = parse_load(args.load)
+    parts = args.arc.split(":")
+    if len(parts) != 2:
+        raise InputError(f"--arc {args.arc!r}: expected PIN:OUTPUT, e.g. CLK:Q")
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    path = model_path(Path(args.build), args.cell, corner.name)
+    if not path.is_file():
+        build_cells(kit, corner, [args.cell], Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout),
+                    Path(args.build))
+    m = load(path)
+    edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
+    if not edges:
+        raise InputError(f"--arc {args.arc}: {m.cell} has no such arc (it has "
+                         f"{', '.join(sorted({a.pin + ':' + a.output for a in m.arcs}))})")
+    edge = args.edge or ("rise" if "rise" in edges else edges[0])
+    if edge not in edges:
+        raise InputError(f"--edge {edge}: {args.arc} of {m.cell} only has {', '.join(edges)}")
+    arc = m.arc(parts[0], parts[1], edge)
+    th = m.thresholds
+    rising = arc.pin_edge == "rise"
+    if args.wave:
+        t, v, rows = read_wave(Path(args.wave))
+        thr = th["input_threshold_rise"] if rising else th["input_threshold_fall"]
+        check_wave(args.wave, t, v, rows, arc.vdd, thr, rising)
+    else:
+        from .units import parse_spice
+        s = parse_spice(args.slew, "--slew")
+        if not 1e-13 <= s <= 1e-7:
+            raise InputError(f"--slew {args.slew}: expected a transition between 0.1p and 100n")
+        t, v = ramp(arc.vdd, s, rising, th["slew_lower_rise"], th["slew_upper_rise"], th["slew_derate"])
+    tm, res = calc(arc, th, t, v, ld)
+    if args.out:
+        series = {arc.pin: res.v_in, **{k: res.nodes[k] for k in [arc.vint, arc.output]}}
+        write_wave(Path(args.out), res.t, series)
+    if args.plot:
+        from .plots import plot_waves
+        plot_waves(Path(args.plot), res.t, {arc.pin: res.v_in, arc.vint + " (internal)": res.nodes[arc.vint],
+                                            arc.output: res.nodes[arc.output]},
+                   f"{m.cell} {arc.pin}->{arc.output} {edge}, load {ld.label()}: delay {eng(tm.delay, 's')}, "
+                   f"slew {eng(tm.slew, 's')}")
+    if args.json:
+        print(json.dumps({"delay": tm.delay, "slew": tm.slew, "cell": m.cell, "arc": f"{arc.pin}:{arc.output}",
+                          "edge": edge, "corner": corner.name, "load": ld.label(), "units": "s"}))
+    else:
+        print(f"{m.cell} {arc.pin}->{arc.output} ({edge}) at {corner.name}, load {ld.label()}: "
+              f"delay {eng(tm.delay, 's')}, slew {eng(tm.slew, 's')}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         sys.stderr.write("ifstac: error: --jobs must be 1 or more\n")
         return 2
     try:
-        return {"worst": cmd_worst}[args.cmd](args)
+        return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1

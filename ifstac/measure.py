@@ -71,3 +71,28 @@ def integrate(t, y, t0: float, t1: float) -> float:
     tt = np.concatenate([[t0], t[inside], [t1]])
     yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
     return float(np.trapezoid(yy, tt) if hasattr(np, "trapezoid") else np.trapz(yy, tt))
+
+
+@dataclass(frozen=True)
+class ArcTiming:
+    delay: float
+    slew: float
+    t_in: float
+    t_out: float
+
+
+def arc_timing(t, vin, vout, vdd: float, thr: dict, in_rise: bool, out_rise: bool, t_from: float = -np.inf,
+               t_in_series=None) -> ArcTiming | None:
+    """Delay (input threshold crossing -> output threshold crossing, the last of each) and
+    output slew, with thresholds given as a dict of the Liberty header's fractions."""
+    ti = t if t_in_series is None else t_in_series
+    lin = (thr["input_threshold_rise"] if in_rise else thr["input_threshold_fall"]) * vdd
+    lout = (thr["output_threshold_rise"] if out_rise else thr["output_threshold_fall"]) * vdd
+    a = last_crossing(ti, vin, lin, +1 if in_rise else -1, t_from)
+    b = last_crossing(t, vout, lout, +1 if out_rise else -1, t_from)
+    lo = thr["slew_lower_rise"] if out_rise else thr["slew_lower_fall"]
+    hi = thr["slew_upper_rise"] if out_rise else thr["slew_upper_fall"]
+    s = transition_time(t, vout, vdd, lo, hi, +1 if out_rise else -1, thr["slew_derate"], t_from)
+    if a is None or b is None or s is None:
+        return None
+    return ArcTiming(b - a, s, a, b)

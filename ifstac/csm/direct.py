@@ -76,7 +76,7 @@ def arc_events(bench: Bench, parent, arc):
 
 
 def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
-                step: float = 2e-12, tail: float = 2.5e-9) -> tuple[Deck, float]:
+                step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = ()) -> tuple[Deck, float]:
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v)."""
     vdd = bench.vdd
     start, events, t_edge = arc_events(bench, parent, arc)
@@ -99,7 +99,7 @@ def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: st
     tstop = float(wave_t[-1]) + tail
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +
-                       [f"v(xdut.{n})" for n in record] + ["i(vdut)"])
+                       [f"v(xdut.{n})" for n in record] + ["i(vdut)"] + list(extra))
     text = render("direct.sp", title=name, stimulus="\n".join(lines),
                   loads="\n".join(loads[o].netlist(o) for o in bench.logic.outputs if o in loads),
                   step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=vectors,

@@ -103,20 +103,23 @@ class ArcBuilder:
         return -MARGIN * self.vdd, (1 + MARGIN) * self.vdd
 
     # 1. state run ---------------------------------------------------------
-    def state_run(self):
+    def state_deck(self) -> Deck:
         h = self.b.corner.header
         t, v = ramp(self.vdd, STATE_SLEW, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                     h.slew_derate)
-        deck, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
-                                   f"{self.tag}_state", self.cell.internal_nets, step=5e-12)
-        res = self.runner.run(deck)
+        deck, self.t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
+                                        f"{self.tag}_state", self.cell.internal_nets, step=5e-12)
+        return deck
+
+    def read_state(self, res):
+        """Node voltages before (20 ps ahead of the edge) and after (end of run); switching nodes."""
         self.decks.append(str(res.deck))
         w = read_wrdata(res.wave)
         tt = w["time"]
         nodes = self.cell.internal_nets + self.b.logic.outputs
         get = lambda n, at: float(np.interp(at, tt, w[f"v(xdut.{n.lower()})" if n in self.cell.internal_nets
                                                         else f"v({n.lower()})"]))
-        v0 = {n: get(n, t_edge - 20e-12) for n in nodes}
+        v0 = {n: get(n, self.t_edge - 20e-12) for n in nodes}
         v1 = {n: get(n, tt[-1]) for n in nodes}
         o = self.arc.output
         if (v1[o] > self.vdd / 2) != (self.arc.edge == "rise") or (v0[o] > self.vdd / 2) == (v1[o] > self.vdd / 2):
@@ -201,39 +204,46 @@ class ArcBuilder:
                 decks.append((d, t_edge, c))
         return decks
 
-    def build(self) -> ArcModel:
+    # phases: the caller runs each phase's decks for many arcs in one pool
+    def phase2(self, state_result) -> list[Deck]:
         arc, b = self.arc, self.b
-        v0, v1, switching = self.state_run()
-        self.switching = switching
+        self.v0, self.v1, self.switching = self.read_state(state_result)
         vint = driver_input(self.cell, arc.output)
-        nodes = close_chain(self.cell, arc.pin, chain(self.cell, arc.pin, vint, switching), switching)
+        nodes = close_chain(self.cell, arc.pin, chain(self.cell, arc.pin, vint, self.switching), self.switching)
         if not nodes or nodes[-1] != vint:
             raise FitError(f"{self.tag}: chain {nodes} does not end at {vint}")
-        self.chain_nodes = nodes
-        ins = stage_inputs(self.cell, arc.pin, nodes)
+        self.vint, self.chain_nodes = vint, nodes
+        self.ins = stage_inputs(self.cell, arc.pin, nodes)
         pins_after = dict(b.vec(arc.state))
         pins_after[arc.pin] = 1 - pins_after[arc.pin]
-        v1p = dict(v1)
+        v1p = dict(self.v1)
         for p in b.logic.inputs:
             v1p[p] = pins_after[p] * self.vdd
-        decks = [self.table_deck(n, ins[n], v1p, pins_after) for n in nodes]
-        decks.append(self.table_deck(arc.output, [vint], v1p, pins_after))
-        train = self.train_decks()
-        results = self.runner.run_all(decks + [d for d, _, _ in train], desc=self.tag)
-        tab_res, tr_res = results[:len(decks)], results[len(decks):]
+        self.tables = [self.table_deck(n, self.ins[n], v1p, pins_after) for n in nodes]
+        self.tables.append(self.table_deck(arc.output, [vint], v1p, pins_after))
+        self.train = self.train_decks()
+        return self.tables + [d for d, _, _ in self.train]
+
+    def finish(self, results) -> ArcModel:
+        arc, b, nodes, v0, v1 = self.arc, self.b, self.chain_nodes, self.v0, self.v1
+        tab_res, tr_res = results[:len(self.tables)], results[len(self.tables):]
         self.decks += [str(r.deck) for r in results]
-        stages = [Stage(n, ins[n], self.read_table(r, n, ins[n]), deck=str(r.deck)) for n, r in zip(nodes, tab_res)]
-        out_table = self.read_table(tab_res[-1], arc.output, [vint])
+        stages = [Stage(n, self.ins[n], self.read_table(r, n, self.ins[n]), deck=str(r.deck))
+                  for n, r in zip(nodes, tab_res)]
+        out_table = self.read_table(tab_res[-1], arc.output, [self.vint])
         model = ArcModel(b.cell.name, b.corner.name, arc.pin, arc.output, arc.edge, arc.pin_edge, arc.timing_type,
                          self.vdd, {**b.vec(arc.state), **{o: int(v0[o] > self.vdd / 2) for o in b.logic.outputs}},
-                         vint, stages, out_table, [], 0.0,
+                         self.vint, stages, out_table, [], 0.0,
                          {n: v0[n] for n in nodes + [arc.output]}, {n: v1[n] for n in nodes + [arc.output]},
                          self.decks)
-        waves = []
-        for (d, t_edge, c), r in zip(train, tr_res):
-            waves.append((read_wrdata(r.wave), t_edge, c))
+        waves = [(read_wrdata(r.wave), t_edge, c) for (d, t_edge, c), r in zip(self.train, tr_res)]
         fit_caps(model, waves)
         return model
+
+    def build(self) -> ArcModel:
+        """All phases in turn (one arc)."""
+        st = self.runner.run(self.state_deck())
+        return self.finish(self.runner.run_all(self.phase2(st), desc=self.tag))
 
 
 def _neighbours(model: ArcModel) -> dict[str, list[str]]:

@@ -22,30 +22,46 @@ class Table:
         self._lo = np.array([a[0] for a in self.axes])
         self._step = np.array([a[1] - a[0] for a in self.axes])
         self._n = np.array([len(a) for a in self.axes])
+        self._lo_l = [float(a[0]) for a in self.axes]
+        self._step_l = [float(a[1] - a[0]) for a in self.axes]
+        self._n_l = [len(a) for a in self.axes]
+        self._vl = self.values.tolist()
         uniform = all(np.allclose(np.diff(a), a[1] - a[0], rtol=1e-6) for a in self.axes)
         if not uniform:
             raise ValueError("table axes must be uniform")
 
+    def _cell(self, k: int, x: float) -> tuple[int, float]:
+        u = (x - self._lo_l[k]) / self._step_l[k]
+        top = self._n_l[k] - 1
+        if u <= 0.0:
+            return 0, 0.0
+        if u >= top:
+            return top - 1, 1.0
+        i = int(u)
+        return i, u - i
+
     def __call__(self, *x: float) -> float:
-        """Multilinear interpolation at one point (clamped to the grid)."""
-        u = (np.asarray(x, float) - self._lo) / self._step
-        u = np.clip(u, 0.0, self._n - 1 - 1e-9)
-        i = u.astype(int)
-        f = u - i
-        v = self.values
-        d = len(x)
-        if d == 2:
-            a = v[i[0], i[1]] * (1 - f[1]) + v[i[0], i[1] + 1] * f[1]
-            b = v[i[0] + 1, i[1]] * (1 - f[1]) + v[i[0] + 1, i[1] + 1] * f[1]
-            return float(a * (1 - f[0]) + b * f[0])
-        if d == 3:
-            c = v[i[0]:i[0] + 2, i[1]:i[1] + 2, i[2]:i[2] + 2]
-            c = c[0] * (1 - f[0]) + c[1] * f[0]
-            c = c[0] * (1 - f[1]) + c[1] * f[1]
-            return float(c[0] * (1 - f[2]) + c[1] * f[2])
-        if d == 1:
-            return float(v[i[0]] * (1 - f[0]) + v[i[0] + 1] * f[0])
-        raise ValueError(f"{d}-D tables are not supported")
+        """Multilinear interpolation at one point (clamped to the grid); plain floats for speed."""
+        v = self._vl
+        if len(x) == 2:
+            i, f = self._cell(0, x[0])
+            j, g = self._cell(1, x[1])
+            a, b = v[i], v[i + 1]
+            return ((a[j] * (1 - g) + a[j + 1] * g) * (1 - f) + (b[j] * (1 - g) + b[j + 1] * g) * f)
+        if len(x) == 3:
+            i, f = self._cell(0, x[0])
+            j, g = self._cell(1, x[1])
+            k, h = self._cell(2, x[2])
+            out = 0.0
+            for ii, wi in ((i, 1 - f), (i + 1, f)):
+                for jj, wj in ((j, 1 - g), (j + 1, g)):
+                    r = v[ii][jj]
+                    out += wi * wj * (r[k] * (1 - h) + r[k + 1] * h)
+            return out
+        if len(x) == 1:
+            i, f = self._cell(0, x[0])
+            return v[i] * (1 - f) + v[i + 1] * f
+        raise ValueError(f"{len(x)}-D tables are not supported")
 
     def many(self, pts: np.ndarray) -> np.ndarray:
         """Interpolate at many points (rows of pts)."""

@@ -19,7 +19,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from ..csm.direct import Load
-from ..csm.extract import ArcModel, hat
+from ..csm.extract import ArcModel
 from ..errors import FitError
 
 
@@ -92,8 +92,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
             f[-1] = ir
         f += pin_miller * w.deriv(t)
         M = Mc.copy()
-        for j, n in enumerate(names):
-            M[j, j] += float(hat(np.array([x[j]]), knots)[0] @ caps[j])
+        for j in range(len(names)):
+            M[j, j] += np.interp(x[j], knots, caps[j])       # C(V): piecewise linear between knots
         return np.linalg.solve(M, f)
 
     x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []))
@@ -107,3 +107,15 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
     if pi:
         nodes["far"] = sol.y[-1]
     return CsmResult(sol.t, w(sol.t), nodes, out)
+
+
+def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load):
+    """Delay and slew of the arc under this input waveform and load."""
+    from ..measure import arc_timing
+    res = simulate(model, wave_t, wave_v, load)
+    tm = arc_timing(res.t, res.v_in, res.nodes[model.output], model.vdd, thresholds,
+                    model.pin_edge == "rise", model.edge == "rise")
+    if tm is None:
+        raise FitError(f"{model.cell} {model.pin}->{model.output}: the CSM output did not {model.edge} "
+                       f"through its thresholds")
+    return tm, res

@@ -1,0 +1,153 @@
+"""`ifstac build`: the CSMs of whole cells, every arc, with receivers; one model file each.
+
+The decks of all arcs of all cells are run together, phase by phase, in one
+pool: first the state runs, then the tables and training runs, then the
+receivers.  A model file is rewritten only when what it was built from
+changed (cell netlist, corner, Liberty header thresholds, model code version).
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import MeasureError
+from ..sim import Runner, read_wrdata
+from ..worst import Bench, open_bench
+from . import extract
+from .arcs import find_arcs
+from .direct import Load, direct_deck, ramp
+from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
+
+RECEIVER_SLEW = 100e-12
+RECEIVER_BINS = 24
+
+
+@dataclass
+class _PinProbe:
+    """Looks like an Arc to direct_deck: a pin and the state it starts from."""
+    pin: str
+    state: object
+
+
+def model_key(bench: Bench, cell_text: str) -> str:
+    h = bench.corner.header
+    src = {"cell": cell_text, "corner": [bench.corner.name, bench.corner.section, bench.corner.voltage,
+                                         bench.corner.temperature],
+           "thr": [h.input_threshold_rise, h.input_threshold_fall, h.output_threshold_rise,
+                   h.output_threshold_fall, h.slew_lower_rise, h.slew_upper_rise, h.slew_lower_fall,
+                   h.slew_upper_fall, h.slew_derate],
+           "version": FORMAT_VERSION,
+           "grid": [extract.N2, extract.N3, extract.MARGIN, extract.CAP_KNOTS, list(extract.TRAIN_SLEWS),
+                    list(extract.TRAIN_LOADS)]}
+    return hashlib.sha256(json.dumps(src, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def receiver_probes(bench: Bench, states) -> list[tuple[str, str, object]]:
+    """(pin, edge, state) for every input: for each stored value, the quietest stable state
+    from which the pin can rise (and fall)."""
+    L = bench.logic
+    out = []
+    for p in L.inputs:
+        for edge, start in (("rise", 0), ("fall", 1)):
+            best = {}
+            for a in states:
+                if bench.vec(a)[p] != start:
+                    continue
+                score = sum(1 for q in L.inputs if q != p and bench.cell.role(q) in ("reset", "set")
+                            and bench.vec(a)[q] == 0) + sum(1 for q in L.inputs if bench.cell.role(q) == "scan_enable"
+                                                            and bench.vec(a)[q] == 1)
+                k = a.regs
+                if k not in best or (score, a.inputs) < best[k][0]:
+                    best[k] = ((score, a.inputs), a)
+            out += [(p, edge, a) for _, a in best.values()]
+    return out
+
+
+def receiver_from(bench: Bench, pin: str, edge: str, state, res, t_edge: float) -> Receiver:
+    w = read_wrdata(res.wave)
+    t, v, i = w["time"], w[f"v({pin.lower()})"], w[f"i(v_{pin.lower()})"]
+    vdd = bench.vdd
+    h = bench.corner.header
+    full = RECEIVER_SLEW * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise)
+    m = (t > t_edge) & (t < t_edge + full)
+    dvdt = (vdd if edge == "rise" else -vdd) / full
+    c = -i[m] / dvdt           # the source's current goes into the pin: i(V) is its negative
+    edges = np.linspace(0.02 * vdd, 0.98 * vdd, RECEIVER_BINS + 1)
+    centres, cv = [], []
+    for lo, hi in zip(edges[:-1], edges[1:]):
+        sel = (v[m] >= lo) & (v[m] < hi)
+        if not sel.any():
+            raise MeasureError(f"{res.deck}: no samples of {pin} between {lo:.3f} and {hi:.3f} V")
+        centres.append(float((lo + hi) / 2))
+        cv.append(float(np.mean(c[sel])))
+    q = float(np.trapezoid(np.array(cv), np.array(centres))) / (edges[-1] - edges[0])
+    when = bench.when(bench.vec(state), bench.expected_outputs(state))
+    return Receiver(pin, edge, when, centres, cv, q, str(res.deck))
+
+
+def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, force: bool = False,
+                netlists: dict | None = None, arc_filter=None) -> list[Path]:
+    """Build (or reuse) the model of each cell; returns the model files.
+    netlists: cell -> Cell to take the tables from (a planted fault), else the kit's."""
+    jobs = []
+    paths = []
+    for name in cells:
+        bench = open_bench(kit, corner, name)
+        src = (netlists or {}).get(name, bench.cell)
+        key = model_key(bench, src.text)
+        path = model_path(build, name if src is bench.cell else f"{name}@{hashlib.sha256(src.text.encode()).hexdigest()[:8]}",
+                          corner.name)
+        paths.append(path)
+        if not force and path.is_file():
+            try:
+                if load(path).key == key:
+                    continue
+            except Exception:
+                pass
+        states, parent = bench.explore()
+        arcs = [a for a in find_arcs(bench, states) if arc_filter is None or arc_filter(a)]
+        builders = [extract.ArcBuilder(bench, parent, runner, a, netlist_cell=src) for a in arcs]
+        jobs.append((name, bench, states, parent, src, key, path, builders))
+    if not jobs:
+        return paths
+    # phase 1: state runs of every arc
+    b_all = [b for j in jobs for b in j[7]]
+    st = runner.run_all([b.state_deck() for b in b_all], desc="state runs")
+    # phase 2: tables and training runs
+    lists = [b.phase2(r) for b, r in zip(b_all, st)]
+    flat = runner.run_all([d for l in lists for d in l], desc="tables and training")
+    # receivers
+    rec_jobs = []
+    for name, bench, states, parent, src, key, path, _ in jobs:
+        h = corner.header
+        for pin, edge, state in receiver_probes(bench, states):
+            t, v = ramp(bench.vdd, RECEIVER_SLEW, edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+                        h.slew_derate)
+            tag = f"{name}_{corner.name}_recv_{pin}_{edge}_{bench.state_label(state)}"
+            deck, t_edge = direct_deck(bench, parent, _PinProbe(pin, state), t, v, {}, tag, [], step=2e-12,
+                                       tail=0.5e-9, extra=(f"i(v_{pin})",))
+            rec_jobs.append((name, bench, pin, edge, state, deck, t_edge))
+    rec_res = runner.run_all([j[5] for j in rec_jobs], desc="receivers")
+    k = 0
+    for name, bench, states, parent, src, key, path, builders in jobs:
+        models = []
+        for b in builders:
+            n = len(b.tables) + len(b.train)
+            models.append(b.finish(flat[k:k + n]))
+            k += n
+        recs = [receiver_from(bench, pin, edge, state, r, t_edge)
+                for (nm, _, pin, edge, state, _, t_edge), r in zip(rec_jobs, rec_res) if nm == name]
+        h = corner.header
+        cm = CellModel(name, {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
+                              "temperature": corner.temperature, "liberty": str(corner.liberty)},
+                       {k2: getattr(h, k2) for k2 in ("input_threshold_rise", "input_threshold_fall",
+                                                      "output_threshold_rise", "output_threshold_fall",
+                                                      "slew_lower_rise", "slew_upper_rise", "slew_lower_fall",
+                                                      "slew_upper_fall", "slew_derate")},
+                       hashlib.sha256(src.text.encode()).hexdigest(), key, recs, models)
+        save(cm, path)
+    return paths

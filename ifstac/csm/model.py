@@ -1,0 +1,118 @@
+"""The CSM model file: one JSON document per cell and corner, versioned.
+
+Layout (all SI: V, A, F, s):
+  format        "ifstac-csm"; version: FORMAT_VERSION
+  cell, corner  {name, section, voltage, temperature, liberty}
+  thresholds    the Liberty header's delay and slew thresholds (fractions)
+  netlist_sha   sha256 of the subckt text the tables came from
+  key           what the model was built from (rebuilt only when it changes)
+  receivers     pin -> [{edge, state, v: [...], c: [...], cap: F}]   receiver C(V)
+  arcs          [{pin, output, edge, timing_type, state, vint,
+                  stages: [{node, inputs, table: {names, axes, values}, cap, miller}],
+                  output_stage: {table, cap, miller}, v0, v1, decks, fit_rms}]
+Each table's axes are node voltages; values are the current the cell pushes
+into the table's last-named node.  `cap` is C(V) at CAP_KNOTS evenly spaced
+knots from 0 to VDD (piecewise linear); `miller` maps a neighbour to its
+coupling capacitance.
+"""
+from __future__ import annotations
+
+import json
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import InputError
+from .extract import ArcModel, Stage
+from .tables import Table
+
+FORMAT = "ifstac-csm"
+FORMAT_VERSION = 1
+
+
+@dataclass
+class Receiver:
+    pin: str
+    edge: str                 # input edge
+    state: str                # the `when` of the state it was measured in
+    v: list[float]            # bin centres (V)
+    c: list[float]            # C(V) (F)
+    cap: float                # charge / VDD over the swing (F): Liberty's pin capacitance
+    deck: str = ""
+
+
+@dataclass
+class CellModel:
+    cell: str
+    corner: dict
+    thresholds: dict
+    netlist_sha: str
+    key: str
+    receivers: list[Receiver] = field(default_factory=list)
+    arcs: list[ArcModel] = field(default_factory=list)
+
+    def arc(self, pin: str, output: str, edge: str) -> ArcModel:
+        for a in self.arcs:
+            if (a.pin, a.output, a.edge) == (pin, output, edge):
+                return a
+        have = ", ".join(f"{a.pin}:{a.output}:{a.edge}" for a in self.arcs)
+        raise InputError(f"{self.cell}: no arc {pin}:{output}:{edge} in the model (have {have})")
+
+    def pin_cap(self, pin: str, edge: str | None = None) -> float:
+        rs = [r for r in self.receivers if r.pin == pin and (edge is None or r.edge == edge)]
+        if not rs:
+            raise InputError(f"{self.cell}: no receiver model for pin {pin}")
+        return max(r.cap for r in rs)
+
+
+def _arc_json(a: ArcModel) -> dict:
+    return {
+        "pin": a.pin, "output": a.output, "edge": a.edge, "pin_edge": a.pin_edge, "timing_type": a.timing_type,
+        "vdd": a.vdd, "state": a.state, "vint": a.vint,
+        "stages": [{"node": s.node, "inputs": s.inputs, "table": s.table.to_json(), "cap": s.cap,
+                    "miller": s.miller, "deck": s.deck} for s in a.stages],
+        "output_stage": {"table": a.out_table.to_json(), "cap": a.out_cap, "miller": a.out_miller},
+        "v0": a.v0, "v1": a.v1, "decks": a.decks, "fit_rms": a.fit_rms,
+    }
+
+
+def _arc_from(cell: str, corner: str, d: dict) -> ArcModel:
+    stages = [Stage(s["node"], s["inputs"], Table.from_json(s["table"]), s["cap"], s["miller"], s.get("deck", ""))
+              for s in d["stages"]]
+    o = d["output_stage"]
+    return ArcModel(cell, corner, d["pin"], d["output"], d["edge"], d["pin_edge"], d["timing_type"], d["vdd"],
+                    d["state"], d["vint"], stages, Table.from_json(o["table"]), o["cap"], o["miller"],
+                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}))
+
+
+def save(model: CellModel, path: Path) -> None:
+    doc = {"format": FORMAT, "version": FORMAT_VERSION, "cell": model.cell, "corner": model.corner,
+           "thresholds": model.thresholds, "netlist_sha": model.netlist_sha, "key": model.key,
+           "units": {"voltage": "V", "current": "A", "capacitance": "F", "time": "s"},
+           "receivers": [r.__dict__ for r in model.receivers],
+           "arcs": [_arc_json(a) for a in model.arcs]}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(json.dumps(doc, indent=None, separators=(",", ":")))
+    os.replace(tmp, path)
+
+
+def load(path: Path) -> CellModel:
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no model; run `ifstac build` first")
+    try:
+        d = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise InputError(f"{path}:{e.lineno}: not a model file ({e.msg})") from None
+    if d.get("format") != FORMAT or d.get("version") != FORMAT_VERSION:
+        raise InputError(f"{path}: model format {d.get('format')} v{d.get('version')}, expected {FORMAT} "
+                         f"v{FORMAT_VERSION}; rebuild with `ifstac build`")
+    corner = d["corner"]["name"]
+    return CellModel(d["cell"], d["corner"], d["thresholds"], d["netlist_sha"], d["key"],
+                     [Receiver(**r) for r in d["receivers"]], [_arc_from(d["cell"], corner, a) for a in d["arcs"]])
+
+
+def model_path(build: Path, cell: str, corner: str) -> Path:
+    return Path(build) / "models" / f"{cell}_{corner}.csm.json"
