@@ -76,8 +76,10 @@ def arc_events(bench: Bench, parent, arc):
 
 
 def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
-                step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = ()) -> tuple[Deck, float]:
-    """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v)."""
+                step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
+                netlist=None) -> tuple[Deck, float]:
+    """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
+    netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault)."""
     vdd = bench.vdd
     start, events, t_edge = arc_events(bench, parent, arc)
     wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge
@@ -100,10 +102,15 @@ def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: st
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +
                        [f"v(xdut.{n})" for n in record] + ["i(vdut)"] + list(extra))
-    text = render("direct.sp", title=name, stimulus="\n".join(lines),
+    common = {k: v for k, v in bench.common().items() if k != "loads"}
+    subckt = ""
+    if netlist is not None and netlist.text != bench.cell.text:
+        from ..cells import exposed
+        common["cell"] = f"{netlist.name}_ifstac_alt"
+        subckt = exposed(netlist, [], common["cell"])
+    text = render("direct.sp", title=name, stimulus="\n".join(lines), subckt=subckt,
                   loads="\n".join(loads[o].netlist(o) for o in bench.logic.outputs if o in loads),
-                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=vectors,
-                  **{k: v for k, v in bench.common().items() if k != "loads"})
+                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=vectors, **common)
     return Deck(name, text, wave="wave.txt"), t_edge
 
 

@@ -33,13 +33,15 @@ from .arcs import Arc
 from .direct import Load, direct_deck, ramp
 from .tables import Table
 
-N2 = 49          # points per axis of a 2-D table (25 mV at 1.2 V)
-N3 = 25          # points per axis of a 3-D table (50 mV at 1.2 V)
+DIV2 = 40        # steps from 0 to VDD on each axis of a 2-D table (30 mV at 1.2 V)
+DIV3 = 20        # ... of a 3-D table (60 mV at 1.2 V)
+MARGIN = 0.15    # axes run MARGIN*VDD past both rails: Miller coupling drives nodes past them
+N2 = DIV2 + 2 * round(MARGIN * DIV2) + 1      # 53 points; 0 and VDD are grid points
+N3 = DIV3 + 2 * round(MARGIN * DIV3) + 1      # 27 points
 CAP_KNOTS = 5    # knots of each node's piecewise-linear C(V)
 TRAIN_SLEWS = (30e-12, 400e-12, 1.6e-9)
 TRAIN_LOADS = (2e-15, 25e-15, 90e-15)
 STATE_SLEW = 50e-12
-MARGIN = 0.15    # table axes run from -MARGIN*VDD to (1+MARGIN)*VDD: Miller coupling drives nodes past the rails
 
 
 @dataclass
@@ -100,7 +102,8 @@ class ArcBuilder:
         self.tag = f"{bench.cell.name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
 
     def axis_range(self) -> tuple[float, float]:
-        return -MARGIN * self.vdd, (1 + MARGIN) * self.vdd
+        m = round(MARGIN * DIV2) / DIV2
+        return -m * self.vdd, (1 + m) * self.vdd
 
     # 1. state run ---------------------------------------------------------
     def state_deck(self) -> Deck:
@@ -108,7 +111,8 @@ class ArcBuilder:
         t, v = ramp(self.vdd, STATE_SLEW, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                     h.slew_derate)
         deck, self.t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
-                                        f"{self.tag}_state", self.cell.internal_nets, step=5e-12)
+                                        f"{self.tag}_state", self.cell.internal_nets, step=5e-12,
+                                        netlist=self.cell)
         return deck
 
     def read_state(self, res):
@@ -200,7 +204,8 @@ class ArcBuilder:
                 t, v = ramp(self.vdd, s, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                             h.slew_derate)
                 d, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(c)},
-                                        f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=2e-12)
+                                        f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=2e-12,
+                                        netlist=self.cell)
                 decks.append((d, t_edge, c))
         return decks
 

@@ -4,6 +4,7 @@
 * state first.  Each output carries the load under test (or none).
 .lib '@{corner_lib}' @{section}
 .include '@{cell_spice}'
+@{subckt}
 .options num_threads=1 @{options}
 .temp @{temp}
 
