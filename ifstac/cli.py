@@ -68,6 +68,18 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--out", metavar="CSV", help="write the output (and internal node) waveform")
     c.add_argument("--plot", metavar="PNG", help="plot input, internal node and output")
     _common(c)
+
+    v = sub.add_parser("validate", help="CSM against direct ngspice on unseen waveforms; planted faults",
+                       description="Run every arc of the cells on waveform families the CSM never saw (slow "
+                                   "tails, RC lines, plateaus, ramps) and several loads, as direct transistor-level "
+                                   "ngspice and through the CSM; report the error per arc and family. Exits 1 if "
+                                   "any point is off by more than 5% in delay or slew.")
+    v.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells)")
+    v.add_argument("--fault", help="build a deliberately wrong model: wrong-q-state, miller-x1000, pulldown-l2x")
+    v.add_argument("--per-family", type=int, default=8, help="waveforms per family (default 8)")
+    v.add_argument("--loads", type=int, default=2, help="loads per waveform (default 2)")
+    v.add_argument("--report", metavar="MD", help="write the markdown report here (and figures beside it)")
+    _common(v)
     return ap
 
 
@@ -282,13 +294,66 @@ def cmd_calc(args) -> int:
     return 0
 
 
+def cmd_validate(args) -> int:
+    import time
+    from .kit import Kit
+    from .sim import Runner
+    from .validate import CELLS, FAULT_CELL, FAULTS, failures, report_md, summarise, validate
+    if args.fault and args.fault not in FAULTS:
+        raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
+    if args.per_family < 1 or args.loads < 1:
+        raise InputError("--per-family and --loads must be 1 or more")
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    cells = [c for c in args.cells.split(",") if c] if args.cells else (
+        [FAULT_CELL[args.fault]] if args.fault else CELLS)
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    t0 = time.perf_counter()
+    pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
+                   loads_per_wave=args.loads, jobs=args.jobs)
+    secs = time.perf_counter() - t0
+    stats = summarise(pts)
+    title = f"validation at {corner.name}" + (f", planted fault {args.fault}" if args.fault else "")
+    print(f"{title}: {len(pts)} cases")
+    print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>7} {'worst':>7} {'slew med':>9} {'p95':>7} {'worst':>7}")
+    for arc, fams in stats.items():
+        allp = [p for p in pts if f"{p.cell} {p.arc}" == arc]
+        import numpy as np
+        d = np.abs([p.delay_err for p in allp])
+        s = np.abs([p.slew_err for p in allp])
+        print(f"  {arc:<34} {len(allp):>4} {np.median(d):>9.2%} {np.percentile(d, 95):>7.2%} {np.max(d):>7.2%} "
+              f"{np.median(s):>9.2%} {np.percentile(s, 95):>7.2%} {np.max(s):>7.2%}")
+    figures = []
+    if args.report:
+        from .plots import plot_histograms
+        rep = Path(args.report)
+        figdir = rep.parent / "figures"
+        for cell in cells:
+            errs = {p.arc: ([], []) for p in pts if p.cell == cell}
+            for p in pts:
+                if p.cell == cell:
+                    errs[p.arc][0].append(100 * p.delay_err if np.isfinite(p.delay_err) else 100.0)
+                    errs[p.arc][1].append(100 * p.slew_err if np.isfinite(p.slew_err) else 100.0)
+            f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs, f"{cell} at {corner.name}: CSM vs ngspice, %")
+            figures.append(str(f.relative_to(rep.parent)))
+        _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads))
+        print(f"report: {rep}")
+    fails = failures(pts)
+    if fails:
+        print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({v:.1%})" for k, v in fails.items()))
+        return 1
+    print("PASS: every case within 5% in delay and slew")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         sys.stderr.write("ifstac: error: --jobs must be 1 or more\n")
         return 2
     try:
-        return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc}[args.cmd](args)
+        return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
+                "validate": cmd_validate}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1

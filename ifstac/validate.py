@@ -1,0 +1,218 @@
+"""`ifstac validate`: the CSM against direct transistor-level ngspice of the kit netlist.
+
+For every arc of the cells, every waveform of ifstac.cases (mirrored for a
+falling related pin) and two loads per waveform (capacitors from 1 fF to
+100 fF and pi sections, taken in turn), the same case is run twice: as a
+direct ngspice transient of the kit's cell netlist (2 ps step) and through
+the CSM integrator.  The error of each, in delay and in output slew, is
+(CSM - SPICE) / SPICE; the bar binds every point.
+
+Planted faults (--fault) build a deliberately wrong model and must fail here
+on value, with the failing arcs named.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from .cases import family_waves
+from .cells import Cell, load_cell
+from .csm.build import build_cells
+from .csm.direct import Load, direct_deck
+from .csm.model import CellModel, load
+from .errors import InputError, MeasureError
+from .measure import arc_timing
+from .sim import Runner, read_wrdata
+from .worst import open_bench
+
+CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
+         "sg13g2_slgcp_1"]
+LOADS = [Load(1e-15), Load(4e-15, 300.0, 12e-15), Load(5e-15), Load(10e-15, 1e3, 30e-15), Load(20e-15),
+         Load(2e-15, 100.0, 40e-15), Load(50e-15), Load(100e-15)]
+BAR = 0.05
+FAULTS = ("wrong-q-state", "miller-x1000", "pulldown-l2x")
+FAULT_CELL = {"wrong-q-state": "sg13g2_dfrbp_1", "miller-x1000": "sg13g2_dfrbp_1",
+              "pulldown-l2x": "sg13g2_dfrbpq_2"}
+
+
+@dataclass
+class Point:
+    cell: str
+    arc: str            # PIN:OUTPUT:edge
+    family: str
+    wave: str
+    load: str
+    spice_delay: float
+    spice_slew: float
+    csm_delay: float | None
+    csm_slew: float | None
+
+    @property
+    def delay_err(self) -> float:
+        return np.inf if self.csm_delay is None else (self.csm_delay - self.spice_delay) / self.spice_delay
+
+    @property
+    def slew_err(self) -> float:
+        return np.inf if self.csm_slew is None else (self.csm_slew - self.spice_slew) / self.spice_slew
+
+
+def pulldown_l2x(cell: Cell, output: str = "Q") -> Cell:
+    """The cell with the channel length of its `output` driver's pull-down doubled."""
+    lines = cell.text.splitlines()
+    hits = [i for i, l in enumerate(lines) if l.split()[:1] and l.split()[0] in
+            {m.name for m in cell.mos if not m.is_pmos and output in (m.d, m.s)}]
+    if len(hits) != 1:
+        raise InputError(f"{cell.name}: expected one pull-down on {output}, found {len(hits)}")
+    i = hits[0]
+    lines[i] = re.sub(r"\bl=([\d.]+)n", lambda m: f"l={2 * float(m.group(1)):.2f}n", lines[i])
+    text = "\n".join(lines) + "\n"
+    return Cell(cell.name, cell.ports, cell.mos, text)
+
+
+def apply_fault(fault: str, model: CellModel) -> CellModel:
+    """Faults that alter a built model (pulldown-l2x alters the netlist instead)."""
+    arcs = []
+    for a in model.arcs:
+        if fault == "miller-x1000":
+            a = replace(a, out_miller=a.out_miller * 1000)
+        elif fault == "wrong-q-state":
+            # the output stage (its table, capacitances and its previous/next levels) taken
+            # from the arc of the same output in the opposite stored state
+            other = next(b for b in model.arcs if b.pin == a.pin and b.output == a.output and b.edge != a.edge)
+            v0 = dict(a.v0)
+            v1 = dict(a.v1)
+            v0[a.output], v1[a.output] = other.v0[a.output], other.v1[a.output]
+            a = replace(a, out_table=other.out_table, out_cap=other.out_cap, out_miller=other.out_miller,
+                        v0=v0, v1=v1)
+        arcs.append(a)
+    return replace(model, arcs=arcs)
+
+
+def _csm_point(args):
+    from .dcalc.csm import calc
+    from .errors import IfstacError
+    arc, thr, t, v, ld = args
+    try:
+        tm, _ = calc(arc, thr, t, v, ld)
+        return tm.delay, tm.slew
+    except IfstacError:
+        return None, None          # no output edge from the model: an error by value, reported as such
+
+
+def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
+             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None) -> list[Point]:
+    if fault is not None and fault not in FAULTS:
+        raise InputError(f"--fault {fault!r}: expected one of {', '.join(FAULTS)}")
+    points: list[Point] = []
+    csm_jobs, meta, decks = [], [], []
+    for name in cells:
+        netlists = None
+        if fault == "pulldown-l2x":
+            netlists = {name: pulldown_l2x(load_cell(kit, name))}
+        (path,) = build_cells(kit, corner, [name], runner, build, netlists=netlists)
+        model = load(path)
+        if fault in ("miller-x1000", "wrong-q-state"):
+            model = apply_fault(fault, model)
+        bench = open_bench(kit, corner, name)
+        states, parent = bench.explore()
+        from .csm.arcs import find_arcs
+        arcs = {a.name: a for a in find_arcs(bench, states)}
+        waves = family_waves(bench.vdd, per_family)
+        k = 0
+        for am in model.arcs:
+            arc = arcs[f"{am.pin}:{am.output}:{am.edge}"]
+            for fam, wname, t, v in waves:
+                if am.pin_edge == "fall":
+                    v = bench.vdd - v
+                for j in range(loads_per_wave):
+                    ld = LOADS[k % len(LOADS)]
+                    k += 1
+                    tag = f"val_{name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_{wname}_{ld.label()}"
+                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=2e-12)
+                    decks.append(deck)
+                    meta.append((name, am, fam, wname, ld, t_edge))
+                    csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
+    results = runner.run_all(decks, desc="direct ngspice")
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+        csm = list(pool.map(_csm_point, csm_jobs, chunksize=8))
+    for (name, am, fam, wname, ld, t_edge), res, (cd, cs) in zip(meta, results, csm):
+        w = read_wrdata(res.wave)
+        tm = arc_timing(w["time"], w[f"v({am.pin.lower()})"], w[f"v({am.output.lower()})"], am.vdd,
+                        load_thresholds(corner), am.pin_edge == "rise", am.edge == "rise", t_edge - 1e-12)
+        if tm is None:
+            raise MeasureError(f"{res.deck}: the kit netlist's {am.output} did not {am.edge}")
+        points.append(Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew,
+                            cd, cs))
+    return points
+
+
+def load_thresholds(corner) -> dict:
+    h = corner.header
+    return {k: getattr(h, k) for k in ("input_threshold_rise", "input_threshold_fall", "output_threshold_rise",
+                                       "output_threshold_fall", "slew_lower_rise", "slew_upper_rise",
+                                       "slew_lower_fall", "slew_upper_fall", "slew_derate")}
+
+
+def summarise(points: list[Point]) -> dict:
+    """arc -> family -> stats of |error| (fractions)."""
+    out = {}
+    for p in points:
+        out.setdefault(f"{p.cell} {p.arc}", {}).setdefault(p.family, []).append(p)
+    stats = {}
+    for arc, fams in out.items():
+        stats[arc] = {}
+        for fam, ps in sorted(fams.items()):
+            d = np.abs([p.delay_err for p in ps])
+            s = np.abs([p.slew_err for p in ps])
+            stats[arc][fam] = {"n": len(ps), "delay": (np.median(d), np.percentile(d, 95), np.max(d)),
+                               "slew": (np.median(s), np.percentile(s, 95), np.max(s))}
+    return stats
+
+
+def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
+    """arc -> worst |error| over delay and slew, for arcs above the bar."""
+    worst = {}
+    for p in points:
+        e = max(abs(p.delay_err), abs(p.slew_err))
+        key = f"{p.cell} {p.arc}"
+        worst[key] = max(worst.get(key, 0.0), e)
+    return {k: v for k, v in sorted(worst.items()) if v > bar}
+
+
+def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],
+              per_family: int, loads_per_wave: int) -> str:
+    stats = summarise(points)
+    fails = failures(points)
+    d_all = np.abs([p.delay_err for p in points])
+    s_all = np.abs([p.slew_err for p in points])
+    lines = [f"# CSM validation at {corner.name}", "",
+             f"CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (2 ps print step), "
+             f"{len(points)} cases: {len(stats)} arcs of {len(cells)} cells x {per_family} waveforms in each of 4 "
+             f"families x {loads_per_wave} loads (1 fF to 100 fF and pi sections, in turn). Errors are "
+             f"(CSM - SPICE) / SPICE; the bar is {BAR:.0%} on every point, for delay and for output slew. "
+             f"Corner {corner.name}: {corner.section}, {corner.voltage:g} V, {corner.temperature:g} C.", "",
+             f"**Result: {'PASS' if not fails else 'FAIL'}.** Worst delay error {np.max(d_all):.2%}, worst slew "
+             f"error {np.max(s_all):.2%}; median {np.median(d_all):.2%} / {np.median(s_all):.2%}. "
+             f"{runs} ngspice runs, {seconds / 60:.1f} min.", "",
+             "Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% "
+             "then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; "
+             "`plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.", "",
+             "| arc | family | n | delay median | delay p95 | delay worst | slew median | slew p95 | slew worst |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for arc, fams in stats.items():
+        for fam, st in fams.items():
+            d, s = st["delay"], st["slew"]
+            lines.append(f"| {arc} | {fam} | {st['n']} | {d[0]:.2%} | {d[1]:.2%} | {d[2]:.2%} | "
+                         f"{s[0]:.2%} | {s[1]:.2%} | {s[2]:.2%} |")
+    if fails:
+        lines += ["", "Arcs above the bar: " + ", ".join(f"{k} ({v:.1%})" for k, v in fails.items())]
+    if figures:
+        lines += ["", "Histograms of the signed errors per arc:", ""] + [f"![{Path(f).stem}]({f})" for f in figures]
+    lines += ["", f"Generated by `ifstac validate --corner {corner.name}`."]
+    return "\n".join(lines) + "\n"
