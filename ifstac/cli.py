@@ -298,7 +298,7 @@ def cmd_validate(args) -> int:
     import time
     from .kit import Kit
     from .sim import Runner
-    from .validate import CELLS, FAULT_CELL, FAULTS, failures, report_md, summarise, validate
+    from .validate import CELLS, FAULT_CELL, FAULTS, _stats, failures, pct, report_md, summarise, validate
     if args.fault and args.fault not in FAULTS:
         raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
@@ -315,14 +315,14 @@ def cmd_validate(args) -> int:
     stats = summarise(pts)
     title = f"validation at {corner.name}" + (f", planted fault {args.fault}" if args.fault else "")
     print(f"{title}: {len(pts)} cases")
-    print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>7} {'worst':>7} {'slew med':>9} {'p95':>7} {'worst':>7}")
-    for arc, fams in stats.items():
+    import numpy as np
+    print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
+    for arc in stats:
         allp = [p for p in pts if f"{p.cell} {p.arc}" == arc]
-        import numpy as np
-        d = np.abs([p.delay_err for p in allp])
-        s = np.abs([p.slew_err for p in allp])
-        print(f"  {arc:<34} {len(allp):>4} {np.median(d):>9.2%} {np.percentile(d, 95):>7.2%} {np.max(d):>7.2%} "
-              f"{np.median(s):>9.2%} {np.percentile(s, 95):>7.2%} {np.max(s):>7.2%}")
+        d = _stats([p.delay_err for p in allp])
+        s = _stats([p.slew_err for p in allp])
+        print(f"  {arc:<34} {len(allp):>4} {pct(d[0]):>9} {pct(d[1]):>8} {pct(d[2]):>8} "
+              f"{pct(s[0]):>9} {pct(s[1]):>8} {pct(s[2]):>8}")
     figures = []
     if args.report:
         from .plots import plot_histograms
@@ -340,7 +340,7 @@ def cmd_validate(args) -> int:
         print(f"report: {rep}")
     fails = failures(pts)
     if fails:
-        print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({v:.1%})" for k, v in fails.items()))
+        print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items()))
         return 1
     print("PASS: every case within 5% in delay and slew")
     return 0

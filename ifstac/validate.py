@@ -77,19 +77,22 @@ def pulldown_l2x(cell: Cell, output: str = "Q") -> Cell:
 
 def apply_fault(fault: str, model: CellModel) -> CellModel:
     """Faults that alter a built model (pulldown-l2x alters the netlist instead)."""
+    if fault == "wrong-q-state" and not any(
+            (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge for a in model.arcs for b in model.arcs):
+        raise InputError(f"{model.cell}: no arc has a twin in the opposite stored state to plant {fault}")
     arcs = []
     for a in model.arcs:
         if fault == "miller-x1000":
             a = replace(a, out_miller=a.out_miller * 1000)
         elif fault == "wrong-q-state":
-            # the output stage (its table, capacitances and its previous/next levels) taken
-            # from the arc of the same output in the opposite stored state
-            other = next(b for b in model.arcs if b.pin == a.pin and b.output == a.output and b.edge != a.edge)
-            v0 = dict(a.v0)
-            v1 = dict(a.v1)
-            v0[a.output], v1[a.output] = other.v0[a.output], other.v1[a.output]
-            a = replace(a, out_table=other.out_table, out_cap=other.out_cap, out_miller=other.out_miller,
-                        v0=v0, v1=v1)
+            # the arc's tables (its chain stages and its output stage, with their capacitances)
+            # taken from its twin built in the opposite stored state: same pin and output, the
+            # other edge.  The previous state of the test itself is kept.  Arcs with no twin
+            # (a clear has one edge) are left as built.
+            twins = [b for b in model.arcs if (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge]
+            if twins and [s.node for s in twins[0].stages] == [s.node for s in a.stages]:
+                o = twins[0]
+                a = replace(a, stages=o.stages, out_table=o.out_table, out_cap=o.out_cap, out_miller=o.out_miller)
         arcs.append(a)
     return replace(model, arcs=arcs)
 
@@ -168,11 +171,23 @@ def summarise(points: list[Point]) -> dict:
     for arc, fams in out.items():
         stats[arc] = {}
         for fam, ps in sorted(fams.items()):
-            d = np.abs([p.delay_err for p in ps])
-            s = np.abs([p.slew_err for p in ps])
-            stats[arc][fam] = {"n": len(ps), "delay": (np.median(d), np.percentile(d, 95), np.max(d)),
-                               "slew": (np.median(s), np.percentile(s, 95), np.max(s))}
+            stats[arc][fam] = {"n": len(ps), "no_edge": sum(1 for p in ps if p.csm_delay is None),
+                               "delay": _stats([p.delay_err for p in ps]), "slew": _stats([p.slew_err for p in ps])}
     return stats
+
+
+def _stats(errs) -> tuple[float, float, float]:
+    """median, 95th percentile and worst of |error|; a case where the model made no output
+    edge has an infinite error, which makes the worst infinite ('no edge')."""
+    e = np.abs(np.asarray(errs, float))
+    fin = e[np.isfinite(e)]
+    if not len(fin):
+        return np.inf, np.inf, np.inf
+    return float(np.median(fin)), float(np.percentile(fin, 95)), float(np.max(e))
+
+
+def pct(x: float) -> str:
+    return "no edge" if not np.isfinite(x) else f"{x:.2%}"
 
 
 def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
@@ -197,8 +212,8 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
              f"families x {loads_per_wave} loads (1 fF to 100 fF and pi sections, in turn). Errors are "
              f"(CSM - SPICE) / SPICE; the bar is {BAR:.0%} on every point, for delay and for output slew. "
              f"Corner {corner.name}: {corner.section}, {corner.voltage:g} V, {corner.temperature:g} C.", "",
-             f"**Result: {'PASS' if not fails else 'FAIL'}.** Worst delay error {np.max(d_all):.2%}, worst slew "
-             f"error {np.max(s_all):.2%}; median {np.median(d_all):.2%} / {np.median(s_all):.2%}. "
+             f"**Result: {'PASS' if not fails else 'FAIL'}.** Worst delay error {pct(np.max(d_all))}, worst slew "
+             f"error {pct(np.max(s_all))}; median {pct(np.median(d_all))} / {pct(np.median(s_all))}. "
              f"{runs} ngspice runs, {seconds / 60:.1f} min.", "",
              "Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% "
              "then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; "
@@ -208,10 +223,10 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
     for arc, fams in stats.items():
         for fam, st in fams.items():
             d, s = st["delay"], st["slew"]
-            lines.append(f"| {arc} | {fam} | {st['n']} | {d[0]:.2%} | {d[1]:.2%} | {d[2]:.2%} | "
-                         f"{s[0]:.2%} | {s[1]:.2%} | {s[2]:.2%} |")
+            lines.append(f"| {arc} | {fam} | {st['n']} | {pct(d[0])} | {pct(d[1])} | {pct(d[2])} | "
+                         f"{pct(s[0])} | {pct(s[1])} | {pct(s[2])} |")
     if fails:
-        lines += ["", "Arcs above the bar: " + ", ".join(f"{k} ({v:.1%})" for k, v in fails.items())]
+        lines += ["", "Arcs above the bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items())]
     if figures:
         lines += ["", "Histograms of the signed errors per arc:", ""] + [f"![{Path(f).stem}]({f})" for f in figures]
     lines += ["", f"Generated by `ifstac validate --corner {corner.name}`."]

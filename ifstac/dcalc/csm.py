@@ -109,10 +109,18 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
     return CsmResult(sol.t, w(sol.t), nodes, out)
 
 
-def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load):
-    """Delay and slew of the arc under this input waveform and load."""
+def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon: float = 100e-9):
+    """Delay and slew of the arc under this input waveform and load.  The integration runs
+    3 ns past the waveform's end, and on (x4 each time, up to `horizon`) until the output
+    has settled within 2% of its final rail."""
     from ..measure import arc_timing
-    res = simulate(model, wave_t, wave_v, load)
+    span = float(wave_t[-1] - wave_t[0]) + 3e-9
+    target = model.vdd if model.edge == "rise" else 0.0
+    while True:
+        res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span)
+        if abs(res.nodes[model.output][-1] - target) < 0.02 * model.vdd or span >= horizon:
+            break
+        span = min(4 * span, horizon)
     tm = arc_timing(res.t, res.v_in, res.nodes[model.output], model.vdd, thresholds,
                     model.pin_edge == "rise", model.edge == "rise")
     if tm is None:
