@@ -1,0 +1,84 @@
+"""calc against direct ngspice on a committed case; validation; the planted faults fail by value."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ifstac.csm.build import build_cells
+from ifstac.validate import failures, validate
+
+CASES = Path(__file__).resolve().parent.parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def built(kit, typ, runner, build_dir):
+    return build_cells(kit, typ, ["sg13g2_dfrbp_1"], runner, build_dir)
+
+
+def test_calc_cli_on_case_matches_spice(kit, typ, runner, build_dir, built, tmp_path):
+    """The committed RC-tail clock through a pi load: CSM within 5% of direct ngspice."""
+    out = tmp_path / "q.csv"
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q",
+                        "--wave", str(CASES / "clk_rc_tail.csv"), "--load", "pi:4f,300,12f", "--json",
+                        "--out", str(out), "--plot", str(tmp_path / "q.png"), "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stderr
+    got = json.loads(r.stdout)
+    assert out.is_file() and (tmp_path / "q.png").is_file()
+    # the same case, direct
+    from ifstac.csm.arcs import find_arcs
+    from ifstac.csm.direct import Load, direct_deck
+    from ifstac.measure import arc_timing
+    from ifstac.sim import read_wrdata
+    from ifstac.validate import load_thresholds
+    from ifstac.waveform import read_wave
+    from ifstac.worst import open_bench
+    b = open_bench(kit, typ, "sg13g2_dfrbp_1")
+    states, parent = b.explore()
+    arc = next(a for a in find_arcs(b, states) if a.name == "CLK:Q:rise")
+    t, v, _ = read_wave(CASES / "clk_rc_tail.csv")
+    deck, t_edge = direct_deck(b, parent, arc, t, v, {"Q": Load(4e-15, 300, 12e-15)}, "case_rc_tail", [])
+    res = runner.run(deck)
+    w = read_wrdata(res.wave)
+    tm = arc_timing(w["time"], w["v(clk)"], w["v(q)"], 1.2, load_thresholds(typ), True, True, t_edge - 1e-12)
+    assert got["delay"] == pytest.approx(tm.delay, rel=0.05)
+    assert got["slew"] == pytest.approx(tm.slew, rel=0.05)
+
+
+def test_calc_bad_wave_is_one_line(build_dir, built, tmp_path):
+    bad = tmp_path / "bad.csv"
+    bad.write_text("0,0\n1e-10,1.2\n5e-11,1.2\n")
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q",
+                        "--wave", str(bad), "--build", str(build_dir)], capture_output=True, text=True, timeout=120)
+    assert r.returncode != 0 and len(r.stderr.strip().splitlines()) == 1 and "bad.csv:3" in r.stderr
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q",
+                        "--slew", "80p", "--load", "pi:4f", "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode != 0 and "--load" in r.stderr
+
+
+def test_validation_small(kit, typ, runner, build_dir, built):
+    pts = validate(kit, typ, ["sg13g2_dfrbp_1"], runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
+    assert len(pts) == 6 * 4
+    assert {p.family for p in pts} == {"tail", "rc", "plateau", "ramp"}
+    assert not failures(pts), failures(pts)
+    assert max(abs(p.delay_err) for p in pts) < 0.05
+
+
+@pytest.mark.parametrize("fault,failing", [
+    ("miller-x1000", {"CLK:Q:rise", "CLK:Q:fall", "CLK:Q_N:rise", "CLK:Q_N:fall", "RESET_B:Q:fall",
+                      "RESET_B:Q_N:rise"}),
+    ("wrong-q-state", {"CLK:Q:rise", "CLK:Q:fall", "CLK:Q_N:rise", "CLK:Q_N:fall"}),
+    ("pulldown-l2x", {"CLK:Q:fall", "RESET_B:Q:fall"}),
+])
+def test_planted_faults_fail_on_value(kit, typ, runner, build_dir, built, fault, failing):
+    cell = "sg13g2_dfrbpq_2" if fault == "pulldown-l2x" else "sg13g2_dfrbp_1"
+    pts = validate(kit, typ, [cell], runner, build_dir, fault=fault, per_family=1, loads_per_wave=1, jobs=2)
+    bad = failures(pts)
+    names = {k.split(" ", 1)[1] for k in bad}
+    # every arc the fault touches is named, by an error above the bar (a value, not a simulator error)
+    assert failing <= names, bad
+    assert all(v > 0.05 for v in bad.values())
