@@ -23,6 +23,13 @@ def run(args, env=None):
     (["worst", "--cell", "sg13g2_dfrbp_1"], {"PDK_ROOT": "/nonexistent"}, "kit not found"),
     (["worst", "--cell", "sg13g2_dfrbp_1"], {"PATH": os.path.dirname(sys.executable)}, "ngspice not found"),
     (["frob"], None, "invalid choice"),
+    (["build", "--cells", "sg13g2_nosuch"], None, "unknown cell"),
+    (["build", "--cells", ","], None, "--cells"),
+    (["show", "--cell", "sg13g2_nosuch", "--build", "/nonexistent/build"], None, "no model"),
+    (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK", "--slew", "80p"], None, "--arc"),
+    (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q", "--slew", "80p", "--load", "x:1"], None, "--load"),
+    (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q"], None, "required"),
+    (["validate", "--fault", "nosuch"], None, "--fault"),
 ])
 def test_bad_input_one_line(args, env, needle, kit):
     out = run(args, env)

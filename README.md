@@ -20,7 +20,11 @@ conditions) and, later, as a comparison target.
 | command | state |
 |---|---|
 | `ifstac worst --cell C [--corner typ] [--json] [--csv F] [--load 5f] [--jobs N]` | done (issue 2) |
-| `ifstac build`, `calc`, `validate`, `path`, `emit` | not yet written (issues 3-6) |
+| `ifstac build --cells A,B [--corner typ] [--force]` | done (issue 3) |
+| `ifstac show --cell C [--plot DIR]` | done (issue 3) |
+| `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--json] [--out] [--plot]` | done (issue 4) |
+| `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
+| `ifstac path`, `emit` | not yet written (issues 5-6) |
 
 ### `ifstac worst`
 
@@ -68,6 +72,83 @@ Liberty `when` strings, with the worst marked.
 Output: a table; `--json` (SI units: s, J, W, A) with every state and every
 transition; `--csv FILE` one row per transition and switching output.
 Report for the six cells: `reports/worst_typ.md` (`python3 bench/report_worst.py`).
+
+### `ifstac build`: the current-source model
+
+One model per arc (related pin, output, output edge). The arcs are found from
+the cell's function: an arc exists where some stable state and one change of
+the pin switch the output that way; its previous state is the one with resets,
+sets and scan enable inactive. For sg13g2_dfrbp_1: CLK->Q/Q_N rise and fall
+(`rising_edge`), RESET_B->Q fall and Q_N rise (`clear`).
+
+**Why a chain of current sources, not a map indexed by slew.** The clock does
+not reach the output stage directly: it passes through the cell's own clock
+inverters, and then through the slave latch, whose transmission gate is driven
+by *both* clock phases. Measured with direct ngspice on sg13g2_dfrbp_1, the
+delay from the second clock phase to Q was 147 ps under a plain ramp but 142 ps
+under a clock with a plateau at 55% of VDD, although both gave the same phase
+slews: a map indexed by slew (even by the internal phases' slews) cannot tell
+them apart. So every node between the pin and the output driver's input is
+itself a current-source stage:
+
+1. *The chain.* A state run (a direct transient of the arc) finds the nodes
+   that switch. Walking gate -> channel-connected stage from the pin to Vint
+   (the gate of the output's driver, found from the netlist) through switching
+   nodes, plus the side nodes that carry the edge forward (the second clock
+   phase), gives e.g. `CLK -> clkneg -> clkpos -> net5 -> net1 -> Q`. Keepers
+   (a node gated by the node it holds) stay outside the chain.
+2. *Stage tables.* For each chain node, one deck on a run-time copy of the cell
+   with the swept nodes brought out as ports sweeps the node and its stage's
+   inputs with nested `.dc` (`.dc VF_node ... VF_input ...`; a third axis, when
+   a stage has two inputs such as the slave latch's two clock phases, by a
+   `.control` loop around the same `.dc`). Nodes that do not switch and lie
+   outside the stage are held at their settled value (left free, a quasi-static
+   sweep would flip the master latch); the stage's own inner nodes and keepers
+   find their DC value, seeded by `.nodeset`. The output stage I(Vint, Vout)
+   is one more such deck.
+3. *Capacitances.* Each node's C(V) (piecewise linear, 5 knots) and its Miller
+   capacitances to its neighbours, and the output's C(V) and Miller
+   capacitance to Vint, are fitted by non-negative least squares so that the
+   table currents balance C dV/dt on three training ramps (30 ps, 400 ps,
+   1.6 ns) x three loads (2, 25, 90 fF). `ifstac show` prints each fit's residual.
+4. *Receivers.* C(V) of every input, rising and falling, in each stored state:
+   the current of an ideal 100 ps ramp source at the pin over dV/dt, in 24 bins.
+
+`calc` integrates all chain nodes, the output and the far end of a pi load
+together (`ifstac/dcalc/csm.py`, scipy's LSODA, 2 ps maximum step) from the
+previous state's node voltages, under the tabulated input waveform.
+
+Grids: 2-D tables 53 x 53 points (30 mV steps at 1.2 V), 3-D tables 27^3 (60 mV),
+both running 15% of VDD past each rail (Miller coupling drives nodes there:
+a table clamped at the rails made Q dip to -0.2 V where ngspice dips to
+-0.04 V, and cost 8% of slew at 1 fF); 0 and VDD are grid points.
+
+Model file: `build/models/<cell>_<corner>.csm.json` (format `ifstac-csm` v1,
+documented in `ifstac/csm/model.py`): every table with its axes and units, the
+corner, thresholds, the netlist's sha256, the decks it came from. A model is
+rebuilt only when its key (netlist, corner, thresholds, grid, code version)
+changes; decks are cached as always.
+
+### `ifstac calc` and `ifstac validate`
+
+`calc` takes a CSV waveform (time s, voltage V; optional header, `#`
+comments) or `--slew`, and a load `c:5f` or `pi:C1,R,C2`. Bad files give one
+line naming file and row (fewer than two points, time not increasing, NaN,
+voltages far outside the rails, no threshold crossing). `--json` prints
+`{"delay": s, "slew": s, ...}`; `--out` writes input, Vint and output; `--plot`
+draws them.
+
+`validate` runs every arc of the cells on four waveform families the build
+never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
+plateaus, ramps as control; 8 each by default) and two loads per waveform
+(1-100 fF and pi sections), as direct ngspice of the kit netlist (2 ps step)
+and through the CSM; the bar is 5% on every point for delay and for slew.
+`--fault` plants a wrong model and must fail on value:
+`wrong-q-state` (sg13g2_dfrbp_1: each arc's tables from its twin built in the
+opposite stored state), `miller-x1000` (output Miller x1000),
+`pulldown-l2x` (sg13g2_dfrbpq_2 built from a run-time netlist copy whose Q
+pull-down has twice the length; checked against the kit netlist). A model
+that gives no output edge at all is reported as `no edge`, an unbounded error.
 
 ### Corners
 
