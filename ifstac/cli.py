@@ -79,6 +79,7 @@ def parser() -> argparse.ArgumentParser:
     v.add_argument("--per-family", type=int, default=8, help="waveforms per family (default 8)")
     v.add_argument("--loads", type=int, default=2, help="loads per waveform (default 2)")
     v.add_argument("--report", metavar="MD", help="write the markdown report here (and figures beside it)")
+    v.add_argument("--csv", metavar="FILE", help="write every case: arc, family, wave, load, SPICE and CSM values")
     _common(v)
     return ap
 
@@ -219,7 +220,7 @@ def cmd_show(args) -> int:
                   + ", ".join(f"{k} {v * 1e15:.2f} fF" for k, v in s.miller.items())
                   + f"; fit residual {a.fit_rms.get(s.node, float('nan')):.1%}")
         print(f"  output     I({a.vint}, {a.output}) grid {'x'.join(str(len(x)) for x in a.out_table.axes)}; "
-              f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_cap)} fF; Miller {a.out_miller * 1e15:.2f} fF; "
+              f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_cap)} fF; Miller(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_miller_v)} fF; "
               f"fit residual {a.fit_rms.get(a.output, float('nan')):.1%}")
         print(f"  from {len(a.decks)} decks, e.g. {a.decks[0]}")
     for r in m.receivers:
@@ -338,6 +339,13 @@ def cmd_validate(args) -> int:
             figures.append(str(f.relative_to(rep.parent)))
         _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads))
         print(f"report: {rep}")
+    if args.csv:
+        rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
+        for p in pts:
+            rows.append(f"{p.cell},{p.arc},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
+                        f"{'' if p.csm_delay is None else f'{p.csm_delay:.6e}'},"
+                        f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
+        _write_atomic(Path(args.csv), "\n".join(rows) + "\n")
     fails = failures(pts)
     if fails:
         print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items()))

@@ -98,7 +98,7 @@ def close_chain(cell: Cell, pin: str, nodes: list[str], switching: set[str]) -> 
     return order[1:]
 
 
-def stage_inputs(cell: Cell, pin: str, nodes: list[str]) -> dict[str, list[str]]:
+def stage_inputs(cell: Cell, pin: str, nodes: list[str], limit: bool = True) -> dict[str, list[str]]:
     """For each chain node: the chain nodes (or the pin) that gate its stage.  Forward
     inputs (earlier in the chain) come first; feedback inputs (later nodes) are kept
     only while the table stays within MAX_INPUTS inputs; the rest are left to DC."""
@@ -106,9 +106,66 @@ def stage_inputs(cell: Cell, pin: str, nodes: list[str]) -> dict[str, list[str]]
     out = {}
     for i, n in enumerate(nodes, 1):
         g = stage_gates(cell, n)
+        inner = ccc_nodes(cell, n)
         fwd = [k for k in order[:i] if k in g]
+        chan = [k for k in nodes if k != n and k in inner and k not in g]     # a stack node beside it
         back = [k for k in order[i + 1:] if k in g]
         if len(fwd) > MAX_INPUTS:
             raise FitError(f"{cell.name}: stage of {n} has {len(fwd)} forward inputs {fwd}; at most {MAX_INPUTS}")
-        out[n] = fwd + back[:MAX_INPUTS - len(fwd)]
+        out[n] = (fwd + chan + back)[:MAX_INPUTS] if limit else fwd + chan + back
     return out
+
+
+def arc_chain(cell: Cell, pin: str, vint: str, switching: set[str]) -> tuple[list[str], dict[str, list[str]]]:
+    """The nodes an arc's edge passes through on its way to vint, and each one's stage inputs.
+
+    A node is in the chain when it switches in the arc, the pin reaches it through
+    stages (gate -> driven node), and it reaches vint the same way: the clock phases,
+    the latch nodes and the keepers that take part.  Ordered by distance from the
+    pin; a node that ends up as no later node's input (and is not vint) is dropped,
+    until nothing changes.  The switching stack nodes of Vint's own stage (the node
+    between the two series transistors of a NAND) join too, when every stage then
+    still has at most MAX_INPUTS inputs: their charge shapes the edge the output sees."""
+    with_stack = _chain(cell, pin, vint, switching, True)
+    if with_stack is not None:
+        return with_stack
+    return _chain(cell, pin, vint, switching, False)
+
+
+def _chain(cell, pin, vint, switching, stack: bool):
+    nodes = [n for n in cell.internal_nets if n in switching or n == vint]
+    gates = {n: stage_gates(cell, n) for n in nodes}
+    dist = {pin: 0}
+    q = deque([pin])
+    while q:
+        g = q.popleft()
+        for n in nodes:
+            if n not in dist and g in gates[n]:
+                dist[n] = dist[g] + 1
+                q.append(n)
+    if vint not in dist:
+        raise FitError(f"{cell.name}: no path from {pin} to {vint} through switching nodes")
+    back = {vint}
+    q = deque([vint])
+    while q:
+        n = q.popleft()
+        near = set(gates.get(n, ()))
+        if stack and n == vint:
+            near |= ccc_nodes(cell, n)
+        for g in near:
+            if g in dist and g != pin and g not in back:
+                back.add(g)
+                q.append(g)
+    chain = sorted((n for n in back if n in dist), key=lambda n: (dist[n], n))
+    while True:
+        ins = stage_inputs(cell, pin, chain)
+        used = {k for n in chain for k in ins[n]}
+        keep = [n for n in chain if n == vint or n in used]
+        if keep == chain:
+            break
+        chain = keep
+    if stack:
+        full = stage_inputs(cell, pin, chain, limit=False)
+        if any(len(v) > MAX_INPUTS for v in full.values()) or chain == _chain(cell, pin, vint, switching, False)[0]:
+            return None
+    return chain, ins

@@ -83,7 +83,7 @@ def apply_fault(fault: str, model: CellModel) -> CellModel:
     arcs = []
     for a in model.arcs:
         if fault == "miller-x1000":
-            a = replace(a, out_miller=a.out_miller * 1000)
+            a = replace(a, out_miller=a.out_miller * 1000, out_miller_v=[c * 1000 for c in a.out_miller_v])
         elif fault == "wrong-q-state":
             # the arc's tables (its chain stages and its output stage, with their capacitances)
             # taken from its twin built in the opposite stored state: same pin and output, the
@@ -92,7 +92,8 @@ def apply_fault(fault: str, model: CellModel) -> CellModel:
             twins = [b for b in model.arcs if (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge]
             if twins and [s.node for s in twins[0].stages] == [s.node for s in a.stages]:
                 o = twins[0]
-                a = replace(a, stages=o.stages, out_table=o.out_table, out_cap=o.out_cap, out_miller=o.out_miller)
+                a = replace(a, stages=o.stages, out_table=o.out_table, out_cap=o.out_cap, out_miller=o.out_miller,
+                            out_miller_v=o.out_miller_v)
         arcs.append(a)
     return replace(model, arcs=arcs)
 

@@ -22,6 +22,7 @@ from .arcs import find_arcs
 from .direct import Load, direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
+BUILD_VERSION = 4          # bump when the build's method changes: models are rebuilt
 RECEIVER_SLEW = 100e-12
 RECEIVER_BINS = 24
 
@@ -40,7 +41,7 @@ def model_key(bench: Bench, cell_text: str) -> str:
            "thr": [h.input_threshold_rise, h.input_threshold_fall, h.output_threshold_rise,
                    h.output_threshold_fall, h.slew_lower_rise, h.slew_upper_rise, h.slew_lower_fall,
                    h.slew_upper_fall, h.slew_derate],
-           "version": FORMAT_VERSION,
+           "version": [FORMAT_VERSION, BUILD_VERSION],
            "grid": [extract.N2, extract.N3, extract.MARGIN, extract.CAP_KNOTS, list(extract.TRAIN_SLEWS),
                     list(extract.TRAIN_LOADS)]}
     return hashlib.sha256(json.dumps(src, sort_keys=True).encode()).hexdigest()[:16]

@@ -27,7 +27,7 @@ from ..cells import exposed
 from ..decks import render
 from ..errors import FitError, MeasureError
 from ..sim import Deck, Runner, read_wrdata
-from ..structure import ccc_nodes, chain, close_chain, driver_input, stage_inputs
+from ..structure import arc_chain, ccc_nodes, driver_input
 from ..units import spice
 from .arcs import Arc
 from .direct import Load, direct_deck, ramp
@@ -40,7 +40,7 @@ N2 = DIV2 + 2 * round(MARGIN * DIV2) + 1      # 53 points; 0 and VDD are grid po
 N3 = DIV3 + 2 * round(MARGIN * DIV3) + 1      # 27 points
 CAP_KNOTS = 5    # knots of each node's piecewise-linear C(V)
 TRAIN_SLEWS = (30e-12, 400e-12, 1.6e-9)
-TRAIN_LOADS = (2e-15, 25e-15, 90e-15)
+TRAIN_LOADS = (1e-15, 25e-15, 90e-15)
 STATE_SLEW = 50e-12
 
 
@@ -69,11 +69,12 @@ class ArcModel:
     stages: list[Stage]               # chain nodes in order, the last is vint
     out_table: Table                  # I(vint, vout) into the output node
     out_cap: list[float]              # output's own C(V) at knots
-    out_miller: float                 # Cm vint -> output
+    out_miller: float                 # Cm vint -> output, mean over the knots (F)
     v0: dict                          # node voltages before the edge
     v1: dict                          # node voltages after the edge
     decks: list[str]
     fit_rms: dict = field(default_factory=dict)
+    out_miller_v: list = field(default_factory=list)   # Cm vint -> output at the knots of V(output) (F)
 
     def knots(self) -> np.ndarray:
         return np.linspace(0, self.vdd, CAP_KNOTS)
@@ -214,11 +215,8 @@ class ArcBuilder:
         arc, b = self.arc, self.b
         self.v0, self.v1, self.switching = self.read_state(state_result)
         vint = driver_input(self.cell, arc.output)
-        nodes = close_chain(self.cell, arc.pin, chain(self.cell, arc.pin, vint, self.switching), self.switching)
-        if not nodes or nodes[-1] != vint:
-            raise FitError(f"{self.tag}: chain {nodes} does not end at {vint}")
+        nodes, self.ins = arc_chain(self.cell, arc.pin, vint, self.switching)
         self.vint, self.chain_nodes = vint, nodes
-        self.ins = stage_inputs(self.cell, arc.pin, nodes)
         pins_after = dict(b.vec(arc.state))
         pins_after[arc.pin] = 1 - pins_after[arc.pin]
         v1p = dict(self.v1)
@@ -289,7 +287,10 @@ def fit_caps(model: ArcModel, waves) -> None:
             else:
                 i_tab = model.out_table.many(np.column_stack([volt[model.vint], volt[node]])) - cload * dv[node]
             a = [hat(volt[node], knots) * dv[node][:, None]]
-            a += [(dv[node] - dv[k])[:, None] for k in neigh]
+            if s:
+                a += [(dv[node] - dv[k])[:, None] for k in neigh]
+            else:   # the output's Miller capacitance varies with the output's voltage (the driver's region)
+                a += [hat(volt[node], knots) * (dv[node] - dv[model.vint])[:, None]]
             A = np.hstack(a)
             # samples where something moves
             act = np.abs(dv[node]) + sum(np.abs(dv[k]) for k in neigh) > 0.01 * model.vdd / 1e-12 * 0.05
@@ -305,8 +306,10 @@ def fit_caps(model: ArcModel, waves) -> None:
         pred = A @ x
         rms = float(np.sqrt(np.mean((pred - y) ** 2)) / (np.sqrt(np.mean(y ** 2)) + 1e-30))
         model.fit_rms[node] = rms
-        cap, mil = list(x[:len(knots)]), dict(zip(neigh, x[len(knots):]))
+        cap = list(x[:len(knots)])
         if s:
-            s.cap, s.miller = [float(c) for c in cap], {k: float(v) for k, v in mil.items()}
+            s.cap, s.miller = [float(c) for c in cap], {k: float(v) for k, v in zip(neigh, x[len(knots):])}
         else:
-            model.out_cap, model.out_miller = [float(c) for c in cap], float(mil[model.vint])
+            model.out_cap = [float(c) for c in cap]
+            model.out_miller_v = [float(c) for c in x[len(knots):]]
+            model.out_miller = float(np.mean(model.out_miller_v))

@@ -9,11 +9,12 @@ Layout (all SI: V, A, F, s):
   receivers     pin -> [{edge, state, v: [...], c: [...], cap: F}]   receiver C(V)
   arcs          [{pin, output, edge, timing_type, state, vint,
                   stages: [{node, inputs, table: {names, axes, values}, cap, miller}],
-                  output_stage: {table, cap, miller}, v0, v1, decks, fit_rms}]
+                  output_stage: {table, cap, miller, miller_v}, v0, v1, decks, fit_rms}]
 Each table's axes are node voltages; values are the current the cell pushes
 into the table's last-named node.  `cap` is C(V) at CAP_KNOTS evenly spaced
 knots from 0 to VDD (piecewise linear); `miller` maps a neighbour to its
-coupling capacitance.
+coupling capacitance.  The output's Miller capacitance to Vint is
+`miller_v`, C at the knots of V(output); `miller` is its mean.
 """
 from __future__ import annotations
 
@@ -27,7 +28,7 @@ from .extract import ArcModel, Stage
 from .tables import Table
 
 FORMAT = "ifstac-csm"
-FORMAT_VERSION = 1
+FORMAT_VERSION = 2
 
 
 @dataclass
@@ -71,7 +72,8 @@ def _arc_json(a: ArcModel) -> dict:
         "vdd": a.vdd, "state": a.state, "vint": a.vint,
         "stages": [{"node": s.node, "inputs": s.inputs, "table": s.table.to_json(), "cap": s.cap,
                     "miller": s.miller, "deck": s.deck} for s in a.stages],
-        "output_stage": {"table": a.out_table.to_json(), "cap": a.out_cap, "miller": a.out_miller},
+        "output_stage": {"table": a.out_table.to_json(), "cap": a.out_cap, "miller": a.out_miller,
+                         "miller_v": a.out_miller_v},
         "v0": a.v0, "v1": a.v1, "decks": a.decks, "fit_rms": a.fit_rms,
     }
 
@@ -82,7 +84,7 @@ def _arc_from(cell: str, corner: str, d: dict) -> ArcModel:
     o = d["output_stage"]
     return ArcModel(cell, corner, d["pin"], d["output"], d["edge"], d["pin_edge"], d["timing_type"], d["vdd"],
                     d["state"], d["vint"], stages, Table.from_json(o["table"]), o["cap"], o["miller"],
-                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}))
+                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}), o["miller_v"])
 
 
 def save(model: CellModel, path: Path) -> None:

@@ -71,8 +71,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
             elif k in idx:
                 Mc[i, idx[k]] -= cm
     io, iv = idx[out], idx[model.vint]
-    Mc[io, io] += model.out_miller + load.c1
-    Mc[io, iv] -= model.out_miller
+    Mc[io, io] += load.c1
+    cm_out = np.array(model.out_miller_v)
     if pi:
         Mc[-1, -1] = load.c2
     caps = [np.array(s.cap) for s in stages] + [np.array(model.out_cap)]
@@ -94,6 +94,9 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         M = Mc.copy()
         for j in range(len(names)):
             M[j, j] += np.interp(x[j], knots, caps[j])       # C(V): piecewise linear between knots
+        cm = np.interp(x[io], knots, cm_out)                 # output Miller C(V(output))
+        M[io, io] += cm
+        M[io, iv] -= cm
         return np.linalg.solve(M, f)
 
     x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []))
