@@ -337,7 +337,8 @@ def cmd_validate(args) -> int:
                     errs[p.arc][1].append(100 * p.slew_err if np.isfinite(p.slew_err) else 100.0)
             f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs, f"{cell} at {corner.name}: CSM vs ngspice, %")
             figures.append(str(f.relative_to(rep.parent)))
-        _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads))
+        _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
+                                          runner.hits))
         print(f"report: {rep}")
     if args.csv:
         rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]

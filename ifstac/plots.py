@@ -82,7 +82,8 @@ def plot_histograms(path: Path, errors: dict, title: str, bar: float = 5.0) -> P
     for row, a in zip(axes, arcs):
         for ax, vals, what in zip(row, errors[a], ("delay", "slew")):
             vals = np.asarray(vals)
-            ax.hist(vals, bins=np.linspace(-bar, bar, 41), color="tab:blue" if what == "delay" else "tab:orange")
+            # values past the frame are drawn in its outermost bins
+            ax.hist(np.clip(vals, -1.19 * bar, 1.19 * bar), bins=np.linspace(-1.2 * bar, 1.2 * bar, 49), color="tab:blue" if what == "delay" else "tab:orange")
             ax.axvline(-bar, color="r", lw=0.8)
             ax.axvline(bar, color="r", lw=0.8)
             ax.set_title(f"{a} {what}: n={len(vals)} worst {np.max(np.abs(vals)):.2f}%", fontsize=7)

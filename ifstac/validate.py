@@ -202,7 +202,7 @@ def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
 
 
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],
-              per_family: int, loads_per_wave: int) -> str:
+              per_family: int, loads_per_wave: int, hits: int = 0) -> str:
     stats = summarise(points)
     fails = failures(points)
     d_all = np.abs([p.delay_err for p in points])
@@ -215,7 +215,7 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
              f"Corner {corner.name}: {corner.section}, {corner.voltage:g} V, {corner.temperature:g} C.", "",
              f"**Result: {'PASS' if not fails else 'FAIL'}.** Worst delay error {pct(np.max(d_all))}, worst slew "
              f"error {pct(np.max(s_all))}; median {pct(np.median(d_all))} / {pct(np.median(s_all))}. "
-             f"{runs} ngspice runs, {seconds / 60:.1f} min.", "",
+             f"This run: {runs} ngspice runs and {hits} decks reused from the cache, {seconds / 60:.1f} min.", "",
              "Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% "
              "then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; "
              "`plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.", "",

@@ -92,11 +92,18 @@ them apart. So every node between the pin and the output driver's input is
 itself a current-source stage:
 
 1. *The chain.* A state run (a direct transient of the arc) finds the nodes
-   that switch. Walking gate -> channel-connected stage from the pin to Vint
-   (the gate of the output's driver, found from the netlist) through switching
-   nodes, plus the side nodes that carry the edge forward (the second clock
-   phase), gives e.g. `CLK -> clkneg -> clkpos -> net5 -> net1 -> Q`. Keepers
-   (a node gated by the node it holds) stay outside the chain.
+   that switch. The chain is every switching node that the pin reaches through
+   stages (gate -> channel-connected stage it drives) and that reaches Vint (the
+   gate of the output's driver, found from the netlist) the same way: the clock
+   phases, the latch nodes, and the keepers that take part, e.g.
+   `CLK -> clkneg -> clkpos -> net5 -> net1 -> Q`, or for the clock gate's falling
+   edge `CLK -> CLKb, net5 -> CLKbb -> net6 -> int_GATE` (the latch reopening
+   while GCLK falls). Vint's own switching stack node (between the NAND's series
+   transistors in sg13g2_slgcp_1) joins too where the tables stay within three
+   axes. Each node's stage inputs are the chain nodes that gate it (forward
+   first, then channel neighbours, then feedback), at most two. Leaving the
+   keepers and the reopening latch out, as a first version did, cost up to 48%
+   (clock gate, falling) and 37% (latch reset) in validation.
 2. *Stage tables.* For each chain node, one deck on a run-time copy of the cell
    with the swept nodes brought out as ports sweeps the node and its stage's
    inputs with nested `.dc` (`.dc VF_node ... VF_input ...`; a third axis, when
@@ -107,10 +114,12 @@ itself a current-source stage:
    find their DC value, seeded by `.nodeset`. The output stage I(Vint, Vout)
    is one more such deck.
 3. *Capacitances.* Each node's C(V) (piecewise linear, 5 knots) and its Miller
-   capacitances to its neighbours, and the output's C(V) and Miller
-   capacitance to Vint, are fitted by non-negative least squares so that the
-   table currents balance C dV/dt on three training ramps (30 ps, 400 ps,
-   1.6 ns) x three loads (2, 25, 90 fF). `ifstac show` prints each fit's residual.
+   capacitances to its neighbours, and the output's C(V) and its Miller
+   capacitance to Vint as a function of V(output) (the driver's region changes
+   it), are fitted by non-negative least squares so that the table currents
+   balance C dV/dt on three training ramps (30 ps, 400 ps, 1.6 ns) x three
+   loads (1, 25, 90 fF), each run weighted alike. `ifstac show` prints each
+   fit's residual.
 4. *Receivers.* C(V) of every input, rising and falling, in each stored state:
    the current of an ideal 100 ps ramp source at the pin over dV/dt, in 24 bins.
 
