@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ifstac.csm.build import build_cells
 from ifstac.kit import Kit
-from ifstac.sim import Runner
+from ifstac.sim import Runner, cores
 from ifstac.validate import CELLS
 
 
@@ -33,7 +33,7 @@ def main():
     kit = Kit()
     corner = kit.corner(a.corner)
     cells = a.cells.split(",")
-    n = os.cpu_count() or 1
+    n = cores()
     tn, runs = timed(kit, corner, cells, n)
     t1, _ = timed(kit, corner, cells, 1)
     print(f"ifstac build --cells {','.join(cells)} --corner {a.corner}: {runs} ngspice runs")

@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from ifstac.kit import Kit
-from ifstac.sim import Runner
+from ifstac.sim import Runner, cores
 from ifstac.worst import run_worst
 
 
@@ -30,7 +30,7 @@ def main():
     a = ap.parse_args()
     kit = Kit()
     corner = kit.corner(a.corner)
-    n = os.cpu_count() or 1
+    n = cores()
     t1, runs, pairs = timed(kit, corner, a.cell, 1)
     tn, _, _ = timed(kit, corner, a.cell, n)
     print(f"ifstac worst --cell {a.cell} --corner {a.corner}: {pairs} transitions, {runs} ngspice runs")

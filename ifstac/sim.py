@@ -29,6 +29,14 @@ from .errors import SimulationError, MeasureError
 DEFAULT_TIMEOUT = 300.0
 
 
+def cores() -> int:
+    """The cores this process may use (its affinity), not all the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 @dataclass
 class Deck:
     name: str                 # what it simulates, e.g. 'sg13g2_dfrbp_1_typ_A3_to_B5'
@@ -90,7 +98,7 @@ class Runner:
                  progress: bool | None = None):
         self.kit = kit
         self.build = Path(build)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or cores()
         self.timeout = timeout
         self.progress = sys.stderr.isatty() if progress is None else progress
         self.runs = 0          # ngspice processes started (cache misses)

@@ -28,7 +28,7 @@ from .csm.direct import Load, direct_deck
 from .csm.model import CellModel, load
 from .errors import InputError, MeasureError
 from .measure import arc_timing
-from .sim import Runner, read_wrdata
+from .sim import Runner, cores, read_wrdata
 from .worst import open_bench
 
 CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
@@ -143,7 +143,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
                     meta.append((name, am, fam, wname, ld, t_edge))
                     csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
         csm = list(pool.map(_csm_point, csm_jobs, chunksize=8))
     for (name, am, fam, wname, ld, t_edge), res, (cd, cs) in zip(meta, results, csm):
         w = read_wrdata(res.wave)
