@@ -131,6 +131,13 @@ Grids: 2-D tables 53 x 53 points (30 mV steps at 1.2 V), 3-D tables 27^3 (60 mV)
 both running 15% of VDD past each rail (Miller coupling drives nodes there:
 a table clamped at the rails made Q dip to -0.2 V where ngspice dips to
 -0.04 V, and cost 8% of slew at 1 fF); 0 and VDD are grid points.
+Measured interpolation error (`python3 bench/grid_check.py`, sg13g2_dfrbp_1
+CLK->Q rise, each table against one swept on a grid twice as fine, inside the
+rails): 0.12% of the largest current for the 2-D tables; 9.1% at the worst
+point of the 3-D slave-latch table I(clkneg, clkpos, net5), where its keeper
+flips between two grid points. Its effect on timing, the same model built on
+both grids over 24 cases of the four families and three loads: delay 0.12%
+worst (0.06% median), slew 0.11% worst, far below the 5% bar.
 
 Model file: `build/models/<cell>_<corner>.csm.json` (format `ifstac-csm` v1,
 documented in `ifstac/csm/model.py`): every table with its axes and units, the
@@ -198,8 +205,27 @@ reports/        short committed reports
 tests/unit      pure tests;  tests/sim  tests that run ngspice (small)
 ```
 
+## Reports
+
+- `reports/worst_typ.md`: `worst` on the six cells at typ (12 to 80 stable
+  states, 70 to 5,040 transitions each; no transition or state with a note).
+- `reports/validation_typ.md` and `reports/figures/`: the CSM against direct
+  ngspice at typ, 1,920 cases over the 30 arcs of the six cells: **every case
+  within 5%**; worst delay error 3.84%, worst slew error 4.17%, medians 0.43%
+  and 0.18%. From an empty cache the run took 8 min 44 s on 8 cores.
+
 ## Benchmarks
 
-`python3 bench/bench_worst.py` prints the wall time of `worst` on
-sg13g2_dfrbp_1 with 1 job and with all cores, from an empty cache, and the
-ratio.
+Measured on this project's 8-core machine (`bench/`, each from an empty cache):
+
+| script | what | result |
+|---|---|---|
+| `bench_worst.py` | `worst` on sg13g2_dfrbp_1, 96 ngspice runs | 97.6 s with 1 job, 13.3 s with 8: 7.3x |
+| `bench_build.py` | `build` of the six cells at typ | see `build/bench_build.log`; figures below |
+| `bench_calc.py` | `calc` per waveform vs the direct ngspice transient of the same case (sg13g2_dfrbp_1 CLK->Q, pi load, 8 waveforms) | median 0.145 s vs 1.12 s: 7.7x |
+| `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
+
+The direct ngspice time includes walking the cell into its previous state,
+which every direct run of an arc needs.
+
+CI (`.ci/run`) on 2 cores (`taskset -c 0,1`): 103 tests in 6 min 45 s.
