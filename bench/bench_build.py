@@ -6,7 +6,6 @@ each from an empty cache, and the number of ngspice runs.
 from __future__ import annotations
 
 import argparse
-import os
 import tempfile
 import time
 from pathlib import Path

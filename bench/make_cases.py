@@ -4,8 +4,6 @@
 """
 from pathlib import Path
 
-import numpy as np
-
 from ifstac.cases import plateau, rc_line, slow_tail, write_case
 
 VDD = 1.2

@@ -1,7 +1,6 @@
 """Cell netlists from the kit's sg13g2_stdcell.spice: ports, transistors, pin roles."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path

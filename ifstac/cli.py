@@ -236,8 +236,6 @@ def cmd_show(args) -> int:
 
 
 def cmd_calc(args) -> int:
-    import numpy as np
-    from .csm.arcs import select
     from .csm.build import build_cells
     from .csm.direct import parse_load, ramp
     from .csm.model import load, model_path

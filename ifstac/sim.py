@@ -179,7 +179,7 @@ class Runner:
         return results  # type: ignore[return-value]
 
 
-def read_wrdata(path: Path) -> dict[str, "np.ndarray"]:
+def read_wrdata(path: Path) -> dict:
     """Read ngspice ``wrdata`` output written with ``set wr_singlescale`` and ``set wr_vecnames``:
     a header line of vector names (first is 'time' or the sweep), then one row per point."""
     import numpy as np

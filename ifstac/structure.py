@@ -3,10 +3,10 @@
 A node's *stage* is the channel-connected component (CCC) that drives it: the
 transistors reached from the node through sources and drains, stopping at the
 supplies.  The gates of those transistors are the stage's possible inputs.
-The chain of an arc (pin P -> output O) is the shortest sequence of nodes from
-P to the input of O's driver (Vint) in which each node's stage is gated by an
-earlier node.  Each chain node becomes one current-source stage of the model;
-every other node is left to ngspice's DC solution when the tables are swept.
+The chain of an arc (pin P -> output O) is the set of switching nodes on the
+way from P to the input of O's driver (Vint), see arc_chain.  Each chain node
+becomes one current-source stage of the model; every other node is held or
+left to ngspice's DC solution when the tables are swept.
 """
 from __future__ import annotations
 
@@ -54,48 +54,7 @@ def stage_gates(cell: Cell, node: str) -> set[str]:
     return {m.g for m in ccc(cell, node)}
 
 
-def chain(cell: Cell, pin: str, vint: str, switching: set[str] | None = None) -> list[str]:
-    """Shortest node chain pin -> ... -> vint (pin excluded) along gate -> stage edges,
-    through nodes that switch in the arc (all nodes if `switching` is None)."""
-    if pin == vint:
-        return []
-    nets = set(cell.nets)
-    prev = {pin: None}
-    q = deque([pin])
-    gates_of = {n: stage_gates(cell, n) for n in nets if n not in (cell.power, cell.ground)}
-    while q:
-        g = q.popleft()
-        for n, gs in sorted(gates_of.items()):
-            if g in gs and n not in prev and n not in cell.ports and (switching is None or n in switching):
-                prev[n] = g
-                if n == vint:
-                    path = [n]
-                    while prev[path[-1]] != pin:
-                        path.append(prev[path[-1]])
-                    return path[::-1]
-                q.append(n)
-    raise FitError(f"{cell.name}: no path from {pin} to {vint} through the cell's stages")
-
-
 MAX_INPUTS = 2   # stage inputs besides the node itself: tables are at most 3-D
-
-
-def close_chain(cell: Cell, pin: str, nodes: list[str], switching: set[str]) -> list[str]:
-    """Add the side nodes that carry the edge forward: a switching node gated by an earlier
-    chain node that gates a later one (clkpos beside clkneg).  Keepers, gated by
-    the node they hold, are not added: ngspice solves them at DC in the sweeps."""
-    order = [pin] + list(nodes)
-    changed = True
-    while changed:
-        changed = False
-        for m in sorted((set(cell.internal_nets) & set(switching)) - set(order)):
-            gm = stage_gates(cell, m)
-            ups = [i for i, a in enumerate(order) if a in gm]
-            downs = [j for j, b in enumerate(order) if j > 0 and m in stage_gates(cell, b)]
-            if ups and downs and min(ups) < max(downs) and not any(order[i] == order[j] for i in ups for j in downs):
-                order.insert(min(ups) + 1, m)
-                changed = True
-    return order[1:]
 
 
 def stage_inputs(cell: Cell, pin: str, nodes: list[str], limit: bool = True) -> dict[str, list[str]]:

@@ -12,8 +12,6 @@ on value, with the failing arcs named.
 """
 from __future__ import annotations
 
-import hashlib
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
@@ -157,10 +155,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
 
 
 def load_thresholds(corner) -> dict:
-    h = corner.header
-    return {k: getattr(h, k) for k in ("input_threshold_rise", "input_threshold_fall", "output_threshold_rise",
-                                       "output_threshold_fall", "slew_lower_rise", "slew_upper_rise",
-                                       "slew_lower_fall", "slew_upper_fall", "slew_derate")}
+    return corner.header.thresholds()
 
 
 def summarise(points: list[Point]) -> dict:

@@ -409,9 +409,7 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
     if statics:
         max(statics, key=lambda s: s.leakage).worst = True
     h = corner.header
-    thr = {k: getattr(h, k) for k in ("input_threshold_rise", "input_threshold_fall", "output_threshold_rise",
-                                      "output_threshold_fall", "slew_lower_rise", "slew_lower_fall",
-                                      "slew_upper_rise", "slew_upper_fall", "slew_derate")}
+    thr = h.thresholds()
     return WorstReport(cell_name, corner.name, bench.vdd, corner.temperature, thr, statics, transitions, cload)
 
 

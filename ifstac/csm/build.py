@@ -19,7 +19,7 @@ from ..sim import Runner, read_wrdata
 from ..worst import Bench, open_bench
 from . import extract
 from .arcs import find_arcs
-from .direct import Load, direct_deck, ramp
+from .direct import direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
 BUILD_VERSION = 4          # bump when the build's method changes: models are rebuilt
@@ -38,9 +38,7 @@ def model_key(bench: Bench, cell_text: str) -> str:
     h = bench.corner.header
     src = {"cell": cell_text, "corner": [bench.corner.name, bench.corner.section, bench.corner.voltage,
                                          bench.corner.temperature],
-           "thr": [h.input_threshold_rise, h.input_threshold_fall, h.output_threshold_rise,
-                   h.output_threshold_fall, h.slew_lower_rise, h.slew_upper_rise, h.slew_lower_fall,
-                   h.slew_upper_fall, h.slew_derate],
+           "thr": h.thresholds(),
            "version": [FORMAT_VERSION, BUILD_VERSION],
            "grid": [extract.N2, extract.N3, extract.MARGIN, extract.CAP_KNOTS, list(extract.TRAIN_SLEWS),
                     list(extract.TRAIN_LOADS)]}
@@ -145,10 +143,7 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
         h = corner.header
         cm = CellModel(name, {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
                               "temperature": corner.temperature, "liberty": str(corner.liberty)},
-                       {k2: getattr(h, k2) for k2 in ("input_threshold_rise", "input_threshold_fall",
-                                                      "output_threshold_rise", "output_threshold_fall",
-                                                      "slew_lower_rise", "slew_upper_rise", "slew_lower_fall",
-                                                      "slew_upper_fall", "slew_derate")},
+                       h.thresholds(),
                        hashlib.sha256(src.text.encode()).hexdigest(), key, recs, models)
         save(cm, path)
     return paths

@@ -16,9 +16,7 @@
 """
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import nnls
@@ -132,9 +130,6 @@ class ArcBuilder:
         return v0, v1, {n for n in self.cell.internal_nets if abs(v1[n] - v0[n]) > 0.5 * self.vdd}
 
     # 3. tables --------------------------------------------------------------
-    def _pins_dc(self, after: dict) -> str:
-        return "\n".join(f"V_{p} {p} 0 {self.vdd * after[p]:g}" for p in self.b.logic.inputs)
-
     def table_deck(self, node: str, inputs: list[str], v1: dict, pins_after: dict, out_port: bool = False) -> Deck:
         swept = inputs + [node]
         # nodes that do not switch in the arc and lie outside this stage are held at their
@@ -251,7 +246,6 @@ class ArcBuilder:
 
 def _neighbours(model: ArcModel) -> dict[str, list[str]]:
     nb = {}
-    names = [s.node for s in model.stages]
     for s in model.stages:
         k = list(s.inputs)
         k += [t.node for t in model.stages if s.node in t.inputs and t.node not in k]

@@ -411,6 +411,15 @@ class LibertyHeader:
     default_operating_conditions: str | None
     source: str
 
+    def thresholds(self) -> dict[str, float]:
+        """The delay and slew thresholds (fractions) and the slew derate, by field name."""
+        return {k: getattr(self, k) for k in THRESHOLD_FIELDS}
+
+
+THRESHOLD_FIELDS = ("input_threshold_rise", "input_threshold_fall", "output_threshold_rise",
+                    "output_threshold_fall", "slew_lower_rise", "slew_lower_fall", "slew_upper_rise",
+                    "slew_upper_fall", "slew_derate")
+
 
 _THRESHOLDS = {
     "input_threshold_rise": "input_threshold_pct_rise",

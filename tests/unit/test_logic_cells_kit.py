@@ -1,5 +1,3 @@
-import itertools
-
 import pytest
 
 from ifstac.cells import load_cell
