@@ -64,6 +64,8 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--wave", metavar="CSV", help="input waveform: time (s), voltage (V) per line")
     g.add_argument("--slew", help="a linear ramp of this Liberty transition instead, e.g. 80p")
     c.add_argument("--load", default="c:5f", help="c:C or pi:C1,R,C2 with SPICE suffixes (default c:5f)")
+    c.add_argument("--drive", metavar="R", help="the waveform is a source behind R ohms (e.g. 2k): the pin is "
+                                                 "then charged through the cell's receiver C(V)")
     c.add_argument("--json", action="store_true", help='print {"delay": s, "slew": s, ...}')
     c.add_argument("--out", metavar="CSV", help="write the output (and internal node) waveform")
     c.add_argument("--plot", metavar="PNG", help="plot input, internal node and output")
@@ -274,7 +276,14 @@ def cmd_calc(args) -> int:
         if not 1e-13 <= s <= 1e-7:
             raise InputError(f"--slew {args.slew}: expected a transition between 0.1p and 100n")
         t, v = ramp(arc.vdd, s, rising, th["slew_lower_rise"], th["slew_upper_rise"], th["slew_derate"])
-    tm, res = calc(arc, th, t, v, ld)
+    drive = None
+    if args.drive:
+        from .units import parse_spice
+        r = parse_spice(args.drive, "--drive")
+        if not 0 < r < 1e7:
+            raise InputError(f"--drive {args.drive}: expected a resistance above 0 and below 10meg")
+        drive = (r, m.receiver(arc.pin, arc.pin_edge, arc.state))
+    tm, res = calc(arc, th, t, v, ld, drive=drive)
     if args.out:
         series = {arc.pin: res.v_in, **{k: res.nodes[k] for k in [arc.vint, arc.output]}}
         write_wave(Path(args.out), res.t, series)

@@ -77,7 +77,7 @@ def arc_events(bench: Bench, parent, arc):
 
 def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
-                netlist=None) -> tuple[Deck, float]:
+                netlist=None, drive_r: float | None = None) -> tuple[Deck, float]:
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault)."""
     vdd = bench.vdd
@@ -97,7 +97,10 @@ def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: st
                 raise InputError(f"waveform starts at {wave_v[0]:.3g} V but {p} is at {cur * vdd:.3g} V before the edge")
             pts = [x for x in pts if x[0] < wave_t[0]] + list(zip(wave_t, wave_v))
         pwl = " ".join(f"{t:.9e} {v:.6g}" for t, v in pts)
-        lines.append(f"V_{p} {p} 0 PWL({pwl})")
+        if p == arc.pin and drive_r:
+            lines.append(f"V_{p} src_{p} 0 PWL({pwl})\nR_{p} src_{p} {p} {spice(drive_r)}")
+        else:
+            lines.append(f"V_{p} {p} 0 PWL({pwl})")
     tstop = float(wave_t[-1]) + tail
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +

@@ -59,6 +59,18 @@ class CellModel:
         have = ", ".join(f"{a.pin}:{a.output}:{a.edge}" for a in self.arcs)
         raise InputError(f"{self.cell}: no arc {pin}:{output}:{edge} in the model (have {have})")
 
+    def receiver(self, pin: str, edge: str, state: dict | None = None) -> Receiver:
+        """The pin's receiver for this input edge, measured in `state` where there is one."""
+        rs = [r for r in self.receivers if r.pin == pin and r.edge == edge]
+        if not rs:
+            raise InputError(f"{self.cell}: no receiver model for pin {pin} ({edge})")
+        if state:
+            want = "&".join(k if v else "!" + k for k, v in state.items())
+            for r in rs:
+                if r.state == want:
+                    return r
+        return rs[0]
+
     def pin_cap(self, pin: str, edge: str | None = None) -> float:
         rs = [r for r in self.receivers if r.pin == pin and (edge is None or r.edge == edge)]
         if not rs:

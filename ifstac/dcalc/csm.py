@@ -50,12 +50,15 @@ class Waveform:
 
 
 def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = None,
-             max_step: float = 2e-12) -> CsmResult:
+             max_step: float = 2e-12, drive=None) -> CsmResult:
+    """drive: None for an ideal source at the pin, or (R, receiver) for the waveform
+    behind a resistance R, whose pin node is charged through the receiver's C(V)."""
     w = Waveform(wave_t, wave_v)
     names = [s.node for s in model.stages] + [model.output]
     idx = {n: i for i, n in enumerate(names)}
     pi = load.is_pi
-    n_state = len(names) + (1 if pi else 0)
+    n_state = len(names) + (1 if pi else 0) + (1 if drive else 0)
+    ip = n_state - 1 if drive else None
     knots = model.knots()
     out = model.output
     stages = model.stages
@@ -74,11 +77,16 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
     Mc[io, io] += load.c1
     cm_out = np.array(model.out_miller_v)
     if pi:
-        Mc[-1, -1] = load.c2
+        Mc[len(names), len(names)] = load.c2
+    if drive:
+        r_drv, recv = drive
+        rv, rc = np.array(recv.v), np.array(recv.c)
+        Mc[:, ip] -= pin_miller            # the pin is a node now: its Miller current is on the left
+        pin_miller = np.zeros(n_state)
     caps = [np.array(s.cap) for s in stages] + [np.array(model.out_cap)]
 
     def rhs(t, x):
-        vin = w(t)
+        vin = x[ip] if drive else w(t)
         val = {model.pin: vin}
         for n in names:
             val[n] = x[idx[n]]
@@ -87,11 +95,16 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
             f[idx[s.node]] = s.table(*[val[k] for k in s.inputs], val[s.node])
         f[io] = model.out_table(val[model.vint], val[out])
         if pi:
-            ir = (x[io] - x[-1]) / load.r
+            ir = (x[io] - x[len(names)]) / load.r
             f[io] -= ir
-            f[-1] = ir
-        f += pin_miller * w.deriv(t)
+            f[len(names)] = ir
+        if drive:
+            f[ip] = (w(t) - vin) / r_drv
+        else:
+            f += pin_miller * w.deriv(t)
         M = Mc.copy()
+        if drive:
+            M[ip, ip] += np.interp(vin, rv, rc)             # the receiver's C(V)
         for j in range(len(names)):
             M[j, j] += np.interp(x[j], knots, caps[j])       # C(V): piecewise linear between knots
         cm = np.interp(x[io], knots, cm_out)                 # output Miller C(V(output))
@@ -99,7 +112,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         M[io, iv] -= cm
         return np.linalg.solve(M, f)
 
-    x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []))
+    x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []) +
+                  ([float(w.v[0])] if drive else []))
     t0 = float(w.t[0])
     t1 = t_end if t_end is not None else float(w.t[-1]) + 3e-9
     sol = solve_ivp(rhs, (t0, t1), x0, method="LSODA", max_step=max_step, rtol=1e-5,
@@ -108,11 +122,14 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         raise FitError(f"CSM integration of {model.cell} {model.pin}->{model.output} failed: {sol.message}")
     nodes = {n: sol.y[idx[n]] for n in names}
     if pi:
-        nodes["far"] = sol.y[-1]
-    return CsmResult(sol.t, w(sol.t), nodes, out)
+        nodes["far"] = sol.y[len(names)]
+    v_in = sol.y[ip] if drive else w(sol.t)
+    if drive:
+        nodes["source"] = w(sol.t)
+    return CsmResult(sol.t, v_in, nodes, out)
 
 
-def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon: float = 100e-9):
+def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon: float = 100e-9, drive=None):
     """Delay and slew of the arc under this input waveform and load.  The integration runs
     3 ns past the waveform's end, and on (x4 each time, up to `horizon`) until the output
     has settled within 2% of its final rail."""
@@ -120,7 +137,7 @@ def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon:
     span = float(wave_t[-1] - wave_t[0]) + 3e-9
     target = model.vdd if model.edge == "rise" else 0.0
     while True:
-        res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span)
+        res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span, drive=drive)
         if abs(res.nodes[model.output][-1] - target) < 0.02 * model.vdd or span >= horizon:
             break
         span = min(4 * span, horizon)

@@ -81,3 +81,32 @@ def test_planted_faults_fail_on_value(kit, typ, runner, build_dir, built, fault,
     # every arc the fault touches is named, by an error above the bar (a value, not a simulator error)
     assert failing <= names, bad
     assert all(v > 0.05 for v in bad.values())
+
+
+def test_calc_through_a_driver_resistance(kit, typ, runner, build_dir, built):
+    """The waveform behind 2 kOhm: the pin is charged through the receiver C(V); CSM within 5%
+    of ngspice with the same resistor, and slower than the ideal-source case."""
+    from ifstac.csm.arcs import find_arcs
+    from ifstac.csm.direct import Load, direct_deck
+    from ifstac.csm.model import load
+    from ifstac.dcalc.csm import calc
+    from ifstac.measure import arc_timing
+    from ifstac.sim import read_wrdata
+    from ifstac.waveform import read_wave
+    from ifstac.worst import open_bench
+    m = load(built[0])
+    am = m.arc("CLK", "Q", "rise")
+    b = open_bench(kit, typ, "sg13g2_dfrbp_1")
+    states, parent = b.explore()
+    arc = next(a for a in find_arcs(b, states) if a.name == "CLK:Q:rise")
+    t, v, _ = read_wave(CASES / "clk_rc_tail.csv")
+    ld = Load(4e-15, 300, 12e-15)
+    deck, t_edge = direct_deck(b, parent, arc, t, v, {"Q": ld}, "case_rc_tail_2k", [], drive_r=2e3)
+    w = read_wrdata(runner.run(deck).wave)
+    ref = arc_timing(w["time"], w["v(clk)"], w["v(q)"], 1.2, m.thresholds, True, True, t_edge - 1e-12)
+    got, res = calc(am, m.thresholds, t + t_edge, v, ld, drive=(2e3, m.receiver("CLK", "rise", am.state)))
+    assert got.delay == pytest.approx(ref.delay, rel=0.05)
+    assert got.slew == pytest.approx(ref.slew, rel=0.05)
+    # the pin lags the source: its 50% crossing is later than the source's
+    ideal, _ = calc(am, m.thresholds, t + t_edge, v, ld)
+    assert got.t_in > ideal.t_in + 1e-12

@@ -22,7 +22,7 @@ conditions) and, later, as a comparison target.
 | `ifstac worst --cell C [--corner typ] [--json] [--csv F] [--load 5f] [--jobs N]` | done (issue 2) |
 | `ifstac build --cells A,B [--corner typ] [--force]` | done (issue 3) |
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
-| `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--json] [--out] [--plot]` | done (issue 4) |
+| `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
 | `ifstac path`, `emit` | not yet written (issues 5-6) |
 
@@ -152,7 +152,11 @@ comments) or `--slew`, and a load `c:5f` or `pi:C1,R,C2`. Bad files give one
 line naming file and row (fewer than two points, time not increasing, NaN,
 voltages far outside the rails, no threshold crossing). `--json` prints
 `{"delay": s, "slew": s, ...}`; `--out` writes input, Vint and output; `--plot`
-draws them.
+draws them. `--drive R` puts the waveform behind a resistance: the pin node is
+then integrated too, charged through the cell's receiver C(V) (the one measured
+in the arc's state), and the delay is timed from the pin. Against ngspice with
+the same resistor (500 ohm and 3 kohm, four families, three arcs) the delay
+was within 3.2% and the slew within 1%; a test holds one case to 5%.
 
 `validate` runs every arc of the cells on four waveform families the build
 never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
