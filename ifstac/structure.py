@@ -41,12 +41,15 @@ def ccc_nodes(cell: Cell, node: str) -> set[str]:
     return {x for m in ccc(cell, node) for x in (m.d, m.s)} - rails
 
 
-def driver_input(cell: Cell, out: str) -> str:
-    """Vint: the gate net of the stage that drives output `out` (an inverter for every
-    output of these cells); the output stage must have exactly one gate net."""
+def driver_input(cell: Cell, out: str, switching: set[str] | None = None, pin: str | None = None) -> str:
+    """Vint: the gate net of the stage that drives output `out`.  Where that stage has
+    more than one gate (a NAND), the one that switches in the arc (or the pin itself);
+    the others are side inputs held at their levels in the output stage's table."""
     gates = sorted({m.g for m in ccc(cell, out)})
+    if len(gates) > 1 and switching is not None:
+        gates = [g for g in gates if g in switching or g == pin]
     if len(gates) != 1:
-        raise FitError(f"{cell.name}: output {out} is driven by a stage with gates {gates}; expected one (an inverter)")
+        raise FitError(f"{cell.name}: output {out} is driven by a stage with switching gates {gates}; expected one")
     return gates[0]
 
 

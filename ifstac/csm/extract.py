@@ -209,8 +209,11 @@ class ArcBuilder:
     def phase2(self, state_result) -> list[Deck]:
         arc, b = self.arc, self.b
         self.v0, self.v1, self.switching = self.read_state(state_result)
-        vint = driver_input(self.cell, arc.output)
-        nodes, self.ins = arc_chain(self.cell, arc.pin, vint, self.switching)
+        vint = driver_input(self.cell, arc.output, self.switching, arc.pin)
+        if vint == arc.pin:               # the pin drives the output stage itself (an inverter)
+            nodes, self.ins = [], {}
+        else:
+            nodes, self.ins = arc_chain(self.cell, arc.pin, vint, self.switching)
         self.vint, self.chain_nodes = vint, nodes
         pins_after = dict(b.vec(arc.state))
         pins_after[arc.pin] = 1 - pins_after[arc.pin]

@@ -73,7 +73,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
                 pin_miller[i] += cm
             elif k in idx:
                 Mc[i, idx[k]] -= cm
-    io, iv = idx[out], idx[model.vint]
+    io = idx[out]
+    iv = idx.get(model.vint)              # None: the pin itself drives the output stage
     Mc[io, io] += load.c1
     cm_out = np.array(model.out_miller_v)
     if pi:
@@ -109,7 +110,12 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
             M[j, j] += np.interp(x[j], knots, caps[j])       # C(V): piecewise linear between knots
         cm = np.interp(x[io], knots, cm_out)                 # output Miller C(V(output))
         M[io, io] += cm
-        M[io, iv] -= cm
+        if iv is not None:
+            M[io, iv] -= cm
+        elif drive:
+            M[io, ip] -= cm
+        else:
+            f[io] += cm * w.deriv(t)
         return np.linalg.solve(M, f)
 
     x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []) +
