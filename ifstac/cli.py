@@ -83,6 +83,19 @@ def parser() -> argparse.ArgumentParser:
     v.add_argument("--report", metavar="MD", help="write the markdown report here (and figures beside it)")
     v.add_argument("--csv", metavar="FILE", help="write every case: arc, family, wave, load, SPICE and CSM values")
     _common(v)
+
+    e = sub.add_parser("emit", help="Liberty from the CSMs (checked by OpenSTA against the kit's)",
+                       description="Write BUILD-independent Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: "
+                                   "header from the kit's shipped file of the corner, tables from the models. "
+                                   "With --compare, OpenSTA reads it (no warning allowed) and report_dcalc times "
+                                   "every arc with it and with the shipped file.")
+    e.add_argument("--lib", action="store_true", required=True, help="write the Liberty file")
+    e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
+                                                 "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
+    e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")
+    e.add_argument("--compare", action="store_true", help="OpenSTA report_dcalc against the shipped Liberty")
+    e.add_argument("--report", metavar="MD", help="with --compare: write a markdown report (and its figure)")
+    _common(e)
     return ap
 
 
@@ -362,6 +375,94 @@ def cmd_validate(args) -> int:
     return 0
 
 
+EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
+              "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
+
+
+def cmd_emit(args) -> int:
+    import numpy as np
+    from .cells import load_cell
+    from .csm.build import build_cells
+    from .csm.model import load
+    from .emit import library, write_library
+    from .kit import Kit
+    from .sim import Runner
+    from .worst import run_worst
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    cells = [c for c in args.cells.split(",") if c] if args.cells else EMIT_CELLS
+    for c in cells:
+        load_cell(kit, c)
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
+    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
+    out = Path(args.out) / f"ifstac_{corner.name}.lib"
+    write_library(out, library(kit, corner, models, leak, jobs=args.jobs))
+    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs)")
+    if not args.compare:
+        return 0
+    from .sta.compare import read_warnings, run_dcalc
+    warns = read_warnings(out)
+    print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
+    logic = {c: load_cell(kit, c) for c in cells}
+    from .logic import read_cell_logic
+    pins = {}
+    for c in cells:
+        lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
+        pins[c] = (lg.inputs, lg.outputs)
+    arcs = sorted({(m.cell, a.pin, a.output) for m in models for a in m.arcs})
+    slews, loads = (0.05, 0.3, 1.0), (0.002, 0.02, 0.1)
+    mine, w1 = run_dcalc(out, pins, arcs, slews, loads)
+    ship, w2 = run_dcalc(corner.liberty, pins, arcs, slews, loads)
+    errs = {}
+    for k, (d, s) in mine.items():
+        if k in ship:
+            ref_d, ref_s = ship[k]
+            errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
+            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][0].append(100 * (d - ref_d) / ref_d)
+            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][1].append(100 * (s - ref_s) / ref_s)
+    missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
+    allv = np.array([v for a in errs.values() for v in a[0]])
+    print(f"report_dcalc, emitted vs shipped: {len(allv)} delays over {len(errs)} arc edges; delay error median "
+          f"{np.median(allv):+.1f}%, |median| {np.median(np.abs(allv)):.1f}%, spread (5-95%) "
+          f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst {allv[np.argmax(np.abs(allv))]:+.1f}%")
+    for a, (d, s) in sorted(errs.items()):
+        print(f"  {a:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
+              f"slew median {np.median(s):+6.1f}%")
+    if missing:
+        print("  arcs the shipped file does not have: " + ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing))
+    if args.report:
+        from .plots import plot_histograms
+        rep = Path(args.report)
+        fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
+                              f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
+        lines = [f"# `ifstac emit` at {corner.name}", "",
+                 f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
+                 "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
+                 f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
+                 f"`{Path(corner.liberty).name}`.", "",
+                 f"- OpenSTA `read_liberty`: {len(warns)} warnings.",
+                 f"- `report_dcalc` on every arc at input slews {', '.join(map(str, slews))} ns and loads "
+                 f"{', '.join(map(str, loads))} pF, emitted vs shipped: {len(allv)} delays; error median "
+                 f"{np.median(allv):+.1f}% (|median| {np.median(np.abs(allv)):.1f}%, bar 25%), 5-95% "
+                 f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
+                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
+                 "shipped tables are expected to be slower.", "",
+                 "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
+        for a, (d, s) in sorted(errs.items()):
+            lines.append(f"| {a} | {len(d)} | {np.median(d):+.1f}% | {max(d, key=abs):+.1f}% | {np.median(s):+.1f}% |")
+        if missing:
+            lines += ["", "Arcs the shipped file does not have: " + ", ".join(
+                f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing)]
+        lines += ["", f"![histogram](figures/{fig.name})", "",
+                  "Not yet emitted: setup/hold/recovery/removal/min_pulse_width constraints, internal_power, SDF; "
+                  "Yosys mapping not yet checked.", "", f"Generated by `ifstac emit --lib --compare --corner "
+                  f"{corner.name} --report {args.report}`."]
+        _write_atomic(rep, "\n".join(lines) + "\n")
+        print(f"report: {rep}")
+    return 1 if warns else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
@@ -369,7 +470,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
-                "validate": cmd_validate}[args.cmd](args)
+                "validate": cmd_validate, "emit": cmd_emit}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1

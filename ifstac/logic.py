@@ -266,3 +266,55 @@ def read_cell_logic(verilog: Path, udp_file: Path, cell: str) -> CellLogic:
             instances.append(Instance(kind, nets[0], nets[1:]))
     regs = [i.out for i in instances if i.kind in udps and udps[i.kind].sequential]
     return CellLogic(cell, inputs, outputs, instances, udps, regs)
+
+
+def liberty_expr(logic: CellLogic, net: str, regs: dict[str, str]) -> str:
+    """A Liberty boolean expression of `net` in the cell's pins (and stored states, named
+    by `regs`), from the model's gates: not -> !, and -> &, or -> |, ihp_mux2 -> a mux."""
+    if net in logic.inputs:
+        return net
+    if net.startswith("delayed_") and net[8:] in logic.inputs:
+        return net[8:]
+    if net in regs:
+        return regs[net]
+    if net in ("0", "1'b0"):
+        return "0"
+    if net in ("1", "1'b1"):
+        return "1"
+    inst = next((i for i in logic.instances if i.out == net), None)
+    if inst is None:
+        raise KitError(f"{logic.name}: net {net} has no driver in the Verilog model")
+    args = [liberty_expr(logic, n, regs) for n in inst.ins]
+    wrap = lambda e: e if e.replace("!", "").replace("_", "").isalnum() else f"({e})"
+    if inst.kind == "buf":
+        return args[0]
+    if inst.kind == "not":
+        return "!" + wrap(args[0])
+    if inst.kind in ("and", "or", "xor"):
+        op = {"and": "&", "or": "|", "xor": "^"}[inst.kind]
+        return op.join(wrap(a) for a in args)
+    if inst.kind in ("nand", "nor"):
+        op = "&" if inst.kind == "nand" else "|"
+        return "!(" + op.join(wrap(a) for a in args) + ")"
+    if inst.kind == "ihp_mux2":
+        a, b, s = (wrap(x) for x in args)
+        return f"({a}&!{s})|({b}&{s})"
+    raise KitError(f"{logic.name}: cannot write {inst.kind} as a Liberty expression")
+
+
+def storage(logic: CellLogic) -> dict | None:
+    """The cell's storage element for Liberty: kind ('ff' or 'latch') and its pins'
+    expressions, read from the sequential UDP's port names (clk, d, r, s)."""
+    seq = [i for i in logic.instances if i.kind in logic.udps and logic.udps[i.kind].sequential]
+    if not seq:
+        return None
+    if len(seq) > 1:
+        raise KitError(f"{logic.name}: more than one storage element")
+    inst = seq[0]
+    udp = logic.udps[inst.kind]
+    regs = {inst.out: "IQ"}
+    ports = dict(zip(udp.inputs, inst.ins))
+    e = {k: liberty_expr(logic, ports[k], regs) for k in ("clk", "d", "r", "s") if k in ports}
+    kind = "latch" if "latch" in udp.name else "ff"
+    return {"kind": kind, "clock": e["clk"], "data": e["d"],
+            "clear": e.get("r"), "preset": e.get("s"), "udp": udp.name, "reg": inst.out}

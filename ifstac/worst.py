@@ -351,10 +351,12 @@ class WorstReport:
 
 
 def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
-              limit_states: int | None = None) -> WorstReport:
+              limit_states: int | None = None, leakage_only: bool = False) -> WorstReport:
+    """leakage_only: one transition per stable state (for its settled node voltages) and
+    the leakage decks; combinational cells are allowed then (every state is forced)."""
     bench = open_bench(kit, corner, cell_name, cload=cload)
     cell, logic = bench.cell, bench.logic
-    if not logic.regs:
+    if not logic.regs and not leakage_only:
         raise InputError(f"{cell_name} is not sequential: `worst` walks cells with a stored state")
     states, parent = bench.explore()
     if limit_states:
@@ -368,6 +370,8 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
                 continue
             deck, info = bench.transition_deck(start, path, a, b)
             jobs.append((a, b, deck, info))
+            if leakage_only:
+                break
     results = runner.run_all([j[2] for j in jobs], desc=f"{cell_name} transitions")
     transitions = []
     node_v: dict[State, dict] = {}

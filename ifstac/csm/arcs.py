@@ -39,9 +39,9 @@ def _timing_type(role: str, pin_edge: str, out_edge: str, output: str) -> str:
     if role == "gate":          # active-low latch enable: opens on its fall
         return "falling_edge" if pin_edge == "fall" else "rising_edge"
     if role in ("reset", "set"):
-        q_high = out_edge == "rise"
-        positive = output in ("Q", "GCLK")
-        return "preset" if q_high == positive else "clear"
+        # Liberty names the arc by what it does to this output: a complementary output
+        # swaps them (RESET_B -> Q is a clear, RESET_B -> Q_N a preset)
+        return "preset" if out_edge == "rise" else "clear"
     return "combinational"
 
 

@@ -1,0 +1,239 @@
+"""`ifstac emit --lib`: a Liberty library derived from the CSMs.
+
+The library header's units, thresholds, slew derate, nom_* values, operating
+conditions and the delay table template (its index values) are read from the
+kit's shipped Liberty file of the corner; none of its tables is used.  Per
+cell: area (the kit's LEF), pg_pins, pin capacitances (the receivers' C(V)),
+the function and storage element (the kit's Verilog model), leakage per state
+(`worst`'s static-power map, with its `when` strings) and, per CSM arc, delay
+and transition tables computed by integrating the CSM over the template's
+input transitions and loads.
+
+Not yet written: setup/hold/recovery/removal/min_pulse_width constraints,
+internal_power, SDF (issue 5).
+"""
+from __future__ import annotations
+
+import os
+import re
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .cells import load_cell
+from .csm.direct import Load, ramp
+from .csm.model import CellModel
+from .errors import KitError
+from .liberty.reader import Group, _header_text, parse_liberty
+from .liberty.writer import complex_, num, q, quoted, row, simple, write
+from .logic import liberty_expr, read_cell_logic, storage
+from .sim import cores
+
+HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+                "leakage_power_unit", "capacitive_load_unit", "slew_derate_from_library",
+                "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+                "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "nom_process",
+                "nom_temperature", "nom_voltage")
+DELAY_TEMPLATE_VARS = ("input_net_transition", "total_output_net_capacitance")
+
+
+def kit_header(corner) -> Group:
+    return parse_liberty(_header_text(Path(corner.liberty)), str(corner.liberty))
+
+
+def delay_template(hdr: Group) -> Group:
+    """The kit's delay template (input transition x output load), by its variables."""
+    for g in hdr.find_groups("lu_table_template"):
+        if (g.get("variable_1"), g.get("variable_2")) == DELAY_TEMPLATE_VARS:
+            return g
+    raise KitError(f"{hdr.filename}: no lu_table_template over {DELAY_TEMPLATE_VARS}")
+
+
+def lef_area(kit, cell: str) -> float:
+    lef = kit.stdcell / "lef" / "sg13g2_stdcell.lef"
+    text = lef.read_text(errors="replace")
+    m = re.search(r"MACRO\s+" + re.escape(cell) + r"\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not m:
+        raise KitError(f"{lef}: no SIZE for {cell}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def _table_point(args):
+    from .dcalc.csm import calc
+    arc, thr, slew, cap = args
+    t, v = ramp(arc.vdd, slew, arc.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
+                thr["slew_derate"])
+    tm, _ = calc(arc, thr, t, v, Load(cap))
+    return tm.delay, tm.slew
+
+
+def _sense(arcs) -> str:
+    kinds = {(a.pin_edge == "rise") == (a.edge == "rise") for a in arcs}
+    if arcs[0].timing_type in ("rising_edge", "falling_edge"):
+        return "non_unate"
+    if kinds == {True}:
+        return "positive_unate"
+    if kinds == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None) -> str:
+    hdr = kit_header(corner)
+    tmpl = delay_template(hdr)
+    idx1 = tmpl.get_attr("index_1").floats()
+    idx2 = tmpl.get_attr("index_2").floats()
+    h = corner.header
+    tu, cu, pu = h.time_unit, h.capacitance_unit, h.leakage_power_unit or 1e-12
+    lib = Group("library", [f"ifstac_{corner.name}"])
+    lib.attrs.append(quoted("comment", "Ifstac: tables from this project's own ngspice runs via current-source "
+                                      "models; header units and thresholds read from the kit's "
+                                      f"{Path(corner.liberty).name}"))
+    for name in HEADER_ATTRS:
+        a = hdr.get_attr(name)
+        if a is None:
+            if name.startswith(("input_threshold", "output_threshold", "slew_")):
+                raise KitError(f"{corner.liberty}: header lacks {name}")
+            continue
+        if a.values is not None:
+            lib.attrs.append(complex_(name, *a.values))
+        else:
+            v = a.value
+            lib.attrs.append(simple(name, q(v) if name.endswith("_unit") else v))
+    lib.attrs.append(complex_("voltage_map", "VDD", num(corner.voltage)))
+    lib.attrs.append(complex_("voltage_map", "VSS", "0"))
+    for oc in hdr.find_groups("operating_conditions"):
+        lib.groups.append(Group("operating_conditions", oc.args,
+                                [simple(a.name, a.value) for a in oc.attrs if a.values is None]))
+    lib.attrs.append(simple("default_operating_conditions", hdr.get("default_operating_conditions")))
+    lib.groups.append(Group("lu_table_template", ["ifstac_delay"],
+                            [simple("variable_1", DELAY_TEMPLATE_VARS[0]), simple("variable_2", DELAY_TEMPLATE_VARS[1]),
+                             complex_("index_1", row(idx1)), complex_("index_2", row(idx2))]))
+    # delay and transition tables of every arc, in one pool
+    work = []
+    for m in models:
+        for a in m.arcs:
+            for s in idx1:
+                for c in idx2:
+                    work.append((a, m.thresholds, s * tu, c * cu))
+    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
+        pts = list(pool.map(_table_point, work, chunksize=7))
+    k = 0
+    tables = {}
+    for m in models:
+        for a in m.arcs:
+            n = len(idx1) * len(idx2)
+            d = np.array([p[0] for p in pts[k:k + n]]).reshape(len(idx1), len(idx2)) / tu
+            s = np.array([p[1] for p in pts[k:k + n]]).reshape(len(idx1), len(idx2)) / tu
+            tables[(m.cell, a.pin, a.output, a.edge)] = (d, s)
+            k += n
+    for m in models:
+        lib.groups.append(cell_group(kit, corner, m, leakage.get(m.cell), tables, idx1, idx2, cu, pu))
+    return write(lib) + "\n"
+
+
+def _table(kind: str, values: np.ndarray, idx1, idx2) -> Group:
+    return Group(kind, ["ifstac_delay"], [complex_("index_1", row(idx1)), complex_("index_2", row(idx2)),
+                                          complex_("values", *[row(r) for r in values])])
+
+
+def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> Group:
+    logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, m.cell)
+    cell = load_cell(kit, m.cell)
+    g = Group("cell", [m.cell])
+    g.attrs.append(simple("area", lef_area(kit, m.cell)))
+    st = storage(logic)
+    gate = "GCLK" in logic.outputs
+    if gate:
+        g.attrs.append(quoted("clock_gating_integrated_cell", "latch_posedge_precontrol"))
+    if leak:
+        g.attrs.append(simple("cell_leakage_power", float(np.mean([s.leakage for s in leak.states])) / pu))
+        for s in leak.states:
+            g.groups.append(Group("leakage_power", [], [simple("value", s.leakage / pu), quoted("when", s.when)]))
+    for p in (cell.power, cell.ground):
+        g.groups.append(Group("pg_pin", [p], [simple("voltage_name", p),
+                                              simple("pg_type", "primary_power" if p == cell.power else "primary_ground")]))
+    regs = {}
+    if st:
+        regs = {st["reg"]: "IQ"}
+        if st["kind"] == "ff":
+            ff = Group("ff", ["IQ", "IQN"], [quoted("next_state", st["data"]), quoted("clocked_on", st["clock"])])
+            for key in ("clear", "preset"):
+                if st[key]:
+                    ff.attrs.append(quoted(key, st[key]))
+            if st["clear"] and st["preset"]:
+                both = {p: 1 for p in logic.inputs}
+                for p in logic.inputs:
+                    if cell.role(p) in ("reset", "set"):
+                        both[p] = 0
+                val = logic.settle(both, {st["reg"]: 0})[st["reg"]]
+                ff.attrs += [simple("clear_preset_var1", "H" if val else "L"),
+                             simple("clear_preset_var2", "L" if val else "H")]
+            g.groups.append(ff)
+        elif not gate:
+            lt = Group("latch", ["IQ", "IQN"], [quoted("enable", st["clock"]), quoted("data_in", st["data"])])
+            if st["clear"]:
+                lt.attrs.append(quoted("clear", st["clear"]))
+            g.groups.append(lt)
+        else:
+            ins = [p for p in logic.inputs]
+            rows = []
+            for bits in __import__("itertools").product((0, 1), repeat=len(ins)):
+                vec = dict(zip(ins, bits))
+                env = logic.evaluate(vec, {st["reg"]: 0})
+                inst = next(i for i in logic.instances if i.out == st["reg"])
+                udp = logic.udps[inst.kind]
+                ports = dict(zip(udp.inputs, inst.ins))
+                en, d = env[ports["clk"]], env[ports["d"]]
+                rows.append(" ".join("H" if b else "L" for b in bits) + " : - : " + (("H" if d else "L") if en else "N"))
+            regs = {st["reg"]: "int_GATE"}
+            g.groups.append(Group("statetable", [q(" ".join(ins)), q("int_GATE")],
+                                  [simple("table", q(", ".join(rows)))]))
+            g.groups.append(Group("pin", ["int_GATE"], [simple("direction", "internal"),
+                                                         simple("internal_node", q("int_GATE"))]))
+    for p in logic.inputs:
+        recs = [r for r in m.receivers if r.pin == p]
+        pg = Group("pin", [p], [simple("direction", "input"),
+                                simple("related_power_pin", cell.power), simple("related_ground_pin", cell.ground),
+                                simple("capacitance", max(r.cap for r in recs) / cu),
+                                simple("rise_capacitance", max(r.cap for r in recs if r.edge == "rise") / cu),
+                                simple("fall_capacitance", max(r.cap for r in recs if r.edge == "fall") / cu)])
+        if cell.role(p) in ("clock", "gate"):
+            pg.attrs.append(simple("clock", "true"))
+        if gate:
+            tag = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
+                   "scan_enable": "clock_gate_test_pin"}.get(cell.role(p))
+            if tag:
+                pg.attrs.append(simple(tag, "true"))
+        g.groups.append(pg)
+    for o in logic.outputs:
+        fn = liberty_expr(logic, o, regs)
+        fn = "IQN" if fn == "!IQ" else fn
+        og = Group("pin", [o], [simple("direction", "output"), simple("related_power_pin", cell.power),
+                                simple("related_ground_pin", cell.ground)])
+        if gate:
+            og.attrs += [quoted("state_function", fn), simple("clock_gate_out_pin", "true")]
+        else:
+            og.attrs.append(quoted("function", fn))
+        arcs = [a for a in m.arcs if a.output == o]
+        for key in sorted({(a.pin, a.timing_type) for a in arcs}):
+            grp = [a for a in arcs if (a.pin, a.timing_type) == key]
+            tg = Group("timing", [], [quoted("related_pin", key[0]), simple("timing_sense", _sense(grp)),
+                                      simple("timing_type", key[1])])
+            for a in sorted(grp, key=lambda a: a.edge != "rise"):
+                d, s = tables[(m.cell, a.pin, a.output, a.edge)]
+                tg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
+                tg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
+            og.groups.append(tg)
+        g.groups.append(og)
+    return g
+
+
+def write_library(path: Path, text: str) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)

@@ -24,7 +24,8 @@ conditions) and, later, as a comparison target.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
-| `ifstac path`, `emit` | not yet written (issues 5-6) |
+| `ifstac emit --lib [--cells] [--out DIR] [--compare] [--report MD]` | in part (issue 5): see below |
+| `ifstac path` | not yet written (issue 6) |
 
 ### `ifstac worst`
 
@@ -169,6 +170,33 @@ opposite stored state), `miller-x1000` (output Miller x1000),
 `pulldown-l2x` (sg13g2_dfrbpq_2 built from a run-time netlist copy whose Q
 pull-down has twice the length; checked against the kit netlist). A model
 that gives no output edge at all is reported as `no edge`, an unbounded error.
+
+### `ifstac emit --lib` (in part)
+
+Writes `OUT/ifstac_<corner>.lib` (default `build/lib`) for the six sequential
+cells and sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1, from their CSMs. The
+header's units, thresholds, slew derate, `nom_*`, operating conditions and the
+delay template's index values are read from the kit's shipped file of the
+corner, with `voltage_map` for VDD and VSS. Per cell: area from the kit's LEF;
+`pg_pin`s; pins with `capacitance`/`rise_capacitance`/`fall_capacitance` from
+the receivers' C(V), `clock : true`, related power and ground pins; `ff`
+(with `clear_preset_var1/2` where a cell has both, from the model's own
+answer), `latch`, or for the clock gate `clock_gating_integrated_cell`,
+`statetable`, the internal node and the `clock_gate_*_pin` attributes; the
+function from the kit's Verilog model; `leakage_power` per stable state with
+the `when` of `worst` and `cell_leakage_power`; one `timing` group per related
+pin and `timing_type` (`rising_edge`, `clear`/`preset` swapped on a
+complementary output, `falling_edge`, `combinational`) whose `cell_rise`,
+`cell_fall`, `rise_transition`, `fall_transition` come from integrating the CSM
+over the template's 7 transitions x 7 loads. Attributes are written in a fixed
+order with fixed precision; a test checks that two runs write the same bytes.
+A one-cell sample is `samples/ifstac_typ_sg13g2_dfrbp_1.lib`.
+
+`--compare` has OpenSTA read it (`ifstac/sta/read_lib.tcl`: no warning) and
+time every arc with `report_dcalc` (`ifstac/sta/dcalc.tcl`) with it and with
+the shipped file: `reports/emit_typ.md`. Not yet written: the constraint tables
+(setup/hold/recovery/removal/min_pulse_width by bisection), internal_power,
+`test_cell`, SDF, and the Yosys/iverilog check.
 
 ### Corners
 
