@@ -14,10 +14,13 @@ from ifstac.sta.compare import read_warnings, run_dcalc
 @pytest.fixture(scope="module")
 def emitted(build_dir, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_dfrbp_1",
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", CELLS,
                         "--out", str(out), "--build", str(build_dir)], capture_output=True, text=True, timeout=1800)
     assert r.returncode == 0, r.stderr
     return out / "ifstac_typ.lib"
+
+
+CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"
 
 
 def test_opensta_reads_it_without_warnings(emitted):
@@ -47,7 +50,7 @@ def test_cell_contents(emitted):
 
 
 def test_deterministic(emitted, build_dir, tmp_path):
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_dfrbp_1",
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", CELLS,
                         "--out", str(tmp_path), "--build", str(build_dir)], capture_output=True, text=True,
                        timeout=1800)
     assert r.returncode == 0, r.stderr
@@ -64,3 +67,14 @@ def test_report_dcalc_against_shipped(emitted, typ):
     assert len(common) == len(mine) == 5 * 4         # 5 arc edges x 2 slews x 2 loads
     err = np.array([(mine[k][0] - ship[k][0]) / ship[k][0] for k in common])
     assert np.median(np.abs(err)) <= 0.25
+
+
+def test_yosys_maps_counters_and_they_simulate_alike(kit, emitted):
+    from ifstac.synth.check import check
+    res = check(kit, emitted, Path(__file__).resolve().parent.parent / "cases" / "counters.v")
+    assert [r.design for r in res] == ["counter_rst", "counter_en"]
+    for r in res:
+        assert r.cells.get("sg13g2_dfrbp_1") == 4          # the four flops with their asynchronous reset
+        assert r.mismatches == 0
+        assert r.changes > 50                               # the counters did count: the check is not vacuous
+    assert res[1].cells.get("sg13g2_mux2_1", 0) + res[1].cells.get("sg13g2_nand2_1", 0) > 0

@@ -1,0 +1,1 @@
+"""Yosys mapping with an emitted Liberty, checked by simulation."""
