@@ -172,6 +172,9 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> G
                 ff.attrs += [simple("clear_preset_var1", "H" if val else "L"),
                              simple("clear_preset_var2", "L" if val else "H")]
             g.groups.append(ff)
+            scan = {p: cell.role(p) for p in logic.inputs if cell.role(p) in ("scan_enable", "scan_data")}
+            if scan:
+                g.groups.append(test_cell(logic, cell, ff, scan))
         elif not gate:
             lt = Group("latch", ["IQ", "IQN"], [quoted("enable", st["clock"]), quoted("data_in", st["data"])])
             if st["clear"]:
@@ -229,6 +232,28 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> G
             og.groups.append(tg)
         g.groups.append(og)
     return g
+
+
+def test_cell(logic, cell, ff: Group, scan: dict) -> Group:
+    """The scan flop's test_cell: its non-scan behaviour (scan enable tied off) and the
+    scan pins' signal types."""
+    sce = next(p for p, r in scan.items() if r == "scan_enable")
+    st = storage(logic, consts={sce: 0})
+    tff = Group("ff", ["IQ", "IQN"], [quoted("next_state", st["data"])] +
+                [a for a in ff.attrs if a.name != "next_state"])
+    tc = Group("test_cell", [])
+    for p in logic.inputs:
+        pg = Group("pin", [p], [simple("direction", "input")])
+        if p in scan:
+            pg.attrs.append(simple("signal_type", "test_scan_enable" if scan[p] == "scan_enable" else "test_scan_in"))
+        tc.groups.append(pg)
+    tc.groups.append(tff)
+    for o in logic.outputs:
+        fn = liberty_expr(logic, o, {st["reg"]: "IQ"})
+        neg = fn == "!IQ"
+        tc.groups.append(Group("pin", [o], [simple("direction", "output"), quoted("function", "IQN" if neg else fn),
+                                            simple("signal_type", "test_scan_out_inverted" if neg else "test_scan_out")]))
+    return tc
 
 
 def write_library(path: Path, text: str) -> None:

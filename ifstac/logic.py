@@ -268,13 +268,16 @@ def read_cell_logic(verilog: Path, udp_file: Path, cell: str) -> CellLogic:
     return CellLogic(cell, inputs, outputs, instances, udps, regs)
 
 
-def liberty_expr(logic: CellLogic, net: str, regs: dict[str, str]) -> str:
+def liberty_expr(logic: CellLogic, net: str, regs: dict[str, str], consts: dict[str, int] | None = None) -> str:
     """A Liberty boolean expression of `net` in the cell's pins (and stored states, named
-    by `regs`), from the model's gates: not -> !, and -> &, or -> |, ihp_mux2 -> a mux."""
-    if net in logic.inputs:
-        return net
-    if net.startswith("delayed_") and net[8:] in logic.inputs:
-        return net[8:]
+    by `regs`), from the model's gates: not -> !, and -> &, or -> |, ihp_mux2 -> a mux.
+    consts: pins tied to 0/1 (a mux whose select is tied reduces to one input)."""
+    consts = consts or {}
+    pin = net[8:] if net.startswith("delayed_") and net[8:] in logic.inputs else net
+    if pin in consts:
+        return str(consts[pin])
+    if pin in logic.inputs:
+        return pin
     if net in regs:
         return regs[net]
     if net in ("0", "1'b0"):
@@ -284,7 +287,7 @@ def liberty_expr(logic: CellLogic, net: str, regs: dict[str, str]) -> str:
     inst = next((i for i in logic.instances if i.out == net), None)
     if inst is None:
         raise KitError(f"{logic.name}: net {net} has no driver in the Verilog model")
-    args = [liberty_expr(logic, n, regs) for n in inst.ins]
+    args = [liberty_expr(logic, n, regs, consts) for n in inst.ins]
     wrap = lambda e: e if e.replace("!", "").replace("_", "").isalnum() else f"({e})"
     if inst.kind == "buf":
         return args[0]
@@ -298,11 +301,13 @@ def liberty_expr(logic: CellLogic, net: str, regs: dict[str, str]) -> str:
         return "!(" + op.join(wrap(a) for a in args) + ")"
     if inst.kind == "ihp_mux2":
         a, b, s = (wrap(x) for x in args)
+        if s in ("0", "1"):
+            return a if s == "0" else b
         return f"({a}&!{s})|({b}&{s})"
     raise KitError(f"{logic.name}: cannot write {inst.kind} as a Liberty expression")
 
 
-def storage(logic: CellLogic) -> dict | None:
+def storage(logic: CellLogic, consts: dict[str, int] | None = None) -> dict | None:
     """The cell's storage element for Liberty: kind ('ff' or 'latch') and its pins'
     expressions, read from the sequential UDP's port names (clk, d, r, s)."""
     seq = [i for i in logic.instances if i.kind in logic.udps and logic.udps[i.kind].sequential]
@@ -314,7 +319,7 @@ def storage(logic: CellLogic) -> dict | None:
     udp = logic.udps[inst.kind]
     regs = {inst.out: "IQ"}
     ports = dict(zip(udp.inputs, inst.ins))
-    e = {k: liberty_expr(logic, ports[k], regs) for k in ("clk", "d", "r", "s") if k in ports}
+    e = {k: liberty_expr(logic, ports[k], regs, consts) for k in ("clk", "d", "r", "s") if k in ports}
     kind = "latch" if "latch" in udp.name else "ff"
     return {"kind": kind, "clock": e["clk"], "data": e["d"],
             "clear": e.get("r"), "preset": e.get("s"), "udp": udp.name, "reg": inst.out}

@@ -186,7 +186,9 @@ answer), `latch`, or for the clock gate `clock_gating_integrated_cell`,
 function from the kit's Verilog model; `leakage_power` per stable state with
 the `when` of `worst` and `cell_leakage_power`; one `timing` group per related
 pin and `timing_type` (`rising_edge`, `clear`/`preset` swapped on a
-complementary output, `falling_edge`, `combinational`) whose `cell_rise`,
+complementary output, `falling_edge`, `combinational`), a `test_cell` for the
+scan flops (their behaviour with scan enable tied off, `signal_type` on the scan
+pins and outputs), and timing groups whose `cell_rise`,
 `cell_fall`, `rise_transition`, `fall_transition` come from integrating the CSM
 over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
@@ -194,9 +196,13 @@ A one-cell sample is `samples/ifstac_typ_sg13g2_dfrbp_1.lib`.
 
 `--compare` has OpenSTA read it (`ifstac/sta/read_lib.tcl`: no warning) and
 time every arc with `report_dcalc` (`ifstac/sta/dcalc.tcl`) with it and with
-the shipped file: `reports/emit_typ.md`. Not yet written: the constraint tables
-(setup/hold/recovery/removal/min_pulse_width by bisection), internal_power,
-`test_cell`, SDF, and the Yosys/iverilog check.
+the shipped file, then maps two counters (`tests/cases/counters.v`, one with
+an enable in front of the flops) with Yosys `dfflibmap -liberty` and
+`abc -liberty` against it and simulates RTL and mapped netlist side by side in
+Icarus Verilog (`ifstac/synth/`): `reports/emit_typ.md`. ABC needs a buffer in
+the library, so sg13g2_buf_1 is among the default cells. Not yet written: the
+constraint tables (setup/hold/recovery/removal/min_pulse_width by bisection),
+internal_power, SDF.
 
 ### Corners
 
