@@ -13,7 +13,7 @@ Ifstac is a delay calculator for the IHP SG13G2 sequential cells (flip-flops,
 scan flops, latches, clock gates). Every number it reports comes from its own
 ngspice runs on the kit's transistor netlists; the kit's shipped Liberty files
 are read only for their header (thresholds, slew derate, units, operating
-conditions) and, later, as a comparison target.
+conditions) and as the comparison target of `emit --compare`.
 
 ## What works today
 
@@ -228,19 +228,26 @@ missing kit or ngspice) gives one line on stderr and a non-zero exit.
 
 ```
 ifstac/
-  units.py      SPICE suffixes, parsed and printed here only
-  kit.py        kit paths, corners from cornerMOSlv.lib + Liberty operating_conditions
-  cells.py      subckts of sg13g2_stdcell.spice: ports, transistors, pin roles
-  logic.py      the kit's Verilog models and UDP tables, evaluated
-  liberty/      lark grammar and reader (whole files and the header alone)
-  decks/        transition.sp, leakage.sp and the renderer
-  sim.py        ngspice runner: folder per deck, cache, pool, timeout, errors
-  measure.py    crossings, transition times, integrals
-  worst.py      state enumeration, transition decks, leakage
-  cli.py        the command line
-bench/          bench_worst.py (1 job vs all cores), report_worst.py
-reports/        short committed reports
-tests/unit      pure tests;  tests/sim  tests that run ngspice (small)
+  units.py       SPICE suffixes, parsed and printed here only
+  kit.py         kit paths, corners from cornerMOSlv.lib + Liberty operating_conditions
+  cells.py       subckts of sg13g2_stdcell.spice: ports, transistors, pin roles, run-time copies
+  logic.py       the kit's Verilog models and UDP tables, evaluated; Liberty expressions
+  structure.py   channel-connected stages, Vint, the chain of an arc
+  liberty/       lark grammar, reader (whole files and the header alone), writer
+  decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp and the renderer
+  sim.py         ngspice runner: folder per deck, cache, pool, timeout, errors
+  measure.py     crossings, transition times, integrals, arc timing
+  worst.py       state enumeration, transition decks, leakage
+  csm/           arcs, direct decks, stage tables and capacitance fit, model file, build
+  dcalc/csm.py   the CSM integrator
+  cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
+  waveform.py    waveform CSV files;  plots.py  figures
+  emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
+  cli.py         the command line
+bench/           benchmarks and report scripts
+reports/         short committed reports (and figures/)
+samples/         a one-cell emitted Liberty
+tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys (small);  tests/cases
 ```
 
 ## Reports
