@@ -266,7 +266,7 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 | script | what | result |
 |---|---|---|
 | `bench_worst.py` | `worst` on sg13g2_dfrbp_1, 96 ngspice runs | 97.6 s with 1 job, 13.3 s with 8: 7.3x |
-| `bench_build.py` | `build` of the six cells at typ | see `build/bench_build.log`; figures below |
+| `bench_build.py` | `build` of the six cells at typ, 521 ngspice runs | 1565 s with 1 job, 208 s with 8: 7.5x (other work shared the machine during both runs, so both are upper bounds) |
 | `bench_calc.py` | `calc` per waveform vs the direct ngspice transient of the same case (sg13g2_dfrbp_1 CLK->Q, pi load, 8 waveforms) | median 0.145 s vs 1.12 s: 7.7x |
 | `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
 
