@@ -404,7 +404,6 @@ def cmd_emit(args) -> int:
     from .sta.compare import read_warnings, run_dcalc
     warns = read_warnings(out)
     print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
-    logic = {c: load_cell(kit, c) for c in cells}
     from .logic import read_cell_logic
     pins = {}
     for c in cells:

@@ -14,6 +14,7 @@ internal_power, SDF (issue 5).
 """
 from __future__ import annotations
 
+import itertools
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -181,9 +182,9 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> G
                 lt.attrs.append(quoted("clear", st["clear"]))
             g.groups.append(lt)
         else:
-            ins = [p for p in logic.inputs]
+            ins = list(logic.inputs)
             rows = []
-            for bits in __import__("itertools").product((0, 1), repeat=len(ins)):
+            for bits in itertools.product((0, 1), repeat=len(ins)):
                 vec = dict(zip(ins, bits))
                 env = logic.evaluate(vec, {st["reg"]: 0})
                 inst = next(i for i in logic.instances if i.out == st["reg"])
