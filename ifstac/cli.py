@@ -206,7 +206,7 @@ def cmd_build(args) -> int:
             tabs = ", ".join(f"I({','.join(s.inputs + [s.node])}) {'x'.join(str(len(x)) for x in s.table.axes)}"
                              for s in a.stages)
             print(f"  {a.pin}:{a.output}:{a.edge:<4} {a.timing_type:<13} {chain}; tables {tabs}; "
-                  f"output I({a.vint},{a.output}) {'x'.join(str(len(x)) for x in a.out_table.axes)}, "
+                  f"output I({','.join(a.out_table.names)}) {'x'.join(str(len(x)) for x in a.out_table.axes)}, "
                   f"Cm {eng(a.out_miller, 'F')}")
         pins = sorted({r.pin for r in m.receivers})
         print("  receivers: " + ", ".join(f"{p} {eng(m.pin_cap(p), 'F')}" for p in pins))
@@ -234,7 +234,7 @@ def cmd_show(args) -> int:
                   f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in s.cap)} fF; Miller "
                   + ", ".join(f"{k} {v * 1e15:.2f} fF" for k, v in s.miller.items())
                   + f"; fit residual {a.fit_rms.get(s.node, float('nan')):.1%}")
-        print(f"  output     I({a.vint}, {a.output}) grid {'x'.join(str(len(x)) for x in a.out_table.axes)}; "
+        print(f"  output     I({', '.join(a.out_table.names)}) grid {'x'.join(str(len(x)) for x in a.out_table.axes)}; "
               f"C(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_cap)} fF; Miller(V) {', '.join(f'{c * 1e15:.2f}' for c in a.out_miller_v)} fF; "
               f"fit residual {a.fit_rms.get(a.output, float('nan')):.1%}")
         print(f"  from {len(a.decks)} decks, e.g. {a.decks[0]}")

@@ -43,7 +43,7 @@ def plot_arc(model, path: Path) -> Path:
     for ax, s in zip(axes[0], stages):
         extra = f" ({s.inputs[1]} at its top)" if len(s.inputs) > 1 else ""
         family(ax, s.table, f"stage {s.node}: I({', '.join(s.inputs)}, {s.node}){extra}")
-    family(axes[0][-1], model.out_table, f"output {model.output}: I({model.vint}, {model.output})")
+    family(axes[0][-1], model.out_table, f"output {model.output}: I({', '.join(model.out_table.names)})")
     fig.suptitle(f"{model.cell} {model.pin}->{model.output} {model.edge}")
     return _save(fig, path)
 

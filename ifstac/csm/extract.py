@@ -65,7 +65,7 @@ class ArcModel:
     state: dict                       # the previous state's pins and outputs
     vint: str
     stages: list[Stage]               # chain nodes in order, the last is vint
-    out_table: Table                  # I(vint, vout) into the output node
+    out_table: Table                  # I(vint[, stack node], vout) into the output node
     out_cap: list[float]              # output's own C(V) at knots
     out_miller: float                 # Cm vint -> output, mean over the knots (F)
     v0: dict                          # node voltages before the edge
@@ -210,8 +210,15 @@ class ArcBuilder:
         arc, b = self.arc, self.b
         self.v0, self.v1, self.switching = self.read_state(state_result)
         vint = driver_input(self.cell, arc.output, self.switching, arc.pin)
-        if vint == arc.pin:               # the pin drives the output stage itself (an inverter)
+        self.out_inputs = [vint]
+        if vint == arc.pin:               # the pin drives the output stage itself (an inverter, a NAND)
             nodes, self.ins = [], {}
+            stack = sorted(n for n in ccc_nodes(self.cell, arc.output)
+                           if n in self.switching and n in self.cell.internal_nets)
+            if len(stack) == 1:           # a NAND's node between its series transistors: its charge
+                nodes = stack             # shapes the edge, so it is a stage, and an axis of the output's
+                self.ins = {stack[0]: [arc.pin, arc.output]}
+                self.out_inputs = [vint, stack[0]]
         else:
             nodes, self.ins = arc_chain(self.cell, arc.pin, vint, self.switching)
         self.vint, self.chain_nodes = vint, nodes
@@ -221,7 +228,7 @@ class ArcBuilder:
         for p in b.logic.inputs:
             v1p[p] = pins_after[p] * self.vdd
         self.tables = [self.table_deck(n, self.ins[n], v1p, pins_after) for n in nodes]
-        self.tables.append(self.table_deck(arc.output, [vint], v1p, pins_after))
+        self.tables.append(self.table_deck(arc.output, self.out_inputs, v1p, pins_after))
         self.train = self.train_decks()
         return self.tables + [d for d, _, _ in self.train]
 
@@ -231,7 +238,7 @@ class ArcBuilder:
         self.decks += [str(r.deck) for r in results]
         stages = [Stage(n, self.ins[n], self.read_table(r, n, self.ins[n]), deck=str(r.deck))
                   for n, r in zip(nodes, tab_res)]
-        out_table = self.read_table(tab_res[-1], arc.output, [self.vint])
+        out_table = self.read_table(tab_res[-1], arc.output, self.out_inputs)
         model = ArcModel(b.cell.name, b.corner.name, arc.pin, arc.output, arc.edge, arc.pin_edge, arc.timing_type,
                          self.vdd, {**b.vec(arc.state), **{o: int(v0[o] > self.vdd / 2) for o in b.logic.outputs}},
                          self.vint, stages, out_table, [], 0.0,
@@ -282,7 +289,8 @@ def fit_caps(model: ArcModel, waves) -> None:
             if s:
                 i_tab = s.table.many(np.column_stack([volt[k] for k in s.inputs + [node]]))
             else:
-                i_tab = model.out_table.many(np.column_stack([volt[model.vint], volt[node]])) - cload * dv[node]
+                axes = [volt[k] for k in model.out_table.names[:-1]] + [volt[node]]
+                i_tab = model.out_table.many(np.column_stack(axes)) - cload * dv[node]
             a = [hat(volt[node], knots) * dv[node][:, None]]
             if s:
                 a += [(dv[node] - dv[k])[:, None] for k in neigh]

@@ -85,6 +85,7 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         Mc[:, ip] -= pin_miller            # the pin is a node now: its Miller current is on the left
         pin_miller = np.zeros(n_state)
     caps = [np.array(s.cap) for s in stages] + [np.array(model.out_cap)]
+    out_axes = model.out_table.names[:-1]      # vint, and a NAND's stack node where it has one
 
     def rhs(t, x):
         vin = x[ip] if drive else w(t)
@@ -94,7 +95,7 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         f = np.zeros(n_state)
         for s in stages:
             f[idx[s.node]] = s.table(*[val[k] for k in s.inputs], val[s.node])
-        f[io] = model.out_table(val[model.vint], val[out])
+        f[io] = model.out_table(*[val[k] for k in out_axes], val[out])
         if pi:
             ir = (x[io] - x[len(names)]) / load.r
             f[io] -= ir

@@ -110,3 +110,15 @@ def test_calc_through_a_driver_resistance(kit, typ, runner, build_dir, built):
     # the pin lags the source: its 50% crossing is later than the source's
     ideal, _ = calc(am, m.thresholds, t + t_edge, v, ld)
     assert got.t_in > ideal.t_in + 1e-12
+
+
+def test_nand_stack_node(kit, typ, runner, build_dir):
+    """sg13g2_nand2_1's B drives the bottom of the stack: the node between the series
+    transistors is a stage and an axis of the output table, and B's arcs hold the bar."""
+    (path,) = build_cells(kit, typ, ["sg13g2_nand2_1"], runner, build_dir)
+    from ifstac.csm.model import load
+    m = load(path)
+    assert m.arc("B", "Y", "fall").out_table.names == ["B", "net1", "Y"]
+    assert m.arc("A", "Y", "fall").out_table.names == ["A", "Y"]
+    pts = validate(kit, typ, ["sg13g2_nand2_1"], runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
+    assert not failures(pts), failures(pts)

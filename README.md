@@ -101,7 +101,10 @@ itself a current-source stage:
    edge `CLK -> CLKb, net5 -> CLKbb -> net6 -> int_GATE` (the latch reopening
    while GCLK falls). Vint's own switching stack node (between the NAND's series
    transistors in sg13g2_slgcp_1) joins too where the tables stay within three
-   axes. Each node's stage inputs are the chain nodes that gate it (forward
+   axes. Where the pin drives the output stage itself (an inverter, a NAND), a
+   switching stack node of that stage becomes a stage of its own and an axis of
+   the output table: I(B, net1, Y) for sg13g2_nand2_1's B, whose error this
+   took from 10.5% to 3.1% in a small validation. Each node's stage inputs are the chain nodes that gate it (forward
    first, then channel neighbours, then feedback), at most two. Leaving the
    keepers and the reopening latch out, as a first version did, cost up to 48%
    (clock gate, falling) and 37% (latch reset) in validation.

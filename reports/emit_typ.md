@@ -33,8 +33,8 @@
 | sg13g2_mux2_1 S->X rise | 9 | -1.1% | -3.4% | -2.1% |
 | sg13g2_nand2_1 A->Y fall | 9 | -1.7% | +8.8% | -1.4% |
 | sg13g2_nand2_1 A->Y rise | 9 | -2.1% | -7.7% | -2.6% |
-| sg13g2_nand2_1 B->Y fall | 9 | -2.0% | +8.5% | -0.5% |
-| sg13g2_nand2_1 B->Y rise | 9 | -2.0% | +9.9% | -2.1% |
+| sg13g2_nand2_1 B->Y fall | 9 | -1.0% | +7.5% | -1.9% |
+| sg13g2_nand2_1 B->Y rise | 9 | -1.8% | +7.9% | -3.2% |
 | sg13g2_sdfbbp_1 CLK->Q fall | 9 | -4.0% | -6.2% | -1.3% |
 | sg13g2_sdfbbp_1 CLK->Q rise | 9 | -5.8% | -8.9% | -0.9% |
 | sg13g2_sdfbbp_1 CLK->Q_N fall | 9 | -7.0% | -9.2% | -2.6% |
