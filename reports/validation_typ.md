@@ -2,7 +2,7 @@
 
 CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (2 ps print step), 1920 cases: 30 arcs of 6 cells x 8 waveforms in each of 4 families x 2 loads (1 fF to 100 fF and pi sections, in turn). Errors are (CSM - SPICE) / SPICE; the bar is 5% on every point, for delay and for output slew. Corner typ: mos_tt, 1.2 V, 25 C.
 
-**Result: PASS.** Worst delay error 3.84%, worst slew error 4.17%; median 0.43% / 0.18%. This run: 0 ngspice runs and 1920 decks reused from the cache, 1.1 min.
+**Result: PASS.** Worst delay error 3.84%, worst slew error 4.17%; median 0.43% / 0.18%. This run: 0 ngspice runs and 1920 decks reused from the cache, 1.2 min.
 
 Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; `plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.
 
