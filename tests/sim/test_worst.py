@@ -116,9 +116,11 @@ def test_thresholds_from_header_change_measurements(kit, typ, tmp_path):
         assert 1.25 < ratio < 1.8, (pin, ratio)
 
 
-def test_cli_json(kit, build_dir):
+def test_cli_json(kit, build_dir, tmp_path):
+    csv_path = tmp_path / "worst.csv"
     out = subprocess.run([sys.executable, "-m", "ifstac.cli", "worst", "--cell", "sg13g2_dfrbp_1", "--json",
-                          "--build", str(build_dir)], capture_output=True, text=True, timeout=900)
+                          "--csv", str(csv_path), "--build", str(build_dir)], capture_output=True, text=True,
+                         timeout=900)
     assert out.returncode == 0, out.stderr
     d = json.loads(out.stdout)
     assert d["counts"]["stable_states"] == 12 and d["counts"]["transitions"] == 84
@@ -126,3 +128,9 @@ def test_cli_json(kit, build_dir):
     sw = [t for t in d["transitions"] if t["switches"]]
     assert all(set(s) >= {"pin", "delay", "slew"} for t in sw for s in t["switches"])
     assert all("energy" in t for t in d["transitions"])
+    # the CSV: one row per transition and switching output (a quiet transition has one row)
+    import csv
+    rows = list(csv.DictReader(csv_path.open()))
+    assert len(rows) == sum(max(1, len(t["switches"])) for t in d["transitions"])
+    q_rows = [r for r in rows if r["pin"] == "Q"]
+    assert q_rows and all(float(r["delay_s"]) > 0 and float(r["slew_s"]) > 0 for r in q_rows)
