@@ -163,7 +163,11 @@ class Runner:
             from tqdm import tqdm
             bar = tqdm(total=len(decks), desc=desc, unit="deck", file=sys.stderr, leave=False)
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futs = {pool.submit(self.run, dk): i for i, dk in enumerate(decks)}
+            # the same deck twice in a batch is run once (two runs would share its folder)
+            first: dict[Path, int] = {}
+            for i, dk in enumerate(decks):
+                first.setdefault(self.folder(dk), i)
+            futs = {pool.submit(self.run, decks[i]): i for i in first.values()}
             try:
                 for f in as_completed(futs):
                     results[futs[f]] = f.result()
@@ -176,6 +180,9 @@ class Runner:
             finally:
                 if bar:
                     bar.close()
+        for i, dk in enumerate(decks):
+            if results[i] is None:
+                results[i] = results[first[self.folder(dk)]]
         return results  # type: ignore[return-value]
 
 

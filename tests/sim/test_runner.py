@@ -22,6 +22,9 @@ def test_measure_and_cache(kit, tmp_path):
     assert res.measures["tmid"] == pytest.approx(5e-12 + 100e-12 * 0.6931, abs=1.5e-12)
     again = r.run_all([Deck("rc_step", RC, measures=["tmid"])])
     assert again[0].cached and r.runs == 1 and r.hits == 1
+    # the same new deck twice in one batch runs once and answers both
+    twice = r.run_all([Deck("rc_step2", RC.replace("100f", "50f"), measures=["tmid"])] * 2)
+    assert r.runs == 2 and twice[0].measures == twice[1].measures
     assert (res.deck.parent / ".spiceinit").is_file()
 
 
