@@ -99,6 +99,16 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
+def _cell_list(text: str | None, default: list[str]) -> list[str]:
+    """A comma-separated --cells value, blanks dropped; `default` when absent."""
+    if text is None:
+        return default
+    cells = [c.strip() for c in text.split(",") if c.strip()]
+    if not cells:
+        raise InputError("--cells: expected one or more cell names")
+    return cells
+
+
 def _write_atomic(path: Path, text: str) -> None:
     path = Path(path)
     tmp = path.with_name(path.name + ".tmp")
@@ -190,9 +200,7 @@ def cmd_build(args) -> int:
     from .sim import Runner
     kit = Kit()
     corner = kit.corner(args.corner)
-    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
-    if not cells:
-        raise InputError("--cells: expected one or more cell names")
+    cells = _cell_list(args.cells, [])
     from .cells import load_cell
     for c in cells:
         load_cell(kit, c)           # unknown cells fail before anything runs
@@ -326,8 +334,7 @@ def cmd_validate(args) -> int:
         raise InputError("--per-family and --loads must be 1 or more")
     kit = Kit()
     corner = kit.corner(args.corner)
-    cells = [c for c in args.cells.split(",") if c] if args.cells else (
-        [FAULT_CELL[args.fault]] if args.fault else CELLS)
+    cells = _cell_list(args.cells, [FAULT_CELL[args.fault]] if args.fault else CELLS)
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
     t0 = time.perf_counter()
     pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
@@ -390,7 +397,7 @@ def cmd_emit(args) -> int:
     from .worst import run_worst
     kit = Kit()
     corner = kit.corner(args.corner)
-    cells = [c for c in args.cells.split(",") if c] if args.cells else EMIT_CELLS
+    cells = _cell_list(args.cells, EMIT_CELLS)
     for c in cells:
         load_cell(kit, c)
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
