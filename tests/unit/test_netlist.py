@@ -1,0 +1,141 @@
+"""Structural Verilog reader: case netlists, path enumeration and errors."""
+from pathlib import Path
+
+import pytest
+
+from ifstac.errors import InputError
+from ifstac.netlist import read_netlist, timing_paths
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+CELLS = {
+    "sg13g2_dfrbp_1": (["CLK", "D", "RESET_B"], ["Q", "Q_N"]),
+    "sg13g2_inv_1": (["A"], ["Y"]),
+    "sg13g2_nand2_1": (["A", "B"], ["Y"]),
+    "sg13g2_mux2_1": (["A0", "A1", "S"], ["X"]),
+}
+SEQ = {"sg13g2_dfrbp_1"}
+CLK = {"sg13g2_dfrbp_1": "CLK"}
+DATA = {"sg13g2_dfrbp_1": ["D"]}
+
+
+def _read(path, **kw):
+    return read_netlist(path, CELLS, sequential=SEQ, **kw)
+
+
+def _paths(name):
+    nl = _read(CASES / f"{name}.v")
+    return nl, timing_paths(nl, SEQ, CLK, DATA)
+
+
+def test_pipe4_paths_and_ports():
+    nl, paths = _paths("pipe4")
+    assert nl.name == "pipe4"
+    assert nl.inputs == ["clk", "rst_n", "din", "sel"] and nl.outputs == ["dout"]
+    assert [p.name for p in paths] == [
+        "ff0/CLK->ff1/D via u1,u2",
+        "ff1/CLK->ff2/D via u3",
+        "ff2/CLK->ff3/D via u4,u5,u6",
+    ]
+    p = paths[2]
+    assert p.start.name == "ff2" and p.start_pin == "Q" and p.end_pin == "D"
+    assert [(i.name, a, b) for i, a, b in p.stages] == [
+        ("u4", "A", "Y"), ("u5", "A", "Y"), ("u6", "A", "Y")]
+
+
+def test_pipe4_constants_aliases_and_unconnected():
+    nl, _ = _paths("pipe4")
+    by = {i.name: i for i in nl.instances}
+    assert by["u3"].conns["A1"] == "1'b0"       # via assign tie0 = 1'b0
+    assert by["u6"].conns["B"] == "1'b1"
+    assert "Q_N" not in by["ff0"].conns           # .Q_N() left open
+    assert nl.driver("tie0") is None and nl.driver("clk") is None
+    drv = nl.driver("dout")                       # assign dout = q3
+    assert drv is not None and (drv[0].name, drv[1]) == ("ff3", "Q")
+    assert [(i.name, p) for i, p in nl.loads("sel")] == [("u2", "B"), ("u3", "S")]
+    assert "n6" in nl.nets() and "1'b0" not in nl.nets()
+
+
+def test_reconv_paths():
+    nl, paths = _paths("reconv")
+    names = [p.name for p in paths]
+    assert len(paths) == 5
+    assert names[:2] == ["ffa/CLK->ffb/D via u1,u4", "ffa/CLK->ffb/D via u2,u3,u4"]
+    assert set(names[2:]) == {"ffa/CLK->ffc/D via u5", "ffb/CLK->ffc/D via u5",
+                              "ffc/CLK->ffa/D via u6"}
+    # deterministic
+    assert [p.name for p in timing_paths(nl, SEQ, CLK, DATA)] == names
+    # RESET_B as a constrained pin adds no paths (driven by a primary input)
+    more = timing_paths(nl, SEQ, CLK, {"sg13g2_dfrbp_1": ["D", "RESET_B"]})
+    assert len(more) == 5
+
+
+def test_top_selection_and_ansi(tmp_path):
+    f = tmp_path / "two.v"
+    f.write_text("module leaf (input a, output y);\n"
+                 "  sg13g2_inv_1 u (.A(a), .Y(y));\nendmodule\n"
+                 "module top (input wire a, output y);\n  wire m;\n"
+                 "  leaf l0 (.a(a), .y(m));\n  assign y = m;\nendmodule\n"
+                 "module other (input b, output z);\n  assign z = b;\nendmodule\n")
+    assert _read(f, top="leaf").instances[0].conns == {"A": "a", "Y": "y"}
+    # 'other' is the last module nobody instantiates; 'leaf' is instantiated
+    nl = _read(f)
+    assert nl.name == "other" and nl.driver("z") is None and nl.instances == []
+
+
+HEAD = "module m (a, b, y);\n  input a, b;\n  output y;\n  wire n1, n2;\n"
+BAD = {
+    # name: (body lines after HEAD -> line 5 is the first, expected line, text)
+    "syntax": ("  sg13g2_inv_1 u1 (.A(a) .Y(y));\n", 5, "expected"),
+    "unknown_cell": ("  sg13g2_inv_1 u0 (.A(a), .Y(n1));\n  sg13g2_foo_1 u1 (.A(n1), .Y(y));\n",
+                     6, "sg13g2_foo_1"),
+    "unknown_port": ("  sg13g2_inv_1 u1 (.A(a),\n    .Z(y));\n", 6, "'Z'"),
+    "open_input": ("  sg13g2_nand2_1 u1 (.A(a), .B(), .Y(y));\n", 5, "input pin B"),
+    "missing_input": ("  sg13g2_nand2_1 u1 (.A(a), .Y(y));\n", 5, "input pin B"),
+    "undeclared": ("  sg13g2_inv_1 u1 (.A(a), .Y(y));\n  sg13g2_inv_1 u2 (.A(nx), .Y(n1));\n",
+                   6, "'nx'"),
+    "two_drivers": ("  sg13g2_inv_1 u1 (.A(a), .Y(y));\n  sg13g2_inv_1 u2 (.A(b), .Y(y));\n",
+                    6, "one driver"),
+    "drives_input": ("  sg13g2_inv_1 u1 (.A(b), .Y(y));\n  sg13g2_inv_1 u2 (.A(y),\n .Y(a));\n",
+                     6, "one driver"),
+    "no_driver": ("  sg13g2_inv_1 u1 (.A(a), .Y(y));\n  sg13g2_inv_1 u2 (.A(n2), .Y(n1));\n",
+                  6, "a driver for net 'n2'"),
+    "undriven_output": ("  assign n1 = a;\n", 3, "a driver for net 'y'"),
+    "loop": ("  sg13g2_nand2_1 u1 (.A(a), .B(n2), .Y(n1));\n"
+             "  sg13g2_inv_1 u2 (.A(n1), .Y(n2));\n  assign y = n1;\n", 5, "loop"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(BAD))
+def test_errors_name_file_and_line(tmp_path, kind):
+    body, line, text = BAD[kind]
+    f = tmp_path / f"{kind}.v"
+    f.write_text(HEAD + body + "endmodule\n")
+    with pytest.raises(InputError) as ei:
+        _read(f)
+    msg = str(ei.value)
+    assert msg.startswith(f"{f}:{line}: "), msg
+    assert text in msg and "\n" not in msg
+
+
+def test_loop_through_flop_is_fine_but_not_without_sequential(tmp_path):
+    f = tmp_path / "osc.v"
+    f.write_text("module osc (clk, rst_n, q);\n input clk, rst_n;\n output q;\n"
+                 " wire nq; // toggle flop\n"
+                 " sg13g2_inv_1 u1 (.A(q), .Y(nq));\n"
+                 " sg13g2_dfrbp_1 ff (.CLK(clk), .D(nq), .RESET_B(rst_n), .Q(q), .Q_N());\n"
+                 "endmodule\n")
+    nl = _read(f)
+    assert [p.name for p in timing_paths(nl, SEQ, CLK, DATA)] == ["ff/CLK->ff/D via u1"]
+    with pytest.raises(InputError, match=r"osc\.v:\d+: no combinational loop"):
+        read_netlist(f, CELLS)
+
+
+def test_constant_assign_and_alias_chain(tmp_path):
+    f = tmp_path / "c.v"
+    f.write_text("/* tie cells\n spanning lines */\nmodule c (input a, output y, output z);\n"
+                 "  wire hi, h2;\n  assign hi = 1'b1;\n  assign h2 = hi;\n"
+                 "  sg13g2_nand2_1 u1 (.A(a), .B(h2), .Y(y));\n  assign z = 1'b0;\nendmodule\n")
+    nl = _read(f)
+    assert nl.instances[0].conns["B"] == "1'b1"
+    assert nl.driver("h2") is None and nl.driver("z") is None
+    assert nl.loads("hi")[0][0].name == "u1"
