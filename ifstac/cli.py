@@ -89,13 +89,38 @@ def parser() -> argparse.ArgumentParser:
                                    "header from the kit's shipped file of the corner, tables from the models. "
                                    "With --compare, OpenSTA reads it (no warning allowed) and report_dcalc times "
                                    "every arc with it and with the shipped file.")
-    e.add_argument("--lib", action="store_true", required=True, help="write the Liberty file")
+    e.add_argument("--lib", action="store_true", help="write the Liberty file")
+    e.add_argument("--sdf", action="store_true", help="write SDF 3.0 for --netlist (the Liberty is written too)")
+    e.add_argument("--netlist", metavar="V", help="structural Verilog netlist of these cells, for --sdf")
+    e.add_argument("--grid", choices=("full", "small"), default="full",
+                   help="timing-check and power tables over the kit's whole template indices (full, default) or "
+                        "at their first point only (small: for tests)")
     e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
                                                  "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
     e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")
     e.add_argument("--compare", action="store_true", help="OpenSTA report_dcalc against the shipped Liberty")
     e.add_argument("--report", metavar="MD", help="with --compare: write a markdown report (and its figure)")
     _common(e)
+
+    pa = sub.add_parser("path", help="flop-to-flop paths of a netlist: CSM against ngspice and OpenSTA",
+                        description="Time every flop-to-flop path of a structural Verilog netlist of kit cells, "
+                                    "both launch edges, from the launch clock's threshold crossing to the capture "
+                                    "pin's: by the cells' CSMs (waveforms propagated stage by stage), and with "
+                                    "--against by one transistor-level ngspice deck per path and by OpenSTA "
+                                    "report_checks with the emitted Liberty.")
+    pa.add_argument("netlist", help="structural Verilog (.v)")
+    pa.add_argument("--against", default="spice,sta", help="comma list of spice, sta, or none (default spice,sta)")
+    g2 = pa.add_mutually_exclusive_group()
+    g2.add_argument("--clock-slew", default="60p", help="clock ramp's Liberty transition (default 60p)")
+    g2.add_argument("--wave", metavar="CSV", help="the clock's rising edge as a waveform: time (s), voltage (V)")
+    pa.add_argument("--period", default="2n", help="clock period for the setup slack (default 2n)")
+    pa.add_argument("--wire", metavar="LOAD", help="a wire load on every path net: c:C or pi:C1,R,C2 "
+                                                   "(OpenSTA gets its total C)")
+    pa.add_argument("--lib", help="Liberty for OpenSTA and the setup times (default BUILD/lib/ifstac_<corner>.lib, "
+                                  "written by `ifstac emit --lib`)")
+    pa.add_argument("--sdf", help="SDF for OpenSTA (e.g. from `ifstac emit --sdf --netlist`)")
+    pa.add_argument("--json", action="store_true", help="print the paths as JSON (SI units)")
+    _common(pa)
     return ap
 
 
@@ -386,6 +411,136 @@ EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sd
               "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 
 
+def characterise_cells(kit, corner, cells, models, runner, small=False):
+    """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
+    from .constraint import characterise
+    from .csm.arcs import find_arcs
+    from .emit import template_indices
+    from .power import internal_power, power_points
+    from .worst import open_bench
+    idx = template_indices(corner)
+    tu, cu = corner.header.time_unit, corner.header.capacitance_unit
+    cidx = [x * tu for x in idx["constraint"][0]]
+    midx = [x * tu for x in idx["mpw"][0]]
+    pslews = [x * tu for x in power_points(idx["delay"][0])]
+    ploads = [x * cu for x in power_points(idx["delay"][1])]
+    if small:
+        cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
+    benches = {c: open_bench(kit, corner, c) for c in cells}
+    checks = characterise([benches[c] for c in cells], runner, cidx, midx)
+    power = {}
+    for m in models:
+        b = benches[m.cell]
+        arcs = {a.name: a for a in find_arcs(b)}
+        power[m.cell] = internal_power(b, runner, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs],
+                                       pslews, ploads)
+    return checks, power
+
+
+def cmd_path(args) -> int:
+    from .csm.build import build_cells
+    from .csm.direct import parse_load
+    from .csm.model import load
+    from .kit import Kit
+    from .path import (Design, clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
+                       spice_deck, sta_arrivals)
+    from .sim import Runner
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    against = [a for a in args.against.split(",") if a and a != "none"]
+    bad = [a for a in against if a not in ("spice", "sta")]
+    if bad:
+        raise InputError(f"--against {args.against!r}: expected a comma list of spice, sta (or none)")
+    d = open_design(kit, Path(args.netlist))
+    paths = design_paths(d)
+    if not paths:
+        raise InputError(f"{args.netlist}: no flop-to-flop path")
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    cells = sorted({i.cell for i in d.netlist.instances})
+    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build)))}
+    thr = corner.header.thresholds()
+    vdd = corner.voltage
+    if args.wave:
+        from .waveform import check_wave, read_wave
+        t, v, rows = read_wave(Path(args.wave))
+        check_wave(args.wave, t, v, rows, vdd, thr["input_threshold_rise"], True)
+        clk = clock_edge(vdd, thr, None, (t, v))
+        clk_slew = _wave_slew(clk, vdd, thr)
+    else:
+        clk_slew = parse_spice(args.clock_slew, "--clock-slew")
+        clk = clock_edge(vdd, thr, clk_slew)
+    wire = parse_load(args.wire) if args.wire else None
+    period = parse_spice(args.period, "--period")
+    edges = [pe for p in paths for pe in path_edges(d, p, models)]
+    live = [pe for pe in edges if not pe.blocked]
+    for pe in live:
+        pe.csm = csm_arrival(pe, d, models, thr, clk, wire)
+    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}.lib"
+    if "spice" in against:
+        decks, meta = [], []
+        for p in paths:
+            mine = [pe for pe in live if pe.path is p]
+            groups = {}
+            for pe in mine:
+                key = tuple(sorted((h.inst, k, v) for h in pe.hops for k, v in h.side.items()))
+                groups.setdefault(key, []).append(pe)
+            for k, grp in enumerate(groups.values()):
+                name = f"path_{d.netlist.name}_{corner.name}_{p.start.name}-{p.end.name}-{p.end_pin}_" \
+                       f"{'-'.join(h.inst for h in grp[0].hops[1:]) or 'direct'}_{k}"
+                dk, info = spice_deck(kit, corner, d, p, grp, clk, wire, name)
+                decks.append(dk)
+                meta.append((grp, info))
+        for (grp, info), res in zip(meta, runner.run_all(decks, desc="path decks")):
+            spice_arrivals(res, info, grp, thr, vdd)
+    if "sta" in against or lib.is_file():
+        if not lib.is_file():
+            raise InputError(f"{lib}: no Liberty for OpenSTA and the setup times; run `ifstac emit --lib` first "
+                             f"or give --lib")
+        from .liberty.reader import read_liberty
+        from .path import setup_time
+        lg = read_liberty(lib)
+        for pe in live:
+            pe.setup = setup_time(lg, pe, thr, vdd, clk_slew, corner.header.time_unit)
+        if "sta" in against:
+            warns = sta_arrivals(lib, d, live, clk_slew, period, Path(args.sdf) if args.sdf else None,
+                                 corner.header.time_unit, wire)
+            if warns:
+                raise IfstacError(f"OpenSTA warned on {args.netlist}: {warns[0]}")
+    rows = []
+    for pe in edges:
+        r = {"startpoint": f"{pe.path.start.name}/{pe.path.clock_pin}", "endpoint": f"{pe.path.end.name}/{pe.path.end_pin}",
+             "through": [h.inst for h in pe.hops[1:]], "launch_edge": pe.launch_edge,
+             "end_edge": pe.end_edge, "csm": pe.csm, "spice": pe.spice, "sta": pe.sta, "setup": pe.setup,
+             "slack_csm": None if pe.csm is None or pe.setup is None else period - pe.setup - pe.csm}
+        if pe.blocked:
+            r["blocked"] = pe.blocked
+        rows.append(r)
+    if args.json:
+        print(json.dumps(rows, indent=1))
+    else:
+        print(f"{args.netlist} at {corner.name}: {len(paths)} paths, clock "
+              f"{'from ' + args.wave if args.wave else 'ramp ' + eng(clk_slew, 's')}, period {eng(period, 's')}")
+        print(f"{'path':<38} {'edge':<9} {'CSM':>9} {'SPICE':>9} {'STA':>9} {'CSM err':>8} {'STA err':>8} {'slack':>9}")
+        for r, pe in zip(rows, edges):
+            nm = pe.path.name
+            if pe.blocked:
+                print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} blocked: {pe.blocked}")
+                continue
+            f = lambda x: "-" if x is None else f"{x * 1e12:.1f}p"
+            e = lambda x: "-" if x is None or pe.spice is None else f"{100 * (x - pe.spice) / pe.spice:+.1f}%"
+            print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} {f(pe.csm):>9} {f(pe.spice):>9} "
+                  f"{f(pe.sta):>9} {e(pe.csm):>8} {e(pe.sta):>8} {f(r['slack_csm']):>9}")
+    return 0
+
+
+def _wave_slew(clk, vdd, thr):
+    from .measure import transition_time
+    s = transition_time(clk[0], clk[1], vdd, thr["slew_lower_rise"], thr["slew_upper_rise"], +1, thr["slew_derate"])
+    if s is None:
+        raise InputError("--wave: the clock edge does not pass both slew thresholds")
+    return s
+
+
 def cmd_emit(args) -> int:
     import numpy as np
     from .cells import load_cell
@@ -402,10 +557,24 @@ def cmd_emit(args) -> int:
         load_cell(kit, c)
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
+    if not (args.lib or args.sdf):
+        raise InputError("emit: say what to write: --lib and/or --sdf")
+    if args.sdf and not args.netlist:
+        raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
+    if args.netlist:
+        from .path import netlist_cells
+        cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
+        models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
+    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
     out = Path(args.out) / f"ifstac_{corner.name}.lib"
-    write_library(out, library(kit, corner, models, leak, jobs=args.jobs))
-    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs)")
+    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power))
+    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
+          f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
+    if args.sdf:
+        from .sdf import write_sdf
+        sdf = write_sdf(kit, corner, Path(args.netlist), out, models, Path(args.out))
+        print(f"wrote {sdf}")
     if not args.compare:
         return 0
     from .sta.compare import read_warnings, run_dcalc
@@ -491,7 +660,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
-                "validate": cmd_validate, "emit": cmd_emit}[args.cmd](args)
+                "validate": cmd_validate, "emit": cmd_emit, "path": cmd_path}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1

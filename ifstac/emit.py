@@ -9,8 +9,10 @@ the function and storage element (the kit's Verilog model), leakage per state
 and transition tables computed by integrating the CSM over the template's
 input transitions and loads.
 
-Not yet written: setup/hold/recovery/removal/min_pulse_width constraints,
-internal_power, SDF (issue 5).
+Timing checks (setup/hold/recovery/removal/min_pulse_width) come from
+`ifstac.constraint` (bisection on ngspice runs, pushout criterion stated there
+and in the file's comment) over the kit's constraint template indices;
+internal_power per arc from `ifstac.power` (measured supply energy).
 """
 from __future__ import annotations
 
@@ -81,7 +83,32 @@ def _sense(arcs) -> str:
     return "non_unate"
 
 
-def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None) -> str:
+def find_template(hdr: Group, variables: tuple[str, ...]) -> Group:
+    for g in hdr.find_groups("lu_table_template"):
+        got = tuple(g.get(f"variable_{i}") for i in range(1, 4) if g.get(f"variable_{i}"))
+        if got == variables:
+            return g
+    raise KitError(f"{hdr.filename}: no lu_table_template over {variables}")
+
+
+CONSTRAINT_VARS = ("constrained_pin_transition", "related_pin_transition")
+MPW_VARS = ("constrained_pin_transition",)
+POWER_VARS = ("input_transition_time", "total_output_net_capacitance")
+
+
+def template_indices(corner) -> dict:
+    """The kit's template indices (Liberty units) for delay, constraint and pulse-width tables."""
+    hdr = kit_header(corner)
+    return {"delay": (delay_template(hdr).get_attr("index_1").floats(), delay_template(hdr).get_attr("index_2").floats()),
+            "constraint": (find_template(hdr, CONSTRAINT_VARS).get_attr("index_1").floats(),
+                           find_template(hdr, CONSTRAINT_VARS).get_attr("index_2").floats()),
+            "mpw": (find_template(hdr, MPW_VARS).get_attr("index_1").floats(),)}
+
+
+def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
+            checks: dict | None = None, power: dict | None = None) -> str:
+    from .constraint import GLITCH, PUSHOUT, TOL
+    checks, power = checks or {}, power or {}
     hdr = kit_header(corner)
     tmpl = delay_template(hdr)
     idx1 = tmpl.get_attr("index_1").floats()
@@ -91,7 +118,14 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
     lib = Group("library", [f"ifstac_{corner.name}"])
     lib.attrs.append(quoted("comment", "Ifstac: tables from this project's own ngspice runs via current-source "
                                       "models; header units and thresholds read from the kit's "
-                                      f"{Path(corner.liberty).name}"))
+                                      f"{Path(corner.liberty).name}. Timing checks by bisection on ngspice "
+                                      f"runs to {TOL * 1e12:g} ps: setup/recovery/hold are the smallest separation "
+                                      f"at which the output still switches as the late (hold) or early "
+                                      f"(setup, recovery) edge order says with at most {PUSHOUT:.0%} pushout of its "
+                                      f"delay over edges far apart; removal and a latch's hold, where the wanted "
+                                      f"output holds, allow a {GLITCH:.0%} VDD glitch; min_pulse_width is the "
+                                      f"narrowest pulse meeting the same pushout. internal_power = supply energy "
+                                      f"- C*VDD^2 on a rising output (none on a falling one), less leakage."))
     for name in HEADER_ATTRS:
         a = hdr.get_attr(name)
         if a is None:
@@ -112,6 +146,21 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
     lib.groups.append(Group("lu_table_template", ["ifstac_delay"],
                             [simple("variable_1", DELAY_TEMPLATE_VARS[0]), simple("variable_2", DELAY_TEMPLATE_VARS[1]),
                              complex_("index_1", row(idx1)), complex_("index_2", row(idx2))]))
+    cidx = find_template(hdr, CONSTRAINT_VARS)
+    midx = find_template(hdr, MPW_VARS)
+    lib.groups.append(Group("lu_table_template", ["ifstac_constraint"],
+                            [simple("variable_1", CONSTRAINT_VARS[0]), simple("variable_2", CONSTRAINT_VARS[1]),
+                             complex_("index_1", row(cidx.get_attr("index_1").floats())),
+                             complex_("index_2", row(cidx.get_attr("index_2").floats()))]))
+    lib.groups.append(Group("lu_table_template", ["ifstac_mpw"],
+                            [simple("variable_1", MPW_VARS[0]),
+                             complex_("index_1", row(midx.get_attr("index_1").floats()))]))
+    pw = next((t for tabs in power.values() for t in tabs), None)
+    if pw is not None:
+        lib.groups.append(Group("power_lut_template", ["ifstac_power"],
+                                [simple("variable_1", POWER_VARS[0]), simple("variable_2", POWER_VARS[1]),
+                                 complex_("index_1", row([x / tu for x in pw.slews])),
+                                 complex_("index_2", row([x / cu for x in pw.loads]))]))
     # delay and transition tables of every arc, in one pool
     work = []
     for m in models:
@@ -131,7 +180,8 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
             tables[(m.cell, a.pin, a.output, a.edge)] = (d, s)
             k += n
     for m in models:
-        lib.groups.append(cell_group(kit, corner, m, leakage.get(m.cell), tables, idx1, idx2, cu, pu))
+        lib.groups.append(cell_group(kit, corner, m, leakage.get(m.cell), tables, idx1, idx2, cu, pu,
+                                     checks.get(m.cell, []), power.get(m.cell, []), tu))
     return write(lib) + "\n"
 
 
@@ -140,7 +190,54 @@ def _table(kind: str, values: np.ndarray, idx1, idx2) -> Group:
                                           complex_("values", *[row(r) for r in values])])
 
 
-def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> Group:
+def when_terms(cond: dict) -> tuple[str, str]:
+    """A check's sensitising side inputs as Liberty `when` and SDF `sdf_cond` (the same condition)."""
+    ks = sorted(cond)
+    when = "&".join(k if cond[k] else "!" + k for k in ks)
+    sdf = " && ".join(f"{k} == 1'b{cond[k]}" for k in ks)
+    return when, sdf
+
+
+def check_groups(pin: str, tabs, tu: float) -> list[Group]:
+    """timing groups of the checks whose constrained pin is `pin`."""
+    out = []
+    keys = sorted({(t.check.related, t.check.timing_type) for t in tabs if t.check.pin == pin})
+    for rel, tt in keys:
+        mine = sorted([t for t in tabs if t.check.pin == pin and (t.check.related, t.check.timing_type) == (rel, tt)],
+                      key=lambda t: t.check.pin_edge != "rise")
+        tg = Group("timing", [], [quoted("related_pin", rel), simple("timing_type", tt)])
+        if tt != "min_pulse_width":
+            conds = [t.check.when for t in mine]
+            common = {k: v for k, v in conds[0].items() if all(c.get(k) == v for c in conds)}
+            if common:
+                w, sc = when_terms(common)
+                tg.attrs += [quoted("when", w), quoted("sdf_cond", sc)]
+        for t in mine:
+            kind = "rise_constraint" if t.check.pin_edge == "rise" else "fall_constraint"
+            if tt == "min_pulse_width":
+                tg.groups.append(Group(kind, ["ifstac_mpw"], [complex_("index_1", row([x / tu for x in t.idx_pin])),
+                                                              complex_("values", row(t.values[:, 0] / tu))]))
+            else:
+                tg.groups.append(Group(kind, ["ifstac_constraint"], [
+                    complex_("index_1", row([x / tu for x in t.idx_pin])),
+                    complex_("index_2", row([x / tu for x in t.idx_rel])),
+                    complex_("values", *[row(r) for r in t.values / tu])]))
+        out.append(tg)
+    return out
+
+
+def power_groups(output: str, tabs, eu: float) -> list[Group]:
+    out = []
+    for pin in sorted({t.pin for t in tabs if t.output == output}):
+        g = Group("internal_power", [], [quoted("related_pin", pin)])
+        for t in sorted([t for t in tabs if t.output == output and t.pin == pin], key=lambda t: t.edge != "rise"):
+            g.groups.append(Group("rise_power" if t.edge == "rise" else "fall_power", ["ifstac_power"],
+                                  [complex_("values", *[row(r) for r in t.values / eu])]))
+        out.append(g)
+    return out
+
+
+def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, checks=(), power=(), tu=1e-9) -> Group:
     logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, m.cell)
     cell = load_cell(kit, m.cell)
     g = Group("cell", [m.cell])
@@ -206,6 +303,7 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> G
                                 simple("fall_capacitance", max(r.cap for r in recs if r.edge == "fall") / cu)])
         if cell.role(p) in ("clock", "gate"):
             pg.attrs.append(simple("clock", "true"))
+        pg.groups += check_groups(p, checks, tu)
         if gate:
             tag = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
                    "scan_enable": "clock_gate_test_pin"}.get(cell.role(p))
@@ -231,6 +329,7 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu) -> G
                 tg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
                 tg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
             og.groups.append(tg)
+        og.groups += power_groups(o, power, cu * corner.header.voltage_unit ** 2)   # Liberty energy: C x V^2 units
         g.groups.append(og)
     return g
 

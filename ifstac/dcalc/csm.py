@@ -50,9 +50,11 @@ class Waveform:
 
 
 def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = None,
-             max_step: float = 2e-12, drive=None) -> CsmResult:
+             max_step: float = 2e-12, drive=None, receivers=()) -> CsmResult:
     """drive: None for an ideal source at the pin, or (R, receiver) for the waveform
-    behind a resistance R, whose pin node is charged through the receiver's C(V)."""
+    behind a resistance R, whose pin node is charged through the receiver's C(V).
+    receivers: the C(V) of the input pins the output drives (at the far end of a pi load,
+    else at the output), added to the load."""
     w = Waveform(wave_t, wave_v)
     names = [s.node for s in model.stages] + [model.output]
     idx = {n: i for i, n in enumerate(names)}
@@ -85,6 +87,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
         Mc[:, ip] -= pin_miller            # the pin is a node now: its Miller current is on the left
         pin_miller = np.zeros(n_state)
     caps = [np.array(s.cap) for s in stages] + [np.array(model.out_cap)]
+    recv = [(np.array(r.v), np.array(r.c)) for r in receivers]
+    ir_node = len(names) if pi else io
     out_axes = model.out_table.names[:-1]      # vint, and a NAND's stack node where it has one
 
     def rhs(t, x):
@@ -109,6 +113,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
             M[ip, ip] += np.interp(vin, rv, rc)             # the receiver's C(V)
         for j in range(len(names)):
             M[j, j] += np.interp(x[j], knots, caps[j])       # C(V): piecewise linear between knots
+        for rv_, rc_ in recv:
+            M[ir_node, ir_node] += np.interp(x[ir_node], rv_, rc_)
         cm = np.interp(x[io], knots, cm_out)                 # output Miller C(V(output))
         M[io, io] += cm
         if iv is not None:
@@ -136,7 +142,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
     return CsmResult(sol.t, v_in, nodes, out)
 
 
-def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon: float = 100e-9, drive=None):
+def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon: float = 100e-9, drive=None,
+         receivers=()):
     """Delay and slew of the arc under this input waveform and load.  The integration runs
     3 ns past the waveform's end, and on (x4 each time, up to `horizon`) until the output
     has settled within 2% of its final rail."""
@@ -144,7 +151,7 @@ def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon:
     span = float(wave_t[-1] - wave_t[0]) + 3e-9
     target = model.vdd if model.edge == "rise" else 0.0
     while True:
-        res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span, drive=drive)
+        res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span, drive=drive, receivers=receivers)
         if abs(res.nodes[model.output][-1] - target) < 0.02 * model.vdd or span >= horizon:
             break
         span = min(4 * span, horizon)

@@ -1,0 +1,352 @@
+"""`ifstac path`: flop-to-flop paths of a structural netlist, timed three ways.
+
+Each path (launch flop -> combinational stages -> capture flop's data pin) is
+timed for both edges the launch flop's output can make, from the launch
+clock's threshold crossing at its CLK pin to the capture pin's threshold
+crossing (the arrival):
+
+- CSM: the launch flop's CLK->Q model under the clock waveform, then each
+  stage's model driven by the previous stage's output waveform; every net
+  carries the receiver C(V) of the pins it drives (and the optional wire pi).
+- SPICE: one transient of the path with the kit's netlists: the launch flop,
+  the stages, the capture flop and every other cell input on the path's nets
+  (as a load), the same clock and loads.
+- STA: OpenSTA `report_checks` on the whole netlist with the emitted Liberty
+  (and SDF when given), through the path's pins, to the capture edge.
+
+A stage's side inputs are held at the values its CSM arc was built in (the
+state that sensitises it, e.g. a NAND's other input at 1): the SPICE deck ties
+them so, whatever drives them in the netlist.  A path edge that a constant in
+the netlist blocks is reported as blocked, not timed.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path as FsPath
+
+import numpy as np
+
+from .cells import load_cell
+from .csm.direct import Load
+from .errors import IfstacError, InputError, MeasureError
+from .logic import read_cell_logic, storage
+from .measure import crossings
+from .netlist import CONSTS, Netlist, read_netlist, timing_paths
+from .sim import Deck, read_wrdata
+from .units import spice
+
+CLOCK_ROLES = ("clock", "gate")
+DATA_ROLES = ("data", "scan_data", "scan_enable", "enable")
+T_RESET = 0.6e-9       # reset released (s)
+T_FIRST = 2.0e-9       # first launch edge's threshold crossing (s)
+PERIOD = 4.0e-9        # between the two launch edges in the SPICE deck (s)
+STEP = 2e-12           # .tran step of the path deck (s)
+
+
+@dataclass
+class Design:
+    netlist: Netlist
+    pins: dict             # cell -> (inputs, outputs)
+    roles: dict            # cell -> {pin: role}
+    sequential: set
+
+
+def open_design(kit, path: FsPath) -> Design:
+    text = FsPath(path).read_text() if FsPath(path).is_file() else None
+    if text is None:
+        raise InputError(f"{path}: no such netlist")
+    names = sorted(set(re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", text, re.M)))
+    pins, roles, seq = {}, {}, set()
+    for c in names:
+        try:
+            lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
+        except IfstacError:
+            continue                     # the reader reports it as an unknown cell, with its line
+        cell = load_cell(kit, c)
+        pins[c] = (list(lg.inputs), list(lg.outputs))
+        roles[c] = {p: cell.role(p) for p in lg.inputs + lg.outputs}
+        if storage(lg) is not None or lg.regs:
+            seq.add(c)
+    nl = read_netlist(path, pins, sequential=seq)
+    return Design(nl, pins, roles, seq)
+
+
+def netlist_cells(kit, path: FsPath) -> list[str]:
+    d = open_design(kit, path)
+    return sorted({i.cell for i in d.netlist.instances})
+
+
+def design_paths(d: Design):
+    clock = {c: next(p for p, r in d.roles[c].items() if r in CLOCK_ROLES) for c in d.sequential}
+    data = {c: [p for p, r in d.roles[c].items() if r in DATA_ROLES] for c in d.sequential}
+    return timing_paths(d.netlist, d.sequential, clock, data)
+
+
+# --- per path, per edge -------------------------------------------------------
+@dataclass
+class Hop:
+    inst: str
+    cell: str
+    pin: str
+    out: str
+    pin_edge: str
+    edge: str
+    net_out: str
+    side: dict              # side input pin -> level its arc was built with
+
+
+@dataclass
+class PathEdge:
+    path: object
+    launch_edge: str        # edge of the launch flop's output
+    hops: list[Hop]         # the launch arc first, then the stages
+    blocked: str = ""
+    csm: float | None = None
+    spice: float | None = None
+    sta: float | None = None
+    setup: float | None = None
+    slew: dict = field(default_factory=dict)
+
+    @property
+    def end_edge(self) -> str:
+        return self.hops[-1].edge
+
+
+def _arc(model, pin, out, pin_edge=None, edge=None):
+    for a in model.arcs:
+        if a.pin == pin and a.output == out and (pin_edge is None or a.pin_edge == pin_edge) \
+                and (edge is None or a.edge == edge):
+            return a
+    return None
+
+
+def path_edges(d: Design, p, models: dict) -> list[PathEdge]:
+    nl = d.netlist
+    out = []
+    clk = p.clock_pin
+    for e in ("rise", "fall"):
+        a = _arc(models[p.start.cell], clk, p.start_pin, "rise", e)
+        if a is None:
+            raise InputError(f"{p.start.cell}: no CLK arc to {p.start_pin} {e} in its model")
+        hops = [Hop(p.start.name, p.start.cell, clk, p.start_pin, "rise", e, nl.resolve(p.start.conns[p.start_pin]), {})]
+        blocked = ""
+        for inst, ip, op in p.stages:
+            a = _arc(models[inst.cell], ip, op, pin_edge=hops[-1].edge)
+            if a is None:
+                blocked = f"{inst.name}: no {ip} {hops[-1].edge} arc to {op}"
+                break
+            side = {k: v for k, v in a.state.items() if k in d.pins[inst.cell][0] and k != ip}
+            for k, v in side.items():
+                net = nl.resolve(inst.conns[k])
+                if net in CONSTS and int(net[-1]) != v:
+                    blocked = f"{inst.name}.{k} is tied to {net}; its {ip} arc needs {v}"
+            hops.append(Hop(inst.name, inst.cell, ip, op, a.pin_edge, a.edge, nl.resolve(inst.conns[op]), side))
+            if blocked:
+                break
+        out.append(PathEdge(p, e, hops, blocked))
+    return out
+
+
+def net_loads(d: Design, net: str) -> list[tuple]:
+    return [(i, port) for i, port in d.netlist.loads(net)]
+
+
+# --- CSM ------------------------------------------------------------------------
+def clock_edge(vdd: float, thr: dict, slew: float | None, wave=None):
+    """(t, v) of the launch clock's rising edge with its threshold crossing at t = 0."""
+    if wave is not None:
+        t, v = wave
+    else:
+        from .csm.direct import ramp
+        t, v = ramp(vdd, slew, True, thr["slew_lower_rise"], thr["slew_upper_rise"], thr["slew_derate"])
+    tc = [x for x, s in crossings(t, v, thr["input_threshold_rise"] * vdd) if s > 0]
+    if not tc:
+        raise InputError("clock waveform never crosses the input threshold rising")
+    return np.asarray(t) - tc[0], np.asarray(v)
+
+
+def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Load | None) -> float:
+    from .dcalc.csm import simulate
+    t, v = clk
+    load = wire or Load(0.0)
+    for h in pe.hops:
+        m = models[h.cell]
+        arc = m.arc(h.pin, h.out, h.edge)
+        recv = [models[i.cell].receiver(port, h.edge) for i, port in net_loads(d, h.net_out)]
+        span = float(t[-1] - t[0]) + 3e-9
+        while True:
+            res = simulate(arc, t, v, load, t_end=float(t[0]) + span, receivers=recv)
+            vo = res.nodes["far"] if load.is_pi else res.nodes[h.out]
+            if abs(vo[-1] - (arc.vdd if h.edge == "rise" else 0.0)) < 0.02 * arc.vdd or span > 50e-9:
+                break
+            span *= 4
+        t, v = res.t, vo
+    lvl = (thr["input_threshold_rise"] if pe.end_edge == "rise" else thr["input_threshold_fall"]) * models[pe.hops[0].cell].arcs[0].vdd
+    xs = [x for x, s in crossings(t, v, lvl) if s == (1 if pe.end_edge == "rise" else -1)]
+    if not xs:
+        raise MeasureError(f"CSM path {pe.path.name}: the capture pin never crosses its threshold")
+    pe.slew["csm_t"], pe.slew["csm_v"] = t, v
+    return xs[-1]
+
+
+# --- SPICE ----------------------------------------------------------------------
+def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load | None, name: str) -> tuple[Deck, dict]:
+    """One transient of the path: reset, the launch flop's D set to 1, a first clock edge
+    (output rise of Q), D to 0, a second edge.  Side inputs tied per edge: a path whose two
+    edges need different side values gets two decks (``edges`` holds those sharing one)."""
+    from .decks import render
+    vdd = corner.voltage
+    nl = d.netlist
+    side = {}
+    for pe in edges:
+        for h in pe.hops[1:]:
+            inst = next(i for i in nl.instances if i.name == h.inst)
+            for k, v in h.side.items():
+                side[(inst.name, k)] = v
+    path_nets = {h.net_out for h in edges[0].hops}
+    keep = {p.start.name, p.end.name} | {h.inst for h in edges[0].hops}
+    loads = {i.name for net in path_nets for i, _ in nl.loads(net)}
+    ct, cv = clk
+    lines = [f"VDD vdd 0 {vdd:g}", "VT1 tie1 0 " + f"{vdd:g}", "VT0 tie0 0 0"]
+    # the clock: two rising edges shaped as given, falling ramps of the same length midway
+    rise_len = float(ct[-1] - ct[0])
+    lo = [x for x, sg in crossings(ct, cv, 0.1 * vdd) if sg > 0][0]
+    hi = [x for x, sg in crossings(ct, cv, 0.9 * vdd) if sg > 0][-1]
+    fall_len = 1.25 * (hi - lo)            # the falling edge: a ramp as steep as the rising edge's 10-90%
+    if rise_len + fall_len > PERIOD / 2 - 0.3e-9:
+        raise InputError(f"clock edge lasts {rise_len * 1e9:.2f} ns: the path deck's clock is high for only "
+                         f"{PERIOD / 2 * 1e9:g} ns")
+    pts = [(0.0, 0.0)]
+    for k in range(2):
+        t0 = T_FIRST + k * PERIOD
+        pts += [(t0 + float(x), float(y)) for x, y in zip(ct, cv)]
+        tf = t0 + PERIOD / 2
+        pts += [(tf, vdd), (tf + fall_len, 0.0)]
+    lines.append("VCLK clk 0 PWL(" + " ".join(f"{a:.9e} {b:.6g}" for a, b in pts) + ")")
+    lines.append(f"VRST rst 0 PWL(0 0 {spice(T_RESET)} 0 {spice(T_RESET + 20e-12)} {vdd:g})")
+    td = T_FIRST + PERIOD / 2 + fall_len + 0.2e-9      # launch D falls after the first edge's clock fall
+    lines.append(f"VDL dl 0 PWL(0 0 {spice(T_RESET + 0.3e-9)} 0 {spice(T_RESET + 0.32e-9)} {vdd:g} "
+                 f"{spice(td)} {vdd:g} {spice(td + 20e-12)} 0)")
+    insts = []
+    for inst in nl.instances:
+        if inst.name not in keep | loads:
+            continue
+        ins, outs = d.pins[inst.cell]
+        cell = load_cell(kit, inst.cell)
+        conn = []
+        for port in cell.ports:
+            role = cell.role(port)
+            if role == "power":
+                conn.append("vdd")
+            elif role == "ground":
+                conn.append("0")
+            elif port in outs:
+                net = inst.conns.get(port)
+                conn.append(nl.resolve(net) if net and nl.resolve(net) in path_nets else f"nc_{inst.name}_{port}")
+            elif inst.name == p.start.name:
+                conn.append({"clock": "clk", "gate": "clk", "reset": "rst", "set": "tie1", "data": "dl"}.get(role, "tie0"))
+            elif (inst.name, port) in side:
+                conn.append("tie1" if side[(inst.name, port)] else "tie0")
+            elif nl.resolve(inst.conns.get(port, "")) in path_nets and inst.name in keep | loads:
+                conn.append(nl.resolve(inst.conns[port]))
+            elif role in ("clock", "gate"):
+                conn.append("clk")
+            elif role in ("reset", "set"):
+                conn.append("tie1")
+            else:
+                conn.append("tie0")
+        insts.append(f"X{inst.name} {' '.join(conn)} {inst.cell}")
+    wl = []
+    if wire is not None:
+        for net in sorted(path_nets):
+            wl.append(wire.netlist(net))
+    nets = sorted(path_nets)
+    end_net = nl.resolve(p.end.conns[p.end_pin])
+    tstop = T_FIRST + 2 * PERIOD + 10 * STEP
+    vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets])
+    text = render("path.sp", title=f"path {p.name}", corner_lib=kit.corner_lib, section=corner.section,
+                  cell_spice=kit.cell_spice, temp=f"{corner.temperature:g}", stimulus="\n".join(lines),
+                  instances="\n".join(insts), wires="\n".join(wl), step=spice(STEP), tstop=spice(tstop),
+                  wave="wave.txt", vectors=vectors)
+    return Deck(name, text, wave="wave.txt"), dict(end_net=end_net, nets=nets)
+
+
+def spice_arrivals(res, info, edges: list[PathEdge], thr: dict, vdd: float) -> None:
+    w = read_wrdata(res.wave)
+    t = w["time"]
+    tc = [x for x, s in crossings(t, w["v(clk)"], thr["input_threshold_rise"] * vdd) if s > 0]
+    if len(tc) < 2:
+        raise MeasureError(f"{res.deck}: the clock crosses its threshold {len(tc)} times rising, expected 2")
+    v = w[f"v({info['end_net'].lower()})"]
+    for pe in edges:
+        k = 0 if pe.launch_edge == "rise" else 1        # launch Q rises at the first edge, falls at the second
+        e = pe.end_edge
+        lvl = (thr["input_threshold_rise"] if e == "rise" else thr["input_threshold_fall"]) * vdd
+        lo = tc[k]
+        hi = tc[k + 1] if k + 1 < len(tc) else t[-1]
+        xs = [x for x, s in crossings(t, v, lvl, lo, hi) if s == (1 if e == "rise" else -1)]
+        if not xs:
+            raise MeasureError(f"{res.deck}: {info['end_net']} does not {e} after clock edge {k + 1}")
+        pe.spice = xs[-1] - lo
+
+
+# --- STA --------------------------------------------------------------------------
+def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float, period: float,
+                 sdf: FsPath | None, tu: float, wire: Load | None) -> list[str]:
+    here = FsPath(__file__).resolve().parent / "sta"
+    with tempfile.TemporaryDirectory(prefix="ifstac-path-") as tmp:
+        tmp = FsPath(tmp)
+        lines = []
+        for i, pe in enumerate(edges):
+            p = pe.path
+            thr = " ".join(f"{h.inst}/{h.pin}" for h in pe.hops[1:])
+            lines.append(f"{i} {p.start.name}/{p.clock_pin} {p.end.name}/{p.end_pin} {pe.end_edge} {thr}")
+        (tmp / "paths.txt").write_text("\n".join(lines) + "\n")
+        clock = next(n for n in d.netlist.inputs if any(
+            d.roles[i.cell].get(port) in CLOCK_ROLES for i, port in d.netlist.loads(n)))
+        env = dict(os.environ, IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
+                   IFSTAC_PATHS=str(tmp / "paths.txt"), IFSTAC_CLOCK=clock, IFSTAC_PERIOD=f"{period / tu:g}",
+                   IFSTAC_SLEW=f"{clk_slew / tu:g}", IFSTAC_SDF=str(sdf or ""),
+                   IFSTAC_WIRE=f"{(wire.total if wire else 0.0) / 1e-12:g}")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(here / "paths.tcl")], env=env,
+                           capture_output=True, text=True, timeout=600)
+    if r.returncode != 0 or "Error" in r.stdout:
+        msg = next((l for l in (r.stdout + r.stderr).splitlines() if "rror" in l), r.stderr[-200:])
+        raise IfstacError(f"OpenSTA on {d.netlist.source}: {msg.strip()}")
+    cur = None
+    for line in r.stdout.splitlines():
+        m = re.match(r"@@ (\d+)", line)
+        if m:
+            cur = edges[int(m.group(1))]
+            continue
+        m = re.match(r"\s*(-?[\d.]+)\s+data arrival time", line)
+        if m and cur is not None and cur.sta is None:
+            cur.sta = float(m.group(1)) * tu
+    missing = [pe.path.name for pe in edges if pe.sta is None]
+    if missing:
+        raise IfstacError(f"OpenSTA found no path for {missing[0]} (output in {r.stdout[-300:]!r})")
+    return [l for l in r.stdout.splitlines() if l.startswith("Warning")]
+
+
+def setup_time(lib, pe: PathEdge, thr: dict, vdd: float, clk_slew: float, tu: float) -> float | None:
+    """The capture pin's setup from the Liberty check table, at the CSM's arriving slew."""
+    from .measure import transition_time
+    from .sdf import _interp
+    p = pe.path
+    cell = lib.find_group("cell", p.end.cell)
+    pin = cell.find_group("pin", p.end_pin) if cell else None
+    if pin is None:
+        return None
+    rise = pe.end_edge == "rise"
+    s = transition_time(pe.slew["csm_t"], pe.slew["csm_v"], vdd, thr["slew_lower_rise" if rise else "slew_lower_fall"],
+                        thr["slew_upper_rise" if rise else "slew_upper_fall"], 1 if rise else -1, thr["slew_derate"])
+    for tg in pin.find_groups("timing"):
+        if tg.get("timing_type") == "setup_rising" and tg.get("related_pin").strip('"') == p.clock_pin:
+            tab = tg.find_group("rise_constraint" if rise else "fall_constraint")
+            if tab is not None:
+                return _interp(tab, s / tu, clk_slew / tu) * tu
+    return None
