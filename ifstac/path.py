@@ -43,7 +43,7 @@ CLOCK_ROLES = ("clock", "gate")
 DATA_ROLES = ("data", "scan_data", "scan_enable", "enable")
 T_RESET = 0.6e-9       # reset released (s)
 T_FIRST = 2.0e-9       # first launch edge's threshold crossing (s)
-PERIOD = 4.0e-9        # between the two launch edges in the SPICE deck (s)
+PERIOD = 6.0e-9        # between the two launch edges in the SPICE deck (s)
 STEP = 2e-12           # .tran step of the path deck (s)
 
 
@@ -217,7 +217,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
     lo = [x for x, sg in crossings(ct, cv, 0.1 * vdd) if sg > 0][0]
     hi = [x for x, sg in crossings(ct, cv, 0.9 * vdd) if sg > 0][-1]
     fall_len = 1.25 * (hi - lo)            # the falling edge: a ramp as steep as the rising edge's 10-90%
-    if rise_len + fall_len > PERIOD / 2 - 0.3e-9:
+    if rise_len > PERIOD / 2 - 0.1e-9 or fall_len > PERIOD / 2 - 0.5e-9:
         raise InputError(f"clock edge lasts {rise_len * 1e9:.2f} ns: the path deck's clock is high for only "
                          f"{PERIOD / 2 * 1e9:g} ns")
     pts = [(0.0, 0.0)]

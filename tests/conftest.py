@@ -29,3 +29,20 @@ def build_dir(tmp_path_factory):
 def runner(kit, build_dir):
     from ifstac.sim import Runner
     return Runner(kit, build_dir, progress=False)
+
+
+CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"
+PIPE4 = Path(__file__).resolve().parent / "cases" / "pipe4.v"
+
+
+@pytest.fixture(scope="session")
+def emitted(build_dir, tmp_path_factory, kit):
+    """`ifstac emit --lib --sdf` on the path cells and pipe4.v, small check/power grid."""
+    import subprocess
+    import sys
+    out = tmp_path_factory.mktemp("lib")
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(PIPE4),
+                        "--grid", "small", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=3000)
+    assert r.returncode == 0, r.stderr
+    return out / "ifstac_typ.lib"

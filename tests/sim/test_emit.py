@@ -10,17 +10,8 @@ import pytest
 from ifstac.liberty.reader import read_header, read_liberty
 from ifstac.sta.compare import read_warnings, run_dcalc
 
-
-@pytest.fixture(scope="module")
-def emitted(build_dir, tmp_path_factory):
-    out = tmp_path_factory.mktemp("lib")
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", CELLS,
-                        "--out", str(out), "--build", str(build_dir)], capture_output=True, text=True, timeout=1800)
-    assert r.returncode == 0, r.stderr
-    return out / "ifstac_typ.lib"
-
-
-CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"
+CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"      # as conftest's `emitted`
+PIPE4 = Path(__file__).resolve().parent.parent / "cases" / "pipe4.v"
 
 
 def test_opensta_reads_it_without_warnings(emitted):
@@ -50,11 +41,12 @@ def test_cell_contents(emitted):
 
 
 def test_deterministic(emitted, build_dir, tmp_path):
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", CELLS,
-                        "--out", str(tmp_path), "--build", str(build_dir)], capture_output=True, text=True,
-                       timeout=1800)
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(PIPE4),
+                        "--grid", "small", "--cells", CELLS, "--out", str(tmp_path), "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=1800)
     assert r.returncode == 0, r.stderr
     assert (tmp_path / "ifstac_typ.lib").read_bytes() == emitted.read_bytes()
+    assert (tmp_path / "pipe4.sdf").read_bytes() == (emitted.parent / "pipe4.sdf").read_bytes()
 
 
 def test_report_dcalc_against_shipped(emitted, typ):
@@ -78,3 +70,52 @@ def test_yosys_maps_counters_and_they_simulate_alike(kit, emitted):
         assert r.mismatches == 0
         assert r.changes > 50                               # the counters did count: the check is not vacuous
     assert res[1].cells.get("sg13g2_mux2_1", 0) + res[1].cells.get("sg13g2_nand2_1", 0) > 0
+
+
+def _checks(cell, pin):
+    return {(t.get("related_pin").strip('"'), t.get("timing_type")): t for t in cell.find_group("pin", pin).find_groups("timing")}
+
+
+def test_timing_checks_and_conditions(emitted):
+    cell = read_liberty(emitted).find_group("cell", "sg13g2_dfrbp_1")
+    d = _checks(cell, "D")
+    assert set(d) == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
+    su = float(d[("CLK", "setup_rising")].find_group("rise_constraint").get_attr("values").values[0].strip('"'))
+    ho = float(d[("CLK", "hold_rising")].find_group("rise_constraint").get_attr("values").values[0].strip('"'))
+    assert 0.01 < su < 0.3 and su + ho > 0            # ns: a setup, and a positive setup+hold window
+    r = _checks(cell, "RESET_B")
+    assert {("CLK", "recovery_rising"), ("CLK", "removal_rising"), ("RESET_B", "min_pulse_width")} <= set(r)
+    assert set(_checks(cell, "CLK")) == {("CLK", "min_pulse_width")}
+    for t in list(d.values()) + list(r.values()):
+        w, c = t.get("when"), t.get("sdf_cond")
+        assert (w is None) == (c is None)
+        if w:       # the same literals, in Liberty and in SDF syntax
+            lw = {x.lstrip("!"): int(not x.startswith("!")) for x in w.strip('"').split("&")}
+            lc = {x.split(" == ")[0]: int(x[-1]) for x in c.strip('"').split(" && ")}
+            assert lw == lc
+    assert "bisection" in read_liberty(emitted).get("comment") and "10%" in read_liberty(emitted).get("comment")
+
+
+def test_internal_power(emitted, typ):
+    cell = read_liberty(emitted).find_group("cell", "sg13g2_dfrbp_1")
+    ip = {t.get("related_pin").strip('"'): t for t in cell.find_group("pin", "Q").find_groups("internal_power")}
+    assert set(ip) == {"CLK", "RESET_B"}
+    rise = float(ip["CLK"].find_group("rise_power").get_attr("values").values[0].strip('"'))
+    # pJ: a CLK->Q rise of a DFF costs some fJ beyond its 1 fF load (1.4 fJ at 1.2 V)
+    assert 0.001 < rise < 0.1
+
+
+def test_sdf_read_by_opensta_without_warnings(emitted):
+    sdf = emitted.parent / "pipe4.sdf"
+    tcl = emitted.parent / "sdf.tcl"
+    tcl.write_text(f"read_liberty {emitted}\nread_verilog {PIPE4}\nlink_design pipe4\nread_sdf {sdf}\n"
+                   "report_annotated_check\nreport_annotated_delay\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0 and "Warning" not in r.stdout + r.stderr, r.stdout
+    # every check of the four flops annotated; every cell arc too
+    lines = {l.split()[1]: l.split() for l in r.stdout.splitlines() if l.startswith("cell ")}
+    assert lines["setup"][-2:] == ["4", "0"] and lines["hold"][-2:] == ["4", "0"]
+    assert lines["width"][-2:] == ["8", "0"] and lines["recovery"][-2:] == ["4", "0"]
+    assert [l for l in r.stdout.splitlines() if l.startswith("cell arcs")][0].split()[-1] == "0"
+    text = sdf.read_text()
+    assert '(SDFVERSION "3.0")' in text and "(IOPATH (posedge CLK) Q" in text and "(SETUP (posedge D) (posedge CLK)" in text

@@ -1,0 +1,45 @@
+"""Timing checks by bisection: the value found is where the stated criterion flips."""
+import pytest
+
+from ifstac.constraint import PUSHOUT, TOL, CheckBench, candidate_checks, run_searches, start_search
+from ifstac.worst import open_bench
+
+SLEW = 60e-12
+
+
+@pytest.fixture(scope="module")
+def setup_d(kit, typ, runner):
+    b = open_bench(kit, typ, "sg13g2_dfrbp_1")
+    states, parent = b.explore()
+    c = candidate_checks(b, states)[("setup", "D", "rise")][0]
+    cb = CheckBench(b, c, SLEW, SLEW, parent)
+    s = start_search(cb)
+    (v,) = run_searches([s], runner)
+    return b, cb, s, v
+
+
+def _delay(cb, runner, x):
+    deck, info = cb.deck(x)
+    (res,) = runner.run_all([deck])
+    return cb.outcome(res.wave, info)
+
+
+def test_setup_is_where_pushout_crosses_the_criterion(setup_d, runner):
+    b, cb, s, v = setup_d
+    assert 20e-12 < v < 300e-12                       # a DFF's setup at 60 ps slews
+    assert 100e-12 < s.ref < 400e-12                  # the CLK->Q reference
+    ok = _delay(cb, runner, v)
+    assert ok is not None and ok <= (1 + PUSHOUT) * s.ref
+    bad = _delay(cb, runner, v - 2 * TOL)             # just short of it: more pushout, or no capture
+    assert bad is None or bad > (1 + PUSHOUT) * s.ref
+    far = _delay(cb, runner, v + 40e-12)              # more setup: less pushout than at the limit
+    assert far < ok
+
+
+def test_hold_and_setup_make_a_positive_window(kit, typ, runner, setup_d):
+    b, cb, s, v = setup_d
+    states, parent = b.explore()
+    h = candidate_checks(b, states)[("hold", "D", "fall")][0]
+    (hv,) = run_searches([start_search(CheckBench(b, h, SLEW, SLEW, parent))], runner)
+    assert -200e-12 < hv < 100e-12
+    assert v + hv > 0                                 # data must be stable for some time around the edge

@@ -1,0 +1,59 @@
+"""`ifstac path`: flop-to-flop paths, CSM against one ngspice deck per path and OpenSTA."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent.parent / "cases"
+
+
+def _path(build_dir, lib, *args):
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "path", *args, "--lib", str(lib), "--build", str(build_dir),
+                        "--json"], capture_output=True, text=True, timeout=1800)
+    assert r.returncode == 0, r.stderr
+    return json.loads(r.stdout)
+
+
+@pytest.fixture(scope="module")
+def pipe4(build_dir, emitted):
+    return _path(build_dir, emitted, str(CASES / "pipe4.v"), "--against", "spice,sta")
+
+
+def test_pipe4_paths_and_fields(pipe4):
+    names = sorted({(p["startpoint"], p["endpoint"], tuple(p["through"])) for p in pipe4})
+    assert names == [("ff0/CLK", "ff1/D", ("u1", "u2")), ("ff1/CLK", "ff2/D", ("u3",)),
+                     ("ff2/CLK", "ff3/D", ("u4", "u5", "u6"))]
+    assert len(pipe4) == 6                               # both launch edges of each
+    # the inverter pair and the nand invert once in all: Q rising arrives at D falling
+    p = next(p for p in pipe4 if p["startpoint"] == "ff2/CLK" and p["launch_edge"] == "rise")
+    assert p["end_edge"] == "fall"
+
+
+def test_pipe4_csm_and_sta_within_ten_percent_of_spice(pipe4):
+    for p in pipe4:
+        assert 100e-12 < p["spice"] < 1e-9
+        assert abs(p["csm"] - p["spice"]) <= 0.10 * p["spice"], p
+        assert abs(p["sta"] - p["spice"]) <= 0.10 * p["spice"], p
+        assert 0 < p["setup"] < 0.3e-9 and p["slack_csm"] == pytest.approx(2e-9 - p["setup"] - p["csm"])
+
+
+def test_reconvergent_paths_under_a_clock_waveform(build_dir, emitted):
+    got = _path(build_dir, emitted, str(CASES / "reconv.v"), "--against", "spice",
+                "--wave", str(CASES / "clk_rc_tail.csv"))
+    ends = {}
+    for p in got:
+        ends.setdefault(p["endpoint"], set()).add(tuple(p["through"]))
+        assert abs(p["csm"] - p["spice"]) <= 0.10 * p["spice"], p
+    assert ends["ffb/D"] == {("u1", "u4"), ("u2", "u3", "u4")}      # the two reconverging branches
+    assert ends["ffc/D"] == {("u5",)}
+
+
+def test_bad_netlist_is_one_line_error(build_dir, tmp_path, emitted):
+    bad = tmp_path / "bad.v"
+    bad.write_text("module m (input a, output y);\n  sg13g2_inv_9 u1 (.A(a), .Y(y));\nendmodule\n")
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "path", str(bad), "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode != 0
+    assert r.stderr.count("\n") == 1 and "bad.v:2" in r.stderr and "sg13g2_inv_9" in r.stderr
