@@ -257,7 +257,9 @@ class CheckBench:
                 cur = lv
             lines.append(f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})")
         t_end = max(tp, tr) + self.fp + self.fr + TAIL
-        tstop = np.ceil(t_end / STEP) * STEP + 10 * STEP
+        # half a print step off the step grid: some on-grid stops (37.78n, 37.7n on one hold deck)
+        # end in "Timestep too small" at tstop; the same deck runs to 37.7825n
+        tstop = (np.ceil(t_end / STEP) + 10.5) * STEP
         common = {k: v for k, v in b.common().items() if k != "loads"}
         vectors = " ".join([f"v({p})" for p in b.logic.inputs] + [f"v({o})" for o in b.logic.outputs])
         name = f"{b.cell.name}_{b.corner.name}_{c.kind}_{c.pin}{c.pin_edge[0]}_{c.related}_" \

@@ -210,6 +210,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
     path_nets = {h.net_out for h in edges[0].hops}
     keep = {p.start.name, p.end.name} | {h.inst for h in edges[0].hops}
     loads = {i.name for net in path_nets for i, _ in nl.loads(net)}
+    far = (lambda n: f"far_{n}") if wire is not None and wire.is_pi else (lambda n: n)
     ct, cv = clk
     lines = [f"VDD vdd 0 {vdd:g}", "VT1 tie1 0 " + f"{vdd:g}", "VT0 tie0 0 0"]
     # the clock: two rising edges shaped as given, falling ramps of the same length midway
@@ -252,7 +253,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
             elif (inst.name, port) in side:
                 conn.append("tie1" if side[(inst.name, port)] else "tie0")
             elif nl.resolve(inst.conns.get(port, "")) in path_nets and inst.name in keep | loads:
-                conn.append(nl.resolve(inst.conns[port]))
+                conn.append(far(nl.resolve(inst.conns[port])))    # inputs at the wire's far end
             elif role in ("clock", "gate"):
                 conn.append("clk")
             elif role in ("reset", "set"):
@@ -265,9 +266,9 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
         for net in sorted(path_nets):
             wl.append(wire.netlist(net))
     nets = sorted(path_nets)
-    end_net = nl.resolve(p.end.conns[p.end_pin])
+    end_net = far(nl.resolve(p.end.conns[p.end_pin]))
     tstop = T_FIRST + 2 * PERIOD + 10 * STEP
-    vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets])
+    vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets] + ([f"v({end_net})"] if end_net not in nets else []))
     text = render("path.sp", title=f"path {p.name}", corner_lib=kit.corner_lib, section=corner.section,
                   cell_spice=kit.cell_spice, temp=f"{corner.temperature:g}", stimulus="\n".join(lines),
                   instances="\n".join(insts), wires="\n".join(wl), step=spice(STEP), tstop=spice(tstop),

@@ -70,3 +70,25 @@ def check(kit, lib: Path, rtl: Path) -> list[MapResult]:
                 raise IfstacError(f"simulation of {design} printed no result")
             out.append(MapResult(design, used, int(m.group(1)), int(m.group(2)), int(m.group(3))))
     return out
+
+
+CG_RTL = """module cg_reg (input clk, input en, input [3:0] d, output reg [3:0] q);
+  always @(posedge clk) if (en) q <= d;
+endmodule
+"""
+
+
+def clockgate(lib: Path) -> tuple[str, dict]:
+    """Yosys `clockgate -liberty` on a register with an enable: (the ICG it selected, cell counts)."""
+    lib = Path(lib).resolve()
+    with tempfile.TemporaryDirectory(prefix="ifstac-yosys-") as d:
+        d = Path(d)
+        (d / "cg.v").write_text(CG_RTL)
+        log = _run(["yosys", "-p", f"read_verilog cg.v; synth -top cg_reg; clockgate -liberty {lib}; "
+                    f"dfflibmap -liberty {lib}; opt_clean; stat"], d, "yosys clockgate")
+    m = re.search(r"Selected rising edge ICG \\(\S+) from Liberty", log)
+    if not m:
+        raise IfstacError(f"yosys clockgate found no rising-edge ICG in {lib}")
+    stat = log[log.rfind("Printing statistics"):]
+    cells = {c: int(n) for n, c in re.findall(r"^\s+(\d+)\s+(sg13g2_\w+)", stat, re.M)}
+    return m.group(1), cells

@@ -24,8 +24,8 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
-| `ifstac emit --lib [--cells] [--out DIR] [--compare] [--report MD]` | in part (issue 5): see below |
-| `ifstac path` | not yet written (issue 6) |
+| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare] [--report MD]` | done (issue 5) |
+| `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6) |
 
 ### `ifstac worst`
 
@@ -174,7 +174,7 @@ opposite stored state), `miller-x1000` (output Miller x1000),
 pull-down has twice the length; checked against the kit netlist). A model
 that gives no output edge at all is reported as `no edge`, an unbounded error.
 
-### `ifstac emit --lib` (in part)
+### `ifstac emit --lib --sdf`
 
 Writes `OUT/ifstac_<corner>.lib` (default `build/lib`) for the six sequential
 cells and sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1, from their CSMs. The
@@ -203,9 +203,91 @@ the shipped file, then maps two counters (`tests/cases/counters.v`, one with
 an enable in front of the flops) with Yosys `dfflibmap -liberty` and
 `abc -liberty` against it and simulates RTL and mapped netlist side by side in
 Icarus Verilog (`ifstac/synth/`): `reports/emit_typ.md`. ABC needs a buffer in
-the library, so sg13g2_buf_1 is among the default cells. Not yet written: the
-constraint tables (setup/hold/recovery/removal/min_pulse_width by bisection),
-internal_power, SDF.
+the library, so sg13g2_buf_1 is among the default cells.
+
+**Timing checks** (`ifstac/constraint.py`). Each check is two input edges `x`
+apart: the constrained pin's and the related clock's capturing edge (CLK
+rising; GATE_N rising, which closes the latch; CLK rising for the clock gate's
+GATE and SCE). The cell's Verilog model says what the outputs do when the
+constrained edge comes first and when it comes last; setup and recovery want
+the first outcome, hold and removal the last. A run **passes** when the
+outputs end where the wanted outcome puts them and
+
+- where that outcome switches an output, its delay (from the edge that causes
+  it, the header's thresholds) is at most **10% above** the delay with the
+  edges far apart (the reference run): the pushout criterion;
+- where it switches none that the other outcome would (removal, a latch's
+  hold), that output never moves more than 10% of VDD: the glitch criterion.
+
+The value is the smallest passing `x`, by **bisection** between a passing and
+a failing `x` (both run, never assumed) to 1 ps. `min_pulse_width` is the same
+search on a pulse's width (a pulse narrower than its ramps is cut to a
+triangle), judged by the same pushout. Of the stable states in which a check
+exists (e.g. D rising into a flop whose Q is 0), the one with the largest value
+at the index's second point is used for the table, and its sensitising side
+inputs are the group's `when` (with the same condition as `sdf_cond`, e.g.
+`SCE` / `SCE == 1'b1` on SCD). Setup/hold/recovery/removal tables are over the
+kit's `CONSTRAINT_4x4` index (constrained x related pin transition, template
+`ifstac_constraint`), pulse widths over its `mpw_CONSTRAINT_4x4` index. The
+criterion is also written in the library's `comment`. Emitted: setup/hold on
+D, SCD, SCE (flops), D (latch), GATE, SCE (clock gate); recovery/removal on
+RESET_B, SET_B; min_pulse_width on CLK (high and low), GATE_N (low), RESET_B and
+SET_B (low). The ramps are ideal linear ramps, so no `normalized_driver_waveform`
+is declared.
+
+**Internal power** (`ifstac/power.py`): per CSM arc, a direct transient at the
+first, middle and last points of the delay template's transitions and loads
+(template `ifstac_power`, 3x3), the energy drawn from the cell's own supply
+over the edge and 2.5 ns after it, less the leakage current just before the
+edge over the same window, less C*VDD^2 on a rising output (the load's share,
+which a tool adds as switching power). Values in the library's energy unit
+(capacitive_load_unit x voltage_unit^2, pJ).
+
+**SDF** (`ifstac/sdf.py`, `--sdf --netlist V`): SDF 3.0 for a structural
+netlist of these cells: `IOPATH` per CSM arc (edge-qualified for clocked,
+clear and preset arcs) from the CSM at the instance's actual load (the
+receiver C(V) of every pin its output drives) under a ramp of the slew that
+arrives there (propagated in topological order from 60 ps at the inputs), and
+`SETUP`/`HOLD`/`RECOVERY`/`REMOVAL`/`WIDTH` from the emitted check tables at
+the pins' slews. OpenSTA `read_sdf` reads it without a warning and annotates
+every check and every cell arc (a test).
+
+`--grid small` computes the check and power tables at their index's first
+point only: that is what the tests use.
+
+### `ifstac path`
+
+`ifstac path tests/cases/pipe4.v --against spice,sta` reads a structural
+Verilog netlist (`ifstac/netlist.py`, lark grammar `netlist.lark`: modules,
+scalar ports and wires, named-port cell instances, `assign` of constants and
+aliases; an unknown cell or port, an unconnected input, an undriven or doubly
+driven net and a combinational loop are one-line `file:line:` errors), finds
+every flop-to-flop path (branching and reconvergent fanout give several per
+endpoint) and times each for both edges of the launch flop's output, from the
+launch clock's threshold crossing at its CLK pin to the capture pin's:
+
+- **CSM**: the launch flop's CLK->Q model under the clock (a ramp of
+  `--clock-slew`, or the rising edge in `--wave`), then each stage's model
+  driven by the previous stage's output waveform (not a slew); each net is
+  loaded by the receiver C(V) of every pin it drives (`receivers` in
+  `dcalc/csm.py`), at the far end of `--wire pi:C1,R,C2` if given.
+- **SPICE**: one ngspice deck per path (`decks/path.sp`) with the kit netlists
+  of the launch flop, the stages, the capture flop and every other cell input
+  on the path's nets, the same clock shape and wire: reset, D=1, a first clock
+  edge (Q rises), D=0, a second edge (Q falls).
+- **STA**: OpenSTA `report_checks -from CLK -through ... -rise_to/-fall_to D`
+  (`sta/paths.tcl`) with the emitted Liberty (`--lib`, default
+  `BUILD/lib/ifstac_<corner>.lib`) and optionally `--sdf`; the clock's slew by
+  `set_clock_transition`, a wire as its total C.
+
+A stage's side inputs are held at the values its CSM arc was built with (a
+NAND's other input at 1, a mux's select for that leg); the SPICE deck ties them
+so whatever drives them, and a path edge that a netlist constant blocks is
+reported as blocked. The setup is the capture pin's `setup_rising` table at the
+CSM's arriving slew and the clock slew; slack = `--period` - setup - arrival.
+Output: a table per path edge (CSM, SPICE, STA, errors against SPICE, slack) or
+`--json` (startpoint, endpoint, through, edges, csm, spice, sta, setup,
+slack_csm, in seconds). Report: `reports/path_typ.md`.
 
 ### Corners
 
@@ -227,6 +309,11 @@ unmeasured run stops the command with one line naming the deck and quoting
 ngspice; nothing is filled in. Bad input (an unknown cell, corner or option, a
 missing kit or ngspice) gives one line on stderr and a non-zero exit.
 
+A `.tran` stop time on the print-step grid sometimes ends in "Timestep too
+small" at tstop although no source has a breakpoint there (seen on a hold deck:
+37.78n and 37.7n fail, 37.77n, 37.79n and 37.7825n run). The timing-check decks
+therefore stop half a print step off the grid.
+
 ## Layout
 
 ```
@@ -246,6 +333,9 @@ ifstac/
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
+  constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
+  power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
+  netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
   cli.py         the command line
 bench/           benchmarks and report scripts
 reports/         short committed reports (and figures/)
