@@ -26,6 +26,7 @@ RUNS = [
     ("pipe4.v", "ramp 400 ps", ["--clock-slew", "400p"]),
     ("pipe4.v", "RC-tail clock (clk_rc_tail.csv)", ["--wave", str(CASES / "clk_rc_tail.csv")]),
     ("pipe4.v", "ramp 60 ps, wire pi 2f-200-4f", ["--clock-slew", "60p", "--wire", "pi:2f,200,4f"]),
+    ("pipe4.v", "ramp 60 ps, OpenSTA with the emitted SDF", ["--clock-slew", "60p", "--sdf", "SDF"]),
     ("reconv.v", "ramp 60 ps", ["--clock-slew", "60p"]),
     ("reconv.v", "plateau clock (clk_plateau.csv)", ["--wave", str(CASES / "clk_plateau.csv")]),
     ("reconv.v", "ramp 150 ps, wire pi 5f-500-10f", ["--clock-slew", "150p", "--wire", "pi:5f,500,10f"]),
@@ -41,7 +42,13 @@ def main():
     out = Path(a.out)
     rows, csm_err, sta_err = [], [], []
     t0 = time.time()
+    sdf_dir = Path(a.build) / "lib"
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(CASES / "pipe4.v"),
+                        "--corner", a.corner, "--build", a.build, "--out", str(sdf_dir)], capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"emit --sdf: {r.stderr.strip()}")
     for net, label, extra in RUNS:
+        extra = [str(sdf_dir / "pipe4.sdf") if x == "SDF" else x for x in extra]
         r = subprocess.run([sys.executable, "-m", "ifstac.cli", "path", str(CASES / net), "--against", "spice,sta",
                             "--corner", a.corner, "--build", a.build, "--json", *extra],
                            capture_output=True, text=True)
@@ -73,7 +80,8 @@ def main():
              "reconverging at a NAND, two meeting at a mux), under ramps, two clock waveforms the models never saw, "
              "and pi wire loads on every path net. SPICE is one transistor-level ngspice deck per path (kit netlists "
              "of the path's cells and of every other input on its nets). STA is OpenSTA `report_checks` with the "
-             "emitted Liberty (a wire's total C as `set_load -wire_load`).", "",
+             "emitted Liberty (a wire's total C as `set_load -wire_load`), and in one run with the SDF that "
+             "`ifstac emit --sdf` wrote for pipe4 (IOPATH from the CSMs at each instance's load, 60 ps input ramps).", "",
              f"- CSM vs SPICE over {len(ce)} path edges: median {np.median(ce):+.1f}%, worst "
              f"{ce[np.argmax(np.abs(ce))]:+.1f}%, all within 10%: {'yes' if np.all(np.abs(ce) <= 10) else 'NO'}.",
              f"- STA vs SPICE: median {np.median(se):+.1f}%, worst {se[np.argmax(np.abs(se))]:+.1f}%, within 10%: "

@@ -442,7 +442,7 @@ def cmd_path(args) -> int:
     from .csm.direct import parse_load
     from .csm.model import load
     from .kit import Kit
-    from .path import (Design, clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
+    from .path import (clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
                        spice_deck, sta_arrivals)
     from .sim import Runner
     kit = Kit()

@@ -88,12 +88,6 @@ def _outcomes(L, vec, regs, first, second):
     return o0, o1, o2
 
 
-def find_checks(bench, states=None) -> list[Check]:
-    """Every setup/hold/recovery/removal/mpw check of the cell, each in its first usable state
-    (side inputs quiet first, as for the delay arcs); see `pick_worst` to choose by value."""
-    return [c for group in candidate_checks(bench, states).values() for c in group[:1]]
-
-
 def candidate_checks(bench, states=None) -> dict[tuple, list[Check]]:
     """(kind, pin, pin_edge) -> the usable checks, one per stable state, quietest first."""
     from .csm.arcs import _QUIET

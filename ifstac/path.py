@@ -267,7 +267,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
             wl.append(wire.netlist(net))
     nets = sorted(path_nets)
     end_net = far(nl.resolve(p.end.conns[p.end_pin]))
-    tstop = T_FIRST + 2 * PERIOD + 10 * STEP
+    tstop = T_FIRST + 2 * PERIOD + 10.5 * STEP      # off the print-step grid (see README)
     vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets] + ([f"v({end_net})"] if end_net not in nets else []))
     text = render("path.sp", title=f"path {p.name}", corner_lib=kit.corner_lib, section=corner.section,
                   cell_spice=kit.cell_spice, temp=f"{corner.temperature:g}", stimulus="\n".join(lines),

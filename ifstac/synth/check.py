@@ -84,8 +84,8 @@ def clockgate(lib: Path) -> tuple[str, dict]:
     with tempfile.TemporaryDirectory(prefix="ifstac-yosys-") as d:
         d = Path(d)
         (d / "cg.v").write_text(CG_RTL)
-        log = _run(["yosys", "-p", f"read_verilog cg.v; synth -top cg_reg; clockgate -liberty {lib}; "
-                    f"dfflibmap -liberty {lib}; opt_clean; stat"], d, "yosys clockgate")
+        log = _run(["yosys", "-p", f"read_verilog cg.v; synth -top cg_reg; clockgate -liberty {lib}; opt_clean; stat"],
+                   d, "yosys clockgate")
     m = re.search(r"Selected rising edge ICG \\(\S+) from Liberty", log)
     if not m:
         raise IfstacError(f"yosys clockgate found no rising-edge ICG in {lib}")
