@@ -233,7 +233,10 @@ criterion is also written in the library's `comment`. Emitted: setup/hold on
 D, SCD, SCE (flops), D (latch), GATE, SCE (clock gate); recovery/removal on
 RESET_B, SET_B; min_pulse_width on CLK (high and low), GATE_N (low), RESET_B and
 SET_B (low). The ramps are ideal linear ramps, so no `normalized_driver_waveform`
-is declared.
+is declared. The decks print every 5 ps: `bench/check_step.py` repeats five of the
+dfrbp_1 bisections (setup, hold, recovery, removal, CLK pulse width at 60 ps
+slews) with a 1 ps step and finds the same values (each within the 1 ps
+tolerance; here identical to 0.1 ps).
 
 **Internal power** (`ifstac/power.py`): per CSM arc, a direct transient at the
 first, middle and last points of the delay template's transitions and loads
