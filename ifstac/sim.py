@@ -121,6 +121,8 @@ class Runner:
         if done.is_file():
             r = json.loads(done.read_text())
             self.hits += 1
+            if r.get("rerun"):               # see _tstop_abort: the run that stands for this deck
+                return self.run(_with_tmax(deck))
             return Result(d / "deck.sp", r["measures"], r["prints"],
                           d / deck.wave if deck.wave else None, cached=True)
         if d.exists():                       # an interrupted or failed run: start clean
@@ -138,6 +140,13 @@ class Runner:
             raise SimulationError(f"{d / 'deck.sp'}: ngspice timed out after {self.timeout:g} s (log {log})") from None
         text = log.read_text(errors="replace")
         fail = [m.group(0).strip() for m in _FAIL.finditer(_MEAS_ERR.sub("", _BENIGN.sub("", text)))]
+        if fail and _tstop_abort(fail[0], deck.text):
+            res = self.run(_with_tmax(deck))
+            tmp = d / "result.json.tmp"
+            tmp.write_text(json.dumps({"measures": {}, "prints": {}, "rerun": str(self.folder(_with_tmax(deck))),
+                                       "why": fail[0]}, sort_keys=True))
+            os.replace(tmp, done)
+            return res
         if proc.returncode != 0 or fail:
             msg = fail[0] if fail else f"ngspice exited with {proc.returncode}"
             raise SimulationError(f"{d / 'deck.sp'}: {msg}")
@@ -184,6 +193,31 @@ class Runner:
             if results[i] is None:
                 results[i] = results[first[self.folder(dk)]]
         return results  # type: ignore[return-value]
+
+
+_TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
+
+
+def _tstop_abort(msg: str, text: str) -> bool:
+    """ngspice 45 sometimes aborts a quiet transient with "Timestep too small" exactly at
+    tstop (a final step of ~1e-23 s; no source has a breakpoint there).  Such a deck, and
+    only such a deck (two-argument .tran, failure time = tstop), is rerun once with the
+    internal step capped at 0.8 x the print step; a failure of that run is an error."""
+    from .units import parse_spice
+    m = re.search(r"Timestep too small; time = ([\d.eE+-]+)", msg)
+    t = _TRAN.search(text)
+    if not m or not t:
+        return False
+    tstop = parse_spice(t.group(2), ".tran")
+    return abs(float(m.group(1)) - tstop) <= 1e-6 * tstop
+
+
+def _with_tmax(deck: Deck) -> Deck:
+    from .units import parse_spice, spice
+    t = _TRAN.search(deck.text)
+    step = parse_spice(t.group(1), ".tran")
+    text = deck.text[:t.start()] + f".tran {t.group(1)} {t.group(2)} 0 {spice(0.8 * step)}" + deck.text[t.end():]
+    return Deck(deck.name + "_tmax", text, measures=deck.measures, wave=deck.wave)
 
 
 def read_wrdata(path: Path) -> dict:

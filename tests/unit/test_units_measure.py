@@ -56,3 +56,13 @@ def test_crossings_direction_and_integral():
     assert c[0][0] == pytest.approx(np.pi / 6, abs=1e-5)
     assert integrate(t, v, 0, np.pi) == pytest.approx(2.0, rel=1e-5)
     assert integrate(t, np.ones_like(t), 0.25, 1.75) == pytest.approx(1.5, rel=1e-12)
+
+
+def test_tstop_abort_is_recognised_only_at_tstop():
+    from ifstac.sim import Deck, _tstop_abort, _with_tmax
+    deck = "* x\n.tran 5p 25.1975n\n.end\n"
+    assert _tstop_abort("Timestep too small; time = 2.51975e-08, timestep = 6.25e-24", deck)
+    assert not _tstop_abort("Timestep too small; time = 2.1e-08, timestep = 6.25e-24", deck)   # mid-run: an error
+    assert not _tstop_abort("Timestep too small; time = 2.51975e-08", "* x\n.tran 5p 25.1975n 0 4p\n")  # once only
+    alt = _with_tmax(Deck("d", deck, wave="w.txt"))
+    assert ".tran 5p 25.1975n 0 4p" in alt.text and alt.name == "d_tmax" and alt.wave == "w.txt"

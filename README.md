@@ -312,10 +312,16 @@ unmeasured run stops the command with one line naming the deck and quoting
 ngspice; nothing is filled in. Bad input (an unknown cell, corner or option, a
 missing kit or ngspice) gives one line on stderr and a non-zero exit.
 
-A `.tran` stop time on the print-step grid sometimes ends in "Timestep too
-small" at tstop although no source has a breakpoint there (seen on a hold deck:
-37.78n and 37.7n fail, 37.77n, 37.79n and 37.7825n run). The timing-check decks
-therefore stop half a print step off the grid.
+ngspice 45 sometimes aborts a quiet transient with "Timestep too small"
+exactly at tstop (a last step of 6e-24 s; no source has a breakpoint there):
+seen on two of ~20,000 timing-check decks, at 37.78n and 25.1975n; the same
+decks run to 37.77n or 25.2n, or with the internal step capped at 4 ps. Such a
+run, and only such a run (failure time equal to tstop, a two-argument
+`.tran`), is rerun once as its own deck (`<name>_tmax`) with `tmax` = 0.8 x the
+print step, and the original's `result.json` names the rerun; any other
+failure, or a failure of the rerun, is an error naming the deck
+(`ifstac/sim.py`, `_tstop_abort`). The timing-check decks also stop half a
+print step off the step grid.
 
 ## Layout
 
