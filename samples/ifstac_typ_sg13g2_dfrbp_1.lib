@@ -1,5 +1,5 @@
 library (ifstac_typ) {
-  comment : "Ifstac: tables from this project's own ngspice runs via current-source models; header units and thresholds read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib";
+  comment : "Ifstac: tables from this project's own ngspice runs via current-source models; header units and thresholds read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Timing checks by bisection on ngspice runs to 1 ps: setup/recovery/hold are the smallest separation at which the output still switches as the late (hold) or early (setup, recovery) edge order says with at most 10% pushout of its delay over edges far apart; removal and a latch's hold, where the wanted output holds, allow a 10% VDD glitch; min_pulse_width is the narrowest pulse meeting the same pushout. internal_power = supply energy - C*VDD^2 on a rising output (none on a falling one), less leakage.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,6 +32,22 @@ library (ifstac_typ) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (ifstac_constraint) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (ifstac_mpw) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (ifstac_power) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.001, 0.0648, 0.3");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -105,6 +121,18 @@ library (ifstac_typ) {
       rise_capacitance : 0.00346179;
       fall_capacitance : 0.00330094;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (ifstac_mpw) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.108144, 0.296914, 0.45155, 0.609785");
+        }
+        fall_constraint (ifstac_mpw) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.133245, 0.259448, 0.35526, 0.442919");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -113,6 +141,58 @@ library (ifstac_typ) {
       capacitance : 0.00138186;
       rise_capacitance : 0.00136989;
       fall_capacitance : 0.00138186;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        rise_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0441258, 0, 0.0301184, 0.0648545", \
+            "-0.159001, -0.130799, -0.101024, -0.0657287", \
+            "-0.223185, -0.225399, -0.197323, -0.162975", \
+            "-0.275287, -0.31566, -0.296137, -0.264702" \
+          );
+        }
+        fall_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0217336, 0.0766467, 0.142097, 0.212502", \
+            "-0.160632, -0.0800413, -0.0172603, 0.0543681", \
+            "-0.241719, -0.202555, -0.149717, -0.0824812", \
+            "-0.320133, -0.331078, -0.29415, -0.235507" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        rise_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.119205, 0.0464773, 0.00540586, -0.0365669", \
+            "0.28131, 0.19327, 0.145697, 0.100622", \
+            "0.418568, 0.313732, 0.257348, 0.2067", \
+            "0.562302, 0.443871, 0.377625, 0.321146" \
+          );
+        }
+        fall_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.119205, -0.00733852, -0.0864937, -0.167656", \
+            "0.297618, 0.172447, 0.0898552, 0.00568025", \
+            "0.451775, 0.329469, 0.248379, 0.163969", \
+            "0.623017, 0.497428, 0.42135, 0.339312" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -121,6 +201,46 @@ library (ifstac_typ) {
       capacitance : 0.00387262;
       rise_capacitance : 0.00377938;
       fall_capacitance : 0.00387262;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        when : "D";
+        sdf_cond : "D == 1'b1";
+        rise_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.128426, 0.0554466, 0.014673, -0.0269077", \
+            "0.282125, 0.199127, 0.155343, 0.111982", \
+            "0.427835, 0.332515, 0.282186, 0.235519", \
+            "0.605769, 0.500674, 0.444206, 0.391863" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        when : "D";
+        sdf_cond : "D == 1'b1";
+        rise_constraint (ifstac_constraint) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.101423, -0.0415849, -0.00695039, 0.0317373", \
+            "-0.250325, -0.182208, -0.145697, -0.107113", \
+            "-0.382271, -0.30764, -0.268387, -0.227569", \
+            "-0.539534, -0.463346, -0.422344, -0.382131" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (ifstac_mpw) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.113164, 0.440357, 0.653757, 0.869933");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -215,6 +335,33 @@ library (ifstac_typ) {
           );
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (ifstac_power) {
+          values ( \
+            "0.0253321, 0.0258742, 0.00519195", \
+            "0.0251282, 0.0256674, 0.0103213", \
+            "0.0343094, 0.0348108, 0.0341496" \
+          );
+        }
+        fall_power (ifstac_power) {
+          values ( \
+            "0.025815, 0.0264171, 0.0260673", \
+            "0.0260392, 0.0266427, 0.0262382", \
+            "0.0352638, 0.0358661, 0.034909" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (ifstac_power) {
+          values ( \
+            "0.022925, 0.0235209, 0.0231982", \
+            "0.0226372, 0.023233, 0.0228553", \
+            "0.0250324, 0.025623, 0.0246952" \
+          );
+        }
+      }
     }
     pin (Q_N) {
       direction : output;
@@ -306,6 +453,33 @@ library (ifstac_typ) {
             "0.0365585, 0.120267, 0.176973, 0.275364, 0.445259, 0.732026, 1.21139", \
             "0.0371451, 0.120514, 0.177099, 0.275412, 0.445265, 0.732033, 1.21139", \
             "0.0387119, 0.121067, 0.177405, 0.275538, 0.445296, 0.732029, 1.21139" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (ifstac_power) {
+          values ( \
+            "0.0257676, 0.0262565, 0.00707875", \
+            "0.0259925, 0.0264671, 0.0123088", \
+            "0.0352114, 0.0356521, 0.0351284" \
+          );
+        }
+        fall_power (ifstac_power) {
+          values ( \
+            "0.025283, 0.0258034, 0.0258608", \
+            "0.0250732, 0.0255661, 0.0256465", \
+            "0.0341871, 0.0343721, 0.0345317" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (ifstac_power) {
+          values ( \
+            "0.0228417, 0.0232341, 0.000565988", \
+            "0.0225545, 0.0229364, 0.00596437", \
+            "0.0249358, 0.0252022, 0.0244956" \
           );
         }
       }

@@ -57,8 +57,85 @@ Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus 
 - `counter_rst` (tests/cases/counters.v): sg13g2_dfrbpq_2 x4, sg13g2_inv_1 x8, sg13g2_nand2_1 x9; 200 cycles, 0 mismatches (197 output changes).
 - `counter_en` (tests/cases/counters.v): sg13g2_dfrbpq_2 x4, sg13g2_inv_1 x11, sg13g2_nand2_1 x12; 200 cycles, 0 mismatches (100 output changes).
 
+Yosys `clockgate -liberty` on a register with an enable selects `sg13g2_slgcp_1` from the emitted file (sg13g2_slgcp_1 x1 after `dfflibmap`).
+
 ![histogram](figures/emit_typ.png)
 
-Not yet emitted: setup/hold/recovery/removal/min_pulse_width constraints, internal_power, SDF.
+Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths at 0.516 ns), emitted (bisection on ngspice, 10% pushout) beside the shipped file's:
+
+| cell | pin | related | timing_type | edge | emitted | shipped |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | rise | 0.297 | 0.852 |
+| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | fall | 0.259 | 0.852 |
+| sg13g2_dfrbp_1 | D | CLK | hold_rising | rise | -0.131 | -0.138 |
+| sg13g2_dfrbp_1 | D | CLK | hold_rising | fall | -0.080 | -0.094 |
+| sg13g2_dfrbp_1 | D | CLK | setup_rising | rise | 0.193 | 0.186 |
+| sg13g2_dfrbp_1 | D | CLK | setup_rising | fall | 0.172 | 0.171 |
+| sg13g2_dfrbp_1 | RESET_B | CLK | recovery_rising | rise | 0.199 | 0.191 |
+| sg13g2_dfrbp_1 | RESET_B | CLK | removal_rising | rise | -0.182 | -0.178 |
+| sg13g2_dfrbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.440 | 0.852 |
+| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | rise | 0.287 | 0.852 |
+| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | fall | 0.259 | 0.852 |
+| sg13g2_dfrbpq_2 | D | CLK | hold_rising | rise | -0.135 | -0.143 |
+| sg13g2_dfrbpq_2 | D | CLK | hold_rising | fall | -0.081 | -0.094 |
+| sg13g2_dfrbpq_2 | D | CLK | setup_rising | rise | 0.194 | 0.186 |
+| sg13g2_dfrbpq_2 | D | CLK | setup_rising | fall | 0.170 | 0.168 |
+| sg13g2_dfrbpq_2 | RESET_B | CLK | recovery_rising | rise | 0.200 | 0.191 |
+| sg13g2_dfrbpq_2 | RESET_B | CLK | removal_rising | rise | -0.180 | -0.178 |
+| sg13g2_dfrbpq_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.437 | 0.852 |
+| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | rise | 0.305 | 0.852 |
+| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | fall | 0.260 | - |
+| sg13g2_sdfrbp_2 | D | CLK | hold_rising | rise | -0.198 | -0.214 |
+| sg13g2_sdfrbp_2 | D | CLK | hold_rising | fall | -0.160 | -0.171 |
+| sg13g2_sdfrbp_2 | D | CLK | setup_rising | rise | 0.258 | 0.252 |
+| sg13g2_sdfrbp_2 | D | CLK | setup_rising | fall | 0.238 | 0.224 |
+| sg13g2_sdfrbp_2 | RESET_B | CLK | recovery_rising | rise | 0.199 | 0.191 |
+| sg13g2_sdfrbp_2 | RESET_B | CLK | removal_rising | rise | -0.184 | -0.181 |
+| sg13g2_sdfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.441 | 0.852 |
+| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | rise | -0.198 | -0.214 |
+| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | fall | -0.160 | -0.166 |
+| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | rise | 0.258 | 0.252 |
+| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | fall | 0.238 | 0.227 |
+| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | rise | -0.179 | -0.214 |
+| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | fall | -0.160 | -0.163 |
+| sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | rise | 0.259 | 0.252 |
+| sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | fall | 0.272 | 0.222 |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 0.279 | 0.852 |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 0.256 | 0.852 |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | -0.184 | -0.186 |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | -0.137 | -0.138 |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 0.204 | 0.204 |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 0.189 | 0.183 |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 0.102 | 0.102 |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | -0.077 | -0.081 |
+| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.337 | 0.852 |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | -0.217 | -0.222 |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | -0.162 | -0.160 |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 0.239 | 0.239 |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 0.215 | 0.206 |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | -0.128 | -0.194 |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | -0.120 | -0.117 |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 0.223 | 0.224 |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 0.189 | 0.163 |
+| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 0.026 | 0.015 |
+| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 0.065 | 0.079 |
+| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 0.351 | 0.852 |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | -0.075 | -0.071 |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | -0.168 | -0.166 |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 0.082 | 0.081 |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 0.188 | 0.183 |
+| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 0.290 | 0.852 |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | -0.060 | -0.079 |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 0.077 | 0.092 |
+| sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.280 | 0.852 |
+| sg13g2_slgcp_1 | GATE | CLK | hold_rising | rise | -0.153 | -0.125 |
+| sg13g2_slgcp_1 | GATE | CLK | hold_rising | fall | -0.136 | -0.118 |
+| sg13g2_slgcp_1 | GATE | CLK | setup_rising | rise | 0.189 | 0.176 |
+| sg13g2_slgcp_1 | GATE | CLK | setup_rising | fall | 0.154 | 0.160 |
+| sg13g2_slgcp_1 | CLK | CLK | min_pulse_width | fall | 0.267 | 0.852 |
+| sg13g2_slgcp_1 | SCE | CLK | hold_rising | rise | -0.169 | -0.141 |
+| sg13g2_slgcp_1 | SCE | CLK | hold_rising | fall | -0.128 | -0.106 |
+| sg13g2_slgcp_1 | SCE | CLK | setup_rising | rise | 0.206 | 0.193 |
+| sg13g2_slgcp_1 | SCE | CLK | setup_rising | fall | 0.146 | 0.148 |
 
 Generated by `ifstac emit --lib --compare --corner typ --report reports/emit_typ.md`.
