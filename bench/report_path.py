@@ -40,7 +40,7 @@ def main():
     ap.add_argument("--out", default=str(ROOT / "reports" / "path_typ.md"))
     a = ap.parse_args()
     out = Path(a.out)
-    rows, csm_err, sta_err = [], [], []
+    rows, csm_err, sta_err, per_run = [], [], [], []
     t0 = time.time()
     sdf_dir = Path(a.build) / "lib"
     r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(CASES / "pipe4.v"),
@@ -54,7 +54,10 @@ def main():
                            capture_output=True, text=True)
         if r.returncode != 0:
             sys.exit(f"{net} {label}: {r.stderr.strip()}")
-        for p in json.loads(r.stdout):
+        mine = json.loads(r.stdout)
+        per_run.append((net, label, max((abs(p["csm"] - p["spice"]) / p["spice"] for p in mine)),
+                        max((abs(p["sta"] - p["spice"]) / p["spice"] for p in mine))))
+        for p in mine:
             ec = 100 * (p["csm"] - p["spice"]) / p["spice"]
             es = 100 * (p["sta"] - p["spice"]) / p["spice"]
             csm_err.append(ec)
@@ -80,12 +83,17 @@ def main():
              "reconverging at a NAND, two meeting at a mux), under ramps, two clock waveforms the models never saw, "
              "and pi wire loads on every path net. SPICE is one transistor-level ngspice deck per path (kit netlists "
              "of the path's cells and of every other input on its nets). STA is OpenSTA `report_checks` with the "
-             "emitted Liberty (a wire's total C as `set_load -wire_load`), and in one run with the SDF that "
+             "emitted Liberty (a wire as its total C by `set_load` on the nets), and in one run with the SDF that "
              "`ifstac emit --sdf` wrote for pipe4 (IOPATH from the CSMs at each instance's load, 60 ps input ramps).", "",
              f"- CSM vs SPICE over {len(ce)} path edges: median {np.median(ce):+.1f}%, worst "
              f"{ce[np.argmax(np.abs(ce))]:+.1f}%, all within 10%: {'yes' if np.all(np.abs(ce) <= 10) else 'NO'}.",
              f"- STA vs SPICE: median {np.median(se):+.1f}%, worst {se[np.argmax(np.abs(se))]:+.1f}%, within 10%: "
              f"{np.sum(np.abs(se) <= 10)}/{len(se)}.", "",
+             "Per run, the worst |error| against SPICE:", "", "| netlist | clock / wire | CSM | STA |", "|---|---|---|---|"] + [
+             f"| {n} | {lab} | {100 * c:.1f}% | {100 * t:.1f}% |" for n, lab, c, t in per_run] + ["",
+             "Where OpenSTA misses, the clock is the plateau waveform (it stops at 50% of VDD for 150 ps, then completes): "
+             "its Liberty slew says little about when the flop actually switches, and a slew is all STA "
+             "propagates. The CSM integrates the waveform itself.", "",
              f"![errors](figures/{fig_path.name})", "",
              "| netlist | clock / wire | path | edge | SPICE ps | CSM ps | CSM err | STA ps | STA err |",
              "|---|---|---|---|---|---|---|---|---|"] + rows + ["",

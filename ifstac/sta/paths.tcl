@@ -13,7 +13,7 @@ set_input_transition $::env(IFSTAC_SLEW) [all_inputs]
 set_clock_transition $::env(IFSTAC_SLEW) [get_clocks clk]
 set_load 0 [all_outputs]
 if {$::env(IFSTAC_WIRE) != 0} {
-  foreach n [get_nets *] { set_load -wire_load $::env(IFSTAC_WIRE) $n }
+  set_load $::env(IFSTAC_WIRE) [get_nets *]
 }
 if {$::env(IFSTAC_SDF) != ""} { read_sdf $::env(IFSTAC_SDF) }
 set fh [open $::env(IFSTAC_PATHS)]

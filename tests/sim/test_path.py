@@ -57,3 +57,13 @@ def test_bad_netlist_is_one_line_error(build_dir, tmp_path, emitted):
                        capture_output=True, text=True, timeout=300)
     assert r.returncode != 0
     assert r.stderr.count("\n") == 1 and "bad.v:2" in r.stderr and "sg13g2_inv_9" in r.stderr
+
+
+def test_wire_load_reaches_opensta_and_the_csm(build_dir, emitted, pipe4):
+    got = _path(build_dir, emitted, str(CASES / "pipe4.v"), "--against", "sta", "--wire", "pi:2f,200,4f")
+    base = {(p["startpoint"], p["launch_edge"]): p for p in pipe4}
+    for p in got:
+        b = base[(p["startpoint"], p["launch_edge"])]
+        assert p["spice"] is None
+        assert p["csm"] > b["csm"] + 20e-12 and p["sta"] > b["sta"] + 20e-12     # 6 fF more per net is slower
+        assert abs(p["sta"] - p["csm"]) <= 0.10 * p["csm"]

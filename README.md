@@ -361,6 +361,16 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   within 5%**; worst delay error 3.84%, worst slew error 4.17%, medians 0.43%
   and 0.18%. From an empty cache the run took 8 min 44 s on 8 cores.
 
+- `reports/emit_typ.md`: the emitted library at typ: OpenSTA reads it with
+  no warning; report_dcalc against the shipped file; Yosys mapping and Icarus
+  check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
+  index point beside the shipped value (setup, hold, recovery and removal
+  mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns).
+  `ifstac emit --lib` on the ten cells took about 85 min on 8 cores from an
+  empty cache (the 960 table bisections, ~13 ngspice runs each, most of it).
+- `reports/path_typ.md`: `ifstac path` on pipe4.v and reconv.v under ramps,
+  two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
+
 ## Benchmarks
 
 Measured on this project's 8-core machine (`bench/`, each from an empty cache):
@@ -370,6 +380,8 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 | `bench_worst.py` | `worst` on sg13g2_dfrbp_1, 96 ngspice runs | 97.6 s with 1 job, 13.3 s with 8: 7.3x |
 | `bench_build.py` | `build` of the six cells at typ, 521 ngspice runs | 1565 s with 1 job, 208 s with 8: 7.5x (other work shared the machine during both runs, so both are upper bounds) |
 | `bench_calc.py` | `calc` per waveform vs the direct ngspice transient of the same case (sg13g2_dfrbp_1 CLK->Q, pi load, 8 waveforms) | median 0.145 s vs 1.12 s: 7.7x |
+| `bench_path.py` | CSM path timing (both edges of every path) vs the path's ngspice decks from an empty cache, one process | pipe4.v: 2.9 s vs 17.6 s, 6.0x; reconv.v: 4.1 s vs 32.3 s, 8.0x |
+| `check_step.py` | the timing-check bisections with a 1 ps step instead of 5 ps | same values (within the 1 ps tolerance) |
 | `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
 
 The direct ngspice time includes walking the cell into its previous state,
