@@ -5,6 +5,9 @@
 - OpenSTA `read_liberty`: 0 warnings.
 - `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 396 delays; error median -3.7% (|median| 3.9%, bar 25%), 5-95% -11.5..+1.7%, worst -21.1%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
 
+- Timing checks: 72 checks (setup/hold, recovery/removal, min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one point beside the shipped file's below.
+- internal_power: 44 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
+
 | arc | n | delay median | delay worst | slew median |
 |---|---|---|---|---|
 | sg13g2_buf_1 A->X fall | 9 | -1.7% | -5.9% | -2.4% |
@@ -57,7 +60,7 @@ Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus 
 - `counter_rst` (tests/cases/counters.v): sg13g2_dfrbpq_2 x4, sg13g2_inv_1 x8, sg13g2_nand2_1 x9; 200 cycles, 0 mismatches (197 output changes).
 - `counter_en` (tests/cases/counters.v): sg13g2_dfrbpq_2 x4, sg13g2_inv_1 x11, sg13g2_nand2_1 x12; 200 cycles, 0 mismatches (100 output changes).
 
-Yosys `clockgate -liberty` on a register with an enable selects `sg13g2_slgcp_1` from the emitted file (sg13g2_slgcp_1 x1 after `dfflibmap`).
+Yosys `clockgate -liberty` on a register with an enable selects `sg13g2_slgcp_1` from the emitted file and inserts it (sg13g2_slgcp_1 x1).
 
 ![histogram](figures/emit_typ.png)
 
