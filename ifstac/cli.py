@@ -84,9 +84,11 @@ def parser() -> argparse.ArgumentParser:
     v.add_argument("--csv", metavar="FILE", help="write every case: arc, family, wave, load, SPICE and CSM values")
     _common(v)
 
-    e = sub.add_parser("emit", help="Liberty from the CSMs (checked by OpenSTA against the kit's)",
-                       description="Write BUILD-independent Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: "
-                                   "header from the kit's shipped file of the corner, tables from the models. "
+    e = sub.add_parser("emit", help="Liberty and SDF from the CSMs and ngspice checks (checked by OpenSTA, Yosys)",
+                       description="Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
+                                   "kit's shipped file of the corner, delay tables from the models, timing checks by "
+                                   "bisection on ngspice runs (10% CLK->Q pushout), internal power from the supply "
+                                   "energy; with --sdf, OUT/<design>.sdf for --netlist. "
                                    "With --compare, OpenSTA reads it (no warning allowed) and report_dcalc times "
                                    "every arc with it and with the shipped file.")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
