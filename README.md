@@ -387,4 +387,4 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 The direct ngspice time includes walking the cell into its previous state,
 which every direct run of an arc needs.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`): 110 tests in 12 min.
+CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`): 150 tests in 12 min 16 s.
