@@ -592,8 +592,6 @@ def cmd_emit(args) -> int:
     cells = _cell_list(args.cells, EMIT_CELLS)
     for c in cells:
         load_cell(kit, c)
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
     if not (args.lib or args.sdf):
         raise InputError("emit: say what to write: --lib and/or --sdf")
     if args.sdf and not args.netlist:
@@ -601,7 +599,8 @@ def cmd_emit(args) -> int:
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
-        models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
     out = Path(args.out) / f"ifstac_{corner.name}.lib"

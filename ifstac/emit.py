@@ -99,10 +99,10 @@ POWER_VARS = ("input_transition_time", "total_output_net_capacitance")
 def template_indices(corner) -> dict:
     """The kit's template indices (Liberty units) for delay, constraint and pulse-width tables."""
     hdr = kit_header(corner)
-    return {"delay": (delay_template(hdr).get_attr("index_1").floats(), delay_template(hdr).get_attr("index_2").floats()),
-            "constraint": (find_template(hdr, CONSTRAINT_VARS).get_attr("index_1").floats(),
-                           find_template(hdr, CONSTRAINT_VARS).get_attr("index_2").floats()),
-            "mpw": (find_template(hdr, MPW_VARS).get_attr("index_1").floats(),)}
+    d, c, m = delay_template(hdr), find_template(hdr, CONSTRAINT_VARS), find_template(hdr, MPW_VARS)
+    return {"delay": (d.get_attr("index_1").floats(), d.get_attr("index_2").floats()),
+            "constraint": (c.get_attr("index_1").floats(), c.get_attr("index_2").floats()),
+            "mpw": (m.get_attr("index_1").floats(),)}
 
 
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,

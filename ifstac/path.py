@@ -151,10 +151,6 @@ def path_edges(d: Design, p, models: dict) -> list[PathEdge]:
     return out
 
 
-def net_loads(d: Design, net: str) -> list[tuple]:
-    return [(i, port) for i, port in d.netlist.loads(net)]
-
-
 # --- CSM ------------------------------------------------------------------------
 def clock_edge(vdd: float, thr: dict, slew: float | None, wave=None):
     """(t, v) of the launch clock's rising edge with its threshold crossing at t = 0."""
@@ -176,7 +172,7 @@ def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Loa
     for h in pe.hops:
         m = models[h.cell]
         arc = m.arc(h.pin, h.out, h.edge)
-        recv = [models[i.cell].receiver(port, h.edge) for i, port in net_loads(d, h.net_out)]
+        recv = [models[i.cell].receiver(port, h.edge) for i, port in d.netlist.loads(h.net_out)]
         span = float(t[-1] - t[0]) + 3e-9
         while True:
             res = simulate(arc, t, v, load, t_end=float(t[0]) + span, receivers=recv)
@@ -252,7 +248,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
                 conn.append({"clock": "clk", "gate": "clk", "reset": "rst", "set": "tie1", "data": "dl"}.get(role, "tie0"))
             elif (inst.name, port) in side:
                 conn.append("tie1" if side[(inst.name, port)] else "tie0")
-            elif nl.resolve(inst.conns.get(port, "")) in path_nets and inst.name in keep | loads:
+            elif nl.resolve(inst.conns.get(port, "")) in path_nets:
                 conn.append(far(nl.resolve(inst.conns[port])))    # inputs at the wire's far end
             elif role in ("clock", "gate"):
                 conn.append("clk")
