@@ -2,14 +2,12 @@
 from __future__ import annotations
 
 import argparse
-import csv
-import io
 import json
-import os
 import sys
 from pathlib import Path
 
 from .errors import IfstacError, InputError
+from .fileio import cell_list as _cell_list, write_atomic as _write_atomic
 from .units import eng, parse_spice
 
 
@@ -126,84 +124,11 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
-def _cell_list(text: str | None, default: list[str]) -> list[str]:
-    """A comma-separated --cells value, blanks dropped; `default` when absent."""
-    if text is None:
-        return default
-    cells = [c.strip() for c in text.split(",") if c.strip()]
-    if not cells:
-        raise InputError("--cells: expected one or more cell names")
-    return cells
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
-
-
-def worst_csv(rep) -> str:
-    buf = io.StringIO()
-    wr = csv.writer(buf)
-    ins = list(rep.states[0].inputs) if rep.states else []
-    outs = list(rep.states[0].outputs) if rep.states else []
-    wr.writerow([f"before_{p}" for p in ins + outs] + [f"after_{p}" for p in ins + outs] +
-                ["pin", "edge", "cause", "delay_s", "slew_s", "energy_J", "notes"])
-    for t in rep.transitions:
-        head = [t.before[p] for p in ins + outs] + [t.after[p] for p in ins + outs]
-        rows = t.switches or [None]
-        for s in rows:
-            wr.writerow(head + ([s.pin, s.edge, "+".join(s.cause), f"{s.delay:.6e}", f"{s.slew:.6e}"] if s else
-                                ["", "", "", "", ""]) + [f"{t.energy:.6e}", "; ".join(t.notes)])
-    return buf.getvalue()
-
-
-def _vec(d: dict, pins: list[str]) -> str:
-    return " ".join(f"{p}={d[p]}" for p in pins)
-
-
-def worst_text(rep, show_all: bool = False) -> str:
-    th = rep.thresholds
-    lines = [f"{rep.cell} at {rep.corner}: {rep.vdd:g} V, {rep.temperature:g} C; delay at in {th['input_threshold_rise']:.0%}"
-             f"/out {th['output_threshold_rise']:.0%}, slew {th['slew_lower_rise']:.0%}-{th['slew_upper_rise']:.0%}"
-             f" (derate {th['slew_derate']:g}); each output loaded by sg13g2_inv_1 + {eng(rep.load, 'F')}", ""]
-    lines.append(f"Static power: {len(rep.states)} stable states (inputs x stored state), cell supply only")
-    wmax = max((len(s.when) for s in rep.states), default=4)
-    lines.append(f"  {'when':<{wmax}}  {'leakage':>10}  {'I(VDD)':>10}")
-    for s in rep.states:
-        mark = "  <- worst" if s.worst else ""
-        note = ("  NOT STABLE: " + "; ".join(s.notes)) if s.notes else ""
-        lines.append(f"  {s.when:<{wmax}}  {eng(s.leakage, 'W'):>10}  {eng(s.current, 'A'):>10}{mark}{note}")
-    pins = list(rep.states[0].inputs) + list(rep.states[0].outputs) if rep.states else []
-    sw = [t for t in rep.transitions if t.switches]
-    noted = [t for t in rep.transitions if t.notes]
-    lines += ["", f"Transitions: {len(rep.transitions)} (state, next input) pairs; {len(sw)} switch an output; "
-              f"{len(noted)} with notes"]
-    for label, t in (("worst delay", rep.worst_delay()), ("worst energy", rep.worst_energy())):
-        if t is None:
-            continue
-        lines.append(f"  {label}: {_vec(t.before, pins)}  ->  {_vec(t.after, pins)}")
-        for s in t.switches:
-            lines.append(f"      {s.pin} {s.edge} after {'+'.join(s.cause)}: delay {eng(s.delay, 's')}, "
-                         f"slew {eng(s.slew, 's')}")
-        lines.append(f"      energy {eng(t.energy, 'J')}")
-    lines += ["", f"  {'before':<{len(_vec(rep.transitions[0].before, pins))}}  ->  after / switching outputs / energy"]
-    for t in rep.transitions:
-        if not (t.switches or t.notes or show_all):
-            continue
-        sws = ", ".join(f"{s.pin} {s.edge} {eng(s.delay, 's')} (slew {eng(s.slew, 's')}) by {'+'.join(s.cause)}"
-                        for s in t.switches) or "no output switches"
-        lines.append(f"  {_vec(t.before, pins)}  ->  {_vec(t.after, pins)}: {sws}; {eng(t.energy, 'J')}")
-        for n in t.notes:
-            lines.append(f"      NOTE: {n}")
-    return "\n".join(lines) + "\n"
-
-
 def cmd_worst(args) -> int:
     from .kit import Kit
     from .sim import Runner
     from .worst import run_worst
+    from .worst_report import worst_csv, worst_text
     load = parse_spice(args.load, "--load")
     if not 0 <= load < 1e-9:
         raise InputError(f"--load {args.load}: expected a capacitance between 0 and 1n")
@@ -409,298 +334,15 @@ def cmd_validate(args) -> int:
     return 0
 
 
-EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
-              "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
+
+def _emit(args) -> int:
+    from .emit_cmd import cmd_emit
+    return cmd_emit(args)
 
 
-def characterise_cells(kit, corner, cells, models, runner, small=False):
-    """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
-    from .constraint import characterise
-    from .csm.arcs import find_arcs
-    from .emit import template_indices
-    from .power import internal_power, power_points
-    from .worst import open_bench
-    idx = template_indices(corner)
-    tu, cu = corner.header.time_unit, corner.header.capacitance_unit
-    cidx = [x * tu for x in idx["constraint"][0]]
-    midx = [x * tu for x in idx["mpw"][0]]
-    pslews = [x * tu for x in power_points(idx["delay"][0])]
-    ploads = [x * cu for x in power_points(idx["delay"][1])]
-    if small:
-        cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
-    benches = {c: open_bench(kit, corner, c) for c in cells}
-    checks = characterise([benches[c] for c in cells], runner, cidx, midx)
-    power = {}
-    for m in models:
-        b = benches[m.cell]
-        arcs = {a.name: a for a in find_arcs(b)}
-        power[m.cell] = internal_power(b, runner, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs],
-                                       pslews, ploads)
-    return checks, power
-
-
-def cmd_path(args) -> int:
-    from .csm.build import build_cells
-    from .csm.direct import parse_load
-    from .csm.model import load
-    from .kit import Kit
-    from .path import (clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
-                       spice_deck, sta_arrivals)
-    from .sim import Runner
-    kit = Kit()
-    corner = kit.corner(args.corner)
-    against = [a for a in args.against.split(",") if a and a != "none"]
-    bad = [a for a in against if a not in ("spice", "sta")]
-    if bad:
-        raise InputError(f"--against {args.against!r}: expected a comma list of spice, sta (or none)")
-    d = open_design(kit, Path(args.netlist))
-    paths = design_paths(d)
-    if not paths:
-        raise InputError(f"{args.netlist}: no flop-to-flop path")
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
-    cells = sorted({i.cell for i in d.netlist.instances})
-    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build)))}
-    thr = corner.header.thresholds()
-    vdd = corner.voltage
-    if args.wave:
-        from .waveform import check_wave, read_wave
-        t, v, rows = read_wave(Path(args.wave))
-        check_wave(args.wave, t, v, rows, vdd, thr["input_threshold_rise"], True)
-        clk = clock_edge(vdd, thr, None, (t, v))
-        clk_slew = _wave_slew(clk, vdd, thr)
-    else:
-        clk_slew = parse_spice(args.clock_slew, "--clock-slew")
-        clk = clock_edge(vdd, thr, clk_slew)
-    wire = parse_load(args.wire) if args.wire else None
-    period = parse_spice(args.period, "--period")
-    edges = [pe for p in paths for pe in path_edges(d, p, models)]
-    live = [pe for pe in edges if not pe.blocked]
-    for pe in live:
-        pe.csm = csm_arrival(pe, d, models, thr, clk, wire)
-    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}.lib"
-    if "spice" in against:
-        decks, meta = [], []
-        for p in paths:
-            mine = [pe for pe in live if pe.path is p]
-            groups = {}
-            for pe in mine:
-                key = tuple(sorted((h.inst, k, v) for h in pe.hops for k, v in h.side.items()))
-                groups.setdefault(key, []).append(pe)
-            for k, grp in enumerate(groups.values()):
-                name = f"path_{d.netlist.name}_{corner.name}_{p.start.name}-{p.end.name}-{p.end_pin}_" \
-                       f"{'-'.join(h.inst for h in grp[0].hops[1:]) or 'direct'}_{k}"
-                dk, info = spice_deck(kit, corner, d, p, grp, clk, wire, name)
-                decks.append(dk)
-                meta.append((grp, info))
-        for (grp, info), res in zip(meta, runner.run_all(decks, desc="path decks")):
-            spice_arrivals(res, info, grp, thr, vdd)
-    if "sta" in against or lib.is_file():
-        if not lib.is_file():
-            raise InputError(f"{lib}: no Liberty for OpenSTA and the setup times; run `ifstac emit --lib` first "
-                             f"or give --lib")
-        from .liberty.reader import read_liberty
-        from .path import setup_time
-        lg = read_liberty(lib)
-        for pe in live:
-            pe.setup = setup_time(lg, pe, thr, vdd, clk_slew, corner.header.time_unit)
-        if "sta" in against:
-            warns = sta_arrivals(lib, d, live, clk_slew, period, Path(args.sdf) if args.sdf else None,
-                                 corner.header.time_unit, wire)
-            if warns:
-                raise IfstacError(f"OpenSTA warned on {args.netlist}: {warns[0]}")
-    rows = []
-    for pe in edges:
-        r = {"startpoint": f"{pe.path.start.name}/{pe.path.clock_pin}", "endpoint": f"{pe.path.end.name}/{pe.path.end_pin}",
-             "through": [h.inst for h in pe.hops[1:]], "launch_edge": pe.launch_edge,
-             "end_edge": pe.end_edge, "csm": pe.csm, "spice": pe.spice, "sta": pe.sta, "setup": pe.setup,
-             "slack_csm": None if pe.csm is None or pe.setup is None else period - pe.setup - pe.csm}
-        if pe.blocked:
-            r["blocked"] = pe.blocked
-        rows.append(r)
-    if args.json:
-        print(json.dumps(rows, indent=1))
-    else:
-        print(f"{args.netlist} at {corner.name}: {len(paths)} paths, clock "
-              f"{'from ' + args.wave if args.wave else 'ramp ' + eng(clk_slew, 's')}, period {eng(period, 's')}")
-        print(f"{'path':<38} {'edge':<9} {'CSM':>9} {'SPICE':>9} {'STA':>9} {'CSM err':>8} {'STA err':>8} {'slack':>9}")
-        for r, pe in zip(rows, edges):
-            nm = pe.path.name
-            if pe.blocked:
-                print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} blocked: {pe.blocked}")
-                continue
-            f = lambda x: "-" if x is None else f"{x * 1e12:.1f}p"
-            e = lambda x: "-" if x is None or pe.spice is None else f"{100 * (x - pe.spice) / pe.spice:+.1f}%"
-            print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} {f(pe.csm):>9} {f(pe.spice):>9} "
-                  f"{f(pe.sta):>9} {e(pe.csm):>8} {e(pe.sta):>8} {f(r['slack_csm']):>9}")
-    return 0
-
-
-def _wave_slew(clk, vdd, thr):
-    from .measure import transition_time
-    s = transition_time(clk[0], clk[1], vdd, thr["slew_lower_rise"], thr["slew_upper_rise"], +1, thr["slew_derate"])
-    if s is None:
-        raise InputError("--wave: the clock edge does not pass both slew thresholds")
-    return s
-
-
-def check_table(mine_path, ship_path, cells, corner) -> list[str]:
-    """Markdown table of every emitted timing check at the constraint index's second point,
-    beside the shipped file's value of the same check (comparison only)."""
-    from .liberty.reader import read_liberty
-    from .sdf import _interp
-    mine, ship = read_liberty(mine_path), read_liberty(ship_path)
-    tu = corner.header.time_unit
-    out = ["Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths at 0.516 ns), "
-           "emitted (bisection on ngspice, 10% pushout) beside the shipped file's:", "",
-           "| cell | pin | related | timing_type | edge | emitted | shipped |", "|---|---|---|---|---|---|---|"]
-    for c in cells:
-        mc, sc = mine.find_group("cell", c), ship.find_group("cell", c)
-        for pg in mc.find_groups("pin"):
-            for tg in pg.find_groups("timing"):
-                tt = tg.get("timing_type")
-                if not tt.startswith(("setup", "hold", "recovery", "removal", "min_pulse")):
-                    continue
-                rel = tg.get("related_pin").strip('"')
-                for kind in ("rise_constraint", "fall_constraint"):
-                    t = tg.find_group(kind)
-                    if t is None:
-                        continue
-                    two = tt != "min_pulse_width"
-                    v = _interp(t, 0.51636, 0.51636 if two else None)
-                    sv = "-"
-                    spg = sc.find_group("pin", pg.args[0]) if sc else None
-                    for st in (spg.find_groups("timing") if spg else []):
-                        if st.get("timing_type") == tt and st.get("related_pin").strip('"') == rel \
-                                and st.find_group(kind) is not None:
-                            sv = f"{_interp(st.find_group(kind), 0.51636, 0.51636 if two else None):.3f}"
-                            break
-                    out.append(f"| {c} | {pg.args[0]} | {rel} | {tt} | {kind.split('_')[0]} | {v:.3f} | {sv} |")
-    return out
-
-
-def cmd_emit(args) -> int:
-    import numpy as np
-    from .cells import load_cell
-    from .csm.build import build_cells
-    from .csm.model import load
-    from .emit import library, write_library
-    from .kit import Kit
-    from .sim import Runner
-    from .worst import run_worst
-    kit = Kit()
-    corner = kit.corner(args.corner)
-    cells = _cell_list(args.cells, EMIT_CELLS)
-    for c in cells:
-        load_cell(kit, c)
-    if not (args.lib or args.sdf):
-        raise InputError("emit: say what to write: --lib and/or --sdf")
-    if args.sdf and not args.netlist:
-        raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
-    if args.netlist:
-        from .path import netlist_cells
-        cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
-    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
-    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
-    out = Path(args.out) / f"ifstac_{corner.name}.lib"
-    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power))
-    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
-          f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
-    if args.sdf:
-        from .sdf import write_sdf
-        sdf = write_sdf(kit, corner, Path(args.netlist), out, models, Path(args.out))
-        print(f"wrote {sdf}")
-    if not args.compare:
-        return 0
-    from .sta.compare import read_warnings, run_dcalc
-    warns = read_warnings(out)
-    print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
-    from .logic import read_cell_logic
-    pins = {}
-    for c in cells:
-        lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
-        pins[c] = (lg.inputs, lg.outputs)
-    arcs = sorted({(m.cell, a.pin, a.output) for m in models for a in m.arcs})
-    slews, loads = (0.05, 0.3, 1.0), (0.002, 0.02, 0.1)
-    mine, w1 = run_dcalc(out, pins, arcs, slews, loads)
-    ship, w2 = run_dcalc(corner.liberty, pins, arcs, slews, loads)
-    errs = {}
-    for k, (d, s) in mine.items():
-        if k in ship:
-            ref_d, ref_s = ship[k]
-            errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
-            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][0].append(100 * (d - ref_d) / ref_d)
-            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][1].append(100 * (s - ref_s) / ref_s)
-    missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
-    allv = np.array([v for a in errs.values() for v in a[0]])
-    print(f"report_dcalc, emitted vs shipped: {len(allv)} delays over {len(errs)} arc edges; delay error median "
-          f"{np.median(allv):+.1f}%, |median| {np.median(np.abs(allv)):.1f}%, spread (5-95%) "
-          f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst {allv[np.argmax(np.abs(allv))]:+.1f}%")
-    for a, (d, s) in sorted(errs.items()):
-        print(f"  {a:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
-              f"slew median {np.median(s):+6.1f}%")
-    from .synth.check import check as yosys_check
-    maps = yosys_check(kit, out, Path(__file__).resolve().parent.parent / "tests" / "cases" / "counters.v") \
-        if {"sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1"} <= set(cells) else []
-    for r in maps:
-        print(f"  yosys dfflibmap+abc {r.design}: {sum(r.cells.values())} cells "
-              f"({', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}); iverilog RTL vs mapped: "
-              f"{r.cycles} cycles, {r.mismatches} mismatches")
-    icg = None
-    if "sg13g2_slgcp_1" in cells:
-        from .synth.check import clockgate
-        icg = clockgate(out)
-        print(f"  yosys clockgate -liberty: selects {icg[0]}")
-    check_lines = check_table(out, corner.liberty, cells, corner)
-    print("\n".join(check_lines))
-    if missing:
-        print("  arcs the shipped file does not have: " + ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing))
-    if args.report:
-        from .plots import plot_histograms
-        rep = Path(args.report)
-        fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
-                              f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
-        lines = [f"# `ifstac emit` at {corner.name}", "",
-                 f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
-                 "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
-                 f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
-                 f"`{Path(corner.liberty).name}`.", "",
-                 f"- OpenSTA `read_liberty`: {len(warns)} warnings.",
-                 f"- `report_dcalc` on every arc at input slews {', '.join(map(str, slews))} ns and loads "
-                 f"{', '.join(map(str, loads))} pF, emitted vs shipped: {len(allv)} delays; error median "
-                 f"{np.median(allv):+.1f}% (|median| {np.median(np.abs(allv)):.1f}%, bar 25%), 5-95% "
-                 f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
-                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
-                 "shipped tables are expected to be slower.", "",
-                 f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
-                 "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
-                 "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
-                 "point beside the shipped file's below.",
-                 f"- internal_power: {sum(len(v) for v in power.values())} tables (one per CSM arc, 3x3 transitions x "
-                 "loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.", "",
-                 "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
-        for a, (d, s) in sorted(errs.items()):
-            lines.append(f"| {a} | {len(d)} | {np.median(d):+.1f}% | {max(d, key=abs):+.1f}% | {np.median(s):+.1f}% |")
-        if missing:
-            lines += ["", "Arcs the shipped file does not have: " + ", ".join(
-                f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing)]
-        if maps:
-            lines += ["", "Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus "
-                      "Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset "
-                      "in the middle:", ""]
-            for r in maps:
-                lines.append(f"- `{r.design}` (tests/cases/counters.v): "
-                             f"{', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}; {r.cycles} cycles, "
-                             f"{r.mismatches} mismatches ({r.changes} output changes).")
-        if icg:
-            lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
-                      f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
-        lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
-                  "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {args.report}`."]
-        _write_atomic(rep, "\n".join(lines) + "\n")
-        print(f"report: {rep}")
-    return 1 if warns or any(r.mismatches for r in maps) else 0
+def _path(args) -> int:
+    from .path_cmd import cmd_path
+    return cmd_path(args)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -710,7 +352,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
-                "validate": cmd_validate, "emit": cmd_emit, "path": cmd_path}[args.cmd](args)
+                "validate": cmd_validate, "emit": _emit, "path": _path}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1

@@ -1,0 +1,200 @@
+"""`ifstac emit`: the command's flow: models, leakage, checks and power, the Liberty and SDF
+files, and with --compare the checks against OpenSTA, the shipped file and Yosys."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .errors import InputError
+from .fileio import cell_list, write_atomic
+
+
+EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
+              "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
+
+
+def characterise_cells(kit, corner, cells, models, runner, small=False):
+    """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
+    from .constraint import characterise
+    from .csm.arcs import find_arcs
+    from .emit import template_indices
+    from .power import internal_power, power_points
+    from .worst import open_bench
+    idx = template_indices(corner)
+    tu, cu = corner.header.time_unit, corner.header.capacitance_unit
+    cidx = [x * tu for x in idx["constraint"][0]]
+    midx = [x * tu for x in idx["mpw"][0]]
+    pslews = [x * tu for x in power_points(idx["delay"][0])]
+    ploads = [x * cu for x in power_points(idx["delay"][1])]
+    if small:
+        cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
+    benches = {c: open_bench(kit, corner, c) for c in cells}
+    checks = characterise([benches[c] for c in cells], runner, cidx, midx)
+    power = {}
+    for m in models:
+        b = benches[m.cell]
+        arcs = {a.name: a for a in find_arcs(b)}
+        power[m.cell] = internal_power(b, runner, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs],
+                                       pslews, ploads)
+    return checks, power
+
+
+
+def check_table(mine_path, ship_path, cells, corner) -> list[str]:
+    """Markdown table of every emitted timing check at the constraint index's second point,
+    beside the shipped file's value of the same check (comparison only)."""
+    from .liberty.reader import read_liberty
+    from .sdf import _interp
+    mine, ship = read_liberty(mine_path), read_liberty(ship_path)
+    tu = corner.header.time_unit
+    out = ["Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths at 0.516 ns), "
+           "emitted (bisection on ngspice, 10% pushout) beside the shipped file's:", "",
+           "| cell | pin | related | timing_type | edge | emitted | shipped |", "|---|---|---|---|---|---|---|"]
+    for c in cells:
+        mc, sc = mine.find_group("cell", c), ship.find_group("cell", c)
+        for pg in mc.find_groups("pin"):
+            for tg in pg.find_groups("timing"):
+                tt = tg.get("timing_type")
+                if not tt.startswith(("setup", "hold", "recovery", "removal", "min_pulse")):
+                    continue
+                rel = tg.get("related_pin").strip('"')
+                for kind in ("rise_constraint", "fall_constraint"):
+                    t = tg.find_group(kind)
+                    if t is None:
+                        continue
+                    two = tt != "min_pulse_width"
+                    v = _interp(t, 0.51636, 0.51636 if two else None)
+                    sv = "-"
+                    spg = sc.find_group("pin", pg.args[0]) if sc else None
+                    for st in (spg.find_groups("timing") if spg else []):
+                        if st.get("timing_type") == tt and st.get("related_pin").strip('"') == rel \
+                                and st.find_group(kind) is not None:
+                            sv = f"{_interp(st.find_group(kind), 0.51636, 0.51636 if two else None):.3f}"
+                            break
+                    out.append(f"| {c} | {pg.args[0]} | {rel} | {tt} | {kind.split('_')[0]} | {v:.3f} | {sv} |")
+    return out
+
+
+
+def cmd_emit(args) -> int:
+    import numpy as np
+    from .cells import load_cell
+    from .csm.build import build_cells
+    from .csm.model import load
+    from .emit import library, write_library
+    from .kit import Kit
+    from .sim import Runner
+    from .worst import run_worst
+    kit = Kit()
+    corner = kit.corner(args.corner)
+    cells = cell_list(args.cells, EMIT_CELLS)
+    for c in cells:
+        load_cell(kit, c)
+    if not (args.lib or args.sdf):
+        raise InputError("emit: say what to write: --lib and/or --sdf")
+    if args.sdf and not args.netlist:
+        raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
+    if args.netlist:
+        from .path import netlist_cells
+        cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
+    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
+    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
+    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
+    out = Path(args.out) / f"ifstac_{corner.name}.lib"
+    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power))
+    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
+          f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
+    if args.sdf:
+        from .sdf import write_sdf
+        sdf = write_sdf(kit, corner, Path(args.netlist), out, models, Path(args.out))
+        print(f"wrote {sdf}")
+    if not args.compare:
+        return 0
+    from .sta.compare import read_warnings, run_dcalc
+    warns = read_warnings(out)
+    print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
+    from .logic import read_cell_logic
+    pins = {}
+    for c in cells:
+        lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
+        pins[c] = (lg.inputs, lg.outputs)
+    arcs = sorted({(m.cell, a.pin, a.output) for m in models for a in m.arcs})
+    slews, loads = (0.05, 0.3, 1.0), (0.002, 0.02, 0.1)
+    mine, w1 = run_dcalc(out, pins, arcs, slews, loads)
+    ship, w2 = run_dcalc(corner.liberty, pins, arcs, slews, loads)
+    errs = {}
+    for k, (d, s) in mine.items():
+        if k in ship:
+            ref_d, ref_s = ship[k]
+            errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
+            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][0].append(100 * (d - ref_d) / ref_d)
+            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][1].append(100 * (s - ref_s) / ref_s)
+    missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
+    allv = np.array([v for a in errs.values() for v in a[0]])
+    print(f"report_dcalc, emitted vs shipped: {len(allv)} delays over {len(errs)} arc edges; delay error median "
+          f"{np.median(allv):+.1f}%, |median| {np.median(np.abs(allv)):.1f}%, spread (5-95%) "
+          f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst {allv[np.argmax(np.abs(allv))]:+.1f}%")
+    for a, (d, s) in sorted(errs.items()):
+        print(f"  {a:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
+              f"slew median {np.median(s):+6.1f}%")
+    from .synth.check import check as yosys_check
+    maps = yosys_check(kit, out, Path(__file__).resolve().parent.parent / "tests" / "cases" / "counters.v") \
+        if {"sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1"} <= set(cells) else []
+    for r in maps:
+        print(f"  yosys dfflibmap+abc {r.design}: {sum(r.cells.values())} cells "
+              f"({', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}); iverilog RTL vs mapped: "
+              f"{r.cycles} cycles, {r.mismatches} mismatches")
+    icg = None
+    if "sg13g2_slgcp_1" in cells:
+        from .synth.check import clockgate
+        icg = clockgate(out)
+        print(f"  yosys clockgate -liberty: selects {icg[0]}")
+    check_lines = check_table(out, corner.liberty, cells, corner)
+    print("\n".join(check_lines))
+    if missing:
+        print("  arcs the shipped file does not have: " + ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing))
+    if args.report:
+        from .plots import plot_histograms
+        rep = Path(args.report)
+        fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
+                              f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
+        lines = [f"# `ifstac emit` at {corner.name}", "",
+                 f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
+                 "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
+                 f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
+                 f"`{Path(corner.liberty).name}`.", "",
+                 f"- OpenSTA `read_liberty`: {len(warns)} warnings.",
+                 f"- `report_dcalc` on every arc at input slews {', '.join(map(str, slews))} ns and loads "
+                 f"{', '.join(map(str, loads))} pF, emitted vs shipped: {len(allv)} delays; error median "
+                 f"{np.median(allv):+.1f}% (|median| {np.median(np.abs(allv)):.1f}%, bar 25%), 5-95% "
+                 f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
+                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
+                 "shipped tables are expected to be slower.", "",
+                 f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
+                 "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
+                 "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
+                 "point beside the shipped file's below.",
+                 f"- internal_power: {sum(len(v) for v in power.values())} tables (one per CSM arc, 3x3 transitions x "
+                 "loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.", "",
+                 "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
+        for a, (d, s) in sorted(errs.items()):
+            lines.append(f"| {a} | {len(d)} | {np.median(d):+.1f}% | {max(d, key=abs):+.1f}% | {np.median(s):+.1f}% |")
+        if missing:
+            lines += ["", "Arcs the shipped file does not have: " + ", ".join(
+                f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing)]
+        if maps:
+            lines += ["", "Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus "
+                      "Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset "
+                      "in the middle:", ""]
+            for r in maps:
+                lines.append(f"- `{r.design}` (tests/cases/counters.v): "
+                             f"{', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}; {r.cycles} cycles, "
+                             f"{r.mismatches} mismatches ({r.changes} output changes).")
+        if icg:
+            lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
+                      f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
+        lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
+                  "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {args.report}`."]
+        write_atomic(rep, "\n".join(lines) + "\n")
+        print(f"report: {rep}")
+    return 1 if warns or any(r.mismatches for r in maps) else 0
