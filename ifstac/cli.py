@@ -279,7 +279,8 @@ def cmd_validate(args) -> int:
     import time
     from .kit import Kit
     from .sim import Runner
-    from .validate import CELLS, FAULT_CELL, FAULTS, _stats, failures, pct, report_md, summarise, validate
+    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
+                           summarise, validate)
     if args.fault and args.fault not in FAULTS:
         raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
@@ -326,9 +327,12 @@ def cmd_validate(args) -> int:
                         f"{'' if p.csm_delay is None else f'{p.csm_delay:.6e}'},"
                         f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
         _write_atomic(Path(args.csv), "\n".join(rows) + "\n")
-    fails = failures(pts)
+    fails, by_value, dead = failures(pts), caught(pts), no_edge(pts)
     if fails:
-        print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items()))
+        if by_value:
+            print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in by_value.items()))
+        if dead:
+            print("FAIL: no output edge from the model on: " + ", ".join(dead))
         return 1
     print("PASS: every case within 5% in delay and slew")
     return 0

@@ -79,19 +79,18 @@ def apply_fault(fault: str, model: CellModel) -> CellModel:
             (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge for a in model.arcs for b in model.arcs):
         raise InputError(f"{model.cell}: no arc has a twin in the opposite stored state to plant {fault}")
     arcs = []
+    target = next((a for a in model.arcs if (a.pin, a.output, a.edge) == ("CLK", "Q", "rise")), model.arcs[0])
     for a in model.arcs:
-        if fault == "miller-x1000":
+        if fault == "miller-x1000" and a is target:       # one arc: the others must still pass
             a = replace(a, out_miller=a.out_miller * 1000, out_miller_v=[c * 1000 for c in a.out_miller_v])
         elif fault == "wrong-q-state":
-            # the arc's tables (its chain stages and its output stage, with their capacitances)
-            # taken from its twin built in the opposite stored state: same pin and output, the
-            # other edge.  The previous state of the test itself is kept.  Arcs with no twin
+            # only the output-stage table I(Vint, Vout), taken from the twin arc (same pin and
+            # output, the other edge), which was built in the opposite stored state; the chain,
+            # the capacitances and the previous state of the test are kept.  Arcs with no twin
             # (a clear has one edge) are left as built.
             twins = [b for b in model.arcs if (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge]
-            if twins and [s.node for s in twins[0].stages] == [s.node for s in a.stages]:
-                o = twins[0]
-                a = replace(a, stages=o.stages, out_table=o.out_table, out_cap=o.out_cap, out_miller=o.out_miller,
-                            out_miller_v=o.out_miller_v)
+            if twins and twins[0].out_table.names == a.out_table.names:
+                a = replace(a, out_table=twins[0].out_table)
         arcs.append(a)
     return replace(model, arcs=arcs)
 
@@ -187,13 +186,31 @@ def pct(x: float) -> str:
 
 
 def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
-    """arc -> worst |error| over delay and slew, for arcs above the bar."""
+    """arc -> worst |error| over delay and slew, for arcs above the bar (infinite where the
+    model made no output edge at some point: see caught() and no_edge())."""
     worst = {}
     for p in points:
         e = max(abs(p.delay_err), abs(p.slew_err))
         key = f"{p.cell} {p.arc}"
         worst[key] = max(worst.get(key, 0.0), e)
     return {k: v for k, v in sorted(worst.items()) if v > bar}
+
+
+def caught(points: list[Point], bar: float = BAR) -> dict[str, float]:
+    """arc -> worst FINITE |error| over delay and slew, for arcs where it is above the bar:
+    an arc caught by value.  Points where the model made no edge do not count here."""
+    worst = {}
+    for p in points:
+        for e in (abs(p.delay_err), abs(p.slew_err)):
+            if np.isfinite(e):
+                key = f"{p.cell} {p.arc}"
+                worst[key] = max(worst.get(key, 0.0), e)
+    return {k: v for k, v in sorted(worst.items()) if v > bar}
+
+
+def no_edge(points: list[Point]) -> list[str]:
+    """Arcs where the model made no output edge at some point: an outcome of its own."""
+    return sorted({f"{p.cell} {p.arc}" for p in points if p.csm_delay is None})
 
 
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],

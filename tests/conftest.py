@@ -6,11 +6,20 @@ import pytest
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
+def pytest_sessionstart(session):
+    """No kit, ngspice, sta, yosys or iverilog: stop before any test, with one line (a green
+    run with no test would be worse than a red one)."""
+    from ifstac.errors import KitError
+    from ifstac.preflight import preflight
+    try:
+        preflight()
+    except KitError as e:
+        pytest.exit(f"ifstac preflight: {e}", returncode=1)
+
+
 @pytest.fixture(scope="session")
 def kit():
     from ifstac.kit import Kit
-    if not KIT_ROOT.is_dir():
-        pytest.skip("the IHP SG13G2 kit is not installed")
     return Kit(str(KIT_ROOT.parent), "ihp-sg13g2")
 
 
@@ -31,7 +40,16 @@ def runner(kit, build_dir):
     return Runner(kit, build_dir, progress=False)
 
 
-CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"
+# The landing check's sample: one cell of every kind claimed, all built, emitted and checked
+# against direct ngspice on every run (tests/sim/test_kinds.py).
+SEQUENTIAL = ["sg13g2_dfrbp_1",      # flop with Q and Q_N
+              "sg13g2_dfrbpq_2",     # Q-only flop
+              "sg13g2_sdfrbp_2",     # scan flop
+              "sg13g2_sdfbbp_1",     # scan flop with set and reset
+              "sg13g2_dllrq_1",      # latch
+              "sg13g2_slgcp_1"]      # clock gate
+COMBINATIONAL = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
+CELLS = ",".join(SEQUENTIAL + COMBINATIONAL)
 PIPE4 = Path(__file__).resolve().parent / "cases" / "pipe4.v"
 
 
@@ -46,3 +64,8 @@ def emitted(build_dir, tmp_path_factory, kit):
                        capture_output=True, text=True, timeout=3000)
     assert r.returncode == 0, r.stderr
     return out / "ifstac_typ.lib"
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """Tests marked `last` run after all others (they look at what the others wrote)."""
+    items.sort(key=lambda it: it.get_closest_marker("last") is not None)

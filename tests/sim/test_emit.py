@@ -10,7 +10,7 @@ import pytest
 from ifstac.liberty.reader import read_header, read_liberty
 from ifstac.sta.compare import read_warnings, run_dcalc
 
-CELLS = "sg13g2_dfrbp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1"      # as conftest's `emitted`
+from conftest import CELLS     # as conftest's `emitted`
 PIPE4 = Path(__file__).resolve().parent.parent / "cases" / "pipe4.v"
 
 

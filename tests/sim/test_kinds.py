@@ -1,0 +1,50 @@
+"""The landing check's sample: one cell of every kind claimed is built fresh, emitted, and
+checked against direct transistor-level ngspice on waveforms its CSM never saw."""
+import pytest
+from conftest import COMBINATIONAL, SEQUENTIAL
+
+from ifstac.csm.build import build_cells
+from ifstac.csm.model import load
+from ifstac.liberty.reader import read_liberty
+from ifstac.validate import failures, validate
+
+# the storage group each sequential kind carries in Liberty
+STORAGE = {"sg13g2_dfrbp_1": "ff", "sg13g2_dfrbpq_2": "ff", "sg13g2_sdfrbp_2": "ff", "sg13g2_sdfbbp_1": "ff",
+           "sg13g2_dllrq_1": "latch", "sg13g2_slgcp_1": "clock_gating_integrated_cell"}
+
+
+@pytest.mark.parametrize("cell", [c for c in SEQUENTIAL + COMBINATIONAL
+                                  if c not in ("sg13g2_dfrbp_1", "sg13g2_nand2_1")])  # those two: test_calc_validate
+def test_kind_against_direct_ngspice(kit, typ, runner, build_dir, emitted, cell):
+    """Every arc of the cell, one waveform of each unseen family and one load: within 5% of
+    direct ngspice in delay and slew, by a finite value."""
+    pts = validate(kit, typ, [cell], runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
+    (path,) = build_cells(kit, typ, [cell], runner, build_dir)
+    arcs = {f"{a.pin}:{a.output}:{a.edge}" for a in load(path).arcs}
+    assert arcs and {p.arc for p in pts} == arcs           # every arc of the model was checked
+    assert len(pts) == 4 * len(arcs)
+    assert all(p.csm_delay is not None for p in pts)
+    assert not failures(pts), failures(pts)
+
+
+def test_every_kind_is_in_the_library(emitted, build_dir, typ):
+    """Each sampled cell is in the emitted file with its storage group and one timing group
+    per CSM arc output pair (rise and fall tables inside)."""
+    lib = read_liberty(emitted)
+    for cell in SEQUENTIAL + COMBINATIONAL:
+        g = lib.find_group("cell", cell)
+        assert g is not None, cell
+        kind = STORAGE.get(cell)
+        if kind == "clock_gating_integrated_cell":
+            assert g.get("clock_gating_integrated_cell"), cell
+        elif kind:
+            assert g.find_group(kind) is not None, cell
+        else:
+            assert g.find_group("ff") is None and g.find_group("latch") is None
+        m = load(build_dir / "models" / f"{cell}_{typ.name}.csm.json")
+        for a in m.arcs:
+            pin = g.find_group("pin", a.output)
+            rel = [t for t in pin.find_groups("timing") if t.get("related_pin").strip('"') == a.pin]
+            assert rel, (cell, a.pin, a.output)
+            kind_tab = "cell_rise" if a.edge == "rise" else "cell_fall"
+            assert any(t.find_group(kind_tab) is not None for t in rel), (cell, a.pin, a.output, a.edge)

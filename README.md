@@ -167,12 +167,26 @@ never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
 plateaus, ramps as control; 8 each by default) and two loads per waveform
 (1-100 fF and pi sections), as direct ngspice of the kit netlist (2 ps step)
 and through the CSM; the bar is 5% on every point for delay and for slew.
-`--fault` plants a wrong model and must fail on value:
-`wrong-q-state` (sg13g2_dfrbp_1: each arc's tables from its twin built in the
-opposite stored state), `miller-x1000` (output Miller x1000),
-`pulldown-l2x` (sg13g2_dfrbpq_2 built from a run-time netlist copy whose Q
-pull-down has twice the length; checked against the kit netlist). A model
-that gives no output edge at all is reported as `no edge`, an unbounded error.
+`--fault` plants a wrong model, which must fail on value: a finite error above
+the bar on the arcs it touches, while the arcs it does not touch pass. A model
+that gives no output edge at all is reported as its own outcome, `no edge`, and
+does not count as caught.
+- `miller-x1000`: the output Miller capacitance x1000 on one arc
+  (sg13g2_dfrbp_1 CLK:Q:rise): that arc fails (errors in the thousands of %),
+  the other five pass.
+- `pulldown-l2x`: sg13g2_dfrbpq_2 built from a run-time netlist copy whose Q
+  pull-down has twice the length, checked against the kit netlist: CLK:Q:fall
+  (18%) and RESET_B:Q:fall (22%) fail, and so does CLK:Q:rise (7.3%), through
+  the doubled gate capacitance that slows net1's fall.
+- `wrong-q-state`: only the output-stage table I(Vint, Vout) taken from the twin
+  arc built in the opposite stored state. **It is not observable on these
+  cells**: every sampled cell's output stage is a static inverter with no input
+  held by the stored state, and the two independently built tables differ by at
+  most 0.055% of their peak current (a test in
+  `tests/sim/test_calc_validate.py` holds this at 0.1%); validation of the planted model stays within 2.4%. The state lives in
+  the slave latch's stage: taking that table from the opposite state makes the
+  model hold its old value (`no edge` on every CLK arc), which is not a catch by
+  value either. See UNMET.md.
 
 ### `ifstac emit --lib --sdf`
 

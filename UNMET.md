@@ -1,0 +1,24 @@
+# Figures not yet met
+
+Every figure an open issue asks for that the project has not yet shown. CI prints
+this file at the end of every run; `scripts/release` refuses to tag while it
+holds a row. A row leaves only when the command beside it shows the bar met.
+
+| issue | figure | bar | measured now | command |
+|---|---|---|---|---|
+| 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median | at most 10% | not built (schematic only: 3.7% median but 25% bar on plain netlists) | `ifstac emit --lib --view extracted --compare` |
+| 14 | CSM of extracted netlists vs direct ngspice of them | at most 5% worst | not built | `ifstac validate --view extracted` |
+| 11 | setup/hold/recovery/removal through the CSM vs transistor bisection, every point | within max(5%, 2 ps) | not built (checks by transistor bisection only) | `ifstac emit --lib --checks csm` + `reports/checks_typ.md` |
+| 13 | CSM vs direct ngspice at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | at most 5% worst | slow: 48 cases of one cell within 2.3%; others not run | `ifstac validate --corner C` |
+| 13 | emitted vs shipped report_dcalc at each shipped corner other than typ | median at most 25% | not run | `ifstac emit --lib --compare --corner C` |
+| 13 | custom corner `tt:0.70V:25C` validated | runs, result reported | not supported | `ifstac validate --corner tt:0.70V:25C` |
+| 15 | supply search: CSM VDD_min vs SPICE VDD_min on rca8 at 5 ns | within 20 mV; path within 10% | not built | `ifstac supply tests/cases/rca8.v --clock 5n --against spice` |
+| 11 | batch CSM integration vs direct ngspice per case | ratio at least 1000 | 7.7x (0.145 s vs 1.12 s) | `python3 bench/bench_calc.py` |
+| 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min | `python3 bench/bench_emit.py` |
+| 11 | path timing, CSM vs the path decks | ratio at least 100 | 6.0-8.0x | `python3 bench/bench_path.py` |
+| 11 | dask executor gives the local pool's results byte for byte | a test | not built | `ifstac worst --executor dask` |
+| 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
+| 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
+| 12 | non-unate arcs (mux2 S->X) with all four edge pairs | four pairs in report_dcalc | positive pair only | `ifstac emit --lib --compare` |
+| 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not built | `reports/design_typ.md` |
+| 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | not observable: twin output tables differ by at most 0.055%; the planted model validates within 2.4% (the state lives in the latch stage, whose wrong-state table gives no edge) | `ifstac validate --fault wrong-q-state` |
