@@ -22,6 +22,10 @@ def _common(p):
     p.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: all cores)")
     p.add_argument("--build", default="build", help="build folder for decks, runs and results (default ./build)")
     p.add_argument("--timeout", type=float, default=300.0, help="seconds allowed per ngspice run (default 300)")
+    p.add_argument("--executor", choices=("local", "dask"), default="local",
+                   help="where ngspice runs: a local process pool (default) or dask.distributed workers")
+    p.add_argument("--scheduler", metavar="ADDRESS", help="with --executor dask: the scheduler, e.g. "
+                                                          "tcp://10.0.0.5:8786 (default: a LocalCluster of --jobs workers)")
 
 
 def parser() -> argparse.ArgumentParser:
@@ -134,7 +138,7 @@ def cmd_worst(args) -> int:
         raise InputError(f"--load {args.load}: expected a capacitance between 0 and 1n")
     kit = Kit()
     corner = kit.corner(args.corner)
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    runner = Runner.from_args(kit, args)
     rep = run_worst(kit, corner, args.cell, runner, cload=load)
     if args.csv:
         _write_atomic(Path(args.csv), worst_csv(rep))
@@ -156,7 +160,7 @@ def cmd_build(args) -> int:
     from .cells import load_cell
     for c in cells:
         load_cell(kit, c)           # unknown cells fail before anything runs
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    runner = Runner.from_args(kit, args)
     paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force)
     for p in paths:
         m = load(p)
@@ -226,7 +230,7 @@ def cmd_calc(args) -> int:
     corner = kit.corner(args.corner)
     path = model_path(Path(args.build), args.cell, corner.name)
     if not path.is_file():
-        build_cells(kit, corner, [args.cell], Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout),
+        build_cells(kit, corner, [args.cell], Runner.from_args(kit, args),
                     Path(args.build))
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
@@ -288,7 +292,7 @@ def cmd_validate(args) -> int:
     kit = Kit()
     corner = kit.corner(args.corner)
     cells = _cell_list(args.cells, [FAULT_CELL[args.fault]] if args.fault else CELLS)
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    runner = Runner.from_args(kit, args)
     t0 = time.perf_counter()
     pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
                    loads_per_wave=args.loads, jobs=args.jobs)

@@ -96,7 +96,7 @@ def cmd_emit(args) -> int:
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    runner = Runner.from_args(kit, args)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")

@@ -27,7 +27,7 @@ def cmd_path(args) -> int:
     paths = design_paths(d)
     if not paths:
         raise InputError(f"{args.netlist}: no flop-to-flop path")
-    runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    runner = Runner.from_args(kit, args)
     cells = sorted({i.cell for i in d.netlist.instances})
     models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build)))}
     thr = corner.header.thresholds()

@@ -91,11 +91,46 @@ def _file_hash(path: str) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def execute(text: str, spiceinit: bytes, env: dict, timeout: float,
+            folder: str | None = None) -> tuple[int | None, dict[str, bytes]]:
+    """Run one deck with ngspice; return (exit code, or None on a timeout; the files it wrote).
+
+    With `folder` (a local run) the deck runs there and the files stay in place ({} is
+    returned).  Without (a dask worker, which must see the kit at the same path) it runs in
+    a temporary folder and the files it wrote (ngspice.log, wrdata output) are returned by
+    name, for the client to put in the run's folder."""
+    def ngspice(d: Path) -> int | None:
+        try:
+            with open(d / "ngspice.log", "w") as fh:
+                return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=fh, stderr=subprocess.STDOUT,
+                                      env=env, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            return None
+
+    if folder is not None:
+        return ngspice(Path(folder)), {}
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="ifstac-run-") as tmp:
+        d = Path(tmp)
+        (d / "deck.sp").write_text(text)
+        (d / ".spiceinit").write_bytes(spiceinit)
+        rc = ngspice(d)
+        return rc, {p.name: p.read_bytes() for p in sorted(d.iterdir())
+                    if p.is_file() and p.name not in ("deck.sp", ".spiceinit")}
+
+
 class Runner:
     """Runs decks in a pool of ngspice processes, with a cache under ``build``."""
 
     def __init__(self, kit, build: Path, jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT,
-                 progress: bool | None = None):
+                 progress: bool | None = None, executor: str = "local", scheduler: str | None = None):
+        """executor: "local" (a pool of ngspice processes here) or "dask" (dask.distributed
+        workers at `scheduler`, or a LocalCluster of `jobs` workers when it is None)."""
+        if executor not in ("local", "dask"):
+            raise ValueError(f"executor {executor!r}: expected local or dask")
+        self.executor = executor
+        self.scheduler = scheduler
+        self._client = None
         self.kit = kit
         self.build = Path(build)
         self.jobs = jobs or cores()
@@ -115,29 +150,53 @@ class Runner:
     def folder(self, deck: Deck) -> Path:
         return self.build / "runs" / f"{deck.name}-{self.key(deck)}"
 
-    def run(self, deck: Deck) -> Result:
+    def _cached(self, deck: Deck) -> Result | None:
         d = self.folder(deck)
         done = d / "result.json"
-        if done.is_file():
-            r = json.loads(done.read_text())
-            self.hits += 1
-            if r.get("rerun"):               # see _tstop_abort: the run that stands for this deck
-                return self.run(_with_tmax(deck))
-            return Result(d / "deck.sp", r["measures"], r["prints"],
-                          d / deck.wave if deck.wave else None, cached=True)
+        if not done.is_file():
+            return None
+        r = json.loads(done.read_text())
+        self.hits += 1
+        if r.get("rerun"):               # see _tstop_abort: the run that stands for this deck
+            return self.run(_with_tmax(deck))
+        return Result(d / "deck.sp", r["measures"], r["prints"], d / deck.wave if deck.wave else None, cached=True)
+
+    @classmethod
+    def from_args(cls, kit, args) -> "Runner":
+        """The runner a command's --build, --jobs, --timeout, --executor, --scheduler ask for."""
+        return cls(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout,
+                   executor=getattr(args, "executor", "local"), scheduler=getattr(args, "scheduler", None))
+
+    def run(self, deck: Deck) -> Result:
+        if self.executor == "dask":
+            return self.run_all([deck])[0]
+        hit = self._cached(deck)
+        if hit is not None:
+            return hit
+        d = self._prepare(deck)
+        self.runs += 1
+        rc, _ = execute(deck.text, b"", self.kit.env(), self.timeout, folder=str(d))
+        return self._finish(deck, rc)
+
+    def _prepare(self, deck: Deck, files: dict[str, bytes] | None = None) -> Path:
+        d = self.folder(deck)
         if d.exists():                       # an interrupted or failed run: start clean
             shutil.rmtree(d)
         d.mkdir(parents=True)
         (d / "deck.sp").write_text(deck.text)
         shutil.copyfile(self.kit.spiceinit, d / ".spiceinit")
+        for name, data in (files or {}).items():
+            (d / name).write_bytes(data)
+        return d
+
+    def _finish(self, deck: Deck, rc: int | None) -> Result:
+        """Judge a finished run from the files in its folder (the same for a run made here or
+        on a dask worker)."""
+        d = self.folder(deck)
         log = d / "ngspice.log"
-        self.runs += 1
-        try:
-            with open(log, "w") as fh:
-                proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=fh, stderr=subprocess.STDOUT,
-                                      env=self.kit.env(), timeout=self.timeout)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{d / 'deck.sp'}: ngspice timed out after {self.timeout:g} s (log {log})") from None
+        done = d / "result.json"
+        if rc is None:
+            raise SimulationError(f"{d / 'deck.sp'}: ngspice timed out after {self.timeout:g} s (log {log})")
         text = log.read_text(errors="replace")
         fail = [m.group(0).strip() for m in _FAIL.finditer(_MEAS_ERR.sub("", _BENIGN.sub("", text)))]
         if fail and _tstop_abort(fail[0], deck.text):
@@ -147,8 +206,8 @@ class Runner:
                                        "why": fail[0]}, sort_keys=True))
             os.replace(tmp, done)
             return res
-        if proc.returncode != 0 or fail:
-            msg = fail[0] if fail else f"ngspice exited with {proc.returncode}"
+        if rc != 0 or fail:
+            msg = fail[0] if fail else f"ngspice exited with {rc}"
             raise SimulationError(f"{d / 'deck.sp'}: {msg}")
         failed = _MEAS_FAIL.findall(text)
         measures = {k.lower(): float(v) for k, v in _MEAS.findall(text)}
@@ -171,12 +230,26 @@ class Runner:
         if self.progress and len(decks) > 1:
             from tqdm import tqdm
             bar = tqdm(total=len(decks), desc=desc, unit="deck", file=sys.stderr, leave=False)
+        # the same deck twice in a batch is run once (two runs would share its folder)
+        first: dict[Path, int] = {}
+        for i, dk in enumerate(decks):
+            first.setdefault(self.folder(dk), i)
+        try:
+            if self.executor == "dask":
+                self._run_dask(decks, list(first.values()), results, bar)
+            else:
+                self._run_local(decks, list(first.values()), results, bar)
+        finally:
+            if bar:
+                bar.close()
+        for i, dk in enumerate(decks):
+            if results[i] is None:
+                results[i] = results[first[self.folder(dk)]]
+        return results  # type: ignore[return-value]
+
+    def _run_local(self, decks, todo, results, bar) -> None:
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            # the same deck twice in a batch is run once (two runs would share its folder)
-            first: dict[Path, int] = {}
-            for i, dk in enumerate(decks):
-                first.setdefault(self.folder(dk), i)
-            futs = {pool.submit(self.run, decks[i]): i for i in first.values()}
+            futs = {pool.submit(self.run, decks[i]): i for i in todo}
             try:
                 for f in as_completed(futs):
                     results[futs[f]] = f.result()
@@ -186,13 +259,59 @@ class Runner:
                 for f in futs:
                     f.cancel()
                 raise
-            finally:
+
+    def client(self):
+        """The dask.distributed client (started on first use)."""
+        if self._client is None:
+            from distributed import Client, LocalCluster
+            if self.scheduler:
+                self._client = Client(self.scheduler)
+            else:
+                cluster = LocalCluster(n_workers=self.jobs, threads_per_worker=1, processes=True,
+                                       dashboard_address=None)
+                self._client = Client(cluster)
+        return self._client
+
+    def close(self) -> None:
+        if self._client is not None:
+            cluster = self._client.cluster if not self.scheduler else None
+            self._client.close()
+            if cluster is not None:
+                cluster.close()
+            self._client = None
+
+    def _run_dask(self, decks, todo, results, bar) -> None:
+        """Cached decks are read here; the others run on the workers, which send back the files
+        ngspice wrote; those are put in the run folders and judged here, as a local run is."""
+        from distributed import as_completed as dask_completed
+        rest = []
+        for i in todo:
+            hit = self._cached(decks[i])
+            if hit is not None:
+                results[i] = hit
                 if bar:
-                    bar.close()
-        for i, dk in enumerate(decks):
-            if results[i] is None:
-                results[i] = results[first[self.folder(dk)]]
-        return results  # type: ignore[return-value]
+                    bar.update(1)
+            else:
+                rest.append(i)
+        if not rest:
+            return
+        client = self.client()
+        init, env = self.kit.spiceinit.read_bytes(), self.kit.env()
+        futs = {client.submit(execute, decks[i].text, init, env, self.timeout, key=f"ngspice-{self.key(decks[i])}",
+                              pure=False): i for i in rest}
+        try:
+            for f in dask_completed(list(futs)):
+                i = futs[f]
+                rc, files = f.result()
+                self.runs += 1
+                self._prepare(decks[i], files)
+                results[i] = self._finish(decks[i], rc)
+                if bar:
+                    bar.update(1)
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
 
 
 _TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.M | re.I)

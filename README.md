@@ -326,6 +326,25 @@ unmeasured run stops the command with one line naming the deck and quoting
 ngspice; nothing is filled in. Bad input (an unknown cell, corner or option, a
 missing kit or ngspice) gives one line on stderr and a non-zero exit.
 
+**More than one machine** (`--executor dask`): every command that runs ngspice
+takes `--executor dask [--scheduler ADDRESS]`. The decks still come from this
+process and the cache still lives in its build folder; dask.distributed workers
+only run ngspice (`ifstac.sim.execute`, in a temporary folder) and send back the
+files it wrote, which are judged here exactly as a local run's are, so the
+results are the local pool's byte for byte (`tests/sim/test_dask.py`: `worst`
+and `build` of sg13g2_dllrq_1 on a LocalCluster of 2 workers). Without
+`--scheduler` a LocalCluster of `--jobs` workers is started. On several
+machines that see the kit at the same `$PDK_ROOT` and have ngspice 45 and this
+package installed:
+
+```sh
+dask scheduler --port 8786                                    # on one machine
+dask worker tcp://HOST:8786 --nworkers 8 --nthreads 1          # on each machine
+ifstac emit --lib --executor dask --scheduler tcp://HOST:8786  # anywhere
+```
+
+The process pool stays the default.
+
 ngspice 45 sometimes aborts a quiet transient with "Timestep too small"
 exactly at tstop (a last step of 6e-24 s; no source has a breakpoint there):
 seen on two of ~20,000 timing-check decks, at 37.78n and 25.1975n; the same
