@@ -118,7 +118,12 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
     lib = Group("library", [f"ifstac_{corner.name}"])
     lib.attrs.append(quoted("comment", "Ifstac: tables from this project's own ngspice runs via current-source "
                                       "models; header units and thresholds read from the kit's "
-                                      f"{Path(corner.liberty).name}. Timing checks by bisection on ngspice "
+                                      f"{Path(corner.liberty).name}"
+                                      + (f" (the shipped file nearest to this custom corner: {corner.section} from "
+                                         f"cornerMOSlv.lib; nom_voltage, nom_temperature, operating_conditions "
+                                         f"and voltage_map are the corner's own, {num(corner.voltage)} V, "
+                                         f"{num(corner.temperature)} C)" if corner.custom else "")
+                                      + ". Timing checks by bisection on ngspice "
                                       f"runs to {TOL * 1e12:g} ps: setup/recovery/hold are the smallest separation "
                                       f"at which the output still switches as the late (hold) or early "
                                       f"(setup, recovery) edge order says with at most {PUSHOUT:.0%} pushout of its "
@@ -132,17 +137,25 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
             if name.startswith(("input_threshold", "output_threshold", "slew_")):
                 raise KitError(f"{corner.liberty}: header lacks {name}")
             continue
-        if a.values is not None:
+        if corner.custom and name in ("nom_voltage", "nom_temperature"):
+            lib.attrs.append(simple(name, num(corner.voltage if name == "nom_voltage" else corner.temperature)))
+        elif a.values is not None:
             lib.attrs.append(complex_(name, *a.values))
         else:
             v = a.value
             lib.attrs.append(simple(name, q(v) if name.endswith("_unit") else v))
     lib.attrs.append(complex_("voltage_map", "VDD", num(corner.voltage)))
     lib.attrs.append(complex_("voltage_map", "VSS", "0"))
-    for oc in hdr.find_groups("operating_conditions"):
-        lib.groups.append(Group("operating_conditions", oc.args,
-                                [simple(a.name, a.value) for a in oc.attrs if a.values is None]))
-    lib.attrs.append(simple("default_operating_conditions", hdr.get("default_operating_conditions")))
+    if corner.custom:       # the user's corner: its own operating conditions, nothing of the nearest file's
+        lib.groups.append(Group("operating_conditions", [corner.name],
+                                [simple("process", "1"), simple("temperature", num(corner.temperature)),
+                                 simple("voltage", num(corner.voltage))]))
+        lib.attrs.append(simple("default_operating_conditions", corner.name))
+    else:
+        for oc in hdr.find_groups("operating_conditions"):
+            lib.groups.append(Group("operating_conditions", oc.args,
+                                    [simple(a.name, a.value) for a in oc.attrs if a.values is None]))
+        lib.attrs.append(simple("default_operating_conditions", hdr.get("default_operating_conditions")))
     lib.groups.append(Group("lu_table_template", ["ifstac_delay"],
                             [simple("variable_1", DELAY_TEMPLATE_VARS[0]), simple("variable_2", DELAY_TEMPLATE_VARS[1]),
                              complex_("index_1", row(idx1)), complex_("index_2", row(idx2))]))

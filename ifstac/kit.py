@@ -29,6 +29,8 @@ class Corner:
     section: str         # cornerMOSlv.lib section, e.g. 'mos_tt'
     voltage: float       # V, from operating_conditions
     temperature: float   # deg C, from operating_conditions
+    custom: bool = False # a corner no shipped file describes: VDD and temperature given by the user;
+                         # `liberty` is then the nearest shipped file, read for its header only
 
     @cached_property
     def header(self):
@@ -124,11 +126,38 @@ class Kit:
         return corners
 
     def corner(self, name: str) -> Corner:
+        if ":" in name:
+            return self.custom_corner(name)
         try:
             return self.corners[name]
         except KeyError:
             choices = sorted({c.name for c in self.corners.values()})
-            raise InputError(f"unknown corner {name!r}: expected one of {', '.join(choices)}") from None
+            raise InputError(f"unknown corner {name!r}: expected one of {', '.join(choices)}, "
+                             f"or SECTION:VOLTS:TEMP such as tt:0.90V:25C") from None
+
+    def custom_corner(self, text: str) -> Corner:
+        """`tt:0.90V:25C`: the cornerMOSlv section (mos_tt), VDD and temperature.  The header
+        (units, thresholds in % of VDD, templates) comes from the shipped file of the same
+        process nearest in voltage, then in temperature."""
+        m = _CUSTOM.match(text)
+        if not m:
+            raise InputError(f"--corner {text!r}: expected SECTION:VOLTS:TEMP, e.g. tt:0.90V:25C")
+        sec, volts, temp = m.group(1), float(m.group(2)), float(m.group(3))
+        section = sec if sec.startswith("mos_") else f"mos_{sec}"
+        if section not in self.model_sections:
+            have = ", ".join(s for s in self.model_sections if s.startswith("mos_"))
+            raise InputError(f"--corner {text!r}: no section {section} in {self.corner_lib} (have {have})")
+        if not 0.3 <= volts <= 2.0 or not -60 <= temp <= 175:
+            raise InputError(f"--corner {text!r}: expected 0.3-2.0 V and -60..175 C")
+        shipped = sorted({c.liberty: c for c in self.corners.values()}.values(),
+                         key=lambda c: (c.section != section, abs(c.voltage - volts), abs(c.temperature - temp)))
+        near = shipped[0]
+        name = f"{section[4:]}_{volts:.2f}V_{temp:g}C".replace(".", "p").replace("-", "m")
+        return Corner(name=name, liberty=near.liberty, section=section, voltage=volts, temperature=temp,
+                      custom=True)
+
+
+_CUSTOM = re.compile(r"^(\w+):(\d+(?:\.\d+)?)V:(-?\d+(?:\.\d+)?)C$", re.I)
 
 
 def _corner_from(name: str, lib: Path, section: str) -> Corner:
