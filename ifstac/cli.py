@@ -114,8 +114,10 @@ def parser() -> argparse.ArgumentParser:
     g2.add_argument("--clock-slew", default="60p", help="clock ramp's Liberty transition (default 60p)")
     g2.add_argument("--wave", metavar="CSV", help="the clock's rising edge as a waveform: time (s), voltage (V)")
     pa.add_argument("--period", default="2n", help="clock period for the setup slack (default 2n)")
-    pa.add_argument("--wire", metavar="LOAD", help="a wire load on every path net: c:C or pi:C1,R,C2 "
-                                                   "(OpenSTA gets its total C)")
+    pa.add_argument("--wire", metavar="LOAD", help="a wire load on every net a cell drives: c:C or pi:C1,R,C2 "
+                                                   "(receivers at the far end); written as SPEF for OpenSTA")
+    pa.add_argument("--spef", metavar="FILE", help="where --wire's SPEF goes (default BUILD/path/<module>.spef); "
+                                                   "OpenSTA reads it with read_spef")
     pa.add_argument("--lib", help="Liberty for OpenSTA and the setup times (default BUILD/lib/ifstac_<corner>.lib, "
                                   "written by `ifstac emit --lib`)")
     pa.add_argument("--sdf", help="SDF for OpenSTA (e.g. from `ifstac emit --sdf --netlist`)")

@@ -292,8 +292,47 @@ def spice_arrivals(res, info, edges: list[PathEdge], thr: dict, vdd: float) -> N
 
 
 # --- STA --------------------------------------------------------------------------
+def wire_nets(d: Design, wire: Load) -> list:
+    """The wire on every net a cell output drives, as SPEF nets (`ifstac.spef`), in netlist
+    order: the same pi as the CSM and the SPICE deck see, C1 at the driver's pin, R, C2 at
+    the far end where all the net's receivers (cell inputs and top-level output ports) sit.
+    Nets driven by top-level inputs (the ideal clock, resets, data inputs) get none."""
+    from .spef import Conn, pi_net
+    nl = d.netlist
+    out = []
+    for inst in nl.instances:
+        for port in d.pins[inst.cell][1]:
+            net = inst.conns.get(port)
+            if not net:
+                continue
+            net = nl.resolve(net)
+            loads = [Conn(f"{i.name}:{p}", "I", i.cell) for i, p in nl.loads(net)]
+            loads += [Conn(o, "O") for o in nl.outputs if nl.resolve(o) == net]
+            if loads:
+                out.append(pi_net(net, Conn(f"{inst.name}:{port}", "O", inst.cell), loads,
+                                  wire.c1, wire.r, wire.c2))
+    return out
+
+
+def write_wires(path: FsPath, d: Design, wire: Load) -> list:
+    """Write the wires of `d` as SPEF at `path` (atomically); return the nets written."""
+    from . import __version__
+    from .fileio import write_atomic
+    from .spef import write_spef
+    nets = wire_nets(d, wire)
+    path = FsPath(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(path, write_spef(d.netlist.name, nets, version=__version__))
+    return nets
+
+
 def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float, period: float,
-                 sdf: FsPath | None, tu: float, wire: Load | None) -> list[str]:
+                 sdf: FsPath | None, tu: float, spef: FsPath | None = None,
+                 dcalc: str = "dmp_ceff_elmore", lumped: float = 0.0) -> list[str]:
+    """Arrival of each edge by OpenSTA, the wires read from `spef` (checked to annotate every
+    net it names).  `dcalc` is OpenSTA's delay calculator; `lumped` (F, with no SPEF) puts a
+    `set_load` of that C on every net instead: the former model, kept for comparison
+    (bench/report_path.py)."""
     here = FsPath(__file__).resolve().parent / "sta"
     with tempfile.TemporaryDirectory(prefix="ifstac-path-") as tmp:
         tmp = FsPath(tmp)
@@ -308,13 +347,16 @@ def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float,
         env = dict(os.environ, IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
                    IFSTAC_PATHS=str(tmp / "paths.txt"), IFSTAC_CLOCK=clock, IFSTAC_PERIOD=f"{period / tu:g}",
                    IFSTAC_SLEW=f"{clk_slew / tu:g}", IFSTAC_SDF=str(sdf or ""),
-                   IFSTAC_WIRE=f"{(wire.total if wire else 0.0) / 1e-12:g}")
+                   IFSTAC_SPEF=str(spef or ""), IFSTAC_DCALC=dcalc,
+                   IFSTAC_LUMPED=f"{lumped / 1e-12:g}")
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(here / "paths.tcl")], env=env,
                            capture_output=True, text=True, timeout=600)
     if r.returncode != 0 or "Error" in r.stdout:
         msg = next((l for l in (r.stdout + r.stderr).splitlines() if "rror" in l), r.stderr[-200:])
         raise IfstacError(f"OpenSTA on {d.netlist.source}: {msg.strip()}")
     cur = None
+    if spef is not None:
+        _check_annotation(r.stdout, spef)
     for line in r.stdout.splitlines():
         m = re.match(r"@@ (\d+)", line)
         if m:
@@ -327,6 +369,29 @@ def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float,
     if missing:
         raise IfstacError(f"OpenSTA found no path for {missing[0]} (output in {r.stdout[-300:]!r})")
     return [l for l in r.stdout.splitlines() if l.startswith("Warning")]
+
+
+# OpenSTA 3.1 `report_parasitic_annotation -report_unannotated` prints
+#   Found 7 unannotated drivers.
+#    clk
+#    ffa/Q_N
+#   Found 0 partially unannotated drivers.
+# (one driver pin or top-level port per line after each count).
+def _check_annotation(out: str, spef: FsPath) -> None:
+    """Every driver the SPEF names must be annotated, and none partially."""
+    from .spef import read_spef
+    block = out.split("@@ annotation", 1)[1].split("@@ ", 1)[0] if "@@ annotation" in out else ""
+    m = re.search(r"Found (\d+) unannotated drivers\.\n((?:[ \t]+\S+\n)*)Found (\d+) partially", block)
+    if m is None:
+        raise IfstacError(f"OpenSTA on {spef}: no report_parasitic_annotation output")
+    unannotated = {x.strip() for x in m.group(2).splitlines()}
+    partial = int(m.group(3))
+    sp = read_spef(FsPath(spef).read_text(), str(spef))
+    drivers = {n.conns[0].node.replace(":", "/") for _, n in sp.nets.values()}
+    missed = sorted(drivers & unannotated)
+    if missed or partial:
+        raise IfstacError(f"OpenSTA did not annotate {spef}: driver {missed[0] if missed else '?'} unannotated, "
+                          f"{partial} partially annotated")
 
 
 def setup_time(lib, pe: PathEdge, thr: dict, vdd: float, clk_slew: float, tu: float) -> float | None:

@@ -15,7 +15,7 @@ def cmd_path(args) -> int:
     from .csm.model import load
     from .kit import Kit
     from .path import (clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
-                       spice_deck, sta_arrivals)
+                       spice_deck, sta_arrivals, write_wires)
     from .sim import Runner
     kit = Kit()
     corner = kit.corner(args.corner)
@@ -23,6 +23,9 @@ def cmd_path(args) -> int:
     bad = [a for a in against if a not in ("spice", "sta")]
     if bad:
         raise InputError(f"--against {args.against!r}: expected a comma list of spice, sta (or none)")
+    wire = parse_load(args.wire) if args.wire else None
+    if args.spef and wire is None:
+        raise InputError("--spef: there is no wire to write; give --wire too")
     d = open_design(kit, Path(args.netlist))
     paths = design_paths(d)
     if not paths:
@@ -41,7 +44,10 @@ def cmd_path(args) -> int:
     else:
         clk_slew = parse_spice(args.clock_slew, "--clock-slew")
         clk = clock_edge(vdd, thr, clk_slew)
-    wire = parse_load(args.wire) if args.wire else None
+    spef = None
+    if wire is not None:
+        spef = Path(args.spef) if args.spef else Path(args.build) / "path" / f"{d.netlist.name}.spef"
+        write_wires(spef, d, wire)
     period = parse_spice(args.period, "--period")
     edges = [pe for p in paths for pe in path_edges(d, p, models)]
     live = [pe for pe in edges if not pe.blocked]
@@ -75,7 +81,7 @@ def cmd_path(args) -> int:
             pe.setup = setup_time(lg, pe, thr, vdd, clk_slew, corner.header.time_unit)
         if "sta" in against:
             warns = sta_arrivals(lib, d, live, clk_slew, period, Path(args.sdf) if args.sdf else None,
-                                 corner.header.time_unit, wire)
+                                 corner.header.time_unit, spef)
             if warns:
                 raise IfstacError(f"OpenSTA warned on {args.netlist}: {warns[0]}")
     rows = []

@@ -59,11 +59,30 @@ def test_bad_netlist_is_one_line_error(build_dir, tmp_path, emitted):
     assert r.stderr.count("\n") == 1 and "bad.v:2" in r.stderr and "sg13g2_inv_9" in r.stderr
 
 
-def test_wire_load_reaches_opensta_and_the_csm(build_dir, emitted, pipe4):
-    got = _path(build_dir, emitted, str(CASES / "pipe4.v"), "--against", "sta", "--wire", "pi:2f,200,4f")
+def test_wire_as_spef_read_and_used_by_opensta(build_dir, emitted, pipe4, tmp_path):
+    spef = tmp_path / "W.spef"
+    got = _path(build_dir, emitted, str(CASES / "pipe4.v"), "--against", "sta", "--wire", "pi:5f,500,10f",
+                "--spef", str(spef))
+    from ifstac.spef import read_spef
+    nets = read_spef(spef.read_text(), str(spef)).nets
+    path_nets = {"q0", "n1", "n2", "q1", "n3", "q2", "n4", "n5", "n6"}
+    assert path_nets <= set(nets)
+    for n in path_nets:                              # the pi: 5 fF at the driver, 500 ohm, 10 fF at the receivers
+        total, net = nets[n]
+        assert total == pytest.approx(15e-15, rel=1e-5) and [r for *_, r in net.res][0] == pytest.approx(500)
+    # OpenSTA on its own: no warning, every net the SPEF names annotated (only the ports' and Q_N drivers not)
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {emitted}\nread_verilog {CASES / 'pipe4.v'}\nlink_design pipe4\n"
+                   f"read_spef {spef}\nreport_parasitic_annotation -report_unannotated\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0 and "Warning" not in r.stdout + r.stderr and "Error" not in r.stdout, r.stdout
+    unannotated = set(r.stdout.split("unannotated drivers.")[1].split("Found")[0].split())
+    assert unannotated == {"clk", "rst_n", "din", "sel", "ff0/Q_N", "ff1/Q_N", "ff2/Q_N", "ff3/Q_N"}
+    assert "Found 0 partially unannotated drivers." in r.stdout
+    # and uses it: each path is slower by about what the CSM finds (measured 0.87-0.90 of it)
     base = {(p["startpoint"], p["launch_edge"]): p for p in pipe4}
     for p in got:
         b = base[(p["startpoint"], p["launch_edge"])]
         assert p["spice"] is None
-        assert p["csm"] > b["csm"] + 20e-12 and p["sta"] > b["sta"] + 20e-12     # 6 fF more per net is slower
+        assert 0.75 <= (p["sta"] - b["sta"]) / (p["csm"] - b["csm"]) <= 1.25, p
         assert abs(p["sta"] - p["csm"]) <= 0.10 * p["csm"]

@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+PIPE4 = os.path.join(os.path.dirname(__file__), os.pardir, "cases", "pipe4.v")
+
 
 def run(args, env=None):
     e = dict(os.environ)
@@ -30,6 +32,8 @@ def run(args, env=None):
     (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q", "--slew", "80p", "--load", "x:1"], None, "--load"),
     (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q"], None, "required"),
     (["validate", "--fault", "nosuch"], None, "--fault"),
+    (["path", PIPE4, "--spef", "w.spef"], None, "--spef"),
+    (["path", PIPE4, "--wire", "pi:1f,0,2f"], None, "--load"),
 ])
 def test_bad_input_one_line(args, env, needle, kit):
     out = run(args, env)
