@@ -74,7 +74,8 @@ def test_wire_as_spef_read_and_used_by_opensta(build_dir, emitted, pipe4, tmp_pa
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {emitted}\nread_verilog {CASES / 'pipe4.v'}\nlink_design pipe4\n"
                    f"read_spef {spef}\nreport_parasitic_annotation -report_unannotated\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=120)
     assert r.returncode == 0 and "Warning" not in r.stdout + r.stderr and "Error" not in r.stdout, r.stdout
     unannotated = set(r.stdout.split("unannotated drivers.")[1].split("Found")[0].split())
     assert unannotated == {"clk", "rst_n", "din", "sel", "ff0/Q_N", "ff1/Q_N", "ff2/Q_N", "ff3/Q_N"}

@@ -39,7 +39,8 @@ def test_write_then_read_back():
     for key in ("SPEF", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DESIGN_FLOW", "DIVIDER",
                 "DELIMITER", "BUS_DELIMITER", "T_UNIT", "C_UNIT", "R_UNIT", "L_UNIT"):
         assert key in sp.header, key
-    assert sp.header["DESIGN"] == '"pipe4"' and sp.header["C_UNIT"] == "1 FF" and "PIN_CAP NONE" in sp.header["DESIGN_FLOW"]
+    assert sp.header["DESIGN"] == '"pipe4"' and sp.header["C_UNIT"] == "1 FF"
+    assert "PIN_CAP NONE" in sp.header["DESIGN_FLOW"]
     assert sp.ports == {"dout": "O"}
     assert list(sp.nets) == ["q0", "qa", "q3"]
     for n in nets:

@@ -25,7 +25,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare] [--report MD]` | done (issue 5) |
-| `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6) |
+| `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires) |
 
 ### `ifstac worst`
 
@@ -281,7 +281,27 @@ launch clock's threshold crossing at its CLK pin to the capture pin's:
 - **STA**: OpenSTA `report_checks -from CLK -through ... -rise_to/-fall_to D`
   (`sta/paths.tcl`) with the emitted Liberty (`--lib`, default
   `BUILD/lib/ifstac_<corner>.lib`) and optionally `--sdf`; the clock's slew by
-  `set_clock_transition`, a wire as its total C.
+  `set_clock_transition`; a wire read from SPEF (below) and timed by OpenSTA's
+  `dmp_ceff_elmore` delay calculator (its default, set explicitly in `sta/paths.tcl`).
+
+**Wires as SPEF** (`ifstac/spef.py`). With `--wire`, every net a cell output
+drives is written as an IEEE 1481 SPEF `*D_NET` to `--spef FILE` (default
+`BUILD/path/<module>.spef`, written atomically) and OpenSTA reads it with
+`read_spef`. The pi is the one the CSM and the SPICE deck use: C1 at the
+driver's pin, R, C2 at the far end where *all* the net's receivers sit (the
+deck's `far_<net>` node, the CSM's far end with every receiver's C(V) on it).
+One receiver: its pin is the far end; several: an internal node `<net>:1`
+carries C2 and each receiver pin hangs on it by a 0 ohm resistor (timing
+with 0.001 ohm instead changed no arrival by more than 0.1 ps); `c:C` is C at the driver and
+0 ohm to each receiver. Nets driven by top-level inputs (the ideal clock, resets)
+get none (`*DESIGN_FLOW "MISSING_NETS"`). The SPEF carries the wire alone
+(`PIN_CAP NONE`): OpenSTA adds the Liberty pin capacitances of the receivers.
+Units PS/FF/OHM, divider `/`, delimiter `:`, no name map; `*DATE` is a fixed
+text so the same wire writes the same bytes. Each STA run checks
+`report_parasitic_annotation` (every driver in the SPEF annotated, none
+partially) and stops on any OpenSTA warning. On pi 5f-500-10f the SPEF brings
+STA from -9.8% to -7.3% worst against SPICE (the lumped total C it replaced);
+`arnoldi` on the same SPEF would give -6.2% (`reports/path_typ.md`).
 
 A stage's side inputs are held at the values its CSM arc was built with (a
 NAND's other input at 1, a mux's select for that leg); the SPICE deck ties them
@@ -345,6 +365,7 @@ ifstac/
   constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
+  spef.py        SPEF writer (and a reader of what it writes) for path wires
   cli.py         the command line
 bench/           benchmarks and report scripts
 reports/         short committed reports (and figures/)
