@@ -399,7 +399,9 @@ ifstac/
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
   spef.py        SPEF writer (and a reader of what it writes) for path wires
-  cli.py         the command line
+  worst_report.py, emit_cmd.py, path_cmd.py   the flows of `worst` (text/CSV), `emit` and `path`
+  fileio.py      --cells lists, atomic writes;  preflight.py  the kit and tools a test run needs
+  cli.py         the command line (thin)
 bench/           benchmarks and report scripts
 reports/         short committed reports (and figures/)
 samples/         a one-cell emitted Liberty
