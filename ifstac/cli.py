@@ -87,8 +87,13 @@ def parser() -> argparse.ArgumentParser:
                                    "kit's shipped file of the corner, delay tables from the models, timing checks by "
                                    "bisection on ngspice runs (10% CLK->Q pushout), internal power from the supply "
                                    "energy; with --sdf, OUT/<design>.sdf for --netlist. "
-                                   "With --compare, OpenSTA reads it (no warning allowed) and report_dcalc times "
-                                   "every arc with it and with the shipped file.")
+                                   "With --compare, OpenSTA reads it (no warning allowed); report_dcalc with it "
+                                   "is checked per arc against direct ngspice of the kit netlist (on the template's "
+                                   "index points, rise and fall input transitions apart; bar 5%% on delay and slew at "
+                                   "every point) and against the shipped file over every arc (median |delay error| "
+                                   "at most 25%%). --fault NAME plants a wrong Liberty in "
+                                   "OUT/ifstac_<corner>_fault-NAME.lib, which --compare must catch by value on the "
+                                   "arc it touches (exit 1 naming the arc and its error).")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
     e.add_argument("--sdf", action="store_true", help="write SDF 3.0 for --netlist (the Liberty is written too)")
     e.add_argument("--netlist", metavar="V", help="structural Verilog netlist of these cells, for --sdf")
@@ -98,7 +103,14 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
                                                  "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
     e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")
-    e.add_argument("--compare", action="store_true", help="OpenSTA report_dcalc against the shipped Liberty")
+    e.add_argument("--compare", action="store_true",
+                   help="OpenSTA report_dcalc per arc against direct ngspice (bar 5%%) and against the shipped "
+                        "Liberty (median bar 25%%); then Yosys")
+    e.add_argument("--fault", metavar="NAME",
+                   help="plant a Liberty fault, written to OUT/ifstac_<corner>_fault-NAME.lib: rise-fall-swap (one "
+                        "arc's rise and fall tables swapped), unit-x1000 (one table in ps under ns), wrong-sense (a "
+                        "combinational arc's timing_sense flipped), length-2x (sg13g2_inv_1's pull-down twice as "
+                        "long in the netlist the models are built from)")
     e.add_argument("--report", metavar="MD", help="with --compare: write a markdown report (and its figure)")
     _common(e)
 

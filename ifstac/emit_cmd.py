@@ -76,12 +76,12 @@ def check_table(mine_path, ship_path, cells, corner) -> list[str]:
 
 
 def cmd_emit(args) -> int:
-    import numpy as np
     from .cells import load_cell
     from .csm.build import build_cells
     from .csm.model import load
     from .emit import library, write_library
     from .kit import Kit
+    from .lib_faults import check_fault, l2x_netlists, plant
     from .sim import Runner
     from .worst import run_worst
     kit = Kit()
@@ -96,47 +96,51 @@ def cmd_emit(args) -> int:
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
+    check_fault(args.fault, cells)
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
+    netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists)]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
-    out = Path(args.out) / f"ifstac_{corner.name}.lib"
-    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power))
+    text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power)
+    if args.fault and planted is None:
+        from .compare import check_points
+        pairs, loads = check_points(corner)
+        text, planted = plant(args.fault, text, cells, sorted({x for p in pairs for x in p}), loads)
+    out = Path(args.out) / (f"ifstac_{corner.name}" + (f"_fault-{args.fault}" if args.fault else "") + ".lib")
+    write_library(out, text)
     print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
           f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
+    if planted:
+        print(f"planted fault {planted.fault}: {planted.what}")
     if args.sdf:
         from .sdf import write_sdf
         sdf = write_sdf(kit, corner, Path(args.netlist), out, models, Path(args.out))
         print(f"wrote {sdf}")
     if not args.compare:
         return 0
-    from .sta.compare import read_warnings, run_dcalc
+    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models)
+
+
+def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models) -> int:
+    """--compare: OpenSTA reads the file; every arc against direct ngspice; with a planted fault,
+    whether it was caught; else the shipped file, Yosys and the timing checks too."""
+    from .compare import compare_shipped, compare_spice, spice_summary
+    from .sta.compare import read_warnings
     warns = read_warnings(out)
     print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
-    from .logic import read_cell_logic
-    pins = {}
-    for c in cells:
-        lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
-        pins[c] = (lg.inputs, lg.outputs)
-    arcs = sorted({(m.cell, a.pin, a.output) for m in models for a in m.arcs})
-    slews, loads = (0.05, 0.3, 1.0), (0.002, 0.02, 0.1)
-    mine, w1 = run_dcalc(out, pins, arcs, slews, loads)
-    ship, w2 = run_dcalc(corner.liberty, pins, arcs, slews, loads)
-    errs = {}
-    for k, (d, s) in mine.items():
-        if k in ship:
-            ref_d, ref_s = ship[k]
-            errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
-            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][0].append(100 * (d - ref_d) / ref_d)
-            errs[f"{k[0]} {k[1]}->{k[3]} {k[4]}"][1].append(100 * (s - ref_s) / ref_s)
-    missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
-    allv = np.array([v for a in errs.values() for v in a[0]])
-    print(f"report_dcalc, emitted vs shipped: {len(allv)} delays over {len(errs)} arc edges; delay error median "
-          f"{np.median(allv):+.1f}%, |median| {np.median(np.abs(allv)):.1f}%, spread (5-95%) "
-          f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst {allv[np.argmax(np.abs(allv))]:+.1f}%")
-    for a, (d, s) in sorted(errs.items()):
-        print(f"  {a:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
-              f"slew median {np.median(s):+6.1f}%")
+    results = compare_spice(kit, corner, out, cells, runner)
+    print(spice_summary(results))
+    for r in results:
+        print(r.line())
+    spice_ok = all(r.status == "pass" for r in results)
+    if planted:
+        from .lib_faults import verdict
+        print("\n".join(verdict(planted, results)))
+        return 0 if spice_ok and not warns else 1
+    shipped = compare_shipped(kit, corner, out, cells, sorted({(m.cell, a.pin, a.output) for m in models
+                                                               for a in m.arcs}))
+    print("\n".join(shipped.lines()))
     from .synth.check import check as yosys_check
     maps = yosys_check(kit, out, Path(__file__).resolve().parent.parent / "tests" / "cases" / "counters.v") \
         if {"sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1"} <= set(cells) else []
@@ -151,50 +155,67 @@ def cmd_emit(args) -> int:
         print(f"  yosys clockgate -liberty: selects {icg[0]}")
     check_lines = check_table(out, corner.liberty, cells, corner)
     print("\n".join(check_lines))
-    if missing:
-        print("  arcs the shipped file does not have: " + ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing))
     if args.report:
-        from .plots import plot_histograms
-        rep = Path(args.report)
-        fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
-                              f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
-        lines = [f"# `ifstac emit` at {corner.name}", "",
-                 f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
-                 "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
-                 f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
-                 f"`{Path(corner.liberty).name}`.", "",
-                 f"- OpenSTA `read_liberty`: {len(warns)} warnings.",
-                 f"- `report_dcalc` on every arc at input slews {', '.join(map(str, slews))} ns and loads "
-                 f"{', '.join(map(str, loads))} pF, emitted vs shipped: {len(allv)} delays; error median "
-                 f"{np.median(allv):+.1f}% (|median| {np.median(np.abs(allv)):.1f}%, bar 25%), 5-95% "
-                 f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
-                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
-                 "shipped tables are expected to be slower.", "",
-                 f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
-                 "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
-                 "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
-                 "point beside the shipped file's below.",
-                 f"- internal_power: {sum(len(v) for v in power.values())} tables (one per CSM arc, 3x3 transitions x "
-                 "loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.", "",
-                 "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
-        for a, (d, s) in sorted(errs.items()):
-            lines.append(f"| {a} | {len(d)} | {np.median(d):+.1f}% | {max(d, key=abs):+.1f}% | {np.median(s):+.1f}% |")
-        if missing:
-            lines += ["", "Arcs the shipped file does not have: " + ", ".join(
-                f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in missing)]
-        if maps:
-            lines += ["", "Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus "
-                      "Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset "
-                      "in the middle:", ""]
-            for r in maps:
-                lines.append(f"- `{r.design}` (tests/cases/counters.v): "
-                             f"{', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}; {r.cycles} cycles, "
-                             f"{r.mismatches} mismatches ({r.changes} output changes).")
-        if icg:
-            lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
-                      f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
-        lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
-                  "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {args.report}`."]
-        write_atomic(rep, "\n".join(lines) + "\n")
-        print(f"report: {rep}")
-    return 1 if warns or any(r.mismatches for r in maps) else 0
+        write_report(Path(args.report), corner, out, cells, models, warns, results, shipped, checks, power, maps,
+                     icg, check_lines, args.report)
+    return 1 if warns or not spice_ok or not shipped.ok or any(r.mismatches for r in maps) else 0
+
+
+def write_report(rep, corner, out, cells, models, warns, results, shipped, checks, power, maps, icg, check_lines,
+                 cmd_report) -> None:
+    import numpy as np
+    from .compare import BAR, SHIPPED_LOADS, SHIPPED_SLEWS, check_points, spice_summary
+    from .plots import plot_histograms
+    errs, allv = shipped.errs, shipped.delays
+    pairs, loads = check_points(corner)
+    fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
+                          f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
+    lines = [f"# `ifstac emit` at {corner.name}", "",
+             f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
+             "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
+             f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
+             f"`{Path(corner.liberty).name}`.", "",
+             f"- OpenSTA `read_liberty`: {len(warns)} warnings.",
+             f"- {spice_summary(results)}. Points: (rise, fall) input transitions "
+             f"{', '.join(f'{r}/{f}' for r, f in pairs)} ns x loads {', '.join(map(str, loads))} pF, all on the "
+             f"template's index; bar {BAR:.0%} on delay and on output slew at every point.",
+             f"- `report_dcalc` on every arc at input slews {', '.join(map(str, SHIPPED_SLEWS))} ns and loads "
+             f"{', '.join(map(str, SHIPPED_LOADS))} pF, emitted vs shipped: {len(allv)} delays; error median "
+             f"{np.median(allv):+.1f}% (|median| {shipped.median:.1f}%, bar 25%), 5-95% "
+             f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
+             f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
+             "shipped tables are expected to be slower.", "",
+             f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
+             "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
+             "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
+             "point beside the shipped file's below.",
+             f"- internal_power: {sum(len(v) for v in power.values())} tables (one per CSM arc, 3x3 transitions x "
+             "loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.", "",
+             "Per arc against direct ngspice of the kit netlist (worst signed error over the points):", "",
+             "| arc | input edge | points | delay worst | slew worst | result |", "|---|---|---|---|---|---|"]
+    for r in results:
+        d = max((p.delay_err for p in r.points), key=abs)
+        s = max((p.slew_err for p in r.points), key=abs)
+        lines.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+    lines += ["", "Against the shipped file:", "",
+              "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
+    for a, (d, s) in sorted(errs.items()):
+        lines.append(f"| {a} | {len(d)} | {np.median(d):+.1f}% | {max(d, key=abs):+.1f}% | {np.median(s):+.1f}% |")
+    if shipped.missing:
+        lines += ["", "Arcs the shipped file does not have: " + ", ".join(
+            f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in shipped.missing)]
+    if maps:
+        lines += ["", "Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus "
+                  "Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset "
+                  "in the middle:", ""]
+        for r in maps:
+            lines.append(f"- `{r.design}` (tests/cases/counters.v): "
+                         f"{', '.join(f'{k} x{v}' for k, v in sorted(r.cells.items()))}; {r.cycles} cycles, "
+                         f"{r.mismatches} mismatches ({r.changes} output changes).")
+    if icg:
+        lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
+                  f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
+    lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
+              "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {cmd_report}`."]
+    write_atomic(rep, "\n".join(lines) + "\n")
+    print(f"report: {rep}")

@@ -34,7 +34,9 @@ def netlist(cells: dict[str, tuple[list[str], list[str]]]) -> str:
 
 
 def run_dcalc(lib: Path, cells: dict, arcs: list[tuple[str, str, str]], slews, loads):
-    """({(cell, from, from_edge, to, to_edge, slew, load): (delay, slew)}, warning lines) from OpenSTA."""
+    """({(cell, from, from_edge, to, to_edge, slew, load): (delay, slew)}, warning lines) from OpenSTA.
+    A slew given as (rise, fall) sets the two input transitions apart; its key is that tuple."""
+    slews = [f"{s[0]}/{s[1]}" if isinstance(s, tuple) else s for s in slews]
     inst = {c: f"u{i}" for i, c in enumerate(cells)}
     with tempfile.TemporaryDirectory(prefix="ifstac-sta-") as d:
         d = Path(d)
@@ -53,7 +55,7 @@ def run_dcalc(lib: Path, cells: dict, arcs: list[tuple[str, str, str]], slews, l
     for line in p.stdout.splitlines():
         if line.startswith("@@ "):
             _, s, ld, ins, a, b = line.split()
-            key = (back[ins], float(s), float(ld))
+            key = (back[ins], tuple(map(float, s.split("/"))) if "/" in s else float(s), float(ld))
             continue
         m = _EDGE.match(line)
         if m:

@@ -1,0 +1,269 @@
+"""The emitted Liberty checked by value: per arc against direct ngspice, and against the
+kit's shipped file.
+
+Per arc (the tight check).  For every CSM arc of the cells (ifstac.csm.arcs), OpenSTA's
+report_dcalc with the emitted Liberty is set against a direct transistor-level ngspice
+run of the kit netlist (ifstac.csm.direct: the arc's previous state, then a linear ramp
+at the pin and a capacitor on the output).  The points lie on the delay template's index
+(two input transitions x two loads), so OpenSTA does not interpolate: what is checked is
+the table value itself.  The rise and fall input transitions are set apart
+(set_input_transition -rise/-fall, both orders), so a table looked up with the wrong input
+edge (a wrong timing_sense) gives a wrong value.  An arc is matched by its output pin and
+output edge: of OpenSTA's lines for that output edge, the one from the input edge that
+really causes it, else the one OpenSTA has.  Errors (Liberty - SPICE) / SPICE in delay and
+in output slew; the bar, BAR, binds every point: the CSM's own validation bar (the tables
+are CSM integrations under ramps).  An output edge OpenSTA does not time at all is
+reported as "no arc", an outcome of its own.
+
+Against the shipped file (the loose check).  report_dcalc with each library over every
+arc at a few slews and loads; the median |delay error| over all points at most
+SHIPPED_BAR (the kit's tables include effects its netlists lack, so they differ).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+
+BAR = 0.05
+SHIPPED_BAR = 0.25
+SHIPPED_SLEWS = (0.05, 0.3, 1.0)       # ns (the library's unit), both edges alike
+SHIPPED_LOADS = (0.002, 0.02, 0.1)     # pF
+STEP = 2e-12                           # direct runs' print step, as in validate
+
+
+def cell_pins(kit, cells) -> dict[str, tuple[list[str], list[str]]]:
+    """cell -> (inputs, outputs) from the kit's Verilog model."""
+    from .logic import read_cell_logic
+    out = {}
+    for c in cells:
+        lg = read_cell_logic(kit.cell_verilog, kit.udp_verilog, c)
+        out[c] = (list(lg.inputs), list(lg.outputs))
+    return out
+
+
+def check_points(corner) -> tuple[list[tuple[float, float]], list[float]]:
+    """(rise, fall) input transition pairs and loads, in Liberty units, on the delay
+    template's index points: the 2nd and 4th transitions in both orders, the 2nd and 4th loads
+    (0.0966/0.3294 ns and 0.0234/0.0648 pF at typ: inside the CSM's training range)."""
+    from .emit import template_indices
+    i1, i2 = template_indices(corner)["delay"]
+    return [(i1[1], i1[3]), (i1[3], i1[1])], [i2[1], i2[3]]
+
+
+@dataclass
+class ArcPoint:
+    tr: tuple[float, float]      # (rise, fall) input transitions set in OpenSTA (Liberty units)
+    load: float                  # Liberty units
+    pin_slew: float              # the ramp at the pin in the ngspice run (s)
+    spice_delay: float           # s
+    spice_slew: float            # s
+    lib_delay: float | None      # s; None: OpenSTA has no such output edge
+    lib_slew: float | None
+    sta_from: str | None         # the input edge OpenSTA timed it from
+
+    @property
+    def delay_err(self) -> float:
+        return np.nan if self.lib_delay is None else (self.lib_delay - self.spice_delay) / self.spice_delay
+
+    @property
+    def slew_err(self) -> float:
+        return np.nan if self.lib_slew is None else (self.lib_slew - self.spice_slew) / self.spice_slew
+
+
+@dataclass
+class ArcResult:
+    cell: str
+    pin: str
+    output: str
+    edge: str                    # output edge
+    pin_edge: str                # the input edge that causes it (the cell's function)
+    points: list[ArcPoint] = field(default_factory=list)
+
+    @property
+    def key(self) -> tuple[str, str, str, str]:
+        return (self.cell, self.pin, self.output, self.edge)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.pin}->{self.output} {self.edge}"
+
+    @property
+    def no_arc(self) -> bool:
+        return any(p.lib_delay is None for p in self.points)
+
+    @property
+    def worst(self) -> float:
+        """The largest |error| over delay and slew (finite, or NaN for no arc)."""
+        if self.no_arc:
+            return np.nan
+        return max(max(abs(p.delay_err), abs(p.slew_err)) for p in self.points)
+
+    @property
+    def worst_signed(self) -> tuple[str, float]:
+        """('delay'|'slew', signed error) of the worst point."""
+        best = ("delay", 0.0)
+        for p in self.points:
+            for kind, e in (("delay", p.delay_err), ("slew", p.slew_err)):
+                if abs(e) > abs(best[1]):
+                    best = (kind, e)
+        return best
+
+    @property
+    def status(self) -> str:
+        if self.no_arc:
+            return "no arc"
+        return "fail" if self.worst > BAR else "pass"
+
+    def line(self) -> str:
+        if self.no_arc:
+            return f"  {self.name:<36} ({self.pin} {self.pin_edge})  no arc: OpenSTA does not time this output edge"
+        d = max((p.delay_err for p in self.points), key=abs)
+        s = max((p.slew_err for p in self.points), key=abs)
+        via = sorted({p.sta_from for p in self.points})
+        note = "" if via == [self.pin_edge] else f"  (OpenSTA timed it from {self.pin} {'/'.join(via)})"
+        return (f"  {self.name:<36} ({self.pin} {self.pin_edge})  {len(self.points)} points  delay worst {d:+7.2%}  "
+                f"slew worst {s:+7.2%}  {self.status}{note}")
+
+
+def _ramp_for(bench, slew: float, rise: bool):
+    from .csm.direct import ramp
+    thr = bench.corner.header.thresholds()
+    k = "rise" if rise else "fall"
+    return ramp(bench.vdd, slew, rise, thr[f"slew_lower_{k}"], thr[f"slew_upper_{k}"], thr["slew_derate"])
+
+
+def spice_reference(kit, corner, cells, runner, pairs, loads) -> dict:
+    """{(cell, pin, output, edge): (Arc, {(pin_slew s, load F): ArcTiming})}: the direct ngspice
+    run of every CSM arc of the cells (kit netlist) at the transitions its pin edge takes and
+    every load.  A run with no output edge is an error naming its deck."""
+    from .csm.arcs import find_arcs
+    from .csm.direct import Load, direct_deck
+    from .measure import arc_timing
+    from .sim import read_wrdata
+    from .units import spice
+    from .worst import open_bench
+    tu, cu = corner.header.time_unit, corner.header.capacitance_unit
+    thr = corner.header.thresholds()
+    decks, meta = [], []
+    for c in cells:
+        bench = open_bench(kit, corner, c)
+        states, parent = bench.explore()
+        for arc in find_arcs(bench, states):
+            rise = arc.pin_edge == "rise"
+            for s in sorted({(p[0] if rise else p[1]) * tu for p in pairs}):
+                t, v = _ramp_for(bench, s, rise)
+                for ld in loads:
+                    load = Load(ld * cu)
+                    tag = (f"libcmp_{c}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_s{spice(s)}_"
+                           f"{load.label()}")
+                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: load}, tag, [], step=STEP)
+                    decks.append(deck)
+                    meta.append((c, arc, s, ld * cu, t_edge))
+    results = runner.run_all(decks, desc="direct ngspice (Liberty check)")
+    out = {}
+    for (c, arc, s, cap, t_edge), res in zip(meta, results):
+        w = read_wrdata(res.wave)
+        tm = arc_timing(w["time"], w[f"v({arc.pin.lower()})"], w[f"v({arc.output.lower()})"],
+                        corner.voltage, thr, arc.pin_edge == "rise", arc.edge == "rise", t_edge - 1e-12)
+        if tm is None:
+            raise MeasureError(f"{res.deck}: the kit netlist's {arc.output} did not {arc.edge}")
+        key = (c, arc.pin, arc.output, arc.edge)
+        out.setdefault(key, (arc, {}))[1][(s, cap)] = tm
+    return out
+
+
+def compare_spice(kit, corner, lib: Path, cells: list[str], runner) -> list[ArcResult]:
+    """Every CSM arc of `cells`: OpenSTA report_dcalc on `lib` against direct ngspice of the
+    kit netlist, at check_points(corner)."""
+    from .sta.compare import run_dcalc
+    pairs, loads = check_points(corner)
+    tu, cu = corner.header.time_unit, corner.header.capacitance_unit
+    ref = spice_reference(kit, corner, cells, runner, pairs, loads)
+    arcs3 = sorted({k[:3] for k in ref})
+    sta, _ = run_dcalc(lib, cell_pins(kit, cells), arcs3, pairs, loads)
+    out = []
+    for key, (arc, pts) in ref.items():
+        r = ArcResult(*key, arc.pin_edge)
+        for pair in pairs:
+            s = (pair[0] if arc.pin_edge == "rise" else pair[1]) * tu
+            for ld in loads:
+                tm = pts[(s, ld * cu)]
+                got = {k[2]: v for k, v in sta.items()
+                       if (k[0], k[1], k[3], k[4]) == key and k[5] == tuple(map(float, pair)) and k[6] == float(ld)}
+                frm = arc.pin_edge if arc.pin_edge in got else next(iter(got), None)
+                d, sl = got[frm] if frm else (None, None)
+                r.points.append(ArcPoint(pair, ld, s, tm.delay, tm.slew, None if d is None else d * tu,
+                                         None if sl is None else sl * tu, frm))
+        out.append(r)
+    return out
+
+
+def spice_summary(results: list[ArcResult]) -> str:
+    """One line: points, worst and median |error| of delay and slew over the timed arcs."""
+    pts = [p for r in results if not r.no_arc for p in r.points]
+    d = np.abs([p.delay_err for p in pts]) if pts else np.array([np.nan])
+    s = np.abs([p.slew_err for p in pts]) if pts else np.array([np.nan])
+    bad = [r for r in results if r.status != "pass"]
+    return (f"Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions "
+            f"apart): {len(results)} arcs, {len(pts)} points; |delay error| worst {np.max(d):.2%} median "
+            f"{np.median(d):.2%}, |slew error| worst {np.max(s):.2%} median {np.median(s):.2%}; bar {BAR:.0%}: "
+            + ("every arc passes" if not bad else f"{len(bad)} arcs do not pass"))
+
+
+@dataclass
+class ShippedResult:
+    errs: dict              # "cell PIN->OUT edge" -> ([delay errors %], [slew errors %])
+    missing: list           # (cell, from, from_edge, to, to_edge) timed in ours, absent in the shipped file
+    warnings: list
+
+    @property
+    def delays(self) -> np.ndarray:
+        return np.array([v for a in self.errs.values() for v in a[0]])
+
+    @property
+    def median(self) -> float:
+        """Median |delay error| over every point, in %."""
+        return float(np.median(np.abs(self.delays)))
+
+    @property
+    def ok(self) -> bool:
+        return self.median <= 100 * SHIPPED_BAR
+
+    def lines(self) -> list[str]:
+        a = self.delays
+        out = [f"report_dcalc, emitted vs shipped: {len(a)} delays over {len(self.errs)} arc edges; delay error "
+               f"median {np.median(a):+.1f}%, |median| {self.median:.1f}% (bar {SHIPPED_BAR:.0%}), spread (5-95%) "
+               f"{np.percentile(a, 5):+.1f}..{np.percentile(a, 95):+.1f}%, worst {a[np.argmax(np.abs(a))]:+.1f}%"]
+        for k, (d, s) in sorted(self.errs.items()):
+            out.append(f"  {k:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
+                       f"slew median {np.median(s):+6.1f}%")
+        if self.missing:
+            out.append("  arcs the shipped file does not have: " +
+                       ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in self.missing))
+        return out
+
+
+def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None) -> ShippedResult:
+    """report_dcalc with `lib` and with the kit's shipped file of the corner over every arc
+    (cell, pin, output) of the cells (default: every CSM arc)."""
+    from .sta.compare import run_dcalc
+    if arcs3 is None:
+        from .csm.arcs import find_arcs
+        from .worst import open_bench
+        arcs3 = sorted({(c, a.pin, a.output) for c in cells for a in find_arcs(open_bench(kit, corner, c))})
+    pins = cell_pins(kit, cells)
+    mine, w = run_dcalc(lib, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
+    ship, _ = run_dcalc(corner.liberty, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
+    errs = {}
+    for k, (d, s) in sorted(mine.items()):
+        if k in ship:
+            ref_d, ref_s = ship[k]
+            e = errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
+            e[0].append(100 * (d - ref_d) / ref_d)
+            e[1].append(100 * (s - ref_s) / ref_s)
+    missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
+    return ShippedResult(errs, missing, w)

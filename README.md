@@ -24,7 +24,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
-| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare] [--report MD]` | done (issue 5) |
+| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 7) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6) |
 
 ### `ifstac worst`
@@ -197,13 +197,50 @@ over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
 A one-cell sample is `samples/ifstac_typ_sg13g2_dfrbp_1.lib`.
 
-`--compare` has OpenSTA read it (`ifstac/sta/read_lib.tcl`: no warning) and
-time every arc with `report_dcalc` (`ifstac/sta/dcalc.tcl`) with it and with
-the shipped file, then maps two counters (`tests/cases/counters.v`, one with
+`--compare` (`ifstac/compare.py`) has OpenSTA read it (`ifstac/sta/read_lib.tcl`:
+no warning), then checks it by value in two ways, and exits 1 if either fails:
+
+- **Per arc, against direct ngspice** (the tight check). For every CSM arc of the
+  emitted cells, `report_dcalc` (`ifstac/sta/dcalc.tcl`) with the emitted file
+  against a direct transistor-level ngspice run of the kit netlist (the arc's
+  previous state, then a linear ramp of the same Liberty transition at the pin and
+  the same capacitor on the output, 2 ps step: `ifstac/csm/direct.py`). The points
+  lie on the delay template's index, so OpenSTA does not interpolate: input
+  transitions 0.0966 and 0.3294 ns, loads 0.0234 and 0.0648 pF at typ (the
+  template's 2nd and 4th points), 4 points per arc. The rise and fall input
+  transitions are set apart (`set_input_transition -rise 0.0966 -fall 0.3294`, and
+  the other way round), so a table looked up from the wrong input edge shows. An
+  arc is matched by output pin and output edge: of OpenSTA's lines for that edge,
+  the one from the input edge that really causes it (the cell's function), else
+  the one OpenSTA has. **Bar: 5% on delay and on output slew at every point** (the
+  CSM's own validation bar: the tables are CSM integrations under ramps). An output
+  edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
+  sg13g2_dfrbp_1 and sg13g2_inv_1 at typ (8 arcs, 32 points): |delay error| worst
+  1.18%, median 0.44%; |slew error| worst 1.14%, median 0.10%.
+- **Against the shipped file** (the loose check): `report_dcalc` with each library
+  over every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF;
+  the median |delay error| over all points at most 25%, per-arc medians printed.
+
+Without a fault it then maps two counters (`tests/cases/counters.v`, one with
 an enable in front of the flops) with Yosys `dfflibmap -liberty` and
 `abc -liberty` against it and simulates RTL and mapped netlist side by side in
 Icarus Verilog (`ifstac/synth/`): `reports/emit_typ.md`. ABC needs a buffer in
 the library, so sg13g2_buf_1 is among the default cells.
+
+**Planted faults** (`--fault NAME`, `ifstac/lib_faults.py`) write a wrong library
+to `OUT/ifstac_<corner>_fault-NAME.lib` (the good file is not touched); with
+`--compare` the per-arc check must catch it **by a finite error above the bar on
+the arc it touches** (a reader, parser or simulator error, or `no arc`, is not a
+catch), and the command exits 1 naming the arc and its error:
+
+| fault | what is planted | caught (sg13g2_dfrbp_1, sg13g2_inv_1 at typ) |
+|---|---|---|
+| `rise-fall-swap` | `cell_rise`/`cell_fall` and `rise`/`fall_transition` swapped on the timing group whose rise and fall differ most (at least twice the bar at every checked point; printed) | dfrbp_1 CLK->Q (tables 31% apart): rise delay -14.1%, slew -25.1%; fall delay +15.3%, slew +33.6% |
+| `unit-x1000` | one `cell_rise` table written in ps under the ns `time_unit` | dfrbp_1 CLK->Q rise: delay +99238% |
+| `wrong-sense` | `timing_sense` flipped on the first unate combinational arc | inv_1 A->Y (positive_unate): rise delay +77.9%, fall delay +88.1% |
+| `length-2x` | sg13g2_inv_1's Y pull-down with twice its channel length in a run-time netlist (`validate.pulldown_l2x`), its models built from it into a model file of their own, the Liberty emitted from them; checked against the kit netlist | inv_1 A->Y fall: delay +9.9%, slew +18.7% |
+
+Every other arc of the compared cells passes under each fault.
 
 **Timing checks** (`ifstac/constraint.py`). Each check is two input edges `x`
 apart: the constrained pin's and the related clock's capturing edge (CLK
@@ -342,6 +379,8 @@ ifstac/
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
+  emit_cmd.py    the emit command's flow;  compare.py  the Liberty by value: per arc vs ngspice, vs shipped
+  lib_faults.py  planted Liberty faults for emit --compare --fault
   constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
