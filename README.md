@@ -215,8 +215,10 @@ no warning), then checks it by value in two ways, and exits 1 if either fails:
   the one OpenSTA has. **Bar: 5% on delay and on output slew at every point** (the
   CSM's own validation bar: the tables are CSM integrations under ramps). An output
   edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
-  sg13g2_dfrbp_1 and sg13g2_inv_1 at typ (8 arcs, 32 points): |delay error| worst
-  1.18%, median 0.44%; |slew error| worst 1.14%, median 0.10%.
+  The ten default cells at typ (`ifstac emit --lib --compare --grid small`, 44
+  arcs, 176 points): every arc passes; |delay error| worst 2.75% (sg13g2_sdfrbp_2
+  CLK->Q rise), median 0.25%; |slew error| worst 2.08% (sg13g2_sdfrbp_2 CLK->Q_N
+  fall), median 0.09%.
 - **Against the shipped file** (the loose check): `report_dcalc` with each library
   over every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF;
   the median |delay error| over all points at most 25%, per-arc medians printed.
