@@ -379,6 +379,72 @@ def run_searches(searches: list[Search], runner, desc: str = "constraints") -> l
             s.feed(x, s.cb.outcome(res.wave, info), str(res.deck))
 
 
+def run_worst_searches(groups: list[list[Search]], runner, desc: str = "constraint states") -> list[tuple[int, float]]:
+    """For each group (one check in each of its candidate states, at one point): the state
+    with the largest value and that value, without a full bisection per state.
+
+    Every state runs its reference (its own far-apart delay).  The first state, in
+    candidate order, is the leader: it is bisected as a single search is.  Then every other
+    state runs once at the leader's value H: one that passes has a value of at most H (the
+    checks are taken as monotone in x, as the bisection does) and is out; the first that
+    fails is worse, becomes the leader with H as its failing bound, and is bisected in turn;
+    the others that failed are run again at its value.  The result is what the largest of
+    the single bisections gives (to TOL), for about two runs per state plus one bisection."""
+    gs = []
+    for g in groups:
+        gs.append({"leader": 0, "pending": [], "done": False})
+    while True:
+        work = []                 # (group index, state index, x, kind)
+        for k, (g, st) in enumerate(zip(groups, gs)):
+            if st["done"]:
+                continue
+            refs = [i for i, s in enumerate(g) if s.stage == "ref"]
+            if refs:
+                work += [(k, i, g[i].next_x(), "search") for i in refs]
+                continue
+            lead = g[st["leader"]]
+            if lead.stage != "done":
+                work.append((k, st["leader"], lead.next_x(), "search"))
+                continue
+            if not st["pending"]:
+                st["pending"] = [i for i in range(len(g)) if i != st["leader"] and g[i].stage != "out"]
+            work += [(k, i, lead.value, "verify") for i in st["pending"]]
+        if not work:
+            return [(st["leader"], g[st["leader"]].value) for g, st in zip(groups, gs)]
+        decks = [groups[k][i].cb.deck(x) for k, i, x, _ in work]
+        results = runner.run_all([d for d, _ in decks], desc=f"{desc} ({len(work)} runs)")
+        failed: dict[int, list[int]] = {}
+        for (k, i, x, kind), (dk, info), res in zip(work, decks, results):
+            s = groups[k][i]
+            delay = s.cb.outcome(res.wave, info)
+            if kind == "search":
+                s.feed(x, delay, str(res.deck))
+                if s.stage == "lo" and i != gs[k]["leader"]:
+                    s.stage = "wait"          # a follower needs no failing bound of its own
+            else:
+                s.runs += 1
+                if s.passes(delay):
+                    s.stage = "out"
+                else:
+                    failed.setdefault(k, []).append(i)
+        for k, st in enumerate(gs):
+            if st["done"] or any(kind == "search" and kk == k for kk, _, _, kind in work):
+                continue
+            g = groups[k]
+            f = failed.get(k, [])
+            if not f:
+                st["done"] = True
+                continue
+            old = g[st["leader"]]
+            old.stage = "out"
+            new = f[0]
+            s = g[new]
+            s.lo, s.stage = old.value, "bisect"       # fails at the old leader's value
+            if s.hi - s.lo <= TOL:
+                s.stage, s.value = "done", s.hi
+            st["leader"], st["pending"] = new, [i for i in f[1:]]
+
+
 # --- tables ----------------------------------------------------------------
 @dataclass
 class CheckTable:
@@ -399,29 +465,33 @@ def pick_point(idx: list[float]) -> float:
 def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float]) -> dict[str, list[CheckTable]]:
     """Every check of every bench's cell: the worst state (largest value at the index's
     second point) of each, then its table; all searches share the pool."""
-    work, meta = [], []
+    groups, meta = [], []
     for b in benches:
         states, parent = b.explore()
         for key, cands in candidate_checks(b, states).items():
             s = pick_point(idx_mpw if key[0] == "mpw" else idx)
-            for c in cands:
-                work.append(start_search(CheckBench(b, c, s, s, parent)))
-                meta.append((b, parent, key, c))
-    vals = run_searches(work, runner, desc="constraint states")
+            groups.append([start_search(CheckBench(b, c, s, s, parent)) for c in cands])
+            meta.append((b, parent, key, cands, s))
     best: dict = {}
-    for (b, parent, key, c), v in zip(meta, vals):
-        k = (b.cell.name, key)
-        if k not in best or v > best[k][2] + TOL:
-            best[k] = (b, parent, v, c)
+    for (b, parent, key, cands, s), (w, v) in zip(meta, run_worst_searches(groups, runner)):
+        best[(b.cell.name, key)] = (b, parent, v, cands[w], s)
     work, where = [], []
-    for (cell, key), (b, parent, _, c) in best.items():
+    known = {}
+    for (cell, key), (b, parent, v, c, s) in best.items():
         rows = idx_mpw if key[0] == "mpw" else idx
         cols = [None] if key[0] == "mpw" else idx
         for i, sp in enumerate(rows):
             for j, sr in enumerate(cols):
+                if sp == s and (sr is None or sr == s):
+                    known[(cell, key, i, j)] = v          # the state search's own point: already found
+                    continue
                 work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent)))
                 where.append((cell, key, i, j))
     vals = run_searches(work, runner, desc="constraint tables")
+    for k, v in known.items():
+        where.append(k)
+        vals.append(v)
+        work.append(None)
     out: dict[str, list[CheckTable]] = {}
     tabs: dict = {}
     for (cell, key, i, j), v, s in zip(where, vals, work):
@@ -432,5 +502,5 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float]) 
                                            np.zeros((len(rows), n2)), 0)
             out.setdefault(cell, []).append(tabs[(cell, key)])
         tabs[(cell, key)].values[i, j] = v
-        tabs[(cell, key)].runs += s.runs
+        tabs[(cell, key)].runs += s.runs if s is not None else 0
     return out

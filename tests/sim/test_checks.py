@@ -43,3 +43,17 @@ def test_hold_and_setup_make_a_positive_window(kit, typ, runner, setup_d):
     (hv,) = run_searches([start_search(CheckBench(b, h, SLEW, SLEW, parent))], runner)
     assert -200e-12 < hv < 100e-12
     assert v + hv > 0                                 # data must be stable for some time around the edge
+
+
+def test_worst_state_search_is_the_largest_single_bisection(kit, typ, runner):
+    """The one bisection on the maximum over a check's candidate states finds the largest of
+    the single bisections (to TOL) and a state whose own value is that largest."""
+    from ifstac.constraint import run_worst_searches
+    b = open_bench(kit, typ, "sg13g2_dfrbp_1")
+    states, parent = b.explore()
+    cands = candidate_checks(b, states)[("mpw", "RESET_B", "fall")]
+    assert len(cands) >= 2
+    singles = run_searches([start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands], runner)
+    ((w, v),) = run_worst_searches([[start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands]], runner)
+    assert abs(v - max(singles)) <= TOL + 1e-15
+    assert abs(singles[w] - max(singles)) <= TOL + 1e-15
