@@ -75,7 +75,10 @@ def parser() -> argparse.ArgumentParser:
                                    "ngspice and through the CSM; report the error per arc and family. Exits 1 if "
                                    "any point is off by more than 5% in delay or slew.")
     v.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells)")
-    v.add_argument("--fault", help="build a deliberately wrong model: wrong-q-state, miller-x1000, pulldown-l2x")
+    v.add_argument("--fault", help="build a deliberately wrong model: wrong-q-state, miller-x1000, pulldown-l2x; "
+                                   "with --playback, alter the written subcircuits: spice-cap-x10")
+    v.add_argument("--playback", action="store_true", help="check the models played back in ngspice (the "
+                                                           "subcircuits of `emit --spice`) instead of `calc`")
     v.add_argument("--per-family", type=int, default=8, help="waveforms per family (default 8)")
     v.add_argument("--loads", type=int, default=2, help="loads per waveform (default 2)")
     v.add_argument("--report", metavar="MD", help="write the markdown report here (and figures beside it)")
@@ -83,13 +86,17 @@ def parser() -> argparse.ArgumentParser:
     _common(v)
 
     e = sub.add_parser("emit", help="Liberty and SDF from the CSMs and ngspice checks (checked by OpenSTA, Yosys)",
-                       description="Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
+                       description="With --spice, write each cell's CSM as ngspice subcircuits (one per arc, the "
+                                   "kit cell's port order, XSPICE table sources) in OUT/<cell>_<corner>.csm.sp. "
+                                   "Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
                                    "kit's shipped file of the corner, delay tables from the models, timing checks by "
                                    "bisection on ngspice runs (10% CLK->Q pushout), internal power from the supply "
                                    "energy; with --sdf, OUT/<design>.sdf for --netlist. "
                                    "With --compare, OpenSTA reads it (no warning allowed) and report_dcalc times "
                                    "every arc with it and with the shipped file.")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
+    e.add_argument("--spice", action="store_true", help="write each cell's CSM as ngspice subcircuits, "
+                                                        "OUT/<cell>_<corner>.csm.sp and its table folder")
     e.add_argument("--sdf", action="store_true", help="write SDF 3.0 for --netlist (the Liberty is written too)")
     e.add_argument("--netlist", metavar="V", help="structural Verilog netlist of these cells, for --sdf")
     e.add_argument("--grid", choices=("full", "small"), default="full",
@@ -280,20 +287,29 @@ def cmd_validate(args) -> int:
     from .kit import Kit
     from .sim import Runner
     from .validate import CELLS, FAULT_CELL, FAULTS, _stats, failures, pct, report_md, summarise, validate
-    if args.fault and args.fault not in FAULTS:
+    if args.fault and args.fault not in FAULTS and not args.playback:
         raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
         raise InputError("--per-family and --loads must be 1 or more")
     kit = Kit()
     corner = kit.corner(args.corner)
-    cells = _cell_list(args.cells, [FAULT_CELL[args.fault]] if args.fault else CELLS)
+    cells = _cell_list(args.cells, [FAULT_CELL.get(args.fault, "sg13g2_dfrbp_1")] if args.fault else CELLS)
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
     t0 = time.perf_counter()
-    pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
-                   loads_per_wave=args.loads, jobs=args.jobs)
+    rep_kw = {}
+    if args.playback:
+        from .playback import playback, report_kw
+        pts, calc = playback(kit, corner, cells, runner, Path(args.build), fault=args.fault,
+                             per_family=args.per_family, loads_per_wave=args.loads, jobs=args.jobs)
+        rep_kw = report_kw(args, corner, calc)
+    else:
+        pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
+                       loads_per_wave=args.loads, jobs=args.jobs)
     secs = time.perf_counter() - t0
     stats = summarise(pts)
-    title = f"validation at {corner.name}" + (f", planted fault {args.fault}" if args.fault else "")
+    what = "playback" if args.playback else "CSM"
+    title = f"{'playback ' if args.playback else ''}validation at {corner.name}" + (
+        f", planted fault {args.fault}" if args.fault else "")
     print(f"{title}: {len(pts)} cases")
     import numpy as np
     print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
@@ -303,6 +319,8 @@ def cmd_validate(args) -> int:
         s = _stats([p.slew_err for p in allp])
         print(f"  {arc:<34} {len(allp):>4} {pct(d[0]):>9} {pct(d[1]):>8} {pct(d[2]):>8} "
               f"{pct(s[0]):>9} {pct(s[1]):>8} {pct(s[2]):>8}")
+    if args.playback:
+        print(rep_kw["summary"])
     figures = []
     if args.report:
         from .plots import plot_histograms
@@ -314,10 +332,11 @@ def cmd_validate(args) -> int:
                 if p.cell == cell:
                     errs[p.arc][0].append(100 * p.delay_err if np.isfinite(p.delay_err) else 100.0)
                     errs[p.arc][1].append(100 * p.slew_err if np.isfinite(p.slew_err) else 100.0)
-            f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs, f"{cell} at {corner.name}: CSM vs ngspice, %")
+            f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs,
+                                f"{cell} at {corner.name}: {what} vs ngspice, %")
             figures.append(str(f.relative_to(rep.parent)))
         _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
-                                          runner.hits))
+                                     runner.hits, **{k: v for k, v in rep_kw.items() if k != "summary"}))
         print(f"report: {rep}")
     if args.csv:
         rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]

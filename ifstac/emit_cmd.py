@@ -89,14 +89,20 @@ def cmd_emit(args) -> int:
     cells = cell_list(args.cells, EMIT_CELLS)
     for c in cells:
         load_cell(kit, c)
-    if not (args.lib or args.sdf):
-        raise InputError("emit: say what to write: --lib and/or --sdf")
+    if not (args.lib or args.sdf or args.spice):
+        raise InputError("emit: say what to write: --lib, --sdf and/or --spice")
     if args.sdf and not args.netlist:
         raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
     runner = Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout)
+    if args.spice:
+        from .playback import emit_spice
+        for sp in emit_spice(kit, corner, cells, runner, Path(args.build), Path(args.out)):
+            print(f"wrote {sp} (tables in {sp.with_suffix('')})")
+        if not (args.lib or args.sdf):
+            return 0
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")

@@ -1,9 +1,11 @@
 """The ngspice batch runner: a folder per deck, a content-addressed cache, a pool.
 
 Each deck is written to ``<build>/runs/<name>-<hash>/deck.sp`` beside a copy of
-the kit's ``.spiceinit`` and run as ``ngspice -b deck.sp`` (argument list, no
-shell, one OpenMP thread: the deck carries ``.options num_threads=1``).  The
-hash covers the deck text, the kit files it reads and the ngspice version, so
+the kit's ``.spiceinit`` (and hard links to the files the deck reads, e.g. a
+played-back CSM's table files) and run as ``ngspice -b deck.sp`` (argument
+list, no shell, one OpenMP thread: the deck carries ``.options
+num_threads=1``).  The hash covers the deck text, the kit files and linked
+files it reads and the ngspice version, so
 an unchanged deck is never run twice.  A finished run leaves ``result.json``
 (written to a temporary file, then renamed); its presence is the cache hit.
 
@@ -43,6 +45,7 @@ class Deck:
     text: str                 # the rendered deck
     measures: list[str] = field(default_factory=list)   # .measure names that must be present
     wave: str | None = None   # wrdata file name the deck writes, if any
+    files: dict = field(default_factory=dict)   # {path in the run folder: source Path} the deck reads
 
 
 @dataclass
@@ -91,6 +94,20 @@ def _file_hash(path: str) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+@lru_cache(maxsize=4096)
+def _content_hash(path: str, mtime_ns: int, size: int) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _link(src: Path, dst: Path) -> None:
+    """A deck's input file in its run folder: a hard link (no copy of large tables), a copy across filesystems."""
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        os.link(src, dst)
+    except OSError:
+        shutil.copyfile(src, dst)
+
+
 class Runner:
     """Runs decks in a pool of ngspice processes, with a cache under ``build``."""
 
@@ -110,6 +127,9 @@ class Runner:
         for p in (self.kit.spiceinit, self.kit.corner_lib, self.kit.cell_spice):
             h.update(_file_hash(str(p)).encode())
         h.update(ngspice_version().encode())
+        for rel, src in sorted(deck.files.items()):       # files the deck reads, by content
+            st = Path(src).stat()
+            h.update(f"{rel}\0{_content_hash(str(src), st.st_mtime_ns, st.st_size)}".encode())
         return h.hexdigest()[:16]
 
     def folder(self, deck: Deck) -> Path:
@@ -130,6 +150,8 @@ class Runner:
         d.mkdir(parents=True)
         (d / "deck.sp").write_text(deck.text)
         shutil.copyfile(self.kit.spiceinit, d / ".spiceinit")
+        for rel, src in deck.files.items():
+            _link(Path(src), d / rel)
         log = d / "ngspice.log"
         self.runs += 1
         try:
@@ -217,7 +239,7 @@ def _with_tmax(deck: Deck) -> Deck:
     t = _TRAN.search(deck.text)
     step = parse_spice(t.group(1), ".tran")
     text = deck.text[:t.start()] + f".tran {t.group(1)} {t.group(2)} 0 {spice(0.8 * step)}" + deck.text[t.end():]
-    return Deck(deck.name + "_tmax", text, measures=deck.measures, wave=deck.wave)
+    return Deck(deck.name + "_tmax", text, measures=deck.measures, wave=deck.wave, files=deck.files)
 
 
 def read_wrdata(path: Path) -> dict:

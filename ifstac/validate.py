@@ -107,6 +107,35 @@ def _csm_point(args):
         return None, None          # no output edge from the model: an error by value, reported as such
 
 
+def arc_cases(model: CellModel, vdd: float, per_family: int, loads_per_wave: int):
+    """(arc model, family, wave name, t, v, load) of every case of the cell: each arc x each
+    waveform (mirrored for a falling pin) x loads_per_wave loads taken from LOADS in turn."""
+    waves = family_waves(vdd, per_family)
+    k = 0
+    for am in model.arcs:
+        for fam, wname, t, v in waves:
+            if am.pin_edge == "fall":
+                v = vdd - v
+            for _ in range(loads_per_wave):
+                ld = LOADS[k % len(LOADS)]
+                k += 1
+                yield am, fam, wname, t, v, ld
+
+
+def case_tag(cell: str, corner, am, wname: str, ld: Load) -> str:
+    return f"{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}"
+
+
+def spice_timing(res, am, corner, t_edge: float):
+    """Delay and slew of a direct deck's output; an output that does not switch is an error naming the deck."""
+    w = read_wrdata(res.wave)
+    tm = arc_timing(w["time"], w[f"v({am.pin.lower()})"], w[f"v({am.output.lower()})"], am.vdd,
+                    load_thresholds(corner), am.pin_edge == "rise", am.edge == "rise", t_edge - 1e-12)
+    if tm is None:
+        raise MeasureError(f"{res.deck}: the kit netlist's {am.output} did not {am.edge}")
+    return tm
+
+
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
              per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None) -> list[Point]:
     if fault is not None and fault not in FAULTS:
@@ -125,30 +154,18 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         states, parent = bench.explore()
         from .csm.arcs import find_arcs
         arcs = {a.name: a for a in find_arcs(bench, states)}
-        waves = family_waves(bench.vdd, per_family)
-        k = 0
-        for am in model.arcs:
+        for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
             arc = arcs[f"{am.pin}:{am.output}:{am.edge}"]
-            for fam, wname, t, v in waves:
-                if am.pin_edge == "fall":
-                    v = bench.vdd - v
-                for j in range(loads_per_wave):
-                    ld = LOADS[k % len(LOADS)]
-                    k += 1
-                    tag = f"val_{name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_{wname}_{ld.label()}"
-                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=2e-12)
-                    decks.append(deck)
-                    meta.append((name, am, fam, wname, ld, t_edge))
-                    csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
+            deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
+                                       "val_" + case_tag(name, corner, am, wname, ld), [], step=2e-12)
+            decks.append(deck)
+            meta.append((name, am, fam, wname, ld, t_edge))
+            csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
     with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
         csm = list(pool.map(_csm_point, csm_jobs, chunksize=8))
     for (name, am, fam, wname, ld, t_edge), res, (cd, cs) in zip(meta, results, csm):
-        w = read_wrdata(res.wave)
-        tm = arc_timing(w["time"], w[f"v({am.pin.lower()})"], w[f"v({am.output.lower()})"], am.vdd,
-                        load_thresholds(corner), am.pin_edge == "rise", am.edge == "rise", t_edge - 1e-12)
-        if tm is None:
-            raise MeasureError(f"{res.deck}: the kit netlist's {am.output} did not {am.edge}")
+        tm = spice_timing(res, am, corner, t_edge)
         points.append(Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew,
                             cd, cs))
     return points
@@ -197,13 +214,16 @@ def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
 
 
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],
-              per_family: int, loads_per_wave: int, hits: int = 0) -> str:
+              per_family: int, loads_per_wave: int, hits: int = 0, title: str = "CSM validation",
+              subject: str = "CSM (`ifstac calc`)", command: str | None = None, extra: list[str] = ()) -> str:
+    """The markdown report; `title`, `subject`, `command` and `extra` (lines after the table) let another
+    flow against the same direct runs (the ngspice playback) use the same format."""
     stats = summarise(points)
     fails = failures(points)
     d_all = np.abs([p.delay_err for p in points])
     s_all = np.abs([p.slew_err for p in points])
-    lines = [f"# CSM validation at {corner.name}", "",
-             f"CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (2 ps print step), "
+    lines = [f"# {title} at {corner.name}", "",
+             f"{subject} against direct transistor-level ngspice of the kit netlist (2 ps print step), "
              f"{len(points)} cases: {len(stats)} arcs of {len(cells)} cells x {per_family} waveforms in each of 4 "
              f"families x {loads_per_wave} loads (1 fF to 100 fF and pi sections, in turn). Errors are "
              f"(CSM - SPICE) / SPICE; the bar is {BAR:.0%} on every point, for delay and for output slew. "
@@ -223,7 +243,8 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
                          f"{pct(s[0])} | {pct(s[1])} | {pct(s[2])} |")
     if fails:
         lines += ["", "Arcs above the bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items())]
+    lines += list(extra)
     if figures:
         lines += ["", "Histograms of the signed errors per arc:", ""] + [f"![{Path(f).stem}]({f})" for f in figures]
-    lines += ["", f"Generated by `ifstac validate --corner {corner.name}`."]
+    lines += ["", f"Generated by `{command or f'ifstac validate --corner {corner.name}'}`."]
     return "\n".join(lines) + "\n"

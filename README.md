@@ -24,6 +24,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
+| `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare] [--report MD]` | done (issue 5) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6) |
 
@@ -174,6 +175,68 @@ opposite stored state), `miller-x1000` (output Miller x1000),
 pull-down has twice the length; checked against the kit netlist). A model
 that gives no output edge at all is reported as `no edge`, an unbounded error.
 
+### `ifstac emit --spice` and `ifstac validate --playback`
+
+`ifstac emit --spice --cells sg13g2_dfrbp_1 --out D` writes each cell's CSM
+for ngspice: `D/<cell>_<corner>.csm.sp` and, beside it, a folder
+`D/<cell>_<corner>.csm/` of table files (`ifstac/csm/spice.py`; the file's
+header comment says all of this too).
+
+- **One subcircuit per arc**, `<cell>__<PIN>_<OUTPUT>_<edge>` (e.g.
+  `sg13g2_dfrbp_1__CLK_Q_rise`), each with the kit cell's ports in the kit's
+  order, because each arc's chain was built in its own previous state. Its
+  `.ic` sets that state on the chain nodes and the output; ngspice renames a
+  subcircuit's `.ic` to the instance and applies it to the operating point
+  before `.tran` (run without `uic`). The related pin may then move; the other
+  inputs are assumed held. Instantiate as the kit cell:
+  `Xff Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1__CLK_Q_rise`.
+- **Inside**, the ODE of `dcalc/csm.py`, every voltage taken from the cell's
+  VSS port: per chain node and the output, an XSPICE `table2d`/`table3d`
+  current source (`table.cm`, shipped with ngspice 45) reading the model's own
+  table, I(inputs..., V(node)) into the node; its C(V) (5 knots, piecewise
+  linear, constant past the rails) in charge form: a B source gives
+  Q(V) = integral of C dV as a voltage across a 1 fF sensor capacitor whose
+  current an F source draws from the node; the Miller capacitances one-sided
+  as fitted (a capacitor to an E-source copy of the neighbour: the current
+  enters the node, the neighbour is not loaded); the output's Miller
+  Cm(V(out)) to Vint as a B source Cm(V(out)) x d(Vint - Vout)/dt, the
+  derivative read from a 1 fF capacitor (not a charge: Cm depends on a
+  voltage other than the one it integrates); each input's receiver C(V),
+  measured in the arc's state, in charge form; a 1 Tohm leak on ports the arc
+  does not use (Q_N in the Q arcs, VDD: the model draws no supply current).
+- **Tables** (format of the ngspice manual's table2d/table3d: sizes, axes,
+  then rows of x for each y, blocks per z; x, y, z are the model table's axes in
+  order). ngspice 45 interpolates the values bilinearly/trilinearly (ENO only
+  for the derivatives) and clamps past the grid's edges, which is exactly
+  `ifstac.csm.tables.Table`: a test feeds off-grid and out-of-grid voltages to
+  a real 2-D and 3-D table and finds the Python value to 1e-5 of the table's
+  largest current. **Paths**: ngspice resolves the relative `file=` names against
+  the top-level deck's folder (or the current folder), not the included
+  file's: put the deck beside the `.sp` (as the playback runs do: the run
+  folder gets hard links to the `.sp` and its tables), or set
+  `NGSPICE_INPUT_DIR` to the `.sp`'s folder.
+
+`ifstac validate --playback` runs every case of `validate` (same arcs,
+families, loads, and the same direct decks: the Runner's cache serves both)
+through the arc's subcircuit (`ifstac/playback.py`, `decks/playback.sp`):
+the pin follows the waveform from t = 0 under a 2 ps step (calc's LSODA
+maximum step), the other inputs are held at the arc's state, the output
+carries the load; an output not settled within 2% of its rail is run 4x
+longer, as calc does. Same 5% bar, same report, plus the playback against
+`calc` on every case (the same ODE, so this checks the writer).
+`--fault spice-cap-x10` multiplies every output's C(V) by ten in the written
+file and must fail on value.
+
+Measured (`reports/playback_typ.md`, `ifstac validate --playback --per-family 2
+--loads 2 --jobs 3 --report reports/playback_typ.md`; 480 cases, 30 arcs of the
+six cells): **every case within 5%**; worst delay error 3.84%, worst slew
+error 4.27%, medians 0.43% / 0.21%; playback against calc at most 0.46% over delay and slew (median
+over arcs 0.22%). From an empty build folder the command took 39.8 min with
+`--jobs 3` (the six model builds included) on the 8-core machine while other
+jobs kept its load near 12. Behind 2 kohm (the committed RC-tail clock,
+pi load), the playback's pin is charged through its receiver C(V): delay
+303.3 ps against 309.4 ps direct (-2.0%), slew +0.2%.
+
 ### `ifstac emit --lib --sdf`
 
 Writes `OUT/ifstac_<corner>.lib` (default `build/lib`) for the six sequential
@@ -303,9 +366,11 @@ the `operating_conditions` of the matching shipped Liberty file.
 ## Runs, cache, errors
 
 Each deck is written to `build/runs/<what-it-simulates>-<hash>/deck.sp` beside
-a copy of the kit's `.spiceinit`, and run as `ngspice -b` with
+a copy of the kit's `.spiceinit` (and hard links to any files it reads, e.g. a
+played-back model's tables), and run as `ngspice -b` with
 `.options num_threads=1`, in a pool of `--jobs` processes (default: all cores).
-The hash covers the deck, the kit files it reads and the ngspice version; a
+The hash covers the deck, the kit files and linked files it reads (by content)
+and the ngspice version; a
 finished run leaves `result.json` (written to a temporary file, then renamed),
 so a rerun skips it and an interrupted run resumes. A failed, non-converged or
 unmeasured run stops the command with one line naming the deck and quoting
@@ -333,13 +398,14 @@ ifstac/
   logic.py       the kit's Verilog models and UDP tables, evaluated; Liberty expressions
   structure.py   channel-connected stages, Vint, the chain of an arc
   liberty/       lark grammar, reader (whole files and the header alone), writer
-  decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp and the renderer
+  decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp, playback.sp and the renderer
   sim.py         ngspice runner: folder per deck, cache, pool, timeout, errors
   measure.py     crossings, transition times, integrals, arc timing
   worst.py       state enumeration, transition decks, leakage
   csm/           arcs, direct decks, stage tables and capacitance fit, model file, build
   dcalc/csm.py   the CSM integrator
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
+  csm/spice.py   the CSM as ngspice subcircuits and table files;  playback.py  emit --spice, validate --playback
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
   constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
@@ -360,6 +426,11 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   ngspice at typ, 1,920 cases over the 30 arcs of the six cells: **every case
   within 5%**; worst delay error 3.84%, worst slew error 4.17%, medians 0.43%
   and 0.18%. From an empty cache the run took 8 min 44 s on 8 cores.
+
+- `reports/playback_typ.md`: the CSM played back in ngspice (`emit --spice`
+  subcircuits) against direct ngspice at typ, 480 cases over the 30 arcs:
+  **every case within 5%** (worst 3.84% delay, 4.27% slew); within 0.46% of
+  `calc` on every case.
 
 - `reports/emit_typ.md`: the emitted library at typ: OpenSTA reads it with
   no warning; report_dcalc against the shipped file; Yosys mapping and Icarus
