@@ -89,8 +89,8 @@ def cmd_emit(args) -> int:
     cells = cell_list(args.cells, EMIT_CELLS)
     for c in cells:
         load_cell(kit, c)
-    if not (args.lib or args.sdf):
-        raise InputError("emit: say what to write: --lib and/or --sdf")
+    if not (args.lib or args.sdf or args.spice):
+        raise InputError("emit: say what to write: --lib, --sdf and/or --spice")
     if args.sdf and not args.netlist:
         raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
     if args.netlist:
@@ -98,6 +98,12 @@ def cmd_emit(args) -> int:
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
     check_fault(args.fault, cells)
     runner = Runner.from_args(kit, args)
+    if args.spice:
+        from .playback import emit_spice
+        for sp in emit_spice(kit, corner, cells, runner, Path(args.build), Path(args.out)):
+            print(f"wrote {sp} (tables in {sp.with_suffix('')})")
+        if not (args.lib or args.sdf):
+            return 0
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists)]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
