@@ -300,80 +300,9 @@ def cmd_calc(args) -> int:
     return 0
 
 
-def cmd_validate(args) -> int:
-    import time
-    from .kit import Kit
-    from .sim import Runner
-    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
-                           summarise, validate)
-    if args.fault and args.fault not in FAULTS and not args.playback:
-        raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
-    if args.per_family < 1 or args.loads < 1:
-        raise InputError("--per-family and --loads must be 1 or more")
-    kit = Kit()
-    corner = kit.corner(args.corner)
-    cells = _cell_list(args.cells, [FAULT_CELL.get(args.fault, "sg13g2_dfrbp_1")] if args.fault else CELLS)
-    runner = Runner.from_args(kit, args)
-    t0 = time.perf_counter()
-    rep_kw = {}
-    if args.playback:
-        from .playback import playback, report_kw
-        pts, calc = playback(kit, corner, cells, runner, Path(args.build), fault=args.fault,
-                             per_family=args.per_family, loads_per_wave=args.loads, jobs=args.jobs)
-        rep_kw = report_kw(args, corner, calc)
-    else:
-        pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
-                       loads_per_wave=args.loads, jobs=args.jobs)
-    secs = time.perf_counter() - t0
-    stats = summarise(pts)
-    what = "playback" if args.playback else "CSM"
-    title = f"{'playback ' if args.playback else ''}validation at {corner.name}" + (
-        f", planted fault {args.fault}" if args.fault else "")
-    print(f"{title}: {len(pts)} cases")
-    import numpy as np
-    print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
-    for arc in stats:
-        allp = [p for p in pts if f"{p.cell} {p.arc}" == arc]
-        d = _stats([p.delay_err for p in allp])
-        s = _stats([p.slew_err for p in allp])
-        print(f"  {arc:<34} {len(allp):>4} {pct(d[0]):>9} {pct(d[1]):>8} {pct(d[2]):>8} "
-              f"{pct(s[0]):>9} {pct(s[1]):>8} {pct(s[2]):>8}")
-    if args.playback:
-        print(rep_kw["summary"])
-    figures = []
-    if args.report:
-        from .plots import plot_histograms
-        rep = Path(args.report)
-        figdir = rep.parent / "figures"
-        for cell in cells:
-            errs = {p.arc: ([], []) for p in pts if p.cell == cell}
-            for p in pts:
-                if p.cell == cell:
-                    errs[p.arc][0].append(100 * p.delay_err if np.isfinite(p.delay_err) else 100.0)
-                    errs[p.arc][1].append(100 * p.slew_err if np.isfinite(p.slew_err) else 100.0)
-            f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs,
-                                f"{cell} at {corner.name}: {what} vs ngspice, %")
-            figures.append(str(f.relative_to(rep.parent)))
-        _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
-                                     runner.hits, **{k: v for k, v in rep_kw.items() if k != "summary"}))
-        print(f"report: {rep}")
-    if args.csv:
-        rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
-        for p in pts:
-            rows.append(f"{p.cell},{p.arc},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
-                        f"{'' if p.csm_delay is None else f'{p.csm_delay:.6e}'},"
-                        f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
-        _write_atomic(Path(args.csv), "\n".join(rows) + "\n")
-    fails, by_value, dead = failures(pts), caught(pts), no_edge(pts)
-    if fails:
-        if by_value:
-            print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in by_value.items()))
-        if dead:
-            print("FAIL: no output edge from the model on: " + ", ".join(dead))
-        return 1
-    print("PASS: every case within 5% in delay and slew")
-    return 0
-
+def _validate(args) -> int:
+    from .validate_cmd import cmd_validate
+    return cmd_validate(args)
 
 
 def _emit(args) -> int:
@@ -393,7 +322,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
-                "validate": cmd_validate, "emit": _emit, "path": _path}[args.cmd](args)
+                "validate": _validate, "emit": _emit, "path": _path}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1
