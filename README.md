@@ -5,8 +5,11 @@ python3 -m pip install -q -e '.[test]' && ifstac worst --cell sg13g2_dfrbp_1    
 python3 -m pip install -q -e '.[test]' && python3 -m pytest -q                    # set-up + tests (what .ci/run runs)
 ```
 
-Both need only what the machine has: Python 3.11, ngspice 45 on `PATH`, and the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Ifstac always runs the
+Both need only what the machine has: Python 3.11, ngspice 45, OpenSTA (`sta`),
+Yosys and Icarus Verilog on `PATH`, and the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`). Without one of them the tests stop before the first test
+with one line naming what is missing (`python3 -m ifstac.preflight`); CI
+(`bash .ci/run`) fails past 60 minutes and ends by printing `UNMET.md`. Ifstac always runs the
 kit as `PDK=ihp-sg13g2`, whatever `$PDK` says in the shell.
 
 Ifstac is a delay calculator for the IHP SG13G2 sequential cells (flip-flops,
@@ -26,7 +29,11 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires: issue 10) |
-| `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done |
+| `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
+| every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
+
+Figures not yet met are listed in [`UNMET.md`](UNMET.md), which CI prints at the
+end of every run; `scripts/release VERSION` refuses to tag while it holds a row.
 
 ### `ifstac worst`
 
