@@ -211,23 +211,23 @@ def cmd_show(args) -> int:
 
 
 def cmd_calc(args) -> int:
-    from .csm.build import build_cells
     from .csm.direct import parse_load, ramp
     from .csm.model import load, model_path
-    from .dcalc.csm import calc
+    from .dcalc.batch import calc
     from .kit import Kit
-    from .sim import Runner
-    from .waveform import check_wave, read_wave, write_wave
+    from .waveform import check_wave, read_wave, wave_table, write_wave
     ld = parse_load(args.load)
     parts = args.arc.split(":")
     if len(parts) != 2:
         raise InputError(f"--arc {args.arc!r}: expected PIN:OUTPUT, e.g. CLK:Q")
     kit = Kit()
-    corner = kit.corner(args.corner)
-    path = model_path(Path(args.build), args.cell, corner.name)
+    corner_name = kit.corner_name(args.corner)      # the corner's header is read only to build
+    path = model_path(Path(args.build), args.cell, corner_name)
     if not path.is_file():
-        build_cells(kit, corner, [args.cell], Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout),
-                    Path(args.build))
+        from .csm.build import build_cells
+        from .sim import Runner
+        build_cells(kit, kit.corner(args.corner), [args.cell],
+                    Runner(kit, Path(args.build), jobs=args.jobs, timeout=args.timeout), Path(args.build))
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
     if not edges:
@@ -266,12 +266,17 @@ def cmd_calc(args) -> int:
                                             arc.output: res.nodes[arc.output]},
                    f"{m.cell} {arc.pin}->{arc.output} {edge}, load {ld.label()}: delay {eng(tm.delay, 's')}, "
                    f"slew {eng(tm.slew, 's')}")
+    vo = res.nodes[arc.output]
     if args.json:
         print(json.dumps({"delay": tm.delay, "slew": tm.slew, "cell": m.cell, "arc": f"{arc.pin}:{arc.output}",
-                          "edge": edge, "corner": corner.name, "load": ld.label(), "units": "s"}))
+                          "edge": edge, "corner": corner_name, "load": ld.label(), "units": "s",
+                          "waveform": {"node": arc.output, "units": ["s", "V"],
+                                       "t": [float(f"{x:.6e}") for x in res.t],
+                                       "v": [float(f"{x:.6f}") for x in vo]}}))
     else:
-        print(f"{m.cell} {arc.pin}->{arc.output} ({edge}) at {corner.name}, load {ld.label()}: "
+        print(f"{m.cell} {arc.pin}->{arc.output} ({edge}) at {corner_name}, load {ld.label()}: "
               f"delay {eng(tm.delay, 's')}, slew {eng(tm.slew, 's')}")
+        print(wave_table(res.t, vo, arc.output, arc.vdd))
     return 0
 
 

@@ -19,7 +19,6 @@ from __future__ import annotations
 import itertools
 import os
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,13 +62,16 @@ def lef_area(kit, cell: str) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def _table_point(args):
-    from .dcalc.csm import calc
-    arc, thr, slew, cap = args
-    t, v = ramp(arc.vdd, slew, arc.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
-                thr["slew_derate"])
-    tm, _ = calc(arc, thr, t, v, Load(cap))
-    return tm.delay, tm.slew
+def table_points(work, jobs: int | None = None) -> list[tuple[float, float]]:
+    """(delay, slew) of each (arc, thresholds, input slew, load C): a ramp of that Liberty
+    transition into a capacitor, all in one batch of the CSM integrator."""
+    from .dcalc.batch import Case, timings
+    pairs = []
+    for arc, thr, slew, cap in work:
+        t, v = ramp(arc.vdd, slew, arc.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
+                    thr["slew_derate"])
+        pairs.append((Case(arc, t, v, Load(cap)), thr))
+    return [(tm.delay, tm.slew) for tm in timings(pairs, jobs)]
 
 
 def _sense(arcs) -> str:
@@ -168,8 +170,7 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
             for s in idx1:
                 for c in idx2:
                     work.append((a, m.thresholds, s * tu, c * cu))
-    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
-        pts = list(pool.map(_table_point, work, chunksize=7))
+    pts = table_points(work, jobs or cores())
     k = 0
     tables = {}
     for m in models:

@@ -98,7 +98,9 @@ class Kit:
         return re.findall(r"^\s*\.lib\s+(\S+)", text, re.I | re.M)
 
     @cached_property
-    def corners(self) -> dict[str, Corner]:
+    def corner_files(self) -> dict[str, tuple[str, Path, str]]:
+        """corner name (every alias) -> (its canonical name, Liberty file, model section),
+        from the file names alone; headers are read only for the corner asked for."""
         libs = sorted((self.stdcell / "lib").glob("sg13g2_stdcell_*.lib"))
         found: dict[str, list[tuple[float, Path, str, str]]] = {}
         for lib in libs:
@@ -107,7 +109,7 @@ class Kit:
                 continue
             kind, vtag, _ = m.groups()
             found.setdefault(kind, []).append((float(vtag.replace("p", ".")), lib, vtag, m.group(0)))
-        corners = {}
+        out = {}
         for kind, items in found.items():
             proc = _KIND_TO_PROCESS.get(kind)
             section = f"mos_{proc}" if proc else None
@@ -118,17 +120,33 @@ class Kit:
                 names = [f"{kind}_{vtag}V", lib.stem.replace("sg13g2_stdcell_", "")]
                 if i == 0:
                     names.insert(0, kind)   # the kind alone names its lowest-voltage file
-                c = _corner_from(names[0], lib, section)
                 for n in names:
-                    corners[n] = c
-        return corners
+                    out[n] = (names[0], lib, section)
+        return out
+
+    @cached_property
+    def corners(self) -> dict[str, Corner]:
+        return {n: self.corner(n) for n in self.corner_files}
+
+    def corner_name(self, name: str) -> str:
+        """The canonical name of a corner (an InputError if the kit has none such), without
+        reading its Liberty header."""
+        try:
+            return self.corner_files[name][0]
+        except KeyError:
+            choices = sorted({v[0] for v in self.corner_files.values()})
+            raise InputError(f"unknown corner {name!r}: expected one of {', '.join(choices)}") from None
 
     def corner(self, name: str) -> Corner:
-        try:
-            return self.corners[name]
-        except KeyError:
-            choices = sorted({c.name for c in self.corners.values()})
-            raise InputError(f"unknown corner {name!r}: expected one of {', '.join(choices)}") from None
+        canon = self.corner_name(name)
+        _, lib, section = self.corner_files[name]
+        if canon not in self._parsed:
+            self._parsed[canon] = _corner_from(canon, lib, section)
+        return self._parsed[canon]
+
+    @cached_property
+    def _parsed(self) -> dict[str, Corner]:
+        return {}
 
 
 def _corner_from(name: str, lib: Path, section: str) -> Corner:

@@ -165,28 +165,43 @@ def clock_edge(vdd: float, thr: dict, slew: float | None, wave=None):
     return np.asarray(t) - tc[0], np.asarray(v)
 
 
-def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Load | None) -> float:
-    from .dcalc.csm import simulate
-    t, v = clk
+def csm_arrivals(edges: list[PathEdge], d: Design, models: dict, thr: dict, clk, wire: Load | None,
+                 threads: int | None = None) -> list[float]:
+    """Arrival at the capture pin of each path edge: hop k of every edge in one batch of the CSM
+    integrator, each driven by the waveform its hop k-1 made (at the pi load's far end when
+    there is a wire), settled as `calc` settles."""
+    from .dcalc.batch import Case, integrate
     load = wire or Load(0.0)
-    for h in pe.hops:
-        m = models[h.cell]
-        arc = m.arc(h.pin, h.out, h.edge)
-        recv = [models[i.cell].receiver(port, h.edge) for i, port in d.netlist.loads(h.net_out)]
-        span = float(t[-1] - t[0]) + 3e-9
-        while True:
-            res = simulate(arc, t, v, load, t_end=float(t[0]) + span, receivers=recv)
-            vo = res.nodes["far"] if load.is_pi else res.nodes[h.out]
-            if abs(vo[-1] - (arc.vdd if h.edge == "rise" else 0.0)) < 0.02 * arc.vdd or span > 50e-9:
-                break
-            span *= 4
-        t, v = res.t, vo
-    lvl = (thr["input_threshold_rise"] if pe.end_edge == "rise" else thr["input_threshold_fall"]) * models[pe.hops[0].cell].arcs[0].vdd
-    xs = [x for x, s in crossings(t, v, lvl) if s == (1 if pe.end_edge == "rise" else -1)]
-    if not xs:
-        raise MeasureError(f"CSM path {pe.path.name}: the capture pin never crosses its threshold")
-    pe.slew["csm_t"], pe.slew["csm_v"] = t, v
-    return xs[-1]
+    waves = [clk] * len(edges)
+    k = 0
+    while True:
+        live = [i for i, pe in enumerate(edges) if k < len(pe.hops)]
+        if not live:
+            break
+        cases = []
+        for i in live:
+            h = edges[i].hops[k]
+            recv = [models[x.cell].receiver(port, h.edge) for x, port in d.netlist.loads(h.net_out)]
+            t, v = waves[i]
+            cases.append(Case(models[h.cell].arc(h.pin, h.out, h.edge), t, v, load, receivers=tuple(recv),
+                              settle_far=True))
+        for i, r in zip(live, integrate(cases, record=True, threads=threads)):
+            waves[i] = (r.t, r.nodes["far"] if load.is_pi else r.nodes[edges[i].hops[k].out])
+        k += 1
+    out = []
+    for pe, (t, v) in zip(edges, waves):
+        lvl = (thr["input_threshold_rise"] if pe.end_edge == "rise" else thr["input_threshold_fall"]) * \
+            models[pe.hops[0].cell].arcs[0].vdd
+        xs = [x for x, s in crossings(t, v, lvl) if s == (1 if pe.end_edge == "rise" else -1)]
+        if not xs:
+            raise MeasureError(f"CSM path {pe.path.name}: the capture pin never crosses its threshold")
+        pe.slew["csm_t"], pe.slew["csm_v"] = t, v
+        out.append(xs[-1])
+    return out
+
+
+def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Load | None) -> float:
+    return csm_arrivals([pe], d, models, thr, clk, wire)[0]
 
 
 # --- SPICE ----------------------------------------------------------------------

@@ -14,7 +14,7 @@ def cmd_path(args) -> int:
     from .csm.direct import parse_load
     from .csm.model import load
     from .kit import Kit
-    from .path import (clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
+    from .path import (clock_edge, csm_arrivals, design_paths, open_design, path_edges, spice_arrivals,
                        spice_deck, sta_arrivals)
     from .sim import Runner
     kit = Kit()
@@ -45,8 +45,8 @@ def cmd_path(args) -> int:
     period = parse_spice(args.period, "--period")
     edges = [pe for p in paths for pe in path_edges(d, p, models)]
     live = [pe for pe in edges if not pe.blocked]
-    for pe in live:
-        pe.csm = csm_arrival(pe, d, models, thr, clk, wire)
+    for pe, x in zip(live, csm_arrivals(live, d, models, thr, clk, wire, threads=args.jobs)):
+        pe.csm = x
     lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}.lib"
     if "spice" in against:
         decks, meta = [], []

@@ -1,7 +1,8 @@
 """What a test run needs on the machine, checked before any test: `python3 -m ifstac.preflight`.
 
 Prints one line and exits 1 when the kit (under $PDK_ROOT), ngspice, OpenSTA
-(`sta`), Yosys or Icarus Verilog is missing, so that CI fails at once with a
+(`sta`), Yosys, Icarus Verilog or a C compiler (`cc`, for the CSM integrator's
+kernel) is missing, so that CI fails at once with a
 reason instead of passing with no test run.
 """
 from __future__ import annotations
@@ -11,7 +12,7 @@ import sys
 
 from .errors import KitError
 
-TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp")
+TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp", "cc")     # cc: the CSM integrator's kernel
 
 
 def preflight() -> None:

@@ -45,7 +45,7 @@ def _interp(tab, x1: float, x2: float | None) -> float:
 
 def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, wire: Load | None):
     """Per instance: {(pin, output, edge): (delay, out slew)} and per net its slew by edge."""
-    from .dcalc.csm import calc
+    from .dcalc.batch import Case, calc_many
     nl = design.netlist
     slew = {n: {"rise": in_slew, "fall": in_slew} for n in nl.inputs}
     clocks = {n for n in nl.inputs if any(design.roles[i.cell].get(p) in ("clock", "gate") for i, p in nl.loads(n))}
@@ -65,6 +65,7 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
             if not seq and any(n not in slew for n in need):
                 continue
             m = models[inst.cell]
+            cases = []
             for a in m.arcs:
                 net_in = nl.resolve(inst.conns.get(a.pin, ""))
                 net_out = nl.resolve(inst.conns[a.output]) if a.output in inst.conns else None
@@ -72,7 +73,8 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
                 recv = [models[i.cell].receiver(p, a.edge) for i, p in nl.loads(net_out)] if net_out else []
                 t, v = ramp(a.vdd, s_in, a.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
                             thr["slew_derate"])
-                tm, _ = calc(a, thr, t, v, wire or Load(0.0), receivers=recv)
+                cases.append(Case(a, t, v, wire or Load(0.0), receivers=tuple(recv)))
+            for a, (tm, _) in zip(m.arcs, calc_many(cases, thr)):
                 arcs[(inst.name, a.pin, a.output, a.edge)] = (tm.delay, tm.slew)
             for o in outs:
                 if o not in inst.conns:

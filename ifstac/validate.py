@@ -13,7 +13,6 @@ on value, with the failing arcs named.
 from __future__ import annotations
 
 import re
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -95,15 +94,13 @@ def apply_fault(fault: str, model: CellModel) -> CellModel:
     return replace(model, arcs=arcs)
 
 
-def _csm_point(args):
-    from .dcalc.csm import calc
-    from .errors import IfstacError
-    arc, thr, t, v, ld = args
-    try:
-        tm, _ = calc(arc, thr, t, v, ld)
-        return tm.delay, tm.slew
-    except IfstacError:
-        return None, None          # no output edge from the model: an error by value, reported as such
+def csm_points(jobs: list, threads: int | None = None) -> list[tuple]:
+    """(delay, slew) of each (arc, thresholds, t, v, load) by the batch CSM integrator; (None,
+    None) where the model's output makes no edge (an error by value, reported as such).  An
+    integration that fails is an error naming the cell and arc."""
+    from .dcalc.batch import Case, timings
+    got = timings([(Case(arc, t, v, ld), thr) for arc, thr, t, v, ld in jobs], threads, errors="none")
+    return [(None, None) if tm is None else (tm.delay, tm.slew) for tm in got]
 
 
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
@@ -140,8 +137,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
                     meta.append((name, am, fam, wname, ld, t_edge))
                     csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
-    with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
-        csm = list(pool.map(_csm_point, csm_jobs, chunksize=8))
+    csm = csm_points(csm_jobs, jobs or cores())
     for (name, am, fam, wname, ld, t_edge), res, (cd, cs) in zip(meta, results, csm):
         w = read_wrdata(res.wave)
         tm = arc_timing(w["time"], w[f"v({am.pin.lower()})"], w[f"v({am.output.lower()})"], am.vdd,

@@ -72,3 +72,20 @@ def write_wave(path: Path, t, series: dict[str, np.ndarray]) -> None:
         for row in zip(*cols):
             fh.write(",".join(f"{x:.6e}" for x in row) + "\n")
     os.replace(tmp, path)
+
+
+def wave_table(t, v, name: str, vdd: float, rows: int = 13) -> str:
+    """A compact time/voltage table of an edge for the terminal: `rows` evenly spaced samples
+    from just before the waveform leaves its start (2% of VDD) to just after it reaches its end
+    value (within 2% of VDD), times in ps."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    moved = np.nonzero(np.abs(v - v[0]) > 0.02 * vdd)[0]
+    far = np.nonzero(np.abs(v - v[-1]) > 0.02 * vdd)[0]
+    a = t[max(moved[0] - 1, 0)] if len(moved) else t[0]
+    b = t[min(far[-1] + 1, len(t) - 1)] if len(far) else t[-1]
+    pad = 0.1 * (b - a)
+    ts = np.linspace(max(t[0], a - pad), min(t[-1], b + pad), rows)
+    lines = [f"  {'time (ps)':>10}  {'V(' + name + ') (V)':>10}"]
+    lines += [f"  {x * 1e12:10.1f}  {y:10.4f}" for x, y in zip(ts, np.interp(ts, t, v))]
+    return "\n".join(lines)

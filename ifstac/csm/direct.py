@@ -11,11 +11,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..decks import render
 from ..errors import InputError
-from ..sim import Deck
 from ..units import spice
-from ..worst import TSEP, T0, Bench
+
+# ifstac.worst (and the deck and run machinery) load only when a deck is made: a
+# Load or a ramp for `ifstac calc` must not pay for them.
 
 PIN_EDGE = 20e-12       # steps that set the state (s)
 SETTLE = 1.5e-9         # after the last state step, before the edge (s)
@@ -65,8 +65,9 @@ def parse_load(spec: str) -> Load:
     raise InputError(f"--load {spec!r}: expected c:C or pi:C1,R,C2 with SPICE suffixes (e.g. c:5f, pi:4f,300,12f)")
 
 
-def arc_events(bench: Bench, parent, arc):
+def arc_events(bench, parent, arc):
     """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge)."""
+    from ..worst import TSEP, T0
     start, path = bench.path_to(arc.state, parent)
     events, t = [], T0
     for p, v in path:
@@ -75,11 +76,14 @@ def arc_events(bench: Bench, parent, arc):
     return start, events, t + SETTLE - TSEP if path else T0 + SETTLE
 
 
-def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
+def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
-                netlist=None, drive_r: float | None = None) -> tuple[Deck, float]:
+                netlist=None, drive_r: float | None = None):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
-    netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault)."""
+    netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
+    Returns (Deck, t_edge)."""
+    from ..decks import render
+    from ..sim import Deck
     vdd = bench.vdd
     start, events, t_edge = arc_events(bench, parent, arc)
     wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge

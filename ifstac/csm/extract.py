@@ -19,7 +19,6 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import nnls
 
 from ..cells import exposed
 from ..decks import render
@@ -306,6 +305,7 @@ def fit_caps(model: ArcModel, waves) -> None:
             rhs.append(i_tab[act] * wgt)
         A, y = np.vstack(rows), np.concatenate(rhs)
         scale = 1e-15
+        from scipy.optimize import nnls       # here: loading a model must not pay for scipy
         x, res = nnls(A * scale, y, maxiter=2000)
         x = x * scale
         pred = A @ x

@@ -18,10 +18,13 @@ coupling capacitance.  The output's Miller capacitance to Vint is
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from ..errors import InputError
 from .extract import ArcModel, Stage
@@ -113,19 +116,79 @@ def save(model: CellModel, path: Path) -> None:
 
 
 def load(path: Path) -> CellModel:
+    """The model file; its tables come from the binary copy beside it (<name>.npz, keyed on
+    the JSON's sha256) when that copy is current, else from the JSON, and the copy is
+    (re)written."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no model; run `ifstac build` first")
-    try:
-        d = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise InputError(f"{path}:{e.lineno}: not a model file ({e.msg})") from None
-    if d.get("format") != FORMAT or d.get("version") != FORMAT_VERSION:
-        raise InputError(f"{path}: model format {d.get('format')} v{d.get('version')}, expected {FORMAT} "
-                         f"v{FORMAT_VERSION}; rebuild with `ifstac build`")
+    raw = path.read_bytes()
+    key = hashlib.sha256(raw).hexdigest()
+    d = _load_binary(path, key)
+    if d is None:
+        try:
+            d = json.loads(raw)
+        except json.JSONDecodeError as e:
+            raise InputError(f"{path}:{e.lineno}: not a model file ({e.msg})") from None
+        _check_format(path, d)
+        _save_binary(path, key, d)
+    _check_format(path, d)
     corner = d["corner"]["name"]
     return CellModel(d["cell"], d["corner"], d["thresholds"], d["netlist_sha"], d["key"],
                      [Receiver(**r) for r in d["receivers"]], [_arc_from(d["cell"], corner, a) for a in d["arcs"]])
+
+
+def _check_format(path: Path, d: dict) -> None:
+    if d.get("format") != FORMAT or d.get("version") != FORMAT_VERSION:
+        raise InputError(f"{path}: model format {d.get('format')} v{d.get('version')}, expected {FORMAT} "
+                         f"v{FORMAT_VERSION}; rebuild with `ifstac build`")
+
+
+def binary_path(path: Path) -> Path:
+    """The binary copy of a model file: the same name with .npz for .json (never committed)."""
+    return path.with_name(path.name.removesuffix(".json") + ".npz")
+
+
+def _tables(d: dict):
+    """Every table dict of a model document, in a fixed order."""
+    for a in d.get("arcs", []):
+        for s in a["stages"]:
+            yield s["table"]
+        yield a["output_stage"]["table"]
+
+
+def _save_binary(path: Path, key: str, d: dict) -> None:
+    """The document without its table values (JSON text) and the values as arrays, written to
+    a temporary file and renamed.  A folder that cannot be written only loses the speed-up."""
+    import copy
+    doc = copy.deepcopy(d)
+    arrays = {}
+    for k, t in enumerate(_tables(doc)):
+        arrays[f"t{k}"] = np.asarray(t.pop("values"), float)
+    out = binary_path(path)
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    try:
+        with open(tmp, "wb") as fh:
+            np.savez(fh, key=np.array(key), doc=np.array(json.dumps(doc)), **arrays)
+        os.replace(tmp, out)
+    except OSError:
+        tmp.unlink(missing_ok=True)
+
+
+def _load_binary(path: Path, key: str) -> dict | None:
+    out = binary_path(path)
+    if not out.is_file():
+        return None
+    try:
+        with np.load(out, allow_pickle=False) as z:
+            if str(z["key"]) != key:
+                return None
+            d = json.loads(str(z["doc"]))
+            for k, t in enumerate(_tables(d)):
+                t["values"] = z[f"t{k}"]
+    except (OSError, ValueError, KeyError):
+        return None
+    return d
 
 
 def model_path(build: Path, cell: str, corner: str) -> Path:

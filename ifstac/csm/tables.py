@@ -25,10 +25,16 @@ class Table:
         self._lo_l = [float(a[0]) for a in self.axes]
         self._step_l = [float(a[1] - a[0]) for a in self.axes]
         self._n_l = [len(a) for a in self.axes]
-        self._vl = self.values.tolist()
         uniform = all(np.allclose(np.diff(a), a[1] - a[0], rtol=1e-6) for a in self.axes)
         if not uniform:
             raise ValueError("table axes must be uniform")
+
+    @property
+    def _vl(self) -> list:
+        """The values as nested lists, for the scalar lookup below (made on first use)."""
+        if getattr(self, "_vl_", None) is None:
+            self._vl_ = self.values.tolist()
+        return self._vl_
 
     def _cell(self, k: int, x: float) -> tuple[int, float]:
         u = (x - self._lo_l[k]) / self._step_l[k]
