@@ -10,6 +10,10 @@ and the output adds its load (C1 at the pin, R to C2).  The input pin's
 waveform is given; its dV/dt enters the right-hand side through its Miller
 capacitance.  This is a small stiff ODE system M(V) dV/dt = f(t, V), solved
 by scipy's LSODA with a bounded step.
+
+This is the reference integrator, one case at a time.  The project computes
+through ifstac.dcalc.batch (the same equations, compiled, many cases at once),
+which tests/sim/test_batch_vs_lsoda.py and bench/check_batch.py hold to it.
 """
 from __future__ import annotations
 

@@ -69,7 +69,7 @@ static inline void cell(double x, double lo, double step, int64_t n, int64_t *i,
 {
     double u = (x - lo) / step;
     int64_t top = n - 1;
-    if (u <= 0.0) { *i = 0; *f = 0.0; *df = 0.0; return; }
+    if (!(u > 0.0)) { *i = 0; *f = 0.0; *df = 0.0; return; }      /* NaN too: never index with it */
     if (u >= (double)top) { *i = top - 1; *f = 1.0; *df = 0.0; return; }
     *i = (int64_t)u;
     *f = u - (double)*i;
@@ -123,7 +123,7 @@ static inline double knots(const double *af, int row, double x, double *ds)
     double step = af[0];
     const double *c = af + AF_CAP + row * NK;
     double u = x / step;
-    if (u <= 0.0) { *ds = 0.0; return c[0]; }
+    if (!(u > 0.0)) { *ds = 0.0; return c[0]; }
     if (u >= NK - 1) { *ds = 0.0; return c[NK - 1]; }
     int i = (int)u;
     double dd = c[i + 1] - c[i];
@@ -180,7 +180,9 @@ static int lu_solve(double A[NS][NS], double *b, int ns)
 
 /* mode 0: z = M(x)^-1 F(t, x) (an ideal pin's z is its segment's slope).
    mode 1: solve M(x) (x - B)/ch = F(t, x) for x by Newton, in place from its prediction;
-   z = (x - B)/ch.  Returns the iterations taken, 0 when it failed. */
+   z = (x - B)/ch.  Returns the iterations taken, 0 when it failed.
+   Only the active rows enter the linear solves: the nodes, the far end of a pi load, a pin
+   behind R.  An ideal pin is set to w(t) and a dummy far end stays put (z = 0). */
 static int solve(const Data *d, int64_t c, int mode, double t, double *x, double *z, const double *B, double ch,
                  const double *wgt)
 {
@@ -192,12 +194,22 @@ static int solve(const Data *d, int64_t c, int mode, double t, double *x, double
     int n = (int)ai[0], iv = (int)ai[1];
     int far = n, pin = n + 1, ns = n + 2, io = n - 1;
     double c1 = cf[0], rr = cf[1], c2 = cf[2], rdrv = cf[3];
-    int pi = rr > 0.0 && c2 > 0.0;
+    int pi = rr > 0.0 && c2 > 0.0, drv = rdrv > 0.0;
     int ir = pi ? far : io;
-    double M[NS][NS], K[NS][NS], J[NS][NS], F[NS], g[3], ds;
+    int act[NS], na = 0;
+    for (int i = 0; i < n; i++) act[na++] = i;
+    if (pi) act[na++] = far;
+    if (drv) act[na++] = pin;
+    double M[NS][NS], K[NS][NS], J[NS][NS], F[NS], R[NS], g[3], ds, s;
+    double w = pwl(d->PWx, d->PWy, ci[1], ci[2], t, &s);
+    if (!drv) x[pin] = w;
     for (int it = 0; it < (mode ? MAX_ITER : 1); it++) {
         if (mode)
             for (int i = 0; i < ns; i++) z[i] = (x[i] - B[i]) / ch;
+        else {
+            if (!drv) z[pin] = s;
+            if (!pi) z[far] = 0.0;
+        }
         /* M(x), F(t, x), K = dF/dx - d(M z)/dx at fixed z */
         for (int r = 0; r < ns; r++) {
             F[r] = 0.0;
@@ -231,48 +243,44 @@ static int solve(const Data *d, int64_t c, int mode, double t, double *x, double
             K[far][far] -= 1.0 / rr;
             K[far][io] += 1.0 / rr;
             M[far][far] += c2;
-        } else {
-            M[far][far] = 1.0;                                      /* dummy row: the far end stays put */
         }
         double cr = pwl(d->PWx, d->PWy, ci[3], ci[4], x[ir], &ds);  /* the load's receivers */
         M[ir][ir] += cr;
         K[ir][ir] -= ds * z[ir];
-        double s;
-        double w = pwl(d->PWx, d->PWy, ci[1], ci[2], t, &s);
-        if (rdrv > 0.0) {
+        if (drv) {
             double cd = pwl(d->PWx, d->PWy, ci[5], ci[6], x[pin], &ds);   /* the pin behind R */
             M[pin][pin] += cd;
             F[pin] += (w - x[pin]) / rdrv;
             K[pin][pin] -= ds * z[pin] + 1.0 / rdrv;
         }
         if (mode == 0) {
-            if (rdrv <= 0.0) {
-                for (int q = 0; q < ns; q++) M[pin][q] = 0.0;
-                M[pin][pin] = 1.0;
-                F[pin] = s;
+            /* M_aa z_a = F_a - M_a,inactive z_inactive */
+            for (int r = 0; r < na; r++) {
+                int i = act[r];
+                double acc = F[i];
+                if (!drv) acc -= M[i][pin] * z[pin];
+                R[r] = acc;
+                for (int q = 0; q < na; q++) J[r][q] = M[i][act[q]];
             }
-            if (!lu_solve(M, F, ns)) return 0;
-            for (int i = 0; i < ns; i++) z[i] = F[i];
+            if (!lu_solve(J, R, na)) return 0;
+            for (int r = 0; r < na; r++) {
+                if (!isfinite(R[r])) return 0;
+                z[act[r]] = R[r];
+            }
             return 1;
         }
-        for (int i = 0; i < ns; i++) {
+        for (int r = 0; r < na; r++) {
+            int i = act[r];
             double acc = -F[i];
-            for (int q = 0; q < ns; q++) {
-                acc += M[i][q] * z[q];
-                J[i][q] = M[i][q] / ch - K[i][q];
-            }
-            F[i] = -acc;
+            for (int q = 0; q < ns; q++) acc += M[i][q] * z[q];
+            R[r] = -acc;
+            for (int q = 0; q < na; q++) J[r][q] = M[i][act[q]] / ch - K[i][act[q]];
         }
-        if (rdrv <= 0.0) {
-            for (int q = 0; q < ns; q++) J[pin][q] = 0.0;
-            J[pin][pin] = 1.0;
-            F[pin] = w - x[pin];
-        }
-        if (!lu_solve(J, F, ns)) return 0;
+        if (!lu_solve(J, R, na)) return 0;
         double big = 0.0;
-        for (int i = 0; i < ns; i++) {
-            x[i] += F[i];
-            double e = fabs(F[i]) / wgt[i];
+        for (int r = 0; r < na; r++) {
+            x[act[r]] += R[r];
+            double e = fabs(R[r]) / wgt[act[r]];
             if (e > big) big = e;
         }
         if (!isfinite(big)) return 0;

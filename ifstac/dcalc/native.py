@@ -9,7 +9,7 @@ milliseconds, where a numba cache costs a second of numba's own start-up: this i
 what lets one `ifstac calc` beat the ngspice run it replaces.
 
 Cases run in threads: ctypes releases the GIL for the call, each thread takes the
-next block of cases.
+next small block of cases.
 """
 from __future__ import annotations
 
@@ -31,7 +31,6 @@ from ..errors import IfstacError
 SOURCE = Path(__file__).with_name("kernel.c")
 FLAGS = ["-O2", "-std=c99", "-fPIC", "-shared", "-fno-fast-math"]
 LAYOUT = ("NMAX", "NS", "NK", "NMON", "AI_LEN", "AF_LEN", "CI_LEN", "CF_LEN", "AF_MC", "AF_CAP", "CF_X0")
-BLOCK = 4             # cases a thread takes at a time
 
 
 def cache_dir() -> Path:
@@ -57,8 +56,11 @@ def library():
     ver = subprocess.run([cc, "--version"], capture_output=True, text=True).stdout.splitlines()[:1]
     key = hashlib.sha256(src + repr((ver, FLAGS)).encode()).hexdigest()[:16]
     so = cache_dir() / f"kernel-{key}.so"
-    if not so.is_file():
+    try:
         so.parent.mkdir(parents=True, exist_ok=True)
+    except OSError:                                  # no writable cache: this process's own copy
+        so = Path(tempfile.mkdtemp(prefix="ifstac-kernel-")) / so.name
+    if not so.is_file():
         fd, tmp = tempfile.mkstemp(prefix=".kernel-", suffix=".so", dir=so.parent)
         os.close(fd)
         r = subprocess.run([cc, *FLAGS, "-o", tmp, str(SOURCE), "-lm"], capture_output=True, text=True)
@@ -90,7 +92,8 @@ def run(AI, AF, TI, TF, TV, CI, CF, PW, P, OI, OF, rec_t, rec_x, threads: int = 
     C = CI.shape[0]
     args = (AI, AF, TI, TF, TV, CI, CF, np.ascontiguousarray(PW), PW.shape[1], P, OI, OF, rec_t, rec_x,
             rec_t.shape[1])
-    threads = max(1, min(threads, (C + BLOCK - 1) // BLOCK))
+    threads = max(1, min(threads, C))
+    block = max(1, C // (8 * threads))          # small blocks: cases differ in cost
     if threads == 1:
         lib.ifstac_run(*args, 0, C)
         return
@@ -101,10 +104,10 @@ def run(AI, AF, TI, TF, TV, CI, CF, PW, P, OI, OF, rec_t, rec_x, threads: int = 
         while True:
             with lock:
                 c0 = nxt[0]
-                nxt[0] += BLOCK
+                nxt[0] += block
             if c0 >= C:
                 return
-            lib.ifstac_run(*args, c0, min(C, c0 + BLOCK))
+            lib.ifstac_run(*args, c0, min(C, c0 + block))
 
     with ThreadPoolExecutor(threads) as ex:
         for f in [ex.submit(work) for _ in range(threads)]:

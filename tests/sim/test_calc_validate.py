@@ -46,6 +46,23 @@ def test_calc_cli_on_case_matches_spice(kit, typ, runner, build_dir, built, tmp_
     tm = arc_timing(w["time"], w["v(clk)"], w["v(q)"], 1.2, load_thresholds(typ), True, True, t_edge - 1e-12)
     assert got["delay"] == pytest.approx(tm.delay, rel=0.05)
     assert got["slew"] == pytest.approx(tm.slew, rel=0.05)
+    # the output waveform is in the JSON: from low to high, through its threshold `delay` after
+    # the input's
+    from ifstac.measure import last_crossing
+    wf = got["waveform"]
+    assert wf["node"] == "Q" and len(wf["t"]) == len(wf["v"]) > 50
+    assert wf["v"][0] < 0.05 * 1.2 and wf["v"][-1] > 0.98 * 1.2
+    t_in = last_crossing(t, v, 0.6, +1)
+    assert last_crossing(wf["t"], wf["v"], 0.6, +1) - t_in == pytest.approx(got["delay"], abs=0.2e-12)
+    # and on the terminal, a time/voltage table under the result line
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q",
+                        "--wave", str(CASES / "clk_rc_tail.csv"), "--load", "pi:4f,300,12f", "--build",
+                        str(build_dir)], capture_output=True, text=True, timeout=600)
+    lines = r.stdout.splitlines()
+    assert r.returncode == 0 and "delay" in lines[0] and "V(Q)" in lines[1]
+    rows = [[float(x) for x in line.split()] for line in lines[2:]]
+    assert len(rows) == 13 and rows[0][1] < 0.1 and rows[-1][1] > 1.1
+    assert all(b[0] > a[0] for a, b in zip(rows, rows[1:]))
 
 
 def test_calc_bad_wave_is_one_line(build_dir, built, tmp_path):
