@@ -2,7 +2,7 @@
 
 The equations are those of ifstac.dcalc.csm (the scipy LSODA integrator, kept
 as the reference); ifstac/dcalc/kernel.c integrates them with TR-BDF2 and
-adaptive steps, one case per thread.  A case is one arc under one input
+adaptive steps (at most HMAX), the cases spread over threads.  A case is one arc under one input
 waveform, load, optional driver resistance and receivers.  Integration runs
 from the waveform's start to 3 ns past its end, then on (x4 each time, up to
 `horizon`) until the settle node (the output, or the pi load's far end) is
@@ -10,7 +10,7 @@ within 2% of VDD of its final rail: the settle rule of `calc` and of the path
 stages, in one place.
 
 Accuracy: rtol/atol are the local error tolerances (V); the defaults hold
-delay and slew within 0.05% of LSODA at 2 ps (bench/check_batch_step.py).
+delay and slew within 0.05% of LSODA at 2 ps (bench/check_batch.py).
 """
 from __future__ import annotations
 

@@ -5,8 +5,9 @@ python3 -m pip install -q -e '.[test]' && ifstac worst --cell sg13g2_dfrbp_1    
 python3 -m pip install -q -e '.[test]' && python3 -m pytest -q                    # set-up + tests (what .ci/run runs)
 ```
 
-Both need only what the machine has: Python 3.11, ngspice 45 on `PATH`, and the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Ifstac always runs the
+Both need only what the machine has: Python 3.11, ngspice 45 on `PATH`, a C
+compiler (`cc`, for the CSM integrator's kernel, compiled once on first use), and
+the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Ifstac always runs the
 kit as `PDK=ihp-sg13g2`, whatever `$PDK` says in the shell.
 
 Ifstac is a delay calculator for the IHP SG13G2 sequential cells (flip-flops,
@@ -128,8 +129,8 @@ itself a current-source stage:
    the current of an ideal 100 ps ramp source at the pin over dV/dt, in 24 bins.
 
 `calc` integrates all chain nodes, the output and the far end of a pi load
-together (`ifstac/dcalc/csm.py`, scipy's LSODA, 2 ps maximum step) from the
-previous state's node voltages, under the tabulated input waveform.
+together from the previous state's node voltages, under the tabulated input
+waveform: see *The batch integrator* below.
 
 Grids: 2-D tables 53 x 53 points (30 mV steps at 1.2 V), 3-D tables 27^3 (60 mV),
 both running 15% of VDD past each rail (Miller coupling drives nodes there:
@@ -147,7 +148,65 @@ Model file: `build/models/<cell>_<corner>.csm.json` (format `ifstac-csm` v1,
 documented in `ifstac/csm/model.py`): every table with its axes and units, the
 corner, thresholds, the netlist's sha256, the decks it came from. A model is
 rebuilt only when its key (netlist, corner, thresholds, grid, code version)
-changes; decks are cached as always.
+changes; decks are cached as always. Loading a model writes a binary copy of it
+beside the JSON (`<cell>_<corner>.csm.npz`: the tables as arrays, keyed on the
+JSON's sha256, written to a temporary name and renamed; never committed) and
+reads that copy while the JSON is unchanged.
+
+### The batch integrator
+
+`ifstac/dcalc/batch.py` integrates many cases (arc, input waveform, load,
+receivers, optional driver resistance) in one call; `emit` (every point of
+every delay and transition table, all arcs in one batch), `validate` (the CSM
+side), `path` (hop k of every path edge in one batch, each driven by the
+waveform its hop k-1 made), the SDF writer and `calc` go through it. The
+equations are those of the first integrator, `ifstac/dcalc/csm.py` (scipy
+LSODA, 2 ps maximum step, one case at a time), which stays as the reference.
+
+- *Scheme* (`ifstac/dcalc/kernel.c`): TR-BDF2 (a trapezoid stage then a BDF2
+  stage; L-stable, second order), each stage solved by Newton on the exact
+  Jacobian of the piecewise-linear tables and C(V); the step adapts to the local
+  error estimated from the step's three derivatives (relative 1e-4, absolute
+  10 uV), and ends on every breakpoint of the input waveform. Table lookup is
+  that of `Table.__call__` (multilinear, clamped outside the grid). Delay and
+  slew come from the crossings of the Liberty thresholds, found on each step's
+  cubic Hermite interpolant (the definitions of `measure.arc_timing`: last
+  crossings, derated slew). Integration runs 3 ns past the waveform's end and
+  on (x4 each time, to 100 ns) until the settle node is within 2% of VDD of its
+  final rail: one rule for `calc` and for the path stages.
+- *Convergence* (`python3 bench/check_batch.py`: 24 cases, CLK->Q rise and
+  CLK->Q_N fall of sg13g2_dfrbp_1 and B->Y fall of sg13g2_nand2_1, the four
+  families, 1 fF, pi and 50 fF; worst |error| over the cases):
+
+  | rtol | atol | vs LSODA 2 ps: delay | slew | vs LSODA 0.25 ps: delay | slew | steps |
+  |---|---|---|---|---|---|---|
+  | 1e-6 | 0.1 uV | 0.003% | 0.062% | 0.001% | 0.005% | 1115 |
+  | 1e-5 | 1 uV | 0.005% | 0.058% | 0.003% | 0.008% | 581 |
+  | **1e-4** | **10 uV** | **0.020%** | **0.048%** | **0.018%** | **0.050%** | **293** |
+  | 3e-4 | 30 uV | 0.043% | 0.126% | 0.046% | 0.130% | 214 |
+  | 1e-3 | 100 uV | 0.061% | 0.288% | 0.064% | 0.292% | 168 |
+  | 3e-3 | 300 uV | 0.127% | 0.596% | 0.125% | 0.603% | 145 |
+
+  The scheme converges to LSODA at a 0.25 ps step (which itself differs from
+  LSODA at 2 ps by 0.004% in delay and 0.062% in slew); the default (bold) is
+  within 0.05% of both. `tests/sim/test_batch_vs_lsoda.py` holds 13 cases
+  (the committed clock waveforms, each family, c/pi loads with and without
+  receivers, a driver resistance; CLK->Q, CLK->Q_N, RESET_B->Q of
+  sg13g2_dfrbp_1, B->Y of sg13g2_nand2_1 with its 3-axis output table) to 0.2%
+  of LSODA; `tests/unit/test_batch.py` holds RC cases to their analytic delay,
+  slew and pin crossing within 0.1%.
+- *Why C, not numba.* A numba version of the same kernel ran as fast, but
+  loading it from numba's cache cost 1.4 s per process (numba's import and its
+  target set-up), more than the ngspice run `calc` replaces. `kernel.c` is
+  compiled once per source and compiler (`cc -O2`, generic code for the
+  architecture, never `-march=native`) into `$IFSTAC_CACHE` (default
+  `~/.cache/ifstac`), written atomically, and loaded through ctypes in
+  milliseconds. Cases run on threads (ctypes releases the GIL), small blocks of
+  cases each.
+- *Errors.* An integration that fails (Newton not converging at the smallest
+  step, a non-finite value, too many steps) is a `FitError` naming the cell and
+  arc; an output that makes no edge is a `FitError` for `calc`, `emit`, `path`
+  and an outcome of its own (`no edge`) for `validate`, as before.
 
 ### `ifstac calc` and `ifstac validate`
 
@@ -155,8 +214,10 @@ changes; decks are cached as always.
 comments) or `--slew`, and a load `c:5f` or `pi:C1,R,C2`. Bad files give one
 line naming file and row (fewer than two points, time not increasing, NaN,
 voltages far outside the rails, no threshold crossing). `--json` prints
-`{"delay": s, "slew": s, ...}`; `--out` writes input, Vint and output; `--plot`
-draws them. `--drive R` puts the waveform behind a resistance: the pin node is
+`{"delay": s, "slew": s, ..., "waveform": {"node": "Q", "t": [...], "v": [...]}}`
+(the output waveform the integrator recorded); without `--json` the result line
+is followed by a 13-row time/voltage table of the output's edge. `--out` writes
+input, Vint and output; `--plot` draws them. `--drive R` puts the waveform behind a resistance: the pin node is
 then integrated too, charged through the cell's receiver C(V) (the one measured
 in the arc's state), and the delay is timed from the pin. Against ngspice with
 the same resistor (500 ohm and 3 kohm, four families, three arcs) the delay
@@ -286,8 +347,8 @@ launch clock's threshold crossing at its CLK pin to the capture pin's:
 - **CSM**: the launch flop's CLK->Q model under the clock (a ramp of
   `--clock-slew`, or the rising edge in `--wave`), then each stage's model
   driven by the previous stage's output waveform (not a slew); each net is
-  loaded by the receiver C(V) of every pin it drives (`receivers` in
-  `dcalc/csm.py`), at the far end of `--wire pi:C1,R,C2` if given.
+  loaded by the receiver C(V) of every pin it drives (`receivers` of
+  `dcalc/batch.py`'s cases), at the far end of `--wire pi:C1,R,C2` if given.
 - **SPICE**: one ngspice deck per path (`decks/path.sp`) with the kit netlists
   of the launch flop, the stages, the capture flop and every other cell input
   on the path's nets, the same clock shape and wire: reset, D=1, a first clock
@@ -352,7 +413,8 @@ ifstac/
   measure.py     crossings, transition times, integrals, arc timing
   worst.py       state enumeration, transition decks, leakage
   csm/           arcs, direct decks, stage tables and capacitance fit, model file, build
-  dcalc/csm.py   the CSM integrator
+  dcalc/         the CSM integrators: batch.py (many cases at once; kernel.c, its compiled
+                 inner loop, loaded by native.py) and csm.py (scipy LSODA, the reference)
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
