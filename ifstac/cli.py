@@ -258,12 +258,12 @@ def cmd_calc(args) -> int:
         drive = (r, m.receiver(arc.pin, arc.pin_edge, arc.state))
     tm, res = calc(arc, th, t, v, ld, drive=drive)
     if args.out:
-        series = {arc.pin: res.v_in, **{k: res.nodes[k] for k in [arc.vint, arc.output]}}
+        series = {arc.pin: res.v_in, **{k: res.nodes[k] for k in [arc.vint, arc.output] if k in res.nodes}}
         write_wave(Path(args.out), res.t, series)
     if args.plot:
         from .plots import plot_waves
-        plot_waves(Path(args.plot), res.t, {arc.pin: res.v_in, arc.vint + " (internal)": res.nodes[arc.vint],
-                                            arc.output: res.nodes[arc.output]},
+        inner = {arc.vint + " (internal)": res.nodes[arc.vint]} if arc.vint in res.nodes else {}
+        plot_waves(Path(args.plot), res.t, {arc.pin: res.v_in, **inner, arc.output: res.nodes[arc.output]},
                    f"{m.cell} {arc.pin}->{arc.output} {edge}, load {ld.label()}: delay {eng(tm.delay, 's')}, "
                    f"slew {eng(tm.slew, 's')}")
     vo = res.nodes[arc.output]
