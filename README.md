@@ -455,12 +455,22 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 |---|---|---|
 | `bench_worst.py` | `worst` on sg13g2_dfrbp_1, 96 ngspice runs | 97.6 s with 1 job, 13.3 s with 8: 7.3x |
 | `bench_build.py` | `build` of the six cells at typ, 521 ngspice runs | 1565 s with 1 job, 208 s with 8: 7.5x (other work shared the machine during both runs, so both are upper bounds) |
-| `bench_calc.py` | `calc` per waveform vs the direct ngspice transient of the same case (sg13g2_dfrbp_1 CLK->Q, pi load, 8 waveforms) | median 0.145 s vs 1.12 s: 7.7x |
-| `bench_path.py` | CSM path timing (both edges of every path) vs the path's ngspice decks from an empty cache, one process | pipe4.v: 2.9 s vs 17.6 s, 6.0x; reconv.v: 4.1 s vs 32.3 s, 8.0x |
+| `bench_calc.py` | the batch CSM integrator per waveform vs the direct ngspice transient of the same case (sg13g2_dfrbp_1 CLK->Q, pi load, 8 waveforms, 2 per family; ngspice one run at a time, `num_threads=1`) | `calc: 8 cases, 1564 us per case in batch; direct ngspice 2.38 s per case; ratio 1519 x` on 8 threads; 899 us vs 2.08 s, 2315x on 1 thread (see the note below). The batch answers are within 0.008% (delay) and 0.027% (slew) of LSODA, which took 0.36-0.46 s per case |
+| `bench_path.py` | CSM path timing (both edges of every path, hop k of all path edges in one batch) vs the path's ngspice decks from an empty cache, one at a time | pipe4.v: 43.6 ms vs 33.0 s, 755x; reconv.v: 66.1 ms vs 70.8 s, 1072x; all 16 path edges: 946x. Arrivals within 0.006% of the LSODA stage loop (7.1 s and 13.0 s) |
+| `bench_cli_calc.py` | one `ifstac calc` from the command line (new process: imports, model, integration, output table) vs the direct ngspice run of the same case, alternated, 10 each | median 0.59 s (0.48-0.87) vs 2.64 s (2.49-2.88) |
+| `check_batch.py` | the batch integrator against its tolerance and LSODA (above) | default within 0.05% of LSODA |
 | `check_step.py` | the timing-check bisections with a 1 ps step instead of 5 ps | same values (within the 1 ps tolerance) |
 | `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
 
 The direct ngspice time includes walking the cell into its previous state,
 which every direct run of an arc needs.
+
+The `bench_calc`, `bench_path` and `bench_cli_calc` figures were measured while
+other workers saturated the machine (load average 12-15 on 8 cores): ngspice
+took 2-3.5 s for the run that takes 1.12 s on a quiet machine, and threads
+bought nothing (8 threads were slower than one, since no core was free); both
+sides of each ratio were measured under the same load. Before the batch
+integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
+path timing 6-8x.
 
 CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`): 150 tests in 12 min 16 s.
