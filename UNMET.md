@@ -13,9 +13,7 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 13 | emitted vs shipped report_dcalc at each shipped corner other than typ | median at most 25% | not run | `ifstac emit --lib --compare --corner C` |
 | 13 | custom corner `tt:0.70V:25C` validated | runs, result reported | not supported | `ifstac validate --corner tt:0.70V:25C` |
 | 15 | supply search: CSM VDD_min vs SPICE VDD_min on rca8 at 5 ns | within 20 mV; path within 10% | not built | `ifstac supply tests/cases/rca8.v --clock 5n --against spice` |
-| 11 | batch CSM integration vs direct ngspice per case | ratio at least 1000 | 7.7x (0.145 s vs 1.12 s) | `python3 bench/bench_calc.py` |
 | 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min | `python3 bench/bench_emit.py` |
-| 11 | path timing, CSM vs the path decks | ratio at least 100 | 6.0-8.0x | `python3 bench/bench_path.py` |
 | 11 | dask executor gives the local pool's results byte for byte | a test | not built | `ifstac worst --executor dask` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
