@@ -66,7 +66,8 @@ def test_yosys_maps_counters_and_they_simulate_alike(kit, emitted):
     res = check(kit, emitted, Path(__file__).resolve().parent.parent / "cases" / "counters.v")
     assert [r.design for r in res] == ["counter_rst", "counter_en"]
     for r in res:
-        assert r.cells.get("sg13g2_dfrbp_1") == 4          # the four flops with their asynchronous reset
+        # the four flops with their asynchronous reset (dfflibmap picks the cheapest such flop)
+        assert sum(v for k, v in r.cells.items() if k.startswith("sg13g2_dfrbp")) == 4
         assert r.mismatches == 0
         assert r.changes > 50                               # the counters did count: the check is not vacuous
     assert res[1].cells.get("sg13g2_mux2_1", 0) + res[1].cells.get("sg13g2_nand2_1", 0) > 0
