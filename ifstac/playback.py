@@ -17,7 +17,6 @@ rail by the end is run again 4x longer (up to 100 ns).  Planted faults
 from __future__ import annotations
 
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +30,9 @@ from .decks import render
 from .errors import InputError
 from .fileio import write_atomic
 from .measure import arc_timing
-from .sim import Deck, Runner, cores, read_wrdata
+from .sim import Deck, Runner, read_wrdata
 from .units import spice
-from .validate import Point, _csm_point, arc_cases, case_tag, load_thresholds, spice_timing
+from .validate import Point, arc_cases, case_tag, csm_points, load_thresholds, spice_timing
 from .worst import open_bench
 
 STEP = 2e-12            # print step and internal step cap (s): calc's LSODA max step
@@ -149,8 +148,7 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
             pb[i] = pb[i][:8] + (min(4 * pb[i][8], HORIZON),)
     calc = {}
     if with_calc:
-        with ProcessPoolExecutor(max_workers=jobs or cores()) as pool:
-            cv = list(pool.map(_csm_point, calc_jobs, chunksize=8))
+        cv = csm_points(calc_jobs, jobs)
     points = []
     for i, ((name, am, fam, wname, ld, t_edge), dres, pr) in enumerate(zip(meta, results, pres)):
         tm = spice_timing(dres, am, corner, t_edge)
