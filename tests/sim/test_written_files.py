@@ -1,6 +1,9 @@
-"""Every Liberty, SDF and SPEF file this test run wrote is read by OpenSTA with no error and
-no warning.  The files are found by content under the session's temporary folder (where
-every test writes), not from a list kept by hand; this test runs last."""
+"""Every Liberty, SDF and SPEF file this test run's ifstac commands wrote is read by OpenSTA
+with no error and no warning.  The files are found by content under the session's
+temporary folder (where every test writes), not from a list kept by hand: a Liberty whose
+library comment starts "Ifstac", an SDF or SPEF whose VENDOR is ifstac (files a test wrote
+by hand, such as a deliberately cut header for a parser test, are not ifstac's output).
+This test runs last."""
 import re
 import subprocess
 from pathlib import Path
@@ -17,11 +20,11 @@ def _kind(path: Path) -> str | None:
     except OSError:
         return None
     body = re.sub(r"/\*.*?\*/", "", head, flags=re.S).lstrip()
-    if re.match(r"library\s*\(", body):
+    if re.match(r"library\s*\(", body) and re.search(r'^\s*comment\s*:\s*"Ifstac', body, re.M):
         return "lib"
-    if head.lstrip().startswith("(DELAYFILE"):
+    if head.lstrip().startswith("(DELAYFILE") and '(VENDOR "ifstac")' in head:
         return "sdf"
-    if head.lstrip().startswith("*SPEF"):
+    if head.lstrip().startswith("*SPEF") and re.search(r'^\*VENDOR "ifstac"', head, re.M | re.I):
         return "spef"
     return None
 
