@@ -47,7 +47,19 @@ class Cell:
     name: str
     ports: tuple[str, ...]
     mos: tuple[Mos, ...]
-    text: str                                 # the subckt as in the kit
+    text: str                                 # the subckt as in the kit (or the extracted view's)
+    subckt: str = ""                          # its .subckt name in decks when not the kit's (view)
+    view: str = "schematic"                   # 'schematic' (the kit's netlist) or 'extracted'
+
+    @property
+    def deck_name(self) -> str:
+        """The subckt a deck instantiates: the kit's own, or the view's copy (<cell>_ext)."""
+        return self.subckt or self.name
+
+    @property
+    def deck_text(self) -> str:
+        """What a deck must hold besides the kit's library: the view's subckt, or nothing."""
+        return self.text if self.subckt else ""
 
     @property
     def signal_ports(self) -> list[str]:
@@ -123,10 +135,13 @@ def _library(path: str) -> dict[str, Cell]:
     return read_subckts(Path(path).read_text(errors="replace"), path)
 
 
-def load_cell(kit, name: str) -> Cell:
+def load_cell(kit, name: str, view=None) -> Cell:
+    """The cell's netlist in `view` (an ifstac.views.View; None: the kit's schematic)."""
     cells = _library(str(kit.cell_spice))
     if name not in cells:
         raise InputError(f"unknown cell {name!r}: not a subckt of {kit.cell_spice}")
+    if view is not None and view.extracted:
+        return view.cell(kit, name)
     return cells[name]
 
 

@@ -24,6 +24,10 @@ def _common(p):
     p.add_argument("--timeout", type=float, default=300.0, help="seconds allowed per ngspice run (default 300)")
     p.add_argument("--executor", choices=("local", "dask"), default="local",
                    help="where ngspice runs: a local process pool (default) or dask.distributed workers")
+    p.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                   help="cell netlists: the kit's schematic netlist (default) or Magic's extraction of the kit's "
+                        "GDS, LVS-checked by netgen (models and Liberty named apart: *_ext.csm.json, "
+                        "ifstac_<corner>_extracted.lib)")
     p.add_argument("--scheduler", metavar="ADDRESS", help="with --executor dask: the scheduler, e.g. "
                                                           "tcp://10.0.0.5:8786 (default: a LocalCluster of --jobs workers)")
 
@@ -134,6 +138,7 @@ def cmd_worst(args) -> int:
     from .kit import Kit
     from .sim import Runner
     from .worst import run_worst
+    from .views import view_from_args
     from .worst_report import worst_csv, worst_text
     load = parse_spice(args.load, "--load")
     if not 0 <= load < 1e-9:
@@ -141,7 +146,7 @@ def cmd_worst(args) -> int:
     kit = Kit()
     corner = kit.corner(args.corner)
     runner = Runner.from_args(kit, args)
-    rep = run_worst(kit, corner, args.cell, runner, cload=load)
+    rep = run_worst(kit, corner, args.cell, runner, cload=load, view=view_from_args(args))
     if args.csv:
         _write_atomic(Path(args.csv), worst_csv(rep))
     if args.json:
@@ -156,14 +161,16 @@ def cmd_build(args) -> int:
     from .csm.model import load
     from .kit import Kit
     from .sim import Runner
+    from .views import view_from_args
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
     cells = _cell_list(args.cells, [])
     from .cells import load_cell
     for c in cells:
-        load_cell(kit, c)           # unknown cells fail before anything runs
+        load_cell(kit, c, view)     # unknown cells (and extraction + LVS) fail before anything runs
     runner = Runner.from_args(kit, args)
-    paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force)
+    paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force, view=view)
     for p in paths:
         m = load(p)
         print(f"{m.cell} at {corner.name}: {p}")
@@ -183,9 +190,10 @@ def cmd_build(args) -> int:
 def cmd_show(args) -> int:
     from .csm.model import load, model_path
     from .kit import Kit
+    from .views import view_from_args
     kit = Kit()
     corner = kit.corner(args.corner)
-    path = model_path(Path(args.build), args.cell, corner.name)
+    path = model_path(Path(args.build), args.cell, corner.name, view_from_args(args))
     m = load(path)
     print(f"{m.cell} at {m.corner['name']} ({m.corner['section']}, {m.corner['voltage']:g} V, "
           f"{m.corner['temperature']:g} C); {path}")
@@ -228,12 +236,14 @@ def cmd_calc(args) -> int:
     parts = args.arc.split(":")
     if len(parts) != 2:
         raise InputError(f"--arc {args.arc!r}: expected PIN:OUTPUT, e.g. CLK:Q")
+    from .views import view_from_args
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
-    path = model_path(Path(args.build), args.cell, corner.name)
+    path = model_path(Path(args.build), args.cell, corner.name, view)
     if not path.is_file():
         build_cells(kit, corner, [args.cell], Runner.from_args(kit, args),
-                    Path(args.build))
+                    Path(args.build), view=view)
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
     if not edges:
@@ -287,6 +297,8 @@ def cmd_validate(args) -> int:
     from .sim import Runner
     from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
                            summarise, validate)
+    from .views import view_from_args
+    view = view_from_args(args)
     if args.fault and args.fault not in FAULTS:
         raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
@@ -297,10 +309,10 @@ def cmd_validate(args) -> int:
     runner = Runner.from_args(kit, args)
     t0 = time.perf_counter()
     pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
-                   loads_per_wave=args.loads, jobs=args.jobs)
+                   loads_per_wave=args.loads, jobs=args.jobs, view=view)
     secs = time.perf_counter() - t0
     stats = summarise(pts)
-    title = f"validation at {corner.name}" + (f", planted fault {args.fault}" if args.fault else "")
+    title = f"validation at {corner.name}" + (", extracted view" if view.extracted else "") + (f", planted fault {args.fault}" if args.fault else "")
     print(f"{title}: {len(pts)} cases")
     import numpy as np
     print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
@@ -324,7 +336,7 @@ def cmd_validate(args) -> int:
             f = plot_histograms(figdir / f"{rep.stem}_{cell}.png", errs, f"{cell} at {corner.name}: CSM vs ngspice, %")
             figures.append(str(f.relative_to(rep.parent)))
         _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
-                                          runner.hits))
+                                          runner.hits, view=view))
         print(f"report: {rep}")
     if args.csv:
         rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]

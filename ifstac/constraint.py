@@ -256,9 +256,9 @@ class CheckBench:
         tstop = (np.ceil(t_end / STEP) + 10.5) * STEP
         common = {k: v for k, v in b.common().items() if k != "loads"}
         vectors = " ".join([f"v({p})" for p in b.logic.inputs] + [f"v({o})" for o in b.logic.outputs])
-        name = f"{b.cell.name}_{b.corner.name}_{c.kind}_{c.pin}{c.pin_edge[0]}_{c.related}_" \
+        name = f"{b.cell.deck_name}_{b.corner.name}_{c.kind}_{c.pin}{c.pin_edge[0]}_{c.related}_" \
                f"{b.state_label(c.state)}_s{spice(self.sp)}_{spice(self.sr)}_x{x * 1e12:+.2f}p"
-        text = render("direct.sp", title=f"{c.name} x={x:.4e}", stimulus="\n".join(lines), subckt="",
+        text = render("direct.sp", title=f"{c.name} x={x:.4e}", stimulus="\n".join(lines),
                       loads="\n".join(LOAD.netlist(o) for o in b.logic.outputs), step=spice(STEP),
                       tstop=spice(tstop), wave="wave.txt", vectors=vectors, **common)
         return Deck(name, text, wave="wave.txt"), dict(tp=tp, tr=tr, t_ready=self.t_ready)

@@ -106,7 +106,7 @@ def template_indices(corner) -> dict:
 
 
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
-            checks: dict | None = None, power: dict | None = None) -> str:
+            checks: dict | None = None, power: dict | None = None, view=None) -> str:
     from .constraint import GLITCH, PUSHOUT, TOL
     checks, power = checks or {}, power or {}
     hdr = kit_header(corner)
@@ -115,7 +115,7 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
     idx2 = tmpl.get_attr("index_2").floats()
     h = corner.header
     tu, cu, pu = h.time_unit, h.capacitance_unit, h.leakage_power_unit or 1e-12
-    lib = Group("library", [f"ifstac_{corner.name}"])
+    lib = Group("library", [f"ifstac_{corner.name}{view.lib_suffix if view else ''}"])
     lib.attrs.append(quoted("comment", "Ifstac: tables from this project's own ngspice runs via current-source "
                                       "models; header units and thresholds read from the kit's "
                                       f"{Path(corner.liberty).name}"
@@ -130,7 +130,10 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                       f"delay over edges far apart; removal and a latch's hold, where the wanted "
                                       f"output holds, allow a {GLITCH:.0%} VDD glitch; min_pulse_width is the "
                                       f"narrowest pulse meeting the same pushout. internal_power = supply energy "
-                                      f"- C*VDD^2 on a rising output (none on a falling one), less leakage."))
+                                      f"- C*VDD^2 on a rising output (none on a falling one), less leakage."
+                                      + (" Cell netlists: Magic's extraction of the kit's GDS (devices and "
+                                         "coupling capacitors, no resistance), LVS-clean against the schematic "
+                                         "(netgen)." if view and view.extracted else "")))
     for name in HEADER_ATTRS:
         a = hdr.get_attr(name)
         if a is None:

@@ -12,7 +12,7 @@ EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sd
               "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 
 
-def characterise_cells(kit, corner, cells, models, runner, small=False):
+def characterise_cells(kit, corner, cells, models, runner, small=False, view=None):
     """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
     from .constraint import characterise
     from .csm.arcs import find_arcs
@@ -27,7 +27,7 @@ def characterise_cells(kit, corner, cells, models, runner, small=False):
     ploads = [x * cu for x in power_points(idx["delay"][1])]
     if small:
         cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
-    benches = {c: open_bench(kit, corner, c) for c in cells}
+    benches = {c: open_bench(kit, corner, c, view) for c in cells}
     checks = characterise([benches[c] for c in cells], runner, cidx, midx)
     power = {}
     for m in models:
@@ -83,25 +83,27 @@ def cmd_emit(args) -> int:
     from .emit import library, write_library
     from .kit import Kit
     from .sim import Runner
+    from .views import view_from_args
     from .worst import run_worst
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
     cells = cell_list(args.cells, EMIT_CELLS)
-    for c in cells:
-        load_cell(kit, c)
     if not (args.lib or args.sdf):
         raise InputError("emit: say what to write: --lib and/or --sdf")
+    for c in cells:
+        load_cell(kit, c, view)       # unknown cells, and in the extracted view Magic + LVS, before any ngspice
     if args.sdf and not args.netlist:
         raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
     runner = Runner.from_args(kit, args)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build))]
-    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
-    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
-    out = Path(args.out) / f"ifstac_{corner.name}.lib"
-    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power))
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), view=view)]
+    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True, view=view) for c in cells}
+    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view)
+    out = Path(args.out) / f"ifstac_{corner.name}{view.lib_suffix}.lib"
+    write_library(out, library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view))
     print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
           f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
     if args.sdf:
@@ -158,7 +160,7 @@ def cmd_emit(args) -> int:
         rep = Path(args.report)
         fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
                               f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
-        lines = [f"# `ifstac emit` at {corner.name}", "",
+        lines = [f"# `ifstac emit` at {corner.name}" + (", extracted view" if view.extracted else ""), "",
                  f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
                  "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
                  f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
@@ -168,8 +170,11 @@ def cmd_emit(args) -> int:
                  f"{', '.join(map(str, loads))} pF, emitted vs shipped: {len(allv)} delays; error median "
                  f"{np.median(allv):+.1f}% (|median| {np.median(np.abs(allv)):.1f}%, bar 25%), 5-95% "
                  f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
-                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
-                 "shipped tables are expected to be slower.", "",
+                 f"{allv[np.argmax(np.abs(allv))]:+.1f}%. " + (
+                     "Netlists: Magic's extraction of the kit's GDS (devices with layout ad/as/pd/ps, coupling "
+                     "capacitors, no resistance), LVS-clean against the schematic." if view.extracted else
+                     "The kit netlists carry no wiring parasitics, so the shipped tables are expected to be "
+                     "slower."), "",
                  f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
                  "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
                  "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
@@ -194,7 +199,8 @@ def cmd_emit(args) -> int:
             lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
                       f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
         lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
-                  "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {args.report}`."]
+                  "", f"Generated by `ifstac emit --lib --compare --corner {corner.name}"
+                  f"{' --view extracted' if view.extracted else ''} --report {args.report}`."]
         write_atomic(rep, "\n".join(lines) + "\n")
         print(f"report: {rep}")
     return 1 if warns or any(r.mismatches for r in maps) else 0

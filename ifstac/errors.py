@@ -27,3 +27,11 @@ class LibertySyntaxError(IfstacError):
 
 class InputError(IfstacError):
     """Bad user input: unknown cell, corner, option, malformed file."""
+
+
+class LayoutError(IfstacError):
+    """Magic could not extract a cell, or the extracted netlist is unusable; names the cell."""
+
+
+class LvsError(LayoutError):
+    """The extracted netlist of a cell does not match its schematic (netgen); names the cell."""

@@ -190,11 +190,13 @@ def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Loa
 
 
 # --- SPICE ----------------------------------------------------------------------
-def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load | None, name: str) -> tuple[Deck, dict]:
+def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load | None, name: str,
+               view=None) -> tuple[Deck, dict]:
     """One transient of the path: reset, the launch flop's D set to 1, a first clock edge
     (output rise of Q), D to 0, a second edge.  Side inputs tied per edge: a path whose two
     edges need different side values gets two decks (``edges`` holds those sharing one)."""
     from .decks import render
+    from .worst import view_subckt
     vdd = corner.voltage
     nl = d.netlist
     side = {}
@@ -228,12 +230,14 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
     td = T_FIRST + PERIOD / 2 + fall_len + 0.2e-9      # launch D falls after the first edge's clock fall
     lines.append(f"VDL dl 0 PWL(0 0 {spice(T_RESET + 0.3e-9)} 0 {spice(T_RESET + 0.32e-9)} {vdd:g} "
                  f"{spice(td)} {vdd:g} {spice(td + 20e-12)} 0)")
-    insts = []
+    insts, subckts = [], {}
     for inst in nl.instances:
         if inst.name not in keep | loads:
             continue
         ins, outs = d.pins[inst.cell]
-        cell = load_cell(kit, inst.cell)
+        cell = load_cell(kit, inst.cell, view)
+        if cell.deck_text:
+            subckts[cell.deck_name] = cell.deck_text
         conn = []
         for port in cell.ports:
             role = cell.role(port)
@@ -256,7 +260,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
                 conn.append("tie1")
             else:
                 conn.append("tie0")
-        insts.append(f"X{inst.name} {' '.join(conn)} {inst.cell}")
+        insts.append(f"X{inst.name} {' '.join(conn)} {cell.deck_name}")
     wl = []
     if wire is not None:
         for net in sorted(path_nets):
@@ -266,7 +270,8 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
     tstop = T_FIRST + 2 * PERIOD + 10.5 * STEP      # off the print-step grid (see README)
     vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets] + ([f"v({end_net})"] if end_net not in nets else []))
     text = render("path.sp", title=f"path {p.name}", corner_lib=kit.corner_lib, section=corner.section,
-                  cell_spice=kit.cell_spice, temp=f"{corner.temperature:g}", stimulus="\n".join(lines),
+                  cell_spice=kit.cell_spice, view_subckt=view_subckt("".join(subckts[k] for k in sorted(subckts))),
+                  temp=f"{corner.temperature:g}", stimulus="\n".join(lines),
                   instances="\n".join(insts), wires="\n".join(wl), step=spice(STEP), tstop=spice(tstop),
                   wave="wave.txt", vectors=vectors)
     return Deck(name, text, wave="wave.txt"), dict(end_net=end_net, nets=nets)

@@ -17,6 +17,8 @@ def cmd_path(args) -> int:
     from .path import (clock_edge, csm_arrival, design_paths, open_design, path_edges, spice_arrivals,
                        spice_deck, sta_arrivals, write_wires)
     from .sim import Runner
+    from .views import view_from_args
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
     against = [a for a in args.against.split(",") if a and a != "none"]
@@ -32,7 +34,8 @@ def cmd_path(args) -> int:
         raise InputError(f"{args.netlist}: no flop-to-flop path")
     runner = Runner.from_args(kit, args)
     cells = sorted({i.cell for i in d.netlist.instances})
-    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build)))}
+    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build),
+                                                                  view=view))}
     thr = corner.header.thresholds()
     vdd = corner.voltage
     if args.wave:
@@ -53,7 +56,7 @@ def cmd_path(args) -> int:
     live = [pe for pe in edges if not pe.blocked]
     for pe in live:
         pe.csm = csm_arrival(pe, d, models, thr, clk, wire)
-    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}.lib"
+    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}{view.lib_suffix}.lib"
     if "spice" in against:
         decks, meta = [], []
         for p in paths:
@@ -63,9 +66,9 @@ def cmd_path(args) -> int:
                 key = tuple(sorted((h.inst, k, v) for h in pe.hops for k, v in h.side.items()))
                 groups.setdefault(key, []).append(pe)
             for k, grp in enumerate(groups.values()):
-                name = f"path_{d.netlist.name}_{corner.name}_{p.start.name}-{p.end.name}-{p.end_pin}_" \
+                name = f"path_{d.netlist.name}{view.model_suffix}_{corner.name}_{p.start.name}-{p.end.name}-{p.end_pin}_" \
                        f"{'-'.join(h.inst for h in grp[0].hops[1:]) or 'direct'}_{k}"
-                dk, info = spice_deck(kit, corner, d, p, grp, clk, wire, name)
+                dk, info = spice_deck(kit, corner, d, p, grp, clk, wire, name, view)
                 decks.append(dk)
                 meta.append((grp, info))
         for (grp, info), res in zip(meta, runner.run_all(decks, desc="path decks")):

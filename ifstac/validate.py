@@ -107,20 +107,23 @@ def _csm_point(args):
 
 
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
-             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None) -> list[Point]:
+             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None) -> list[Point]:
+    """view: ifstac.views.View; the CSM and the direct runs both use its netlists."""
     if fault is not None and fault not in FAULTS:
         raise InputError(f"--fault {fault!r}: expected one of {', '.join(FAULTS)}")
+    if fault is not None and view is not None and view.extracted:
+        raise InputError("--fault plants faults in the schematic view only (drop --view extracted)")
     points: list[Point] = []
     csm_jobs, meta, decks = [], [], []
     for name in cells:
         netlists = None
         if fault == "pulldown-l2x":
             netlists = {name: pulldown_l2x(load_cell(kit, name))}
-        (path,) = build_cells(kit, corner, [name], runner, build, netlists=netlists)
+        (path,) = build_cells(kit, corner, [name], runner, build, netlists=netlists, view=view)
         model = load(path)
         if fault in ("miller-x1000", "wrong-q-state"):
             model = apply_fault(fault, model)
-        bench = open_bench(kit, corner, name)
+        bench = open_bench(kit, corner, name, view)
         states, parent = bench.explore()
         from .csm.arcs import find_arcs
         arcs = {a.name: a for a in find_arcs(bench, states)}
@@ -134,7 +137,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
                 for j in range(loads_per_wave):
                     ld = LOADS[k % len(LOADS)]
                     k += 1
-                    tag = f"val_{name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_{wname}_{ld.label()}"
+                    tag = f"val_{bench.cell.deck_name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_{wname}_{ld.label()}"
                     deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=2e-12)
                     decks.append(deck)
                     meta.append((name, am, fam, wname, ld, t_edge))
@@ -147,7 +150,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         tm = arc_timing(w["time"], w[f"v({am.pin.lower()})"], w[f"v({am.output.lower()})"], am.vdd,
                         load_thresholds(corner), am.pin_edge == "rise", am.edge == "rise", t_edge - 1e-12)
         if tm is None:
-            raise MeasureError(f"{res.deck}: the kit netlist's {am.output} did not {am.edge}")
+            raise MeasureError(f"{res.deck}: the netlist's {am.output} did not {am.edge}")
         points.append(Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew,
                             cd, cs))
     return points
@@ -214,13 +217,16 @@ def no_edge(points: list[Point]) -> list[str]:
 
 
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],
-              per_family: int, loads_per_wave: int, hits: int = 0) -> str:
+              per_family: int, loads_per_wave: int, hits: int = 0, view=None) -> str:
     stats = summarise(points)
     fails = failures(points)
     d_all = np.abs([p.delay_err for p in points])
     s_all = np.abs([p.slew_err for p in points])
-    lines = [f"# CSM validation at {corner.name}", "",
-             f"CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (2 ps print step), "
+    ext = view is not None and view.extracted
+    what = ("the extracted netlist (Magic, LVS-clean; the CSM built from the same netlist)" if ext
+            else "the kit netlist")
+    lines = [f"# CSM validation at {corner.name}" + (", extracted view" if ext else ""), "",
+             f"CSM (`ifstac calc`) against direct transistor-level ngspice of {what} (2 ps print step), "
              f"{len(points)} cases: {len(stats)} arcs of {len(cells)} cells x {per_family} waveforms in each of 4 "
              f"families x {loads_per_wave} loads (1 fF to 100 fF and pi sections, in turn). Errors are "
              f"(CSM - SPICE) / SPICE; the bar is {BAR:.0%} on every point, for delay and for output slew. "

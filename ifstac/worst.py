@@ -87,6 +87,12 @@ class StaticState:
     deck: str = ""
 
 
+def view_subckt(text: str) -> str:
+    """A view's subckt(s) for the line after a template's `.include` (nothing for the kit's
+    own netlist, so that schematic decks stay byte for byte what they were)."""
+    return "\n" + text.rstrip("\n") if text else ""
+
+
 class Bench:
     """Builds the decks of one cell at one corner."""
 
@@ -102,7 +108,8 @@ class Bench:
     # --- netlist pieces -------------------------------------------------
     def common(self) -> dict:
         return dict(corner_lib=self.kit.corner_lib, section=self.corner.section, cell_spice=self.kit.cell_spice,
-                    temp=f"{self.corner.temperature:g}", vdd=f"{self.vdd:g}", cell=self.cell.name, options="",
+                    temp=f"{self.corner.temperature:g}", vdd=f"{self.vdd:g}", cell=self.cell.deck_name, options="",
+                    subckt=self.cell.deck_text, view_subckt=view_subckt(self.cell.deck_text),
                     dut_ports=" ".join(self._dut_net(p) for p in self.cell.ports), loads=self.loads())
 
     def _dut_net(self, port: str) -> str:
@@ -233,7 +240,7 @@ class Bench:
         for o in self.logic.outputs:
             meas.append(f".measure tran n_{o} find v({o}) at={spice(t_meas)}")
         vectors = " ".join([f"v({p})" for p in self.logic.inputs + self.logic.outputs] + ["i(vdut)"])
-        name = f"{self.cell.name}_{self.corner.name}_tr_{self.state_label(a)}_to_{''.join(map(str, b_inputs))}"
+        name = f"{self.cell.deck_name}_{self.corner.name}_tr_{self.state_label(a)}_to_{''.join(map(str, b_inputs))}"
         text = render("transition.sp", title=f"{self.cell.name} {self.corner.name}: state "
                       f"{self.when(self.vec(a), self.expected_outputs(a))} then inputs {b_inputs}",
                       stimulus=self.stimulus(self.vec(start), events), step=spice(self.step), tstop=spice(tstop),
@@ -246,7 +253,7 @@ class Bench:
             [f"v(xdut.{n})={node_v[n]:.6g}" for n in self.cell.internal_nets] +
             [f"v({o})={node_v[o]:.6g}" for o in self.logic.outputs])
         prints = " ".join(["i(vdut)"] + [f"v({o})" for o in self.logic.outputs])
-        name = f"{self.cell.name}_{self.corner.name}_leak_{self.state_label(st)}"
+        name = f"{self.cell.deck_name}_{self.corner.name}_leak_{self.state_label(st)}"
         text = render("leakage.sp", title=f"{self.cell.name} {self.corner.name}: leakage in "
                       f"{self.when(self.vec(st), self.expected_outputs(st))}",
                       stimulus=self.dc_stimulus(self.vec(st)), nodeset=nodeset, prints=prints, **self.common())
@@ -351,10 +358,10 @@ class WorstReport:
 
 
 def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
-              limit_states: int | None = None, leakage_only: bool = False) -> WorstReport:
+              limit_states: int | None = None, leakage_only: bool = False, view=None) -> WorstReport:
     """leakage_only: one transition per stable state (for its settled node voltages) and
     the leakage decks; combinational cells are allowed then (every state is forced)."""
-    bench = open_bench(kit, corner, cell_name, cload=cload)
+    bench = open_bench(kit, corner, cell_name, view, cload=cload)
     cell, logic = bench.cell, bench.logic
     if not logic.regs and not leakage_only:
         raise InputError(f"{cell_name} is not sequential: `worst` walks cells with a stored state")
@@ -425,7 +432,8 @@ def simulate_pair(bench: Bench, runner: Runner, a: State, b_inputs: tuple[int, .
     return bench.analyse(res.deck, res.wave, a, b_inputs, info, bench.predict(a, bench.groups(a, b_inputs)))
 
 
-def open_bench(kit, corner, cell_name: str, **kw) -> Bench:
-    cell = load_cell(kit, cell_name)
+def open_bench(kit, corner, cell_name: str, view=None, **kw) -> Bench:
+    """The bench of `cell_name` in `view` (ifstac.views.View; None: the kit's schematic)."""
+    cell = load_cell(kit, cell_name, view)
     logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, cell_name)
     return Bench(kit, corner, cell, logic, **kw)

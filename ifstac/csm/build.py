@@ -89,17 +89,18 @@ def receiver_from(bench: Bench, pin: str, edge: str, state, res, t_edge: float) 
 
 
 def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, force: bool = False,
-                netlists: dict | None = None, arc_filter=None) -> list[Path]:
+                netlists: dict | None = None, arc_filter=None, view=None) -> list[Path]:
     """Build (or reuse) the model of each cell; returns the model files.
-    netlists: cell -> Cell to take the tables from (a planted fault), else the kit's."""
+    netlists: cell -> Cell to take the tables from (a planted fault), else the view's.
+    view: ifstac.views.View (None: the kit's schematic netlist)."""
     jobs = []
     paths = []
     for name in cells:
-        bench = open_bench(kit, corner, name)
+        bench = open_bench(kit, corner, name, view)
         src = (netlists or {}).get(name, bench.cell)
         key = model_key(bench, src.text)
         path = model_path(build, name if src is bench.cell else f"{name}@{hashlib.sha256(src.text.encode()).hexdigest()[:8]}",
-                          corner.name)
+                          corner.name, view)
         paths.append(path)
         if not force and path.is_file():
             try:
@@ -126,7 +127,7 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
         for pin, edge, state in receiver_probes(bench, states):
             t, v = ramp(bench.vdd, RECEIVER_SLEW, edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                         h.slew_derate)
-            tag = f"{name}_{corner.name}_recv_{pin}_{edge}_{bench.state_label(state)}"
+            tag = f"{bench.cell.deck_name}_{corner.name}_recv_{pin}_{edge}_{bench.state_label(state)}"
             deck, t_edge = direct_deck(bench, parent, _PinProbe(pin, state), t, v, {}, tag, [], step=2e-12,
                                        tail=0.5e-9, extra=(f"i(v_{pin})",))
             rec_jobs.append((name, bench, pin, edge, state, deck, t_edge))

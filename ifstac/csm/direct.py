@@ -106,7 +106,8 @@ def direct_deck(bench: Bench, parent, arc, wave_t, wave_v, loads: dict, name: st
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +
                        [f"v(xdut.{n})" for n in record] + ["i(vdut)"] + list(extra))
     common = {k: v for k, v in bench.common().items() if k != "loads"}
-    subckt = ""
+    subckt = common.pop("subckt")
+    common.pop("view_subckt")
     if netlist is not None and netlist.text != bench.cell.text:
         from ..cells import exposed
         common["cell"] = f"{netlist.name}_ifstac_alt"

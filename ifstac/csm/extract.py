@@ -98,7 +98,7 @@ class ArcBuilder:
         self.cell = netlist_cell or bench.cell      # the netlist the tables come from
         self.vdd = bench.vdd
         self.decks: list[str] = []
-        self.tag = f"{bench.cell.name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
+        self.tag = f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
 
     def axis_range(self) -> tuple[float, float]:
         m = round(MARGIN * DIV2) / DIV2
@@ -168,7 +168,7 @@ class ArcBuilder:
             raise FitError(f"{self.tag}: stage of {node} has {len(inputs)} inputs")
         text = render("stage_dc.sp", title=f"{self.tag}: I({node}) over {', '.join(swept)}", subckt=sub,
                       pins=pins, xname=xname, forced="\n".join(forced), nodeset=nodeset, sweep=sweep,
-                      **{k: v for k, v in self.b.common().items() if k not in ("loads",)} | {"dut_ports": dut})
+                      **{k: v for k, v in self.b.common().items() if k not in ("loads", "subckt", "view_subckt")} | {"dut_ports": dut})
         return Deck(f"{self.tag}_I_{node}", text)
 
     def read_table(self, res, node: str, inputs: list[str]) -> Table:

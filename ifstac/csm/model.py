@@ -128,5 +128,6 @@ def load(path: Path) -> CellModel:
                      [Receiver(**r) for r in d["receivers"]], [_arc_from(d["cell"], corner, a) for a in d["arcs"]])
 
 
-def model_path(build: Path, cell: str, corner: str) -> Path:
-    return Path(build) / "models" / f"{cell}_{corner}.csm.json"
+def model_path(build: Path, cell: str, corner: str, view=None) -> Path:
+    """BUILD/models/<cell>_<corner>.csm.json; <cell>_<corner>_ext.csm.json in the extracted view."""
+    return Path(build) / "models" / f"{cell}_{corner}{view.model_suffix if view else ''}.csm.json"

@@ -4,7 +4,7 @@
 * state of a transient run); .op then finds the static point, and the
 * cell's own supply current is its leakage.
 .lib '@{corner_lib}' @{section}
-.include '@{cell_spice}'
+.include '@{cell_spice}'@{view_subckt}
 .options num_threads=1 @{options}
 .temp @{temp}
 

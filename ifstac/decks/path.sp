@@ -4,7 +4,7 @@
 * path's nets (as loads).  Reset, then the launch flop's D at 1 for the first
 * clock edge (its output rises) and at 0 for the second (it falls).
 .lib '@{corner_lib}' @{section}
-.include '@{cell_spice}'
+.include '@{cell_spice}'@{view_subckt}
 .options num_threads=1
 .temp @{temp}
 

@@ -6,7 +6,7 @@
 * Run by hand: copy the kit's libs.tech/ngspice/.spiceinit here, set
 * PDK_ROOT and PDK=ihp-sg13g2, then `ngspice -b deck.sp`.
 .lib '@{corner_lib}' @{section}
-.include '@{cell_spice}'
+.include '@{cell_spice}'@{view_subckt}
 .options num_threads=1 @{options}
 .temp @{temp}
 
