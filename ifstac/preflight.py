@@ -1,6 +1,6 @@
 """What a test run needs on the machine, checked before any test: `python3 -m ifstac.preflight`.
 
-Prints one line and exits 1 when the kit (under $PDK_ROOT), ngspice, OpenSTA
+Prints one line and exits 1 when the kit (under $PDK_ROOT), ngspice, Magic, netgen, OpenSTA
 (`sta`), Yosys or Icarus Verilog is missing, so that CI fails at once with a
 reason instead of passing with no test run.
 """
@@ -11,7 +11,7 @@ import sys
 
 from .errors import KitError
 
-TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp")
+TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp", "magic", "netgen")
 
 
 def preflight() -> None:

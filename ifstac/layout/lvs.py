@@ -66,6 +66,12 @@ def _script(kit, cell: str, nets: list[str]) -> str:
             f"else {{puts stdout \"IFSTAC-MATCH $n $m\"}}\n}}\n")
 
 
+def _inst(name: str) -> str:
+    """netgen's 'sg13_lv_nmos:5' (instance X5 of that subckt) as 'X5 (sg13_lv_nmos)'."""
+    model, _, inst = str(name).rpartition(":")
+    return f"X{inst} ({model})" if model else str(name)
+
+
 def differences(top: dict, final: str) -> list[str]:
     """What netgen found different, as short phrases (empty when the cell matches)."""
     out = []
@@ -85,7 +91,7 @@ def differences(top: dict, final: str) -> list[str]:
                    f"schematic {{{', '.join(str(e[0]) for e in group[1])}}}")
     for pair in top.get("properties", [])[:3]:
         (i1, p1), (i2, p2) = pair[0], pair[1]
-        out.append(f"property of {i1} " + ", ".join(f"{k}={v}" for k, v in p1) + f" vs {i2} "
+        out.append(f"layout {_inst(i1)} " + ", ".join(f"{k}={v}" for k, v in p1) + f" vs schematic {_inst(i2)} "
                    + ", ".join(f"{k}={v}" for k, v in p2))
     pins = top.get("pins", [[], []])
     if any("no matching pin" in str(p) for side in pins for p in side):
