@@ -15,7 +15,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..errors import LayoutError
+from ..errors import InputError, LayoutError
 from ..units import parse_spice
 
 
@@ -99,7 +99,10 @@ def read_extracted(text: str, cell: str, source: str) -> Extracted:
         elif tok[0][0] in "Xx" and len(tok) >= 6:
             elements.append(Element(tok[0], tuple(tok[1:5]), tuple(tok[5:])))
         elif tok[0][0] in "Cc" and len(tok) == 4:
-            parse_spice(tok[3], f"{cell}: {source}:{n}: capacitor value")
+            try:
+                parse_spice(tok[3])
+            except InputError:
+                raise LayoutError(f"{cell}: {source}:{n}: capacitor value {tok[3]!r}") from None
             elements.append(Element(tok[0], tuple(tok[1:3]), (tok[3],)))
         else:
             raise LayoutError(f"{cell}: {source}:{n}: element {tok[0]!r} is neither a MOS instance nor a capacitor")

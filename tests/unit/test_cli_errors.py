@@ -32,6 +32,9 @@ def run(args, env=None):
     (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q", "--slew", "80p", "--load", "x:1"], None, "--load"),
     (["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q"], None, "required"),
     (["validate", "--fault", "nosuch"], None, "--fault"),
+    (["build", "--cells", "sg13g2_dfrbp_1", "--view", "layout"], None, "invalid choice"),
+    (["validate", "--fault", "miller-x1000", "--view", "extracted"], None, "schematic view only"),
+    (["build", "--cells", "sg13g2_nosuch", "--view", "extracted"], None, "unknown cell"),
     (["path", PIPE4, "--spef", "w.spef"], None, "--spef"),
     (["path", PIPE4, "--wire", "pi:1f,0,2f"], None, "--load"),
 ])
