@@ -42,7 +42,12 @@ class ArcPair:
 
 def arc_decks(kit, corner, cell: str, view, slew: float = SLEW, load: float = LOAD):
     """(arc, deck, t_edge) for every arc of `cell` in `view` (None: schematic)."""
-    bench = open_bench(kit, corner, cell, view)
+    return bench_decks(open_bench(kit, corner, cell, view), slew, load)
+
+
+def bench_decks(bench, slew: float = SLEW, load: float = LOAD):
+    """(bench, [(arc, deck, t_edge)]) for every arc of the bench's cell."""
+    corner = bench.corner
     states, parent = bench.explore()
     h = corner.header
     out = []
