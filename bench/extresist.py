@@ -97,6 +97,20 @@ def netlist(kit, cell: str, folder: Path, rx: bool, short: bool = False) -> Cell
     return Cell(cell, sch.ports, c.mos, c.text, subckt=name, view="extracted"), nres
 
 
+def compare(kit, corner, cell: str, runner, build: Path) -> dict:
+    """{'C'|'RC'|'RC0': (resistors, capacitors, {arc: (delay, slew, energy)})} by direct ngspice."""
+    folder = Path(build) / "extresist" / cell
+    logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, cell)
+    rows = {}
+    for key, rx, short in (("C", False, False), ("RC", True, False), ("RC0", True, True)):
+        c, nres = netlist(kit, cell, folder, rx, short)
+        b, decks = bench_decks(Bench(kit, corner, c, logic))
+        res = runner.run_all([d for _, d, _ in decks], desc=f"{cell} {key}")
+        caps = sum(1 for l in c.text.splitlines() if l[:1] in "Cc")
+        rows[key] = (nres, caps, {a.name: measure(b, a, r, te) for (a, _, te), r in zip(decks, res)})
+    return rows
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cells", default="sg13g2_dfrbp_1,sg13g2_inv_1")
@@ -108,15 +122,7 @@ def main() -> int:
     corner = kit.corner(args.corner)
     runner = Runner(kit, Path(args.build), jobs=args.jobs)
     for cell in args.cells.split(","):
-        folder = Path(args.build) / "extresist" / cell
-        logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, cell)
-        rows = {}
-        for key, rx, short in (("C", False, False), ("RC", True, False), ("RC0", True, True)):
-            c, nres = netlist(kit, cell, folder, rx, short)
-            b, decks = bench_decks(Bench(kit, corner, c, logic))
-            res = runner.run_all([d for _, d, _ in decks], desc=f"{cell} {key}")
-            caps = sum(1 for l in c.text.splitlines() if l[:1] in "Cc")
-            rows[key] = (nres, caps, {a.name: measure(b, a, r, te) for (a, _, te), r in zip(decks, res)})
+        rows = compare(kit, corner, cell, runner, Path(args.build))
         print(f"{cell}: C netlist {rows['C'][1]} capacitors; extresist netlist {rows['RC'][0]} resistors and "
               f"{rows['RC'][1]} capacitors (RC0: the same with every R at 1 mohm)")
         for arc, (d0, s0, _) in rows["C"][2].items():

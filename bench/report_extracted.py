@@ -19,6 +19,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ifstac.cells import all_cell_names, load_cell  # noqa: E402
 from ifstac.csm.build import build_cells  # noqa: E402
@@ -33,6 +34,28 @@ from ifstac.layout.extracted import extract_cell  # noqa: E402
 from ifstac.sim import Runner  # noqa: E402
 from ifstac.views import View  # noqa: E402
 from ifstac.worst import run_worst  # noqa: E402
+
+
+def extresist_section(kit, corner, runner, build) -> list[str]:
+    """Magic's extresist on two cells (bench/extresist.py), as a table."""
+    from extresist import compare
+    out = ["", "## Wiring resistance: `extresist` (not used)", "",
+           "`python3 bench/extresist.py`: Magic's `extresist` (`ext2sim labels on; ext2sim; extresist tolerance 10; "
+           "extresist all; ext2spice extresist on`) splits each net into a resistor network. The resistance "
+           "alone is measured against the same netlist with every R at 1 mohm (RC0). `extresist`'s netlist also "
+           "replaces the coupling capacitors between nets by capacitors to VSS, which changes the delays more "
+           "than the resistance does (RC against the C-only extraction C), so the extracted view keeps the "
+           "C-only netlist and its coupling.", "",
+           "| cell | arc | C | RC0 | RC | R alone | RC vs C |", "|---|---|---|---|---|---|---|"]
+    for cell in ("sg13g2_dfrbp_1", "sg13g2_inv_1"):
+        rows = compare(kit, corner, cell, runner, build)
+        for arc, (d0, _, _) in rows["C"][2].items():
+            d1, d2 = rows["RC"][2][arc][0], rows["RC0"][2][arc][0]
+            out.append(f"| {cell} | {arc} | {d0 * 1e12:.1f} ps | {d2 * 1e12:.1f} ps | {d1 * 1e12:.1f} ps | "
+                       f"{(d1 / d2 - 1) * 100:+.2f}% | {(d1 / d0 - 1) * 100:+.2f}% |")
+        out.append(f"| {cell} | ({rows['RC'][0]} resistors; C netlist {rows['C'][1]} capacitors, RC netlist "
+                   f"{rows['RC'][1]}) | | | | | |")
+    return out
 
 
 def f3(x: float) -> str:
@@ -88,8 +111,9 @@ def main() -> int:
          "drawn source/drain areas and perimeters (ad/as/pd/ps) in place of the schematic's estimates; "
          "multi-finger devices come out as one device per finger (netgen merges them for LVS).", ""]
     L += ["## Per cell (Tables 21-23 of the first seed)", "",
-          f"Delay and energy: geometric mean of the factors over the cell's arcs (each arc below), direct ngspice, "
-          f"{SLEW * 1e12:g} ps input ramp, {LOAD * 1e15:g} fF load. Leakage: the worst stable state of each view "
+          f"Delay and slew: geometric mean of the factors over the cell's arcs (each arc below); energy: the "
+          f"energy of all the cell's arcs together, extracted over schematic; direct ngspice, {SLEW * 1e12:g} ps "
+          f"input ramp on the pin, {LOAD * 1e15:g} fF on the output. Leakage: the worst stable state of each view "
           "(`worst`'s .op per state). Wiring C: the sum of the extracted coupling capacitors.", "",
           "| cell | devices sch/ext | wiring C | worst leakage sch | ext | factor | delay factor (arcs) | "
           "slew factor | energy factor |", "|---|---|---|---|---|---|---|---|---|"]
@@ -102,13 +126,23 @@ def main() -> int:
                  f"{ls * 1e12:.1f} pW | {le * 1e12:.1f} pW | {f3(factor(le, ls))} | "
                  f"{f3(geomean(factor(p.ext[0], p.sch[0]) for p in ps))} ({len(ps)}) | "
                  f"{f3(geomean(factor(p.ext[1], p.sch[1]) for p in ps))} | "
-                 f"{f3(geomean(factor(p.ext[2], p.sch[2]) for p in ps))} |")
+                 f"{f3(factor(sum(p.ext[2] for p in ps), sum(p.sch[2] for p in ps)))} |")
     allf = [factor(p.ext[0], p.sch[0]) for c in sim_cells for p in pairs[c]]
-    alle = [factor(p.ext[2], p.sch[2]) for c in sim_cells for p in pairs[c]]
+    alle = [factor(p.ext[2], p.sch[2]) for c in sim_cells for p in pairs[c] if p.sch[2] > 0]
+    alls = [factor(p.ext[1], p.sch[1]) for c in sim_cells for p in pairs[c]]
+    neg = [f"{c} {p.arc}" for c in sim_cells for p in pairs[c] if p.sch[2] <= 0]
     if allf:
         L += ["", f"Over all {len(allf)} arcs: delay factor {min(allf):.3f}..{max(allf):.3f} (geometric mean "
-              f"{geomean(allf):.3f}); energy factor {min(alle):.3f}..{max(alle):.3f} (geometric mean "
-              f"{geomean(alle):.3f})."]
+              f"{geomean(allf):.3f}); slew factor {min(alls):.3f}..{max(alls):.3f} (geometric mean "
+              f"{geomean(alls):.3f}); energy factor, over the {len(alle)} arcs that draw energy from the supply, "
+              f"{min(alle):.3f}..{max(alle):.3f} (geometric mean {geomean(alle):.3f}). Worst-state leakage does not "
+              "move: the devices are the same, and ad/as/pd/ps barely change the junction leakage. (The seed's "
+              "Table 21 saw static power fall after layout; not here.)"]
+    if neg:
+        L += ["", f"Negative energies ({', '.join(neg)}): on a falling output of a single inverting stage the "
+              "supply delivers no charge to the load, and charge coupled in by the input's edge (through the "
+              "PMOS gate to its source and well, most likely) flows back into VDD. Their factors are ratios of two small negative "
+              "numbers and say little; the per-cell energy factor above sums each cell's arcs."]
     L += ["", "## Per arc", "", "| cell | arc | type | delay sch | ext | factor | slew sch | ext | factor | "
           "energy sch | ext | factor |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in sim_cells:
@@ -125,6 +159,7 @@ def main() -> int:
         for pin in sorted({r.pin for r in ms[c].receivers}):
             a, b = ms[c].pin_cap(pin), me[c].pin_cap(pin)
             L.append(f"| {c} | {pin} | {a * 1e15:.3f} fF | {b * 1e15:.3f} fF | {f3(factor(b, a))} |")
+    L += extresist_section(kit, corner, runner, build)
     L += ["", "## Magic and LVS over the whole kit", "",
           f"{len(lvs_rows)} of {len(lvs_rows) + len(bad)} cells of `sg13g2_stdcell.spice` extract and match their "
           f"schematic (netgen: \"Circuits match uniquely\", no property error, every net paired); "

@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -52,11 +53,11 @@ def renamed_text(kit, name: str, folder: Path, raw: str, alter=None) -> tuple[st
     if sorted(ext.ports) != sorted(sch.ports):
         raise LayoutError(f"{name}: layout ports {' '.join(ext.ports)} are not the schematic's "
                           f"{' '.join(sch.ports)}")
-    models = {m.model for m in sch.mos}
+    models = {m.group(1) for m in re.finditer(r"^X\S+(?:\s+[^\s=]+)+?\s+([^\s=]+)\s+\S+=", sch.text, re.M | re.I)}
     other = sorted({e.rest[0] for e in ext.devices if e.rest[0] not in models})
     if other:
         raise LayoutError(f"{name}: extracted devices {', '.join(other)} are not among the schematic's "
-                          f"{', '.join(sorted(models))}")
+                          f"{', '.join(sorted(models)) or '(none)'}")
     match = lvs.compare(kit, ext, folder)
     text = ext.subckt(name + SUFFIX, list(sch.ports), match)
     info = {"cell": name, "devices": len(ext.devices), "caps": len(ext.caps), "cap_total": ext.total_cap(),

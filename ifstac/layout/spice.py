@@ -8,8 +8,10 @@ Magic writes, for one flat cell (``ext2spice lvs``)::
     .ends
 
 ports in the order of the layout's labels, internal nets named after a layout point
-(``a_741_93#``).  Only MOS subcircuit instances (X, four nets) and two-terminal
-capacitors (C) are expected; anything else is an error naming the cell and line.
+(``a_741_93#``), and a `$` comment where a net floats (``C2 a_32_246# VSS 0.11886f $
+**FLOATING`` in the fill cells).  Only subcircuit instances (X: nets, then the model, then
+``key=value`` parameters; MOS devices have four nets, the antenna diodes two) and
+two-terminal capacitors (C) are expected; anything else is an error naming the cell and line.
 """
 from __future__ import annotations
 
@@ -66,7 +68,7 @@ class Extracted:
 def _logical_lines(text: str) -> list[tuple[int, str]]:
     out: list[tuple[int, str]] = []
     for n, raw in enumerate(text.splitlines(), 1):
-        s = raw.strip()
+        s = raw.split(" $", 1)[0].strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+"):
@@ -96,8 +98,11 @@ def read_extracted(text: str, cell: str, source: str) -> Extracted:
             continue
         elif not inside:
             raise LayoutError(f"{cell}: {source}:{n}: {s[:60]!r} outside the subckt")
-        elif tok[0][0] in "Xx" and len(tok) >= 6:
-            elements.append(Element(tok[0], tuple(tok[1:5]), tuple(tok[5:])))
+        elif tok[0][0] in "Xx":
+            k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+            if k < 4:
+                raise LayoutError(f"{cell}: {source}:{n}: instance {tok[0]!r} without nets and a model")
+            elements.append(Element(tok[0], tuple(tok[1:k - 1]), tuple(tok[k - 1:])))
         elif tok[0][0] in "Cc" and len(tok) == 4:
             try:
                 parse_spice(tok[3])

@@ -42,6 +42,15 @@ def test_read_rejects(bad, needle):
     assert "sg13g2_inv_1" in str(e.value)
 
 
+def test_floating_comment_and_two_terminal_instances():
+    t = MAGIC.replace("C1 a_1# A 0.5f", "C1 a_1# A 0.5f $ **FLOATING").replace(
+        "C0 Y VDD 0.17546f", "X2 VSS A dantenna l=0.78u w=0.78u\nC0 Y VDD 0.17546f")
+    e = read_extracted(t, "sg13g2_inv_1", "inv.spice")
+    d = [x for x in e.devices if x.name == "X2"][0]
+    assert d.nets == ("VSS", "A") and d.rest[0] == "dantenna"
+    assert e.caps[1].rest == ("0.5f",)
+
+
 def test_netgen_verdicts():
     ok = {"devices": [[["sg13_lv_nmos", 1]], [["sg13_lv_nmos", 1]]], "nets": [3, 3], "badnets": [],
           "badelements": [], "pins": [["A", "Y"], ["A", "Y"]]}

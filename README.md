@@ -26,6 +26,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare] [--report MD]` | done (issue 5) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires) |
+| `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
 
 ### `ifstac worst`
 
@@ -326,6 +327,51 @@ Output: a table per path edge (CSM, SPICE, STA, errors against SPICE, slack) or
 `--json` (startpoint, endpoint, through, edges, csm, spice, sta, setup,
 slack_csm, in seconds). Report: `reports/path_typ.md`.
 
+### `--view extracted`: netlists from the layout
+
+Every command takes `--view schematic|extracted` (default `schematic`, the kit's
+`sg13g2_stdcell.spice`). With `extracted`, each cell's netlist comes from the kit's
+layout, at run time, into the build folder (`ifstac/layout/`):
+
+- **Magic** (`layout/magic.py`): `magic -dnull -noconsole -rcfile
+  $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` on a script that reads
+  `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`, loads the cell and runs `extract all;
+  ext2spice lvs; ext2spice cthresh 0; ext2spice`: the same `sg13_lv_nmos`/`sg13_lv_pmos`
+  subcircuits the schematic instantiates, with the drawn ad/as/pd/ps, one device per finger,
+  and every coupling capacitor of the cell's wiring (17 fF on sg13g2_dfrbp_1). A cell the
+  GDS does not hold, or a run that writes no netlist, is an error naming the cell.
+- **LVS** (`layout/lvs.py`): netgen, called directly (the flow's `make lvs` is not used),
+  `lvs {extracted cell} {sg13g2_stdcell.spice cell} libs.tech/netgen/ihp-sg13g2_setup.tcl`
+  on the extracted devices (the coupling capacitors are wiring, and the kit's setup has no
+  rule for them). Anything but "Circuits match uniquely/correctly" with no property error
+  stops the command with one line naming the cell and what differs, e.g.
+  `sg13g2_dfrbp_1: LVS mismatch, extracted vs schematic: layout X5 (sg13_lv_nmos) w=8.4e-7
+  vs schematic XN2 (sg13_lv_nmos) w=7.4e-7`, before any ngspice run.
+- **Names** (`layout/extracted.py`): in the same netgen session, `matching node <net>`
+  gives the schematic net LVS paired with each layout net; the subckt is rewritten with
+  the kit subckt's port order and the schematic's net names (`a_741_93#` -> `clkneg`), so
+  chains, tables and reports read as in the schematic view
+  (`CLK -> clkneg -> clkpos -> net5 -> net1 -> Q`). It is named `<cell>_ext` and written
+  into every deck beside the kit's library, whose `sg13g2_inv_1` still drives and loads
+  the bench.
+- **Cache**: `BUILD/extracted/<cell>-<key>/` holds the Magic script and log, its netlist,
+  the LVS copy, netgen's report and `<cell>_ext.spice`; the key covers the GDS, Magic's
+  tech files (`*.tech`, `*.tcl`, the magicrc) and version, netgen's setup and version, the
+  schematic netlist and the code's version. All ten emit cells take about 10 s.
+- **Apart**: models are `BUILD/models/<cell>_<corner>_ext.csm.json`, the Liberty
+  `ifstac_<corner>_extracted.lib` (library `ifstac_<corner>_extracted`, the comment names
+  the netlists), deck names carry `_ext`, and the decks differ, so cached runs never mix.
+  `path --view extracted` puts the extracted subckts of every cell on the path into its
+  decks and reads `ifstac_<corner>_extracted.lib` by default.
+
+What the extraction leaves out: wiring resistance (every net one node), capacitance to
+neighbouring cells and to routing above the cell, and any well/substrate network beyond
+the bulk pins. `bench/extresist.py` tries Magic's `extresist` on sg13g2_dfrbp_1 and
+sg13g2_inv_1: the resistance alone (against the same netlist with every R at 1 mohm) adds
+0.2-0.9% to the delays; but `extresist`'s netlist also turns the coupling capacitors into
+capacitors to VSS, which moves the delays by -3.8..+1.9% against the C-only extraction, so
+it is not used (see `reports/extracted_typ.md`).
+
 ### Corners
 
 `--corner` takes `typ`, `slow`, `fast` (the 1.20/1.08/1.32 V files) and
@@ -399,6 +445,10 @@ ifstac/
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
   spef.py        SPEF writer (and a reader of what it writes) for path wires
+  views.py       --view: schematic or extracted; model and Liberty names by view
+  layout/        magic.py (extraction), lvs.py (netgen and its net matching), spice.py (Magic's
+                 netlist read and renamed), extracted.py (the extracted Cell, cached),
+                 degradation.py (schematic vs extracted per arc)
   cli.py         the command line
 bench/           benchmarks and report scripts
 reports/         short committed reports (and figures/)
