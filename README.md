@@ -474,6 +474,23 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   empty cache (the 960 table bisections, ~13 ngspice runs each, most of it).
 - `reports/path_typ.md`: `ifstac path` on pipe4.v and reconv.v under ramps,
   two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
+- `reports/extracted_typ.md` (`python3 bench/report_extracted.py --jobs 2`, 84 min
+  from an empty cache on 2 cores of a shared machine): schematic against extracted
+  netlists for the ten emit cells, after the first seed's Tables 21-23. Per arc (44):
+  delay, slew and switching energy by direct ngspice (100 ps ramp, 5 fF), each with its
+  factor; per cell the worst-state leakage; per pin the capacitance. Delay factor
+  1.017..1.243 (geometric mean 1.138), slew 1.128, energy 1.220, leakage 1.000, pin
+  capacitance 1.10..1.77. Magic and LVS over all 84 kit cells: 80 match; the four fill
+  cells have no devices for netgen to check. `extresist` measured on two cells.
+- `reports/validation_extracted_typ.md`: `validate --view extracted`, ten cells, 704
+  cases (--per-family 2): delay within 3.74% everywhere; slew above 5% on seven Q_N arcs
+  at 1 fF (6.4-9.2%; see UNMET.md).
+- `reports/emit_extracted_typ.md`: `emit --lib --view extracted --compare --grid small`:
+  OpenSTA reads it with no warning; report_dcalc against the shipped typ file median
+  +7.9% (median absolute 8.0%; the schematic library is 3.7% fast of it).
+- `reports/path_extracted_typ.md` (`python3 bench/report_path_extracted.py`): paths on
+  extracted netlists, CSM within 1.5% of ngspice on the same netlists on all 42 edges;
+  OpenSTA within 6.5% except under the plateau clock (-22.7%, as in the schematic view).
 
 ## Benchmarks
 

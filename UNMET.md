@@ -6,8 +6,8 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
-| 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median | at most 10% | not built (schematic only: 3.7% median but 25% bar on plain netlists) | `ifstac emit --lib --view extracted --compare` |
-| 14 | CSM of extracted netlists vs direct ngspice of them | at most 5% worst | not built | `ifstac validate --view extracted` |
+| 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median (aim) | aim 5% (bar 10%: met, 8.0%) | median absolute error 8.0% (signed +7.9%, extracted now slower than shipped), 396 delays over 44 arc edges; OpenSTA 0 warnings (`reports/emit_extracted_typ.md`, --grid small) | `ifstac emit --lib --view extracted --compare --grid small` |
+| 14 | CSM of extracted netlists vs direct ngspice of them | at most 5% worst | delay: every case within 3.74%; slew: 7 Q_N arcs of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 at 6.4-9.2% on 1 fF loads (any input waveform; schematic models 1-2% on the same cases); 704 cases, --per-family 2 (`reports/validation_extracted_typ.md`). Cause, in part: Q_N couples (0.31 fF in dfrbp_1) to net1 and net2, which switch with it but are not in Q_N's CSM; moved to VSS in SPICE they slow Q_N's slew by 0.9 of the 3 ps; output fit residual 12% (schematic 2.3%) | `ifstac validate --view extracted --cells ... --per-family 2` |
 | 11 | setup/hold/recovery/removal through the CSM vs transistor bisection, every point | within max(5%, 2 ps) | not built (checks by transistor bisection only) | `ifstac emit --lib --checks csm` + `reports/checks_typ.md` |
 | 13 | CSM vs direct ngspice at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | at most 5% worst | slow: 48 cases of one cell within 2.3%; others not run | `ifstac validate --corner C` |
 | 13 | emitted vs shipped report_dcalc at each shipped corner other than typ | median at most 25% | not run | `ifstac emit --lib --compare --corner C` |
