@@ -364,6 +364,14 @@ layout, at run time, into the build folder (`ifstac/layout/`):
   `path --view extracted` puts the extracted subckts of every cell on the path into its
   decks and reads `ifstac_<corner>_extracted.lib` by default.
 
+Test: `tests/sim/test_extracted.py` (sg13g2_dfrbp_1 and sg13g2_inv_1: extraction, LVS and
+the schematic's names, two planted layout faults, a W changed and a gate moved, each
+stopping `build` with one line naming the cell before any ngspice run, the models of both
+views, and the extracted Liberty against the shipped file: OpenSTA with no warning,
+report_dcalc median within 10%); 11 min 13 s alone on 2 shared cores from an empty build
+folder, 8 min 12 s of it building both views' models (the schematic half is shared with
+test_build and test_emit in a full run).
+
 What the extraction leaves out: wiring resistance (every net one node), capacitance to
 neighbouring cells and to routing above the cell, and any well/substrate network beyond
 the bulk pins. `bench/extresist.py` tries Magic's `extresist` on sg13g2_dfrbp_1 and
