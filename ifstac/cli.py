@@ -24,6 +24,10 @@ def _common(p):
     p.add_argument("--timeout", type=float, default=300.0, help="seconds allowed per ngspice run (default 300)")
     p.add_argument("--executor", choices=("local", "dask"), default="local",
                    help="where ngspice runs: a local process pool (default) or dask.distributed workers")
+    p.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                   help="cell netlists: the kit's schematic netlist (default) or Magic's extraction of the kit's "
+                        "GDS, LVS-checked by netgen (models and Liberty named apart: *_ext.csm.json, "
+                        "ifstac_<corner>_extracted.lib)")
     p.add_argument("--scheduler", metavar="ADDRESS", help="with --executor dask: the scheduler, e.g. "
                                                           "tcp://10.0.0.5:8786 (default: a LocalCluster of --jobs workers)")
 
@@ -153,6 +157,7 @@ def cmd_worst(args) -> int:
     from .kit import Kit
     from .sim import Runner
     from .worst import run_worst
+    from .views import view_from_args
     from .worst_report import worst_csv, worst_text
     load = parse_spice(args.load, "--load")
     if not 0 <= load < 1e-9:
@@ -160,7 +165,7 @@ def cmd_worst(args) -> int:
     kit = Kit()
     corner = kit.corner(args.corner)
     runner = Runner.from_args(kit, args)
-    rep = run_worst(kit, corner, args.cell, runner, cload=load)
+    rep = run_worst(kit, corner, args.cell, runner, cload=load, view=view_from_args(args))
     if args.csv:
         _write_atomic(Path(args.csv), worst_csv(rep))
     if args.json:
@@ -175,14 +180,16 @@ def cmd_build(args) -> int:
     from .csm.model import load
     from .kit import Kit
     from .sim import Runner
+    from .views import view_from_args
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
     cells = _cell_list(args.cells, [])
     from .cells import load_cell
     for c in cells:
-        load_cell(kit, c)           # unknown cells fail before anything runs
+        load_cell(kit, c, view)     # unknown cells (and extraction + LVS) fail before anything runs
     runner = Runner.from_args(kit, args)
-    paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force)
+    paths = build_cells(kit, corner, cells, runner, Path(args.build), force=args.force, view=view)
     for p in paths:
         m = load(p)
         print(f"{m.cell} at {corner.name}: {p}")
@@ -202,9 +209,10 @@ def cmd_build(args) -> int:
 def cmd_show(args) -> int:
     from .csm.model import load, model_path
     from .kit import Kit
+    from .views import view_from_args
     kit = Kit()
     corner = kit.corner(args.corner)
-    path = model_path(Path(args.build), args.cell, corner.name)
+    path = model_path(Path(args.build), args.cell, corner.name, view_from_args(args))
     m = load(path)
     print(f"{m.cell} at {m.corner['name']} ({m.corner['section']}, {m.corner['voltage']:g} V, "
           f"{m.corner['temperature']:g} C); {path}")
@@ -245,14 +253,16 @@ def cmd_calc(args) -> int:
     parts = args.arc.split(":")
     if len(parts) != 2:
         raise InputError(f"--arc {args.arc!r}: expected PIN:OUTPUT, e.g. CLK:Q")
+    from .views import view_from_args
+    view = view_from_args(args)
     kit = Kit()
     corner_name = kit.corner_name(args.corner)      # the corner's header is read only to build
-    path = model_path(Path(args.build), args.cell, corner_name)
+    path = model_path(Path(args.build), args.cell, corner_name, view)
     if not path.is_file():
         from .csm.build import build_cells
         from .sim import Runner
         build_cells(kit, kit.corner(args.corner), [args.cell],
-                    Runner.from_args(kit, args), Path(args.build))
+                    Runner.from_args(kit, args), Path(args.build), view=view)
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
     if not edges:

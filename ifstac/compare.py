@@ -30,6 +30,7 @@ from .errors import MeasureError
 
 BAR = 0.05
 SHIPPED_BAR = 0.25
+SHIPPED_BAR_EXTRACTED = 0.10   # extracted netlists carry the wiring the kit's tables include
 SHIPPED_SLEWS = (0.05, 0.3, 1.0)       # ns (the library's unit), both edges alike
 SHIPPED_LOADS = (0.002, 0.02, 0.1)     # pF
 STEP = 2e-12                           # direct runs' print step, as in validate
@@ -136,7 +137,7 @@ def _ramp_for(bench, slew: float, rise: bool):
     return ramp(bench.vdd, slew, rise, thr[f"slew_lower_{k}"], thr[f"slew_upper_{k}"], thr["slew_derate"])
 
 
-def spice_reference(kit, corner, cells, runner, pairs, loads) -> dict:
+def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict:
     """{(cell, pin, output, edge): (Arc, {(pin_slew s, load F): ArcTiming})}: the direct ngspice
     run of every CSM arc of the cells (kit netlist) at the transitions its pin edge takes and
     every load.  A run with no output edge is an error naming its deck."""
@@ -150,7 +151,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads) -> dict:
     thr = corner.header.thresholds()
     decks, meta = [], []
     for c in cells:
-        bench = open_bench(kit, corner, c)
+        bench = open_bench(kit, corner, c, view)
         states, parent = bench.explore()
         for arc in find_arcs(bench, states):
             rise = arc.pin_edge == "rise"
@@ -158,7 +159,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads) -> dict:
                 t, v = _ramp_for(bench, s, rise)
                 for ld in loads:
                     load = Load(ld * cu)
-                    tag = (f"libcmp_{c}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_s{spice(s)}_"
+                    tag = (f"libcmp_{bench.cell.deck_name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_s{spice(s)}_"
                            f"{load.label()}")
                     deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: load}, tag, [], step=STEP)
                     decks.append(deck)
@@ -176,13 +177,13 @@ def spice_reference(kit, corner, cells, runner, pairs, loads) -> dict:
     return out
 
 
-def compare_spice(kit, corner, lib: Path, cells: list[str], runner) -> list[ArcResult]:
+def compare_spice(kit, corner, lib: Path, cells: list[str], runner, view=None) -> list[ArcResult]:
     """Every CSM arc of `cells`: OpenSTA report_dcalc on `lib` against direct ngspice of the
-    kit netlist, at check_points(corner)."""
+    netlists of `view` (the kit's schematic by default), at check_points(corner)."""
     from .sta.compare import run_dcalc
     pairs, loads = check_points(corner)
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
-    ref = spice_reference(kit, corner, cells, runner, pairs, loads)
+    ref = spice_reference(kit, corner, cells, runner, pairs, loads, view)
     arcs3 = sorted({k[:3] for k in ref})
     sta, _ = run_dcalc(lib, cell_pins(kit, cells), arcs3, pairs, loads)
     out = []
@@ -219,6 +220,7 @@ class ShippedResult:
     errs: dict              # "cell PIN->OUT edge" -> ([delay errors %], [slew errors %])
     missing: list           # (cell, from, from_edge, to, to_edge) timed in ours, absent in the shipped file
     warnings: list
+    bar: float = SHIPPED_BAR
 
     @property
     def delays(self) -> np.ndarray:
@@ -231,12 +233,12 @@ class ShippedResult:
 
     @property
     def ok(self) -> bool:
-        return self.median <= 100 * SHIPPED_BAR
+        return self.median <= 100 * self.bar
 
     def lines(self) -> list[str]:
         a = self.delays
         out = [f"report_dcalc, emitted vs shipped: {len(a)} delays over {len(self.errs)} arc edges; delay error "
-               f"median {np.median(a):+.1f}%, |median| {self.median:.1f}% (bar {SHIPPED_BAR:.0%}), spread (5-95%) "
+               f"median {np.median(a):+.1f}%, |median| {self.median:.1f}% (bar {self.bar:.0%}), spread (5-95%) "
                f"{np.percentile(a, 5):+.1f}..{np.percentile(a, 95):+.1f}%, worst {a[np.argmax(np.abs(a))]:+.1f}%"]
         for k, (d, s) in sorted(self.errs.items()):
             out.append(f"  {k:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
@@ -247,7 +249,7 @@ class ShippedResult:
         return out
 
 
-def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None) -> ShippedResult:
+def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None, bar: float = SHIPPED_BAR) -> ShippedResult:
     """report_dcalc with `lib` and with the kit's shipped file of the corner over every arc
     (cell, pin, output) of the cells (default: every CSM arc)."""
     from .sta.compare import run_dcalc
@@ -266,4 +268,4 @@ def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None) -> Shi
             e[0].append(100 * (d - ref_d) / ref_d)
             e[1].append(100 * (s - ref_s) / ref_s)
     missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
-    return ShippedResult(errs, missing, w)
+    return ShippedResult(errs, missing, w, bar)

@@ -12,7 +12,7 @@ EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sd
               "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 
 
-def characterise_cells(kit, corner, cells, models, runner, small=False):
+def characterise_cells(kit, corner, cells, models, runner, small=False, view=None):
     """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
     from .constraint import characterise
     from .csm.arcs import find_arcs
@@ -27,7 +27,7 @@ def characterise_cells(kit, corner, cells, models, runner, small=False):
     ploads = [x * cu for x in power_points(idx["delay"][1])]
     if small:
         cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
-    benches = {c: open_bench(kit, corner, c) for c in cells}
+    benches = {c: open_bench(kit, corner, c, view) for c in cells}
     checks = characterise([benches[c] for c in cells], runner, cidx, midx)
     power = {}
     for m in models:
@@ -83,14 +83,16 @@ def cmd_emit(args) -> int:
     from .kit import Kit
     from .lib_faults import check_fault, l2x_netlists, plant
     from .sim import Runner
+    from .views import view_from_args
     from .worst import run_worst
+    view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
     cells = cell_list(args.cells, EMIT_CELLS)
-    for c in cells:
-        load_cell(kit, c)
     if not (args.lib or args.sdf or args.spice):
         raise InputError("emit: say what to write: --lib, --sdf and/or --spice")
+    for c in cells:
+        load_cell(kit, c, view)       # unknown cells, and in the extracted view Magic + LVS, before any ngspice
     if args.sdf and not args.netlist:
         raise InputError("emit --sdf: needs --netlist V (the structural Verilog the SDF annotates)")
     if args.netlist:
@@ -105,15 +107,15 @@ def cmd_emit(args) -> int:
         if not (args.lib or args.sdf):
             return 0
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists)]
-    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True) for c in cells}
-    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small")
-    text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
+    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True, view=view) for c in cells}
+    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view)
+    text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view)
     if args.fault and planted is None:
         from .compare import check_points
         pairs, loads = check_points(corner)
         text, planted = plant(args.fault, text, cells, sorted({x for p in pairs for x in p}), loads)
-    out = Path(args.out) / (f"ifstac_{corner.name}" + (f"_fault-{args.fault}" if args.fault else "") + ".lib")
+    out = Path(args.out) / (f"ifstac_{corner.name}{view.lib_suffix}" + (f"_fault-{args.fault}" if args.fault else "") + ".lib")
     write_library(out, text)
     print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
           f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
@@ -125,17 +127,17 @@ def cmd_emit(args) -> int:
         print(f"wrote {sdf}")
     if not args.compare:
         return 0
-    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models)
+    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view)
 
 
-def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models) -> int:
+def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view) -> int:
     """--compare: OpenSTA reads the file; every arc against direct ngspice; with a planted fault,
     whether it was caught; else the shipped file, Yosys and the timing checks too."""
-    from .compare import compare_shipped, compare_spice, spice_summary
+    from .compare import SHIPPED_BAR, SHIPPED_BAR_EXTRACTED, compare_shipped, compare_spice, spice_summary
     from .sta.compare import read_warnings
     warns = read_warnings(out)
     print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
-    results = compare_spice(kit, corner, out, cells, runner)
+    results = compare_spice(kit, corner, out, cells, runner, view)
     print(spice_summary(results))
     for r in results:
         print(r.line())
@@ -145,7 +147,8 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
         print("\n".join(verdict(planted, results)))
         return 0 if spice_ok and not warns else 1
     shipped = compare_shipped(kit, corner, out, cells, sorted({(m.cell, a.pin, a.output) for m in models
-                                                               for a in m.arcs}))
+                                                               for a in m.arcs}),
+                              bar=SHIPPED_BAR_EXTRACTED if view.extracted else SHIPPED_BAR)
     print("\n".join(shipped.lines()))
     from .synth.check import check as yosys_check
     maps = yosys_check(kit, out, Path(__file__).resolve().parent.parent / "tests" / "cases" / "counters.v") \
@@ -163,12 +166,12 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     print("\n".join(check_lines))
     if args.report:
         write_report(Path(args.report), corner, out, cells, models, warns, results, shipped, checks, power, maps,
-                     icg, check_lines, args.report)
+                     icg, check_lines, args.report, view)
     return 1 if warns or not spice_ok or not shipped.ok or any(r.mismatches for r in maps) else 0
 
 
 def write_report(rep, corner, out, cells, models, warns, results, shipped, checks, power, maps, icg, check_lines,
-                 cmd_report) -> None:
+                 cmd_report, view) -> None:
     import numpy as np
     from .compare import BAR, SHIPPED_LOADS, SHIPPED_SLEWS, check_points, spice_summary
     from .plots import plot_histograms
@@ -176,7 +179,7 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
     pairs, loads = check_points(corner)
     fig = plot_histograms(rep.parent / "figures" / f"{rep.stem}.png", errs,
                           f"emitted vs shipped Liberty at {corner.name} (OpenSTA report_dcalc), %", bar=25.0)
-    lines = [f"# `ifstac emit` at {corner.name}", "",
+    lines = [f"# `ifstac emit` at {corner.name}" + (", extracted view" if view.extracted else ""), "",
              f"`{out.name}`: {len(cells)} cells, {sum(len(m.arcs) for m in models)} CSM arcs; tables from "
              "this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header "
              f"(units, thresholds, derate, nom_*, operating_conditions, template indices) read from "
@@ -187,10 +190,13 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
              f"template's index; bar {BAR:.0%} on delay and on output slew at every point.",
              f"- `report_dcalc` on every arc at input slews {', '.join(map(str, SHIPPED_SLEWS))} ns and loads "
              f"{', '.join(map(str, SHIPPED_LOADS))} pF, emitted vs shipped: {len(allv)} delays; error median "
-             f"{np.median(allv):+.1f}% (|median| {shipped.median:.1f}%, bar 25%), 5-95% "
+             f"{np.median(allv):+.1f}% (|median| {shipped.median:.1f}%, bar {shipped.bar:.0%}), 5-95% "
              f"{np.percentile(allv, 5):+.1f}..{np.percentile(allv, 95):+.1f}%, worst "
-             f"{allv[np.argmax(np.abs(allv))]:+.1f}%. The kit netlists carry no wiring parasitics, so the "
-             "shipped tables are expected to be slower.", "",
+             f"{allv[np.argmax(np.abs(allv))]:+.1f}%. " + (
+                 "Netlists: Magic's extraction of the kit's GDS (devices with layout ad/as/pd/ps, coupling "
+                 "capacitors, no resistance), LVS-clean against the schematic." if view.extracted else
+                 "The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower."),
+             "",
              f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
              "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
              "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
@@ -222,6 +228,7 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
         lines += ["", f"Yosys `clockgate -liberty` on a register with an enable selects `{icg[0]}` from the "
                   f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
     lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
-              "", f"Generated by `ifstac emit --lib --compare --corner {corner.name} --report {cmd_report}`."]
+              "", f"Generated by `ifstac emit --lib --compare --corner {corner.name}"
+              f"{' --view extracted' if view.extracted else ''} --report {cmd_report}`."]
     write_atomic(rep, "\n".join(lines) + "\n")
     print(f"report: {rep}")

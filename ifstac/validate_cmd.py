@@ -14,6 +14,10 @@ def cmd_validate(args) -> int:
     from .sim import Runner
     from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
                            summarise, validate)
+    from .views import view_from_args
+    view = view_from_args(args)
+    if args.playback and view.extracted:
+        raise InputError("--playback plays back schematic-view models only (drop --view extracted)")
     if args.fault and args.fault not in FAULTS and not args.playback:
         raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
@@ -31,12 +35,12 @@ def cmd_validate(args) -> int:
         rep_kw = report_kw(args, corner, calc)
     else:
         pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
-                       loads_per_wave=args.loads, jobs=args.jobs)
+                       loads_per_wave=args.loads, jobs=args.jobs, view=view)
     secs = time.perf_counter() - t0
     stats = summarise(pts)
     what = "playback" if args.playback else "CSM"
     title = f"{'playback ' if args.playback else ''}validation at {corner.name}" + (
-        f", planted fault {args.fault}" if args.fault else "")
+        ", extracted view" if view.extracted else "") + (f", planted fault {args.fault}" if args.fault else "")
     print(f"{title}: {len(pts)} cases")
     import numpy as np
     print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
@@ -63,7 +67,7 @@ def cmd_validate(args) -> int:
                                 f"{cell} at {corner.name}: {what} vs ngspice, %")
             figures.append(str(f.relative_to(rep.parent)))
         _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
-                                     runner.hits, **{k: v for k, v in rep_kw.items() if k != "summary"}))
+                                     runner.hits, view=view, **{k: v for k, v in rep_kw.items() if k != "summary"}))
         print(f"report: {rep}")
     if args.csv:
         rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]

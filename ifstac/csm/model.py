@@ -191,5 +191,7 @@ def _load_binary(path: Path, key: str) -> dict | None:
     return d
 
 
-def model_path(build: Path, cell: str, corner: str) -> Path:
-    return Path(build) / "models" / f"{cell}_{corner}.csm.json"
+def model_path(build: Path, cell: str, corner: str, view=None) -> Path:
+    """BUILD/models/<cell>_<corner>.csm.json; <cell>_<corner>_ext.csm.json in the extracted view."""
+    return Path(build) / "models" / f"{cell}_{corner}{view.model_suffix if view else ''}.csm.json"
+

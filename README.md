@@ -32,6 +32,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires: issue 10) |
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
+| `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
 
 Figures not yet met are listed in [`UNMET.md`](UNMET.md), which CI prints at the
 end of every run; `scripts/release VERSION` refuses to tag while it holds a row.
@@ -496,6 +497,59 @@ Output: a table per path edge (CSM, SPICE, STA, errors against SPICE, slack) or
 `--json` (startpoint, endpoint, through, edges, csm, spice, sta, setup,
 slack_csm, in seconds). Report: `reports/path_typ.md`.
 
+### `--view extracted`: netlists from the layout
+
+Every command takes `--view schematic|extracted` (default `schematic`, the kit's
+`sg13g2_stdcell.spice`). With `extracted`, each cell's netlist comes from the kit's
+layout, at run time, into the build folder (`ifstac/layout/`):
+
+- **Magic** (`layout/magic.py`): `magic -dnull -noconsole -rcfile
+  $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` on a script that reads
+  `libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`, loads the cell and runs `extract all;
+  ext2spice lvs; ext2spice cthresh 0; ext2spice`: the same `sg13_lv_nmos`/`sg13_lv_pmos`
+  subcircuits the schematic instantiates, with the drawn ad/as/pd/ps, one device per finger,
+  and every coupling capacitor of the cell's wiring (17 fF on sg13g2_dfrbp_1). A cell the
+  GDS does not hold, or a run that writes no netlist, is an error naming the cell.
+- **LVS** (`layout/lvs.py`): netgen, called directly (the flow's `make lvs` is not used),
+  `lvs {extracted cell} {sg13g2_stdcell.spice cell} libs.tech/netgen/ihp-sg13g2_setup.tcl`
+  on the extracted devices (the coupling capacitors are wiring, and the kit's setup has no
+  rule for them). Anything but "Circuits match uniquely/correctly" with no property error
+  stops the command with one line naming the cell and what differs, e.g.
+  `sg13g2_dfrbp_1: LVS mismatch, extracted vs schematic: layout X5 (sg13_lv_nmos) w=8.4e-7
+  vs schematic XN2 (sg13_lv_nmos) w=7.4e-7`, before any ngspice run.
+- **Names** (`layout/extracted.py`): in the same netgen session, `matching node <net>`
+  gives the schematic net LVS paired with each layout net; the subckt is rewritten with
+  the kit subckt's port order and the schematic's net names (`a_741_93#` -> `clkneg`), so
+  chains, tables and reports read as in the schematic view
+  (`CLK -> clkneg -> clkpos -> net5 -> net1 -> Q`). It is named `<cell>_ext` and written
+  into every deck beside the kit's library, whose `sg13g2_inv_1` still drives and loads
+  the bench.
+- **Cache**: `BUILD/extracted/<cell>-<key>/` holds the Magic script and log, its netlist,
+  the LVS copy, netgen's report and `<cell>_ext.spice`; the key covers the GDS, Magic's
+  tech files (`*.tech`, `*.tcl`, the magicrc) and version, netgen's setup and version, the
+  schematic netlist and the code's version. All ten emit cells take about 10 s.
+- **Apart**: models are `BUILD/models/<cell>_<corner>_ext.csm.json`, the Liberty
+  `ifstac_<corner>_extracted.lib` (library `ifstac_<corner>_extracted`, the comment names
+  the netlists), deck names carry `_ext`, and the decks differ, so cached runs never mix.
+  `path --view extracted` puts the extracted subckts of every cell on the path into its
+  decks and reads `ifstac_<corner>_extracted.lib` by default.
+
+Test: `tests/sim/test_extracted.py` (sg13g2_dfrbp_1 and sg13g2_inv_1: extraction, LVS and
+the schematic's names, two planted layout faults, a W changed and a gate moved, each
+stopping `build` with one line naming the cell before any ngspice run, the models of both
+views, and the extracted Liberty against the shipped file: OpenSTA with no warning,
+report_dcalc median within 10%); 11 min 13 s alone on 2 shared cores from an empty build
+folder, 8 min 12 s of it building both views' models (the schematic half is shared with
+test_build and test_emit in a full run).
+
+What the extraction leaves out: wiring resistance (every net one node), capacitance to
+neighbouring cells and to routing above the cell, and any well/substrate network beyond
+the bulk pins. `bench/extresist.py` tries Magic's `extresist` on sg13g2_dfrbp_1 and
+sg13g2_inv_1: the resistance alone (against the same netlist with every R at 1 mohm) adds
+0.2-0.9% to the delays; but `extresist`'s netlist also turns the coupling capacitors into
+capacitors to VSS, which moves the delays by -3.8..+1.9% against the C-only extraction, so
+it is not used (see `reports/extracted_typ.md`).
+
 ### Corners
 
 `--corner` takes `typ`, `slow`, `fast` (the 1.20/1.08/1.32 V files) and
@@ -575,6 +629,10 @@ ifstac/
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
   spef.py        SPEF writer (and a reader of what it writes) for path wires
+  views.py       --view: schematic or extracted; model and Liberty names by view
+  layout/        magic.py (extraction), lvs.py (netgen and its net matching), spice.py (Magic's
+                 netlist read and renamed), extracted.py (the extracted Cell, cached),
+                 degradation.py (schematic vs extracted per arc)
   worst_report.py, emit_cmd.py, path_cmd.py   the flows of `worst` (text/CSV), `emit` and `path`
   fileio.py      --cells lists, atomic writes;  preflight.py  the kit and tools a test run needs
   cli.py         the command line (thin)
@@ -607,6 +665,23 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   empty cache (the 960 table bisections, ~13 ngspice runs each, most of it).
 - `reports/path_typ.md`: `ifstac path` on pipe4.v and reconv.v under ramps,
   two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
+- `reports/extracted_typ.md` (`python3 bench/report_extracted.py --jobs 2`, 84 min
+  from an empty cache on 2 cores of a shared machine): schematic against extracted
+  netlists for the ten emit cells, after the first seed's Tables 21-23. Per arc (44):
+  delay, slew and switching energy by direct ngspice (100 ps ramp, 5 fF), each with its
+  factor; per cell the worst-state leakage; per pin the capacitance. Delay factor
+  1.017..1.243 (geometric mean 1.138), slew 1.128, energy 1.220, leakage 1.000, pin
+  capacitance 1.10..1.77. Magic and LVS over all 84 kit cells: 80 match; the four fill
+  cells have no devices for netgen to check. `extresist` measured on two cells.
+- `reports/validation_extracted_typ.md`: `validate --view extracted`, ten cells, 704
+  cases (--per-family 2): delay within 3.74% everywhere; slew above 5% on seven Q_N arcs
+  at 1 fF (6.4-9.2%; see UNMET.md).
+- `reports/emit_extracted_typ.md`: `emit --lib --view extracted --compare --grid small`:
+  OpenSTA reads it with no warning; report_dcalc against the shipped typ file median
+  +7.9% (median absolute 8.0%; the schematic library is 3.7% fast of it).
+- `reports/path_extracted_typ.md` (`python3 bench/report_path_extracted.py`): paths on
+  extracted netlists, CSM within 1.5% of ngspice on the same netlists on all 42 edges;
+  OpenSTA within 6.5% except under the plateau clock (-22.7%, as in the schematic view).
 
 ## Benchmarks
 
