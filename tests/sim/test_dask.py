@@ -1,5 +1,6 @@
 """`--executor dask`: ngspice on dask.distributed workers (a LocalCluster of 2) gives the local
-pool's results byte for byte, for `worst` and `build` of one cell."""
+pool's results byte for byte, for `worst` (its first four states, to keep CI short) and `build`
+of one cell."""
 import json
 
 from ifstac.csm.build import build_cells
@@ -11,11 +12,11 @@ CELL = "sg13g2_dllrq_1"
 
 def test_dask_matches_local_pool(kit, typ, runner, build_dir, tmp_path):
     (local_model,) = build_cells(kit, typ, [CELL], runner, build_dir)
-    local_worst = run_worst(kit, typ, CELL, runner).to_dict()
+    local_worst = run_worst(kit, typ, CELL, runner, limit_states=4).to_dict()
     far = Runner(kit, tmp_path, jobs=2, progress=False, executor="dask")
     try:
         (dask_model,) = build_cells(kit, typ, [CELL], far, tmp_path)
-        dask_worst = run_worst(kit, typ, CELL, far).to_dict()
+        dask_worst = run_worst(kit, typ, CELL, far, limit_states=4).to_dict()
         assert far.runs > 50                                            # they really ran there
         assert far.client().scheduler_info()["workers"]                # on dask workers
     finally:
