@@ -65,28 +65,29 @@ def ramp(vdd: float, full: float):
     return np.array([0.0, full]), np.array([0.0, vdd])
 
 
-def family_waves(vdd: float, per_family: int = 8) -> list[tuple[str, str, np.ndarray, np.ndarray]]:
-    """(family, name, t, v): per_family waveforms of each family, spread over the issue's ranges."""
+def family_waves(vdd: float, per_family: int = 8, ts: float = 1.0) -> list[tuple[str, str, np.ndarray, np.ndarray]]:
+    """(family, name, t, v): per_family waveforms of each family, spread over the issue's ranges;
+    at a slow custom corner every time is multiplied by its time scale `ts`."""
     out = []
     k = per_family
     fr = np.linspace(0.40, 0.85, k)
-    taus = np.geomspace(100e-12, 1e-9, k)
+    taus = np.geomspace(100e-12, 1e-9, k) * ts
     for i in range(k):
         f, tau = fr[i], taus[(i * 3) % k]          # decorrelate level and time constant
-        t, v = slow_tail(vdd, f, tau)
+        t, v = slow_tail(vdd, f, tau, 30e-12 * ts)
         out.append(("tail", f"tail_{f:.2f}_{tau * 1e12:.0f}p", t, v))
-    rc_taus = np.geomspace(30e-12, 500e-12, k)
+    rc_taus = np.geomspace(30e-12, 500e-12, k) * ts
     for i in range(k):
         n = 1 + i % 3
-        t, v = rc_line(vdd, rc_taus[i], n)
+        t, v = rc_line(vdd, rc_taus[i], n, 10e-12 * ts)
         out.append(("rc", f"rc{n}_{rc_taus[i] * 1e12:.0f}p", t, v))
     levels = np.linspace(0.30, 0.70, k)
-    holds = np.linspace(50e-12, 300e-12, k)
+    holds = np.linspace(50e-12, 300e-12, k) * ts
     for i in range(k):
         lv, h = levels[i], holds[(i * 5) % k]
-        t, v = plateau(vdd, lv, h)
+        t, v = plateau(vdd, lv, h, 40e-12 * ts)
         out.append(("plateau", f"plateau_{lv:.2f}_{h * 1e12:.0f}p", t, v))
-    slews = np.geomspace(20e-12, 2.5e-9, k)     # 20-80 transitions
+    slews = np.geomspace(20e-12, 2.5e-9, k) * ts     # 20-80 transitions
     for s in slews:
         t, v = ramp(vdd, s / 0.6)
         out.append(("ramp", f"ramp_{s * 1e12:.0f}p", t, v))

@@ -201,14 +201,16 @@ class CheckBench:
         self.sp, self.sr = slew_pin, slew_rel
         start, path = bench.path_to(check.state, parent)
         self.start = start
-        self.events = [(2e-10 + i * TSET, {p: v}) for i, (p, v) in enumerate(path)]
-        self.t_ready = 2e-10 + len(path) * TSET + 0.5e-9     # state set and settled
+        ts = self.ts = bench.ts          # every time below is scaled by the corner's time scale
+        self.step = STEP * ts
+        self.events = [((2e-10 + i * TSET) * ts, {p: v}) for i, (p, v) in enumerate(path)]
+        self.t_ready = (2e-10 + len(path) * TSET + 0.5e-9) * ts     # state set and settled
         self.fp = _full(slew_pin, self.thr, check.pin_edge == "rise")
         self.fr = _full(slew_rel, self.thr, check.related_edge == "rise")
 
     def span(self) -> float:
         """A separation that is 'far apart' at this point: the reference."""
-        return 0.6e-9 + 1.2 * (self.fp + self.fr)
+        return 0.6e-9 * self.ts + 1.2 * (self.fp + self.fr)
 
     def _mid(self, rise: bool, full: float) -> float:
         th = self.thr["input_threshold_rise"] if rise else self.thr["input_threshold_fall"]
@@ -240,7 +242,7 @@ class CheckBench:
             pts = [(0.0, cur * vdd)]
             for t, ch in self.events:
                 if p in ch and ch[p] != cur:
-                    pts += [(t, cur * vdd), (t + PIN_EDGE, ch[p] * vdd)]
+                    pts += [(t, cur * vdd), (t + PIN_EDGE * self.ts, ch[p] * vdd)]
                     cur = ch[p]
             if c.kind == "mpw" and p == c.pin:
                 pts += [(t, v * vdd) for t, v in pulse]
@@ -250,16 +252,16 @@ class CheckBench:
                 pts += [(t0, cur * vdd), (t0 + full, lv * vdd)]
                 cur = lv
             lines.append(f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})")
-        t_end = max(tp, tr) + self.fp + self.fr + TAIL
+        t_end = max(tp, tr) + self.fp + self.fr + TAIL * self.ts
         # half a print step off the step grid: some on-grid stops (37.78n, 37.7n on one hold deck)
         # end in "Timestep too small" at tstop; the same deck runs to 37.7825n
-        tstop = (np.ceil(t_end / STEP) + 10.5) * STEP
+        tstop = (np.ceil(t_end / self.step) + 10.5) * self.step
         common = {k: v for k, v in b.common().items() if k != "loads"}
         vectors = " ".join([f"v({p})" for p in b.logic.inputs] + [f"v({o})" for o in b.logic.outputs])
         name = f"{b.cell.deck_name}_{b.corner.name}_{c.kind}_{c.pin}{c.pin_edge[0]}_{c.related}_" \
                f"{b.state_label(c.state)}_s{spice(self.sp)}_{spice(self.sr)}_x{x * 1e12:+.2f}p"
         text = render("direct.sp", title=f"{c.name} x={x:.4e}", stimulus="\n".join(lines),
-                      loads="\n".join(LOAD.netlist(o) for o in b.logic.outputs), step=spice(STEP),
+                      loads="\n".join(LOAD.netlist(o) for o in b.logic.outputs), step=spice(self.step),
                       tstop=spice(tstop), wave="wave.txt", vectors=vectors, **common)
         return Deck(name, text, wave="wave.txt"), dict(tp=tp, tr=tr, t_ready=self.t_ready)
 
@@ -357,13 +359,13 @@ class Search:
                 self.hi = x
             else:
                 self.lo = x
-        if self.stage == "bisect" and self.hi - self.lo <= TOL:
+        if self.stage == "bisect" and self.hi - self.lo <= TOL * self.cb.ts:
             self.stage, self.value = "done", self.hi
 
 
 def start_search(cb: CheckBench) -> Search:
     if cb.c.kind == "mpw":
-        return Search(cb, lo=2e-12, hi=cb.span() + 2 * cb.fp)
+        return Search(cb, lo=2e-12 * cb.ts, hi=cb.span() + 2 * cb.fp)
     return Search(cb, lo=-cb.span(), hi=cb.span())
 
 
@@ -440,7 +442,7 @@ def run_worst_searches(groups: list[list[Search]], runner, desc: str = "constrai
             new = f[0]
             s = g[new]
             s.lo, s.stage = old.value, "bisect"       # fails at the old leader's value
-            if s.hi - s.lo <= TOL:
+            if s.hi - s.lo <= TOL * s.cb.ts:
                 s.stage, s.value = "done", s.hi
             st["leader"], st["pending"] = new, [i for i in f[1:]]
 

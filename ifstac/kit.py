@@ -6,8 +6,11 @@ cornerMOSlv.lib, and each corner's voltage and temperature from the
 """
 from __future__ import annotations
 
+import math
 import os
 import re
+import subprocess
+import tempfile
 import shutil
 from dataclasses import dataclass
 from functools import cached_property
@@ -31,6 +34,9 @@ class Corner:
     temperature: float   # deg C, from operating_conditions
     custom: bool = False # a corner no shipped file describes: VDD and temperature given by the user;
                          # `liberty` is then the nearest shipped file, read for its header only
+    tscale: float = 1.0  # every bench time (steps, windows, ramps, integration horizons) is multiplied
+                         # by this: 1 at the shipped corners; a power of two at a slow custom corner
+                         # (see Kit.time_scale)
 
     @cached_property
     def header(self):
@@ -172,9 +178,22 @@ class Kit:
         shipped = sorted({c.liberty: c for c in self.corners.values()}.values(),
                          key=lambda c: (c.section != section, abs(c.voltage - volts), abs(c.temperature - temp)))
         near = shipped[0]
-        name = f"{section[4:]}_{volts:.2f}V_{temp:g}C".replace(".", "p").replace("-", "m")
+        vtxt = f"{volts:.3f}"
+        vtxt = vtxt[:-1] if vtxt.endswith("0") else vtxt        # 0.90 V -> 0p90V, 0.605 V -> 0p605V
+        name = f"{section[4:]}_{vtxt}V_{temp:g}C".replace(".", "p").replace("-", "m")
+        ts = self.time_scale(section, volts, temp, near)
         return Corner(name=name, liberty=near.liberty, section=section, voltage=volts, temperature=temp,
-                      custom=True)
+                      custom=True, tscale=ts)
+
+    def time_scale(self, section: str, volts: float, temp: float, near: "Corner") -> float:
+        """How much longer every bench time must be at a custom corner than at the shipped
+        corner `near`: the ratio r of an sg13g2_inv_1's fanout-of-one delay there to its delay
+        at `near` (both by ngspice, `decks/timescale.sp`), as a power of two, 1 while r <= 2
+        (the shipped benches hold at every shipped corner, whose delays differ by 2x), else
+        2**ceil(log2(r / 2)).  Measured: 28 ps at typ; 0.30 ns at 0.60 V (tscale 8),
+        2.6 ns at 0.45 V (64)."""
+        r = _fo1_delay(self, section, volts, temp) / _fo1_delay(self, near.section, near.voltage, near.temperature)
+        return 1.0 if r <= 2 else float(2 ** math.ceil(math.log2(r / 2)))
 
 
 _CUSTOM = re.compile(r"^(\w+):(\d+(?:\.\d+)?)V:(-?\d+(?:\.\d+)?)C$", re.I)
@@ -191,3 +210,33 @@ def _corner_from(name: str, lib: Path, section: str) -> Corner:
             raise KitError(f"{lib}: expected one operating_conditions group, found {len(h.operating_conditions)}")
         oc = next(iter(h.operating_conditions.values()))
     return Corner(name=name, liberty=lib, section=section, voltage=oc.voltage, temperature=oc.temperature)
+
+
+_FO1: dict = {}
+
+
+# ngspice prints each .measure as "d                   =  2.84361e-11" (a failed one as
+# "d = failed" or not at all).
+def _fo1_delay(kit: "Kit", section: str, volts: float, temp: float) -> float:
+    """The fanout-of-one delay (s) of sg13g2_inv_1 in a chain of five at a corner (memoised)."""
+    key = (section, round(volts, 6), float(temp))
+    if key in _FO1:
+        return _FO1[key]
+    from .decks import render
+    text = render("timescale.sp", corner_lib=kit.corner_lib, section=section, cell_spice=kit.cell_spice,
+                  temp=f"{temp:g}", vdd=f"{volts:g}", half=f"{volts / 2:g}")
+    with tempfile.TemporaryDirectory(prefix="ifstac-ts-") as tmp:
+        shutil.copy(kit.spiceinit, Path(tmp) / ".spiceinit")
+        (Path(tmp) / "deck.sp").write_text(text)
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=kit.env(), capture_output=True, text=True,
+                           timeout=300)
+        (Path(tmp) / "ngspice.log").write_text(r.stdout + r.stderr)
+        m = re.search(r"^d\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+        if r.returncode != 0 or m is None or float(m.group(1)) <= 0:
+            keep = Path(tempfile.mkdtemp(prefix="ifstac-ts-failed-"))
+            shutil.copy(Path(tmp) / "deck.sp", keep / "deck.sp")
+            shutil.copy(Path(tmp) / "ngspice.log", keep / "ngspice.log")
+            raise KitError(f"{keep / 'deck.sp'}: no inverter delay at {section} {volts:g} V {temp:g} C "
+                           f"(ngspice log beside it)")
+    _FO1[key] = float(m.group(1))
+    return _FO1[key]

@@ -110,6 +110,7 @@ class PathEdge:
     sta: float | None = None
     setup: float | None = None
     slew: dict = field(default_factory=dict)
+    hop_cross: list = field(default_factory=list)   # CSM: each hop's output threshold crossing (s)
 
     @property
     def end_edge(self) -> str:
@@ -186,7 +187,12 @@ def csm_arrivals(edges: list[PathEdge], d: Design, models: dict, thr: dict, clk,
             cases.append(Case(models[h.cell].arc(h.pin, h.out, h.edge), t, v, load, receivers=tuple(recv),
                               settle_far=True))
         for i, r in zip(live, integrate(cases, record=True, threads=threads)):
-            waves[i] = (r.t, r.nodes["far"] if load.is_pi else r.nodes[edges[i].hops[k].out])
+            h = edges[i].hops[k]
+            waves[i] = (r.t, r.nodes["far"] if load.is_pi else r.nodes[h.out])
+            vdd = models[h.cell].arcs[0].vdd
+            lvl = (thr["input_threshold_rise"] if h.edge == "rise" else thr["input_threshold_fall"]) * vdd
+            xs = [x for x, s in crossings(*waves[i], lvl) if s == (1 if h.edge == "rise" else -1)]
+            edges[i].hop_cross.append(xs[-1] if xs else None)
         k += 1
     out = []
     for pe, (t, v) in zip(edges, waves):
@@ -206,13 +212,17 @@ def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Loa
 
 # --- SPICE ----------------------------------------------------------------------
 def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load | None, name: str,
-               view=None) -> tuple[Deck, dict]:
+               view=None, period: float | None = None) -> tuple[Deck, dict]:
     """One transient of the path: reset, the launch flop's D set to 1, a first clock edge
-    (output rise of Q), D to 0, a second edge.  Side inputs tied per edge: a path whose two
+    (output rise of Q), D to 0, a second edge `period` later (default PERIOD; every time of
+    the deck is scaled by the corner's tscale).  Side inputs tied per edge: a path whose two
     edges need different side values gets two decks (``edges`` holds those sharing one)."""
     from .decks import render
     from .worst import view_subckt
     vdd = corner.voltage
+    ts = corner.tscale
+    per = period if period is not None else PERIOD * ts
+    t_reset, t_first, step = T_RESET * ts, T_FIRST * ts, STEP * ts
     nl = d.netlist
     side = {}
     for pe in edges:
@@ -231,20 +241,20 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
     lo = [x for x, sg in crossings(ct, cv, 0.1 * vdd) if sg > 0][0]
     hi = [x for x, sg in crossings(ct, cv, 0.9 * vdd) if sg > 0][-1]
     fall_len = 1.25 * (hi - lo)            # the falling edge: a ramp as steep as the rising edge's 10-90%
-    if rise_len > PERIOD / 2 - 0.1e-9 or fall_len > PERIOD / 2 - 0.5e-9:
+    if rise_len > per / 2 - 0.1e-9 * ts or fall_len > per / 2 - 0.5e-9 * ts:
         raise InputError(f"clock edge lasts {rise_len * 1e9:.2f} ns: the path deck's clock is high for only "
-                         f"{PERIOD / 2 * 1e9:g} ns")
+                         f"{per / 2 * 1e9:g} ns")
     pts = [(0.0, 0.0)]
     for k in range(2):
-        t0 = T_FIRST + k * PERIOD
+        t0 = t_first + k * per
         pts += [(t0 + float(x), float(y)) for x, y in zip(ct, cv)]
-        tf = t0 + PERIOD / 2
+        tf = t0 + per / 2
         pts += [(tf, vdd), (tf + fall_len, 0.0)]
     lines.append("VCLK clk 0 PWL(" + " ".join(f"{a:.9e} {b:.6g}" for a, b in pts) + ")")
-    lines.append(f"VRST rst 0 PWL(0 0 {spice(T_RESET)} 0 {spice(T_RESET + 20e-12)} {vdd:g})")
-    td = T_FIRST + PERIOD / 2 + fall_len + 0.2e-9      # launch D falls after the first edge's clock fall
-    lines.append(f"VDL dl 0 PWL(0 0 {spice(T_RESET + 0.3e-9)} 0 {spice(T_RESET + 0.32e-9)} {vdd:g} "
-                 f"{spice(td)} {vdd:g} {spice(td + 20e-12)} 0)")
+    lines.append(f"VRST rst 0 PWL(0 0 {spice(t_reset)} 0 {spice(t_reset + 20e-12 * ts)} {vdd:g})")
+    td = t_first + per / 2 + fall_len + 0.2e-9 * ts      # launch D falls after the first edge's clock fall
+    lines.append(f"VDL dl 0 PWL(0 0 {spice(t_reset + 0.3e-9 * ts)} 0 {spice(t_reset + 0.32e-9 * ts)} {vdd:g} "
+                 f"{spice(td)} {vdd:g} {spice(td + 20e-12 * ts)} 0)")
     insts, subckts = [], {}
     for inst in nl.instances:
         if inst.name not in keep | loads:
@@ -282,12 +292,12 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
             wl.append(wire.netlist(net))
     nets = sorted(path_nets)
     end_net = far(nl.resolve(p.end.conns[p.end_pin]))
-    tstop = T_FIRST + 2 * PERIOD + 10.5 * STEP      # off the print-step grid (see README)
+    tstop = t_first + 2 * per + 10.5 * step      # off the print-step grid (see README)
     vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets] + ([f"v({end_net})"] if end_net not in nets else []))
     text = render("path.sp", title=f"path {p.name}", corner_lib=kit.corner_lib, section=corner.section,
                   cell_spice=kit.cell_spice, view_subckt=view_subckt("".join(subckts[k] for k in sorted(subckts))),
                   temp=f"{corner.temperature:g}", stimulus="\n".join(lines),
-                  instances="\n".join(insts), wires="\n".join(wl), step=spice(STEP), tstop=spice(tstop),
+                  instances="\n".join(insts), wires="\n".join(wl), step=spice(step), tstop=spice(tstop),
                   wave="wave.txt", vectors=vectors)
     return Deck(name, text, wave="wave.txt"), dict(end_net=end_net, nets=nets)
 

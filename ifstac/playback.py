@@ -86,11 +86,12 @@ def playback_deck(bench, model: CellModel, am, t, v, ld, name: str, sp: Path, ts
     for f in sorted((sp.parent / stem).glob(f"{sub}.*.tbl")):
         files[f"{stem}/{f.name}"] = f
     common = bench.common()
-    tstop = np.ceil(tstop / STEP) * STEP + 10 * STEP
+    step = STEP * am.tscale
+    tstop = np.ceil(tstop / step) * step + 10 * step
     vectors = " ".join([f"v({am.pin})", f"v({am.output})"])
     text = render("playback.sp", title=name, model=sp.name, options="", temp=common["temp"], vdd=common["vdd"],
                   stimulus="\n".join(stim), dut_ports=common["dut_ports"], subckt=sub,
-                  loads=ld.netlist(am.output), step=spice(STEP), tstop=spice(tstop), wave="wave.txt",
+                  loads=ld.netlist(am.output), step=spice(step), tstop=spice(tstop), wave="wave.txt",
                   vectors=vectors)
     return Deck(name, text, wave="wave.txt", files=files)
 
@@ -131,7 +132,7 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
             deck, t_edge = direct_deck(bench, parent, arcs[f"{am.pin}:{am.output}:{am.edge}"], t, v,
                                        {am.output: ld}, "val_" + tag, [], step=2e-12)
             direct.append(deck)
-            span = float(t[-1] - t[0]) + TAIL
+            span = float(t[-1] - t[0]) + TAIL * am.tscale
             pb.append((bench, model, am, t, v, ld, ("pb_" + (f"{fault}_" if fault else "") + tag), sp, span))
             meta.append((name, am, fam, wname, ld, t_edge))
             calc_jobs.append((am, model.thresholds, t, v, ld))
@@ -143,9 +144,9 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         decks = [playback_deck(*pb[i][:7], pb[i][7], pb[i][8]) for i in todo]
         for i, r in zip(todo, runner.run_all(decks, desc="ngspice playback")):
             pres[i] = r
-        todo = [i for i in todo if not _settled(pres[i], pb[i][2]) and pb[i][8] < HORIZON]
+        todo = [i for i in todo if not _settled(pres[i], pb[i][2]) and pb[i][8] < HORIZON * pb[i][2].tscale]
         for i in todo:
-            pb[i] = pb[i][:8] + (min(4 * pb[i][8], HORIZON),)
+            pb[i] = pb[i][:8] + (min(4 * pb[i][8], HORIZON * pb[i][2].tscale),)
     calc = {}
     if with_calc:
         cv = csm_points(calc_jobs, jobs)

@@ -62,10 +62,12 @@ def energy(res, bench, arc, c, t_edge, ramp_len) -> float:
     t, i = w["time"], w["i(vdut)"]
     vdd = bench.vdd
     p = -vdd * i
-    t1 = t_edge + ramp_len + WINDOW
-    if t[-1] < t1 - 1e-11:
+    ts = bench.ts                      # the direct deck's tail was scaled by the same
+    t1 = t_edge + ramp_len + WINDOW * ts
+    if t[-1] < t1 - 1e-11 * ts:
         raise MeasureError(f"{res.deck}: waveform ends at {t[-1]:.3g} s, before the energy window's end")
-    base = integrate(t, p, t_edge - PRE, t_edge) / PRE
+    pre = PRE * ts
+    base = integrate(t, p, t_edge - pre, t_edge) / pre
     e = integrate(t, p, t_edge, t1) - base * (t1 - t_edge)
     if arc.edge == "rise":
         e -= c * vdd * vdd

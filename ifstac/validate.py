@@ -106,7 +106,7 @@ def csm_points(jobs: list, threads: int | None = None) -> list[tuple]:
 def arc_cases(model: CellModel, vdd: float, per_family: int, loads_per_wave: int):
     """(arc model, family, wave name, t, v, load) of every case of the cell: each arc x each
     waveform (mirrored for a falling pin) x loads_per_wave loads taken from LOADS in turn."""
-    waves = family_waves(vdd, per_family)
+    waves = family_waves(vdd, per_family, model.corner.get("tscale", 1.0))
     k = 0
     for am in model.arcs:
         for fam, wname, t, v in waves:
@@ -133,8 +133,10 @@ def spice_timing(res, am, corner, t_edge: float):
 
 
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
-             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None) -> list[Point]:
-    """view: ifstac.views.View; the CSM and the direct runs both use its netlists."""
+             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None,
+             only: set | None = None) -> list[Point]:
+    """view: ifstac.views.View; the CSM and the direct runs both use its netlists.
+    only: the (cell, 'PIN:OUTPUT:edge') arcs to check (default every arc of the cells)."""
     if fault is not None and fault not in FAULTS:
         raise InputError(f"--fault {fault!r}: expected one of {', '.join(FAULTS)}")
     if fault is not None and view is not None and view.extracted:
@@ -154,6 +156,8 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         from .csm.arcs import find_arcs
         arcs = {a.name: a for a in find_arcs(bench, states)}
         for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
+            if only is not None and (name, f"{am.pin}:{am.output}:{am.edge}") not in only:
+                continue
             arc = arcs[f"{am.pin}:{am.output}:{am.edge}"]
             deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
                                        "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld), [], step=2e-12)

@@ -96,9 +96,10 @@ def view_subckt(text: str) -> str:
 class Bench:
     """Builds the decks of one cell at one corner."""
 
-    def __init__(self, kit, corner, cell: Cell, logic: CellLogic, cload: float = CLOAD, step: float = STEP):
+    def __init__(self, kit, corner, cell: Cell, logic: CellLogic, cload: float = CLOAD, step: float | None = None):
         self.kit, self.corner, self.cell, self.logic = kit, corner, cell, logic
-        self.step = step
+        self.ts = corner.tscale          # every time of the bench is scaled by the corner's (1 when shipped)
+        self.step = STEP * self.ts if step is None else step
         self.vdd = corner.voltage
         self.cload = cload
         missing = [p for p in logic.inputs + logic.outputs if p not in cell.ports]
@@ -131,7 +132,7 @@ class Bench:
             pts = [(0.0, level(cur))]
             for t, change in events:
                 if p in change and change[p] != cur:
-                    pts += [(t, level(cur)), (t + SRC_EDGE, level(change[p]))]
+                    pts += [(t, level(cur)), (t + SRC_EDGE * self.ts, level(change[p]))]
                     cur = change[p]
             pwl = " ".join(f"{spice(t)} {v}" for t, v in pts)
             lines.append(f"V_{p} src_{p} 0 PWL({pwl})")
@@ -220,21 +221,21 @@ class Bench:
 
     def transition_deck(self, start: State, path: list, a: State, b_inputs: tuple[int, ...]) -> tuple[Deck, dict]:
         events = []
-        t = T0
+        t, tsep = T0 * self.ts, TSEP * self.ts
         for p, v in path:
             events.append((t, {p: v}))
-            t += TSEP
+            t += tsep
         t_a = t                                   # state A is held until t_a
         groups = self.groups(a, b_inputs)
         windows = []
         for g in groups:
             events.append((t, g))
-            windows.append((t, t + TSEP, g))
-            t += TSEP
+            windows.append((t, t + tsep, g))
+            t += tsep
         tstop = t + 10 * self.step                # a step past the last window: no breakpoint at tstop
         nets = [n for n in self.cell.internal_nets]
         meas = []
-        t_meas = t_a - 0.1e-9
+        t_meas = t_a - 0.1e-9 * self.ts
         for n in nets:
             meas.append(f".measure tran n_{n} find v(xdut.{n}) at={spice(t_meas)}")
         for o in self.logic.outputs:
@@ -272,7 +273,7 @@ class Bench:
         at = lambda name, tt: float(np.interp(tt, t, w[f"v({name.lower()})"]))
         t_a = info["t_a"]
         exp_a = self.expected_outputs(a)
-        meas_a = {o: self.level(at(o, t_a - 0.05e-9)) for o in self.logic.outputs}
+        meas_a = {o: self.level(at(o, t_a - 0.05e-9 * self.ts)) for o in self.logic.outputs}
         for o in self.logic.outputs:
             if exp_a[o] is not None and meas_a[o] != exp_a[o]:
                 notes.append(f"state A not reached: {o}={meas_a[o]}, model says {exp_a[o]}")
@@ -293,7 +294,7 @@ class Bench:
             exp = self.logic.outputs_of(pvec, pregs)
             for o in self.logic.outputs:
                 v = w[f"v({o.lower()})"]
-                v0, v1 = at(o, t0), at(o, t1 - 0.02e-9)
+                v0, v1 = at(o, t0), at(o, t1 - 0.02e-9 * self.ts)
                 if min(abs(v1), abs(v1 - vdd)) > SETTLED * vdd:
                     notes.append(f"{o} not settled {v1:.3f} V at {t1 * 1e9:.2f} ns")
                 l0, l1 = self.level(v0), self.level(v1)
@@ -358,12 +359,14 @@ class WorstReport:
 
 
 def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
-              limit_states: int | None = None, leakage_only: bool = False, view=None) -> WorstReport:
+              limit_states: int | None = None, leakage_only: bool = False, view=None,
+              combinational: bool = False) -> WorstReport:
     """leakage_only: one transition per stable state (for its settled node voltages) and
-    the leakage decks; combinational cells are allowed then (every state is forced)."""
+    the leakage decks; combinational cells are allowed then (every state is forced), and
+    with `combinational` (every pair of input vectors: the seed's worst-case walk of a gate)."""
     bench = open_bench(kit, corner, cell_name, view, cload=cload)
     cell, logic = bench.cell, bench.logic
-    if not logic.regs and not leakage_only:
+    if not logic.regs and not leakage_only and not combinational:
         raise InputError(f"{cell_name} is not sequential: `worst` walks cells with a stored state")
     states, parent = bench.explore()
     if limit_states:

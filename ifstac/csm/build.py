@@ -22,7 +22,7 @@ from .arcs import find_arcs
 from .direct import direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
-BUILD_VERSION = 6          # bump when the build's method changes: models are rebuilt
+BUILD_VERSION = 7          # bump when the build's method changes: models are rebuilt
 RECEIVER_SLEW = 100e-12
 RECEIVER_BINS = 24
 
@@ -71,7 +71,7 @@ def receiver_from(bench: Bench, pin: str, edge: str, state, res, t_edge: float) 
     t, v, i = w["time"], w[f"v({pin.lower()})"], w[f"i(v_{pin.lower()})"]
     vdd = bench.vdd
     h = bench.corner.header
-    full = RECEIVER_SLEW * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise)
+    full = RECEIVER_SLEW * bench.ts * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise)
     m = (t > t_edge) & (t < t_edge + full)
     dvdt = (vdd if edge == "rise" else -vdd) / full
     c = -i[m] / dvdt           # the source's current goes into the pin: i(V) is its negative
@@ -125,7 +125,7 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
     for name, bench, states, parent, src, key, path, _ in jobs:
         h = corner.header
         for pin, edge, state in receiver_probes(bench, states):
-            t, v = ramp(bench.vdd, RECEIVER_SLEW, edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+            t, v = ramp(bench.vdd, RECEIVER_SLEW * bench.ts, edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                         h.slew_derate)
             tag = f"{bench.cell.deck_name}_{corner.name}_recv_{pin}_{edge}_{bench.state_label(state)}"
             deck, t_edge = direct_deck(bench, parent, _PinProbe(pin, state), t, v, {}, tag, [], step=2e-12,
@@ -143,7 +143,8 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
                 for (nm, _, pin, edge, state, _, t_edge), r in zip(rec_jobs, rec_res) if nm == name]
         h = corner.header
         cm = CellModel(name, {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
-                              "temperature": corner.temperature, "liberty": str(corner.liberty)},
+                              "temperature": corner.temperature, "liberty": str(corner.liberty),
+                              "tscale": corner.tscale},
                        h.thresholds(),
                        hashlib.sha256(src.text.encode()).hexdigest(), key, recs, models)
         save(cm, path)

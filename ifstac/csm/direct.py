@@ -68,12 +68,13 @@ def parse_load(spec: str) -> Load:
 def arc_events(bench, parent, arc):
     """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge)."""
     from ..worst import TSEP, T0
+    ts = bench.ts
     start, path = bench.path_to(arc.state, parent)
-    events, t = [], T0
+    events, t = [], T0 * ts
     for p, v in path:
         events.append((t, {p: v}))
-        t += TSEP
-    return start, events, t + SETTLE - TSEP if path else T0 + SETTLE
+        t += TSEP * ts
+    return start, events, t + (SETTLE - TSEP) * ts if path else (T0 + SETTLE) * ts
 
 
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
@@ -81,10 +82,12 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
                 netlist=None, drive_r: float | None = None):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
+    `step` and `tail` are times at a shipped corner: both are scaled by the corner's tscale.
     Returns (Deck, t_edge)."""
     from ..decks import render
     from ..sim import Deck
     vdd = bench.vdd
+    step, tail = step * bench.ts, tail * bench.ts
     start, events, t_edge = arc_events(bench, parent, arc)
     wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge
     lines = []
@@ -94,7 +97,7 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
         pts = [(0.0, cur * vdd)]
         for t, ch in events:
             if p in ch and ch[p] != cur:
-                pts += [(t, cur * vdd), (t + PIN_EDGE, ch[p] * vdd)]
+                pts += [(t, cur * vdd), (t + PIN_EDGE * bench.ts, ch[p] * vdd)]
                 cur = ch[p]
         if p == arc.pin:
             if abs(wave_v[0] - cur * vdd) > 0.05 * vdd:

@@ -72,6 +72,7 @@ class ArcModel:
     decks: list[str]
     fit_rms: dict = field(default_factory=dict)
     out_miller_v: list = field(default_factory=list)   # Cm vint -> output at the knots of V(output) (F)
+    tscale: float = 1.0               # the corner's time scale: integration steps and horizons follow it
 
     def knots(self) -> np.ndarray:
         return np.linspace(0, self.vdd, CAP_KNOTS)
@@ -106,7 +107,7 @@ class ArcBuilder:
     # 1. state run ---------------------------------------------------------
     def state_deck(self) -> Deck:
         h = self.b.corner.header
-        t, v = ramp(self.vdd, STATE_SLEW, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+        t, v = ramp(self.vdd, STATE_SLEW * self.b.ts, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                     h.slew_derate)
         deck, self.t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
                                         f"{self.tag}_state", self.cell.internal_nets, step=5e-12,
@@ -121,7 +122,7 @@ class ArcBuilder:
         nodes = self.cell.internal_nets + self.b.logic.outputs
         get = lambda n, at: float(np.interp(at, tt, w[f"v(xdut.{n.lower()})" if n in self.cell.internal_nets
                                                         else f"v({n.lower()})"]))
-        v0 = {n: get(n, self.t_edge - 20e-12) for n in nodes}
+        v0 = {n: get(n, self.t_edge - 20e-12 * self.b.ts) for n in nodes}
         v1 = {n: get(n, tt[-1]) for n in nodes}
         o = self.arc.output
         if (v1[o] > self.vdd / 2) != (self.arc.edge == "rise") or (v0[o] > self.vdd / 2) == (v1[o] > self.vdd / 2):
@@ -195,6 +196,7 @@ class ArcBuilder:
         h = self.b.corner.header
         decks = []
         for s in TRAIN_SLEWS:
+            s = s * self.b.ts
             for c in TRAIN_LOADS:
                 t, v = ramp(self.vdd, s, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                             h.slew_derate)
@@ -214,6 +216,9 @@ class ArcBuilder:
             nodes, self.ins = [], {}
             stack = sorted(n for n in ccc_nodes(self.cell, arc.output)
                            if n in self.switching and n in self.cell.internal_nets)
+            if len(stack) > 1:            # both networks have one (an and-or-invert): the one whose
+                up = arc.edge == "rise"   # network makes the edge (the pull-up's for a rising output)
+                stack = [n for n in stack if all(m.is_pmos == up for m in self.cell.mos if n in (m.d, m.s))]
             if len(stack) == 1:           # a NAND's node between its series transistors: its charge
                 nodes = stack             # shapes the edge, so it is a stage, and an axis of the output's
                 self.ins = {stack[0]: [arc.pin, arc.output]}
@@ -242,7 +247,7 @@ class ArcBuilder:
                          self.vdd, {**b.vec(arc.state), **{o: int(v0[o] > self.vdd / 2) for o in b.logic.outputs}},
                          self.vint, stages, out_table, [], 0.0,
                          {n: v0[n] for n in nodes + [arc.output]}, {n: v1[n] for n in nodes + [arc.output]},
-                         self.decks)
+                         self.decks, tscale=b.ts)
         waves = [(read_wrdata(r.wave), t_edge, c) for (d, t_edge, c), r in zip(self.train, tr_res)]
         fit_caps(model, waves)
         return model
@@ -271,7 +276,7 @@ def fit_caps(model: ArcModel, waves) -> None:
     series = []
     for w, t_edge, cload in waves:
         t = w["time"]
-        m = t >= t_edge - 50e-12
+        m = t >= t_edge - 50e-12 * model.tscale
         tt = t[m]
         volt = {}
         volt[model.pin] = w[f"v({model.pin.lower()})"][m]

@@ -89,7 +89,7 @@ def _arc_json(a: ArcModel) -> dict:
                     "miller": s.miller, "deck": s.deck} for s in a.stages],
         "output_stage": {"table": a.out_table.to_json(), "cap": a.out_cap, "miller": a.out_miller,
                          "miller_v": a.out_miller_v},
-        "v0": a.v0, "v1": a.v1, "decks": a.decks, "fit_rms": a.fit_rms,
+        "v0": a.v0, "v1": a.v1, "decks": a.decks, "fit_rms": a.fit_rms, "tscale": a.tscale,
     }
 
 
@@ -99,7 +99,7 @@ def _arc_from(cell: str, corner: str, d: dict) -> ArcModel:
     o = d["output_stage"]
     return ArcModel(cell, corner, d["pin"], d["output"], d["edge"], d["pin_edge"], d["timing_type"], d["vdd"],
                     d["state"], d["vint"], stages, Table.from_json(o["table"]), o["cap"], o["miller"],
-                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}), o["miller_v"])
+                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}), o["miller_v"], d.get("tscale", 1.0))
 
 
 def save(model: CellModel, path: Path) -> None:

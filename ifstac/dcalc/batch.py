@@ -173,7 +173,10 @@ def integrate(cases: list[Case], monitors=None, record: bool = False, horizon: f
               cap: int = 20000) -> list[Result]:
     """Integrate every case.  monitors[i]: up to four (node, level, direction) whose last
     crossing (direction +1 rising, -1 falling) is wanted; node is an arc node name, 'far'
-    or the pin.  A failed integration is a FitError naming the cell and arc."""
+    or the pin.  A failed integration is a FitError naming the cell and arc.  The tail,
+    `horizon`, `hmax` and the recording interval are times at a shipped corner: each is
+    scaled by the arcs' time scale (`ArcModel.tscale`, the largest in the batch for the
+    step limits)."""
     from . import native
     K = _layout()
     pk = _Packer()
@@ -182,6 +185,7 @@ def integrate(cases: list[Case], monitors=None, record: bool = False, horizon: f
     CF = np.zeros((C, K.CF_LEN))
     pw, po = [], 0
     names_of = []
+    ts_max = max((getattr(cs.arc, "tscale", 1.0) for cs in cases), default=1.0)
     for i, cs in enumerate(cases):
         a = cs.arc
         CI[i, 0] = pk.arc(a)
@@ -201,7 +205,8 @@ def integrate(cases: list[Case], monitors=None, record: bool = False, horizon: f
             po += len(xs)
         CI[i, 7] = n if (cs.settle_far and cs.load.is_pi) else n - 1
         CF[i, :4] = (cs.load.c1, cs.load.r, cs.load.c2, float(cs.drive[0]) if cs.drive else 0.0)
-        CF[i, 4:9] = (wt[0], float(wt[-1] - wt[0]) + TAIL, horizon, a.vdd if a.edge == "rise" else 0.0,
+        ts = getattr(a, "tscale", 1.0)
+        CF[i, 4:9] = (wt[0], float(wt[-1] - wt[0]) + TAIL * ts, horizon * ts, a.vdd if a.edge == "rise" else 0.0,
                       0.02 * a.vdd)
         for k, (node, lvl, d) in enumerate((monitors[i] if monitors else [])[:NMON]):
             CI[i, 8 + k], CI[i, 8 + NMON + k], CF[i, 9 + k] = where[node], d, lvl
@@ -210,7 +215,7 @@ def integrate(cases: list[Case], monitors=None, record: bool = False, horizon: f
         CF[i, K.CF_X0 + n + 1] = wv[0]
     AI, AF, TI, TF, TV = pk.arrays()
     PW = np.concatenate(pw, axis=1)
-    P = np.array([rtol, atol, hmax, REC_DT, REC_DV])
+    P = np.array([rtol, atol, hmax * ts_max, REC_DT * ts_max, REC_DV])
     OI = np.zeros((C, 4), np.int64)
     OF = np.zeros((C, 1 + NMON))
     while True:

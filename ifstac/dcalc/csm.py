@@ -132,8 +132,8 @@ def simulate(model: ArcModel, wave_t, wave_v, load: Load, t_end: float | None = 
     x0 = np.array([model.v0[n] for n in names] + ([model.v0[out]] if pi else []) +
                   ([float(w.v[0])] if drive else []))
     t0 = float(w.t[0])
-    t1 = t_end if t_end is not None else float(w.t[-1]) + 3e-9
-    sol = solve_ivp(rhs, (t0, t1), x0, method="LSODA", max_step=max_step, rtol=1e-5,
+    t1 = t_end if t_end is not None else float(w.t[-1]) + 3e-9 * model.tscale
+    sol = solve_ivp(rhs, (t0, t1), x0, method="LSODA", max_step=max_step * model.tscale, rtol=1e-5,
                     atol=1e-6 * model.vdd, dense_output=False)
     if not sol.success:
         raise FitError(f"CSM integration of {model.cell} {model.pin}->{model.output} failed: {sol.message}")
@@ -150,9 +150,11 @@ def calc(model: ArcModel, thresholds: dict, wave_t, wave_v, load: Load, horizon:
          receivers=()):
     """Delay and slew of the arc under this input waveform and load.  The integration runs
     3 ns past the waveform's end, and on (x4 each time, up to `horizon`) until the output
-    has settled within 2% of its final rail."""
+    has settled within 2% of its final rail.  Times (and the step limit of `simulate`) are
+    those of a shipped corner, scaled by the model's tscale."""
     from ..measure import arc_timing
-    span = float(wave_t[-1] - wave_t[0]) + 3e-9
+    span = float(wave_t[-1] - wave_t[0]) + 3e-9 * model.tscale
+    horizon = horizon * model.tscale
     target = model.vdd if model.edge == "rise" else 0.0
     while True:
         res = simulate(model, wave_t, wave_v, load, t_end=float(wave_t[0]) + span, drive=drive, receivers=receivers)
