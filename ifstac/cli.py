@@ -150,6 +150,31 @@ def parser() -> argparse.ArgumentParser:
     pa.add_argument("--sdf", help="SDF for OpenSTA (e.g. from `ifstac emit --sdf --netlist`)")
     pa.add_argument("--json", action="store_true", help="print the paths as JSON (SI units)")
     _common(pa)
+
+    su = sub.add_parser("supply", help="the lowest VDD at which a design's critical path meets a clock (CSM, "
+                                       "checked against ngspice)",
+                        description="Bisect VDD (5 mV grid) down from the corner's VDD until the critical "
+                                    "register-to-register path of NETLIST, timed by its cells' CSMs built at each "
+                                    "probed VDD, plus the capture flop's setup (transistor bisection), just meets "
+                                    "--clock (the first seed's section 4.4). Prints VDD_min, the path there and "
+                                    "the seed's gate-sum estimate; with --against spice, the path as one ngspice "
+                                    "deck at VDD_min, the bisection on ngspice alone, and the path's arcs "
+                                    "validated at VDD_min. --corner gives the model section, temperature and top "
+                                    "VDD.")
+    su.add_argument("netlist", help="structural Verilog (.v) of kit cells with sg13g2 flops, e.g. tests/cases/rca8.v")
+    su.add_argument("--clock", required=True, help="clock period to meet, e.g. 5n")
+    su.add_argument("--clock-slew", default="60p", help="the clock ramp's Liberty transition at both flops "
+                                                         "(default 60p)")
+    su.add_argument("--against", default="none", help="spice: check against direct ngspice (default none)")
+    su.add_argument("--vdd-min", help="lowest VDD to probe (default: the lowest at which the models were "
+                                      "validated, 0.55 V at tt 25 C; lower is refused)")
+    su.add_argument("--vdd-max", help="highest VDD, which must meet the clock (default: the corner's)")
+    su.add_argument("--degradation", action="store_true", help="also the per-arc delay and leakage factors at "
+                                                               "VDD_min over the top VDD, each beside ngspice")
+    su.add_argument("--report", metavar="MD", help="write a markdown report (implies --against spice and "
+                                                   "--degradation)")
+    su.add_argument("--json", action="store_true", help="print the result as JSON (SI units); progress on stderr")
+    _common(su)
     return ap
 
 
@@ -330,6 +355,11 @@ def _path(args) -> int:
     return cmd_path(args)
 
 
+def _supply(args) -> int:
+    from .supply_cmd import cmd_supply
+    return cmd_supply(args)
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
@@ -337,7 +367,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return {"worst": cmd_worst, "build": cmd_build, "show": cmd_show, "calc": cmd_calc,
-                "validate": _validate, "emit": _emit, "path": _path}[args.cmd](args)
+                "validate": _validate, "emit": _emit, "path": _path, "supply": _supply}[args.cmd](args)
     except IfstacError as e:
         sys.stderr.write(f"ifstac: error: {e}\n")
         return 1
