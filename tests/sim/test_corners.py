@@ -1,0 +1,45 @@
+"""Six corners in one OpenSTA session: `ifstac emit --lib` of sg13g2_inv_1 at each shipped
+corner, read together with define_corners, a chain of inverters timed at each; the
+arrivals order as the corners' supplies and processes do."""
+import subprocess
+import sys
+
+from ifstac.liberty.reader import read_header
+from ifstac.sta.compare import read_warnings
+from ifstac.sta.corners import multi_corner
+
+CORNERS = ["typ", "slow", "fast", "typ_1p50V", "slow_1p35V", "fast_1p65V"]
+CHAIN = """module chain (a, y);
+  input a;
+  output y;
+  wire n1, n2, n3;
+  sg13g2_inv_1 u1 (.A(a), .Y(n1));
+  sg13g2_inv_1 u2 (.A(n1), .Y(n2));
+  sg13g2_inv_1 u3 (.A(n2), .Y(n3));
+  sg13g2_inv_1 u4 (.A(n3), .Y(y));
+endmodule
+"""
+
+
+def test_six_corners_in_one_sta_session(kit, build_dir, tmp_path):
+    libs = {}
+    for c in CORNERS:
+        r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_inv_1",
+                            "--grid", "small", "--corner", c, "--out", str(tmp_path), "--build", str(build_dir)],
+                           capture_output=True, text=True, timeout=1800)
+        assert r.returncode == 0, r.stderr
+        libs[c] = tmp_path / f"ifstac_{c}.lib"
+        assert read_warnings(libs[c]) == []
+        # each file carries its own corner's operating conditions, from the shipped file of that corner
+        assert read_header(libs[c]).operating_conditions == kit.corner(c).header.operating_conditions
+    (tmp_path / "chain.v").write_text(CHAIN)
+    got, warn = multi_corner(libs, tmp_path / "chain.v", "chain", period=10.0, slew=0.1)
+    assert warn == []
+    arr = {c: a for c, (a, _) in got.items()}
+    assert set(arr) == set(CORNERS) and all(a > 0 for a in arr.values())
+    # slow silicon at low VDD and high temperature is slowest; a higher VDD is faster at each process
+    assert arr["slow"] > arr["slow_1p35V"] > arr["fast_1p65V"]
+    assert arr["slow"] > arr["typ"] > arr["fast"]
+    assert arr["typ"] > arr["typ_1p50V"] and arr["fast"] > arr["fast_1p65V"]
+    # not one table under six names: the spread is large
+    assert arr["slow"] / arr["fast_1p65V"] > 2.0
