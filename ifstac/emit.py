@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import load_cell
+from .csm.arcs import logic_sense
 from .csm.direct import Load, ramp
 from .csm.model import CellModel
 from .errors import KitError
@@ -339,7 +340,13 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
         arcs = [a for a in m.arcs if a.output == o]
         for key in sorted({(a.pin, a.timing_type) for a in arcs}):
             grp = [a for a in arcs if (a.pin, a.timing_type) == key]
-            tg = Group("timing", [], [quoted("related_pin", key[0]), simple("timing_sense", _sense(grp)),
+            sense = _sense(grp)
+            if not st and key[1] == "combinational":
+                # from the function, not from the one state each arc was built in: a non-unate
+                # arc (mux2 S -> X) then times all four edge pairs in STA, each output edge from
+                # its table (built in the quietest state that makes that edge)
+                sense = logic_sense(logic, key[0], o) or sense
+            tg = Group("timing", [], [quoted("related_pin", key[0]), simple("timing_sense", sense),
                                       simple("timing_type", key[1])])
             for a in sorted(grp, key=lambda a: a.edge != "rise"):
                 d, s = tables[(m.cell, a.pin, a.output, a.edge)]

@@ -76,6 +76,26 @@ def find_arcs(bench: Bench, states=None) -> list[Arc]:
     return arcs
 
 
+def logic_sense(logic, pin: str, output: str) -> str | None:
+    """Liberty timing_sense of a combinational pin -> output, from the function over every
+    setting of the other inputs: positive_unate where the output only ever follows the pin,
+    negative_unate where it only ever opposes it, non_unate where the side inputs decide
+    (sg13g2_mux2_1 S -> X: S rising makes X rise with A0 = 0, A1 = 1 and fall with A0 = 1,
+    A1 = 0); None where the pin never changes the output."""
+    import itertools
+    others = [q for q in logic.inputs if q != pin]
+    seen = set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        vec = dict(zip(others, bits))
+        lo = logic.outputs_of({**vec, pin: 0}, {})[output]
+        hi = logic.outputs_of({**vec, pin: 1}, {})[output]
+        if lo is not None and hi is not None and lo != hi:
+            seen.add(hi > lo)
+    if not seen:
+        return None
+    return "non_unate" if len(seen) == 2 else ("positive_unate" if True in seen else "negative_unate")
+
+
 def select(arcs: list[Arc], spec: str) -> list[Arc]:
     """'CLK:Q' -> both edges of that arc; 'CLK:Q:rise' -> one."""
     parts = spec.split(":")

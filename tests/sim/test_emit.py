@@ -120,3 +120,19 @@ def test_sdf_read_by_opensta_without_warnings(emitted):
     assert [l for l in r.stdout.splitlines() if l.startswith("cell arcs")][0].split()[-1] == "0"
     text = sdf.read_text()
     assert '(SDFVERSION "3.0")' in text and "(IOPATH (posedge CLK) Q" in text and "(SETUP (posedge D) (posedge CLK)" in text
+
+
+def test_non_unate_mux_select_times_all_four_edge_pairs(emitted):
+    """sg13g2_mux2_1 S -> X is non-unate (S rising makes X rise with A0 = 0, A1 = 1 and fall
+    with A0 = 1, A1 = 0): the emitted file says so, and report_dcalc gives all four edge pairs;
+    its data inputs stay positive unate (two pairs each)."""
+    lib = read_liberty(emitted)
+    x = next(p for p in lib.find_group("cell", "sg13g2_mux2_1").find_groups("pin") if p.name == "X")
+    sense = {t.get("related_pin"): t.get("timing_sense") for t in x.find_groups("timing")}
+    assert sense == {"S": "non_unate", "A0": "positive_unate", "A1": "positive_unate"}
+    cells = {"sg13g2_mux2_1": (["A0", "A1", "S"], ["X"])}
+    got, warn = run_dcalc(emitted, cells, [("sg13g2_mux2_1", "S", "X"), ("sg13g2_mux2_1", "A0", "X")], [0.1], [0.01])
+    assert warn == []
+    pairs = lambda pin: {(k[2], k[4]) for k in got if k[1] == pin}
+    assert pairs("S") == {("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")}
+    assert pairs("A0") == {("rise", "rise"), ("fall", "fall")}
