@@ -16,6 +16,6 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
-| 12 | non-unate arcs (mux2 S->X) with all four edge pairs | four pairs in report_dcalc | positive pair only | `ifstac emit --lib --compare` |
+| 12 | non-unate arcs (mux2 S->X): all four edge pairs, each within 5% of ngspice | four pairs in report_dcalc, each pair within 5% | four pairs now (timing_sense from the function; test); but each output edge's table comes from one input edge's state, and the other input edge is slower in ngspice: X rise 98.5 ps from S rise, 125.0 ps from S fall (+27%); X fall 121.2 from S fall, 152.5 from S rise (+26%) (worst bench at typ). Needs both arcs built, the worst in the default group, `when` groups per state | `ifstac emit --lib --compare` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not built | `reports/design_typ.md` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | not observable: twin output tables differ by at most 0.055%; the planted model validates within 2.4% (the state lives in the latch stage, whose wrong-state table gives no edge) | `ifstac validate --fault wrong-q-state` |
