@@ -28,10 +28,12 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--build", default="build")
     ap.add_argument("--out", default="reports/supply_typ.md")
+    ap.add_argument("--timeout", type=float, default=1800.0, help="seconds per ngspice run (the 16-bit path "
+                    "deck at a slow VDD is long)")
     a = ap.parse_args()
     kit = Kit()
     base = kit.corner("typ")
-    runner = Runner(kit, Path(a.build), jobs=a.jobs)
+    runner = Runner(kit, Path(a.build), jobs=a.jobs, timeout=a.timeout)
     runs = []
     t0 = time.time()
     for net in a.designs.split(","):

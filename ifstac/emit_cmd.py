@@ -17,7 +17,7 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
     from .constraint import characterise
     from .csm.arcs import find_arcs
     from .emit import template_indices
-    from .power import internal_power, power_points
+    from .power import internal_power_many, power_points
     from .worst import open_bench
     idx = template_indices(corner)
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
@@ -29,12 +29,12 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
         cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
     benches = {c: open_bench(kit, corner, c, view) for c in cells}
     checks = characterise([benches[c] for c in cells], runner, cidx, midx)
-    power = {}
+    jobs = []
     for m in models:
         b = benches[m.cell]
         arcs = {a.name: a for a in find_arcs(b)}
-        power[m.cell] = internal_power(b, runner, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs],
-                                       pslews, ploads)
+        jobs.append((b, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs]))
+    power = {m.cell: tabs for m, tabs in zip(models, internal_power_many(jobs, runner, pslews, ploads))}
     return checks, power
 
 

@@ -74,15 +74,24 @@ def energy(res, bench, arc, c, t_edge, ramp_len) -> float:
     return e
 
 
-def internal_power(bench, runner, arcs, slews, loads) -> list[PowerTable]:
-    _, parent = bench.explore()
-    decks, meta = power_decks(bench, parent, arcs, slews, loads)
-    results = runner.run_all(decks, desc=f"{bench.cell.name} power")
-    tabs = {}
-    for (arc, s, c, t_edge, rl), res in zip(meta, results):
-        key = (arc.pin, arc.output, arc.edge)
-        if key not in tabs:
-            tabs[key] = PowerTable(arc.pin, arc.output, arc.edge, list(slews), list(loads),
-                                   np.zeros((len(slews), len(loads))))
-        tabs[key].values[slews.index(s), loads.index(c)] = energy(res, bench, arc, c, t_edge, rl)
-    return list(tabs.values())
+def internal_power_many(jobs, runner, slews, loads) -> list[list[PowerTable]]:
+    """Each (bench, arcs)'s tables; every cell's decks in one pool, so that small cells do
+    not leave it under-filled."""
+    decks, metas = [], []
+    for bench, arcs in jobs:
+        _, parent = bench.explore()
+        d, meta = power_decks(bench, parent, arcs, slews, loads)
+        decks += d
+        metas.append(meta)
+    results = iter(runner.run_all(decks, desc="internal power"))
+    out = []
+    for (bench, _), meta in zip(jobs, metas):
+        tabs = {}
+        for (arc, s, c, t_edge, rl), res in zip(meta, results):
+            key = (arc.pin, arc.output, arc.edge)
+            if key not in tabs:
+                tabs[key] = PowerTable(arc.pin, arc.output, arc.edge, list(slews), list(loads),
+                                       np.zeros((len(slews), len(loads))))
+            tabs[key].values[slews.index(s), loads.index(c)] = energy(res, bench, arc, c, t_edge, rl)
+        out.append(list(tabs.values()))
+    return out

@@ -122,6 +122,7 @@ class Supply:
         self.candidates = None        # the paths kept after the first CSM probe
         self._models: dict[str, dict] = {}
         self._setups: dict[tuple, float] = {}
+        self.worst: dict[str, dict] = {}      # corner name -> cell -> `ifstac worst` report (supply_report)
 
     # --- corners and models ---------------------------------------------------
     def corner_at(self, vdd: float):
@@ -212,9 +213,12 @@ class Supply:
         self._with_setups(corner, out)
         return Probe(vdd, corner, "csm", out, self.clock)
 
-    def spice_probe(self, vdd: float, path, edge_models: dict) -> Probe:
+    def spice_probe(self, vdd: float, path, edge_models: dict, settle: float | None = None) -> Probe:
         """The path as one transistor-level deck per side-input setting (both launch edges);
-        `edge_models` only name the arcs and their sensitising side inputs."""
+        `edge_models` only name the arcs and their sensitising side inputs.  The deck's clock
+        period is twice the clock under search, so that a path that misses it still settles
+        before the next launch; `settle` (an arrival known to be far below the clock, as at
+        the top of the range) shortens it to four times that arrival."""
         from .path import PERIOD, path_edges, spice_deck
         corner = self.corner_at(vdd)
         thr = corner.header.thresholds()
@@ -223,7 +227,7 @@ class Supply:
         for pe in edges:
             key = tuple(sorted((h.inst, k, v) for h in pe.hops for k, v in h.side.items()))
             groups.setdefault(key, []).append(pe)
-        period = max(PERIOD * corner.tscale, 2.0 * self.clock)
+        period = max(PERIOD * corner.tscale, 2.0 * self.clock if settle is None else 4.0 * settle)
         decks, meta = [], []
         for k, grp in enumerate(groups.values()):
             name = (f"supply_{self.d.netlist.name}{self.view.model_suffix if self.view else ''}_{corner.name}_"

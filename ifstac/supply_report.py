@@ -32,13 +32,11 @@ def _same_edge(p, et):
 # --- the seed's estimate -----------------------------------------------------------
 def worst_reports(s: Supply, corner) -> dict:
     """`ifstac worst` of every cell of the design at the corner (gates walked in full)."""
-    if not hasattr(s, "_worst"):
-        s._worst = {}
-    if corner.name not in s._worst:
+    if corner.name not in s.worst:
         from .worst import run_worst
-        s._worst[corner.name] = {c: run_worst(s.kit, corner, c, s.runner, view=s.view,
-                                              combinational=c not in s.d.sequential) for c in s.cells}
-    return s._worst[corner.name]
+        s.worst[corner.name] = {c: run_worst(s.kit, corner, c, s.runner, view=s.view,
+                                             combinational=c not in s.d.sequential) for c in s.cells}
+    return s.worst[corner.name]
 
 
 def gate_worst(rep, clock_pin: str | None = None) -> float:
@@ -85,7 +83,6 @@ def summary(s: Supply, res: Search, against: list[str], say) -> dict:
         diff = res.vdd_min - sres.vdd_min
         out["vdd_diff"] = diff
         say(f"VDD_min (SPICE): {sres.vdd_min:.3f} V; CSM - SPICE {diff * 1e3:+.0f} mV (bar 20 mV)")
-    s._spice_search = sres
     return out
 
 
@@ -191,7 +188,7 @@ def degradation(s: Supply, res: Search, say) -> dict:
     out = {"top": top.vdd, "low": low.vdd, "hops": [], "arcs": [], "leakage": []}
     # per hop of the critical path
     ct = _same_edge(top, c)
-    sp_top = s.spice_probe(top.vdd, c.pe.path, s.models(low.corner))
+    sp_top = s.spice_probe(top.vdd, c.pe.path, s.models(low.corner), settle=ct.arrival)
     sp_low = s.spice_probe(low.vdd, c.pe.path, s.models(low.corner))
     st, sl = _same_edge(sp_top, c), _same_edge(sp_low, c)
 
