@@ -33,6 +33,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
 | `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
+| `ifstac supply NETLIST.v --clock 5n [--against spice] [--degradation] [--report MD] [--vdd-min V] [--vdd-max V] [--clock-slew 60p] [--json]` | done (issue 15) |
 
 Figures not yet met are listed in [`UNMET.md`](UNMET.md), which CI prints at the
 end of every run; `scripts/release VERSION` refuses to tag while it holds a row.
@@ -114,7 +115,10 @@ itself a current-source stage:
    axes. Where the pin drives the output stage itself (an inverter, a NAND), a
    switching stack node of that stage becomes a stage of its own and an axis of
    the output table: I(B, net1, Y) for sg13g2_nand2_1's B, whose error this
-   took from 10.5% to 3.1% in a small validation. Each node's stage inputs are the chain nodes that gate it (forward
+   took from 10.5% to 3.1% in a small validation. Where both networks have one that
+   switches (an and-or-invert: sg13g2_a21oi_1's A2 with A1 = 1), the one in the network
+   that makes the edge (the pull-up's for a rising output) is taken; with neither, as
+   before, A2:Y:rise was 8.8% off at typ, with it 0.5%. Each node's stage inputs are the chain nodes that gate it (forward
    first, then channel neighbours, then feedback), at most two. Leaving the
    keepers and the reopening latch out, as a first version did, cost up to 48%
    (clock gate, falling) and 37% (latch reset) in validation.
@@ -497,6 +501,87 @@ Output: a table per path edge (CSM, SPICE, STA, errors against SPICE, slack) or
 `--json` (startpoint, endpoint, through, edges, csm, spice, sta, setup,
 slack_csm, in seconds). Report: `reports/path_typ.md`.
 
+### `ifstac supply`: the lowest VDD that meets a clock
+
+`ifstac supply tests/cases/rca8.v --clock 5n --against spice` does what the first
+seed document's section 4.4 does by hand: it lowers VDD until a ripple-carry path just
+meets a stated clock, and checks the answer against direct ngspice only
+(`ifstac/supply.py`, `supply_report.py`, `supply_cmd.py`).
+
+- **The designs.** `tests/cases/rca8.v`, `rca16.v` (and `rca2.v` for the tests) are
+  written by `python3 bench/make_rca.py 2 8 16`: registered adders of kit cells, the
+  operands, the sum and the carry out in sg13g2_dfrbp_1 flops. The kit has no full-adder
+  cell; after the seed's adder (a half adder, then full adders whose carry is a minority
+  gate), the carry ripples through one sg13g2_a21oi_1 per bit (an and-or-invert is the
+  minority of the bit's operands and its carry in, so the carry's polarity alternates:
+  `maj(a, b, c) = a21oi(c_n, nand2(a, b), nor2(a, b))`, `!maj(a, b, c) = a21oi(c,
+  or2(a, b), and2(a, b))`); each XOR is the four-NAND XOR, inverted sums get an
+  sg13g2_inv_1. A test simulates rca8.v with the kit's Verilog models on 403 operand pairs.
+- **The critical path.** Every flop-to-flop path edge is timed by the CSMs at the top of
+  the range (`ifstac path`'s CSM side: waveforms propagated stage by stage, receiver C(V)
+  loads, ideal clock ramp of `--clock-slew` at both flops); those arriving within 80% of the
+  longest stay candidates, and at every probed VDD the critical one is taken again. Side
+  inputs sit at the values that sensitise each arc, which on the carry chain is the seed's
+  worst case (A2 = 1, B1 = 0 at every a21oi: a_i != b_i; the other operand at 1 at the half
+  adder); `--json` prints them (`side_inputs`). On rca8 the critical path at 0.75 V is
+  ffb0 -> nand2 -> six a21oi -> the bit-7 sum XOR -> inverter -> ffs7 (11 stages); at 0.555 V
+  it starts at ffb1 (launch fall) instead: the order of the candidates changes with VDD.
+- **A probe** at VDD is the custom corner SECTION:VDD:TEMP (section and temperature from
+  `--corner`): every cell of the design gets CSMs built there (the bench times stretched by
+  the corner's time scale, below), the candidates are timed, and the capture flop's setup
+  for the edge and slew that arrive is bisected on transistor-level runs (`ifstac.constraint`,
+  10% CLK->Q pushout, the worst stable state; setup through the CSM is not built yet).
+  Slack = clock - arrival - setup.
+- **The search**: on an absolute 5 mV grid, the top (`--vdd-max`, default the corner's
+  VDD) must meet the clock (else one line: nothing to search) and the floor (`--vdd-min`,
+  default the lowest VDD at which the models validate) must fail (else: VDD_min lies below
+  where the models hold, said in one line); then bisection to one grid step. VDD_min is
+  the lowest passing grid point.
+- **Printed:** every probe (critical path, arrival, setup, slack), VDD_min, the path there,
+  and the seed's gate-sum estimate (its equations 18-20): the sum of each stage's cell's
+  worst delay in `ifstac worst`'s bench at VDD_min (for the launch flop, over the
+  transitions its clock causes).
+- **`--against spice`:** the critical path as one transistor-level deck at VDD_min
+  (`ifstac path`'s SPICE side, every time scaled), the CSM arrival's error against it (bar
+  10%); a bisection of VDD with that deck alone (and the setup bisected on its slew), from a
+  bracket 20 mV either side of the CSM's answer that widens until SPICE itself shows one end
+  failing and the other passing; CSM - SPICE in mV (bar 20 mV); and `validate` of every arc
+  on the path at VDD_min (one unseen waveform of each family, 5% bar; exit 1 above it).
+- **`--degradation` / `--report MD`:** delay at VDD_min over delay at the top, per hop of
+  the path (CSM path and path deck), and for every arc of every cell used in the worst bench
+  (SPICE: `ifstac worst`'s transient of the arc's state and input change; CSM: the arc's
+  model driven by that transient's pin waveform and loaded by the load inverter's receiver
+  C(V)), each factor beside ngspice's; and each cell's worst-state leakage (`.op`) at both.
+
+Measured (`reports/supply_typ.md`, `python3 bench/report_supply.py`, 43 min on 8 shared cores
+with the first adder's models already built; 3,633 ngspice runs):
+
+| design | clock | VDD_min CSM | VDD_min SPICE | CSM - SPICE (bar 20 mV) | CSM path vs path deck (bar 10%) | validation at VDD_min (bar 5%) |
+|---|---|---|---|---|---|---|
+| rca8 | 5 ns | 0.750 V | 0.755 V | -5 mV | -1.91% | 2.73% |
+| rca8 | 25 ns | 0.555 V | 0.555 V | 0 mV | -0.68% | 1.60% |
+| rca16 | 5 ns | 0.865 V | 0.870 V | -5 mV | -3.00% | 1.55% |
+| rca16 | 25 ns | 0.600 V | 0.600 V | 0 mV | -1.52% | 1.38% |
+
+The path slows by 3.9x (rca8, 0.75 V) to 18.6x (rca8, 0.555 V) against 1.2 V, CSM and SPICE
+within 1.5% of each other. Per arc (every arc of the cells used, in the worst bench), the CSM's
+delay factor is within 4.2% of ngspice's at 0.75 and 0.865 V; at 0.555-0.60 V sg13g2_a21oi_1's
+A2 arcs are 5.1-6.0% low, and at 0.555 V sg13g2_dfrbp_1's RESET_B arcs are far off (+445%,
+-13%: the fit failure described under the floor below; neither arc is on a path). The
+worst-state leakage falls to 0.23-0.41x at 0.75 V. The seed's gate-sum estimate (worst-bench
+delays, 5 fF loads) is 24-33% below the path's arrival: the path's stages drive their real
+fanouts and see the real slews, not the bench's.
+
+**The floor.** `python3 bench/supply_floor.py` validates every arc of the adders' cells at
+0.50-0.80 V (`reports/supply_floor_typ.md`): the adders' path arcs (CLK->Q and every gate arc)
+pass the 5% bar down to 0.55 V (worst 1.6% there) and fail at 0.50 V (35% on CLK:Q:rise), so
+0.55 V is the floor for mos_tt at 25 C (`ifstac.supply.FLOORS`). Every arc of the cells passes
+down to 0.70 V only: below it sg13g2_dfrbp_1's Q_N rise slew is 5.0-6.2% off, and its
+RESET_B arcs' capacitance fit breaks at 0.55 V (271%: one knot of net5's C(V) took 185 fF,
+where few training samples move fast enough to count). Tying the fit's sample threshold to the
+time scale, or to each run's fastest rate, or smoothing C(V), mended the reset arcs but cost
+the gates' pull-up arcs 3-11% at 0.50-0.60 V (or Q_N 5.5% at typ), so the fit is left as it is.
+
 ### `--view extracted`: netlists from the layout
 
 Every command takes `--view schematic|extracted` (default `schematic`, the kit's
@@ -557,6 +642,22 @@ it is not used (see `reports/extracted_typ.md`).
 The kind (typ/slow/fast) names the section of `cornerMOSlv.lib` (mos_tt,
 mos_ss, mos_ff, checked to exist there); voltage and temperature come from
 the `operating_conditions` of the matching shipped Liberty file.
+
+A custom corner `SECTION:VOLTS:TEMP` (`tt:0.75V:25C`, named `tt_0p75V_25C`; a VDD off the
+10 mV grid keeps its third decimal: `tt_0p755V_25C`) takes its header from the nearest
+shipped file of the section. **Time scale**: below about 0.9 V the cells are so slow that the
+benches' fixed times (2 ns between input steps, 2-5 ps print steps, 30 ps-1.6 ns training
+ramps, the receivers' 100 ps ramp, the integrators' 3 ns tail and 100 ns horizon, the
+validation families, the timing checks' windows and the path deck's period) no longer fit:
+at 0.60 V an sg13g2_dfrbp_1 takes 2.1 ns from CLK to Q and `build` failed with "Q did not
+rise". So each custom corner carries a time scale, measured when it is made: the fanout-of-one
+delay of sg13g2_inv_1 in a chain (`decks/timescale.sp`, two ngspice runs of 0.1 s) there and
+at the nearest shipped corner; their ratio r gives 1 while r <= 2 (the shipped corners span
+0.47-1.52x of typ and their benches hold) and 2**ceil(log2(r/2)) above, and every bench time
+above is multiplied by it (`Corner.tscale`, stored in the model file, read by both
+integrators). Measured r: 2.05 at 0.90 V (scale 2), 5.5 at 0.70 V (4), 10.7 at 0.60 V (8),
+46 at 0.50 V (32), 226 at 0.40 V (128). The shipped corners keep scale 1, so their decks are
+byte for byte what they were.
 
 ## Runs, cache, errors
 
@@ -628,6 +729,8 @@ ifstac/
   constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
+  supply.py      the VDD search (probes by CSM and by path deck, setups, bisection);  supply_report.py  its
+                 checks against ngspice, degradation factors and report;  supply_cmd.py  the command's flow
   spef.py        SPEF writer (and a reader of what it writes) for path wires
   views.py       --view: schematic or extracted; model and Liberty names by view
   layout/        magic.py (extraction), lvs.py (netgen and its net matching), spice.py (Magic's

@@ -12,7 +12,6 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 13 | CSM vs direct ngspice at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | at most 5% worst | slow: 48 cases of one cell within 2.3%; others not run | `ifstac validate --corner C` |
 | 13 | emitted vs shipped report_dcalc at each shipped corner other than typ | median at most 25% | not run | `ifstac emit --lib --compare --corner C` |
 | 13 | custom corner `tt:0.70V:25C` validated | runs, result reported | corners parse and emit (tt:0.90V:25C read by OpenSTA); not yet validated | `ifstac validate --corner tt:0.70V:25C` |
-| 15 | supply search: CSM VDD_min vs SPICE VDD_min on rca8 at 5 ns | within 20 mV; path within 10% | not built | `ifstac supply tests/cases/rca8.v --clock 5n --against spice` |
 | 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
