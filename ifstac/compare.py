@@ -33,7 +33,7 @@ SHIPPED_BAR = 0.25
 SHIPPED_BAR_EXTRACTED = 0.10   # extracted netlists carry the wiring the kit's tables include
 SHIPPED_SLEWS = (0.05, 0.3, 1.0)       # ns (the library's unit), both edges alike
 SHIPPED_LOADS = (0.002, 0.02, 0.1)     # pF
-STEP = 2e-12                           # direct runs' print step, as in validate
+STEP = 2e-12                           # direct runs' print step, as in validate (less at fast corners)
 
 
 def cell_pins(kit, cells) -> dict[str, tuple[list[str], list[str]]]:
@@ -143,6 +143,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict
     every load.  A run with no output edge is an error naming its deck."""
     from .csm.arcs import find_arcs
     from .csm.direct import Load, direct_deck
+    from .kit import reference_step
     from .measure import arc_timing
     from .sim import read_wrdata
     from .units import spice
@@ -150,6 +151,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
     thr = corner.header.thresholds()
     decks, meta = [], []
+    step = reference_step(kit, corner, STEP)
     for c in cells:
         bench = open_bench(kit, corner, c, view)
         states, parent = bench.explore()
@@ -161,7 +163,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict
                     load = Load(ld * cu)
                     tag = (f"libcmp_{bench.cell.deck_name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_s{spice(s)}_"
                            f"{load.label()}")
-                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: load}, tag, [], step=STEP)
+                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: load}, tag, [], step=step)
                     decks.append(deck)
                     meta.append((c, arc, s, ld * cu, t_edge))
     results = runner.run_all(decks, desc="direct ngspice (Liberty check)")

@@ -196,6 +196,16 @@ class Kit:
         return 1.0 if r <= 2 else float(2 ** math.ceil(math.log2(r / 2)))
 
 
+def reference_step(kit: "Kit", corner: "Corner", step: float = 2e-12) -> float:
+    """The print step of a direct reference run (validation, the per-arc Liberty check), as a
+    time at a shipped corner (direct_deck scales it by the corner's tscale).  At corners
+    faster than typ it shrinks with the inverter delay (`decks/timescale.sp`), to the power of
+    two at or below the ratio: at fast (0.68x typ) 2 ps left an 11 ps slew 1.1% off its
+    converged value (1 ps: 0.2%)."""
+    r = _fo1_delay(kit, corner.section, corner.voltage, corner.temperature) / _fo1_delay(kit, "mos_tt", 1.2, 25.0)
+    return step if r >= 1 else step * 2.0 ** math.floor(math.log2(r))
+
+
 _CUSTOM = re.compile(r"^(\w+):(\d+(?:\.\d+)?)V:(-?\d+(?:\.\d+)?)C$", re.I)
 
 

@@ -3,7 +3,7 @@
 For every arc of the cells, every waveform of ifstac.cases (mirrored for a
 falling related pin) and two loads per waveform (capacitors from 1 fF to
 100 fF and pi sections, taken in turn), the same case is run twice: as a
-direct ngspice transient of the kit's cell netlist (2 ps step) and through
+direct ngspice transient of the kit's cell netlist (2 ps step; less at fast corners) and through
 the CSM integrator.  The error of each, in delay and in output slew, is
 (CSM - SPICE) / SPICE; the bar binds every point.
 
@@ -143,6 +143,8 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         raise InputError("--fault plants faults in the schematic view only (drop --view extracted)")
     points: list[Point] = []
     csm_jobs, meta, decks = [], [], []
+    from .kit import reference_step
+    step = reference_step(kit, corner)
     for name in cells:
         netlists = None
         if fault == "pulldown-l2x":
@@ -160,7 +162,7 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
                 continue
             arc = arcs[f"{am.pin}:{am.output}:{am.edge}"]
             deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
-                                       "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld), [], step=2e-12)
+                                       "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld), [], step=step)
             decks.append(deck)
             meta.append((name, am, fam, wname, ld, t_edge))
             csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
@@ -236,7 +238,7 @@ def no_edge(points: list[Point]) -> list[str]:
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],
               per_family: int, loads_per_wave: int, hits: int = 0, title: str = "CSM validation",
               subject: str = "CSM (`ifstac calc`)", command: str | None = None, extra: list[str] = (),
-              view=None) -> str:
+              view=None, step: float = 2e-12) -> str:
     """The markdown report; `title`, `subject`, `command` and `extra` (lines after the table) let another
     flow against the same direct runs (the ngspice playback) use the same format."""
     stats = summarise(points)
@@ -247,7 +249,7 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
     what = ("the extracted netlist (Magic, LVS-clean; the CSM built from the same netlist)" if ext
             else "the kit netlist")
     lines = [f"# {title} at {corner.name}" + (", extracted view" if ext else ""), "",
-             f"{subject} against direct transistor-level ngspice of {what} (2 ps print step), "
+             f"{subject} against direct transistor-level ngspice of {what} ({step * 1e12:g} ps print step), "
              f"{len(points)} cases: {len(stats)} arcs of {len(cells)} cells x {per_family} waveforms in each of 4 "
              f"families x {loads_per_wave} loads (1 fF to 100 fF and pi sections, in turn). Errors are "
              f"(CSM - SPICE) / SPICE; the bar is {BAR:.0%} on every point, for delay and for output slew. "

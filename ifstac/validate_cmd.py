@@ -10,7 +10,7 @@ from .fileio import cell_list as _cell_list, write_atomic as _write_atomic
 
 def cmd_validate(args) -> int:
     import time
-    from .kit import Kit
+    from .kit import Kit, reference_step
     from .sim import Runner
     from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
                            summarise, validate)
@@ -67,7 +67,8 @@ def cmd_validate(args) -> int:
                                 f"{cell} at {corner.name}: {what} vs ngspice, %")
             figures.append(str(f.relative_to(rep.parent)))
         _write_atomic(rep, report_md(pts, corner, cells, secs, runner.runs, figures, args.per_family, args.loads,
-                                     runner.hits, view=view, **{k: v for k, v in rep_kw.items() if k != "summary"}))
+                                     runner.hits, view=view, step=reference_step(kit, corner) * corner.tscale,
+                                     **{k: v for k, v in rep_kw.items() if k != "summary"}))
         print(f"report: {rep}")
     if args.csv:
         rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]

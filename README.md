@@ -240,7 +240,11 @@ was within 3.2% and the slew within 1%; a test holds one case to 5%.
 never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
 plateaus, ramps as control; 8 each by default) and two loads per waveform
 (1-100 fF and pi sections), as direct ngspice of the kit netlist (2 ps step)
-and through the CSM; the bar is 5% on every point for delay and for slew.
+and through the CSM; the bar is 5% on every point for delay and for slew. At corners faster
+than typ the reference step shrinks with the inverter delay (`kit.reference_step`: 1 ps at
+fast and typ_1p50V, 0.5 ps at fast_1p65V), as it does in `emit --compare`'s per-arc check: at
+fast, a 2 ps step left an 11 ps slew (sg13g2_dllrq_1 RESET_B->Q, 1 fF) 1.1% above its
+0.25 ps value, 1 ps 0.2%.
 `--fault` plants a wrong model, which must fail on value: a finite error above
 the bar on the arcs it touches, while the arcs it does not touch pass. A model
 that gives no output edge at all is reported as its own outcome, `no edge`, and
