@@ -146,7 +146,7 @@ def main():
     t0 = time.time()
     sdf_dir = Path(a.build) / "lib"
     r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(CASES / "pipe4.v"),
-                        "--corner", a.corner, "--build", a.build, "--out", str(sdf_dir), "--grid", a.grid, *jobs,
+                        "--corner", a.corner, "--build", a.build, "--out", str(sdf_dir), "--grid", a.grid, "--checks", "spice", *jobs,
                         *(["--cells", a.cells] if a.cells else [])], capture_output=True, text=True)
     if r.returncode != 0:
         sys.exit(f"emit --sdf: {r.stderr.strip()}")

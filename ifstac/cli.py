@@ -115,6 +115,9 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--grid", choices=("full", "small"), default="full",
                    help="timing-check and power tables over the kit's whole template indices (full, default) or "
                         "at their first point only (small: for tests)")
+    e.add_argument("--checks", choices=("csm", "spice"), default="csm",
+                   help="setup/hold/recovery/removal by bisection on the cells' check models (csm, default; "
+                        "min_pulse_width stays on ngspice) or on ngspice runs (spice: the reference)")
     e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
                                                  "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
     e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")

@@ -464,13 +464,16 @@ def pick_point(idx: list[float]) -> float:
     return idx[min(1, len(idx) - 1)]
 
 
-def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float]) -> dict[str, list[CheckTable]]:
-    """Every check of every bench's cell: the worst state (largest value at the index's
-    second point) of each, then its table; all searches share the pool."""
+def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
+                 kinds: set | None = None) -> dict[str, list[CheckTable]]:
+    """Every check of every bench's cell (of `kinds`, default all): the worst state (largest
+    value at the index's second point) of each, then its table; all searches share the pool."""
     groups, meta = [], []
     for b in benches:
         states, parent = b.explore()
         for key, cands in candidate_checks(b, states).items():
+            if kinds is not None and key[0] not in kinds:
+                continue
             s = pick_point(idx_mpw if key[0] == "mpw" else idx)
             groups.append([start_search(CheckBench(b, c, s, s, parent)) for c in cands])
             meta.append((b, parent, key, cands, s))

@@ -109,7 +109,7 @@ def template_indices(corner) -> dict:
 
 
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
-            checks: dict | None = None, power: dict | None = None, view=None) -> str:
+            checks: dict | None = None, power: dict | None = None, view=None, checks_method: str = "spice") -> str:
     from .constraint import GLITCH, PUSHOUT, TOL
     checks, power = checks or {}, power or {}
     hdr = kit_header(corner)
@@ -126,8 +126,12 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                          f"cornerMOSlv.lib; nom_voltage, nom_temperature, operating_conditions "
                                          f"and voltage_map are the corner's own, {num(corner.voltage)} V, "
                                          f"{num(corner.temperature)} C)" if corner.custom else "")
-                                      + ". Timing checks by bisection on ngspice "
-                                      f"runs to {TOL * 1e12:g} ps: setup/recovery/hold are the smallest separation "
+                                      + (". Timing checks: setup, hold, recovery and removal by bisection on "
+                                         "runs of each cell's check model (a current-source model of the cell's "
+                                         "transistor groups, ifstac.csm.checkmodel), min_pulse_width by bisection "
+                                         "on ngspice runs; both" if checks_method == "csm" else
+                                         ". Timing checks by bisection on ngspice runs")
+                                      + f" to {TOL * 1e12:g} ps: setup/recovery/hold are the smallest separation "
                                       f"at which the output still switches as the late (hold) or early "
                                       f"(setup, recovery) edge order says with at most {PUSHOUT:.0%} pushout of its "
                                       f"delay over edges far apart; removal and a latch's hold, where the wanted "

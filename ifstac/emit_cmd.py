@@ -12,8 +12,11 @@ EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sd
               "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 
 
-def characterise_cells(kit, corner, cells, models, runner, small=False, view=None):
-    """Timing-check tables (bisection) and internal power tables (supply energy) of the cells."""
+def characterise_cells(kit, corner, cells, models, runner, small=False, view=None, method="csm", build=None):
+    """Timing-check tables and internal power tables (supply energy) of the cells.  method
+    'csm': setup, hold, recovery and removal by bisection on the cells' check models
+    (ifstac.dcalc.checks), min_pulse_width on ngspice; 'spice': every check by bisection on
+    ngspice runs (ifstac.constraint), the reference."""
     from .constraint import characterise
     from .csm.arcs import find_arcs
     from .emit import template_indices
@@ -28,7 +31,16 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
     if small:
         cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
     benches = {c: open_bench(kit, corner, c, view) for c in cells}
-    checks = characterise([benches[c] for c in cells], runner, cidx, midx)
+    if method == "csm":
+        from .dcalc.checks import characterise as csm_characterise
+        checks = characterise([benches[c] for c in cells], runner, cidx, midx, kinds={"mpw"})
+        for cell, tabs in csm_characterise([benches[c] for c in cells], runner, cidx, build).items():
+            checks.setdefault(cell, [])
+            checks[cell] = tabs + checks[cell]
+    elif method == "spice":
+        checks = characterise([benches[c] for c in cells], runner, cidx, midx)
+    else:
+        raise InputError(f"--checks {method!r}: expected csm or spice")
     jobs = []
     for m in models:
         b = benches[m.cell]
@@ -39,7 +51,7 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
 
 
 
-def check_table(mine_path, ship_path, cells, corner) -> list[str]:
+def check_table(mine_path, ship_path, cells, corner, method: str = "spice") -> list[str]:
     """Markdown table of every emitted timing check at the constraint index's second point,
     beside the shipped file's value of the same check (comparison only)."""
     from .liberty.reader import read_liberty
@@ -47,7 +59,8 @@ def check_table(mine_path, ship_path, cells, corner) -> list[str]:
     mine, ship = read_liberty(mine_path), read_liberty(ship_path)
     tu = corner.header.time_unit
     out = ["Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths at 0.516 ns), "
-           "emitted (bisection on ngspice, 10% pushout) beside the shipped file's:", "",
+           "emitted (bisection " + ("on the check models; pulse widths on ngspice" if method == "csm" else
+                                      "on ngspice") + ", 10% pushout) beside the shipped file's:", "",
            "| cell | pin | related | timing_type | edge | emitted | shipped |", "|---|---|---|---|---|---|---|"]
     for c in cells:
         mc, sc = mine.find_group("cell", c), ship.find_group("cell", c)
@@ -109,8 +122,10 @@ def cmd_emit(args) -> int:
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
     leak = {c: run_worst(kit, corner, c, runner, leakage_only=True, view=view) for c in cells}
-    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view)
-    text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view)
+    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
+                                       method=args.checks, build=Path(args.build))
+    text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,
+                   checks_method=args.checks)
     if args.fault and planted is None:
         from .compare import check_points
         pairs, loads = check_points(corner)
@@ -162,16 +177,16 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
         from .synth.check import clockgate
         icg = clockgate(out)
         print(f"  yosys clockgate -liberty: selects {icg[0]}")
-    check_lines = check_table(out, corner.liberty, cells, corner)
+    check_lines = check_table(out, corner.liberty, cells, corner, args.checks)
     print("\n".join(check_lines))
     if args.report:
         write_report(Path(args.report), corner, out, cells, models, warns, results, shipped, checks, power, maps,
-                     icg, check_lines, args.report, view)
+                     icg, check_lines, args.report, view, method=args.checks, grid=args.grid)
     return 1 if warns or not spice_ok or not shipped.ok or any(r.mismatches for r in maps) else 0
 
 
 def write_report(rep, corner, out, cells, models, warns, results, shipped, checks, power, maps, icg, check_lines,
-                 cmd_report, view) -> None:
+                 cmd_report, view, method: str = "spice", grid: str = "full") -> None:
     import numpy as np
     from .compare import BAR, SHIPPED_LOADS, SHIPPED_SLEWS, check_points, spice_summary
     from .plots import plot_histograms
@@ -198,7 +213,9 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
                  "The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower."),
              "",
              f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
-             "min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the "
+             "min_pulse_width) by bisection " + ("on the cells' check models (min_pulse_width on ngspice runs)"
+                                                 if method == "csm" else "on ngspice runs") +
+             " over the kit's constraint indices, criterion in the "
              "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
              "point beside the shipped file's below.",
              f"- internal_power: {sum(len(v) for v in power.values())} tables (one per CSM arc, 3x3 transitions x "
@@ -229,6 +246,7 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
                   f"emitted file and inserts it ({', '.join(f'{k} x{v}' for k, v in sorted(icg[1].items()))})."]
     lines += ["", f"![histogram](figures/{fig.name})", ""] + check_lines + [
               "", f"Generated by `ifstac emit --lib --compare --corner {corner.name}"
-              f"{' --view extracted' if view.extracted else ''} --report {cmd_report}`."]
+              f"{' --view extracted' if view.extracted else ''}{' --grid small' if grid == 'small' else ''}"
+              f"{' --checks spice' if method == 'spice' else ''} --report {cmd_report}`."]
     write_atomic(rep, "\n".join(lines) + "\n")
     print(f"report: {rep}")

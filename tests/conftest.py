@@ -55,12 +55,14 @@ PIPE4 = Path(__file__).resolve().parent / "cases" / "pipe4.v"
 
 @pytest.fixture(scope="session")
 def emitted(build_dir, tmp_path_factory, kit):
-    """`ifstac emit --lib --sdf` on the path cells and pipe4.v, small check/power grid."""
+    """`ifstac emit --lib --sdf` on the path cells and pipe4.v, small check/power grid, checks by
+    transistor bisection (at one index point that is cheaper than building the check models,
+    which tests/sim/test_csm_checks.py covers)."""
     import subprocess
     import sys
     out = tmp_path_factory.mktemp("lib")
     r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(PIPE4),
-                        "--grid", "small", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
+                        "--grid", "small", "--checks", "spice", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
                        capture_output=True, text=True, timeout=3000)
     assert r.returncode == 0, r.stderr
     return out / "ifstac_typ.lib"

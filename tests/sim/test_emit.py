@@ -42,7 +42,7 @@ def test_cell_contents(emitted):
 
 def test_deterministic(emitted, build_dir, tmp_path):
     r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(PIPE4),
-                        "--grid", "small", "--cells", CELLS, "--out", str(tmp_path), "--build", str(build_dir)],
+                        "--grid", "small", "--checks", "spice", "--cells", CELLS, "--out", str(tmp_path), "--build", str(build_dir)],
                        capture_output=True, text=True, timeout=1800)
     assert r.returncode == 0, r.stderr
     assert (tmp_path / "ifstac_typ.lib").read_bytes() == emitted.read_bytes()

@@ -59,7 +59,7 @@ def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, fa
 
 def test_length_2x_by_the_command(kit, typ, build_dir, runner, tmp_path):
     r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--compare", "--fault", "length-2x",
-                        "--grid", "small", "--cells", ",".join(CELLS), "--out", str(tmp_path),
+                        "--grid", "small", "--checks", "spice", "--cells", ",".join(CELLS), "--out", str(tmp_path),
                         "--build", str(build_dir)], capture_output=True, text=True, timeout=3000)
     assert r.returncode == 1, r.stderr
     assert "caught on sg13g2_inv_1 A->Y fall" in r.stdout

@@ -18,8 +18,8 @@ SLOW = LIB_DIR / "sg13g2_stdcell_slow_1p08V_125C.lib"
 
 
 def _kit():
-    if not LIB_DIR.is_dir():
-        pytest.skip(f"kit Liberty directory absent: {LIB_DIR}")
+    # the preflight stops the run before any test without the kit: absent here is a failure
+    assert LIB_DIR.is_dir(), f"kit Liberty directory absent: {LIB_DIR}"
 
 
 SYNTH_HEADER = """\
