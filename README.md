@@ -28,7 +28,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
-| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10) |
+| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10; checks through the CSM: issue 11) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires: issue 10) |
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
@@ -431,6 +431,43 @@ dfrbp_1 bisections (setup, hold, recovery, removal, CLK pulse width at 60 ps
 slews) with a 1 ps step and finds the same values (each within the 1 ps
 tolerance; here identical to 0.1 ps).
 
+**Timing checks through the CSM** (`emit --checks csm`, the default; `--checks spice` is the
+transistor bisection above, kept as the reference). Setup, hold, recovery and removal are
+found by the same bisection and the same criterion, on runs of a *check model* of the cell
+instead of ngspice (`ifstac/csm/checkmodel.py`, integrated by `ifstac/dcalc/checks.py`);
+min_pulse_width stays on ngspice. A check drives two pins and judges an output, so its model
+carries the data pin's chain into the storage node, the clock's chain and the storage loop
+(the master latch's keeper regenerating a half-written value is what pushes CLK->Q out). In
+sg13g2_dfrbp_1 the master node net6 is fed by a transmission gate from Db (gated by clkneg
+and clkpos) and a clocked keeper from net4: as one stage its table would have five axes. So
+the tables are taken per *transistor group*, not per node, each one `.dc` deck
+(`decks/group_dc.sp`, the group's transistors alone) of at most three axes (5 mV grid in
+1-D and 2-D, 30 mV in 3-D); at DC the groups' currents into a node sum to the node's current
+exactly, so the split adds only interpolation error. Every net that moves is integrated,
+stack nets too: solved at DC they dropped the keepers' charge sharing with net6, and setup of
+D falling came out 8-9% (10-14 ps) short; integrated, within 1 ps. C(V) per node and a
+Miller capacitance per neighbouring pair, piecewise linear in the voltage across it (9
+knots), are fitted by NNLS on the transistor bisections of the check at three training
+transition pairs, (0.04, 0.04), (1.8, 0.25) and (0.25, 1.8) ns, none an index point: with
+constant Miller capacitances clkneg's came out 3% low under a slow clock and setup at a
+2.5 ns clock 3-4 ps long. One model serves a *family* (the checks of a cell that move the
+same two pins with the other pins at the same levels: setup and hold of D with RESET_B = 1).
+The integrator is TR-BDF2 over several driven pins and N-D tables (rtol 1e-3, atol 0.1 mV:
+1e-5 changes no value), in numpy and compiled by numba (`ifstac/dcalc/checks_jit.py`, the
+same steps, 7 ms a run; numba's compile cache sits in `ifstac/dcalc/__pycache__`); each
+check's reference delay is the model's own far-apart run.
+
+`reports/checks_typ.md` (`python3 bench/report_checks.py`) compares every cell, check type
+and side at 4-16 index points (330 points; 16 for every check of sg13g2_dfrbp_1) with the
+transistor bisection in the same state and slews: **328 of 330 within max(5%, 2 ps)**,
+|error| median 0.69 ps. The two misses are sg13g2_dllrq_1's recovery and removal of RESET_B
+at (2.5 ns, 2.5 ns), 5.19 ps off against bars of 3.99 and 4.70 ps (not table
+interpolation: a 15 mV grid gives the same; both come with the slow GATE_N; cause not
+found). Cost: 0.12 s and 15 CSM runs per point against 41 s of ngspice; but building the 22
+models of the six cells takes 3,192 ngspice runs, two thirds of them the training
+bisections, so a check table of 16 points costs about a third of its transistor bisection,
+and a table of one point (`--grid small`) more: the tests emit with `--checks spice`.
+
 **Internal power** (`ifstac/power.py`): per CSM arc, a direct transient at the
 first, middle and last points of the delay template's transitions and loads
 (template `ifstac_power`, 3x3), the energy drawn from the cell's own supply
@@ -731,6 +768,8 @@ ifstac/
   emit_cmd.py    the emit command's flow;  compare.py  the Liberty by value: per arc vs ngspice, vs shipped
   lib_faults.py  planted Liberty faults for emit --compare --fault
   constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
+  csm/checkmodel.py  check models: transistor-group tables, C(V) and Miller fit on training bisections;
+                 dcalc/checks.py (+ checks_jit.py, numba) their integrator and the bisection through them
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
   netlist.py     structural Verilog (lark) and flop-to-flop paths;  path.py  paths by CSM, ngspice, OpenSTA
   supply.py      the VDD search (probes by CSM and by path deck, setups, bisection);  supply_report.py  its
@@ -763,6 +802,10 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   **every case within 5%** (worst 3.84% delay, 4.27% slew); within 0.46% of
   `calc` on every case.
 
+- `reports/checks_typ.md` (`python3 bench/report_checks.py`): setup, hold, recovery and removal
+  through the check models against the transistor bisection, six cells, 330 points: 328 within
+  max(5%, 2 ps).
+- `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
 - `reports/emit_typ.md`: the emitted library at typ: OpenSTA reads it with
   no warning; report_dcalc against the shipped file; Yosys mapping and Icarus
   check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
