@@ -12,7 +12,8 @@ worst-case input.  Here the path is timed at each probed VDD, and VDD is bisecte
   the values that sensitise the path: for the adder's carry chain a_i != b_i at every full
   adder, the seed's worst case) gives an arrival at the capture pin; the capture flop's setup
   for that edge and slew comes from a transistor-level bisection (`ifstac.constraint`, the
-  10% CLK->Q pushout criterion; setup through the CSM is not built yet).  Slack = clock -
+  10% CLK->Q pushout criterion: a check model, ifstac.csm.checkmodel, costs about three such
+  bisections to build, and each probed VDD needs its own).  Slack = clock -
   arrival - setup, ideal clock (no skew), one ramp of `clock_slew` at both flops.
 - **Candidates.** At the first probe (the top of the range) every flop-to-flop path edge is
   timed; those whose arrival is within KEEP of the longest stay candidates at every other

@@ -571,7 +571,9 @@ meets a stated clock, and checks the answer against direct ngspice only
   `--corner`): every cell of the design gets CSMs built there (the bench times stretched by
   the corner's time scale, below), the candidates are timed, and the capture flop's setup
   for the edge and slew that arrive is bisected on transistor-level runs (`ifstac.constraint`,
-  10% CLK->Q pushout, the worst stable state; setup through the CSM is not built yet).
+  10% CLK->Q pushout, the worst stable state). The check models of `emit --checks csm` are not
+  used here: a search bisects about ten setups, one per probed VDD, and a check model costs
+  about as much to build as three of them.
   Slack = clock - arrival - setup.
 - **The search**: on an absolute 5 mV grid, the top (`--vdd-max`, default the corner's
   VDD) must meet the clock (else one line: nothing to search) and the floor (`--vdd-min`,
