@@ -30,7 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ifstac.constraint import CheckBench, candidate_checks, pick_point, run_worst_searches, start_search  # noqa: E402
-from ifstac.csm.checkmodel import (DIVS, MILLER_KNOTS, TRAIN_SLEWS, build_family, family_key,  # noqa: E402
+from ifstac.csm.checkmodel import (DIVS, FLOATING, MILLER_KNOTS, TRAIN_SLEWS, build_family, family_key,  # noqa: E402
                                    model_file, run_training)
 from ifstac.dcalc import checks as ck  # noqa: E402
 from ifstac.emit import template_indices  # noqa: E402
@@ -109,9 +109,11 @@ def report_cell(kit, corner, cell, kinds, points, runner, build, lines, summary,
         lines.append(f"- Model `{model_file(Path(build), b, checks).name}` ({', '.join(c.name for c in checks)}): "
                      f"{len(m.nodes)} integrated nodes ({', '.join(m.nodes)}), held {m.held or 'none'}, "
                      f"{len(m.groups)} group tables; built from {nd} ngspice runs "
-                     f"({len(m.groups)} table decks, {nd - len(m.groups)} training runs) taking {secs:.0f} s of "
-                     f"ngspice time; worst C(V) fit residual {max(m.fit_rms.values()):.3f} "
-                     f"({max(m.fit_rms, key=m.fit_rms.get)}).")
+                     f"({len(m.groups)} table decks, {len(m.cmeas)} capacitance ramps, "
+                     f"{nd - len(m.groups) - len(m.cmeas)} training runs) taking {secs:.0f} s of "
+                     f"ngspice time; floating in training (capacitances scaled to their ramps): "
+                     f"{', '.join(f'{n} (table current {m.drive[n]:.1e} of its charging current)' for n in m.floating) or 'none'}; "
+                     f"worst C(V) fit residual {max(m.fit_rms.values()):.3f} ({max(m.fit_rms, key=m.fit_rms.get)}).")
     multi = {k: v for k, v in wcost.items() if v}
     if multi:
         lines.append(f"- Worst state chosen by the transistor bisection at the index's second point: "
@@ -218,7 +220,10 @@ def main(argv=None):
             "integrated (stack nets included), one `.dc` table per transistor group (at most three axes: "
             f"{', '.join(f'{d}-D on {1000 * corner_vdd / DIVS[d]:.0f} mV' for d in sorted(DIVS))}), C(V) per node and "
             f"a Miller capacitance per neighbouring pair piecewise linear in the voltage across it "
-            f"({MILLER_KNOTS} knots), fitted by NNLS. Integrator: TR-BDF2 (rtol {ck.RTOL:g}, atol {ck.ATOL:g} V), "
+            f"({MILLER_KNOTS} knots), fitted by NNLS; each node's C(V) also measured by a ramp across the rails "
+            f"and back of its transistors alone, the rest at the rest point, and a node whose table currents in "
+            f"training are under {100 * FLOATING:g}% of its measured charging current (moved by coupling alone, "
+            f"its capacitances' scale unseen) fitted with its ramp and scaled to it. Integrator: TR-BDF2 (rtol {ck.RTOL:g}, atol {ck.ATOL:g} V), "
             f"engine {'numba (`ifstac/dcalc/checks_jit.py`)' if ck.JIT else 'numpy (`ifstac/dcalc/checks.py`)'}.", "",
             f"**{len(ok)} of {len(summary)} points within the bar**; |error| median {np.median(errs):.2f} ps, "
             f"worst {errs.max():.2f} ps; relative median {np.median(rel):.2f}%. "

@@ -47,6 +47,16 @@ serves the family:
    With constant Miller capacitances (extract's fit) clkneg's capacitance came out 3% low
    under a slow clock and setup at a 2.5 ns clock 3-4 ps long; with them voltage-dependent
    the fit residuals fell from 2-4% to 0.5-1.4% and those points to within 1 ps.
+   *Floating nodes*: a node moved by coupling alone in training (a stack net between two
+   off transistors) has leakage-level table currents, and its rows are homogeneous in its
+   capacitances: their ratios are seen, their scale is not (leakage set it: sg13g2_dllrq_1's
+   net61 came out at 2e-20 F against 1.1-1.5 fF and drained at 0.27 V/ns instead of 8 mV/us,
+   recovery and removal of RESET_B at 2.5 ns / 2.5 ns 5.2 ps off).  So every node's C(V) is
+   also measured (`cap_deck`: its transistors alone, the node ramped across the rails and
+   back, the rest held at the first check's seed; the two ramps' current difference over
+   twice the slope, conduction cancelling: 0.1-1 ns ramps and 0.25-1 ps steps agree to 1 aF),
+   and a node whose table current is under FLOATING of its measured charging current (rms
+   over its training rows) is fitted with its ramp's rows too and scaled to the ramp.
 5. *Seeds*: each state's node voltages, settled, from a training run in that state; the
    integrator relaxes them to the model's own rest point and checks they stay put.
 
@@ -70,14 +80,12 @@ from ..sim import Deck, Runner, read_wrdata
 from .extract import CAP_KNOTS, hat
 from .tables import Table
 
-VERSION = 6
+VERSION = 7
 # grid steps from 0 to VDD on each axis of a table, by the table's number of axes
 DIVS = {1: 240, 2: 240, 3: 40}   # 5 mV on 1-D and 2-D tables, 30 mV on 3-D ones (at 1.2 V). 15 mV on
 # the 3-D ones changed the 64 D-check points of sg13g2_dfrbp_1 by at most 3.2 ps (setup of D rising
 # at 2.5 ns / 2.5 ns: -1.95 ps against SPICE instead of -5.19 ps): both within the bar everywhere
 MARGIN = 0.15            # axes run this far past both rails (fraction of VDD)
-
-
 MAX_AXES = 3
 TRAIN_STEP = 2e-12       # .tran print step of the training runs (s)
 # training slews (constrained, related), s: none is a point of the kit's constraint index
@@ -88,6 +96,11 @@ MOVES = 0.05             # a state node that moves more than this (x VDD) in tra
 MILLER_KNOTS = 9        # each Miller capacitance is piecewise linear in V(node) - V(neighbour), -VDD..VDD
 SMOOTH = 0.05           # weight of C(V)'s smoothness rows against the data's (column norm)
 SETTLED = 0.05           # held nodes and seeds must agree across runs to this (x VDD)
+CAP_RAMP = 200e-12       # capacitance ramps: time per VDD (s); 0.1 and 1 ns give the same C(V)
+CAP_STEP = 1e-12         # their .tran step (s); 0.25 ps gives the same C(V)
+CAP_POINTS = 33          # measured C(V) on this many points from 0 to VDD
+FLOATING = 0.01          # table current under this fraction of the measured charging current (rms
+                         # over the training rows): the training cannot set the capacitances' scale
 
 
 def npoints(d: int) -> int:
@@ -100,14 +113,8 @@ def npoints(d: int) -> int:
 def stack_nets(cell) -> set[str]:
     """Internal nets that gate nothing and join transistors of one polarity only."""
     gates = {m.g for m in cell.mos}
-    out = set()
-    for n in cell.internal_nets:
-        if n in gates:
-            continue
-        pol = {m.is_pmos for m in cell.mos if n in (m.d, m.s)}
-        if len(pol) == 1:
-            out.add(n)
-    return out
+    return {n for n in cell.internal_nets
+            if n not in gates and len({m.is_pmos for m in cell.mos if n in (m.d, m.s)}) == 1}
 
 
 def state_nets(cell, outputs, stacks: bool = False) -> list[str]:
@@ -244,6 +251,47 @@ def read_group(res, g: Group, vdd: float) -> None:
     g.deck = str(res.deck)
 
 
+def cap_deck(bench, n: str, bias: dict, tag: str) -> tuple[Deck, tuple]:
+    """The transistors with a terminal on `n` alone, `n` ramped from -MARGIN to 1 + MARGIN of
+    VDD and back (CAP_RAMP per VDD), every other terminal held at `bias`."""
+    cell = bench.cell
+    rails = {cell.power: "vdut", cell.ground: "0"}
+    mos = [x for x in cell.mos if n in (x.d, x.g, x.s)]
+    terms = sorted({t for x in mos for t in (x.d, x.g, x.s)} - set(rails))
+    xname = f"ifstac_cap_{n}"
+    sub = "\n".join([f".subckt {xname} {' '.join(terms + [cell.power, cell.ground])}"] +
+                    [_mos_line(x) for x in mos] + [".ends"])
+    vdd, ts = bench.vdd, bench.ts
+    lo, hi = -MARGIN * vdd, (1 + MARGIN) * vdd
+    ramp, h, step = CAP_RAMP * ts * (hi - lo) / vdd, 100e-12 * ts, CAP_STEP * ts
+    pts = [(0, lo), (h, lo), (h + ramp, hi), (2 * h + ramp, hi), (2 * h + 2 * ramp, lo), (3 * h + 2 * ramp, lo)]
+    forced = [f"VF_{n} {n} 0 PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in pts)})"] + \
+             [f"VH_{k} {k} 0 {bias[k]:.6g}" for k in terms if k != n]
+    sweep = f"tran {step:.4g} {pts[-1][0]:.6e} 0 {step:.4g}\nwrdata cap.txt v({n}) i(VF_{n})"
+    text = render("group_dc.sp", title=f"{tag}: capacitance of {n} ({' '.join(x.name for x in mos)}): {n} ramped "
+                  f"up and down, the rest held", subckt=sub, xname=xname, ports=" ".join(terms + ["vdut", "0"]),
+                  forced="\n".join(forced), sweep=sweep, corner_lib=bench.kit.corner_lib,
+                  section=bench.corner.section, options="", temp=f"{bench.corner.temperature:g}", vdd=f"{vdd:g}")
+    return Deck(f"{tag}_cap_{n}", text), (h, ramp, (hi - lo) / ramp)
+
+
+def read_cap(res, geom, vdd: float) -> list[float]:
+    """C(V) (F) on CAP_POINTS from 0 to VDD: the group pushes I(V) - C dV/dt into the node on
+    the way up and I(V) + C dV/dt on the way down."""
+    path = res.deck.parent / "cap.txt"
+    if not path.is_file():
+        raise MeasureError(f"{res.deck}: no cap.txt written")
+    t, v, i = np.loadtxt(path, ndmin=2).T
+    h, ramp, slope = geom
+    up = (t > h + 0.02 * ramp) & (t < h + 0.98 * ramp)
+    dn = (t > 2 * h + 1.02 * ramp) & (t < 2 * h + 1.98 * ramp)
+    if up.sum() < 10 or dn.sum() < 10 or not np.all(np.isfinite(i)):
+        raise MeasureError(f"{res.deck}: capacitance ramp not recorded")
+    V = np.linspace(0, vdd, CAP_POINTS)
+    c = (np.interp(V, v[dn][::-1], i[dn][::-1]) - np.interp(V, v[up], i[up])) / (2 * slope)
+    return [float(x) for x in c]
+
+
 # --- training runs ------------------------------------------------------------
 class TrainBench(CheckBench):
     """The transistor-level check bench, recording every internal net at TRAIN_STEP."""
@@ -306,6 +354,10 @@ class CheckModel:
     training: list = field(default_factory=list)   # (check name, slew pin, slew rel, runs)
     stacks: list = field(default_factory=list)     # integrated stack nets: they float between off
                                                    # transistors at rest, so hold no state
+    cmeas: dict = field(default_factory=dict)      # node -> measured C(V) on CAP_POINTS 0..VDD (F)
+    cbias: dict = field(default_factory=dict)      # the terminals' levels while it was measured (V)
+    drive: dict = field(default_factory=dict)      # node -> rms table current / rms measured C dV/dt
+    floating: list = field(default_factory=list)   # nodes the training moves by coupling alone
 
     def knots(self) -> np.ndarray:
         return np.linspace(0, self.vdd, CAP_KNOTS)
@@ -341,11 +393,11 @@ def family_key(check: Check, bench) -> tuple:
 
 
 def fit_caps(m: CheckModel, waves: list[dict]) -> None:
-    """C(V) at knots and Miller capacitances per node, by NNLS (as ifstac.csm.extract.fit_caps)."""
+    """C(V) at knots and Miller capacitances per node, by NNLS (as ifstac.csm.extract.fit_caps);
+    a floating node's (see the module's step 4) with its measured ramp, and scaled to it."""
     from scipy.optimize import nnls
-    knots = m.knots()
-    mknots = m.miller_knots()
-    nb = m.neighbours()
+    knots, mknots, nb = m.knots(), m.miller_knots(), m.neighbours()
+    vgrid = np.linspace(0, m.vdd, CAP_POINTS)
     series = []
     for w in waves:
         t = w["time"]
@@ -355,7 +407,7 @@ def fit_caps(m: CheckModel, waves: list[dict]) -> None:
         dv = {k: np.gradient(v, tt) for k, v in volt.items()}
         series.append((volt, dv, m.currents(volt)))
     for n in m.nodes:
-        rows, rhs = [], []
+        rows, rhs, chg = [], [], []
         for volt, dv, cur in series:
             i_tab = cur[n] - m.load.get(n, 0.0) * dv[n]
             a = [hat(volt[n], knots) * dv[n][:, None]]
@@ -364,26 +416,36 @@ def fit_caps(m: CheckModel, waves: list[dict]) -> None:
             act = np.abs(dv[n]) + sum(np.abs(dv[k]) for k in nb[n]) > 0.05 * 0.01 * m.vdd / 1e-12
             rows.append(A[act])
             rhs.append(i_tab[act])
-        A, y = np.vstack(rows), np.concatenate(rhs)
+            chg.append(np.interp(volt[n][act], vgrid, m.cmeas[n]) * dv[n][act])
+        A, y, q = np.vstack(rows), np.concatenate(rhs), np.concatenate(chg)
         if not len(y):
             raise FitError(f"{m.cell}: node {n} never moves in training; cannot fit its capacitance")
+        ntrain = len(y)
+        rms_q = np.sqrt(np.mean(q ** 2)) + 1e-30
+        m.drive[n] = float(np.sqrt(np.mean(y ** 2)) / rms_q)
+        floating = m.drive[n] < FLOATING
+        if floating:
+            # its ramp: the node at vgrid, every other terminal held, C dV/dt drawn from the source
+            slope = m.vdd / (CAP_RAMP * m.tscale)
+            Ar = np.hstack([hat(vgrid, knots)] + [hat(vgrid - m.cbias[k], mknots) for k in nb[n]]) * slope
+            yr = np.asarray(m.cmeas[n]) * slope
+            wr = np.sqrt(ntrain / len(yr))
+            A, y = np.vstack([A, Ar * wr]), np.concatenate([y, yr * wr])
+            m.floating.append(n)
         # one weight for all runs (every run has the bench's load): a run in which the node
         # floats (a stack node between two off transistors, moved by coupling alone) carries
-        # tiny currents and must not outweigh the runs in which it is driven
-        wgt = 1.0 / (np.sqrt(np.mean(y ** 2)) + 1e-30)
+        # tiny currents and must not outweigh the runs in which it is driven; a floating
+        # node's rows are weighed against its charging current (its table current is leakage)
+        wgt = 1.0 / ((rms_q if floating else np.sqrt(np.mean(y ** 2))) + 1e-30)
         A, y = A * wgt, y * wgt
         # smoothness between neighbouring knots of C(V) and of each Cm, weak against the data:
         # a knot the node (or the pair) never moves through takes its neighbours' value
         nk, mk = len(knots), len(mknots)
         blocks = [(0, nk)] + [(nk + j * mk, mk) for j in range(len(nb[n]))]
         alpha = SMOOTH * np.median(np.linalg.norm(A[:, :nk], axis=0))
-        R = []
-        for start, size in blocks:
-            for k in range(size - 1):
-                r = np.zeros(A.shape[1])
-                r[start + k], r[start + k + 1] = alpha, -alpha
-                R.append(r)
-        R = np.array(R)
+        R = np.zeros((sum(size - 1 for _, size in blocks), A.shape[1]))
+        rk = [start + k for start, size in blocks for k in range(size - 1)]
+        R[np.arange(len(rk)), rk], R[np.arange(len(rk)), np.array(rk) + 1] = alpha, -alpha
         # the least-squares problem through its normal equations' Cholesky factor L (the same
         # minimiser as on the rows themselves, |A x - y|^2 = |L^T x - L^-1 A^T y|^2 + const,
         # as a square system: NNLS on the full rows is slow)
@@ -393,8 +455,12 @@ def fit_caps(m: CheckModel, waves: list[dict]) -> None:
         L = np.linalg.cholesky(G)
         x, _ = nnls(L.T, np.linalg.solve(L, Af.T @ np.concatenate([y, np.zeros(len(R))])), maxiter=20000)
         x = x * 1e-15
-        pred = A @ x
-        m.fit_rms[n] = float(np.sqrt(np.mean((pred - y) ** 2)) / (np.sqrt(np.mean(y ** 2)) + 1e-30))
+        if floating:              # the scale is the ramp's: the training rows see the ratios only
+            pr = Ar @ x
+            x = x * float(pr @ yr / (pr @ pr))
+        pred = A[:ntrain] @ x            # residual over the table current's rms (a floating node's:
+        res = np.sqrt(np.mean((pred - y[:ntrain]) ** 2))          # over its charging current's)
+        m.fit_rms[n] = float(res if floating else res / (np.sqrt(np.mean(y ** 2)) + 1e-30))
         m.cap[n] = [float(c) for c in x[:nk]]
         m.miller[n] = {k: [float(c) for c in x[nk + j * mk: nk + (j + 1) * mk]] for j, k in enumerate(nb[n])}
         # the node's total capacitance (its diagonal in the integrator's mass matrix) must be
@@ -413,7 +479,8 @@ def _key(bench, checks, runner) -> str:
                                                                     bench.ts],
            "thr": bench.corner.header.thresholds(), "checks": sorted(f"{c.name}@{bench.state_label(c.state)}"
                                                                      for c in checks),
-           "grid": [DIVS, MARGIN, CAP_KNOTS, [list(s) for s in TRAIN_SLEWS], TRAIN_STEP, MOVES, STACKS, SMOOTH, MILLER_KNOTS],
+           "grid": [DIVS, MARGIN, CAP_KNOTS, [list(s) for s in TRAIN_SLEWS], TRAIN_STEP, MOVES, STACKS, SMOOTH, MILLER_KNOTS,
+                    CAP_RAMP, CAP_STEP, CAP_POINTS, FLOATING],
            "runner": runner.key(Deck("k", "")) if runner else ""}
     return hashlib.sha256(json.dumps(src, sort_keys=True).encode()).hexdigest()[:16]
 
@@ -487,8 +554,6 @@ def build_family(bench, parent, checks: list[Check], runner: Runner, build: Path
                    decks=[str(r.deck) for r in res] + [w["deck"] for w in waves],
                    training=[(c.name, s.cb.sp, s.cb.sr, s.runs) for c, s in zip(owners, searches)])
     m.stacks = sorted(stack_nets(bench.cell) & set(dynamic))
-    # 4. capacitances
-    fit_caps(m, waves)
     # 5. seeds: every state's settled voltages, the same in every run that starts there
     for lab, vs in seeds.items():
         sd = {}
@@ -498,21 +563,26 @@ def build_family(bench, parent, checks: list[Check], runner: Runner, build: Path
                 raise FitError(f"{bench.cell.name}: node {n} settles at {min(v):.3f}..{max(v):.3f} V in state {lab}")
             sd[n] = float(np.mean(v))
         m.seeds[lab] = sd
+    # 4. capacitances: each node's measured at the first check's seed, then the fit
+    m.cbias = dict(m.seeds[bench.state_label(c0.state)]) | dict(fixed) | {p: vec[p] * vdd for p in moving}
+    caps = [cap_deck(bench, n, m.cbias, tag) for n in dynamic]
+    res = runner.run_all([d for d, _ in caps], desc=f"{tag} capacitances")
+    m.cmeas = {n: read_cap(r, geom, vdd) for n, (_, geom), r in zip(dynamic, caps, res)}
+    m.decks += [str(r.deck) for r in res]
+    fit_caps(m, waves)
     save_model(m, path, key)
     return m
 
 
+_SAVED = ("cap", "miller", "load", "seeds", "fit_rms", "decks", "training", "stacks", "cmeas", "cbias", "drive",
+          "floating")
+
+
 def save_model(m: CheckModel, path: Path, key: str) -> None:
-    arrays, groups = {}, []
-    for g in m.groups:
-        gd = {"name": g.name, "mos": [x.name for x in g.mos], "axes": g.axes, "fixed": g.fixed,
-              "outputs": g.outputs, "deck": g.deck}
-        for o, t in g.tables.items():
-            arrays[f"{g.name}__{o}"] = t.values
-        groups.append(gd)
-    doc = {k: getattr(m, k) for k in ("cell", "corner", "vdd", "tscale", "pins", "consts", "nodes", "held", "cap",
-                                      "miller", "load", "seeds", "fit_rms", "decks", "training", "stacks")}
-    doc["groups"] = groups
+    arrays = {f"{g.name}__{o}": t.values for g in m.groups for o, t in g.tables.items()}
+    doc = {k: getattr(m, k) for k in ("cell", "corner", "vdd", "tscale", "pins", "consts", "nodes", "held") + _SAVED}
+    doc["groups"] = [{"name": g.name, "mos": [x.name for x in g.mos], "axes": g.axes, "fixed": g.fixed,
+                      "outputs": g.outputs, "deck": g.deck} for g in m.groups]
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     with open(tmp, "wb") as fh:
@@ -537,6 +607,6 @@ def load_model(path: Path, key: str | None = None) -> CheckModel | None:
             groups.append(g)
     m = CheckModel(doc["cell"], doc["corner"], doc["vdd"], doc["tscale"], doc["pins"], doc["consts"], doc["nodes"],
                    doc["held"], groups)
-    for k in ("cap", "miller", "load", "seeds", "fit_rms", "decks", "training", "stacks"):
-        setattr(m, k, doc[k])
+    for k in _SAVED:
+        setattr(m, k, doc.get(k, getattr(m, k)))
     return m

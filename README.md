@@ -450,7 +450,15 @@ Miller capacitance per neighbouring pair, piecewise linear in the voltage across
 knots), are fitted by NNLS on the transistor bisections of the check at three training
 transition pairs, (0.04, 0.04), (1.8, 0.25) and (0.25, 1.8) ns, none an index point: with
 constant Miller capacitances clkneg's came out 3% low under a slow clock and setup at a
-2.5 ns clock 3-4 ps long. One model serves a *family* (the checks of a cell that move the
+2.5 ns clock 3-4 ps long. A node the training moves by coupling alone (a stack net between
+two off transistors) has leakage-level table currents, so its fit sees the ratios of its
+capacitances but not their scale: sg13g2_dllrq_1's net61 came out at 2e-20 F against
+1.1-1.5 fF, drained at 0.27 V/ns, and put recovery and removal of RESET_B at (2.5 ns, 2.5 ns)
+5.2 ps off. So each node's C(V) is also measured, by a ramp of its own transistors across the
+rails and back with the rest held at the rest point (the conduction current cancels between
+the two ramps; 0.1-1 ns ramps and 1 or 0.25 ps steps agree to 1 aF); a node whose table
+current is under 1% of its measured charging current is fitted with its ramp and scaled to it
+(net61 only, of 414 nodes; the next is at 14%). One model serves a *family* (the checks of a cell that move the
 same two pins with the other pins at the same levels: setup and hold of D with RESET_B = 1).
 The integrator is TR-BDF2 over several driven pins and N-D tables (rtol 1e-3, atol 0.1 mV:
 1e-5 changes no value), in numpy and compiled by numba (`ifstac/dcalc/checks_jit.py`, the
@@ -459,13 +467,12 @@ check's reference delay is the model's own far-apart run.
 
 `reports/checks_typ.md` (`python3 bench/report_checks.py`) compares every cell, check type
 and side at 4-16 index points (330 points; 16 for every check of sg13g2_dfrbp_1) with the
-transistor bisection in the same state and slews: **328 of 330 within max(5%, 2 ps)**,
-|error| median 0.69 ps. The two misses are sg13g2_dllrq_1's recovery and removal of RESET_B
-at (2.5 ns, 2.5 ns), 5.19 ps off against bars of 3.99 and 4.70 ps (not table
-interpolation: a 15 mV grid gives the same; both come with the slow GATE_N; cause not
-found). Cost: 0.12 s and 15 CSM runs per point against 41 s of ngspice; but building the 22
-models of the six cells takes 3,192 ngspice runs, two thirds of them the training
-bisections, so a check table of 16 points costs about a third of its transistor bisection,
+transistor bisection in the same state and slews: **330 of 330 within max(5%, 2 ps)**,
+|error| median 0.69 ps, worst 8.28 ps (sg13g2_dfrbp_1 hold of D rising at (2.5 ns,
+0.0186 ns), bar 15.08 ps). Cost: 0.11 s and 15 CSM runs per point against 41 s of ngspice;
+but building the 22 models of the six cells takes 3,606 ngspice runs (2,520 of them training
+bisections, 414 capacitance ramps), so a check table of 16 points costs about a third of its
+transistor bisection,
 and a table of one point (`--grid small`) more: the tests emit with `--checks spice`.
 
 **Internal power** (`ifstac/power.py`): per CSM arc, a direct transient at the
@@ -805,7 +812,7 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   `calc` on every case.
 
 - `reports/checks_typ.md` (`python3 bench/report_checks.py`): setup, hold, recovery and removal
-  through the check models against the transistor bisection, six cells, 330 points: 328 within
+  through the check models against the transistor bisection, six cells, 330 points: all within
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
 - `reports/emit_typ.md`: the emitted library at typ: OpenSTA reads it with
