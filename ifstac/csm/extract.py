@@ -193,15 +193,17 @@ class ArcBuilder:
 
     # 4. capacitances ---------------------------------------------------------
     def train_decks(self):
+        from ..kit import reference_step
         h = self.b.corner.header
-        decks = []
+        step = reference_step(self.b.kit, self.b.corner)    # 2 ps; less at corners faster than typ, whose
+        decks = []                                           # edges a 2 ps sampling smears in dV/dt
         for s in TRAIN_SLEWS:
             s = s * self.b.ts
             for c in TRAIN_LOADS:
                 t, v = ramp(self.vdd, s, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                             h.slew_derate)
                 d, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(c)},
-                                        f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=2e-12,
+                                        f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=step,
                                         netlist=self.cell)
                 decks.append((d, t_edge, c))
         return decks

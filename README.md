@@ -244,7 +244,9 @@ and through the CSM; the bar is 5% on every point for delay and for slew. At cor
 than typ the reference step shrinks with the inverter delay (`kit.reference_step`: 1 ps at
 fast and typ_1p50V, 0.5 ps at fast_1p65V), as it does in `emit --compare`'s per-arc check: at
 fast, a 2 ps step left an 11 ps slew (sg13g2_dllrq_1 RESET_B->Q, 1 fF) 1.1% above its
-0.25 ps value, 1 ps 0.2%.
+0.25 ps value, 1 ps 0.2%. The build's training runs take the same step: the capacitance fit
+differentiates their waveforms, and at fast_1p65V, sampled every 2 ps, 6-8 ps edges left
+sg13g2_dfrbp_1's CLK->Q rise slew 6.1% off in validation (0.5 ps: 1.2%).
 `--fault` plants a wrong model, which must fail on value: a finite error above
 the bar on the arcs it touches, while the arcs it does not touch pass. A model
 that gives no output edge at all is reported as its own outcome, `no edge`, and
