@@ -43,7 +43,20 @@ def test_shipped_comparison_over_every_arc(kit, typ, emitted):
     arcs = {f"{c} {a.pin}->{a.output} {a.edge}" for c in cells for a in find_arcs(open_bench(kit, typ, c))}
     got = set(res.errs) | {f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in res.missing}
     assert got == arcs
-    assert all(len(d) == 9 for d, _ in res.errs.values())        # 3 slews x 3 loads each
+    # 3 slews x 3 loads per input edge: a non_unate arc (mux2 S->X) is timed from both input edges
+    lib = read_liberty(emitted)
+    edges = {}
+    for cell in lib.find_groups("cell"):
+        for pin in cell.find_groups("pin"):
+            for t in pin.find_groups("timing"):
+                if t.get("timing_type", "combinational") != "combinational":
+                    continue
+                n = 2 if t.get("timing_sense") == "non_unate" else 1
+                for e in ("rise", "fall"):
+                    edges[f"{cell.args[0]} {t.get('related_pin')}->{pin.args[0]} {e}"] = n
+    assert any(n == 2 for n in edges.values())                  # the sample holds a non_unate arc
+    for k, (d, _) in res.errs.items():
+        assert len(d) == 9 * edges.get(k, 1), k
     assert res.median <= 25.0
 
 
