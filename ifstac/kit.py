@@ -38,6 +38,14 @@ class Corner:
                          # by this: 1 at the shipped corners; a power of two at a slow custom corner
                          # (see Kit.time_scale)
 
+    @property
+    def spec(self) -> str:
+        """What --corner takes to name this corner again (a custom corner's name is not a spec)."""
+        if not self.custom:
+            return self.name
+        v = f"{self.voltage:.3f}".rstrip("0")
+        return f"{self.section[4:]}:{v + '0' if v.endswith('.') or len(v.split('.')[1]) < 2 else v}V:{self.temperature:g}C"
+
     @cached_property
     def header(self):
         from .liberty.reader import read_header

@@ -184,7 +184,7 @@ def _p(x: float) -> str:
 
 def report_kw(args, corner, calc: dict) -> dict:
     """The validate report's wording for the playback, the command that made it, and a one-line summary."""
-    cmd = ["ifstac validate --playback", f"--corner {corner.name}"]
+    cmd = ["ifstac validate --playback", f"--corner {corner.spec}"]
     if args.cells:
         cmd.append(f"--cells {args.cells}")
     if args.fault:

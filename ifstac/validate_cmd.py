@@ -53,6 +53,13 @@ def cmd_validate(args) -> int:
     if args.playback:
         print(rep_kw["summary"])
     figures = []
+    if args.report and not args.playback and not args.fault and caught(pts):
+        from .locate import locate, report_lines       # where each arc above the bar departs from SPICE
+        located = locate(kit, corner, runner, Path(args.build), pts, args.per_family, args.loads, view=view)
+        rep_kw["extra"] = report_lines(located)
+        for line in rep_kw["extra"]:
+            if line.startswith("- "):
+                print("  " + line[2:])
     if args.report:
         from .plots import plot_histograms
         rep = Path(args.report)

@@ -21,3 +21,13 @@ def test_bad_corner_is_one_line(kit, bad, what):
     with pytest.raises(InputError, match=what) as e:
         kit.corner(bad)
     assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("spec", ["typ", "tt:0.70V:25C", "tt:0.605V:25C", "ss:1.35V:-40C"])
+def test_spec_names_the_corner_again(kit, spec):
+    # reports print `--corner {spec}`: the spec must parse back to the same corner
+    c = kit.corner(spec)
+    again = kit.corner(c.spec)
+    assert (again.name, again.voltage, again.temperature, again.section) == (c.name, c.voltage, c.temperature,
+                                                                             c.section)
+    assert (c.spec == c.name) == (not c.custom)

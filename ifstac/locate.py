@@ -1,0 +1,156 @@
+"""Where a validation error arises: the worst case of each arc above the bar, run again with
+the arc's chain nodes recorded, against the CSM's own node waveforms.
+
+For every node of the chain and the output, the 50% crossing and the 20-80% transition of
+direct ngspice and of the CSM are compared.  A node is off when its crossing is off by more
+than 1% of the arc's delay, or its transition by more than the bar; the earliest node from
+which every node to the output is off is where the model departs from the transistors: a stage whose input matches SPICE but whose own waveform does not
+is the stage to blame (its current table, or the C(V) and Miller capacitances fitted to it).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .validate import BAR, Point, arc_cases, load_thresholds
+
+CROSS_TOL = 0.01         # of the arc's delay, for a node's 50% crossing
+
+
+@dataclass
+class NodeCompare:
+    node: str
+    t50: tuple[float, float]          # SPICE, CSM (s), from the input's 50% crossing
+    tr: tuple[float, float]           # 20-80% transition, SPICE, CSM (s)
+
+
+@dataclass
+class Located:
+    point: Point
+    nodes: list[NodeCompare]
+    fit_rms: dict
+    deck: str
+    caps: dict                        # node -> (C(V) at the knots, Miller capacitances), in F
+
+    def off(self, n: NodeCompare) -> bool:
+        return bool(abs(n.t50[1] - n.t50[0]) > CROSS_TOL * abs(self.point.spice_delay)
+                    or abs(n.tr[1] - n.tr[0]) > BAR * n.tr[0] or not np.all(np.isfinite(n.t50 + n.tr)))
+
+    def culprit(self) -> str | None:
+        """The earliest node from which every node to the output is off: an error that an
+        earlier stage made and a later one absorbed does not reach the output."""
+        c = None
+        for n in reversed(self.nodes):
+            if not self.off(n):
+                break
+            c = n.node
+        return c
+
+
+def _cross(t, v, level, after):
+    m = t >= after
+    t, v = t[m], v[m]
+    i = np.where(np.diff(np.sign(v - level)) != 0)[0]
+    if not len(i):
+        return np.nan
+    k = i[-1]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def _measure(t, v, vin_t, vin, vdd, after):
+    t_in = _cross(vin_t, vin, 0.5 * vdd, after)
+    a, b = _cross(t, v, 0.2 * vdd, after), _cross(t, v, 0.8 * vdd, after)
+    return _cross(t, v, 0.5 * vdd, after) - t_in, abs(b - a)
+
+
+def locate(kit, corner, runner, build: Path, points: list[Point], per_family: int, loads_per_wave: int,
+           view=None) -> list[Located]:
+    """One Located per arc above the bar (its worst finite case)."""
+    from .csm.arcs import find_arcs
+    from .csm.build import build_cells
+    from .csm.direct import direct_deck
+    from .csm.model import load
+    from .dcalc.csm import calc
+    from .kit import reference_step
+    from .sim import read_wrdata
+    from .worst import open_bench
+    worst: dict[tuple, Point] = {}
+    for p in points:
+        e = max(abs(p.delay_err), abs(p.slew_err))
+        if np.isfinite(e) and e > BAR:
+            k = (p.cell, p.arc)
+            if k not in worst or e > max(abs(worst[k].delay_err), abs(worst[k].slew_err)):
+                worst[k] = p
+    out = []
+    for (cell, arcname), p in sorted(worst.items()):
+        (path,) = build_cells(kit, corner, [cell], runner, build, view=view)
+        model = load(path)
+        bench = open_bench(kit, corner, cell, view)
+        states, parent = bench.explore()
+        arc = {a.name: a for a in find_arcs(bench, states)}[arcname]
+        for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
+            if f"{am.pin}:{am.output}:{am.edge}" == arcname and wname == p.wave and ld.label() == p.load:
+                break
+        else:
+            continue
+        nodes = [s.node for s in am.stages]
+        deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
+                                   f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}",
+                                   nodes, step=reference_step(kit, corner))
+        w = read_wrdata(runner.run(deck).wave)
+        _, res = calc(am, load_thresholds(corner), t + t_edge, v, ld)
+        after = t_edge - 1e-12
+        cmp = []
+        for n in nodes + [am.output]:
+            sv = w[f"v(xdut.{n.lower()})"] if n != am.output else w[f"v({n.lower()})"]
+            s = _measure(w["time"], sv, w["time"], w[f"v({am.pin.lower()})"], am.vdd, after)
+            c = _measure(res.t, res.nodes[n], res.t, res.v_in, am.vdd, after)
+            cmp.append(NodeCompare(n, (s[0], c[0]), (s[1], c[1])))
+        caps = {s.node: (list(s.cap), dict(s.miller)) for s in am.stages}
+        caps[am.output] = (list(am.out_cap), {f"{am.vint} (at the knots)": list(am.out_miller_v)})
+        out.append(Located(p, cmp, dict(am.fit_rms), deck.name, caps))
+    return out
+
+
+def report_lines(located: list[Located]) -> list[str]:
+    """Markdown: per arc above the bar, its worst case node by node."""
+    if not located:
+        return []
+    lines = ["", "## Where the error arises", "",
+             "The worst case of each arc above the bar, run again with the arc's chain nodes recorded "
+             "(`ifstac.locate`). Per node: 50% crossing after the input's, and 20-80% transition, direct "
+             f"ngspice against the CSM. A node is off by more than {CROSS_TOL:.0%} of the arc's delay in "
+             f"crossing or {BAR:.0%} in transition; the earliest node from which every node to the output is off "
+             "is where the model departs; fit residual is the RMS misfit of "
+             "that node's capacitance fit on the training runs, relative to its current.", "",
+             "| arc | case | node | crossing SPICE | CSM | transition SPICE | CSM | off | fit residual |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for loc in located:
+        p = loc.point
+        for i, n in enumerate(loc.nodes):
+            off = (n.tr[1] - n.tr[0]) / n.tr[0] if n.tr[0] else np.nan
+            lines.append(f"| {p.cell} {p.arc} | {p.wave} {p.load} | {n.node} | {n.t50[0] * 1e12:.1f} ps | "
+                         f"{n.t50[1] * 1e12:.1f} ps | {n.tr[0] * 1e12:.1f} ps | {n.tr[1] * 1e12:.1f} ps | "
+                         f"{off:+.1%} | {loc.fit_rms.get(n.node, float('nan')):.3f} |")
+    lines.append("")
+    for loc in located:
+        c = loc.culprit()
+        p = loc.point
+        if c is None:
+            lines.append(f"- {p.cell} {p.arc}: every node within the tolerances; the error is in the last "
+                         f"threshold crossings of the output (measured at the Liberty thresholds).")
+            continue
+        i = [n.node for n in loc.nodes].index(c)
+        before = (f"the node before it, {loc.nodes[i - 1].node}, is within the tolerances" if i > 0 else
+                  "the first node of the chain, driven by the pin itself")
+        what = ("the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance"
+                if c == p.arc.split(":")[1] else f"the stage of {c}: its current table and fitted capacitances")
+        cap, mil = loc.caps.get(c, ([], {}))
+        ff = lambda xs: "/".join(f"{x * 1e15:.2f}" for x in (xs if isinstance(xs, list) else [xs]))
+        fitted = (f" Fitted C(V) of {c} at the knots 0..VDD: {ff(cap)} fF; Miller " +
+                  ", ".join(f"to {k}: {ff(v)} fF" for k, v in mil.items()) + "." if cap else "")
+        lines.append(f"- {p.cell} {p.arc} ({p.wave}, {p.load}): the model departs at {c} ({before}): {what}."
+                     + fitted)
+    return lines
