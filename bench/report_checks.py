@@ -179,11 +179,13 @@ def main(argv=None):
                     help="for one cell only the checks of PINS (comma-separated) at POINTS (all|five|four)")
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--build", default=str(ROOT / "build"))
-    ap.add_argument("--out", default=str(ROOT / "reports" / "checks_typ.md"))
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--out", default=None, help="default reports/checks_<corner>.md")
     ap.add_argument("--no-tolerances", action="store_true")
     a = ap.parse_args(argv)
     kit = Kit()
-    corner = kit.corner("typ")
+    corner = kit.corner(a.corner)
+    a.out = a.out or str(ROOT / "reports" / f"checks_{corner.name}.md")
     runner = Runner(kit, Path(a.build), jobs=a.jobs, progress=False)
     kinds = a.kinds.split(",")
     body, summary = [], []
@@ -205,7 +207,7 @@ def main(argv=None):
     ok = [s for s in summary if s["ok"]]
     errs = np.array([abs(s["err"]) for s in summary]) * 1e12
     rel = [abs(s["err"] / s["spice"]) * 100 for s in summary if s["spice"]]
-    head = ["# Timing checks through the CSM against the transistor-level bisection (typ)", "",
+    head = [f"# Timing checks through the CSM against the transistor-level bisection ({corner.name})", "",
             "Each value is the smallest separation that passes the criterion of `ifstac.constraint` (10% CLK->Q "
             "pushout over the run's own far-apart reference, or 10% VDD glitch where the output must hold), found "
             "by bisection to 1 ps: on ngspice runs of the kit netlist (SPICE) and on runs of the check model "
