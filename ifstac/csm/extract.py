@@ -305,11 +305,16 @@ def fit_caps(model: ArcModel, waves) -> None:
             A = np.hstack(a)
             # samples where something moves
             act = np.abs(dv[node]) + sum(np.abs(dv[k]) for k in neigh) > 0.01 * model.vdd / 1e-12 * 0.05
+            if not act.any():       # nothing moves fast enough in this run (a slow custom corner): no rows
+                continue
             # each training run weighs the same: small loads, where the node's own
             # capacitances matter most, are not drowned by the large ones
             wgt = 1.0 / (np.sqrt(np.mean(i_tab[act] ** 2)) + 1e-12)
             rows.append(A[act] * wgt)
             rhs.append(i_tab[act] * wgt)
+        if not rows:
+            raise FitError(f"{model.cell} {model.pin}->{model.output}: no training run moves {node} fast enough "
+                           f"to fit its capacitances")
         A, y = np.vstack(rows), np.concatenate(rhs)
         scale = 1e-15
         from scipy.optimize import nnls       # here: loading a model must not pay for scipy

@@ -627,8 +627,12 @@ fanouts and see the real slews, not the bench's.
 **The floor.** `python3 bench/supply_floor.py` validates every arc of the adders' cells at
 0.50-0.80 V (`reports/supply_floor_typ.md`): the adders' path arcs (CLK->Q and every gate arc)
 pass the 5% bar down to 0.55 V (worst 1.6% there) and fail at 0.50 V (35% on CLK:Q:rise), so
-0.55 V is the floor for mos_tt at 25 C (`ifstac.supply.FLOORS`). Every arc of the cells passes
-down to 0.70 V only: below it sg13g2_dfrbp_1's Q_N rise slew is 5.0-6.2% off, and its
+0.55 V is the floor for mos_tt at 25 C (`ifstac.supply.FLOORS`). In this sweep (one load per
+waveform) every arc of the cells passes down to 0.70 V; the full validation of sg13g2_dfrbp_1 at
+0.70 V (`reports/validation_tt_0p70V_25C.md`, 8 loads per arc) does not: its Q_N slews are 5.2-6.6%
+fast at 5 fF, in the output stage (net5, Q_N's input, is within 0.8% of SPICE; Q_N's fitted
+C(V) zigzags 0.62/1.23/0.32/0.00/0.44 fF over its knots, the fit trading it against the Miller
+capacitance). Below 0.70 V sg13g2_dfrbp_1's Q_N rise slew is 5.0-6.2% off in the sweep, and its
 RESET_B arcs' capacitance fit breaks at 0.55 V (271%: one knot of net5's C(V) took 185 fF,
 where few training samples move fast enough to count). Tying the fit's sample threshold to the
 time scale, or to each run's fastest rate, or smoothing C(V), mended the reset arcs but cost
