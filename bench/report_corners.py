@@ -95,9 +95,9 @@ def main(argv=None) -> int:
     if len(have) == len(SHIPPED):
         from ifstac.sta.corners import multi_corner
         got, warn = multi_corner(have, ROOT / "tests" / "cases" / "pipe4.v", "pipe4", period=10.0, slew=0.06,
-                                 clock="clk")
+                                 clock="clk", reg2reg=True)
         lines += ["`define_corners` with the six emitted files (`ifstac/sta/corners.tcl`), `tests/cases/pipe4.v` "
-                  "at a 10 ns clock with 60 ps input transitions; the worst setup path at each corner. OpenSTA "
+                  "at a 10 ns clock with 60 ps clock and input transitions; the worst register-to-register setup path at each corner (launch clock edge at 0). OpenSTA "
                   f"warnings: {len(warn)}.", "", "| corner | data arrival (ns) | slack (ns) |", "|---|---|---|"]
         lines += [f"| {c} | {got[c][0]:.4f} | {got[c][1]:.4f} |" for c in SHIPPED]
     else:

@@ -23,7 +23,7 @@ naming its deck (it is never read as a fail of the check).
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -448,6 +448,21 @@ def run_worst_searches(groups: list[list[Search]], runner, desc: str = "constrai
 
 
 # --- tables ----------------------------------------------------------------
+def logic_when(cands: list) -> dict:
+    """The side-input literals that every candidate state of a check shares: the condition the
+    check's table is valid under.  The table holds the worst candidate's values, which bound every
+    candidate, so the condition must cover them all; and since the candidates come from the cell's
+    logic alone, it is the same at every corner (a `when` from the worst state alone moved with
+    the corner, and OpenSTA's define_corners then found the timing groups of one corner's file
+    missing from another's)."""
+    return {k: v for k, v in cands[0].when.items() if all(c.when.get(k) == v for c in cands[1:])}
+
+
+def table_check(worst, cands: list):
+    """The check a table is written under: the worst candidate, with the candidates' common `when`."""
+    return replace(worst, when=logic_when(cands))
+
+
 @dataclass
 class CheckTable:
     """One constraint table: values[i][j] at (constrained slew idx_pin[i], related slew idx_rel[j]);
@@ -503,7 +518,9 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
         if (cell, key) not in tabs:
             n2 = 1 if key[0] == "mpw" else len(idx)
             rows = idx_mpw if key[0] == "mpw" else idx
-            tabs[(cell, key)] = CheckTable(best[(cell, key)][3], list(rows), [] if key[0] == "mpw" else list(idx),
+            _, _, _, worst, _ = best[(cell, key)]
+            cands = next(m[3] for m in meta if m[0].cell.name == cell and m[2] == key)
+            tabs[(cell, key)] = CheckTable(table_check(worst, cands), list(rows), [] if key[0] == "mpw" else list(idx),
                                            np.zeros((len(rows), n2)), 0)
             out.setdefault(cell, []).append(tabs[(cell, key)])
         tabs[(cell, key)].values[i, j] = v

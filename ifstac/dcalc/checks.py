@@ -601,7 +601,7 @@ def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
     a check model per family of candidate checks (ifstac.csm.checkmodel.build_family), the
     candidate state with the largest CSM value at the index's second point, then its table
     over idx x idx.  Returns {cell: [constraint.CheckTable]}."""
-    from ..constraint import CheckTable, candidate_checks, pick_point
+    from ..constraint import CheckTable, candidate_checks, pick_point, table_check
     from ..csm.checkmodel import build_family, family_key
     s = pick_point(idx)
     out: dict = {}
@@ -625,7 +625,8 @@ def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
             c = cands[k][w]
             pts = [start_point(packed[c], b, c, sp, sr, parent) for sp in idx for sr in idx]
             vals = run_points(pts)
-            tables.append(CheckTable(c, list(idx), list(idx), np.array(vals).reshape(len(idx), len(idx)),
+            tables.append(CheckTable(table_check(c, cands[k]), list(idx), list(idx),
+                                     np.array(vals).reshape(len(idx), len(idx)),
                                      sum(p.search.runs for p in pts) + sum(p.search.runs for p in v)))
         out[b.cell.name] = tables
     return out

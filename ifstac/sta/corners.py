@@ -16,11 +16,12 @@ _SLACK = re.compile(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)\s*$")
 
 
 def multi_corner(libs: dict[str, Path], netlist: Path, top: str, period: float, slew: float,
-                 clock: str = "") -> tuple[dict[str, tuple[float, float]], list[str]]:
-    """({corner: (arrival, slack)} in library time units, OpenSTA's warning and error lines)."""
+                 clock: str = "", reg2reg: bool = False) -> tuple[dict[str, tuple[float, float]], list[str]]:
+    """({corner: (arrival, slack)} in library time units, OpenSTA's warning and error lines).
+    reg2reg: only paths from a register's clock pin to a register's data pin."""
     env = dict(os.environ, IFSTAC_CORNERS=" ".join(f"{c} {p}" for c, p in libs.items()),
                IFSTAC_NETLIST=str(netlist), IFSTAC_TOP=top, IFSTAC_CLOCK=clock,
-               IFSTAC_PERIOD=f"{period:g}", IFSTAC_SLEW=f"{slew:g}")
+               IFSTAC_PERIOD=f"{period:g}", IFSTAC_SLEW=f"{slew:g}", IFSTAC_REG2REG="1" if reg2reg else "0")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "corners.tcl")], env=env,
                        capture_output=True, text=True, timeout=600)
     text = p.stdout + p.stderr

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from ifstac.constraint import _pulse, candidate_checks
+from ifstac.constraint import _pulse, candidate_checks, table_check
 from ifstac.emit import when_terms
 from ifstac.liberty.reader import parse_liberty
 from ifstac.sdf import _interp
@@ -12,7 +12,7 @@ from ifstac.worst import open_bench
 @pytest.fixture(scope="module")
 def checks(kit, typ):
     out = {}
-    for c in ("sg13g2_dfrbp_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1"):
+    for c in ("sg13g2_dfrbp_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbp_2"):
         out[c] = candidate_checks(open_bench(kit, typ, c))
     return out
 
@@ -33,6 +33,20 @@ def test_flop_setup_state_switches_q(checks, kit, typ):
         assert b.vec(c.state)["CLK"] == 0 and b.vec(c.state)["D"] == 0
         assert c.output == "Q" and b.expected_outputs(c.state)["Q"] == 0
         assert c.when == {"RESET_B": 1}
+
+
+def test_table_when_does_not_depend_on_the_worst_state(checks):
+    # whichever candidate is worst (it moves with the corner), the table's `when` is the same: the
+    # literals every candidate shares (sdfrbp_2's SCE setup: D != SCD either way, RESET_B high)
+    for cell, ks in checks.items():
+        for key, cands in ks.items():
+            whens = {tuple(sorted(table_check(w, cands).when.items())) for w in cands}
+            assert len(whens) == 1, (cell, key)
+            common = dict(next(iter(whens)))
+            assert all(all(c.when.get(k) == v for k, v in common.items()) for c in cands)
+    sce = checks["sg13g2_sdfrbp_2"][("setup", "SCE", "rise")]
+    assert len({tuple(sorted(c.when.items())) for c in sce}) > 1            # the states differ ...
+    assert table_check(sce[0], sce).when == {"RESET_B": 1}                  # ... their table's condition does not
 
 
 def test_latch_checks_are_against_the_closing_gate_edge(checks):
