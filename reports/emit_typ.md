@@ -3,43 +3,95 @@
 `ifstac_typ.lib`: 10 cells, 44 CSM arcs; tables from this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header (units, thresholds, derate, nom_*, operating_conditions, template indices) read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
 - OpenSTA `read_liberty`: 0 warnings.
-- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 396 delays; error median -3.7% (|median| 3.9%, bar 25%), 5-95% -11.5..+1.7%, worst -21.1%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
+- Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions apart): 44 arcs, 176 points; |delay error| worst 2.76% median 0.25%, |slew error| worst 2.08% median 0.10%; bar 5%: every arc passes. Points: (rise, fall) input transitions 0.0966/0.3294, 0.3294/0.0966 ns x loads 0.0234, 0.0648 pF, all on the template's index; bar 5% on delay and on output slew at every point.
+- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 414 delays; error median -3.5% (|median| 3.7%, bar 25%), 5-95% -11.4..+1.6%, worst -21.1%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
 
 - Timing checks: 72 checks (setup/hold, recovery/removal, min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one point beside the shipped file's below.
 - internal_power: 44 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
 
+Per arc against direct ngspice of the kit netlist (worst signed error over the points):
+
+| arc | input edge | points | delay worst | slew worst | result |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK->Q rise | CLK rise | 4 | -0.92% | +0.13% | pass |
+| sg13g2_dfrbp_1 CLK->Q fall | CLK rise | 4 | -0.38% | +0.10% | pass |
+| sg13g2_dfrbp_1 CLK->Q_N rise | CLK rise | 4 | -0.62% | +0.60% | pass |
+| sg13g2_dfrbp_1 CLK->Q_N fall | CLK rise | 4 | -0.56% | -1.09% | pass |
+| sg13g2_dfrbp_1 RESET_B->Q fall | RESET_B fall | 4 | -1.18% | +0.25% | pass |
+| sg13g2_dfrbp_1 RESET_B->Q_N rise | RESET_B fall | 4 | -0.77% | -0.31% | pass |
+| sg13g2_dfrbpq_2 CLK->Q rise | CLK rise | 4 | -0.18% | +0.11% | pass |
+| sg13g2_dfrbpq_2 CLK->Q fall | CLK rise | 4 | -0.45% | +0.17% | pass |
+| sg13g2_dfrbpq_2 RESET_B->Q fall | RESET_B fall | 4 | -0.69% | +0.13% | pass |
+| sg13g2_sdfrbp_2 CLK->Q rise | CLK rise | 4 | -2.76% | +0.85% | pass |
+| sg13g2_sdfrbp_2 CLK->Q fall | CLK rise | 4 | -0.98% | +0.33% | pass |
+| sg13g2_sdfrbp_2 CLK->Q_N rise | CLK rise | 4 | -0.52% | -1.11% | pass |
+| sg13g2_sdfrbp_2 CLK->Q_N fall | CLK rise | 4 | -0.70% | -2.08% | pass |
+| sg13g2_sdfrbp_2 RESET_B->Q fall | RESET_B fall | 4 | -2.12% | +1.49% | pass |
+| sg13g2_sdfrbp_2 RESET_B->Q_N rise | RESET_B fall | 4 | -0.75% | -0.44% | pass |
+| sg13g2_sdfbbp_1 CLK->Q rise | CLK rise | 4 | -1.15% | +0.19% | pass |
+| sg13g2_sdfbbp_1 CLK->Q fall | CLK rise | 4 | -0.24% | +0.05% | pass |
+| sg13g2_sdfbbp_1 CLK->Q_N rise | CLK rise | 4 | -0.27% | +0.21% | pass |
+| sg13g2_sdfbbp_1 CLK->Q_N fall | CLK rise | 4 | -0.32% | +0.31% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q fall | RESET_B fall | 4 | -0.07% | +0.06% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q_N rise | RESET_B fall | 4 | -0.16% | -0.07% | pass |
+| sg13g2_sdfbbp_1 SET_B->Q rise | SET_B fall | 4 | -0.82% | +0.10% | pass |
+| sg13g2_sdfbbp_1 SET_B->Q_N fall | SET_B fall | 4 | -0.54% | -1.45% | pass |
+| sg13g2_dllrq_1 D->Q rise | D rise | 4 | -2.08% | +0.06% | pass |
+| sg13g2_dllrq_1 D->Q fall | D fall | 4 | -1.28% | +0.06% | pass |
+| sg13g2_dllrq_1 GATE_N->Q rise | GATE_N fall | 4 | -0.24% | +0.13% | pass |
+| sg13g2_dllrq_1 GATE_N->Q fall | GATE_N fall | 4 | -0.09% | +0.07% | pass |
+| sg13g2_dllrq_1 RESET_B->Q fall | RESET_B fall | 4 | -0.39% | -0.87% | pass |
+| sg13g2_slgcp_1 CLK->GCLK rise | CLK rise | 4 | +0.61% | +0.09% | pass |
+| sg13g2_slgcp_1 CLK->GCLK fall | CLK fall | 4 | -0.24% | +0.15% | pass |
+| sg13g2_inv_1 A->Y rise | A fall | 4 | -0.05% | -0.13% | pass |
+| sg13g2_inv_1 A->Y fall | A rise | 4 | -0.05% | +0.12% | pass |
+| sg13g2_buf_1 A->X rise | A rise | 4 | +0.10% | +0.08% | pass |
+| sg13g2_buf_1 A->X fall | A fall | 4 | +0.03% | +0.06% | pass |
+| sg13g2_nand2_1 A->Y rise | A fall | 4 | -0.06% | +0.10% | pass |
+| sg13g2_nand2_1 A->Y fall | A rise | 4 | -0.17% | -0.17% | pass |
+| sg13g2_nand2_1 B->Y rise | B fall | 4 | +0.16% | -0.39% | pass |
+| sg13g2_nand2_1 B->Y fall | B rise | 4 | +0.14% | +0.19% | pass |
+| sg13g2_mux2_1 A0->X rise | A0 rise | 4 | -0.36% | -0.19% | pass |
+| sg13g2_mux2_1 A0->X fall | A0 fall | 4 | -0.55% | -0.69% | pass |
+| sg13g2_mux2_1 A1->X rise | A1 rise | 4 | -0.25% | -0.17% | pass |
+| sg13g2_mux2_1 A1->X fall | A1 fall | 4 | -0.57% | -0.69% | pass |
+| sg13g2_mux2_1 S->X rise | S rise | 4 | -1.47% | +0.73% | pass |
+| sg13g2_mux2_1 S->X fall | S fall | 4 | -1.71% | +1.68% | pass |
+
+Against the shipped file:
+
 | arc | n | delay median | delay worst | slew median |
 |---|---|---|---|---|
-| sg13g2_buf_1 A->X fall | 9 | -1.7% | -5.9% | -2.4% |
+| sg13g2_buf_1 A->X fall | 9 | -1.7% | -5.9% | -2.3% |
 | sg13g2_buf_1 A->X rise | 9 | -1.6% | -7.6% | -1.7% |
-| sg13g2_dfrbp_1 CLK->Q fall | 9 | -3.5% | -7.8% | -1.4% |
+| sg13g2_dfrbp_1 CLK->Q fall | 9 | -3.5% | -7.8% | -1.3% |
 | sg13g2_dfrbp_1 CLK->Q rise | 9 | -2.5% | -6.4% | -0.9% |
 | sg13g2_dfrbp_1 CLK->Q_N fall | 9 | -4.3% | -6.7% | -3.3% |
 | sg13g2_dfrbp_1 CLK->Q_N rise | 9 | -3.9% | -9.2% | -1.9% |
-| sg13g2_dfrbp_1 RESET_B->Q fall | 9 | -7.8% | -16.9% | +0.5% |
+| sg13g2_dfrbp_1 RESET_B->Q fall | 9 | -7.8% | -16.9% | +0.6% |
 | sg13g2_dfrbp_1 RESET_B->Q_N rise | 9 | -7.9% | -19.4% | +9.2% |
 | sg13g2_dfrbpq_2 CLK->Q fall | 9 | -5.8% | -10.5% | -5.5% |
 | sg13g2_dfrbpq_2 CLK->Q rise | 9 | -4.6% | -7.6% | -6.6% |
 | sg13g2_dfrbpq_2 RESET_B->Q fall | 9 | -14.1% | -21.1% | -2.0% |
-| sg13g2_dllrq_1 D->Q fall | 9 | -4.4% | -5.4% | -2.0% |
+| sg13g2_dllrq_1 D->Q fall | 9 | -4.3% | -5.4% | -2.0% |
 | sg13g2_dllrq_1 D->Q rise | 9 | -4.1% | -5.0% | -1.9% |
-| sg13g2_dllrq_1 GATE_N->Q fall | 9 | -2.3% | -4.4% | -2.0% |
+| sg13g2_dllrq_1 GATE_N->Q fall | 9 | -2.2% | -4.4% | -2.0% |
 | sg13g2_dllrq_1 GATE_N->Q rise | 9 | -4.3% | -6.7% | -1.6% |
-| sg13g2_dllrq_1 RESET_B->Q fall | 9 | -0.3% | -6.0% | -1.4% |
+| sg13g2_dllrq_1 RESET_B->Q fall | 9 | -0.3% | -6.0% | -1.3% |
 | sg13g2_inv_1 A->Y fall | 9 | -4.3% | -11.2% | -7.2% |
 | sg13g2_inv_1 A->Y rise | 9 | -3.2% | -7.9% | -4.1% |
 | sg13g2_mux2_1 A0->X fall | 9 | -1.1% | -4.3% | -2.5% |
 | sg13g2_mux2_1 A0->X rise | 9 | -0.4% | -5.3% | -2.8% |
 | sg13g2_mux2_1 A1->X fall | 9 | -1.1% | -4.2% | -2.8% |
 | sg13g2_mux2_1 A1->X rise | 9 | +0.4% | +9.4% | -6.2% |
-| sg13g2_mux2_1 S->X fall | 9 | -0.6% | -3.1% | -2.0% |
-| sg13g2_mux2_1 S->X rise | 9 | -1.1% | -3.4% | -2.1% |
+| sg13g2_mux2_1 S->X fall | 18 | -0.6% | -3.1% | -2.0% |
+| sg13g2_mux2_1 S->X rise | 18 | -1.1% | -3.4% | -2.1% |
 | sg13g2_nand2_1 A->Y fall | 9 | -1.7% | +8.8% | -1.4% |
 | sg13g2_nand2_1 A->Y rise | 9 | -2.1% | -7.7% | -2.6% |
 | sg13g2_nand2_1 B->Y fall | 9 | -1.0% | +7.5% | -1.9% |
 | sg13g2_nand2_1 B->Y rise | 9 | -1.8% | +7.9% | -3.2% |
 | sg13g2_sdfbbp_1 CLK->Q fall | 9 | -4.0% | -6.2% | -1.3% |
-| sg13g2_sdfbbp_1 CLK->Q rise | 9 | -5.8% | -8.9% | -0.9% |
+| sg13g2_sdfbbp_1 CLK->Q rise | 9 | -5.8% | -8.9% | -0.8% |
 | sg13g2_sdfbbp_1 CLK->Q_N fall | 9 | -7.0% | -9.2% | -2.6% |
 | sg13g2_sdfbbp_1 CLK->Q_N rise | 9 | -4.3% | -6.9% | -1.9% |
 | sg13g2_sdfbbp_1 RESET_B->Q fall | 9 | -6.0% | -8.5% | -1.5% |
@@ -47,13 +99,13 @@
 | sg13g2_sdfbbp_1 SET_B->Q rise | 9 | -2.2% | -6.7% | -1.2% |
 | sg13g2_sdfbbp_1 SET_B->Q_N fall | 9 | -3.2% | -5.9% | -3.8% |
 | sg13g2_sdfrbp_2 CLK->Q fall | 9 | -5.7% | -11.5% | -6.7% |
-| sg13g2_sdfrbp_2 CLK->Q rise | 9 | -6.2% | -12.4% | -8.2% |
+| sg13g2_sdfrbp_2 CLK->Q rise | 9 | -6.3% | -12.4% | -8.2% |
 | sg13g2_sdfrbp_2 CLK->Q_N fall | 9 | -4.4% | -9.1% | -4.0% |
 | sg13g2_sdfrbp_2 CLK->Q_N rise | 9 | -5.3% | -10.8% | -3.0% |
 | sg13g2_sdfrbp_2 RESET_B->Q fall | 9 | -5.8% | -15.7% | -1.3% |
 | sg13g2_sdfrbp_2 RESET_B->Q_N rise | 9 | -6.4% | -18.9% | +21.5% |
 | sg13g2_slgcp_1 CLK->GCLK fall | 9 | +0.4% | -3.5% | -1.0% |
-| sg13g2_slgcp_1 CLK->GCLK rise | 9 | -0.8% | -5.2% | -1.1% |
+| sg13g2_slgcp_1 CLK->GCLK rise | 9 | -0.8% | -5.2% | -1.0% |
 
 Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset in the middle:
 
@@ -68,77 +120,77 @@ Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths
 
 | cell | pin | related | timing_type | edge | emitted | shipped |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | rise | 0.297 | 0.852 |
-| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | fall | 0.259 | 0.852 |
-| sg13g2_dfrbp_1 | D | CLK | hold_rising | rise | -0.131 | -0.138 |
-| sg13g2_dfrbp_1 | D | CLK | hold_rising | fall | -0.080 | -0.094 |
-| sg13g2_dfrbp_1 | D | CLK | setup_rising | rise | 0.193 | 0.186 |
-| sg13g2_dfrbp_1 | D | CLK | setup_rising | fall | 0.172 | 0.171 |
-| sg13g2_dfrbp_1 | RESET_B | CLK | recovery_rising | rise | 0.199 | 0.191 |
-| sg13g2_dfrbp_1 | RESET_B | CLK | removal_rising | rise | -0.182 | -0.178 |
-| sg13g2_dfrbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.440 | 0.852 |
-| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | rise | 0.287 | 0.852 |
-| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | fall | 0.259 | 0.852 |
-| sg13g2_dfrbpq_2 | D | CLK | hold_rising | rise | -0.135 | -0.143 |
-| sg13g2_dfrbpq_2 | D | CLK | hold_rising | fall | -0.081 | -0.094 |
-| sg13g2_dfrbpq_2 | D | CLK | setup_rising | rise | 0.194 | 0.186 |
-| sg13g2_dfrbpq_2 | D | CLK | setup_rising | fall | 0.170 | 0.168 |
-| sg13g2_dfrbpq_2 | RESET_B | CLK | recovery_rising | rise | 0.200 | 0.191 |
-| sg13g2_dfrbpq_2 | RESET_B | CLK | removal_rising | rise | -0.180 | -0.178 |
-| sg13g2_dfrbpq_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.437 | 0.852 |
-| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | rise | 0.305 | 0.852 |
-| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | fall | 0.260 | - |
-| sg13g2_sdfrbp_2 | D | CLK | hold_rising | rise | -0.198 | -0.214 |
-| sg13g2_sdfrbp_2 | D | CLK | hold_rising | fall | -0.160 | -0.171 |
-| sg13g2_sdfrbp_2 | D | CLK | setup_rising | rise | 0.258 | 0.252 |
-| sg13g2_sdfrbp_2 | D | CLK | setup_rising | fall | 0.238 | 0.224 |
-| sg13g2_sdfrbp_2 | RESET_B | CLK | recovery_rising | rise | 0.199 | 0.191 |
-| sg13g2_sdfrbp_2 | RESET_B | CLK | removal_rising | rise | -0.184 | -0.181 |
-| sg13g2_sdfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.441 | 0.852 |
-| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | rise | -0.198 | -0.214 |
-| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | fall | -0.160 | -0.166 |
-| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | rise | 0.258 | 0.252 |
-| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | fall | 0.238 | 0.227 |
-| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | rise | -0.179 | -0.214 |
-| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | fall | -0.160 | -0.163 |
+| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | rise | 0.108 | 0.852 |
+| sg13g2_dfrbp_1 | CLK | CLK | min_pulse_width | fall | 0.148 | 0.852 |
+| sg13g2_dfrbp_1 | D | CLK | hold_rising | rise | -0.044 | -0.138 |
+| sg13g2_dfrbp_1 | D | CLK | hold_rising | fall | -0.022 | -0.094 |
+| sg13g2_dfrbp_1 | D | CLK | setup_rising | rise | 0.119 | 0.186 |
+| sg13g2_dfrbp_1 | D | CLK | setup_rising | fall | 0.119 | 0.171 |
+| sg13g2_dfrbp_1 | RESET_B | CLK | recovery_rising | rise | 0.128 | 0.191 |
+| sg13g2_dfrbp_1 | RESET_B | CLK | removal_rising | rise | -0.101 | -0.178 |
+| sg13g2_dfrbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.113 | 0.852 |
+| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | rise | 0.085 | 0.852 |
+| sg13g2_dfrbpq_2 | CLK | CLK | min_pulse_width | fall | 0.147 | 0.852 |
+| sg13g2_dfrbpq_2 | D | CLK | hold_rising | rise | -0.048 | -0.143 |
+| sg13g2_dfrbpq_2 | D | CLK | hold_rising | fall | -0.021 | -0.094 |
+| sg13g2_dfrbpq_2 | D | CLK | setup_rising | rise | 0.122 | 0.186 |
+| sg13g2_dfrbpq_2 | D | CLK | setup_rising | fall | 0.117 | 0.168 |
+| sg13g2_dfrbpq_2 | RESET_B | CLK | recovery_rising | rise | 0.131 | 0.191 |
+| sg13g2_dfrbpq_2 | RESET_B | CLK | removal_rising | rise | -0.099 | -0.178 |
+| sg13g2_dfrbpq_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.110 | 0.852 |
+| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | rise | 0.143 | 0.852 |
+| sg13g2_sdfrbp_2 | CLK | CLK | min_pulse_width | fall | 0.149 | - |
+| sg13g2_sdfrbp_2 | D | CLK | hold_rising | rise | -0.117 | -0.214 |
+| sg13g2_sdfrbp_2 | D | CLK | hold_rising | fall | -0.126 | -0.171 |
+| sg13g2_sdfrbp_2 | D | CLK | setup_rising | rise | 0.196 | 0.252 |
+| sg13g2_sdfrbp_2 | D | CLK | setup_rising | fall | 0.226 | 0.224 |
+| sg13g2_sdfrbp_2 | RESET_B | CLK | recovery_rising | rise | 0.127 | 0.191 |
+| sg13g2_sdfrbp_2 | RESET_B | CLK | removal_rising | rise | -0.104 | -0.181 |
+| sg13g2_sdfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 0.114 | 0.852 |
+| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | rise | -0.117 | -0.214 |
+| sg13g2_sdfrbp_2 | SCD | CLK | hold_rising | fall | -0.126 | -0.166 |
+| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | rise | 0.196 | 0.252 |
+| sg13g2_sdfrbp_2 | SCD | CLK | setup_rising | fall | 0.227 | 0.227 |
+| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | rise | -0.124 | -0.214 |
+| sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | fall | -0.136 | -0.163 |
 | sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | rise | 0.259 | 0.252 |
-| sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | fall | 0.272 | 0.222 |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 0.279 | 0.852 |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 0.256 | 0.852 |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | -0.184 | -0.186 |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | -0.137 | -0.138 |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 0.204 | 0.204 |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 0.189 | 0.183 |
-| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 0.102 | 0.102 |
-| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | -0.077 | -0.081 |
-| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.337 | 0.852 |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | -0.217 | -0.222 |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | -0.162 | -0.160 |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 0.239 | 0.239 |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 0.215 | 0.206 |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | -0.128 | -0.194 |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | -0.120 | -0.117 |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 0.223 | 0.224 |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 0.189 | 0.163 |
-| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 0.026 | 0.015 |
-| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 0.065 | 0.079 |
-| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 0.351 | 0.852 |
-| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | -0.075 | -0.071 |
-| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | -0.168 | -0.166 |
-| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 0.082 | 0.081 |
-| sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 0.188 | 0.183 |
-| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 0.290 | 0.852 |
-| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | -0.060 | -0.079 |
-| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 0.077 | 0.092 |
-| sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.280 | 0.852 |
-| sg13g2_slgcp_1 | GATE | CLK | hold_rising | rise | -0.153 | -0.125 |
-| sg13g2_slgcp_1 | GATE | CLK | hold_rising | fall | -0.136 | -0.118 |
-| sg13g2_slgcp_1 | GATE | CLK | setup_rising | rise | 0.189 | 0.176 |
-| sg13g2_slgcp_1 | GATE | CLK | setup_rising | fall | 0.154 | 0.160 |
-| sg13g2_slgcp_1 | CLK | CLK | min_pulse_width | fall | 0.267 | 0.852 |
-| sg13g2_slgcp_1 | SCE | CLK | hold_rising | rise | -0.169 | -0.141 |
-| sg13g2_slgcp_1 | SCE | CLK | hold_rising | fall | -0.128 | -0.106 |
-| sg13g2_slgcp_1 | SCE | CLK | setup_rising | rise | 0.206 | 0.193 |
-| sg13g2_slgcp_1 | SCE | CLK | setup_rising | fall | 0.146 | 0.148 |
+| sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | fall | 0.232 | 0.222 |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 0.105 | 0.852 |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 0.180 | 0.852 |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | -0.090 | -0.186 |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | -0.100 | -0.138 |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 0.128 | 0.204 |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 0.169 | 0.183 |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 0.072 | 0.102 |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | -0.041 | -0.081 |
+| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.148 | 0.852 |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | -0.113 | -0.222 |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | -0.133 | -0.160 |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 0.155 | 0.239 |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 0.205 | 0.206 |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | -0.098 | -0.194 |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | -0.103 | -0.117 |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 0.207 | 0.224 |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 0.171 | 0.163 |
+| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 0.032 | 0.015 |
+| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 0.029 | 0.079 |
+| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 0.093 | 0.852 |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | -0.072 | -0.071 |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | -0.085 | -0.166 |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 0.085 | 0.081 |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 0.094 | 0.183 |
+| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 0.107 | 0.852 |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | -0.019 | -0.079 |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 0.039 | 0.092 |
+| sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.076 | 0.852 |
+| sg13g2_slgcp_1 | GATE | CLK | hold_rising | rise | -0.050 | -0.125 |
+| sg13g2_slgcp_1 | GATE | CLK | hold_rising | fall | -0.073 | -0.118 |
+| sg13g2_slgcp_1 | GATE | CLK | setup_rising | rise | 0.090 | 0.176 |
+| sg13g2_slgcp_1 | GATE | CLK | setup_rising | fall | 0.092 | 0.160 |
+| sg13g2_slgcp_1 | CLK | CLK | min_pulse_width | fall | 0.111 | 0.852 |
+| sg13g2_slgcp_1 | SCE | CLK | hold_rising | rise | -0.055 | -0.141 |
+| sg13g2_slgcp_1 | SCE | CLK | hold_rising | fall | -0.081 | -0.106 |
+| sg13g2_slgcp_1 | SCE | CLK | setup_rising | rise | 0.095 | 0.193 |
+| sg13g2_slgcp_1 | SCE | CLK | setup_rising | fall | 0.099 | 0.148 |
 
-Generated by `ifstac emit --lib --compare --corner typ --report reports/emit_typ.md`.
+Generated by `ifstac emit --lib --compare --corner typ --grid small --checks spice --report reports/emit_typ.md`.
