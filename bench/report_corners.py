@@ -65,7 +65,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--libs", default=str(ROOT / "build"), help="folder holding lib_<corner>/ifstac_<corner>.lib")
     ap.add_argument("--reports", default=str(ROOT / "reports"))
-    ap.add_argument("--custom", default="tt_0p70V_25C,tt_0p80V_25C,tt_0p90V_25C",
+    ap.add_argument("--custom", default="tt_0p70V_25C,tt_0p80V_25C,tt_0p90V_25C,tt_1p00V_25C,tt_1p10V_25C",
                     help="custom corners whose validation reports to list")
     ap.add_argument("--out", default=str(ROOT / "reports" / "corners.md"))
     a = ap.parse_args(argv)

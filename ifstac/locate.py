@@ -1,8 +1,8 @@
 """Where a validation error arises: the worst case of each arc above the bar, run again with
 the arc's chain nodes recorded, against the CSM's own node waveforms.
 
-For every node of the chain and the output, the 50% crossing and the 20-80% transition of
-direct ngspice and of the CSM are compared.  A node is off when its crossing is off by more
+For every node of the chain and the output, the threshold crossing and the transition between
+the slew thresholds (the Liberty header's) of direct ngspice and of the CSM are compared.  A node is off when its crossing is off by more
 than 1% of the arc's delay, or its transition by more than the bar; the earliest node from
 which every node to the output is off is where the model departs from the transistors: a stage whose input matches SPICE but whose own waveform does not
 is the stage to blame (its current table, or the C(V) and Miller capacitances fitted to it).
@@ -16,14 +16,14 @@ import numpy as np
 
 from .validate import BAR, Point, arc_cases, load_thresholds
 
-CROSS_TOL = 0.01         # of the arc's delay, for a node's 50% crossing
+CROSS_TOL = 0.01         # of the arc's delay, for a node's threshold crossing
 
 
 @dataclass
 class NodeCompare:
     node: str
-    t50: tuple[float, float]          # SPICE, CSM (s), from the input's 50% crossing
-    tr: tuple[float, float]           # 20-80% transition, SPICE, CSM (s)
+    t50: tuple[float, float]          # SPICE, CSM (s): threshold crossing after the input's
+    tr: tuple[float, float]           # transition between the slew thresholds, SPICE, CSM (s)
 
 
 @dataclass
@@ -42,27 +42,30 @@ class Located:
         """The earliest node from which every node to the output is off: an error that an
         earlier stage made and a later one absorbed does not reach the output."""
         c = None
-        for n in reversed(self.nodes):
-            if not self.off(n):
+        for i, n in enumerate(reversed(self.nodes)):
+            # the output is off by construction (the validation put the arc above the bar; this
+            # rerun measures it again and may land a hair under it)
+            if i > 0 and not self.off(n):
                 break
             c = n.node
         return c
 
 
-def _cross(t, v, level, after):
-    m = t >= after
-    t, v = t[m], v[m]
-    i = np.where(np.diff(np.sign(v - level)) != 0)[0]
-    if not len(i):
-        return np.nan
-    k = i[-1]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
-
-
-def _measure(t, v, vin_t, vin, vdd, after):
-    t_in = _cross(vin_t, vin, 0.5 * vdd, after)
-    a, b = _cross(t, v, 0.2 * vdd, after), _cross(t, v, 0.8 * vdd, after)
-    return _cross(t, v, 0.5 * vdd, after) - t_in, abs(b - a)
+def _measure(t, v, vin_t, vin, vdd, thr, in_rise, after):
+    """(crossing after the input's, transition) of one node at the Liberty thresholds, the
+    measure of `ifstac.measure.arc_timing` (last crossings); NaN where the node does not cross."""
+    from .measure import last_crossing, transition_time
+    m = np.asarray(t) >= after
+    d = +1 if v[m][-1] > v[m][0] else -1
+    lin = (thr["input_threshold_rise"] if in_rise else thr["input_threshold_fall"]) * vdd
+    lout = (thr["output_threshold_rise"] if d > 0 else thr["output_threshold_fall"]) * vdd
+    lo, hi = ((thr["slew_lower_rise"], thr["slew_upper_rise"]) if d > 0 else
+              (thr["slew_lower_fall"], thr["slew_upper_fall"]))
+    a = last_crossing(vin_t, vin, lin, +1 if in_rise else -1, after)
+    b = last_crossing(t, v, lout, d, after)
+    tr = transition_time(t, v, vdd, lo, hi, d, thr["slew_derate"], after)
+    nan = float("nan")
+    return (nan if a is None or b is None else b - a), (nan if tr is None else tr)
 
 
 def locate(kit, corner, runner, build: Path, points: list[Point], per_family: int, loads_per_wave: int,
@@ -100,13 +103,15 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
                                    f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}",
                                    nodes, step=reference_step(kit, corner))
         w = read_wrdata(runner.run(deck).wave)
-        _, res = calc(am, load_thresholds(corner), t + t_edge, v, ld)
+        thr = load_thresholds(corner)
+        _, res = calc(am, thr, t + t_edge, v, ld)
+        rise = am.pin_edge == "rise"
         after = t_edge - 1e-12
         cmp = []
         for n in nodes + [am.output]:
             sv = w[f"v(xdut.{n.lower()})"] if n != am.output else w[f"v({n.lower()})"]
-            s = _measure(w["time"], sv, w["time"], w[f"v({am.pin.lower()})"], am.vdd, after)
-            c = _measure(res.t, res.nodes[n], res.t, res.v_in, am.vdd, after)
+            s = _measure(w["time"], sv, w["time"], w[f"v({am.pin.lower()})"], am.vdd, thr, rise, after)
+            c = _measure(res.t, res.nodes[n], res.t, res.v_in, am.vdd, thr, rise, after)
             cmp.append(NodeCompare(n, (s[0], c[0]), (s[1], c[1])))
         caps = {s.node: (list(s.cap), dict(s.miller)) for s in am.stages}
         caps[am.output] = (list(am.out_cap), {f"{am.vint} (at the knots)": list(am.out_miller_v)})
@@ -120,7 +125,8 @@ def report_lines(located: list[Located]) -> list[str]:
         return []
     lines = ["", "## Where the error arises", "",
              "The worst case of each arc above the bar, run again with the arc's chain nodes recorded "
-             "(`ifstac.locate`). Per node: 50% crossing after the input's, and 20-80% transition, direct "
+             "(`ifstac.locate`). Per node: its threshold crossing after the input's, and its transition between "
+             f"the slew thresholds (the Liberty header's, as the validation measures the output), direct "
              f"ngspice against the CSM. A node is off by more than {CROSS_TOL:.0%} of the arc's delay in "
              f"crossing or {BAR:.0%} in transition; the earliest node from which every node to the output is off "
              "is where the model departs; fit residual is the RMS misfit of "
@@ -138,10 +144,6 @@ def report_lines(located: list[Located]) -> list[str]:
     for loc in located:
         c = loc.culprit()
         p = loc.point
-        if c is None:
-            lines.append(f"- {p.cell} {p.arc}: every node within the tolerances; the error is in the last "
-                         f"threshold crossings of the output (measured at the Liberty thresholds).")
-            continue
         i = [n.node for n in loc.nodes].index(c)
         before = (f"the node before it, {loc.nodes[i - 1].node}, is within the tolerances" if i > 0 else
                   "the first node of the chain, driven by the pin itself")

@@ -32,4 +32,5 @@ def test_error_absorbed_before_the_output_is_not_blamed():
     # a is off but b is within the tolerances again: the output's own error starts at Q
     loc = _loc([n("a", tr=1.2), n("b"), n("Q", tr=1.06)])
     assert loc.culprit() == "Q"
-    assert _loc([n("a", tr=1.2), n("b"), n("Q")]).culprit() is None
+    # the output is off by construction: a rerun that lands a hair under the bar still blames it
+    assert _loc([n("a", tr=1.2), n("b"), n("Q", tr=0.951)]).culprit() == "Q"

@@ -628,9 +628,9 @@ fanouts and see the real slews, not the bench's.
 0.50-0.80 V (`reports/supply_floor_typ.md`): the adders' path arcs (CLK->Q and every gate arc)
 pass the 5% bar down to 0.55 V (worst 1.6% there) and fail at 0.50 V (35% on CLK:Q:rise), so
 0.55 V is the floor for mos_tt at 25 C (`ifstac.supply.FLOORS`). In this sweep (one load per
-waveform) every arc of the cells passes down to 0.70 V; the full validation of sg13g2_dfrbp_1 at
-0.70 V (`reports/validation_tt_0p70V_25C.md`, 8 loads per arc) does not: its Q_N slews are 5.2-6.6%
-fast at 5 fF, in the output stage (net5, Q_N's input, is within 0.8% of SPICE; Q_N's fitted
+waveform) every arc of the cells passes down to 0.70 V; the full validation of sg13g2_dfrbp_1
+(`reports/validation_tt_0p70V_25C.md` and the 0.80-1.10 V reports, 8 loads per arc) passes only from
+1.00 V: at 0.70-0.90 V its Q_N slews are 5.2-7.1% fast at 5 fF, in the output stage (net5, Q_N's input, is within 0.8% of SPICE; Q_N's fitted
 C(V) zigzags 0.62/1.23/0.32/0.00/0.44 fF over its knots, the fit trading it against the Miller
 capacitance). Below 0.70 V sg13g2_dfrbp_1's Q_N rise slew is 5.0-6.2% off in the sweep, and its
 RESET_B arcs' capacitance fit breaks at 0.55 V (271%: one knot of net5's C(V) took 185 fF,
@@ -714,6 +714,76 @@ above is multiplied by it (`Corner.tscale`, stored in the model file, read by bo
 integrators). Measured r: 2.05 at 0.90 V (scale 2), 5.5 at 0.70 V (4), 10.7 at 0.60 V (8),
 46 at 0.50 V (32), 226 at 0.40 V (128). The shipped corners keep scale 1, so their decks are
 byte for byte what they were.
+
+**Results, corner by figure** (`reports/corners.md`, regenerated from the per-corner reports by
+`python3 bench/report_corners.py`; each report names its own command):
+
+| corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
+|---|---|---|---|---|---|---|
+| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.7% (414 delays) | 2.76% / 2.08%: every arc passes | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
+| fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
+| typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
+| slow_1p35V | **PASS** 3.56% / 4.07% (1920 cases) | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
+| fast_1p65V | **FAIL** 3.07% / 7.00% (1920 cases); above: sg13g2_dfrbp_1 CLK:Q:rise (5.00%), sg13g2_dllrq_1 RESET_B:Q:fall (5.72%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (7.00%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.42%), sg13g2_slgcp_1 CLK:GCLK:fall (6.48%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
+
+- Every emitted file reads in OpenSTA with no warning, sits 3.4-3.9% (median |error|) from the
+  shipped file of its corner by `report_dcalc`, and matches direct ngspice within 2.8% at the
+  template's index points on every arc; paths at slow and fast are within 2.8% of SPICE (OpenSTA
+  within 10% on 66 of 76 path edges there, missing under the plateau clock as at typ).
+- The CSM validation passes at typ, slow and slow_1p35V and fails at the three faster corners,
+  always on slews at the smallest loads (1 fF, or the pi 4f-300-12f): fast 5.02% and typ_1p50V
+  5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.00-7.00% on five arcs. Each
+  report's *Where the error arises* (`ifstac.locate`: the worst case of each failing arc run again
+  with its chain nodes recorded) puts four of them in the output stage, whose input node matches
+  SPICE: the output's C(V), fitted by NNLS beside the voltage-dependent Miller capacitance on the
+  training runs, sits at 0 on some knots while the Miller capacitance takes the charge (the two are
+  told apart only while both nodes move). The dllrq_1 arc departs at qint_b, whose stage has a stack
+  node (net116) that the delay-arc CSM does not integrate. The measured next step: the output's
+  C(V) and Miller capacitance measured apart (output held, then input held), as the check models
+  already measure each node's C(V) by a ramp; in `UNMET.md`.
+- Timing checks through the check models against the transistor bisection
+  (`bench/report_checks.py --corner C`, sg13g2_dfrbp_1 and sg13g2_dllrq_1, setup, hold, recovery
+  and removal at four index points): see the table; the other corners and cells are not run.
+- Custom corners, sg13g2_dfrbp_1 at mos_tt 25 C (`ifstac validate --corner tt:V:25C --cells
+  sg13g2_dfrbp_1`, 384 cases each). **The lowest VDD at which its validation passes is 1.00 V**;
+  at 0.90, 0.80 and 0.70 V its CLK:Q_N:fall slew is 5.7%, 7.1% and 6.6% fast at 5 fF (and at 0.70 V
+  RESET_B:Q_N:rise 5.2%), located in the same output-stage fit (Q_N's C(V) 0.54/0.04/1.23/0.10/0.24 fF
+  over its knots at 0.80 V). The supply search's floor (0.55 V) is the floor of the adders' path
+  arcs, whose Q_N is unused (above):
+
+  | corner | CSM vs ngspice, worst delay / slew |
+  |---|---|
+  | tt_0p70V_25C | **FAIL** 2.10% / 6.62% (384 cases); above: sg13g2_dfrbp_1 CLK:Q_N:fall (6.62%), sg13g2_dfrbp_1 RESET_B:Q_N:rise (5.16%) |
+  | tt_0p80V_25C | **FAIL** 1.69% / 7.07% (384 cases); above: sg13g2_dfrbp_1 CLK:Q_N:fall (7.07%) |
+  | tt_0p90V_25C | **FAIL** 1.72% / 5.74% (384 cases); above: sg13g2_dfrbp_1 CLK:Q_N:fall (5.74%) |
+  | tt_1p00V_25C | **PASS** 1.69% / 3.47% (384 cases) |
+  | tt_1p10V_25C | **PASS** 1.79% / 2.93% (384 cases) |
+- One OpenSTA session reads the six emitted files (`define_corners`, `ifstac/sta/corners.tcl`;
+  `tests/sim/test_corners.py` does it in CI for sg13g2_inv_1):
+
+```tcl
+define_corners typ slow fast typ_1p50V slow_1p35V fast_1p65V
+foreach c {typ slow fast typ_1p50V slow_1p35V fast_1p65V} {
+  read_liberty -corner $c build/lib_$c/ifstac_$c.lib
+}
+read_verilog tests/cases/pipe4.v
+link_design pipe4
+create_clock -name clk -period 10 [get_ports clk]
+foreach c {typ slow fast typ_1p50V slow_1p35V fast_1p65V} {
+  report_checks -corner $c -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins]
+}
+```
+
+  A timing check's `when` is the literals every candidate state of the check shares, so it is
+  the same at every corner: written from the worst state alone, it moved with the corner and
+  OpenSTA refused the set ("timing group setup not found in cell ifstac_slow/sg13g2_sdfrbp_2").
+- Cost, from an empty cache on 6 of the 8 cores (other work on the other two): validation of the
+  six cells (1,920 cases, about 2,440 ngspice runs) 25 min at slow_1p35V, 31 min at typ_1p50V,
+  60 min at fast_1p65V (its 0.5 ps reference step); the small-grid emit with `--compare` after
+  it, 8-10 min; at slow and fast, where it ran first and built the models, 11.5 and 13.5 min;
+  each path report 1.5-2 min. `python3 bench/bench_corner.py --corner C` runs the three steps in
+  a fresh folder and prints their times (written this session, not yet run whole).
 
 ## Runs, cache, errors
 
@@ -821,13 +891,17 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   through the check models against the transistor bisection, six cells, 330 points: all within
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
-- `reports/emit_typ.md`: the emitted library at typ: OpenSTA reads it with
-  no warning; report_dcalc against the shipped file; Yosys mapping and Icarus
+- `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
+  at typ: OpenSTA reads it with no warning; every arc against direct ngspice at the template's
+  index points; report_dcalc against the shipped file; Yosys mapping and Icarus
   check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
   index point beside the shipped value (setup, hold, recovery and removal
   mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns).
-  `ifstac emit --lib` on the ten cells took about 85 min on 8 cores from an
-  empty cache (the 960 table bisections, ~13 ngspice runs each, most of it).
+  The full-grid `ifstac emit --lib` on the ten cells took about 85 min on 8 cores from an
+  empty cache with transistor checks (the 960 table bisections, ~13 ngspice runs each, most of it).
+- `reports/corners.md` and, per shipped corner C, `reports/validation_C.md`, `reports/emit_C.md`,
+  `reports/path_slow.md`, `reports/path_fast.md`, `reports/checks_slow.md`, `reports/checks_fast.md`;
+  custom corners `reports/validation_tt_0p70V_25C.md` (and 0.80, 0.90 V): see *Corners* above.
 - `reports/path_typ.md`: `ifstac path` on pipe4.v and reconv.v under ramps,
   two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
 - `reports/extracted_typ.md` (`python3 bench/report_extracted.py --jobs 2`, 84 min
@@ -874,4 +948,12 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`): 150 tests in 12 min 16 s.
+CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, the other 6 cores running
+corner validations): 267 tests in 54 min 26 s (260 tests, 50 min 32 s, on the run before). The
+user's bar is 60 minutes; the aim of 30 is not met. `pytest --durations=20` (on in
+`pyproject.toml`) names where it goes: 27 min are the session's `emitted` fixture (ten cells
+built, emitted and checked from an empty cache: on 2 cores 15.5 min of CSM tables and training
+runs, 1 min of receivers, 3.5 min of state search and leakage, 8.5 min of timing checks and pulse
+widths by bisection at one index point, then power), which every later sim test reuses; then the
+rca2 supply probe (4 min), the LSODA comparison's model (3 min), dask (3 min), the extracted
+view (3 min) and the check models (2.5 min).

@@ -2,7 +2,7 @@
 
 CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (0.5 ps print step), 1920 cases: 30 arcs of 6 cells x 8 waveforms in each of 4 families x 2 loads (1 fF to 100 fF and pi sections, in turn). Errors are (CSM - SPICE) / SPICE; the bar is 5% on every point, for delay and for output slew. Corner fast_1p65V: mos_ff, 1.65 V, -40 C.
 
-**Result: FAIL.** Worst delay error 3.07%, worst slew error 7.00%; median 0.49% / 0.17%. This run: 2446 ngspice runs and 0 decks reused from the cache, 58.9 min.
+**Result: FAIL.** Worst delay error 3.07%, worst slew error 7.00%; median 0.49% / 0.17%. This run: 0 ngspice runs and 1925 decks reused from the cache, 2.2 min.
 
 Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; `plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.
 
@@ -133,7 +133,7 @@ Arcs above the bar: sg13g2_dfrbp_1 CLK:Q:rise (5.00%), sg13g2_dllrq_1 RESET_B:Q:
 
 ## Where the error arises
 
-The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: 50% crossing after the input's, and 20-80% transition, direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
+The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: its threshold crossing after the input's, and its transition between the slew thresholds (the Liberty header's, as the validation measures the output), direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
 
 | arc | case | node | crossing SPICE | CSM | transition SPICE | CSM | off | fit residual |
 |---|---|---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ The worst case of each arc above the bar, run again with the arc's chain nodes r
 | sg13g2_slgcp_1 CLK:GCLK:fall | plateau_0.53_193p pi4f-300-12f | int_GATE | 249.8 ps | 250.1 ps | 20.3 ps | 19.7 ps | -3.0% | 0.027 |
 | sg13g2_slgcp_1 CLK:GCLK:fall | plateau_0.53_193p pi4f-300-12f | GCLK | 212.9 ps | 214.0 ps | 59.6 ps | 55.7 ps | -6.5% | 0.041 |
 
-- sg13g2_dfrbp_1 CLK:Q:rise: every node within the tolerances; the error is in the last threshold crossings of the output (measured at the Liberty thresholds).
+- sg13g2_dfrbp_1 CLK:Q:rise (plateau_0.53_193p, c1f): the model departs at Q (the node before it, net1, is within the tolerances): the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance. Fitted C(V) of Q at the knots 0..VDD: 0.36/0.78/0.44/0.24/0.39 fF; Miller to net1 (at the knots): 1.32/0.86/1.19/1.43/1.38 fF.
 - sg13g2_dllrq_1 RESET_B:Q:fall (ramp_20p, c1f): the model departs at qint_b (the first node of the chain, driven by the pin itself): the stage of qint_b: its current table and fitted capacitances. Fitted C(V) of qint_b at the knots 0..VDD: 5.84/5.44/6.45/4.26/5.89 fF; Miller to RESET_B: 0.85 fF, to qint: 0.79 fF, to Q: 1.08 fF.
 - sg13g2_sdfbbp_1 SET_B:Q_N:fall (plateau_0.53_193p, c1f): the model departs at Q_N (the node before it, DbbLatch2, is within the tolerances): the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance. Fitted C(V) of Q_N at the knots 0..VDD: 0.38/0.00/0.18/0.47/0.63 fF; Miller to pre_q (at the knots): 1.24/1.56/1.43/1.20/1.48 fF.
 - sg13g2_sdfrbp_2 CLK:Q_N:fall (plateau_0.53_193p, c1f): the model departs at Q_N (the node before it, net5, is within the tolerances): the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance. Fitted C(V) of Q_N at the knots 0..VDD: 0.35/0.00/0.00/0.67/0.98 fF; Miller to net5 (at the knots): 2.20/2.43/2.48/1.95/2.58 fF.

@@ -2,7 +2,7 @@
 
 CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (1 ps print step), 1920 cases: 30 arcs of 6 cells x 8 waveforms in each of 4 families x 2 loads (1 fF to 100 fF and pi sections, in turn). Errors are (CSM - SPICE) / SPICE; the bar is 5% on every point, for delay and for output slew. Corner typ_1p50V: mos_tt, 1.5 V, 25 C.
 
-**Result: FAIL.** Worst delay error 3.49%, worst slew error 5.24%; median 0.47% / 0.19%. This run: 2442 ngspice runs and 0 decks reused from the cache, 31.3 min.
+**Result: FAIL.** Worst delay error 3.49%, worst slew error 5.24%; median 0.47% / 0.19%. This run: 0 ngspice runs and 1921 decks reused from the cache, 1.4 min.
 
 Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; `plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.
 
@@ -133,7 +133,7 @@ Arcs above the bar: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%)
 
 ## Where the error arises
 
-The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: 50% crossing after the input's, and 20-80% transition, direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
+The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: its threshold crossing after the input's, and its transition between the slew thresholds (the Liberty header's, as the validation measures the output), direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
 
 | arc | case | node | crossing SPICE | CSM | transition SPICE | CSM | off | fit residual |
 |---|---|---|---|---|---|---|---|---|

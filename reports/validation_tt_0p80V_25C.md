@@ -1,0 +1,55 @@
+# CSM validation at tt_0p80V_25C
+
+CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (4 ps print step), 384 cases: 6 arcs of 1 cells x 8 waveforms in each of 4 families x 2 loads (1 fF to 100 fF and pi sections, in turn). Errors are (CSM - SPICE) / SPICE; the bar is 5% on every point, for delay and for output slew. Corner tt_0p80V_25C: mos_tt, 0.8 V, 25 C.
+
+**Result: FAIL.** Worst delay error 1.69%, worst slew error 7.07%; median 0.47% / 0.72%. This run: 0 ngspice runs and 385 decks reused from the cache, 0.2 min.
+
+Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; `plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.
+
+| arc | family | n | delay median | delay p95 | delay worst | slew median | slew p95 | slew worst |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK:Q:rise | plateau | 16 | 0.14% | 0.50% | 0.54% | 0.11% | 2.12% | 2.15% |
+| sg13g2_dfrbp_1 CLK:Q:rise | ramp | 16 | 0.28% | 0.57% | 0.59% | 0.11% | 2.11% | 2.17% |
+| sg13g2_dfrbp_1 CLK:Q:rise | rc | 16 | 0.43% | 0.61% | 0.63% | 0.10% | 2.14% | 2.14% |
+| sg13g2_dfrbp_1 CLK:Q:rise | tail | 16 | 0.51% | 0.72% | 0.75% | 0.09% | 2.18% | 2.25% |
+| sg13g2_dfrbp_1 CLK:Q:fall | plateau | 16 | 0.39% | 0.53% | 0.59% | 0.08% | 1.57% | 1.61% |
+| sg13g2_dfrbp_1 CLK:Q:fall | ramp | 16 | 0.29% | 0.57% | 0.63% | 0.08% | 1.62% | 1.62% |
+| sg13g2_dfrbp_1 CLK:Q:fall | rc | 16 | 0.25% | 0.47% | 0.53% | 0.07% | 1.62% | 1.62% |
+| sg13g2_dfrbp_1 CLK:Q:fall | tail | 16 | 0.29% | 0.36% | 0.37% | 0.07% | 1.62% | 1.62% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | plateau | 16 | 0.21% | 0.82% | 0.89% | 1.31% | 3.93% | 3.93% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | ramp | 16 | 0.15% | 0.79% | 0.92% | 1.28% | 3.93% | 3.95% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | rc | 16 | 0.18% | 0.59% | 0.80% | 1.29% | 3.93% | 4.00% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | tail | 16 | 0.20% | 0.60% | 0.63% | 1.28% | 4.01% | 4.09% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau | 16 | 0.42% | 1.21% | 1.62% | 2.43% | 7.03% | 7.03% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | ramp | 16 | 0.42% | 1.24% | 1.62% | 2.45% | 7.01% | 7.03% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc | 16 | 0.48% | 1.17% | 1.21% | 2.43% | 6.83% | 7.07% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | tail | 16 | 0.54% | 1.26% | 1.27% | 2.45% | 6.52% | 6.93% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | plateau | 16 | 1.03% | 1.32% | 1.40% | 0.11% | 1.75% | 1.80% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | ramp | 16 | 1.14% | 1.50% | 1.63% | 0.11% | 1.75% | 1.80% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | rc | 16 | 1.13% | 1.32% | 1.34% | 0.11% | 1.78% | 1.82% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | tail | 16 | 1.19% | 1.51% | 1.69% | 0.11% | 1.79% | 1.87% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | plateau | 16 | 0.64% | 1.15% | 1.17% | 1.13% | 3.36% | 3.36% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | ramp | 16 | 0.76% | 1.30% | 1.47% | 1.17% | 3.33% | 3.36% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | rc | 16 | 0.85% | 1.12% | 1.17% | 1.14% | 3.23% | 3.36% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | tail | 16 | 0.81% | 1.29% | 1.38% | 1.14% | 3.17% | 3.24% |
+
+Arcs above the bar: sg13g2_dfrbp_1 CLK:Q_N:fall (7.07%)
+
+## Where the error arises
+
+The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: its threshold crossing after the input's, and its transition between the slew thresholds (the Liberty header's, as the validation measures the output), direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
+
+| arc | case | node | crossing SPICE | CSM | transition SPICE | CSM | off | fit residual |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc2_90p c5f | clkneg | 193.0 ps | 193.1 ps | 106.0 ps | 105.3 ps | -0.7% | 0.015 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc2_90p c5f | clkpos | 295.2 ps | 295.3 ps | 54.7 ps | 54.6 ps | -0.3% | 0.055 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc2_90p c5f | net5 | 398.3 ps | 399.3 ps | 235.6 ps | 235.0 ps | -0.3% | 0.130 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc2_90p c5f | Q_N | 628.7 ps | 627.5 ps | 140.7 ps | 130.8 ps | -7.1% | 0.048 |
+
+- sg13g2_dfrbp_1 CLK:Q_N:fall (rc2_90p, c5f): the model departs at Q_N (the node before it, net5, is within the tolerances): the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance. Fitted C(V) of Q_N at the knots 0..VDD: 0.60/0.71/1.45/0.16/0.33 fF; Miller to net5 (at the knots): 1.10/0.94/0.30/1.50/1.21 fF.
+
+Histograms of the signed errors per arc:
+
+![validation_tt_0p80V_25C_sg13g2_dfrbp_1](figures/validation_tt_0p80V_25C_sg13g2_dfrbp_1.png)
+
+Generated by `ifstac validate --corner tt:0.80V:25C --cells sg13g2_dfrbp_1 --per-family 8 --loads 2`.

@@ -1,0 +1,55 @@
+# CSM validation at tt_0p90V_25C
+
+CSM (`ifstac calc`) against direct transistor-level ngspice of the kit netlist (4 ps print step), 384 cases: 6 arcs of 1 cells x 8 waveforms in each of 4 families x 2 loads (1 fF to 100 fF and pi sections, in turn). Errors are (CSM - SPICE) / SPICE; the bar is 5% on every point, for delay and for output slew. Corner tt_0p90V_25C: mos_tt, 0.9 V, 25 C.
+
+**Result: FAIL.** Worst delay error 1.72%, worst slew error 5.74%; median 0.51% / 0.55%. This run: 0 ngspice runs and 385 decks reused from the cache, 0.2 min.
+
+Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; `plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.
+
+| arc | family | n | delay median | delay p95 | delay worst | slew median | slew p95 | slew worst |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK:Q:rise | plateau | 16 | 0.28% | 0.72% | 0.78% | 0.10% | 0.69% | 0.72% |
+| sg13g2_dfrbp_1 CLK:Q:rise | ramp | 16 | 0.42% | 0.63% | 0.67% | 0.11% | 0.69% | 0.73% |
+| sg13g2_dfrbp_1 CLK:Q:rise | rc | 16 | 0.52% | 0.66% | 0.71% | 0.09% | 0.83% | 0.91% |
+| sg13g2_dfrbp_1 CLK:Q:rise | tail | 16 | 0.58% | 0.81% | 0.82% | 0.10% | 0.99% | 1.09% |
+| sg13g2_dfrbp_1 CLK:Q:fall | plateau | 16 | 0.38% | 0.55% | 0.61% | 0.09% | 1.43% | 1.51% |
+| sg13g2_dfrbp_1 CLK:Q:fall | ramp | 16 | 0.23% | 0.57% | 0.63% | 0.08% | 1.29% | 1.41% |
+| sg13g2_dfrbp_1 CLK:Q:fall | rc | 16 | 0.21% | 0.43% | 0.49% | 0.08% | 1.51% | 1.51% |
+| sg13g2_dfrbp_1 CLK:Q:fall | tail | 16 | 0.24% | 0.32% | 0.33% | 0.08% | 1.25% | 1.38% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | plateau | 16 | 0.17% | 0.88% | 0.94% | 0.99% | 3.19% | 3.21% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | ramp | 16 | 0.12% | 0.82% | 0.98% | 0.96% | 3.23% | 3.28% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | rc | 16 | 0.12% | 0.59% | 0.81% | 0.97% | 3.20% | 3.29% |
+| sg13g2_dfrbp_1 CLK:Q_N:rise | tail | 16 | 0.12% | 0.60% | 0.68% | 0.97% | 3.29% | 3.31% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau | 16 | 0.53% | 1.23% | 1.51% | 1.69% | 5.67% | 5.74% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | ramp | 16 | 0.46% | 1.12% | 1.54% | 1.69% | 5.23% | 5.64% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | rc | 16 | 0.63% | 1.06% | 1.09% | 1.70% | 5.06% | 5.66% |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | tail | 16 | 0.57% | 1.13% | 1.17% | 1.78% | 4.94% | 5.23% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | plateau | 16 | 1.11% | 1.40% | 1.47% | 0.18% | 1.50% | 1.51% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | ramp | 16 | 1.20% | 1.59% | 1.72% | 0.18% | 1.47% | 1.47% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | rc | 16 | 1.16% | 1.35% | 1.35% | 0.17% | 1.54% | 1.74% |
+| sg13g2_dfrbp_1 RESET_B:Q:fall | tail | 16 | 1.23% | 1.51% | 1.58% | 0.18% | 1.66% | 1.67% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | plateau | 16 | 0.66% | 1.01% | 1.12% | 0.67% | 2.54% | 2.55% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | ramp | 16 | 0.78% | 1.36% | 1.50% | 0.71% | 2.58% | 2.59% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | rc | 16 | 0.83% | 1.03% | 1.05% | 0.69% | 2.60% | 2.71% |
+| sg13g2_dfrbp_1 RESET_B:Q_N:rise | tail | 16 | 0.79% | 1.15% | 1.29% | 0.70% | 2.65% | 2.70% |
+
+Arcs above the bar: sg13g2_dfrbp_1 CLK:Q_N:fall (5.74%)
+
+## Where the error arises
+
+The worst case of each arc above the bar, run again with the arc's chain nodes recorded (`ifstac.locate`). Per node: its threshold crossing after the input's, and its transition between the slew thresholds (the Liberty header's, as the validation measures the output), direct ngspice against the CSM. A node is off by more than 1% of the arc's delay in crossing or 5% in transition; the earliest node from which every node to the output is off is where the model departs; fit residual is the RMS misfit of that node's capacitance fit on the training runs, relative to its current.
+
+| arc | case | node | crossing SPICE | CSM | transition SPICE | CSM | off | fit residual |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau_0.59_171p c5f | clkneg | 225.6 ps | 225.9 ps | 43.1 ps | 42.4 ps | -1.6% | 0.015 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau_0.59_171p c5f | clkpos | 282.4 ps | 282.5 ps | 35.3 ps | 35.2 ps | -0.4% | 0.061 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau_0.59_171p c5f | net5 | 353.9 ps | 355.0 ps | 187.1 ps | 179.6 ps | -4.0% | 0.123 |
+| sg13g2_dfrbp_1 CLK:Q_N:fall | plateau_0.59_171p c5f | Q_N | 506.3 ps | 507.3 ps | 96.8 ps | 91.2 ps | -5.7% | 0.033 |
+
+- sg13g2_dfrbp_1 CLK:Q_N:fall (plateau_0.59_171p, c5f): the model departs at Q_N (the node before it, net5, is within the tolerances): the output stage: I(vint, out) and the output's fitted C(V) and Miller capacitance. Fitted C(V) of Q_N at the knots 0..VDD: 0.54/0.04/1.23/0.10/0.24 fF; Miller to net5 (at the knots): 1.11/1.58/0.51/1.54/1.25 fF.
+
+Histograms of the signed errors per arc:
+
+![validation_tt_0p90V_25C_sg13g2_dfrbp_1](figures/validation_tt_0p90V_25C_sg13g2_dfrbp_1.png)
+
+Generated by `ifstac validate --corner tt:0.90V:25C --cells sg13g2_dfrbp_1 --per-family 8 --loads 2`.
