@@ -27,7 +27,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac build --cells A,B [--corner typ] [--force]` | done (issue 3) |
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
-| `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4) |
+| `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4; where a failing arc departs: issue 13) |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10; checks through the CSM: issue 11) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires: issue 10) |
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
@@ -247,6 +247,15 @@ fast, a 2 ps step left an 11 ps slew (sg13g2_dllrq_1 RESET_B->Q, 1 fF) 1.1% abov
 0.25 ps value, 1 ps 0.2%. The build's training runs take the same step: the capacitance fit
 differentiates their waveforms, and at fast_1p65V, sampled every 2 ps, 6-8 ps edges left
 sg13g2_dfrbp_1's CLK->Q rise slew 6.1% off in validation (0.5 ps: 1.2%).
+When an arc misses the bar, the report says where (`ifstac/locate.py`, section *Where the
+error arises*): the worst case of each failing arc runs again with the arc's chain nodes
+recorded, and each node's threshold crossing and transition (the Liberty thresholds) are set
+beside the CSM's. The earliest node from which every node to the output is off (crossing by more
+than 1% of the delay, transition by more than 5%) is named, with its fitted C(V) and Miller
+capacitances. At the fast corners and below 1.00 V this names the output stage in most cases.
+There the output's node is within tolerance at its input, and its NNLS-fitted C(V) sits at 0 fF on
+some knots (see *Corners*).
+
 `--fault` plants a wrong model, which must fail on value: a finite error above
 the bar on the arcs it touches, while the arcs it does not touch pass. A model
 that gives no output edge at all is reported as its own outcome, `no edge`, and
