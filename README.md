@@ -856,6 +856,7 @@ ifstac/
   dcalc/         the CSM integrators: batch.py (many cases at once; kernel.c, its compiled
                  inner loop, loaded by native.py) and csm.py (scipy LSODA, the reference)
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
+  locate.py      where a failing validation case departs from SPICE, node by node
   csm/spice.py   the CSM as ngspice subcircuits and table files;  playback.py  emit --spice, validate --playback
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
@@ -869,6 +870,7 @@ ifstac/
   supply.py      the VDD search (probes by CSM and by path deck, setups, bisection);  supply_report.py  its
                  checks against ngspice, degradation factors and report;  supply_cmd.py  the command's flow
   spef.py        SPEF writer (and a reader of what it writes) for path wires
+  sta/corners.py define_corners: one design at several corners in one OpenSTA session (corners.tcl)
   views.py       --view: schematic or extracted; model and Liberty names by view
   layout/        magic.py (extraction), lvs.py (netgen and its net matching), spice.py (Magic's
                  netlist read and renamed), extracted.py (the extracted Cell, cached),
