@@ -34,3 +34,17 @@ def test_error_absorbed_before_the_output_is_not_blamed():
     assert loc.culprit() == "Q"
     # the output is off by construction: a rerun that lands a hair under the bar still blames it
     assert _loc([n("a", tr=1.2), n("b"), n("Q", tr=0.951)]).culprit() == "Q"
+
+
+def test_node_measured_at_the_liberty_thresholds():
+    import numpy as np
+    from ifstac.locate import _measure
+    thr = {"input_threshold_rise": 0.5, "input_threshold_fall": 0.5, "output_threshold_rise": 0.5,
+           "output_threshold_fall": 0.5, "slew_lower_rise": 0.2, "slew_upper_rise": 0.8,
+           "slew_lower_fall": 0.3, "slew_upper_fall": 0.7, "slew_derate": 1.0}
+    t = np.linspace(0, 400e-12, 4001)
+    vin = np.clip((t - 0) / 100e-12, 0, 1) * 1.2                        # input crosses 50% at 50 ps
+    fall = 1.2 - np.clip((t - 100e-12) / 100e-12, 0, 1) * 1.2           # node falls 100..200 ps
+    cross, tr = _measure(t, fall, t, vin, 1.2, thr, True, 0.0)
+    assert abs(cross - 100e-12) < 0.2e-12                               # 150 ps - 50 ps
+    assert abs(tr - 40e-12) < 0.2e-12                                   # 30-70% of a 100 ps ramp (fall thresholds)
