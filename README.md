@@ -792,7 +792,8 @@ foreach c {typ slow fast typ_1p50V slow_1p35V fast_1p65V} {
   60 min at fast_1p65V (its 0.5 ps reference step); the small-grid emit with `--compare` after
   it, 8-10 min; at slow and fast, where it ran first and built the models, 11.5 and 13.5 min;
   each path report 1.5-2 min. `python3 bench/bench_corner.py --corner C` runs the three steps in
-  a fresh folder and prints their times (written this session, not yet run whole).
+  a fresh folder and prints their times. Its one run so far, at slow_1p35V on 6 cores, had only
+  its first step measured when the session ended: `build: 18.0 min` for the six cells' models.
 
 ## Runs, cache, errors
 
