@@ -45,20 +45,22 @@ def emit(text: str | None) -> tuple[str, str, str]:
             f"{v.group(1)} / {v.group(2)}: {v.group(3)}" if v else "not run")
 
 
-def path(text: str | None) -> str:
+def _field(text: str | None, pattern: str, fmt: str) -> str:
+    """`fmt` filled with the pattern's groups; "not run" without a report, "?" where it does not match."""
     if text is None:
         return "not run"
-    m = re.search(r"CSM vs SPICE over (\d+) path edges: median ([-+\d.]+%), worst ([-+\d.]+%), all within 10%: (\w+)",
-                  text)
-    return f"worst {m.group(3)} ({m.group(1)} edges, within 10%: {m.group(4)})" if m else "?"
+    m = re.search(pattern, text)
+    return fmt.format(*m.groups()) if m else "?"
+
+
+def path(text: str | None) -> str:
+    return _field(text, r"CSM vs SPICE over (\d+) path edges: median ([-+\d.]+%), worst ([-+\d.]+%), all within "
+                        r"10%: (\w+)", "worst {2} ({0} edges, within 10%: {3})")
 
 
 def checks(text: str | None) -> str:
-    if text is None:
-        return "not run"
-    m = re.search(r"\*\*(\d+) of (\d+) points within the bar\*\*; \|error\| median ([\d.]+ ps), worst ([\d.]+ ps)",
-                  text)
-    return f"{m.group(1)}/{m.group(2)} within max(5%, 2 ps), worst {m.group(4)}" if m else "?"
+    return _field(text, r"\*\*(\d+) of (\d+) points within the bar\*\*; \|error\| median ([\d.]+ ps), worst "
+                        r"([\d.]+ ps)", "{0}/{1} within max(5%, 2 ps), worst {3}")
 
 
 def main(argv=None) -> int:

@@ -494,7 +494,7 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
             meta.append((b, parent, key, cands, s))
     best: dict = {}
     for (b, parent, key, cands, s), (w, v) in zip(meta, run_worst_searches(groups, runner)):
-        best[(b.cell.name, key)] = (b, parent, v, cands[w], s)
+        best[(b.cell.name, key)] = (b, parent, v, table_check(cands[w], cands), s)
     work, where = [], []
     known = {}
     for (cell, key), (b, parent, v, c, s) in best.items():
@@ -518,9 +518,7 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
         if (cell, key) not in tabs:
             n2 = 1 if key[0] == "mpw" else len(idx)
             rows = idx_mpw if key[0] == "mpw" else idx
-            _, _, _, worst, _ = best[(cell, key)]
-            cands = next(m[3] for m in meta if m[0].cell.name == cell and m[2] == key)
-            tabs[(cell, key)] = CheckTable(table_check(worst, cands), list(rows), [] if key[0] == "mpw" else list(idx),
+            tabs[(cell, key)] = CheckTable(best[(cell, key)][3], list(rows), [] if key[0] == "mpw" else list(idx),
                                            np.zeros((len(rows), n2)), 0)
             out.setdefault(cell, []).append(tabs[(cell, key)])
         tabs[(cell, key)].values[i, j] = v

@@ -52,20 +52,12 @@ class Located:
 
 
 def _measure(t, v, vin_t, vin, vdd, thr, in_rise, after):
-    """(crossing after the input's, transition) of one node at the Liberty thresholds, the
-    measure of `ifstac.measure.arc_timing` (last crossings); NaN where the node does not cross."""
-    from .measure import last_crossing, transition_time
+    """(crossing after the input's, transition) of one node, by `ifstac.measure.arc_timing` (the
+    validation's own measure, Liberty thresholds, last crossings); NaN where the node does not cross."""
+    from .measure import arc_timing
     m = np.asarray(t) >= after
-    d = +1 if v[m][-1] > v[m][0] else -1
-    lin = (thr["input_threshold_rise"] if in_rise else thr["input_threshold_fall"]) * vdd
-    lout = (thr["output_threshold_rise"] if d > 0 else thr["output_threshold_fall"]) * vdd
-    lo, hi = ((thr["slew_lower_rise"], thr["slew_upper_rise"]) if d > 0 else
-              (thr["slew_lower_fall"], thr["slew_upper_fall"]))
-    a = last_crossing(vin_t, vin, lin, +1 if in_rise else -1, after)
-    b = last_crossing(t, v, lout, d, after)
-    tr = transition_time(t, v, vdd, lo, hi, d, thr["slew_derate"], after)
-    nan = float("nan")
-    return (nan if a is None or b is None else b - a), (nan if tr is None else tr)
+    tm = arc_timing(t, vin, v, vdd, thr, in_rise, bool(v[m][-1] > v[m][0]), after, t_in_series=vin_t)
+    return (float("nan"), float("nan")) if tm is None else (tm.delay, tm.slew)
 
 
 def locate(kit, corner, runner, build: Path, points: list[Point], per_family: int, loads_per_wave: int,

@@ -18,12 +18,9 @@ if {$::env(IFSTAC_CLOCK) != ""} {
 } else {
   create_clock -name clk -period $::env(IFSTAC_PERIOD)
 }
-set ins {}
 foreach port [all_inputs] {
-  set n [get_full_name $port]
-  if {$n != $::env(IFSTAC_CLOCK)} { lappend ins $n }
+  if {[get_full_name $port] != $::env(IFSTAC_CLOCK)} { set_input_delay 0 -clock clk $port }
 }
-foreach p $ins { set_input_delay 0 -clock clk [get_ports $p] }
 set_input_transition $::env(IFSTAC_SLEW) [all_inputs]
 set_output_delay 0 -clock clk [all_outputs]
 set_load 0 [all_outputs]
