@@ -33,7 +33,7 @@ from ifstac.layout.degradation import LOAD, SLEW, arc_pairs, factor, geomean  # 
 from ifstac.layout.extracted import extract_cell  # noqa: E402
 from ifstac.sim import Runner  # noqa: E402
 from ifstac.views import View  # noqa: E402
-from ifstac.worst import run_worst  # noqa: E402
+from ifstac.leakage import leakage_many  # noqa: E402
 
 
 def extresist_section(kit, corner, runner, build) -> list[str]:
@@ -91,8 +91,8 @@ def main() -> int:
     # 2. the cells simulated in both views
     sim_cells = [c for c in cells if c not in bad]
     pairs = {c: arc_pairs(kit, corner, c, runner, view) for c in sim_cells}
-    leak = {c: (run_worst(kit, corner, c, runner, leakage_only=True),
-                run_worst(kit, corner, c, runner, leakage_only=True, view=view)) for c in sim_cells}
+    ls_, le_ = leakage_many(kit, corner, sim_cells, runner), leakage_many(kit, corner, sim_cells, runner, view)
+    leak = {c: (ls_[c], le_[c]) for c in sim_cells}
     ms = {load(p).cell: load(p) for p in build_cells(kit, corner, sim_cells, runner, build)}
     me = {load(p).cell: load(p) for p in build_cells(kit, corner, sim_cells, runner, build, view=view)}
     secs = time.perf_counter() - t0
@@ -119,8 +119,8 @@ def main() -> int:
           "slew factor | energy factor |", "|---|---|---|---|---|---|---|---|---|"]
     info = dict(lvs_rows)
     for c in sim_cells:
-        ls = max(s.leakage for s in leak[c][0].states)
-        le = max(s.leakage for s in leak[c][1].states)
+        ls = max(s.leakage for s in leak[c][0])
+        le = max(s.leakage for s in leak[c][1])
         ps = pairs[c]
         L.append(f"| {c} | {len(load_cell(kit, c).mos)}/{info[c]['devices']} | {info[c]['cap_total'] * 1e15:.2f} fF | "
                  f"{ls * 1e12:.1f} pW | {le * 1e12:.1f} pW | {f3(factor(le, ls))} | "

@@ -41,7 +41,8 @@ TOL = 1e-12             # bisection stops when the bracket is this narrow (s)
 STEP = 5e-12            # .tran print step (s); see the worst bench's step check
 TSET = 1e-9             # time between the steps that set the state (s)
 LOAD = Load(5e-15)      # on every output
-TAIL = 2e-9             # simulated after the later of the two edges' ends (s)
+TAIL = 1e-9             # simulated after the later of the two edges' ends (s): 3x the longest delay
+                        # that passes (110% of a CLK->Q); an output not back at a rail by then fails
 
 # Liberty timing_type by (kind, capturing edge of the related pin)
 _TYPE = {"setup": "setup_{}", "hold": "hold_{}", "recovery": "recovery_{}", "removal": "removal_{}"}
@@ -194,6 +195,8 @@ def _pulse(t0: float, t1: float, full: float, high: bool) -> list[tuple[float, f
 class CheckBench:
     """Decks of one check at one (constrained slew, related slew) point."""
 
+    tail = TAIL
+
     def __init__(self, bench, check: Check, slew_pin: float, slew_rel: float, parent):
         self.b, self.c = bench, check
         self.thr = bench.corner.header.thresholds()
@@ -252,7 +255,7 @@ class CheckBench:
                 pts += [(t0, cur * vdd), (t0 + full, lv * vdd)]
                 cur = lv
             lines.append(f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})")
-        t_end = max(tp, tr) + self.fp + self.fr + TAIL * self.ts
+        t_end = max(tp, tr) + self.fp + self.fr + self.tail * self.ts
         # half a print step off the step grid: some on-grid stops (37.78n, 37.7n on one hold deck)
         # end in "Timestep too small" at tstop; the same deck runs to 37.7825n
         tstop = (np.ceil(t_end / self.step) + 10.5) * self.step

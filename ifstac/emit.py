@@ -268,9 +268,9 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
     gate = "GCLK" in logic.outputs
     if gate:
         g.attrs.append(quoted("clock_gating_integrated_cell", "latch_posedge_precontrol"))
-    if leak:
-        g.attrs.append(simple("cell_leakage_power", float(np.mean([s.leakage for s in leak.states])) / pu))
-        for s in leak.states:
+    if leak:                  # the cell's stable states (ifstac.leakage)
+        g.attrs.append(simple("cell_leakage_power", float(np.mean([s.leakage for s in leak])) / pu))
+        for s in leak:
             g.groups.append(Group("leakage_power", [], [simple("value", s.leakage / pu), quoted("when", s.when)]))
     for p in (cell.power, cell.ground):
         g.groups.append(Group("pg_pin", [p], [simple("voltage_name", p),

@@ -97,7 +97,7 @@ def cmd_emit(args) -> int:
     from .lib_faults import check_fault, l2x_netlists, plant
     from .sim import Runner
     from .views import view_from_args
-    from .worst import run_worst
+    from .leakage import leakage_many
     view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
@@ -121,7 +121,7 @@ def cmd_emit(args) -> int:
             return 0
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
-    leak = {c: run_worst(kit, corner, c, runner, leakage_only=True, view=view) for c in cells}
+    leak = leakage_many(kit, corner, cells, runner, view)
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
                                        method=args.checks, build=Path(args.build))
     text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,

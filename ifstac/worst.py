@@ -359,14 +359,13 @@ class WorstReport:
 
 
 def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
-              limit_states: int | None = None, leakage_only: bool = False, view=None,
-              combinational: bool = False) -> WorstReport:
-    """leakage_only: one transition per stable state (for its settled node voltages) and
-    the leakage decks; combinational cells are allowed then (every state is forced), and
-    with `combinational` (every pair of input vectors: the seed's worst-case walk of a gate)."""
+              limit_states: int | None = None, view=None, combinational: bool = False) -> WorstReport:
+    """Every (stable state, next input vector) pair, then the leakage map; with `combinational`,
+    a combinational cell too (every pair of input vectors: the seed's worst-case walk of a gate).
+    The leakage map alone, without the transitions: ifstac.leakage."""
     bench = open_bench(kit, corner, cell_name, view, cload=cload)
     cell, logic = bench.cell, bench.logic
-    if not logic.regs and not leakage_only and not combinational:
+    if not logic.regs and not combinational:
         raise InputError(f"{cell_name} is not sequential: `worst` walks cells with a stored state")
     states, parent = bench.explore()
     if limit_states:
@@ -380,8 +379,6 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
                 continue
             deck, info = bench.transition_deck(start, path, a, b)
             jobs.append((a, b, deck, info))
-            if leakage_only:
-                break
     results = runner.run_all([j[2] for j in jobs], desc=f"{cell_name} transitions")
     transitions = []
     node_v: dict[State, dict] = {}
@@ -390,15 +387,20 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
         transitions.append(bench.analyse(res.deck, res.wave, a, b, info, pred))
         node_v.setdefault(a, {k[2:]: v for k, v in res.measures.items() if k.startswith("n_")})
     # leakage, one .op per stable state
-    leak_decks = []
-    for a in states:
-        nv = {}
-        for net in cell.internal_nets + logic.outputs:
-            nv[net] = node_v[a][net.lower()]
-        leak_decks.append(bench.leakage_deck(a, nv))
-    leak_res = runner.run_all(leak_decks, desc=f"{cell_name} leakage")
+    statics = static_states(bench, states, {a: {n: node_v[a][n.lower()] for n in cell.internal_nets + logic.outputs}
+                                            for a in states}, runner)
+    h = corner.header
+    thr = h.thresholds()
+    return WorstReport(cell_name, corner.name, bench.vdd, corner.temperature, thr, statics, transitions, cload)
+
+
+def static_states(bench: Bench, states: list[State], node_v: dict, runner: Runner) -> list[StaticState]:
+    """One `.op` per state, seeded by its node voltages: leakage, and whether it is stable."""
+    logic = bench.logic
+    leak_decks = [bench.leakage_deck(a, node_v[a]) for a in states]
+    leak_res = runner.run_all(leak_decks, desc=f"{bench.cell.name} leakage")
     statics = []
-    for a, res, dk in zip(states, leak_res, leak_decks):
+    for a, res in zip(states, leak_res):
         cur = -res.prints["i(vdut)"]
         outs = {o: bench.level(res.prints[f"v({o.lower()})"]) for o in logic.outputs}
         exp = bench.expected_outputs(a)
@@ -422,9 +424,8 @@ def run_worst(kit, corner, cell_name: str, runner: Runner, cload: float = CLOAD,
                                      for r, v in bench.regs(a).items())
     if statics:
         max(statics, key=lambda s: s.leakage).worst = True
-    h = corner.header
-    thr = h.thresholds()
-    return WorstReport(cell_name, corner.name, bench.vdd, corner.temperature, thr, statics, transitions, cload)
+    return statics
+
 
 
 def simulate_pair(bench: Bench, runner: Runner, a: State, b_inputs: tuple[int, ...], parent) -> Transition:

@@ -294,7 +294,9 @@ def read_cap(res, geom, vdd: float) -> list[float]:
 
 # --- training runs ------------------------------------------------------------
 class TrainBench(CheckBench):
-    """The transistor-level check bench, recording every internal net at TRAIN_STEP."""
+    """The transistor-level check bench, recording every internal net at TRAIN_STEP (and, as
+    when the check models were fitted, 2 ns after the later edge)."""
+    tail = 2e-9
 
     def __init__(self, bench, check, slew_pin, slew_rel, parent):
         super().__init__(bench, check, slew_pin, slew_rel, parent)

@@ -19,6 +19,7 @@ from ..units import spice
 
 PIN_EDGE = 20e-12       # steps that set the state (s)
 SETTLE = 1.5e-9         # after the last state step, before the edge (s)
+IC_LEAD = 0.2e-9        # from t = 0 to the edge when the state is set by .ic (s)
 
 
 @dataclass(frozen=True)
@@ -79,16 +80,23 @@ def arc_events(bench, parent, arc):
 
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
-                netlist=None, drive_r: float | None = None):
+                netlist=None, drive_r: float | None = None, ic: dict | None = None):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
+    ic: the settled node voltages of the arc's previous state ({internal net or output: V},
+    measured in a deck that walked there): the pins start at the state's levels and `.ic`
+    sets every node, in place of the steps (the operating point is solved with the nodes held
+    there, then released), and the edge comes IC_LEAD after t = 0.
     `step` and `tail` are times at a shipped corner: both are scaled by the corner's tscale.
     Returns (Deck, t_edge)."""
     from ..decks import render
     from ..sim import Deck
     vdd = bench.vdd
     step, tail = step * bench.ts, tail * bench.ts
-    start, events, t_edge = arc_events(bench, parent, arc)
+    if ic is None:
+        start, events, t_edge = arc_events(bench, parent, arc)
+    else:
+        start, events, t_edge = arc.state, [], IC_LEAD * bench.ts
     wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge
     lines = []
     init = bench.vec(start)
@@ -108,6 +116,10 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
             lines.append(f"V_{p} src_{p} 0 PWL({pwl})\nR_{p} src_{p} {p} {spice(drive_r)}")
         else:
             lines.append(f"V_{p} {p} 0 PWL({pwl})")
+    if ic is not None:
+        lines.append("* the previous state, set by .ic (settled voltages of a deck that walked there)")
+        lines.append(".ic " + " ".join(f"v({n})={v:.6g}" if n in bench.logic.outputs else f"v(xdut.{n})={v:.6g}"
+                                       for n, v in ic.items()))
     tstop = float(wave_t[-1]) + tail
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +

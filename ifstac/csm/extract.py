@@ -1,7 +1,10 @@
 """Build the CSM of one arc from ngspice: state run, stage tables, fitted capacitances.
 
-1. State run: a direct transient of the arc (a 50 ps ramp on the related pin)
-   gives the node voltages before and after the edge and which nodes switch.
+1. State run: a direct transient of the arc (a 50 ps ramp on the related pin,
+   5 fF on every output) gives the node voltages before and after the edge and
+   which nodes switch.  It belongs to the input edge in its state (the event), so
+   arcs of one event (CLK->Q rise, CLK->Q_N fall) share it, and with it the
+   tables of their common chain nodes: the same decks, run once.
 2. Chain: from the related pin to Vint (the input of the output's driver)
    through switching nodes (ifstac.structure).
 3. Tables: for each chain node, one deck sweeps the node and its stage's inputs
@@ -99,6 +102,9 @@ class ArcBuilder:
         self.vdd = bench.vdd
         self.decks: list[str] = []
         self.tag = f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
+        # the input edge in its state: arcs of one event (CLK->Q rise and CLK->Q_N fall) share
+        # its state run and the tables of their common chain nodes (the same decks, run once)
+        self.event = f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.pin_edge}_{bench.state_label(arc.state)}"
 
     def axis_range(self) -> tuple[float, float]:
         m = round(MARGIN * DIV2) / DIV2
@@ -109,8 +115,9 @@ class ArcBuilder:
         h = self.b.corner.header
         t, v = ramp(self.vdd, STATE_SLEW * self.b.ts, self.arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                     h.slew_derate)
-        deck, self.t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(5e-15)},
-                                        f"{self.tag}_state", self.cell.internal_nets, step=5e-12,
+        deck, self.t_edge = direct_deck(self.b, self.parent, self.arc, t, v,
+                                        {o: Load(5e-15) for o in self.b.logic.outputs},
+                                        f"{self.event}_state", self.cell.internal_nets, step=5e-12,
                                         netlist=self.cell)
         return deck
 
@@ -166,10 +173,11 @@ class ArcBuilder:
                      f"  destroy all\nend")
         else:
             raise FitError(f"{self.tag}: stage of {node} has {len(inputs)} inputs")
-        text = render("stage_dc.sp", title=f"{self.tag}: I({node}) over {', '.join(swept)}", subckt=sub,
+        tag = self.tag if node == self.arc.output else self.event     # a chain node's table is the event's
+        text = render("stage_dc.sp", title=f"{tag}: I({node}) over {', '.join(swept)}", subckt=sub,
                       pins=pins, xname=xname, forced="\n".join(forced), nodeset=nodeset, sweep=sweep,
                       **{k: v for k, v in self.b.common().items() if k not in ("loads", "subckt", "view_subckt")} | {"dut_ports": dut})
-        return Deck(f"{self.tag}_I_{node}", text)
+        return Deck(f"{tag}_I_{node}", text)
 
     def read_table(self, res, node: str, inputs: list[str]) -> Table:
         path = res.deck.parent / "table.txt"
@@ -204,7 +212,7 @@ class ArcBuilder:
                             h.slew_derate)
                 d, t_edge = direct_deck(self.b, self.parent, self.arc, t, v, {self.arc.output: Load(c)},
                                         f"{self.tag}_train_s{spice(s)}_c{spice(c)}", self.chain_nodes, step=step,
-                                        netlist=self.cell)
+                                        netlist=self.cell, ic=self.v0)
                 decks.append((d, t_edge, c))
         return decks
 

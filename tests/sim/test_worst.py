@@ -65,6 +65,26 @@ def test_leakage_nodeset_matches_plain_op(kit, typ, runner, report):
     assert -plain.prints["i(vdut)"] * typ.voltage == pytest.approx(s.leakage, rel=0.01)
 
 
+def test_leakage_tour_matches_the_transition_decks(kit, typ, runner, report):
+    """emit's leakage map (ifstac.leakage: one tour of all 12 states at a 20 ps step seeds the
+    .nodeset of each .op) against worst's (one 5 ps transition deck per state): the same states,
+    stable and named alike, leakage within 0.1%; and the tour is one deck."""
+    from ifstac.leakage import leakage_many, tour
+    runs = runner.runs
+    (got,) = leakage_many(kit, typ, ["sg13g2_dfrbp_1"], runner).values()
+    assert [s.when for s in got] == [s.when for s in report.states]
+    assert [s.stable for s in got] == [True] * 12
+    for a, b in zip(got, report.states):
+        assert a.leakage == pytest.approx(b.leakage, rel=1e-3)
+    assert runner.runs - runs <= 1 + 12                       # the tour and the .op decks, at most
+    b = open_bench(kit, typ, "sg13g2_dfrbp_1")
+    states, parent = b.explore()
+    start, events, visits, t_end = tour(b, states, parent)
+    assert {st for st, _ in visits} == set(states) and len(visits) == 12
+    assert all(len(ch) == 1 for _, ch in events)              # single changes only: no jump was needed
+    assert len(events) < sum(len(b.path_to(s, parent)[1]) + 1 for s in states)   # shorter than the walks
+
+
 def test_time_step_converged(kit, typ, tmp_path):
     """The print step used (STEP) against a 1 ps one, on CLK->Q rise and a reset fall."""
     from ifstac.worst import STEP
