@@ -99,8 +99,14 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
         bench = open_bench(kit, corner, name, view)
         src = (netlists or {}).get(name, bench.cell)
         key = model_key(bench, src.text)
-        path = model_path(build, name if src is bench.cell else f"{name}@{hashlib.sha256(src.text.encode()).hexdigest()[:8]}",
-                          corner.name, view)
+        stem = name if src is bench.cell else f"{name}@{hashlib.sha256(src.text.encode()).hexdigest()[:8]}"
+        states = parent = arcs = None
+        if arc_filter is not None:      # a model of some arcs only is not the cell's model: a file of its own
+            states, parent = bench.explore()
+            arcs = [a for a in find_arcs(bench, states) if arc_filter(a)]
+            some = hashlib.sha256(",".join(a.name for a in arcs).encode()).hexdigest()[:8]
+            key, stem = f"{key}-{some}", f"{stem}@arcs-{some}"
+        path = model_path(build, stem, corner.name, view)
         paths.append(path)
         if not force and path.is_file():
             try:
@@ -108,8 +114,9 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
                     continue
             except Exception:
                 pass
-        states, parent = bench.explore()
-        arcs = [a for a in find_arcs(bench, states) if arc_filter is None or arc_filter(a)]
+        if arcs is None:
+            states, parent = bench.explore()
+            arcs = find_arcs(bench, states)
         builders = [extract.ArcBuilder(bench, parent, runner, a, netlist_cell=src) for a in arcs]
         jobs.append((name, bench, states, parent, src, key, path, builders))
     if not jobs:

@@ -14,9 +14,9 @@ from ifstac.emit import library, write_library
 from ifstac.layout import magic
 from ifstac.layout.extracted import extract_cell
 from ifstac.layout.spice import Element, Extracted
+from ifstac.leakage import leakage_many
 from ifstac.sta.compare import read_warnings, run_dcalc
 from ifstac.views import View
-from ifstac.worst import run_worst
 
 CELLS = ["sg13g2_dfrbp_1", "sg13g2_inv_1"]
 
@@ -95,7 +95,7 @@ def test_extracted_models_apart_and_slower(models, build_dir, typ):
 
 def test_extracted_liberty_against_shipped(kit, typ, runner, build_dir, ext, models, tmp_path):
     e, _ = models
-    leak = {c: run_worst(kit, typ, c, runner, leakage_only=True, view=ext) for c in CELLS}
+    leak = leakage_many(kit, typ, CELLS, runner, ext)
     out = tmp_path / f"ifstac_{typ.name}_extracted.lib"
     write_library(out, library(kit, typ, [e[c] for c in CELLS], leak, view=ext))
     assert read_warnings(out) == []

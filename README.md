@@ -74,7 +74,13 @@ Liberty `when` strings, with the worst marked.
   `.nodeset`, and `.op` gives the static current. (A transient does not settle
   the leakage: after 40 ns it still read twice the `.op` value, and only
   approached it after 1-2 us.) A test checks it against a plain `.op` in a
-  state the inputs force.
+  state the inputs force. `emit` needs the leakage map alone: there
+  (`ifstac/leakage.py`) one transient per cell, a *tour*, walks through every
+  stable state (the nearest unvisited one next, one input change every 2 ns,
+  20 ps step) and seeds each `.op` from it. sg13g2_sdfbbp_1's 80 states cost one
+  14 s deck instead of 80; on the ten default cells the maps agree with the
+  per-state decks' within 1.1e-4, with the same states and `when`s (a test
+  compares the two on sg13g2_dfrbp_1).
 - **Time step.** `.tran 5p` (the print step caps ngspice's internal step).
   Measured on sg13g2_dfrbp_1 at typ against a 1 ps run: delays within 0.06 ps,
   slews within 0.4 ps (1.6%); a 10 ps step was 1.2 ps (5%) off on a 25 ps
@@ -103,8 +109,12 @@ slews: a map indexed by slew (even by the internal phases' slews) cannot tell
 them apart. So every node between the pin and the output driver's input is
 itself a current-source stage:
 
-1. *The chain.* A state run (a direct transient of the arc) finds the nodes
-   that switch. The chain is every switching node that the pin reaches through
+1. *The chain.* A state run (a direct transient of the arc, 5 fF on every
+   output) finds the nodes that switch. It belongs to the input edge in its
+   state, so the arcs of one event (CLK->Q rise and CLK->Q_N fall) share it,
+   and with it the tables of their common chain nodes: the same decks, run once
+   (35% of the stage table cost of the ten default cells; models within 0.01%
+   of separate runs). The chain is every switching node that the pin reaches through
    stages (gate -> channel-connected stage it drives) and that reaches Vint (the
    gate of the output's driver, found from the netlist) the same way: the clock
    phases, the latch nodes, and the keepers that take part, e.g.
@@ -136,7 +146,11 @@ itself a current-source stage:
    capacitance to Vint as a function of V(output) (the driver's region changes
    it), are fitted by non-negative least squares so that the table currents
    balance C dV/dt on three training ramps (30 ps, 400 ps, 1.6 ns) x three
-   loads (1, 25, 90 fF), each run weighted alike. `ifstac show` prints each
+   loads (1, 25, 90 fF), each run weighted alike. A training run starts in the
+   arc's previous state by `.ic` on every node (the settled voltages its state
+   run walked to), not by walking there again: 46% of the training cost, the
+   models within 0.03% in delay and slew of walked runs (sg13g2_dfrbp_1,
+   sdfbbp_1, dllrq_1, slgcp_1; 336 ramp/load cases). `ifstac show` prints each
    fit's residual.
 4. *Receivers.* C(V) of every input, rising and falling, in each stored state:
    the current of an ideal 100 ps ramp source at the pin over dV/dt, in 24 bins.
@@ -440,7 +454,10 @@ SET_B (low). The ramps are ideal linear ramps, so no `normalized_driver_waveform
 is declared. The decks print every 5 ps: `bench/check_step.py` repeats five of the
 dfrbp_1 bisections (setup, hold, recovery, removal, CLK pulse width at 60 ps
 slews) with a 1 ps step and finds the same values (each within the 1 ps
-tolerance; here identical to 0.1 ps).
+tolerance; here identical to 0.1 ps). A deck ends 1 ns after the later edge's
+ramp (three times a CLK->Q that may pass; an output not back at a rail by then
+fails): the worst-state searches of sg13g2_sdfbbp_1 and sg13g2_dllrq_1 give the same values, bit for bit,
+as with the 2 ns they ran before (the check models' training bisections keep 2 ns).
 
 **Timing checks through the CSM** (`emit --checks csm`, the default; `--checks spice` is the
 transistor bisection above, kept as the reference). Setup, hold, recovery and removal are
