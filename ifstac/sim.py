@@ -46,6 +46,8 @@ class Deck:
     measures: list[str] = field(default_factory=list)   # .measure names that must be present
     wave: str | None = None   # wrdata file name the deck writes, if any
     files: dict = field(default_factory=dict)   # {path in the run folder: source Path} the deck reads
+    weight: float = 1.0       # expected cost relative to a plain transient: the pool starts heavy decks first
+                              # (a 30 s table deck started last leaves the other cores idle); not in the hash
 
 
 @dataclass
@@ -273,6 +275,7 @@ class Runner:
         return results  # type: ignore[return-value]
 
     def _run_local(self, decks, todo, results, bar) -> None:
+        todo = sorted(todo, key=lambda i: -decks[i].weight)      # stable: equal weights keep their order
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futs = {pool.submit(self.run, decks[i]): i for i in todo}
             try:

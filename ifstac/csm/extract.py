@@ -177,7 +177,8 @@ class ArcBuilder:
         text = render("stage_dc.sp", title=f"{tag}: I({node}) over {', '.join(swept)}", subckt=sub,
                       pins=pins, xname=xname, forced="\n".join(forced), nodeset=nodeset, sweep=sweep,
                       **{k: v for k, v in self.b.common().items() if k not in ("loads", "subckt", "view_subckt")} | {"dut_ports": dut})
-        return Deck(f"{tag}_I_{node}", text)
+        # a 3-D table (27^3 points) runs about 30 s, a 2-D one (53^2) about 4 s, a transient 1-2 s
+        return Deck(f"{tag}_I_{node}", text, weight=20.0 if len(inputs) == 2 else 3.0)
 
     def read_table(self, res, node: str, inputs: list[str]) -> Table:
         path = res.deck.parent / "table.txt"
