@@ -43,6 +43,7 @@ TSET = 1e-9             # time between the steps that set the state (s)
 LOAD = Load(5e-15)      # on every output
 TAIL = 1e-9             # simulated after the later of the two edges' ends (s): 3x the longest delay
                         # that passes (110% of a CLK->Q); an output not back at a rail by then fails
+IC_READY = 0.2e-9       # from t = 0 to 'state ready' in a deck that starts in its state by .ic (s)
 
 # Liberty timing_type by (kind, capturing edge of the related pin)
 _TYPE = {"setup": "setup_{}", "hold": "hold_{}", "recovery": "recovery_{}", "removal": "removal_{}"}
@@ -192,22 +193,85 @@ def _pulse(t0: float, t1: float, full: float, high: bool) -> list[tuple[float, f
     return pts if high else [(t, 1.0 - v) for t, v in pts]
 
 
+def walk(bench, state: State, parent) -> tuple[State, list[tuple[float, dict]], float]:
+    """The steps that set `state` in a check deck: (forced start state, [(t, {pin: v})], the time
+    the state is set and settled)."""
+    start, path = bench.path_to(state, parent)
+    ts = bench.ts                        # every time is scaled by the corner's time scale
+    events = [((2e-10 + i * TSET) * ts, {p: v}) for i, (p, v) in enumerate(path)]
+    return start, events, (2e-10 + len(path) * TSET + 0.5e-9) * ts
+
+
+def _walk_pwl(bench, init: dict, events) -> dict[str, tuple[list, int]]:
+    """Each pin's PWL points through the walk and its level at the end."""
+    out = {}
+    for p in bench.logic.inputs:
+        cur = init[p]
+        pts = [(0.0, cur * bench.vdd)]
+        for t, ch in events:
+            if p in ch and ch[p] != cur:
+                pts += [(t, cur * bench.vdd), (t + PIN_EDGE * bench.ts, ch[p] * bench.vdd)]
+                cur = ch[p]
+        out[p] = (pts, cur)
+    return out
+
+
+def snapshot_deck(bench, state: State, parent) -> tuple[Deck, float]:
+    """A check deck's walk into `state` alone, to the time the state is ready: its node voltages
+    there are the `.ic` of every check deck in that state (ifstac.constraint.snapshots)."""
+    start, events, t_ready = walk(bench, state, parent)
+    step = STEP * bench.ts
+    lines = [f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})"
+             for p, (pts, _) in _walk_pwl(bench, bench.vec(start), events).items()]
+    tstop = (np.ceil(t_ready / step) + 10.5) * step
+    common = {k: v for k, v in bench.common().items() if k != "loads"}
+    nodes = [f"v(xdut.{n})" for n in bench.cell.internal_nets] + [f"v({o})" for o in bench.logic.outputs]
+    name = f"{bench.cell.deck_name}_{bench.corner.name}_snapshot_{bench.state_label(state)}"
+    text = render("direct.sp", title=f"{bench.cell.name} walked into {bench.state_label(state)}",
+                  stimulus="\n".join(lines), loads="\n".join(LOAD.netlist(o) for o in bench.logic.outputs),
+                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=" ".join(nodes), **common)
+    return Deck(name, text, wave="wave.txt"), t_ready
+
+
+def snapshots(benches: list, states: list[set], runner) -> list[dict[State, dict[str, float]]]:
+    """For each bench, the node voltages of each of `states` (one set per bench) where a check
+    deck's walk sets it (all benches' decks in one pool)."""
+    work = []
+    for k, (b, need) in enumerate(zip(benches, states)):
+        _, parent = b.explore()
+        for st in sorted(need, key=lambda st: (st.inputs, st.regs)):
+            work.append((k, b, st, *snapshot_deck(b, st, parent)))
+    res = runner.run_all([w[3] for w in work], desc="state snapshots")
+    out = [dict() for _ in benches]
+    for (k, b, st, deck, t_ready), r in zip(work, res):
+        w = read_wrdata(r.wave)
+        t = w["time"]
+        v = {n: float(np.interp(t_ready, t, w[f"v(xdut.{n})".lower()])) for n in b.cell.internal_nets}
+        v.update({o: float(np.interp(t_ready, t, w[f"v({o})".lower()])) for o in b.logic.outputs})
+        out[k][st] = v
+    return out
+
+
 class CheckBench:
     """Decks of one check at one (constrained slew, related slew) point."""
 
     tail = TAIL
 
-    def __init__(self, bench, check: Check, slew_pin: float, slew_rel: float, parent):
+    def __init__(self, bench, check: Check, slew_pin: float, slew_rel: float, parent, ic: dict | None = None):
+        """ic: the node voltages of the check's state where the walk into it sets it (its snapshot,
+        `snapshots`): the deck starts there by `.ic` on every node (the operating point is solved
+        with them held, then released) and skips the walk, which is the same in every run."""
         self.b, self.c = bench, check
         self.thr = bench.corner.header.thresholds()
         self.vdd = bench.vdd
         self.sp, self.sr = slew_pin, slew_rel
-        start, path = bench.path_to(check.state, parent)
-        self.start = start
+        self.ic = ic
         ts = self.ts = bench.ts          # every time below is scaled by the corner's time scale
         self.step = STEP * ts
-        self.events = [((2e-10 + i * TSET) * ts, {p: v}) for i, (p, v) in enumerate(path)]
-        self.t_ready = (2e-10 + len(path) * TSET + 0.5e-9) * ts     # state set and settled
+        if ic is None:
+            self.start, self.events, self.t_ready = walk(bench, check.state, parent)
+        else:
+            self.start, self.events, self.t_ready = check.state, [], IC_READY * ts
         self.fp = _full(slew_pin, self.thr, check.pin_edge == "rise")
         self.fr = _full(slew_rel, self.thr, check.related_edge == "rise")
 
@@ -240,13 +304,9 @@ class CheckBench:
             edges.append((c.pin, tp - self._mid(c.pin_edge == "rise", self.fp), self.fp, _lvl(c.pin_edge)))
             edges.append((c.related, tr - self._mid(c.related_edge == "rise", self.fr), self.fr, _lvl(c.related_edge)))
         lines = []
+        walked = _walk_pwl(b, init, self.events)
         for p in b.logic.inputs:
-            cur = init[p]
-            pts = [(0.0, cur * vdd)]
-            for t, ch in self.events:
-                if p in ch and ch[p] != cur:
-                    pts += [(t, cur * vdd), (t + PIN_EDGE * self.ts, ch[p] * vdd)]
-                    cur = ch[p]
+            pts, cur = walked[p]
             if c.kind == "mpw" and p == c.pin:
                 pts += [(t, v * vdd) for t, v in pulse]
             for q, t0, full, lv in sorted(e for e in edges if e[0] == p):
@@ -255,6 +315,10 @@ class CheckBench:
                 pts += [(t0, cur * vdd), (t0 + full, lv * vdd)]
                 cur = lv
             lines.append(f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})")
+        if self.ic is not None:
+            lines.append("* the state, as the walk into it sets it (its snapshot deck)")
+            lines.append(".ic " + " ".join(f"v({n})={v:.6g}" if n in b.logic.outputs else f"v(xdut.{n})={v:.6g}"
+                                           for n, v in self.ic.items()))
         t_end = max(tp, tr) + self.fp + self.fr + self.tail * self.ts
         # half a print step off the step grid: some on-grid stops (37.78n, 37.7n on one hold deck)
         # end in "Timestep too small" at tstop; the same deck runs to 37.7825n
@@ -485,22 +549,27 @@ def pick_point(idx: list[float]) -> float:
 def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
                  kinds: set | None = None) -> dict[str, list[CheckTable]]:
     """Every check of every bench's cell (of `kinds`, default all): the worst state (largest
-    value at the index's second point) of each, then its table; all searches share the pool."""
-    groups, meta = [], []
+    value at the index's second point) of each, then its table; all searches share the pool.
+    Every deck starts in its state by `.ic` from the state's snapshot (the walk into it, run once)."""
+    cands_of = []
     for b in benches:
         states, parent = b.explore()
-        for key, cands in candidate_checks(b, states).items():
-            if kinds is not None and key[0] not in kinds:
-                continue
+        cands_of.append({key: cands for key, cands in candidate_checks(b, states).items()
+                         if kinds is None or key[0] in kinds})
+    snaps = snapshots(benches, [{c.state for cands in cc.values() for c in cands} for cc in cands_of], runner)
+    groups, meta = [], []
+    for b, snap, cc in zip(benches, snaps, cands_of):
+        states, parent = b.explore()
+        for key, cands in cc.items():
             s = pick_point(idx_mpw if key[0] == "mpw" else idx)
-            groups.append([start_search(CheckBench(b, c, s, s, parent)) for c in cands])
-            meta.append((b, parent, key, cands, s))
+            groups.append([start_search(CheckBench(b, c, s, s, parent, ic=snap[c.state])) for c in cands])
+            meta.append((b, parent, key, cands, s, snap))
     best: dict = {}
-    for (b, parent, key, cands, s), (w, v) in zip(meta, run_worst_searches(groups, runner)):
-        best[(b.cell.name, key)] = (b, parent, v, table_check(cands[w], cands), s)
+    for (b, parent, key, cands, s, snap), (w, v) in zip(meta, run_worst_searches(groups, runner)):
+        best[(b.cell.name, key)] = (b, parent, v, table_check(cands[w], cands), s, snap)
     work, where = [], []
     known = {}
-    for (cell, key), (b, parent, v, c, s) in best.items():
+    for (cell, key), (b, parent, v, c, s, snap) in best.items():
         rows = idx_mpw if key[0] == "mpw" else idx
         cols = [None] if key[0] == "mpw" else idx
         for i, sp in enumerate(rows):
@@ -508,7 +577,7 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
                 if sp == s and (sr is None or sr == s):
                     known[(cell, key, i, j)] = v          # the state search's own point: already found
                     continue
-                work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent)))
+                work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent, ic=snap[c.state])))
                 where.append((cell, key, i, j))
     vals = run_searches(work, runner, desc="constraint tables")
     for k, v in known.items():

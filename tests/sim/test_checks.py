@@ -36,6 +36,20 @@ def test_setup_is_where_pushout_crosses_the_criterion(setup_d, runner):
     assert far < ok
 
 
+def test_started_from_its_snapshot_the_same_value(kit, typ, runner, setup_d):
+    """A check deck that starts in its state by .ic (the snapshot of the walk into it, run once:
+    what `emit` does) finds the value of the walked decks, within the bisection's TOL."""
+    from ifstac.constraint import snapshots
+    b, cb, s, v = setup_d
+    (snap,) = snapshots([b], [{cb.c.state}], runner)
+    assert set(snap[cb.c.state]) == set(b.cell.internal_nets) | set(b.logic.outputs)
+    fast = CheckBench(b, cb.c, SLEW, SLEW, None, ic=snap[cb.c.state])
+    assert fast.events == [] and fast.t_ready < cb.t_ready
+    assert ".ic " in fast.deck(v)[0].text and ".ic " not in cb.deck(v)[0].text
+    (fv,) = run_searches([start_search(fast)], runner)
+    assert abs(fv - v) <= TOL
+
+
 def test_hold_and_setup_make_a_positive_window(kit, typ, runner, setup_d):
     b, cb, s, v = setup_d
     states, parent = b.explore()

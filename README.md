@@ -457,7 +457,12 @@ slews) with a 1 ps step and finds the same values (each within the 1 ps
 tolerance; here identical to 0.1 ps). A deck ends 1 ns after the later edge's
 ramp (three times a CLK->Q that may pass; an output not back at a rail by then
 fails): the worst-state searches of sg13g2_sdfbbp_1 and sg13g2_dllrq_1 give the same values, bit for bit,
-as with the 2 ns they ran before (the check models' training bisections keep 2 ns).
+as with the 2 ns they ran before (the check models' training bisections keep 2 ns). Every run of
+a check walks into the same state the same way, so `emit` runs that walk once per state (a
+*snapshot* deck, the check deck's own walk up to the time the state is ready) and starts each
+check deck there by `.ic` on every node: the 72 checks of the six cells at one index point come
+within 0.66 ps of the walked decks' (under the 1 ps tolerance), for 16% less ngspice time
+(101 snapshot decks included; a test repeats one setup both ways).
 
 **Timing checks through the CSM** (`emit --checks csm`, the default; `--checks spice` is the
 transistor bisection above, kept as the reference). Setup, hold, recovery and removal are
