@@ -23,6 +23,7 @@ naming its deck (it is never read as a fail of the check).
 from __future__ import annotations
 
 import itertools
+import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -376,7 +377,19 @@ class CheckBench:
 
 @dataclass
 class Search:
-    """A bisection in progress."""
+    """A bisection in progress.
+
+    fast: the search `emit` runs.  (1) The failing end is taken on trust until the bracket is
+    down to TOL with its failing end never run (then it is run, as the plain search runs it
+    first); the plain search's second run, at the far end, is almost never the answer.  (2)
+    Where the pushout is known on both ends of the bracket (or on the two passing runs nearest
+    the failing side, each between 1% and PUSHOUT), the next x is where the log of the pushout,
+    taken as linear in x, reaches PUSHOUT (within the bracket, 5% in from its ends); else, and
+    once the bracket is below 4 TOL, the midpoint.  (3) A state that takes over the lead in
+    the worst-state search (it fails at the old leader's value) steps up from there by 4, 16,
+    64 ... TOL until it passes.  The result is the same: the smallest
+    passing x, with a failing x less than TOL below it.  The check models' training bisections
+    and the CSM's own keep the plain search (their runs are their training data)."""
     cb: CheckBench
     lo: float                      # failing x
     hi: float                      # passing x
@@ -386,6 +399,11 @@ class Search:
     stage: str = "ref"             # ref -> lo -> bisect -> done
     value: float | None = None
     lo_tries: int = 0
+    fast: bool = False
+    lo_known: bool = False         # lo has been run and failed (fast: it may stand untried)
+    pushout: dict = field(default_factory=dict)    # x -> delay / ref - 1 of every run with a delay (fast)
+    moved: list = field(default_factory=list)      # which end each bisection run moved: 'lo' | 'hi'
+    grow: float | None = None      # fast: step above lo while the answer is likely just above it
 
     def next_x(self) -> float | None:
         if self.stage == "ref":
@@ -393,8 +411,37 @@ class Search:
         if self.stage == "lo":
             return self.lo
         if self.stage == "bisect":
-            return 0.5 * (self.lo + self.hi)
+            if self.fast and not self.lo_known and self.hi - self.lo <= TOL * self.cb.ts:
+                return self.lo                      # the opening failing end, never run: run it now
+            return self._fast_x() if self.fast else 0.5 * (self.lo + self.hi)
         return None
+
+    def _fast_x(self) -> float:
+        lo, hi = self.lo, self.hi
+        w = hi - lo
+        mid = 0.5 * (lo + hi)
+        if self.grow is not None and self.lo + self.grow < mid:
+            return self.lo + self.grow
+        if self.glitch or w <= 4 * TOL * self.cb.ts:
+            return mid
+        est = None
+        ph, pl = self.pushout.get(hi), self.pushout.get(lo) if self.lo_known else None
+        if ph is not None and pl is not None and ph > 0.002 and pl > PUSHOUT:
+            est = hi + (math.log(PUSHOUT) - math.log(ph)) * (lo - hi) / (math.log(pl) - math.log(ph))
+        else:
+            near = sorted((x, p) for x, p in self.pushout.items() if 0.01 < p <= PUSHOUT and x >= hi)[:2]
+            if len(near) == 2 and near[0][1] > near[1][1]:
+                (x1, p1), (x2, p2) = near
+                est = x1 + (math.log(PUSHOUT) - math.log(p1)) * (x2 - x1) / (math.log(p2) - math.log(p1))
+        if est is None or not math.isfinite(est):
+            return mid
+        # the end that stayed put twice: aim just past the estimate, to its side, so that the
+        # next run can close the bracket (interpolation alone creeps up on a fixed end)
+        if self.moved[-2:] == ["hi", "hi"]:
+            est -= 0.5 * TOL * self.cb.ts
+        elif self.moved[-2:] == ["lo", "lo"]:
+            est += 0.5 * TOL * self.cb.ts
+        return min(max(est, lo + 0.05 * w), hi - 0.05 * w)
 
     def passes(self, delay: float | None) -> bool:
         if delay is None:
@@ -403,14 +450,18 @@ class Search:
 
     def feed(self, x: float, delay: float | None, deck: str):
         self.runs += 1
+        if self.fast and self.ref and delay is not None and not self.glitch:
+            self.pushout[x] = delay / self.ref - 1
         if self.stage == "ref":
             if delay is None:
                 raise MeasureError(f"{deck}: the reference run (edges {x:.3g} s apart) does not give "
                                    f"the expected outcome of {self.cb.c.name}")
             self.ref = delay
             self.glitch = self.cb.expected()[2] is None
-            self.stage = "lo"
-        elif self.stage == "lo":
+            self.stage = "bisect" if self.fast else "lo"
+            if self.fast and not self.glitch:
+                self.pushout[x] = 0.0
+        elif self.stage == "lo" or (self.fast and x == self.lo and not self.lo_known):
             if self.passes(delay):
                 self.hi = x
                 self.lo_tries += 1
@@ -420,20 +471,25 @@ class Search:
                     raise MeasureError(f"{deck}: {self.cb.c.name} still passes at x={x:.3g} s; no failing bound")
                 self.lo = 2 * x if x < 0 else -self.cb.span()
             else:
+                self.lo_known = True
                 self.stage = "bisect"
         else:
             if self.passes(delay):
                 self.hi = x
             else:
                 self.lo = x
-        if self.stage == "bisect" and self.hi - self.lo <= TOL * self.cb.ts:
+                self.lo_known = True
+            self.moved.append("hi" if self.hi == x else "lo")
+            if self.grow is not None:
+                self.grow = None if self.hi == x else 4 * self.grow
+        if self.stage == "bisect" and self.hi - self.lo <= TOL * self.cb.ts and (self.lo_known or not self.fast):
             self.stage, self.value = "done", self.hi
 
 
-def start_search(cb: CheckBench) -> Search:
+def start_search(cb: CheckBench, fast: bool = False) -> Search:
     if cb.c.kind == "mpw":
-        return Search(cb, lo=2e-12 * cb.ts, hi=cb.span() + 2 * cb.fp)
-    return Search(cb, lo=-cb.span(), hi=cb.span())
+        return Search(cb, lo=2e-12 * cb.ts, hi=cb.span() + 2 * cb.fp, fast=fast)
+    return Search(cb, lo=-cb.span(), hi=cb.span(), fast=fast)
 
 
 def run_searches(searches: list[Search], runner, desc: str = "constraints") -> list[float]:
@@ -488,10 +544,12 @@ def run_worst_searches(groups: list[list[Search]], runner, desc: str = "constrai
             delay = s.cb.outcome(res.wave, info)
             if kind == "search":
                 s.feed(x, delay, str(res.deck))
-                if s.stage == "lo" and i != gs[k]["leader"]:
+                if s.stage in ("lo", "bisect") and s.runs == 1 and i != gs[k]["leader"]:
                     s.stage = "wait"          # a follower needs no failing bound of its own
             else:
                 s.runs += 1
+                if s.fast and s.ref and delay is not None and not s.glitch:
+                    s.pushout[x] = delay / s.ref - 1
                 if s.passes(delay):
                     s.stage = "out"
                 else:
@@ -508,7 +566,9 @@ def run_worst_searches(groups: list[list[Search]], runner, desc: str = "constrai
             old.stage = "out"
             new = f[0]
             s = g[new]
-            s.lo, s.stage = old.value, "bisect"       # fails at the old leader's value
+            s.lo, s.stage, s.lo_known = old.value, "bisect", True       # fails at the old leader's value
+            if s.fast:               # ... and its own value is most often a few ps above it
+                s.grow = 4 * TOL * s.cb.ts
             if s.hi - s.lo <= TOL * s.cb.ts:
                 s.stage, s.value = "done", s.hi
             st["leader"], st["pending"] = new, [i for i in f[1:]]
@@ -562,7 +622,8 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
         states, parent = b.explore()
         for key, cands in cc.items():
             s = pick_point(idx_mpw if key[0] == "mpw" else idx)
-            groups.append([start_search(CheckBench(b, c, s, s, parent, ic=snap[c.state])) for c in cands])
+            groups.append([start_search(CheckBench(b, c, s, s, parent, ic=snap[c.state]), fast=True)
+                           for c in cands])
             meta.append((b, parent, key, cands, s, snap))
     best: dict = {}
     for (b, parent, key, cands, s, snap), (w, v) in zip(meta, run_worst_searches(groups, runner)):
@@ -577,7 +638,8 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
                 if sp == s and (sr is None or sr == s):
                     known[(cell, key, i, j)] = v          # the state search's own point: already found
                     continue
-                work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent, ic=snap[c.state])))
+                work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent, ic=snap[c.state]),
+                                         fast=True))
                 where.append((cell, key, i, j))
     vals = run_searches(work, runner, desc="constraint tables")
     for k, v in known.items():

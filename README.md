@@ -462,7 +462,17 @@ a check walks into the same state the same way, so `emit` runs that walk once pe
 *snapshot* deck, the check deck's own walk up to the time the state is ready) and starts each
 check deck there by `.ic` on every node: the 72 checks of the six cells at one index point come
 within 0.66 ps of the walked decks' (under the 1 ps tolerance), for 16% less ngspice time
-(101 snapshot decks included; a test repeats one setup both ways).
+(101 snapshot decks included; a test repeats one setup both ways). `emit`'s searches are also
+quicker than plain bisection, to the same answer (`constraint.Search`, `fast`): the far failing
+end is run only if the answer comes within 1 ps of it; where the pushout is known on both ends
+of the bracket (or on the two passing runs nearest the edge), the next run goes where the log
+of the pushout, linear in x, reaches 10% (a run that would leave the same end in place a third
+time aims 0.5 ps past the estimate); a state taking over the lead in the worst-state search
+steps up from the old leader's value by 4, 16, 64 ... ps. Measured on the six cells' 72 checks
+at one index point: 1,216 runs for 1,386 (and each run shorter by its walk), every value within
+0.77 ps of the plain search's; a unit test checks both on a synthetic metastable pushout. The
+check models' training bisections and the CSM's own keep the plain search (their runs are
+their training data), and so do `supply` and the references of `bench/report_checks.py`.
 
 **Timing checks through the CSM** (`emit --checks csm`, the default; `--checks spice` is the
 transistor bisection above, kept as the reference). Setup, hold, recovery and removal are
