@@ -884,7 +884,7 @@ ifstac/
   decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp, playback.sp and the renderer
   sim.py         ngspice runner: folder per deck, cache, pool, timeout, errors
   measure.py     crossings, transition times, integrals, arc timing
-  worst.py       state enumeration, transition decks, leakage
+  worst.py       state enumeration, transition decks, leakage;  leakage.py  emit's leakage map by one tour per cell
   csm/           arcs, direct decks, stage tables and capacitance fit, model file, build
   dcalc/         the CSM integrators: batch.py (many cases at once; kernel.c, its compiled
                  inner loop, loaded by native.py) and csm.py (scipy LSODA, the reference)
@@ -895,7 +895,8 @@ ifstac/
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
   emit_cmd.py    the emit command's flow;  compare.py  the Liberty by value: per arc vs ngspice, vs shipped
   lib_faults.py  planted Liberty faults for emit --compare --fault
-  constraint.py  setup/hold/recovery/removal/min_pulse_width by bisection on ngspice runs
+  constraint.py  setup/hold/recovery/removal/min_pulse_width: candidate states, check decks, state
+                 snapshots, tables;  search.py  the bisections (plain, and emit's fast one), in lock step
   csm/checkmodel.py  check models: transistor-group tables, C(V) and Miller fit on training bisections;
                  dcalc/checks.py (+ checks_jit.py, numba) their integrator and the bisection through them
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
