@@ -90,9 +90,13 @@ class Cell:
         return next(p for p in self.ports if ROLES.get(p) == "ground")
 
 
-def exposed(cell: Cell, nodes: list[str], name: str) -> str:
+def exposed(cell: Cell, nodes: list[str], name: str, keep: set[str] | None = None,
+            tie: tuple[str, ...] = ()) -> str:
     """A run-time copy of the subckt with internal `nodes` added as ports, so that a
-    deck can drive them with a source (the kit file itself is never changed)."""
+    deck can drive them with a source (the kit file itself is never changed).
+    keep: for a DC deck, the transistors to keep (structure.dc_relevant); the others and every
+    capacitor (open at DC) are left out, and each port in `tie` (one that nothing kept touches
+    and nothing drives) is tied to ground through 1 Tohm, so that it is not a floating node."""
     lines = cell.text.splitlines()
     head = lines[0].split()
     if head[0].lower() != ".subckt":
@@ -100,7 +104,25 @@ def exposed(cell: Cell, nodes: list[str], name: str) -> str:
     bad = [n for n in nodes if n not in cell.internal_nets]
     if bad:
         raise KitError(f"{cell.name}: {bad} are not internal nets")
-    return "\n".join([" ".join([head[0], name] + head[2:] + list(nodes))] + lines[1:]) + "\n"
+    body = lines[1:]
+    if keep is not None:
+        body, drop = [], False
+        for line in lines[1:]:
+            tok = line.split()[:1]
+            if not tok or tok[0].startswith("*"):
+                body.append(line)
+            elif tok[0].startswith("+"):
+                if not drop:
+                    body.append(line)
+            elif tok[0].startswith("."):
+                body += [f"R_ifstac_tie_{p} {p} {cell.ground} 1e12" for p in tie if tok[0].lower() == ".ends"]
+                body.append(line)
+                drop = False
+            else:
+                drop = tok[0] not in keep
+                if not drop:
+                    body.append(line)
+    return "\n".join([" ".join([head[0], name] + head[2:] + list(nodes))] + body) + "\n"
 
 
 def read_subckts(text: str, source: str = "<netlist>") -> dict[str, Cell]:

@@ -35,6 +35,28 @@ def ccc(cell: Cell, node: str) -> list:
     return mos
 
 
+def dc_relevant(cell: Cell, node: str, fixed: set[str]) -> tuple[set[str], set[str]]:
+    """(transistor names, free nets) that decide the DC current into `node` when the nets in
+    `fixed` are held by sources: every transistor with a terminal at `node`, then for every free
+    net that one of them touches, every transistor whose channel ends there, and so on.  The
+    others only load held nets or nets that gate nothing kept (a gate draws no DC current in
+    these models), so a stage table's deck may leave them out."""
+    keep, free, q = set(), set(), deque([node])
+    seen = {node}
+    while q:
+        n = q.popleft()
+        for m in cell.mos:
+            if m.name in keep or not (n in (m.d, m.s) or (n == node and m.g == node)):
+                continue
+            keep.add(m.name)
+            for x in (m.d, m.g, m.s):
+                if x not in fixed and x not in seen:
+                    seen.add(x)
+                    free.add(x)
+                    q.append(x)
+    return keep, free
+
+
 def ccc_nodes(cell: Cell, node: str) -> set[str]:
     """Nets joined to `node` through channels (its stage's inner nodes), supplies excluded."""
     rails = {cell.power, cell.ground}

@@ -27,7 +27,7 @@ from ..cells import exposed
 from ..decks import render
 from ..errors import FitError, MeasureError
 from ..sim import Deck, Runner, read_wrdata
-from ..structure import arc_chain, ccc_nodes, driver_input
+from ..structure import arc_chain, ccc_nodes, dc_relevant, driver_input
 from ..units import spice
 from .arcs import Arc
 from .direct import Load, direct_deck, ramp
@@ -147,7 +147,12 @@ class ArcBuilder:
                 if m not in self.switching and m not in inner and m not in swept]
         ports = [n for n in swept if n in self.cell.internal_nets] + held
         xname = f"{self.cell.name}_ifstac"
-        sub = exposed(self.cell, ports, xname)
+        # only what decides the current into the node at DC: a held net cuts the cell there
+        fixed = set(swept) | set(held) | set(self.b.logic.inputs) | {self.cell.power, self.cell.ground}
+        keep, solved = dc_relevant(self.cell, node, fixed)
+        touched = {x for m in self.cell.mos if m.name in keep for x in (m.d, m.g, m.s)}
+        tie = tuple(o for o in self.b.logic.outputs if o not in touched and o not in swept)
+        sub = exposed(self.cell, ports, xname, keep=keep, tie=tie)
         dut = " ".join(self.b._dut_net(p) for p in self.cell.ports) + " " + " ".join(ports)
         lo, hi = self.axis_range()
         step_n = (hi - lo) / ((N2 if len(swept) == 2 else N3) - 1)
@@ -159,7 +164,7 @@ class ArcBuilder:
         for n in held:
             forced.append(f"VH_{n} {n} 0 {v1[n]:.6g}")
         pins = "\n".join(f"V_{p} {p} 0 {self.vdd * pins_after[p]:g}" for p in self.b.logic.inputs)
-        free = [n for n in self.cell.internal_nets if n not in ports]
+        free = [n for n in self.cell.internal_nets if n not in ports and n in solved]
         nodeset = ".nodeset " + " ".join(f"v(xdut.{n})={v1[n]:.5g}" for n in free) if free else ""
         src = lambda n: f"V_{n}" if n in self.b.logic.inputs else f"VF_{n}"
         rng = f"{lo:.9g} {hi + step_n / 2:.9g} {step_n:.9g}"

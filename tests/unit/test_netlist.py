@@ -139,3 +139,28 @@ def test_constant_assign_and_alias_chain(tmp_path):
     assert nl.instances[0].conns["B"] == "1'b1"
     assert nl.driver("h2") is None and nl.driver("z") is None
     assert nl.loads("hi")[0][0].name == "u1"
+
+
+def test_dc_relevant_cuts_the_cell_at_held_nets(kit):
+    """A stage table's deck keeps only what decides the node's DC current: sg13g2_dfrbp_1's net5
+    with its stage inputs swept and the master latch held keeps the slave latch (net5 and its
+    keeper) and drops the master and the input inverters; the run-time subckt holds just those
+    transistors, no capacitor, and ties an output nothing kept touches to ground."""
+    from ifstac.cells import exposed, load_cell
+    from ifstac.structure import dc_relevant
+    c = load_cell(kit, "sg13g2_dfrbp_1")
+    fixed = {"clkneg", "clkpos", "net5", "net6", "net4", "Db", "CLK", "D", "RESET_B", "VDD", "VSS"}
+    keep, free = dc_relevant(c, "net5", fixed)
+    names = {m.name for m in c.mos}
+    assert keep < names and len(keep) < len(names) / 2
+    # every kept transistor touches net5 or a free net; every free net's channel transistors are kept
+    for m in c.mos:
+        if m.name in keep:
+            assert {m.d, m.g, m.s} & ({"net5"} | free)
+        if {m.d, m.s} & free or "net5" in (m.d, m.s, m.g):
+            assert m.name in keep
+    assert not free & fixed
+    text = exposed(c, ["net5"], "x_ifstac", keep=keep, tie=("Q",))
+    lines = [l for l in text.splitlines()[1:] if l.split() and not l.startswith((".", "*", "+"))]
+    assert {l.split()[0] for l in lines if not l.startswith("R_ifstac_tie")} == keep
+    assert "R_ifstac_tie_Q Q VSS 1e12" in text and text.splitlines()[0].endswith(" net5")

@@ -140,7 +140,14 @@ itself a current-source stage:
    outside the stage are held at their settled value (left free, a quasi-static
    sweep would flip the master latch); the stage's own inner nodes and keepers
    find their DC value, seeded by `.nodeset`. The output stage I(Vint, Vout)
-   is one more such deck.
+   is one more such deck. A deck holds only the transistors that decide the
+   node's DC current (`structure.dc_relevant`: those at the node, then those
+   whose channel ends at a free net one of them touches, and so on; held and
+   swept nets cut the cell), with no capacitor (open at DC): 2.45x less ngspice
+   time for the tables of sg13g2_dfrbp_1, sdfbbp_1, dllrq_1 and slgcp_1, whose
+   models then time 336 ramp/load cases within 0.006% (delay) and 0.02% (slew) of
+   whole-cell tables (the tables themselves within 0.08% of their peak current:
+   ngspice's reltol).
 3. *Capacitances.* Each node's C(V) (piecewise linear, 5 knots) and its Miller
    capacitances to its neighbours, and the output's C(V) and its Miller
    capacitance to Vint as a function of V(output) (the driver's region changes
