@@ -1000,12 +1000,16 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, the other 6 cores running
-corner validations): 267 tests in 54 min 26 s (260 tests, 50 min 32 s, on the run before). The
-user's bar is 60 minutes; the aim of 30 is not met. `pytest --durations=20` (on in
-`pyproject.toml`) names where it goes: 27 min are the session's `emitted` fixture (ten cells
-built, emitted and checked from an empty cache: on 2 cores 15.5 min of CSM tables and training
-runs, 1 min of receivers, 3.5 min of state search and leakage, 8.5 min of timing checks and pulse
-widths by bisection at one index point, then power), which every later sim test reuses; then the
-rca2 supply probe (4 min), the LSODA comparison's model (3 min), dask (3 min), the extracted
-view (3 min) and the check models (2.5 min).
+CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, the other 6 cores idle): 289
+tests in 52 min 55 s (53 min 21 s with the install and preflight); on 8 cores the last landing
+took 18 min. Before this session's cuts the same run passed the 60-minute guard (the runs in
+between: 58 min 53 s and 57 min 18 s, as the cuts came in). The user's bar is 60 minutes; the
+aim of 30 is not met (a row in `UNMET.md`). `pytest --durations=20` (on in `pyproject.toml`)
+names where it goes: 17.5 min are the session's `emitted` fixture (ten cells built, emitted and
+checked from an empty cache: tables, training runs and receivers, the leakage tours, 72 timing
+checks and pulse widths at one index point by the worst-state search, power), which every later
+sim test reuses (the dask test asks for it first); then the rca2 supply probe at 0.70 V
+(4.4 min, a build of its cells there), the check model of `test_csm_checks` (4.3 min), `worst`
+on sg13g2_dfrbp_1 (2.6 min), the LSODA comparison's models (2.3 min) and the extracted view
+(2.1 min). At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary
+and these durations.

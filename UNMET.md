@@ -11,9 +11,10 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 13 | CSM vs direct ngspice at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | at most 5% worst | 1,920 cases per corner (30 arcs of the six cells): slow PASS (3.15% delay / 4.66% slew), slow_1p35V PASS (3.56 / 4.07%); fast FAIL, 5.02% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall slew, 1 fF), typ_1p50V FAIL, 5.24% on the same arc, fast_1p65V FAIL, 7.00% on five arcs (slews at 1 fF or pi 4f-300-12f: sdfbbp_1 SET_B:Q_N:fall 7.00%, slgcp_1 CLK:GCLK:fall 6.48%, dllrq_1 5.72%, sdfrbp_2 CLK:Q_N:fall 5.42%, dfrbp_1 CLK:Q:rise 5.00%). Located (each report's 'Where the error arises'): the chain's input node matches SPICE and the output stage departs; its fitted C(V) sits at 0 on some knots while the Miller capacitance takes the charge (NNLS on training runs cannot tell them apart); for dllrq_1, the stage of qint_b, whose stack node net116 is not integrated. Next: measure the output's C(V) and Miller apart (output held, then input held) instead of fitting both | `ifstac validate --corner C --report reports/validation_C.md` |
 | 13 | timing checks through the CSM against the transistor bisection at every corner, every cell | within max(5%, 2 ps) at every point | typ: six cells, 330/330 (`reports/checks_typ.md`); slow and fast: sg13g2_dfrbp_1 and sg13g2_dllrq_1 (setup, hold, recovery, removal at four index points), 48/48 each, worst 6.9 ps (`reports/checks_slow.md`, `reports/checks_fast.md`); the other four cells there and typ_1p50V, slow_1p35V, fast_1p65V not run | `python3 bench/report_checks.py --corner C` |
 | 13 | custom corners: CSM vs direct ngspice below 1.00 V (sg13g2_dfrbp_1, mos_tt 25 C) | at most 5% worst | passes at 1.00 and 1.10 V; fails at 0.90 V (5.74%), 0.80 V (7.07%), 0.70 V (6.62%), all on Q_N slews at 5 fF, located in Q_N's output-stage capacitance fit (`reports/validation_tt_0p*V_25C.md`); the lowest passing VDD is stated (1.00 V), the fit that would carry it lower is the row above | `ifstac validate --corner tt:0.80V:25C --cells sg13g2_dfrbp_1` |
-| 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min with transistor checks; the check models cut a 16-point check table to about a third of its bisection cost (estimate from `reports/checks_typ.md`: 3,606 runs to build the six cells' models), not measured whole | `python3 bench/bench_emit.py` |
+| 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min with transistor checks; the check models cut a 16-point check table to about a third of its bisection cost (estimate from `reports/checks_typ.md`: 3,606 runs to build the six cells' models), not measured whole; since then the stage tables take 2.45x less ngspice time and emit's transistor checks (min_pulse_width) about a third less (README), still not measured whole | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
 | 12 | non-unate arcs (mux2 S->X): all four edge pairs, each within 5% of ngspice | four pairs in report_dcalc, each pair within 5% | four pairs now (timing_sense from the function; test); but each output edge's table comes from one input edge's state, and the other input edge is slower in ngspice: X rise 98.5 ps from S rise, 125.0 ps from S fall (+27%); X fall 121.2 from S fall, 152.5 from S rise (+26%) (worst bench at typ). Needs both arcs built, the worst in the default group, `when` groups per state | `ifstac emit --lib --compare` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not built | `reports/design_typ.md` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | not observable: twin output tables differ by at most 0.055%; the planted model validates within 2.4% (the state lives in the latch stage, whose wrong-state table gives no edge) | `ifstac validate --fault wrong-q-state` |
+| 10 | CI from a clean clone on 2 cores (aim) | aim 30 min (bar 60 min: met) | 52 min 55 s, 289 passed (`taskset -c 0,1`, other cores idle); the `emitted` fixture is 17.5 min of it (README, Benchmarks) | `taskset -c 0,1 bash .ci/run` |
