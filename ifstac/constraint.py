@@ -27,7 +27,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .csm.direct import PIN_EDGE, Load
+from .csm.direct import PIN_EDGE, Load, ic_line, node_vectors, node_voltages
 from .decks import render
 from .errors import InputError
 from .measure import crossings
@@ -224,11 +224,10 @@ def snapshot_deck(bench, state: State, parent) -> tuple[Deck, float]:
              for p, (pts, _) in _walk_pwl(bench, bench.vec(start), events).items()]
     tstop = (np.ceil(t_ready / step) + 10.5) * step
     common = {k: v for k, v in bench.common().items() if k != "loads"}
-    nodes = [f"v(xdut.{n})" for n in bench.cell.internal_nets] + [f"v({o})" for o in bench.logic.outputs]
     name = f"{bench.cell.deck_name}_{bench.corner.name}_snapshot_{bench.state_label(state)}"
     text = render("direct.sp", title=f"{bench.cell.name} walked into {bench.state_label(state)}",
                   stimulus="\n".join(lines), loads="\n".join(LOAD.netlist(o) for o in bench.logic.outputs),
-                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=" ".join(nodes), **common)
+                  step=spice(step), tstop=spice(tstop), wave="wave.txt", vectors=" ".join(node_vectors(bench)), **common)
     return Deck(name, text, wave="wave.txt"), t_ready
 
 
@@ -243,11 +242,7 @@ def snapshots(benches: list, states: list[set], runner) -> list[dict[State, dict
     res = runner.run_all([w[3] for w in work], desc="state snapshots")
     out = [dict() for _ in benches]
     for (k, b, st, deck, t_ready), r in zip(work, res):
-        w = read_wrdata(r.wave)
-        t = w["time"]
-        v = {n: float(np.interp(t_ready, t, w[f"v(xdut.{n})".lower()])) for n in b.cell.internal_nets}
-        v.update({o: float(np.interp(t_ready, t, w[f"v({o})".lower()])) for o in b.logic.outputs})
-        out[k][st] = v
+        out[k][st] = node_voltages(b, read_wrdata(r.wave), t_ready)
     return out
 
 
@@ -316,8 +311,7 @@ class CheckBench:
             lines.append(f"V_{p} {p} 0 PWL({' '.join(f'{t:.9e} {v:.6g}' for t, v in pts)})")
         if self.ic is not None:
             lines.append("* the state, as the walk into it sets it (its snapshot deck)")
-            lines.append(".ic " + " ".join(f"v({n})={v:.6g}" if n in b.logic.outputs else f"v(xdut.{n})={v:.6g}"
-                                           for n, v in self.ic.items()))
+            lines.append(ic_line(b, self.ic))
         t_end = max(tp, tr) + self.fp + self.fr + self.tail * self.ts
         # half a print step off the step grid: some on-grid stops (37.78n, 37.7n on one hold deck)
         # end in "Timestep too small" at tstop; the same deck runs to 37.7825n
@@ -410,15 +404,15 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
     """Every check of every bench's cell (of `kinds`, default all): the worst state (largest
     value at the index's second point) of each, then its table; all searches share the pool.
     Every deck starts in its state by `.ic` from the state's snapshot (the walk into it, run once)."""
-    cands_of = []
+    cands_of, parents = [], []
     for b in benches:
         states, parent = b.explore()
+        parents.append(parent)
         cands_of.append({key: cands for key, cands in candidate_checks(b, states).items()
                          if kinds is None or key[0] in kinds})
     snaps = snapshots(benches, [{c.state for cands in cc.values() for c in cands} for cc in cands_of], runner)
     groups, meta = [], []
-    for b, snap, cc in zip(benches, snaps, cands_of):
-        states, parent = b.explore()
+    for b, snap, cc, parent in zip(benches, snaps, cands_of, parents):
         for key, cands in cc.items():
             s = pick_point(idx_mpw if key[0] == "mpw" else idx)
             groups.append([start_search(CheckBench(b, c, s, s, parent, ic=snap[c.state]), fast=True)

@@ -20,17 +20,16 @@ from __future__ import annotations
 
 from collections import deque
 
-import numpy as np
-
+from .csm.direct import node_vectors, node_voltages
 from .decks import render
 from .errors import MeasureError
 from .sim import Deck, Runner, read_wrdata
 from .units import spice
-from .worst import T0, TSEP, Bench, State, StaticState, static_states
+from .worst import T0, TSEP, Bench, State, StaticState, open_bench, static_states
 
 MEAS_AHEAD = 0.1e-9     # a state's node voltages are read this long before the change that leaves it (s)
 TOUR_STEP = 20e-12      # .tran step of the tour (s): its voltages only seed the .nodeset, whose .op is exact;
-                        # the maps at 20 ps and at worst's 5 ps agree (tests/sim/test_leakage.py)
+                        # the maps at 20 ps and at worst's 5 ps agree (tests/sim/test_worst.py)
 
 
 def tour(bench: Bench, states: list[State], parent) -> tuple[State, list[tuple[float, dict]], list[tuple[State, float]], float]:
@@ -104,28 +103,22 @@ def tour_deck(bench: Bench, states: list[State], parent) -> tuple[Deck, list[tup
     step = TOUR_STEP * bench.ts
     tstop = t_end + 10 * step                 # a step past the last state: no breakpoint at tstop
     name = f"{bench.cell.deck_name}_{bench.corner.name}_tour"
-    nodes = [f"v(xdut.{n})" for n in bench.cell.internal_nets] + [f"v({o})" for o in bench.logic.outputs]
     text = render("transition.sp", title=f"{bench.cell.name} {bench.corner.name}: a tour of its {len(visits)} "
                   f"stable states, one input change every {spice(TSEP * bench.ts)}s",
                   stimulus=bench.stimulus(bench.vec(start), events), step=spice(step), tstop=spice(tstop),
-                  measures="", wave="wave.txt", vectors=" ".join(nodes), **bench.common())
+                  measures="", wave="wave.txt", vectors=" ".join(node_vectors(bench)), **bench.common())
     return Deck(name, text, wave="wave.txt"), visits
 
 
 def tour_voltages(bench: Bench, wave, visits) -> dict[State, dict[str, float]]:
     """Each visited state's node voltages, read from the tour's waveform."""
     w = read_wrdata(wave)
-    t = w["time"]
-    out = {}
-    for st, tm in visits:
-        out[st] = {n: float(np.interp(tm, t, w[f"v(xdut.{n})".lower()])) for n in bench.cell.internal_nets}
-        out[st].update({o: float(np.interp(tm, t, w[f"v({o})".lower()])) for o in bench.logic.outputs})
-    return out
+    return {st: node_voltages(bench, w, tm) for st, tm in visits}
 
 
 def state_voltages(benches: list[Bench], runner: Runner) -> list[dict[State, dict[str, float]]]:
     """The settled node voltages of every stable state of each bench's cell (its tour; all
-    tours in one pool): the `.ic` of decks that start in a state instead of walking there."""
+    tours in one pool): the `.nodeset` of each state's `.op`."""
     work = []
     for b in benches:
         states, parent = b.explore()
@@ -136,7 +129,6 @@ def state_voltages(benches: list[Bench], runner: Runner) -> list[dict[State, dic
 
 def leakage_many(kit, corner, cells: list[str], runner: Runner, view=None) -> dict[str, list[StaticState]]:
     """The leakage map of each cell: the tours of all cells in one pool, then every `.op`."""
-    from .worst import open_bench
     benches = [open_bench(kit, corner, c, view) for c in cells]
     volts = state_voltages(benches, runner)
     return {c: static_states(b, b.explore()[0], v, runner) for c, b, v in zip(cells, benches, volts)}

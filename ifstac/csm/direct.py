@@ -66,6 +66,23 @@ def parse_load(spec: str) -> Load:
     raise InputError(f"--load {spec!r}: expected c:C or pi:C1,R,C2 with SPICE suffixes (e.g. c:5f, pi:4f,300,12f)")
 
 
+def node_vectors(bench) -> list[str]:
+    """The wrdata vectors of every node of the cell: its internal nets and its outputs."""
+    return [f"v(xdut.{n})" for n in bench.cell.internal_nets] + [f"v({o})" for o in bench.logic.outputs]
+
+
+def node_voltages(bench, w: dict, t: float) -> dict[str, float]:
+    """{internal net or output: V} at time t, from a wrdata of `node_vectors`."""
+    return {n: float(np.interp(t, w["time"], w[v.lower()]))
+            for n, v in zip(bench.cell.internal_nets + bench.logic.outputs, node_vectors(bench))}
+
+
+def ic_line(bench, volts: dict[str, float]) -> str:
+    """`.ic` on every node of the cell: {internal net or output: V}."""
+    return ".ic " + " ".join(f"v({n})={v:.6g}" if n in bench.logic.outputs else f"v(xdut.{n})={v:.6g}"
+                             for n, v in volts.items())
+
+
 def arc_events(bench, parent, arc):
     """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge)."""
     from ..worst import TSEP, T0
@@ -118,8 +135,7 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
             lines.append(f"V_{p} {p} 0 PWL({pwl})")
     if ic is not None:
         lines.append("* the previous state, set by .ic (settled voltages of a deck that walked there)")
-        lines.append(".ic " + " ".join(f"v({n})={v:.6g}" if n in bench.logic.outputs else f"v(xdut.{n})={v:.6g}"
-                                       for n, v in ic.items()))
+        lines.append(ic_line(bench, ic))
     tstop = float(wave_t[-1]) + tail
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +
