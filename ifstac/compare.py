@@ -15,6 +15,12 @@ in output slew; the bar, BAR, binds every point: the CSM's own validation bar (t
 are CSM integrations under ramps).  An output edge OpenSTA does not time at all is
 reported as "no arc", an outcome of its own.
 
+State groups (ifstac.csm.states).  An arc built in several state groups is run directly in
+each group's representative state.  Its default group (no `when`) is timed by OpenSTA on a
+copy of the library without the conditional groups (what a tool that ignores `when` reads)
+against the greatest of those runs at each point; each conditional group's table is read
+at the same index points and set against the run in its own state.
+
 Against the shipped file (the loose check).  report_dcalc with each library over every
 arc at a few slews and loads; the median |delay error| over all points at most
 SHIPPED_BAR (the kit's tables include effects its netlists lack, so they differ).
@@ -83,6 +89,7 @@ class ArcResult:
     edge: str                    # output edge
     pin_edge: str                # the input edge that causes it (the cell's function)
     points: list[ArcPoint] = field(default_factory=list)
+    when: str = ""               # a conditional group's `when`; "" for the default group
 
     @property
     def key(self) -> tuple[str, str, str, str]:
@@ -90,7 +97,7 @@ class ArcResult:
 
     @property
     def name(self) -> str:
-        return f"{self.cell} {self.pin}->{self.output} {self.edge}"
+        return f"{self.cell} {self.pin}->{self.output} {self.edge}" + (f" when {self.when}" if self.when else "")
 
     @property
     def no_arc(self) -> bool:
@@ -137,12 +144,15 @@ def _ramp_for(bench, slew: float, rise: bool):
     return ramp(bench.vdd, slew, rise, thr[f"slew_lower_{k}"], thr[f"slew_upper_{k}"], thr["slew_derate"])
 
 
-def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict:
-    """{(cell, pin, output, edge): (Arc, {(pin_slew s, load F): ArcTiming})}: the direct ngspice
-    run of every CSM arc of the cells (kit netlist) at the transitions its pin edge takes and
-    every load.  A run with no output edge is an error naming its deck."""
+def spice_reference(kit, corner, cells, runner, pairs, loads, view=None, models=None) -> dict:
+    """{(cell, pin, output, edge): (Arc, [(model group, {(pin_slew s, load F): ArcTiming})])}: the
+    direct ngspice run of every CSM arc of the cells (kit netlist) at the transitions its pin edge
+    takes and every load, in each state group's representative state where `models` (cell ->
+    CellModel) has several groups for it (the group None: the arc's own state alone).  A run with
+    no output edge is an error naming its deck."""
     from .csm.arcs import find_arcs
     from .csm.direct import Load, direct_deck
+    from .csm.states import in_state
     from .kit import reference_step
     from .measure import arc_timing
     from .sim import read_wrdata
@@ -152,56 +162,130 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None) -> dict
     thr = corner.header.thresholds()
     decks, meta = [], []
     step = reference_step(kit, corner, STEP)
+    out = {}
     for c in cells:
         bench = open_bench(kit, corner, c, view)
         states, parent = bench.explore()
+        by_label = {bench.state_label(st): st for st in states}
         for arc in find_arcs(bench, states):
+            groups = models[c].groups(arc.pin, arc.output, arc.edge) if models and c in models else []
+            variants = [(None, arc)] if len(groups) < 2 else [(g, in_state(arc, by_label[g.states[0]])) for g in groups]
+            key = (c, arc.pin, arc.output, arc.edge)
+            out[key] = (arc, [(g, {}) for g, _ in variants])
             rise = arc.pin_edge == "rise"
-            for s in sorted({(p[0] if rise else p[1]) * tu for p in pairs}):
-                t, v = _ramp_for(bench, s, rise)
-                for ld in loads:
-                    load = Load(ld * cu)
-                    tag = (f"libcmp_{bench.cell.deck_name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}_s{spice(s)}_"
-                           f"{load.label()}")
-                    deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: load}, tag, [], step=step)
-                    decks.append(deck)
-                    meta.append((c, arc, s, ld * cu, t_edge))
+            for k, (g, a) in enumerate(variants):
+                st = "" if g is None else "_" + bench.state_label(a.state)
+                for s in sorted({(p[0] if rise else p[1]) * tu for p in pairs}):
+                    t, v = _ramp_for(bench, s, rise)
+                    for ld in loads:
+                        load = Load(ld * cu)
+                        tag = (f"libcmp_{bench.cell.deck_name}_{corner.name}_{arc.pin}-{arc.output}-{arc.edge}{st}_"
+                               f"s{spice(s)}_{load.label()}")
+                        deck, t_edge = direct_deck(bench, parent, a, t, v, {arc.output: load}, tag, [], step=step)
+                        decks.append(deck)
+                        meta.append((key, k, arc, s, ld * cu, t_edge))
     results = runner.run_all(decks, desc="direct ngspice (Liberty check)")
-    out = {}
-    for (c, arc, s, cap, t_edge), res in zip(meta, results):
+    for (key, k, arc, s, cap, t_edge), res in zip(meta, results):
         w = read_wrdata(res.wave)
         tm = arc_timing(w["time"], w[f"v({arc.pin.lower()})"], w[f"v({arc.output.lower()})"],
                         corner.voltage, thr, arc.pin_edge == "rise", arc.edge == "rise", t_edge - 1e-12)
         if tm is None:
             raise MeasureError(f"{res.deck}: the kit netlist's {arc.output} did not {arc.edge}")
-        key = (c, arc.pin, arc.output, arc.edge)
-        out.setdefault(key, (arc, {}))[1][(s, cap)] = tm
+        out[key][1][k][1][(s, cap)] = tm
     return out
 
 
-def compare_spice(kit, corner, lib: Path, cells: list[str], runner, view=None) -> list[ArcResult]:
-    """Every CSM arc of `cells`: OpenSTA report_dcalc on `lib` against direct ngspice of the
-    netlists of `view` (the kit's schematic by default), at check_points(corner)."""
+def default_only(text: str) -> str:
+    """The library without its conditional delay groups (`timing` groups with a `when` and a
+    cell_rise or cell_fall table): what a tool that ignores `when` is left with."""
+    lines, out, k = text.split("\n"), [], 0
+    while k < len(lines):
+        head = lines[k]
+        if head.strip() == "timing () {":
+            pad = head[:len(head) - len(head.lstrip())]
+            end = next(j for j in range(k + 1, len(lines)) if lines[j] == pad + "}")
+            body = lines[k:end + 1]
+            if any(l.startswith(pad + "  when : ") for l in body) and \
+                    any(l.strip().startswith(("cell_rise (", "cell_fall (")) for l in body):
+                k = end + 1
+                continue
+        out.append(head)
+        k += 1
+    return "\n".join(out)
+
+
+def default_dcalc(lib: Path, pins, arcs3, slews, loads):
+    """OpenSTA report_dcalc (ifstac.sta.compare.run_dcalc) on `lib`'s default groups alone."""
+    import tempfile
     from .sta.compare import run_dcalc
+    with tempfile.TemporaryDirectory(prefix="ifstac-default-") as d:
+        plain = Path(d) / Path(lib).name
+        plain.write_text(default_only(Path(lib).read_text()))
+        return run_dcalc(plain, pins, arcs3, slews, loads)
+
+
+def conditional_tables(lib: Path) -> dict:
+    """{(cell, pin, output, edge, when): (delay table Group, transition table Group)} of the
+    library's conditional delay groups."""
+    from .liberty.reader import read_liberty
+    out = {}
+    for cg in read_liberty(lib).find_groups("cell"):
+        for pg in cg.find_groups("pin"):
+            for tg in pg.find_groups("timing"):
+                when = tg.get("when")
+                if not when:
+                    continue
+                for e in ("rise", "fall"):
+                    d, t = tg.find_group(f"cell_{e}"), tg.find_group(f"{e}_transition")
+                    if d is not None:
+                        out[(cg.args[0], tg.get("related_pin").strip('"'), pg.args[0], e, when.strip('"'))] = (d, t)
+    return out
+
+
+def _on_grid(t, x: float, y: float) -> float:
+    """A table's value at index point (x, y), which must be on its index (no interpolation)."""
+    i1, i2 = t.get_attr("index_1").floats(), t.get_attr("index_2").floats()
+    return t.get_attr("values").rows()[i1.index(x)][i2.index(y)]
+
+
+def compare_spice(kit, corner, lib: Path, cells: list[str], runner, view=None, models=None) -> list[ArcResult]:
+    """Every CSM arc of `cells`: OpenSTA report_dcalc on `lib` (its default groups) against direct
+    ngspice of the netlists of `view` (the kit's schematic by default), at check_points(corner);
+    with `models` (cell -> CellModel), each arc's default group against the greatest of its state
+    groups' runs and each conditional group against its own (see the module's text)."""
     pairs, loads = check_points(corner)
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
-    ref = spice_reference(kit, corner, cells, runner, pairs, loads, view)
+    ref = spice_reference(kit, corner, cells, runner, pairs, loads, view, models)
     arcs3 = sorted({k[:3] for k in ref})
-    sta, _ = run_dcalc(lib, cell_pins(kit, cells), arcs3, pairs, loads)
+    sta, _ = default_dcalc(lib, cell_pins(kit, cells), arcs3, pairs, loads)
+    conds = conditional_tables(lib)
     out = []
-    for key, (arc, pts) in ref.items():
+    for key, (arc, variants) in ref.items():
         r = ArcResult(*key, arc.pin_edge)
         for pair in pairs:
             s = (pair[0] if arc.pin_edge == "rise" else pair[1]) * tu
             for ld in loads:
-                tm = pts[(s, ld * cu)]
+                tms = [pts[(s, ld * cu)] for _, pts in variants]
                 got = {k[2]: v for k, v in sta.items()
                        if (k[0], k[1], k[3], k[4]) == key and k[5] == tuple(map(float, pair)) and k[6] == float(ld)}
                 frm = arc.pin_edge if arc.pin_edge in got else next(iter(got), None)
                 d, sl = got[frm] if frm else (None, None)
-                r.points.append(ArcPoint(pair, ld, s, tm.delay, tm.slew, None if d is None else d * tu,
-                                         None if sl is None else sl * tu, frm))
+                r.points.append(ArcPoint(pair, ld, s, max(t.delay for t in tms), max(t.slew for t in tms),
+                                         None if d is None else d * tu, None if sl is None else sl * tu, frm))
         out.append(r)
+        for g, pts in variants:
+            if g is None or not g.when:
+                continue
+            dt, tt = conds.get(key + (g.when,), (None, None))
+            c = ArcResult(*key, arc.pin_edge, when=g.when)
+            for pair in pairs:
+                s = (pair[0] if arc.pin_edge == "rise" else pair[1]) * tu
+                for ld in loads:
+                    tm = pts[(s, ld * cu)]
+                    c.points.append(ArcPoint(pair, ld, s, tm.delay, tm.slew,
+                                             None if dt is None else _on_grid(dt, s / tu, ld) * tu,
+                                             None if tt is None else _on_grid(tt, s / tu, ld) * tu, arc.pin_edge))
+            out.append(c)
     return out
 
 
@@ -252,15 +336,16 @@ class ShippedResult:
 
 
 def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None, bar: float = SHIPPED_BAR) -> ShippedResult:
-    """report_dcalc with `lib` and with the kit's shipped file of the corner over every arc
-    (cell, pin, output) of the cells (default: every CSM arc)."""
+    """report_dcalc with `lib` (its default groups: the shipped file has no conditional delay
+    groups) and with the kit's shipped file of the corner over every arc (cell, pin, output) of
+    the cells (default: every CSM arc)."""
     from .sta.compare import run_dcalc
     if arcs3 is None:
         from .csm.arcs import find_arcs
         from .worst import open_bench
         arcs3 = sorted({(c, a.pin, a.output) for c in cells for a in find_arcs(open_bench(kit, corner, c))})
     pins = cell_pins(kit, cells)
-    mine, w = run_dcalc(lib, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
+    mine, w = default_dcalc(lib, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
     ship, _ = run_dcalc(corner.liberty, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
     errs = {}
     for k, (d, s) in sorted(mine.items()):

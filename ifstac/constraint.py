@@ -401,9 +401,11 @@ def pick_point(idx: list[float]) -> float:
 
 def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
                  kinds: set | None = None) -> dict[str, list[CheckTable]]:
-    """Every check of every bench's cell (of `kinds`, default all): the worst state (largest
-    value at the index's second point) of each, then its table; all searches share the pool.
-    Every deck starts in its state by `.ic` from the state's snapshot (the walk into it, run once)."""
+    """Every check of every bench's cell (of `kinds`, default all), its table's every entry the
+    largest over the check's candidate states at that index point (the worst-state search at
+    each point: the worst state at one point need not be the worst at another); the table is
+    named by the worst state at the index's second point.  All searches share the pool.  Every
+    deck starts in its state by `.ic` from the state's snapshot (the walk into it, run once)."""
     cands_of, parents = [], []
     for b in benches:
         states, parent = b.explore()
@@ -414,40 +416,24 @@ def characterise(benches: list, runner, idx: list[float], idx_mpw: list[float],
     groups, meta = [], []
     for b, snap, cc, parent in zip(benches, snaps, cands_of, parents):
         for key, cands in cc.items():
-            s = pick_point(idx_mpw if key[0] == "mpw" else idx)
-            groups.append([start_search(CheckBench(b, c, s, s, parent, ic=snap[c.state]), fast=True)
-                           for c in cands])
-            meta.append((b, parent, key, cands, s, snap))
-    best: dict = {}
-    for (b, parent, key, cands, s, snap), (w, v) in zip(meta, run_worst_searches(groups, runner)):
-        best[(b.cell.name, key)] = (b, parent, v, table_check(cands[w], cands), s, snap)
-    work, where = [], []
-    known = {}
-    for (cell, key), (b, parent, v, c, s, snap) in best.items():
-        rows = idx_mpw if key[0] == "mpw" else idx
-        cols = [None] if key[0] == "mpw" else idx
-        for i, sp in enumerate(rows):
-            for j, sr in enumerate(cols):
-                if sp == s and (sr is None or sr == s):
-                    known[(cell, key, i, j)] = v          # the state search's own point: already found
-                    continue
-                work.append(start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent, ic=snap[c.state]),
-                                         fast=True))
-                where.append((cell, key, i, j))
-    vals = run_searches(work, runner, desc="constraint tables")
-    for k, v in known.items():
-        where.append(k)
-        vals.append(v)
-        work.append(None)
+            rows = idx_mpw if key[0] == "mpw" else idx
+            cols = [None] if key[0] == "mpw" else idx
+            for i, sp in enumerate(rows):
+                for j, sr in enumerate(cols):
+                    groups.append([start_search(CheckBench(b, c, sp, sp if sr is None else sr, parent,
+                                                           ic=snap[c.state]), fast=True) for c in cands])
+                    meta.append((b.cell.name, key, cands, rows, i, j))
     out: dict[str, list[CheckTable]] = {}
     tabs: dict = {}
-    for (cell, key, i, j), v, s in zip(where, vals, work):
+    for (cell, key, cands, rows, i, j), g, (w, v) in zip(meta, groups, run_worst_searches(groups, runner)):
         if (cell, key) not in tabs:
             n2 = 1 if key[0] == "mpw" else len(idx)
-            rows = idx_mpw if key[0] == "mpw" else idx
-            tabs[(cell, key)] = CheckTable(best[(cell, key)][3], list(rows), [] if key[0] == "mpw" else list(idx),
+            tabs[(cell, key)] = CheckTable(cands[0], list(rows), [] if key[0] == "mpw" else list(idx),
                                            np.zeros((len(rows), n2)), 0)
             out.setdefault(cell, []).append(tabs[(cell, key)])
-        tabs[(cell, key)].values[i, j] = v
-        tabs[(cell, key)].runs += s.runs if s is not None else 0
+        t = tabs[(cell, key)]
+        t.values[i, j] = v
+        t.runs += sum(s.runs for s in g)
+        if rows[i] == pick_point(rows) and (key[0] == "mpw" or idx[j] == pick_point(idx)):
+            t.check = table_check(cands[w], cands)
     return out

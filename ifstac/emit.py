@@ -27,8 +27,11 @@ from .cells import load_cell
 from .csm.arcs import logic_sense
 from .csm.direct import Load, ramp
 from .csm.model import CellModel
+from .csm.states import STATE_TOL, greatest
 from .errors import KitError
-from .liberty.reader import Group, _header_text, parse_liberty
+from .liberty.reader import Group
+from .liberty.templates import (CONSTRAINT_VARS, DELAY_TEMPLATE_VARS, MPW_VARS, POWER_VARS,  # noqa: F401
+                                 delay_template, find_template, kit_header, template_indices)
 from .liberty.writer import complex_, num, q, quoted, row, simple, write
 from .logic import liberty_expr, read_cell_logic, storage
 from .sim import cores
@@ -39,19 +42,6 @@ HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pul
                 "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
                 "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "nom_process",
                 "nom_temperature", "nom_voltage")
-DELAY_TEMPLATE_VARS = ("input_net_transition", "total_output_net_capacitance")
-
-
-def kit_header(corner) -> Group:
-    return parse_liberty(_header_text(Path(corner.liberty)), str(corner.liberty))
-
-
-def delay_template(hdr: Group) -> Group:
-    """The kit's delay template (input transition x output load), by its variables."""
-    for g in hdr.find_groups("lu_table_template"):
-        if (g.get("variable_1"), g.get("variable_2")) == DELAY_TEMPLATE_VARS:
-            return g
-    raise KitError(f"{hdr.filename}: no lu_table_template over {DELAY_TEMPLATE_VARS}")
 
 
 def lef_area(kit, cell: str) -> float:
@@ -86,28 +76,6 @@ def _sense(arcs) -> str:
     return "non_unate"
 
 
-def find_template(hdr: Group, variables: tuple[str, ...]) -> Group:
-    for g in hdr.find_groups("lu_table_template"):
-        got = tuple(g.get(f"variable_{i}") for i in range(1, 4) if g.get(f"variable_{i}"))
-        if got == variables:
-            return g
-    raise KitError(f"{hdr.filename}: no lu_table_template over {variables}")
-
-
-CONSTRAINT_VARS = ("constrained_pin_transition", "related_pin_transition")
-MPW_VARS = ("constrained_pin_transition",)
-POWER_VARS = ("input_transition_time", "total_output_net_capacitance")
-
-
-def template_indices(corner) -> dict:
-    """The kit's template indices (Liberty units) for delay, constraint and pulse-width tables."""
-    hdr = kit_header(corner)
-    d, c, m = delay_template(hdr), find_template(hdr, CONSTRAINT_VARS), find_template(hdr, MPW_VARS)
-    return {"delay": (d.get_attr("index_1").floats(), d.get_attr("index_2").floats()),
-            "constraint": (c.get_attr("index_1").floats(), c.get_attr("index_2").floats()),
-            "mpw": (m.get_attr("index_1").floats(),)}
-
-
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
             checks: dict | None = None, power: dict | None = None, view=None, checks_method: str = "spice") -> str:
     from .constraint import GLITCH, PUSHOUT, TOL
@@ -137,7 +105,12 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                       f"delay over edges far apart; removal and a latch's hold, where the wanted "
                                       f"output holds, allow a {GLITCH:.0%} VDD glitch; min_pulse_width is the "
                                       f"narrowest pulse meeting the same pushout. internal_power = supply energy "
-                                      f"- C*VDD^2 on a rising output (none on a falling one), less leakage."
+                                      f"- C*VDD^2 on a rising output (none on a falling one), less leakage, over a "
+                                      f"window that ends when the output is within 1% of its rail and the supply "
+                                      f"current back within 50% of the leakage current. Every arc and power table is "
+                                      f"measured in every state it exists in: a group without `when` holds the "
+                                      f"greatest over them at each index point; states differing by more than "
+                                      f"{STATE_TOL:.0%} also get a `when` group each."
                                       + (" Cell netlists: Magic's extraction of the kit's GDS (devices and "
                                          "coupling capacitors, no resistance), LVS-clean against the schematic "
                                          "(netgen)." if view and view.extracted else "")))
@@ -184,23 +157,17 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                 [simple("variable_1", POWER_VARS[0]), simple("variable_2", POWER_VARS[1]),
                                  complex_("index_1", row([x / tu for x in pw.slews])),
                                  complex_("index_2", row([x / cu for x in pw.loads]))]))
-    # delay and transition tables of every arc, in one pool
-    work = []
-    for m in models:
-        for a in m.arcs:
-            for s in idx1:
-                for c in idx2:
-                    work.append((a, m.thresholds, s * tu, c * cu))
+    # delay and transition tables of every arc in every state group, in one pool
+    arcs = [a for m in models for a in m.arcs + m.state_arcs]
+    work = [(a, m.thresholds, s * tu, c * cu) for m in models for a in m.arcs + m.state_arcs
+            for s in idx1 for c in idx2]
     pts = table_points(work, jobs or cores())
-    k = 0
+    n = len(idx1) * len(idx2)
     tables = {}
-    for m in models:
-        for a in m.arcs:
-            n = len(idx1) * len(idx2)
-            d = np.array([p[0] for p in pts[k:k + n]]).reshape(len(idx1), len(idx2)) / tu
-            s = np.array([p[1] for p in pts[k:k + n]]).reshape(len(idx1), len(idx2)) / tu
-            tables[(m.cell, a.pin, a.output, a.edge)] = (d, s)
-            k += n
+    for k, a in enumerate(arcs):
+        p = pts[k * n:(k + 1) * n]
+        tables[id(a)] = (np.array([x[0] for x in p]).reshape(len(idx1), len(idx2)) / tu,
+                         np.array([x[1] for x in p]).reshape(len(idx1), len(idx2)) / tu)
     for m in models:
         lib.groups.append(cell_group(kit, corner, m, leakage.get(m.cell), tables, idx1, idx2, cu, pu,
                                      checks.get(m.cell, []), power.get(m.cell, []), tu))
@@ -249,13 +216,19 @@ def check_groups(pin: str, tabs, tu: float) -> list[Group]:
 
 
 def power_groups(output: str, tabs, eu: float) -> list[Group]:
+    """The internal_power groups of an output: per related pin, the default group (each entry the
+    greatest over every state of the arc, ifstac.power) and one group per `when` of an edge whose
+    states differ."""
     out = []
-    for pin in sorted({t.pin for t in tabs if t.output == output}):
-        g = Group("internal_power", [], [quoted("related_pin", pin)])
-        for t in sorted([t for t in tabs if t.output == output and t.pin == pin], key=lambda t: t.edge != "rise"):
-            g.groups.append(Group("rise_power" if t.edge == "rise" else "fall_power", ["ifstac_power"],
-                                  [complex_("values", *[row(r) for r in t.values / eu])]))
-        out.append(g)
+    mine = [t for t in tabs if t.output == output]
+    for pin in sorted({t.pin for t in mine}):
+        conds = sorted({t.when for t in mine if t.pin == pin})
+        for when in conds:
+            g = Group("internal_power", [], [quoted("related_pin", pin)] + ([quoted("when", when)] if when else []))
+            for t in sorted([t for t in mine if t.pin == pin and t.when == when], key=lambda t: t.edge != "rise"):
+                g.groups.append(Group("rise_power" if t.edge == "rise" else "fall_power", ["ifstac_power"],
+                                      [complex_("values", *[row(r) for r in t.values / eu])]))
+            out.append(g)
     return out
 
 
@@ -350,16 +323,34 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
                 # arc (mux2 S -> X) then times all four edge pairs in STA, each output edge from
                 # its table (built in the quietest state that makes that edge)
                 sense = logic_sense(logic, key[0], o) or sense
-            tg = Group("timing", [], [quoted("related_pin", key[0]), simple("timing_sense", sense),
-                                      simple("timing_type", key[1])])
-            for a in sorted(grp, key=lambda a: a.edge != "rise"):
-                d, s = tables[(m.cell, a.pin, a.output, a.edge)]
-                tg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
-                tg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
-            og.groups.append(tg)
+            og.groups += timing_groups(m, grp, key, sense, tables, idx1, idx2)
         og.groups += power_groups(o, power, cu * corner.header.voltage_unit ** 2)   # Liberty energy: C x V^2 units
         g.groups.append(og)
     return g
+
+
+def timing_groups(m: CellModel, arcs, key, sense: str, tables, idx1, idx2) -> list[Group]:
+    """The timing groups of one (related pin, timing_type) of an output: the default group, whose
+    every entry is the greatest over the arc's state groups (ifstac.csm.states) at that index
+    point, then, for an output edge whose state groups differ and carry conditions, one group per
+    state group with its `when` and `sdf_cond` and that edge's tables."""
+    head = [quoted("related_pin", key[0]), simple("timing_sense", sense), simple("timing_type", key[1])]
+    tg = Group("timing", [], list(head))
+    conds = []
+    for a in sorted(arcs, key=lambda a: a.edge != "rise"):
+        groups = m.groups(a.pin, a.output, a.edge)
+        d = greatest([tables[id(g)][0] for g in groups])
+        s = greatest([tables[id(g)][1] for g in groups])
+        tg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
+        tg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
+        if len(groups) > 1 and all(g.when for g in groups):
+            for g in groups:
+                cg = Group("timing", [], head + [quoted("when", g.when), quoted("sdf_cond", g.sdf_cond)])
+                d, s = tables[id(g)]
+                cg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
+                cg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
+                conds.append(cg)
+    return [tg] + conds
 
 
 def test_cell(logic, cell, ff: Group, scan: dict) -> Group:

@@ -152,7 +152,7 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     from .sta.compare import read_warnings
     warns = read_warnings(out)
     print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
-    results = compare_spice(kit, corner, out, cells, runner, view)
+    results = compare_spice(kit, corner, out, cells, runner, view, models={m.cell: m for m in models})
     print(spice_summary(results))
     for r in results:
         print(r.line())

@@ -65,7 +65,7 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
             if not seq and any(n not in slew for n in need):
                 continue
             m = models[inst.cell]
-            cases = []
+            cases, of = [], []
             for a in m.arcs:
                 net_in = nl.resolve(inst.conns.get(a.pin, ""))
                 net_out = nl.resolve(inst.conns[a.output]) if a.output in inst.conns else None
@@ -73,9 +73,13 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
                 recv = [models[i.cell].receiver(p, a.edge) for i, p in nl.loads(net_out)] if net_out else []
                 t, v = ramp(a.vdd, s_in, a.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
                             thr["slew_derate"])
-                cases.append(Case(a, t, v, wire or Load(0.0), receivers=tuple(recv)))
-            for a, (tm, _) in zip(m.arcs, calc_many(cases, thr)):
-                arcs[(inst.name, a.pin, a.output, a.edge)] = (tm.delay, tm.slew)
+                for g in m.groups(a.pin, a.output, a.edge):       # every state group of the arc
+                    cases.append(Case(g, t, v, wire or Load(0.0), receivers=tuple(recv)))
+                    of.append((inst.name, a.pin, a.output, a.edge))
+            for k, (tm, _) in zip(of, calc_many(cases, thr)):
+                # the greatest delay and slew over the arc's state groups (the Liberty's default group)
+                old = arcs.get(k, (-np.inf, -np.inf))
+                arcs[k] = (max(old[0], tm.delay), max(old[1], tm.slew))
             for o in outs:
                 if o not in inst.conns:
                     continue

@@ -17,12 +17,12 @@ import numpy as np
 from ..errors import MeasureError
 from ..sim import Runner, read_wrdata
 from ..worst import Bench, open_bench
-from . import extract
+from . import extract, states as arc_st
 from .arcs import find_arcs
 from .direct import direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
-BUILD_VERSION = 10         # bump when the build's method changes: models are rebuilt
+BUILD_VERSION = 11         # bump when the build's method changes: models are rebuilt
 RECEIVER_SLEW = 100e-12
 RECEIVER_BINS = 24
 
@@ -41,7 +41,8 @@ def model_key(bench: Bench, cell_text: str) -> str:
            "thr": h.thresholds(),
            "version": [FORMAT_VERSION, BUILD_VERSION],
            "grid": [extract.N2, extract.N3, extract.MARGIN, extract.CAP_KNOTS, list(extract.TRAIN_SLEWS),
-                    list(extract.TRAIN_LOADS)]}
+                    list(extract.TRAIN_LOADS)],
+           "states": [arc_st.STATE_TOL, arc_st.STATE_FLOOR, arc_st.screen_points(bench.corner)]}
     return hashlib.sha256(json.dumps(src, sort_keys=True).encode()).hexdigest()[:16]
 
 
@@ -117,15 +118,19 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
         if arcs is None:
             states, parent = bench.explore()
             arcs = find_arcs(bench, states)
-        builders = [extract.ArcBuilder(bench, parent, runner, a, netlist_cell=src) for a in arcs]
-        jobs.append((name, bench, states, parent, src, key, path, builders))
+        cands = [[extract.ArcBuilder(bench, parent, runner, arc_st.in_state(a, st), netlist_cell=src)
+                  for st in arc_st.arc_states(bench, a, states)] for a in arcs]
+        jobs.append((name, bench, states, parent, src, key, path, cands))
     if not jobs:
         return paths
-    # phase 1: state runs of every arc
-    b_all = [b for j in jobs for b in j[7]]
-    st = runner.run_all([b.state_deck() for b in b_all], desc="state runs")
-    # phase 2: tables and training runs
-    lists = [b.phase2(r) for b, r in zip(b_all, st)]
+    # phase 1: the state run of every arc in every state it exists in (arcs of one event share it)
+    b_all = [b for j in jobs for cs in j[7] for b in cs]
+    st_res = dict(zip(map(id, b_all), runner.run_all([b.state_deck() for b in b_all], desc="state runs")))
+    # phase 1b: the screen of every arc with more than one state; its groups' representatives
+    reps = _screen(jobs, st_res, runner, corner)
+    # phase 2: tables and training runs of every representative
+    r_all = [b for rs in reps for b, _ in rs]
+    lists = [b.phase2(st_res[id(b)]) for b in r_all]
     flat = runner.run_all([d for l in lists for d in l], desc="tables and training")
     # receivers
     rec_jobs = []
@@ -140,12 +145,16 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
             rec_jobs.append((name, bench, pin, edge, state, deck, t_edge))
     rec_res = runner.run_all([j[5] for j in rec_jobs], desc="receivers")
     k = 0
-    for name, bench, states, parent, src, key, path, builders in jobs:
-        models = []
-        for b in builders:
-            n = len(b.tables) + len(b.train)
-            models.append(b.finish(flat[k:k + n]))
-            k += n
+    arc_reps = iter(reps)
+    for name, bench, states, parent, src, key, path, cands in jobs:
+        models, others = [], []
+        for _ in cands:
+            for g, (b, cond) in enumerate(next(arc_reps)):
+                n = len(b.tables) + len(b.train)
+                m = b.finish(flat[k:k + n])
+                k += n
+                m.when, m.sdf_cond, m.states = cond
+                (models if g == 0 else others).append(m)
         recs = [receiver_from(bench, pin, edge, state, r, t_edge)
                 for (nm, _, pin, edge, state, _, t_edge), r in zip(rec_jobs, rec_res) if nm == name]
         h = corner.header
@@ -153,6 +162,48 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
                               "temperature": corner.temperature, "liberty": str(corner.liberty),
                               "tscale": corner.tscale},
                        h.thresholds(),
-                       hashlib.sha256(src.text.encode()).hexdigest(), key, recs, models)
+                       hashlib.sha256(src.text.encode()).hexdigest(), key, recs, models, others)
         save(cm, path)
     return paths
+
+
+def _screen(jobs, st_res, runner, corner) -> list[list[tuple]]:
+    """Per arc (in job order), its groups' representatives: [(ArcBuilder, (when, sdf_cond, state
+    labels))], its own state's group first.  An arc in one state has one group, unscreened; with
+    several groups whose states no condition tells apart, the groups stay (the default group is
+    their greatest) but none carries a `when`."""
+    points = arc_st.screen_points(corner)
+    decks, where = [], []
+    for j, (name, bench, states, parent, src, key, path, cands) in enumerate(jobs):
+        for i, cs in enumerate(cands):
+            if len(cs) < 2:
+                continue
+            for k, b in enumerate(cs):
+                v0 = b.read_state(st_res[id(b)])[0]
+                for d, t_edge in arc_st.screen_decks(bench, parent, b.arc, v0, points,
+                                                     netlist=None if src is bench.cell else src):
+                    decks.append(d)
+                    where.append((j, i, k, t_edge))
+    res = runner.run_all(decks, desc="state screen")
+    runs: dict = {}
+    for (j, i, k, t_edge), r in zip(where, res):
+        runs.setdefault((j, i, k), []).append((r, t_edge))
+    out = []
+    for j, (name, bench, states, parent, src, key, path, cands) in enumerate(jobs):
+        for i, cs in enumerate(cands):
+            label = lambda b: bench.state_label(b.arc.state)
+            if len(cs) < 2:
+                out.append([(cs[0], ("", "", [label(cs[0])]))])
+                continue
+            vals = [arc_st.screen_values(bench, b.arc, [r for r, _ in runs[(j, i, k)]],
+                                         [t for _, t in runs[(j, i, k)]]) for k, b in enumerate(cs)]
+            groups = arc_st.group_states(vals)
+            conds = []
+            for g in groups:
+                others = [cs[k].arc.state for h in groups if h is not g for k in h]
+                conds.append(arc_st.condition(bench, cs[0].arc.pin, [cs[k].arc.state for k in g], others)
+                             if len(groups) > 1 else ("", ""))
+            if any(c is None for c in conds):
+                conds = [("", "")] * len(groups)
+            out.append([(cs[g[0]], (*c, [label(cs[k]) for k in g])) for g, c in zip(groups, conds)])
+    return out

@@ -97,13 +97,13 @@ def arc_events(bench, parent, arc):
 
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
-                netlist=None, drive_r: float | None = None, ic: dict | None = None):
+                netlist=None, drive_r: float | None = None, ic: dict | None = None, ic_lead: float = IC_LEAD):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
     ic: the settled node voltages of the arc's previous state ({internal net or output: V},
     measured in a deck that walked there): the pins start at the state's levels and `.ic`
     sets every node, in place of the steps (the operating point is solved with the nodes held
-    there, then released), and the edge comes IC_LEAD after t = 0.
+    there, then released), and the edge comes `ic_lead` after t = 0.
     `step` and `tail` are times at a shipped corner: both are scaled by the corner's tscale.
     Returns (Deck, t_edge)."""
     from ..decks import render
@@ -113,7 +113,7 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
     if ic is None:
         start, events, t_edge = arc_events(bench, parent, arc)
     else:
-        start, events, t_edge = arc.state, [], IC_LEAD * bench.ts
+        start, events, t_edge = arc.state, [], ic_lead * bench.ts
     wave_t = np.asarray(wave_t, float) - float(wave_t[0]) + t_edge
     lines = []
     init = bench.vec(start)

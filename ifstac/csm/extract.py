@@ -76,6 +76,9 @@ class ArcModel:
     fit_rms: dict = field(default_factory=dict)
     out_miller_v: list = field(default_factory=list)   # Cm vint -> output at the knots of V(output) (F)
     tscale: float = 1.0               # the corner's time scale: integration steps and horizons follow it
+    when: str = ""                    # Liberty condition of the states this model stands for ("": all of them)
+    sdf_cond: str = ""                # the same condition in SDF
+    states: list = field(default_factory=list)   # state labels (ifstac.worst.Bench.state_label) it stands for
 
     def knots(self) -> np.ndarray:
         return np.linspace(0, self.vdd, CAP_KNOTS)
@@ -101,7 +104,8 @@ class ArcBuilder:
         self.cell = netlist_cell or bench.cell      # the netlist the tables come from
         self.vdd = bench.vdd
         self.decks: list[str] = []
-        self.tag = f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}"
+        self.tag = (f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.output}-{arc.edge}_"
+                    f"{bench.state_label(arc.state)}")
         # the input edge in its state: arcs of one event (CLK->Q rise and CLK->Q_N fall) share
         # its state run and the tables of their common chain nodes (the same decks, run once)
         self.event = f"{bench.cell.deck_name}_{bench.corner.name}_{arc.pin}-{arc.pin_edge}_{bench.state_label(arc.state)}"
@@ -123,7 +127,8 @@ class ArcBuilder:
 
     def read_state(self, res):
         """Node voltages before (20 ps ahead of the edge) and after (end of run); switching nodes."""
-        self.decks.append(str(res.deck))
+        if str(res.deck) not in self.decks:
+            self.decks.append(str(res.deck))
         w = read_wrdata(res.wave)
         tt = w["time"]
         nodes = self.cell.internal_nets + self.b.logic.outputs

@@ -9,7 +9,9 @@ Layout (all SI: V, A, F, s):
   receivers     pin -> [{edge, state, v: [...], c: [...], cap: F}]   receiver C(V)
   arcs          [{pin, output, edge, timing_type, state, vint,
                   stages: [{node, inputs, table: {names, axes, values}, cap, miller}],
-                  output_stage: {table, cap, miller, miller_v}, v0, v1, decks, fit_rms}]
+                  output_stage: {table, cap, miller, miller_v}, v0, v1, decks, fit_rms,
+                  when, sdf_cond, states}]   one per arc, in its own state
+  state_arcs    the same, one per other state group of an arc (ifstac.csm.states)
 Each table's axes are node voltages; values are the current the cell pushes
 into the table's last-named node.  `cap` is C(V) at CAP_KNOTS evenly spaced
 knots from 0 to VDD (piecewise linear); `miller` maps a neighbour to its
@@ -53,7 +55,12 @@ class CellModel:
     netlist_sha: str
     key: str
     receivers: list[Receiver] = field(default_factory=list)
-    arcs: list[ArcModel] = field(default_factory=list)
+    arcs: list[ArcModel] = field(default_factory=list)            # one per arc, in its own (quietest) state
+    state_arcs: list[ArcModel] = field(default_factory=list)      # the arc's other state groups (ifstac.csm.states)
+
+    def groups(self, pin: str, output: str, edge: str) -> list[ArcModel]:
+        """The arc's models, one per state group: its own state's first."""
+        return [a for a in self.arcs + self.state_arcs if (a.pin, a.output, a.edge) == (pin, output, edge)]
 
     def arc(self, pin: str, output: str, edge: str) -> ArcModel:
         for a in self.arcs:
@@ -90,6 +97,7 @@ def _arc_json(a: ArcModel) -> dict:
         "output_stage": {"table": a.out_table.to_json(), "cap": a.out_cap, "miller": a.out_miller,
                          "miller_v": a.out_miller_v},
         "v0": a.v0, "v1": a.v1, "decks": a.decks, "fit_rms": a.fit_rms, "tscale": a.tscale,
+        "when": a.when, "sdf_cond": a.sdf_cond, "states": a.states,
     }
 
 
@@ -99,7 +107,8 @@ def _arc_from(cell: str, corner: str, d: dict) -> ArcModel:
     o = d["output_stage"]
     return ArcModel(cell, corner, d["pin"], d["output"], d["edge"], d["pin_edge"], d["timing_type"], d["vdd"],
                     d["state"], d["vint"], stages, Table.from_json(o["table"]), o["cap"], o["miller"],
-                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}), o["miller_v"], d.get("tscale", 1.0))
+                    d["v0"], d["v1"], d["decks"], d.get("fit_rms", {}), o["miller_v"], d.get("tscale", 1.0),
+                    d.get("when", ""), d.get("sdf_cond", ""), d.get("states", []))
 
 
 def save(model: CellModel, path: Path) -> None:
@@ -107,7 +116,8 @@ def save(model: CellModel, path: Path) -> None:
            "thresholds": model.thresholds, "netlist_sha": model.netlist_sha, "key": model.key,
            "units": {"voltage": "V", "current": "A", "capacitance": "F", "time": "s"},
            "receivers": [r.__dict__ for r in model.receivers],
-           "arcs": [_arc_json(a) for a in model.arcs]}
+           "arcs": [_arc_json(a) for a in model.arcs],
+           "state_arcs": [_arc_json(a) for a in model.state_arcs]}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
@@ -135,7 +145,8 @@ def load(path: Path) -> CellModel:
     _check_format(path, d)
     corner = d["corner"]["name"]
     return CellModel(d["cell"], d["corner"], d["thresholds"], d["netlist_sha"], d["key"],
-                     [Receiver(**r) for r in d["receivers"]], [_arc_from(d["cell"], corner, a) for a in d["arcs"]])
+                     [Receiver(**r) for r in d["receivers"]], [_arc_from(d["cell"], corner, a) for a in d["arcs"]],
+                     [_arc_from(d["cell"], corner, a) for a in d.get("state_arcs", [])])
 
 
 def _check_format(path: Path, d: dict) -> None:
@@ -151,7 +162,7 @@ def binary_path(path: Path) -> Path:
 
 def _tables(d: dict):
     """Every table dict of a model document, in a fixed order."""
-    for a in d.get("arcs", []):
+    for a in d.get("arcs", []) + d.get("state_arcs", []):
         for s in a["stages"]:
             yield s["table"]
         yield a["output_stage"]["table"]

@@ -598,9 +598,10 @@ def run_points(points: list[Point], rtol=RTOL, atol=ATOL) -> list[float]:
 def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
     """Setup, hold, recovery and removal tables of every bench's cell through the CSM, the
     counterpart of ifstac.constraint.characterise for those kinds (pulse widths stay there):
-    a check model per family of candidate checks (ifstac.csm.checkmodel.build_family), the
-    candidate state with the largest CSM value at the index's second point, then its table
-    over idx x idx.  Returns {cell: [constraint.CheckTable]}."""
+    a check model per family of candidate checks (ifstac.csm.checkmodel.build_family); every
+    candidate state is searched at every point of idx x idx and each entry is the largest of them
+    (the worst state at one point need not be the worst at another), the table named by the
+    worst state at the index's second point.  Returns {cell: [constraint.CheckTable]}."""
     from ..constraint import CheckTable, candidate_checks, pick_point, table_check
     from ..csm.checkmodel import build_family, family_key
     s = pick_point(idx)
@@ -617,16 +618,18 @@ def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
             P = Packed(build_family(b, parent, checks, runner, build))
             for c in checks:
                 packed[c] = P
-        pick = {k: [start_point(packed[c], b, c, s, s, parent) for c in v] for k, v in cands.items()}
-        run_points([p for v in pick.values() for p in v])
+        # every candidate state at every index point (a CSM bisection is cheap): each entry the
+        # largest over the states there, the table named by the worst at the second point
+        pts = {k: [[start_point(packed[c], b, c, sp, sr, parent) for c in v] for sp in idx for sr in idx]
+               for k, v in cands.items()}
+        run_points([p for v in pts.values() for at in v for p in at])
         tables = []
-        for k, v in pick.items():
-            w = max(range(len(v)), key=lambda i: v[i].search.value)
-            c = cands[k][w]
-            pts = [start_point(packed[c], b, c, sp, sr, parent) for sp in idx for sr in idx]
-            vals = run_points(pts)
-            tables.append(CheckTable(table_check(c, cands[k]), list(idx), list(idx),
+        for k, v in pts.items():
+            vals = [max(p.search.value for p in at) for at in v]
+            at = v[idx.index(s) * len(idx) + idx.index(s)]
+            w = max(range(len(at)), key=lambda i: at[i].search.value)
+            tables.append(CheckTable(table_check(cands[k][w], cands[k]), list(idx), list(idx),
                                      np.array(vals).reshape(len(idx), len(idx)),
-                                     sum(p.search.runs for p in pts) + sum(p.search.runs for p in v)))
+                                     sum(p.search.runs for at in v for p in at)))
         out[b.cell.name] = tables
     return out

@@ -34,7 +34,8 @@ def netlist(cells: dict[str, tuple[list[str], list[str]]]) -> str:
 
 
 def run_dcalc(lib: Path, cells: dict, arcs: list[tuple[str, str, str]], slews, loads):
-    """({(cell, from, from_edge, to, to_edge, slew, load): (delay, slew)}, warning lines) from OpenSTA.
+    """({(cell, from, from_edge, to, to_edge, slew, load): (delay, slew)}, warning lines) from OpenSTA;
+    an edge that several arcs time (conditional groups) keeps the greatest delay and slew.
     A slew given as (rise, fall) sets the two input transitions apart; its key is that tuple."""
     slews = [f"{s[0]}/{s[1]}" if isinstance(s, tuple) else s for s in slews]
     inst = {c: f"u{i}" for i, c in enumerate(cells)}
@@ -67,7 +68,11 @@ def run_dcalc(lib: Path, cells: dict, arcs: list[tuple[str, str, str]], slews, l
         if m and edge and key:
             vals[m.group(1)] = float(m.group(2))
             if len(vals) == 2:
-                out[(key[0],) + edge + key[1:]] = (vals["Delay"], vals["Slew"])
+                # an edge timed by several arcs (conditional groups): the worst of them, as a path
+                # search that ignores `when` takes it
+                k = (key[0],) + edge + key[1:]
+                old = out.get(k, (-float("inf"), -float("inf")))
+                out[k] = (max(old[0], vals["Delay"]), max(old[1], vals["Slew"]))
     return out, warn
 
 
