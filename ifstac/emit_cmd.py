@@ -132,7 +132,8 @@ def cmd_emit(args) -> int:
         text, planted = plant(args.fault, text, cells, sorted({x for p in pairs for x in p}), loads)
     out = Path(args.out) / (f"ifstac_{corner.name}{view.lib_suffix}" + (f"_fault-{args.fault}" if args.fault else "") + ".lib")
     write_library(out, text)
-    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs, "
+    print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs and "
+          f"{sum(len(m.state_arcs) for m in models)} more state groups of them, "
           f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
     if planted:
         print(f"planted fault {planted.fault}: {planted.what}")

@@ -69,6 +69,7 @@ class Window:
     energy: float        # J
     t_end: float         # the window's end after the edge (s)
     doubled: float       # the energy over twice the window (J)
+    deck: str = ""       # the run's deck
 
 
 def power_points(idx: list[float]) -> list[float]:
@@ -120,9 +121,11 @@ def energy(res, bench, arc, c, t_edge, ramp_len) -> Window | None:
     ts = bench.ts
     win = measure_window(w["time"], w["i(vdut)"], w[f"v({arc.output.lower()})"], bench.vdd, arc.edge == "rise",
                          t_edge, ramp_len, PRE * ts)
-    if win is not None and arc.edge == "rise":
-        win.energy -= c * bench.vdd ** 2
-        win.doubled -= c * bench.vdd ** 2
+    if win is not None:
+        win.deck = str(res.deck)
+        if arc.edge == "rise":
+            win.energy -= c * bench.vdd ** 2
+            win.doubled -= c * bench.vdd ** 2
     return win
 
 

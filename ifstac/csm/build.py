@@ -175,19 +175,23 @@ def _screen(jobs, st_res, runner, corner) -> list[list[tuple]]:
     points = arc_st.screen_points(corner)
     decks, where = [], []
     for j, (name, bench, states, parent, src, key, path, cands) in enumerate(jobs):
+        events: dict = {}                 # (pin, pin edge, state) -> [(arc index, state index, builder)]
         for i, cs in enumerate(cands):
-            if len(cs) < 2:
-                continue
-            for k, b in enumerate(cs):
-                v0 = b.read_state(st_res[id(b)])[0]
-                for d, t_edge in arc_st.screen_decks(bench, parent, b.arc, v0, points,
-                                                     netlist=None if src is bench.cell else src):
-                    decks.append(d)
-                    where.append((j, i, k, t_edge))
+            if len(cs) > 1:
+                for k, b in enumerate(cs):
+                    events.setdefault((b.arc.pin, b.arc.pin_edge, b.arc.state), []).append((i, k, b))
+        for ev in events.values():
+            b0 = ev[0][2]
+            v0 = b0.read_state(st_res[id(b0)])[0]
+            for d, t_edge in arc_st.screen_decks(bench, parent, [b.arc for _, _, b in ev], v0, points,
+                                                 netlist=None if src is bench.cell else src):
+                decks.append(d)
+                where.append(([(j, i, k) for i, k, _ in ev], t_edge))
     res = runner.run_all(decks, desc="state screen")
     runs: dict = {}
-    for (j, i, k, t_edge), r in zip(where, res):
-        runs.setdefault((j, i, k), []).append((r, t_edge))
+    for (keys, t_edge), r in zip(where, res):
+        for jik in keys:
+            runs.setdefault(jik, []).append((r, t_edge))
     out = []
     for j, (name, bench, states, parent, src, key, path, cands) in enumerate(jobs):
         for i, cs in enumerate(cands):

@@ -3,14 +3,16 @@
 An arc (related pin edge -> output edge) exists in every stable state from which
 that pin's change switches the output that way.  Its timing can depend on the side
 inputs: sg13g2_dfrbp_1's RESET_B->Q fall is 22% slower with CLK high than low at the
-delay template's largest input transition and smallest load, and with CLK and D high
-28% faster at its largest load.  A table built in one state is optimistic in another.
+delay template's largest input transition and smallest load, and 1% faster at its
+smallest transition and largest load.  A table built in one state is optimistic in another.
 
 Screen.  Each state of an arc that has more than one is run directly (the kit netlist,
 started in the state by `.ic` from the arc's own state run there, as the training runs
-are) at the four corners of the delay template: a linear ramp at the pin, a capacitor
-on the output; its delay and output slew at each corner, SCREEN_VALUES numbers a state.
-A run whose output does not switch is an error naming its deck.
+are) at two opposite corners of the delay template (screen_points): a linear ramp at the
+pin, a capacitor on the output; its delay and output slew at each, four numbers a state.
+The arcs of one input event in one state (RESET_B falling makes Q fall and Q_N rise) share
+the runs, every output they switch loaded alike.  A run whose output does not switch is
+an error naming its deck.
 
 Groups.  A state belongs to a group when each of its screened values is within
 STATE_TOL (or STATE_FLOOR, whichever is larger) of the group's representative.  The
@@ -60,28 +62,33 @@ def in_state(arc, st):
 
 
 def screen_points(corner) -> list[tuple[float, float]]:
-    """(input transition s, load F) at the four corners of the kit's delay template."""
+    """(input transition s, load F) at two opposite corners of the kit's delay template: its
+    largest transition into its smallest load (where the input's own edge decides) and its
+    smallest transition into its largest load (where the output's drive does)."""
     from ..liberty.templates import template_indices
     i1, i2 = template_indices(corner)["delay"]
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
-    return [(s * tu, c * cu) for s in (i1[0], i1[-1]) for c in (i2[0], i2[-1])]
+    return [(i1[-1] * tu, i2[0] * cu), (i1[0] * tu, i2[-1] * cu)]
 
 
-def screen_decks(bench, parent, arc, v0: dict, points, netlist=None) -> list[tuple]:
-    """(Deck, t_edge) of `arc` (in its state) at each (slew, load) point, started by `.ic` at v0."""
+def screen_decks(bench, parent, arcs, v0: dict, points, netlist=None) -> list[tuple]:
+    """(Deck, t_edge) of one input event in its state (`arcs`: the arcs of that pin edge from that
+    state, every output they switch loaded alike) at each (slew, load) point, started by `.ic`
+    at v0."""
     from ..kit import reference_step
     from ..units import spice
     from .direct import Load, direct_deck, ramp
     h = bench.corner.header
     step = reference_step(bench.kit, bench.corner, 5e-12)
+    a0 = arcs[0]
     out = []
     for s, c in points:
-        t, v = ramp(bench.vdd, s * bench.ts, arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
+        t, v = ramp(bench.vdd, s * bench.ts, a0.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise,
                     h.slew_derate)
-        tag = (f"{bench.cell.deck_name}_{bench.corner.name}_screen_{arc.pin}-{arc.output}-{arc.edge}_"
-               f"{bench.state_label(arc.state)}_s{spice(s)}_c{spice(c)}")
+        tag = (f"{bench.cell.deck_name}_{bench.corner.name}_screen_{a0.pin}-{a0.pin_edge}_"
+               f"{bench.state_label(a0.state)}_s{spice(s)}_c{spice(c)}")
         # the tail covers the output's swing into the largest load (10 kohm x C past 2.5 ns)
-        out.append(direct_deck(bench, parent, arc, t, v, {arc.output: Load(c)}, tag, [], step=step,
+        out.append(direct_deck(bench, parent, a0, t, v, {a.output: Load(c) for a in arcs}, tag, [], step=step,
                                tail=2.5e-9 + 1e4 * c, ic=v0, netlist=netlist))
     return out
 

@@ -383,6 +383,30 @@ over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
 A one-cell sample is `samples/ifstac_typ_sg13g2_dfrbp_1.lib`.
 
+**Every state** (`ifstac/csm/states.py`). An arc exists in every stable state from which its
+pin's change switches the output its way, and its timing can depend on the side inputs:
+sg13g2_dfrbp_1's RESET_B->Q fall takes 742 ps with CLK high and 606 ps with CLK low (+22%)
+at the template's largest transition (2.5074 ns) and smallest load (1 fF), direct ngspice.
+So `build` runs each arc's state run in every state it exists in, then a *screen*: each
+state run directly (from `.ic` of its own state run) at two opposite corners of the delay
+template, the largest transition into the smallest load and the smallest transition into
+the largest load, the arcs of one input event sharing the runs. States whose four numbers
+(delay and slew at both corners) are all within 2% (or 0.5 ps) of a group's representative
+join it; the arc's own (quietest) state leads the first group, the others are taken slowest
+first. One CSM is built per group, in its representative's state (`state_arcs` in the model
+file). The library's default timing group (no `when`) holds, at every index point, the
+greatest delay and the greatest transition over the groups; where there are several groups,
+each is also written as a group of its own with `when` and `sdf_cond`, a condition over the
+side inputs (the outputs added where the inputs alone cannot tell the groups apart; a
+minimal sum of products with the states where the arc does not exist as don't-cares). On
+dfrbp_1 the reset arcs split into `CLK` and `!CLK`; on sg13g2_sdfbbp_1 the SET_B arcs into
+four (CLK and RESET_B) and its RESET_B arcs into two (whether the master latch holds a 0).
+OpenSTA reads the result with no warning; without case analysis it times an arc by the
+worst of its groups, which the default equals, and with `set_case_analysis` on CLK by the
+matching group. The SDF's `IOPATH` takes the greatest over the groups too. Internal power
+is measured in every state (below), and each timing check's table entry is the largest over
+the check's states at that index point (the worst-state search runs at every point).
+
 `--compare` (`ifstac/compare.py`) has OpenSTA read it (`ifstac/sta/read_lib.tcl`:
 no warning), then checks it by value in two ways, and exits 1 if either fails:
 
@@ -448,10 +472,13 @@ The value is the smallest passing `x`, by **bisection** between a passing and
 a failing `x` (both run, never assumed) to 1 ps. `min_pulse_width` is the same
 search on a pulse's width (a pulse narrower than its ramps is cut to a
 triangle), judged by the same pushout. Of the stable states in which a check
-exists (e.g. D rising into a flop whose Q is 0), the one with the largest value
-at the index's second point is used for the table, and its sensitising side
-inputs are the group's `when` (with the same condition as `sdf_cond`, e.g.
-`SCE` / `SCE == 1'b1` on SCD). Setup/hold/recovery/removal tables are over the
+exists (e.g. D rising into a flop whose Q is 0), each table entry takes the one
+with the largest value at that index point (the worst-state search below, run at
+every point: the worst state at one point need not be the worst at another), and
+the side-input literals every one of those states shares are the group's `when`
+(with the same condition as `sdf_cond`, e.g. `SCE` / `SCE == 1'b1` on SCD). A
+check is written as one group: `when` groups per state group, where a check's
+states differ, are not built (a row in `UNMET.md`). Setup/hold/recovery/removal tables are over the
 kit's `CONSTRAINT_4x4` index (constrained x related pin transition, template
 `ifstac_constraint`), pulse widths over its `mpw_CONSTRAINT_4x4` index. The
 criterion is also written in the library's `comment`. Emitted: setup/hold on
@@ -525,13 +552,27 @@ bisections, 414 capacitance ramps), so a check table of 16 points costs about a 
 transistor bisection,
 and a table of one point (`--grid small`) more: the tests emit with `--checks spice`.
 
-**Internal power** (`ifstac/power.py`): per CSM arc, a direct transient at the
-first, middle and last points of the delay template's transitions and loads
-(template `ifstac_power`, 3x3), the energy drawn from the cell's own supply
-over the edge and 2.5 ns after it, less the leakage current just before the
-edge over the same window, less C*VDD^2 on a rising output (the load's share,
-which a tool adds as switching power). Values in the library's energy unit
-(capacitive_load_unit x voltage_unit^2, pJ).
+**Internal power** (`ifstac/power.py`): per CSM arc, in every state it exists in,
+a direct transient at the first, middle and last points of the delay template's
+transitions and loads (template `ifstac_power`, 3x3), started in the state by `.ic`
+from the arc's state run 1 ns before the edge (a walk left a 0.3 pF load still charging
+from its last step when the edge came: RESET_B->Q with CLK and D high then read 635 ps
+for 891 ps). The energy drawn from the cell's own supply from the edge to the window's
+end, less the leakage power just before the edge over the same time, less C*VDD^2 on a
+rising output (the load's share, which a tool adds as switching power). The window's end
+is measured in each run: once the ramp is over, the output stays within 1% of VDD of its
+rail and the supply current within 50% of the leakage current (the larger of the
+currents before the edge and at the run's end); then, while the energy over twice the
+window differs from it by more than 1% (or 0.1 fJ), the window doubles. A run too short
+for that is run again with a 4x longer tail (first tail 2.5 ns + 60 kohm x C), at most
+three times, then fails naming its deck. The fixed 2.5 ns window it replaces closed
+before a 0.3 pF output had settled: 0.6-12 fJ where the settled energy is 26-35 fJ, and
+negative values on sg13g2_slgcp_1. The default `internal_power` group holds the greatest
+energy over the states at each point; states whose tables differ by more than 2% (or
+0.1 fJ) are grouped as the timing arcs are, each group written with its `when`.
+On dfrbp_1 RESET_B->Q fall at the first power point: 22.9 fJ in the arc's own state
+(`!CLK&!D`), 31.1 fJ with `CLK&!D`, 34.0 fJ with D high. Values in the library's energy
+unit (capacitive_load_unit x voltage_unit^2, pJ).
 
 **SDF** (`ifstac/sdf.py`, `--sdf --netlist V`): SDF 3.0 for a structural
 netlist of these cells: `IOPATH` per CSM arc (edge-qualified for clocked,
