@@ -1,5 +1,5 @@
 library (ifstac_typ) {
-  comment : "Ifstac: tables from this project's own ngspice runs via current-source models; header units and thresholds read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Timing checks by bisection on ngspice runs to 1 ps: setup/recovery/hold are the smallest separation at which the output still switches as the late (hold) or early (setup, recovery) edge order says with at most 10% pushout of its delay over edges far apart; removal and a latch's hold, where the wanted output holds, allow a 10% VDD glitch; min_pulse_width is the narrowest pulse meeting the same pushout. internal_power = supply energy - C*VDD^2 on a rising output (none on a falling one), less leakage.";
+  comment : "Ifstac: tables from this project's own ngspice runs via current-source models; header units and thresholds read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. Timing checks by bisection on ngspice runs to 1 ps: setup/recovery/hold are the smallest separation at which the output still switches as the late (hold) or early (setup, recovery) edge order says with at most 10% pushout of its delay over edges far apart; removal and a latch's hold, where the wanted output holds, allow a 10% VDD glitch; min_pulse_width is the narrowest pulse meeting the same pushout. internal_power = supply energy - C*VDD^2 on a rising output (none on a falling one), less leakage, over a window that ends when the output is within 1% of its rail and the supply current back within 50% of the leakage current. Every arc and power table is measured in every state it exists in: a group without `when` holds the greatest over them at each index point; states differing by more than 2% also get a `when` group each.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -52,7 +52,7 @@ library (ifstac_typ) {
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
-    cell_leakage_power : 367.156;
+    cell_leakage_power : 367.155;
     leakage_power () {
       value : 379.06;
       when : "!GATE&!CLK&!SCE&!GCLK";
@@ -78,7 +78,7 @@ library (ifstac_typ) {
       when : "!GATE&CLK&SCE&GCLK";
     }
     leakage_power () {
-      value : 345.61;
+      value : 345.6;
       when : "GATE&!CLK&!SCE&!GCLK";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library (ifstac_typ) {
       when : "GATE&CLK&!SCE&GCLK";
     }
     leakage_power () {
-      value : 358.676;
+      value : 358.678;
       when : "GATE&CLK&SCE&!GCLK";
     }
     leakage_power () {
@@ -143,10 +143,10 @@ library (ifstac_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0731039, 0.0130462, 0.0718207, 0.1235", \
-            "-0.207109, -0.136005, -0.0751331, -0.0186637", \
-            "-0.29655, -0.247229, -0.191804, -0.13515", \
-            "-0.383607, -0.359479, -0.311044, -0.259512" \
+            "-0.0729671, 0.0130462, 0.0718207, 0.123384", \
+            "-0.20785, -0.135354, -0.0751331, -0.01863", \
+            "-0.297252, -0.247588, -0.191656, -0.13515", \
+            "-0.383726, -0.359857, -0.311106, -0.259694" \
           );
         }
       }
@@ -159,10 +159,10 @@ library (ifstac_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0902273, 0.0489234, 0.0548309, 0.0669243", \
-            "0.242986, 0.189366, 0.193417, 0.204489", \
-            "0.358331, 0.295456, 0.298055, 0.308062", \
-            "0.47537, 0.404921, 0.407437, 0.417814" \
+            "0.0902639, 0.048843, 0.0546054, 0.06685", \
+            "0.242936, 0.189274, 0.193315, 0.204522", \
+            "0.35846, 0.295345, 0.298261, 0.307584", \
+            "0.475754, 0.405127, 0.406743, 0.417744" \
           );
         }
         fall_constraint (ifstac_constraint) {
@@ -191,7 +191,7 @@ library (ifstac_typ) {
         timing_type : min_pulse_width;
         fall_constraint (ifstac_mpw) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.100255, 0.267476, 0.376926, 0.484056");
+          values ("0.111056, 0.267522, 0.385132, 0.519388");
         }
       }
     }
@@ -222,10 +222,10 @@ library (ifstac_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.081007, 0.00489234, 0.0633258, 0.11453", \
-            "-0.202217, -0.128196, -0.0680259, -0.0129834", \
-            "-0.284966, -0.228953, -0.172485, -0.117262", \
-            "-0.365669, -0.332701, -0.283219, -0.232263" \
+            "-0.0810882, 0.00489234, 0.0633258, 0.11453", \
+            "-0.202917, -0.128196, -0.0675438, -0.0129834", \
+            "-0.285018, -0.228605, -0.172535, -0.117636", \
+            "-0.365724, -0.333226, -0.283584, -0.232762" \
           );
         }
       }
@@ -238,10 +238,10 @@ library (ifstac_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0954961, 0.0538158, 0.0594645, 0.0717539", \
-            "0.258479, 0.205635, 0.209662, 0.220718", \
-            "0.385361, 0.323377, 0.325652, 0.335887", \
-            "0.517456, 0.44874, 0.450169, 0.460633" \
+            "0.0955217, 0.0541419, 0.0596668, 0.0719708", \
+            "0.258289, 0.2056, 0.209906, 0.220258", \
+            "0.384634, 0.323275, 0.326238, 0.336006", \
+            "0.517446, 0.448666, 0.450274, 0.460805" \
           );
         }
         fall_constraint (ifstac_constraint) {
@@ -270,52 +270,52 @@ library (ifstac_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0716671, 0.140388, 0.18376, 0.255017, 0.374043, 0.572242, 0.902472", \
-            "0.100041, 0.16858, 0.212013, 0.283339, 0.402417, 0.600651, 0.930903", \
-            "0.123103, 0.192877, 0.236327, 0.307689, 0.426804, 0.625071, 0.955343", \
-            "0.156905, 0.229858, 0.273706, 0.345143, 0.464235, 0.662497, 0.992774", \
-            "0.202057, 0.281647, 0.325507, 0.397182, 0.516732, 0.714982, 1.04516", \
-            "0.260961, 0.354077, 0.398697, 0.470478, 0.589834, 0.788358, 1.11895", \
-            "0.340437, 0.455565, 0.503866, 0.577436, 0.698155, 0.897434, 1.228" \
+            "0.0716668, 0.140388, 0.183766, 0.255035, 0.374098, 0.57234, 0.902548", \
+            "0.100045, 0.168584, 0.212019, 0.283359, 0.402472, 0.60075, 0.930974", \
+            "0.123101, 0.19287, 0.236321, 0.307699, 0.426852, 0.625166, 0.955414", \
+            "0.156897, 0.229849, 0.2737, 0.345135, 0.464249, 0.662567, 0.992828", \
+            "0.202045, 0.281638, 0.325495, 0.397167, 0.516739, 0.715001, 1.04519", \
+            "0.260942, 0.354061, 0.398671, 0.47045, 0.589806, 0.788367, 1.11895", \
+            "0.340435, 0.455537, 0.503822, 0.577395, 0.698137, 0.897424, 1.22801" \
           );
         }
         rise_transition (ifstac_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0185625, 0.104207, 0.166134, 0.269075, 0.441659, 0.729359, 1.20889", \
-            "0.0187617, 0.104227, 0.16614, 0.269075, 0.441659, 0.729359, 1.20889", \
-            "0.0211463, 0.104576, 0.166218, 0.269084, 0.441659, 0.729359, 1.20889", \
-            "0.0258936, 0.106686, 0.167553, 0.269786, 0.441804, 0.72936, 1.20889", \
-            "0.0347917, 0.1103, 0.16981, 0.271552, 0.443205, 0.730207, 1.209", \
-            "0.0485763, 0.120069, 0.175753, 0.274599, 0.445211, 0.731959, 1.21049", \
-            "0.0680823, 0.142283, 0.192391, 0.285764, 0.452515, 0.736648, 1.21359" \
+            "0.0185646, 0.104231, 0.166191, 0.269175, 0.441853, 0.729679, 1.20909", \
+            "0.018765, 0.104248, 0.166192, 0.269189, 0.441846, 0.729638, 1.20914", \
+            "0.0211531, 0.104592, 0.16627, 0.269177, 0.44183, 0.729676, 1.20911", \
+            "0.0259, 0.1067, 0.167576, 0.269868, 0.441957, 0.729644, 1.20914", \
+            "0.0348025, 0.110323, 0.169856, 0.271638, 0.443297, 0.730497, 1.20918", \
+            "0.0485904, 0.120091, 0.175777, 0.274661, 0.445338, 0.732175, 1.21065", \
+            "0.0681018, 0.142317, 0.192426, 0.285801, 0.452667, 0.736777, 1.21375" \
           );
         }
         cell_fall (ifstac_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0596587, 0.116026, 0.152221, 0.210906, 0.3053, 0.462817, 0.725534", \
-            "0.0925138, 0.148834, 0.18514, 0.24387, 0.338317, 0.495871, 0.75861", \
-            "0.11885, 0.176763, 0.213187, 0.271797, 0.366266, 0.523843, 0.7866", \
-            "0.155281, 0.217001, 0.254149, 0.312537, 0.406889, 0.56441, 0.82714", \
-            "0.20272, 0.271602, 0.309884, 0.367852, 0.46213, 0.619634, 0.88224", \
-            "0.262622, 0.344301, 0.384985, 0.441733, 0.535369, 0.692568, 0.955261", \
-            "0.336602, 0.439186, 0.483373, 0.538132, 0.630873, 0.787488, 1.04977" \
+            "0.0596591, 0.116024, 0.152216, 0.210902, 0.305298, 0.462826, 0.725568", \
+            "0.0925133, 0.148833, 0.185136, 0.243865, 0.338314, 0.49588, 0.758642", \
+            "0.118846, 0.176761, 0.21318, 0.271791, 0.366262, 0.523849, 0.78663", \
+            "0.155279, 0.216999, 0.254141, 0.31253, 0.406885, 0.564417, 0.827167", \
+            "0.202717, 0.271603, 0.309872, 0.367842, 0.462126, 0.619634, 0.88228", \
+            "0.262618, 0.344296, 0.384973, 0.441725, 0.535362, 0.692567, 0.95529", \
+            "0.336588, 0.439176, 0.483359, 0.538114, 0.63086, 0.787488, 1.04978" \
           );
         }
         fall_transition (ifstac_delay) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014852, 0.0809036, 0.127988, 0.203564, 0.329573, 0.540951, 0.897081", \
-            "0.0152493, 0.0809661, 0.127997, 0.203556, 0.329535, 0.54095, 0.897081", \
-            "0.0184888, 0.0817343, 0.128181, 0.203552, 0.329396, 0.540947, 0.897081", \
-            "0.0244074, 0.0849478, 0.130077, 0.204515, 0.329375, 0.540943, 0.897082", \
-            "0.0337091, 0.0912271, 0.133772, 0.206636, 0.330047, 0.541385, 0.897242", \
-            "0.0471952, 0.103282, 0.140813, 0.209977, 0.330055, 0.541905, 0.897846", \
-            "0.0670504, 0.123917, 0.153679, 0.21578, 0.329771, 0.541944, 0.898142" \
+            "0.0148556, 0.0809063, 0.127987, 0.20359, 0.329664, 0.541152, 0.897379", \
+            "0.0152537, 0.0809706, 0.127997, 0.203584, 0.329604, 0.541158, 0.897318", \
+            "0.0184944, 0.0817378, 0.12818, 0.203586, 0.329454, 0.541136, 0.897407", \
+            "0.0244032, 0.084951, 0.130074, 0.204553, 0.329447, 0.541138, 0.897397", \
+            "0.0337185, 0.0912322, 0.133769, 0.206675, 0.33009, 0.541598, 0.897578", \
+            "0.0472043, 0.103286, 0.140817, 0.210014, 0.330142, 0.542075, 0.89811", \
+            "0.0670595, 0.123929, 0.153694, 0.215814, 0.32986, 0.542147, 0.898459" \
           );
         }
       }
@@ -323,16 +323,38 @@ library (ifstac_typ) {
         related_pin : "CLK";
         rise_power (ifstac_power) {
           values ( \
-            "0.0112514, 0.0118367, -0.00520638", \
-            "0.0111234, 0.01158, -0.000679271", \
-            "0.0243955, 0.0239618, 0.0235469" \
+            "0.0111998, 0.0117258, 0.0116651", \
+            "0.0111817, 0.0116276, 0.0118057", \
+            "0.0244399, 0.0240018, 0.0241812" \
           );
         }
         fall_power (ifstac_power) {
           values ( \
-            "0.027231, 0.0277959, 0.012294", \
-            "0.0275687, 0.0279833, 0.0104911", \
-            "0.041779, 0.0411162, 0.00242085" \
+            "0.0272318, 0.027776, 0.0278043", \
+            "0.0275696, 0.027984, 0.0281165", \
+            "0.0417786, 0.0411158, 0.041296" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "!GATE&!SCE";
+        fall_power (ifstac_power) {
+          values ( \
+            "0.0272318, 0.027776, 0.0278043", \
+            "0.0275696, 0.027984, 0.0281165", \
+            "0.0417786, 0.0411158, 0.041296" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "(GATE) | (SCE)";
+        fall_power (ifstac_power) {
+          values ( \
+            "0.0170571, 0.017675, 0.017694", \
+            "0.0173747, 0.0178558, 0.0179957", \
+            "0.0317182, 0.0312058, 0.0314006" \
           );
         }
       }

@@ -15,21 +15,33 @@ from ifstac.worst import open_bench
 CELLS = ["sg13g2_dfrbp_1", "sg13g2_inv_1"]
 
 
+def _models(build_dir, typ):
+    from ifstac.csm.model import load, model_path
+    return {c: load(model_path(build_dir, c, typ.name)) for c in CELLS}
+
+
 def _check(results, arcs):
-    """The fault's arcs fail by a finite error above the bar; every other arc passes."""
-    by = {r.key: r for r in results}
+    """The fault's arcs fail (in some group: the default or a conditional one) by a finite error
+    above the bar; every other arc passes in every group."""
+    by: dict = {}
+    for r in results:
+        by.setdefault(r.key, []).append(r)
     assert set(arcs) <= set(by)
     for k in arcs:
-        assert by[k].status == "fail" and np.isfinite(by[k].worst) and by[k].worst > BAR, by[k].line()
-    for k, r in by.items():
+        bad = [r for r in by[k] if r.status == "fail"]
+        assert bad and all(np.isfinite(r.worst) and r.worst > BAR for r in bad), [r.line() for r in by[k]]
+    for k, rs in by.items():
         if k not in arcs:
-            assert r.status == "pass", r.line()
+            for r in rs:
+                assert r.status == "pass", r.line()
 
 
-def test_unfaulted_liberty_passes_every_arc(kit, typ, emitted, runner):
-    res = compare_spice(kit, typ, emitted, CELLS, runner)
+def test_unfaulted_liberty_passes_every_arc(kit, typ, emitted, runner, build_dir):
+    res = compare_spice(kit, typ, emitted, CELLS, runner, models=_models(build_dir, typ))
     want = {(c, a.pin, a.output, a.edge) for c in CELLS for a in find_arcs(open_bench(kit, typ, c))}
     assert {r.key for r in res} == want and len(want) == 8
+    # dfrbp_1's reset arcs carry a when group each for CLK high and low, beside their default
+    assert sorted(r.when for r in res if r.when) == ["!CLK", "!CLK", "CLK", "CLK"]
     assert all(len(r.points) == 4 for r in res)
     for r in res:
         assert r.status == "pass", r.line()
@@ -61,13 +73,13 @@ def test_shipped_comparison_over_every_arc(kit, typ, emitted):
 
 
 @pytest.mark.parametrize("fault", ["rise-fall-swap", "unit-x1000", "wrong-sense"])
-def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, fault):
+def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, build_dir, fault):
     pairs, loads = check_points(typ)
     text, planted = plant(fault, emitted.read_text(), CELLS, sorted({x for p in pairs for x in p}), loads)
     assert text != emitted.read_text()
     lib = tmp_path / f"ifstac_typ_fault-{fault}.lib"
     lib.write_text(text)
-    _check(compare_spice(kit, typ, lib, CELLS, runner), planted.arcs)
+    _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)), planted.arcs)
 
 
 def test_length_2x_by_the_command(kit, typ, build_dir, runner, tmp_path):
@@ -78,7 +90,8 @@ def test_length_2x_by_the_command(kit, typ, build_dir, runner, tmp_path):
     assert "caught on sg13g2_inv_1 A->Y fall" in r.stdout
     lib = tmp_path / "ifstac_typ_fault-length-2x.lib"
     assert lib.is_file() and not (tmp_path / "ifstac_typ.lib").exists()
-    _check(compare_spice(kit, typ, lib, CELLS, runner), [("sg13g2_inv_1", "A", "Y", "fall")])
+    _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)),
+           [("sg13g2_inv_1", "A", "Y", "fall")])
 
 
 def test_unknown_fault_is_one_line(build_dir, tmp_path):

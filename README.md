@@ -381,7 +381,9 @@ pins and outputs), and timing groups whose `cell_rise`,
 `cell_fall`, `rise_transition`, `fall_transition` come from integrating the CSM
 over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
-A one-cell sample is `samples/ifstac_typ_sg13g2_dfrbp_1.lib`.
+One-cell samples, full check and power grids: `samples/ifstac_typ_sg13g2_dfrbp_1.lib` and
+`samples/ifstac_typ_sg13g2_slgcp_1.lib` (`ifstac emit --lib --checks spice --cells C --out DIR`, the
+file renamed; 10.5 min each on 4 cores from an empty cache).
 
 **Every state** (`ifstac/csm/states.py`). An arc exists in every stable state from which its
 pin's change switches the output its way, and its timing can depend on the side inputs:
@@ -425,10 +427,13 @@ no warning), then checks it by value in two ways, and exits 1 if either fails:
   the one OpenSTA has. **Bar: 5% on delay and on output slew at every point** (the
   CSM's own validation bar: the tables are CSM integrations under ramps). An output
   edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
-  The ten default cells at typ (`ifstac emit --lib --compare --grid small`, 44
-  arcs, 176 points): every arc passes; |delay error| worst 2.75% (sg13g2_sdfrbp_2
-  CLK->Q rise), median 0.25%; |slew error| worst 2.08% (sg13g2_sdfrbp_2 CLK->Q_N
-  fall), median 0.09%.
+  The ten default cells at typ (`ifstac emit --lib --compare --grid small --checks spice`,
+  44 arcs, 76 default and conditional groups, 304 points): 73 pass; |delay error| worst
+  2.76% (sg13g2_sdfrbp_2 CLK->Q rise), median 0.23%; |slew error| median 0.11%. Three fail,
+  all sg13g2_sdfbbp_1 SET_B->Q_N fall on slew: its groups with RESET_B low too (set and
+  reset both asserted) -5.73% and -7.59%, and so its default group -6.32% (a row in
+  `UNMET.md`). Before tables were taken in every state (one group each, 44 arcs) every arc
+  passed, each against its own state alone.
 - **Against the shipped file** (the loose check): `report_dcalc` with each library
   over every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF;
   the median |delay error| over all points at most 25%, per-arc medians printed.
@@ -985,8 +990,12 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
 - `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
-  at typ: OpenSTA reads it with no warning; every arc against direct ngspice at the template's
-  index points; report_dcalc against the shipped file; Yosys mapping and Icarus
+  at typ: OpenSTA reads it with no warning; every arc and state group against direct ngspice at
+  the template's index points (three sg13g2_sdfbbp_1 SET_B->Q_N groups fail on slew, above);
+  report_dcalc against the shipped file (the reset arcs, now the greatest over their states,
+  come within 5.9-8.1% of the shipped tables at worst, where one state's tables were 15.7-21.1%
+  short; mux2's S->X is 21.6-29.0% short of the shipped worst of its conditional groups:
+  the non-unate arc of issue 20); Yosys mapping and Icarus
   check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
   index point beside the shipped value (setup, hold, recovery and removal
   mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns).
