@@ -383,7 +383,7 @@ over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
 One-cell samples, full check and power grids: `samples/ifstac_typ_sg13g2_dfrbp_1.lib` and
 `samples/ifstac_typ_sg13g2_slgcp_1.lib` (`ifstac emit --lib --checks spice --cells C --out DIR`, the
-file renamed; 10.5 min each on 4 cores from an empty cache).
+file renamed; about 10.5 min each on 4 cores, most of it the full check tables).
 
 **Every state** (`ifstac/csm/states.py`). An arc exists in every stable state from which its
 pin's change switches the output its way, and its timing can depend on the side inputs:
