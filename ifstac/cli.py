@@ -49,8 +49,9 @@ def parser() -> argparse.ArgumentParser:
     b = sub.add_parser("build", help="two-stage current-source models of every arc of the cells",
                        description="Characterise each cell with ngspice into a CSM per arc: receiver C(V) per "
                                    "input, the stage chain from the related pin to the output driver's input, and "
-                                   "the output stage I(Vint, Vout) with Miller and output capacitances. One model "
-                                   "file per cell and corner in BUILD/models.")
+                                   "the output stage I(Vint, Vout) with Miller and output capacitances; an arc whose "
+                                   "states differ by more than 2% in a direct screen gets one CSM per group of "
+                                   "states. One model file per cell and corner in BUILD/models.")
     b.add_argument("--cells", required=True, help="comma-separated kit cell names")
     b.add_argument("--force", action="store_true", help="rebuild the model files even if nothing changed")
     _common(b)
@@ -99,12 +100,14 @@ def parser() -> argparse.ArgumentParser:
                                    "Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
                                    "kit's shipped file of the corner, delay tables from the models, timing checks by "
                                    "bisection on ngspice runs (10% CLK->Q pushout), internal power from the supply "
-                                   "energy; with --sdf, OUT/<design>.sdf for --netlist. "
+                                   "energy over a measured window; every table the greatest over the states its arc "
+                                   "or check exists in, with `when` groups where delay or power states differ; "
+                                   "with --sdf, OUT/<design>.sdf for --netlist. "
                                    "With --compare, OpenSTA reads it (no warning allowed); report_dcalc with it "
                                    "is checked per arc against direct ngspice of the kit netlist (on the template's "
-                                   "index points, rise and fall input transitions apart; bar 5%% on delay and slew at "
+                                   "index points, rise and fall input transitions apart; bar 5% on delay and slew at "
                                    "every point) and against the shipped file over every arc (median |delay error| "
-                                   "at most 25%%). --fault NAME plants a wrong Liberty in "
+                                   "at most 25%). --fault NAME plants a wrong Liberty in "
                                    "OUT/ifstac_<corner>_fault-NAME.lib, which --compare must catch by value on the "
                                    "arc it touches (exit 1 naming the arc and its error).")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
@@ -221,13 +224,14 @@ def cmd_build(args) -> int:
     for p in paths:
         m = load(p)
         print(f"{m.cell} at {corner.name}: {p}")
-        for a in m.arcs:
+        for a in m.arcs + m.state_arcs:
             chain = " -> ".join([a.pin] + [s.node for s in a.stages] + [a.output])
             tabs = ", ".join(f"I({','.join(s.inputs + [s.node])}) {'x'.join(str(len(x)) for x in s.table.axes)}"
                              for s in a.stages)
             print(f"  {a.pin}:{a.output}:{a.edge:<4} {a.timing_type:<13} {chain}; tables {tabs}; "
                   f"output I({','.join(a.out_table.names)}) {'x'.join(str(len(x)) for x in a.out_table.axes)}, "
-                  f"Cm {eng(a.out_miller, 'F')}")
+                  f"Cm {eng(a.out_miller, 'F')}" + (f"; when {a.when}" if a.when else "")
+                  + (f"; {len(a.states)} states" if len(a.states) > 1 else ""))
         pins = sorted({r.pin for r in m.receivers})
         print("  receivers: " + ", ".join(f"{p} {eng(m.pin_cap(p), 'F')}" for p in pins))
     print(f"ngspice runs: {runner.runs} (cached: {runner.hits})")
@@ -245,9 +249,11 @@ def cmd_show(args) -> int:
     print(f"{m.cell} at {m.corner['name']} ({m.corner['section']}, {m.corner['voltage']:g} V, "
           f"{m.corner['temperature']:g} C); {path}")
     print(f"netlist sha256 {m.netlist_sha[:16]}...; key {m.key}")
-    for a in m.arcs:
+    for a in m.arcs + m.state_arcs:
         print(f"arc {a.pin}:{a.output}:{a.edge} ({a.timing_type}, {a.pin} {a.pin_edge}s) in state "
-              + " ".join(f"{k}={v}" for k, v in a.state.items()))
+              + " ".join(f"{k}={v}" for k, v in a.state.items())
+              + (f", standing for {len(a.states)} states" if len(a.states) > 1 else "")
+              + (f" (when {a.when})" if a.when else ""))
         for s in a.stages:
             ax = s.table.axes[0]
             print(f"  stage {s.node:<10} I({', '.join(s.inputs + [s.node])}) grid "
