@@ -1050,16 +1050,18 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, the other 6 cores idle): 289
-tests in 52 min 55 s (53 min 21 s with the install and preflight); on 8 cores the last landing
-took 18 min. Before this session's cuts the same run passed the 60-minute guard (the runs in
-between: 58 min 53 s and 57 min 18 s, as the cuts came in). The user's bar is 60 minutes; the
-aim of 30 is not met (a row in `UNMET.md`). `pytest --durations=20` (on in `pyproject.toml`)
-names where it goes: 17.5 min are the session's `emitted` fixture (ten cells built, emitted and
-checked from an empty cache: tables, training runs and receivers, the leakage tours, 72 timing
-checks and pulse widths at one index point by the worst-state search, power), which every later
-sim test reuses (the dask test asks for it first); then the rca2 supply probe at 0.70 V
-(4.4 min, a build of its cells there), the check model of `test_csm_checks` (4.3 min), `worst`
-on sg13g2_dfrbp_1 (2.6 min), the LSODA comparison's models (2.3 min) and the extracted view
-(2.1 min). At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary
-and these durations.
+CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, an empty `HOME`; the other 6
+cores idle but for a 2-minute script at its start): 315 tests in 42 min 21 s (42 min 29 s with the
+install and preflight), with every-state tables in. The last measured before them: 289 tests in
+52 min 55 s, on the same 2 cores; the runs before that passed the 60-minute guard at 58 min 53 s
+and 57 min 18 s. The user's bar is 60 minutes; the aim of 30 is not met (a row in `UNMET.md`).
+`pytest --durations=20` (on in `pyproject.toml`) names where it goes: 19.2 min are the session's
+`emitted` fixture (ten cells built in every state group, emitted and checked from an empty cache:
+state runs and screens, tables, training runs and receivers, the leakage tours, 72 timing checks
+and pulse widths at one index point by the worst-state search, power in every state), which every
+later sim test reuses (the dask test asks for it first); then the rca2 supply probe at 0.70 V
+(2.8 min, a build of its cells there), dfrbp_1's power on the full grid with its settled
+references (`test_states`, 3.3 min), the check model of `test_csm_checks` (1.7 min), the extracted
+view (1.6 min), the LSODA comparison's models (1.3 min) and `worst` on sg13g2_dfrbp_1 (1.2 min).
+At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary and these
+durations.

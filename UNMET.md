@@ -21,4 +21,4 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 12 | non-unate arcs (mux2 S->X): all four edge pairs, each within 5% of ngspice | four pairs in report_dcalc, each pair within 5% | four pairs now (timing_sense from the function; test); but each output edge's table comes from one input edge's state, and the other input edge is slower in ngspice: X rise 98.5 ps from S rise, 125.0 ps from S fall (+27%); X fall 121.2 from S fall, 152.5 from S rise (+26%) (worst bench at typ). Needs both arcs built, the worst in the default group, `when` groups per state | `ifstac emit --lib --compare` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not built | `reports/design_typ.md` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | not observable: twin output tables differ by at most 0.055%; the planted model validates within 2.4% (the state lives in the latch stage, whose wrong-state table gives no edge) | `ifstac validate --fault wrong-q-state` |
-| 10 | CI from a clean clone on 2 cores (aim) | aim 30 min (bar 60 min: met) | 52 min 55 s, 289 passed (`taskset -c 0,1`, other cores idle); the `emitted` fixture is 17.5 min of it (README, Benchmarks) | `taskset -c 0,1 bash .ci/run` |
+| 10 | CI from a clean clone on 2 cores (aim) | aim 30 min (bar 60 min: met) | 42 min 29 s, 315 passed (`taskset -c 0,1`, empty `HOME`, other cores idle); the `emitted` fixture is 19.2 min of it (README, Benchmarks) | `taskset -c 0,1 bash .ci/run` |
