@@ -3,7 +3,7 @@
     python3 bench/make_rca.py 8 16        # writes tests/cases/rca8.v and rca16.v
 
 The kit has no full-adder cell, so each bit is built from kit gates, after the
-first seed document's adder (section 4.4: a half adder, then full adders whose
+adder of *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology* (section 4.4: a half adder, then full adders whose
 carry is a minority gate): the carry ripples through one inverting
 and-or-invert gate per bit (sg13g2_a21oi_1, the minority of the bit's operands
 and its carry in), so its polarity alternates from bit to bit:

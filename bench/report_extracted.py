@@ -7,7 +7,8 @@
 2. For the cells (default: the ten of `ifstac emit`): per arc the delay, output slew and
    switching energy by direct ngspice of both netlists; per cell the worst-state leakage;
    per input pin the capacitance from both views' CSM receivers; each with its layout
-   degradation factor (extracted / schematic), after Tables 21-23 of the first seed.
+   degradation factor (extracted / schematic), after Tables 21-23 of *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*
+   (section 5.7).
 
 Every number comes from the runs this script makes (cached in the build folder).
 """
@@ -110,7 +111,7 @@ def main() -> int:
          "of the cell's own wiring (C lines, each between two nets or a net and a rail) and the devices' "
          "drawn source/drain areas and perimeters (ad/as/pd/ps) in place of the schematic's estimates; "
          "multi-finger devices come out as one device per finger (netgen merges them for LVS).", ""]
-    L += ["## Per cell (Tables 21-23 of the first seed)", "",
+    L += ["## Per cell (Tables 21-23 of Subthreshold CMOS Cell Library by 22 nm FDSOI Technology)", "",
           f"Delay and slew: geometric mean of the factors over the cell's arcs (each arc below); energy: the "
           f"energy of all the cell's arcs together, extracted over schematic; direct ngspice, {SLEW * 1e12:g} ps "
           f"input ramp on the pin, {LOAD * 1e15:g} fF on the output. Leakage: the worst stable state of each view "

@@ -3,7 +3,7 @@
     python3 bench/report_supply.py [--clocks 5n,25n] [--designs tests/cases/rca8.v,tests/cases/rca16.v]
                                    [--jobs N] [--build build]
 
-25 ns is the first seed's requirement (40 MHz).  Models are built at every probed VDD and
+25 ns is the requirement of *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology* (40 MHz).  Models are built at every probed VDD and
 shared between runs that probe the same VDD (the grid is absolute: 5 mV steps).
 """
 from __future__ import annotations

@@ -162,7 +162,7 @@ def parser() -> argparse.ArgumentParser:
                         description="Bisect VDD (5 mV grid) down from the corner's VDD until the critical "
                                     "register-to-register path of NETLIST, timed by its cells' CSMs built at each "
                                     "probed VDD, plus the capture flop's setup (transistor bisection), just meets "
-                                    "--clock (the first seed's section 4.4). Prints VDD_min, the path there and "
+                                    "--clock (Subthreshold CMOS Cell Library by 22 nm FDSOI Technology, section 4.4). Prints VDD_min, the path there and "
                                     "the seed's gate-sum estimate; with --against spice, the path as one ngspice "
                                     "deck at VDD_min, the bisection on ngspice alone, and the path's arcs "
                                     "validated at VDD_min. --corner gives the model section, temperature and top "

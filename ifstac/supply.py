@@ -1,5 +1,6 @@
 """`ifstac supply`: the lowest VDD at which a design's critical register-to-register path
-still meets a clock (the first seed document's section 4.4, "Deriving a supply voltage").
+still meets a clock (Subthreshold CMOS Cell Library by 22 nm FDSOI Technology,
+section 4.4, "Deriving a supply voltage").
 
 The seed estimates the delay of a ripple-carry adder's carry path from its gates' worst
 delays (its equations 18-20), chooses a VDD, and checks it by simulating the path under the

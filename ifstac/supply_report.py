@@ -1,7 +1,7 @@
 """What `ifstac supply` reports beside VDD_min, each checked against direct ngspice:
 
-- summary: the critical path at VDD_min, its CSM arrival, the first seed's gate-sum
-  estimate (its equations 18-20: the sum of the single gates' worst delays, each from the
+- summary: the critical path at VDD_min, its CSM arrival, the gate-sum estimate of
+  Subthreshold CMOS Cell Library by 22 nm FDSOI Technology, section 4.4 (its equations 18-20: the sum of the single gates' worst delays, each from the
   worst-case walk of `ifstac worst` at that VDD), the same path as one transistor-level deck,
   and the bisection of VDD on SPICE alone;
 - validate_at: the CSM of every arc on the critical path against direct ngspice at VDD_min
@@ -243,7 +243,7 @@ def report_md(runs: list, base, command: str | None = None, notes=()) -> str:
     """runs: (netlist, clock, out dict of cmd_supply) each."""
     L = [f"# Supply search at {base.section} {base.temperature:g} C", ""]
     L += ["The lowest VDD at which each adder's critical register-to-register path meets the clock "
-          "(`ifstac supply`), after the first seed document's section 4.4: VDD bisected on a 5 mV grid, "
+          "(`ifstac supply`), after *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.4: VDD bisected on a 5 mV grid, "
           "models built at every probed VDD (a custom corner), the path timed by its cells' CSMs "
           "(waveforms propagated stage by stage, side inputs at the seed's worst case: a_i != b_i at every "
           "full adder), plus the capture flop's setup by transistor-level bisection (10% CLK->Q pushout). "

@@ -1,6 +1,6 @@
 """Schematic against extracted, per arc and per pin: the layout degradation factors.
 
-After the first seed document's section 5.7 (Tables 21-23: static power, delay and
+After *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 5.7 (Tables 21-23: static power, delay and
 switching energy, each with a layout degradation factor = extracted / schematic), for
 every cell both views can simulate:
 

@@ -51,8 +51,8 @@ Liberty `when` strings, with the worst marked.
   are those reachable, by single input changes, from a state the inputs alone
   force (a reset, a transparent latch). sg13g2_dfrbp_1 has 12; sg13g2_sdfbbp_1
   has 80 (5,040 pairs).
-- **Bench** (`ifstac/decks/transition.sp`, after the test bench of the first
-  seed document): each input is driven through an `sg13g2_inv_1`, each output
+- **Bench** (`ifstac/decks/transition.sp`, after the test bench of
+  *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.3): each input is driven through an `sg13g2_inv_1`, each output
   drives an `sg13g2_inv_1` and a capacitor (`--load`, default 5 fF), and the
   cell has its own supply `VDUT`. Each pair is one transient: the deck walks
   the cell into state A (one input change every 2 ns), holds it, then applies B.
@@ -647,8 +647,8 @@ slack_csm, in seconds). Report: `reports/path_typ.md`.
 
 ### `ifstac supply`: the lowest VDD that meets a clock
 
-`ifstac supply tests/cases/rca8.v --clock 5n --against spice` does what the first
-seed document's section 4.4 does by hand: it lowers VDD until a ripple-carry path just
+`ifstac supply tests/cases/rca8.v --clock 5n --against spice` does what
+*Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.4, does by hand: it lowers VDD until a ripple-carry path just
 meets a stated clock, and checks the answer against direct ngspice only
 (`ifstac/supply.py`, `supply_report.py`, `supply_cmd.py`).
 
@@ -1008,7 +1008,7 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
 - `reports/extracted_typ.md` (`python3 bench/report_extracted.py --jobs 2`, 84 min
   from an empty cache on 2 cores of a shared machine): schematic against extracted
-  netlists for the ten emit cells, after the first seed's Tables 21-23. Per arc (44):
+  netlists for the ten emit cells, after Tables 21-23 of *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology* (section 5.7). Per arc (44):
   delay, slew and switching energy by direct ngspice (100 ps ramp, 5 fF), each with its
   factor; per cell the worst-state leakage; per pin the capacitance. Delay factor
   1.017..1.243 (geometric mean 1.138), slew 1.128, energy 1.220, leakage 1.000, pin

@@ -4,7 +4,7 @@ Corner typ: mos_tt, 1.2 V, 25 C. Extracted netlists: Magic 8.3.629 on the kit's 
 
 **What the extraction leaves out.** No wiring resistance (every net is one node), no capacitance to neighbouring cells or to wiring above the cell (the cell is extracted alone), and no well or substrate network beyond the devices' bulk pins. It adds the coupling and area/fringe capacitances of the cell's own wiring (C lines, each between two nets or a net and a rail) and the devices' drawn source/drain areas and perimeters (ad/as/pd/ps) in place of the schematic's estimates; multi-finger devices come out as one device per finger (netgen merges them for LVS).
 
-## Per cell (Tables 21-23 of the first seed)
+## Per cell (Tables 21-23 of Subthreshold CMOS Cell Library by 22 nm FDSOI Technology)
 
 Delay and slew: geometric mean of the factors over the cell's arcs (each arc below); energy: the energy of all the cell's arcs together, extracted over schematic; direct ngspice, 100 ps input ramp on the pin, 5 fF on the output. Leakage: the worst stable state of each view (`worst`'s .op per state). Wiring C: the sum of the extracted coupling capacitors.
 

@@ -1,6 +1,6 @@
 # Supply search at mos_tt 25 C
 
-The lowest VDD at which each adder's critical register-to-register path meets the clock (`ifstac supply`), after the first seed document's section 4.4: VDD bisected on a 5 mV grid, models built at every probed VDD (a custom corner), the path timed by its cells' CSMs (waveforms propagated stage by stage, side inputs at the seed's worst case: a_i != b_i at every full adder), plus the capture flop's setup by transistor-level bisection (10% CLK->Q pushout). Checked against direct ngspice only: the path as one transistor-level deck, and the same bisection with that deck alone.
+The lowest VDD at which each adder's critical register-to-register path meets the clock (`ifstac supply`), after *Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.4: VDD bisected on a 5 mV grid, models built at every probed VDD (a custom corner), the path timed by its cells' CSMs (waveforms propagated stage by stage, side inputs at the seed's worst case: a_i != b_i at every full adder), plus the capture flop's setup by transistor-level bisection (10% CLK->Q pushout). Checked against direct ngspice only: the path as one transistor-level deck, and the same bisection with that deck alone.
 
 | design | clock | VDD_min CSM | VDD_min SPICE | CSM - SPICE | critical path | arrival CSM | arrival SPICE | CSM err | gate-sum estimate | setup | validation at VDD_min |
 |---|---|---|---|---|---|---|---|---|---|---|---|
