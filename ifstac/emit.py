@@ -158,13 +158,12 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                  complex_("index_1", row([x / tu for x in pw.slews])),
                                  complex_("index_2", row([x / cu for x in pw.loads]))]))
     # delay and transition tables of every arc in every state group, in one pool
-    arcs = [a for m in models for a in m.arcs + m.state_arcs]
-    work = [(a, m.thresholds, s * tu, c * cu) for m in models for a in m.arcs + m.state_arcs
-            for s in idx1 for c in idx2]
-    pts = table_points(work, jobs or cores())
+    arcs = [(m, a) for m in models for a in m.arcs + m.state_arcs]
+    pts = table_points([(a, m.thresholds, s * tu, c * cu) for m, a in arcs for s in idx1 for c in idx2],
+                       jobs or cores())
     n = len(idx1) * len(idx2)
     tables = {}
-    for k, a in enumerate(arcs):
+    for k, (_, a) in enumerate(arcs):
         p = pts[k * n:(k + 1) * n]
         tables[id(a)] = (np.array([x[0] for x in p]).reshape(len(idx1), len(idx2)) / tu,
                          np.array([x[1] for x in p]).reshape(len(idx1), len(idx2)) / tu)
@@ -334,22 +333,19 @@ def timing_groups(m: CellModel, arcs, key, sense: str, tables, idx1, idx2) -> li
     every entry is the greatest over the arc's state groups (ifstac.csm.states) at that index
     point, then, for an output edge whose state groups differ and carry conditions, one group per
     state group with its `when` and `sdf_cond` and that edge's tables."""
+    def edge_tables(edge, d, s) -> list[Group]:
+        return [_table("cell_rise" if edge == "rise" else "cell_fall", d, idx1, idx2),
+                _table("rise_transition" if edge == "rise" else "fall_transition", s, idx1, idx2)]
     head = [quoted("related_pin", key[0]), simple("timing_sense", sense), simple("timing_type", key[1])]
     tg = Group("timing", [], list(head))
     conds = []
     for a in sorted(arcs, key=lambda a: a.edge != "rise"):
         groups = m.groups(a.pin, a.output, a.edge)
-        d = greatest([tables[id(g)][0] for g in groups])
-        s = greatest([tables[id(g)][1] for g in groups])
-        tg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
-        tg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
+        tg.groups += edge_tables(a.edge, greatest([tables[id(g)][0] for g in groups]),
+                                 greatest([tables[id(g)][1] for g in groups]))
         if len(groups) > 1 and all(g.when for g in groups):
-            for g in groups:
-                cg = Group("timing", [], head + [quoted("when", g.when), quoted("sdf_cond", g.sdf_cond)])
-                d, s = tables[id(g)]
-                cg.groups.append(_table("cell_rise" if a.edge == "rise" else "cell_fall", d, idx1, idx2))
-                cg.groups.append(_table("rise_transition" if a.edge == "rise" else "fall_transition", s, idx1, idx2))
-                conds.append(cg)
+            conds += [Group("timing", [], head + [quoted("when", g.when), quoted("sdf_cond", g.sdf_cond)],
+                            edge_tables(a.edge, *tables[id(g)])) for g in groups]
     return [tg] + conds
 
 

@@ -189,7 +189,7 @@ def internal_power_many(jobs, runner, slews, loads) -> list[list[PowerTable]]:
     for (j, arc, k, a, b), w in zip(where, wins):
         vals.setdefault((j, arc), {}).setdefault(k, np.zeros((len(slews), len(loads))))[a, b] = w.energy
     out = [[] for _ in jobs]
-    for (j, arc, sts), _ in zip(per, snaps):
+    for j, arc, sts in per:
         out[j] += arc_tables(jobs[j][0], arc, sts, vals[(j, arc)], slews, loads)
     return out
 
