@@ -228,7 +228,7 @@ def cmd_build(args) -> int:
             chain = " -> ".join([a.pin] + [s.node for s in a.stages] + [a.output])
             tabs = ", ".join(f"I({','.join(s.inputs + [s.node])}) {'x'.join(str(len(x)) for x in s.table.axes)}"
                              for s in a.stages)
-            print(f"  {a.pin}:{a.output}:{a.edge:<4} {a.timing_type:<13} {chain}; tables {tabs}; "
+            print(f"  {a.pin}:{a.output}:{a.edge:<4} {a.timing_type:<13} from {a.pin} {a.pin_edge:<4} {chain}; tables {tabs}; "
                   f"output I({','.join(a.out_table.names)}) {'x'.join(str(len(x)) for x in a.out_table.axes)}, "
                   f"Cm {eng(a.out_miller, 'F')}" + (f"; when {a.when}" if a.when else "")
                   + (f"; {len(a.states)} states" if len(a.states) > 1 else ""))

@@ -16,10 +16,13 @@ are CSM integrations under ramps).  An output edge OpenSTA does not time at all 
 reported as "no arc", an outcome of its own.
 
 State groups (ifstac.csm.states).  An arc built in several state groups is run directly in
-each group's representative state.  Its default group (no `when`) is timed by OpenSTA on a
-copy of the library without the conditional groups (what a tool that ignores `when` reads)
-against the greatest of those runs at each point; each conditional group's table is read
-at the same index points and set against the run in its own state.
+each group's representative state, from the input edge that switches the output there, at
+both checked transitions.  Its default group (no `when`) is timed by OpenSTA on a copy of
+the library without the conditional groups (what a tool that ignores `when` reads): from
+each input edge that causes the output edge (both, for a non-unate arc such as
+sg13g2_mux2_1 S -> X), at the transition set for that edge, against the greatest of the
+groups' runs at that transition.  Each conditional group's table is read at its own input
+edge's transitions and set against the run in its own state.
 
 Against the shipped file (the loose check).  report_dcalc with each library over every
 arc at a few slews and loads; the median |delay error| over all points at most
@@ -87,7 +90,7 @@ class ArcResult:
     pin: str
     output: str
     edge: str                    # output edge
-    pin_edge: str                # the input edge that causes it (the cell's function)
+    pin_edge: str                # the input edge(s) that cause it (the cell's function): rise, fall or rise/fall
     points: list[ArcPoint] = field(default_factory=list)
     when: str = ""               # a conditional group's `when`; "" for the default group
 
@@ -132,7 +135,7 @@ class ArcResult:
         d = max((p.delay_err for p in self.points), key=abs)
         s = max((p.slew_err for p in self.points), key=abs)
         via = sorted({p.sta_from for p in self.points})
-        note = "" if via == [self.pin_edge] else f"  (OpenSTA timed it from {self.pin} {'/'.join(via)})"
+        note = "" if via == sorted(self.pin_edge.split("/")) else f"  (OpenSTA timed it from {self.pin} {'/'.join(via)})"
         return (f"  {self.name:<36} ({self.pin} {self.pin_edge})  {len(self.points)} points  delay worst {d:+7.2%}  "
                 f"slew worst {s:+7.2%}  {self.status}{note}")
 
@@ -169,13 +172,16 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None, models=
         by_label = {bench.state_label(st): st for st in states}
         for arc in find_arcs(bench, states):
             groups = models[c].groups(arc.pin, arc.output, arc.edge) if models and c in models else []
-            variants = [(None, arc)] if len(groups) < 2 else [(g, in_state(arc, by_label[g.states[0]])) for g in groups]
+            variants = [(None, arc)] if len(groups) < 2 else [(g, in_state(bench, arc, by_label[g.states[0]]))
+                                                                for g in groups]
             key = (c, arc.pin, arc.output, arc.edge)
-            out[key] = (arc, [(g, {}) for g, _ in variants])
-            rise = arc.pin_edge == "rise"
+            out[key] = (arc, [(g, a, {}) for g, a in variants])
             for k, (g, a) in enumerate(variants):
                 st = "" if g is None else "_" + bench.state_label(a.state)
-                for s in sorted({(p[0] if rise else p[1]) * tu for p in pairs}):
+                rise = a.pin_edge == "rise"
+                # every transition either input edge takes: a default group's table holds, at each
+                # transition, the greatest over its groups, whichever input edge each switches from
+                for s in sorted({x * tu for p in pairs for x in p}):
                     t, v = _ramp_for(bench, s, rise)
                     for ld in loads:
                         load = Load(ld * cu)
@@ -183,7 +189,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None, models=
                                f"s{spice(s)}_{load.label()}")
                         deck, t_edge = direct_deck(bench, parent, a, t, v, {arc.output: load}, tag, [], step=step)
                         decks.append(deck)
-                        meta.append((key, k, arc, s, ld * cu, t_edge))
+                        meta.append((key, k, a, s, ld * cu, t_edge))
     results = runner.run_all(decks, desc="direct ngspice (Liberty check)")
     for (key, k, arc, s, cap, t_edge), res in zip(meta, results):
         w = read_wrdata(res.wave)
@@ -191,7 +197,7 @@ def spice_reference(kit, corner, cells, runner, pairs, loads, view=None, models=
                         corner.voltage, thr, arc.pin_edge == "rise", arc.edge == "rise", t_edge - 1e-12)
         if tm is None:
             raise MeasureError(f"{res.deck}: the kit netlist's {arc.output} did not {arc.edge}")
-        out[key][1][k][1][(s, cap)] = tm
+        out[key][1][k][2][(s, cap)] = tm
     return out
 
 
@@ -248,6 +254,25 @@ def _on_grid(t, x: float, y: float) -> float:
     return t.get_attr("values").rows()[i1.index(x)][i2.index(y)]
 
 
+def default_points(runs: list[dict], froms: list[str], got: dict, pair, ld: float, tu: float, cu: float
+                   ) -> list[ArcPoint]:
+    """A default group's points at one (rise, fall) transition pair and load: for each input edge
+    in `froms` that switches the output this way, at the transition set for that edge, OpenSTA's
+    line from that edge (`got`: input edge -> (delay, slew) in Liberty units), else the line it
+    has (a wrong timing_sense: a table looked up at the other edge's transition, off by value),
+    against the greatest of the state groups' direct runs (`runs`: each {(pin slew s, load F):
+    ArcTiming}) at that transition."""
+    out = []
+    for frm in froms:
+        s = (pair[0] if frm == "rise" else pair[1]) * tu
+        tms = [pts[(s, ld * cu)] for pts in runs]
+        use = frm if frm in got else next(iter(sorted(got)), None)
+        d, sl = got[use] if use else (None, None)
+        out.append(ArcPoint(pair, ld, s, max(t.delay for t in tms), max(t.slew for t in tms),
+                            None if d is None else d * tu, None if sl is None else sl * tu, use))
+    return out
+
+
 def compare_spice(kit, corner, lib: Path, cells: list[str], runner, view=None, models=None) -> list[ArcResult]:
     """Every CSM arc of `cells`: OpenSTA report_dcalc on `lib` (its default groups) against direct
     ngspice of the netlists of `view` (the kit's schematic by default), at check_points(corner);
@@ -261,30 +286,26 @@ def compare_spice(kit, corner, lib: Path, cells: list[str], runner, view=None, m
     conds = conditional_tables(lib)
     out = []
     for key, (arc, variants) in ref.items():
-        r = ArcResult(*key, arc.pin_edge)
+        froms = sorted({a.pin_edge for _, a, _ in variants}, key=lambda e: e != "rise")
+        r = ArcResult(*key, "/".join(froms))
         for pair in pairs:
-            s = (pair[0] if arc.pin_edge == "rise" else pair[1]) * tu
             for ld in loads:
-                tms = [pts[(s, ld * cu)] for _, pts in variants]
                 got = {k[2]: v for k, v in sta.items()
                        if (k[0], k[1], k[3], k[4]) == key and k[5] == tuple(map(float, pair)) and k[6] == float(ld)}
-                frm = arc.pin_edge if arc.pin_edge in got else next(iter(got), None)
-                d, sl = got[frm] if frm else (None, None)
-                r.points.append(ArcPoint(pair, ld, s, max(t.delay for t in tms), max(t.slew for t in tms),
-                                         None if d is None else d * tu, None if sl is None else sl * tu, frm))
+                r.points += default_points([pts for _, _, pts in variants], froms, got, pair, ld, tu, cu)
         out.append(r)
-        for g, pts in variants:
+        for g, a, pts in variants:
             if g is None or not g.when:
                 continue
             dt, tt = conds.get(key + (g.when,), (None, None))
-            c = ArcResult(*key, arc.pin_edge, when=g.when)
+            c = ArcResult(*key, a.pin_edge, when=g.when)
             for pair in pairs:
-                s = (pair[0] if arc.pin_edge == "rise" else pair[1]) * tu
+                s = (pair[0] if a.pin_edge == "rise" else pair[1]) * tu
                 for ld in loads:
                     tm = pts[(s, ld * cu)]
                     c.points.append(ArcPoint(pair, ld, s, tm.delay, tm.slew,
                                              None if dt is None else _on_grid(dt, s / tu, ld) * tu,
-                                             None if tt is None else _on_grid(tt, s / tu, ld) * tu, arc.pin_edge))
+                                             None if tt is None else _on_grid(tt, s / tu, ld) * tu, a.pin_edge))
             out.append(c)
     return out
 
@@ -303,7 +324,7 @@ def spice_summary(results: list[ArcResult]) -> str:
 
 @dataclass
 class ShippedResult:
-    errs: dict              # "cell PIN->OUT edge" -> ([delay errors %], [slew errors %])
+    errs: dict              # "cell PIN pin_edge->OUT edge" -> ([delay errors %], [slew errors %])
     missing: list           # (cell, from, from_edge, to, to_edge) timed in ours, absent in the shipped file
     warnings: list
     bar: float = SHIPPED_BAR
@@ -351,7 +372,8 @@ def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None, bar: f
     for k, (d, s) in sorted(mine.items()):
         if k in ship:
             ref_d, ref_s = ship[k]
-            e = errs.setdefault(f"{k[0]} {k[1]}->{k[3]} {k[4]}", ([], []))
+            # each (input edge, output edge) pair apart: a non-unate arc has four
+            e = errs.setdefault(f"{k[0]} {k[1]} {k[2]}->{k[3]} {k[4]}", ([], []))
             e[0].append(100 * (d - ref_d) / ref_d)
             e[1].append(100 * (s - ref_s) / ref_s)
     missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})

@@ -24,7 +24,6 @@ from pathlib import Path
 import numpy as np
 
 from .cells import load_cell
-from .csm.arcs import logic_sense
 from .csm.direct import Load, ramp
 from .csm.model import CellModel
 from .csm.states import STATE_TOL, greatest
@@ -316,12 +315,9 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
         arcs = [a for a in m.arcs if a.output == o]
         for key in sorted({(a.pin, a.timing_type) for a in arcs}):
             grp = [a for a in arcs if (a.pin, a.timing_type) == key]
-            sense = _sense(grp)
-            if not st and key[1] == "combinational":
-                # from the function, not from the one state each arc was built in: a non-unate
-                # arc (mux2 S -> X) then times all four edge pairs in STA, each output edge from
-                # its table (built in the quietest state that makes that edge)
-                sense = logic_sense(logic, key[0], o) or sense
+            # over every state group: a non-unate arc (mux2 S -> X) has groups from both input
+            # edges, so STA times all four edge pairs from its default group
+            sense = _sense([g for a in grp for g in m.groups(a.pin, a.output, a.edge)])
             og.groups += timing_groups(m, grp, key, sense, tables, idx1, idx2)
         og.groups += power_groups(o, power, cu * corner.header.voltage_unit ** 2)   # Liberty energy: C x V^2 units
         g.groups.append(og)
@@ -331,22 +327,29 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
 def timing_groups(m: CellModel, arcs, key, sense: str, tables, idx1, idx2) -> list[Group]:
     """The timing groups of one (related pin, timing_type) of an output: the default group, whose
     every entry is the greatest over the arc's state groups (ifstac.csm.states) at that index
-    point, then, for an output edge whose state groups differ and carry conditions, one group per
-    state group with its `when` and `sdf_cond` and that edge's tables."""
+    point, then, where an output edge's state groups differ and carry conditions, one group per
+    `when`: the tables of each edge built in that condition's states, its timing_sense from the
+    input edges they switch from (sg13g2_mux2_1 S -> X: `!A0&A1` positive_unate, `A0&!A1`
+    negative_unate, beside the non_unate default)."""
     def edge_tables(edge, d, s) -> list[Group]:
         return [_table("cell_rise" if edge == "rise" else "cell_fall", d, idx1, idx2),
                 _table("rise_transition" if edge == "rise" else "fall_transition", s, idx1, idx2)]
-    head = [quoted("related_pin", key[0]), simple("timing_sense", sense), simple("timing_type", key[1])]
-    tg = Group("timing", [], list(head))
-    conds = []
+    head = lambda sense: [quoted("related_pin", key[0]), simple("timing_sense", sense), simple("timing_type", key[1])]
+    tg = Group("timing", [], head(sense))
+    conds: dict[str, list] = {}
     for a in sorted(arcs, key=lambda a: a.edge != "rise"):
         groups = m.groups(a.pin, a.output, a.edge)
         tg.groups += edge_tables(a.edge, greatest([tables[id(g)][0] for g in groups]),
                                  greatest([tables[id(g)][1] for g in groups]))
         if len(groups) > 1 and all(g.when for g in groups):
-            conds += [Group("timing", [], head + [quoted("when", g.when), quoted("sdf_cond", g.sdf_cond)],
-                            edge_tables(a.edge, *tables[id(g)])) for g in groups]
-    return [tg] + conds
+            for g in groups:
+                conds.setdefault(g.when, []).append(g)
+    out = [tg]
+    for when, gs in conds.items():
+        own = sense if key[1] != "combinational" else _sense(gs)
+        out.append(Group("timing", [], head(own) + [quoted("when", when), quoted("sdf_cond", gs[0].sdf_cond)],
+                         [t for g in gs for t in edge_tables(g.edge, *tables[id(g)])]))
+    return out
 
 
 def test_cell(logic, cell, ff: Group, scan: dict) -> Group:

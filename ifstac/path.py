@@ -118,7 +118,9 @@ class PathEdge:
 
 
 def _arc(model, pin, out, pin_edge=None, edge=None):
-    for a in model.arcs:
+    """The first arc model of pin -> out with those edges: the arcs in their own states first,
+    then their other state groups (a non-unate arc's other input edge is only there)."""
+    for a in model.arcs + model.state_arcs:
         if a.pin == pin and a.output == out and (pin_edge is None or a.pin_edge == pin_edge) \
                 and (edge is None or a.edge == edge):
             return a
@@ -184,7 +186,7 @@ def csm_arrivals(edges: list[PathEdge], d: Design, models: dict, thr: dict, clk,
             h = edges[i].hops[k]
             recv = [models[x.cell].receiver(port, h.edge) for x, port in d.netlist.loads(h.net_out)]
             t, v = waves[i]
-            cases.append(Case(models[h.cell].arc(h.pin, h.out, h.edge), t, v, load, receivers=tuple(recv),
+            cases.append(Case(_arc(models[h.cell], h.pin, h.out, h.pin_edge, h.edge), t, v, load, receivers=tuple(recv),
                               settle_far=True))
         for i, r in zip(live, integrate(cases, record=True, threads=threads)):
             h = edges[i].hops[k]

@@ -21,7 +21,8 @@ as C*V^2/2 per transition; over a rise and a fall the supply delivers C*V^2 once
 rise.  So: internal = E - C*V^2 for a rising output, E for a falling one.
 
 States.  Every state the arc exists in (ifstac.csm.states.arc_states) is measured at
-every point.  The default table is the greatest over the states at each point; states
+every point, each from the pin edge it switches on (both, for a non-unate arc).  The
+default table is the greatest over the states at each point; states of one pin edge
 whose tables differ by more than STATE_TOL form groups (ifstac.csm.states.group_states,
 on the tables), and with more than one group each is written with its `when`, its
 values the greatest over its states.
@@ -173,7 +174,7 @@ def internal_power_many(jobs, runner, slews, loads) -> list[list[PowerTable]]:
     for j, (bench, arcs) in enumerate(jobs):
         states, _ = bench.explore()
         for arc in arcs:
-            per.append((j, arc, [arc_st.in_state(arc, st) for st in arc_st.arc_states(bench, arc, states)]))
+            per.append((j, arc, [arc_st.in_state(bench, arc, st) for st in arc_st.arc_states(bench, arc, states)]))
     snaps = state_snapshots([(jobs[j][0], sts) for j, _, sts in per], runner)
     items, where = [], []
     for (j, arc, sts), vs in zip(per, snaps):
@@ -200,7 +201,7 @@ def arc_tables(bench, arc, sts, vals: dict, slews, loads) -> list[PowerTable]:
     labels = [bench.state_label(a.state) for a in sts]
     tabs = [vals[k] for k in range(len(sts))]
     out = [PowerTable(arc.pin, arc.output, arc.edge, list(slews), list(loads), arc_st.greatest(tabs), "", labels)]
-    groups = arc_st.group_states([t.ravel() for t in tabs], floor=POWER_FLOOR)
+    groups = arc_st.group_states([t.ravel() for t in tabs], floor=POWER_FLOOR, kinds=[a.pin_edge for a in sts])
     if len(groups) < 2:
         return out
     conds = [arc_st.condition(bench, arc.pin, [sts[k].state for k in g],

@@ -2,7 +2,10 @@
 
 IOPATH delays come from the cells' CSMs at each instance's actual load: the
 receiver C(V) of every pin its output drives (and the wire load, if given),
-under a ramp of the slew that arrives at its input.  Slews are propagated in
+under a ramp of the slew that arrives at its input.  An arc built in several
+state groups (ifstac.csm.states) gets the greatest over them in its plain
+IOPATH and, where the Liberty writes its `when` groups, one conditional IOPATH
+(COND, the group's sdf_cond) per group with that group's own values.  Slews are propagated in
 topological order from the primary inputs (the clock and data ramps given).
 SETUP/HOLD/RECOVERY/REMOVAL/WIDTH come from the emitted Liberty's check tables
 (which come from ngspice bisection), interpolated at the instance's pin slews.
@@ -44,7 +47,11 @@ def _interp(tab, x1: float, x2: float | None) -> float:
 
 
 def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, wire: Load | None):
-    """Per instance: {(pin, output, edge): (delay, out slew)} and per net its slew by edge."""
+    """({(instance, pin, output, edge): (delay, out slew)}, per net its slew by edge,
+    {(instance, pin, output, edge, when): (delay, out slew)}): the first the greatest over the
+    arc's state groups (as the Liberty's default group), the last each conditional group's
+    (where the Liberty writes them: several groups, each with a `when`).  Each group is driven
+    from its own input edge, at the slew that edge arrives with."""
     from .dcalc.batch import Case, calc_many
     nl = design.netlist
     slew = {n: {"rise": in_slew, "fall": in_slew} for n in nl.inputs}
@@ -53,7 +60,7 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
         slew[n] = {"rise": clk_slew, "fall": clk_slew}
     for c in ("1'b0", "1'b1"):
         slew[c] = {"rise": in_slew, "fall": in_slew}
-    arcs = {}
+    arcs, conds = {}, {}
     done: set[str] = set()
     pending = list(nl.instances)
     while pending:
@@ -69,17 +76,21 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
             for a in m.arcs:
                 net_in = nl.resolve(inst.conns.get(a.pin, ""))
                 net_out = nl.resolve(inst.conns[a.output]) if a.output in inst.conns else None
-                s_in = slew.get(net_in, {}).get(a.pin_edge, in_slew)
                 recv = [models[i.cell].receiver(p, a.edge) for i, p in nl.loads(net_out)] if net_out else []
-                t, v = ramp(a.vdd, s_in, a.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
-                            thr["slew_derate"])
-                for g in m.groups(a.pin, a.output, a.edge):       # every state group of the arc
+                groups = m.groups(a.pin, a.output, a.edge)            # every state group of the arc
+                cond = len(groups) > 1 and all(g.when for g in groups)
+                for g in groups:
+                    s_in = slew.get(net_in, {}).get(g.pin_edge, in_slew)
+                    t, v = ramp(g.vdd, s_in, g.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
+                                thr["slew_derate"])
                     cases.append(Case(g, t, v, wire or Load(0.0), receivers=tuple(recv)))
-                    of.append((inst.name, a.pin, a.output, a.edge))
-            for k, (tm, _) in zip(of, calc_many(cases, thr)):
+                    of.append(((inst.name, a.pin, a.output, a.edge), g.when if cond else ""))
+            for (k, when), (tm, _) in zip(of, calc_many(cases, thr)):
                 # the greatest delay and slew over the arc's state groups (the Liberty's default group)
                 old = arcs.get(k, (-np.inf, -np.inf))
                 arcs[k] = (max(old[0], tm.delay), max(old[1], tm.slew))
+                if when:
+                    conds[k + (when,)] = (tm.delay, tm.slew)
             for o in outs:
                 if o not in inst.conns:
                     continue
@@ -93,7 +104,7 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
             progress = True
         if not progress:
             raise InputError(f"{nl.source}: cannot order {pending[0].name} for slew propagation")
-    return arcs, slew
+    return arcs, slew, conds
 
 
 def _v(x: float | None, tu: float) -> str:
@@ -104,7 +115,7 @@ def sdf_text(design, models: dict, lib_path: Path, thr: dict, tu: float, clk_sle
              wire: Load | None) -> str:
     nl = design.netlist
     lib = read_liberty(lib_path)
-    arcs, slew = propagate(design, models, thr, clk_slew, in_slew, wire)
+    arcs, slew, conds = propagate(design, models, thr, clk_slew, in_slew, wire)
     out = ['(DELAYFILE', '  (SDFVERSION "3.0")', f'  (DESIGN "{nl.name}")', '  (VENDOR "ifstac")',
            '  (PROGRAM "ifstac emit --sdf")', '  (DIVIDER /)', f'  (TIMESCALE {tu / 1e-9:g}ns)']
     for inst in nl.instances:
@@ -128,6 +139,12 @@ def sdf_text(design, models: dict, lib_path: Path, thr: dict, tu: float, clk_sle
                 else:
                     src = pin
                 lines.append(f"        (IOPATH {src} {o} {_v(dr, tu)} {_v(df, tu)})")
+                # each conditional group (the Liberty's `when` groups), under its sdf_cond
+                sdf_cond = {g.when: g.sdf_cond for a in mine for g in m.groups(a.pin, a.output, a.edge)}
+                for when in dict.fromkeys(k[4] for k in conds if k[:3] == (inst.name, pin, o)):
+                    cr = conds.get((inst.name, pin, o, "rise", when), (None,))[0]
+                    cf = conds.get((inst.name, pin, o, "fall", when), (None,))[0]
+                    lines.append(f"        (COND {sdf_cond[when]} (IOPATH {src} {o} {_v(cr, tu)} {_v(cf, tu)}))")
         checks = []
         cell = lib.find_group("cell", inst.cell)
         for pg in cell.find_groups("pin"):

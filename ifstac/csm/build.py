@@ -22,7 +22,7 @@ from .arcs import find_arcs
 from .direct import direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
-BUILD_VERSION = 11         # bump when the build's method changes: models are rebuilt
+BUILD_VERSION = 12         # bump when the build's method changes: models are rebuilt
 RECEIVER_SLEW = 100e-12
 RECEIVER_BINS = 24
 
@@ -118,7 +118,7 @@ def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, forc
         if arcs is None:
             states, parent = bench.explore()
             arcs = find_arcs(bench, states)
-        cands = [[extract.ArcBuilder(bench, parent, runner, arc_st.in_state(a, st), netlist_cell=src)
+        cands = [[extract.ArcBuilder(bench, parent, runner, arc_st.in_state(bench, a, st), netlist_cell=src)
                   for st in arc_st.arc_states(bench, a, states)] for a in arcs]
         jobs.append((name, bench, states, parent, src, key, path, cands))
     if not jobs:
@@ -201,7 +201,7 @@ def _screen(jobs, st_res, runner, corner) -> list[list[tuple]]:
                 continue
             vals = [arc_st.screen_values(bench, b.arc, [r for r, _ in runs[(j, i, k)]],
                                          [t for _, t in runs[(j, i, k)]]) for k, b in enumerate(cs)]
-            groups = arc_st.group_states(vals)
+            groups = arc_st.group_states(vals, kinds=[b.arc.pin_edge for b in cs])
             conds = []
             for g in groups:
                 others = [cs[k].arc.state for h in groups if h is not g for k in h]

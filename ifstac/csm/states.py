@@ -1,8 +1,10 @@
 """Every state an arc exists in, screened by direct ngspice and grouped.
 
-An arc (related pin edge -> output edge) exists in every stable state from which
-that pin's change switches the output that way.  Its timing can depend on the side
-inputs: sg13g2_dfrbp_1's RESET_B->Q fall is 22% slower with CLK high than low at the
+An arc (related pin -> output edge) exists in every stable state from which that pin's
+change switches the output that way: from its own pin edge, and for a combinational arc
+from the other as well where the side inputs say so (sg13g2_mux2_1 S -> X rises from S
+rising with A0 = 0, A1 = 1 and from S falling with A0 = 1, A1 = 0; each state carries its
+pin edge, ifstac.csm.states.in_state).  Its timing can depend on the side inputs: sg13g2_dfrbp_1's RESET_B->Q fall is 22% slower with CLK high than low at the
 delay template's largest input transition and smallest load, and 1% faster at its
 smallest transition and largest load.  A table built in one state is optimistic in another.
 
@@ -14,15 +16,17 @@ The arcs of one input event in one state (RESET_B falling makes Q fall and Q_N r
 the runs, every output they switch loaded alike.  A run whose output does not switch is
 an error naming its deck.
 
-Groups.  A state belongs to a group when each of its screened values is within
-STATE_TOL (or STATE_FLOOR, whichever is larger) of the group's representative.  The
+Groups.  A state belongs to a group when it switches from the same pin edge and each of
+its screened values is within STATE_TOL (or STATE_FLOOR, whichever is larger) of the
+group's representative.  The
 arc's own state (the quietest, ifstac.csm.arcs) leads the first group; the other
 states are taken slowest first (by their largest value relative to the arc's greatest
 at the same point), each joining the first group that takes it or leading a new one.
 One CSM is built per group, in its representative's state.  With more than one group
 the library writes each as a `when` group (its condition over the side inputs, with the
-outputs where the inputs alone cannot tell the groups apart) and a default group that
-holds, at every index point, the greatest of them (ifstac.emit).
+outputs where the inputs alone cannot tell the groups apart), the groups of both output
+edges with one condition in one Liberty group, and a default group that holds, at every
+index point, the greatest of them (ifstac.emit).
 """
 from __future__ import annotations
 
@@ -37,13 +41,19 @@ STATE_FLOOR = 0.5e-12     # ... or closer than this (s): the screen's resolution
 
 def arc_states(bench, arc, states) -> list:
     """The stable states in which `arc` exists (its related pin's change from the state switches
-    its output the arc's way), the arc's own state first, then in (inputs, regs) order."""
+    its output the arc's way), the arc's own state first, then in (inputs, regs) order.  A
+    combinational arc exists from either edge of its pin where the side inputs say so
+    (sg13g2_mux2_1 S -> X rises from S rising with A0 = 0, A1 = 1 and from S falling with
+    A0 = 1, A1 = 0); an edge-triggered, clear or preset arc from its own pin edge only (its
+    timing_type names that edge)."""
     L = bench.logic
-    start = 0 if arc.pin_edge == "rise" else 1
+    both = arc.timing_type == "combinational"
+    own = 0 if arc.pin_edge == "rise" else 1
     out = []
     for st in states:
         vec, regs = bench.vec(st), bench.regs(st)
-        if vec[arc.pin] != start:
+        start = vec[arc.pin]
+        if start != own and not both:
             continue
         before = L.outputs_of(vec, regs)[arc.output]
         v2, r2 = L.apply(vec, regs, arc.pin, 1 - start)
@@ -56,9 +66,9 @@ def arc_states(bench, arc, states) -> list:
     return [arc.state] + [st for st in out if st != arc.state]
 
 
-def in_state(arc, st):
-    """The same arc, from state `st`."""
-    return replace(arc, state=st)
+def in_state(bench, arc, st):
+    """The same arc, from state `st`: its pin's edge is the one the state leaves it (a rise from 0)."""
+    return replace(arc, state=st, pin_edge="rise" if bench.vec(st)[arc.pin] == 0 else "fall")
 
 
 def screen_points(corner) -> list[tuple[float, float]]:
@@ -110,10 +120,13 @@ def screen_values(bench, arc, results, edges) -> np.ndarray:
     return np.array(vals)
 
 
-def group_states(values, tol: float = STATE_TOL, floor: float = STATE_FLOOR) -> list[list[int]]:
+def group_states(values, tol: float = STATE_TOL, floor: float = STATE_FLOOR, kinds=None) -> list[list[int]]:
     """Groups of state indices (values[k]: state k's screened values; state 0 is the arc's own),
-    each led by its representative: state 0 first, then the others slowest first."""
+    each led by its representative: state 0 first, then the others slowest first.  With `kinds`
+    (state k's pin edge), two states of different kinds never share a group: a CSM is built for
+    one input edge, and a Liberty group with a `when` has one timing_sense."""
     v = np.asarray(values, float)
+    kinds = list(kinds) if kinds is not None else [None] * len(v)
     scale = np.max(np.abs(v), axis=0)
     scale[scale == 0] = 1.0
     rank = np.max(v / scale, axis=1)
@@ -122,7 +135,8 @@ def group_states(values, tol: float = STATE_TOL, floor: float = STATE_FLOOR) -> 
     for k in order:
         for g in groups:
             r = v[g[0]]
-            if np.all(np.abs(v[k] - r) <= np.maximum(tol * np.maximum(np.abs(v[k]), np.abs(r)), floor)):
+            if kinds[g[0]] == kinds[k] and \
+                    np.all(np.abs(v[k] - r) <= np.maximum(tol * np.maximum(np.abs(v[k]), np.abs(r)), floor)):
                 g.append(k)
                 break
         else:
@@ -158,9 +172,12 @@ def _cubes(n: int, on: set, off: set) -> list[tuple]:
 
 def condition(bench, pin: str, members: list, others: list) -> tuple[str, str] | None:
     """Liberty `when` and SDF `sdf_cond` true in the `members` states and false in the `others`
-    (the arc's states in its other groups), over the side inputs (every input but `pin`), with the
-    outputs added where the inputs alone cannot tell them apart; states of neither list are don't
-    cares.  None where no such condition exists (the states differ in stored values alone)."""
+    (the arc's states in its other groups).  Over the side inputs (every input but `pin`) the
+    condition is the members' settings exactly, false in every other setting (for sg13g2_mux2_1
+    S -> X from S rising: `!A0&A1`, as the field writes it, not the shorter `!A0`).  Where the
+    side inputs alone cannot tell the members from the others, the outputs are added and only
+    the others' settings are excluded (the rest of that space holds settings no stable state
+    has).  None where no such condition exists (the states differ in stored values alone)."""
     L = bench.logic
     side = [p for p in L.inputs if p != pin]
 
@@ -173,8 +190,12 @@ def condition(bench, pin: str, members: list, others: list) -> tuple[str, str] |
             break
     else:
         return None
-    cover = _cubes(len(names), on, off)
+    if names is side:
+        off = set(itertools.product((0, 1), repeat=len(side))) - on
+    cover = _cubes(len(names), on, off) if off else [(None,) * len(names)]
     terms = [[(n, x) for n, x in zip(names, c) if x is not None] for c in cover]
+    if not terms[0]:
+        return None                   # true everywhere: no condition to write
     when = [("&".join(n if x else "!" + n for n, x in t)) for t in terms]
     sdf = [" && ".join(f"{n} == 1'b{x}" for n, x in t) for t in terms]
     if len(terms) == 1:

@@ -120,16 +120,48 @@ def test_sdf_read_by_opensta_without_warnings(emitted):
     assert [l for l in r.stdout.splitlines() if l.startswith("cell arcs")][0].split()[-1] == "0"
     text = sdf.read_text()
     assert '(SDFVERSION "3.0")' in text and "(IOPATH (posedge CLK) Q" in text and "(SETUP (posedge D) (posedge CLK)" in text
+    # u3's S -> X (mux2): the plain IOPATH the greatest of its two conditional ones, edge by edge,
+    # each under its Liberty group's sdf_cond
+    import re
+    u3 = text[text.index("(INSTANCE u3)"):]
+    u3 = u3[:u3.index("(CELL")] if "(CELL" in u3 else u3
+    num = r"\(([-\d.]+)::[-\d.]+\)"
+    plain = re.search(r"\(IOPATH S X " + num + " " + num + r"\)", u3)
+    conds = {m.group(1): (float(m.group(2)), float(m.group(3)))
+             for m in re.finditer(r"\(COND (.+?) \(IOPATH S X " + num + " " + num + r"\)\)", u3)}
+    assert plain and set(conds) == {"A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b0"}, u3
+    for k in (0, 1):
+        assert float(plain.group(1 + k)) == max(c[k] for c in conds.values())
+        assert len({c[k] for c in conds.values()}) == 2              # the two states differ
 
 
-def test_non_unate_mux_select_times_all_four_edge_pairs(emitted):
+def test_non_unate_mux_select_times_all_four_edge_pairs(emitted, kit):
     """sg13g2_mux2_1 S -> X is non-unate (S rising makes X rise with A0 = 0, A1 = 1 and fall
-    with A0 = 1, A1 = 0): the emitted file says so, and report_dcalc gives all four edge pairs;
-    its data inputs stay positive unate (two pairs each)."""
+    with A0 = 1, A1 = 0): its default group says so (as the function does), one group per
+    sensitising state is unate with its `when` and `sdf_cond`, every default entry is the
+    greatest of the conditional ones at that index point, and report_dcalc gives all four edge
+    pairs; the data inputs stay positive unate (two pairs each)."""
+    from ifstac.csm.arcs import logic_sense
+    from ifstac.logic import read_cell_logic
     lib = read_liberty(emitted)
     x = next(p for p in lib.find_group("cell", "sg13g2_mux2_1").find_groups("pin") if p.name == "X")
-    sense = {t.get("related_pin"): t.get("timing_sense") for t in x.find_groups("timing")}
-    assert sense == {"S": "non_unate", "A0": "positive_unate", "A1": "positive_unate"}
+    logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, "sg13g2_mux2_1")
+    default = {t.get("related_pin").strip('"'): t for t in x.find_groups("timing") if t.get("when") is None}
+    assert {p: t.get("timing_sense") for p, t in default.items()} == {
+        p: logic_sense(logic, p, "X") for p in ("S", "A0", "A1")} == {
+        "S": "non_unate", "A0": "positive_unate", "A1": "positive_unate"}
+    cond = {t.get("when").strip('"'): t for t in x.find_groups("timing")
+            if t.get("when") is not None and t.get("related_pin").strip('"') == "S"}
+    assert set(cond) == {"!A0&A1", "A0&!A1"}
+    assert cond["!A0&A1"].get("timing_sense") == "positive_unate"
+    assert cond["A0&!A1"].get("timing_sense") == "negative_unate"
+    assert cond["!A0&A1"].get("sdf_cond").strip('"') == "A0 == 1'b0 && A1 == 1'b1"
+    assert cond["A0&!A1"].get("sdf_cond").strip('"') == "A0 == 1'b1 && A1 == 1'b0"
+    vals = lambda t, k: np.array(t.find_group(k).get_attr("values").rows())
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        d, a, b = vals(default["S"], k), vals(cond["!A0&A1"], k), vals(cond["A0&!A1"], k)
+        assert np.array_equal(d, np.maximum(a, b)), k
+        assert not np.array_equal(a, b), k                  # the two states do differ
     cells = {"sg13g2_mux2_1": (["A0", "A1", "S"], ["X"])}
     got, warn = run_dcalc(emitted, cells, [("sg13g2_mux2_1", "S", "X"), ("sg13g2_mux2_1", "A0", "X")], [0.1], [0.01])
     assert warn == []

@@ -45,31 +45,48 @@ def test_unfaulted_liberty_passes_every_arc(kit, typ, emitted, runner, build_dir
     assert all(len(r.points) == 4 for r in res)
     for r in res:
         assert r.status == "pass", r.line()
-        assert {p.sta_from for p in r.points} == {r.pin_edge}      # timed from the edge that causes it
+        assert {p.sta_from for p in r.points} == set(r.pin_edge.split("/"))   # timed from the edges that cause it
 
 
-def test_shipped_comparison_over_every_arc(kit, typ, emitted):
+def test_shipped_comparison_over_every_arc(kit, typ, emitted, build_dir):
+    """Every (input edge, output edge) pair of every arc of the emitted cells set apart, each at
+    3 slews x 3 loads: a non-unate arc (mux2 S->X) gives four pairs."""
+    from ifstac.csm.model import load, model_path
     cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
     res = compare_shipped(kit, typ, emitted, cells)
     assert not res.warnings
-    arcs = {f"{c} {a.pin}->{a.output} {a.edge}" for c in cells for a in find_arcs(open_bench(kit, typ, c))}
-    got = set(res.errs) | {f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in res.missing}
-    assert got == arcs
-    # 3 slews x 3 loads per input edge: a non_unate arc (mux2 S->X) is timed from both input edges
-    lib = read_liberty(emitted)
-    edges = {}
-    for cell in lib.find_groups("cell"):
-        for pin in cell.find_groups("pin"):
-            for t in pin.find_groups("timing"):
-                if t.get("timing_type", "combinational") != "combinational":
-                    continue
-                n = 2 if t.get("timing_sense") == "non_unate" else 1
-                for e in ("rise", "fall"):
-                    edges[f"{cell.args[0]} {t.get('related_pin')}->{pin.args[0]} {e}"] = n
-    assert any(n == 2 for n in edges.values())                  # the sample holds a non_unate arc
+    pairs = set()
+    for c in cells:
+        m = load(model_path(build_dir, c, typ.name))
+        pairs |= {f"{c} {g.pin} {g.pin_edge}->{g.output} {g.edge}" for g in m.arcs + m.state_arcs}
+    got = set(res.errs) | {f"{m[0]} {m[1]} {m[2]}->{m[3]} {m[4]}" for m in res.missing}
+    assert got == pairs
+    assert {k for k in pairs if k.startswith("sg13g2_mux2_1 S ")} == {
+        f"sg13g2_mux2_1 S {a}->X {b}" for a in ("rise", "fall") for b in ("rise", "fall")}
     for k, (d, _) in res.errs.items():
-        assert len(d) == 9 * edges.get(k, 1), k
+        assert len(d) == 9, k
     assert res.median <= 25.0
+
+
+def test_non_unate_mux_select_against_direct_ngspice(kit, typ, emitted, runner, build_dir):
+    """sg13g2_mux2_1 S -> X: the default group timed by OpenSTA from both S edges (rise and fall
+    input transitions set apart) against the greatest direct ngspice run over both sensitising
+    states, and each conditional group (`!A0&A1` from the S edge X follows, `A0&!A1` from the
+    other) against the run in its own state: every one within the bar."""
+    from ifstac.csm.model import load, model_path
+    c = "sg13g2_mux2_1"
+    res = compare_spice(kit, typ, emitted, [c], runner, models={c: load(model_path(build_dir, c, typ.name))})
+    sel = [r for r in res if r.pin == "S"]
+    got = {(r.edge, r.when): r for r in sel}
+    assert set(got) == {(e, w) for e in ("rise", "fall") for w in ("", "!A0&A1", "A0&!A1")}
+    for e in ("rise", "fall"):
+        d = got[(e, "")]
+        assert d.pin_edge == "rise/fall" and len(d.points) == 8
+        assert {p.sta_from for p in d.points} == {"rise", "fall"}
+        assert got[(e, "!A0&A1")].pin_edge == e                       # X follows S
+        assert got[(e, "A0&!A1")].pin_edge == ("fall" if e == "rise" else "rise")
+    for r in res:
+        assert r.status == "pass", r.line()
 
 
 @pytest.mark.parametrize("fault", ["rise-fall-swap", "unit-x1000", "wrong-sense"])

@@ -60,7 +60,7 @@ def test_reset_arc_default_is_the_slowest_state(emitted, bench, runner, typ, nam
     x, y = tab.get_attr("index_1").floats()[-1], tab.get_attr("index_2").floats()[0]
     got = {}
     for st in arc_states(b, arc, states):
-        got[st] = _direct(b, parent, runner, typ, in_state(arc, st), x * tu, y * cu,
+        got[st] = _direct(b, parent, runner, typ, in_state(b, arc, st), x * tu, y * cu,
                           f"states_{name.replace(':', '-')}_{b.state_label(st)}")
     slow, fast = max(got.values()), min(got.values())
     assert slow > 1.1 * fast                                    # the states do differ here
@@ -171,7 +171,7 @@ def test_internal_power_within_10pct_of_the_worst_settled_state(power, bench, ru
            ((slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2)]
     work = []
     for arc in mine:
-        sts = [in_state(arc, st) for st in arc_states(b, arc, states)]
+        sts = [in_state(b, arc, st) for st in arc_states(b, arc, states)]
         (v0s,) = state_snapshots([(b, sts)], runner)
         work += [(arc, a, v0, x, y) for x, y in pts for a, v0 in zip(sts, v0s)]
     decks = [_settled_deck(b, a, v0, x, y, typ) for arc, a, v0, x, y in work]
@@ -197,7 +197,7 @@ def test_energy_window_doubled_changes_nothing_at_the_largest_load(power, bench,
     b, states, parent, _ = bench
     mine, tabs, slews, loads = power
     for arc in mine:
-        sts = [in_state(arc, st) for st in arc_states(b, arc, states)]
+        sts = [in_state(b, arc, st) for st in arc_states(b, arc, states)]
         (v0s,) = state_snapshots([(b, sts)], runner)
         wins = energies(runner, [(b, parent, a, v0, slews[-1], loads[-1]) for a, v0 in zip(sts, v0s)])
         for a, w in zip(sts, wins):

@@ -149,28 +149,142 @@ def test_groups_without_conditions_still_take_the_greatest():
     assert np.allclose(_table(groups[0].find_group("cell_fall")), np.maximum(d1, d2))
 
 
-def test_in_state_keeps_the_arc():
-    from ifstac.csm.arcs import Arc
-    from ifstac.worst import State
-    a = Arc("R", "Q", "fall", "fall", State((1,), (1,)), "clear")
-    b = in_state(a, State((0,), (1,)))
-    assert (b.pin, b.output, b.edge, b.pin_edge, b.timing_type) == (a.pin, a.output, a.edge, a.pin_edge, a.timing_type)
-    assert b.state == State((0,), (1,))
+def test_in_state_keeps_the_arc(dfrbp):
+    b, states, arcs = dfrbp
+    a = arcs["RESET_B:Q:fall"]
+    for st in arc_states(b, a, states):
+        x = in_state(b, a, st)
+        assert (x.pin, x.output, x.edge, x.pin_edge, x.timing_type) == (a.pin, a.output, a.edge, a.pin_edge,
+                                                                        a.timing_type)
+        assert x.state == st
 
 
-def test_default_only_drops_conditional_delay_groups_alone():
-    from ifstac.compare import default_only
-    from ifstac.liberty.reader import Group
-    from ifstac.liberty.writer import quoted, simple, write
-    def tg(when=None, kind="cell_fall", tt="clear"):
-        g = Group("timing", [], [quoted("related_pin", "R"), simple("timing_type", tt)] +
-                  ([quoted("when", when)] if when else []))
-        g.groups.append(Group(kind, ["t"], []))
-        return g
-    pin = Group("pin", ["Q"], [], [tg(), tg("CLK"), tg("!CLK"), tg("D", "rise_constraint", "setup_rising")])
-    text = write(Group("cell", ["c"], [], [pin]))
-    out = default_only(text)
-    assert out.count("timing () {") == 2
-    assert 'when : "CLK"' not in out and 'when : "!CLK"' not in out
-    assert 'when : "D"' in out                  # a check group's condition stays
-    assert default_only(out) == out
+@pytest.fixture(scope="module")
+def mux2(kit, typ):
+    from ifstac.worst import open_bench
+    from ifstac.csm.arcs import find_arcs
+    b = open_bench(kit, typ, "sg13g2_mux2_1")
+    states, _ = b.explore()
+    return b, states, {a.name: a for a in find_arcs(b, states)}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_non_unate_arc_exists_from_both_input_edges(mux2, edge):
+    """sg13g2_mux2_1 S -> X rises (falls) from S rising with A0 = 0, A1 = 1 (A0 = 1, A1 = 0) and
+    from S falling with the data inputs the other way: both states, each with its own pin edge."""
+    b, states, arcs = mux2
+    a = arcs[f"S:X:{edge}"]
+    sts = [in_state(b, a, st) for st in arc_states(b, a, states)]
+    got = {(x.pin_edge, b.vec(x.state)["A0"], b.vec(x.state)["A1"]) for x in sts}
+    follow = ("rise", 0, 1) if edge == "rise" else ("fall", 0, 1)
+    oppose = ("fall", 1, 0) if edge == "rise" else ("rise", 1, 0)
+    assert got == {follow, oppose}
+    assert sts[0].pin_edge == a.pin_edge and sts[0].state == a.state
+    # a data input's arc stays unate: one pin edge
+    assert {in_state(b, arcs[f"A0:X:{edge}"], st).pin_edge
+            for st in arc_states(b, arcs[f"A0:X:{edge}"], states)} == {edge}
+
+
+def test_edge_triggered_arc_keeps_its_pin_edge(dfrbp):
+    b, states, arcs = dfrbp
+    for name in ("CLK:Q:rise", "CLK:Q:fall", "RESET_B:Q:fall", "RESET_B:Q_N:rise"):
+        a = arcs[name]
+        assert {in_state(b, a, st).pin_edge for st in arc_states(b, a, states)} == {a.pin_edge}
+
+
+def test_condition_of_mux_select_is_the_whole_sensitising_setting(mux2):
+    b, states, arcs = mux2
+    for edge in ("rise", "fall"):
+        a = arcs[f"S:X:{edge}"]
+        sts = arc_states(b, a, states)
+        fol = [s for s in sts if b.vec(s)["A1"] == 1]
+        opp = [s for s in sts if b.vec(s)["A1"] == 0]
+        assert condition(b, "S", fol, opp) == ("!A0&A1", "A0 == 1'b0 && A1 == 1'b1")
+        assert condition(b, "S", opp, fol) == ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0")
+
+
+def test_groups_never_mix_input_edges():
+    same = _vals([100, 20], [100, 20])
+    assert len(group_states(same)) == 1
+    assert len(group_states(same, kinds=["rise", "rise"])) == 1
+    assert group_states(same, kinds=["rise", "fall"]) == [[0], [1]]
+    # the slowest leads: a slower state of the second kind leads its group, the other joins it
+    three = _vals([100, 20], [100, 20], [100.5, 20.1], [130, 25])
+    assert group_states(three, kinds=["rise", "fall", "fall", "rise"]) == [[0], [3], [2, 1]]
+
+
+def _mux_model(out_edge, pin_edge, when, sdf):
+    from ifstac.csm.extract import ArcModel
+    return ArcModel("c", "typ", "S", "X", out_edge, pin_edge, "combinational", 1.2, {}, "x", [], None, [], 0.0, {},
+                    {}, [], when=when, sdf_cond=sdf)
+
+
+def test_non_unate_groups_merge_by_condition_in_either_order():
+    """The default group non_unate with each entry the greatest of the four tables of its edge;
+    one group per `when`, holding both edges, positive_unate where the output follows the pin
+    and negative_unate where it opposes it; in either order of the state groups."""
+    from ifstac.csm.model import CellModel
+    from ifstac.emit import timing_groups
+    F, O = ("!A0&A1", "A0 == 1'b0 && A1 == 1'b1"), ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0")
+    rf, ro = _mux_model("rise", "rise", *F), _mux_model("rise", "fall", *O)
+    ff, fo = _mux_model("fall", "fall", *F), _mux_model("fall", "rise", *O)
+    t = {id(rf): (np.array([[1.0, 4.0], [2.0, 3.0]]), np.array([[0.1, 0.5], [0.2, 0.3]])),
+         id(ro): (np.array([[1.5, 3.0], [2.5, 2.0]]), np.array([[0.2, 0.4], [0.1, 0.6]])),
+         id(ff): (np.array([[5.0, 1.0], [1.0, 7.0]]), np.array([[0.3, 0.1], [0.7, 0.2]])),
+         id(fo): (np.array([[4.0, 2.0], [3.0, 6.0]]), np.array([[0.4, 0.2], [0.5, 0.1]]))}
+    for arcs, others in (([rf, ff], [ro, fo]), ([ro, fo], [rf, ff]), ([rf, fo], [ro, ff])):
+        m = CellModel("c", {}, {}, "", "", [], arcs, others)
+        groups = timing_groups(m, arcs, ("S", "combinational"), "non_unate", t, [0.1, 0.2], [1.0, 2.0])
+        assert len(groups) == 3
+        d = groups[0]
+        assert d.get("when") is None and d.get("timing_sense") == "non_unate"
+        got = {g.kind: _table(g) for g in d.groups}
+        assert np.allclose(got["cell_rise"], np.maximum(t[id(rf)][0], t[id(ro)][0]))
+        assert np.allclose(got["rise_transition"], np.maximum(t[id(rf)][1], t[id(ro)][1]))
+        assert np.allclose(got["cell_fall"], np.maximum(t[id(ff)][0], t[id(fo)][0]))
+        assert np.allclose(got["fall_transition"], np.maximum(t[id(ff)][1], t[id(fo)][1]))
+        assert not np.allclose(got["cell_rise"], np.minimum(t[id(rf)][0], t[id(ro)][0]))
+        by = {g.get("when").strip('"'): g for g in groups[1:]}
+        assert set(by) == {F[0], O[0]}
+        assert by[F[0]].get("timing_sense") == "positive_unate" and by[O[0]].get("timing_sense") == "negative_unate"
+        assert by[F[0]].get("sdf_cond").strip('"') == F[1] and by[O[0]].get("sdf_cond").strip('"') == O[1]
+        for w, r, f in ((F[0], rf, ff), (O[0], ro, fo)):
+            tabs = {g.kind: _table(g) for g in by[w].groups}
+            assert set(tabs) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+            assert np.allclose(tabs["cell_rise"], t[id(r)][0]) and np.allclose(tabs["cell_fall"], t[id(f)][0])
+            assert np.allclose(tabs["rise_transition"], t[id(r)][1])
+            assert np.allclose(tabs["fall_transition"], t[id(f)][1])
+
+
+def test_default_point_is_set_against_the_greatest_group_in_either_order():
+    """The per-arc check of a default group (ifstac.compare.default_points): its SPICE reference
+    is the greatest of the groups' runs at the transition set for each input edge, whichever
+    order the groups come in; a Liberty value just past the bar below it fails, just inside
+    passes; an input edge OpenSTA does not time is read from the line it has."""
+    from ifstac.compare import BAR, ArcResult, default_points
+    from ifstac.measure import ArcTiming
+    tu, cu, pair, ld = 1e-9, 1e-12, (0.1, 0.3), 0.02
+
+    def run(d_rise_tr, d_fall_tr):
+        # ArcTiming at the rise pair's transition (0.1 ns) and at the fall one's (0.3 ns)
+        return {(pair[0] * tu, ld * cu): ArcTiming(d_rise_tr, 2 * d_rise_tr, 0.0, 0.0),
+                (pair[1] * tu, ld * cu): ArcTiming(d_fall_tr, 2 * d_fall_tr, 0.0, 0.0)}
+    a, b = run(100e-12, 150e-12), run(125e-12, 120e-12)       # each group the slower at one transition
+    want = {"rise": 125e-12, "fall": 150e-12}
+    for runs in ([a, b], [b, a]):
+        for k, verdict in ((1 - BAR * 0.99, "pass"), (1 - BAR * 1.01, "fail"), (1 + BAR * 1.01, "fail")):
+            got = {e: (want[e] * k / tu, 2 * want[e] / tu) for e in ("rise", "fall")}
+            r = ArcResult("c", "S", "X", "rise", "rise/fall")
+            r.points = default_points(runs, ["rise", "fall"], got, pair, ld, tu, cu)
+            assert [p.spice_delay for p in r.points] == [want["rise"], want["fall"]]
+            assert r.status == verdict, (k, r.line())
+        # one input edge past the bar, the other exact: fails
+        got = {"rise": (want["rise"] / tu, 2 * want["rise"] / tu),
+               "fall": (want["fall"] * (1 - BAR * 1.01) / tu, 2 * want["fall"] / tu)}
+        r = ArcResult("c", "S", "X", "rise", "rise/fall")
+        r.points = default_points(runs, ["rise", "fall"], got, pair, ld, tu, cu)
+        assert r.status == "fail"
+    # a unate default timed from the wrong edge only: read from that line, at its own transition
+    pts = default_points([a], ["rise"], {"fall": (0.15, 0.3)}, pair, ld, tu, cu)
+    assert pts[0].sta_from == "fall" and pts[0].pin_slew == pair[0] * tu and pts[0].lib_delay == 0.15 * tu
+    assert default_points([a], ["rise"], {}, pair, ld, tu, cu)[0].lib_delay is None

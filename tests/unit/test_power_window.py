@@ -91,7 +91,7 @@ def reset_arc(kit, typ):
     b = open_bench(kit, typ, "sg13g2_dfrbp_1")
     states, _ = b.explore()
     a = {x.name: x for x in find_arcs(b, states)}["RESET_B:Q:fall"]
-    return b, a, [in_state(a, s) for s in arc_states(b, a, states)]
+    return b, a, [in_state(b, a, s) for s in arc_states(b, a, states)]
 
 
 def test_power_default_is_the_greatest_and_groups_carry_conditions(reset_arc):

@@ -399,13 +399,29 @@ first. One CSM is built per group, in its representative's state (`state_arcs` i
 file). The library's default timing group (no `when`) holds, at every index point, the
 greatest delay and the greatest transition over the groups; where there are several groups,
 each is also written as a group of its own with `when` and `sdf_cond`, a condition over the
-side inputs (the outputs added where the inputs alone cannot tell the groups apart; a
-minimal sum of products with the states where the arc does not exist as don't-cares). On
-dfrbp_1 the reset arcs split into `CLK` and `!CLK`; on sg13g2_sdfbbp_1 the SET_B arcs into
-four (CLK and RESET_B) and its RESET_B arcs into two (whether the master latch holds a 0).
-OpenSTA reads the result with no warning; without case analysis it times an arc by the
-worst of its groups, which the default equals, and with `set_case_analysis` on CLK by the
-matching group. The SDF's `IOPATH` takes the greatest over the groups too. Internal power
+side inputs: exactly the settings of its states, false in every other (a minimal sum of
+products; where the inputs alone cannot tell the groups apart the outputs are added, with the
+settings no state has as don't-cares). On dfrbp_1 the reset arcs split into `CLK` and `!CLK`;
+on sg13g2_sdfbbp_1 the SET_B arcs into four (CLK and RESET_B) and its RESET_B arcs into two
+(whether the master latch holds a 0). OpenSTA reads the result with no warning; without case
+analysis it times an arc by the worst of its groups, which the default equals, and with
+`set_case_analysis` on CLK by the matching group. The SDF's plain `IOPATH` takes the greatest
+over the groups too, and each group has a `COND` `IOPATH` (its `sdf_cond`) with its own
+values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/test_emit.py`).
+
+**Non-unate arcs.** A combinational arc exists from both edges of its pin where the side
+inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
+`A0&!A1`. Its states from both pin edges are screened alike and never share a group (a CSM
+is built for one input edge), so S->X has four CSMs. The library writes the default group
+`non_unate`, each entry the greatest of the four tables of its edge at that index point, and
+one group per condition holding both output edges: `!A0&A1` `positive_unate`, `A0&!A1`
+`negative_unate`, as the kit's file does; `report_dcalc` times all four edge pairs.
+`ifstac emit --lib --compare --grid small --cells sg13g2_mux2_1` runs the kit netlist directly
+in each state: at 0.0966 ns and 23.4 fF, X rises 177.6 ps after S rises (`!A0&A1`) and
+212.1 ps after S falls (`A0&!A1`), X falls 201.5 ps after S falls and 232.1 ps after S rises,
+so the default holds the slower of each pair. The same command checks each of the four edge
+pairs in its own state and the default from both S edges against the greater run: every S->X
+group within 2.50% in delay and 1.68% in slew (bar 5%); 40 s on 6 cores from an empty build. Internal power
 is measured in every state (below), and each timing check's table entry is the largest over
 the check's states at that index point (the worst-state search runs at every point).
 
