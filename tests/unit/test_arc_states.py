@@ -288,3 +288,27 @@ def test_default_point_is_set_against_the_greatest_group_in_either_order():
     pts = default_points([a], ["rise"], {"fall": (0.15, 0.3)}, pair, ld, tu, cu)
     assert pts[0].sta_from == "fall" and pts[0].pin_slew == pair[0] * tu and pts[0].lib_delay == 0.15 * tu
     assert default_points([a], ["rise"], {}, pair, ld, tu, cu)[0].lib_delay is None
+
+
+@pytest.mark.parametrize("cell,pin,follow,oppose", [
+    ("sg13g2_xor2_1", "A", ("!B", "B == 1'b0"), ("B", "B == 1'b1")),
+    ("sg13g2_mux4_1", "S0", ("(!A0&A1&!S1) | (!A2&A3&S1)",
+                             "(A0 == 1'b0 && A1 == 1'b1 && S1 == 1'b0) || (A2 == 1'b0 && A3 == 1'b1 && S1 == 1'b1)"),
+     ("(A0&!A1&!S1) | (A2&!A3&S1)",
+      "(A0 == 1'b1 && A1 == 1'b0 && S1 == 1'b0) || (A2 == 1'b1 && A3 == 1'b0 && S1 == 1'b1)"))])
+def test_the_same_code_serves_xor_and_mux4(kit, typ, cell, pin, follow, oppose):
+    """Cells the library does not write yet: their non-unate arcs exist from both pin edges, and
+    the states of each edge have the exact sensitising condition, whichever edge comes first."""
+    from ifstac.worst import open_bench
+    from ifstac.csm.arcs import find_arcs
+    b = open_bench(kit, typ, cell)
+    states, _ = b.explore()
+    for edge in ("rise", "fall"):
+        a = next(x for x in find_arcs(b, states) if (x.pin, x.output, x.edge) == (pin, "X", edge))
+        by: dict = {}
+        for st in arc_states(b, a, states):
+            by.setdefault(in_state(b, a, st).pin_edge, []).append(st)
+        assert set(by) == {"rise", "fall"}
+        fol, opp = by[edge], by["fall" if edge == "rise" else "rise"]
+        assert condition(b, pin, fol, opp) == follow
+        assert condition(b, pin, opp, fol) == oppose

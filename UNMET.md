@@ -8,7 +8,8 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 |---|---|---|---|---|
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
-| 21 | the CSMs of an arc's other state groups (`state_arcs`) through `validate` (1,920-case waveform families) | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%), the default group against the slowest state; `validate` runs each arc in its own state alone | `ifstac validate --cells ...` |
+| 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
+| 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
 | 21 | sg13g2_sdfbbp_1 SET_B->Q_N fall in the states with RESET_B low too (set and reset both asserted): the CSMs of those groups | at most 5% worst, or left out of the library | written, and failing: slew -5.73% (`!CLK&!RESET_B`) and -7.59% (`CLK&!RESET_B`) at the template's index points, so the default group -6.32% (optimistic); every other group of the ten cells within 2.76% delay and 1.49% slew (`reports/emit_typ.md`) | `ifstac emit --lib --compare --grid small --checks spice` |
 | 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median (aim) | aim 5% (bar 10%: met, 8.0%) | median absolute error 8.0% (signed +7.9%, extracted now slower than shipped), 396 delays over 44 arc edges; OpenSTA 0 warnings (`reports/emit_extracted_typ.md`, --grid small) | `ifstac emit --lib --view extracted --compare --grid small` |
 | 14 | CSM of extracted netlists vs direct ngspice of them | at most 5% worst | delay: every case within 3.74%; slew: 7 Q_N arcs of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 at 6.4-9.2% on 1 fF loads (any input waveform; schematic models 1-2% on the same cases); 704 cases, --per-family 2 (`reports/validation_extracted_typ.md`). Cause, in part: Q_N couples (0.31 fF in dfrbp_1) to net1 and net2, which switch with it but are not in Q_N's CSM; moved to VSS in SPICE they slow Q_N's slew by 0.9 of the 3 ps; output fit residual 12% (schematic 2.3%) | `ifstac validate --view extracted --cells ... --per-family 2` |
@@ -18,7 +19,6 @@ holds a row. A row leaves only when the command beside it shows the bar met.
 | 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min with transistor checks; the check models cut a 16-point check table to about a third of its bisection cost (estimate from `reports/checks_typ.md`: 3,606 runs to build the six cells' models), not measured whole; since then the stage tables take 2.45x less ngspice time and emit's transistor checks (min_pulse_width) about a third less (README), still not measured whole | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
-| 12 | non-unate arcs (mux2 S->X): all four edge pairs, each within 5% of ngspice | four pairs in report_dcalc, each pair within 5% | four pairs now (timing_sense from the function; test); but each output edge's table comes from one input edge's state, and the other input edge is slower in ngspice: X rise 98.5 ps from S rise, 125.0 ps from S fall (+27%); X fall 121.2 from S fall, 152.5 from S rise (+26%) (worst bench at typ). Needs both arcs built, the worst in the default group, `when` groups per state | `ifstac emit --lib --compare` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not built | `reports/design_typ.md` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | not observable: twin output tables differ by at most 0.055%; the planted model validates within 2.4% (the state lives in the latch stage, whose wrong-state table gives no edge) | `ifstac validate --fault wrong-q-state` |
 | 10 | CI from a clean clone on 2 cores (aim) | aim 30 min (bar 60 min: met) | 42 min 29 s, 315 passed (`taskset -c 0,1`, empty `HOME`, other cores idle); the `emitted` fixture is 19.2 min of it (README, Benchmarks) | `taskset -c 0,1 bash .ci/run` |
