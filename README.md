@@ -444,8 +444,9 @@ no warning), then checks it by value in two ways, and exits 1 if either fails:
   CSM's own validation bar: the tables are CSM integrations under ramps). An output
   edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
   The ten default cells at typ (`ifstac emit --lib --compare --grid small --checks spice`,
-  44 arcs, 76 default and conditional groups, 304 points): 73 pass; |delay error| worst
-  2.76% (sg13g2_sdfrbp_2 CLK->Q rise), median 0.23%; |slew error| median 0.11%. Three fail,
+  44 arcs, 80 default and conditional groups, 328 points; a non-unate default group is timed
+  from both input edges, 8 points): 77 pass; |delay error| worst 2.76% (sg13g2_sdfrbp_2
+  CLK->Q rise), median 0.25%; |slew error| median 0.10%. Three fail,
   all sg13g2_sdfbbp_1 SET_B->Q_N fall on slew: its groups with RESET_B low too (set and
   reset both asserted) -5.73% and -7.59%, and so its default group -6.32% (a row in
   `UNMET.md`). Before tables were taken in every state (one group each, 44 arcs) every arc
@@ -830,7 +831,7 @@ byte for byte what they were.
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.7% (414 delays) | 2.76% / 2.08%: every arc passes | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.8% (414 delays) | 2.76% / 7.59%: 3 arcs do not pass | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
@@ -1008,10 +1009,12 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
 - `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
   at typ: OpenSTA reads it with no warning; every arc and state group against direct ngspice at
   the template's index points (three sg13g2_sdfbbp_1 SET_B->Q_N groups fail on slew, above);
-  report_dcalc against the shipped file (the reset arcs, now the greatest over their states,
-  come within 5.9-8.1% of the shipped tables at worst, where one state's tables were 15.7-21.1%
-  short; mux2's S->X is 21.6-29.0% short of the shipped worst of its conditional groups:
-  the non-unate arc of issue 20); Yosys mapping and Icarus
+  report_dcalc against the shipped file, each (input edge, output edge) pair apart, median
+  |delay error| 3.8% over 414 delays (the reset arcs, the greatest over their states, come
+  within 5.9-8.1% of the shipped tables at worst, where one state's tables were 15.7-21.1%
+  short; mux2's S->X, once 21.6-29.0% short of the shipped worst of its conditional groups,
+  now at worst -5.4% to +29.1% per pair: its default holds the slower state from both S edges);
+  Yosys mapping and Icarus
   check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
   index point beside the shipped value (setup, hold, recovery and removal
   mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns).

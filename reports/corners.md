@@ -4,7 +4,7 @@ Read from the per-corner reports (each names the command that regenerates it). B
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.7% (414 delays) | 2.76% / 2.08%: every arc passes | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.8% (414 delays) | 2.76% / 7.59%: 3 arcs do not pass | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |

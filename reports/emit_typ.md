@@ -3,11 +3,11 @@
 `ifstac_typ.lib`: 10 cells, 44 CSM arcs; tables from this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header (units, thresholds, derate, nom_*, operating_conditions, template indices) read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
 - OpenSTA `read_liberty`: 0 warnings.
-- Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions apart): 76 arcs, 304 points; |delay error| worst 2.76% median 0.23%, |slew error| worst 7.59% median 0.11%; bar 5%: 3 arcs do not pass. Points: (rise, fall) input transitions 0.0966/0.3294, 0.3294/0.0966 ns x loads 0.0234, 0.0648 pF, all on the template's index; bar 5% on delay and on output slew at every point.
-- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 414 delays; error median -3.5% (|median| 3.8%, bar 25%), 5-95% -8.5..+2.3%, worst -29.0%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
+- Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions apart): 80 arcs, 328 points; |delay error| worst 2.76% median 0.25%, |slew error| worst 7.59% median 0.10%; bar 5%: 3 arcs do not pass. Points: (rise, fall) input transitions 0.0966/0.3294, 0.3294/0.0966 ns x loads 0.0234, 0.0648 pF, all on the template's index; bar 5% on delay and on output slew at every point.
+- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 414 delays; error median -3.3% (|median| 3.8%, bar 25%), 5-95% -7.7..+5.1%, worst +29.1%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
 
 - Timing checks: 72 checks (setup/hold, recovery/removal, min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one point beside the shipped file's below.
-- internal_power: 87 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
+- internal_power: 91 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
 
 Per arc against direct ngspice of the kit netlist (worst signed error over the points):
 
@@ -43,11 +43,11 @@ Per arc against direct ngspice of the kit netlist (worst signed error over the p
 | sg13g2_sdfbbp_1 CLK->Q_N rise | CLK rise | 4 | -0.28% | +0.21% | pass |
 | sg13g2_sdfbbp_1 CLK->Q_N fall | CLK rise | 4 | -0.32% | +0.31% | pass |
 | sg13g2_sdfbbp_1 RESET_B->Q fall | RESET_B fall | 4 | -0.21% | +0.05% | pass |
-| sg13g2_sdfbbp_1 RESET_B->Q fall when (!CLK&!D&!SCD) | (!CLK&!D&!SCE) | (!CLK&!SCD&SCE) | RESET_B fall | 4 | -0.07% | +0.06% | pass |
-| sg13g2_sdfbbp_1 RESET_B->Q fall when (CLK) | (D&SCD) | (D&!SCE) | (SCD&SCE) | RESET_B fall | 4 | -0.21% | +0.05% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q fall when (!CLK&!D&!SCD&SET_B) | (!CLK&!D&!SCE&SET_B) | (!CLK&!SCD&SCE&SET_B) | RESET_B fall | 4 | -0.07% | +0.06% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q fall when (CLK&SET_B) | (D&SCD&SET_B) | (D&!SCE&SET_B) | (SCD&SCE&SET_B) | RESET_B fall | 4 | -0.21% | +0.05% | pass |
 | sg13g2_sdfbbp_1 RESET_B->Q_N rise | RESET_B fall | 4 | -0.16% | -0.21% | pass |
-| sg13g2_sdfbbp_1 RESET_B->Q_N rise when (!CLK&!D&!SCD) | (!CLK&!D&!SCE) | (!CLK&!SCD&SCE) | RESET_B fall | 4 | -0.17% | -0.07% | pass |
-| sg13g2_sdfbbp_1 RESET_B->Q_N rise when (CLK) | (D&SCD) | (D&!SCE) | (SCD&SCE) | RESET_B fall | 4 | -0.16% | -0.21% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q_N rise when (!CLK&!D&!SCD&SET_B) | (!CLK&!D&!SCE&SET_B) | (!CLK&!SCD&SCE&SET_B) | RESET_B fall | 4 | -0.17% | -0.07% | pass |
+| sg13g2_sdfbbp_1 RESET_B->Q_N rise when (CLK&SET_B) | (D&SCD&SET_B) | (D&!SCE&SET_B) | (SCD&SCE&SET_B) | RESET_B fall | 4 | -0.16% | -0.21% | pass |
 | sg13g2_sdfbbp_1 SET_B->Q rise | SET_B fall | 4 | -0.17% | +0.10% | pass |
 | sg13g2_sdfbbp_1 SET_B->Q rise when !CLK&RESET_B | SET_B fall | 4 | -0.82% | +0.10% | pass |
 | sg13g2_sdfbbp_1 SET_B->Q rise when !CLK&!RESET_B | SET_B fall | 4 | -0.57% | +0.14% | pass |
@@ -64,7 +64,7 @@ Per arc against direct ngspice of the kit netlist (worst signed error over the p
 | sg13g2_dllrq_1 GATE_N->Q fall | GATE_N fall | 4 | -0.10% | +0.07% | pass |
 | sg13g2_dllrq_1 RESET_B->Q fall | RESET_B fall | 4 | -0.39% | -0.87% | pass |
 | sg13g2_dllrq_1 RESET_B->Q fall when GATE_N | RESET_B fall | 4 | -0.39% | -0.87% | pass |
-| sg13g2_dllrq_1 RESET_B->Q fall when !GATE_N | RESET_B fall | 4 | +0.16% | -0.27% | pass |
+| sg13g2_dllrq_1 RESET_B->Q fall when D&!GATE_N | RESET_B fall | 4 | +0.16% | -0.27% | pass |
 | sg13g2_slgcp_1 CLK->GCLK rise | CLK rise | 4 | +0.61% | +0.09% | pass |
 | sg13g2_slgcp_1 CLK->GCLK fall | CLK fall | 4 | -0.24% | +0.15% | pass |
 | sg13g2_inv_1 A->Y rise | A fall | 4 | -0.05% | -0.13% | pass |
@@ -76,68 +76,74 @@ Per arc against direct ngspice of the kit netlist (worst signed error over the p
 | sg13g2_nand2_1 B->Y rise | B fall | 4 | +0.16% | -0.39% | pass |
 | sg13g2_nand2_1 B->Y fall | B rise | 4 | +0.14% | +0.19% | pass |
 | sg13g2_mux2_1 A0->X rise | A0 rise | 4 | -0.36% | -0.28% | pass |
-| sg13g2_mux2_1 A0->X rise when !A1 | A0 rise | 4 | -0.36% | -0.19% | pass |
-| sg13g2_mux2_1 A0->X rise when A1 | A0 rise | 4 | -0.19% | -0.28% | pass |
+| sg13g2_mux2_1 A0->X rise when !A1&!S | A0 rise | 4 | -0.36% | -0.19% | pass |
+| sg13g2_mux2_1 A0->X rise when A1&!S | A0 rise | 4 | -0.19% | -0.28% | pass |
 | sg13g2_mux2_1 A0->X fall | A0 fall | 4 | -0.55% | -0.69% | pass |
-| sg13g2_mux2_1 A0->X fall when !A1 | A0 fall | 4 | -0.55% | -0.69% | pass |
-| sg13g2_mux2_1 A0->X fall when A1 | A0 fall | 4 | -0.67% | -0.77% | pass |
+| sg13g2_mux2_1 A0->X fall when !A1&!S | A0 fall | 4 | -0.55% | -0.69% | pass |
+| sg13g2_mux2_1 A0->X fall when A1&!S | A0 fall | 4 | -0.67% | -0.77% | pass |
 | sg13g2_mux2_1 A1->X rise | A1 rise | 4 | -0.25% | -0.28% | pass |
-| sg13g2_mux2_1 A1->X rise when !A0 | A1 rise | 4 | -0.25% | -0.17% | pass |
-| sg13g2_mux2_1 A1->X rise when A0 | A1 rise | 4 | -0.17% | -0.28% | pass |
+| sg13g2_mux2_1 A1->X rise when !A0&S | A1 rise | 4 | -0.25% | -0.17% | pass |
+| sg13g2_mux2_1 A1->X rise when A0&S | A1 rise | 4 | -0.17% | -0.28% | pass |
 | sg13g2_mux2_1 A1->X fall | A1 fall | 4 | -0.57% | -0.69% | pass |
-| sg13g2_mux2_1 A1->X fall when !A0 | A1 fall | 4 | -0.57% | -0.69% | pass |
-| sg13g2_mux2_1 A1->X fall when A0 | A1 fall | 4 | -0.74% | -0.78% | pass |
-| sg13g2_mux2_1 S->X rise | S rise | 4 | -1.47% | +0.73% | pass |
-| sg13g2_mux2_1 S->X fall | S fall | 4 | -1.71% | +1.68% | pass |
+| sg13g2_mux2_1 A1->X fall when !A0&S | A1 fall | 4 | -0.57% | -0.69% | pass |
+| sg13g2_mux2_1 A1->X fall when A0&S | A1 fall | 4 | -0.74% | -0.78% | pass |
+| sg13g2_mux2_1 S->X rise | S rise/fall | 8 | -1.35% | +0.73% | pass |
+| sg13g2_mux2_1 S->X rise when !A0&A1 | S rise | 4 | -1.47% | +0.73% | pass |
+| sg13g2_mux2_1 S->X rise when A0&!A1 | S fall | 4 | -1.35% | -0.15% | pass |
+| sg13g2_mux2_1 S->X fall | S rise/fall | 8 | -2.50% | +1.68% | pass |
+| sg13g2_mux2_1 S->X fall when !A0&A1 | S fall | 4 | -1.71% | +1.68% | pass |
+| sg13g2_mux2_1 S->X fall when A0&!A1 | S rise | 4 | -2.50% | -0.10% | pass |
 
 Against the shipped file:
 
 | arc | n | delay median | delay worst | slew median |
 |---|---|---|---|---|
-| sg13g2_buf_1 A->X fall | 9 | -1.7% | -5.9% | -2.3% |
-| sg13g2_buf_1 A->X rise | 9 | -1.6% | -7.6% | -1.7% |
-| sg13g2_dfrbp_1 CLK->Q fall | 9 | -3.5% | -7.8% | -1.3% |
-| sg13g2_dfrbp_1 CLK->Q rise | 9 | -2.5% | -6.4% | -0.9% |
-| sg13g2_dfrbp_1 CLK->Q_N fall | 9 | -4.3% | -6.7% | -3.3% |
-| sg13g2_dfrbp_1 CLK->Q_N rise | 9 | -3.9% | -9.2% | -1.9% |
-| sg13g2_dfrbp_1 RESET_B->Q fall | 9 | -3.3% | -5.9% | +0.6% |
-| sg13g2_dfrbp_1 RESET_B->Q_N rise | 9 | -4.0% | -6.8% | +9.2% |
-| sg13g2_dfrbpq_2 CLK->Q fall | 9 | -5.8% | -10.5% | -5.5% |
-| sg13g2_dfrbpq_2 CLK->Q rise | 9 | -4.6% | -7.6% | -6.6% |
-| sg13g2_dfrbpq_2 RESET_B->Q fall | 9 | -6.1% | -8.1% | -2.0% |
-| sg13g2_dllrq_1 D->Q fall | 9 | -4.3% | -5.4% | -2.0% |
-| sg13g2_dllrq_1 D->Q rise | 9 | -4.1% | -5.0% | -1.9% |
-| sg13g2_dllrq_1 GATE_N->Q fall | 9 | -2.3% | -4.4% | -2.0% |
-| sg13g2_dllrq_1 GATE_N->Q rise | 9 | -4.3% | -6.7% | -1.6% |
-| sg13g2_dllrq_1 RESET_B->Q fall | 9 | -0.3% | -4.9% | -1.0% |
-| sg13g2_inv_1 A->Y fall | 9 | -4.3% | -11.2% | -7.2% |
-| sg13g2_inv_1 A->Y rise | 9 | -3.2% | -7.9% | -4.1% |
-| sg13g2_mux2_1 A0->X fall | 9 | +0.7% | +6.0% | -2.4% |
-| sg13g2_mux2_1 A0->X rise | 9 | -0.4% | -5.3% | +0.2% |
-| sg13g2_mux2_1 A1->X fall | 9 | +0.5% | +6.1% | -2.8% |
-| sg13g2_mux2_1 A1->X rise | 9 | +0.4% | +9.4% | -3.3% |
-| sg13g2_mux2_1 S->X fall | 18 | -2.3% | -21.6% | -2.1% |
-| sg13g2_mux2_1 S->X rise | 18 | -2.4% | -29.0% | -2.1% |
-| sg13g2_nand2_1 A->Y fall | 9 | -1.7% | +8.8% | -1.4% |
-| sg13g2_nand2_1 A->Y rise | 9 | -2.1% | -7.7% | -2.6% |
-| sg13g2_nand2_1 B->Y fall | 9 | -1.0% | +7.6% | -1.9% |
-| sg13g2_nand2_1 B->Y rise | 9 | -1.8% | +7.9% | -3.2% |
-| sg13g2_sdfbbp_1 CLK->Q fall | 9 | -4.0% | -6.2% | -1.3% |
-| sg13g2_sdfbbp_1 CLK->Q rise | 9 | -5.8% | -8.9% | -0.8% |
-| sg13g2_sdfbbp_1 CLK->Q_N fall | 9 | -7.0% | -9.2% | -2.6% |
-| sg13g2_sdfbbp_1 CLK->Q_N rise | 9 | -4.3% | -6.9% | -1.9% |
-| sg13g2_sdfbbp_1 RESET_B->Q fall | 9 | -5.1% | -7.6% | -1.1% |
-| sg13g2_sdfbbp_1 RESET_B->Q_N rise | 9 | -6.5% | -8.9% | -2.1% |
-| sg13g2_sdfbbp_1 SET_B->Q rise | 9 | +0.2% | +5.3% | -0.8% |
-| sg13g2_sdfbbp_1 SET_B->Q_N fall | 9 | +0.1% | -1.4% | -1.0% |
-| sg13g2_sdfrbp_2 CLK->Q fall | 9 | -5.7% | -11.5% | -6.7% |
-| sg13g2_sdfrbp_2 CLK->Q rise | 9 | -6.3% | -12.4% | -8.2% |
-| sg13g2_sdfrbp_2 CLK->Q_N fall | 9 | -4.4% | -9.1% | -4.0% |
-| sg13g2_sdfrbp_2 CLK->Q_N rise | 9 | -5.3% | -10.8% | -3.0% |
-| sg13g2_sdfrbp_2 RESET_B->Q fall | 9 | -4.2% | -7.7% | -1.3% |
-| sg13g2_sdfrbp_2 RESET_B->Q_N rise | 9 | -4.6% | -7.5% | +21.5% |
-| sg13g2_slgcp_1 CLK->GCLK fall | 9 | +0.4% | -3.5% | -1.0% |
-| sg13g2_slgcp_1 CLK->GCLK rise | 9 | -0.8% | -5.2% | -1.0% |
+| sg13g2_buf_1 A fall->X fall | 9 | -1.7% | -5.9% | -2.3% |
+| sg13g2_buf_1 A rise->X rise | 9 | -1.6% | -7.6% | -1.7% |
+| sg13g2_dfrbp_1 CLK rise->Q fall | 9 | -3.5% | -7.8% | -1.3% |
+| sg13g2_dfrbp_1 CLK rise->Q rise | 9 | -2.5% | -6.4% | -0.9% |
+| sg13g2_dfrbp_1 CLK rise->Q_N fall | 9 | -4.3% | -6.7% | -3.3% |
+| sg13g2_dfrbp_1 CLK rise->Q_N rise | 9 | -3.9% | -9.2% | -1.9% |
+| sg13g2_dfrbp_1 RESET_B fall->Q fall | 9 | -3.3% | -5.9% | +0.6% |
+| sg13g2_dfrbp_1 RESET_B fall->Q_N rise | 9 | -4.0% | -6.8% | +9.2% |
+| sg13g2_dfrbpq_2 CLK rise->Q fall | 9 | -5.8% | -10.5% | -5.5% |
+| sg13g2_dfrbpq_2 CLK rise->Q rise | 9 | -4.6% | -7.6% | -6.6% |
+| sg13g2_dfrbpq_2 RESET_B fall->Q fall | 9 | -6.1% | -8.1% | -2.0% |
+| sg13g2_dllrq_1 D fall->Q fall | 9 | -4.3% | -5.4% | -2.0% |
+| sg13g2_dllrq_1 D rise->Q rise | 9 | -4.1% | -5.0% | -1.9% |
+| sg13g2_dllrq_1 GATE_N fall->Q fall | 9 | -2.3% | -4.4% | -2.0% |
+| sg13g2_dllrq_1 GATE_N fall->Q rise | 9 | -4.3% | -6.7% | -1.6% |
+| sg13g2_dllrq_1 RESET_B fall->Q fall | 9 | -0.3% | -4.9% | -1.0% |
+| sg13g2_inv_1 A fall->Y rise | 9 | -3.2% | -7.9% | -4.1% |
+| sg13g2_inv_1 A rise->Y fall | 9 | -4.3% | -11.2% | -7.2% |
+| sg13g2_mux2_1 A0 fall->X fall | 9 | +0.7% | +6.0% | -2.4% |
+| sg13g2_mux2_1 A0 rise->X rise | 9 | -0.4% | -5.3% | +0.2% |
+| sg13g2_mux2_1 A1 fall->X fall | 9 | +0.5% | +6.1% | -2.8% |
+| sg13g2_mux2_1 A1 rise->X rise | 9 | +0.4% | +9.4% | -3.3% |
+| sg13g2_mux2_1 S fall->X fall | 9 | +6.2% | +18.8% | -1.9% |
+| sg13g2_mux2_1 S fall->X rise | 9 | -2.0% | -5.1% | -2.0% |
+| sg13g2_mux2_1 S rise->X fall | 9 | -3.6% | -5.4% | -2.3% |
+| sg13g2_mux2_1 S rise->X rise | 9 | +7.2% | +29.1% | -1.9% |
+| sg13g2_nand2_1 A fall->Y rise | 9 | -2.1% | -7.7% | -2.6% |
+| sg13g2_nand2_1 A rise->Y fall | 9 | -1.7% | +8.8% | -1.4% |
+| sg13g2_nand2_1 B fall->Y rise | 9 | -1.8% | +7.9% | -3.2% |
+| sg13g2_nand2_1 B rise->Y fall | 9 | -1.0% | +7.6% | -1.9% |
+| sg13g2_sdfbbp_1 CLK rise->Q fall | 9 | -4.0% | -6.2% | -1.3% |
+| sg13g2_sdfbbp_1 CLK rise->Q rise | 9 | -5.8% | -8.9% | -0.8% |
+| sg13g2_sdfbbp_1 CLK rise->Q_N fall | 9 | -7.0% | -9.2% | -2.6% |
+| sg13g2_sdfbbp_1 CLK rise->Q_N rise | 9 | -4.3% | -6.9% | -1.9% |
+| sg13g2_sdfbbp_1 RESET_B fall->Q fall | 9 | -5.1% | -7.6% | -1.1% |
+| sg13g2_sdfbbp_1 RESET_B fall->Q_N rise | 9 | -6.5% | -8.9% | -2.1% |
+| sg13g2_sdfbbp_1 SET_B fall->Q rise | 9 | +0.2% | +5.3% | -0.8% |
+| sg13g2_sdfbbp_1 SET_B fall->Q_N fall | 9 | +0.1% | -1.4% | -1.0% |
+| sg13g2_sdfrbp_2 CLK rise->Q fall | 9 | -5.7% | -11.5% | -6.7% |
+| sg13g2_sdfrbp_2 CLK rise->Q rise | 9 | -6.3% | -12.4% | -8.2% |
+| sg13g2_sdfrbp_2 CLK rise->Q_N fall | 9 | -4.4% | -9.1% | -4.0% |
+| sg13g2_sdfrbp_2 CLK rise->Q_N rise | 9 | -5.3% | -10.8% | -3.0% |
+| sg13g2_sdfrbp_2 RESET_B fall->Q fall | 9 | -4.2% | -7.7% | -1.3% |
+| sg13g2_sdfrbp_2 RESET_B fall->Q_N rise | 9 | -4.6% | -7.5% | +21.5% |
+| sg13g2_slgcp_1 CLK fall->GCLK fall | 9 | +0.4% | -3.5% | -1.0% |
+| sg13g2_slgcp_1 CLK rise->GCLK rise | 9 | -0.8% | -5.2% | -1.0% |
 
 Yosys (`dfflibmap -liberty`, `abc -liberty`) with the emitted file, then Icarus Verilog of RTL and mapped netlist side by side (the kit's cell models), random enable, a reset in the middle:
 
