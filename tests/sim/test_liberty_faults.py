@@ -89,6 +89,50 @@ def test_non_unate_mux_select_against_direct_ngspice(kit, typ, emitted, runner, 
         assert r.status == "pass", r.line()
 
 
+def _values_block(lines, table) -> tuple[int, int]:
+    """[first, last) line indices of a written table's `values` attribute."""
+    i = table.get_attr("values").line - 1
+    j = i
+    while ");" not in lines[j]:
+        j += 1
+    return i, j + 1
+
+
+@pytest.mark.parametrize("edit", ["states-swapped", "default-from-one-state"])
+def test_one_wrong_mux_select_group_is_caught_alone(kit, typ, emitted, runner, tmp_path, build_dir, edit):
+    """A test-side edit of the emitted text (not a product switch) on sg13g2_mux2_1 S -> X rise:
+    the cell_rise tables of its two conditional groups swapped (each state given the other's), or
+    the default's cell_rise written from the faster state alone (the least, not the greatest).
+    The check fails the edited groups by a finite error above the bar; every other group of the
+    cell still passes."""
+    from ifstac.csm.model import load, model_path
+    from ifstac.liberty.reader import parse_liberty
+    c = "sg13g2_mux2_1"
+    text = emitted.read_text()
+    lines = text.split("\n")
+    cell = parse_liberty(text, "<emitted>").find_group("cell", c)
+    sel = [t for t in cell.find_group("pin", "X").find_groups("timing") if t.get("related_pin").strip('"') == "S"]
+    by = {(t.get("when") or '""').strip('"'): t for t in sel}
+    fol, opp = by["!A0&A1"].find_group("cell_rise"), by["A0&!A1"].find_group("cell_rise")
+    a, b = _values_block(lines, fol), _values_block(lines, opp)
+    if edit == "states-swapped":
+        lines[a[0]:a[1]], lines[b[0]:b[1]] = lines[b[0]:b[1]], lines[a[0]:a[1]]
+        hit = {("rise", "!A0&A1"), ("rise", "A0&!A1")}
+    else:
+        d = _values_block(lines, by[""].find_group("cell_rise"))
+        lines[d[0]:d[1]] = lines[a[0]:a[1]]
+        hit = {("rise", "")}
+    lib = tmp_path / f"ifstac_typ_{edit}.lib"
+    lib.write_text("\n".join(lines))
+    res = compare_spice(kit, typ, lib, [c], runner, models={c: load(model_path(build_dir, c, typ.name))})
+    for r in res:
+        if r.pin == "S" and (r.edge, r.when) in hit:
+            assert r.status == "fail" and np.isfinite(r.worst) and r.worst > BAR, r.line()
+        else:
+            assert r.status == "pass", r.line()
+    assert len([r for r in res if r.status == "fail"]) == len(hit)
+
+
 @pytest.mark.parametrize("fault", ["rise-fall-swap", "unit-x1000", "wrong-sense"])
 def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, build_dir, fault):
     pairs, loads = check_points(typ)
