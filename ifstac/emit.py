@@ -346,8 +346,7 @@ def timing_groups(m: CellModel, arcs, key, sense: str, tables, idx1, idx2) -> li
                 conds.setdefault(g.when, []).append(g)
     out = [tg]
     for when, gs in conds.items():
-        own = sense if key[1] != "combinational" else _sense(gs)
-        out.append(Group("timing", [], head(own) + [quoted("when", when), quoted("sdf_cond", gs[0].sdf_cond)],
+        out.append(Group("timing", [], head(_sense(gs)) + [quoted("when", when), quoted("sdf_cond", gs[0].sdf_cond)],
                          [t for g in gs for t in edge_tables(g.edge, *tables[id(g)])]))
     return out
 
