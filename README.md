@@ -1070,11 +1070,12 @@ integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
 CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, an empty `HOME`; the other 6
-cores idle): 326 tests in 39 min 27 s (39 min 38 s with the install and preflight), with
-every-state tables and non-unate arcs from both input edges in. Before non-unate arcs: 315 tests
+cores idle): 326 tests in 39 min 27 s and, on the next run, 41 min 58 s (39 min 38 s and
+42 min 6 s with the install and preflight), with every-state tables and non-unate arcs from
+both input edges in. Before non-unate arcs: 315 tests
 in 42 min 21 s; before every-state tables: 289 tests in 52 min 55 s, on the same 2 cores; the runs before that passed the 60-minute guard at 58 min 53 s
 and 57 min 18 s. The user's bar is 60 minutes; the aim of 30 is not met (a row in `UNMET.md`).
-`pytest --durations=20` (on in `pyproject.toml`) names where it goes: 18.6 min are the session's
+`pytest --durations=20` (on in `pyproject.toml`) names where it goes: 18.6 and 19.0 min (the two runs) are the session's
 `emitted` fixture (ten cells built in every state group, emitted and checked from an empty cache:
 state runs and screens, tables, training runs and receivers, the leakage tours, 72 timing checks
 and pulse widths at one index point by the worst-state search, power in every state), which every
