@@ -341,9 +341,8 @@ def timing_groups(m: CellModel, arcs, key, sense: str, tables, idx1, idx2) -> li
         groups = m.groups(a.pin, a.output, a.edge)
         tg.groups += edge_tables(a.edge, greatest([tables[id(g)][0] for g in groups]),
                                  greatest([tables[id(g)][1] for g in groups]))
-        if len(groups) > 1 and all(g.when for g in groups):
-            for g in groups:
-                conds.setdefault(g.when, []).append(g)
+        for g in m.conditional(a.pin, a.output, a.edge):
+            conds.setdefault(g.when, []).append(g)
     out = [tg]
     for when, gs in conds.items():
         out.append(Group("timing", [], head(_sense(gs)) + [quoted("when", when), quoted("sdf_cond", gs[0].sdf_cond)],

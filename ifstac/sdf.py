@@ -5,8 +5,8 @@ receiver C(V) of every pin its output drives (and the wire load, if given),
 under a ramp of the slew that arrives at its input.  An arc built in several
 state groups (ifstac.csm.states) gets the greatest over them in its plain
 IOPATH and, where the Liberty writes its `when` groups, one conditional IOPATH
-(COND, the group's sdf_cond) per group with that group's own values.  Slews are propagated in
-topological order from the primary inputs (the clock and data ramps given).
+(COND, the group's sdf_cond) per group with that group's own values.  Slews
+are propagated in topological order from the primary inputs (the clock and data ramps given).
 SETUP/HOLD/RECOVERY/REMOVAL/WIDTH come from the emitted Liberty's check tables
 (which come from ngspice bisection), interpolated at the instance's pin slews.
 Values are written as (min::max) triples of one value, in the TIMESCALE's unit.
@@ -77,9 +77,8 @@ def propagate(design, models: dict, thr: dict, clk_slew: float, in_slew: float, 
                 net_in = nl.resolve(inst.conns.get(a.pin, ""))
                 net_out = nl.resolve(inst.conns[a.output]) if a.output in inst.conns else None
                 recv = [models[i.cell].receiver(p, a.edge) for i, p in nl.loads(net_out)] if net_out else []
-                groups = m.groups(a.pin, a.output, a.edge)            # every state group of the arc
-                cond = len(groups) > 1 and all(g.when for g in groups)
-                for g in groups:
+                cond = m.conditional(a.pin, a.output, a.edge)
+                for g in m.groups(a.pin, a.output, a.edge):          # every state group of the arc
                     s_in = slew.get(net_in, {}).get(g.pin_edge, in_slew)
                     t, v = ramp(g.vdd, s_in, g.pin_edge == "rise", thr["slew_lower_rise"], thr["slew_upper_rise"],
                                 thr["slew_derate"])

@@ -62,6 +62,12 @@ class CellModel:
         """The arc's models, one per state group: its own state's first."""
         return [a for a in self.arcs + self.state_arcs if (a.pin, a.output, a.edge) == (pin, output, edge)]
 
+    def conditional(self, pin: str, output: str, edge: str) -> list[ArcModel]:
+        """The arc's groups that the library writes as `when` groups (and SDF as COND IOPATHs):
+        all of them where there are several and each has a condition, else none."""
+        groups = self.groups(pin, output, edge)
+        return groups if len(groups) > 1 and all(g.when for g in groups) else []
+
     def arc(self, pin: str, output: str, edge: str) -> ArcModel:
         for a in self.arcs:
             if (a.pin, a.output, a.edge) == (pin, output, edge):

@@ -4,9 +4,10 @@ An arc (related pin -> output edge) exists in every stable state from which that
 change switches the output that way: from its own pin edge, and for a combinational arc
 from the other as well where the side inputs say so (sg13g2_mux2_1 S -> X rises from S
 rising with A0 = 0, A1 = 1 and from S falling with A0 = 1, A1 = 0; each state carries its
-pin edge, ifstac.csm.states.in_state).  Its timing can depend on the side inputs: sg13g2_dfrbp_1's RESET_B->Q fall is 22% slower with CLK high than low at the
-delay template's largest input transition and smallest load, and 1% faster at its
-smallest transition and largest load.  A table built in one state is optimistic in another.
+pin edge, ifstac.csm.states.in_state).  Its timing can depend on the side inputs:
+sg13g2_dfrbp_1's RESET_B->Q fall is 22% slower with CLK high than low at the delay
+template's largest input transition and smallest load, and 1% faster at its smallest
+transition and largest load.  A table built in one state is optimistic in another.
 
 Screen.  Each state of an arc that has more than one is run directly (the kit netlist,
 started in the state by `.ic` from the arc's own state run there, as the training runs
@@ -18,9 +19,8 @@ an error naming its deck.
 
 Groups.  A state belongs to a group when it switches from the same pin edge and each of
 its screened values is within STATE_TOL (or STATE_FLOOR, whichever is larger) of the
-group's representative.  The
-arc's own state (the quietest, ifstac.csm.arcs) leads the first group; the other
-states are taken slowest first (by their largest value relative to the arc's greatest
+group's representative.  The arc's own state (the quietest, ifstac.csm.arcs) leads the
+first group; the other states are taken slowest first (by their largest value relative to the arc's greatest
 at the same point), each joining the first group that takes it or leading a new one.
 One CSM is built per group, in its representative's state.  With more than one group
 the library writes each as a `when` group (its condition over the side inputs, with the
