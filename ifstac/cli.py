@@ -82,7 +82,10 @@ def parser() -> argparse.ArgumentParser:
                        description="Run every arc of the cells on waveform families the CSM never saw (slow "
                                    "tails, RC lines, plateaus, ramps) and several loads, as direct transistor-level "
                                    "ngspice and through the CSM; report the error per arc and family. Exits 1 if "
-                                   "any point is off by more than 5% in delay or slew.")
+                                   "any point is off by more than 5% in delay or slew (an arc on UNMET.md's "
+                                   "left-out table is named with its row), or if a row of that table at this "
+                                   "corner, run on its own command's cases, now passes ('passes now: remove its "
+                                   "row').")
     v.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells)")
     v.add_argument("--fault", help="build a deliberately wrong model: wrong-q-state, miller-x1000, pulldown-l2x; "
                                    "with --playback, alter the written subcircuits: spice-cap-x10")
@@ -99,7 +102,7 @@ def parser() -> argparse.ArgumentParser:
                                    "kit cell's port order, XSPICE table sources) in OUT/<cell>_<corner>.csm.sp. "
                                    "Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
                                    "kit's shipped file of the corner, delay tables from the models, timing checks by "
-                                   "bisection on ngspice runs (10% CLK->Q pushout), internal power from the supply "
+                                   "bisection (10% CLK->Q pushout), internal power from the supply "
                                    "energy over a measured window; every table the greatest over the states its arc "
                                    "or check exists in (a non-unate arc's from both input edges), with `when` "
                                    "groups where delay or power states differ (a combinational one unate); "
@@ -108,7 +111,14 @@ def parser() -> argparse.ArgumentParser:
                                    "is checked per arc against direct ngspice of the kit netlist (on the template's "
                                    "index points, rise and fall input transitions apart; bar 5% on delay and slew at "
                                    "every point) and against the shipped file over every arc (median |delay error| "
-                                   "at most 25%). --fault NAME plants a wrong Liberty in "
+                                   "at most 25%); the left-out cells' tables are measured the same way and a row "
+                                   "of the table that passes now fails it. A cell with a row in UNMET.md's table "
+                                   "'Left out of the written libraries' at this corner and view is not written "
+                                   "(nor its subcircuits; an SDF netlist using it is refused): the header's "
+                                   "comment and one stdout line per cell name it, its arc and error. Setup, hold, "
+                                   "recovery and removal come from check models only where those were compared "
+                                   "with the transistor bisection at the corner (emit_cmd.CHECK_MODELS_COMPARED), "
+                                   "else from the bisection. --fault NAME plants a wrong Liberty in "
                                    "OUT/ifstac_<corner>_fault-NAME.lib, which --compare must catch by value on the "
                                    "arc it touches (exit 1 naming the arc and its error).")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
@@ -120,8 +130,9 @@ def parser() -> argparse.ArgumentParser:
                    help="timing-check and power tables over the kit's whole template indices (full, default) or "
                         "at their first point only (small: for tests)")
     e.add_argument("--checks", choices=("csm", "spice"), default="csm",
-                   help="setup/hold/recovery/removal by bisection on the cells' check models (csm, default; "
-                        "min_pulse_width stays on ngspice) or on ngspice runs (spice: the reference)")
+                   help="setup/hold/recovery/removal by bisection on the cells' check models where those were "
+                        "compared at the corner (csm, default; min_pulse_width and the other cells stay on "
+                        "ngspice) or on ngspice runs (spice: the reference)")
     e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
                                                  "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
     e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")
@@ -141,7 +152,9 @@ def parser() -> argparse.ArgumentParser:
                                     "both launch edges, from the launch clock's threshold crossing to the capture "
                                     "pin's: by the cells' CSMs (waveforms propagated stage by stage), and with "
                                     "--against by one transistor-level ngspice deck per path and by OpenSTA "
-                                    "report_checks with the emitted Liberty.")
+                                    "report_checks with the emitted Liberty. Exits 1 naming each path edge "
+                                    "whose CSM arrival (or OpenSTA's, under a ramp clock) is more than 10% off "
+                                    "its ngspice deck's.")
     pa.add_argument("netlist", help="structural Verilog (.v)")
     pa.add_argument("--against", default="spice,sta", help="comma list of spice, sta, or none (default spice,sta)")
     g2 = pa.add_mutually_exclusive_group()
@@ -173,8 +186,9 @@ def parser() -> argparse.ArgumentParser:
     su.add_argument("--clock-slew", default="60p", help="the clock ramp's Liberty transition at both flops "
                                                          "(default 60p)")
     su.add_argument("--against", default="none", help="spice: check against direct ngspice (default none)")
-    su.add_argument("--vdd-min", help="lowest VDD to probe (default: the lowest at which the models were "
-                                      "validated, 0.55 V at tt 25 C; lower is refused)")
+    su.add_argument("--vdd-min", help="lowest VDD to probe (default: the lowest at which the adders' path arcs "
+                                      "pass validation, 0.55 V at tt 25 C, not a library floor; lower is "
+                                      "refused)")
     su.add_argument("--vdd-max", help="highest VDD, which must meet the clock (default: the corner's)")
     su.add_argument("--degradation", action="store_true", help="also the per-arc delay and leakage factors at "
                                                                "VDD_min over the top VDD, each beside ngspice")

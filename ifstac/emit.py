@@ -75,10 +75,24 @@ def _sense(arcs) -> str:
     return "non_unate"
 
 
+def left_comment(left: dict) -> str:
+    """The header's words on what is left out (ifstac.leftout), one clause per cell."""
+    if not left:
+        return ""
+    return (" Left out of this file, each for a figure that missed its bar here (UNMET.md, 'Left out of the "
+            "written libraries'): " + "; ".join(f"{c}: " + ", ".join(r.brief() for r in rows)
+                                                 for c, rows in left.items()) + ".")
+
+
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
-            checks: dict | None = None, power: dict | None = None, view=None, checks_method: str = "spice") -> str:
+            checks: dict | None = None, power: dict | None = None, view=None, csm_checks=(),
+            left: dict | None = None) -> str:
+    """The Liberty text of `models`.  csm_checks: the cells whose setup, hold, recovery and
+    removal came from their check models (the rest by the transistor bisection); left: cell ->
+    its ifstac.leftout rows, the cells left out, named in the header's comment."""
     from .constraint import GLITCH, PUSHOUT, TOL
     checks, power = checks or {}, power or {}
+    csm_checks = [m.cell for m in models if m.cell in set(csm_checks)]
     hdr = kit_header(corner)
     tmpl = delay_template(hdr)
     idx1 = tmpl.get_attr("index_1").floats()
@@ -93,10 +107,11 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                          f"cornerMOSlv.lib; nom_voltage, nom_temperature, operating_conditions "
                                          f"and voltage_map are the corner's own, {num(corner.voltage)} V, "
                                          f"{num(corner.temperature)} C)" if corner.custom else "")
-                                      + (". Timing checks: setup, hold, recovery and removal by bisection on "
-                                         "runs of each cell's check model (a current-source model of the cell's "
-                                         "transistor groups, ifstac.csm.checkmodel), min_pulse_width by bisection "
-                                         "on ngspice runs; both" if checks_method == "csm" else
+                                      + (f". Timing checks: setup, hold, recovery and removal of {', '.join(csm_checks)} "
+                                         "by bisection on runs of each cell's check model (a current-source "
+                                         "model of the cell's transistor groups, ifstac.csm.checkmodel, compared "
+                                         "with the transistor bisection at this corner), every other check by "
+                                         "bisection on ngspice runs; both" if csm_checks else
                                          ". Timing checks by bisection on ngspice runs")
                                       + f" to {TOL * 1e12:g} ps: setup/recovery/hold are the smallest separation "
                                       f"at which the output still switches as the late (hold) or early "
@@ -112,7 +127,8 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                                       f"{STATE_TOL:.0%} also get a `when` group each."
                                       + (" Cell netlists: Magic's extraction of the kit's GDS (devices and "
                                          "coupling capacitors, no resistance), LVS-clean against the schematic "
-                                         "(netgen)." if view and view.extracted else "")))
+                                         "(netgen)." if view and view.extracted else "")
+                                      + left_comment(left or {})))
     for name in HEADER_ATTRS:
         a = hdr.get_attr(name)
         if a is None:

@@ -12,16 +12,40 @@ EMIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sd
               "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 
 
+# Where the check models were compared with the transistor bisection, every check at the kit's
+# constraint index points and every cell within max(5%, 2 ps) (`python3 bench/report_checks.py
+# --corner C`, reports/checks_C.md; tests/unit/test_leftout.py reads those reports back).
+# Elsewhere `emit --checks csm` times that cell's checks by the transistor bisection instead.
+CHECK_MODELS_COMPARED = {
+    ("typ", "schematic"): {"sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1",
+                           "sg13g2_dllrq_1", "sg13g2_slgcp_1"},
+    ("slow", "schematic"): {"sg13g2_dfrbp_1", "sg13g2_dllrq_1"},
+    ("fast", "schematic"): {"sg13g2_dfrbp_1", "sg13g2_dllrq_1"},
+}
+
+
+def check_method(cells: list[str], corner, view, method: str) -> dict[str, str]:
+    """cell -> 'csm' or 'spice': --checks csm only where CHECK_MODELS_COMPARED holds the cell at
+    this corner and view (a custom corner has none)."""
+    if method not in ("csm", "spice"):
+        raise InputError(f"--checks {method!r}: expected csm or spice")
+    done = set() if corner.custom else CHECK_MODELS_COMPARED.get((corner.name, view.name if view else "schematic"),
+                                                                  set())
+    return {c: "csm" if method == "csm" and c in done else "spice" for c in cells}
+
+
 def characterise_cells(kit, corner, cells, models, runner, small=False, view=None, method="csm", build=None):
     """Timing-check tables and internal power tables (supply energy) of the cells.  method
     'csm': setup, hold, recovery and removal by bisection on the cells' check models
-    (ifstac.dcalc.checks), min_pulse_width on ngspice; 'spice': every check by bisection on
-    ngspice runs (ifstac.constraint), the reference."""
+    (ifstac.dcalc.checks) where check_method says so, min_pulse_width and every other cell's
+    checks on ngspice; 'spice': every check by bisection on ngspice runs (ifstac.constraint), the
+    reference."""
     from .constraint import characterise
     from .csm.arcs import find_arcs
     from .emit import template_indices
     from .power import internal_power_many, power_points
     from .worst import open_bench
+    how = check_method(cells, corner, view, method)
     idx = template_indices(corner)
     tu, cu = corner.header.time_unit, corner.header.capacitance_unit
     cidx = [x * tu for x in idx["constraint"][0]]
@@ -31,16 +55,14 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
     if small:
         cidx, midx, pslews, ploads = cidx[:1], midx[:1], pslews[:1], ploads[:1]
     benches = {c: open_bench(kit, corner, c, view) for c in cells}
-    if method == "csm":
+    by_csm = [c for c in cells if how[c] == "csm"]
+    by_spice = [c for c in cells if how[c] == "spice"]
+    checks = characterise([benches[c] for c in by_spice], runner, cidx, midx) if by_spice else {}
+    if by_csm:
         from .dcalc.checks import characterise as csm_characterise
-        checks = characterise([benches[c] for c in cells], runner, cidx, midx, kinds={"mpw"})
-        for cell, tabs in csm_characterise([benches[c] for c in cells], runner, cidx, build).items():
-            checks.setdefault(cell, [])
-            checks[cell] = tabs + checks[cell]
-    elif method == "spice":
-        checks = characterise([benches[c] for c in cells], runner, cidx, midx)
-    else:
-        raise InputError(f"--checks {method!r}: expected csm or spice")
+        checks.update(characterise([benches[c] for c in by_csm], runner, cidx, midx, kinds={"mpw"}))
+        for cell, tabs in csm_characterise([benches[c] for c in by_csm], runner, cidx, build).items():
+            checks[cell] = tabs + checks.get(cell, [])
     jobs = []
     for m in models:
         b = benches[m.cell]
@@ -112,20 +134,26 @@ def cmd_emit(args) -> int:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
     check_fault(args.fault, cells)
+    left = leave_out(kit, corner, view, cells, Path(args.netlist) if args.sdf else None)
+    for c, rows in left.items():
+        print(f"left out {c} at {corner.name} ({view.name}): " + "; ".join(r.text() for r in rows))
+    written = [c for c in cells if c not in left]
     runner = Runner.from_args(kit, args)
     if args.spice:
         from .playback import emit_spice
-        for sp in emit_spice(kit, corner, cells, runner, Path(args.build), Path(args.out)):
+        for sp in emit_spice(kit, corner, written, runner, Path(args.build), Path(args.out)):
             print(f"wrote {sp} (tables in {sp.with_suffix('')})")
         if not (args.lib or args.sdf):
             return 0
+    cells = written
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
     leak = leakage_many(kit, corner, cells, runner, view)
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
                                        method=args.checks, build=Path(args.build))
+    how = check_method(cells, corner, view, args.checks)
     text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,
-                   checks_method=args.checks)
+                   csm_checks=[c for c in cells if how[c] == "csm"], left=left)
     if args.fault and planted is None:
         from .compare import check_points
         pairs, loads = check_points(corner)
@@ -143,13 +171,61 @@ def cmd_emit(args) -> int:
         print(f"wrote {sdf}")
     if not args.compare:
         return 0
-    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view)
+    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view, left)
 
 
-def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view) -> int:
-    """--compare: OpenSTA reads the file; every arc against direct ngspice; with a planted fault,
-    whether it was caught; else the shipped file, Yosys and the timing checks too."""
+def leave_out(kit, corner, view, cells: list[str], sdf_netlist: Path | None, table=None) -> dict:
+    """cell -> its rows of the left-out table (ifstac.leftout; `table`: its rows, default
+    UNMET.md's) at this corner and view; an InputError, before any run, where a row leaves out
+    every cell, where every cell asked for is left out, or where the SDF's netlist has an
+    instance of a left-out cell."""
+    from .leftout import left_out, read_table
+    rows = left_out(read_table(kit=kit) if table is None else table, corner, view.name)
+    if "*" in rows:
+        raise InputError(f"emit: no library at {corner.name} ({view.name}): " + "; ".join(r.text() for r in rows["*"]))
+    left = {c: rows[c] for c in cells if c in rows}
+    if cells and len(left) == len(cells):
+        raise InputError(f"emit: every cell asked for is left out at {corner.name} ({view.name}), no library "
+                         f"written: " + "; ".join(r.text() for c in cells for r in left[c]))
+    if sdf_netlist is not None and left:
+        from .path import open_design
+        for inst in open_design(kit, sdf_netlist).netlist.instances:
+            if inst.cell in left:
+                raise InputError(f"emit --sdf: {sdf_netlist}: instance {inst.name} is {inst.cell}, left out at "
+                                 f"{corner.name} ({view.name}): {left[inst.cell][0].text()}; no SDF can time it")
+    return left
+
+
+def liberty_items(results) -> list:
+    """ifstac.leftout items of the 'liberty' figure: one per compared timing group, its worst
+    |error| over delay and slew (NaN where OpenSTA gave no value)."""
+    from .leftout import Item
+    return [Item(r.cell, f"{r.pin}:{r.output}:{r.edge}", r.worst, f"when {r.when}" if r.when else "default group")
+            for r in results]
+
+
+def measure_left_out(kit, corner, left: dict, runner, build: Path, view, jobs=None) -> list:
+    """The left-out cells' delay and slew tables, as `emit` would write them, in
+    BUILD/leftout/ifstac_<corner>.lib (not a library: a comparison input), compared with direct
+    ngspice as the written file is (compare_spice)."""
+    from .compare import compare_spice
+    from .csm.build import build_cells
+    from .csm.model import load
+    from .emit import library, write_library
+    cells = list(left)
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, build, view=view)]
+    probe = build / "leftout" / f"ifstac_{corner.name}{view.lib_suffix}.lib"
+    write_library(probe, library(kit, corner, models, {}, jobs=jobs, view=view))
+    return compare_spice(kit, corner, probe, cells, runner, view, models={m.cell: m for m in models})
+
+
+def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view, left=None) -> int:
+    """--compare: OpenSTA reads the file; every arc against direct ngspice, and the left-out
+    cells' tables too (ifstac.leftout.judge: a miss not on the table, or a listed item that
+    passes now, fails); with a planted fault, whether it was caught; else the shipped file, Yosys
+    and the timing checks too."""
     from .compare import SHIPPED_BAR, SHIPPED_BAR_EXTRACTED, compare_shipped, compare_spice, spice_summary
+    from .leftout import judge, read_table
     from .sta.compare import read_warnings
     warns = read_warnings(out)
     print(f"OpenSTA read_liberty: {len(warns)} warnings" + ("".join("\n  " + w for w in warns[:10])))
@@ -158,6 +234,18 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     for r in results:
         print(r.line())
     spice_ok = all(r.status == "pass" for r in results)
+    gone, problems = [], []
+    if not planted:
+        if left:
+            gone = measure_left_out(kit, corner, left, runner, Path(args.build), view, args.jobs)
+            print("Left out, measured the same way (their tables in BUILD/leftout, not written):")
+            for r in gone:
+                print(r.line())
+        problems = judge(read_table(kit=kit), "liberty", corner, view.name, liberty_items(results + gone),
+                         written=cells)
+        for line in problems:
+            print(line)
+        spice_ok = spice_ok and not problems
     if planted:
         from .lib_faults import verdict
         print("\n".join(verdict(planted, results)))
@@ -182,12 +270,14 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     print("\n".join(check_lines))
     if args.report:
         write_report(Path(args.report), corner, out, cells, models, warns, results, shipped, checks, power, maps,
-                     icg, check_lines, args.report, view, method=args.checks, grid=args.grid)
+                     icg, check_lines, args.report, view, method=args.checks, grid=args.grid, left=left, gone=gone,
+                     problems=problems)
     return 1 if warns or not spice_ok or not shipped.ok or any(r.mismatches for r in maps) else 0
 
 
 def write_report(rep, corner, out, cells, models, warns, results, shipped, checks, power, maps, icg, check_lines,
-                 cmd_report, view, method: str = "spice", grid: str = "full") -> None:
+                 cmd_report, view, method: str = "spice", grid: str = "full", left=None, gone=(),
+                 problems=()) -> None:
     import numpy as np
     from .compare import BAR, SHIPPED_LOADS, SHIPPED_SLEWS, check_points, spice_summary
     from .plots import plot_histograms
@@ -214,7 +304,9 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
                  "The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower."),
              "",
              f"- Timing checks: {sum(len(v) for v in checks.values())} checks (setup/hold, recovery/removal, "
-             "min_pulse_width) by bisection " + ("on the cells' check models (min_pulse_width on ngspice runs)"
+             "min_pulse_width) by bisection " + ("on the cells' check models where they were compared with the "
+                                                 "transistor bisection at this corner (the file's comment names "
+                                                 "them; min_pulse_width and the others on ngspice runs)"
                                                  if method == "csm" else "on ngspice runs") +
              " over the kit's constraint indices, criterion in the "
              "file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one "
@@ -227,6 +319,17 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
         d = max((p.delay_err for p in r.points), key=abs)
         s = max((p.slew_err for p in r.points), key=abs)
         lines.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+    if left:
+        lines += ["", "Left out of the file (UNMET.md, 'Left out of the written libraries'); their tables, as "
+                  "`emit` would write them, measured the same way:", ""]
+        lines += [f"- {r.text()}" for rows in left.values() for r in rows]
+        lines += ["", "| arc | input edge | points | delay worst | slew worst | result |", "|---|---|---|---|---|---|"]
+        for r in gone:
+            d = max((p.delay_err for p in r.points), key=abs)
+            s = max((p.slew_err for p in r.points), key=abs)
+            lines.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+    if problems:
+        lines += ["", "The left-out gate (ifstac.leftout.judge) fails:", ""] + [f"- {x}" for x in problems]
     lines += ["", "Against the shipped file:", "",
               "| arc | n | delay median | delay worst | slew median |", "|---|---|---|---|---|"]
     for a, (d, s) in sorted(errs.items()):

@@ -117,6 +117,36 @@ class PathEdge:
         return self.hops[-1].edge
 
 
+PATH_BAR = 0.10       # a whole path's arrival against its ngspice deck (the specification's 10%)
+
+
+def path_misses(edges: list[PathEdge], against: list[str], sta_judged: bool = True,
+                bar: float = PATH_BAR) -> list[str]:
+    """One line per path edge whose CSM arrival, or OpenSTA's where `against` asks for it and
+    `sta_judged` (a ramp clock: under a clock waveform OpenSTA sees only a ramp of its slew), is
+    off its ngspice deck's by more than `bar` or missing (a check that could not run).  Edges
+    not timed by ngspice (blocked ones, or `against` without spice) are not judged."""
+    out = []
+    if "spice" not in against:
+        return out
+    for pe in edges:
+        if pe.blocked:
+            continue
+        name = f"{pe.path.name} {pe.launch_edge}->{pe.end_edge}"
+        if pe.spice is None or not pe.spice > 0:
+            out.append(f"miss: {name}: no ngspice arrival")
+            continue
+        for what, x in [("CSM", pe.csm)] + ([("OpenSTA", pe.sta)] if "sta" in against and sta_judged else []):
+            if x is None:
+                out.append(f"miss: {name}: no {what} arrival")
+                continue
+            e = (x - pe.spice) / pe.spice
+            if not abs(e) <= bar:
+                out.append(f"miss: {name}: {what} {x * 1e12:.1f} ps against ngspice {pe.spice * 1e12:.1f} ps, "
+                           f"{e:+.2%} (bar {bar:.0%})")
+    return out
+
+
 def _arc(model, pin, out, pin_edge=None, edge=None):
     """The first arc model of pin -> out with those edges: the arcs in their own states first,
     then their other state groups (a non-unate arc's other input edge is only there)."""

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import sys
 from pathlib import Path
 
 from .errors import IfstacError, InputError
@@ -14,8 +15,8 @@ def cmd_path(args) -> int:
     from .csm.direct import parse_load
     from .csm.model import load
     from .kit import Kit
-    from .path import (clock_edge, csm_arrivals, design_paths, open_design, path_edges, spice_arrivals,
-                       spice_deck, sta_arrivals, write_wires)
+    from .path import (clock_edge, csm_arrivals, design_paths, open_design, path_edges, path_misses,
+                       spice_arrivals, spice_deck, sta_arrivals, write_wires)
     from .sim import Runner
     from .views import view_from_args
     view = view_from_args(args)
@@ -111,7 +112,10 @@ def cmd_path(args) -> int:
             e = lambda x: "-" if x is None or pe.spice is None else f"{100 * (x - pe.spice) / pe.spice:+.1f}%"
             print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} {f(pe.csm):>9} {f(pe.spice):>9} "
                   f"{f(pe.sta):>9} {e(pe.csm):>8} {e(pe.sta):>8} {f(r['slack_csm']):>9}")
-    return 0
+    misses = path_misses(edges, against, sta_judged=not args.wave)
+    for line in misses:
+        print(line, file=sys.stderr if args.json else sys.stdout)
+    return 1 if misses else 0
 
 
 def _wave_slew(clk, vdd, thr):

@@ -19,8 +19,9 @@ worst-case input.  Here the path is timed at each probed VDD, and VDD is bisecte
 - **Candidates.** At the first probe (the top of the range) every flop-to-flop path edge is
   timed; those whose arrival is within KEEP of the longest stay candidates at every other
   probe, where the critical one is taken again (the order may change with VDD).
-- **Search.** VDD on a grid of GRID (5 mV): the top must pass and the floor (the lowest VDD
-  at which the models were validated) must fail, then bisection to one grid step.  VDD_min
+- **Search.** VDD on a grid of GRID (5 mV): the top must pass and the floor (FLOORS: the
+  lowest VDD at which the adders' path arcs pass validation) must fail, then bisection to one
+  grid step.  VDD_min
   is the lowest passing grid point.
 - **Against SPICE.** The same bisection with the path timed as one transistor-level
   ngspice deck (`ifstac.path.spice_deck`) and the setup bisected on the SPICE slew.
@@ -37,8 +38,12 @@ from .errors import InputError, MeasureError
 
 GRID = 5e-3              # V: the search's resolution
 KEEP = 0.8               # candidate path edges: arrival at least this fraction of the longest's
-# The lowest VDD at which the CSMs of the adders' cells were validated (ngspice, 5% bar on
-# delay and slew), per model section and temperature: reports/supply_typ.md ("Floor").
+# The lowest VDD at which the adders' path arcs (CLK->Q and the gates on the paths of
+# tests/cases/rca*.v) pass validation against ngspice (5% bar on delay and slew), per model
+# section and temperature (`python3 bench/supply_floor.py`, reports/supply_floor_typ.md).  It
+# bounds the search's probes; it is not a floor for a library: other arcs of the same cells miss
+# above it (sg13g2_dfrbp_1's Q_N below 1.00 V), and a library written at a custom VDD leaves out
+# what misses there (UNMET.md, 'Left out of the written libraries').
 FLOORS = {("mos_tt", 25.0): 0.55}
 DRIVER = "sg13g2_inv_1"  # the worst bench's driver and load: its CSM is built at every probe too
 
@@ -99,12 +104,14 @@ def floor_of(corner, vdd_min: float | None) -> float:
     f = FLOORS.get((corner.section, float(corner.temperature)))
     if vdd_min is None:
         if f is None:
-            raise InputError(f"no validated VDD floor for {corner.section} at {corner.temperature:g} C; give "
+            raise InputError(f"no validated VDD floor (FLOORS: where the adders' path arcs pass) for "
+                             f"{corner.section} at {corner.temperature:g} C; give "
                              f"--vdd-min after checking it with `ifstac validate --corner SECTION:VOLTS:TEMP`")
         return f
     if f is not None and vdd_min < f - 1e-9:
-        raise InputError(f"--vdd-min {vdd_min:g} V is below {f:g} V, the lowest VDD at which the models validate "
-                         f"for {corner.section} at {corner.temperature:g} C (reports/supply_typ.md)")
+        raise InputError(f"--vdd-min {vdd_min:g} V is below {f:g} V, the lowest VDD at which the adders' path "
+                         f"arcs validate for {corner.section} at {corner.temperature:g} C "
+                         f"(reports/supply_floor_typ.md)")
     return vdd_min
 
 

@@ -218,6 +218,18 @@ def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
     return {k: v for k, v in sorted(worst.items()) if v > bar}
 
 
+def arc_items(points: list[Point]) -> list:
+    """ifstac.leftout items of the 'validate' figure: each arc's worst |error| over delay and
+    slew at every case (inf where the model made no output edge)."""
+    from .leftout import Item
+    worst: dict = {}
+    for p in points:
+        e = max(abs(p.delay_err), abs(p.slew_err))
+        e = e if np.isfinite(e) else np.inf
+        worst[(p.cell, p.arc)] = max(worst.get((p.cell, p.arc), 0.0), e)
+    return [Item(c, a, e) for (c, a), e in sorted(worst.items())]
+
+
 def caught(points: list[Point], bar: float = BAR) -> dict[str, float]:
     """arc -> worst FINITE |error| over delay and slew, for arcs where it is above the bar:
     an arc caught by value.  Points where the model made no edge do not count here."""

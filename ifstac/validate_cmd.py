@@ -12,8 +12,8 @@ def cmd_validate(args) -> int:
     import time
     from .kit import Kit, reference_step
     from .sim import Runner
-    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, caught, failures, no_edge, pct, report_md,
-                           summarise, validate)
+    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, arc_items, caught, failures, no_edge, pct,
+                           report_md, summarise, validate)
     from .views import view_from_args
     view = view_from_args(args)
     if args.playback and view.extracted:
@@ -85,11 +85,27 @@ def cmd_validate(args) -> int:
                         f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
         _write_atomic(Path(args.csv), "\n".join(rows) + "\n")
     fails, by_value, dead = failures(pts), caught(pts), no_edge(pts)
+    problems = []
+    if not args.fault and not args.playback:      # the left-out table (ifstac.leftout) judges the CSM's own misses
+        from .leftout import judge, left_out, read_table
+        rows = read_table(kit=kit)
+        problems = judge(rows, "validate", corner, view.name, arc_items(pts),
+                         own_cases=lambda r: r.same_cases(corner, args.per_family, args.loads))
+        listed = left_out(rows, corner, view.name)
+        for it in arc_items(pts):
+            for r in listed.get(it.cell, []) + listed.get("*", []):
+                if r.covers(it.cell, it.arc) and r.figure == "validate":
+                    print(f"left out ({r.text()}): {it.cell} {it.arc} measures {pct(it.error)} here")
+        for line in problems:
+            print(line)
     if fails:
         if by_value:
             print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in by_value.items()))
         if dead:
             print("FAIL: no output edge from the model on: " + ", ".join(dead))
+        return 1
+    if problems:
+        print("FAIL: the left-out table is stale (above)")
         return 1
     print("PASS: every case within 5% in delay and slew")
     return 0

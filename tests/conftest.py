@@ -65,6 +65,7 @@ def emitted(build_dir, tmp_path_factory, kit):
                         "--grid", "small", "--checks", "spice", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
                        capture_output=True, text=True, timeout=3000)
     assert r.returncode == 0, r.stderr
+    (out / "emit.stdout").write_text(r.stdout)      # what it printed (the left-out cells among it)
     return out / "ifstac_typ.lib"
 
 

@@ -6,7 +6,8 @@ from conftest import COMBINATIONAL, SEQUENTIAL
 from ifstac.csm.build import build_cells
 from ifstac.csm.model import load
 from ifstac.liberty.reader import read_liberty
-from ifstac.validate import failures, validate
+from ifstac.leftout import judge, left_out, read_table
+from ifstac.validate import arc_items, failures, validate
 
 # the storage group each sequential kind carries in Liberty
 STORAGE = {"sg13g2_dfrbp_1": "ff", "sg13g2_dfrbpq_2": "ff", "sg13g2_sdfrbp_2": "ff", "sg13g2_sdfbbp_1": "ff",
@@ -24,15 +25,27 @@ def test_kind_against_direct_ngspice(kit, typ, runner, build_dir, emitted, cell)
     assert arcs and {p.arc for p in pts} == arcs           # every arc of the model was checked
     assert len(pts) == 4 * len(arcs)
     assert all(p.csm_delay is not None for p in pts)
-    assert not failures(pts), failures(pts)
+    rows = read_table(kit=kit)
+    # CI's gate: a miss not on UNMET.md's left-out table fails, and so would a listed item that
+    # passes on its row's own cases (these are 4 cases an arc, no row's own)
+    assert judge(rows, "validate", typ, "schematic", arc_items(pts),
+                 own_cases=lambda r: r.same_cases(typ, 1, 1)) == []
+    assert not failures(pts) or all(k.split()[0] in left_out(rows, typ, "schematic") for k in failures(pts))
 
 
-def test_every_kind_is_in_the_library(emitted, build_dir, typ):
+def test_every_kind_is_in_the_library(emitted, build_dir, typ, kit):
     """Each sampled cell is in the emitted file with its storage group and one timing group
-    per CSM arc output pair (rise and fall tables inside)."""
+    per CSM arc output pair (rise and fall tables inside), unless UNMET.md's left-out table
+    has a row for it at typ: then it is not in the file, and the header names it."""
     lib = read_liberty(emitted)
+    left = left_out(read_table(kit=kit), typ, "schematic")
     for cell in SEQUENTIAL + COMBINATIONAL:
         g = lib.find_group("cell", cell)
+        if cell in left:
+            assert g is None, cell
+            assert f"{cell}: " in lib.get("comment")
+            assert all(r.brief() in lib.get("comment") for r in left[cell])
+            continue
         assert g is not None, cell
         kind = STORAGE.get(cell)
         if kind == "clock_gating_integrated_cell":

@@ -3,8 +3,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 HEAD = "# Figures not yet met\n\n| issue | figure | bar | measured now | command |\n|---|---|---|---|---|\n"
+LEFT = ("\n## Left out of the written libraries\n\n| cell | arc | corner | view | figure | bar | measured | command |\n"
+        "|---|---|---|---|---|---|---|---|\n")
+ROW = "| sg13g2_dllrq_1 | RESET_B:Q:fall | fast | schematic | validate | 5% | 5.02% | `ifstac validate --corner fast` |\n"
 
 
 def _repo(tmp_path, unmet):
@@ -21,13 +26,19 @@ def _repo(tmp_path, unmet):
 
 def test_release_refused_with_a_row(tmp_path):
     r = _repo(tmp_path, HEAD + "| 1 | x | 1% | 2% | `cmd` |\n")
-    assert r.returncode == 1 and "1 figure" in r.stderr
+    assert r.returncode == 1 and "1 row" in r.stderr
     tags = subprocess.run(["git", "tag"], cwd=tmp_path, capture_output=True, text=True).stdout
     assert tags.strip() == ""
 
 
+@pytest.mark.parametrize("unmet", [HEAD + LEFT + ROW, HEAD + "| 1 | x | 1% | 2% | `cmd` |\n" + LEFT])
+def test_release_refused_with_a_row_in_either_table(tmp_path, unmet):
+    r = _repo(tmp_path, unmet)
+    assert r.returncode == 1 and "1 row" in r.stderr, r.stderr
+
+
 def test_release_tags_when_empty(tmp_path):
-    r = _repo(tmp_path, HEAD)
+    r = _repo(tmp_path, HEAD + LEFT)
     assert r.returncode == 0, r.stderr
     tags = subprocess.run(["git", "tag"], cwd=tmp_path, capture_output=True, text=True).stdout
     assert tags.strip() == "v9.9.9"

@@ -77,9 +77,9 @@ def test_floor():
     tt = SimpleNamespace(section="mos_tt", temperature=25.0)
     assert floor_of(tt, None) == FLOORS[("mos_tt", 25.0)]
     assert floor_of(tt, 0.9) == 0.9
-    with pytest.raises(InputError, match="below .* the lowest VDD at which the models validate"):
+    with pytest.raises(InputError, match="below .* the lowest VDD at which the adders' path arcs validate"):
         floor_of(tt, FLOORS[("mos_tt", 25.0)] - 0.05)
-    with pytest.raises(InputError, match="no validated VDD floor for mos_ss"):
+    with pytest.raises(InputError, match=r"no validated VDD floor \(FLOORS: where the adders' path arcs pass\) for mos_ss"):
         floor_of(SimpleNamespace(section="mos_ss", temperature=125.0), None)
 
 
@@ -89,7 +89,7 @@ def _cli(*args):
 
 def test_cli_bad_input_is_one_line(tmp_path):
     r = _cli("supply", str(CASES / "rca8.v"), "--clock", "5n", "--vdd-min", "0.3", "--build", str(tmp_path))
-    assert r.returncode != 0 and "lowest VDD at which the models validate" in r.stderr
+    assert r.returncode != 0 and "lowest VDD at which the adders' path arcs validate" in r.stderr
     assert len(r.stderr.strip().splitlines()) == 1
     comb = tmp_path / "comb.v"
     comb.write_text("module comb (a, y);\n  input a;\n  output y;\n  sg13g2_inv_1 u1 (.A(a), .Y(y));\nendmodule\n")

@@ -1,0 +1,97 @@
+"""CI's accuracy gates on the fixed sample of every cell kind, judged against UNMET.md's left-out
+table (ifstac.leftout.judge): the written Liberty against direct ngspice per timing group at typ
+(the left-out cells' tables measured the same way), the CSM against direct ngspice on unseen
+waveforms at fast.  Each fails on a miss not on the table, on a listed cell in the written file,
+and on a listed item found passing on its row's own cases ("passes now: remove its row").  On
+the measured items, one planted miss just past the bar fails alone and one just inside passes."""
+import pytest
+from conftest import CELLS
+
+from ifstac.compare import compare_spice
+from ifstac.csm.model import load, model_path
+from ifstac.emit_cmd import liberty_items, measure_left_out
+from ifstac.leftout import Item, judge, left_out, parse_table, read_table
+from ifstac.liberty.reader import read_liberty
+from ifstac.views import SCHEMATIC
+
+SAMPLE = CELLS.split(",")
+
+
+def _planted(rows, figure, corner, items, **kw):
+    """For each unlisted item in turn: its error set just past the bar fails the gate naming it
+    alone; just inside, the gate passes."""
+    listed = left_out(rows, corner, "schematic")
+    free = [k for k, it in enumerate(items) if not any(r.covers(it.cell, it.arc) for r in listed.get(it.cell, []))]
+    assert free
+    for k in free:
+        for e, n in ((0.0501, 1), (0.0499, 0)):
+            got = [Item(it.cell, it.arc, e, it.where) if i == k else it for i, it in enumerate(items)]
+            # items of the same arc (another timing group) keep their own errors: only this one moves
+            bad = judge(rows, figure, corner, "schematic", got, **kw)
+            assert len(bad) == n, (items[k], e, bad)
+            if n:
+                assert bad[0].startswith(f"miss: {items[k].cell} {items[k].arc} ") and "5.01%" in bad[0]
+
+
+@pytest.fixture(scope="module")
+def liberty_results(kit, typ, emitted, runner, build_dir):
+    lib = read_liberty(emitted)
+    written = [g.args[0] for g in lib.find_groups("cell")]
+    left = left_out(read_table(kit=kit), typ, "schematic")
+    models = {c: load(model_path(build_dir, c, typ.name)) for c in written}
+    res = compare_spice(kit, typ, emitted, written, runner, models=models)
+    gone = measure_left_out(kit, typ, {c: left[c] for c in SAMPLE if c in left}, runner, build_dir, SCHEMATIC)
+    return written, res, gone
+
+
+def test_typ_library_leaves_out_what_the_table_lists(kit, typ, emitted):
+    rows = read_table(kit=kit)
+    left = left_out(rows, typ, "schematic")
+    written = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
+    assert "sg13g2_sdfbbp_1" in left and "sg13g2_sdfbbp_1" not in written
+    assert sorted(written + [c for c in SAMPLE if c in left]) == sorted(SAMPLE)
+    out = (emitted.parent / "emit.stdout").read_text()
+    for c in left:
+        if c in SAMPLE:
+            line = next(x for x in out.split("\n") if x.startswith(f"left out {c} at typ (schematic): "))
+            assert all(f"{r.arc}: " in line and f"{r.measured:.2%}" in line for r in left[c])
+    assert judge(rows, "liberty", typ, "schematic", [], written=written) == []
+    # a row naming a cell the file holds: CI fails
+    planted = rows + parse_table("## Left out of the written libraries\n\n| cell | arc | corner | view | figure | "
+                                 "bar | measured | command |\n|---|---|---|---|---|---|---|---|\n| sg13g2_dfrbp_1 | "
+                                 "CLK:Q:rise | typ | schematic | liberty | 5% | 5.01% | `ifstac emit --lib` |\n")
+    bad = judge(planted, "liberty", typ, "schematic", [], written=written)
+    assert len(bad) == 1 and bad[0].startswith("listed but written: sg13g2_dfrbp_1 is in the library written at typ")
+
+
+def test_liberty_against_direct_ngspice_gate(kit, typ, liberty_results):
+    """Every timing group of every written cell, and of the left-out ones, against direct
+    ngspice at the template's index points: nothing misses that the table does not list, and
+    every listed item still misses (these are its row's own points)."""
+    written, res, gone = liberty_results
+    assert {r.cell for r in res} == set(written) and {r.cell for r in gone} == set(SAMPLE) - set(written)
+    rows = read_table(kit=kit)
+    items = liberty_items(res + gone)
+    assert judge(rows, "liberty", typ, "schematic", items, written=written) == []
+    _planted(rows, "liberty", typ, items, written=written)
+    # the listed arc measured inside the bar in every group: "passes now"
+    listed = [k for k, it in enumerate(items) if it.cell == "sg13g2_sdfbbp_1" and it.arc == "SET_B:Q_N:fall"]
+    assert listed
+    fixed = [Item(it.cell, it.arc, 0.0499, it.where) if k in listed else it for k, it in enumerate(items)]
+    (bad,) = judge(rows, "liberty", typ, "schematic", fixed, written=written)
+    assert bad.startswith("passes now: remove its row") and "sg13g2_sdfbbp_1 SET_B:Q_N:fall" in bad
+
+
+def test_csm_against_direct_ngspice_gate_at_fast(kit, runner, build_dir):
+    """The second shipped corner: every arc of the ten sample cells, one waveform of each unseen
+    family and one load (the listed fast rows were measured on 1,920 cases: a pass here is not
+    their own cases, so it cannot clear them)."""
+    from ifstac.validate import arc_items, validate
+    fast = kit.corner("fast")
+    pts = validate(kit, fast, SAMPLE, runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
+    items = arc_items(pts)
+    assert {it.cell for it in items} == set(SAMPLE) and len(pts) == 4 * len(items)
+    rows = read_table(kit=kit)
+    own = lambda r: r.same_cases(fast, 1, 1)
+    assert judge(rows, "validate", fast, "schematic", items, own_cases=own) == []
+    _planted(rows, "validate", fast, items, own_cases=own)

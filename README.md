@@ -697,8 +697,8 @@ meets a stated clock, and checks the answer against direct ngspice only
   Slack = clock - arrival - setup.
 - **The search**: on an absolute 5 mV grid, the top (`--vdd-max`, default the corner's
   VDD) must meet the clock (else one line: nothing to search) and the floor (`--vdd-min`,
-  default the lowest VDD at which the models validate) must fail (else: VDD_min lies below
-  where the models hold, said in one line); then bisection to one grid step. VDD_min is
+  default the lowest VDD at which the adders' path arcs validate) must fail (else: VDD_min
+  lies below where those arcs hold, said in one line); then bisection to one grid step. VDD_min is
   the lowest passing grid point.
 - **Printed:** every probe (critical path, arrival, setup, slack), VDD_min, the path there,
   and the seed's gate-sum estimate (its equations 18-20): the sum of each stage's cell's
@@ -738,7 +738,10 @@ fanouts and see the real slews, not the bench's.
 **The floor.** `python3 bench/supply_floor.py` validates every arc of the adders' cells at
 0.50-0.80 V (`reports/supply_floor_typ.md`): the adders' path arcs (CLK->Q and every gate arc)
 pass the 5% bar down to 0.55 V (worst 1.6% there) and fail at 0.50 V (35% on CLK:Q:rise), so
-0.55 V is the floor for mos_tt at 25 C (`ifstac.supply.FLOORS`). In this sweep (one load per
+0.55 V is the search's floor for mos_tt at 25 C (`ifstac.supply.FLOORS`): the lowest VDD at
+which the adders' path arcs pass, not a floor for a library. Other arcs of the same cells miss
+well above it (below), and `emit` at a custom VDD leaves out what misses there like at any
+corner (`UNMET.md`, *Left out of the written libraries*: sg13g2_dfrbp_1 below 1.00 V). In this sweep (one load per
 waveform) every arc of the cells passes down to 0.70 V; the full validation of sg13g2_dfrbp_1
 (`reports/validation_tt_0p70V_25C.md` and the 0.80-1.10 V reports, 8 loads per arc) passes only from
 1.00 V: at 0.70-0.90 V its Q_N slews are 5.2-7.1% fast at 5 fF, in the output stage (net5, Q_N's input, is within 0.8% of SPICE; Q_N's fitted
