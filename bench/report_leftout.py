@@ -5,7 +5,8 @@
 
 A cell is left out where the table has a row for it at that corner and view; otherwise it is
 written, and the entry says which committed reports measured it there: V, the CSM against
-direct ngspice on unseen waveforms (reports/validation_C.md, `ifstac validate`); L, the written
+direct ngspice on unseen waveforms (reports/validation_C.md and, for the four combinational
+cells, reports/validation_comb_C.md, `ifstac validate`); L, the written
 Liberty against direct ngspice at the template's index points (reports/emit_C.md, `ifstac emit
 --compare`). An entry with neither was not measured at that corner: written on the strength of
 the same model code elsewhere, and said so.
@@ -64,11 +65,10 @@ def table(kit, rows, cells) -> list[str]:
     for spec, view in places:
         corner = kit.corner(spec)
         left = left_out(rows, corner, view)
-        suffix = "_extracted" if view == "extracted" else ""
-        v = validated_cells(ROOT / "reports" / f"validation{suffix}_{corner.name}.md") if not suffix else \
-            validated_cells(ROOT / "reports" / f"validation_extracted_{corner.name}.md")
-        lib = liberty_cells(ROOT / "reports" / f"emit{suffix}_{corner.name}.md") if not suffix else \
-            liberty_cells(ROOT / "reports" / f"emit_extracted_{corner.name}.md")
+        suffix = "_extracted" if view == "extracted" else ""     # reports/validation_extracted_typ.md
+        v = validated_cells(ROOT / "reports" / f"validation{suffix}_{corner.name}.md") | \
+            validated_cells(ROOT / "reports" / f"validation_comb{suffix}_{corner.name}.md")
+        lib = liberty_cells(ROOT / "reports" / f"emit{suffix}_{corner.name}.md")
         entries = []
         for c in cells:
             if c in left or "*" in left:
@@ -91,7 +91,8 @@ def main(argv=None) -> int:
              "Each entry: **left out** (a row of `UNMET.md`'s table *Left out of the written libraries* at that "
              "corner and view: the arc, the figure that missed and its error; `ifstac emit` does not write the "
              "cell there), or written, with the committed reports that measured it there: V, the CSM against "
-             "direct ngspice on unseen waveforms (`reports/validation_C.md`, by `ifstac validate`, each report "
+             "direct ngspice on unseen waveforms (`reports/validation_C.md`, the six sequential cells, and "
+             "`reports/validation_comb_C.md`, the four combinational ones, by `ifstac validate`, each report "
              "naming its command); L, the written Liberty against direct ngspice at the template's index points "
              "(`reports/emit_C.md`, by `ifstac emit --lib --compare`). \"not measured here\": neither report "
              "covers the cell at that corner; it is written on the strength of the same model code elsewhere. "

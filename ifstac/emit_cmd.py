@@ -204,19 +204,25 @@ def liberty_items(results) -> list:
             for r in results]
 
 
-def measure_left_out(kit, corner, left: dict, runner, build: Path, view, jobs=None) -> list:
-    """The left-out cells' delay and slew tables, as `emit` would write them, in
-    BUILD/leftout/ifstac_<corner>.lib (not a library: a comparison input), compared with direct
-    ngspice as the written file is (compare_spice)."""
-    from .compare import compare_spice
+def left_out_tables(kit, corner, cells: list[str], runner, build: Path, view, jobs=None):
+    """The left-out cells' delay and slew tables, as `emit` would write them (no checks, power
+    or leakage), in BUILD/leftout/ifstac_<corner>.lib: not a library, the input of their
+    comparison with direct ngspice.  Returns (path, models)."""
     from .csm.build import build_cells
     from .csm.model import load
     from .emit import library, write_library
-    cells = list(left)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, build, view=view)]
     probe = build / "leftout" / f"ifstac_{corner.name}{view.lib_suffix}.lib"
     write_library(probe, library(kit, corner, models, {}, jobs=jobs, view=view))
-    return compare_spice(kit, corner, probe, cells, runner, view, models={m.cell: m for m in models})
+    return probe, models
+
+
+def measure_left_out(kit, corner, left: dict, runner, build: Path, view, jobs=None) -> list:
+    """The left-out cells' tables (left_out_tables) compared with direct ngspice as the written
+    file is (compare_spice)."""
+    from .compare import compare_spice
+    probe, models = left_out_tables(kit, corner, list(left), runner, build, view, jobs)
+    return compare_spice(kit, corner, probe, list(left), runner, view, models={m.cell: m for m in models})
 
 
 def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view, left=None) -> int:

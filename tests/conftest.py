@@ -69,6 +69,32 @@ def emitted(build_dir, tmp_path_factory, kit):
     return out / "ifstac_typ.lib"
 
 
+@pytest.fixture(scope="session")
+def left_typ(kit, typ, runner, build_dir):
+    """The typ tables of the sample's cells that UNMET.md's left-out table keeps out of the
+    written library, as `emit` would write them (ifstac.emit_cmd.left_out_tables, in
+    BUILD/leftout): not a library; what the gates and the tests of those cells' timing groups
+    read."""
+    from ifstac.emit_cmd import left_out_tables
+    from ifstac.leftout import left_out, read_table
+    from ifstac.views import SCHEMATIC
+    left = [c for c in CELLS.split(",") if c in left_out(read_table(kit=kit), typ, "schematic")]
+    path, _ = left_out_tables(kit, typ, left, runner, build_dir, SCHEMATIC)
+    return path
+
+
+@pytest.fixture(scope="session")
+def mux_lib(emitted, left_typ):
+    """The file that holds sg13g2_mux2_1's typ timing groups: the written library, or while the
+    left-out table keeps the cell out at typ, the left-out tables (its groups are written by
+    the same code either way)."""
+    from ifstac.liberty.reader import read_liberty
+    for f in (emitted, left_typ):
+        if read_liberty(f).find_group("cell", "sg13g2_mux2_1") is not None:
+            return f
+    raise AssertionError("sg13g2_mux2_1 is in neither the written library nor the left-out tables")
+
+
 def pytest_collection_modifyitems(session, config, items):
     """Tests marked `last` run after all others (they look at what the others wrote)."""
     items.sort(key=lambda it: it.get_closest_marker("last") is not None)

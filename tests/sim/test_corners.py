@@ -1,6 +1,8 @@
-"""Six corners in one OpenSTA session: `ifstac emit --lib` of sg13g2_inv_1 at each shipped
-corner, read together with define_corners, a chain of inverters timed at each; the
-arrivals order as the corners' supplies and processes do."""
+"""Six corners in one OpenSTA session: `ifstac emit --lib` of sg13g2_buf_1 at each shipped
+corner, read together with define_corners, a chain of buffers timed at each; the arrivals
+order as the corners' supplies and processes do.  (sg13g2_buf_1: the one sample cell that
+UNMET.md's left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at
+fast_1p65V.)"""
 import subprocess
 import sys
 
@@ -13,10 +15,10 @@ CHAIN = """module chain (a, y);
   input a;
   output y;
   wire n1, n2, n3;
-  sg13g2_inv_1 u1 (.A(a), .Y(n1));
-  sg13g2_inv_1 u2 (.A(n1), .Y(n2));
-  sg13g2_inv_1 u3 (.A(n2), .Y(n3));
-  sg13g2_inv_1 u4 (.A(n3), .Y(y));
+  sg13g2_buf_1 u1 (.A(a), .X(n1));
+  sg13g2_buf_1 u2 (.A(n1), .X(n2));
+  sg13g2_buf_1 u3 (.A(n2), .X(n3));
+  sg13g2_buf_1 u4 (.A(n3), .X(y));
 endmodule
 """
 
@@ -24,7 +26,7 @@ endmodule
 def test_six_corners_in_one_sta_session(kit, build_dir, tmp_path):
     libs = {}
     for c in CORNERS:
-        r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_inv_1",
+        r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_buf_1",
                             "--grid", "small", "--corner", c, "--out", str(tmp_path), "--build", str(build_dir)],
                            capture_output=True, text=True, timeout=1800)
         assert r.returncode == 0, r.stderr

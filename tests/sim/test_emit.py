@@ -120,11 +120,27 @@ def test_sdf_read_by_opensta_without_warnings(emitted):
     assert [l for l in r.stdout.splitlines() if l.startswith("cell arcs")][0].split()[-1] == "0"
     text = sdf.read_text()
     assert '(SDFVERSION "3.0")' in text and "(IOPATH (posedge CLK) Q" in text and "(SETUP (posedge D) (posedge CLK)" in text
-    # u3's S -> X (mux2): the plain IOPATH the greatest of its two conditional ones, edge by edge,
-    # each under its Liberty group's sdf_cond
+
+
+MUXV = """module muxd (a0, a1, s, x);
+  input a0, a1, s;
+  output x;
+  sg13g2_mux2_1 u3 (.A0(a0), .A1(a1), .S(s), .X(x));
+endmodule
+"""
+
+
+def test_sdf_cond_iopaths_of_a_non_unate_arc(kit, typ, mux_lib, build_dir, tmp_path):
+    """SDF of a mux (`ifstac.sdf.write_sdf` with the file that holds its timing groups): S -> X
+    gets a COND IOPATH per `when` group under its sdf_cond, and the plain IOPATH is the greatest
+    of them, edge by edge."""
     import re
+    from ifstac.csm.model import load, model_path
+    from ifstac.sdf import write_sdf
+    (tmp_path / "muxd.v").write_text(MUXV)
+    m = load(model_path(build_dir, "sg13g2_mux2_1", typ.name))
+    text = write_sdf(kit, typ, tmp_path / "muxd.v", mux_lib, [m], tmp_path).read_text()
     u3 = text[text.index("(INSTANCE u3)"):]
-    u3 = u3[:u3.index("(CELL")] if "(CELL" in u3 else u3
     num = r"\(([-\d.]+)::[-\d.]+\)"
     plain = re.search(r"\(IOPATH S X " + num + " " + num + r"\)", u3)
     conds = {m.group(1): (float(m.group(2)), float(m.group(3)))
@@ -135,7 +151,7 @@ def test_sdf_read_by_opensta_without_warnings(emitted):
         assert len({c[k] for c in conds.values()}) == 2              # the two states differ
 
 
-def test_non_unate_mux_select_times_all_four_edge_pairs(emitted, kit):
+def test_non_unate_mux_select_times_all_four_edge_pairs(mux_lib, kit):
     """sg13g2_mux2_1 S -> X is non-unate (S rising makes X rise with A0 = 0, A1 = 1 and fall
     with A0 = 1, A1 = 0): its default group says so (as the function does), one group per
     sensitising state is unate with its `when` and `sdf_cond`, every default entry is the
@@ -143,7 +159,7 @@ def test_non_unate_mux_select_times_all_four_edge_pairs(emitted, kit):
     pairs; the data inputs stay positive unate (two pairs each)."""
     from ifstac.csm.arcs import logic_sense
     from ifstac.logic import read_cell_logic
-    lib = read_liberty(emitted)
+    lib = read_liberty(mux_lib)
     x = next(p for p in lib.find_group("cell", "sg13g2_mux2_1").find_groups("pin") if p.name == "X")
     logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, "sg13g2_mux2_1")
     default = {t.get("related_pin").strip('"'): t for t in x.find_groups("timing") if t.get("when") is None}
@@ -163,7 +179,7 @@ def test_non_unate_mux_select_times_all_four_edge_pairs(emitted, kit):
         assert np.array_equal(d, np.maximum(a, b)), k
         assert not np.array_equal(a, b), k                  # the two states do differ
     cells = {"sg13g2_mux2_1": (["A0", "A1", "S"], ["X"])}
-    got, warn = run_dcalc(emitted, cells, [("sg13g2_mux2_1", "S", "X"), ("sg13g2_mux2_1", "A0", "X")], [0.1], [0.01])
+    got, warn = run_dcalc(mux_lib, cells, [("sg13g2_mux2_1", "S", "X"), ("sg13g2_mux2_1", "A0", "X")], [0.1], [0.01])
     assert warn == []
     pairs = lambda pin: {(k[2], k[4]) for k in got if k[1] == pin}
     assert pairs("S") == {("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")}

@@ -1,18 +1,21 @@
 """CI's accuracy gates on the fixed sample of every cell kind, judged against UNMET.md's left-out
 table (ifstac.leftout.judge): the written Liberty against direct ngspice per timing group at typ
-(the left-out cells' tables measured the same way), the CSM against direct ngspice on unseen
-waveforms at fast.  Each fails on a miss not on the table, on a listed cell in the written file,
-and on a listed item found passing on its row's own cases ("passes now: remove its row").  On
-the measured items, one planted miss just past the bar fails alone and one just inside passes."""
+(the left-out cells' tables measured the same way); the CSM against direct ngspice on unseen
+waveforms at typ (tests/sim/test_kinds.py) and at fast_1p65V, whose library is written here.
+Each fails on a miss not on the table, on a listed cell in a written file, and on a listed item
+found passing on its row's own cases ("passes now: remove its row").  On the measured items, one
+planted miss just past the bar fails alone and one just inside passes."""
+import subprocess
+import sys
+
 import pytest
 from conftest import CELLS
 
 from ifstac.compare import compare_spice
 from ifstac.csm.model import load, model_path
-from ifstac.emit_cmd import liberty_items, measure_left_out
+from ifstac.emit_cmd import liberty_items
 from ifstac.leftout import Item, judge, left_out, parse_table, read_table
 from ifstac.liberty.reader import read_liberty
-from ifstac.views import SCHEMATIC
 
 SAMPLE = CELLS.split(",")
 
@@ -34,14 +37,13 @@ def _planted(rows, figure, corner, items, **kw):
 
 
 @pytest.fixture(scope="module")
-def liberty_results(kit, typ, emitted, runner, build_dir):
+def liberty_results(kit, typ, emitted, left_typ, runner, build_dir):
     lib = read_liberty(emitted)
     written = [g.args[0] for g in lib.find_groups("cell")]
-    left = left_out(read_table(kit=kit), typ, "schematic")
-    models = {c: load(model_path(build_dir, c, typ.name)) for c in written}
+    gone = [g.args[0] for g in read_liberty(left_typ).find_groups("cell")]
+    models = {c: load(model_path(build_dir, c, typ.name)) for c in written + gone}
     res = compare_spice(kit, typ, emitted, written, runner, models=models)
-    gone = measure_left_out(kit, typ, {c: left[c] for c in SAMPLE if c in left}, runner, build_dir, SCHEMATIC)
-    return written, res, gone
+    return written, res, compare_spice(kit, typ, left_typ, gone, runner, models=models) if gone else []
 
 
 def test_typ_library_leaves_out_what_the_table_lists(kit, typ, emitted):
@@ -82,16 +84,45 @@ def test_liberty_against_direct_ngspice_gate(kit, typ, liberty_results):
     assert bad.startswith("passes now: remove its row") and "sg13g2_sdfbbp_1 SET_B:Q_N:fall" in bad
 
 
-def test_csm_against_direct_ngspice_gate_at_fast(kit, runner, build_dir):
-    """The second shipped corner: every arc of the ten sample cells, one waveform of each unseen
-    family and one load (the listed fast rows were measured on 1,920 cases: a pass here is not
-    their own cases, so it cannot clear them)."""
-    from ifstac.validate import arc_items, validate
-    fast = kit.corner("fast")
-    pts = validate(kit, fast, SAMPLE, runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
-    items = arc_items(pts)
-    assert {it.cell for it in items} == set(SAMPLE) and len(pts) == 4 * len(items)
+@pytest.fixture(scope="module")
+def lib_1p65(kit, build_dir, tmp_path_factory):
+    """`ifstac emit --lib` of the sample at fast_1p65V, the second shipped corner CI runs (the one
+    where the table leaves out the most: five cells)."""
+    out = tmp_path_factory.mktemp("lib_fast_1p65V")
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--corner", "fast_1p65V", "--grid",
+                        "small", "--checks", "spice", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
+                       capture_output=True, text=True, timeout=3000)
+    assert r.returncode == 0, r.stderr
+    return out / "ifstac_fast_1p65V.lib", r.stdout
+
+
+def test_fast_1p65V_library_leaves_out_the_listed_cells(kit, lib_1p65):
+    """The five cells the issue names, and what the combinational cells' validation added."""
+    lib, stdout = lib_1p65
+    corner = kit.corner("fast_1p65V")
     rows = read_table(kit=kit)
-    own = lambda r: r.same_cases(fast, 1, 1)
-    assert judge(rows, "validate", fast, "schematic", items, own_cases=own) == []
-    _planted(rows, "validate", fast, items, own_cases=own)
+    left = {c for c in left_out(rows, corner, "schematic") if c in SAMPLE}
+    assert {"sg13g2_sdfbbp_1", "sg13g2_slgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_2", "sg13g2_dfrbp_1"} <= left
+    g = read_liberty(lib)
+    written = [c.args[0] for c in g.find_groups("cell")]
+    assert written and sorted(written) == sorted(set(SAMPLE) - left)
+    for c in left:
+        assert f"left out {c} at fast_1p65V (schematic): " in stdout
+        assert f"{c}: " + left_out(rows, corner, "schematic")[c][0].brief() in g.get("comment")
+    assert judge(rows, "validate", corner, "schematic", [], written=written) == []
+
+
+def test_csm_against_direct_ngspice_gate_at_fast_1p65V(kit, runner, build_dir, lib_1p65):
+    """The second shipped corner: every arc of the sample cells written there, one waveform of
+    each unseen family and one load.  The five left out stand on rows measured on 1,920 cases;
+    four cases an arc here are not their own cases, so they could not clear them and are not run."""
+    from ifstac.validate import arc_items, validate
+    corner = kit.corner("fast_1p65V")
+    written = [c.args[0] for c in read_liberty(lib_1p65[0]).find_groups("cell")]
+    pts = validate(kit, corner, written, runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
+    items = arc_items(pts)
+    assert {it.cell for it in items} == set(written) and len(pts) == 4 * len(items)
+    rows = read_table(kit=kit)
+    own = lambda r: r.same_cases(corner, 1, 1)
+    assert judge(rows, "validate", corner, "schematic", items, own_cases=own, written=written) == []
+    _planted(rows, "validate", corner, items, own_cases=own)

@@ -48,34 +48,47 @@ def test_unfaulted_liberty_passes_every_arc(kit, typ, emitted, runner, build_dir
         assert {p.sta_from for p in r.points} == set(r.pin_edge.split("/"))   # timed from the edges that cause it
 
 
-def test_shipped_comparison_over_every_arc(kit, typ, emitted, build_dir):
-    """Every (input edge, output edge) pair of every arc of the emitted cells set apart, each at
-    3 slews x 3 loads: a non-unate arc (mux2 S->X) gives four pairs."""
+def _pairs(build_dir, typ, cells) -> set:
     from ifstac.csm.model import load, model_path
-    cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
-    res = compare_shipped(kit, typ, emitted, cells)
-    assert not res.warnings
     pairs = set()
     for c in cells:
         m = load(model_path(build_dir, c, typ.name))
         pairs |= {f"{c} {g.pin} {g.pin_edge}->{g.output} {g.edge}" for g in m.arcs + m.state_arcs}
+    return pairs
+
+
+def test_shipped_comparison_over_every_arc(kit, typ, emitted, build_dir):
+    """Every (input edge, output edge) pair of every arc of the emitted cells set apart, each at
+    3 slews x 3 loads; the median over them within the bar."""
+    cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
+    res = compare_shipped(kit, typ, emitted, cells)
+    assert not res.warnings
     got = set(res.errs) | {f"{m[0]} {m[1]} {m[2]}->{m[3]} {m[4]}" for m in res.missing}
-    assert got == pairs
-    assert {k for k in pairs if k.startswith("sg13g2_mux2_1 S ")} == {
-        f"sg13g2_mux2_1 S {a}->X {b}" for a in ("rise", "fall") for b in ("rise", "fall")}
+    assert got == _pairs(build_dir, typ, cells)
     for k, (d, _) in res.errs.items():
         assert len(d) == 9, k
     assert res.median <= 25.0
 
 
-def test_non_unate_mux_select_against_direct_ngspice(kit, typ, emitted, runner, build_dir):
+def test_shipped_comparison_keys_a_non_unate_arcs_four_pairs(kit, typ, mux_lib, build_dir):
+    """mux2 S->X (the file that holds its groups: see conftest's mux_lib) gives four pairs."""
+    c = "sg13g2_mux2_1"
+    res = compare_shipped(kit, typ, mux_lib, [c])
+    assert not res.warnings
+    got = set(res.errs) | {f"{m[0]} {m[1]} {m[2]}->{m[3]} {m[4]}" for m in res.missing}
+    assert got == _pairs(build_dir, typ, [c])
+    assert {k for k in got if k.startswith("sg13g2_mux2_1 S ")} == {
+        f"sg13g2_mux2_1 S {a}->X {b}" for a in ("rise", "fall") for b in ("rise", "fall")}
+
+
+def test_non_unate_mux_select_against_direct_ngspice(kit, typ, mux_lib, runner, build_dir):
     """sg13g2_mux2_1 S -> X: the default group timed by OpenSTA from both S edges (rise and fall
     input transitions set apart) against the greatest direct ngspice run over both sensitising
     states, and each conditional group (`!A0&A1` from the S edge X follows, `A0&!A1` from the
     other) against the run in its own state: every one within the bar."""
     from ifstac.csm.model import load, model_path
     c = "sg13g2_mux2_1"
-    res = compare_spice(kit, typ, emitted, [c], runner, models={c: load(model_path(build_dir, c, typ.name))})
+    res = compare_spice(kit, typ, mux_lib, [c], runner, models={c: load(model_path(build_dir, c, typ.name))})
     sel = [r for r in res if r.pin == "S"]
     got = {(r.edge, r.when): r for r in sel}
     assert set(got) == {(e, w) for e in ("rise", "fall") for w in ("", "!A0&A1", "A0&!A1")}
@@ -99,7 +112,7 @@ def _values_block(lines, table) -> tuple[int, int]:
 
 
 @pytest.mark.parametrize("edit", ["states-swapped", "default-from-one-state"])
-def test_one_wrong_mux_select_group_is_caught_alone(kit, typ, emitted, runner, tmp_path, build_dir, edit):
+def test_one_wrong_mux_select_group_is_caught_alone(kit, typ, mux_lib, runner, tmp_path, build_dir, edit):
     """A test-side edit of the emitted text (not a product switch) on sg13g2_mux2_1 S -> X rise:
     the cell_rise tables of its two conditional groups swapped (each state given the other's), or
     the default's cell_rise written from the faster state alone (the least, not the greatest).
@@ -108,7 +121,7 @@ def test_one_wrong_mux_select_group_is_caught_alone(kit, typ, emitted, runner, t
     from ifstac.csm.model import load, model_path
     from ifstac.liberty.reader import parse_liberty
     c = "sg13g2_mux2_1"
-    text = emitted.read_text()
+    text = mux_lib.read_text()
     lines = text.split("\n")
     cell = parse_liberty(text, "<emitted>").find_group("cell", c)
     sel = [t for t in cell.find_group("pin", "X").find_groups("timing") if t.get("related_pin").strip('"') == "S"]

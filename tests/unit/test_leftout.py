@@ -225,3 +225,20 @@ def test_compared_cells_are_those_the_check_reports_pass(key):
     assert cells and all(v for v in cells.values())
     assert all(set(v) <= {"pass", "fail"} for v in cells.values())
     assert {c for c, v in cells.items() if set(v) == {"pass"}} == CHECK_MODELS_COMPARED[key]
+
+
+def test_the_real_table_at_fast_and_fast_1p65V(kit):
+    """What `ifstac emit --lib --corner fast --cells sg13g2_dllrq_1,sg13g2_dfrbp_1` leaves out, and
+    at fast_1p65V, from UNMET.md itself (no run: the table alone decides)."""
+    from ifstac.views import SCHEMATIC
+    left = leave_out(kit, kit.corner("fast"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"], None)
+    assert list(left) == ["sg13g2_dllrq_1"]
+    assert [(r.arc, r.measured) for r in left["sg13g2_dllrq_1"]] == [("RESET_B:Q:fall", pytest.approx(0.0502))]
+    ten = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
+           "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
+    left = leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ten, None)
+    # the five the issue names, and three combinational cells their own validation added
+    assert set(left) == {"sg13g2_sdfbbp_1", "sg13g2_slgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_2", "sg13g2_dfrbp_1",
+                         "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1"}
+    with pytest.raises(InputError, match="every cell asked for is left out at fast_1p65V"):
+        leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"], None)

@@ -45,14 +45,13 @@ def test_pipe4_paths_and_ports():
 def test_pipe4_constants_aliases_and_unconnected():
     nl, _ = _paths("pipe4")
     by = {i.name: i for i in nl.instances}
-    assert by["u3"].conns["A1"] == "1'b0"       # via assign tie0 = 1'b0
-    assert by["u6"].conns["B"] == "1'b1"
+    assert by["u6"].conns["B"] == "1'b1"       # via assign tie1 = 1'b1
     assert "Q_N" not in by["ff0"].conns           # .Q_N() left open
-    assert nl.driver("tie0") is None and nl.driver("clk") is None
+    assert nl.driver("tie1") is None and nl.driver("clk") is None
     drv = nl.driver("dout")                       # assign dout = q3
     assert drv is not None and (drv[0].name, drv[1]) == ("ff3", "Q")
-    assert [(i.name, p) for i, p in nl.loads("sel")] == [("u2", "B"), ("u3", "S")]
-    assert "n6" in nl.nets() and "1'b0" not in nl.nets()
+    assert [(i.name, p) for i, p in nl.loads("sel")] == [("u2", "B"), ("u3", "B")]
+    assert "n6" in nl.nets() and "1'b1" not in nl.nets()
 
 
 def test_reconv_paths():

@@ -34,9 +34,12 @@ conditions) and as the comparison target of `emit --compare`.
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
 | `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
 | `ifstac supply NETLIST.v --clock 5n [--against spice] [--degradation] [--report MD] [--vdd-min V] [--vdd-max V] [--clock-slew 60p] [--json]` | done (issue 15) |
+| `UNMET.md`'s left-out table read by `emit` (cells that missed are not written, and named); `validate`, `emit --compare`, `path --against spice` exit 1 on a miss | done (issue 21) |
 
 Figures not yet met are listed in [`UNMET.md`](UNMET.md), which CI prints at the
-end of every run; `scripts/release VERSION` refuses to tag while it holds a row.
+end of every run, and below them, under their own heading, the cells the written libraries
+leave out and why (see *What the libraries leave out*); `scripts/release VERSION` refuses to tag
+while either holds a row.
 
 ### `ifstac worst`
 
@@ -804,6 +807,46 @@ sg13g2_inv_1: the resistance alone (against the same netlist with every R at 1 m
 0.2-0.9% to the delays; but `extresist`'s netlist also turns the coupling capacitors into
 capacitors to VSS, which moves the delays by -3.8..+1.9% against the C-only extraction, so
 it is not used (see `reports/extracted_typ.md`).
+
+### What the libraries leave out: only models that passed are written
+
+A model that misses its bar at a corner is not written there. `UNMET.md` holds, under its own
+heading *Left out of the written libraries*, one machine-readable row per miss: the cell, the
+arc (`PIN:OUTPUT:edge`, or `*`), the corner (a shipped one, a custom one as `--corner` takes it,
+or `tt:<1.00V:25C` for every custom VDD below 1.00 V at mos_tt 25 C), the view, the figure that
+missed (`validate`: the CSM against direct ngspice on unseen waveforms; `liberty`: the written
+Liberty against direct ngspice at the template's index points), its bar, the measured error
+and the command that measured it (`ifstac/leftout.py` reads it; a garbled row is one error line
+naming its line).
+
+- `ifstac emit` does not write a cell that has a row at the corner and view being written: a
+  library with one of a cell's arcs missing would let STA time that path as free, so the whole
+  cell goes. The header's `comment` names each left-out cell with its arc, figure and error, and
+  `emit` prints one line per cell (`left out sg13g2_dllrq_1 at fast (schematic): ...`). A row
+  whose cell is `*` writes no library (one error line, exit 1), as does a request whose every
+  cell is left out. `emit --spice` writes no subcircuits for a left-out cell, and `emit --sdf`
+  refuses a netlist with an instance of one (no SDF could time it), before any run.
+- `emit --compare` measures the left-out cells' tables the same way as the written ones (as
+  `emit` would write them, in `BUILD/leftout/`, which is not a library) and fails (exit 1) on a
+  miss not on the table or a listed item that now passes ("passes now: remove its row").
+  `validate` names each listed arc it measures, exits 1 on any point above the bar, and on a
+  listed row that passes when run on its own command's cases. `path --against spice` exits 1
+  naming each path edge whose CSM arrival, or OpenSTA's under a ramp clock, is more than 10% off
+  its ngspice deck's.
+- Setup, hold, recovery and removal come from the check models only where those were compared
+  with the transistor bisection at that corner (`emit_cmd.CHECK_MODELS_COMPARED`: typ, six cells;
+  slow and fast, sg13g2_dfrbp_1 and sg13g2_dllrq_1; `python3 bench/report_checks.py --corner C`,
+  and a test reads those reports back); elsewhere `emit --checks csm` uses the transistor
+  bisection for that cell, and the header says which cells came from which.
+- CI gates on the fixed sample (`tests/sim/test_leftout_gates.py`, `tests/sim/test_kinds.py`):
+  the CSM against direct ngspice on unseen waveforms at typ (every sample cell) and at
+  fast_1p65V (the cells written there); the written typ Liberty against direct ngspice per
+  timing group, the left-out cells' tables too; the shipped tables' median; pipe4's paths
+  within 10%. Each fails CI on a miss not on the table, on a listed cell in a written library
+  (typ and fast_1p65V), and on a listed item that passes on its row's own cases. On the
+  measured items, one planted miss at 5.01% fails the gate naming it, alone, and 4.99% passes.
+
+LEFTOUT_TABLE
 
 ### Corners
 
