@@ -1,8 +1,7 @@
 """Six corners in one OpenSTA session: `ifstac emit --lib` of sg13g2_buf_1 at each shipped
 corner, read together with define_corners, a chain of buffers timed at each; the arrivals
-order as the corners' supplies and processes do.  (sg13g2_buf_1: the one sample cell that
-UNMET.md's left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at
-fast_1p65V.)"""
+order as the corners' supplies and processes do.  (sg13g2_buf_1: a sample cell that UNMET.md's
+left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at fast_1p65V.)"""
 import subprocess
 import sys
 

@@ -412,7 +412,10 @@ analysis it times an arc by the worst of its groups, which the default equals, a
 over the groups too, and each group has a `COND` `IOPATH` (its `sdf_cond`) with its own
 values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/test_emit.py`).
 
-**Non-unate arcs.** A combinational arc exists from both edges of its pin where the side
+**Non-unate arcs.** (sg13g2_mux2_1, the sample's non-unate cell, is left out of the typ and
+slow libraries and at typ_1p50V and fast_1p65V: its S->X CSM misses on unseen waveforms,
+5.19-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
+its left-out tables.) A combinational arc exists from both edges of its pin where the side
 inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
 `A0&!A1`. Its states from both pin edges are screened alike and never share a group (a CSM
 is built for one input edge), so S->X has four CSMs. The library writes the default group
@@ -446,14 +449,16 @@ no warning), then checks it by value in two ways, and exits 1 if either fails:
   the one OpenSTA has. **Bar: 5% on delay and on output slew at every point** (the
   CSM's own validation bar: the tables are CSM integrations under ramps). An output
   edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
-  The ten default cells at typ (`ifstac emit --lib --compare --grid small --checks spice`,
-  44 arcs, 80 default and conditional groups, 328 points; a non-unate default group is timed
-  from both input edges, 8 points): 77 pass; |delay error| worst 2.76% (sg13g2_sdfrbp_2
-  CLK->Q rise), median 0.25%; |slew error| median 0.10%. Three fail,
-  all sg13g2_sdfbbp_1 SET_B->Q_N fall on slew: its groups with RESET_B low too (set and
-  reset both asserted) -5.73% and -7.59%, and so its default group -6.32% (a row in
-  `UNMET.md`). Before tables were taken in every state (one group each, 44 arcs) every arc
-  passed, each against its own state alone.
+  The ten default cells at typ (`ifstac emit --lib --compare --grid small --checks spice
+  --report reports/emit_typ.md`): eight written (UNMET.md's left-out table keeps
+  sg13g2_sdfbbp_1 and sg13g2_mux2_1 out at typ, below), 42 default and conditional groups,
+  168 points, every one passes; |delay error| worst 2.76% (sg13g2_sdfrbp_2 CLK->Q rise),
+  median 0.22%; |slew error| worst 2.08%, median 0.12%. The two left-out cells' tables,
+  measured the same way (`BUILD/leftout/`): mux2_1's 18 groups pass (within 2.50%; its miss is
+  on unseen waveforms), and sg13g2_sdfbbp_1's SET_B->Q_N fall fails on slew in its groups with
+  RESET_B low too (set and reset both asserted), -5.73% and -7.59%, and so its default group
+  -6.32%: the row that keeps it out. Before tables were taken in every state (one group each,
+  44 arcs) every arc passed, each against its own state alone.
 - **Against the shipped file** (the loose check): `report_dcalc` with each library
   over every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF;
   the median |delay error| over all points at most 25%, per-arc medians printed.
@@ -873,11 +878,14 @@ integrators). Measured r: 2.05 at 0.90 V (scale 2), 5.5 at 0.70 V (4), 10.7 at 0
 byte for byte what they were.
 
 **Results, corner by figure** (`reports/corners.md`, regenerated from the per-corner reports by
-`python3 bench/report_corners.py`; each report names its own command):
+`python3 bench/report_corners.py`; each report names its own command; the typ row's emit columns
+re-read from `reports/emit_typ.md` as re-emitted with the left-out table, the other rows and
+`reports/corners.md` from before it, a row in `UNMET.md`). Which cells each corner's library
+writes is the table under *What the libraries leave out* above:
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 3.8% (414 delays) | 2.76% / 7.59%: 3 arcs do not pass | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
@@ -898,7 +906,15 @@ byte for byte what they were.
   told apart only while both nodes move). The dllrq_1 arc departs at qint_b, whose stage has a stack
   node (net116) that the delay-arc CSM does not integrate. The measured next step: the output's
   C(V) and Miller capacitance measured apart (output held, then input held), as the check models
-  already measure each node's C(V) by a ramp; in `UNMET.md`.
+  already measure each node's C(V) by a ramp. Each failing arc's cell is left out of that
+  corner's library (`UNMET.md`, *Left out of the written libraries*).
+- The four combinational cells, validated the same way (`ifstac validate --corner C --cells
+  sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
+  `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
+  typ (5.94%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
+  node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
+  (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
+  capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
 - Timing checks through the check models against the transistor bisection
   (`bench/report_checks.py --corner C`, sg13g2_dfrbp_1 and sg13g2_dllrq_1, setup, hold, recovery
   and removal at four index points): see the table; the other corners and cells are not run.
@@ -917,7 +933,10 @@ byte for byte what they were.
   | tt_1p00V_25C | **PASS** 1.69% / 3.47% (384 cases) |
   | tt_1p10V_25C | **PASS** 1.79% / 2.93% (384 cases) |
 - One OpenSTA session reads the six emitted files (`define_corners`, `ifstac/sta/corners.tcl`;
-  `tests/sim/test_corners.py` does it in CI for sg13g2_inv_1):
+  `tests/sim/test_corners.py` does it in CI for sg13g2_buf_1, since the left-out table keeps
+  sg13g2_inv_1 out at fast_1p65V). The session below times pipe4.v, whose cells
+  (sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_nand2_1) the fast_1p65V library now leaves out, so it
+  links there no more; `reports/corners.md` shows the session as run before the table:
 
 ```tcl
 define_corners typ slow fast typ_1p50V slow_1p35V fast_1p65V

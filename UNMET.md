@@ -9,11 +9,10 @@ leaves only when the command beside it shows the bar met.
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
-| 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
+| 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
 | 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
 | 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
 | 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median (aim) | aim 5% (bar 10%: met, 8.0%) | median absolute error 8.0% (signed +7.9%, extracted now slower than shipped), 396 delays over 44 arc edges; OpenSTA 0 warnings (`reports/emit_extracted_typ.md`, --grid small) | `ifstac emit --lib --view extracted --compare --grid small` |
-| 13 | CSM vs direct ngspice on unseen waveforms at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V for sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_mux2_1 | at most 5% worst | not run: the 1,920-case runs (`reports/validation_C.md`) cover the six sequential cells; the four are written there on their Liberty's comparison with direct ngspice at the template's index points (`reports/emit_C.md`) and, at fast_1p65V, CI's four cases an arc | `ifstac validate --corner C --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1` |
 | 13 | timing checks through the CSM against the transistor bisection at every corner, every cell | within max(5%, 2 ps) at every point | typ: six cells, 330/330 (`reports/checks_typ.md`); slow and fast: sg13g2_dfrbp_1 and sg13g2_dllrq_1 (setup, hold, recovery, removal at four index points), 48/48 each, worst 6.9 ps (`reports/checks_slow.md`, `reports/checks_fast.md`); the other four cells there and typ_1p50V, slow_1p35V, fast_1p65V not run | `python3 bench/report_checks.py --corner C` |
 | 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min with transistor checks; the check models cut a 16-point check table to about a third of its bisection cost (estimate from `reports/checks_typ.md`: 3,606 runs to build the six cells' models), not measured whole; since then the stage tables take 2.45x less ngspice time and emit's transistor checks (min_pulse_width) about a third less (README), still not measured whole | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
@@ -49,6 +48,8 @@ remove its row").
 | sg13g2_mux2_1 | S:X:fall | fast_1p65V | schematic | validate | 5% | 7.47% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:fall | fast_1p65V | schematic | validate | 5% | 5.85% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:rise | fast_1p65V | schematic | validate | 5% | 6.51% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
+| sg13g2_mux2_1 | S:X:rise | typ_1p50V | schematic | validate | 5% | 6.61% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
+| sg13g2_nand2_1 | B:Y:rise | typ_1p50V | schematic | validate | 5% | 5.46% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | fast | schematic | validate | 5% | 5.02% | `ifstac validate --corner fast --report reports/validation_fast.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | typ_1p50V | schematic | validate | 5% | 5.24% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:fall | fast_1p65V | schematic | validate | 5% | 7.00% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |

@@ -1,13 +1,13 @@
 # `ifstac emit` at typ
 
-`ifstac_typ.lib`: 10 cells, 44 CSM arcs; tables from this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header (units, thresholds, derate, nom_*, operating_conditions, template indices) read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
+`ifstac_typ.lib`: 8 cells, 30 CSM arcs; tables from this project's CSMs (integrated over the kit template's 7 input transitions x 7 loads), header (units, thresholds, derate, nom_*, operating_conditions, template indices) read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
 - OpenSTA `read_liberty`: 0 warnings.
-- Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions apart): 80 arcs, 328 points; |delay error| worst 2.76% median 0.25%, |slew error| worst 7.59% median 0.10%; bar 5%: 3 arcs do not pass. Points: (rise, fall) input transitions 0.0966/0.3294, 0.3294/0.0966 ns x loads 0.0234, 0.0648 pF, all on the template's index; bar 5% on delay and on output slew at every point.
-- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 414 delays; error median -3.3% (|median| 3.8%, bar 25%), 5-95% -7.7..+5.1%, worst +29.1%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
+- Liberty vs direct ngspice (report_dcalc on the template's index points, rise/fall input transitions apart): 42 arcs, 168 points; |delay error| worst 2.76% median 0.22%, |slew error| worst 2.08% median 0.12%; bar 5%: every arc passes. Points: (rise, fall) input transitions 0.0966/0.3294, 0.3294/0.0966 ns x loads 0.0234, 0.0648 pF, all on the template's index; bar 5% on delay and on output slew at every point.
+- `report_dcalc` on every arc at input slews 0.05, 0.3, 1.0 ns and loads 0.002, 0.02, 0.1 pF, emitted vs shipped: 270 delays; error median -3.8% (|median| 4.0%, bar 25%), 5-95% -7.8..+1.8%, worst -12.4%. The kit netlists carry no wiring parasitics, so the shipped tables are expected to be slower.
 
-- Timing checks: 72 checks (setup/hold, recovery/removal, min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one point beside the shipped file's below.
-- internal_power: 91 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
+- Timing checks: 52 checks (setup/hold, recovery/removal, min_pulse_width) by bisection on ngspice runs over the kit's constraint indices, criterion in the file's comment (10% CLK->Q pushout; 10% VDD glitch where the wanted output holds); values at one point beside the shipped file's below.
+- internal_power: 49 tables (one per CSM arc, 3x3 transitions x loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.
 
 Per arc against direct ngspice of the kit netlist (worst signed error over the points):
 
@@ -38,6 +38,32 @@ Per arc against direct ngspice of the kit netlist (worst signed error over the p
 | sg13g2_sdfrbp_2 RESET_B->Q_N rise | RESET_B fall | 4 | -0.74% | -0.43% | pass |
 | sg13g2_sdfrbp_2 RESET_B->Q_N rise when !CLK | RESET_B fall | 4 | -0.74% | -0.43% | pass |
 | sg13g2_sdfrbp_2 RESET_B->Q_N rise when CLK | RESET_B fall | 4 | -0.17% | -0.59% | pass |
+| sg13g2_dllrq_1 D->Q rise | D rise | 4 | -2.08% | +0.06% | pass |
+| sg13g2_dllrq_1 D->Q fall | D fall | 4 | -1.28% | +0.06% | pass |
+| sg13g2_dllrq_1 GATE_N->Q rise | GATE_N fall | 4 | -0.24% | +0.13% | pass |
+| sg13g2_dllrq_1 GATE_N->Q fall | GATE_N fall | 4 | -0.10% | +0.07% | pass |
+| sg13g2_dllrq_1 RESET_B->Q fall | RESET_B fall | 4 | -0.39% | -0.87% | pass |
+| sg13g2_dllrq_1 RESET_B->Q fall when GATE_N | RESET_B fall | 4 | -0.39% | -0.87% | pass |
+| sg13g2_dllrq_1 RESET_B->Q fall when D&!GATE_N | RESET_B fall | 4 | +0.16% | -0.27% | pass |
+| sg13g2_slgcp_1 CLK->GCLK rise | CLK rise | 4 | +0.61% | +0.09% | pass |
+| sg13g2_slgcp_1 CLK->GCLK fall | CLK fall | 4 | -0.24% | +0.15% | pass |
+| sg13g2_inv_1 A->Y rise | A fall | 4 | -0.05% | -0.13% | pass |
+| sg13g2_inv_1 A->Y fall | A rise | 4 | -0.05% | +0.12% | pass |
+| sg13g2_buf_1 A->X rise | A rise | 4 | +0.10% | +0.08% | pass |
+| sg13g2_buf_1 A->X fall | A fall | 4 | +0.03% | +0.06% | pass |
+| sg13g2_nand2_1 A->Y rise | A fall | 4 | -0.06% | +0.10% | pass |
+| sg13g2_nand2_1 A->Y fall | A rise | 4 | -0.17% | -0.17% | pass |
+| sg13g2_nand2_1 B->Y rise | B fall | 4 | +0.16% | -0.39% | pass |
+| sg13g2_nand2_1 B->Y fall | B rise | 4 | +0.14% | +0.19% | pass |
+
+Left out of the file (UNMET.md, 'Left out of the written libraries'); their tables, as `emit` would write them, measured the same way:
+
+- sg13g2_sdfbbp_1 SET_B:Q_N:fall: the written Liberty against direct ngspice at the template's index points 7.59% (bar 5%; UNMET.md line 43: ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md)
+- sg13g2_mux2_1 S:X:fall: CSM against direct ngspice on unseen waveforms 5.94% (bar 5%; UNMET.md line 44: ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md)
+- sg13g2_mux2_1 S:X:rise: CSM against direct ngspice on unseen waveforms 5.19% (bar 5%; UNMET.md line 45: ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md)
+
+| arc | input edge | points | delay worst | slew worst | result |
+|---|---|---|---|---|---|
 | sg13g2_sdfbbp_1 CLK->Q rise | CLK rise | 4 | -1.15% | +0.19% | pass |
 | sg13g2_sdfbbp_1 CLK->Q fall | CLK rise | 4 | -0.24% | +0.06% | pass |
 | sg13g2_sdfbbp_1 CLK->Q_N rise | CLK rise | 4 | -0.28% | +0.21% | pass |
@@ -58,23 +84,6 @@ Per arc against direct ngspice of the kit netlist (worst signed error over the p
 | sg13g2_sdfbbp_1 SET_B->Q_N fall when !CLK&!RESET_B | SET_B fall | 4 | +1.99% | -5.73% | fail |
 | sg13g2_sdfbbp_1 SET_B->Q_N fall when CLK&!RESET_B | SET_B fall | 4 | -1.25% | -7.59% | fail |
 | sg13g2_sdfbbp_1 SET_B->Q_N fall when CLK&RESET_B | SET_B fall | 4 | -0.53% | -0.83% | pass |
-| sg13g2_dllrq_1 D->Q rise | D rise | 4 | -2.08% | +0.06% | pass |
-| sg13g2_dllrq_1 D->Q fall | D fall | 4 | -1.28% | +0.06% | pass |
-| sg13g2_dllrq_1 GATE_N->Q rise | GATE_N fall | 4 | -0.24% | +0.13% | pass |
-| sg13g2_dllrq_1 GATE_N->Q fall | GATE_N fall | 4 | -0.10% | +0.07% | pass |
-| sg13g2_dllrq_1 RESET_B->Q fall | RESET_B fall | 4 | -0.39% | -0.87% | pass |
-| sg13g2_dllrq_1 RESET_B->Q fall when GATE_N | RESET_B fall | 4 | -0.39% | -0.87% | pass |
-| sg13g2_dllrq_1 RESET_B->Q fall when D&!GATE_N | RESET_B fall | 4 | +0.16% | -0.27% | pass |
-| sg13g2_slgcp_1 CLK->GCLK rise | CLK rise | 4 | +0.61% | +0.09% | pass |
-| sg13g2_slgcp_1 CLK->GCLK fall | CLK fall | 4 | -0.24% | +0.15% | pass |
-| sg13g2_inv_1 A->Y rise | A fall | 4 | -0.05% | -0.13% | pass |
-| sg13g2_inv_1 A->Y fall | A rise | 4 | -0.05% | +0.12% | pass |
-| sg13g2_buf_1 A->X rise | A rise | 4 | +0.10% | +0.08% | pass |
-| sg13g2_buf_1 A->X fall | A fall | 4 | +0.03% | +0.06% | pass |
-| sg13g2_nand2_1 A->Y rise | A fall | 4 | -0.06% | +0.10% | pass |
-| sg13g2_nand2_1 A->Y fall | A rise | 4 | -0.17% | -0.17% | pass |
-| sg13g2_nand2_1 B->Y rise | B fall | 4 | +0.16% | -0.39% | pass |
-| sg13g2_nand2_1 B->Y fall | B rise | 4 | +0.14% | +0.19% | pass |
 | sg13g2_mux2_1 A0->X rise | A0 rise | 4 | -0.36% | -0.28% | pass |
 | sg13g2_mux2_1 A0->X rise when !A1&!S | A0 rise | 4 | -0.36% | -0.19% | pass |
 | sg13g2_mux2_1 A0->X rise when A1&!S | A0 rise | 4 | -0.19% | -0.28% | pass |
@@ -116,26 +125,10 @@ Against the shipped file:
 | sg13g2_dllrq_1 RESET_B fall->Q fall | 9 | -0.3% | -4.9% | -1.0% |
 | sg13g2_inv_1 A fall->Y rise | 9 | -3.2% | -7.9% | -4.1% |
 | sg13g2_inv_1 A rise->Y fall | 9 | -4.3% | -11.2% | -7.2% |
-| sg13g2_mux2_1 A0 fall->X fall | 9 | +0.7% | +6.0% | -2.4% |
-| sg13g2_mux2_1 A0 rise->X rise | 9 | -0.4% | -5.3% | +0.2% |
-| sg13g2_mux2_1 A1 fall->X fall | 9 | +0.5% | +6.1% | -2.8% |
-| sg13g2_mux2_1 A1 rise->X rise | 9 | +0.4% | +9.4% | -3.3% |
-| sg13g2_mux2_1 S fall->X fall | 9 | +6.2% | +18.8% | -1.9% |
-| sg13g2_mux2_1 S fall->X rise | 9 | -2.0% | -5.1% | -2.0% |
-| sg13g2_mux2_1 S rise->X fall | 9 | -3.6% | -5.4% | -2.3% |
-| sg13g2_mux2_1 S rise->X rise | 9 | +7.2% | +29.1% | -1.9% |
 | sg13g2_nand2_1 A fall->Y rise | 9 | -2.1% | -7.7% | -2.6% |
 | sg13g2_nand2_1 A rise->Y fall | 9 | -1.7% | +8.8% | -1.4% |
 | sg13g2_nand2_1 B fall->Y rise | 9 | -1.8% | +7.9% | -3.2% |
 | sg13g2_nand2_1 B rise->Y fall | 9 | -1.0% | +7.6% | -1.9% |
-| sg13g2_sdfbbp_1 CLK rise->Q fall | 9 | -4.0% | -6.2% | -1.3% |
-| sg13g2_sdfbbp_1 CLK rise->Q rise | 9 | -5.8% | -8.9% | -0.8% |
-| sg13g2_sdfbbp_1 CLK rise->Q_N fall | 9 | -7.0% | -9.2% | -2.6% |
-| sg13g2_sdfbbp_1 CLK rise->Q_N rise | 9 | -4.3% | -6.9% | -1.9% |
-| sg13g2_sdfbbp_1 RESET_B fall->Q fall | 9 | -5.1% | -7.6% | -1.1% |
-| sg13g2_sdfbbp_1 RESET_B fall->Q_N rise | 9 | -6.5% | -8.9% | -2.1% |
-| sg13g2_sdfbbp_1 SET_B fall->Q rise | 9 | +0.2% | +5.3% | -0.8% |
-| sg13g2_sdfbbp_1 SET_B fall->Q_N fall | 9 | +0.1% | -1.4% | -1.0% |
 | sg13g2_sdfrbp_2 CLK rise->Q fall | 9 | -5.7% | -11.5% | -6.7% |
 | sg13g2_sdfrbp_2 CLK rise->Q rise | 9 | -6.3% | -12.4% | -8.2% |
 | sg13g2_sdfrbp_2 CLK rise->Q_N fall | 9 | -4.4% | -9.1% | -4.0% |
@@ -193,26 +186,6 @@ Timing checks (ns) at 0.516 ns constrained and related transitions (pulse widths
 | sg13g2_sdfrbp_2 | SCE | CLK | hold_rising | fall | -0.136 | -0.163 |
 | sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | rise | 0.258 | 0.252 |
 | sg13g2_sdfrbp_2 | SCE | CLK | setup_rising | fall | 0.232 | 0.222 |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 0.105 | 0.852 |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 0.180 | 0.852 |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | -0.090 | -0.186 |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | -0.100 | -0.138 |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 0.128 | 0.204 |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 0.169 | 0.183 |
-| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 0.072 | 0.102 |
-| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | -0.041 | -0.081 |
-| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 0.148 | 0.852 |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | -0.114 | -0.222 |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | -0.133 | -0.160 |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 0.155 | 0.239 |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 0.205 | 0.206 |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | -0.099 | -0.194 |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | -0.103 | -0.117 |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 0.207 | 0.224 |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 0.171 | 0.163 |
-| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 0.032 | 0.015 |
-| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 0.029 | 0.079 |
-| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 0.093 | 0.852 |
 | sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | -0.072 | -0.071 |
 | sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | -0.085 | -0.166 |
 | sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 0.085 | 0.081 |
