@@ -281,6 +281,16 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     return 1 if warns or not spice_ok or not shipped.ok or any(r.mismatches for r in maps) else 0
 
 
+def _group_rows(results) -> list[str]:
+    """One markdown row per compared timing group: its worst signed delay and slew errors."""
+    out = []
+    for r in results:
+        d = max((p.delay_err for p in r.points), key=abs)
+        s = max((p.slew_err for p in r.points), key=abs)
+        out.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+    return out
+
+
 def write_report(rep, corner, out, cells, models, warns, results, shipped, checks, power, maps, icg, check_lines,
                  cmd_report, view, method: str = "spice", grid: str = "full", left=None, gone=(),
                  problems=()) -> None:
@@ -321,19 +331,13 @@ def write_report(rep, corner, out, cells, models, warns, results, shipped, check
              "loads) from the measured supply energy less leakage, less C*VDD^2 on a rising output.", "",
              "Per arc against direct ngspice of the kit netlist (worst signed error over the points):", "",
              "| arc | input edge | points | delay worst | slew worst | result |", "|---|---|---|---|---|---|"]
-    for r in results:
-        d = max((p.delay_err for p in r.points), key=abs)
-        s = max((p.slew_err for p in r.points), key=abs)
-        lines.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+    lines += _group_rows(results)
     if left:
         lines += ["", "Left out of the file (UNMET.md, 'Left out of the written libraries'); their tables, as "
                   "`emit` would write them, measured the same way:", ""]
         lines += [f"- {r.text()}" for rows in left.values() for r in rows]
         lines += ["", "| arc | input edge | points | delay worst | slew worst | result |", "|---|---|---|---|---|---|"]
-        for r in gone:
-            d = max((p.delay_err for p in r.points), key=abs)
-            s = max((p.slew_err for p in r.points), key=abs)
-            lines.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
+        lines += _group_rows(gone)
     if problems:
         lines += ["", "The left-out gate (ifstac.leftout.judge) fails:", ""] + [f"- {x}" for x in problems]
     lines += ["", "Against the shipped file:", "",

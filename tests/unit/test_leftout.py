@@ -242,3 +242,21 @@ def test_the_real_table_at_fast_and_fast_1p65V(kit):
                          "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1"}
     with pytest.raises(InputError, match="every cell asked for is left out at fast_1p65V"):
         leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"], None)
+
+
+def _pt(arc, d, s, csm=True):
+    from ifstac.validate import Point
+    return Point("sg13g2_inv_1", arc, "ramp", "w", "c1f", 100e-12, 20e-12,
+                 100e-12 * (1 + d) if csm else None, 20e-12 * (1 + s) if csm else None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_validate_items_are_each_arcs_greatest_error_in_either_order(order):
+    """ifstac.validate.arc_items: per arc the greatest |error| over its cases and over delay and
+    slew (a case with no model edge: inf, a miss), whatever the order of the cases."""
+    from ifstac.validate import arc_items
+    pts = [_pt("A:Y:rise", 0.01, -0.0499), _pt("A:Y:rise", -0.03, 0.02), _pt("A:Y:fall", 0.002, 0.001),
+           _pt("A:Y:fall", -0.0501, 0.0)][::order]
+    got = {it.arc: it.error for it in arc_items(pts)}
+    assert got == {"A:Y:rise": pytest.approx(0.0499), "A:Y:fall": pytest.approx(0.0501)}
+    assert math.isinf({it.arc: it.error for it in arc_items(pts + [_pt("A:Y:rise", 0, 0, csm=False)])}["A:Y:rise"])

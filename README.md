@@ -851,7 +851,22 @@ naming its line).
   (typ and fast_1p65V), and on a listed item that passes on its row's own cases. On the
   measured items, one planted miss at 5.01% fails the gate naming it, alone, and 4.99% passes.
 
-LEFTOUT_TABLE
+Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left out** with the arc, figure and error of its row; written with the reports that measured it there: V, the CSM against direct ngspice on unseen waveforms (`reports/validation_C.md`, `reports/validation_comb_C.md`); L, the Liberty against direct ngspice at the template's index points (`reports/emit_C.md`; at the corners other than typ, made before every-state tables, a row in `UNMET.md`).
+
+| corner | view | dfrbp_1 | dfrbpq_2 | sdfrbp_2 | sdfbbp_1 | dllrq_1 | slgcp_1 | inv_1 | buf_1 | nand2_1 | mux2_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.94%, S:X:rise CSM vs direct ngspice 5.19% |
+| slow | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.94% |
+| fast | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | written (V, L) | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | **left out**: S:X:rise CSM vs direct ngspice 6.61% |
+| slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| fast_1p65V | schematic | **left out**: CLK:Q:rise CSM vs direct ngspice 5.00% | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.42% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 7.00% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.72% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.48% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.85%, B:Y:rise CSM vs direct ngspice 6.51% | **left out**: S:X:fall CSM vs direct ngspice 7.47% |
+| typ | extracted | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.36%, CLK:Q_N:fall CSM vs direct ngspice 8.39%, RESET_B:Q_N:rise CSM vs direct ngspice 6.50% | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.08%, CLK:Q_N:fall CSM vs direct ngspice 7.13%, RESET_B:Q_N:rise CSM vs direct ngspice 8.37%, SET_B:Q_N:fall CSM vs direct ngspice 9.23% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| tt:0.70V:25C | schematic | **left out**: RESET_B:Q_N:rise CSM vs direct ngspice 5.16%, CLK:Q_N:fall CSM vs direct ngspice 6.62% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
+| tt:0.80V:25C | schematic | **left out**: CLK:Q_N:fall CSM vs direct ngspice 7.07% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
+| tt:0.90V:25C | schematic | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.74% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
+| tt:1.00V:25C | schematic | written (V) | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
+| tt:1.10V:25C | schematic | written (V) | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
 
 ### Corners
 
@@ -1025,6 +1040,7 @@ ifstac/
                  inner loop, loaded by native.py) and csm.py (scipy LSODA, the reference)
   cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
   locate.py      where a failing validation case departs from SPICE, node by node
+  leftout.py     UNMET.md's left-out table: read, matched to a corner and view, and the gate (judge)
   csm/spice.py   the CSM as ngspice subcircuits and table files;  playback.py  emit --spice, validate --playback
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
@@ -1061,6 +1077,13 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   ngspice at typ, 1,920 cases over the 30 arcs of the six cells: **every case
   within 5%**; worst delay error 3.84%, worst slew error 4.17%, medians 0.43%
   and 0.18%. From an empty cache the run took 8 min 44 s on 8 cores.
+- `reports/validation_comb_C.md` (each shipped corner C): the same for the four
+  combinational cells, 896 cases a corner (`ifstac validate --corner C --cells
+  sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 3-10 min each on 2 cores):
+  pass at fast and slow_1p35V; the misses at typ, slow, typ_1p50V and fast_1p65V stand
+  on `UNMET.md`'s left-out table.
+- `reports/leftout.md` (`python3 bench/report_leftout.py`): corner by cell, what each
+  library writes and what it leaves out, with the reports that measured it.
 
 - `reports/playback_typ.md`: the CSM played back in ngspice (`emit --spice`
   subcircuits) against direct ngspice at typ, 480 cases over the 30 arcs:
