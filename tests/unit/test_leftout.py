@@ -33,10 +33,10 @@ def test_the_table_names_every_miss_the_issue_names(kit):
     got = {(r.cell, r.arc, r.corner, r.view, r.figure): r.measured for r in read_table(UNMET, kit=kit)}
     want = {("sg13g2_dllrq_1", "RESET_B:Q:fall", "fast", "schematic", "validate"): 0.0502,
             ("sg13g2_dllrq_1", "RESET_B:Q:fall", "typ_1p50V", "schematic", "validate"): 0.0524,
-            ("sg13g2_sdfbbp_1", "SET_B:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0700,
-            ("sg13g2_slgcp_1", "CLK:GCLK:fall", "fast_1p65V", "schematic", "validate"): 0.0648,
-            ("sg13g2_dllrq_1", "RESET_B:Q:fall", "fast_1p65V", "schematic", "validate"): 0.0572,
-            ("sg13g2_sdfrbp_2", "CLK:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0542,
+            ("sg13g2_sdfbbp_1", "SET_B:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0698,
+            ("sg13g2_slgcp_1", "CLK:GCLK:fall", "fast_1p65V", "schematic", "validate"): 0.0649,
+            ("sg13g2_dllrq_1", "RESET_B:Q:fall", "fast_1p65V", "schematic", "validate"): 0.0573,
+            ("sg13g2_sdfrbp_2", "CLK:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0538,
             ("sg13g2_sdfbbp_1", "SET_B:Q_N:fall", "typ", "schematic", "liberty"): 0.0759,
             ("sg13g2_dfrbp_1", "CLK:Q_N:fall", "tt:<1.00V:25C", "schematic", "validate"): 0.0574,
             ("sg13g2_dfrbp_1", "CLK:Q_N:fall", "tt:0.80V:25C", "schematic", "validate"): 0.0707,
@@ -44,8 +44,9 @@ def test_the_table_names_every_miss_the_issue_names(kit):
             ("sg13g2_dfrbp_1", "RESET_B:Q_N:rise", "tt:0.70V:25C", "schematic", "validate"): 0.0516}
     for k, v in want.items():
         assert got[k] == pytest.approx(v), k
-    # dfrbp_1 CLK:Q:rise at fast_1p65V: just past the bar (the report rounds it to 5.00%)
-    assert 0.05 < got[("sg13g2_dfrbp_1", "CLK:Q:rise", "fast_1p65V", "schematic", "validate")] < 0.0502
+    # the issue's fifth at fast_1p65V, sg13g2_dfrbp_1 CLK:Q:rise (5.00% in the report before), measures
+    # 4.994% with today's models: validate said "passes now" and its row went
+    assert not any(k[0] == "sg13g2_dfrbp_1" and k[2] == "fast_1p65V" for k in got)
     ext = {k[:2] for k in got if k[3] == "extracted"}
     assert ext == {("sg13g2_dfrbp_1", a) for a in ("CLK:Q_N:rise", "CLK:Q_N:fall", "RESET_B:Q_N:rise")} | \
         {("sg13g2_sdfbbp_1", a) for a in ("CLK:Q_N:rise", "CLK:Q_N:fall", "RESET_B:Q_N:rise", "SET_B:Q_N:fall")}
@@ -237,11 +238,14 @@ def test_the_real_table_at_fast_and_fast_1p65V(kit):
     ten = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
            "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
     left = leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ten, None)
-    # the five the issue names, and three combinational cells their own validation added
-    assert set(left) == {"sg13g2_sdfbbp_1", "sg13g2_slgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_2", "sg13g2_dfrbp_1",
+    # four of the five the issue names (sg13g2_dfrbp_1 passes now), and three combinational cells
+    # their own validation added
+    assert set(left) == {"sg13g2_sdfbbp_1", "sg13g2_slgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_2",
                          "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1"}
+    assert list(leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"],
+                          None)) == ["sg13g2_dllrq_1"]
     with pytest.raises(InputError, match="every cell asked for is left out at fast_1p65V"):
-        leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"], None)
+        leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_sdfbbp_1"], None)
 
 
 def _pt(arc, d, s, csm=True):

@@ -860,7 +860,7 @@ Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left
 | fast | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | written (V, L) | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | **left out**: S:X:rise CSM vs direct ngspice 6.61% |
 | slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
-| fast_1p65V | schematic | **left out**: CLK:Q:rise CSM vs direct ngspice 5.00% | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.42% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 7.00% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.72% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.48% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.85%, B:Y:rise CSM vs direct ngspice 6.51% | **left out**: S:X:fall CSM vs direct ngspice 7.47% |
+| fast_1p65V | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.38% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 6.98% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.73% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.49% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.85%, B:Y:rise CSM vs direct ngspice 6.51% | **left out**: S:X:fall CSM vs direct ngspice 7.47% |
 | typ | extracted | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.36%, CLK:Q_N:fall CSM vs direct ngspice 8.39%, RESET_B:Q_N:rise CSM vs direct ngspice 6.50% | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.08%, CLK:Q_N:fall CSM vs direct ngspice 7.13%, RESET_B:Q_N:rise CSM vs direct ngspice 8.37%, SET_B:Q_N:fall CSM vs direct ngspice 9.23% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | tt:0.70V:25C | schematic | **left out**: RESET_B:Q_N:rise CSM vs direct ngspice 5.16%, CLK:Q_N:fall CSM vs direct ngspice 6.62% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
 | tt:0.80V:25C | schematic | **left out**: CLK:Q_N:fall CSM vs direct ngspice 7.07% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
@@ -905,7 +905,7 @@ writes is the table under *What the libraries leave out* above:
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
 | slow_1p35V | **PASS** 3.56% / 4.07% (1920 cases) | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
-| fast_1p65V | **FAIL** 3.07% / 7.00% (1920 cases); above: sg13g2_dfrbp_1 CLK:Q:rise (5.00%), sg13g2_dllrq_1 RESET_B:Q:fall (5.72%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (7.00%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.42%), sg13g2_slgcp_1 CLK:GCLK:fall (6.48%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
+| fast_1p65V | **FAIL** 3.07% / 6.98% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.73%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (6.98%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.38%), sg13g2_slgcp_1 CLK:GCLK:fall (6.49%); re-run with today's models, sg13g2_dfrbp_1 CLK:Q:rise now 4.99% (it was 5.00%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
 
 - Every emitted file reads in OpenSTA with no warning, sits 3.4-3.9% (median |error|) from the
   shipped file of its corner by `report_dcalc`, and matches direct ngspice within 2.8% at the
@@ -913,7 +913,7 @@ writes is the table under *What the libraries leave out* above:
   within 10% on 66 of 76 path edges there, missing under the plateau clock as at typ).
 - The CSM validation passes at typ, slow and slow_1p35V and fails at the three faster corners,
   always on slews at the smallest loads (1 fF, or the pi 4f-300-12f): fast 5.02% and typ_1p50V
-  5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.00-7.00% on five arcs. Each
+  5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.38-6.98% on four arcs. Each
   report's *Where the error arises* (`ifstac.locate`: the worst case of each failing arc run again
   with its chain nodes recorded) puts four of them in the output stage, whose input node matches
   SPICE: the output's C(V), fitted by NNLS beside the voltage-dependent Miller capacitance on the
@@ -949,9 +949,9 @@ writes is the table under *What the libraries leave out* above:
   | tt_1p10V_25C | **PASS** 1.79% / 2.93% (384 cases) |
 - One OpenSTA session reads the six emitted files (`define_corners`, `ifstac/sta/corners.tcl`;
   `tests/sim/test_corners.py` does it in CI for sg13g2_buf_1, since the left-out table keeps
-  sg13g2_inv_1 out at fast_1p65V). The session below times pipe4.v, whose cells
-  (sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_nand2_1) the fast_1p65V library now leaves out, so it
-  links there no more; `reports/corners.md` shows the session as run before the table:
+  sg13g2_inv_1 out at fast_1p65V). The session below times pipe4.v, two of whose cells
+  (sg13g2_inv_1, sg13g2_nand2_1) the fast_1p65V library now leaves out, so it links there no
+  more; `reports/corners.md` shows the session as run before the table:
 
 ```tcl
 define_corners typ slow fast typ_1p50V slow_1p35V fast_1p65V

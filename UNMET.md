@@ -52,11 +52,10 @@ remove its row").
 | sg13g2_nand2_1 | B:Y:rise | typ_1p50V | schematic | validate | 5% | 5.46% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | fast | schematic | validate | 5% | 5.02% | `ifstac validate --corner fast --report reports/validation_fast.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | typ_1p50V | schematic | validate | 5% | 5.24% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
-| sg13g2_sdfbbp_1 | SET_B:Q_N:fall | fast_1p65V | schematic | validate | 5% | 7.00% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_slgcp_1 | CLK:GCLK:fall | fast_1p65V | schematic | validate | 5% | 6.48% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_dllrq_1 | RESET_B:Q:fall | fast_1p65V | schematic | validate | 5% | 5.72% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_sdfrbp_2 | CLK:Q_N:fall | fast_1p65V | schematic | validate | 5% | 5.42% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_dfrbp_1 | CLK:Q:rise | fast_1p65V | schematic | validate | 5% | 5.005% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:fall | fast_1p65V | schematic | validate | 5% | 6.98% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_slgcp_1 | CLK:GCLK:fall | fast_1p65V | schematic | validate | 5% | 6.49% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_dllrq_1 | RESET_B:Q:fall | fast_1p65V | schematic | validate | 5% | 5.73% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_sdfrbp_2 | CLK:Q_N:fall | fast_1p65V | schematic | validate | 5% | 5.38% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
 | sg13g2_dfrbp_1 | CLK:Q_N:rise | typ | extracted | validate | 5% | 7.36% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
 | sg13g2_dfrbp_1 | CLK:Q_N:fall | typ | extracted | validate | 5% | 8.39% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
 | sg13g2_dfrbp_1 | RESET_B:Q_N:rise | typ | extracted | validate | 5% | 6.50% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
