@@ -127,3 +127,25 @@ def test_csm_against_direct_ngspice_gate_at_fast_1p65V(kit, runner, build_dir, l
     own = lambda r: r.same_cases(corner, 1, 1)
     assert judge(rows, "validate", corner, "schematic", items, own_cases=own, written=written) == []
     _planted(rows, "validate", corner, items, own_cases=own)
+
+
+def test_spice_and_sdf_follow_the_table(kit, typ, emitted, build_dir, tmp_path):
+    """`emit --spice` writes no subcircuits for a left-out cell and `emit --sdf` refuses a netlist
+    with an instance of one (reconv.v's mux, left out at typ), one line, nothing written."""
+    from pathlib import Path
+    assert "sg13g2_mux2_1" in left_out(read_table(kit=kit), typ, "schematic"), \
+        "sg13g2_mux2_1 is written at typ now: give this test another left-out cell"
+    run = lambda *a: subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", *a, "--build", str(build_dir)],
+                                    capture_output=True, text=True, timeout=1800)
+    r = run("--spice", "--cells", "sg13g2_inv_1,sg13g2_mux2_1", "--out", str(tmp_path / "sp"))
+    assert r.returncode == 0, r.stderr
+    assert "left out sg13g2_mux2_1 at typ (schematic): " in r.stdout
+    assert (tmp_path / "sp" / "sg13g2_inv_1_typ.csm.sp").is_file()
+    assert not list((tmp_path / "sp").glob("sg13g2_mux2_1*"))
+    reconv = Path(__file__).resolve().parent.parent / "cases" / "reconv.v"
+    r = run("--lib", "--sdf", "--netlist", str(reconv), "--grid", "small", "--checks", "spice", "--cells",
+            "sg13g2_inv_1", "--out", str(tmp_path / "sdf"))
+    assert r.returncode == 1
+    err = r.stderr.strip()
+    assert "\n" not in err and "instance u5 is sg13g2_mux2_1, left out at typ (schematic)" in err, err
+    assert not (tmp_path / "sdf").exists() or not list((tmp_path / "sdf").iterdir())
