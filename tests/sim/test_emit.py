@@ -122,24 +122,18 @@ def test_sdf_read_by_opensta_without_warnings(emitted):
     assert '(SDFVERSION "3.0")' in text and "(IOPATH (posedge CLK) Q" in text and "(SETUP (posedge D) (posedge CLK)" in text
 
 
-MUXV = """module muxd (a0, a1, s, x);
-  input a0, a1, s;
-  output x;
-  sg13g2_mux2_1 u3 (.A0(a0), .A1(a1), .S(s), .X(x));
-endmodule
-"""
-
-
 def test_sdf_cond_iopaths_of_a_non_unate_arc(kit, typ, mux_lib, build_dir, tmp_path):
-    """SDF of a mux (`ifstac.sdf.write_sdf` with the file that holds its timing groups): S -> X
-    gets a COND IOPATH per `when` group under its sdf_cond, and the plain IOPATH is the greatest
-    of them, edge by edge."""
+    """SDF of a mux (tests/cases/muxd.v; `ifstac.sdf.write_sdf` with the file that holds its
+    timing groups): S -> X gets a COND IOPATH per `when` group under its sdf_cond, and the plain
+    IOPATH is the greatest of them, edge by edge."""
     import re
+    import shutil
     from ifstac.csm.model import load, model_path
     from ifstac.sdf import write_sdf
-    (tmp_path / "muxd.v").write_text(MUXV)
+    lib = tmp_path / mux_lib.name                  # beside the SDF, as OpenSTA reads it (test_written_files)
+    shutil.copy(mux_lib, lib)
     m = load(model_path(build_dir, "sg13g2_mux2_1", typ.name))
-    text = write_sdf(kit, typ, tmp_path / "muxd.v", mux_lib, [m], tmp_path).read_text()
+    text = write_sdf(kit, typ, PIPE4.parent / "muxd.v", lib, [m], tmp_path).read_text()
     u3 = text[text.index("(INSTANCE u3)"):]
     num = r"\(([-\d.]+)::[-\d.]+\)"
     plain = re.search(r"\(IOPATH S X " + num + " " + num + r"\)", u3)
