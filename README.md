@@ -903,7 +903,7 @@ writes is the table under *What the libraries leave out* above:
 | typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
-| typ_1p50V | **FAIL** 3.49% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
+| typ_1p50V | **FAIL** 3.48% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
 | slow_1p35V | **PASS** 3.56% / 4.07% (1920 cases) | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
 | fast_1p65V | **FAIL** 3.07% / 6.98% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.73%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (6.98%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.38%), sg13g2_slgcp_1 CLK:GCLK:fall (6.49%); re-run with today's models, sg13g2_dfrbp_1 CLK:Q:rise now 4.99% (it was 5.00%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
 

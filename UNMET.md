@@ -23,20 +23,29 @@ leaves only when the command beside it shows the bar met.
 
 ## Left out of the written libraries
 
-A model that misses its bar is not written. `ifstac emit` reads this table (`ifstac/leftout.py`) and
-writes no cell that has a row at the corner and view being written (a library with one arc
-missing would let STA time that path as free), names each left-out cell, arc and error in the
-library's header `comment` and on stdout, and writes no library where a row's cell is `*`; `emit
---spice` and `emit --sdf` follow it. arc: `PIN:OUTPUT:edge`, or `*` for every arc. corner: a
-shipped corner, a custom one as `--corner` takes it, or `SECTION:<VOLTSV:TEMPC` for every custom
-VDD below that, measured at the VDD its command names; where a row names the corner itself,
-that row stands for the arc instead (sg13g2_dfrbp_1's CLK:Q_N:fall slew misses at 0.90, 0.80 and
-0.70 V, by 5.74%, 7.07% and 6.62%, and passes at 1.00 V; between 0.90 and 1.00 V it was not
-measured and is left out on the strength of those three). figure: `validate` (the CSM against direct ngspice on unseen waveforms) or
-`liberty` (the written Liberty against direct ngspice at the template's index points, `emit
---compare`). CI fails when a measured item misses and has no row here, when a row's cell is in a
-library CI writes, and, where CI measures a row's own cases, when its item passes ("passes now:
-remove its row").
+A model that misses its bar is not written. `ifstac emit` reads this table
+(`ifstac/leftout.py`) and writes no cell that has a row at the corner and view being written
+(a library with one arc missing would let STA time that path as free), names each left-out
+cell, arc and error in the library's header `comment` and on stdout, and writes no library
+where a row's cell is `*`; `emit --spice` and `emit --sdf` follow it.
+
+- arc: `PIN:OUTPUT:edge`, or `*` for every arc.
+- corner: a shipped corner, a custom one as `--corner` takes it, or `SECTION:<VOLTSV:TEMPC`
+  for every custom VDD below that, measured at the VDD its command names; where a row names
+  the corner itself, that row stands for the arc instead. sg13g2_dfrbp_1's CLK:Q_N:fall slew
+  misses at 0.90, 0.80 and 0.70 V (5.74%, 7.07%, 6.62%) and passes at 1.00 V; between 0.90 and
+  1.00 V it was not measured and is left out on the strength of those three.
+- figure: `validate` (the CSM against direct ngspice on unseen waveforms) or `liberty` (the
+  written Liberty against direct ngspice at the template's index points, `emit --compare`).
+- measured: the worst |error| of the run the command names. The six sequential cells at fast,
+  typ_1p50V and fast_1p65V and the four combinational cells at all six corners were run with
+  today's models; at fast_1p65V sg13g2_dfrbp_1 CLK:Q:rise then measured 4.994% (5.00% before)
+  and its row went. The extracted-view rows and the custom-VDD rows are from their reports, run
+  before the every-state models and not run again.
+
+CI fails when a measured item misses and has no row here, when a row's cell is in a library CI
+writes, and, where CI measures a row's own cases, when its item passes ("passes now: remove its
+row").
 
 | cell | arc | corner | view | figure | bar | measured | command |
 |---|---|---|---|---|---|---|---|
