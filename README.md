@@ -1158,18 +1158,21 @@ integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
 CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, an empty `HOME`; the other 6
-cores idle): 326 tests in 39 min 27 s and, on the next run, 41 min 58 s (39 min 38 s and
-42 min 6 s with the install and preflight), with every-state tables and non-unate arcs from
-both input edges in. Before non-unate arcs: 315 tests
-in 42 min 21 s; before every-state tables: 289 tests in 52 min 55 s, on the same 2 cores; the runs before that passed the 60-minute guard at 58 min 53 s
-and 57 min 18 s. The user's bar is 60 minutes; the aim of 30 is not met (a row in `UNMET.md`).
-`pytest --durations=20` (on in `pyproject.toml`) names where it goes: 18.6 and 19.0 min (the two runs) are the session's
-`emitted` fixture (ten cells built in every state group, emitted and checked from an empty cache:
-state runs and screens, tables, training runs and receivers, the leakage tours, 72 timing checks
-and pulse widths at one index point by the worst-state search, power in every state), which every
-later sim test reuses (the dask test asks for it first); then dfrbp_1's power on the full grid
-with its settled references (`test_states`, 2.4 min), the rca2 supply probe at 0.70 V (2.2 min, a
-build of its cells there), the check model of `test_csm_checks` (1.7 min), the extracted view
-(1.6 min), the LSODA comparison's models (1.5 min) and `worst` on sg13g2_dfrbp_1 (1.1 min).
+cores idle): 388 tests in 37 min 17 s (37 min 23 s with the install and preflight), with the
+left-out table's gates in. Before them: 326 tests in 39 min 27 s and 41 min 58 s; 315 before
+non-unate arcs in 42 min 21 s; 289 before every-state tables in 52 min 55 s; earlier runs passed
+the 60-minute guard at 58 min 53 s and 57 min 18 s. The user's bar is 60 minutes; the aim of 30
+is not met (a row in `UNMET.md`). `pytest --durations=20` (on in `pyproject.toml`) names where
+it goes: 6.6 min is the session's `emitted` fixture (the eight cells the typ library writes,
+built in every state group, emitted from an empty cache: state runs and screens, tables,
+training runs and receivers, the leakage tours, timing checks and pulse widths at one index
+point by the worst-state search, power in every state), which every later sim test reuses (the
+dask test asks for it first); 4.7 min the left-out cells' typ tables (sg13g2_sdfbbp_1 and
+sg13g2_mux2_1 built for `BUILD/leftout/`, asked for first by the mux's SDF test); 4.6 min the
+fast_1p65V library of the sample (three cells written) and 1.7 min its CSM gate; 2.5 min the typ
+Liberty gate against direct ngspice; then the rca2 supply probe at 0.70 V (2.0 min), the check
+model of `test_csm_checks` (1.5 min), the extracted view (1.3 min), dfrbp_1's power on the full
+grid (2.2 min with its settled references), the LSODA comparison's models (1.1 min) and `worst`
+on sg13g2_dfrbp_1 (0.9 min).
 At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary and these
 durations.
