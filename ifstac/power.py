@@ -6,15 +6,28 @@ The run starts in the arc's previous state by `.ic` from the arc's state run the
 walk into the state, ifstac.csm.extract), LEAD before the edge: a walk would leave a
 large load still charging from its last step when the edge comes.
 
-Window.  The energy of the event is the supply energy from the edge to the window's end,
-less the leakage over the same time (the mean power over PRE before the edge).  The
-window ends, measured per run, when the ramp is over, the output is within RAIL of its
-rail and the supply current is within SETTLE_FRAC of the leakage current (the larger of
-the currents just before the edge and at the run's end), each for the rest of the run;
-and then, where the energy over twice the window differs from it by more than DOUBLE (or
-DOUBLE_FLOOR, whichever is larger), the window doubles until it does not.  A run too
-short for that (unsettled, or shorter than twice the window) is run again with a tail
-RERUN_GROWTH times longer, at most RERUNS times, and then fails, naming its deck.
+Leakage.  After the edge the cell is in the state the event leaves it in, whose leakage
+STA adds on its own (leakage_power, when that state); so the energy of the event is the
+supply energy from the edge to the window's end less that state's own `.op` current (its
+leakage map, ifstac.leakage) times VDD over the same time.  The state before the edge may
+leak more or less (sg13g2_nand2_1: 0.090 nA with A = B = 1, 0.053 nA after B falls, typ):
+a baseline taken before the edge would add their difference times the window to the event,
+a drift that grows with every doubling of the window.
+
+Window.  It starts when the ramp is over and the output is within RAIL of its rail for
+the rest of the run, and doubles until doubling it adds at most DOUBLE of its energy (or
+DOUBLE_FLOOR, whichever is larger), and every later doubling within the run does too.  A
+current test relative to the run's last current cannot close after a stack node charging
+in weak inversion: its current falls like 1/t (sg13g2_nand2_1 B falling, typ: 111 nA 1 ns
+after the edge, 1.1 nA at 39 ns, 0.32 nA at 164 ns against 0.053 nA in `.op`), so the
+current at any time is a fixed fraction of the current at a third of it, and a window ended
+there grows with the run.  The energy of such a tail is the same over each doubling of the
+time (0.035 fJ on that run, against 7.3 fJ of internal energy) until the node reaches its
+`.op` value microseconds later; beyond the window it is not counted.  A run too short for
+that (the output not at its rail by the end, or the run shorter than twice the window) is
+run again with a tail RERUN_GROWTH times longer, at most RERUNS times, and then fails,
+naming its deck, the state, the supply current at the run's end and the leakage it was
+compared with.
 
 Liberty's internal power excludes the output load's switching energy, which a tool adds
 as C*V^2/2 per transition; over a rise and a fall the supply delivers C*V^2 once, on the
@@ -41,13 +54,11 @@ from .sim import read_wrdata
 from .units import spice
 
 LEAD = 1.0e-9          # from t = 0 (the .ic state) to the edge (s)
-PRE = 0.5e-9           # before the edge, for the leakage baseline (s)
 TAIL = 2.5e-9          # the first run's tail after the ramp's end (s) ...
 TAIL_R = 60e3          # ... plus this resistance times the load: the output settles within it
 RAIL = 0.01            # the output within 1% of VDD of its rail
-SETTLE_FRAC = 0.5      # the supply current within 50% of the leakage current
-DOUBLE = 0.01          # the energy over twice the window agrees to 1% ...
-DOUBLE_FLOOR = 0.1e-15  # ... or 0.1 fJ (J): the leakage's own drift over a 20 ns window
+DOUBLE = 0.01          # doubling the window adds at most 1% of its energy ...
+DOUBLE_FLOOR = 0.1e-15  # ... or 0.1 fJ (J), the larger: 1% of a small cell's event (nand2_1: 7-9 fJ)
 RERUNS = 3
 RERUN_GROWTH = 4.0
 POWER_FLOOR = 0.1e-15  # states closer than this (J) at every point do not differ
@@ -73,6 +84,13 @@ class Window:
     deck: str = ""       # the run's deck
 
 
+@dataclass
+class Open:
+    """A run that ends before its window does: why, and its supply current at the end (A)."""
+    reason: str
+    i_end: float
+
+
 def power_points(idx: list[float]) -> list[float]:
     """The first, middle and last points of a template index: the power table's index."""
     return [idx[0], idx[len(idx) // 2], idx[-1]]
@@ -91,43 +109,82 @@ def power_deck(bench, parent, arc, v0: dict, s: float, c: float, tail: float):
 
 
 def measure_window(t, i, vout, vdd: float, rise: bool, t_edge: float, ramp_len: float,
-                   pre: float) -> Window | None:
-    """The event's supply energy over its measured window (see the module's text); None when the
-    run ends before the window has ended and been doubled."""
-    p = -vdd * i
-    base = integrate(t, p, t_edge - pre, t_edge) / pre
-    i_pre = float(np.mean(i[(t >= t_edge - pre) & (t <= t_edge)]))
-    i_leak = max(abs(i_pre), abs(float(i[-1])))
+                   i_leak: float) -> Window | Open:
+    """The event's supply energy over its measured window, less `i_leak` (A, the leakage of the
+    state the event leaves the cell in) times VDD over the window (see the module's text); Open
+    when the run ends before the window has ended and been doubled."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    p = -vdd * (i + i_leak)              # i(vdut) is negative where the cell draws current
+    i_end = -float(i[-1])
     rail = vdd if rise else 0.0
-    after = t >= t_edge + ramp_len
-    busy = after & ((np.abs(vout - rail) > RAIL * vdd) | (np.abs(i) > (1 + SETTLE_FRAC) * i_leak))
-    k = np.flatnonzero(busy)
-    t1 = t_edge + ramp_len if not len(k) else float(t[min(k[-1] + 1, len(t) - 1)])
+    away = (t >= t_edge + ramp_len) & (np.abs(vout - rail) > RAIL * vdd)
+    k = np.flatnonzero(away)
     if k.size and k[-1] == len(t) - 1:
-        return None                     # still busy at the run's end
+        return Open(f"the output is {abs(float(vout[-1]) - rail):.3g} V from its rail at the run's end", i_end)
+    t1 = t_edge + ramp_len if not k.size else float(t[k[-1] + 1])
+
+    def e(w):
+        return integrate(t, p, t_edge, t_edge + w)
     w = t1 - t_edge
-    while True:                         # the window doubles until doubling it changes nothing
-        if t_edge + 2 * w > t[-1]:
-            return None
-        e1 = integrate(t, p, t_edge, t_edge + w) - base * w
-        e2 = integrate(t, p, t_edge, t_edge + 2 * w) - base * 2 * w
-        if abs(e2 - e1) <= max(DOUBLE * abs(e1), DOUBLE_FLOOR):
+    span = t[-1] - t_edge
+    while True:                         # the window doubles until no doubling adds to it
+        if 2 * w > span:
+            return Open(f"the run ends before twice the window ({w * 1e9:.4g} ns after the edge)", i_end)
+        e1, e2 = e(w), e(2 * w)
+        bar = max(DOUBLE * abs(e1), DOUBLE_FLOOR)
+        later, x = [], 2 * w
+        while x < span:                 # every later doubling within the run, the last one cut at its end
+            later.append(e(min(2 * x, span)) - e(x))
+            x *= 2
+        if abs(e2 - e1) <= bar and all(abs(d) <= bar for d in later):
             return Window(e1, w, e2)
         w *= 2
 
 
-def energy(res, bench, arc, c, t_edge, ramp_len) -> Window | None:
-    """The event's internal energy in `res` (less C*VDD^2 on a rising output); None: run longer."""
+def energy(res, bench, arc, c, t_edge, ramp_len, i_leak) -> Window | Open:
+    """The event's internal energy in `res` (less C*VDD^2 on a rising output), or why not yet."""
     w = read_wrdata(res.wave)
-    ts = bench.ts
     win = measure_window(w["time"], w["i(vdut)"], w[f"v({arc.output.lower()})"], bench.vdd, arc.edge == "rise",
-                         t_edge, ramp_len, PRE * ts)
-    if win is not None:
+                         t_edge, ramp_len, i_leak)
+    if isinstance(win, Window):
         win.deck = str(res.deck)
         if arc.edge == "rise":
             win.energy -= c * bench.vdd ** 2
             win.doubled -= c * bench.vdd ** 2
     return win
+
+
+def state_after(bench, arc):
+    """The stable state the arc's event (its pin's change from its state) leaves the cell in."""
+    from .worst import State
+    L = bench.logic
+    vec, regs = bench.vec(arc.state), bench.regs(arc.state)
+    v2, r2 = L.apply(vec, regs, arc.pin, 1 - vec[arc.pin])
+    return State(tuple(v2[x] for x in L.inputs), tuple(r2[r] for r in L.regs))
+
+
+def leakage_after(benches_arcs, runner) -> list[list]:
+    """For each (bench, [arc in a state]): the StaticState (`.op`, ifstac.leakage) of the state
+    each arc's event leaves the cell in; an error naming the arc where that state has none."""
+    from .leakage import state_voltages
+    from .worst import static_states
+    benches = list({id(b): b for b, _ in benches_arcs}.values())
+    volts = state_voltages(benches, runner)
+    maps = {}
+    for b, v in zip(benches, volts):
+        states = b.explore()[0]
+        maps[id(b)] = dict(zip(states, static_states(b, states, v, runner)))
+    out = []
+    for b, arcs in benches_arcs:
+        row = []
+        for a in arcs:
+            st = maps[id(b)].get(state_after(b, a))
+            if st is None or not st.stable:
+                raise MeasureError(f"{b.cell.name} {a.name} from {b.state_label(a.state)}: the state it leaves the "
+                                   f"cell in has no stable leakage point ({st.deck if st else 'not a stable state'})")
+            row.append(st)
+        out.append(row)
+    return out
 
 
 def state_snapshots(benches_arcs, runner) -> list[list[dict]]:
@@ -142,23 +199,27 @@ def state_snapshots(benches_arcs, runner) -> list[list[dict]]:
 
 
 def energies(runner, items) -> list[Window]:
-    """items: (bench, parent, arc in its state, v0, slew, load); each run's window, rerun with a
-    longer tail until it ends and doubles (at most RERUNS times)."""
-    tails = [TAIL + TAIL_R * c for *_, c in items]
-    out: list[Window | None] = [None] * len(items)
+    """items: (bench, parent, arc in its state, v0, slew, load, leakage after (StaticState)); each
+    run's window, rerun with a longer tail until it ends and doubles (at most RERUNS times)."""
+    tails = [TAIL + TAIL_R * it[5] for it in items]
+    out: list[Window | Open | None] = [None] * len(items)
     todo = list(range(len(items)))
     for attempt in range(RERUNS + 1):
         made = [power_deck(b, parent, arc, v0, s, c, tails[k]) for k in todo
-                for (b, parent, arc, v0, s, c) in [items[k]]]
+                for (b, parent, arc, v0, s, c, _) in [items[k]]]
         res = runner.run_all([m[0] for m in made], desc="internal power")
         left = []
         for k, (deck, t_edge, rl), r in zip(todo, made, res):
-            b, _, arc, _, _, c = items[k]
-            out[k] = energy(r, b, arc, c, t_edge, rl)
-            if out[k] is None:
+            b, _, arc, _, _, c, after = items[k]
+            out[k] = energy(r, b, arc, c, t_edge, rl, after.current)
+            if isinstance(out[k], Open):
                 if attempt == RERUNS:
-                    raise MeasureError(f"{r.deck}: {arc.output} and the supply energy have not settled (for twice "
-                                       f"the window) by the run's end ({RERUNS} longer runs tried)")
+                    o = out[k]
+                    raise MeasureError(f"{r.deck}: {b.cell.name} {arc.output} from {b.state_label(arc.state)} "
+                                       f"({b.when(b.vec(arc.state), b.expected_outputs(arc.state))}): not settled "
+                                       f"after {RERUNS} longer runs: {o.reason}; supply current at the run's end "
+                                       f"{o.i_end:.4g} A against {after.current:.4g} A, the leakage of the state "
+                                       f"it leaves ({after.when}, {after.deck})")
                 tails[k] *= RERUN_GROWTH
                 left.append(k)
         todo = left
@@ -176,14 +237,15 @@ def internal_power_many(jobs, runner, slews, loads) -> list[list[PowerTable]]:
         for arc in arcs:
             per.append((j, arc, [arc_st.in_state(bench, arc, st) for st in arc_st.arc_states(bench, arc, states)]))
     snaps = state_snapshots([(jobs[j][0], sts) for j, _, sts in per], runner)
+    afters = leakage_after([(jobs[j][0], sts) for j, _, sts in per], runner)
     items, where = [], []
-    for (j, arc, sts), vs in zip(per, snaps):
+    for (j, arc, sts), vs, lk in zip(per, snaps, afters):
         bench = jobs[j][0]
         parent = bench.explore()[1]
-        for k, (a, v0) in enumerate(zip(sts, vs)):
+        for k, (a, v0, after) in enumerate(zip(sts, vs, lk)):
             for s in slews:
                 for c in loads:
-                    items.append((bench, parent, a, v0, s, c))
+                    items.append((bench, parent, a, v0, s, c, after))
                     where.append((j, arc, k, slews.index(s), loads.index(c)))
     wins = energies(runner, items)
     vals: dict = {}

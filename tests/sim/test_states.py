@@ -192,20 +192,21 @@ def test_internal_power_within_10pct_of_the_worst_settled_state(power, bench, ru
 
 def test_energy_window_doubled_changes_nothing_at_the_largest_load(power, bench, runner, typ):
     """At the power template's largest load and slowest transition, the energy over twice each
-    run's measured window, integrated here from the run's waveform, is the table's to 1%."""
-    from ifstac.power import LEAD, PRE, energies, state_snapshots
+    run's measured window less the leakage of the state the event leaves (its .op), integrated
+    here from the run's waveform, is the table's to 1%."""
+    from ifstac.power import LEAD, energies, leakage_after, state_snapshots
     b, states, parent, _ = bench
     mine, tabs, slews, loads = power
     for arc in mine:
         sts = [in_state(b, arc, st) for st in arc_states(b, arc, states)]
         (v0s,) = state_snapshots([(b, sts)], runner)
-        wins = energies(runner, [(b, parent, a, v0, slews[-1], loads[-1]) for a, v0 in zip(sts, v0s)])
-        for a, w in zip(sts, wins):
+        (after,) = leakage_after([(b, sts)], runner)
+        wins = energies(runner, [(b, parent, a, v0, slews[-1], loads[-1], lk) for a, v0, lk in zip(sts, v0s, after)])
+        for a, w, lk in zip(sts, wins, after):
             d = read_wrdata(w.deck.replace("deck.sp", "wave.txt"))
             t, p = d["time"], -b.vdd * d["i(vdut)"]
             t_edge = LEAD * b.ts
-            base = integrate(t, p, t_edge - PRE, t_edge) / PRE
-            e2 = integrate(t, p, t_edge, t_edge + 2 * w.t_end) - base * 2 * w.t_end
+            e2 = integrate(t, p, t_edge, t_edge + 2 * w.t_end) - b.vdd * lk.current * 2 * w.t_end
             e2 -= loads[-1] * b.vdd ** 2 if a.edge == "rise" else 0.0
             assert t[-1] >= t_edge + 2 * w.t_end
             assert abs(e2 - w.energy) <= 0.01 * abs(w.energy), (a.name, w.energy, e2)

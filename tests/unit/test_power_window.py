@@ -3,19 +3,25 @@ power tables over states (ifstac.power.arc_tables, ifstac.emit.power_groups)."""
 import numpy as np
 import pytest
 
-from ifstac.power import DOUBLE, DOUBLE_FLOOR, RAIL, SETTLE_FRAC, arc_tables, measure_window
+from ifstac.power import DOUBLE, DOUBLE_FLOOR, RAIL, Open, Window, arc_tables, measure_window
 
 VDD = 1.2
-T_EDGE, RAMP, PRE = 1e-9, 0.1e-9, 0.5e-9
+T_EDGE, RAMP = 1e-9, 0.1e-9
 LEAK = 5e-9            # A
 AMP, TAU = 2e-4, 0.6e-9
 
 
-def run(t_end, leak_after=LEAK, amp=AMP, tau=TAU, step=5e-12):
+def run(t_end, leak_before=LEAK, leak_after=LEAK, amp=AMP, tau=TAU, tau_i=None, tail=0.0, onset=1e-9,
+        step=5e-12):
+    """A supply current (negative: drawn) of leak_before, then from the edge leak_after plus an
+    event amp*exp(-x/tau_i) and, from `onset` after the edge, a weak-inversion tail tail/x (A*s);
+    the output rises with time constant tau."""
     t = np.arange(0.0, t_end, step)
     x = np.clip(t - T_EDGE, 0, None)
     on = t > T_EDGE
-    i = -(np.where(on, leak_after, LEAK) + np.where(on, amp * np.exp(-x / tau), 0.0))
+    ev = amp * np.exp(-x / (tau_i or tau))
+    slow = np.where(x >= onset, tail / np.maximum(x, onset), 0.0)
+    i = -(np.where(on, leak_after + ev + slow, leak_before))
     v = np.where(on, VDD * (1 - np.exp(-x / tau)), 0.0)
     return t, i, v
 
@@ -25,62 +31,103 @@ def analytic(amp=AMP, tau=TAU):
 
 
 def test_window_ends_when_settled_and_holds_the_event_energy():
-    t, i, v = run(40e-9)
-    w = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, PRE)
-    assert w is not None
-    assert w.energy == pytest.approx(analytic(), rel=2e-3)
+    t, i, v = run(40e-9, tau_i=TAU / 2)          # the current settles before the output
+    w = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK)
+    assert isinstance(w, Window)
+    assert w.energy == pytest.approx(analytic(tau=TAU / 2), rel=2e-3)
     assert abs(w.doubled - w.energy) <= max(DOUBLE * abs(w.energy), DOUBLE_FLOOR)
-    # the window ends where both have settled: the output within RAIL, the current within SETTLE_FRAC
-    t_out = -TAU * np.log(RAIL)
-    t_cur = -TAU * np.log(SETTLE_FRAC * LEAK / AMP)
-    assert w.t_end == pytest.approx(max(t_out, t_cur), abs=10e-12)
+    # the window ends where the output is within RAIL of its rail: doubling it adds e^-9.2
+    assert w.t_end == pytest.approx(-TAU * np.log(RAIL), abs=10e-12)
 
 
 def test_a_run_that_ends_unsettled_or_before_twice_its_window_is_no_answer():
-    t, i, v = run(6e-9)              # the output is still moving at the end
-    assert measure_window(t, i, v, VDD, True, T_EDGE, RAMP, PRE) is None
-    full = measure_window(*run(40e-9), VDD, True, T_EDGE, RAMP, PRE)
-    end = T_EDGE + 1.5 * full.t_end  # settled, but not for twice the window
-    t, i, v = run(end)
-    assert measure_window(t, i, v, VDD, True, T_EDGE, RAMP, PRE) is None
+    t, i, v = run(3e-9)              # the output is still moving at the end
+    got = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK)
+    assert isinstance(got, Open) and "from its rail" in got.reason
+    full = measure_window(*run(40e-9), VDD, True, T_EDGE, RAMP, LEAK)
+    t, i, v = run(T_EDGE + 1.5 * full.t_end)      # settled, but not for twice the window
+    got = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK)
+    assert isinstance(got, Open) and "twice the window" in got.reason
+    assert got.i_end == pytest.approx(-i[-1])
     t, i, v = run(T_EDGE + 2.05 * full.t_end)
-    assert measure_window(t, i, v, VDD, True, T_EDGE, RAMP, PRE) is not None
+    assert isinstance(measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK), Window)
 
 
-def test_energy_that_keeps_growing_past_the_window_is_no_answer():
-    # after the event the cell draws 40% more than before: within SETTLE_FRAC of the leakage, so
-    # the window ends, but the energy keeps growing with every doubling: no window until the run ends
-    big = 2e-6
-    t = np.arange(0.0, 60e-9, 5e-12)
-    x = np.clip(t - T_EDGE, 0, None)
-    on = t > T_EDGE
-    i = -(np.where(on, 1.4 * big, big) + np.where(on, AMP * np.exp(-x / TAU), 0.0))
-    v = np.where(on, VDD * (1 - np.exp(-x / TAU)), 0.0)
-    assert measure_window(t, i, v, VDD, True, T_EDGE, RAMP, PRE) is None
+BIG = 2e-6             # A: a state that leaks 400 times more than LEAK
 
 
-def pulse_run(step_from=None, step=0.0, t_end=20e-9, dt=5e-12):
+@pytest.mark.parametrize("before,after", [(LEAK, BIG), (BIG, LEAK)], ids=["leaks-more-after", "leaks-less-after"])
+def test_the_leakage_subtracted_is_the_state_after_the_event(before, after):
+    """The state after the event leaks more, or less, than the one before: with the leakage of
+    the state after subtracted the window closes on the event's energy; with the state before's
+    the difference times the window grows with each doubling and no window closes."""
+    t, i, v = run(60e-9, leak_before=before, leak_after=after)
+    got = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, after)
+    assert isinstance(got, Window) and got.energy == pytest.approx(analytic(), rel=2e-3)
+    assert isinstance(measure_window(t, i, v, VDD, True, T_EDGE, RAMP, before), Open)
+
+
+SMALL_AMP, TAU_I = 1e-4, 0.05e-9      # an event of 6 fJ, gone long before the output settles (10 fJ: 1% = floor)
+
+
+@pytest.mark.parametrize("before,after", [(LEAK, 3 * LEAK), (3 * LEAK, LEAK)], ids=["leaks-more-after",
+                                                                                  "leaks-less-after"])
+@pytest.mark.parametrize("k", [0.99, 1.01])
+def test_a_slow_tail_just_under_and_over_the_floor_over_a_doubling(k, before, after):
+    """A stack node charging in weak inversion: a supply current tail/x, whose energy over every
+    doubling of the time is VDD*tail*ln 2.  Just under DOUBLE_FLOOR the window closes where the
+    output settles and holds the event and the tail up to there; just over, every doubling adds
+    more than the bar and no window closes, however long the run."""
+    tail = k * DOUBLE_FLOOR / (VDD * np.log(2))
+    t, i, v = run(80e-9, leak_before=before, leak_after=after, amp=SMALL_AMP, tau_i=TAU_I, tail=tail)
+    got = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, after)
+    e_event = VDD * SMALL_AMP * TAU_I
+    assert DOUBLE * e_event < DOUBLE_FLOOR           # the floor is the bar here
+    if k < 1:
+        assert isinstance(got, Window)
+        assert got.t_end == pytest.approx(-TAU * np.log(RAIL), abs=10e-12)
+        onset = 1e-9
+        assert got.energy == pytest.approx(e_event + VDD * tail * np.log(got.t_end / onset), rel=2e-3)
+    else:
+        assert isinstance(got, Open) and "twice the window" in got.reason
+
+
+def pulse_run(step_from=None, step=0.0, t_end=20e-9, dt=5e-12, burst_at=None, burst=0.0):
     """A rectangular 1 ns pulse of supply current after the edge (its energy all inside the
-    window), then from `step_from` on a steady extra current `step`."""
+    window), then from `step_from` on a steady extra current `step`; a 0.1 ns burst of `burst`
+    (A) at `burst_at`."""
     t = np.arange(0.0, t_end, dt)
     i = -(1e-6 + np.where((t > T_EDGE) & (t < T_EDGE + 1e-9), 1e-4, 0.0))
     if step_from is not None:
         i = i - np.where(t >= step_from, step, 0.0)
+    if burst_at is not None:
+        i = i - np.where((t >= burst_at) & (t < burst_at + 0.1e-9), burst, 0.0)
     v = np.where(t > T_EDGE, VDD, 0.0)
     return t, i, v
 
 
 @pytest.mark.parametrize("k", [0.9, 1.1])
 def test_doubling_bar_just_inside_and_past(k):
-    w = measure_window(*pulse_run(), VDD, True, T_EDGE, RAMP, PRE)
+    w = measure_window(*pulse_run(), VDD, True, T_EDGE, RAMP, 1e-6)
     t1, t2 = T_EDGE + w.t_end, T_EDGE + 2 * w.t_end
     ts = t1 + 20e-12
     extra = k * DOUBLE * abs(w.energy) / (VDD * (t2 - ts))        # moves the doubled energy by k x DOUBLE
-    got = measure_window(*pulse_run(ts, extra), VDD, True, T_EDGE, RAMP, PRE)
+    got = measure_window(*pulse_run(ts, extra, t_end=T_EDGE + 2.05 * w.t_end), VDD, True, T_EDGE, RAMP, 1e-6)
     if k < 1:
-        assert got is not None and got.t_end == pytest.approx(w.t_end)
-    else:                      # the window doubles, and keeps doubling to the run's end: no answer
-        assert got is None
+        assert isinstance(got, Window) and got.t_end == pytest.approx(w.t_end)
+    else:                      # the window doubles, and the run ends before twice that: no answer
+        assert isinstance(got, Open)
+
+
+def test_a_burst_after_twice_the_window_moves_the_window_past_it():
+    """Every later doubling within the run counts, not only the first: a burst of supply current
+    between twice and four times the first window ends the window after it, with its energy."""
+    w = measure_window(*pulse_run(t_end=40e-9), VDD, True, T_EDGE, RAMP, 1e-6)
+    at = T_EDGE + 3 * w.t_end
+    burst = 3 * DOUBLE * abs(w.energy) / (VDD * 0.1e-9)
+    got = measure_window(*pulse_run(t_end=40e-9, burst_at=at, burst=burst), VDD, True, T_EDGE, RAMP, 1e-6)
+    assert isinstance(got, Window) and got.t_end >= 3 * w.t_end
+    assert got.energy == pytest.approx(w.energy * (1 + 3 * DOUBLE), rel=2e-3)
 
 
 @pytest.fixture(scope="module")

@@ -588,14 +588,33 @@ transitions and loads (template `ifstac_power`, 3x3), started in the state by `.
 from the arc's state run 1 ns before the edge (a walk left a 0.3 pF load still charging
 from its last step when the edge came: RESET_B->Q with CLK and D high then read 635 ps
 for 891 ps). The energy drawn from the cell's own supply from the edge to the window's
-end, less the leakage power just before the edge over the same time, less C*VDD^2 on a
-rising output (the load's share, which a tool adds as switching power). The window's end
-is measured in each run: once the ramp is over, the output stays within 1% of VDD of its
-rail and the supply current within 50% of the leakage current (the larger of the
-currents before the edge and at the run's end); then, while the energy over twice the
-window differs from it by more than 1% (or 0.1 fJ), the window doubles. A run too short
-for that is run again with a 4x longer tail (first tail 2.5 ns + 60 kohm x C), at most
-three times, then fails naming its deck. The fixed 2.5 ns window it replaces closed
+end, less the leakage of the state the event leaves the cell in over the same time, less
+C*VDD^2 on a rising output (the load's share, which a tool adds as switching power).
+
+*What is subtracted, and why.* After the edge the cell is in the state the event leaves it
+in, whose leakage STA adds on its own (`leakage_power` with that state's `when`): so that
+state's own `.op` current (its leakage map, `ifstac/leakage.py`) times VDD is subtracted,
+not the current before the edge. The two differ: sg13g2_nand2_1 draws 0.090 nA with
+A = B = 1 and 0.053 nA once B has fallen (typ); a baseline from before the edge adds their
+difference times the window to the event, more with each doubling.
+
+*The window.* It starts once the ramp is over and the output stays within 1% of VDD of
+its rail to the run's end, and doubles while doubling it adds more than 1% of its energy
+(or 0.1 fJ), or any later doubling within the run does. An earlier window also waited for
+the supply current to come within 50% of the larger of the currents before the edge and at
+the run's end: after B falls on sg13g2_nand2_1 (A = 1), the stack node between the two
+n-channel transistors charges through A's transistor in weak inversion, and the supply
+current falls like 1/t (111 nA 1 ns after the edge, 1.1 nA at 39 ns, 0.32 nA at 164 ns,
+against 0.053 nA in `.op`), so the current stays above half of the run's last current for
+the last third of any run, the window always ended past half the run and could never be
+doubled, and `ifstac emit --lib` stopped there at typ. Such a tail draws the same energy
+over every doubling of the time (0.035 fJ on that run, against 7.3 fJ of internal energy),
+until the node reaches its `.op` value microseconds later; the window closes where a
+doubling adds less than the bar, and the tail after it is not counted. A run too short
+for the window (the output not at its rail, or the run shorter than twice the window) is
+run again with a 4x longer tail (first tail 2.5 ns + 60 kohm x C), at most three times,
+then fails naming its deck, the state, the supply current at the run's end and the
+leakage it was compared with. The fixed 2.5 ns window of the first version closed
 before a 0.3 pF output had settled: 0.6-12 fJ where the settled energy is 26-35 fJ, and
 negative values on sg13g2_slgcp_1. The default `internal_power` group holds the greatest
 energy over the states at each point; states whose tables differ by more than 2% (or
