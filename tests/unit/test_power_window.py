@@ -179,3 +179,40 @@ def test_power_groups_write_default_then_conditions():
     for tabs in ([t0, t1, t2], [t2, t1, t0]):
         gs = power_groups("Q", tabs, 1.0)
         assert [g.get("when") for g in gs] == [None, '"!CLK"', '"CLK"']
+
+
+def test_a_run_that_never_settles_is_an_error_naming_state_current_and_leakage(kit, typ, tmp_path, monkeypatch):
+    """A tail over the floor in every run, however long: after RERUNS longer runs the error names
+    the deck, the state, the supply current at the run's end and the leakage compared with; each
+    rerun's tail is RERUN_GROWTH times the last."""
+    from types import SimpleNamespace
+    import ifstac.power as pw
+    from ifstac.csm.arcs import find_arcs
+    from ifstac.errors import MeasureError
+    from ifstac.worst import open_bench
+    b = open_bench(kit, typ, "sg13g2_nand2_1")
+    arc = {a.name: a for a in find_arcs(b)}["B:Y:rise"]
+    tails = []
+
+    def deck(bench, parent, a, v0, s, c, tail):
+        tails.append(tail)
+        return f"d{len(tails)}", T_EDGE, RAMP
+
+    class Runner:
+        def run_all(self, decks, desc=""):
+            out = []
+            for d in decks:
+                t, i, v = run(T_EDGE + 20e-9, amp=SMALL_AMP, tau_i=TAU_I, tail=1.5 * DOUBLE_FLOOR / (VDD * np.log(2)))
+                f = tmp_path / f"{d}.txt"
+                np.savetxt(f, np.column_stack([t, v, i]), header="time v(y) i(vdut)", comments="")
+                out.append(SimpleNamespace(deck=tmp_path / d / "deck.sp", wave=f))
+            return out
+    monkeypatch.setattr(pw, "power_deck", deck)
+    after = SimpleNamespace(current=LEAK, when="A&!B&Y", deck="leak/deck.sp")
+    with pytest.raises(MeasureError) as e:
+        pw.energies(Runner(), [(b, None, arc, {}, 1e-10, 1e-15, after)])
+    msg = str(e.value)
+    print(msg)
+    assert "d4/deck.sp" in msg and "A&B&!Y" in msg and "A&!B&Y" in msg and "leak/deck.sp" in msg
+    assert f"{LEAK:.4g} A" in msg and "supply current at the run's end" in msg
+    assert len(tails) == pw.RERUNS + 1 and tails[1] == pytest.approx(pw.RERUN_GROWTH * tails[0])
