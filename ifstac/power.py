@@ -15,8 +15,12 @@ a baseline taken before the edge would add their difference times the window to 
 a drift that grows with every doubling of the window.
 
 Window.  It starts when the ramp is over and the output is within RAIL of its rail for
-the rest of the run, and doubles until doubling it adds at most DOUBLE of its energy (or
-DOUBLE_FLOOR, whichever is larger), and every later doubling within the run does too.  A
+the rest of the run, and doubles until doubling it adds at most DOUBLE of the cell's own
+energy in it (the supply energy less C*VDD^2 on a rising output; or DOUBLE_FLOOR, whichever
+is larger), and every later doubling within the run does too.  The bar is not a fraction of
+the supply energy: on a rising output into 0.3 pF the last 1% of the swing, after the output
+is within RAIL, still draws C*0.01*VDD^2 = 4.3 fJ (typ), 17% of sg13g2_dfrbp_1's CLK->Q
+internal energy and under 1% of the supply energy, which holds C*VDD^2 = 432 fJ.  A
 current test relative to the run's last current cannot close after a stack node charging
 in weak inversion: its current falls like 1/t (sg13g2_nand2_1 B falling, typ: 111 nA 1 ns
 after the edge, 1.1 nA at 39 ns, 0.32 nA at 164 ns against 0.053 nA in `.op`), so the
@@ -109,10 +113,12 @@ def power_deck(bench, parent, arc, v0: dict, s: float, c: float, tail: float):
 
 
 def measure_window(t, i, vout, vdd: float, rise: bool, t_edge: float, ramp_len: float,
-                   i_leak: float) -> Window | Open:
+                   i_leak: float, e_load: float = 0.0) -> Window | Open:
     """The event's supply energy over its measured window, less `i_leak` (A, the leakage of the
     state the event leaves the cell in) times VDD over the window (see the module's text); Open
-    when the run ends before the window has ended and been doubled."""
+    when the run ends before the window has ended and been doubled.  e_load: the share of the
+    energy that is the load's (C*VDD^2 on a rising output), which the caller subtracts: the
+    doubling's bar is DOUBLE of the rest, the cell's own energy."""
     t, i = np.asarray(t, float), np.asarray(i, float)
     p = -vdd * (i + i_leak)              # i(vdut) is negative where the cell draws current
     i_end = -float(i[-1])
@@ -131,7 +137,7 @@ def measure_window(t, i, vout, vdd: float, rise: bool, t_edge: float, ramp_len: 
         if 2 * w > span:
             return Open(f"the run ends before twice the window ({w * 1e9:.4g} ns after the edge)", i_end)
         e1, e2 = e(w), e(2 * w)
-        bar = max(DOUBLE * abs(e1), DOUBLE_FLOOR)
+        bar = max(DOUBLE * abs(e1 - e_load), DOUBLE_FLOOR)
         later, x = [], 2 * w
         while x < span:                 # every later doubling within the run, the last one cut at its end
             later.append(e(min(2 * x, span)) - e(x))
@@ -144,13 +150,13 @@ def measure_window(t, i, vout, vdd: float, rise: bool, t_edge: float, ramp_len: 
 def energy(res, bench, arc, c, t_edge, ramp_len, i_leak) -> Window | Open:
     """The event's internal energy in `res` (less C*VDD^2 on a rising output), or why not yet."""
     w = read_wrdata(res.wave)
+    e_load = c * bench.vdd ** 2 if arc.edge == "rise" else 0.0
     win = measure_window(w["time"], w["i(vdut)"], w[f"v({arc.output.lower()})"], bench.vdd, arc.edge == "rise",
-                         t_edge, ramp_len, i_leak)
+                         t_edge, ramp_len, i_leak, e_load)
     if isinstance(win, Window):
         win.deck = str(res.deck)
-        if arc.edge == "rise":
-            win.energy -= c * bench.vdd ** 2
-            win.doubled -= c * bench.vdd ** 2
+        win.energy -= e_load
+        win.doubled -= e_load
     return win
 
 

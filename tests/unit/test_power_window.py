@@ -216,3 +216,33 @@ def test_a_run_that_never_settles_is_an_error_naming_state_current_and_leakage(k
     assert "d4/deck.sp" in msg and "A&B&!Y" in msg and "A&!B&Y" in msg and "leak/deck.sp" in msg
     assert f"{LEAK:.4g} A" in msg and "supply current at the run's end" in msg
     assert len(tails) == pw.RERUNS + 1 and tails[1] == pytest.approx(pw.RERUN_GROWTH * tails[0])
+
+
+@pytest.mark.parametrize("k", [0.9, 1.1])
+def test_the_bar_is_a_fraction_of_the_cells_own_energy_not_of_the_loads(k):
+    """A rising output into a large load: once it is within RAIL of VDD the last 1% of the swing
+    still draws C*RAIL*VDD^2, under DOUBLE of the supply energy (which holds C*VDD^2) but many
+    times DOUBLE of the cell's own energy.  With the load's share named, the window doubles past
+    it and holds the whole charge; a tail of k x DOUBLE of the cell's own energy after the output
+    settles is taken (k < 1) or doubled past (k > 1)."""
+    c, tau = 0.3e-12, 3e-9                  # 0.3 pF charged with a 3 ns time constant
+    e_load = c * VDD ** 2
+    own = 20e-15                            # the cell's own energy: a fast 20 fJ pulse at the edge
+    t = np.arange(0.0, 200e-9, 10e-12)
+    x = np.clip(t - T_EDGE, 0, None)
+    on = t > T_EDGE
+    i_load = np.where(on, c * VDD / tau * np.exp(-x / tau), 0.0)
+    i_own = np.where(on, own / (VDD * 0.05e-9) * np.exp(-x / 0.05e-9), 0.0)
+    t_out = -tau * np.log(RAIL)
+    tail = np.where(x > 2.2 * t_out, k * DOUBLE * own / (VDD * 2.2 * t_out), 0.0)   # k x DOUBLE over [2.2, 4.4] t_out
+    i = -(LEAK + i_load + i_own + np.where(x < 4.4 * t_out, tail, 0.0))
+    v = np.where(on, VDD * (1 - np.exp(-x / tau)), 0.0)
+    got = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK, e_load)
+    assert isinstance(got, Window)
+    assert got.t_end > t_out                # not where the output came within RAIL
+    settled = own + e_load + (k * DOUBLE * own if k > 1 else 0.0)
+    assert got.energy - e_load == pytest.approx(settled - e_load, rel=0.003)
+    # with the bar on the supply energy the window would close at t_out, 4.3 fJ (a fifth) short
+    gross = measure_window(t, i, v, VDD, True, T_EDGE, RAMP, LEAK)
+    assert gross.t_end == pytest.approx(t_out, abs=20e-12)
+    assert (settled - gross.energy) > 0.2 * own

@@ -366,7 +366,8 @@ pi load), the playback's pin is charged through its receiver C(V): delay
 ### `ifstac emit --lib --sdf`
 
 Writes `OUT/ifstac_<corner>.lib` (default `build/lib`) for the six sequential
-cells and sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1, from their CSMs. The
+cells and sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_mux2_1 (less those the
+left-out table names at the corner), from their CSMs. The
 header's units, thresholds, slew derate, `nom_*`, operating conditions and the
 delay template's index values are read from the kit's shipped file of the
 corner, with `voltage_map` for VDD and VSS. Per cell: area from the kit's LEF;
