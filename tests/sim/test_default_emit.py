@@ -73,36 +73,45 @@ def test_opensta_reads_the_default_library_without_warnings(default_lib):
     assert read_warnings(default_lib) == []
 
 
-def test_the_point_that_once_stopped_it_against_a_fixed_40ns_run(default_lib, kit, typ, runner):
-    """sg13g2_nand2_1 B falling (A high): the stack node charges in weak inversion after Y has
-    risen, a tail that never let the old window close.  The written rise_power there against a
-    run of its own to 40 ns, integrated to its end less the leakage of the state it leaves (A
-    high, B low: its .op) and C*VDD^2: within 5% (the tail after the window, about 0.035 fJ
-    each doubling of the time, is in the reference and not in the table)."""
+# The points at which the default command once stopped: sg13g2_nand2_1 B falling (A high), where
+# the stack node charges in weak inversion after Y has risen, a supply current falling like 1/t
+# (the power template's middle transition, smallest load); sg13g2_buf_1 A rising into the largest
+# load, where the last 1% of the output's swing still draws C*0.01*VDD^2 = 4.3 fJ.
+ONCE_STOPPED = [("sg13g2_nand2_1", "B:Y:rise", "B", "Y", 1, 0, 40e-9, "A&!B&Y"),
+                ("sg13g2_buf_1", "A:X:rise", "A", "X", 1, 2, 80e-9, "A&X")]
+
+
+@pytest.mark.parametrize("cell,arc_name,pin,out,si,ci,tail,after_when", ONCE_STOPPED, ids=lambda x: str(x))
+def test_a_point_that_once_stopped_it_against_a_long_run(default_lib, kit, typ, runner, cell, arc_name, pin, out,
+                                                         si, ci, tail, after_when):
+    """The written rise_power there against a run of its own with a fixed long tail, integrated to
+    its end less the leakage of the state it leaves (its .op) and C*VDD^2: within 5% (the
+    nand2_1 tail after the window, about 0.035 fJ each doubling of the time, is in the
+    reference and not in the table)."""
     from ifstac.csm.arcs import find_arcs
     from ifstac.emit import template_indices
     from ifstac.measure import integrate
     from ifstac.power import leakage_after, power_deck, power_points, state_snapshots
     from ifstac.sim import read_wrdata
     from ifstac.worst import open_bench
-    b = open_bench(kit, typ, "sg13g2_nand2_1")
+    b = open_bench(kit, typ, cell)
     parent = b.explore()[1]
-    arc = {a.name: a for a in find_arcs(b)}["B:Y:rise"]
+    arc = {a.name: a for a in find_arcs(b)}[arc_name]
     idx = template_indices(typ)
     tu, cu = typ.header.time_unit, typ.header.capacitance_unit
-    s, c = power_points(idx["delay"][0])[1] * tu, power_points(idx["delay"][1])[0] * cu
+    s, c = power_points(idx["delay"][0])[si] * tu, power_points(idx["delay"][1])[ci] * cu
     (v0,), = state_snapshots([(b, [arc])], runner)
     (after,), = leakage_after([(b, [arc])], runner)
-    assert after.when == "A&!B&Y"
-    deck, t_edge, _ = power_deck(b, parent, arc, v0, s, c, 40e-9)
+    assert after.when == after_when
+    deck, t_edge, _ = power_deck(b, parent, arc, v0, s, c, tail)
     w = read_wrdata(runner.run(deck).wave)
     t, i = w["time"], w["i(vdut)"]
     ref = integrate(t, -b.vdd * (i + after.current), t_edge, t[-1]) - c * b.vdd ** 2
     lib = read_liberty(default_lib)
-    pin = lib.find_group("cell", "sg13g2_nand2_1").find_group("pin", "Y")
-    ip = next(g for g in pin.find_groups("internal_power") if g.get("related_pin").strip('"') == "B"
+    opin = lib.find_group("cell", cell).find_group("pin", out)
+    ip = next(g for g in opin.find_groups("internal_power") if g.get("related_pin").strip('"') == pin
               and g.get("when") is None)
     # the library's energy unit is capacitive_load_unit x voltage_unit^2 (pF x V: pJ)
-    got = np.array(ip.find_group("rise_power").get_attr("values").rows())[1, 0] * cu
-    print("written", got, "reference", ref)
+    got = np.array(ip.find_group("rise_power").get_attr("values").rows())[si, ci] * cu
+    print(cell, arc_name, "written", got, "reference", ref)
     assert ref > 0 and abs(got - ref) <= 0.05 * ref, (got, ref)
