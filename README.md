@@ -600,8 +600,13 @@ A = B = 1 and 0.053 nA once B has fallen (typ); a baseline from before the edge 
 difference times the window to the event, more with each doubling.
 
 *The window.* It starts once the ramp is over and the output stays within 1% of VDD of
-its rail to the run's end, and doubles while doubling it adds more than 1% of its energy
-(or 0.1 fJ), or any later doubling within the run does. An earlier window also waited for
+its rail to the run's end, and doubles while doubling it adds more than 1% of the cell's own
+energy in it (the supply energy less C*VDD^2 on a rising output), or 0.1 fJ where that is
+more, or any later doubling within the run does. The 1% is not of the supply energy: on a
+rising output into 0.3 pF the last 1% of the swing still draws C*0.01*VDD^2 = 4.3 fJ (typ)
+after the output is within 1% of VDD, under 1% of the 432 fJ the load takes but 17% of
+sg13g2_dfrbp_1's CLK->Q internal energy; a bar on the supply energy closed the window there
+and wrote 21.6 fJ for 25.9 fJ. An earlier window also waited for
 the supply current to come within 50% of the larger of the currents before the edge and at
 the run's end: after B falls on sg13g2_nand2_1 (A = 1), the stack node between the two
 n-channel transistors charges through A's transistor in weak inversion, and the supply
