@@ -131,7 +131,7 @@ def measure_window(t, i, vout, vdd: float, rise: bool, t_edge: float, ramp_len: 
 
     def e(w):
         return integrate(t, p, t_edge, t_edge + w)
-    w = t1 - t_edge
+    w = max(t1 - t_edge, float(t[1] - t[0]))
     span = t[-1] - t_edge
     while True:                         # the window doubles until no doubling adds to it
         if 2 * w > span:
@@ -171,7 +171,8 @@ def state_after(bench, arc):
 
 def leakage_after(benches_arcs, runner) -> list[list]:
     """For each (bench, [arc in a state]): the StaticState (`.op`, ifstac.leakage) of the state
-    each arc's event leaves the cell in; an error naming the arc where that state has none."""
+    each arc's event leaves the cell in, the one whose `leakage_power` the library writes; an
+    error naming the arc where that state is not in the cell's leakage map."""
     from .leakage import state_voltages
     from .worst import static_states
     benches = list({id(b): b for b, _ in benches_arcs}.values())
@@ -184,10 +185,11 @@ def leakage_after(benches_arcs, runner) -> list[list]:
     for b, arcs in benches_arcs:
         row = []
         for a in arcs:
-            st = maps[id(b)].get(state_after(b, a))
-            if st is None or not st.stable:
+            nxt = state_after(b, a)
+            st = maps[id(b)].get(nxt)
+            if st is None:
                 raise MeasureError(f"{b.cell.name} {a.name} from {b.state_label(a.state)}: the state it leaves the "
-                                   f"cell in has no stable leakage point ({st.deck if st else 'not a stable state'})")
+                                   f"cell in, {b.state_label(nxt)}, is not one of its stable states (no leakage)")
             row.append(st)
         out.append(row)
     return out
