@@ -103,7 +103,8 @@ def parser() -> argparse.ArgumentParser:
                                    "Write Liberty OUT/ifstac_<corner>.lib from the cells' CSMs: header from the "
                                    "kit's shipped file of the corner, delay tables from the models, timing checks by "
                                    "bisection (10% CLK->Q pushout), internal power from the supply "
-                                   "energy over a measured window; every table the greatest over the states its arc "
+                                   "energy over a measured window less the leakage (.op) of the state the event "
+                                   "leaves the cell in; every table the greatest over the states its arc "
                                    "or check exists in (a non-unate arc's from both input edges), with `when` "
                                    "groups where delay or power states differ (a combinational one unate); "
                                    "with --sdf, OUT/<design>.sdf for --netlist (COND IOPATHs for the `when` groups). "
@@ -134,7 +135,7 @@ def parser() -> argparse.ArgumentParser:
                         "compared at the corner (csm, default; min_pulse_width and the other cells stay on "
                         "ngspice) or on ngspice runs (spice: the reference)")
     e.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells and "
-                                                 "sg13g2_inv_1, sg13g2_nand2_1, sg13g2_mux2_1)")
+                                                 "sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_mux2_1)")
     e.add_argument("--out", default="build/lib", help="output folder (default build/lib)")
     e.add_argument("--compare", action="store_true",
                    help="OpenSTA report_dcalc per arc against direct ngspice (bar 5%%) and against the shipped "
