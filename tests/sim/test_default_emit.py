@@ -1,10 +1,10 @@
 """`ifstac emit --lib` as the README leads with it, default grid and checks (no `--grid small`),
 at typ on the combinational cells the typ library writes and one flip-flop: it exits 0, and
 every point of every timing, check and power table of those cells is measured (the template's
-full index, every value finite).  The internal-power point at which the default command once
-stopped (sg13g2_nand2_1 B falling, Y rising, at the power template's middle transition and
-smallest load) is compared with a run of its own integrated to a fixed 40 ns."""
+full index, every value finite).  The internal-power points at which the default command once
+stopped are compared with runs of their own with a fixed long tail."""
 import math
+import re
 import subprocess
 import sys
 
@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from ifstac.liberty.reader import read_liberty
+from ifstac.power import power_points
 from ifstac.sta.compare import read_warnings
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1", "sg13g2_dfrbp_1"]
@@ -28,45 +29,100 @@ def default_lib(build_dir, tmp_path_factory):
     return out / "ifstac_typ.lib"
 
 
-def _shape(tab, templates):
-    """(rows, columns) the table must have: its own index or its template's."""
-    t = templates[tab.args[0]]
-    i1 = (tab.get_attr("index_1") or t.get_attr("index_1")).floats()
-    i2 = tab.get_attr("index_2") or t.get_attr("index_2")
-    return (len(i1), len(i2.floats())) if i2 is not None else (1, len(i1))
-
-
-def test_every_table_point_is_measured(default_lib, typ):
+def unmeasured(lib_path, corner, cells) -> list[str]:
+    """What is not measured in full in the library: a table whose index is not its template's
+    full index (the kit's template for delay, constraint and pulse width; 3 x 3 for power), a
+    row missing or short, a value not finite, a cell or table kind or check missing."""
     from ifstac.emit import template_indices
-    lib = read_liberty(default_lib)
+    lib = read_liberty(lib_path)
     templates = {g.args[0]: g for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")}
-    idx = template_indices(typ)
-    full = {"ifstac_delay": (len(idx["delay"][0]), len(idx["delay"][1])),
-            "ifstac_constraint": (len(idx["constraint"][0]), len(idx["constraint"][1])),
-            "ifstac_mpw": (1, len(idx["mpw"][0])), "ifstac_power": (3, 3)}
-    for name, dims in full.items():
-        t = templates[name]
-        i1, i2 = t.get_attr("index_1").floats(), t.get_attr("index_2")
-        assert ((len(i1), len(i2.floats())) if i2 is not None else (1, len(i1))) == dims, name
-    seen = {c: set() for c in DEFAULT_CELLS}
-    for c in DEFAULT_CELLS:
+    idx = template_indices(corner)
+    full = {"ifstac_delay": [idx["delay"][0], idx["delay"][1]], "ifstac_constraint": list(idx["constraint"]),
+            "ifstac_mpw": [idx["mpw"][0]], "ifstac_power": None}
+    bad = []
+    for name, want in full.items():
+        t = templates.get(name)
+        if t is None:
+            bad.append(f"template {name} missing")
+            continue
+        got = [t.get_attr(k).floats() for k in ("index_1", "index_2") if t.get_attr(k) is not None]
+        if want is None:
+            want = [power_points(x) for x in idx["delay"]]
+        if [len(x) for x in got] != [len(x) for x in want] or not np.allclose(sum(got, []), sum(want, []),
+                                                                               rtol=1e-6):
+            bad.append(f"template {name}: index {got}, the kit's full index {want}")
+    for c in cells:
         cell = lib.find_group("cell", c)
-        assert cell is not None, f"{c} not written"
+        if cell is None:
+            bad.append(f"{c} not written")
+            continue
+        kinds = set()
         for g in cell.walk():
             if g.kind not in TABLES:
                 continue
+            kinds.add(g.kind)
+            t = templates.get(g.args[0] if g.args else "")
+            if t is None:
+                bad.append(f"{c} {g.kind} line {g.line}: template {g.args} not in the library")
+                continue
+            axes = []
+            for k in ("index_1", "index_2"):
+                own, tk = g.get_attr(k), t.get_attr(k)
+                if own is not None and (tk is None or own.floats() != tk.floats()):
+                    bad.append(f"{c} {g.kind} line {g.line}: own {k} is not its template's")
+                if tk is not None:
+                    axes.append(len(tk.floats()))
+            shape = (axes[0], axes[1]) if len(axes) == 2 else (1, axes[0])
             rows = g.get_attr("values").rows()
-            n1, n2 = _shape(g, templates)
-            assert full[g.args[0]] == (n1, n2), (c, g.kind, g.line)
-            assert len(rows) == n1 and all(len(r) == n2 for r in rows), (c, g.kind, g.line)
-            assert all(math.isfinite(x) for r in rows for x in r), (c, g.kind, g.line)
-            seen[c].add(g.kind)
-    for c in DEFAULT_CELLS:
-        assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"} <= seen[c]
+            if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
+                bad.append(f"{c} {g.kind} line {g.line}: rows of {[len(r) for r in rows]} values, expected "
+                           f"{shape[0]} rows of {shape[1]}")
+            if not all(math.isfinite(x) for r in rows for x in r):
+                bad.append(f"{c} {g.kind} line {g.line}: a value not finite")
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+            if k not in kinds:
+                bad.append(f"{c}: no {k}")
     ff = lib.find_group("cell", "sg13g2_dfrbp_1")
-    kinds = {(p.args[0], t.get("timing_type")) for p in ff.find_groups("pin") for t in p.find_groups("timing")}
-    assert {("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
-            ("RESET_B", "removal_rising"), ("CLK", "min_pulse_width"), ("RESET_B", "min_pulse_width")} <= kinds
+    if ff is not None and "sg13g2_dfrbp_1" in cells:
+        have = {(p.args[0], t.get("timing_type")) for p in ff.find_groups("pin") for t in p.find_groups("timing")}
+        for need in (("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+                     ("RESET_B", "removal_rising"), ("CLK", "min_pulse_width"), ("RESET_B", "min_pulse_width")):
+            if need not in have:
+                bad.append(f"sg13g2_dfrbp_1: no {need[1]} on {need[0]}")
+    return bad
+
+
+def test_every_table_point_is_measured(default_lib, typ):
+    assert unmeasured(default_lib, typ, DEFAULT_CELLS) == []
+
+
+def _garble(text: str, kind: str) -> str:
+    """The library with one thing not measured: the first power table's last row cut, a delay
+    value 'nan', dfrbp_1's recovery check named as another, or the power template cut to one
+    point."""
+    if kind == "row":
+        a = text.index("rise_power (ifstac_power)")
+        v = text.index("values (", a)
+        e = text.index(");", v)
+        rows = re.findall(r'"[^"]*"', text[v:e])
+        return text[:v] + "values ( " + ", ".join(rows[:-1]) + " " + text[e:]
+    if kind == "nan":
+        v = text.index("values (", text.index("cell_rise (ifstac_delay)"))
+        q = text.index('"', v) + 1
+        return text[:q] + "nan" + text[text.index(",", q):]
+    if kind == "check":
+        return text.replace("timing_type : recovery_rising", "timing_type : recovery_falling")
+    if kind == "template":
+        i = text.index("index_1", text.index("power_lut_template (ifstac_power)"))
+        return text[:i] + 'index_1 ("0.0186"' + text[text.index(");", i):]
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["row", "nan", "check", "template"])
+def test_a_garbled_library_is_not_measured_in_full(default_lib, typ, tmp_path, kind):
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(_garble(default_lib.read_text(), kind))
+    assert unmeasured(bad, typ, DEFAULT_CELLS) != []
 
 
 def test_opensta_reads_the_default_library_without_warnings(default_lib):
