@@ -169,6 +169,10 @@ def parser() -> argparse.ArgumentParser:
     pa.add_argument("--lib", help="Liberty for OpenSTA and the setup times (default BUILD/lib/ifstac_<corner>.lib, "
                                   "written by `ifstac emit --lib`)")
     pa.add_argument("--sdf", help="SDF for OpenSTA (e.g. from `ifstac emit --sdf --netlist`)")
+    pa.add_argument("--worst", type=int, metavar="K",
+                    help="time only the K worst setup and the K worst hold register-to-register paths that OpenSTA "
+                         "names with --lib (one per endpoint), not every path; a netlist of more than 1000 paths "
+                         "needs it")
     pa.add_argument("--json", action="store_true", help="print the paths as JSON (SI units)")
     _common(pa)
 

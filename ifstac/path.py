@@ -21,6 +21,7 @@ the netlist blocks is reported as blocked, not timed.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
@@ -59,7 +60,7 @@ def open_design(kit, path: FsPath) -> Design:
     text = FsPath(path).read_text() if FsPath(path).is_file() else None
     if text is None:
         raise InputError(f"{path}: no such netlist")
-    names = sorted(set(re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", text, re.M)))
+    names = sorted(set(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", text, re.M)))
     pins, roles, seq = {}, {}, set()
     for c in names:
         try:
@@ -80,10 +81,15 @@ def netlist_cells(kit, path: FsPath) -> list[str]:
     return sorted({i.cell for i in d.netlist.instances})
 
 
-def design_paths(d: Design):
+def design_paths(d: Design, limit: int = 1000):
+    """Every flop-to-flop path; more than `limit` is an error that asks for `--worst K`."""
     clock = {c: next(p for p, r in d.roles[c].items() if r in CLOCK_ROLES) for c in d.sequential}
     data = {c: [p for p, r in d.roles[c].items() if r in DATA_ROLES] for c in d.sequential}
-    return timing_paths(d.netlist, d.sequential, clock, data)
+    paths = timing_paths(d.netlist, d.sequential, clock, data, limit=limit)
+    if len(paths) > limit:
+        raise InputError(f"{d.netlist.source}: more than {limit} flop-to-flop paths: give --worst K to time the "
+                         f"K worst setup and K worst hold paths that OpenSTA names")
+    return paths
 
 
 # --- per path, per edge -------------------------------------------------------
@@ -243,6 +249,16 @@ def csm_arrival(pe: PathEdge, d: Design, models: dict, thr: dict, clk, wire: Loa
 
 
 # --- SPICE ----------------------------------------------------------------------
+def spice_node(name: str) -> str:
+    """A net or instance name as an ngspice name: a plain identifier stays as it is; any other
+    (Yosys's ``dpath.a_lt_b$in0[14]``: ``$`` opens a comment in ngspice) has each character but
+    letters, digits and ``_`` made ``_``, behind ``e`` and six hex digits of its hash, so that
+    two names never meet."""
+    if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        return name
+    return f"e{hashlib.sha1(name.encode()).hexdigest()[:6]}_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
 def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load | None, name: str,
                view=None, period: float | None = None) -> tuple[Deck, dict]:
     """One transient of the path: reset, the launch flop's D set to 1, a first clock edge
@@ -263,9 +279,10 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
             for k, v in h.side.items():
                 side[(inst.name, k)] = v
     path_nets = {h.net_out for h in edges[0].hops}
+    nd = spice_node
     keep = {p.start.name, p.end.name} | {h.inst for h in edges[0].hops}
     loads = {i.name for net in path_nets for i, _ in nl.loads(net)}
-    far = (lambda n: f"far_{n}") if wire is not None and wire.is_pi else (lambda n: n)
+    far = (lambda n: f"far_{nd(n)}") if wire is not None and wire.is_pi else nd
     ct, cv = clk
     lines = [f"VDD vdd 0 {vdd:g}", "VT1 tie1 0 " + f"{vdd:g}", "VT0 tie0 0 0"]
     # the clock: two rising edges shaped as given, falling ramps of the same length midway
@@ -304,7 +321,7 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
                 conn.append("0")
             elif port in outs:
                 net = inst.conns.get(port)
-                conn.append(nl.resolve(net) if net and nl.resolve(net) in path_nets else f"nc_{inst.name}_{port}")
+                conn.append(nd(nl.resolve(net)) if net and nl.resolve(net) in path_nets else nd(f"nc_{inst.name}_{port}"))
             elif inst.name == p.start.name:
                 conn.append({"clock": "clk", "gate": "clk", "reset": "rst", "set": "tie1", "data": "dl"}.get(role, "tie0"))
             elif (inst.name, port) in side:
@@ -317,12 +334,12 @@ def spice_deck(kit, corner, d: Design, p, edges: list[PathEdge], clk, wire: Load
                 conn.append("tie1")
             else:
                 conn.append("tie0")
-        insts.append(f"X{inst.name} {' '.join(conn)} {cell.deck_name}")
+        insts.append(f"X{nd(inst.name)} {' '.join(conn)} {cell.deck_name}")
     wl = []
     if wire is not None:
         for net in sorted(path_nets):
-            wl.append(wire.netlist(net))
-    nets = sorted(path_nets)
+            wl.append(wire.netlist(nd(net)))
+    nets = sorted(nd(n) for n in path_nets)
     end_net = far(nl.resolve(p.end.conns[p.end_pin]))
     tstop = t_first + 2 * per + 10.5 * step      # off the print-step grid (see README)
     vectors = " ".join(["v(clk)"] + [f"v({n})" for n in nets] + ([f"v({end_net})"] if end_net not in nets else []))
@@ -402,7 +419,8 @@ def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float,
         for i, pe in enumerate(edges):
             p = pe.path
             thr = " ".join(f"{h.inst}/{h.pin}" for h in pe.hops[1:])
-            lines.append(f"{i} {p.start.name}/{p.clock_pin} {p.end.name}/{p.end_pin} {pe.end_edge} {thr}")
+            kind = "min" if p.check == "hold" else "max"
+            lines.append(f"{i} {p.start.name}/{p.clock_pin} {p.end.name}/{p.end_pin} {pe.end_edge} {kind} {thr}")
         (tmp / "paths.txt").write_text("\n".join(lines) + "\n")
         clock = next(n for n in d.netlist.inputs if any(
             d.roles[i.cell].get(port) in CLOCK_ROLES for i, port in d.netlist.loads(n)))

@@ -1,6 +1,7 @@
 """`ifstac path`: the command's flow (options in, table or JSON out); the timing is in path.py."""
 from __future__ import annotations
 
+import hashlib
 import json
 import sys
 from pathlib import Path
@@ -30,15 +31,10 @@ def cmd_path(args) -> int:
     if args.spef and wire is None:
         raise InputError("--spef: there is no wire to write; give --wire too")
     d = open_design(kit, Path(args.netlist))
-    paths = design_paths(d)
-    if not paths:
-        raise InputError(f"{args.netlist}: no flop-to-flop path")
-    runner = Runner.from_args(kit, args)
-    cells = sorted({i.cell for i in d.netlist.instances})
-    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build),
-                                                                  view=view))}
     thr = corner.header.thresholds()
     vdd = corner.voltage
+    period = parse_spice(args.period, "--period")
+    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}{view.lib_suffix}.lib"
     if args.wave:
         from .waveform import check_wave, read_wave
         t, v, rows = read_wave(Path(args.wave))
@@ -48,16 +44,31 @@ def cmd_path(args) -> int:
     else:
         clk_slew = parse_spice(args.clock_slew, "--clock-slew")
         clk = clock_edge(vdd, thr, clk_slew)
+    if args.worst is not None:
+        if args.worst < 1:
+            raise InputError("--worst must be 1 or more")
+        if not lib.is_file():
+            raise InputError(f"{lib}: no Liberty for OpenSTA to name the worst paths; run `ifstac emit --lib` first "
+                             f"or give --lib")
+        from .worst_paths import worst_paths
+        setup, hold = worst_paths(lib, d, args.worst, clk_slew, period, corner.header.time_unit)
+        paths = setup + hold
+    else:
+        paths = design_paths(d)
+    if not paths:
+        raise InputError(f"{args.netlist}: no flop-to-flop path")
+    runner = Runner.from_args(kit, args)
+    cells = sorted({i.cell for i in d.netlist.instances})
+    models = {m.cell: m for m in (load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build),
+                                                                  view=view))}
     spef = None
     if wire is not None:
         spef = Path(args.spef) if args.spef else Path(args.build) / "path" / f"{d.netlist.name}.spef"
         write_wires(spef, d, wire)
-    period = parse_spice(args.period, "--period")
     edges = [pe for p in paths for pe in path_edges(d, p, models)]
     live = [pe for pe in edges if not pe.blocked]
     for pe, x in zip(live, csm_arrivals(live, d, models, thr, clk, wire, threads=args.jobs)):
         pe.csm = x
-    lib = Path(args.lib) if args.lib else Path(args.build) / "lib" / f"ifstac_{corner.name}{view.lib_suffix}.lib"
     if "spice" in against:
         decks, meta = [], []
         for p in paths:
@@ -67,8 +78,12 @@ def cmd_path(args) -> int:
                 key = tuple(sorted((h.inst, k, v) for h in pe.hops for k, v in h.side.items()))
                 groups.setdefault(key, []).append(pe)
             for k, grp in enumerate(groups.values()):
+                via = '-'.join(h.inst for h in grp[0].hops[1:]) or 'direct'
+                if len(via) > 60:          # a run folder's name stays short: the first and last stage, a hash
+                    via = f"{grp[0].hops[1].inst}-{len(grp[0].hops) - 1}st-{grp[0].hops[-1].inst}-" \
+                          f"{hashlib.sha1(via.encode()).hexdigest()[:8]}"
                 name = f"path_{d.netlist.name}{view.model_suffix}_{corner.name}_{p.start.name}-{p.end.name}-{p.end_pin}_" \
-                       f"{'-'.join(h.inst for h in grp[0].hops[1:]) or 'direct'}_{k}"
+                       f"{via}_{k}"
                 dk, info = spice_deck(kit, corner, d, p, grp, clk, wire, name, view)
                 decks.append(dk)
                 meta.append((grp, info))
@@ -90,7 +105,8 @@ def cmd_path(args) -> int:
                 raise IfstacError(f"OpenSTA warned on {args.netlist}: {warns[0]}")
     rows = []
     for pe in edges:
-        r = {"startpoint": f"{pe.path.start.name}/{pe.path.clock_pin}", "endpoint": f"{pe.path.end.name}/{pe.path.end_pin}",
+        r = {"check": pe.path.check or None, "startpoint": f"{pe.path.start.name}/{pe.path.clock_pin}",
+             "endpoint": f"{pe.path.end.name}/{pe.path.end_pin}",
              "through": [h.inst for h in pe.hops[1:]], "launch_edge": pe.launch_edge,
              "end_edge": pe.end_edge, "csm": pe.csm, "spice": pe.spice, "sta": pe.sta, "setup": pe.setup,
              "slack_csm": None if pe.csm is None or pe.setup is None else period - pe.setup - pe.csm}
@@ -104,7 +120,7 @@ def cmd_path(args) -> int:
               f"{'from ' + args.wave if args.wave else 'ramp ' + eng(clk_slew, 's')}, period {eng(period, 's')}")
         print(f"{'path':<38} {'edge':<9} {'CSM':>9} {'SPICE':>9} {'STA':>9} {'CSM err':>8} {'STA err':>8} {'slack':>9}")
         for r, pe in zip(rows, edges):
-            nm = pe.path.name
+            nm = (f"{pe.path.check} " if pe.path.check else "") + pe.path.name
             if pe.blocked:
                 print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} blocked: {pe.blocked}")
                 continue

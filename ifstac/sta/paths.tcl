@@ -4,7 +4,7 @@
 # IFSTAC_SDF (SDF file or empty), IFSTAC_SPEF (the wires as SPEF, or empty),
 # IFSTAC_DCALC (OpenSTA delay calculator: dmp_ceff_elmore, arnoldi, ...),
 # IFSTAC_LUMPED (a set_load on every net, library cap units, 0 for none: comparison only),
-# IFSTAC_PATHS (lines "id from_pin to_pin rise|fall through_pin ...").
+# IFSTAC_PATHS (lines "id from_pin to_pin rise|fall max|min through_pin ..."; min for a hold path).
 # Each report is preceded by "@@ id"; the parasitic annotation report by "@@ annotation".
 read_liberty $::env(IFSTAC_LIB)
 read_verilog $::env(IFSTAC_NETLIST)
@@ -31,8 +31,8 @@ foreach line $lines {
   set from [lindex $line 1]
   set to [lindex $line 2]
   set edge [lindex $line 3]
-  set cmd [list report_checks -path_delay max -from [get_pins $from] -format full -digits 5]
-  foreach p [lrange $line 4 end] { lappend cmd -through [get_pins $p] }
+  set cmd [list report_checks -path_delay [lindex $line 4] -from [get_pins $from] -format full -digits 5]
+  foreach p [lrange $line 5 end] { lappend cmd -through [get_pins $p] }
   if {$edge == "rise"} { lappend cmd -rise_to [get_pins $to] } else { lappend cmd -fall_to [get_pins $to] }
   puts "@@ $id"
   eval $cmd

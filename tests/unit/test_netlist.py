@@ -63,6 +63,8 @@ def test_reconv_paths():
                               "ffc/CLK->ffa/D via u6"}
     # deterministic
     assert [p.name for p in timing_paths(nl, SEQ, CLK, DATA)] == names
+    # a limit stops the walk one path past it
+    assert [p.name for p in timing_paths(nl, SEQ, CLK, DATA, limit=2)] == names[:3]
     # RESET_B as a constrained pin adds no paths (driven by a primary input)
     more = timing_paths(nl, SEQ, CLK, {"sg13g2_dfrbp_1": ["D", "RESET_B"]})
     assert len(more) == 5
@@ -138,6 +140,57 @@ def test_constant_assign_and_alias_chain(tmp_path):
     assert nl.instances[0].conns["B"] == "1'b1"
     assert nl.driver("h2") is None and nl.driver("z") is None
     assert nl.loads("hi")[0][0].name == "u1"
+
+
+def test_yosys_buses_escaped_names_selects_and_constants():
+    """The constructs of Yosys's write_verilog: bus ports split into bits named name[i], escaped
+    names without their backslash, bit-selects, 1'h1, a one-bit concatenation on a port, and
+    assigns of a concatenation and a constant bit by bit."""
+    nl, paths = _paths("yosys_bus")
+    assert nl.inputs == ["clk", "din[1]", "din[0]", "ctl.sel"]
+    assert nl.outputs == ["dout[1]", "dout[0]", "flag"]
+    by = {i.name: i for i in nl.instances}
+    assert by["_1_"].conns == {"A": "din[0]", "B": "ctl.sel", "Y": "_0_"}
+    assert by["_2_"].conns == {"A": "st.q[1]", "Y": "n$w[2]"}
+    assert by["_3_"].conns["RESET_B"] == "1'b1" and by["_4_"].conns["D"] == "n$w[2]"
+    assert nl.resolve("dout[1]") == "st.q[0]" and nl.resolve("dout[0]") == "n$w[2]"
+    assert nl.resolve("flag") == "1'b0"
+    assert [p.name for p in paths] == ["_4_/CLK->_4_/D via _2_"]
+    assert "n$w[3]" in nl.nets() and "n$w" not in nl.nets()
+
+
+def test_sized_constants_and_part_selects(tmp_path):
+    f = tmp_path / "k.v"
+    f.write_text("module k (input [3:0] a, output [3:0] y, output [1:0] z);\n"
+                 "  assign y[3:2] = 2'b10;\n  assign y[1:0] = a[2:1];\n  assign z = {a[0], 1'h0};\nendmodule\n")
+    nl = _read(f)
+    assert [nl.resolve(f"y[{i}]") for i in (3, 2, 1, 0)] == ["1'b1", "1'b0", "a[2]", "a[1]"]
+    assert [nl.resolve(f"z[{i}]") for i in (1, 0)] == ["a[0]", "1'b0"]
+
+
+YOSYS_BAD = {
+    # name: (body, line, text)
+    "select_on_scalar": ("  wire n;\n  sg13g2_inv_1 u (.A(n[0]), .Y(y[0]));\n", 3, "a bus, not 'n'"),
+    "index_out_of_range": ("  sg13g2_inv_1 u (.A(a[4]), .Y(y[0]));\n", 2, "an index of a[3:0], not 4"),
+    "x_constant": ("  assign y = 4'b10x1;\n", 2, "a constant of 0s and 1s"),
+    "width_mismatch": ("  assign y = a[2:0];\n", 2, "as many bits on each side of assign, not 4 = 3"),
+    "bus_on_one_bit_port": ("  sg13g2_inv_1 u (.A(a), .Y(y[0]));\n", 2, "one bit on port A of u, not 4"),
+    "constant_on_left": ("  assign {y[3:1], 1'b0} = a;\n", 2, "a net on the left of assign"),
+    "two_ranges": ("  wire [1:0] a;\n", 2, "one range for bus 'a'"),
+    "assign_ring": ("  wire p, q;\n  assign p = q;\n  assign q = p;\n  assign y = a;\n", 3, "a ring of assigns"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(YOSYS_BAD))
+def test_bus_errors_name_file_and_line(tmp_path, kind):
+    body, line, text = YOSYS_BAD[kind]
+    f = tmp_path / f"{kind}.v"
+    f.write_text("module m (input [3:0] a, output [3:0] y);\n" + body + "endmodule\n")
+    with pytest.raises(InputError) as ei:
+        _read(f)
+    msg = str(ei.value)
+    assert msg.startswith(f"{f}:{line}: "), msg
+    assert text in msg and "\n" not in msg
 
 
 def test_dc_relevant_cuts_the_cell_at_held_nets(kit):
