@@ -33,6 +33,7 @@ from .liberty.templates import (CONSTRAINT_VARS, DELAY_TEMPLATE_VARS, MPW_VARS, 
                                  delay_template, find_template, kit_header, template_indices)
 from .liberty.writer import complex_, num, q, quoted, row, simple, write
 from .logic import liberty_expr, read_cell_logic, storage
+from .pincap import liberty_caps
 from .sim import cores
 
 HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -86,10 +87,12 @@ def left_comment(left: dict) -> str:
 
 def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | None = None,
             checks: dict | None = None, power: dict | None = None, view=None, csm_checks=(),
-            left: dict | None = None) -> str:
+            left: dict | None = None, pincaps: dict | None = None) -> str:
     """The Liberty text of `models`.  csm_checks: the cells whose setup, hold, recovery and
     removal came from their check models (the rest by the transistor bisection); left: cell ->
-    its ifstac.leftout rows, the cells left out, named in the header's comment."""
+    its ifstac.leftout rows, the cells left out, named in the header's comment; pincaps: cell ->
+    its ifstac.pincap measurements, the pins' capacitances over every state (without them, the
+    left-out cells' probe file: each pin's receiver capacitance, `capacitance_range` not written)."""
     from .constraint import GLITCH, PUSHOUT, TOL
     checks, power = checks or {}, power or {}
     csm_checks = [m.cell for m in models if m.cell in set(csm_checks)]
@@ -185,7 +188,8 @@ def library(kit, corner, models: list[CellModel], leakage: dict, jobs: int | Non
                          np.array([x[1] for x in p]).reshape(len(idx1), len(idx2)) / tu)
     for m in models:
         lib.groups.append(cell_group(kit, corner, m, leakage.get(m.cell), tables, idx1, idx2, cu, pu,
-                                     checks.get(m.cell, []), power.get(m.cell, []), tu))
+                                     checks.get(m.cell, []), power.get(m.cell, []), tu,
+                                     (pincaps or {}).get(m.cell)))
     return write(lib) + "\n"
 
 
@@ -247,7 +251,8 @@ def power_groups(output: str, tabs, eu: float) -> list[Group]:
     return out
 
 
-def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, checks=(), power=(), tu=1e-9) -> Group:
+def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, checks=(), power=(), tu=1e-9,
+               pincaps=None) -> Group:
     logic = read_cell_logic(kit.cell_verilog, kit.udp_verilog, m.cell)
     cell = load_cell(kit, m.cell)
     g = Group("cell", [m.cell])
@@ -305,12 +310,20 @@ def cell_group(kit, corner, m: CellModel, leak, tables, idx1, idx2, cu, pu, chec
             g.groups.append(Group("pin", ["int_GATE"], [simple("direction", "internal"),
                                                          simple("internal_node", q("int_GATE"))]))
     for p in logic.inputs:
-        recs = [r for r in m.receivers if r.pin == p]
         pg = Group("pin", [p], [simple("direction", "input"),
-                                simple("related_power_pin", cell.power), simple("related_ground_pin", cell.ground),
-                                simple("capacitance", max(r.cap for r in recs) / cu),
-                                simple("rise_capacitance", max(r.cap for r in recs if r.edge == "rise") / cu),
-                                simple("fall_capacitance", max(r.cap for r in recs if r.edge == "fall") / cu)])
+                                simple("related_power_pin", cell.power), simple("related_ground_pin", cell.ground)])
+        if pincaps is not None:          # every state's charge (ifstac.pincap)
+            lc = liberty_caps(pincaps, p)
+            pg.attrs += [simple("capacitance", lc["capacitance"] / cu),
+                         simple("rise_capacitance", lc["rise"] / cu),
+                         complex_("rise_capacitance_range", *(num(x / cu) for x in lc["rise_range"])),
+                         simple("fall_capacitance", lc["fall"] / cu),
+                         complex_("fall_capacitance_range", *(num(x / cu) for x in lc["fall_range"]))]
+        else:
+            recs = [r for r in m.receivers if r.pin == p]
+            pg.attrs += [simple("capacitance", max(r.cap for r in recs) / cu),
+                         simple("rise_capacitance", max(r.cap for r in recs if r.edge == "rise") / cu),
+                         simple("fall_capacitance", max(r.cap for r in recs if r.edge == "fall") / cu)]
         if cell.role(p) in ("clock", "gate"):
             pg.attrs.append(simple("clock", "true"))
         pg.groups += check_groups(p, checks, tu)

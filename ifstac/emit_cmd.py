@@ -120,6 +120,7 @@ def cmd_emit(args) -> int:
     from .sim import Runner
     from .views import view_from_args
     from .leakage import leakage_many
+    from .pincap import pin_caps_many
     view = view_from_args(args)
     kit = Kit()
     corner = kit.corner(args.corner)
@@ -149,11 +150,12 @@ def cmd_emit(args) -> int:
     netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
     leak = leakage_many(kit, corner, cells, runner, view)
+    pincaps = pin_caps_many(kit, corner, cells, runner, view)
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
                                        method=args.checks, build=Path(args.build))
     how = check_method(cells, corner, view, args.checks)
     text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,
-                   csm_checks=[c for c in cells if how[c] == "csm"], left=left)
+                   csm_checks=[c for c in cells if how[c] == "csm"], left=left, pincaps=pincaps)
     if args.fault and planted is None:
         from .compare import check_points
         pairs, loads = check_points(corner)
