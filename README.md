@@ -29,7 +29,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4; where a failing arc departs: issue 13) |
 | `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10; checks through the CSM: issue 11) |
-| `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--json]` | done (issue 6; SPEF wires: issue 10) |
+| `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--worst K] [--json]` | done (issue 6; SPEF wires: issue 10; Yosys netlists and `--worst`: issue 37, its design gate not yet) |
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
 | `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
@@ -371,8 +371,8 @@ left-out table names at the corner), from their CSMs. The
 header's units, thresholds, slew derate, `nom_*`, operating conditions and the
 delay template's index values are read from the kit's shipped file of the
 corner, with `voltage_map` for VDD and VSS. Per cell: area from the kit's LEF;
-`pg_pin`s; pins with `capacitance`/`rise_capacitance`/`fall_capacitance` from
-the receivers' C(V), `clock : true`, related power and ground pins; `ff`
+`pg_pin`s; pins with `capacitance`, `rise_capacitance`, `fall_capacitance` and their
+`_range`s over every state (below), `clock : true`, related power and ground pins; `ff`
 (with `clear_preset_var1/2` where a cell has both, from the model's own
 answer), `latch`, or for the clock gate `clock_gating_integrated_cell`,
 `statetable`, the internal node and the `clock_gate_*_pin` attributes; the
@@ -388,6 +388,31 @@ order with fixed precision; a test checks that two runs write the same bytes.
 One-cell samples, full check and power grids: `samples/ifstac_typ_sg13g2_dfrbp_1.lib` and
 `samples/ifstac_typ_sg13g2_slgcp_1.lib` (`ifstac emit --lib --checks spice --cells C --out DIR`, the
 file renamed; about 10.5 min each on 4 cores, most of it the full check tables).
+
+**Pin capacitance over every state** (`ifstac/pincap.py`). A pin's charge depends on the
+state it switches from: sg13g2_nand2_1 A rising draws 2.33 fF with B low (Y holds) and 3.63 fF
+with B high (Y falls with it, its gate-drain charge counted twice), typ. STA loads a driver with
+the receivers' Liberty capacitance, so the value written is the charge of the state in which
+the pin's output switches, as on a timing path, not that of the state in which it holds (the
+first libraries wrote 2.25 / 2.27 fF, the quietest state's, and OpenSTA timed ORFS's gcd 13%
+early against SPICE). One transient per cell, a *move tour*, makes every single input change
+between stable states once (sg13g2_dfrbp_1: 36, sg13g2_sdfrbp_2: 240), 2 ns apart, each a ramp
+of Liberty transition 100 ps from an ideal source (scaled with the corner), each output loaded
+by the delay template's smallest load; a change's capacitance is the charge the pin's source
+delivers while the pin crosses 2% to 98% of VDD (the receivers' window), over 0.96 VDD, by
+`.meas tran INTEG` (20 ps steps; 5 ps steps move the nand2_1 values by at most 1%). Written:
+`rise_capacitance` / `fall_capacitance` the greatest over the states (STA's max paths),
+`rise_capacitance_range` / `fall_capacitance_range` (least, greatest), which OpenSTA takes on
+max and min paths, and `capacitance` the mean of the two greatest, as the kit's file (there the
+mean of rise and fall). The tours of the eight typ cells take 2 min on 2 cores. The CSM's
+receiver (`path`, `sdf`, `calc --drive`) stays the C(V) of the pin's quietest state, measured
+unloaded, so it does not agree with the written value: it is the curve of one state, which the
+tour's single numbers cannot replace (a receiver per state is not built). `tests/sim/test_pincap.py`
+checks every input pin and edge of the typ library against separate direct decks (a walk into
+the state, the ramp, 2 ps steps, the charge from the waveform): in every state for nand2_1, in
+the tour's least and greatest states for the other cells; the written ends are within 4.8% of
+them (median 0.66%, 84 ends), bar 10%. The nand2_1 A range is (2.33, 3.63) fF rising and
+(2.37, 3.79) fF falling; the kit's file has (2.60, 3.20) and (2.49, 3.32).
 
 **Every state** (`ifstac/csm/states.py`). An arc exists in every stable state from which its
 pin's change switches the output its way, and its timing can depend on the side inputs:
@@ -639,18 +664,46 @@ the pins' slews. OpenSTA `read_sdf` reads it without a warning and annotates
 every check and every cell arc (a test).
 
 `--grid small` computes the check and power tables at their index's first
-point only: that is what the tests use.
+point only; most tests emit with it. One test emits with the default grid and checks
+(`tests/sim/test_default_emit.py`: `ifstac emit --lib --cells
+sg13g2_inv_1,sg13g2_nand2_1,sg13g2_buf_1,sg13g2_dfrbp_1` at typ, in CI's build folder) and
+checks that every point of every timing, check and power template of those cells is in the
+file, every value finite, that OpenSTA reads it without a warning, and that the two power
+points at which the default command once stopped (sg13g2_nand2_1 B->Y rise at (0.3294 ns,
+1 fF), sg13g2_buf_1 A->X rise at (0.3294 ns, 0.3 pF)) are within 5% of runs of their own with
+a fixed long tail (7.290 against 7.498 fJ, 4.154 against 4.156 fJ).
+
+**The default command at every shipped corner** (`python3 bench/bench_emit_corners.py ROOT
+--corners C [--jobs N]`, which runs `ifstac emit --lib --corner C` in an empty folder
+`ROOT/C`; `reports/emit_default_corners.md`):
+
+The report's table holds each corner's exit code, wall time, jobs, cells written and left out,
+and ngspice runs.
 
 ### `ifstac path`
 
 `ifstac path tests/cases/pipe4.v --against spice,sta` reads a structural
 Verilog netlist (`ifstac/netlist.py`, lark grammar `netlist.lark`: modules,
-scalar ports and wires, named-port cell instances, `assign` of constants and
-aliases; an unknown cell or port, an unconnected input, an undriven or doubly
-driven net and a combinational loop are one-line `file:line:` errors), finds
+scalar and bus ports and wires, escaped names, named-port cell instances of one
+bit each (a net, a bit-select, a sized constant such as Yosys's `1'h1`), `assign`
+of nets, selects, constants and concatenations bit by bit; a bus is split into nets
+named `name[i]`, an escaped name loses its backslash; an unknown cell or port, an
+unconnected input, an undriven or doubly driven net, a select off a bus's range, an `x`
+constant, unequal widths and a combinational loop are one-line `file:line:` errors), finds
 every flop-to-flop path (branching and reconvergent fanout give several per
 endpoint) and times each for both edges of the launch flop's output, from the
-launch clock's threshold crossing at its CLK pin to the capture pin's:
+launch clock's threshold crossing at its CLK pin to the capture pin's.
+A netlist of more than 1000 paths is an error asking for `--worst K`: then
+OpenSTA names the paths (`ifstac/worst_paths.py`, `sta/worst_paths.tcl`: with `--lib`,
+the clock as below, `report_checks -path_delay max` and `min` from the flops' clock pins
+to their data pins, K of each, one per endpoint), and `path` times those K setup and K
+hold paths alone, each read back pin by pin into the netlist (a pin OpenSTA names that is
+not on the net before it is an error naming OpenSTA's line); a hold path's OpenSTA arrival
+is its `-path_delay min`. ORFS's gcd mapped by Yosys onto the typ library's cells
+(`tests/cases/gcd/`, 575 cells) reads in 1 s; with `--worst 10 --clock-slew 80p --period 2.8n`
+OpenSTA names ten setup paths through 41 gates each (the worst arriving at 2.328 ns) and ten
+hold paths through two. Timing them against SPICE within the 10% bar is not met yet (`UNMET.md`,
+issue 37). Every path edge is timed:
 
 - **CSM**: the launch flop's CLK->Q model under the clock (a ramp of
   `--clock-slew`, or the rising edge in `--wave`), then each stage's model
@@ -660,7 +713,11 @@ launch clock's threshold crossing at its CLK pin to the capture pin's:
 - **SPICE**: one ngspice deck per path (`decks/path.sp`) with the kit netlists
   of the launch flop, the stages, the capture flop and every other cell input
   on the path's nets, the same clock shape and wire: reset, D=1, a first clock
-  edge (Q rises), D=0, a second edge (Q falls).
+  edge (Q rises), D=0, a second edge (Q falls). A net or instance name that is not a
+  plain identifier (Yosys's `dpath.a_lt_b$in0[14]`: `$` opens a comment in ngspice) is
+  written as `e` and six hex digits of its hash before the name with each other character
+  made `_`; a deck's name keeps the first and last stage and a hash of the rest past 60
+  characters.
 - **STA**: OpenSTA `report_checks -from CLK -through ... -rise_to/-fall_to D`
   (`sta/paths.tcl`) with the emitted Liberty (`--lib`, default
   `BUILD/lib/ifstac_<corner>.lib`) and optionally `--sdf`; the clock's slew by
