@@ -149,8 +149,17 @@ def path_misses(edges: list[PathEdge], against: list[str], sta_judged: bool = Tr
             e = (x - pe.spice) / pe.spice
             if not abs(e) <= bar:
                 out.append(f"miss: {name}: {what} {x * 1e12:.1f} ps against ngspice {pe.spice * 1e12:.1f} ps, "
-                           f"{e:+.2%} (bar {bar:.0%})")
+                           f"{e:+.2%} (bar {bar:.0%}, {side(pe.path.check, e)})")
     return out
+
+
+def side(check: str, err: float) -> str:
+    """Which side an arrival error is on: early on a setup path (or a path of no check: its
+    arrival meets a setup) and late on a hold path are optimistic, the others pessimistic."""
+    if err == 0:
+        return "exact"
+    early = err < 0
+    return "optimistic" if early == (check != "hold") else "pessimistic"
 
 
 def _arc(model, pin, out, pin_edge=None, edge=None):

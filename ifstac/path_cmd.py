@@ -16,7 +16,7 @@ def cmd_path(args) -> int:
     from .csm.direct import parse_load
     from .csm.model import load
     from .kit import Kit
-    from .path import (clock_edge, csm_arrivals, design_paths, open_design, path_edges, path_misses,
+    from .path import (clock_edge, csm_arrivals, design_paths, open_design, path_edges, path_misses, side,
                        spice_arrivals, spice_deck, sta_arrivals, write_wires)
     from .sim import Runner
     from .views import view_from_args
@@ -107,7 +107,8 @@ def cmd_path(args) -> int:
     for pe in edges:
         r = {"check": pe.path.check or None, "startpoint": f"{pe.path.start.name}/{pe.path.clock_pin}",
              "endpoint": f"{pe.path.end.name}/{pe.path.end_pin}",
-             "through": [h.inst for h in pe.hops[1:]], "launch_edge": pe.launch_edge,
+             "through": [h.inst for h in pe.hops[1:]], "through_pins": [f"{h.inst}/{h.pin}" for h in pe.hops[1:]],
+             "launch_edge": pe.launch_edge,
              "end_edge": pe.end_edge, "csm": pe.csm, "spice": pe.spice, "sta": pe.sta, "setup": pe.setup,
              "slack_csm": None if pe.csm is None or pe.setup is None else period - pe.setup - pe.csm}
         if pe.blocked:
@@ -118,14 +119,16 @@ def cmd_path(args) -> int:
     else:
         print(f"{args.netlist} at {corner.name}: {len(paths)} paths, clock "
               f"{'from ' + args.wave if args.wave else 'ramp ' + eng(clk_slew, 's')}, period {eng(period, 's')}")
-        print(f"{'path':<38} {'edge':<9} {'CSM':>9} {'SPICE':>9} {'STA':>9} {'CSM err':>8} {'STA err':>8} {'slack':>9}")
+        print(f"{'path':<38} {'edge':<9} {'CSM':>9} {'SPICE':>9} {'STA':>9} {'CSM err':>8} {'STA err':>8} {'slack':>9}"
+              f"   (err: o optimistic, p pessimistic)")
         for r, pe in zip(rows, edges):
             nm = (f"{pe.path.check} " if pe.path.check else "") + pe.path.name
             if pe.blocked:
                 print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} blocked: {pe.blocked}")
                 continue
             f = lambda x: "-" if x is None else f"{x * 1e12:.1f}p"
-            e = lambda x: "-" if x is None or pe.spice is None else f"{100 * (x - pe.spice) / pe.spice:+.1f}%"
+            e = lambda x: "-" if x is None or pe.spice is None else \
+                f"{100 * (x - pe.spice) / pe.spice:+.1f}%{side(pe.path.check, x - pe.spice)[0]}"
             print(f"{nm:<38} {pe.launch_edge[0]}->{pe.end_edge[0]:<6} {f(pe.csm):>9} {f(pe.spice):>9} "
                   f"{f(pe.sta):>9} {e(pe.csm):>8} {e(pe.sta):>8} {f(r['slack_csm']):>9}")
     misses = path_misses(edges, against, sta_judged=not args.wave)

@@ -13,7 +13,7 @@ SPICE = [200e-12, 310e-12, 455e-12]
 def edges(k=None, what="csm", factor=1.0):
     out = []
     for i, s in enumerate(SPICE):
-        pe = PathEdge(SimpleNamespace(name=f"ff{i}/CLK->ff{i + 1}/D"), "rise", [SimpleNamespace(edge="fall")],
+        pe = PathEdge(SimpleNamespace(name=f"ff{i}/CLK->ff{i + 1}/D", check=""), "rise", [SimpleNamespace(edge="fall")],
                       csm=s * 1.02, spice=s, sta=s * 0.97)
         if i == k:
             setattr(pe, what, s * factor if factor is not None else None)
@@ -52,3 +52,15 @@ def test_a_missing_arrival_is_a_miss_never_a_pass(what):
     assert len(bad) == 1 and "ff2/CLK" in bad[0] and "no " in bad[0]
     nan = edges(2, what, math.nan)
     assert len(path_misses(nan, ["spice", "sta"])) == 1
+
+
+@pytest.mark.parametrize("check, sign, word", [("setup", -1, "optimistic"), ("setup", 1, "pessimistic"),
+                                               ("hold", 1, "optimistic"), ("hold", -1, "pessimistic"),
+                                               ("", -1, "optimistic"), ("", 1, "pessimistic")])
+def test_a_miss_names_its_side(check, sign, word):
+    """Early on a setup path and late on a hold path is optimistic, just past the bar either way."""
+    e = edges(1, "sta", 1 + sign * 0.1001)
+    for pe in e:
+        pe.path.check = check
+    bad = path_misses(e, ["spice", "sta"])
+    assert len(bad) == 1 and bad[0].endswith(f"(bar 10%, {word})"), bad

@@ -700,7 +700,7 @@ to their data pins, K of each, one per endpoint), and `path` times those K setup
 hold paths alone, each read back pin by pin into the netlist (a pin OpenSTA names that is
 not on the net before it is an error naming OpenSTA's line); a hold path's OpenSTA arrival
 is its `-path_delay min`. ORFS's gcd mapped by Yosys onto the typ library's cells
-(`tests/cases/gcd/`, 575 cells) reads in 1 s; with `--worst 10 --clock-slew 80p --period 2.8n`
+(`tests/cases/gcd/`, 565 cells) reads in 1 s; with `--worst 10 --clock-slew 80p --period 2.8n`
 OpenSTA names ten setup paths through 41 gates each (the worst arriving at 2.328 ns) and ten
 hold paths through two. Timing them against SPICE within the 10% bar is not met yet (`UNMET.md`,
 issue 37). Every path edge is timed:
