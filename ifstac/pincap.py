@@ -1,7 +1,8 @@
 """Input pin capacitance as STA uses it: per input pin and edge, the charge the pin draws in
 every stable state of the cell, the states in which an output switches included.
 
-One transient per cell, a *move tour*: from a state the inputs force, every single input change
+A transient per cell (per group of its inputs with at most MAX_MOVES changes), a *move tour*:
+from a state the inputs force, every single input change
 between stable states (every move of the state graph that `ifstac.leakage`'s tour walks) is made
 at least once, `TSEP` apart, each as a ramp of Liberty transition `PIN_SLEW` (scaled by the
 corner's time scale) from an ideal source, each output loaded by the delay template's smallest
@@ -30,6 +31,7 @@ from .worst import T0, TSEP, Bench, State, open_bench
 PIN_SLEW = 100e-12       # the ramp's Liberty transition at a shipped corner (s), as the receivers'
 LO, HI = 0.02, 0.98      # the charge window: the pin between these fractions of VDD
 STEP = 20e-12            # .tran step (s)
+MAX_MOVES = 120          # measured moves in one deck at most
 
 
 @dataclass
@@ -41,8 +43,9 @@ class PinCap:
     changes: tuple = ()  # the outputs that switch with it
 
 
-def move_tour(bench: Bench, states: list[State], parent):
-    """(start state, events [(t, {pin: v})], measured [(t, pin, edge, state)], end time)."""
+def move_tour(bench: Bench, states: list[State], parent, pins=None):
+    """(start state, events [(t, {pin: v})], measured [(t, pin, edge, state)], end time): every
+    move of the inputs in `pins` (default all) measured once."""
     L = bench.logic
     want = set(states)
     moves: dict[State, list[tuple[str, int, State]]] = {}
@@ -55,7 +58,7 @@ def move_tour(bench: Bench, states: list[State], parent):
             nxt = State(tuple(vec[x] for x in L.inputs), tuple(regs[r] for r in L.regs))
             if nxt in want:
                 moves[st].append((p, 1 - st.inputs[i], nxt))
-    todo = {(st, p) for st in states for p, _, _ in moves[st]}
+    todo = {(st, p) for st in states for p, _, _ in moves[st] if pins is None or p in pins}
     forced = [s for s in states if parent[s][0] is None]
 
     def way(src: State):
@@ -93,7 +96,7 @@ def move_tour(bench: Bench, states: list[State], parent):
         if not path:                              # a move left here: make it
             p, v, nxt = next(m for m in moves[cur] if (cur, m[0]) in todo)
             path = [(p, v, nxt)]
-        for p, v, nxt in path:
+        for p, v, nxt in path:          # a walk's changes of other pins are made, not measured
             if (cur, p) in todo:
                 todo.discard((cur, p))
                 measured.append((t, p, "rise" if v else "fall", cur))
@@ -103,12 +106,32 @@ def move_tour(bench: Bench, states: list[State], parent):
     return start, events, measured, t
 
 
-def tour_deck(bench: Bench, states, parent) -> tuple[Deck, list, float]:
-    """The move tour's deck and (measured changes, the ramp's full length)."""
+def pin_groups(bench: Bench, states) -> list[list[str]]:
+    """The inputs in order, cut into groups of at most MAX_MOVES moves (one deck each): a long
+    tour (sg13g2_sdfbbp_1 has 480 moves, 1.1 us) would run for minutes in one ngspice."""
+    L = bench.logic
+    count = {p: 0 for p in L.inputs}
+    for st in states:
+        for i, p in enumerate(L.inputs):
+            vec, regs = L.apply(bench.vec(st), bench.regs(st), p, 1 - st.inputs[i])
+            if all(r is not None for r in regs.values()):
+                count[p] += 1
+    groups, cur, n = [], [], 0
+    for p in L.inputs:
+        if cur and n + count[p] > MAX_MOVES:
+            groups.append(cur)
+            cur, n = [], 0
+        cur.append(p)
+        n += count[p]
+    return groups + [cur]
+
+
+def tour_deck(bench: Bench, states, parent, pins=None) -> tuple[Deck, list, float]:
+    """The move tour's deck (of the moves of `pins`) and (measured changes, the ramp's length)."""
     h = bench.corner.header
     vdd = bench.vdd
     full = PIN_SLEW * bench.ts * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise)
-    start, events, measured, t_end = move_tour(bench, states, parent)
+    start, events, measured, t_end = move_tour(bench, states, parent, pins)
     lines = []
     init = bench.vec(start)
     for p in bench.logic.inputs:
@@ -127,7 +150,7 @@ def tour_deck(bench: Bench, states, parent) -> tuple[Deck, list, float]:
     common = {k: v for k, v in bench.common().items() if k not in ("loads", "view_subckt")}
     step = STEP * bench.ts
     tstop = t_end + 10 * step
-    name = f"{bench.cell.deck_name}_{bench.corner.name}_pincap"
+    name = f"{bench.cell.deck_name}_{bench.corner.name}_pincap" + ("" if pins is None else "_" + "-".join(pins))
     text = render("pincap.sp", title=f"{bench.cell.name} {bench.corner.name}: {len(measured)} input changes "
                   f"from stable states, ramps of {spice(PIN_SLEW * bench.ts)}s, loads {spice(cmin)}F",
                   stimulus="\n".join(lines), loads=loads, measures="\n".join(meas), step=spice(step),
@@ -141,9 +164,10 @@ def pin_caps_many(kit, corner, cells: list[str], runner: Runner, view=None) -> d
     for c in cells:
         b = open_bench(kit, corner, c, view)
         states, parent = b.explore()
-        work.append((c, b, *tour_deck(b, states, parent)))
+        for pins in pin_groups(b, states):
+            work.append((c, b, *tour_deck(b, states, parent, pins)))
     res = runner.run_all([w[2] for w in work], desc="pin capacitance tours")
-    out = {}
+    out: dict[str, list[PinCap]] = {c: [] for c in cells}
     for (c, b, deck, measured, full), r in zip(work, res):
         dv = (HI - LO) * b.vdd
         caps = []
@@ -158,7 +182,7 @@ def pin_caps_many(kit, corner, cells: list[str], runner: Runner, view=None) -> d
             after = b.logic.outputs_of(vec, regs)
             caps.append(PinCap(p, edge, b.when(b.vec(st), before), cap,
                                tuple(o for o in b.logic.outputs if after[o] != before[o])))
-        out[c] = caps
+        out[c] += caps
     return out
 
 

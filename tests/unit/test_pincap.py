@@ -100,3 +100,21 @@ def test_cap_gate_fails_on_a_missing_pin_a_missing_measurement_and_min_for_max()
     assert len(got) == 2 and "least" in got[0] and "greatest" in got[1]
     low_top = {**WRITTEN, ("c1", "A", "rise"): (2.0, 3.5, 2.0)}     # the least written as the capacitance
     assert cap_misses(low_top, MEASURED) == ["c1:A:rise: rise_capacitance 2 is not the range's greatest 3.5"]
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_nand2_1", "sg13g2_sdfbbp_1"])
+def test_pin_groups_split_the_moves_and_cover_them_once(kit, typ, cell):
+    from ifstac.pincap import MAX_MOVES, pin_groups
+    b = open_bench(kit, typ, cell)
+    states, parent = b.explore()
+    groups = pin_groups(b, states)
+    assert [p for g in groups for p in g] == list(b.logic.inputs)
+    whole = {(st, p, e) for _, p, e, st in move_tour(b, states, parent)[2]}
+    parts = []
+    for g in groups:
+        got = [(st, p, e) for _, p, e, st in move_tour(b, states, parent, g)[2]]
+        assert {p for _, p, _ in got} == set(g)
+        assert len(got) <= MAX_MOVES or len(g) == 1
+        parts += got
+    assert len(parts) == len(set(parts)) and set(parts) == whole
+    assert (len(groups) > 1) == (cell == "sg13g2_sdfbbp_1")
