@@ -395,7 +395,8 @@ with B high (Y falls with it, its gate-drain charge counted twice), typ. STA loa
 the receivers' Liberty capacitance, so the value written is the charge of the state in which
 the pin's output switches, as on a timing path, not that of the state in which it holds (the
 first libraries wrote 2.25 / 2.27 fF, the quietest state's, and OpenSTA timed ORFS's gcd 13%
-early against SPICE). One transient per cell, a *move tour*, makes every single input change
+early against SPICE). A transient per cell, a *move tour* (one per group of the cell's inputs with
+at most 120 changes: sg13g2_sdfbbp_1's 480 in six decks of 13-25 s), makes every single input change
 between stable states once (sg13g2_dfrbp_1: 36, sg13g2_sdfrbp_2: 240), 2 ns apart, each a ramp
 of Liberty transition 100 ps from an ideal source (scaled with the corner), each output loaded
 by the delay template's smallest load; a change's capacitance is the charge the pin's source
@@ -411,7 +412,7 @@ tour's single numbers cannot replace (a receiver per state is not built). `tests
 checks every input pin and edge of the typ library against separate direct decks (a walk into
 the state, the ramp, 2 ps steps, the charge from the waveform): in every state for nand2_1, in
 the tour's least and greatest states for the other cells; the written ends are within 4.8% of
-them (median 0.66%, 84 ends), bar 10%. The nand2_1 A range is (2.33, 3.63) fF rising and
+them (median 0.67%, 84 ends), bar 10%. The nand2_1 A range is (2.33, 3.63) fF rising and
 (2.37, 3.79) fF falling; the kit's file has (2.60, 3.20) and (2.49, 3.32).
 
 **Every state** (`ifstac/csm/states.py`). An arc exists in every stable state from which its
@@ -701,9 +702,17 @@ hold paths alone, each read back pin by pin into the netlist (a pin OpenSTA name
 not on the net before it is an error naming OpenSTA's line); a hold path's OpenSTA arrival
 is its `-path_delay min`. ORFS's gcd mapped by Yosys onto the typ library's cells
 (`tests/cases/gcd/`, 565 cells) reads in 1 s; with `--worst 10 --clock-slew 80p --period 2.8n`
-OpenSTA names ten setup paths through 41 gates each (the worst arriving at 2.328 ns) and ten
-hold paths through two. Timing them against SPICE within the 10% bar is not met yet (`UNMET.md`,
-issue 37). Every path edge is timed:
+OpenSTA names ten setup paths through 41 gates each and ten hold paths through two.
+`reports/design_typ.md` (`python3 bench/report_design.py --worst 10`, 6.8 min on 2 shared cores
+with the cell models built) times their 40 path edges, each against its own ngspice deck (87
+cells in a setup path's): the CSM within 2.0% (setup -0.1% to -1.5%, early; hold +0.2% to
++2.0%, late), OpenSTA with the written library within 7.5% (setup +5.7% to +7.5%, hold -1.2%
+to -2.8%: pessimistic on both), with the kit's shipped file within 8.0% (hold +3.3% to +8.0%,
+late: optimistic for hold). The path edge's side is named on a miss and in the table (`o`
+optimistic: early on a setup path, late on a hold path; `p` pessimistic). With the pin
+capacitances of the quietest state (before the tour) OpenSTA put the same setup paths at 2.33
+instead of 2.72 ns. CI times the worst setup and the worst hold path (`tests/sim/test_design.py`,
+`--worst 1`). Every path edge is timed:
 
 - **CSM**: the launch flop's CLK->Q model under the clock (a ramp of
   `--clock-slew`, or the rising edge in `--wave`), then each stage's model
