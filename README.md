@@ -710,8 +710,8 @@ cells in a setup path's): the CSM within 2.0% (setup -0.1% to -1.5%, early; hold
 to -2.8%: pessimistic on both), with the kit's shipped file within 8.0% (hold +3.3% to +8.0%,
 late: optimistic for hold). The path edge's side is named on a miss and in the table (`o`
 optimistic: early on a setup path, late on a hold path; `p` pessimistic). With the pin
-capacitances of the quietest state (before the tour) OpenSTA put the same setup paths at 2.33
-instead of 2.72 ns. CI times the worst setup and the worst hold path (`tests/sim/test_design.py`,
+capacitances of the quietest state (before the tour) OpenSTA put its worst setup path at
+2.33 ns; with today's it puts it at 2.72 ns against 2.54 ns in SPICE. CI times the worst setup and the worst hold path (`tests/sim/test_design.py`,
 `--worst 1`). Every path edge is timed:
 
 - **CSM**: the launch flop's CLK->Q model under the clock (a ramp of
