@@ -32,6 +32,45 @@ TOUR_STEP = 20e-12      # .tran step of the tour (s): its voltages only seed the
                         # the maps at 20 ps and at worst's 5 ps agree (tests/sim/test_worst.py)
 
 
+def state_moves(bench: Bench, states: list[State]) -> dict[State, list[tuple[str, int, State]]]:
+    """The state graph: from each state, the single input changes (pin, new value, next state)
+    that lead to a state of `states`."""
+    L = bench.logic
+    want = set(states)
+    moves: dict[State, list[tuple[str, int, State]]] = {}
+    for st in states:
+        moves[st] = []
+        for i, p in enumerate(L.inputs):
+            vec, regs = L.apply(bench.vec(st), bench.regs(st), p, 1 - st.inputs[i])
+            if any(r is None for r in regs.values()):
+                continue
+            nxt = State(tuple(vec[x] for x in L.inputs), tuple(regs[r] for r in L.regs))
+            if nxt in want:
+                moves[st].append((p, 1 - st.inputs[i], nxt))
+    return moves
+
+
+def shortest_way(moves, src: State, goal) -> list[tuple[str, int, State]] | None:
+    """Single changes (pin, value, state reached) from src to the nearest state for which
+    goal(state) holds, breadth first ([] where src is one; None: none reachable)."""
+    prev = {src: None}
+    q = deque([src])
+    while q:
+        st = q.popleft()
+        if goal(st):
+            path = []
+            while prev[st] is not None:
+                p0, pin, v = prev[st]
+                path.append((pin, v, st))
+                st = p0
+            return path[::-1]
+        for p, v, nxt in moves[st]:
+            if nxt not in prev:
+                prev[nxt] = (st, p, v)
+                q.append(nxt)
+    return None
+
+
 def tour(bench: Bench, states: list[State], parent) -> tuple[State, list[tuple[float, dict]], list[tuple[State, float]], float]:
     """(start state, events [(t, {pin: v})], visits [(state, t to measure it)], end time): every
     state of `states` visited; times at a shipped corner are scaled by the corner's time scale."""
@@ -42,35 +81,11 @@ def tour(bench: Bench, states: list[State], parent) -> tuple[State, list[tuple[f
     t, tsep = T0 * bench.ts, TSEP * bench.ts
     events, seen = [], {cur}
 
-    moves: dict[State, list[tuple[str, int, State]]] = {}
-    for st in states:                 # the state graph: single input changes between stable states
-        moves[st] = []
-        for i, p in enumerate(L.inputs):
-            vec, regs = L.apply(bench.vec(st), bench.regs(st), p, 1 - st.inputs[i])
-            if any(r is None for r in regs.values()):
-                continue
-            nxt = State(tuple(vec[x] for x in L.inputs), tuple(regs[r] for r in L.regs))
-            if nxt in want:
-                moves[st].append((p, 1 - st.inputs[i], nxt))
+    moves = state_moves(bench, states)
 
     def nearest(src: State) -> list[tuple[str, int, State]] | None:
         """Single changes from src to the nearest unvisited state (None: none reachable)."""
-        prev = {src: None}
-        q = deque([src])
-        while q:
-            st = q.popleft()
-            if st not in seen:
-                path = []
-                while prev[st] is not None:
-                    p0, pin, v = prev[st]
-                    path.append((pin, v, st))
-                    st = p0
-                return path[::-1]
-            for p, v, nxt in moves[st]:
-                if nxt not in prev:
-                    prev[nxt] = (st, p, v)
-                    q.append(nxt)
-        return None
+        return shortest_way(moves, src, lambda st: st not in seen)
 
     first, t_meas = cur, {}
 

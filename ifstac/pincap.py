@@ -19,11 +19,11 @@ over the states, `rise_capacitance_range` and `fall_capacitance_range` (least, g
 and fall)."""
 from __future__ import annotations
 
-from collections import deque
 from dataclasses import dataclass
 
 from .decks import render
 from .errors import MeasureError
+from .leakage import shortest_way, state_moves
 from .sim import Deck, Runner
 from .units import spice
 from .worst import T0, TSEP, Bench, State, open_bench
@@ -47,38 +47,13 @@ def move_tour(bench: Bench, states: list[State], parent, pins=None):
     """(start state, events [(t, {pin: v})], measured [(t, pin, edge, state)], end time): every
     move of the inputs in `pins` (default all) measured once."""
     L = bench.logic
-    want = set(states)
-    moves: dict[State, list[tuple[str, int, State]]] = {}
-    for st in states:
-        moves[st] = []
-        for i, p in enumerate(L.inputs):
-            vec, regs = L.apply(bench.vec(st), bench.regs(st), p, 1 - st.inputs[i])
-            if any(r is None for r in regs.values()):
-                continue
-            nxt = State(tuple(vec[x] for x in L.inputs), tuple(regs[r] for r in L.regs))
-            if nxt in want:
-                moves[st].append((p, 1 - st.inputs[i], nxt))
+    moves = state_moves(bench, states)
     todo = {(st, p) for st in states for p, _, _ in moves[st] if pins is None or p in pins}
     forced = [s for s in states if parent[s][0] is None]
 
     def way(src: State):
         """Single changes from src to the nearest state with a move left (None: none reachable)."""
-        prev = {src: None}
-        q = deque([src])
-        while q:
-            st = q.popleft()
-            if any((st, p) in todo for p, _, _ in moves[st]):
-                path = []
-                while prev[st] is not None:
-                    p0, pin, v = prev[st]
-                    path.append((pin, v, st))
-                    st = p0
-                return path[::-1]
-            for p, v, nxt in moves[st]:
-                if nxt not in prev:
-                    prev[nxt] = (st, p, v)
-                    q.append(nxt)
-        return None
+        return shortest_way(moves, src, lambda st: any((st, p) in todo for p, _, _ in moves[st]))
 
     start = cur = forced[0]
     t, tsep = T0 * bench.ts, TSEP * bench.ts
@@ -111,11 +86,9 @@ def pin_groups(bench: Bench, states) -> list[list[str]]:
     tour (sg13g2_sdfbbp_1 has 480 moves, 1.1 us) would run for minutes in one ngspice."""
     L = bench.logic
     count = {p: 0 for p in L.inputs}
-    for st in states:
-        for i, p in enumerate(L.inputs):
-            vec, regs = L.apply(bench.vec(st), bench.regs(st), p, 1 - st.inputs[i])
-            if all(r is not None for r in regs.values()):
-                count[p] += 1
+    for ms in state_moves(bench, states).values():
+        for p, _, _ in ms:
+            count[p] += 1
     groups, cur, n = [], [], 0
     for p in L.inputs:
         if cur and n + count[p] > MAX_MOVES:
