@@ -408,7 +408,7 @@ max and min paths, and `capacitance` the mean of the two greatest, as the kit's 
 mean of rise and fall). The tours of the eight typ cells take 2 min on 2 cores. The CSM's
 receiver (`path`, `sdf`, `calc --drive`) stays the C(V) of the pin's quietest state, measured
 unloaded, so it does not agree with the written value: it is the curve of one state, which the
-tour's single numbers cannot replace (a receiver per state is not built). `tests/sim/test_pincap.py`
+tour's single numbers cannot replace (a receiver per state is not built). `tests/sim/test_pincap_direct.py`
 checks every input pin and edge of the typ library against separate direct decks (a walk into
 the state, the ramp, 2 ps steps, the charge from the waveform): in every state for nand2_1, in
 the tour's least and greatest states for the other cells; the written ends are within 4.8% of
