@@ -2,14 +2,16 @@
 empty build folder, at each shipped corner; its wall time, exit code, the cells it wrote and
 those it left out (UNMET.md's left-out table), and the number of ngspice runs.
 
-    python3 bench/bench_emit_corners.py ROOT [--corners typ,slow,...] [--jobs N] [--report MD]
+    python3 bench/bench_emit_corners.py ROOT [--corners typ,slow,...] [--jobs N] [--report MD] [--again]
 
 Each corner runs in ROOT/<corner> (which must not exist yet: an empty build folder), where
 `emit`'s default `build/` and `build/lib/` land and stay (runs, models, the Liberty).  `--jobs`
 is passed on only when given (emit's default: every core).  The report's rows are merged by
 corner, so corners run in separate calls (or two calls at once on halves of the cores) end up in
 one table.  Exit 1 when any corner fails or writes other than the default cells less its rows of
-the left-out table.
+the left-out table.  `--again` runs the same command once more in an existing ROOT/<corner> (its
+cache kept: after a change of the code, what the change runs anew) and reports it in a table of
+its own, with the runs it added.
 """
 from __future__ import annotations
 
@@ -34,9 +36,18 @@ HEAD = ["| corner | exit | wall time | jobs | written | left out (UNMET.md) | ng
         "|---|---|---|---|---|---|---|---|"]
 
 
-def run_corner(root: Path, corner: str, jobs: int | None) -> dict:
+def count_runs(d: Path) -> int:
+    return sum(1 for p in (d / "build" / "runs").iterdir() if p.is_dir()) if (d / "build" / "runs").is_dir() else 0
+
+
+def run_corner(root: Path, corner: str, jobs: int | None, again: bool = False) -> dict:
     d = root / corner
-    d.mkdir(parents=True, exist_ok=False)
+    if again:
+        if not d.is_dir():
+            raise SystemExit(f"bench_emit_corners: --again: {d} does not exist")
+    else:
+        d.mkdir(parents=True, exist_ok=False)
+    before = count_runs(d)
     cmd = [sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--corner", corner] + \
         (["--jobs", str(jobs)] if jobs else [])
     t = time.perf_counter()
@@ -44,7 +55,7 @@ def run_corner(root: Path, corner: str, jobs: int | None) -> dict:
     secs = time.perf_counter() - t
     (d / "emit.stdout").write_text(r.stdout)
     (d / "emit.stderr").write_text(r.stderr)
-    runs = sum(1 for p in (d / "build" / "runs").iterdir() if p.is_dir()) if (d / "build" / "runs").is_dir() else 0
+    runs = count_runs(d)
     m = re.search(r"^wrote \S+ \((\d+) cells", r.stdout, re.M)
     left = re.findall(r"^left out (\S+) at ", r.stdout, re.M)
     err = r.stderr.strip().splitlines()[-1] if r.returncode else ""
@@ -55,24 +66,32 @@ def run_corner(root: Path, corner: str, jobs: int | None) -> dict:
     ok = r.returncode == 0 and m is not None and int(m.group(1)) == len(want) and sorted(left) == \
         sorted(x for x in EMIT_CELLS if x in listed)
     return {"corner": corner, "rc": r.returncode, "secs": secs, "jobs": jobs or cores(),
-            "written": int(m.group(1)) if m else 0, "left": left, "runs": runs, "ok": ok, "err": err}
+            "written": int(m.group(1)) if m else 0, "left": left, "runs": runs, "ok": ok, "err": err,
+            "new": runs - before}
 
 
-def row(x: dict) -> str:
+def row(x: dict, again: bool = False) -> str:
     left = ", ".join(c.replace("sg13g2_", "") for c in x["left"]) or "none"
     note = "yes" if x["ok"] else "NO" + (f": {x['err']}" if x["err"] else "")
+    runs = f"{x['new']} new ({x['runs']} in all)" if again else str(x["runs"])
     return (f"| {x['corner']} | {x['rc']} | {x['secs'] / 60:.1f} min | {x['jobs']} | {x['written']} of "
-            f"{len(EMIT_CELLS)} | {left} | {x['runs']} | {note} |")
+            f"{len(EMIT_CELLS)} | {left} | {runs} | {note} |")
 
 
-def merge(report: Path, rows: dict[str, str]) -> None:
-    old = {}
+AGAIN = "## Again, in the same folders"
+
+
+def merge(report: Path, rows: dict[str, str], again: bool = False) -> None:
+    old, old_again = {}, {}
     if report.exists():
+        part = old
         for line in report.read_text().splitlines():
+            if line.startswith(AGAIN):
+                part = old_again
             m = re.match(r"\| (\S+) \| -?\d+ \|", line)
             if m and m.group(1) in SHIPPED:
-                old[m.group(1)] = line
-    old.update(rows)
+                part[m.group(1)] = line
+    (old_again if again else old).update(rows)
     text = ["# `ifstac emit --lib` at the six shipped corners", "",
             "Each row: `ifstac emit --lib --corner C` (no other option but `--jobs` where the jobs column is not "
             "every core) from an empty build folder, the ten default cells, default grid and checks; written by "
@@ -80,6 +99,10 @@ def merge(report: Path, rows: dict[str, str]) -> None:
             "left-out table names at that corner, which `emit` does not write; as expected: exit 0 and the "
             "written cells are the ten less exactly those.", ""] + HEAD + \
         [old[c] for c in SHIPPED if c in old]
+    if old_again:
+        text += ["", AGAIN, "", "`python3 bench/bench_emit_corners.py ROOT --corners C --again [--jobs N]`: the same "
+                 "command once more in the corner's folder, its finished runs kept, after a change of the code; "
+                 "runs: those it added.", ""] + HEAD + [old_again[c] for c in SHIPPED if c in old_again]
     tmp = report.with_suffix(".tmp")
     tmp.write_text("\n".join(text) + "\n")
     tmp.replace(report)
@@ -91,6 +114,7 @@ def main() -> int:
     ap.add_argument("--corners", default=",".join(SHIPPED))
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--report", type=Path, default=HERE / "reports" / "emit_default_corners.md")
+    ap.add_argument("--again", action="store_true", help="run once more in an existing ROOT/<corner>")
     a = ap.parse_args()
     corners = a.corners.split(",")
     bad = [c for c in corners if c not in SHIPPED]
@@ -99,9 +123,9 @@ def main() -> int:
         return 2
     fails = 0
     for c in corners:
-        x = run_corner(a.root, c, a.jobs)
-        print(row(x), flush=True)
-        merge(a.report, {c: row(x)})
+        x = run_corner(a.root, c, a.jobs, a.again)
+        print(row(x, a.again), flush=True)
+        merge(a.report, {c: row(x, a.again)}, a.again)
         fails += not x["ok"]
     return 1 if fails else 0
 
