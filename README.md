@@ -1202,6 +1202,14 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
 - `reports/corners.md` and, per shipped corner C, `reports/validation_C.md`, `reports/emit_C.md`,
   `reports/path_slow.md`, `reports/path_fast.md`, `reports/checks_slow.md`, `reports/checks_fast.md`;
   custom corners `reports/validation_tt_0p70V_25C.md` (and 0.80, 0.90 V): see *Corners* above.
+- `reports/design_typ.md` (`python3 bench/report_design.py --worst 10`): ORFS's gcd mapped by
+  Yosys onto the typ library's cells, its 10 worst setup and 10 worst hold paths as OpenSTA names
+  them, 40 path edges each against its own ngspice deck: the CSM within 2.0%, OpenSTA with the
+  written library within 7.5%, with the kit's shipped file within 8.0% (not judged).
+- `reports/emit_default_corners.md` (`python3 bench/bench_emit_corners.py ROOT --corners C`):
+  `ifstac emit --lib` with its defaults from an empty folder at each shipped corner: exit code,
+  wall time, cells written and left out, ngspice runs (see *The default command at every
+  shipped corner*).
 - `reports/path_typ.md`: `ifstac path` on pipe4.v and reconv.v under ramps,
   two clock waveforms and pi wires, CSM and OpenSTA against ngspice.
 - `reports/extracted_typ.md` (`python3 bench/report_extracted.py --jobs 2`, 84 min
