@@ -121,7 +121,12 @@ def _garble(text: str, kind: str) -> str:
 @pytest.mark.parametrize("kind", ["row", "nan", "check", "template"])
 def test_a_garbled_library_is_not_measured_in_full(default_lib, typ, tmp_path, kind):
     bad = tmp_path / "garbled.lib"
-    bad.write_text(_garble(default_lib.read_text(), kind))
+    text = _garble(default_lib.read_text(), kind)
+    # the copy is the test's, not ifstac's output: its comment says so, and the session's check that
+    # OpenSTA reads every file ifstac wrote (test_written_files.py, by that comment) passes it by
+    text = re.sub(r'comment : "Ifstac', 'comment : "A test\'s garbled copy of an Ifstac', text, count=1)
+    assert 'comment : "Ifstac' not in text
+    bad.write_text(text)
     assert unmeasured(bad, typ, DEFAULT_CELLS) != []
 
 
