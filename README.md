@@ -679,7 +679,21 @@ a fixed long tail (7.290 against 7.498 fJ, 4.154 against 4.156 fJ).
 `ROOT/C`; `reports/emit_default_corners.md`):
 
 The report's table holds each corner's exit code, wall time, jobs, cells written and left out,
-and ngspice runs.
+and ngspice runs; `--again` reruns a corner in its folder after a change of the code. Measured so
+far, each from an empty folder on the 8-core machine while other runs shared it:
+
+- typ: `ifstac emit --lib --build B --out O --jobs 6`: exit 0 in 119.1 min, 6,227 ngspice runs,
+  8 of 10 cells written (sg13g2_mux2_1 and sg13g2_sdfbbp_1 left out, as `UNMET.md` lists), no
+  OpenSTA warning; once more in the same folder after the power window's `C*VDD^2` bar
+  (issue 36's last power change): exit 0 in 4.6 min, 3 new runs. Before the pin capacitances
+  over every state; not run since.
+- fast_1p65V: `python3 bench/bench_emit_corners.py ROOT --corners fast_1p65V --jobs 2` (five
+  corners at once on the 8 cores): exit 0 in 140.4 min, 3,766 runs, 3 of 10 written as listed;
+  once more after the power change: 40.9 s, no new run. Before the pin capacitances; not run since.
+- slow, slow_1p35V, fast, typ_1p50V (`--jobs 2` each, the four at once with other work): past
+  11,000 ngspice runs each after 3.5 hours, still in the timing checks, which at these corners come
+  from the transistor bisection at every point (the check models are compared at typ only); not
+  finished, so no exit code or wall time yet (`UNMET.md`).
 
 ### `ifstac path`
 
