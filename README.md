@@ -1271,8 +1271,12 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 0,1`, an empty `HOME`; the other 6
-cores idle): 388 tests in 37 min 17 s (37 min 23 s with the install and preflight), with the
+CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 6,7`, an empty `HOME`, a venv of its
+own; the other 6 cores busy with the four corner emits above): 449 tests in 49 min 40 s (49 min
+49 s with the install and preflight), with the default-grid emit of four cells
+(`tests/sim/test_default_emit.py`: its fixture 10.7 min there), the pin capacitance tours and
+their direct check (0.4 min), and gcd's worst setup and hold path (0.5 min). On idle cores
+earlier: 388 tests in 37 min 17 s (37 min 23 s with the install and preflight), with the
 left-out table's gates in. Before them: 326 tests in 39 min 27 s and 41 min 58 s; 315 before
 non-unate arcs in 42 min 21 s; 289 before every-state tables in 52 min 55 s; earlier runs passed
 the 60-minute guard at 58 min 53 s and 57 min 18 s. The user's bar is 60 minutes; the aim of 30
