@@ -17,7 +17,7 @@ leaves only when the command beside it shows the bar met.
 | 21 | CI's CSM gate at a second shipped corner over the whole fixed sample of cell kinds | every sample cell written there, against direct ngspice on unseen waveforms, 5% | run at fast_1p65V over the cells written there, sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_buf_1 (`tests/sim/test_leftout_gates.py`, 4 cases an arc); a corner writing nine (slow, fast) costs about 18 more min of 2-core CI to build, past the 60-minute bar with today's build cost (issue 11) | `taskset -c 0,1 bash .ci/run` |
 | 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median (aim) | aim 5% (bar 10%: met, 8.0%) | median absolute error 8.0% (signed +7.9%, extracted now slower than shipped), 396 delays over 44 arc edges; OpenSTA 0 warnings (`reports/emit_extracted_typ.md`, --grid small) | `ifstac emit --lib --view extracted --compare --grid small` |
 | 13 | timing checks through the CSM against the transistor bisection at every corner, every cell | within max(5%, 2 ps) at every point | typ: six cells, 330/330 (`reports/checks_typ.md`); slow and fast: sg13g2_dfrbp_1 and sg13g2_dllrq_1 (setup, hold, recovery, removal at four index points), 48/48 each, worst 6.9 ps (`reports/checks_slow.md`, `reports/checks_fast.md`); the other four cells there and typ_1p50V, slow_1p35V, fast_1p65V not run | `python3 bench/report_checks.py --corner C` |
-| 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | about 85 min with transistor checks; the check models cut a 16-point check table to about a third of its bisection cost (estimate from `reports/checks_typ.md`: 3,606 runs to build the six cells' models), not measured whole; since then the stage tables take 2.45x less ngspice time and emit's transistor checks (min_pulse_width) about a third less (README), still not measured whole | `python3 bench/bench_emit.py` |
+| 11 | full `emit --lib` of the ten default cells, empty cache, 8 cores | at most 10 min | `ifstac emit --lib --jobs 6` at typ, default grid and checks (check models), from an empty folder: 119.1 min, 6,227 ngspice runs, with other runs sharing the machine (README, *The default command at every shipped corner*); earlier about 85 min on 8 cores with transistor checks | `python3 bench/bench_emit.py` |
 | 12 | cells in `emit --lib --cells all` | all 84 of the shipped file | 10 | `ifstac emit --lib --cells all` |
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not computed over every endpoint; `reports/design_typ.md` times ORFS's gcd's 10 worst setup and 10 worst hold paths (40 path edges) against SPICE: OpenSTA with the written library within 7.5%, with the shipped file within 8.0% | `python3 bench/report_design.py --worst 10` |
