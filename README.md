@@ -723,7 +723,9 @@ with the cell models built) times their 40 path edges, each against its own ngsp
 cells in a setup path's): the CSM within 2.0% (setup -0.1% to -1.5%, early; hold +0.2% to
 +2.0%, late), OpenSTA with the written library within 7.5% (setup +5.7% to +7.5%, hold -1.2%
 to -2.8%: pessimistic on both), with the kit's shipped file within 8.0% (hold +3.3% to +8.0%,
-late: optimistic for hold). The path edge's side is named on a miss and in the table (`o`
+late: optimistic for hold). (The report's library was emitted before the tour was cut into
+groups of inputs; the library of today's code, the same command on the same decks, gives the
+same 40 values.) The path edge's side is named on a miss and in the table (`o`
 optimistic: early on a setup path, late on a hold path; `p` pessimistic). With the pin
 capacitances of the quietest state (before the tour) OpenSTA put its worst setup path at
 2.33 ns; with today's it puts it at 2.72 ns against 2.54 ns in SPICE. CI times the worst setup and the worst hold path (`tests/sim/test_design.py`,
