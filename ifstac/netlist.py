@@ -1,7 +1,8 @@
 """Structural Verilog netlist reader and flop-to-flop path enumeration.
 
-Reads the subset of Verilog a gate-level netlist of standard cells needs, as Yosys's
-``write_verilog`` writes it and as written by hand: modules with ANSI or non-ANSI port
+Reads the subset of Verilog a gate-level netlist of standard cells needs (the form of Yosys's
+``write_verilog -noattr -noexpr`` output, as in tests/cases/gcd/, and of the other case netlists
+in tests/cases/): modules with ANSI or non-ANSI port
 declarations, scalar and bus (``[msb:lsb]``) ports and wires, escaped names (``\\a.b ``),
 cell instances with named port connections (an empty ``.P()`` leaves an output unconnected)
 of one bit each: a net, a bit-select ``n[3]``, a sized constant (``1'b0``, ``1'h1``) or a

@@ -1,5 +1,6 @@
 * Ifstac transition deck: @{title}
-* Test bench (after the worst-case-input bench of the project's first seed):
+* Test bench (after the worst-case-input test bench of Subthreshold CMOS Cell Library by 22 nm FDSOI
+* Technology, sections 4.2 and 4.3):
 * every input is driven by a source through an sg13g2_inv_1, every output
 * carries an sg13g2_inv_1 and a capacitor, and the cell under test has its
 * own supply VDUT so that its current is measured alone.

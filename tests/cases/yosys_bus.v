@@ -1,4 +1,4 @@
-/* Generated in the form of Yosys's write_verilog -noattr: bus ports, escaped names, bit-selects,
+/* In the form of Yosys's write_verilog -noattr output: bus ports, escaped names, bit-selects,
    sized constants, an assign of a bit-select and one of a concatenation. */
 
 module yosys_bus(clk, din, \ctl.sel , dout, flag);
