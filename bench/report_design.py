@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ifstac.kit import Kit  # noqa: E402
-from ifstac.path import PATH_BAR, side  # noqa: E402
+from ifstac.path import PATH_BAR, report_arrivals, run_sta, side  # noqa: E402
 
 SLEW, PERIOD = 80e-12, 2.8e-9
 
@@ -37,28 +37,15 @@ def shipped_arrivals(lib: Path, netlist: Path, top: str, rows: list[dict], tu: f
     with tempfile.TemporaryDirectory() as tmp:
         paths = Path(tmp) / "paths.txt"
         paths.write_text("\n".join(lines) + "\n")
-        env = dict(os.environ, IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(netlist), IFSTAC_TOP=top,
-                   IFSTAC_PATHS=str(paths), IFSTAC_CLOCK="clk", IFSTAC_PERIOD=f"{PERIOD / tu:g}",
-                   IFSTAC_SLEW=f"{SLEW / tu:g}", IFSTAC_SDF="", IFSTAC_SPEF="", IFSTAC_DCALC="dmp_ceff_elmore",
-                   IFSTAC_LUMPED="0")
-        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "ifstac" / "sta" / "paths.tcl")],
-                           env=env, capture_output=True, text=True, timeout=600)
-    if r.returncode != 0 or "Error" in r.stdout:
-        sys.exit(f"report_design: OpenSTA with {lib} failed: {(r.stdout + r.stderr)[-300:]}")
-    out: dict[int, float] = {}
-    cur = None
-    for line in r.stdout.splitlines():
-        m = re.match(r"@@ (\d+)", line)
-        if m:
-            cur = int(m.group(1))
-            continue
-        m = re.match(r"\s*(-?[\d.]+)\s+data arrival time", line)
-        if m and cur is not None and cur not in out:
-            out[cur] = float(m.group(1)) * tu
-    missing = [i for i in range(len(rows)) if i not in out]
+        out = run_sta("paths.tcl", dict(
+            IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(netlist), IFSTAC_TOP=top, IFSTAC_PATHS=str(paths),
+            IFSTAC_CLOCK="clk", IFSTAC_PERIOD=f"{PERIOD / tu:g}", IFSTAC_SLEW=f"{SLEW / tu:g}", IFSTAC_SDF="",
+            IFSTAC_SPEF="", IFSTAC_DCALC="dmp_ceff_elmore", IFSTAC_LUMPED="0"), f"{netlist} with {lib}")
+    got = report_arrivals(out)
+    missing = [i for i in range(len(rows)) if i not in got]
     if missing:
         sys.exit(f"report_design: OpenSTA with {lib} found no path for row {missing[0]}")
-    return [out[i] for i in range(len(rows))]
+    return [got[i] * tu for i in range(len(rows))]
 
 
 def main() -> int:

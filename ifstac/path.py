@@ -414,6 +414,39 @@ def write_wires(path: FsPath, d: Design, wire: Load) -> list:
     return nets
 
 
+def clock_port(d: Design) -> str:
+    """The top-level input that drives a flop's clock pin."""
+    return next(n for n in d.netlist.inputs if any(
+        d.roles[i.cell].get(port) in CLOCK_ROLES for i, port in d.netlist.loads(n)))
+
+
+def run_sta(tcl: str, env: dict, where: str) -> str:
+    """OpenSTA on `sta/<tcl>` with `env` added; its stdout.  A non-zero exit or an Error line
+    is an IfstacError naming `where` and OpenSTA's line."""
+    here = FsPath(__file__).resolve().parent / "sta"
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(here / tcl)], env=dict(os.environ, **env),
+                       capture_output=True, text=True, timeout=600)
+    if r.returncode != 0 or "Error" in r.stdout:
+        msg = next((l for l in (r.stdout + r.stderr).splitlines() if "rror" in l), r.stderr[-200:])
+        raise IfstacError(f"OpenSTA on {where}: {msg.strip()}")
+    return r.stdout
+
+
+def report_arrivals(out: str) -> dict[int, float]:
+    """`sta/paths.tcl`'s output: each "@@ id" report's data arrival time (library units)."""
+    got: dict[int, float] = {}
+    cur = None
+    for line in out.splitlines():
+        m = re.match(r"@@ (\d+)", line)
+        if m:
+            cur = int(m.group(1))
+            continue
+        m = re.match(r"\s*(-?[\d.]+)\s+data arrival time", line)
+        if m and cur is not None and cur not in got:
+            got[cur] = float(m.group(1))
+    return got
+
+
 def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float, period: float,
                  sdf: FsPath | None, tu: float, spef: FsPath | None = None,
                  dcalc: str = "dmp_ceff_elmore", lumped: float = 0.0) -> list[str]:
@@ -421,7 +454,6 @@ def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float,
     net it names).  `dcalc` is OpenSTA's delay calculator; `lumped` (F, with no SPEF) puts a
     `set_load` of that C on every net instead: the former model, kept for comparison
     (bench/report_path.py)."""
-    here = FsPath(__file__).resolve().parent / "sta"
     with tempfile.TemporaryDirectory(prefix="ifstac-path-") as tmp:
         tmp = FsPath(tmp)
         lines = []
@@ -431,33 +463,19 @@ def sta_arrivals(lib: FsPath, d: Design, edges: list[PathEdge], clk_slew: float,
             kind = "min" if p.check == "hold" else "max"
             lines.append(f"{i} {p.start.name}/{p.clock_pin} {p.end.name}/{p.end_pin} {pe.end_edge} {kind} {thr}")
         (tmp / "paths.txt").write_text("\n".join(lines) + "\n")
-        clock = next(n for n in d.netlist.inputs if any(
-            d.roles[i.cell].get(port) in CLOCK_ROLES for i, port in d.netlist.loads(n)))
-        env = dict(os.environ, IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
-                   IFSTAC_PATHS=str(tmp / "paths.txt"), IFSTAC_CLOCK=clock, IFSTAC_PERIOD=f"{period / tu:g}",
-                   IFSTAC_SLEW=f"{clk_slew / tu:g}", IFSTAC_SDF=str(sdf or ""),
-                   IFSTAC_SPEF=str(spef or ""), IFSTAC_DCALC=dcalc,
-                   IFSTAC_LUMPED=f"{lumped / 1e-12:g}")
-        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(here / "paths.tcl")], env=env,
-                           capture_output=True, text=True, timeout=600)
-    if r.returncode != 0 or "Error" in r.stdout:
-        msg = next((l for l in (r.stdout + r.stderr).splitlines() if "rror" in l), r.stderr[-200:])
-        raise IfstacError(f"OpenSTA on {d.netlist.source}: {msg.strip()}")
-    cur = None
+        out = run_sta("paths.tcl", dict(
+            IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
+            IFSTAC_PATHS=str(tmp / "paths.txt"), IFSTAC_CLOCK=clock_port(d), IFSTAC_PERIOD=f"{period / tu:g}",
+            IFSTAC_SLEW=f"{clk_slew / tu:g}", IFSTAC_SDF=str(sdf or ""), IFSTAC_SPEF=str(spef or ""),
+            IFSTAC_DCALC=dcalc, IFSTAC_LUMPED=f"{lumped / 1e-12:g}"), str(d.netlist.source))
     if spef is not None:
-        _check_annotation(r.stdout, spef)
-    for line in r.stdout.splitlines():
-        m = re.match(r"@@ (\d+)", line)
-        if m:
-            cur = edges[int(m.group(1))]
-            continue
-        m = re.match(r"\s*(-?[\d.]+)\s+data arrival time", line)
-        if m and cur is not None and cur.sta is None:
-            cur.sta = float(m.group(1)) * tu
+        _check_annotation(out, spef)
+    for i, x in report_arrivals(out).items():
+        edges[i].sta = x * tu
     missing = [pe.path.name for pe in edges if pe.sta is None]
     if missing:
-        raise IfstacError(f"OpenSTA found no path for {missing[0]} (output in {r.stdout[-300:]!r})")
-    return [l for l in r.stdout.splitlines() if l.startswith("Warning")]
+        raise IfstacError(f"OpenSTA found no path for {missing[0]} (output in {out[-300:]!r})")
+    return [l for l in out.splitlines() if l.startswith("Warning")]
 
 
 # OpenSTA 3.1 `report_parasitic_annotation -report_unannotated` prints

@@ -10,12 +10,9 @@ A report that cannot be read back (a pin not in the netlist, a stage without its
 paths than the design has endpoints for) is an error naming OpenSTA's line."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path as FsPath
 
-from .cells import CLOCK_ROLES
 from .errors import IfstacError
 from .netlist import Path
 
@@ -88,18 +85,12 @@ def _to_path(pins, d, where) -> Path:
 def worst_paths(lib: FsPath, d, count: int, clk_slew: float, period: float, tu: float,
                 dcalc: str = "dmp_ceff_elmore") -> tuple[list[Path], list[Path]]:
     """(setup paths, hold paths): the `count` worst of each, as OpenSTA names them."""
-    here = FsPath(__file__).resolve().parent / "sta"
-    clock = next(n for n in d.netlist.inputs if any(
-        d.roles[i.cell].get(port) in CLOCK_ROLES for i, port in d.netlist.loads(n)))
-    env = dict(os.environ, IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
-               IFSTAC_CLOCK=clock, IFSTAC_PERIOD=f"{period / tu:g}", IFSTAC_SLEW=f"{clk_slew / tu:g}",
-               IFSTAC_COUNT=str(count), IFSTAC_DCALC=dcalc)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(here / "worst_paths.tcl")], env=env,
-                       capture_output=True, text=True, timeout=600)
-    if r.returncode != 0 or "Error" in r.stdout:
-        msg = next((l for l in (r.stdout + r.stderr).splitlines() if "rror" in l), r.stderr[-200:])
-        raise IfstacError(f"OpenSTA on {d.netlist.source}: {msg.strip()}")
-    got = parse_report(r.stdout, d, f"OpenSTA on {d.netlist.source}")
+    from .path import clock_port, run_sta
+    out = run_sta("worst_paths.tcl", dict(
+        IFSTAC_LIB=str(lib), IFSTAC_NETLIST=str(d.netlist.source), IFSTAC_TOP=d.netlist.name,
+        IFSTAC_CLOCK=clock_port(d), IFSTAC_PERIOD=f"{period / tu:g}", IFSTAC_SLEW=f"{clk_slew / tu:g}",
+        IFSTAC_COUNT=str(count), IFSTAC_DCALC=dcalc), str(d.netlist.source))
+    got = parse_report(out, d, f"OpenSTA on {d.netlist.source}")
     for p in got["max"]:
         p.check = "setup"
     for p in got["min"]:
