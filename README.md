@@ -690,8 +690,8 @@ far, each from an empty folder on the 8-core machine while other runs shared it:
 - fast_1p65V: `python3 bench/bench_emit_corners.py ROOT --corners fast_1p65V --jobs 2` (five
   corners at once on the 8 cores): exit 0 in 140.4 min, 3,766 runs, 3 of 10 written as listed;
   once more after the power change: 40.9 s, no new run. Before the pin capacitances; not run since.
-- slow, slow_1p35V, fast, typ_1p50V (`--jobs 2` each, the four at once with other work): past
-  11,000 ngspice runs each after 3.5 hours, still in the timing checks, which at these corners come
+- slow, slow_1p35V, fast, typ_1p50V (`--jobs 2` each, the four at once with other work): stopped
+  by hand after 3 h 55 min at 13,149 to 14,196 ngspice runs each, still in the timing checks, which at these corners come
   from the transistor bisection at every point for all but sg13g2_dfrbp_1 and sg13g2_dllrq_1 at
   slow and fast (the cells whose check models were compared with it there); not
   finished, so no exit code or wall time yet (`UNMET.md`).

@@ -10,7 +10,7 @@ leaves only when the command beside it shows the bar met.
 |---|---|---|---|---|
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
-| 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four ran 3.5 hours (past 11,000 ngspice runs each, in the transistor-bisection timing checks) and did not finish in the session | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
+| 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were stopped by hand after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
 | 37 | the committed one-cell samples (`samples/ifstac_typ_sg13g2_dfrbp_1.lib`, `samples/ifstac_typ_sg13g2_slgcp_1.lib`) written with today's code | re-emitted with the command beside them | not re-emitted: they predate the power window of issue 36 (sg13g2_dfrbp_1's power tables measured since within 0.23 fJ of the sample's) and the pin capacitances over every state (the samples hold the quietest state's, no `_range`) | `ifstac emit --lib --checks spice --cells C --out DIR` |
 | 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
 | 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
