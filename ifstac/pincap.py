@@ -24,6 +24,7 @@ from dataclasses import dataclass
 from .decks import render
 from .errors import MeasureError
 from .leakage import shortest_way, state_moves
+from .liberty.templates import template_indices
 from .sim import Deck, Runner
 from .units import spice
 from .worst import T0, TSEP, Bench, State, open_bench
@@ -99,8 +100,8 @@ def pin_groups(bench: Bench, states) -> list[list[str]]:
     return groups + [cur]
 
 
-def tour_deck(bench: Bench, states, parent, pins=None) -> tuple[Deck, list, float]:
-    """The move tour's deck (of the moves of `pins`) and (measured changes, the ramp's length)."""
+def tour_deck(bench: Bench, states, parent, pins=None) -> tuple[Deck, list]:
+    """The move tour's deck (of the moves of `pins`) and its measured changes."""
     h = bench.corner.header
     vdd = bench.vdd
     full = PIN_SLEW * bench.ts * h.slew_derate / (h.slew_upper_rise - h.slew_lower_rise)
@@ -115,7 +116,6 @@ def tour_deck(bench: Bench, states, parent, pins=None) -> tuple[Deck, list, floa
                 pts += [(t, cur * vdd), (t + full, ch[p] * vdd)]
                 cur = ch[p]
         lines.append(f"V_{p} {p} 0 PWL(" + " ".join(f"{a:.9e} {b:.6g}" for a, b in pts) + ")")
-    from .liberty.templates import template_indices
     cmin = template_indices(bench.corner)["delay"][1][0] * h.capacitance_unit
     loads = "\n".join(f"CL_{o} {o} 0 {spice(cmin)}" for o in bench.logic.outputs)
     meas = [f".meas tran q{k} INTEG i(v_{p}) FROM={t + LO * full:.9e} TO={t + HI * full:.9e}"
@@ -128,11 +128,12 @@ def tour_deck(bench: Bench, states, parent, pins=None) -> tuple[Deck, list, floa
                   f"from stable states, ramps of {spice(PIN_SLEW * bench.ts)}s, loads {spice(cmin)}F",
                   stimulus="\n".join(lines), loads=loads, measures="\n".join(meas), step=spice(step),
                   tstop=spice(tstop), **common)
-    return Deck(name, text, measures=[f"q{k}" for k in range(len(measured))]), measured, full
+    return Deck(name, text, measures=[f"q{k}" for k in range(len(measured))]), measured
 
 
 def pin_caps_many(kit, corner, cells: list[str], runner: Runner, view=None) -> dict[str, list[PinCap]]:
-    """cell -> every measured (pin, edge, state) capacitance; one tour deck per cell, in one pool."""
+    """cell -> every measured (pin, edge, state) capacitance; a tour deck per group of the cell's
+    inputs (pin_groups), all in one pool."""
     work = []
     for c in cells:
         b = open_bench(kit, corner, c, view)
@@ -141,7 +142,7 @@ def pin_caps_many(kit, corner, cells: list[str], runner: Runner, view=None) -> d
             work.append((c, b, *tour_deck(b, states, parent, pins)))
     res = runner.run_all([w[2] for w in work], desc="pin capacitance tours")
     out: dict[str, list[PinCap]] = {c: [] for c in cells}
-    for (c, b, deck, measured, full), r in zip(work, res):
+    for (c, b, deck, measured), r in zip(work, res):
         dv = (HI - LO) * b.vdd
         caps = []
         for k, (t, p, edge, st) in enumerate(measured):
