@@ -84,6 +84,8 @@ class Row:
             words = shlex.split(self.command.strip("`"))
         except ValueError:
             return False
+        if words[:2] != ["ifstac", "validate"]:      # another command's cases (an `ifstac calc` case)
+            return False
         opts = {"--corner": "typ", **VALIDATE_DEFAULTS}
         for k, w in enumerate(words[:-1]):
             if w in opts:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .validate import BAR, Point, arc_cases, load_thresholds
+from .validate import BAR, Point, arc_cases, case_arc, load_thresholds
 
 CROSS_TOL = 0.01         # of the arc's delay, for a node's threshold crossing
 
@@ -85,11 +85,12 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
         bench = open_bench(kit, corner, cell, view)
         states, parent = bench.explore()
         arc = {a.name: a for a in find_arcs(bench, states)}[arcname]
-        for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
+        for am, fam, wname, t, v, ld, st in arc_cases(model, bench.vdd, per_family, loads_per_wave):
             if f"{am.pin}:{am.output}:{am.edge}" == arcname and wname == p.wave and ld.label() == p.load:
                 break
         else:
             continue
+        arc = case_arc(bench, states, arc, st)
         nodes = [s.node for s in am.stages]
         deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
                                    f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}",

@@ -32,7 +32,7 @@ from .fileio import write_atomic
 from .measure import arc_timing
 from .sim import Deck, Runner, read_wrdata
 from .units import spice
-from .validate import Point, arc_cases, case_tag, csm_points, load_thresholds, spice_timing
+from .validate import Point, arc_cases, case_arc, case_tag, csm_points, load_thresholds, spice_timing
 from .worst import open_bench
 
 STEP = 2e-12            # print step and internal step cap (s): calc's LSODA max step
@@ -127,14 +127,14 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         states, parent = bench.explore()
         from .csm.arcs import find_arcs
         arcs = {a.name: a for a in find_arcs(bench, states)}
-        for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
-            tag = case_tag(name, corner, am, wname, ld)
-            deck, t_edge = direct_deck(bench, parent, arcs[f"{am.pin}:{am.output}:{am.edge}"], t, v,
-                                       {am.output: ld}, "val_" + tag, [], step=2e-12)
+        for am, fam, wname, t, v, ld, st in arc_cases(model, bench.vdd, per_family, loads_per_wave):
+            tag = case_tag(name, corner, am, wname, ld, st)
+            deck, t_edge = direct_deck(bench, parent, case_arc(bench, states, arcs[f"{am.pin}:{am.output}:{am.edge}"], st),
+                                       t, v, {am.output: ld}, "val_" + tag, [], step=2e-12)
             direct.append(deck)
             span = float(t[-1] - t[0]) + TAIL * am.tscale
             pb.append((bench, model, am, t, v, ld, ("pb_" + (f"{fault}_" if fault else "") + tag), sp, span))
-            meta.append((name, am, fam, wname, ld, t_edge))
+            meta.append((name, am, fam, wname, ld, t_edge, st))
             calc_jobs.append((am, model.thresholds, t, v, ld))
     thr = load_thresholds(corner)
     results = runner.run_all(direct, desc="direct ngspice")
@@ -151,10 +151,11 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
     if with_calc:
         cv = csm_points(calc_jobs, jobs)
     points = []
-    for i, ((name, am, fam, wname, ld, t_edge), dres, pr) in enumerate(zip(meta, results, pres)):
+    for i, ((name, am, fam, wname, ld, t_edge, st), dres, pr) in enumerate(zip(meta, results, pres)):
         tm = spice_timing(dres, am, corner, t_edge)
         d, s = _timing(pr, am, thr)
-        p = Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew, d, s)
+        p = Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew, d, s,
+                  st if am.states and st != am.states[0] else "")
         points.append(p)
         if with_calc:
             cd, cs = cv[i]

@@ -49,6 +49,7 @@ class Point:
     spice_slew: float
     csm_delay: float | None
     csm_slew: float | None
+    state: str = ""     # the state the direct run started in (ifstac.worst.Bench.state_label); "" the arc's own
 
     @property
     def delay_err(self) -> float:
@@ -104,22 +105,42 @@ def csm_points(jobs: list, threads: int | None = None) -> list[tuple]:
 
 
 def arc_cases(model: CellModel, vdd: float, per_family: int, loads_per_wave: int):
-    """(arc model, family, wave name, t, v, load) of every case of the cell: each arc x each
-    waveform (mirrored for a falling pin) x loads_per_wave loads taken from LOADS in turn."""
+    """(arc model, family, wave name, t, v, load, state) of every case of the cell: each arc x each
+    waveform (mirrored for a falling related pin) x loads_per_wave loads taken from LOADS in turn.
+    state: the label of the state the direct run starts in, the states the arc's model stands for
+    (its group, ifstac.csm.states) in turn, its own first: `calc` gives that model's answer in each
+    of them, so each is checked ("" where the model names none)."""
     waves = family_waves(vdd, per_family, model.corner.get("tscale", 1.0))
     k = 0
     for am in model.arcs:
+        sts = list(am.states) or [""]
+        j = 0
         for fam, wname, t, v in waves:
             if am.pin_edge == "fall":
                 v = vdd - v
             for _ in range(loads_per_wave):
                 ld = LOADS[k % len(LOADS)]
                 k += 1
-                yield am, fam, wname, t, v, ld
+                yield am, fam, wname, t, v, ld, sts[j % len(sts)]
+                j += 1
 
 
-def case_tag(cell: str, corner, am, wname: str, ld: Load) -> str:
-    return f"{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}"
+def case_arc(bench, states, arc, label: str):
+    """The arc started in the state labelled `label` (ifstac.worst.Bench.state_label; "" or its own
+    state: the arc itself)."""
+    if not label or label == bench.state_label(arc.state):
+        return arc
+    from .csm.states import in_state
+    st = {bench.state_label(s): s for s in states}.get(label)
+    if st is None:
+        raise MeasureError(f"{bench.cell.name} {arc.name}: the model stands for state {label}, "
+                           "which is not a stable state of the cell")
+    return in_state(bench, arc, st)
+
+
+def case_tag(cell: str, corner, am, wname: str, ld: Load, state: str = "") -> str:
+    own = not am.states or state in ("", am.states[0])
+    return f"{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}" + ("" if own else f"_in{state}")
 
 
 def spice_timing(res, am, corner, t_edge: float):
@@ -157,21 +178,22 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         states, parent = bench.explore()
         from .csm.arcs import find_arcs
         arcs = {a.name: a for a in find_arcs(bench, states)}
-        for am, fam, wname, t, v, ld in arc_cases(model, bench.vdd, per_family, loads_per_wave):
+        for am, fam, wname, t, v, ld, st in arc_cases(model, bench.vdd, per_family, loads_per_wave):
             if only is not None and (name, f"{am.pin}:{am.output}:{am.edge}") not in only:
                 continue
-            arc = arcs[f"{am.pin}:{am.output}:{am.edge}"]
+            arc = case_arc(bench, states, arcs[f"{am.pin}:{am.output}:{am.edge}"], st)
             deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
-                                       "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld), [], step=step)
+                                       "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld, st), [],
+                                       step=step)
             decks.append(deck)
-            meta.append((name, am, fam, wname, ld, t_edge))
+            meta.append((name, am, fam, wname, ld, t_edge, st))
             csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
     csm = csm_points(csm_jobs, jobs or cores())
-    for (name, am, fam, wname, ld, t_edge), res, (cd, cs) in zip(meta, results, csm):
+    for (name, am, fam, wname, ld, t_edge, st), res, (cd, cs) in zip(meta, results, csm):
         tm = spice_timing(res, am, corner, t_edge)
         points.append(Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew,
-                            cd, cs))
+                            cd, cs, st if am.states and st != am.states[0] else ""))
     return points
 
 
@@ -271,7 +293,11 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
              f"This run: {runs} ngspice runs and {hits} decks reused from the cache, {seconds / 60:.1f} min.", "",
              "Families (never seen by the build, which trains on three plain ramps): `tail` fast rise to 40-85% "
              "then an exponential tail of 100 ps-1 ns; `rc` a step through 1-3 RC sections of 30-500 ps; "
-             "`plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control.", "",
+             "`plateau` a stop at 30-70% of VDD for 50-300 ps; `ramp` 20 ps-2.5 ns (20-80%) as a control. "
+             "An arc's cases start in the states its model stands for (its state group) in turn, its own "
+             f"first: {sum(1 for p in points if p.state)} of the {len(points)} cases in another state of the "
+             "group than the model's own. The direct runs enter the state with the related pin's own "
+             "previous edge last, 1.5 ns before the edge, where the cell has one (`ifstac.csm.direct.arc_events`).", "",
              "| arc | family | n | delay median | delay p95 | delay worst | slew median | slew p95 | slew worst |",
              "|---|---|---|---|---|---|---|---|---|"]
     for arc, fams in stats.items():

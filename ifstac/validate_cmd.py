@@ -78,9 +78,9 @@ def cmd_validate(args) -> int:
                                      **{k: v for k, v in rep_kw.items() if k != "summary"}))
         print(f"report: {rep}")
     if args.csv:
-        rows = ["cell,arc,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
+        rows = ["cell,arc,state,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
         for p in pts:
-            rows.append(f"{p.cell},{p.arc},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
+            rows.append(f"{p.cell},{p.arc},{p.state},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
                         f"{'' if p.csm_delay is None else f'{p.csm_delay:.6e}'},"
                         f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
         _write_atomic(Path(args.csv), "\n".join(rows) + "\n")

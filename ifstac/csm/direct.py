@@ -2,7 +2,8 @@
 (training ramps) and checked against (validation waveforms it never saw).
 
 The previous state is set as in `worst`: from a state the inputs force, one
-input step every TSEP (ideal 20 ps ramps on the pins), then the related pin
+input step every TSEP (ideal 20 ps ramps on the pins), the related pin's own
+previous edge last where the cell allows (`arc_events`), then the related pin
 follows the waveform under test from `t_edge` on.
 """
 from __future__ import annotations
@@ -83,11 +84,39 @@ def ic_line(bench, volts: dict[str, float]) -> str:
                              for n, v in volts.items())
 
 
+def previous_edge(bench, parent, state, pin):
+    """The stable state from which `pin`'s own change leads into `state`, or None: the state with
+    the pin at its other level (same stored state first), reachable, whose change of the pin
+    alone gives `state` back."""
+    from ..worst import State
+    L = bench.logic
+    vec, regs = bench.vec(state), bench.regs(state)
+    flipped = tuple((1 - vec[p]) if p == pin else vec[p] for p in L.inputs)
+    cands = sorted((s for s in parent if s.inputs == flipped), key=lambda s: (s.regs != state.regs, s.regs))
+    for s in cands:
+        v2, r2 = L.apply(bench.vec(s), bench.regs(s), pin, vec[pin])
+        if State(tuple(v2[p] for p in L.inputs), tuple(r2[r] for r in L.regs)) == state:
+            return s
+    return None
+
+
 def arc_events(bench, parent, arc):
-    """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge)."""
+    """Steps that set the arc's previous state: (start state, [(t, {pin: v})], t_edge).
+
+    The related pin's own previous edge comes last, SETTLE before the edge, wherever the cell
+    has a stable state from which that change leads into the arc's state: a node that only
+    the pin's edges drive and only leakage moves in between (sg13g2_slgcp_1's NAND stack node
+    net2, charged in weak inversion after CLK falls) holds what a clocked cell holds, not its
+    settled value of microseconds later.  Elsewhere (a clear arc, whose pin's other level
+    forces another stored state) the shortest walk from a forced state."""
     from ..worst import TSEP, T0
     ts = bench.ts
-    start, path = bench.path_to(arc.state, parent)
+    prev = previous_edge(bench, parent, arc.state, arc.pin)
+    if prev is not None:
+        start, path = bench.path_to(prev, parent)
+        path = path + [(arc.pin, bench.vec(arc.state)[arc.pin])]
+    else:
+        start, path = bench.path_to(arc.state, parent)
     events, t = [], T0 * ts
     for p, v in path:
         events.append((t, {p: v}))
@@ -97,20 +126,25 @@ def arc_events(bench, parent, arc):
 
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
-                netlist=None, drive_r: float | None = None, ic: dict | None = None, ic_lead: float = IC_LEAD):
+                netlist=None, drive_r: float | None = None, ic: dict | None = None, ic_lead: float = IC_LEAD,
+                walk: tuple | None = None):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
     ic: the settled node voltages of the arc's previous state ({internal net or output: V},
     measured in a deck that walked there): the pins start at the state's levels and `.ic`
     sets every node, in place of the steps (the operating point is solved with the nodes held
     there, then released), and the edge comes `ic_lead` after t = 0.
+    walk: (start state, [(t, {pin: v})], t_edge) in place of `arc_events` (another history into
+    the same state: bench/clock_history.py).
     `step` and `tail` are times at a shipped corner: both are scaled by the corner's tscale.
     Returns (Deck, t_edge)."""
     from ..decks import render
     from ..sim import Deck
     vdd = bench.vdd
     step, tail = step * bench.ts, tail * bench.ts
-    if ic is None:
+    if walk is not None:
+        start, events, t_edge = walk
+    elif ic is None:
         start, events, t_edge = arc_events(bench, parent, arc)
     else:
         start, events, t_edge = arc.state, [], ic_lead * bench.ts

@@ -312,3 +312,31 @@ def test_the_same_code_serves_xor_and_mux4(kit, typ, cell, pin, follow, oppose):
         fol, opp = by[edge], by["fall" if edge == "rise" else "rise"]
         assert condition(b, pin, fol, opp) == follow
         assert condition(b, pin, opp, fol) == oppose
+
+
+def test_previous_state_entered_by_the_pins_own_edge(kit, typ, dfrbp):
+    """The walk into an arc's previous state ends with the related pin's own previous edge,
+    SETTLE before the edge, where the cell has a state from which that change alone leads there
+    (a clock's last edge: the clock gate's NAND stack node then holds what a clocked cell holds);
+    a clear arc, whose pin's other level forces another stored state, keeps the shortest walk."""
+    from ifstac.csm.arcs import find_arcs
+    from ifstac.csm.direct import SETTLE, arc_events, previous_edge
+    from ifstac.worst import open_bench
+    b, states, arcs = dfrbp
+    _, parent = b.explore()
+    for name, pin in (("CLK:Q:rise", "CLK"), ("CLK:Q:fall", "CLK")):
+        a = arcs[name]
+        _, events, t_edge = arc_events(b, parent, a)
+        t_last, last = events[-1]
+        assert last == {pin: 0} and abs(t_edge - t_last - SETTLE) < 1e-15, (name, events)
+    r = arcs["RESET_B:Q:fall"]
+    assert previous_edge(b, parent, r.state, "RESET_B") is None
+    _, events, _ = arc_events(b, parent, r)
+    assert b.path_to(r.state, parent)[1] == [next(iter(ch.items())) for _, ch in events]
+    g = open_bench(kit, typ, "sg13g2_slgcp_1")
+    gs, gp = g.explore()
+    rise = {x.name: x for x in find_arcs(g, gs)}["CLK:GCLK:rise"]
+    _, events, t_edge = arc_events(g, gp, rise)
+    assert events[-1][1] == {"CLK": 0} and [ch for _, ch in events[:-1]].count({"CLK": 1}) >= 1
+    prev = previous_edge(g, gp, rise.state, "CLK")
+    assert g.vec(prev)["CLK"] == 1 and g.expected_outputs(prev)["GCLK"] == 1

@@ -109,6 +109,11 @@ def test_own_cases_from_the_rows_command():
     assert r.same_cases(FAST, 2, 1) and not r.same_cases(FAST, 8, 2) and not r.same_cases(TYP, 2, 1)
     (d,) = parse_table(HEAD + row(command="`ifstac validate --corner fast --report x.md`"))
     assert d.same_cases(FAST, 8, 2) and not d.same_cases(FAST, 1, 1)
+    # a row measured by an `ifstac calc` case (its corner and validate's defaults in its words) is
+    # not validate's own cases: a validate run that passes the arc does not clear it
+    (k,) = parse_table(HEAD + row(command="`ifstac calc --cell sg13g2_dllrq_1 --corner fast --wave "
+                                          "tests/fixtures/c-x/w.csv`"))
+    assert not k.same_cases(FAST, 8, 2) and not k.same_cases(FAST, 1, 1)
 
 
 SAMPLE = [Item("sg13g2_inv_1", "A:Y:rise", 0.010), Item("sg13g2_inv_1", "A:Y:fall", 0.012),

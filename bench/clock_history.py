@@ -1,0 +1,99 @@
+"""How an arc's timing depends on how long ago its related pin made its previous edge.
+
+The CSM (and every direct reference of `validate`, `emit --compare` and the build) enters an
+arc's previous state with the pin's own previous edge 1.5 ns (SETTLE) before the edge
+(`ifstac.csm.direct.arc_events`).  A node that only that edge drives and only leakage moves
+afterwards (sg13g2_slgcp_1's NAND stack node net2, charged in weak inversion after CLK falls)
+then holds a voltage that depends on that time.  This runs the kit netlist directly under one
+waveform with the previous edge `lead` before the waveform's first point (its t = 0; the case
+files' edges start 1 ns later), for several leads, and once after the shortest
+walk with no previous pin edge (the state's operating point: the node settled), and sets the
+CSM's one answer beside each.
+
+    python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:rise \\
+        --wave tests/fixtures/c-gclk-plateau/plateau_054_300p.csv --load c:1f
+"""
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from ifstac.csm.arcs import find_arcs
+from ifstac.csm.build import build_cells
+from ifstac.csm.direct import SETTLE, direct_deck, parse_load, previous_edge
+from ifstac.csm.model import load
+from ifstac.kit import Kit, reference_step
+from ifstac.sim import Runner
+from ifstac.validate import csm_points, spice_timing
+from ifstac.waveform import read_wave
+from ifstac.worst import T0, TSEP, open_bench
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cell", default="sg13g2_slgcp_1")
+    ap.add_argument("--arc", default="CLK:GCLK:rise")
+    ap.add_argument("--wave", default="tests/fixtures/c-gclk-plateau/plateau_054_300p.csv")
+    ap.add_argument("--load", default="c:1f")
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--leads", default="0.3,0.5,1,1.5,2,4,10,50", help="ns from the previous pin edge to the waveform's first point")
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args()
+    kit = Kit()
+    corner = kit.corner(a.corner)
+    runner = Runner(kit, Path(a.build), jobs=a.jobs, progress=False)
+    (path,) = build_cells(kit, corner, [a.cell], runner, Path(a.build))
+    model = load(path)
+    am = next(x for x in model.arcs if f"{x.pin}:{x.output}:{x.edge}" == a.arc)
+    bench = open_bench(kit, corner, a.cell)
+    states, parent = bench.explore()
+    arc = {x.name: x for x in find_arcs(bench, states)}[a.arc]
+    t, v, _ = read_wave(Path(a.wave))
+    ld = parse_load(a.load)
+    ts = bench.ts
+    prev = previous_edge(bench, parent, arc.state, arc.pin)
+    if prev is None:
+        raise SystemExit(f"{a.cell} {a.arc}: no state from which {arc.pin}'s own edge leads into the arc's state")
+
+    def walk(path, lead):
+        events, tt = [], T0 * ts
+        for p, x in path:
+            events.append((tt, {p: x}))
+            tt += TSEP * ts
+        last = tt - TSEP * ts
+        return (lead, events, last + lead * ts) if path else (lead, events, (T0 + SETTLE) * ts)
+
+    runs = []
+    start, path = bench.path_to(prev, parent)
+    for lead in [float(x) * 1e-9 for x in a.leads.split(",")]:
+        runs.append((start, walk(path + [(arc.pin, bench.vec(arc.state)[arc.pin])], lead)))
+    s0, p0 = bench.path_to(arc.state, parent)
+    if p0 and p0[-1][0] == arc.pin:
+        raise SystemExit("the shortest walk ends with the pin's own edge: no settled reference")
+    runs.append((s0, walk(p0, None)))
+    decks, edges = [], []
+    for st, (lead, events, t_edge) in runs:
+        tag = f"history_{a.cell}_{corner.name}_{a.arc.replace(':', '-')}_{Path(a.wave).stem}_{ld.label()}_" + \
+              ("settled" if lead is None else f"{lead * 1e9:g}ns")
+        d, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=reference_step(kit, corner),
+                            walk=(st, events, t_edge))
+        decks.append(d)
+        edges.append((lead, te))
+    res = runner.run_all(decks, desc="history")
+    (cd, cs), = csm_points([(am, model.thresholds, t, v, ld)])
+    print(f"{a.cell} {a.arc} at {corner.name}, {Path(a.wave).name}, {ld.label()}; CSM (`ifstac calc`): "
+          f"delay {cd * 1e12:.2f} ps, slew {cs * 1e12:.2f} ps")
+    print("| previous pin edge before the waveform's first point | direct delay | direct slew | CSM delay error | CSM slew error |")
+    print("|---|---|---|---|---|")
+    for (lead, te), r in zip(edges, res):
+        tm = spice_timing(r, am, corner, te)
+        what = "none (the state's operating point)" if lead is None else f"{lead * 1e9:g} ns"
+        print(f"| {what} | {tm.delay * 1e12:.2f} ps | {tm.slew * 1e12:.2f} ps | {cd / tm.delay - 1:+.2%} | "
+              f"{cs / tm.slew - 1:+.2%} |")
+
+
+if __name__ == "__main__":
+    main()
