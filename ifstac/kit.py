@@ -210,8 +210,14 @@ def reference_step(kit: "Kit", corner: "Corner", step: float = 2e-12) -> float:
     faster than typ it shrinks with the inverter delay (`decks/timescale.sp`), to the power of
     two at or below the ratio: at fast (0.68x typ) 2 ps left an 11 ps slew 1.1% off its
     converged value (1 ps: 0.2%)."""
-    r = _fo1_delay(kit, corner.section, corner.voltage, corner.temperature) / _fo1_delay(kit, "mos_tt", 1.2, 25.0)
+    r = delay_ratio(kit, corner)
     return step if r >= 1 else step * 2.0 ** math.floor(math.log2(r))
+
+
+def delay_ratio(kit: "Kit", corner: "Corner") -> float:
+    """sg13g2_inv_1's fanout-of-one delay at the corner over its delay at typ (`decks/timescale.sp`):
+    1.52 at slow, 0.68 at fast."""
+    return _fo1_delay(kit, corner.section, corner.voltage, corner.temperature) / _fo1_delay(kit, "mos_tt", 1.2, 25.0)
 
 
 _CUSTOM = re.compile(r"^(\w+):(\d+(?:\.\d+)?)V:(-?\d+(?:\.\d+)?)C$", re.I)

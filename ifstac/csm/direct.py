@@ -20,6 +20,10 @@ from ..units import spice
 
 PIN_EDGE = 20e-12       # steps that set the state (s)
 SETTLE = 1.5e-9         # after the last state step, before the edge (s)
+SETTLE_OUT = 3e-9       # ... where that step is the related pin's own edge and switched an output,
+                        # at typ, longer at slower corners (ifstac.kit.delay_ratio): sg13g2_a21oi_1
+                        # A2:Y:fall, 20 ps ramp, 100 fF: 14% early with Y's rise 1.5 ns before, within
+                        # 0.3% of the settled delay from 3 ns on (typ), 4 ns on at slow (28% at 2 ns)
 IC_LEAD = 0.2e-9        # from t = 0 to the edge when the state is set by .ic (s)
 
 
@@ -107,21 +111,27 @@ def arc_events(bench, parent, arc):
     has a stable state from which that change leads into the arc's state: a node that only
     the pin's edges drive and only leakage moves in between (sg13g2_slgcp_1's NAND stack node
     net2, charged in weak inversion after CLK falls) holds what a clocked cell holds, not its
-    settled value of microseconds later.  Elsewhere (a clear arc, whose pin's other level
-    forces another stored state) the shortest walk from a forced state."""
+    settled value of microseconds later.  Where that edge switched an output (a combinational
+    arc, the clock gate's CLK falling with GCLK), the edge comes SETTLE_OUT after it, time for
+    the largest load to settle.  Elsewhere (a clear arc, whose pin's other level forces another
+    stored state) the shortest walk from a forced state."""
     from ..worst import TSEP, T0
     ts = bench.ts
     prev = previous_edge(bench, parent, arc.state, arc.pin)
+    settle = SETTLE
     if prev is not None:
         start, path = bench.path_to(prev, parent)
         path = path + [(arc.pin, bench.vec(arc.state)[arc.pin])]
+        if bench.expected_outputs(prev) != bench.expected_outputs(arc.state):
+            from ..kit import delay_ratio
+            settle = SETTLE_OUT * max(1.0, delay_ratio(bench.kit, bench.corner) / ts)
     else:
         start, path = bench.path_to(arc.state, parent)
     events, t = [], T0 * ts
     for p, v in path:
         events.append((t, {p: v}))
         t += TSEP * ts
-    return start, events, t + (SETTLE - TSEP) * ts if path else (T0 + SETTLE) * ts
+    return start, events, t + (settle - TSEP) * ts if path else (T0 + settle) * ts
 
 
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],

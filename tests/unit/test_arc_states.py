@@ -316,11 +316,12 @@ def test_the_same_code_serves_xor_and_mux4(kit, typ, cell, pin, follow, oppose):
 
 def test_previous_state_entered_by_the_pins_own_edge(kit, typ, dfrbp):
     """The walk into an arc's previous state ends with the related pin's own previous edge,
-    SETTLE before the edge, where the cell has a state from which that change alone leads there
+    SETTLE before the edge (SETTLE_OUT where that change switched an output), where the cell has a
+    state from which that change alone leads there
     (a clock's last edge: the clock gate's NAND stack node then holds what a clocked cell holds);
     a clear arc, whose pin's other level forces another stored state, keeps the shortest walk."""
     from ifstac.csm.arcs import find_arcs
-    from ifstac.csm.direct import SETTLE, arc_events, previous_edge
+    from ifstac.csm.direct import SETTLE, SETTLE_OUT, arc_events, previous_edge
     from ifstac.worst import open_bench
     b, states, arcs = dfrbp
     _, parent = b.explore()
@@ -338,5 +339,7 @@ def test_previous_state_entered_by_the_pins_own_edge(kit, typ, dfrbp):
     rise = {x.name: x for x in find_arcs(g, gs)}["CLK:GCLK:rise"]
     _, events, t_edge = arc_events(g, gp, rise)
     assert events[-1][1] == {"CLK": 0} and [ch for _, ch in events[:-1]].count({"CLK": 1}) >= 1
+    # CLK's fall switched GCLK: the edge waits for the output to settle into any load
+    assert abs(t_edge - events[-1][0] - SETTLE_OUT) < 1e-15
     prev = previous_edge(g, gp, rise.state, "CLK")
     assert g.vec(prev)["CLK"] == 1 and g.expected_outputs(prev)["GCLK"] == 1

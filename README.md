@@ -102,6 +102,23 @@ the pin switch the output that way; its previous state is the one with resets,
 sets and scan enable inactive. For sg13g2_dfrbp_1: CLK->Q/Q_N rise and fall
 (`rising_edge`), RESET_B->Q fall and Q_N rise (`clear`).
 
+**How the previous state is entered** (`ifstac/csm/direct.py`, `arc_events`). Every deck of an
+arc (its state run, training and screen runs, and the direct references of `validate`, `emit
+--compare` and `--playback`) walks into the previous state with the related pin's own previous
+edge last, 1.5 ns before the edge, wherever the cell has a state from which that change alone
+leads there (a clock arc: CLK falls, then rises; a clear arc, whose pin's other level forces
+another stored state, keeps the shortest walk from a forced state). A node that only that edge
+drives and only leakage moves afterwards then holds what it holds under a running clock:
+sg13g2_slgcp_1's NAND stack node net2, discharged while CLK is high, charges in weak inversion
+after CLK falls, to 0.78 V 1 ns later and 1.03 V only when settled. Under a CLK edge that stops at
+0.54 VDD for 300 ps (1 fF, typ) GCLK's slew is 38.1 ps with CLK's fall 2.5 ns before the edge and
+34.1 ps from the settled state; the models built from the settled state gave 33.06 ps (-13.8%
+against a reference with a running clock, `tests/fixtures/c-gclk-plateau`), today's 36.92 ps.
+Measured with the previous edge 0.3 to 50 ns before the waveform (`python3 bench/clock_history.py`,
+the case's 0.54 VDD, 300 ps plateau, 1 fF): direct slew 38.71 to 36.17 ps, the CSM within -4.62%
+to +2.07%; from the settled state (a clock that has stood still for much longer) +8.23%, over
+the bar: see `UNMET.md`.
+
 **Why a chain of current sources, not a map indexed by slew.** The clock does
 not reach the output stage directly: it passes through the cell's own clock
 inverters, and then through the slave latch, whose transmission gate is driven
@@ -264,7 +281,13 @@ was within 3.2% and the slew within 1%; a test holds one case to 5%.
 never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
 plateaus, ramps as control; 8 each by default) and two loads per waveform
 (1-100 fF and pi sections), as direct ngspice of the kit netlist (2 ps step)
-and through the CSM; the bar is 5% on every point for delay and for slew. At corners faster
+and through the CSM; the bar is 5% on every point for delay and for slew. An arc's model stands
+for every state of its group (*Every state*, below: states whose screen runs agree within 2%),
+and `calc`, which takes no side inputs, answers with it in each of them; so an arc's cases start
+in those states in turn, its own first (the report says how many run in another state). At fast
+this measured sg13g2_slgcp_1's CLK->GCLK fall 6.34% off (slew, 2.5 ns ramp, 100 fF) with GATE
+and SCE high, a state its group's screen had put within 2% of its own; `UNMET.md`'s row keeps
+the cell out of the fast library. At corners faster
 than typ the reference step shrinks with the inverter delay (`kit.reference_step`: 1 ps at
 fast and typ_1p50V, 0.5 ps at fast_1p65V), as it does in `emit --compare`'s per-arc check: at
 fast, a 2 ps step left an 11 ps slew (sg13g2_dllrq_1 RESET_B->Q, 1 fF) 1.1% above its
@@ -441,7 +464,7 @@ values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/tes
 
 **Non-unate arcs.** (sg13g2_mux2_1, the sample's non-unate cell, is left out of the typ and
 slow libraries and at typ_1p50V and fast_1p65V: its S->X CSM misses on unseen waveforms,
-5.19-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
+5.18-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
 its left-out tables.) A combinational arc exists from both edges of its pin where the side
 inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
 `A0&!A1`. Its states from both pin edges are screened alike and never share a group (a CSM
@@ -1008,7 +1031,7 @@ writes is the table under *What the libraries leave out* above:
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **PASS** 3.84% / 4.17% (1920 cases) | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **PASS** 3.84% / 4.07% (1920 cases) | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.48% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
@@ -1034,7 +1057,7 @@ writes is the table under *What the libraries leave out* above:
 - The four combinational cells, validated the same way (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
   `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
-  typ (5.94%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
+  typ (5.18%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
   node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
   (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
   capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
@@ -1182,9 +1205,15 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
 - `reports/worst_typ.md`: `worst` on the six cells at typ (12 to 80 stable
   states, 70 to 5,040 transitions each; no transition or state with a note).
 - `reports/validation_typ.md` and `reports/figures/`: the CSM against direct
-  ngspice at typ, 1,920 cases over the 30 arcs of the six cells: **every case
-  within 5%**; worst delay error 3.84%, worst slew error 4.17%, medians 0.43%
-  and 0.18%. From an empty cache the run took 8 min 44 s on 8 cores.
+  ngspice at typ, 1,920 cases over the 30 arcs of the six cells, each arc's cases in
+  the states its model stands for in turn: every one of those cases within 5%; worst
+  delay error 3.84%, worst slew error 4.07%, medians 0.43% and 0.20%. From an empty
+  cache the run took 17.4 min with `--jobs 4` on the 8-core machine while other runs
+  used the other cores. These are the cases of one draw (`ifstac.cases`, 8 waveforms of
+  each family): not every waveform of the families. The issue's cases
+  (`tests/fixtures/c-*`, run by CI) found two misses elsewhere: sg13g2_slgcp_1 CLK->GCLK
+  fall at fast in another state of its group (6.16%) and sg13g2_sdfrbp_2 CLK->Q rise at
+  slow (5.19% under a 2.5 ns ramp into 1 fF); both cells are left out there (`UNMET.md`).
 - `reports/validation_comb_C.md` (each shipped corner C): the same for the four
   combinational cells, 896 cases a corner (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 3-10 min each on 2 cores):
