@@ -1,7 +1,8 @@
 """How an arc's timing depends on how long ago its related pin made its previous edge.
 
 The CSM (and every direct reference of `validate`, `emit --compare` and the build) enters an
-arc's previous state with the pin's own previous edge 1.5 ns (SETTLE) before the edge
+arc's previous state with the pin's own previous edge 1.5 ns (SETTLE) before the edge, 3 ns
+(SETTLE_OUT, more at slower corners) where that edge switched an output
 (`ifstac.csm.direct.arc_events`).  A node that only that edge drives and only leakage moves
 afterwards (sg13g2_slgcp_1's NAND stack node net2, charged in weak inversion after CLK falls)
 then holds a voltage that depends on that time.  This runs the kit netlist directly under one
@@ -12,6 +13,7 @@ CSM's one answer beside each.
 
     python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:rise \\
         --wave tests/fixtures/c-gclk-plateau/plateau_054_300p.csv --load c:1f
+    python3 bench/clock_history.py --slew 100e-12 --leads 0.3,1,10     # a plain ramp instead
 """
 from __future__ import annotations
 
@@ -22,7 +24,7 @@ import numpy as np
 
 from ifstac.csm.arcs import find_arcs
 from ifstac.csm.build import build_cells
-from ifstac.csm.direct import SETTLE, direct_deck, parse_load, previous_edge
+from ifstac.csm.direct import SETTLE, direct_deck, parse_load, previous_edge, ramp
 from ifstac.csm.model import load
 from ifstac.kit import Kit, reference_step
 from ifstac.sim import Runner
@@ -36,6 +38,8 @@ def main():
     ap.add_argument("--cell", default="sg13g2_slgcp_1")
     ap.add_argument("--arc", default="CLK:GCLK:rise")
     ap.add_argument("--wave", default="tests/fixtures/c-gclk-plateau/plateau_054_300p.csv")
+    ap.add_argument("--slew", type=float, default=None, help="a linear ramp of this Liberty transition (s) "
+                    "1 ns after the first point, in place of --wave")
     ap.add_argument("--load", default="c:1f")
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--leads", default="0.3,0.5,1,1.5,2,4,10,50", help="ns from the previous pin edge to the waveform's first point")
@@ -51,7 +55,14 @@ def main():
     bench = open_bench(kit, corner, a.cell)
     states, parent = bench.explore()
     arc = {x.name: x for x in find_arcs(bench, states)}[a.arc]
-    t, v, _ = read_wave(Path(a.wave))
+    if a.slew is None:
+        t, v, _ = read_wave(Path(a.wave))
+        wname = Path(a.wave).name
+    else:
+        h = corner.header
+        rt, rv = ramp(bench.vdd, a.slew, arc.pin_edge == "rise", h.slew_lower_rise, h.slew_upper_rise, h.slew_derate)
+        t, v = np.concatenate([[0.0], rt + 1e-9]), np.concatenate([[rv[0]], rv])
+        wname = f"ramp {a.slew * 1e12:g} ps"
     ld = parse_load(a.load)
     ts = bench.ts
     prev = previous_edge(bench, parent, arc.state, arc.pin)
@@ -76,7 +87,7 @@ def main():
     runs.append((s0, walk(p0, None)))
     decks, edges = [], []
     for st, (lead, events, t_edge) in runs:
-        tag = f"history_{a.cell}_{corner.name}_{a.arc.replace(':', '-')}_{Path(a.wave).stem}_{ld.label()}_" + \
+        tag = f"history_{a.cell}_{corner.name}_{a.arc.replace(':', '-')}_{wname.replace(' ', '')}_{ld.label()}_" + \
               ("settled" if lead is None else f"{lead * 1e9:g}ns")
         d, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=reference_step(kit, corner),
                             walk=(st, events, t_edge))
@@ -84,7 +95,7 @@ def main():
         edges.append((lead, te))
     res = runner.run_all(decks, desc="history")
     (cd, cs), = csm_points([(am, model.thresholds, t, v, ld)])
-    print(f"{a.cell} {a.arc} at {corner.name}, {Path(a.wave).name}, {ld.label()}; CSM (`ifstac calc`): "
+    print(f"{a.cell} {a.arc} at {corner.name}, {wname}, {ld.label()}; CSM (`ifstac calc`): "
           f"delay {cd * 1e12:.2f} ps, slew {cs * 1e12:.2f} ps")
     print("| previous pin edge before the waveform's first point | direct delay | direct slew | CSM delay error | CSM slew error |")
     print("|---|---|---|---|---|")
