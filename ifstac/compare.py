@@ -107,11 +107,19 @@ class ArcResult:
         return any(p.lib_delay is None for p in self.points)
 
     @property
+    def not_measured(self) -> bool:
+        """A point whose delay or slew, in the library or in ngspice, is not a number: OpenSTA
+        printed no slew for the edge, or a reference run gave none."""
+        return any(not np.isfinite(e) for p in self.points for e in (p.delay_err, p.slew_err))
+
+    @property
     def worst(self) -> float:
-        """The largest |error| over delay and slew (finite, or NaN for no arc)."""
-        if self.no_arc:
+        """The largest |error| over delay and slew; NaN for no arc or a value not measured (which
+        fails the gate, ifstac.leftout.judge), whatever the order of the points."""
+        if self.no_arc or not self.points:
             return np.nan
-        return max(max(abs(p.delay_err), abs(p.slew_err)) for p in self.points)
+        from .leftout import worst_abs
+        return worst_abs([e for p in self.points for e in (p.delay_err, p.slew_err)])
 
     @property
     def worst_signed(self) -> tuple[str, float]:
@@ -119,6 +127,8 @@ class ArcResult:
         best = ("delay", 0.0)
         for p in self.points:
             for kind, e in (("delay", p.delay_err), ("slew", p.slew_err)):
+                if not np.isfinite(e):
+                    return (kind, e)          # not measured: no value stands in for it
                 if abs(e) > abs(best[1]):
                     best = (kind, e)
         return best
@@ -127,11 +137,18 @@ class ArcResult:
     def status(self) -> str:
         if self.no_arc:
             return "no arc"
+        if not self.points or self.not_measured:
+            return "not measured"
         return "fail" if self.worst > BAR else "pass"
 
     def line(self) -> str:
         if self.no_arc:
             return f"  {self.name:<36} ({self.pin} {self.pin_edge})  no arc: OpenSTA does not time this output edge"
+        if self.status == "not measured":
+            bad = sorted({k for p in self.points for k, e in (("delay", p.delay_err), ("slew", p.slew_err))
+                          if not np.isfinite(e)})
+            return (f"  {self.name:<36} ({self.pin} {self.pin_edge})  not measured: no {' and no '.join(bad)} "
+                    "at some point (the library's or ngspice's)")
         d = max((p.delay_err for p in self.points), key=abs)
         s = max((p.slew_err for p in self.points), key=abs)
         via = sorted({p.sta_from for p in self.points})
@@ -328,6 +345,7 @@ class ShippedResult:
     missing: list           # (cell, from, from_edge, to, to_edge) timed in ours, absent in the shipped file
     warnings: list
     bar: float = SHIPPED_BAR
+    unmeasured: list = field(default_factory=list)   # "which library: cell from->to" with no delay or slew printed
 
     @property
     def delays(self) -> np.ndarray:
@@ -340,7 +358,9 @@ class ShippedResult:
 
     @property
     def ok(self) -> bool:
-        return self.median <= 100 * self.bar
+        """The median within the bar, over every point measured in both files: a point OpenSTA gave
+        no delay or slew for, in either, fails the check."""
+        return not self.unmeasured and len(self.delays) > 0 and self.median <= 100 * self.bar
 
     def lines(self) -> list[str]:
         a = self.delays
@@ -350,6 +370,8 @@ class ShippedResult:
         for k, (d, s) in sorted(self.errs.items()):
             out.append(f"  {k:<40} delay median {np.median(d):+6.1f}% worst {max(d, key=abs):+6.1f}%   "
                        f"slew median {np.median(s):+6.1f}%")
+        if self.unmeasured:
+            out.append("  not measured (OpenSTA printed no delay or slew): " + ", ".join(self.unmeasured))
         if self.missing:
             out.append("  arcs the shipped file does not have: " +
                        ", ".join(f"{m[0]} {m[1]}->{m[3]} {m[4]}" for m in self.missing))
@@ -368,13 +390,17 @@ def compare_shipped(kit, corner, lib: Path, cells: list[str], arcs3=None, bar: f
     pins = cell_pins(kit, cells)
     mine, w = default_dcalc(lib, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
     ship, _ = run_dcalc(corner.liberty, pins, arcs3, SHIPPED_SLEWS, SHIPPED_LOADS)
-    errs = {}
+    errs, unmeasured = {}, []
     for k, (d, s) in sorted(mine.items()):
         if k in ship:
             ref_d, ref_s = ship[k]
+            if None in (d, s, ref_d, ref_s):
+                which = "ours" if None in (d, s) else "shipped"
+                unmeasured.append(f"{which}: {k[0]} {k[1]} {k[2]}->{k[3]} {k[4]} at {k[5]}, {k[6]}")
+                continue
             # each (input edge, output edge) pair apart: a non-unate arc has four
             e = errs.setdefault(f"{k[0]} {k[1]} {k[2]}->{k[3]} {k[4]}", ([], []))
             e[0].append(100 * (d - ref_d) / ref_d)
             e[1].append(100 * (s - ref_s) / ref_s)
     missing = sorted({k[:5] for k in mine} - {k[:5] for k in ship})
-    return ShippedResult(errs, missing, w, bar)
+    return ShippedResult(errs, missing, w, bar, unmeasured)

@@ -285,10 +285,12 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
 
 def _group_rows(results) -> list[str]:
     """One markdown row per compared timing group: its worst signed delay and slew errors."""
+    import numpy as np
     out = []
     for r in results:
-        d = max((p.delay_err for p in r.points), key=abs)
-        s = max((p.slew_err for p in r.points), key=abs)
+        # a value not measured (NaN) is shown as such, not passed over by max
+        d, s = (next((e for e in es if not np.isfinite(e)), max(es, key=abs)) for es in
+                ([p.delay_err for p in r.points], [p.slew_err for p in r.points]))
         out.append(f"| {r.name} | {r.pin} {r.pin_edge} | {len(r.points)} | {d:+.2%} | {s:+.2%} | {r.status} |")
     return out
 

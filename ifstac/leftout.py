@@ -199,6 +199,16 @@ class Item:
     where: str = ""
 
 
+def worst_abs(errs) -> float:
+    """The largest |error| of `errs` (fractions); NaN where any of them was not measured (None or
+    NaN): an undefined value is never taken for a small one, whatever its place among the others.
+    An infinite error (a model that made no output edge) stays infinite."""
+    vals = [math.nan if e is None else abs(float(e)) for e in errs]
+    if not vals or any(math.isnan(v) for v in vals):
+        return math.nan
+    return max(vals)
+
+
 def _within(e: float, bar: float) -> bool:
     return math.isfinite(e) and abs(e) <= bar
 

@@ -71,12 +71,13 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
     from .kit import reference_step
     from .sim import read_wrdata
     from .worst import open_bench
+    from .leftout import worst_abs
     worst: dict[tuple, Point] = {}
     for p in points:
-        e = max(abs(p.delay_err), abs(p.slew_err))
+        e = worst_abs([p.delay_err, p.slew_err])       # a case not measured has no node to compare
         if np.isfinite(e) and e > BAR:
             k = (p.cell, p.arc)
-            if k not in worst or e > max(abs(worst[k].delay_err), abs(worst[k].slew_err)):
+            if k not in worst or e > worst_abs([worst[k].delay_err, worst[k].slew_err]):
                 worst[k] = p
     out = []
     for (cell, arcname), p in sorted(worst.items()):

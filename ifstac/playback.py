@@ -29,6 +29,7 @@ from .csm.spice import file_stem, subckt_name, write_cell
 from .decks import render
 from .errors import InputError
 from .fileio import write_atomic
+from .leftout import worst_abs
 from .measure import arc_timing
 from .sim import Deck, Runner, read_wrdata
 from .units import spice
@@ -160,8 +161,8 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
         if with_calc:
             cd, cs = cv[i]
             key = f"{name} {p.arc}"
-            e = np.inf if None in (cd, cs, d, s) else max(abs(d - cd) / abs(cd), abs(s - cs) / abs(cs))
-            calc[key] = max(calc.get(key, 0.0), e)
+            e = np.inf if None in (cd, cs, d, s) else worst_abs([(d - cd) / cd, (s - cs) / cs])
+            calc[key] = worst_abs([calc.get(key, 0.0), e])
     return points, calc
 
 

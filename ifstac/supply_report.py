@@ -136,7 +136,8 @@ def validate_at(s: Supply, res: Search, say) -> dict:
     cells = sorted({c for c, _ in only})
     pts = validate(s.kit, p.corner, cells, s.runner, s.build, per_family=1, loads_per_wave=1, jobs=s.threads,
                    view=s.view, only=only)
-    worst = max(max(abs(q.delay_err), abs(q.slew_err)) for q in pts)
+    from .leftout import worst_abs
+    worst = worst_abs([e for q in pts for e in (q.delay_err, q.slew_err)])    # NaN: not measured, not a pass
     ok = bool(worst <= BAR)
     say(f"validation of the path's {len(only)} arcs at {res.vdd_min:.3f} V (CSM vs direct ngspice, {len(pts)} unseen "
         f"waveforms): worst {worst:.2%} {'within' if ok else 'ABOVE'} the {BAR:.0%} bar")

@@ -53,6 +53,7 @@ class Point:
 
     @property
     def delay_err(self) -> float:
+        """inf where the model made no output edge; NaN where either value is not a number."""
         return np.inf if self.csm_delay is None else (self.csm_delay - self.spice_delay) / self.spice_delay
 
     @property
@@ -217,39 +218,44 @@ def summarise(points: list[Point]) -> dict:
 
 def _stats(errs) -> tuple[float, float, float]:
     """median, 95th percentile and worst of |error|; a case where the model made no output
-    edge has an infinite error, which makes the worst infinite ('no edge')."""
+    edge has an infinite error, which makes the worst infinite ('no edge'), and one not measured
+    NaN, which makes it NaN ('not measured')."""
+    from .leftout import worst_abs
     e = np.abs(np.asarray(errs, float))
     fin = e[np.isfinite(e)]
     if not len(fin):
-        return np.inf, np.inf, np.inf
-    return float(np.median(fin)), float(np.percentile(fin, 95)), float(np.max(e))
+        return np.inf, np.inf, worst_abs(e)
+    return float(np.median(fin)), float(np.percentile(fin, 95)), worst_abs(e)
 
 
 def pct(x: float) -> str:
-    return "no edge" if not np.isfinite(x) else f"{x:.2%}"
+    return "not measured" if np.isnan(x) else "no edge" if not np.isfinite(x) else f"{x:.2%}"
+
+
+def _arc_worst(points: list[Point]) -> dict:
+    """(cell, arc) -> worst |error| over delay and slew at every case (ifstac.leftout.worst_abs):
+    inf where the model made no output edge, NaN where a delay or slew, the CSM's or ngspice's,
+    was not measured at some case, whatever the order of the cases."""
+    from .leftout import worst_abs
+    errs: dict = {}
+    for p in points:
+        errs.setdefault((p.cell, p.arc), []).extend((p.delay_err, p.slew_err))
+    return {k: worst_abs(v) for k, v in sorted(errs.items())}
 
 
 def failures(points: list[Point], bar: float = BAR) -> dict[str, float]:
-    """arc -> worst |error| over delay and slew, for arcs above the bar (infinite where the
-    model made no output edge at some point: see caught() and no_edge())."""
-    worst = {}
-    for p in points:
-        e = max(abs(p.delay_err), abs(p.slew_err))
-        key = f"{p.cell} {p.arc}"
-        worst[key] = max(worst.get(key, 0.0), e)
-    return {k: v for k, v in sorted(worst.items()) if v > bar}
+    """arc -> worst |error| over delay and slew, for arcs not within the bar (infinite where the
+    model made no output edge at some point, NaN where a value was not measured: see caught(),
+    no_edge() and not_measured())."""
+    return {f"{c} {a}": v for (c, a), v in _arc_worst(points).items() if not v <= bar}
 
 
 def arc_items(points: list[Point]) -> list:
     """ifstac.leftout items of the 'validate' figure: each arc's worst |error| over delay and
-    slew at every case (inf where the model made no output edge)."""
+    slew at every case (inf where the model made no output edge, NaN where a value was not
+    measured: both miss)."""
     from .leftout import Item
-    worst: dict = {}
-    for p in points:
-        e = max(abs(p.delay_err), abs(p.slew_err))
-        e = e if np.isfinite(e) else np.inf
-        worst[(p.cell, p.arc)] = max(worst.get((p.cell, p.arc), 0.0), e)
-    return [Item(c, a, e) for (c, a), e in sorted(worst.items())]
+    return [Item(c, a, e) for (c, a), e in _arc_worst(points).items()]
 
 
 def caught(points: list[Point], bar: float = BAR) -> dict[str, float]:
@@ -267,6 +273,12 @@ def caught(points: list[Point], bar: float = BAR) -> dict[str, float]:
 def no_edge(points: list[Point]) -> list[str]:
     """Arcs where the model made no output edge at some point: an outcome of its own."""
     return sorted({f"{p.cell} {p.arc}" for p in points if p.csm_delay is None})
+
+
+def not_measured(points: list[Point]) -> list[str]:
+    """Arcs where a delay or slew, the CSM's or ngspice's, is not a number at some point."""
+    return sorted({f"{p.cell} {p.arc}" for p in points
+                   if p.csm_delay is not None and np.isnan([p.delay_err, p.slew_err]).any()})
 
 
 def report_md(points: list[Point], corner, cells: list[str], seconds: float, runs: int, figures: list[str],

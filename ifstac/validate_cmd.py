@@ -12,8 +12,8 @@ def cmd_validate(args) -> int:
     import time
     from .kit import Kit, reference_step
     from .sim import Runner
-    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, arc_items, caught, failures, no_edge, pct,
-                           report_md, summarise, validate)
+    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, arc_items, caught, failures, no_edge, not_measured,
+                           pct, report_md, summarise, validate)
     from .views import view_from_args
     view = view_from_args(args)
     if args.playback and view.extracted:
@@ -103,6 +103,8 @@ def cmd_validate(args) -> int:
             print("FAIL: above the 5% bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in by_value.items()))
         if dead:
             print("FAIL: no output edge from the model on: " + ", ".join(dead))
+        if not_measured(pts):
+            print("FAIL: a delay or slew not measured (not a number) on: " + ", ".join(not_measured(pts)))
         return 1
     if problems:
         print("FAIL: the left-out table is stale (above)")

@@ -51,29 +51,45 @@ def run_dcalc(lib: Path, cells: dict, arcs: list[tuple[str, str, str]], slews, l
         msg = next((l for l in (p.stdout + p.stderr).splitlines() if "Error" in l or "error" in l), p.stderr[-200:])
         raise IfstacError(f"OpenSTA on {lib}: {msg.strip()}")
     warn = [l for l in p.stdout.splitlines() if l.startswith("Warning")]
-    back = {v: k for k, v in inst.items()}
+    return read_dcalc(p.stdout, {v: k for k, v in inst.items()}, lib), warn
+
+
+def read_dcalc(text: str, back: dict, lib) -> dict:
+    """{(cell, from, from_edge, to, to_edge, slew, load): (delay, slew)} from dcalc.tcl's output
+    (`back`: instance -> cell); a value OpenSTA did not print for an edge is None."""
     out, key, edge, vals = {}, None, None, {}
-    for line in p.stdout.splitlines():
+
+    def close():
+        """The edge read so far: (delay, slew), None for a value OpenSTA did not print (not
+        measured: it fails the check that reads it).  An edge timed by several arcs (conditional
+        groups) keeps the worst of them, as a path search that ignores `when` takes it."""
+        if edge is None or key is None or not vals:
+            return
+        k = (key[0],) + edge + key[1:]
+        new = (vals.get("Delay"), vals.get("Slew"))
+        old = out.get(k)
+        out[k] = new if old is None else tuple(None if a is None or b is None else max(a, b) for a, b in zip(old, new))
+
+    for line in text.splitlines():
         if line.startswith("@@ "):
+            close()
             _, s, ld, ins, a, b = line.split()
-            key = (back[ins], tuple(map(float, s.split("/"))) if "/" in s else float(s), float(ld))
+            key, edge, vals = (back[ins], tuple(map(float, s.split("/"))) if "/" in s else float(s), float(ld)), None, {}
             continue
         m = _EDGE.match(line)
         if m:
+            close()
             edge = (m.group(1), "rise" if m.group(2) == "^" else "fall", m.group(3),
                     "rise" if m.group(4) == "^" else "fall")
             vals = {}
             continue
         m = _VAL.match(line)
         if m and edge and key:
+            if m.group(1) in vals:
+                raise IfstacError(f"OpenSTA on {lib}: two {m.group(1)} lines for {key[0]} {' '.join(edge)}")
             vals[m.group(1)] = float(m.group(2))
-            if len(vals) == 2:
-                # an edge timed by several arcs (conditional groups): the worst of them, as a path
-                # search that ignores `when` takes it
-                k = (key[0],) + edge + key[1:]
-                old = out.get(k, (-float("inf"), -float("inf")))
-                out[k] = (max(old[0], vals["Delay"]), max(old[1], vals["Slew"]))
-    return out, warn
+    close()
+    return out
 
 
 def read_warnings(lib: Path) -> list[str]:

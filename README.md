@@ -105,19 +105,38 @@ sets and scan enable inactive. For sg13g2_dfrbp_1: CLK->Q/Q_N rise and fall
 **How the previous state is entered** (`ifstac/csm/direct.py`, `arc_events`). Every deck of an
 arc (its state run, training and screen runs, and the direct references of `validate`, `emit
 --compare` and `--playback`) walks into the previous state with the related pin's own previous
-edge last, 1.5 ns before the edge, wherever the cell has a state from which that change alone
-leads there (a clock arc: CLK falls, then rises; a clear arc, whose pin's other level forces
-another stored state, keeps the shortest walk from a forced state). A node that only that edge
-drives and only leakage moves afterwards then holds what it holds under a running clock:
-sg13g2_slgcp_1's NAND stack node net2, discharged while CLK is high, charges in weak inversion
-after CLK falls, to 0.78 V 1 ns later and 1.03 V only when settled. Under a CLK edge that stops at
-0.54 VDD for 300 ps (1 fF, typ) GCLK's slew is 38.1 ps with CLK's fall 2.5 ns before the edge and
-34.1 ps from the settled state; the models built from the settled state gave 33.06 ps (-13.8%
-against a reference with a running clock, `tests/fixtures/c-gclk-plateau`), today's 36.92 ps.
-Measured with the previous edge 0.3 to 50 ns before the waveform (`python3 bench/clock_history.py`,
-the case's 0.54 VDD, 300 ps plateau, 1 fF): direct slew 38.71 to 36.17 ps, the CSM within -4.62%
-to +2.07%; from the settled state (a clock that has stood still for much longer) +8.23%, over
-the bar: see `UNMET.md`.
+edge last, wherever the cell has a state from which that change alone leads there (a clock arc:
+CLK falls, then rises; a clear arc, whose pin's other level forces another stored state, keeps
+the shortest walk from a forced state). The edge comes 1.5 ns after it, or 3 ns where that
+previous edge switched an output (a combinational arc, the clock gate's GCLK), times the
+corner's inverter delay over typ's where slower (4.6 ns at slow), so that the largest load has
+settled (sg13g2_a21oi_1 A2:Y:fall, 20 ps ramp, 100 fF: 14% early 1.5 ns after Y's rise, within
+0.3% from 3 ns on at typ and 4 ns on at slow). A node that only that edge drives and only
+leakage moves afterwards then holds what it holds under a running clock, not its value after
+the cell has stood still: sg13g2_slgcp_1's NAND stack node net2, discharged while CLK is high,
+charges in weak inversion after CLK falls, to 0.78 V 1 ns later and 1.03 V only when settled.
+Under a CLK edge that stops at 0.54 VDD for 300 ps (1 fF, typ) GCLK's slew depends on how long
+CLK was low before it, and the models built from the settled state (before this walk) gave
+33.06 ps against 38.37 ps direct with CLK low for about 2 ns (-13.8%, `tests/fixtures/c-gclk-plateau`).
+Today's model gives 36.61 ps; against direct runs with CLK's previous fall 0.3 ns to 50 ns before
+the waveform's first point (its edge starts 1 ns later), `python3 bench/clock_history.py`:
+
+| CLK fell before the waveform | direct slew | CSM slew error |
+|---|---|---|
+| 0.3 ns | 38.71 ps | -5.41% |
+| 0.5 ns | 38.58 ps | -5.11% |
+| 1 ns | 38.34 ps | -4.49% |
+| 3 ns | 37.80 ps | -3.15% |
+| 10 ns | 37.12 ps | -1.35% |
+| 50 ns | 36.17 ps | +1.22% |
+| never (the state's operating point) | 34.11 ps | +7.33% |
+
+The delay stays within 0.6% throughout. One model state cannot hold 5% for every clock history
+under this waveform: a clock low for less than about 1 ns before such an edge, or one that has
+stood still, is outside the bar (`UNMET.md`). Under plain ramps the history moves the timing far
+less (`python3 bench/clock_history.py --slew 100e-12 --leads 0.3,1,10`, 1 fF): a 100 ps ramp's
+delay by 1.7% between CLK fallen 0.3 ns before and settled, the CSM within 1.1% of each; a 2.5 ns
+ramp's not at all.
 
 **Why a chain of current sources, not a map indexed by slew.** The clock does
 not reach the output stage directly: it passes through the cell's own clock
@@ -281,7 +300,8 @@ was within 3.2% and the slew within 1%; a test holds one case to 5%.
 never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
 plateaus, ramps as control; 8 each by default) and two loads per waveform
 (1-100 fF and pi sections), as direct ngspice of the kit netlist (2 ps step)
-and through the CSM; the bar is 5% on every point for delay and for slew. An arc's model stands
+and through the CSM; the bar is 5% on every point for delay and for slew, and a case whose delay
+or slew, the CSM's or ngspice's, is not a number fails it as `not measured`. An arc's model stands
 for every state of its group (*Every state*, below: states whose screen runs agree within 2%),
 and `calc`, which takes no side inputs, answers with it in each of them; so an arc's cases start
 in those states in turn, its own first (the report says how many run in another state). At fast
@@ -464,7 +484,7 @@ values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/tes
 
 **Non-unate arcs.** (sg13g2_mux2_1, the sample's non-unate cell, is left out of the typ and
 slow libraries and at typ_1p50V and fast_1p65V: its S->X CSM misses on unseen waveforms,
-5.18-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
+5.21-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
 its left-out tables.) A combinational arc exists from both edges of its pin where the side
 inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
 `A0&!A1`. Its states from both pin edges are screened alike and never share a group (a CSM
@@ -498,7 +518,10 @@ no warning), then checks it by value in two ways, and exits 1 if either fails:
   the one from the input edge that really causes it (the cell's function), else
   the one OpenSTA has. **Bar: 5% on delay and on output slew at every point** (the
   CSM's own validation bar: the tables are CSM integrations under ramps). An output
-  edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own.
+  edge OpenSTA does not time at all is reported as `no arc`, an outcome of its own; a point
+  whose delay or slew is not a number (OpenSTA printed no `Slew` line for the edge, or a
+  reference run gave none) is `not measured`, another, and fails the gate whatever its place
+  among the arc's points (`ifstac.leftout.worst_abs`; `tests/fixtures/c-unmeasured-slew`).
   The ten default cells at typ (`ifstac emit --lib --compare --grid small --checks spice
   --report reports/emit_typ.md`): eight written (UNMET.md's left-out table keeps
   sg13g2_sdfbbp_1 and sg13g2_mux2_1 out at typ, below), 42 default and conditional groups,
@@ -1057,7 +1080,7 @@ writes is the table under *What the libraries leave out* above:
 - The four combinational cells, validated the same way (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
   `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
-  typ (5.18%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
+  typ (5.21%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
   node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
   (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
   capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
