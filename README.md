@@ -1230,9 +1230,10 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
 - `reports/validation_typ.md` and `reports/figures/`: the CSM against direct
   ngspice at typ, 1,920 cases over the 30 arcs of the six cells, each arc's cases in
   the states its model stands for in turn: every one of those cases within 5%; worst
-  delay error 3.84%, worst slew error 4.07%, medians 0.43% and 0.20%. From an empty
-  cache the run took 17.4 min with `--jobs 4` on the 8-core machine while other runs
-  used the other cores. These are the cases of one draw (`ifstac.cases`, 8 waveforms of
+  delay error 3.84%, worst slew error 4.07%, medians 0.44% and 0.20%. From an empty
+  cache the command took 17.4 min with `--jobs 4` on the 8-core machine while other runs
+  used the other cores (before the 3 ns settle after an output-switching previous edge;
+  the report's own run re-ran the 419 decks that changed, 3.8 min). These are the cases of one draw (`ifstac.cases`, 8 waveforms of
   each family): not every waveform of the families. The issue's cases
   (`tests/fixtures/c-*`, run by CI) found two misses elsewhere: sg13g2_slgcp_1 CLK->GCLK
   fall at fast in another state of its group (6.16%) and sg13g2_sdfrbp_2 CLK->Q rise at
