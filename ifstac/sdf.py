@@ -110,6 +110,22 @@ def _v(x: float | None, tu: float) -> str:
     return "()" if x is None else f"({x / tu:.5f}::{x / tu:.5f})"
 
 
+def _sources(pin: str, arcs) -> list[tuple[str, list]]:
+    """(IOPATH source, its arcs) of one pin -> output: an edge-triggered pin its edge, a clear or
+    preset pin the edge of each arc (one source per input edge), a combinational pin the pin."""
+    out: dict[str, list] = {}
+    for a in arcs:
+        tt = a.timing_type
+        if tt in ("rising_edge", "falling_edge"):
+            src = f"({_edge_kw('rise' if tt == 'rising_edge' else 'fall')} {pin})"
+        elif tt in ("clear", "preset"):
+            src = f"({_edge_kw(a.pin_edge)} {pin})"
+        else:
+            src = pin
+        out.setdefault(src, []).append(a)
+    return list(out.items())
+
+
 def sdf_text(design, models: dict, lib_path: Path, thr: dict, tu: float, clk_slew: float, in_slew: float,
              wire: Load | None) -> str:
     nl = design.netlist
@@ -124,26 +140,22 @@ def sdf_text(design, models: dict, lib_path: Path, thr: dict, tu: float, clk_sle
         for pin in ins:
             for o in outs:
                 mine = [a for a in m.arcs if a.pin == pin and a.output == o]
-                if not mine:
-                    continue
-                r = next((a for a in mine if a.edge == "rise"), None)
-                f = next((a for a in mine if a.edge == "fall"), None)
-                dr = arcs[(inst.name, pin, o, "rise")][0] if r else None
-                df = arcs[(inst.name, pin, o, "fall")][0] if f else None
-                tt = mine[0].timing_type
-                if tt in ("rising_edge", "falling_edge"):
-                    src = f"({_edge_kw('rise' if tt == 'rising_edge' else 'fall')} {pin})"
-                elif tt in ("clear", "preset"):
-                    src = f"({_edge_kw(mine[0].pin_edge)} {pin})"
-                else:
-                    src = pin
-                lines.append(f"        (IOPATH {src} {o} {_v(dr, tu)} {_v(df, tu)})")
-                # each conditional group (the Liberty's `when` groups), under its sdf_cond
-                sdf_cond = {g.when: g.sdf_cond for a in mine for g in m.groups(a.pin, a.output, a.edge)}
-                for when in dict.fromkeys(k[4] for k in conds if k[:3] == (inst.name, pin, o)):
-                    cr = conds.get((inst.name, pin, o, "rise", when), (None,))[0]
-                    cf = conds.get((inst.name, pin, o, "fall", when), (None,))[0]
-                    lines.append(f"        (COND {sdf_cond[when]} (IOPATH {src} {o} {_v(cr, tu)} {_v(cf, tu)}))")
+                # one IOPATH per source: a clear and a preset from one pin (sg13g2_dllrq_1's RESET_B
+                # falling clears Q, rising releases it to follow D) are two, each with its edge
+                for src, sub in _sources(pin, mine):
+                    r = next((a for a in sub if a.edge == "rise"), None)
+                    f = next((a for a in sub if a.edge == "fall"), None)
+                    dr = arcs[(inst.name, pin, o, "rise")][0] if r else None
+                    df = arcs[(inst.name, pin, o, "fall")][0] if f else None
+                    lines.append(f"        (IOPATH {src} {o} {_v(dr, tu)} {_v(df, tu)})")
+                    # each conditional group (the Liberty's `when` groups), under its sdf_cond
+                    sdf_cond = {g.when: g.sdf_cond for a in sub for g in m.groups(a.pin, a.output, a.edge)}
+                    edges = {a.edge for a in sub}
+                    for when in dict.fromkeys(k[4] for k in conds if k[:3] == (inst.name, pin, o) and k[3] in edges
+                                              and k[4] in sdf_cond):
+                        cr = conds.get((inst.name, pin, o, "rise", when), (None,))[0] if r else None
+                        cf = conds.get((inst.name, pin, o, "fall", when), (None,))[0] if f else None
+                        lines.append(f"        (COND {sdf_cond[when]} (IOPATH {src} {o} {_v(cr, tu)} {_v(cf, tu)}))")
         checks = []
         cell = lib.find_group("cell", inst.cell)
         for pg in cell.find_groups("pin"):

@@ -68,8 +68,10 @@ def find_arcs(bench: Bench, states=None) -> list[Arc]:
                     key = (score, a.inputs, a.regs)
                     if best is None or key < best[0]:
                         best = (key, a, "rise" if vec[p] == 0 else "fall")
-                if best and cell.role(p) in ("reset", "set") and best[2] != "fall":
-                    best = None     # releasing an active-low clear/preset is a recovery check, not an arc
+                # releasing an active-low clear or preset is an arc where the function says the
+                # output then switches (sg13g2_dllrq_1's RESET_B rising with the latch open: Q
+                # follows D); in a flop it switches nothing (a recovery check times it), so no
+                # state is found for it there
                 if best:
                     _, a, pin_edge = best
                     arcs.append(Arc(p, o, edge, pin_edge, a, _timing_type(cell.role(p), pin_edge, edge, o)))

@@ -22,7 +22,7 @@ from .arcs import find_arcs
 from .direct import direct_deck, ramp
 from .model import FORMAT_VERSION, CellModel, Receiver, load, model_path, save
 
-BUILD_VERSION = 15         # bump when the build's method changes: models are rebuilt
+BUILD_VERSION = 16         # bump when the build's method changes: models are rebuilt
 RECEIVER_SLEW = 100e-12
 RECEIVER_BINS = 24
 

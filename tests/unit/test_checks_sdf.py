@@ -93,3 +93,20 @@ def test_liberty_table_lookup():
     assert _interp(tab, 1.0, 20.0) == pytest.approx(10.0)
     g = parse_liberty('t () { rise_constraint (m) { index_1 ("1, 3"); values ("4, 8"); } }', "t.lib")
     assert _interp(g.find_group("rise_constraint"), 2.5, None) == pytest.approx(7.0)
+
+
+def test_clear_and_preset_from_one_pin_are_two_iopaths():
+    """sg13g2_dllrq_1's RESET_B clears Q on its fall and releases it on its rise: two IOPATH
+    sources, each with its own edge, never one line that mixes them."""
+    from types import SimpleNamespace as NS
+    from ifstac.sdf import _sources
+    clr = NS(pin="RESET_B", output="Q", edge="fall", pin_edge="fall", timing_type="clear")
+    pre = NS(pin="RESET_B", output="Q", edge="rise", pin_edge="rise", timing_type="preset")
+    for arcs in ([clr, pre], [pre, clr]):
+        got = dict(_sources("RESET_B", arcs))
+        assert set(got) == {"(negedge RESET_B)", "(posedge RESET_B)"}
+        assert got["(negedge RESET_B)"] == [clr] and got["(posedge RESET_B)"] == [pre]
+    ck = [NS(pin="CLK", output="Q", edge=e, pin_edge="rise", timing_type="rising_edge") for e in ("rise", "fall")]
+    assert _sources("CLK", ck) == [("(posedge CLK)", ck)]
+    comb = [NS(pin="A", output="Y", edge=e, pin_edge="fall", timing_type="combinational") for e in ("rise", "fall")]
+    assert _sources("A", comb) == [("A", comb)]

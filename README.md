@@ -100,7 +100,16 @@ One model per arc (related pin, output, output edge). The arcs are found from
 the cell's function: an arc exists where some stable state and one change of
 the pin switch the output that way; its previous state is the one with resets,
 sets and scan enable inactive. For sg13g2_dfrbp_1: CLK->Q/Q_N rise and fall
-(`rising_edge`), RESET_B->Q fall and Q_N rise (`clear`).
+(`rising_edge`), RESET_B->Q fall (`clear`) and Q_N rise (`preset`). Releasing a clear or
+preset is an arc too wherever the function says an output then switches: sg13g2_dllrq_1's
+RESET_B rising with the latch open makes Q follow D (Q rises with D = 1: `preset`,
+positive_unate, as in the kit's file; its `report_dcalc` line RESET_B rise -> Q rise was
+missing before), and sg13g2_sdfbbp_1's SET_B rising while RESET_B is held low makes Q fall
+and Q_N rise. In a flop a release switches no output (a recovery check times it). The SDF
+writes a clear and a preset from one pin as two IOPATHs, `(negedge RESET_B)` and `(posedge
+RESET_B)`. At typ the written RESET_B->Q rise is within 0.6% of direct ngspice at the gate's
+four points (`ifstac emit --lib --compare --grid small --checks spice --cells sg13g2_dllrq_1`)
+and within 3.5% of the issue's table (`tests/fixtures/c-dllrq-reset-release`, CI).
 
 **How the previous state is entered** (`ifstac/csm/direct.py`, `arc_events`). Every deck of an
 arc (its state run, training and screen runs, and the direct references of `validate`, `emit

@@ -55,6 +55,8 @@ row").
 | cell | arc | corner | view | figure | bar | measured | command |
 |---|---|---|---|---|---|---|---|
 | sg13g2_sdfbbp_1 | SET_B:Q_N:fall | typ | schematic | liberty | 5% | 7.59% | `ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | liberty | 5% | 19.16% | `ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | validate | 5% | 19.05% | `ifstac validate --corner typ --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_mux2_1 | S:X:fall | typ | schematic | validate | 5% | 5.21% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | sg13g2_mux2_1 | S:X:fall | slow | schematic | validate | 5% | 6.94% | `ifstac validate --corner slow --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_slow.md` |
 | sg13g2_inv_1 | A:Y:fall | fast_1p65V | schematic | validate | 5% | 5.39% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
