@@ -1089,7 +1089,7 @@ writes is the table under *What the libraries leave out* above:
 - The four combinational cells, validated the same way (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
   `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
-  typ (5.21%), slow (6.94%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
+  typ (5.21%), slow (6.31%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
   node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
   (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
   capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
