@@ -105,7 +105,12 @@ preset is an arc too wherever the function says an output then switches: sg13g2_
 RESET_B rising with the latch open makes Q follow D (Q rises with D = 1: `preset`,
 positive_unate, as in the kit's file; its `report_dcalc` line RESET_B rise -> Q rise was
 missing before), and sg13g2_sdfbbp_1's SET_B rising while RESET_B is held low makes Q fall
-and Q_N rise. In a flop a release switches no output (a recovery check times it). The SDF
+and Q_N rise. In a flop a release switches no output (a recovery check times it). The CSM of
+that last arc, SET_B rise -> Q_N rise, misses: 19.16% (Liberty against direct ngspice at typ),
+and 14.6% to 22.4% in `validate` at typ, slow, fast, typ_1p50V and slow_1p35V (four cases an arc,
+`ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`), so
+sg13g2_sdfbbp_1 is left out of every shipped corner's library (`UNMET.md`) until it passes; the
+kit's file has no such arc (it checks SET_B against RESET_B with `non_seq_setup_rising`/`hold`). The SDF
 writes a clear and a preset from one pin as two IOPATHs, `(negedge RESET_B)` and `(posedge
 RESET_B)`. At typ the written RESET_B->Q rise is within 0.6% of direct ngspice at the gate's
 four points (`ifstac emit --lib --compare --grid small --checks spice --cells sg13g2_dllrq_1`)
@@ -1063,7 +1068,7 @@ writes is the table under *What the libraries leave out* above:
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **PASS** 3.84% / 4.07% (1920 cases) | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **FAIL** 7.47% / 26.46% (2112 cases); above: sg13g2_sdfbbp_1 SET_B:Q_N:rise (26.46%), left out; the others within 4.15% / 4.07% | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.48% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
@@ -1237,13 +1242,15 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
 - `reports/worst_typ.md`: `worst` on the six cells at typ (12 to 80 stable
   states, 70 to 5,040 transitions each; no transition or state with a note).
 - `reports/validation_typ.md` and `reports/figures/`: the CSM against direct
-  ngspice at typ, 1,920 cases over the 30 arcs of the six cells, each arc's cases in
-  the states its model stands for in turn: every one of those cases within 5%; worst
-  delay error 3.84%, worst slew error 4.07%, medians 0.44% and 0.20%. From an empty
-  cache the command took 17.4 min with `--jobs 4` on the 8-core machine while other runs
-  used the other cores (before the 3 ns settle after an output-switching previous edge;
-  the report's own run re-ran the 419 decks that changed, 3.8 min). These are the cases of one draw (`ifstac.cases`, 8 waveforms of
-  each family): not every waveform of the families. The issue's cases
+  ngspice at typ, 2,112 cases over the 33 arcs of the six cells, each arc's cases in
+  the states its model stands for in turn (1,034 cases in another state of the group
+  than the model's own): every case within 5% but those of sg13g2_sdfbbp_1's SET_B
+  release arc (SET_B:Q_N:rise, up to 26.46%, left out: `UNMET.md`); over the others
+  worst delay error 4.15%, worst slew error 4.07% (from the report's CSV). From an
+  empty cache the command took 17.4 min with `--jobs 4` on the 8-core machine while
+  other runs used the other cores (30 arcs then); the report's own run re-ran the 309
+  decks that changed since, 4.7 min. These are the cases of one draw (`ifstac.cases`,
+  8 waveforms of each family): not every waveform of the families. The issue's cases
   (`tests/fixtures/c-*`, run by CI) found two misses elsewhere: sg13g2_slgcp_1 CLK->GCLK
   fall at fast in another state of its group (6.16%) and sg13g2_sdfrbp_2 CLK->Q rise at
   slow (5.19% under a 2.5 ns ramp into 1 fF); both cells are left out there (`UNMET.md`).

@@ -56,11 +56,13 @@ row").
 |---|---|---|---|---|---|---|---|
 | sg13g2_sdfbbp_1 | SET_B:Q_N:fall | typ | schematic | liberty | 5% | 7.59% | `ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | liberty | 5% | 19.16% | `ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | validate | 5% | 26.46% | `ifstac validate --corner typ --report reports/validation_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | validate | 5% | 19.05% | `ifstac validate --corner typ --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_mux2_1 | S:X:fall | typ | schematic | validate | 5% | 5.21% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow | schematic | validate | 5% | 22.36% | `ifstac validate --corner slow --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | fast | schematic | validate | 5% | 16.97% | `ifstac validate --corner fast --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ_1p50V | schematic | validate | 5% | 14.61% | `ifstac validate --corner typ_1p50V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow_1p35V | schematic | validate | 5% | 14.85% | `ifstac validate --corner slow_1p35V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_mux2_1 | S:X:fall | slow | schematic | validate | 5% | 6.31% | `ifstac validate --corner slow --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_slow.md` |
 | sg13g2_inv_1 | A:Y:fall | fast_1p65V | schematic | validate | 5% | 5.39% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_mux2_1 | S:X:fall | fast_1p65V | schematic | validate | 5% | 7.47% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
