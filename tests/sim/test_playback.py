@@ -76,7 +76,7 @@ def test_tables_in_ngspice_match_python_off_grid(dff, runner, tmp_path):
 def test_playback_dff_and_latch_pass(kit, typ, runner, build_dir, dff):
     pts, calc = playback(kit, typ, ["sg13g2_dfrbp_1", "sg13g2_dllrq_1"], runner, build_dir, per_family=1,
                          loads_per_wave=1, jobs=2)
-    assert len(pts) == (6 + 5) * 4
+    assert len(pts) == (6 + 6) * 4          # dllrq_1: D, GATE_N rise/fall, RESET_B fall (clear) and rise (release)
     assert {p.arc for p in pts if p.cell == "sg13g2_dfrbp_1"} == DFF_ARCS
     assert not failures(pts), failures(pts)
     # the subcircuit integrates calc's ODE: both agree far inside the bar

@@ -497,7 +497,7 @@ over the groups too, and each group has a `COND` `IOPATH` (its `sdf_cond`) with 
 values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/test_emit.py`).
 
 **Non-unate arcs.** (sg13g2_mux2_1, the sample's non-unate cell, is left out of the typ and
-slow libraries and at typ_1p50V and fast_1p65V: its S->X CSM misses on unseen waveforms,
+slow libraries and at fast_1p65V: its S->X CSM misses on unseen waveforms,
 5.21-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
 its left-out tables.) A combinational arc exists from both edges of its pin where the side
 inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
@@ -1063,15 +1063,18 @@ byte for byte what they were.
 **Results, corner by figure** (`reports/corners.md`, regenerated from the per-corner reports by
 `python3 bench/report_corners.py`; each report names its own command; the typ row's emit columns
 re-read from `reports/emit_typ.md` as re-emitted with the left-out table, the other rows and
-`reports/corners.md` from before it, a row in `UNMET.md`). Which cells each corner's library
+`reports/corners.md` from before it, a row in `UNMET.md`; the validation column of typ, slow and
+fast (and typ_1p50V) re-read by hand from their reports as re-run with the walk through the related pin's
+previous edge, at slow and fast before the release arcs: `reports/corners.md` was not regenerated,
+its multi-corner run needs every corner's library). Which cells each corner's library
 writes is the table under *What the libraries leave out* above:
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
 | typ | **FAIL** 7.47% / 26.46% (2112 cases); above: sg13g2_sdfbbp_1 SET_B:Q_N:rise (26.46%), left out; the others within 4.15% / 4.07% | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
-| slow | **PASS** 3.15% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
-| fast | **FAIL** 3.84% / 5.02% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
-| typ_1p50V | **FAIL** 3.48% / 5.24% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
+| slow | **PASS** 3.14% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
+| fast | **FAIL** 3.82% / 6.34% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%), sg13g2_slgcp_1 CLK:GCLK:fall (6.34%, in another state of its group) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
+| typ_1p50V | **FAIL** 3.48% / 6.51% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%), sg13g2_slgcp_1 CLK:GCLK:fall (6.51%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
 | slow_1p35V | **PASS** 3.56% / 4.07% (1920 cases) | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
 | fast_1p65V | **FAIL** 3.07% / 6.98% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.73%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (6.98%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.38%), sg13g2_slgcp_1 CLK:GCLK:fall (6.49%); re-run with today's models, sg13g2_dfrbp_1 CLK:Q:rise now 4.99% (it was 5.00%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
 
@@ -1079,9 +1082,12 @@ writes is the table under *What the libraries leave out* above:
   shipped file of its corner by `report_dcalc`, and matches direct ngspice within 2.8% at the
   template's index points on every arc; paths at slow and fast are within 2.8% of SPICE (OpenSTA
   within 10% on 66 of 76 path edges there, missing under the plateau clock as at typ).
-- The CSM validation passes at typ, slow and slow_1p35V and fails at the three faster corners,
+- The CSM validation, before the release arcs and the check of every state of a group, passed
+  at typ, slow and slow_1p35V and failed at the three faster corners,
   always on slews at the smallest loads (1 fF, or the pi 4f-300-12f): fast 5.02% and typ_1p50V
-  5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.38-6.98% on four arcs. Each
+  5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.38-6.98% on four arcs. Since,
+  typ fails on sg13g2_sdfbbp_1's SET_B release arc (26.46%) and fast on sg13g2_slgcp_1's CLK->GCLK
+  fall in the state GATE = SCE = 1 (6.34%, 100 fF, 2.5 ns ramp), both cells left out there. Each
   report's *Where the error arises* (`ifstac.locate`: the worst case of each failing arc run again
   with its chain nodes recorded) puts four of them in the output stage, whose input node matches
   SPICE: the output's C(V), fitted by NNLS beside the voltage-dependent Miller capacitance on the
@@ -1094,10 +1100,13 @@ writes is the table under *What the libraries leave out* above:
 - The four combinational cells, validated the same way (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
   `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
-  typ (5.21%), slow (6.31%), typ_1p50V (6.61%) and fast_1p65V (7.47%), departing at net6, the
+  typ (5.21%), slow (6.31%) and fast_1p65V (7.47%), departing at net6, the
   node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
   (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
   capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
+  Re-run at typ, slow, fast and typ_1p50V with the walk through the related pin's previous edge:
+  mux2_1's S->X at typ_1p50V now passes (4.04%, it was 6.61%) and is written there; the other
+  figures above are today's at those corners, fast_1p65V's and slow_1p35V's from before.
 - Timing checks through the check models against the transistor bisection
   (`bench/report_checks.py --corner C`, sg13g2_dfrbp_1 and sg13g2_dllrq_1, setup, hold, recovery
   and removal at four index points): see the table; the other corners and cells are not run.

@@ -68,12 +68,12 @@ row").
 | sg13g2_mux2_1 | S:X:fall | fast_1p65V | schematic | validate | 5% | 7.47% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:fall | fast_1p65V | schematic | validate | 5% | 5.85% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:rise | fast_1p65V | schematic | validate | 5% | 6.51% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
-| sg13g2_mux2_1 | S:X:rise | typ_1p50V | schematic | validate | 5% | 6.61% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
 | sg13g2_nand2_1 | B:Y:rise | typ_1p50V | schematic | validate | 5% | 5.46% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast | schematic | validate | 5% | 6.34% | `ifstac validate --corner fast --report reports/validation_fast.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast | schematic | validate | 5% | 6.16% | `ifstac calc --cell sg13g2_slgcp_1 --arc CLK:GCLK --edge fall --wave tests/fixtures/c-gclk-plateau/fast_fall_plateau_058_150p.csv --load pi:3f,500,8f --corner fast` |
 | sg13g2_sdfrbp_2 | CLK:Q:rise | slow | schematic | validate | 5% | 5.19% | `ifstac calc --cell sg13g2_sdfrbp_2 --arc CLK:Q --edge rise --wave tests/fixtures/c-sdfrbp-slow/ramp_2p5n_slow.csv --load c:1f --corner slow` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | fast | schematic | validate | 5% | 5.02% | `ifstac validate --corner fast --report reports/validation_fast.md` |
+| sg13g2_slgcp_1 | CLK:GCLK:fall | typ_1p50V | schematic | validate | 5% | 6.51% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | typ_1p50V | schematic | validate | 5% | 5.24% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:fall | fast_1p65V | schematic | validate | 5% | 6.98% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast_1p65V | schematic | validate | 5% | 6.49% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
