@@ -34,9 +34,10 @@ def test_the_table_names_every_miss_the_issue_names(kit):
     want = {("sg13g2_dllrq_1", "RESET_B:Q:fall", "fast", "schematic", "validate"): 0.0502,
             ("sg13g2_dllrq_1", "RESET_B:Q:fall", "typ_1p50V", "schematic", "validate"): 0.0524,
             ("sg13g2_sdfbbp_1", "SET_B:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0698,
-            ("sg13g2_slgcp_1", "CLK:GCLK:fall", "fast_1p65V", "schematic", "validate"): 0.0649,
+            # re-measured with each arc's cases in every state of its group (issue 46)
+            ("sg13g2_slgcp_1", "CLK:GCLK:fall", "fast_1p65V", "schematic", "validate"): 0.0917,
             ("sg13g2_dllrq_1", "RESET_B:Q:fall", "fast_1p65V", "schematic", "validate"): 0.0573,
-            ("sg13g2_sdfrbp_2", "CLK:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0538,
+            ("sg13g2_sdfrbp_2", "CLK:Q_N:fall", "fast_1p65V", "schematic", "validate"): 0.0537,
             ("sg13g2_sdfbbp_1", "SET_B:Q_N:fall", "typ", "schematic", "liberty"): 0.0759,
             ("sg13g2_dfrbp_1", "CLK:Q_N:fall", "tt:<1.00V:25C", "schematic", "validate"): 0.0574,
             ("sg13g2_dfrbp_1", "CLK:Q_N:fall", "tt:0.80V:25C", "schematic", "validate"): 0.0707,
@@ -243,10 +244,10 @@ def test_the_real_table_at_fast_and_fast_1p65V(kit):
     ten = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1",
            "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
     left = leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ten, None)
-    # four of the five the issue names (sg13g2_dfrbp_1 passes now), and three combinational cells
-    # their own validation added
+    # four of the five the issue names (sg13g2_dfrbp_1 passes now), and two combinational cells
+    # their own validation added (sg13g2_mux2_1's S->X passes there since the walk of issue 46)
     assert set(left) == {"sg13g2_sdfbbp_1", "sg13g2_slgcp_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_2",
-                         "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1"}
+                         "sg13g2_inv_1", "sg13g2_nand2_1"}
     assert list(leave_out(kit, kit.corner("fast_1p65V"), SCHEMATIC, ["sg13g2_dllrq_1", "sg13g2_dfrbp_1"],
                           None)) == ["sg13g2_dllrq_1"]
     with pytest.raises(InputError, match="every cell asked for is left out at fast_1p65V"):

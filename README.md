@@ -497,8 +497,7 @@ over the groups too, and each group has a `COND` `IOPATH` (its `sdf_cond`) with 
 values; OpenSTA annotates every arc of pipe4.v's cells from them (`tests/sim/test_emit.py`).
 
 **Non-unate arcs.** (sg13g2_mux2_1, the sample's non-unate cell, is left out of the typ and
-slow libraries and at fast_1p65V: its S->X CSM misses on unseen waveforms,
-5.21-7.47%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
+slow libraries: its S->X CSM misses on unseen waveforms, 5.21% and 6.31%, `UNMET.md`; what follows is what `emit` writes for it, which the tests read from
 its left-out tables.) A combinational arc exists from both edges of its pin where the side
 inputs say so: sg13g2_mux2_1's X rises from S rising with `!A0&A1` and from S falling with
 `A0&!A1`. Its states from both pin edges are screened alike and never share a group (a CSM
@@ -1023,12 +1022,12 @@ Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left
 
 | corner | view | dfrbp_1 | dfrbpq_2 | sdfrbp_2 | sdfbbp_1 | dllrq_1 | slgcp_1 | inv_1 | buf_1 | nand2_1 | mux2_1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.94%, S:X:rise CSM vs direct ngspice 5.19% |
-| slow | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.94% |
-| fast | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
-| typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | written (V, L) | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | **left out**: S:X:rise CSM vs direct ngspice 6.61% |
-| slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
-| fast_1p65V | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.38% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 6.98% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.73% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.49% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.85%, B:Y:rise CSM vs direct ngspice 6.51% | **left out**: S:X:fall CSM vs direct ngspice 7.47% |
+| typ | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 26.46%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.21% |
+| slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
+| fast | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 16.97% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.34%, CLK:GCLK:fall CSM vs direct ngspice 6.16% | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 14.61% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.51% | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | written (V, L) |
+| slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.58%, SET_B:Q_N:rise CSM vs direct ngspice 14.85% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| fast_1p65V | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.37% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 6.98% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.73% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 9.17% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.91%, B:Y:rise CSM vs direct ngspice 6.51% | written (V, L) |
 | typ | extracted | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.36%, CLK:Q_N:fall CSM vs direct ngspice 8.39%, RESET_B:Q_N:rise CSM vs direct ngspice 6.50% | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.08%, CLK:Q_N:fall CSM vs direct ngspice 7.13%, RESET_B:Q_N:rise CSM vs direct ngspice 8.37%, SET_B:Q_N:fall CSM vs direct ngspice 9.23% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | tt:0.70V:25C | schematic | **left out**: RESET_B:Q_N:rise CSM vs direct ngspice 5.16%, CLK:Q_N:fall CSM vs direct ngspice 6.62% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
 | tt:0.80V:25C | schematic | **left out**: CLK:Q_N:fall CSM vs direct ngspice 7.07% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
@@ -1064,8 +1063,8 @@ byte for byte what they were.
 `python3 bench/report_corners.py`; each report names its own command; the typ row's emit columns
 re-read from `reports/emit_typ.md` as re-emitted with the left-out table, the other rows and
 `reports/corners.md` from before it, a row in `UNMET.md`; the validation column of typ, slow and
-fast (and typ_1p50V) re-read by hand from their reports as re-run with the walk through the related pin's
-previous edge, at slow and fast before the release arcs: `reports/corners.md` was not regenerated,
+fast (and typ_1p50V, slow_1p35V, fast_1p65V) re-read by hand from their reports as re-run with the walk through the related pin's
+previous edge, at slow, fast, typ_1p50V and fast_1p65V before the release arcs: `reports/corners.md` was not regenerated,
 its multi-corner run needs every corner's library). Which cells each corner's library
 writes is the table under *What the libraries leave out* above:
 
@@ -1075,8 +1074,8 @@ writes is the table under *What the libraries leave out* above:
 | slow | **PASS** 3.14% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.82% / 6.34% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%), sg13g2_slgcp_1 CLK:GCLK:fall (6.34%, in another state of its group) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.48% / 6.51% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%), sg13g2_slgcp_1 CLK:GCLK:fall (6.51%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
-| slow_1p35V | **PASS** 3.56% / 4.07% (1920 cases) | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
-| fast_1p65V | **FAIL** 3.07% / 6.98% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.73%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (6.98%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.38%), sg13g2_slgcp_1 CLK:GCLK:fall (6.49%); re-run with today's models, sg13g2_dfrbp_1 CLK:Q:rise now 4.99% (it was 5.00%) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
+| slow_1p35V | **FAIL** 6.83% / 22.58% (2112 cases); above: sg13g2_sdfbbp_1 SET_B:Q_N:rise (22.58%), left out; the others within 4.15% / 4.06% | 0 | 3.4% (414 delays) | 2.41% / 1.46%: every arc passes | not run | not run |
+| fast_1p65V | **FAIL** 3.07% / 9.17% (1920 cases, before the release arcs); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.73%), sg13g2_sdfbbp_1 SET_B:Q_N:fall (6.98%), sg13g2_sdfrbp_2 CLK:Q_N:fall (5.37%), sg13g2_slgcp_1 CLK:GCLK:fall (9.17%, every state of its group) | 0 | 3.8% (414 delays) | 2.24% / 1.73%: every arc passes | not run | not run |
 
 - Every emitted file reads in OpenSTA with no warning, sits 3.4-3.9% (median |error|) from the
   shipped file of its corner by `report_dcalc`, and matches direct ngspice within 2.8% at the
@@ -1100,13 +1099,13 @@ writes is the table under *What the libraries leave out* above:
 - The four combinational cells, validated the same way (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 896 cases a corner,
   `reports/validation_comb_C.md`): pass at fast and slow_1p35V; sg13g2_mux2_1's S->X misses at
-  typ (5.21%), slow (6.31%) and fast_1p65V (7.47%), departing at net6, the
+  typ (5.21%) and slow (6.31%), departing at net6, the
   node both of S's paths drive; sg13g2_nand2_1's B arcs at typ_1p50V (5.46%) and fast_1p65V
-  (6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
+  (5.91%, 6.51%), sg13g2_inv_1's A:Y:fall at fast_1p65V (5.39%), in their output or stack node's
   capacitance fit. Before this run they had been checked at typ by CI's four cases an arc only.
-  Re-run at typ, slow, fast and typ_1p50V with the walk through the related pin's previous edge:
-  mux2_1's S->X at typ_1p50V now passes (4.04%, it was 6.61%) and is written there; the other
-  figures above are today's at those corners, fast_1p65V's and slow_1p35V's from before.
+  Re-run at every shipped corner with the walk through the related pin's previous edge:
+  mux2_1's S->X now passes at typ_1p50V (4.04%, it was 6.61%) and fast_1p65V (3.28%, it was
+  7.47%) and is written there; every figure above is today's (all six corners re-run).
 - Timing checks through the check models against the transistor bisection
   (`bench/report_checks.py --corner C`, sg13g2_dfrbp_1 and sg13g2_dllrq_1, setup, hold, recovery
   and removal at four index points): see the table; the other corners and cells are not run.

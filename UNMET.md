@@ -9,7 +9,7 @@ leaves only when the command beside it shows the bar met.
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
 | 46 | the CSM of sg13g2_slgcp_1 CLK->GCLK rise under a CLK edge that stops near the NAND's threshold (0.54 VDD for 300 ps, 1 fF, typ), whatever the clock did before it | 5% on slew and delay | the model starts from one clock history (CLK fell 3 ns before the waveform): slew within 5% of direct ngspice when CLK fell 1 to 50 ns before; -5.41% at 0.3 ns, -5.11% at 0.5 ns, +7.33% from the settled state (a clock that stood still); delay within 0.6% throughout. The cell stays in the libraries: `validate`'s families and the issue's cases pass with the walk of `arc_events` | `python3 bench/clock_history.py` |
-| 46 | validation and playback reports, and the left-out rows they measured, at slow, typ_1p50V, slow_1p35V, fast_1p65V, the custom VDDs and the extracted view, with today's walk into the previous state (the related pin's own previous edge last) and each arc's cases in every state of its group | re-run with the command beside each | re-run at typ and fast (`reports/validation_typ.md`, `validation_comb_typ.md`, `validation_fast.md`, `validation_comb_fast.md`); the others, `reports/playback_typ.md` and their left-out rows are from the earlier walk, not re-run | `ifstac validate --corner C --report reports/validation_C.md` |
+| 46 | validation and playback reports, and the left-out rows they measured, with today's walk into the previous state (the related pin's own previous edge last), each arc's cases in every state of its group, and the release arcs of issue 48 | re-run with the command beside each | re-run: every shipped corner's `reports/validation_C.md` and `validation_comb_C.md` (the sequential ones at slow, fast, typ_1p50V and fast_1p65V before the release arcs were added, which were then run at those corners four cases an arc: `ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`, rows below); not re-run: `reports/playback_typ.md`, the custom-VDD and extracted-view reports and their rows (earlier walk) | `ifstac validate --corner C --report reports/validation_C.md` |
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
 | 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were stopped by hand after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
@@ -62,11 +62,11 @@ row").
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow | schematic | validate | 5% | 22.36% | `ifstac validate --corner slow --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | fast | schematic | validate | 5% | 16.97% | `ifstac validate --corner fast --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ_1p50V | schematic | validate | 5% | 14.61% | `ifstac validate --corner typ_1p50V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
+| sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow_1p35V | schematic | validate | 5% | 22.58% | `ifstac validate --corner slow_1p35V --report reports/validation_slow_1p35V.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow_1p35V | schematic | validate | 5% | 14.85% | `ifstac validate --corner slow_1p35V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_mux2_1 | S:X:fall | slow | schematic | validate | 5% | 6.31% | `ifstac validate --corner slow --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_slow.md` |
 | sg13g2_inv_1 | A:Y:fall | fast_1p65V | schematic | validate | 5% | 5.39% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
-| sg13g2_mux2_1 | S:X:fall | fast_1p65V | schematic | validate | 5% | 7.47% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
-| sg13g2_nand2_1 | B:Y:fall | fast_1p65V | schematic | validate | 5% | 5.85% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
+| sg13g2_nand2_1 | B:Y:fall | fast_1p65V | schematic | validate | 5% | 5.91% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:rise | fast_1p65V | schematic | validate | 5% | 6.51% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:rise | typ_1p50V | schematic | validate | 5% | 5.46% | `ifstac validate --corner typ_1p50V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ_1p50V.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast | schematic | validate | 5% | 6.34% | `ifstac validate --corner fast --report reports/validation_fast.md` |
@@ -76,9 +76,9 @@ row").
 | sg13g2_slgcp_1 | CLK:GCLK:fall | typ_1p50V | schematic | validate | 5% | 6.51% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | typ_1p50V | schematic | validate | 5% | 5.24% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:fall | fast_1p65V | schematic | validate | 5% | 6.98% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_slgcp_1 | CLK:GCLK:fall | fast_1p65V | schematic | validate | 5% | 6.49% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_slgcp_1 | CLK:GCLK:fall | fast_1p65V | schematic | validate | 5% | 9.17% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | fast_1p65V | schematic | validate | 5% | 5.73% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
-| sg13g2_sdfrbp_2 | CLK:Q_N:fall | fast_1p65V | schematic | validate | 5% | 5.38% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
+| sg13g2_sdfrbp_2 | CLK:Q_N:fall | fast_1p65V | schematic | validate | 5% | 5.37% | `ifstac validate --corner fast_1p65V --report reports/validation_fast_1p65V.md` |
 | sg13g2_dfrbp_1 | CLK:Q_N:rise | typ | extracted | validate | 5% | 7.36% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
 | sg13g2_dfrbp_1 | CLK:Q_N:fall | typ | extracted | validate | 5% | 8.39% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
 | sg13g2_dfrbp_1 | RESET_B:Q_N:rise | typ | extracted | validate | 5% | 6.50% | `ifstac validate --corner typ --view extracted --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfrbp_2,sg13g2_sdfbbp_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --per-family 2 --loads 2` |
