@@ -1,8 +1,8 @@
 """What a test run needs on the machine, checked before any test: `python3 -m ifstac.preflight`.
 
 Prints one line and exits 1 when the kit (under $PDK_ROOT), ngspice, Magic, netgen, OpenSTA
-(`sta`), Yosys, Icarus Verilog or a C compiler (`cc`, for the CSM integrator's
-kernel) is missing, so that CI fails at once with a
+(`sta`), Yosys, Icarus Verilog, a C compiler (`cc`, for the CSM integrator's
+kernel) or `patch` (the tests apply their planted faults with it) is missing, so that CI fails at once with a
 reason instead of passing with no test run.
 """
 from __future__ import annotations
@@ -12,7 +12,8 @@ import sys
 
 from .errors import KitError
 
-TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp", "cc", "magic", "netgen")    # cc: the CSM kernel
+TOOLS = ("ngspice", "sta", "yosys", "iverilog", "vvp", "cc", "magic", "netgen",    # cc: the CSM kernel
+         "patch")                                                                  # the tests' planted faults
 
 
 def preflight() -> None:

@@ -98,3 +98,80 @@ def mux_lib(emitted, left_typ):
 def pytest_collection_modifyitems(session, config, items):
     """Tests marked `last` run after all others (they look at what the others wrote)."""
     items.sort(key=lambda it: it.get_closest_marker("last") is not None)
+
+
+# --- planted faults: patches applied to a copy of the package ------------------------------
+REPO = Path(__file__).resolve().parents[1]
+FAULTS = Path(__file__).resolve().parent / "faults"
+
+
+def patched_copy(name: str, dest: Path) -> Path:
+    """A copy of the package with tests/faults/<name>.patch applied (a deliberate test bug,
+    never a switch of the product): the folder to put first on PYTHONPATH.  A patch that does
+    not apply, or whose first line does not say what it is, fails the test that asked for it."""
+    import shutil
+    import subprocess
+    patch = FAULTS / f"{name}.patch"
+    first = patch.read_text().splitlines()[0]
+    assert first.startswith("# Deliberate test bug"), f"{patch}: its first line must say it is a deliberate test bug"
+    assert "b/ifstac/sim.py" not in patch.read_text(), f"{patch}: a patch of the run cache's writer may not share runs"
+    dest.mkdir(parents=True, exist_ok=True)
+    shutil.copytree(REPO / "ifstac", dest / "ifstac", ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    shutil.copy2(REPO / "UNMET.md", dest / "UNMET.md")              # the left-out table emit reads
+    shutil.copytree(REPO / "tests" / "cases", dest / "tests" / "cases")  # the counters emit maps
+    r = subprocess.run(["patch", "-p1", "--forward", "--batch", "--no-backup-if-mismatch", "-d", str(dest),
+                        "-i", str(patch)], capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch} does not apply: {r.stdout}{r.stderr}"
+    assert not list(dest.rglob("*.rej")) and not list(dest.rglob("*.orig")), f"{patch}: applied with rejects"
+    return dest
+
+
+def run_copy(root: Path, args: list[str], timeout: float = 3000):
+    """`python -m ifstac.cli ARGS` with the copy at `root` imported instead of the installed package."""
+    import subprocess
+    import sys
+    env = {**os.environ, "PYTHONPATH": str(root)}
+    who = subprocess.run([sys.executable, "-c", "import ifstac; print(ifstac.__file__)"], env=env, cwd=root,
+                         capture_output=True, text=True)
+    assert who.stdout.strip().startswith(str(root)), f"the copy is not what runs: {who.stdout}{who.stderr}"
+    return subprocess.run([sys.executable, "-m", "ifstac.cli", *args], env=env, cwd=root, capture_output=True,
+                          text=True, timeout=timeout)
+
+
+def copy_build(build: Path, dest: Path, models: bool) -> Path:
+    """A build folder for a patched copy: the session's ngspice runs shared (content-addressed:
+    a deck the patch changes runs under a key of its own; no patch here touches ifstac/sim.py,
+    which writes the cached results), its model files copied when `models` (the patch leaves
+    model building alone) or else built afresh, so that nothing the copy writes reaches the
+    session's own build folder but run results."""
+    import shutil
+    dest.mkdir(parents=True, exist_ok=True)
+    (build / "runs").mkdir(parents=True, exist_ok=True)
+    (dest / "runs").symlink_to(build / "runs", target_is_directory=True)
+    if models and (build / "models").is_dir():
+        shutil.copytree(build / "models", dest / "models")
+    return dest
+
+
+def validate_points(csv: Path) -> list:
+    """The cases of an `ifstac validate --csv` file as ifstac.validate.Point (a CSM value left
+    empty: the model made no output edge)."""
+    import csv as _csv
+    from ifstac.validate import Point
+    with open(csv) as f:
+        rows = list(_csv.DictReader(f))
+    opt = lambda x: None if x == "" else float(x)
+    return [Point(r["cell"], r["arc"], r["family"], r["wave"], r["load"], float(r["spice_delay"]),
+                  float(r["spice_slew"]), opt(r["csm_delay"]), opt(r["csm_slew"]), r["state"]) for r in rows]
+
+
+def validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: bool, *extra: str):
+    """`ifstac validate --cells CELL --per-family 1 --loads 1` run by a copy with tests/faults/NAME.patch
+    applied, in a build folder of its own (copy_build): (the finished process, its cases)."""
+    root = patched_copy(name, tmp_path / "copy")
+    b = copy_build(build, tmp_path / "build", models=models)
+    csv = tmp_path / "cases.csv"
+    r = run_copy(root, ["validate", "--cells", cell, "--per-family", "1", "--loads", "1", "--jobs", "2",
+                        "--csv", str(csv), "--build", str(b), *extra])
+    assert csv.is_file(), r.stderr
+    return r, validate_points(csv), b

@@ -176,3 +176,20 @@ def test_a_point_that_once_stopped_it_against_a_long_run(default_lib, kit, typ, 
     got = np.array(ip.find_group("rise_power").get_attr("values").rows())[si, ci] * cu
     print(cell, arc_name, "written", got, "reference", ref)
     assert ref > 0 and abs(got - ref) <= 0.05 * ref, (got, ref)
+
+
+def test_every_check_and_leakage_entry_of_the_default_library_by_value(default_lib, kit, typ, runner):
+    """The full-grid tables (setup, hold, recovery and removal from sg13g2_dfrbp_1's check model,
+    min_pulse_width by bisection) and every leakage entry, judged as the small library's are
+    (ifstac.check_values; tests/sim/test_check_values.py plants the faults): every entry at every
+    index point bracketed, every leakage entry against its state's own `.op`."""
+    from ifstac.check_values import bracket, check_entries, leakage_check, leakage_entries
+    entries = check_entries(default_lib)
+    assert len({(e.cell, e.pin, e.timing_type, e.pin_edge) for e in entries}) == 9
+    assert len(entries) == 6 * 16 + 3 * 4
+    res = bracket(kit, typ, entries, runner)
+    assert not [r.line() for r in res if not r.ok]
+    leaks = leakage_check(kit, typ, leakage_entries(default_lib), runner)
+    assert len(leaks) == sum(len(read_liberty(default_lib).find_group("cell", c).find_groups("leakage_power")) + 1
+                             for c in DEFAULT_CELLS)
+    assert not [r.line() for r in leaks if not r.ok]

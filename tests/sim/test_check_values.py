@@ -1,0 +1,242 @@
+"""The written timing-check and leakage entries by value (ifstac.check_values): every entry of
+the library CI writes bracketed by runs made for the purpose, the issue's case
+(tests/fixtures/c-check-values) against its README's values, and each planted fault (a patch
+in tests/faults applied to a copy of the package) caught on the entries it touches."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import copy_build, patched_copy, run_copy
+from ifstac.check_values import (CHECK_ABS, CHECK_REL, LEAK_REL, bracket, check_entries, half_width,
+                                 leakage_check, leakage_entries)
+from ifstac.constraint import candidate_checks
+from ifstac.liberty.reader import read_liberty
+from ifstac.worst import open_bench
+
+CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-check-values" / "README.md"
+
+
+def _key(e):
+    return (e.cell, e.pin, e.timing_type, e.pin_edge, e.i, e.j)
+
+
+@pytest.fixture(scope="module")
+def brackets(kit, typ, emitted, runner):
+    return bracket(kit, typ, check_entries(emitted), runner)
+
+
+@pytest.fixture(scope="module")
+def leaks(kit, typ, emitted, runner):
+    return leakage_check(kit, typ, leakage_entries(emitted), runner)
+
+
+def test_every_check_entry_within_its_bracket(brackets, emitted, kit, typ):
+    """Every timing-check table of every written cell is there, and each entry passes."""
+    assert not [r.line() for r in brackets if not r.ok]
+    cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
+    want = set()
+    for c in cells:
+        want |= {(c, k[0], k[1], k[2]) for k in candidate_checks(open_bench(kit, typ, c))}
+    got = {(r.entry.cell, r.entry.kind, r.entry.pin, r.entry.pin_edge) for r in brackets}
+    assert got == want and len({k[0] for k in got}) >= 4
+    assert all(r.states and len(r.above) == len(r.below) == len(r.states) for r in brackets)
+
+
+def test_every_leakage_entry_against_its_states_op(leaks, emitted, kit, typ):
+    assert not [r.line() for r in leaks if not r.ok]
+    for c in {r.entry.cell for r in leaks}:
+        n = len(open_bench(kit, typ, c).explore()[0])
+        mine = [r for r in leaks if r.entry.cell == c]
+        assert len(mine) == n + 1 and sum(1 for r in mine if not r.entry.when) == 1
+    assert len({r.entry.cell for r in leaks}) == len(read_liberty(emitted).find_groups("cell"))
+
+
+# --- the issue's case: its README's reference values ---------------------------------------
+def case_checks() -> list[tuple[str, str, str, str, float]]:
+    """(cell, pin, timing_type, constrained edge, reference s) of the case README's check table.
+    A row names one check, or two joined by ' / ' (two kinds, or two edges), with as many values."""
+    rows = []
+    for line in CASE.read_text().splitlines():
+        m = re.match(r"\| (sg13g2_\w+) \| (\w+) ([a-z_ /]+?)(?: \((\w+)\))?(?:, ([a-z /]+))? \| ([-\d. /]+) ps \|", line)
+        if not m:
+            continue
+        cell, pin, kinds, _, edges, vals = m.groups()
+        kinds = [k.strip() for k in kinds.split("/")]
+        edges = [e.strip() for e in (edges or "rise").split("/")]
+        vals = [float(v) * 1e-12 for v in vals.split("/")]
+        if len(kinds) == 1:
+            kinds = kinds * len(vals)
+        if len(edges) == 1:
+            edges = edges * len(vals)
+        assert len(kinds) == len(edges) == len(vals), line
+        for k, e, v in zip(kinds, edges, vals):
+            rows.append((cell, pin, k if "_" in k else f"{k}_rising", e, v))
+    return rows
+
+
+def case_leakage() -> list[tuple[str, str, float]]:
+    """(cell, when, reference W): sg13g2_inv_1's bench value, and sg13g2_dfrbp_1's two named states
+    (the cell alone) with the bench's loads, which the README gives, added."""
+    text = " ".join(CASE.read_text().split())
+    inv = float(re.search(r"sg13g2_inv_1 `!A&Y`: .*? bench, ([\d.]+) pW", text).group(1))
+    lo, w_lo, hi, w_hi = re.search(r"no load: ([\d.]+) pW \(`([^`]+)`\) to ([\d.]+) pW \(`([^`]+)`\)", text).groups()
+    loads = float(re.search(r"lie ([\d.]+) pW above each", text).group(1))
+    return [("sg13g2_inv_1", "!A&Y", inv * 1e-12), ("sg13g2_dfrbp_1", w_lo, (float(lo) + loads) * 1e-12),
+            ("sg13g2_dfrbp_1", w_hi, (float(hi) + loads) * 1e-12)]
+
+
+def test_the_case_reads_every_row():
+    assert len(case_checks()) == 16 and len(case_leakage()) == 3
+
+
+def test_case_check_values_against_its_readme(emitted):
+    """Each written check within max(CHECK_ABS, CHECK_REL) of the case's own bisection."""
+    got = {(e.cell, e.pin, e.timing_type, e.pin_edge): e.value for e in check_entries(emitted)}
+    bad = []
+    for cell, pin, tt, edge, ref in case_checks():
+        v = got.get((cell, pin, tt, edge))
+        if v is None or not abs(v - ref) <= half_width(ref):
+            bad.append(f"{cell} {pin} {tt} {edge}: written {v} against {ref * 1e12:.1f} ps")
+    assert not bad
+
+
+def test_case_leakage_against_its_readme(emitted):
+    got = {(e.cell, e.when): e.value for es in leakage_entries(emitted).values() for e in es}
+    for cell, when, ref in case_leakage():
+        assert abs(got[(cell, when)] / ref - 1) <= LEAK_REL, (cell, when, got[(cell, when)], ref)
+
+
+# --- the gates' own edges --------------------------------------------------------------
+def test_half_width_is_the_larger_term():
+    assert half_width(10e-12) == CHECK_ABS and half_width(-10e-12) == CHECK_ABS
+    assert half_width(200e-12) == pytest.approx(CHECK_REL * 200e-12)
+    assert half_width(-200e-12) == pytest.approx(CHECK_REL * 200e-12)
+
+
+def _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale):
+    """The library with one check entry scaled: the one test-side edit of emitted text here."""
+    lines = emitted.read_text().split("\n")
+    e = next(e for e in check_entries(emitted) if (e.cell, e.pin, e.timing_type, e.pin_edge) == (cell, pin, tt, edge))
+    i = e.line - 1
+    lines[i] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(f"{float(x) * scale:.6g}" for x in m.group(1).split(","))
+                      + '"', lines[i], count=1)
+    p = tmp_path / "one.lib"
+    p.write_text("\n".join(lines))
+    return p, e
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_entry_just_past_its_bracket_fails_alone(kit, typ, emitted, runner, brackets, tmp_path, side):
+    """sg13g2_dfrbp_1 D setup_rising rise moved by 2.5 d up (too large) or down (too small):
+    that entry fails, the same table's other entries of the cell still pass."""
+    cell, pin, tt, edge = "sg13g2_dfrbp_1", "D", "setup_rising", "rise"
+    base = next(r for r in brackets if (r.entry.cell, r.entry.pin, r.entry.timing_type, r.entry.pin_edge) ==
+                (cell, pin, tt, edge))
+    v = base.entry.value
+    scale = (v + side * 2.5 * half_width(v)) / v
+    lib, _ = _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale)
+    res = bracket(kit, typ, check_entries(lib, [cell]), runner)
+    for r in res:
+        hit = (r.entry.pin, r.entry.timing_type, r.entry.pin_edge) == (pin, tt, edge)
+        assert r.ok != hit, r.line()
+        if hit:
+            assert ("too large" if side > 0 else "too small") in r.why
+
+
+def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path):
+    text = emitted.read_text()
+    i = text.index("cell_leakage_power")
+    j = text.index("\n", i)
+    p = tmp_path / "noleak.lib"
+    p.write_text(text[:i] + text[j + 1:])
+    cell = leakage_entries(emitted)
+    first = next(iter(cell))
+    res = leakage_check(kit, typ, {first: leakage_entries(p)[first]}, runner)
+    assert [r for r in res if not r.ok and "no cell_leakage_power" in r.why]
+    # a when that names no state
+    e = leakage_entries(emitted)["sg13g2_inv_1"]
+    e[1].when = "A&Y"
+    res = leakage_check(kit, typ, {"sg13g2_inv_1": e}, runner)
+    assert [r for r in res if not r.ok and "names 0 stable states" in r.why]
+    # a values line cut short
+    garbled = re.sub(r'(rise_constraint \(ifstac_constraint\) \{\s*index_1 \("[^"]*"\);\s*index_2 \("[^"]*"\);\s*)'
+                     r'values \("[^"]*"\);', r'\1', text, count=1)
+    assert garbled != text
+    g = tmp_path / "novalues.lib"
+    g.write_text(garbled)
+    from ifstac.errors import InputError
+    with pytest.raises(InputError, match="expected index_1 and values"):
+        check_entries(g)
+
+
+# --- planted faults: patches on a copy of the package --------------------------------------
+FAULT_CELLS = "sg13g2_dfrbp_1,sg13g2_dllrq_1"
+
+
+@pytest.fixture(scope="module")
+def faulted(build_dir, tmp_path_factory):
+    """name -> the library a patched copy writes, in a build folder of its own that shares the
+    session's runs (every run of the writer's faults is there already; the least-state fault
+    runs searches of its own) and a copy of its model files (no patch here alters a model)."""
+    done = {}
+
+    def make(name: str, cells: str = FAULT_CELLS) -> Path:
+        if name not in done:
+            root = patched_copy(name, tmp_path_factory.mktemp(f"copy-{name}"))
+            out = tmp_path_factory.mktemp(f"lib-{name}")
+            build = copy_build(build_dir, tmp_path_factory.mktemp(f"build-{name}"), models=True)
+            r = run_copy(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells", cells,
+                                "--out", str(out), "--build", str(build)])
+            assert r.returncode == 0, r.stderr
+            done[name] = out / "ifstac_typ.lib"
+        return done[name]
+    return make
+
+
+CHECK_FAULTS = ["check-x2", "check-half", "check-sign", "check-setup-for-hold", "check-edge-swap",
+                "check-least-state"]
+
+
+@pytest.mark.parametrize("fault", CHECK_FAULTS)
+def test_check_fault_caught_on_the_entries_it_touches(kit, typ, emitted, runner, brackets, faulted, fault):
+    """Every entry the fault moves by more than twice its bracket fails; every entry it leaves
+    as it was passes; at least one entry is touched."""
+    lib = faulted(fault)
+    cells = FAULT_CELLS.split(",")
+    orig = {_key(r.entry): r.entry.value for r in brackets if r.entry.cell in cells}
+    res = bracket(kit, typ, check_entries(lib, cells), runner)
+    touched = 0
+    for r in res:
+        v0 = orig.get(_key(r.entry))
+        if v0 is None or abs(r.entry.value - v0) > 2 * half_width(v0):
+            touched += 1
+            assert not r.ok, r.line()
+        elif r.entry.value == v0:
+            assert r.ok, r.line()
+    assert touched >= 1
+
+
+@pytest.mark.parametrize("fault,touch", [("leakage-x1000", "states"), ("leakage-least", "cell")])
+def test_leakage_fault_caught_on_the_entries_it_touches(kit, typ, runner, faulted, fault, touch):
+    lib = faulted(fault, "sg13g2_inv_1,sg13g2_dfrbp_1")
+    res = leakage_check(kit, typ, leakage_entries(lib), runner)
+    for r in res:
+        hit = bool(r.entry.when) == (touch == "states")
+        assert r.ok != hit, r.line()
+        if hit:
+            assert np.isfinite(r.error) and abs(r.error) > LEAK_REL
+
+
+@pytest.mark.parametrize("scale,ok", [(1 + LEAK_REL + 0.002, False), (1 - LEAK_REL - 0.002, False),
+                                      (1 + LEAK_REL - 0.002, True), (1 - LEAK_REL + 0.002, True)])
+def test_one_leakage_entry_just_past_or_inside_its_bar(kit, typ, emitted, runner, leaks, scale, ok):
+    """sg13g2_dfrbp_1's first leakage_power group scaled just past (or just inside) the bar on either
+    side: that group alone fails (or passes); the cell's other entries pass."""
+    es = leakage_entries(emitted, ["sg13g2_dfrbp_1"])["sg13g2_dfrbp_1"]
+    target = next(e for e in es if e.when)
+    target.value *= scale
+    res = leakage_check(kit, typ, {"sg13g2_dfrbp_1": es}, runner)
+    for r in res:
+        assert r.ok == (ok or r.entry is not target), r.line()

@@ -434,7 +434,7 @@ corner, with `voltage_map` for VDD and VSS. Per cell: area from the kit's LEF;
 answer), `latch`, or for the clock gate `clock_gating_integrated_cell`,
 `statetable`, the internal node and the `clock_gate_*_pin` attributes; the
 function from the kit's Verilog model; `leakage_power` per stable state with
-the `when` of `worst` and `cell_leakage_power`; one `timing` group per related
+the `when` of `worst` and `cell_leakage_power` (the mean of the states); one `timing` group per related
 pin and `timing_type` (`rising_edge`, `clear`/`preset` swapped on a
 complementary output, `falling_edge`, `combinational`), a `test_cell` for the
 scan flops (their behaviour with scan enable tied off, `signal_type` on the scan
@@ -623,6 +623,39 @@ at one index point: 1,216 runs for 1,386 (and each run shorter by its walk), eve
 0.77 ps of the plain search's; a unit test checks both on a synthetic metastable pushout. The
 check models' training bisections and the CSM's own keep the plain search (their runs are
 their training data), and so do `supply` and the references of `bench/report_checks.py`.
+
+**Check and leakage entries by value** (`ifstac/check_values.py`, `tests/sim/test_check_values.py`).
+CI reads back every timing-check and leakage entry of the library it writes and judges each by
+runs made for the purpose, not the runs the entry came from. A check entry `v` is *bracketed*:
+the check's decks run at `v + d` and `v - d`, d = max(5 ps, 5% of |v|), in every stable state
+the check exists in, each deck walking into its state by input steps (where `emit` starts from
+a snapshot by `.ic` and searches), each judged by the criterion above against its own far-apart
+reference. The entry passes when every state passes at `v + d` (enough in the worst state) and
+some state fails at `v - d` (not more than d too large); its `when` must be the condition its
+states share, and every check the cell has must have its table. The bracket shares the deck
+template and the criterion with the bisection it checks; the values of the issue's case
+(`tests/fixtures/c-check-values`: a transistor-level bisection of every check of sg13g2_dfrbp_1,
+sg13g2_dllrq_1 and sg13g2_slgcp_1 made outside this project's code, at the index point CI writes)
+are compared with the same bar: all 16 within it (largest difference 3.9 ps, dfrbp_1 D hold
+rise, -43.7 ps written against -39.8 ps). Each `leakage_power` is set against its state's own
+`.op` (`ifstac/decks/op_state.sp`: ideal DC inputs, one sg13g2_inv_1 on each output as the
+leakage bench has, the stored state seeded from a check deck's walk, not from the leakage
+tour), `cell_leakage_power` against the mean of those, bar 5%; a `when` that names no state or
+two, a state without its group, or a missing `cell_leakage_power` fails. On the library CI writes
+(`python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6`,
+`reports/check_values_typ.md`, 546 ngspice runs, 56 s on 6 processes): 52 of 52 check entries
+and 110 of 110 leakage entries pass (leakage within 0.01%). Eight planted faults, each a patch
+in `tests/faults/` applied to a copy of the package whose `emit` writes the library (below),
+are caught on every entry they move by more than twice the bracket, on sg13g2_dfrbp_1 and
+sg13g2_dllrq_1: every check x2, every check and pulse width x1/2, every sign flipped, setup and
+hold (recovery and removal) written under each other's name, `rise_constraint` and
+`fall_constraint` swapped, the least state's value taken for the greatest (four pulse-width
+entries move 15-39 ps and fail; the setup and hold checks there have one state), every
+`leakage_power` x1000, and `cell_leakage_power` written as the least state's (-12.0% on
+dfrbp_1, -10.0% on inv_1). The leakage bench's load: the written leakage includes the gate
+leakage of the sg13g2_inv_1 on each output (sg13g2_inv_1 `!A&Y`: 66.09 pW written, 40.66 pW for
+the cell alone, 43.54 pW in the kit's file, which is near the cell alone); the written values
+of sg13g2_inv_1 and sg13g2_dfrbp_1 lie 25.4 pW above the cell alone in the case's states.
 
 **Timing checks through the CSM** (`emit --checks csm`, the default; `--checks spice` is the
 transistor bisection above, kept as the reference). Setup, hold, recovery and removal are
@@ -1207,7 +1240,7 @@ ifstac/
   logic.py       the kit's Verilog models and UDP tables, evaluated; Liberty expressions
   structure.py   channel-connected stages, Vint, the chain of an arc
   liberty/       lark grammar, reader (whole files and the header alone), writer
-  decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp, playback.sp and the renderer
+  decks/         transition.sp, leakage.sp, direct.sp, stage_dc.sp, playback.sp, op_state.sp and the renderer
   sim.py         ngspice runner: folder per deck, cache, pool, timeout, errors
   measure.py     crossings, transition times, integrals, arc timing
   worst.py       state enumeration, transition decks, leakage;  leakage.py  emit's leakage map by one tour per cell
@@ -1224,6 +1257,7 @@ ifstac/
   lib_faults.py  planted Liberty faults for emit --compare --fault
   constraint.py  setup/hold/recovery/removal/min_pulse_width: candidate states, check decks, state
                  snapshots, tables;  search.py  the bisections (plain, and emit's fast one), in lock step
+  check_values.py  a written library's check entries bracketed and leakage entries against .op
   csm/checkmodel.py  check models: transistor-group tables, C(V) and Miller fit on training bisections;
                  dcalc/checks.py (+ checks_jit.py, numba) their integrator and the bisection through them
   power.py       internal power from the supply energy;  sdf.py  SDF 3.0 for a netlist
@@ -1279,6 +1313,9 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   through the check models against the transistor bisection, six cells, 330 points: all within
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
+- `reports/check_values_typ.md` (`python3 bench/check_values.py`): every timing-check entry of
+  the library CI writes bracketed at +-max(5 ps, 5%) in every state, every leakage entry against
+  its state's own `.op`: 52 of 52 and 110 of 110 pass.
 - `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
   at typ: OpenSTA reads it with no warning; every arc and state group against direct ngspice at
   the template's index points (three sg13g2_sdfbbp_1 SET_B->Q_N groups fail on slew, above);
@@ -1289,8 +1326,9 @@ tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys 
   now at worst -5.4% to +29.1% per pair: its default holds the slower state from both S edges);
   Yosys mapping and Icarus
   check; Yosys `clockgate` picks sg13g2_slgcp_1; every timing check at one
-  index point beside the shipped value (setup, hold, recovery and removal
-  mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns).
+  index point beside the shipped value (set beside it, not judged there: setup, hold, recovery
+  and removal mostly within 10 ps of it; the shipped pulse widths are a flat 0.852 ns; each
+  entry is judged by value in `reports/check_values_typ.md`).
   The full-grid `ifstac emit --lib` on the ten cells took about 85 min on 8 cores from an
   empty cache with transistor checks (the 960 table bisections, ~13 ngspice runs each, most of it).
 - `reports/corners.md` and, per shipped corner C, `reports/validation_C.md`, `reports/emit_C.md`,

@@ -1,0 +1,174 @@
+# Timing-check and leakage entries of the written library at typ, by value
+
+Command: `python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6` (ifstac.check_values), on the library CI writes (`ifstac emit --lib --sdf --netlist tests/cases/pipe4.v --grid small --checks spice` over the ten sample cells). 546 ngspice runs (0 cached), 56 s.
+
+- Checks: each entry v run at v + d and v - d, d = max(5 ps, 5% of |v|), in every state the check exists in (decks that walk into the state; no search): it passes when every state passes at v + d and some state fails at v - d. 52 of 52 entries pass.
+- Leakage: each `leakage_power` against its state's own `.op` (ideal DC inputs, one sg13g2_inv_1 on each output, seeded from a check deck's walk), `cell_leakage_power` against the mean of the states, bar 5%: 110 of 110 entries pass.
+
+## Checks
+
+- sg13g2_dfrbp_1 CLK min_pulse_width rise (related CLK) [0,0]: +108.2 ps, bracket +-5.4 ps over 2 states: pass
+- sg13g2_dfrbp_1 CLK min_pulse_width fall (related CLK) [0,0]: +148.4 ps, bracket +-7.4 ps over 2 states: pass
+- sg13g2_dfrbp_1 D hold_rising rise (related CLK when RESET_B) [0,0]: -43.7 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dfrbp_1 D hold_rising fall (related CLK when RESET_B) [0,0]: -21.5 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dfrbp_1 D setup_rising rise (related CLK when RESET_B) [0,0]: +119.0 ps, bracket +-5.9 ps over 1 states: pass
+- sg13g2_dfrbp_1 D setup_rising fall (related CLK when RESET_B) [0,0]: +119.2 ps, bracket +-6.0 ps over 1 states: pass
+- sg13g2_dfrbp_1 RESET_B recovery_rising rise (related CLK when D) [0,0]: +128.3 ps, bracket +-6.4 ps over 1 states: pass
+- sg13g2_dfrbp_1 RESET_B removal_rising rise (related CLK when D) [0,0]: -101.4 ps, bracket +-5.1 ps over 1 states: pass
+- sg13g2_dfrbp_1 RESET_B min_pulse_width fall (related RESET_B) [0,0]: +112.9 ps, bracket +-5.6 ps over 4 states: pass
+- sg13g2_dfrbpq_2 CLK min_pulse_width rise (related CLK) [0,0]: +85.4 ps, bracket +-5.0 ps over 2 states: pass
+- sg13g2_dfrbpq_2 CLK min_pulse_width fall (related CLK) [0,0]: +147.3 ps, bracket +-7.4 ps over 2 states: pass
+- sg13g2_dfrbpq_2 D hold_rising rise (related CLK when RESET_B) [0,0]: -48.4 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dfrbpq_2 D hold_rising fall (related CLK when RESET_B) [0,0]: -21.4 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dfrbpq_2 D setup_rising rise (related CLK when RESET_B) [0,0]: +121.4 ps, bracket +-6.1 ps over 1 states: pass
+- sg13g2_dfrbpq_2 D setup_rising fall (related CLK when RESET_B) [0,0]: +117.0 ps, bracket +-5.9 ps over 1 states: pass
+- sg13g2_dfrbpq_2 RESET_B recovery_rising rise (related CLK when D) [0,0]: +130.6 ps, bracket +-6.5 ps over 1 states: pass
+- sg13g2_dfrbpq_2 RESET_B removal_rising rise (related CLK when D) [0,0]: -98.8 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dfrbpq_2 RESET_B min_pulse_width fall (related RESET_B) [0,0]: +110.2 ps, bracket +-5.5 ps over 4 states: pass
+- sg13g2_sdfrbp_2 CLK min_pulse_width rise (related CLK) [0,0]: +142.5 ps, bracket +-7.1 ps over 8 states: pass
+- sg13g2_sdfrbp_2 CLK min_pulse_width fall (related CLK) [0,0]: +148.9 ps, bracket +-7.4 ps over 8 states: pass
+- sg13g2_sdfrbp_2 D hold_rising rise (related CLK when RESET_B&!SCE) [0,0]: -117.2 ps, bracket +-5.9 ps over 2 states: pass
+- sg13g2_sdfrbp_2 D hold_rising fall (related CLK when RESET_B&!SCE) [0,0]: -125.9 ps, bracket +-6.3 ps over 2 states: pass
+- sg13g2_sdfrbp_2 D setup_rising rise (related CLK when RESET_B&!SCE) [0,0]: +195.3 ps, bracket +-9.8 ps over 2 states: pass
+- sg13g2_sdfrbp_2 D setup_rising fall (related CLK when RESET_B&!SCE) [0,0]: +226.1 ps, bracket +-11.3 ps over 2 states: pass
+- sg13g2_sdfrbp_2 RESET_B recovery_rising rise (related CLK) [0,0]: +127.5 ps, bracket +-6.4 ps over 4 states: pass
+- sg13g2_sdfrbp_2 RESET_B removal_rising rise (related CLK) [0,0]: -104.1 ps, bracket +-5.2 ps over 4 states: pass
+- sg13g2_sdfrbp_2 RESET_B min_pulse_width fall (related RESET_B) [0,0]: +114.1 ps, bracket +-5.7 ps over 16 states: pass
+- sg13g2_sdfrbp_2 SCD hold_rising rise (related CLK when RESET_B&SCE) [0,0]: -116.9 ps, bracket +-5.8 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCD hold_rising fall (related CLK when RESET_B&SCE) [0,0]: -125.9 ps, bracket +-6.3 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCD setup_rising rise (related CLK when RESET_B&SCE) [0,0]: +195.1 ps, bracket +-9.8 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCD setup_rising fall (related CLK when RESET_B&SCE) [0,0]: +226.2 ps, bracket +-11.3 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCE hold_rising rise (related CLK when RESET_B) [0,0]: -124.9 ps, bracket +-6.2 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCE hold_rising fall (related CLK when RESET_B) [0,0]: -136.1 ps, bracket +-6.8 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCE setup_rising rise (related CLK when RESET_B) [0,0]: +258.4 ps, bracket +-12.9 ps over 2 states: pass
+- sg13g2_sdfrbp_2 SCE setup_rising fall (related CLK when RESET_B) [0,0]: +232.5 ps, bracket +-11.6 ps over 2 states: pass
+- sg13g2_dllrq_1 D hold_rising rise (related GATE_N when RESET_B) [0,0]: -72.4 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 D hold_rising fall (related GATE_N when RESET_B) [0,0]: -85.0 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 D setup_rising rise (related GATE_N when RESET_B) [0,0]: +84.8 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 D setup_rising fall (related GATE_N when RESET_B) [0,0]: +93.0 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 GATE_N min_pulse_width fall (related GATE_N) [0,0]: +107.3 ps, bracket +-5.4 ps over 2 states: pass
+- sg13g2_dllrq_1 RESET_B recovery_rising rise (related GATE_N when D) [0,0]: -19.1 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 RESET_B removal_rising rise (related GATE_N when D) [0,0]: +38.9 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_dllrq_1 RESET_B min_pulse_width fall (related RESET_B) [0,0]: +75.9 ps, bracket +-5.0 ps over 2 states: pass
+- sg13g2_slgcp_1 GATE hold_rising rise (related CLK when !SCE) [0,0]: -50.1 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 GATE hold_rising fall (related CLK when !SCE) [0,0]: -73.0 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 GATE setup_rising rise (related CLK when !SCE) [0,0]: +90.3 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 GATE setup_rising fall (related CLK when !SCE) [0,0]: +91.5 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 CLK min_pulse_width fall (related CLK) [0,0]: +111.1 ps, bracket +-5.6 ps over 4 states: pass
+- sg13g2_slgcp_1 SCE hold_rising rise (related CLK when !GATE) [0,0]: -54.7 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 SCE hold_rising fall (related CLK when !GATE) [0,0]: -81.1 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 SCE setup_rising rise (related CLK when !GATE) [0,0]: +95.5 ps, bracket +-5.0 ps over 1 states: pass
+- sg13g2_slgcp_1 SCE setup_rising fall (related CLK when !GATE) [0,0]: +99.4 ps, bracket +-5.0 ps over 1 states: pass
+
+## Leakage
+
+- sg13g2_buf_1 cell_leakage_power (mean of the states): 108.7 pW against 108.7 pW (+0.00%): pass
+- sg13g2_buf_1 leakage_power when !A&!X: 108.2 pW against 108.2 pW (+0.00%): pass
+- sg13g2_buf_1 leakage_power when A&X: 109.1 pW against 109.1 pW (+0.00%): pass
+- sg13g2_dfrbp_1 cell_leakage_power (mean of the states): 514.1 pW against 514.1 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&!D&!RESET_B&!Q&Q_N: 479.7 pW against 479.7 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&!D&RESET_B&!Q&Q_N: 474.2 pW against 474.2 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&!D&RESET_B&Q&!Q_N: 602.5 pW against 602.5 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&D&!RESET_B&!Q&Q_N: 478.8 pW against 478.8 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&D&RESET_B&!Q&Q_N: 572.9 pW against 572.9 pW (-0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when !CLK&D&RESET_B&Q&!Q_N: 565.7 pW against 565.7 pW (-0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&!D&!RESET_B&!Q&Q_N: 453.5 pW against 453.5 pW (-0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&!D&RESET_B&!Q&Q_N: 453.1 pW against 453.1 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&!D&RESET_B&Q&!Q_N: 560.3 pW against 560.3 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&D&!RESET_B&!Q&Q_N: 452.6 pW against 452.6 pW (+0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&D&RESET_B&!Q&Q_N: 516.5 pW against 516.5 pW (-0.00%): pass
+- sg13g2_dfrbp_1 leakage_power when CLK&D&RESET_B&Q&!Q_N: 558.9 pW against 558.9 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 cell_leakage_power (mean of the states): 503.5 pW against 503.5 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&!D&!RESET_B&!Q: 488 pW against 488 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&!D&RESET_B&!Q: 482.5 pW against 482.5 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&!D&RESET_B&Q: 554 pW against 554 pW (-0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&D&!RESET_B&!Q: 487.1 pW against 487.1 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&D&RESET_B&!Q: 581.2 pW against 581.2 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when !CLK&D&RESET_B&Q: 517.3 pW against 517.3 pW (-0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&!D&!RESET_B&!Q: 461.8 pW against 461.8 pW (-0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&!D&RESET_B&!Q: 461.4 pW against 461.4 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&!D&RESET_B&Q: 511.9 pW against 511.9 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&D&!RESET_B&!Q: 460.9 pW against 460.9 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&D&RESET_B&!Q: 524.8 pW against 524.8 pW (+0.00%): pass
+- sg13g2_dfrbpq_2 leakage_power when CLK&D&RESET_B&Q: 510.5 pW against 510.5 pW (+0.00%): pass
+- sg13g2_dllrq_1 cell_leakage_power (mean of the states): 345.4 pW against 345.4 pW (-0.00%): pass
+- sg13g2_dllrq_1 leakage_power when !D&!GATE_N&!RESET_B&!Q: 353.7 pW against 353.7 pW (+0.00%): pass
+- sg13g2_dllrq_1 leakage_power when !D&!GATE_N&RESET_B&!Q: 349.7 pW against 349.7 pW (-0.00%): pass
+- sg13g2_dllrq_1 leakage_power when !D&GATE_N&!RESET_B&!Q: 304.7 pW against 304.7 pW (+0.00%): pass
+- sg13g2_dllrq_1 leakage_power when !D&GATE_N&RESET_B&!Q: 300.7 pW against 300.7 pW (+0.00%): pass
+- sg13g2_dllrq_1 leakage_power when !D&GATE_N&RESET_B&Q: 354.8 pW against 354.8 pW (+0.00%): pass
+- sg13g2_dllrq_1 leakage_power when D&!GATE_N&!RESET_B&!Q: 333.5 pW against 333.5 pW (-0.01%): pass
+- sg13g2_dllrq_1 leakage_power when D&!GATE_N&RESET_B&Q: 397.2 pW against 397.2 pW (-0.00%): pass
+- sg13g2_dllrq_1 leakage_power when D&GATE_N&!RESET_B&!Q: 354.2 pW against 354.2 pW (-0.00%): pass
+- sg13g2_dllrq_1 leakage_power when D&GATE_N&RESET_B&!Q: 350.1 pW against 350.1 pW (-0.00%): pass
+- sg13g2_dllrq_1 leakage_power when D&GATE_N&RESET_B&Q: 355.6 pW against 355.6 pW (-0.00%): pass
+- sg13g2_inv_1 cell_leakage_power (mean of the states): 60.09 pW against 60.09 pW (+0.00%): pass
+- sg13g2_inv_1 leakage_power when !A&Y: 66.09 pW against 66.09 pW (+0.00%): pass
+- sg13g2_inv_1 leakage_power when A&!Y: 54.09 pW against 54.09 pW (+0.00%): pass
+- sg13g2_nand2_1 cell_leakage_power (mean of the states): 77.66 pW against 77.66 pW (-0.00%): pass
+- sg13g2_nand2_1 leakage_power when !A&!B&Y: 72.61 pW against 72.61 pW (+0.00%): pass
+- sg13g2_nand2_1 leakage_power when !A&B&Y: 66.09 pW against 66.09 pW (+0.00%): pass
+- sg13g2_nand2_1 leakage_power when A&!B&Y: 63.74 pW against 63.74 pW (-0.01%): pass
+- sg13g2_nand2_1 leakage_power when A&B&!Y: 108.2 pW against 108.2 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 cell_leakage_power (mean of the states): 825.7 pW against 825.7 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&!RESET_B&!SCD&!SCE&!Q&Q_N: 807.1 pW against 807.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&!RESET_B&!SCD&SCE&!Q&Q_N: 797.2 pW against 797.2 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&!RESET_B&SCD&!SCE&!Q&Q_N: 800.7 pW against 800.7 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&!RESET_B&SCD&SCE&!Q&Q_N: 786.4 pW against 786.4 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&!SCD&!SCE&!Q&Q_N: 801.6 pW against 801.6 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: 926.7 pW against 926.7 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&!SCD&SCE&!Q&Q_N: 791.6 pW against 791.6 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&!SCD&SCE&Q&!Q_N: 916.7 pW against 916.7 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&SCD&!SCE&!Q&Q_N: 795.2 pW against 795.2 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&SCD&!SCE&Q&!Q_N: 920.3 pW against 920.3 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&SCD&SCE&!Q&Q_N: 892 pW against 892 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&!D&RESET_B&SCD&SCE&Q&!Q_N: 881.6 pW against 881.6 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&!RESET_B&!SCD&!SCE&!Q&Q_N: 797.1 pW against 797.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&!RESET_B&!SCD&SCE&!Q&Q_N: 790.8 pW against 790.8 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&!RESET_B&SCD&!SCE&!Q&Q_N: 767.9 pW against 767.9 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&!RESET_B&SCD&SCE&!Q&Q_N: 757.9 pW against 757.9 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&!SCD&!SCE&!Q&Q_N: 902.7 pW against 902.7 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N: 892.3 pW against 892.3 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&!SCD&SCE&!Q&Q_N: 785.2 pW against 785.2 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&!SCD&SCE&Q&!Q_N: 910.3 pW against 910.3 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&SCD&!SCE&!Q&Q_N: 873.5 pW against 873.5 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&SCD&!SCE&Q&!Q_N: 863.1 pW against 863.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&SCD&SCE&!Q&Q_N: 863.5 pW against 863.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when !CLK&D&RESET_B&SCD&SCE&Q&!Q_N: 853.1 pW against 853.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&!RESET_B&!SCD&!SCE&!Q&Q_N: 780.9 pW against 780.9 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&!RESET_B&!SCD&SCE&!Q&Q_N: 771 pW against 771 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&!RESET_B&SCD&!SCE&!Q&Q_N: 774.5 pW against 774.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&!RESET_B&SCD&SCE&!Q&Q_N: 760.2 pW against 760.2 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&!SCD&!SCE&!Q&Q_N: 780.5 pW against 780.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&!SCD&!SCE&Q&!Q_N: 884.5 pW against 884.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&!SCD&SCE&!Q&Q_N: 770.5 pW against 770.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&!SCD&SCE&Q&!Q_N: 874.5 pW against 874.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&SCD&!SCE&!Q&Q_N: 774.1 pW against 774.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&SCD&!SCE&Q&!Q_N: 878.1 pW against 878.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&SCD&SCE&!Q&Q_N: 835.7 pW against 835.7 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&!D&RESET_B&SCD&SCE&Q&!Q_N: 874.9 pW against 874.9 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&!RESET_B&!SCD&!SCE&!Q&Q_N: 770.9 pW against 770.9 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&!RESET_B&!SCD&SCE&!Q&Q_N: 764.6 pW against 764.6 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&!RESET_B&SCD&!SCE&!Q&Q_N: 741.7 pW against 741.7 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&!RESET_B&SCD&SCE&!Q&Q_N: 731.7 pW against 731.7 pW (-0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&!SCD&!SCE&!Q&Q_N: 846.3 pW against 846.3 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&!SCD&!SCE&Q&!Q_N: 885.5 pW against 885.5 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&!SCD&SCE&!Q&Q_N: 764.1 pW against 764.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&!SCD&SCE&Q&!Q_N: 868.1 pW against 868.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&SCD&!SCE&!Q&Q_N: 817.1 pW against 817.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&SCD&!SCE&Q&!Q_N: 856.3 pW against 856.3 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&SCD&SCE&!Q&Q_N: 807.1 pW against 807.1 pW (+0.00%): pass
+- sg13g2_sdfrbp_2 leakage_power when CLK&D&RESET_B&SCD&SCE&Q&!Q_N: 846.3 pW against 846.3 pW (+0.00%): pass
+- sg13g2_slgcp_1 cell_leakage_power (mean of the states): 367.2 pW against 367.2 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&!CLK&!SCE&!GCLK: 379.1 pW against 379.1 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&!CLK&SCE&!GCLK: 323.3 pW against 323.3 pW (-0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&CLK&!SCE&!GCLK: 349.1 pW against 349.1 pW (-0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&CLK&!SCE&GCLK: 448.6 pW against 448.6 pW (-0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&CLK&SCE&!GCLK: 383.5 pW against 383.5 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when !GATE&CLK&SCE&GCLK: 372.1 pW against 372.1 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&!CLK&!SCE&!GCLK: 345.6 pW against 345.6 pW (-0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&!CLK&SCE&!GCLK: 298.5 pW against 298.5 pW (-0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&CLK&!SCE&!GCLK: 405.8 pW against 405.8 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&CLK&!SCE&GCLK: 394.4 pW against 394.4 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&CLK&SCE&!GCLK: 358.7 pW against 358.7 pW (+0.00%): pass
+- sg13g2_slgcp_1 leakage_power when GATE&CLK&SCE&GCLK: 347.3 pW against 347.3 pW (+0.00%): pass
