@@ -78,7 +78,7 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--plot", metavar="PNG", help="plot input, internal node and output")
     _common(c)
 
-    v = sub.add_parser("validate", help="CSM against direct ngspice on unseen waveforms; planted faults",
+    v = sub.add_parser("validate", help="CSM against direct ngspice on unseen waveforms",
                        description="Run every arc of the cells on waveform families the CSM never saw (slow "
                                    "tails, RC lines, plateaus, ramps) and several loads, as direct transistor-level "
                                    "ngspice and through the CSM; report the error per arc and family. Exits 1 if "
@@ -87,8 +87,6 @@ def parser() -> argparse.ArgumentParser:
                                    "corner, run on its own command's cases, now passes ('passes now: remove its "
                                    "row').")
     v.add_argument("--cells", default=None, help="comma-separated cells (default: the six sequential cells)")
-    v.add_argument("--fault", help="build a deliberately wrong model: wrong-q-state, miller-x1000, pulldown-l2x; "
-                                   "with --playback, alter the written subcircuits: spice-cap-x10")
     v.add_argument("--playback", action="store_true", help="check the models played back in ngspice (the "
                                                            "subcircuits of `emit --spice`) instead of `calc`")
     v.add_argument("--per-family", type=int, default=8, help="waveforms per family (default 8)")
@@ -121,9 +119,7 @@ def parser() -> argparse.ArgumentParser:
                                    "comment and one stdout line per cell name it, its arc and error. Setup, hold, "
                                    "recovery and removal come from check models only where those were compared "
                                    "with the transistor bisection at the corner (emit_cmd.CHECK_MODELS_COMPARED), "
-                                   "else from the bisection. --fault NAME plants a wrong Liberty in "
-                                   "OUT/ifstac_<corner>_fault-NAME.lib, which --compare must catch by value on the "
-                                   "arc it touches (exit 1 naming the arc and its error).")
+                                   "else from the bisection.")
     e.add_argument("--lib", action="store_true", help="write the Liberty file")
     e.add_argument("--spice", action="store_true", help="write each cell's CSM as ngspice subcircuits, "
                                                         "OUT/<cell>_<corner>.csm.sp and its table folder")
@@ -142,11 +138,6 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--compare", action="store_true",
                    help="OpenSTA report_dcalc per arc against direct ngspice (bar 5%%) and against the shipped "
                         "Liberty (median bar 25%%); then Yosys")
-    e.add_argument("--fault", metavar="NAME",
-                   help="plant a Liberty fault, written to OUT/ifstac_<corner>_fault-NAME.lib: rise-fall-swap (one "
-                        "arc's rise and fall tables swapped), unit-x1000 (one table in ps under ns), wrong-sense (a "
-                        "combinational arc's timing_sense flipped), length-2x (sg13g2_inv_1's pull-down twice as "
-                        "long in the netlist the models are built from)")
     e.add_argument("--report", metavar="MD", help="with --compare: write a markdown report (and its figure)")
     _common(e)
 

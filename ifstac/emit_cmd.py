@@ -116,7 +116,6 @@ def cmd_emit(args) -> int:
     from .csm.model import load
     from .emit import library, write_library
     from .kit import Kit
-    from .lib_faults import check_fault, l2x_netlists, plant
     from .sim import Runner
     from .views import view_from_args
     from .leakage import leakage_many
@@ -134,7 +133,6 @@ def cmd_emit(args) -> int:
     if args.netlist:
         from .path import netlist_cells
         cells = list(dict.fromkeys(cells + netlist_cells(kit, Path(args.netlist))))
-    check_fault(args.fault, cells)
     left = leave_out(kit, corner, view, cells, Path(args.netlist) if args.sdf else None)
     for c, rows in left.items():
         print(f"left out {c} at {corner.name} ({view.name}): " + "; ".join(r.text() for r in rows))
@@ -147,8 +145,7 @@ def cmd_emit(args) -> int:
         if not (args.lib or args.sdf):
             return 0
     cells = written
-    netlists, planted = l2x_netlists(kit) if args.fault == "length-2x" else (None, None)
-    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), netlists=netlists, view=view)]
+    models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), view=view)]
     leak = leakage_many(kit, corner, cells, runner, view)
     pincaps = pin_caps_many(kit, corner, cells, runner, view)
     checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
@@ -156,24 +153,18 @@ def cmd_emit(args) -> int:
     how = check_method(cells, corner, view, args.checks)
     text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,
                    csm_checks=[c for c in cells if how[c] == "csm"], left=left, pincaps=pincaps)
-    if args.fault and planted is None:
-        from .compare import check_points
-        pairs, loads = check_points(corner)
-        text, planted = plant(args.fault, text, cells, sorted({x for p in pairs for x in p}), loads)
-    out = Path(args.out) / (f"ifstac_{corner.name}{view.lib_suffix}" + (f"_fault-{args.fault}" if args.fault else "") + ".lib")
+    out = Path(args.out) / f"ifstac_{corner.name}{view.lib_suffix}.lib"
     write_library(out, text)
     print(f"wrote {out} ({len(cells)} cells, {sum(len(m.arcs) for m in models)} arcs and "
           f"{sum(len(m.state_arcs) for m in models)} more state groups of them, "
           f"{sum(len(v) for v in checks.values())} timing checks, {sum(len(v) for v in power.values())} power tables)")
-    if planted:
-        print(f"planted fault {planted.fault}: {planted.what}")
     if args.sdf:
         from .sdf import write_sdf
         sdf = write_sdf(kit, corner, Path(args.netlist), out, models, Path(args.out))
         print(f"wrote {sdf}")
     if not args.compare:
         return 0
-    return compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view, left)
+    return compare_flow(args, kit, corner, cells, out, runner, checks, power, models, view, left)
 
 
 def leave_out(kit, corner, view, cells: list[str], sdf_netlist: Path | None, table=None) -> dict:
@@ -227,11 +218,10 @@ def measure_left_out(kit, corner, left: dict, runner, build: Path, view, jobs=No
     return compare_spice(kit, corner, probe, list(left), runner, view, models={m.cell: m for m in models})
 
 
-def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, models, view, left=None) -> int:
+def compare_flow(args, kit, corner, cells, out, runner, checks, power, models, view, left=None) -> int:
     """--compare: OpenSTA reads the file; every arc against direct ngspice, and the left-out
     cells' tables too (ifstac.leftout.judge: a miss not on the table, or a listed item that
-    passes now, fails); with a planted fault, whether it was caught; else the shipped file, Yosys
-    and the timing checks too."""
+    passes now, fails); the shipped file, Yosys and the timing checks too."""
     from .compare import SHIPPED_BAR, SHIPPED_BAR_EXTRACTED, compare_shipped, compare_spice, spice_summary
     from .leftout import judge, read_table
     from .sta.compare import read_warnings
@@ -242,22 +232,17 @@ def compare_flow(args, kit, corner, cells, out, runner, planted, checks, power, 
     for r in results:
         print(r.line())
     spice_ok = all(r.status == "pass" for r in results)
-    gone, problems = [], []
-    if not planted:
-        if left:
-            gone = measure_left_out(kit, corner, left, runner, Path(args.build), view, args.jobs)
-            print("Left out, measured the same way (their tables in BUILD/leftout, not written):")
-            for r in gone:
-                print(r.line())
-        problems = judge(read_table(kit=kit), "liberty", corner, view.name, liberty_items(results + gone),
-                         written=cells)
-        for line in problems:
-            print(line)
-        spice_ok = spice_ok and not problems
-    if planted:
-        from .lib_faults import verdict
-        print("\n".join(verdict(planted, results)))
-        return 0 if spice_ok and not warns else 1
+    gone = []
+    if left:
+        gone = measure_left_out(kit, corner, left, runner, Path(args.build), view, args.jobs)
+        print("Left out, measured the same way (their tables in BUILD/leftout, not written):")
+        for r in gone:
+            print(r.line())
+    problems = judge(read_table(kit=kit), "liberty", corner, view.name, liberty_items(results + gone),
+                     written=cells)
+    for line in problems:
+        print(line)
+    spice_ok = spice_ok and not problems
     shipped = compare_shipped(kit, corner, out, cells, sorted({(m.cell, a.pin, a.output) for m in models
                                                                for a in m.arcs}),
                               bar=SHIPPED_BAR_EXTRACTED if view.extracted else SHIPPED_BAR)

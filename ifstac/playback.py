@@ -11,12 +11,10 @@ so the Runner's cache serves both), and with the Python integrator
 (ifstac/dcalc/csm.py) whose ODE the subcircuit implements.
 
 As calc does, a playback whose output has not settled within 2% of its final
-rail by the end is run again 4x longer (up to 100 ns).  Planted faults
-(`--fault`) alter the written subcircuit file and must fail on value.
+rail by the end is run again 4x longer (up to 100 ns).
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -27,8 +25,6 @@ from .csm.direct import direct_deck
 from .csm.model import CellModel, load, model_path
 from .csm.spice import file_stem, subckt_name, write_cell
 from .decks import render
-from .errors import InputError
-from .fileio import write_atomic
 from .leftout import worst_abs
 from .measure import arc_timing
 from .sim import Deck, Runner, read_wrdata
@@ -39,7 +35,6 @@ from .worst import open_bench
 STEP = 2e-12            # print step and internal step cap (s): calc's LSODA max step
 TAIL = 3e-9             # run past the waveform's end (s), as calc
 HORIZON = 100e-9        # longest run while the output settles (s), as calc
-FAULTS = ("spice-cap-x10",)
 
 
 def emit_spice(kit, corner, cells: list[str], runner: Runner, build: Path, out: Path) -> list[Path]:
@@ -50,21 +45,6 @@ def emit_spice(kit, corner, cells: list[str], runner: Runner, build: Path, out: 
         cell = load_cell(kit, name)
         written.append(write_cell(load(p), cell.ports, cell.ground, out))
     return written
-
-
-def plant(sp: Path, fault: str) -> None:
-    """Alter a written .sp file: `spice-cap-x10` makes every output's C(V) ten times larger (its charge
-    sensor capacitor 1 fF -> 10 fF)."""
-    text = sp.read_text()
-    arcs = re.findall(r"^\.subckt (\S+)__\S+ ", text, re.M)
-    if fault == "spice-cap-x10":
-        new, n = re.subn(r"^(\* output: C\(V\) of (\S+),.*\n(?:.*\n)*?C_pbq_\2 \S+ \S+ )1e-15$", r"\g<1>1e-14",
-                         text, flags=re.M)
-    else:
-        raise InputError(f"--fault {fault!r} with --playback: expected one of {', '.join(FAULTS)}")
-    if n != len(arcs):
-        raise InputError(f"{sp}: planted {fault} in {n} of {len(arcs)} subcircuits")
-    write_atomic(sp, new)
 
 
 def playback_deck(bench, model: CellModel, am, t, v, ld, name: str, sp: Path, tstop: float,
@@ -110,19 +90,14 @@ def _timing(res, am, thr):
     return (None, None) if tm is None else (tm.delay, tm.slew)
 
 
-def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
-             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None,
+def playback(kit, corner, cells: list[str], runner: Runner, build: Path, per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None,
              with_calc: bool = True) -> tuple[list[Point], dict]:
     """Points (csm_* = the ngspice playback) and, with_calc, {cell arc: worst |playback - calc| / calc}
     over delay and slew."""
-    if fault is not None and fault not in FAULTS:
-        raise InputError(f"--fault {fault!r} with --playback: expected one of {', '.join(FAULTS)}")
-    out = Path(build) / "playback" / (corner.name + (f"-{fault}" if fault else ""))
+    out = Path(build) / "playback" / corner.name
     direct, pb, meta, calc_jobs = [], [], [], []
     for name in cells:
         (sp,) = emit_spice(kit, corner, [name], runner, build, out)
-        if fault:
-            plant(sp, fault)
         model = load(model_path(build, name, corner.name))
         bench = open_bench(kit, corner, name)
         states, parent = bench.explore()
@@ -134,7 +109,7 @@ def playback(kit, corner, cells: list[str], runner: Runner, build: Path, fault: 
                                        t, v, {am.output: ld}, "val_" + tag, [], step=2e-12)
             direct.append(deck)
             span = float(t[-1] - t[0]) + TAIL * am.tscale
-            pb.append((bench, model, am, t, v, ld, ("pb_" + (f"{fault}_" if fault else "") + tag), sp, span))
+            pb.append((bench, model, am, t, v, ld, ("pb_" + tag), sp, span))
             meta.append((name, am, fam, wname, ld, t_edge, st))
             calc_jobs.append((am, model.thresholds, t, v, ld))
     thr = load_thresholds(corner)
@@ -189,8 +164,6 @@ def report_kw(args, corner, calc: dict) -> dict:
     cmd = ["ifstac validate --playback", f"--corner {corner.spec}"]
     if args.cells:
         cmd.append(f"--cells {args.cells}")
-    if args.fault:
-        cmd.append(f"--fault {args.fault}")
     cmd += [f"--per-family {args.per_family}", f"--loads {args.loads}"]
     if args.jobs:
         cmd.append(f"--jobs {args.jobs}")
@@ -199,8 +172,7 @@ def report_kw(args, corner, calc: dict) -> dict:
     v = np.array(list(calc.values())) if calc else np.array([np.nan])
     return {"title": "CSM playback in ngspice: validation",
             "subject": "Each arc's CSM played back in ngspice (the subcircuits of `ifstac emit --spice`: XSPICE "
-                       "table sources, charge-form C(V), Miller elements; 2 ps step)" +
-                       (f", with the planted fault `{args.fault}`" if args.fault else ""),
+                       "table sources, charge-form C(V), Miller elements; 2 ps step)",
             "command": " ".join(cmd), "extra": calc_lines(calc),
             "summary": f"  playback vs calc (same ODE): worst {_p(np.max(v))} over delay and slew, "
                        f"median over arcs {_p(np.median(v))}"}

@@ -6,24 +6,19 @@ falling related pin) and two loads per waveform (capacitors from 1 fF to
 direct ngspice transient of the kit's cell netlist (2 ps step; less at fast corners) and through
 the CSM integrator.  The error of each, in delay and in output slew, is
 (CSM - SPICE) / SPICE; the bar binds every point.
-
-Planted faults (--fault) build a deliberately wrong model and must fail here
-on value, with the failing arcs named.
 """
 from __future__ import annotations
 
-import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .cases import family_waves
-from .cells import Cell, load_cell
 from .csm.build import build_cells
 from .csm.direct import Load, direct_deck
 from .csm.model import CellModel, load
-from .errors import InputError, MeasureError
+from .errors import MeasureError
 from .measure import arc_timing
 from .sim import Runner, cores, read_wrdata
 from .worst import open_bench
@@ -33,9 +28,6 @@ CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_
 LOADS = [Load(1e-15), Load(4e-15, 300.0, 12e-15), Load(5e-15), Load(10e-15, 1e3, 30e-15), Load(20e-15),
          Load(2e-15, 100.0, 40e-15), Load(50e-15), Load(100e-15)]
 BAR = 0.05
-FAULTS = ("wrong-q-state", "miller-x1000", "pulldown-l2x")
-FAULT_CELL = {"wrong-q-state": "sg13g2_dfrbp_1", "miller-x1000": "sg13g2_dfrbp_1",
-              "pulldown-l2x": "sg13g2_dfrbpq_2"}
 
 
 @dataclass
@@ -59,41 +51,6 @@ class Point:
     @property
     def slew_err(self) -> float:
         return np.inf if self.csm_slew is None else (self.csm_slew - self.spice_slew) / self.spice_slew
-
-
-def pulldown_l2x(cell: Cell, output: str = "Q") -> Cell:
-    """The cell with the channel length of its `output` driver's pull-down doubled."""
-    lines = cell.text.splitlines()
-    hits = [i for i, l in enumerate(lines) if l.split()[:1] and l.split()[0] in
-            {m.name for m in cell.mos if not m.is_pmos and output in (m.d, m.s)}]
-    if len(hits) != 1:
-        raise InputError(f"{cell.name}: expected one pull-down on {output}, found {len(hits)}")
-    i = hits[0]
-    lines[i] = re.sub(r"\bl=([\d.]+)n", lambda m: f"l={2 * float(m.group(1)):.2f}n", lines[i])
-    text = "\n".join(lines) + "\n"
-    return Cell(cell.name, cell.ports, cell.mos, text)
-
-
-def apply_fault(fault: str, model: CellModel) -> CellModel:
-    """Faults that alter a built model (pulldown-l2x alters the netlist instead)."""
-    if fault == "wrong-q-state" and not any(
-            (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge for a in model.arcs for b in model.arcs):
-        raise InputError(f"{model.cell}: no arc has a twin in the opposite stored state to plant {fault}")
-    arcs = []
-    target = next((a for a in model.arcs if (a.pin, a.output, a.edge) == ("CLK", "Q", "rise")), model.arcs[0])
-    for a in model.arcs:
-        if fault == "miller-x1000" and a is target:       # one arc: the others must still pass
-            a = replace(a, out_miller=a.out_miller * 1000, out_miller_v=[c * 1000 for c in a.out_miller_v])
-        elif fault == "wrong-q-state":
-            # only the output-stage table I(Vint, Vout), taken from the twin arc (same pin and
-            # output, the other edge), which was built in the opposite stored state; the chain,
-            # the capacitances and the previous state of the test are kept.  Arcs with no twin
-            # (a clear has one edge) are left as built.
-            twins = [b for b in model.arcs if (b.pin, b.output) == (a.pin, a.output) and b.edge != a.edge]
-            if twins and twins[0].out_table.names == a.out_table.names:
-                a = replace(a, out_table=twins[0].out_table)
-        arcs.append(a)
-    return replace(model, arcs=arcs)
 
 
 def csm_points(jobs: list, threads: int | None = None) -> list[tuple]:
@@ -154,27 +111,17 @@ def spice_timing(res, am, corner, t_edge: float):
     return tm
 
 
-def validate(kit, corner, cells: list[str], runner: Runner, build: Path, fault: str | None = None,
-             per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None,
+def validate(kit, corner, cells: list[str], runner: Runner, build: Path, per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None,
              only: set | None = None) -> list[Point]:
     """view: ifstac.views.View; the CSM and the direct runs both use its netlists.
     only: the (cell, 'PIN:OUTPUT:edge') arcs to check (default every arc of the cells)."""
-    if fault is not None and fault not in FAULTS:
-        raise InputError(f"--fault {fault!r}: expected one of {', '.join(FAULTS)}")
-    if fault is not None and view is not None and view.extracted:
-        raise InputError("--fault plants faults in the schematic view only (drop --view extracted)")
     points: list[Point] = []
     csm_jobs, meta, decks = [], [], []
     from .kit import reference_step
     step = reference_step(kit, corner)
     for name in cells:
-        netlists = None
-        if fault == "pulldown-l2x":
-            netlists = {name: pulldown_l2x(load_cell(kit, name))}
-        (path,) = build_cells(kit, corner, [name], runner, build, netlists=netlists, view=view)
+        (path,) = build_cells(kit, corner, [name], runner, build, view=view)
         model = load(path)
-        if fault in ("miller-x1000", "wrong-q-state"):
-            model = apply_fault(fault, model)
         bench = open_bench(kit, corner, name, view)
         states, parent = bench.explore()
         from .csm.arcs import find_arcs

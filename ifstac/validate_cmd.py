@@ -1,5 +1,5 @@
 """`ifstac validate`: the command's flow (CSM or its ngspice playback against direct ngspice,
-planted faults, the table, the report and the CSV); the work is in validate.py and playback.py."""
+the table, the report and the CSV); the work is in validate.py and playback.py."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,35 +12,33 @@ def cmd_validate(args) -> int:
     import time
     from .kit import Kit, reference_step
     from .sim import Runner
-    from .validate import (CELLS, FAULT_CELL, FAULTS, _stats, arc_items, caught, failures, no_edge, not_measured,
-                           pct, report_md, summarise, validate)
+    from .validate import (CELLS, _stats, arc_items, caught, failures, no_edge, not_measured, pct, report_md,
+                           summarise, validate)
     from .views import view_from_args
     view = view_from_args(args)
     if args.playback and view.extracted:
         raise InputError("--playback plays back schematic-view models only (drop --view extracted)")
-    if args.fault and args.fault not in FAULTS and not args.playback:
-        raise InputError(f"--fault {args.fault!r}: expected one of {', '.join(FAULTS)}")
     if args.per_family < 1 or args.loads < 1:
         raise InputError("--per-family and --loads must be 1 or more")
     kit = Kit()
     corner = kit.corner(args.corner)
-    cells = _cell_list(args.cells, [FAULT_CELL.get(args.fault, "sg13g2_dfrbp_1")] if args.fault else CELLS)
+    cells = _cell_list(args.cells, CELLS)
     runner = Runner.from_args(kit, args)
     t0 = time.perf_counter()
     rep_kw = {}
     if args.playback:
         from .playback import playback, report_kw
-        pts, calc = playback(kit, corner, cells, runner, Path(args.build), fault=args.fault,
-                             per_family=args.per_family, loads_per_wave=args.loads, jobs=args.jobs)
+        pts, calc = playback(kit, corner, cells, runner, Path(args.build), per_family=args.per_family,
+                             loads_per_wave=args.loads, jobs=args.jobs)
         rep_kw = report_kw(args, corner, calc)
     else:
-        pts = validate(kit, corner, cells, runner, Path(args.build), fault=args.fault, per_family=args.per_family,
+        pts = validate(kit, corner, cells, runner, Path(args.build), per_family=args.per_family,
                        loads_per_wave=args.loads, jobs=args.jobs, view=view)
     secs = time.perf_counter() - t0
     stats = summarise(pts)
     what = "playback" if args.playback else "CSM"
     title = f"{'playback ' if args.playback else ''}validation at {corner.name}" + (
-        ", extracted view" if view.extracted else "") + (f", planted fault {args.fault}" if args.fault else "")
+        ", extracted view" if view.extracted else "")
     print(f"{title}: {len(pts)} cases")
     import numpy as np
     print(f"  {'arc':<34} {'n':>4} {'delay med':>9} {'p95':>8} {'worst':>8} {'slew med':>9} {'p95':>8} {'worst':>8}")
@@ -53,7 +51,7 @@ def cmd_validate(args) -> int:
     if args.playback:
         print(rep_kw["summary"])
     figures = []
-    if args.report and not args.playback and not args.fault and caught(pts):
+    if args.report and not args.playback and caught(pts):
         from .locate import locate, report_lines       # where each arc above the bar departs from SPICE
         located = locate(kit, corner, runner, Path(args.build), pts, args.per_family, args.loads, view=view)
         rep_kw["extra"] = report_lines(located)
@@ -86,7 +84,7 @@ def cmd_validate(args) -> int:
         _write_atomic(Path(args.csv), "\n".join(rows) + "\n")
     fails, by_value, dead = failures(pts), caught(pts), no_edge(pts)
     problems = []
-    if not args.fault and not args.playback:      # the left-out table (ifstac.leftout) judges the CSM's own misses
+    if not args.playback:      # the left-out table (ifstac.leftout) judges the CSM's own misses
         from .leftout import judge, left_out, read_table
         rows = read_table(kit=kit)
         problems = judge(rows, "validate", corner, view.name, arc_items(pts),

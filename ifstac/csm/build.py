@@ -90,15 +90,14 @@ def receiver_from(bench: Bench, pin: str, edge: str, state, res, t_edge: float) 
 
 
 def build_cells(kit, corner, cells: list[str], runner: Runner, build: Path, force: bool = False,
-                netlists: dict | None = None, arc_filter=None, view=None) -> list[Path]:
+                arc_filter=None, view=None) -> list[Path]:
     """Build (or reuse) the model of each cell; returns the model files.
-    netlists: cell -> Cell to take the tables from (a planted fault), else the view's.
     view: ifstac.views.View (None: the kit's schematic netlist)."""
     jobs = []
     paths = []
     for name in cells:
         bench = open_bench(kit, corner, name, view)
-        src = (netlists or {}).get(name, bench.cell)
+        src = bench.cell               # the netlist the tables are taken from
         key = model_key(bench, src.text)
         stem = name if src is bench.cell else f"{name}@{hashlib.sha256(src.text.encode()).hexdigest()[:8]}"
         states = parent = arcs = None

@@ -43,13 +43,10 @@ def folder_for(kit, cell: str, build: Path) -> Path:
     return Path(build) / "extracted" / f"{cell}-{cache_key(kit, cell)}"
 
 
-def renamed_text(kit, name: str, folder: Path, raw: str, alter=None) -> tuple[str, dict]:
-    """Check and rename Magic's netlist `raw`; returns (subckt text, summary).
-    alter: a function on the parsed netlist applied before LVS (tests plant a fault with it)."""
+def renamed_text(kit, name: str, folder: Path, raw: str) -> tuple[str, dict]:
+    """Check and rename Magic's netlist `raw`; returns (subckt text, summary)."""
     sch = load_cell(kit, name)
     ext = read_extracted(raw, name, str(folder / f"{name}.spice"))
-    if alter is not None:
-        ext = alter(ext)
     if sorted(ext.ports) != sorted(sch.ports):
         raise LayoutError(f"{name}: layout ports {' '.join(ext.ports)} are not the schematic's "
                           f"{' '.join(sch.ports)}")

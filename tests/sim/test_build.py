@@ -2,10 +2,8 @@
 import numpy as np
 import pytest
 
-from ifstac.cells import Cell
 from ifstac.csm.build import build_cells
 from ifstac.csm.model import load, save
-from ifstac.errors import SimulationError
 from ifstac.sim import Runner
 
 STEADY_BOUND = 10e-9      # A: the output stage's current at its two steady states (leakage is ~0.1 nA)
@@ -77,13 +75,14 @@ def test_rebuild_runs_nothing(kit, typ, build_dir, dff_model):
     assert r.runs == 0
 
 
-def test_failed_deck_stops_the_build(kit, typ, tmp_path, dff_model):
-    from ifstac.cells import load_cell
-    good = load_cell(kit, "sg13g2_dfrbp_1")
-    bad_text = good.text.replace("sg13_lv_nmos", "sg13_lv_nosuchmodel", 1)
-    bad = Cell(good.name, good.ports, good.mos, bad_text)
-    r = Runner(kit, tmp_path, progress=False)
-    with pytest.raises(SimulationError, match=r"deck\.sp"):
-        build_cells(kit, typ, ["sg13g2_dfrbp_1"], r, tmp_path, netlists={"sg13g2_dfrbp_1": bad},
-                    arc_filter=lambda a: a.name == "CLK:Q:rise")
-    assert not list((tmp_path / "models").glob("*.json")) if (tmp_path / "models").exists() else True
+def test_failed_deck_stops_the_build(build_dir, tmp_path, dff_model):
+    """A copy whose model builder takes sg13g2_dfrbp_1's tables from a netlist naming a transistor
+    model the kit lacks (tests/faults/unknown-model.patch): `build` exits 1 with one line naming
+    a deck, and writes no model file."""
+    from conftest import copy_build, patched_copy, run_copy
+    root = patched_copy("unknown-model", tmp_path / "copy")
+    b = copy_build(build_dir, tmp_path / "build", models=False)
+    r = run_copy(root, ["build", "--cells", "sg13g2_dfrbp_1", "--build", str(b), "--jobs", "2"])
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert r.stderr.count("\n") == 1 and "deck.sp" in r.stderr
+    assert not (b / "models").exists() or not list((b / "models").glob("*.json"))

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import validate_copy
 from ifstac.csm.build import build_cells
 from ifstac.validate import failures, validate
 
@@ -85,14 +86,16 @@ def test_validation_small(kit, typ, runner, build_dir, built):
     assert max(abs(p.delay_err) for p in pts) < 0.05
 
 
-@pytest.mark.parametrize("fault,failing", [
-    ("miller-x1000", {"CLK:Q:rise"}),
-    ("pulldown-l2x", {"CLK:Q:fall", "RESET_B:Q:fall", "CLK:Q:rise"}),
+@pytest.mark.parametrize("fault,cell,failing", [
+    ("miller-x1000", "sg13g2_dfrbp_1", {"CLK:Q:rise"}),
+    ("length-2x", "sg13g2_dfrbpq_2", {"CLK:Q:fall", "RESET_B:Q:fall", "CLK:Q:rise"}),
 ])
-def test_planted_faults_fail_on_value(kit, typ, runner, build_dir, built, fault, failing):
+def test_planted_faults_fail_on_value(build_dir, built, tmp_path, fault, cell, failing):
+    """A patch (tests/faults) applied to a copy of the package whose `validate` builds the model
+    (its model files its own) and checks it against direct ngspice of the kit's netlist."""
     from ifstac.validate import caught, no_edge
-    cell = "sg13g2_dfrbpq_2" if fault == "pulldown-l2x" else "sg13g2_dfrbp_1"
-    pts = validate(kit, typ, [cell], runner, build_dir, fault=fault, per_family=1, loads_per_wave=1, jobs=2)
+    r, pts, _ = validate_copy(fault, tmp_path, build_dir, cell, models=False)
+    assert r.returncode == 1, r.stdout + r.stderr
     got = {k.split(" ", 1)[1]: v for k, v in caught(pts).items()}
     # every arc the fault touches is caught by a finite error above the bar, on its own arc
     assert set(got) == failing, got
@@ -102,20 +105,22 @@ def test_planted_faults_fail_on_value(kit, typ, runner, build_dir, built, fault,
     assert {k.split(" ", 1)[1] for k in failures(pts)} == failing
 
 
-def test_wrong_q_state_output_stage_is_not_observable(kit, typ, runner, build_dir, built):
-    """The output-stage table built in the opposite stored state is the same inverter's table
-    (within 0.1% of its peak current), so planting it changes no timing beyond the bar."""
+def test_wrong_q_state_output_stage_is_not_observable(build_dir, built, tmp_path):
+    """The output-stage table taken from the twin arc built in the opposite stored state (a patch
+    on a copy) is the same table: the output inverter's DC sweep does not depend on the stored
+    state, so both arcs' tables come from one deck, bit for bit; the planted model is the built
+    one and validates."""
     from ifstac.csm.model import load
-    from ifstac.validate import apply_fault
-    m = load(built[0])
-    planted = apply_fault("wrong-q-state", m)
-    for a, b in zip(m.arcs, planted.arcs):
-        peak = np.abs(a.out_table.values).max()
-        assert np.abs(a.out_table.values - b.out_table.values).max() < 1e-3 * peak
-    assert sum(a.out_table is not b.out_table for a, b in zip(m.arcs, planted.arcs)) == 4     # the CLK arcs
-    pts = validate(kit, typ, ["sg13g2_dfrbp_1"], runner, build_dir, fault="wrong-q-state", per_family=1,
-                   loads_per_wave=1, jobs=2)
-    assert not failures(pts)
+    r, pts, b = validate_copy("wrong-q-state", tmp_path, build_dir, "sg13g2_dfrbp_1", models=False)
+    m, planted = load(built[0]), load(b / "models" / built[0].name)
+    twins = [(a, t) for a in m.arcs for t in m.arcs
+             if (t.pin, t.output) == (a.pin, a.output) and t.edge != a.edge]
+    assert len(twins) == 4                                                     # the CLK arcs
+    assert all(np.array_equal(a.out_table.values, t.out_table.values) for a, t in twins)
+    for a, p in zip(m.arcs, planted.arcs):
+        assert np.array_equal(a.out_table.values, p.out_table.values)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert len(pts) == 6 * 4 and not failures(pts)
 
 
 def test_calc_through_a_driver_resistance(kit, typ, runner, build_dir, built):

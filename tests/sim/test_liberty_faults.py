@@ -1,14 +1,15 @@
 """The emitted Liberty checked by value against direct ngspice, arc by arc, and planted
-Liberty faults caught on their own arc (ifstac.compare, ifstac.lib_faults)."""
+Liberty faults caught on their own arc (ifstac.compare): each fault a patch in tests/faults
+applied to a copy of the package, whose `emit` writes the library the product then checks."""
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from ifstac.compare import BAR, check_points, compare_shipped, compare_spice
+from conftest import copy_build, patched_copy, run_copy
+from ifstac.compare import BAR, compare_shipped, compare_spice
 from ifstac.csm.arcs import find_arcs
-from ifstac.lib_faults import plant
 from ifstac.liberty.reader import read_liberty
 from ifstac.worst import open_bench
 
@@ -146,30 +147,36 @@ def test_one_wrong_mux_select_group_is_caught_alone(kit, typ, mux_lib, runner, t
     assert len([r for r in res if r.status == "fail"]) == len(hit)
 
 
-@pytest.mark.parametrize("fault", ["rise-fall-swap", "unit-x1000", "wrong-sense"])
+# patch -> the arcs it touches (cell, pin, output, output edge)
+LIB_FAULTS = {
+    "rise-fall-swap": [("sg13g2_dfrbp_1", "CLK", "Q", "rise"), ("sg13g2_dfrbp_1", "CLK", "Q", "fall")],
+    "unit-x1000": [("sg13g2_inv_1", "A", "Y", "rise")],
+    "wrong-sense": [("sg13g2_inv_1", "A", "Y", "rise"), ("sg13g2_inv_1", "A", "Y", "fall")],
+    "length-2x": [("sg13g2_inv_1", "A", "Y", "fall")],
+}
+
+
+@pytest.mark.parametrize("fault", sorted(LIB_FAULTS))
 def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, build_dir, fault):
-    pairs, loads = check_points(typ)
-    text, planted = plant(fault, emitted.read_text(), CELLS, sorted({x for p in pairs for x in p}), loads)
-    assert text != emitted.read_text()
-    lib = tmp_path / f"ifstac_typ_fault-{fault}.lib"
-    lib.write_text(text)
-    _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)), planted.arcs)
+    """The copy's `emit` (its own build folder: the session's runs shared, the model files copied;
+    the length-2x copy builds sg13g2_inv_1 from its altered netlist into a model file of its own)
+    writes the library; the product's per-arc check against direct ngspice of the kit netlist
+    fails every arc the fault touches by a finite error above the bar and passes every other."""
+    root = patched_copy(fault, tmp_path / "copy")
+    b = copy_build(build_dir, tmp_path / "build", models=True)
+    r = run_copy(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells", ",".join(CELLS),
+                        "--out", str(tmp_path / "lib"), "--build", str(b)])
+    assert r.returncode == 0, r.stderr
+    lib = tmp_path / "lib" / "ifstac_typ.lib"
+    _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)), LIB_FAULTS[fault])
 
 
-def test_length_2x_by_the_command(kit, typ, build_dir, runner, tmp_path):
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--compare", "--fault", "length-2x",
-                        "--grid", "small", "--checks", "spice", "--cells", ",".join(CELLS), "--out", str(tmp_path),
-                        "--build", str(build_dir)], capture_output=True, text=True, timeout=3000)
-    assert r.returncode == 1, r.stderr
-    assert "caught on sg13g2_inv_1 A->Y fall" in r.stdout
-    lib = tmp_path / "ifstac_typ_fault-length-2x.lib"
-    assert lib.is_file() and not (tmp_path / "ifstac_typ.lib").exists()
-    _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)),
-           [("sg13g2_inv_1", "A", "Y", "fall")])
-
-
-def test_unknown_fault_is_one_line(build_dir, tmp_path):
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--fault", "nope", "--cells",
-                        "sg13g2_inv_1", "--out", str(tmp_path), "--build", str(build_dir)],
-                       capture_output=True, text=True, timeout=60)
-    assert r.returncode == 1 and r.stderr.count("\n") == 1 and "--fault 'nope'" in r.stderr
+def test_no_fault_switch_in_the_command_line():
+    """Faults are planted by the tests on copies, never by the product: no `--fault` option."""
+    for cmd in ("emit", "validate"):
+        h = subprocess.run([sys.executable, "-m", "ifstac.cli", cmd, "--help"], capture_output=True, text=True,
+                           timeout=60)
+        assert h.returncode == 0 and "--fault" not in h.stdout
+    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--fault", "unit-x1000", "--cells",
+                        "sg13g2_inv_1"], capture_output=True, text=True, timeout=60)
+    assert r.returncode == 2 and "unrecognized arguments: --fault" in r.stderr

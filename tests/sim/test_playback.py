@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import validate_copy
 from ifstac.csm.build import build_cells
 from ifstac.csm.model import load
 from ifstac.csm.spice import write_cell
@@ -83,10 +84,11 @@ def test_playback_dff_and_latch_pass(kit, typ, runner, build_dir, dff):
     assert max(calc.values()) < 0.01, calc
 
 
-def test_planted_cap_in_subckt_fails_on_value(kit, typ, runner, build_dir, dff):
-    """Every output's C(V) x10 in the written subcircuits: every arc is named, by a value above the bar."""
-    pts, _ = playback(kit, typ, ["sg13g2_dfrbp_1"], runner, build_dir, fault="spice-cap-x10", per_family=1,
-                      loads_per_wave=1, with_calc=False)
+def test_planted_cap_in_subckt_fails_on_value(build_dir, dff, tmp_path):
+    """Every output's C(V) x10 in the subcircuits a patched copy writes (tests/faults/spice-cap-x10.patch)
+    and plays back: every arc is named, by a value above the bar."""
+    r, pts, _ = validate_copy("spice-cap-x10", tmp_path, build_dir, "sg13g2_dfrbp_1", True, "--playback")
+    assert r.returncode == 1, r.stdout + r.stderr
     bad = failures(pts)
     assert {k.split(" ", 1)[1] for k in bad} == DFF_ARCS, bad
     assert all(np.isfinite(p.csm_delay) for p in pts)        # slower edges, not missing ones

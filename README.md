@@ -27,10 +27,10 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac build --cells A,B [--corner typ] [--force]` | done (issue 3) |
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
-| `ifstac validate [--cells] [--fault NAME] [--report MD]` | done (issue 4; where a failing arc departs: issue 13) |
-| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare [--fault NAME]] [--report MD]` | done (issue 5; per-arc check and faults: issue 10; checks through the CSM: issue 11) |
+| `ifstac validate [--cells] [--report MD]` | done (issue 4; where a failing arc departs: issue 13) |
+| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare] [--report MD]` | done (issue 5; per-arc check: issue 10; faults as patches on a copy: issue 50; checks through the CSM: issue 11) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--worst K] [--json]` | done (issue 6; SPEF wires: issue 10; Yosys netlists and `--worst`: issue 37, its design gate not yet) |
-| `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback [--fault spice-cap-x10]` | done (issue 10) |
+| `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
 | `--view schematic\|extracted` on `worst`, `build`, `show`, `calc`, `validate`, `emit`, `path` | done (issue 14) |
 | `ifstac supply NETLIST.v --clock 5n [--against spice] [--degradation] [--report MD] [--vdd-min V] [--vdd-max V] [--clock-slew 60p] [--json]` | done (issue 15) |
@@ -337,23 +337,25 @@ capacitances. At the fast corners and below 1.00 V this names the output stage i
 There the output's node is within tolerance at its input, and its NNLS-fitted C(V) sits at 0 fF on
 some knots (see *Corners*).
 
-`--fault` plants a wrong model, which must fail on value: a finite error above
-the bar on the arcs it touches, while the arcs it does not touch pass. A model
-that gives no output edge at all is reported as its own outcome, `no edge`, and
-does not count as caught.
-- `miller-x1000`: the output Miller capacitance x1000 on one arc
-  (sg13g2_dfrbp_1 CLK:Q:rise): that arc fails (errors in the thousands of %),
-  the other five pass.
-- `pulldown-l2x`: sg13g2_dfrbpq_2 built from a run-time netlist copy whose Q
-  pull-down has twice the length, checked against the kit netlist: CLK:Q:fall
-  (18%) and RESET_B:Q:fall (22%) fail, and so does CLK:Q:rise (7.3%), through
-  the doubled gate capacitance that slows net1's fall.
-- `wrong-q-state`: only the output-stage table I(Vint, Vout) taken from the twin
-  arc built in the opposite stored state. **It is not observable on these
+**Planted model faults** (a patch in `tests/faults/` applied by the test to a copy of the package,
+never a switch of the product; see *Planted faults* under `ifstac emit`): the copy's `ifstac
+validate --cells C --per-family 1 --loads 1 --csv F` builds the wrong model into a build folder
+of its own and checks it against direct ngspice of the kit's netlist, and the test reads its
+cases. It must fail on value: a finite error above the bar on the arcs the fault touches, while
+the arcs it does not touch pass. A model that gives no output edge at all is its own outcome,
+`no edge`, and does not count as caught (`tests/sim/test_calc_validate.py`).
+- `miller-x1000.patch`: the model builder writes sg13g2_dfrbp_1 CLK:Q:rise with its output
+  Miller capacitance x1000: that arc fails (errors in the thousands of %), the other five pass.
+- `length-2x.patch`: the model builder takes sg13g2_dfrbpq_2's tables from a copy of its
+  netlist whose Q pull-down has twice the length (checked against the kit netlist): CLK:Q:fall
+  (18%) and RESET_B:Q:fall (22%) fail, and so does CLK:Q:rise (7.3%), through the doubled gate
+  capacitance that slows net1's fall.
+- `wrong-q-state.patch`: only the output-stage table I(Vint, Vout) taken from the twin
+  arc built in the opposite stored state. **It plants nothing on these
   cells**: every sampled cell's output stage is a static inverter with no input
-  held by the stored state, and the two independently built tables differ by at
-  most 0.055% of their peak current (a test in
-  `tests/sim/test_calc_validate.py` holds this at 0.1%); validation of the planted model stays within 2.4%. The state lives in
+  held by the stored state, so its DC sweep is one deck in both states and the twin
+  arcs' tables are the same, bit for bit (the test checks it on sg13g2_dfrbp_1's four CLK
+  arcs); the planted model is the built one and validates. The state lives in
   the slave latch's stage: taking that table from the opposite state makes the
   model hold its old value (`no edge` on every CLK arc), which is not a catch by
   value either. See UNMET.md.
@@ -407,8 +409,9 @@ maximum step), the other inputs are held at the arc's state, the output
 carries the load; an output not settled within 2% of its rail is run 4x
 longer, as calc does. Same 5% bar, same report, plus the playback against
 `calc` on every case (the same ODE, so this checks the writer).
-`--fault spice-cap-x10` multiplies every output's C(V) by ten in the written
-file and must fail on value.
+A planted fault, `tests/faults/spice-cap-x10.patch` applied to a copy of the package, makes its
+subcircuit writer give every output ten times its C(V); the copy's `validate --playback` must
+fail on value on every arc of sg13g2_dfrbp_1 (`tests/sim/test_playback.py`).
 
 Measured (`reports/playback_typ.md`, `ifstac validate --playback --per-family 2
 --loads 2 --jobs 3 --report reports/playback_typ.md`; 480 cases, 30 arcs of the
@@ -555,18 +558,30 @@ an enable in front of the flops) with Yosys `dfflibmap -liberty` and
 Icarus Verilog (`ifstac/synth/`): `reports/emit_typ.md`. ABC needs a buffer in
 the library, so sg13g2_buf_1 is among the default cells.
 
-**Planted faults** (`--fault NAME`, `ifstac/lib_faults.py`) write a wrong library
-to `OUT/ifstac_<corner>_fault-NAME.lib` (the good file is not touched); with
-`--compare` the per-arc check must catch it **by a finite error above the bar on
-the arc it touches** (a reader, parser or simulator error, or `no arc`, is not a
-catch), and the command exits 1 naming the arc and its error:
+**Planted faults** are patches kept with the tests (`tests/faults/*.patch`), never switches of
+the product: the command line has no fault option. A test copies the package (with `UNMET.md`
+and `tests/cases`, which `emit` reads), applies one patch to the copy with `patch -p1` (each
+patch's first lines say it is a deliberate test bug; a patch that no longer applies fails its
+test), runs the copy's command in a build folder of its own (the session's ngspice runs shared,
+content-addressed, so a deck the patch changes runs under a key of its own; model files copied
+only where the patch leaves model building alone), and judges what the copy wrote with the
+product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `run_copy`). CI
+applies the same fixed list of sixteen on every run: the four below, the three model faults
+and the playback fault (above), the eight check and leakage faults (*Check and leakage entries
+by value*), and a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
+copy's `build` exits 1 with one line naming the failed deck and writes no model). The Liberty
+faults are written by the copy's `emit --lib --grid small --checks spice --cells
+sg13g2_dfrbp_1,sg13g2_inv_1`, and the per-arc check against direct ngspice
+(`tests/sim/test_liberty_faults.py`) must catch each **by a finite error above the bar on the
+arc it touches** (a reader, parser or simulator error, or `no arc`, is not a catch), every
+other arc passing:
 
-| fault | what is planted | caught (sg13g2_dfrbp_1, sg13g2_inv_1 at typ) |
+| patch | what the copy's writer does | caught (sg13g2_dfrbp_1, sg13g2_inv_1 at typ) |
 |---|---|---|
-| `rise-fall-swap` | `cell_rise`/`cell_fall` and `rise`/`fall_transition` swapped on the timing group whose rise and fall differ most (at least twice the bar at every checked point; printed) | dfrbp_1 CLK->Q (tables 31% apart): rise delay -14.1%, slew -25.1%; fall delay +15.3%, slew +33.6% |
-| `unit-x1000` | one `cell_rise` table written in ps under the ns `time_unit` | dfrbp_1 CLK->Q rise: delay +99238% |
-| `wrong-sense` | `timing_sense` flipped on the first unate combinational arc | inv_1 A->Y (positive_unate): rise delay +77.9%, fall delay +88.1% |
-| `length-2x` | sg13g2_inv_1's Y pull-down with twice its channel length in a run-time netlist (`validate.pulldown_l2x`), its models built from it into a model file of their own, the Liberty emitted from them; checked against the kit netlist | inv_1 A->Y fall: delay +9.9%, slew +18.7% |
+| `rise-fall-swap` | writes sg13g2_dfrbp_1 CLK->Q's rising-output tables as `cell_fall`/`fall_transition` and its falling ones as `cell_rise`/`rise_transition` | dfrbp_1 CLK->Q: rise delay -14.1%, slew -25.1%; fall delay +15.3%, slew +33.7% |
+| `unit-x1000` | writes sg13g2_inv_1's `cell_rise` in ps under the ns `time_unit` | inv_1 A->Y rise: delay +99877% |
+| `wrong-sense` | writes sg13g2_inv_1's `timing_sense` as `positive_unate` | inv_1 A->Y (timed from the other input edge): rise delay +77.9%, fall delay +88.0% |
+| `length-2x` | builds sg13g2_inv_1's model from a copy of its netlist whose Y pull-down has twice its channel length (into a model file of its own) and writes the Liberty from it; checked against the kit netlist | inv_1 A->Y fall: delay +9.8%, slew +18.7% |
 
 Every other arc of the compared cells passes under each fault.
 
@@ -644,8 +659,12 @@ tour), `cell_leakage_power` against the mean of those, bar 5%; a `when` that nam
 two, a state without its group, or a missing `cell_leakage_power` fails. On the library CI writes
 (`python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6`,
 `reports/check_values_typ.md`, 546 ngspice runs, 56 s on 6 processes): 52 of 52 check entries
-and 110 of 110 leakage entries pass (leakage within 0.01%). Eight planted faults, each a patch
-in `tests/faults/` applied to a copy of the package whose `emit` writes the library (below),
+and 110 of 110 leakage entries pass (leakage within 0.01%). The default-grid library CI writes
+(`tests/sim/test_default_emit.py`: sg13g2_dfrbp_1's setup, hold, recovery and removal from its
+check model at all 16 index points, its pulse widths by bisection at 4) is judged the same way:
+108 of 108 check entries and 24 of 24 leakage entries pass (`bench/check_values.py` on that
+file, 352 runs, 117 s on 6 processes). Eight planted faults, each a patch in `tests/faults/`
+applied to a copy of the package whose `emit` writes the library (*Planted faults*),
 are caught on every entry they move by more than twice the bracket, on sg13g2_dfrbp_1 and
 sg13g2_dllrq_1: every check x2, every check and pulse width x1/2, every sign flipped, setup and
 hold (recovery and removal) written under each other's name, `rise_constraint` and
@@ -1247,14 +1266,13 @@ ifstac/
   csm/           arcs, direct decks, stage tables and capacitance fit, model file, build
   dcalc/         the CSM integrators: batch.py (many cases at once; kernel.c, its compiled
                  inner loop, loaded by native.py) and csm.py (scipy LSODA, the reference)
-  cases.py       validation waveform families;  validate.py  CSM vs direct ngspice, faults
+  cases.py       validation waveform families;  validate.py  CSM vs direct ngspice
   locate.py      where a failing validation case departs from SPICE, node by node
   leftout.py     UNMET.md's left-out table: read, matched to a corner and view, and the gate (judge)
   csm/spice.py   the CSM as ngspice subcircuits and table files;  playback.py  emit --spice, validate --playback
   waveform.py    waveform CSV files;  plots.py  figures
   emit.py        Liberty from the CSMs;  sta/  OpenSTA Tcl and report parsing;  synth/  Yosys check
   emit_cmd.py    the emit command's flow;  compare.py  the Liberty by value: per arc vs ngspice, vs shipped
-  lib_faults.py  planted Liberty faults for emit --compare --fault
   constraint.py  setup/hold/recovery/removal/min_pulse_width: candidate states, check decks, state
                  snapshots, tables;  search.py  the bisections (plain, and emit's fast one), in lock step
   check_values.py  a written library's check entries bracketed and leakage entries against .op
@@ -1277,6 +1295,7 @@ bench/           benchmarks and report scripts
 reports/         short committed reports (and figures/)
 samples/         a one-cell emitted Liberty
 tests/unit       pure tests;  tests/sim  tests that run ngspice, OpenSTA, Yosys (small);  tests/cases
+tests/faults     planted faults: patches the tests apply to a copy of the package;  tests/fixtures  the issues' cases
 ```
 
 ## Reports
