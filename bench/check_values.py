@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 
 from ifstac.check_values import (CHECK_ABS, CHECK_REL, LEAK_REL, bracket, check_entries, leakage_check,
-                                 leakage_entries)
+                                 leakage_entries, missing_tables)
 from ifstac.fileio import write_atomic
 from ifstac.kit import Kit
 from ifstac.sim import Runner
@@ -38,7 +38,9 @@ def main(argv=None) -> int:
     checks = bracket(kit, corner, check_entries(a.lib, cells), runner)
     leaks = leakage_check(kit, corner, leakage_entries(a.lib, cells), runner)
     secs = time.perf_counter() - t0
-    bad = [r for r in checks + leaks if not r.ok]
+    from ifstac.liberty.reader import read_liberty
+    missing = missing_tables(kit, corner, a.lib, cells or [g.args[0] for g in read_liberty(a.lib).find_groups("cell")])
+    bad = [r for r in checks + leaks if not r.ok] + missing
     lines = [f"# Timing-check and leakage entries of the written library at {corner.name}, by value", "",
              f"Command: `python3 bench/check_values.py OUT/{Path(a.lib).name} --build BUILD"
              + (f" --cells {a.cells}" if a.cells else "") + (f" --jobs {a.jobs}" if a.jobs else "") + "` (ifstac.check_values), on the library CI writes "
@@ -51,6 +53,7 @@ def main(argv=None) -> int:
              f"- Leakage: each `leakage_power` against its state's own `.op` (ideal DC inputs, one "
              f"sg13g2_inv_1 on each output, seeded from a check deck's walk), `cell_leakage_power` against the "
              f"mean of the states, bar {LEAK_REL:.0%}: {sum(r.ok for r in leaks)} of {len(leaks)} entries pass.",
+             f"- Check tables the cells have and the file lacks: {', '.join(missing) or 'none'}.",
              "", "## Checks", ""] + [f"- {r.line()}" for r in checks] + ["", "## Leakage", ""] + \
         [f"- {r.line()}" for r in leaks] + [""]
     print("\n".join(lines))

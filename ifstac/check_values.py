@@ -148,6 +148,17 @@ def check_entries(path, cells: list[str] | None = None) -> list[CheckEntry]:
     return out
 
 
+def missing_tables(kit, corner, path, cells: list[str], view=None) -> list[str]:
+    """The checks of `cells` (ifstac.constraint.candidate_checks) that have no table in the file."""
+    have = {(e.cell, e.kind, e.pin, e.pin_edge) for e in check_entries(path, cells)}
+    out = []
+    for c in cells:
+        for kind, pin, edge in candidate_checks(open_bench(kit, corner, c, view)):
+            if (c, kind, pin, edge) not in have:
+                out.append(f"{c} {kind} {pin} {edge}")
+    return out
+
+
 def half_width(v: float) -> float:
     return max(CHECK_ABS, CHECK_REL * abs(v))
 

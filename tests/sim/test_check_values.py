@@ -10,7 +10,7 @@ import pytest
 
 from conftest import copy_build, patched_copy, run_copy
 from ifstac.check_values import (CHECK_ABS, CHECK_REL, LEAK_REL, bracket, check_entries, half_width,
-                                 leakage_check, leakage_entries)
+                                 leakage_check, leakage_entries, missing_tables)
 from ifstac.constraint import candidate_checks
 from ifstac.liberty.reader import read_liberty
 from ifstac.worst import open_bench
@@ -36,6 +36,7 @@ def test_every_check_entry_within_its_bracket(brackets, emitted, kit, typ):
     """Every timing-check table of every written cell is there, and each entry passes."""
     assert not [r.line() for r in brackets if not r.ok]
     cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
+    assert missing_tables(kit, typ, emitted, cells) == []
     want = set()
     for c in cells:
         want |= {(c, k[0], k[1], k[2]) for k in candidate_checks(open_bench(kit, typ, c))}
@@ -143,6 +144,24 @@ def test_one_entry_just_past_its_bracket_fails_alone(kit, typ, emitted, runner, 
         assert r.ok != hit, r.line()
         if hit:
             assert ("too large" if side > 0 else "too small") in r.why
+
+
+def test_a_removed_check_table_is_missing(kit, typ, emitted, tmp_path):
+    """sg13g2_dllrq_1's D hold group cut out of the file: both its tables are named missing."""
+    text = emitted.read_text()
+    cell = text.index("cell (sg13g2_dllrq_1)")
+    i = text.index("timing_type : hold_rising", cell)
+    a = text.rindex("timing ()", cell, i)
+    depth, j = 0, text.index("{", a)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+        j += 1
+    p = tmp_path / "nohold.lib"
+    p.write_text(text[:a] + text[j + 1:])
+    assert sorted(missing_tables(kit, typ, p, ["sg13g2_dllrq_1"])) == ["sg13g2_dllrq_1 hold D fall",
+                                                                         "sg13g2_dllrq_1 hold D rise"]
 
 
 def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path):
