@@ -43,9 +43,8 @@ def main(argv=None) -> int:
     bad = [r for r in checks + leaks if not r.ok] + missing
     lines = [f"# Timing-check and leakage entries of the written library at {corner.name}, by value", "",
              f"Command: `python3 bench/check_values.py OUT/{Path(a.lib).name} --build BUILD"
-             + (f" --cells {a.cells}" if a.cells else "") + (f" --jobs {a.jobs}" if a.jobs else "") + "` (ifstac.check_values), on the library CI writes "
-             "(`ifstac emit --lib --sdf --netlist tests/cases/pipe4.v --grid small --checks spice` over the "
-             f"ten sample cells). {runner.runs} ngspice runs ({runner.hits} cached), {secs:.0f} s.", "",
+             + (f" --cells {a.cells}" if a.cells else "") + (f" --jobs {a.jobs}" if a.jobs else "") + (f" --corner {a.corner}" if a.corner != "typ" else "")
+             + f"` (ifstac.check_values). {runner.runs} ngspice runs ({runner.hits} cached), {secs:.0f} s.", "",
              f"- Checks: each entry v run at v + d and v - d, d = max({CHECK_ABS * 1e12:g} ps, "
              f"{CHECK_REL:.0%} of |v|), in every state the check exists in (decks that walk into the state; "
              "no search): it passes when every state passes at v + d and some state fails at v - d. "

@@ -5,6 +5,7 @@ left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at f
 import subprocess
 import sys
 
+from ifstac.check_values import leakage_check, leakage_entries
 from ifstac.liberty.reader import read_header
 from ifstac.sta.compare import read_warnings
 from ifstac.sta.corners import multi_corner
@@ -22,7 +23,7 @@ endmodule
 """
 
 
-def test_six_corners_in_one_sta_session(kit, build_dir, tmp_path):
+def test_six_corners_in_one_sta_session(kit, build_dir, runner, tmp_path):
     libs = {}
     for c in CORNERS:
         r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_buf_1",
@@ -33,6 +34,9 @@ def test_six_corners_in_one_sta_session(kit, build_dir, tmp_path):
         assert read_warnings(libs[c]) == []
         # each file carries its own corner's operating conditions, from the shipped file of that corner
         assert read_header(libs[c]).operating_conditions == kit.corner(c).header.operating_conditions
+        # and its leakage entries, each against its state's own .op at that corner
+        leaks = leakage_check(kit, kit.corner(c), leakage_entries(libs[c]), runner)
+        assert len(leaks) == 3 and not [r.line() for r in leaks if not r.ok]
     (tmp_path / "chain.v").write_text(CHAIN)
     got, warn = multi_corner(libs, tmp_path / "chain.v", "chain", period=10.0, slew=0.1)
     assert warn == []

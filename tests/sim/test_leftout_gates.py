@@ -96,6 +96,21 @@ def lib_1p65(kit, build_dir, tmp_path_factory):
     return out / "ifstac_fast_1p65V.lib", r.stdout
 
 
+def test_fast_1p65V_check_and_leakage_entries_by_value(kit, lib_1p65, runner):
+    """Every timing-check entry of the fast_1p65V library bracketed and every leakage entry against
+    its state's own `.op` (ifstac.check_values), as at typ."""
+    from ifstac.check_values import bracket, check_entries, leakage_check, leakage_entries, missing_tables
+    lib, _ = lib_1p65
+    corner = kit.corner("fast_1p65V")
+    cells = [c.args[0] for c in read_liberty(lib).find_groups("cell")]
+    entries = check_entries(lib)
+    assert entries and missing_tables(kit, corner, lib, cells) == []
+    assert not [r.line() for r in bracket(kit, corner, entries, runner) if not r.ok]
+    leaks = leakage_check(kit, corner, leakage_entries(lib), runner)
+    assert len({r.entry.cell for r in leaks}) == len(cells)
+    assert not [r.line() for r in leaks if not r.ok]
+
+
 def test_fast_1p65V_library_leaves_out_the_listed_cells(kit, lib_1p65):
     """Four of the five cells the issue names (sg13g2_dfrbp_1's CLK:Q:rise measures 4.994% with
     today's models), and what the combinational cells' validation added."""
