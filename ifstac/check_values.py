@@ -8,6 +8,9 @@ each walking into its state by input steps, where `emit` starts its decks from a
 stable state the check exists in, each judged by the README's criterion against its own
 reference run (edges far apart).  The entry passes when every state passes at v + d (the value
 is enough in the worst state) and some state fails at v - d (it is not more than d too large).
+The runs at v - d in a check's other states are made only where the verdict turns on them (the
+first state passed there and every state passed at v + d), so the verdict is the same as with
+every state run at both values.
 That is |v - x*| < d for the smallest passing x* of the worst state, where the criterion is
 monotone in x.  So a factor of 2 or 1/2, a unit off, setup written for hold, a flipped sign,
 a swapped edge or the least state taken for the greatest fails on the entry it touches wherever
@@ -78,7 +81,8 @@ class CheckResult:
     entry: CheckEntry
     half: float = 0.0                                   # d (s)
     above: list = field(default_factory=list)           # per state: passes at v + d
-    below: list = field(default_factory=list)           # per state: passes at v - d
+    below: list = field(default_factory=list)           # passes at v - d: the first state, then the
+                                                        # others where the verdict turns on them
     states: list = field(default_factory=list)          # the states' labels
     why: str = ""                                       # set: the entry fails for this reason
 
@@ -163,9 +167,31 @@ def half_width(v: float) -> float:
     return max(CHECK_ABS, CHECK_REL * abs(v))
 
 
+def _run_wave(runner, wave, desc):
+    """Run (result, side, Search) at the entry's value +-d; append the verdict to that side's list."""
+    runs, decks = [], []
+    for r, side, s in wave:
+        x = r.entry.value + (r.half if side == "above" else -r.half)
+        if r.entry.kind == "mpw" and x <= 0:
+            runs.append((r, side, None))      # no pulse at all: it cannot switch the output
+            continue
+        dk, info = s.cb.deck(x)
+        runs.append((r, side, (s, info)))
+        decks.append(dk)
+    res_iter = iter(runner.run_all(decks, desc=desc)) if decks else iter(())
+    for r, side, si in runs:
+        if si is None:
+            getattr(r, side).append(False)
+            continue
+        s, info = si
+        res = next(res_iter)
+        getattr(r, side).append(s.passes(s.cb.outcome(res.wave, info)))
+
+
 def bracket(kit, corner, entries: list[CheckEntry], runner, view=None) -> list[CheckResult]:
     """Each entry bracketed (see the module's text); all runs of all entries in one pool per
-    round (references, then the runs at v +- d)."""
+    round (references; v + d in every state and v - d in the first; v - d in the others where
+    the verdict turns on them)."""
     benches, cands = {}, {}
     results, work = [], []           # work: (result, state index, Search)
     for e in entries:
@@ -196,27 +222,24 @@ def bracket(kit, corner, entries: list[CheckEntry], runner, view=None) -> list[C
     decks = [s.cb.deck(s.next_x()) for _, _, s in work]
     for (r, k, s), (dk, info), res in zip(work, decks, runner.run_all([d for d, _ in decks], desc="check references")):
         s.feed(s.hi, s.cb.outcome(res.wave, info), str(res.deck))
-    # round 2: v + d and v - d in every state
-    runs, decks = [], []
-    for r, k, s in work:
-        v, d = r.entry.value, r.half
-        for side, x in (("above", v + d), ("below", v - d)):
-            if r.entry.kind == "mpw" and x <= 0:
-                runs.append((r, side, None))      # no pulse at all: it cannot switch the output
-                continue
-            dk, info = s.cb.deck(x)
-            runs.append((r, side, (s, info)))
-            decks.append(dk)
-    res_iter = iter(runner.run_all(decks, desc="check brackets"))
+    # round 2: v + d in every state, v - d in each entry's first state; round 3: v - d in the
+    # other states, only for the entries whose verdict still turns on them (every state passed
+    # at v + d and the first passed at v - d: a failure anywhere at v - d makes the entry pass).
+    # The verdict is the one that running every state at both values gives.
     for r in results:
         r.above, r.below = [], []
-    for r, side, si in runs:
-        if si is None:
-            getattr(r, side).append(False)
-            continue
-        s, info = si
-        res = next(res_iter)
-        getattr(r, side).append(s.passes(s.cb.outcome(res.wave, info)))
+    others = {}
+    wave = []
+    for r, k, s in work:
+        wave.append((r, "above", s))
+        if k == 0:
+            wave.append((r, "below", s))
+        else:
+            others.setdefault(id(r), []).append(s)
+    _run_wave(runner, wave, "check brackets")
+    wave = [(r, "below", s) for r in results if not r.why and id(r) in others
+            and all(r.above) and all(r.below) for s in others[id(r)]]
+    _run_wave(runner, wave, "check brackets, the other states below")
     for r in results:
         if r.why:
             continue

@@ -42,7 +42,9 @@ def test_every_check_entry_within_its_bracket(brackets, emitted, kit, typ):
         want |= {(c, k[0], k[1], k[2]) for k in candidate_checks(open_bench(kit, typ, c))}
     got = {(r.entry.cell, r.entry.kind, r.entry.pin, r.entry.pin_edge) for r in brackets}
     assert got == want and len({k[0] for k in got}) >= 4
-    assert all(r.states and len(r.above) == len(r.below) == len(r.states) for r in brackets)
+    assert all(r.states and len(r.above) == len(r.states) and 1 <= len(r.below) <= len(r.states) for r in brackets)
+    # the other states at v - d run only where the verdict turns on them: the first state passed
+    assert all(len(r.below) == 1 or (r.below[0] and len(r.below) == len(r.states)) for r in brackets)
 
 
 def test_every_leakage_entry_against_its_states_op(leaks, emitted, kit, typ):
@@ -116,6 +118,15 @@ def test_half_width_is_the_larger_term():
     assert half_width(-200e-12) == pytest.approx(CHECK_REL * 200e-12)
 
 
+def _not_ifstacs(text: str) -> str:
+    """A library a test edited is the test's, not ifstac's output: its comment says so, and the
+    session's check that OpenSTA reads every file ifstac wrote (test_written_files.py, by that
+    comment) passes it by (a values line cut short is meant to draw OpenSTA's warning)."""
+    out = re.sub(r'comment : "Ifstac', 'comment : "A test\'s edited copy of an Ifstac', text, count=1)
+    assert out != text and 'comment : "Ifstac' not in out
+    return out
+
+
 def _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale):
     """The library with one check entry scaled: the one test-side edit of emitted text here."""
     lines = emitted.read_text().split("\n")
@@ -124,7 +135,7 @@ def _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale):
     lines[i] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(f"{float(x) * scale:.6g}" for x in m.group(1).split(","))
                       + '"', lines[i], count=1)
     p = tmp_path / "one.lib"
-    p.write_text("\n".join(lines))
+    p.write_text(_not_ifstacs("\n".join(lines)))
     return p, e
 
 
@@ -159,7 +170,7 @@ def test_a_removed_check_table_is_missing(kit, typ, emitted, tmp_path):
             break
         j += 1
     p = tmp_path / "nohold.lib"
-    p.write_text(text[:a] + text[j + 1:])
+    p.write_text(_not_ifstacs(text[:a] + text[j + 1:]))
     assert sorted(missing_tables(kit, typ, p, ["sg13g2_dllrq_1"])) == ["sg13g2_dllrq_1 hold D fall",
                                                                          "sg13g2_dllrq_1 hold D rise"]
 
@@ -169,7 +180,7 @@ def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path
     i = text.index("cell_leakage_power")
     j = text.index("\n", i)
     p = tmp_path / "noleak.lib"
-    p.write_text(text[:i] + text[j + 1:])
+    p.write_text(_not_ifstacs(text[:i] + text[j + 1:]))
     cell = leakage_entries(emitted)
     first = next(iter(cell))
     res = leakage_check(kit, typ, {first: leakage_entries(p)[first]}, runner)
@@ -184,7 +195,7 @@ def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path
                      r'values \("[^"]*"\);', r'\1', text, count=1)
     assert garbled != text
     g = tmp_path / "novalues.lib"
-    g.write_text(garbled)
+    g.write_text(_not_ifstacs(garbled))
     from ifstac.errors import InputError
     with pytest.raises(InputError, match="expected index_1 and values"):
         check_entries(g)
