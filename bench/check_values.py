@@ -1,5 +1,5 @@
 """Every timing-check and leakage entry of a written Liberty file against runs made for the
-purpose (ifstac.check_values): each check entry bracketed at +-d in every state it exists in,
+purpose (ifstac.check_values): each check entry bracketed at +-d over every state it exists in,
 each leakage entry against its state's own `.op`; a short report, exit 1 on any failed entry.
 
     ifstac emit --lib --sdf --netlist tests/cases/pipe4.v --grid small --checks spice \\
@@ -46,8 +46,9 @@ def main(argv=None) -> int:
              + (f" --cells {a.cells}" if a.cells else "") + (f" --jobs {a.jobs}" if a.jobs else "") + (f" --corner {a.corner}" if a.corner != "typ" else "")
              + f"` (ifstac.check_values). {runner.runs} ngspice runs ({runner.hits} cached), {secs:.0f} s.", "",
              f"- Checks: each entry v run at v + d and v - d, d = max({CHECK_ABS * 1e12:g} ps, "
-             f"{CHECK_REL:.0%} of |v|), in every state the check exists in (decks that walk into the state; "
-             "no search): it passes when every state passes at v + d and some state fails at v - d. "
+             f"{CHECK_REL:.0%} of |v|), v + d in every state the check exists in, v - d in its first state and "
+             "in the others only where the verdict turns on them (decks that walk into the state; no search): "
+             "it passes when every state passes at v + d and some state fails at v - d. "
              f"{sum(r.ok for r in checks)} of {len(checks)} entries pass.",
              f"- Leakage: each `leakage_power` against its state's own `.op` (ideal DC inputs, one "
              f"sg13g2_inv_1 on each output, seeded from a check deck's walk), `cell_leakage_power` against the "

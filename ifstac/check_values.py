@@ -167,6 +167,31 @@ def half_width(v: float) -> float:
     return max(CHECK_ABS, CHECK_REL * abs(v))
 
 
+def undecided(r: CheckResult) -> bool:
+    """After v + d in every state and v - d in the first: the verdict still turns on the other
+    states at v - d (every state passed at v + d and the first passed at v - d)."""
+    return (not r.why and len(r.states) > 1 and len(r.above) == len(r.states) and all(r.above)
+            and len(r.below) == 1 and r.below[0])
+
+
+def judge(r: CheckResult) -> None:
+    """Set r.why from the runs made: too small when some state fails at v + d; too large when
+    every state passes at v - d.  A state's run at v - d that was not made counts as neither."""
+    if r.why:
+        return
+    d = r.half * 1e12
+    if len(r.above) != len(r.states) or not r.below:
+        r.why = "not every run of the bracket was made"
+        return
+    failing = [st for st, ok in zip(r.states, r.above) if not ok]
+    if failing:
+        r.why = f"fails at the value +{d:.1f} ps in {', '.join(failing)}: the value is too small"
+    elif len(r.below) == len(r.states) and all(r.below):
+        r.why = f"passes at the value -{d:.1f} ps in every state: the value is too large"
+    elif all(r.below):
+        r.why = f"passes at the value -{d:.1f} ps in the states run, and the others were not run"
+
+
 def _run_wave(runner, wave, desc):
     """Run (result, side, Search) at the entry's value +-d; append the verdict to that side's list."""
     runs, decks = [], []
@@ -237,18 +262,10 @@ def bracket(kit, corner, entries: list[CheckEntry], runner, view=None) -> list[C
         else:
             others.setdefault(id(r), []).append(s)
     _run_wave(runner, wave, "check brackets")
-    wave = [(r, "below", s) for r in results if not r.why and id(r) in others
-            and all(r.above) and all(r.below) for s in others[id(r)]]
-    _run_wave(runner, wave, "check brackets, the other states below")
+    _run_wave(runner, [(r, "below", s) for r in results if undecided(r) for s in others[id(r)]],
+              "check brackets, the other states below")
     for r in results:
-        if r.why:
-            continue
-        d = r.half * 1e12
-        failing = [st for st, ok in zip(r.states, r.above) if not ok]
-        if failing:
-            r.why = f"fails at the value +{d:.1f} ps in {', '.join(failing)}: the value is too small"
-        elif all(r.below):
-            r.why = f"passes at the value -{d:.1f} ps in every state: the value is too large"
+        judge(r)
     return results
 
 

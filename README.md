@@ -642,11 +642,14 @@ their training data), and so do `supply` and the references of `bench/report_che
 **Check and leakage entries by value** (`ifstac/check_values.py`, `tests/sim/test_check_values.py`).
 CI reads back every timing-check and leakage entry of the library it writes and judges each by
 runs made for the purpose, not the runs the entry came from. A check entry `v` is *bracketed*:
-the check's decks run at `v + d` and `v - d`, d = max(5 ps, 5% of |v|), in every stable state
-the check exists in, each deck walking into its state by input steps (where `emit` starts from
-a snapshot by `.ic` and searches), each judged by the criterion above against its own far-apart
-reference. The entry passes when every state passes at `v + d` (enough in the worst state) and
-some state fails at `v - d` (not more than d too large); its `when` must be the condition its
+the check's decks run at `v + d`, d = max(5 ps, 5% of |v|), in every stable state the check
+exists in, and at `v - d` in its first state, each deck walking into its state by input steps
+(where `emit` starts from a snapshot by `.ic` and searches), each judged by the criterion above
+against its own far-apart reference. The entry passes when every state passes at `v + d`
+(enough in the worst state) and some state fails at `v - d` (not more than d too large); the
+other states run at `v - d` only where that still turns on them (every state passed at `v + d`
+and the first passed at `v - d`), so the verdict is the one that running every state at both
+values gives, with fewer runs. Its `when` must be the condition its
 states share, and every check the cell has must have its table. The bracket shares the deck
 template and the criterion with the bisection it checks; the values of the issue's case
 (`tests/fixtures/c-check-values`: a transistor-level bisection of every check of sg13g2_dfrbp_1,
@@ -1333,7 +1336,7 @@ tests/faults     planted faults: patches the tests apply to a copy of the packag
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
 - `reports/check_values_typ.md` (`python3 bench/check_values.py`): every timing-check entry of
-  the library CI writes bracketed at +-max(5 ps, 5%) in every state, every leakage entry against
+  the library CI writes bracketed at +-max(5 ps, 5%) over every state, every leakage entry against
   its state's own `.op`: 52 of 52 and 110 of 110 pass.
 - `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
   at typ: OpenSTA reads it with no warning; every arc and state group against direct ngspice at
