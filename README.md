@@ -661,12 +661,12 @@ leakage bench has, the stored state seeded from a check deck's walk, not from th
 tour), `cell_leakage_power` against the mean of those, bar 5%; a `when` that names no state or
 two, a state without its group, or a missing `cell_leakage_power` fails. On the library CI writes
 (`python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6`,
-`reports/check_values_typ.md`, 546 ngspice runs, 56 s on 6 processes): 52 of 52 check entries
+`reports/check_values_typ.md`, 519 ngspice runs, 63 s on 6 processes with 2 more cores busy): 52 of 52 check entries
 and 110 of 110 leakage entries pass (leakage within 0.01%). The default-grid library CI writes
 (`tests/sim/test_default_emit.py`: sg13g2_dfrbp_1's setup, hold, recovery and removal from its
 check model at all 16 index points, its pulse widths by bisection at 4) is judged the same way:
 108 of 108 check entries and 24 of 24 leakage entries pass (`bench/check_values.py` on that
-file, 352 runs, 117 s on 6 processes). Eight planted faults, each a patch in `tests/faults/`
+file, 423 runs, 178 s on 6 processes with 2 more cores busy). Eight planted faults, each a patch in `tests/faults/`
 applied to a copy of the package whose `emit` writes the library (*Planted faults*),
 are caught on every entry they move by more than twice the bracket, on sg13g2_dfrbp_1 and
 sg13g2_dllrq_1: every check x2, every check and pulse width x1/2, every sign flipped, setup and

@@ -1,8 +1,8 @@
 # Timing-check and leakage entries of the written library at typ, by value
 
-Command: `python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6` (ifstac.check_values), on the library CI writes (`ifstac emit --lib --sdf --netlist tests/cases/pipe4.v --grid small --checks spice` over the ten sample cells, the module's docstring). 546 ngspice runs (0 cached), 56 s.
+Command: `python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6` (ifstac.check_values), on the library CI writes (`ifstac emit --lib --sdf --netlist tests/cases/pipe4.v --grid small --checks spice` over the ten sample cells, the module's docstring). 519 ngspice runs (0 cached), 63 s.
 
-- Checks: each entry v run at v + d and v - d, d = max(5 ps, 5% of |v|), in every state the check exists in (decks that walk into the state; no search): it passes when every state passes at v + d and some state fails at v - d. 52 of 52 entries pass.
+- Checks: each entry v run at v + d and v - d, d = max(5 ps, 5% of |v|), v + d in every state the check exists in, v - d in its first state and in the others only where the verdict turns on them (decks that walk into the state; no search): it passes when every state passes at v + d and some state fails at v - d. 52 of 52 entries pass.
 - Leakage: each `leakage_power` against its state's own `.op` (ideal DC inputs, one sg13g2_inv_1 on each output, seeded from a check deck's walk), `cell_leakage_power` against the mean of the states, bar 5%: 110 of 110 entries pass.
 - Check tables the cells have and the file lacks: none.
 
