@@ -44,3 +44,22 @@ def test_bad_input_one_line(args, env, needle, kit):
     lines = out.stderr.strip().splitlines()
     assert len(lines) == 1, out.stderr
     assert needle in lines[0]
+
+
+def test_an_output_file_in_a_missing_folder_is_one_line(tmp_path):
+    """Every command's --csv, --report and --json go through write_atomic: a folder that does not
+    exist is an error naming the file, not a traceback, and no temporary file is left."""
+    from ifstac.errors import InputError
+    from ifstac.fileio import write_atomic
+    target = tmp_path / "nosuch" / "cases.csv"
+    with pytest.raises(InputError, match=r"nosuch/cases\.csv: cannot write it"):
+        write_atomic(target, "a,b\n")
+    assert not (tmp_path / "nosuch").exists()
+    ok = tmp_path / "cases.csv"
+    write_atomic(ok, "a,b\n")
+    assert ok.read_text() == "a,b\n" and not list(tmp_path.glob("*.tmp"))
+    d = tmp_path / "adir"
+    d.mkdir()
+    with pytest.raises(InputError, match="adir: cannot write it"):
+        write_atomic(d, "x")                   # a folder in the file's place
+    assert not list(tmp_path.glob("*.tmp"))
