@@ -292,7 +292,7 @@ def cmd_show(args) -> int:
 
 def cmd_calc(args) -> int:
     from .csm.direct import parse_load, ramp
-    from .csm.model import load, model_path
+    from .csm.model import load
     from .dcalc.batch import calc
     from .kit import Kit
     from .waveform import check_wave, read_wave, wave_table, write_wave
@@ -303,13 +303,13 @@ def cmd_calc(args) -> int:
     from .views import view_from_args
     view = view_from_args(args)
     kit = Kit()
-    corner_name = kit.corner_name(args.corner)      # the corner's header is read only to build
-    path = model_path(Path(args.build), args.cell, corner_name, view)
-    if not path.is_file():
-        from .csm.build import build_cells
-        from .sim import Runner
-        build_cells(kit, kit.corner(args.corner), [args.cell],
-                    Runner.from_args(kit, args), Path(args.build), view=view)
+    corner_name = kit.corner_name(args.corner)
+    # a model file already there is used only when its key is today's (netlist, corner, thresholds,
+    # build settings): build_cells reuses a current file and rebuilds a stale one, as validate does
+    from .csm.build import build_cells
+    from .sim import Runner
+    (path,) = build_cells(kit, kit.corner(args.corner), [args.cell], Runner.from_args(kit, args), Path(args.build),
+                          view=view)
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]
     if not edges:

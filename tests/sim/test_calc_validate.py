@@ -66,6 +66,37 @@ def test_calc_cli_on_case_matches_spice(kit, typ, runner, build_dir, built, tmp_
     assert all(b[0] > a[0] for a, b in zip(rows, rows[1:]))
 
 
+def test_calc_rebuilds_a_stale_model_file(build_dir, built, tmp_path):
+    """A model file in the build folder whose key is not today's (another netlist, corner or
+    build setting) is rebuilt by `calc`, not used: here the session's sg13g2_dfrbp_1 model with
+    its key changed and its output stages' current tables scaled x3 (what a stale file could hold)."""
+    from conftest import copy_build
+    from ifstac.csm.model import model_path
+    b = copy_build(build_dir, tmp_path / "build", models=True)
+    f = model_path(b, "sg13g2_dfrbp_1", "typ")
+    d = json.loads(f.read_text())
+    good_key = d["key"]
+    d["key"] = "0" * len(good_key)
+
+    def scale(x):
+        if isinstance(x, dict):
+            return {k: (np.multiply(v, 3).tolist() if k == "values" else scale(v)) for k, v in x.items()}
+        return [scale(v) for v in x] if isinstance(x, list) else x
+    d["arcs"] = [{**a, "output_stage": scale(a["output_stage"])} for a in d["arcs"]]
+    f.write_text(json.dumps(d))
+    for n in list(f.parent.glob(f.name.replace(".json", "") + "*")):
+        if n != f:
+            n.unlink()                          # no binary copy of the good file beside it
+    args = ["calc", "--cell", "sg13g2_dfrbp_1", "--arc", "CLK:Q", "--wave", str(CASES / "clk_rc_tail.csv"),
+            "--load", "pi:4f,300,12f", "--json"]
+    run = lambda build: subprocess.run([sys.executable, "-m", "ifstac.cli", *args, "--build", str(build)],
+                                       capture_output=True, text=True, timeout=900)
+    r, ref = run(b), run(build_dir)
+    assert r.returncode == 0 and ref.returncode == 0, r.stderr + ref.stderr
+    assert json.loads(f.read_text())["key"] == good_key                 # rebuilt
+    assert json.loads(r.stdout)["delay"] == pytest.approx(json.loads(ref.stdout)["delay"], rel=1e-9)
+
+
 def test_calc_bad_wave_is_one_line(build_dir, built, tmp_path):
     bad = tmp_path / "bad.csv"
     bad.write_text("0,0\n1e-10,1.2\n5e-11,1.2\n")

@@ -235,7 +235,9 @@ Model file: `build/models/<cell>_<corner>.csm.json` (format `ifstac-csm` v1,
 documented in `ifstac/csm/model.py`): every table with its axes and units, the
 corner, thresholds, the netlist's sha256, the decks it came from. A model is
 rebuilt only when its key (netlist, corner, thresholds, grid, code version)
-changes; decks are cached as always. Loading a model writes a binary copy of it
+changes, and `build`, `calc`, `validate`, `emit` and `path` all check the key of a file already
+there before using it (`calc` once used any file it found: a test now plants a stale one);
+decks are cached as always. Loading a model writes a binary copy of it
 beside the JSON (`<cell>_<corner>.csm.npz`: the tables as arrays, keyed on the
 JSON's sha256, written to a temporary name and renamed; never committed) and
 reads that copy while the JSON is unchanged.
