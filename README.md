@@ -1412,26 +1412,27 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores (`taskset -c 6,7`, an empty `HOME`, a venv of its
-own; the other 6 cores busy with the four corner emits above): 449 tests in 49 min 40 s (49 min
-49 s with the install and preflight), with the default-grid emit of four cells
-(`tests/sim/test_default_emit.py`: its fixture 10.7 min there), the pin capacitance tours and
-their direct check (0.4 min), and gcd's worst setup and hold path (0.5 min). On idle cores
-earlier: 388 tests in 37 min 17 s (37 min 23 s with the install and preflight), with the
-left-out table's gates in. Before them: 326 tests in 39 min 27 s and 41 min 58 s; 315 before
-non-unate arcs in 42 min 21 s; 289 before every-state tables in 52 min 55 s; earlier runs passed
-the 60-minute guard at 58 min 53 s and 57 min 18 s. The user's bar is 60 minutes; the aim of 30
-is not met (a row in `UNMET.md`). `pytest --durations=20` (on in `pyproject.toml`) names where
-it goes: 6.6 min is the session's `emitted` fixture (the eight cells the typ library writes,
-built in every state group, emitted from an empty cache: state runs and screens, tables,
-training runs and receivers, the leakage tours, timing checks and pulse widths at one index
-point by the worst-state search, power in every state), which every later sim test reuses (the
-dask test asks for it first); 4.7 min the left-out cells' typ tables (sg13g2_sdfbbp_1 and
-sg13g2_mux2_1 built for `BUILD/leftout/`, asked for first by the mux's SDF test); 4.6 min the
-fast_1p65V library of the sample (three cells written) and 1.7 min its CSM gate; 2.5 min the typ
-Liberty gate against direct ngspice; then the rca2 supply probe at 0.70 V (2.0 min), the check
-model of `test_csm_checks` (1.5 min), the extracted view (1.3 min), dfrbp_1's power on the full
-grid (2.2 min with its settled references), the LSODA comparison's models (1.1 min) and `worst`
-on sg13g2_dfrbp_1 (0.9 min).
+CI (`.ci/run`) from a clean clone on 2 cores **misses the user's 60-minute bar**: with the
+guard raised to measure it (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, an empty
+`HOME`, the other 6 cores busy with other test runs for most of it), 499 tests passed in 1 h 52
+min 52 s (1 h 53 min 4 s with the install and preflight); with the guard at its 60 minutes the
+same run stops there (exit 124), 57 tests done. On 6 cores of the same machine (`taskset -c 2-7
+python3 -m pytest -q`, 2 more cores busy) the suite took 52 min 28 s. So `.ci/run` passes only
+on a machine with more than 2 such cores; a row in `UNMET.md` says so. The earlier figures
+(449 tests in 49 min 49 s on 2 cores, 388 in 37 min 23 s) were measured before the walk into
+each arc's previous state, the release arcs and the check-value brackets, and no longer hold.
+`pytest --durations=20` (on in `pyproject.toml`) names where the 2-core run goes: 19.7 min the
+default-grid emit of four cells (`tests/sim/test_default_emit.py`'s fixture: sg13g2_dfrbp_1's
+check models, its pulse widths by bisection at four index points, power on the full grid) and
+7.8 min its check and leakage brackets; 14.9 min the session's `emitted` fixture with the typ
+library's brackets (the eight cells the typ library writes, built in every state group and
+emitted from an empty cache: state runs and screens, tables, training runs and receivers, the
+leakage tours, timing checks and pulse widths at one index point, power in every state; every
+later sim test reuses it); 10.6 min the left-out cells' typ tables (sg13g2_sdfbbp_1 and
+sg13g2_mux2_1 built for `BUILD/leftout/`, asked for first by the mux's SDF test); 9.8 min the
+fast_1p65V library of the sample and 3.8 min its CSM gate; 6.7 min the typ Liberty gate against
+direct ngspice; 4.7 min the calc cases' references; 3.7 min the rca2 supply probe at 0.70 V;
+2.9 min the check model of `test_csm_checks`; 2.3 min the extracted view; 2.1 min dfrbp_1's
+power in every settled state; 1.8 min the LSODA comparison's models.
 At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary and these
 durations.
