@@ -1417,8 +1417,10 @@ guard raised to measure it (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, 
 `HOME`, the other 6 cores busy with other test runs for most of it), 499 tests passed in 1 h 52
 min 52 s (1 h 53 min 4 s with the install and preflight); with the guard at its 60 minutes the
 same run stops there (exit 124), 57 tests done. On 6 cores of the same machine (`taskset -c 2-7
-python3 -m pytest -q`, 2 more cores busy) the suite took 52 min 28 s. So `.ci/run` passes only
-on a machine with more than 2 such cores; a row in `UNMET.md` says so. The earlier figures
+python3 -m pytest -q`, 2 more cores busy) the suite took 52 min 28 s, and `bash .ci/run` on a
+clean clone with all 8 cores idle and an empty `HOME` passed 513 tests in 41 min 52 s (42 min 4 s
+with the install and preflight). So `.ci/run` passes only on a machine with more than 2 such
+cores; a row in `UNMET.md` says so. The earlier figures
 (449 tests in 49 min 49 s on 2 cores, 388 in 37 min 23 s) were measured before the walk into
 each arc's previous state, the release arcs and the check-value brackets, and no longer hold.
 `pytest --durations=20` (on in `pyproject.toml`) names where the 2-core run goes: 19.7 min the

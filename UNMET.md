@@ -24,7 +24,7 @@ leaves only when the command beside it shows the bar met.
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not computed over every endpoint; `reports/design_typ.md` times ORFS's gcd's 10 worst setup and 10 worst hold paths (40 path edges) against SPICE: OpenSTA with the written library within 7.5%, with the shipped file within 8.0% | `python3 bench/report_design.py --worst 10` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | plants nothing: the output stage's DC sweep is one deck in both stored states, so the twin arcs' tables are the same bit for bit and the planted model is the built one (it validates); the state lives in the latch stage, whose wrong-state table gives no edge, not an error by value | `tests/sim/test_calc_validate.py` (`tests/faults/wrong-q-state.patch` on a copy) |
-| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met**: 1 h 53 min 4 s, 499 passed (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, empty `HOME`, the other cores busy with other test runs); at the 60-minute guard the run stops with 57 tests done (exit 124). 52 min 28 s on 6 cores. Where it goes: the default-grid emit of four cells 19.7 min and its brackets 7.8 min, the `emitted` fixture with the typ brackets 14.9 min, the left-out typ tables 10.6 min, the fast_1p65V library 9.8 min and its CSM gate 3.8 min, the typ Liberty gate 6.7 min (README, Benchmarks). Nothing was moved out of CI to meet it: each of these is a gate an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
+| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met**: 1 h 53 min 4 s, 499 passed (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, empty `HOME`, the other cores busy with other test runs); at the 60-minute guard the run stops with 57 tests done (exit 124). 52 min 28 s on 6 cores; on 8 idle cores `bash .ci/run` passed 513 tests in 42 min 4 s. Where it goes: the default-grid emit of four cells 19.7 min and its brackets 7.8 min, the `emitted` fixture with the typ brackets 14.9 min, the left-out typ tables 10.6 min, the fast_1p65V library 9.8 min and its CSM gate 3.8 min, the typ Liberty gate 6.7 min (README, Benchmarks). Nothing was moved out of CI to meet it: each of these is a gate an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
 
 ## Left out of the written libraries
 
