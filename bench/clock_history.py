@@ -6,14 +6,16 @@ arc's previous state with the pin's own previous edge 1.5 ns (SETTLE) before the
 (`ifstac.csm.direct.arc_events`).  A node that only that edge drives and only leakage moves
 afterwards (sg13g2_slgcp_1's NAND stack node net2, charged in weak inversion after CLK falls)
 then holds a voltage that depends on that time.  This runs the kit netlist directly under one
-waveform with the previous edge `lead` before the waveform's first point (its t = 0; the case
-files' edges start 1 ns later), for several leads, and once after the shortest
-walk with no previous pin edge (the state's operating point: the node settled), and sets the
-CSM's one answer beside each.
+waveform with the end of the previous edge `lead` before the waveform's first point (its t = 0;
+the case files' edges start 1 ns later; `ifstac.csm.direct.lead_events`), for several leads, and
+once with the pin held from the operating point on (`held_events`: the node settled), and sets
+the CSM's one answer beside each.
 
     python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:rise \\
         --wave tests/fixtures/c-gclk-plateau/plateau_054_300p.csv --load c:1f
     python3 bench/clock_history.py --slew 100e-12 --leads 0.3,1,10     # a plain ramp instead
+    python3 bench/clock_history.py --cell sg13g2_dllrq_1 --arc RESET_B:Q:rise --corner slow \
+        --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --wave-vdd 1.2 --leads 0.5,3,50
 """
 from __future__ import annotations
 
@@ -24,13 +26,13 @@ import numpy as np
 
 from ifstac.csm.arcs import find_arcs
 from ifstac.csm.build import build_cells
-from ifstac.csm.direct import SETTLE, direct_deck, parse_load, previous_edge, ramp
+from ifstac.csm.direct import direct_deck, held_events, lead_events, parse_load, previous_edge, ramp
 from ifstac.csm.model import load
 from ifstac.kit import Kit, reference_step
 from ifstac.sim import Runner
 from ifstac.validate import csm_points, spice_timing
 from ifstac.waveform import read_wave
-from ifstac.worst import T0, TSEP, open_bench
+from ifstac.worst import open_bench
 
 
 def main():
@@ -40,6 +42,8 @@ def main():
     ap.add_argument("--wave", default="tests/fixtures/c-gclk-plateau/plateau_054_300p.csv")
     ap.add_argument("--slew", type=float, default=None, help="a linear ramp of this Liberty transition (s) "
                     "1 ns after the first point, in place of --wave")
+    ap.add_argument("--wave-vdd", type=float, default=None, help="the VDD (V) --wave was written for: its "
+                    "volts are scaled to the corner's VDD (a case file of typ at another corner)")
     ap.add_argument("--load", default="c:1f")
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--leads", default="0.3,0.5,1,1.5,2,4,10,50", help="ns from the previous pin edge to the waveform's first point")
@@ -57,6 +61,8 @@ def main():
     arc = {x.name: x for x in find_arcs(bench, states)}[a.arc]
     if a.slew is None:
         t, v, _ = read_wave(Path(a.wave))
+        if a.wave_vdd:
+            v = v * bench.vdd / a.wave_vdd
         wname = Path(a.wave).name
     else:
         h = corner.header
@@ -65,32 +71,20 @@ def main():
         wname = f"ramp {a.slew * 1e12:g} ps"
     ld = parse_load(a.load)
     ts = bench.ts
-    prev = previous_edge(bench, parent, arc.state, arc.pin)
-    if prev is None:
+    if previous_edge(bench, parent, arc.state, arc.pin) is None:
         raise SystemExit(f"{a.cell} {a.arc}: no state from which {arc.pin}'s own edge leads into the arc's state")
-
-    def walk(path, lead):
-        events, tt = [], T0 * ts
-        for p, x in path:
-            events.append((tt, {p: x}))
-            tt += TSEP * ts
-        last = tt - TSEP * ts
-        return (lead, events, last + lead * ts) if path else (lead, events, (T0 + SETTLE) * ts)
-
-    runs = []
-    start, path = bench.path_to(prev, parent)
-    for lead in [float(x) * 1e-9 for x in a.leads.split(",")]:
-        runs.append((start, walk(path + [(arc.pin, bench.vec(arc.state)[arc.pin])], lead)))
-    s0, p0 = bench.path_to(arc.state, parent)
-    if p0 and p0[-1][0] == arc.pin:
-        raise SystemExit("the shortest walk ends with the pin's own edge: no settled reference")
-    runs.append((s0, walk(p0, None)))
+    runs = [(lead, lead_events(bench, parent, arc, lead * ts)) for lead in
+            [float(x) * 1e-9 for x in a.leads.split(",")]]
+    held = held_events(bench, arc)
+    if held is None:
+        raise SystemExit(f"{a.cell} {a.arc}: the state cannot be entered with {arc.pin} held: no settled reference")
+    runs.append((None, held))
     decks, edges = [], []
-    for st, (lead, events, t_edge) in runs:
+    for lead, walk in runs:
         tag = f"history_{a.cell}_{corner.name}_{a.arc.replace(':', '-')}_{wname.replace(' ', '')}_{ld.label()}_" + \
               ("settled" if lead is None else f"{lead * 1e9:g}ns")
         d, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=reference_step(kit, corner),
-                            walk=(st, events, t_edge))
+                            walk=walk)
         decks.append(d)
         edges.append((lead, te))
     res = runner.run_all(decks, desc="history")

@@ -81,7 +81,10 @@ def parser() -> argparse.ArgumentParser:
     v = sub.add_parser("validate", help="CSM against direct ngspice on unseen waveforms",
                        description="Run every arc of the cells on waveform families the CSM never saw (slow "
                                    "tails, RC lines, plateaus, ramps) and several loads, as direct transistor-level "
-                                   "ngspice and through the CSM; report the error per arc and family. Exits 1 if "
+                                   "ngspice and through the CSM; where the direct run enters the arc's state by the "
+                                   "related pin's own edge, once more from the state settled (the pin and the cell "
+                                   "stood still), against the same CSM answer; report the error per arc, family "
+                                   "and history. Exits 1 if "
                                    "any point is off by more than 5% in delay or slew (an arc on UNMET.md's "
                                    "left-out table is named with its row), or if a row of that table at this "
                                    "corner, run on its own command's cases, now passes ('passes now: remove its "

@@ -157,9 +157,9 @@ def parse_table(text: str, path="UNMET.md") -> list[Row]:
         b, e = _pct(bar, path, n + 1, "bar"), _pct(measured, path, n + 1, "measured")
         if not e > b:
             raise InputError(f"{path}:{n + 1}: column measured: {measured} is within the bar {bar}: not a miss")
-        if not command.startswith("`ifstac ") or not command.endswith("`"):
+        if not (command.startswith("`ifstac ") or command.startswith("`python3 bench/")) or not command.endswith("`"):
             raise InputError(f"{path}:{n + 1}: column command: expected the measuring command in backquotes, "
-                             f"`ifstac ...`")
+                             f"`ifstac ...` or `python3 bench/...`")
         rows.append(Row(cell, arc, corner, view, figure, b, e, command, n + 1))
     return rows
 

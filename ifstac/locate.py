@@ -65,7 +65,7 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
     """One Located per arc above the bar (its worst finite case)."""
     from .csm.arcs import find_arcs
     from .csm.build import build_cells
-    from .csm.direct import direct_deck
+    from .csm.direct import direct_deck, settled_seed
     from .csm.model import load
     from .dcalc.csm import calc
     from .kit import reference_step
@@ -93,9 +93,14 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
             continue
         arc = case_arc(bench, states, arc, st)
         nodes = [s.node for s in am.stages]
-        deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
-                                   f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}",
-                                   nodes, step=reference_step(kit, corner))
+        name = f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}"
+        seed = None
+        if p.history == "settled":          # the worst case started from the state settled
+            own, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, name + "_seed",
+                                  list(bench.cell.internal_nets), step=reference_step(kit, corner))
+            seed = settled_seed(bench, read_wrdata(runner.run(own).wave), te)
+        deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, name + ("_settled" if seed else ""),
+                                   nodes, step=reference_step(kit, corner), nodeset=seed)
         w = read_wrdata(runner.run(deck).wave)
         thr = load_thresholds(corner)
         _, res = calc(am, thr, t + t_edge, v, ld)

@@ -16,7 +16,7 @@ import numpy as np
 
 from .cases import family_waves
 from .csm.build import build_cells
-from .csm.direct import Load, direct_deck
+from .csm.direct import Load, direct_deck, moves_pin, settled_seed
 from .csm.model import CellModel, load
 from .errors import MeasureError
 from .measure import arc_timing
@@ -42,6 +42,7 @@ class Point:
     csm_delay: float | None
     csm_slew: float | None
     state: str = ""     # the state the direct run started in (ifstac.worst.Bench.state_label); "" the arc's own
+    history: str = ""   # "" the model's own walk into the state; "settled": every node at the state's DC solution
 
     @property
     def delay_err(self) -> float:
@@ -112,11 +113,16 @@ def spice_timing(res, am, corner, t_edge: float):
 
 
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None,
-             only: set | None = None) -> list[Point]:
+             only: set | None = None, histories: bool = True) -> list[Point]:
     """view: ifstac.views.View; the CSM and the direct runs both use its netlists.
-    only: the (cell, 'PIN:OUTPUT:edge') arcs to check (default every arc of the cells)."""
+    only: the (cell, 'PIN:OUTPUT:edge') arcs to check (default every arc of the cells).
+    histories: where the model's walk into the state moves the related pin (its own edge a few ns
+    before: ifstac.csm.direct.moves_pin), each case is also run from the state settled (the pin
+    and the cell stood still: `direct_deck(nodeset=...)`, seeded by the own run's node voltages
+    before the edge): one more point, judged as the others, against the same CSM answer (a model
+    has one answer whatever the pin did before)."""
     points: list[Point] = []
-    csm_jobs, meta, decks = [], [], []
+    csm_jobs, meta, decks, later = [], [], [], []
     from .kit import reference_step
     step = reference_step(kit, corner)
     for name in cells:
@@ -130,19 +136,49 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, per_fam
             if only is not None and (name, f"{am.pin}:{am.output}:{am.edge}") not in only:
                 continue
             arc = case_arc(bench, states, arcs[f"{am.pin}:{am.output}:{am.edge}"], st)
-            deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld},
-                                       "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld, st), [],
-                                       step=step)
+            tag = "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld, st)
+            settle = histories and moves_pin(bench, parent, arc)
+            deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag,
+                                       list(bench.cell.internal_nets) if settle else [], step=step)
             decks.append(deck)
-            meta.append((name, am, fam, wname, ld, t_edge, st))
+            meta.append((name, am, fam, wname, ld, t_edge, st, "", len(csm_jobs)))
+            if settle:
+                later.append((len(decks) - 1, bench, parent, arc, t, v, ld, tag, t_edge, name, am, fam, wname, st,
+                              len(csm_jobs)))
             csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
+    # the same cases from the settled state: seeded by each own run's node voltages before its edge
+    for k, bench, parent, arc, t, v, ld, tag, t_edge, name, am, fam, wname, st, j in later:
+        seed = settled_seed(bench, read_wrdata(results[k].wave), t_edge)
+        deck, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag + "_settled", [], step=step,
+                               nodeset=seed)
+        decks.append(deck)
+        meta.append((name, am, fam, wname, ld, te, st, "settled", j))
+    results += runner.run_all(decks[len(results):], desc="direct ngspice, settled")
     csm = csm_points(csm_jobs, jobs or cores())
-    for (name, am, fam, wname, ld, t_edge, st), res, (cd, cs) in zip(meta, results, csm):
+    for (name, am, fam, wname, ld, t_edge, st, label, k), res in zip(meta, results):
         tm = spice_timing(res, am, corner, t_edge)
+        cd, cs = csm[k]
         points.append(Point(name, f"{am.pin}:{am.output}:{am.edge}", fam, wname, ld.label(), tm.delay, tm.slew,
-                            cd, cs, st if am.states and st != am.states[0] else ""))
+                            cd, cs, st if am.states and st != am.states[0] else "", label))
     return points
+
+
+def history_lines(points: list[Point]) -> list[str]:
+    """The worst |error| of each arc by the pin's history (the model's own walk, or settled): the
+    table under the families' in the report."""
+    by: dict = {}
+    for p in points:
+        by.setdefault((f"{p.cell} {p.arc}", p.history), []).append(p)
+    if not any(h for _, h in by):
+        return []
+    out = ["", "By the related pin's history (own: the model's walk, the pin's own edge before; settled: "
+           "the state's DC solution, the pin and the cell stood still):", "",
+           "| arc | history | n | delay worst | slew worst |", "|---|---|---|---|---|"]
+    for (arc, h), ps in sorted(by.items()):
+        out.append(f"| {arc} | {h or 'own'} | {len(ps)} | {pct(_stats([p.delay_err for p in ps])[2])} | "
+                   f"{pct(_stats([p.slew_err for p in ps])[2])} |")
+    return out
 
 
 def load_thresholds(corner) -> dict:
@@ -256,7 +292,11 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
              "An arc's cases start in the states its model stands for (its state group) in turn, its own "
              f"first: {sum(1 for p in points if p.state)} of the {len(points)} cases in another state of the "
              "group than the model's own. The direct runs enter the state with the related pin's own "
-             "previous edge last, 1.5 ns before the edge, where the cell has one (`ifstac.csm.direct.arc_events`).", "",
+             "previous edge last, 1.5 ns before the edge (3 ns where that edge switched an output), where the "
+             "cell has one (`ifstac.csm.direct.arc_events`: the model's own walk), and each such case is run "
+             "once more from the state settled (every node at the state's DC solution, `.nodeset` from the own "
+             "run's voltages: the pin and the cell stood still), against the same CSM answer: "
+             f"{sum(1 for p in points if p.history)} of the {len(points)} cases.", "",
              "| arc | family | n | delay median | delay p95 | delay worst | slew median | slew p95 | slew worst |",
              "|---|---|---|---|---|---|---|---|---|"]
     for arc, fams in stats.items():
@@ -264,6 +304,7 @@ def report_md(points: list[Point], corner, cells: list[str], seconds: float, run
             d, s = st["delay"], st["slew"]
             lines.append(f"| {arc} | {fam} | {st['n']} | {pct(d[0])} | {pct(d[1])} | {pct(d[2])} | "
                          f"{pct(s[0])} | {pct(s[1])} | {pct(s[2])} |")
+    lines += history_lines(points)
     if fails:
         lines += ["", "Arcs above the bar: " + ", ".join(f"{k} ({pct(v)})" for k, v in fails.items())]
     lines += list(extra)

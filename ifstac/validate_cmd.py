@@ -48,6 +48,9 @@ def cmd_validate(args) -> int:
         s = _stats([p.slew_err for p in allp])
         print(f"  {arc:<34} {len(allp):>4} {pct(d[0]):>9} {pct(d[1]):>8} {pct(d[2]):>8} "
               f"{pct(s[0]):>9} {pct(s[1]):>8} {pct(s[2]):>8}")
+    from .validate import history_lines
+    for line in history_lines(pts)[1:]:
+        print("  " + line if line else "")
     if args.playback:
         print(rep_kw["summary"])
     figures = []
@@ -76,9 +79,9 @@ def cmd_validate(args) -> int:
                                      **{k: v for k, v in rep_kw.items() if k != "summary"}))
         print(f"report: {rep}")
     if args.csv:
-        rows = ["cell,arc,state,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
+        rows = ["cell,arc,state,history,family,wave,load,spice_delay,spice_slew,csm_delay,csm_slew,delay_err,slew_err"]
         for p in pts:
-            rows.append(f"{p.cell},{p.arc},{p.state},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
+            rows.append(f"{p.cell},{p.arc},{p.state},{p.history},{p.family},{p.wave},{p.load},{p.spice_delay:.6e},{p.spice_slew:.6e},"
                         f"{'' if p.csm_delay is None else f'{p.csm_delay:.6e}'},"
                         f"{'' if p.csm_slew is None else f'{p.csm_slew:.6e}'},{p.delay_err:.5f},{p.slew_err:.5f}")
         _write_atomic(Path(args.csv), "\n".join(rows) + "\n")

@@ -156,24 +156,30 @@ class Bench:
     def expected_outputs(self, st: State) -> dict:
         return self.logic.outputs_of(self.vec(st), self.regs(st))
 
-    def explore(self) -> tuple[list[State], dict[State, tuple[State | None, tuple[str, int] | None]]]:
+    def explore(self, hold: tuple[str, int] | None = None
+                ) -> tuple[list[State], dict[State, tuple[State | None, tuple[str, int] | None]]]:
         """BFS from every forced state over single input changes; returns the
-        reachable (stable) states and a parent map for the shortest path to each."""
+        reachable (stable) states and a parent map for the shortest path to each.
+        hold: (pin, level): only states with the pin at that level, reached without moving it."""
         L = self.logic
         parent: dict[State, tuple] = {}
         q = deque()
         for bits in itertools.product((0, 1), repeat=len(L.inputs)):
             vec = dict(zip(L.inputs, bits))
+            if hold is not None and vec[hold[0]] != hold[1]:
+                continue
             forced = L.determined(vec)
             if forced is not None:
                 st = State(bits, tuple(forced[r] for r in L.regs))
                 parent[st] = (None, None)
                 q.append(st)
-        if not q:
+        if not q and hold is None:
             raise InputError(f"{self.cell.name}: no input vector forces the stored state; cannot set it")
         while q:
             st = q.popleft()
             for i, p in enumerate(L.inputs):
+                if hold is not None and p == hold[0]:
+                    continue
                 v = 1 - st.inputs[i]
                 vec, regs = L.apply(self.vec(st), self.regs(st), p, v)
                 if any(r is None for r in regs.values()):

@@ -84,15 +84,25 @@ def left_typ(kit, typ, runner, build_dir):
 
 
 @pytest.fixture(scope="session")
-def mux_lib(emitted, left_typ):
-    """The file that holds sg13g2_mux2_1's typ timing groups: the written library, or while the
+def typ_groups(emitted, left_typ):
+    """cell -> the file that holds the cell's typ timing groups: the written library, or while the
     left-out table keeps the cell out at typ, the left-out tables (its groups are written by
     the same code either way)."""
     from ifstac.liberty.reader import read_liberty
-    for f in (emitted, left_typ):
-        if read_liberty(f).find_group("cell", "sg13g2_mux2_1") is not None:
-            return f
-    raise AssertionError("sg13g2_mux2_1 is in neither the written library nor the left-out tables")
+    libs = [(f, read_liberty(f)) for f in (emitted, left_typ)]
+
+    def find(cell: str):
+        for f, lib in libs:
+            if lib.find_group("cell", cell) is not None:
+                return f
+        raise AssertionError(f"{cell} is in neither the written library nor the left-out tables")
+    return find
+
+
+@pytest.fixture(scope="session")
+def mux_lib(typ_groups):
+    """The file that holds sg13g2_mux2_1's typ timing groups (typ_groups)."""
+    return typ_groups("sg13g2_mux2_1")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -162,7 +172,8 @@ def validate_points(csv: Path) -> list:
         rows = list(_csv.DictReader(f))
     opt = lambda x: None if x == "" else float(x)
     return [Point(r["cell"], r["arc"], r["family"], r["wave"], r["load"], float(r["spice_delay"]),
-                  float(r["spice_slew"]), opt(r["csm_delay"]), opt(r["csm_slew"]), r["state"]) for r in rows]
+                  float(r["spice_slew"]), opt(r["csm_delay"]), opt(r["csm_slew"]), r["state"], r["history"])
+            for r in rows]
 
 
 def validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: bool, *extra: str):
@@ -175,3 +186,28 @@ def validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: boo
                         "--csv", str(csv), "--build", str(b), *extra])
     assert csv.is_file(), r.stderr
     return r, validate_points(csv), b
+
+
+def own_and_settled(pts):
+    """`validate`'s points split by the related pin's history: (the model's own walk, settled).
+    Each settled point has its own-walk twin (the same cell, arc, state, waveform and load) and
+    the same CSM answer: one more reference for one model answer."""
+    own = [p for p in pts if not p.history]
+    settled = [p for p in pts if p.history]
+    assert all(p.history == "settled" for p in settled), {p.history for p in settled}
+    twin = {(p.cell, p.arc, p.state, p.wave, p.load): p for p in own}
+    for p in settled:
+        o = twin.get((p.cell, p.arc, p.state, p.wave, p.load))
+        assert o is not None and (o.csm_delay, o.csm_slew) == (p.csm_delay, p.csm_slew), p
+    return own, settled
+
+
+def pin_moving_arcs(kit, corner, cell: str) -> set[str]:
+    """The arcs of the cell whose model walks into the state through the related pin's own edge
+    (ifstac.csm.direct.moves_pin): those `validate` runs settled too."""
+    from ifstac.csm.arcs import find_arcs
+    from ifstac.csm.direct import moves_pin
+    from ifstac.worst import open_bench
+    bench = open_bench(kit, corner, cell)
+    states, parent = bench.explore()
+    return {a.name for a in find_arcs(bench, states) if moves_pin(bench, parent, a)}

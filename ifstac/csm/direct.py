@@ -82,9 +82,9 @@ def node_voltages(bench, w: dict, t: float) -> dict[str, float]:
             for n, v in zip(bench.cell.internal_nets + bench.logic.outputs, node_vectors(bench))}
 
 
-def ic_line(bench, volts: dict[str, float]) -> str:
-    """`.ic` on every node of the cell: {internal net or output: V}."""
-    return ".ic " + " ".join(f"v({n})={v:.6g}" if n in bench.logic.outputs else f"v(xdut.{n})={v:.6g}"
+def ic_line(bench, volts: dict[str, float], card: str = ".ic") -> str:
+    """`.ic` (or `.nodeset`) on every node of the cell: {internal net or output: V}."""
+    return card + " " + " ".join(f"v({n})={v:.6g}" if n in bench.logic.outputs else f"v(xdut.{n})={v:.6g}"
                              for n, v in volts.items())
 
 
@@ -115,18 +115,43 @@ def arc_events(bench, parent, arc):
     arc, the clock gate's CLK falling with GCLK), the edge comes SETTLE_OUT after it, time for
     the largest load to settle.  Elsewhere (a clear arc, whose pin's other level forces another
     stored state) the shortest walk from a forced state."""
-    from ..worst import TSEP, T0
-    ts = bench.ts
     prev = previous_edge(bench, parent, arc.state, arc.pin)
     settle = SETTLE
     if prev is not None:
         start, path = bench.path_to(prev, parent)
         path = path + [(arc.pin, bench.vec(arc.state)[arc.pin])]
         if bench.expected_outputs(prev) != bench.expected_outputs(arc.state):
-            from ..kit import delay_ratio
-            settle = SETTLE_OUT * max(1.0, delay_ratio(bench.kit, bench.corner) / ts)
+            settle = _settle_out(bench)
     else:
         start, path = bench.path_to(arc.state, parent)
+    return _timed(bench, start, path, settle)
+
+
+def held_events(bench, arc):
+    """The arc's previous state entered with its related pin held at its pre-edge level from the
+    operating point on: (start state, [(t, {pin: v})], t_edge), the shortest walk from a state
+    the inputs force in which the pin never moves, or None where the state cannot be reached so
+    (its stored state needs the pin's own edge: a flop's Q = 1).  Every node then holds its
+    settled value, that of a pin that has stood still, not what the pin's own previous edge
+    left (`arc_events`).  The edge comes SETTLE_OUT after the last step (scaled as there),
+    SETTLE where the walk is empty."""
+    _, parent = bench.explore(hold=(arc.pin, bench.vec(arc.state)[arc.pin]))
+    if arc.state not in parent:
+        return None
+    start, path = bench.path_to(arc.state, parent)
+    return _timed(bench, start, path, _settle_out(bench) if path else SETTLE)
+
+
+def _settle_out(bench) -> float:
+    from ..kit import delay_ratio
+    return SETTLE_OUT * max(1.0, delay_ratio(bench.kit, bench.corner) / bench.ts)
+
+
+def _timed(bench, start, path, settle: float):
+    """(start, [(t, {pin: v})], t_edge): one step every TSEP from T0, the edge `settle` after the
+    last (scaled by tscale)."""
+    from ..worst import TSEP, T0
+    ts = bench.ts
     events, t = [], T0 * ts
     for p, v in path:
         events.append((t, {p: v}))
@@ -134,10 +159,35 @@ def arc_events(bench, parent, arc):
     return start, events, t + (settle - TSEP) * ts if path else (T0 + settle) * ts
 
 
+def moves_pin(bench, parent, arc) -> bool:
+    """Does the model's own walk into the arc's state (`arc_events`) move the related pin?  Where
+    it does, the pin's edge under test follows one of its own a few ns before; a pin that has
+    stood still ('settled', `direct_deck(nodeset=...)`) is another history of it, which the
+    direct references that judge the model try too (ifstac.validate)."""
+    _, events, _ = arc_events(bench, parent, arc)
+    return any(arc.pin in ch for _, ch in events)
+
+
+def settled_seed(bench, wave: dict, t_edge: float) -> dict[str, float]:
+    """The node voltages a deck that walked into the state holds 1 ps before its edge (`wave`: its
+    wrdata, recording every internal net): the seed of that state's 'settled' deck."""
+    return node_voltages(bench, wave, t_edge - 1e-12)
+
+
+def lead_events(bench, parent, arc, lead: float):
+    """The model's own walk (`arc_events`) with the edge `lead` (s) after the end of its last
+    step (the related pin's own previous edge where the cell has one): that pin toggled once,
+    then stood still for `lead`."""
+    start, events, _ = arc_events(bench, parent, arc)
+    if not events:
+        raise InputError(f"{bench.cell.name} {arc.name}: the state is forced, no step to lead from")
+    return start, events, events[-1][0] + PIN_EDGE * bench.ts + lead
+
+
 def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, record: list[str],
                 step: float = 2e-12, tail: float = 2.5e-9, extra: tuple[str, ...] = (),
                 netlist=None, drive_r: float | None = None, ic: dict | None = None, ic_lead: float = IC_LEAD,
-                walk: tuple | None = None):
+                walk: tuple | None = None, nodeset: dict | None = None):
     """Deck of the arc with pin `arc.pin` following (wave_t - wave_t[0] + t_edge, wave_v).
     netlist: a Cell to simulate in place of the kit's (a run-time copy, e.g. a planted fault).
     ic: the settled node voltages of the arc's previous state ({internal net or output: V},
@@ -146,6 +196,10 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
     there, then released), and the edge comes `ic_lead` after t = 0.
     walk: (start state, [(t, {pin: v})], t_edge) in place of `arc_events` (another history into
     the same state: bench/clock_history.py).
+    nodeset: node voltages of the arc's previous state as a walk left them: the pins start at the
+    state's levels and `.nodeset` seeds every node, so that the operating point is the state's
+    own DC solution (every node settled, the cell stood still since: the 'settled' history; the
+    seed picks the stored state), and the edge comes `ic_lead` after t = 0.
     `step` and `tail` are times at a shipped corner: both are scaled by the corner's tscale.
     Returns (Deck, t_edge)."""
     from ..decks import render
@@ -154,7 +208,7 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
     step, tail = step * bench.ts, tail * bench.ts
     if walk is not None:
         start, events, t_edge = walk
-    elif ic is None:
+    elif ic is None and nodeset is None:
         start, events, t_edge = arc_events(bench, parent, arc)
     else:
         start, events, t_edge = arc.state, [], ic_lead * bench.ts
@@ -180,6 +234,9 @@ def direct_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, reco
     if ic is not None:
         lines.append("* the previous state, set by .ic (settled voltages of a deck that walked there)")
         lines.append(ic_line(bench, ic))
+    if nodeset is not None:
+        lines.append("* the previous state settled: its DC solution, seeded by .nodeset from a deck that walked there")
+        lines.append(ic_line(bench, nodeset, ".nodeset"))
     tstop = float(wave_t[-1]) + tail
     tstop = np.ceil(tstop / step) * step + 10 * step    # past the last breakpoint by whole steps
     vectors = " ".join([f"v({arc.pin})"] + [f"v({o})" for o in bench.logic.outputs] +

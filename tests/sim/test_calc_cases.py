@@ -17,7 +17,7 @@ import pytest
 from ifstac.leftout import BAR, Item, judge, read_table
 
 FIXTURES = Path(__file__).resolve().parent.parent / "fixtures"
-CASES = ["c-gclk-plateau", "c-sdfrbp-slow"]
+CASES = ["c-gclk-plateau", "c-sdfrbp-slow", "c-pin-history"]
 
 
 def _cells(line: str) -> list[str]:
@@ -53,7 +53,7 @@ def calc_rows(readme: Path) -> list[dict]:
                         raise AssertionError(f"{readme}:{k + 1}: column {col}: expected 'N ps', got {row[col]!r}")
                     ref[col] = float(m.group(1)) * 1e-12
                 out.append({"line": k + 1, "command": c, "delay": ref["reference delay"],
-                            "slew": ref["reference slew"]})
+                            "slew": ref["reference slew"], "cols": row})
                 k += 1
             cmd = None
             continue

@@ -111,7 +111,8 @@ def test_calc_bad_wave_is_one_line(build_dir, built, tmp_path):
 
 def test_validation_small(kit, typ, runner, build_dir, built):
     pts = validate(kit, typ, ["sg13g2_dfrbp_1"], runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
-    assert len(pts) == 6 * 4
+    own, settled = own_and_settled(pts)
+    assert len(own) == 6 * 4 and len(settled) == 4 * len(pin_moving_arcs(kit, typ, "sg13g2_dfrbp_1")) > 0
     assert {p.family for p in pts} == {"tail", "rc", "plateau", "ramp"}
     assert not failures(pts), failures(pts)
     assert max(abs(p.delay_err) for p in pts) < 0.05
@@ -151,7 +152,7 @@ def test_wrong_q_state_output_stage_is_not_observable(build_dir, built, tmp_path
     for a, p in zip(m.arcs, planted.arcs):
         assert np.array_equal(a.out_table.values, p.out_table.values)
     assert r.returncode == 0, r.stdout + r.stderr
-    assert len(pts) == 6 * 4 and not failures(pts)
+    assert len(own_and_settled(pts)[0]) == 6 * 4 and not failures(pts)
 
 
 def test_calc_through_a_driver_resistance(kit, typ, runner, build_dir, built):

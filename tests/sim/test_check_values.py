@@ -1,5 +1,6 @@
 """The written timing-check and leakage entries by value (ifstac.check_values): every entry of
-the library CI writes bracketed by runs made for the purpose, the issue's case
+the library CI writes (and of the check tables emit would write for the case's cells that the
+left-out table keeps out) bracketed by runs made for the purpose, the issue's case
 (tests/fixtures/c-check-values) against its README's values, and each planted fault (a patch
 in tests/faults applied to a copy of the package) caught on the entries it touches."""
 import re
@@ -23,8 +24,37 @@ def _key(e):
 
 
 @pytest.fixture(scope="module")
-def brackets(kit, typ, emitted, runner):
-    return bracket(kit, typ, check_entries(emitted), runner)
+def held_out(kit, typ, runner, build_dir, tmp_path_factory):
+    """The check tables `emit --lib --grid small --checks spice` writes, of the case's cells that
+    UNMET.md's left-out table keeps out of the typ library (sg13g2_dllrq_1 and sg13g2_slgcp_1
+    while they miss under a held related pin), made by emit's own functions into a file of
+    their own (not a library: what their check entries are judged on); None where the library
+    holds every cell the case names."""
+    from ifstac.csm.build import build_cells
+    from ifstac.csm.model import load
+    from ifstac.emit import library, write_library
+    from ifstac.emit_cmd import characterise_cells
+    from ifstac.leftout import left_out, read_table
+    from ifstac.views import SCHEMATIC
+    left = left_out(read_table(kit=kit), typ, "schematic")
+    cells = sorted({c for c, *_ in case_checks() if c in left})
+    if not cells:
+        return None
+    models = [load(p) for p in build_cells(kit, typ, cells, runner, build_dir)]
+    checks, _ = characterise_cells(kit, typ, cells, [], runner, small=True, view=SCHEMATIC, method="spice",
+                                   build=build_dir)
+    out = tmp_path_factory.mktemp("held_out") / "ifstac_typ_left_checks.lib"
+    write_library(out, library(kit, typ, models, {}, checks=checks, view=SCHEMATIC))
+    return out
+
+
+def _files(emitted, held_out):
+    return [emitted] + ([held_out] if held_out else [])
+
+
+@pytest.fixture(scope="module")
+def brackets(kit, typ, emitted, held_out, runner):
+    return bracket(kit, typ, [e for f in _files(emitted, held_out) for e in check_entries(f)], runner)
 
 
 @pytest.fixture(scope="module")
@@ -32,11 +62,15 @@ def leaks(kit, typ, emitted, runner):
     return leakage_check(kit, typ, leakage_entries(emitted), runner)
 
 
-def test_every_check_entry_within_its_bracket(brackets, emitted, kit, typ):
-    """Every timing-check table of every written cell is there, and each entry passes."""
+def test_every_check_entry_within_its_bracket(brackets, emitted, held_out, kit, typ):
+    """Every timing-check table of every written cell (and of the case's left-out ones) is there,
+    and each entry passes."""
     assert not [r.line() for r in brackets if not r.ok]
-    cells = [g.args[0] for g in read_liberty(emitted).find_groups("cell")]
-    assert missing_tables(kit, typ, emitted, cells) == []
+    cells = []
+    for f in _files(emitted, held_out):
+        mine = [g.args[0] for g in read_liberty(f).find_groups("cell")]
+        assert missing_tables(kit, typ, f, mine) == []
+        cells += mine
     want = set()
     for c in cells:
         want |= {(c, k[0], k[1], k[2]) for k in candidate_checks(open_bench(kit, typ, c))}
@@ -94,9 +128,11 @@ def test_the_case_reads_every_row():
     assert len(case_checks()) == 16 and len(case_leakage()) == 3
 
 
-def test_case_check_values_against_its_readme(emitted):
-    """Each written check within max(CHECK_ABS, CHECK_REL) of the case's own bisection."""
-    got = {(e.cell, e.pin, e.timing_type, e.pin_edge): e.value for e in check_entries(emitted)}
+def test_case_check_values_against_its_readme(emitted, held_out):
+    """Each written check within max(CHECK_ABS, CHECK_REL) of the case's own bisection (a cell the
+    left-out table keeps out of the library: its check tables as emit would write them)."""
+    got = {(e.cell, e.pin, e.timing_type, e.pin_edge): e.value for f in _files(emitted, held_out)
+           for e in check_entries(f)}
     bad = []
     for cell, pin, tt, edge, ref in case_checks():
         v = got.get((cell, pin, tt, edge))
@@ -158,9 +194,9 @@ def test_one_entry_just_past_its_bracket_fails_alone(kit, typ, emitted, runner, 
 
 
 def test_a_removed_check_table_is_missing(kit, typ, emitted, tmp_path):
-    """sg13g2_dllrq_1's D hold group cut out of the file: both its tables are named missing."""
+    """sg13g2_dfrbp_1's D hold group cut out of the file: both its tables are named missing."""
     text = emitted.read_text()
-    cell = text.index("cell (sg13g2_dllrq_1)")
+    cell = text.index("cell (sg13g2_dfrbp_1)")
     i = text.index("timing_type : hold_rising", cell)
     a = text.rindex("timing ()", cell, i)
     depth, j = 0, text.index("{", a)
@@ -171,8 +207,8 @@ def test_a_removed_check_table_is_missing(kit, typ, emitted, tmp_path):
         j += 1
     p = tmp_path / "nohold.lib"
     p.write_text(_not_ifstacs(text[:a] + text[j + 1:]))
-    assert sorted(missing_tables(kit, typ, p, ["sg13g2_dllrq_1"])) == ["sg13g2_dllrq_1 hold D fall",
-                                                                         "sg13g2_dllrq_1 hold D rise"]
+    assert sorted(missing_tables(kit, typ, p, ["sg13g2_dfrbp_1"])) == ["sg13g2_dfrbp_1 hold D fall",
+                                                                         "sg13g2_dfrbp_1 hold D rise"]
 
 
 def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path):
@@ -202,7 +238,7 @@ def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path
 
 
 # --- planted faults: patches on a copy of the package --------------------------------------
-FAULT_CELLS = "sg13g2_dfrbp_1,sg13g2_dllrq_1"
+FAULT_CELLS = "sg13g2_dfrbp_1,sg13g2_dfrbpq_2"      # two flops the typ library writes
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,7 @@
 """The landing check's sample: one cell of every kind claimed is built fresh, emitted, and
 checked against direct transistor-level ngspice on waveforms its CSM never saw."""
 import pytest
-from conftest import COMBINATIONAL, SEQUENTIAL
+from conftest import COMBINATIONAL, SEQUENTIAL, own_and_settled, pin_moving_arcs
 
 from ifstac.csm.build import build_cells
 from ifstac.csm.model import load
@@ -17,13 +17,18 @@ STORAGE = {"sg13g2_dfrbp_1": "ff", "sg13g2_dfrbpq_2": "ff", "sg13g2_sdfrbp_2": "
 @pytest.mark.parametrize("cell", [c for c in SEQUENTIAL + COMBINATIONAL
                                   if c not in ("sg13g2_dfrbp_1", "sg13g2_nand2_1")])  # those two: test_calc_validate
 def test_kind_against_direct_ngspice(kit, typ, runner, build_dir, emitted, cell):
-    """Every arc of the cell, one waveform of each unseen family and one load: within 5% of
-    direct ngspice in delay and slew, by a finite value."""
+    """Every arc of the cell, one waveform of each unseen family and one load, from the model's own
+    walk and (where that walk moves the related pin) from the state settled: within 5% of direct
+    ngspice in delay and slew, by a finite value."""
     pts = validate(kit, typ, [cell], runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
     (path,) = build_cells(kit, typ, [cell], runner, build_dir)
     arcs = {f"{a.pin}:{a.output}:{a.edge}" for a in load(path).arcs}
     assert arcs and {p.arc for p in pts} == arcs           # every arc of the model was checked
-    assert len(pts) == 4 * len(arcs)
+    own, settled = own_and_settled(pts)
+    assert len(own) == 4 * len(arcs)
+    # and from the state settled wherever the model's walk moved the related pin
+    moving = pin_moving_arcs(kit, typ, cell) & arcs
+    assert len(settled) == 4 * len(moving) and {p.arc for p in settled} == moving
     assert all(p.csm_delay is not None for p in pts)
     rows = read_table(kit=kit)
     # CI's gate: a miss not on UNMET.md's left-out table fails, and so would a listed item that

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import CELLS
+from conftest import CELLS, own_and_settled
 
 from ifstac.compare import compare_spice
 from ifstac.csm.model import load, model_path
@@ -137,7 +137,7 @@ def test_csm_against_direct_ngspice_gate_at_fast_1p65V(kit, runner, build_dir, l
     written = [c.args[0] for c in read_liberty(lib_1p65[0]).find_groups("cell")]
     pts = validate(kit, corner, written, runner, build_dir, per_family=1, loads_per_wave=1, jobs=2)
     items = arc_items(pts)
-    assert {it.cell for it in items} == set(written) and len(pts) == 4 * len(items)
+    assert {it.cell for it in items} == set(written) and len(own_and_settled(pts)[0]) == 4 * len(items)
     rows = read_table(kit=kit)
     own = lambda r: r.same_cases(corner, 1, 1)
     assert judge(rows, "validate", corner, "schematic", items, own_cases=own, written=written) == []

@@ -1,5 +1,5 @@
 """Releasing an asynchronous input that switches an output is an arc: sg13g2_dllrq_1 with the
-latch open (GATE_N = 0) and D = 1, RESET_B rising makes Q rise.  The typ library CI writes holds
+latch open (GATE_N = 0) and D = 1, RESET_B rising makes Q rise.  The cell's typ tables hold
 it (a `preset` group on Q, positive_unate, cell_rise and rise_transition), OpenSTA times it
 (report_dcalc RESET_B rise -> Q rise), and its values agree with the direct ngspice table of
 tests/fixtures/c-dllrq-reset-release (copied from the issue's case folder) within the bar."""
@@ -27,7 +27,10 @@ def reference() -> list[tuple[float, float, float, float]]:
     return out
 
 
-def test_release_arc_in_the_written_library(emitted, typ):
+def test_release_arc_in_the_typ_tables(typ_groups, typ):
+    """In the file that holds the cell's typ timing groups: the written library, or while the
+    left-out table keeps sg13g2_dllrq_1 out at typ (a held RESET_B, issue 54), the left-out tables."""
+    emitted = typ_groups(CELL)
     lib = read_liberty(emitted)
     cell = lib.find_group("cell", CELL)
     assert cell is not None, f"{CELL} is not in {emitted}"

@@ -38,7 +38,7 @@ def test_a21oi_stack_node(kit, typ, runner, build_dir):
     network that makes the edge as an axis (with neither, A2:Y:rise was 8.8% off in slew at typ)."""
     only = {("sg13g2_a21oi_1", a) for a in ("A2:Y:rise", "A2:Y:fall")}
     pts = validate(kit, typ, ["sg13g2_a21oi_1"], runner, build_dir, per_family=1, loads_per_wave=1, only=only)
-    assert len(pts) == 8 and not failures(pts), failures(pts)
+    assert len(own_and_settled(pts)[0]) == 8 and not failures(pts), failures(pts)
 
 
 def test_scaled_bench_at_low_vdd(kit, runner, build_dir):
@@ -48,7 +48,7 @@ def test_scaled_bench_at_low_vdd(kit, runner, build_dir):
     assert c.tscale == 8.0 and c.name == "tt_0p60V_25C"
     assert kit.corner("tt:0.605V:25C").name == "tt_0p605V_25C"
     pts = validate(kit, c, ["sg13g2_a21oi_1"], runner, build_dir, per_family=1, loads_per_wave=1)
-    assert len(pts) == 6 * 4
+    assert len(own_and_settled(pts)[0]) == 6 * 4
     assert not failures(pts), failures(pts)
     assert max(p.spice_delay for p in pts) > 0.5e-9          # it is slow there: a scaled bench was needed
 

@@ -55,6 +55,11 @@ def test_the_table_names_every_miss_the_issue_names(kit):
     assert all(v > 0.05 for v in got.values())
 
 
+def test_a_bench_command_is_a_measuring_command():
+    (r,) = parse_table(HEAD + row(command="`python3 bench/clock_history.py --corner fast`"), "U.md")
+    assert r.command == "`python3 bench/clock_history.py --corner fast`" and not r.same_cases(None, 1, 1)
+
+
 @pytest.mark.parametrize("text, where", [
     ("# x\n", "no section"),
     (HEAD.replace("| figure |", "| kind |"), ":5: expected the columns"),
@@ -67,6 +72,7 @@ def test_the_table_names_every_miss_the_issue_names(kit):
     (HEAD + row(figure="shipped"), ":7: column figure"),
     (HEAD + row(corner="tt:0.9:25"), ":7: column corner"),
     (HEAD + row(command="ifstac validate"), ":7: column command"),
+    (HEAD + row(command="`python3 scripts/x.py`"), ":7: column command"),
     (HEAD + row() + row().replace(" | fast |", " | fast | extra |"), ":8: expected 8 columns"),
     (HEAD + row() + "text after the table\n", ":8: expected a table row"),
 ])

@@ -1,0 +1,126 @@
+"""The related pin's history.  Each row of tests/fixtures/c-pin-history (copied from the issue's
+case folder) run by the project's own decks (the pin held from the operating point,
+`held_events`; toggled once x before, `lead_events`) gives the case's figure within 0.5%; and
+`validate`'s second history, the state settled (`direct_deck(nodeset=...)`), gives its held rows
+within 0.5%: the references that judge a model are drawn from a history other than the one it was
+built from.  The CSM's own answers to the case are judged in tests/sim/test_calc_cases.py."""
+import re
+import shlex
+
+import numpy as np
+import pytest
+from test_calc_cases import FIXTURES, calc_rows
+
+from ifstac.csm.arcs import find_arcs
+from ifstac.csm.direct import Load, direct_deck, held_events, lead_events, moves_pin, settled_seed
+from ifstac.measure import arc_timing
+from ifstac.sim import read_wrdata
+from ifstac.waveform import read_wave
+from ifstac.worst import open_bench
+
+CASE = FIXTURES / "c-pin-history"
+AGREE = 0.005       # our reference against the case's (both direct ngspice of the kit netlist): measured 0.02% at most
+
+
+def history_walk(bench, parent, arc, history: str, where: str):
+    """The walk of a README history: 'held' (a trailing '*' marks a row run again finer) or 'L x ns'."""
+    h = history.rstrip(" *")
+    if h == "held":
+        walk = held_events(bench, arc)
+        assert walk is not None, f"{where}: {arc.name} cannot be entered with {arc.pin} held"
+        return walk
+    m = re.fullmatch(r"L ([0-9.]+) ns", h)
+    if not m:
+        raise AssertionError(f"{where}: column history: expected 'held' or 'L x ns', got {history!r}")
+    return lead_events(bench, parent, arc, float(m.group(1)) * 1e-9)
+
+
+def reference(kit, runner, row: dict, step: float = 1e-12, settled: bool = False):
+    """(delay, slew) of the row's cell under its history, by direct ngspice of the kit netlist;
+    settled: from the state's DC solution instead, as `validate` runs its second history (seeded
+    by the model's own walk: `direct_deck(nodeset=...)`)."""
+    w = shlex.split(row["command"])
+    opt = lambda k: w[w.index(k) + 1]
+    corner = kit.corner(opt("--corner"))
+    bench = open_bench(kit, corner, opt("--cell"))
+    states, parent = bench.explore()
+    name = f"{opt('--arc')}:{opt('--edge')}"
+    arc = {a.name: a for a in find_arcs(bench, states)}[name]
+    where = f"{CASE / 'README.md'}:{row['line']}"
+    t, v, _ = read_wave(CASE / opt("--wave"))
+    assert opt("--load") == "c:1f", where
+    tag = re.sub(r"[^A-Za-z0-9]+", "_", f"pinhist_{opt('--cell')}_{name}_{row['cols']['history']}")
+    ld = {arc.output: Load(1e-15)}
+    if settled:
+        own, te = direct_deck(bench, parent, arc, t, v, ld, tag + "_own", list(bench.cell.internal_nets), step=step)
+        seed = settled_seed(bench, read_wrdata(runner.run(own).wave), te)
+        deck, t_edge = direct_deck(bench, parent, arc, t, v, ld, tag + "_settled", [], step=step, nodeset=seed)
+    else:
+        walk = history_walk(bench, parent, arc, row["cols"]["history"], where)
+        deck, t_edge = direct_deck(bench, parent, arc, t, v, ld, tag, [], step=step, walk=walk)
+    wr = read_wrdata(runner.run(deck).wave)
+    tm = arc_timing(wr["time"], wr[f"v({arc.pin.lower()})"], wr[f"v({arc.output.lower()})"], bench.vdd,
+                    corner.header.thresholds(), arc.pin_edge == "rise", arc.edge == "rise", t_edge - 1e-12)
+    assert tm is not None, f"{deck.name}: {arc.output} did not {arc.edge}"
+    return tm.delay, tm.slew
+
+
+def test_case_rows_are_read():
+    rows = calc_rows(CASE / "README.md")
+    assert len(rows) == 8
+    assert sorted({r["cols"]["history"].rstrip(" *") for r in rows}) == ["L 0.3 ns", "L 0.5 ns", "L 3 ns",
+                                                                        "L 50 ns", "held"]
+
+
+@pytest.mark.parametrize("k", range(8))
+def test_our_reference_reproduces_each_history(kit, runner, k):
+    """Each row of the case: the project's deck for its history gives the case's delay and slew
+    within 0.5% (the case: 1 ps print and maximum step; so here)."""
+    row = calc_rows(CASE / "README.md")[k]
+    d, s = reference(kit, runner, row)
+    got = np.array([d, s])
+    want = np.array([row["delay"], row["slew"]])
+    err = got / want - 1
+    assert np.all(np.abs(err) <= AGREE), (row["line"], row["cols"]["history"], got * 1e12, want * 1e12)
+
+
+def test_a_wrong_history_is_told_apart(kit, runner):
+    """The check above tells the histories apart: sg13g2_dllrq_1 RESET_B:Q:rise run held and
+    judged against the L 0.5 ns row's values (and the other way round) misses by far more than
+    AGREE; a history the README does not name is an error naming its line."""
+    rows = [r for r in calc_rows(CASE / "README.md") if "RESET_B" in r["command"]]
+    held, lead = sorted(rows, key=lambda r: not r["cols"]["history"].startswith("held"))
+    for ran, judged in ((held, lead), (lead, held)):
+        d, s = reference(kit, runner, ran)
+        assert abs(s / judged["slew"] - 1) > 10 * AGREE, (ran["cols"]["history"], s, judged["slew"])
+    bad = dict(held, cols={**held["cols"], "history": "toggled"})
+    with pytest.raises(AssertionError, match=r"README.md:28: column history: expected 'held' or 'L x ns'"):
+        reference(kit, runner, bad)
+
+
+HELD = [k for k, r in enumerate(calc_rows(CASE / "README.md")) if r["cols"]["history"].startswith("held")]
+
+
+@pytest.mark.parametrize("k", HELD)
+def test_validate_settled_history_is_the_held_pin(kit, runner, k):
+    """`validate`'s second history of each of the case's arcs (the state's DC solution, seeded by
+    the model's own walk) gives the case's held row within AGREE: for a state the inputs force
+    it is the pin held from the operating point."""
+    row = calc_rows(CASE / "README.md")[k]
+    got = np.array(reference(kit, runner, row, settled=True))
+    err = got / np.array([row["delay"], row["slew"]]) - 1
+    assert np.all(np.abs(err) <= AGREE), (row["line"], got * 1e12, row["delay"] * 1e12, row["slew"] * 1e12)
+
+
+def test_validate_runs_a_second_history_where_the_walk_moves_the_pin(kit, typ):
+    """The case's three arcs are entered by their pin's own edge (so `validate` runs each case
+    settled too); sg13g2_dllrq_1 GATE_N:Q:rise is not (GATE_N stood still in its walk already)."""
+    for cell, names in (("sg13g2_dllrq_1", ("RESET_B:Q:rise", "D:Q:rise")), ("sg13g2_slgcp_1", ("CLK:GCLK:rise",))):
+        bench = open_bench(kit, typ, cell)
+        states, parent = bench.explore()
+        arcs = {a.name: a for a in find_arcs(bench, states)}
+        for n in names:
+            assert moves_pin(bench, parent, arcs[n]), (cell, n)
+    bench = open_bench(kit, typ, "sg13g2_dllrq_1")
+    states, parent = bench.explore()
+    assert not moves_pin(bench, parent, {a.name: a for a in find_arcs(bench, states)}["GATE_N:Q:rise"])

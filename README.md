@@ -112,7 +112,8 @@ and 14.6% to 22.4% in `validate` at typ, slow, fast, typ_1p50V and slow_1p35V (f
 sg13g2_sdfbbp_1 is left out of every shipped corner's library (`UNMET.md`) until it passes; the
 kit's file has no such arc (it checks SET_B against RESET_B with `non_seq_setup_rising`/`hold`). The SDF
 writes a clear and a preset from one pin as two IOPATHs, `(negedge RESET_B)` and `(posedge
-RESET_B)`. At typ the written RESET_B->Q rise is within 0.6% of direct ngspice at the gate's
+RESET_B)`. At typ its RESET_B->Q rise tables (as `emit` writes them; the typ library leaves the
+cell out since issue 54, *How the previous state is entered*) are within 0.6% of direct ngspice at the gate's
 four points (`ifstac emit --lib --compare --grid small --checks spice --cells sg13g2_dllrq_1`)
 and within 3.5% of the issue's table (`tests/fixtures/c-dllrq-reset-release`, CI).
 
@@ -145,9 +146,31 @@ the waveform's first point (its edge starts 1 ns later), `python3 bench/clock_hi
 | 50 ns | 36.17 ps | +1.22% |
 | never (the state's operating point) | 34.11 ps | +7.33% |
 
-The delay stays within 0.6% throughout. One model state cannot hold 5% for every clock history
-under this waveform: a clock low for less than about 1 ns before such an edge, or one that has
-stood still, is outside the bar (`UNMET.md`). Under plain ramps the history moves the timing far
+The delay stays within 0.6% throughout. One model answer cannot hold 5% for every history of the
+pin under such an edge, and the written libraries now say so by leaving the cells out: at typ,
+under `tests/fixtures/c-pin-history`'s edge that stops at 0.56 VDD for 250 ps (1 fF, a case
+copied from the issue's folder, run in CI), the direct runs give
+
+| arc (typ, 1 fF) | pin held from the operating point | toggled once before | CSM (`ifstac calc`) |
+|---|---|---|---|
+| sg13g2_dllrq_1 RESET_B->Q rise | 308.73 / 37.15 ps | 304.28 / 44.13 ps (0.5 ns) | 306.22 / 43.92 ps: slew +18.23% held |
+| sg13g2_slgcp_1 CLK->GCLK rise | 296.06 / 54.18 ps | 289.90 / 60.22 ps (0.3 ns) to 293.15 / 57.26 ps (50 ns) | 293.79 / 58.12 ps: slew +7.27% held |
+| sg13g2_dllrq_1 D->Q rise | 381.63 / 20.69 ps | 375.30 / 20.55 ps (0.5 ns) | 361.40 / 21.11 ps: delay -5.30% held |
+
+(delay / slew). No one slew lies within 5% of both 37.15 and 44.13 ps, nor of both 54.18 and
+60.22 ps, so no table of one value per point can meet the bar there for both histories: the
+three arcs stand on `UNMET.md`'s left-out table at typ and sg13g2_dllrq_1 and sg13g2_slgcp_1
+are not written in the typ library. The project's own decks for each history
+(`ifstac.csm.direct.held_events`, `lead_events`) give the case's eight references within 0.02%
+(`tests/sim/test_pin_history.py`). At the two corners that still wrote both cells, the same edge
+scaled to the corner's VDD (`python3 bench/clock_history.py --corner C --cell CELL --arc ARC --wave
+tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --wave-vdd 1.2 --leads 0.5`, and `--leads
+0.3,3,50` for the clock gate): at slow (1.08 V) dllrq_1 RESET_B->Q is within 1.6%, D->Q within
+2.5% and slgcp_1 CLK->GCLK within 0.9% held and toggled; at slow_1p35V slgcp_1 is within 1.8%,
+and dllrq_1's D->Q rise delay is -5.01% held (-3.67% 0.5 ns after a toggle), so dllrq_1 is left
+out there too. The other corners leave both cells out already. These are one waveform and one
+load; `validate` with the held pin was run at typ only (below). `validate`'s families at typ,
+each case also run from the held pin: VALIDATE_FIGURE. Under plain ramps the history moves the timing far
 less (`python3 bench/clock_history.py --slew 100e-12 --leads 0.3,1,10`, 1 fF): a 100 ps ramp's
 delay by 1.7% between CLK fallen 0.3 ns before and settled, the CSM within 1.1% of each; a 2.5 ns
 ramp's not at all.
@@ -320,7 +343,18 @@ and through the CSM; the bar is 5% on every point for delay and for slew, and a 
 or slew, the CSM's or ngspice's, is not a number fails it as `not measured`. An arc's model stands
 for every state of its group (*Every state*, below: states whose screen runs agree within 2%),
 and `calc`, which takes no side inputs, answers with it in each of them; so an arc's cases start
-in those states in turn, its own first (the report says how many run in another state). At fast
+in those states in turn, its own first (the report says how many run in another state). A
+model has one answer whatever the related pin did before its edge, so every case whose direct
+run enters the state through that pin's own previous edge (the model's walk, *How the previous
+state is entered*; `ifstac.csm.direct.moves_pin`) runs once more from the state settled: every
+node at the state's DC solution (`.nodeset` seeded by the own run's node voltages 1 ps before
+its edge, which picks the stored state), the pin and the cell stood still, as after the
+operating point with the pin held (for the three arcs of `tests/fixtures/c-pin-history` it gives
+the case's held rows within 0.02%, `tests/sim/test_pin_history.py`). Both points are judged
+against the same CSM answer; the report gives each arc's worst in each history. Toggles between
+the model's lead (1.5 ns, or 3 ns where the previous edge switched an output) and settled, and
+shorter ones, are not among `validate`'s cases: the case times its three arcs 0.3 to 50 ns after
+a toggle in CI. At fast
 this measured sg13g2_slgcp_1's CLK->GCLK fall 6.34% off (slew, 2.5 ns ramp, 100 fF) with GATE
 and SCE high, a state its group's screen had put within 2% of its own; `UNMET.md`'s row keeps
 the cell out of the fast library. At corners faster
@@ -404,7 +438,8 @@ header comment says all of this too).
   `NGSPICE_INPUT_DIR` to the `.sp`'s folder.
 
 `ifstac validate --playback` runs every case of `validate` (same arcs,
-families, loads, and the same direct decks: the Runner's cache serves both)
+families, loads, and the same direct decks: the Runner's cache serves both; the model's own
+history of the related pin only, not `validate`'s second one from the held pin)
 through the arc's subcircuit (`ifstac/playback.py`, `decks/playback.sp`):
 the pin follows the waveform from t = 0 under a 2 ps step (calc's LSODA
 maximum step), the other inputs are held at the arc's state, the output
@@ -449,7 +484,10 @@ over the template's 7 transitions x 7 loads. Attributes are written in a fixed
 order with fixed precision; a test checks that two runs write the same bytes.
 One-cell samples, full check and power grids: `samples/ifstac_typ_sg13g2_dfrbp_1.lib` and
 `samples/ifstac_typ_sg13g2_slgcp_1.lib` (`ifstac emit --lib --checks spice --cells C --out DIR`, the
-file renamed; about 10.5 min each on 4 cores, most of it the full check tables).
+file renamed; about 10.5 min each on 4 cores, most of it the full check tables). `emit` no longer
+writes sg13g2_slgcp_1 at typ (its CLK->GCLK rise misses under a CLK held still, *How the previous
+state is entered*): its sample stays as a sample of the format (the clock-gate group Yosys reads),
+not as a library to time with.
 
 **Pin capacitance over every state** (`ifstac/pincap.py`). A pin's charge depends on the
 state it switches from: sg13g2_nand2_1 A rising draws 2.33 fF with B low (Y holds) and 3.63 fF
@@ -661,17 +699,20 @@ rise, -43.7 ps written against -39.8 ps). Each `leakage_power` is set against it
 `.op` (`ifstac/decks/op_state.sp`: ideal DC inputs, one sg13g2_inv_1 on each output as the
 leakage bench has, the stored state seeded from a check deck's walk, not from the leakage
 tour), `cell_leakage_power` against the mean of those, bar 5%; a `when` that names no state or
-two, a state without its group, or a missing `cell_leakage_power` fails. On the library CI writes
+two, a state without its group, or a missing `cell_leakage_power` fails. On the library CI wrote
+before issue 54, which still held sg13g2_dllrq_1 and sg13g2_slgcp_1
 (`python3 bench/check_values.py OUT/ifstac_typ.lib --build BUILD --jobs 6`,
 `reports/check_values_typ.md`, 519 ngspice runs, 63 s on 6 processes with 2 more cores busy): 52 of 52 check entries
-and 110 of 110 leakage entries pass (leakage within 0.01%). The default-grid library CI writes
+and 110 of 110 leakage entries pass (leakage within 0.01%). CI now brackets the written library's
+entries and those two cells' check tables as `emit` writes them (`tests/sim/test_check_values.py`,
+`held_out`: the issue's case names their checks); their leakage is no longer written. The default-grid library CI writes
 (`tests/sim/test_default_emit.py`: sg13g2_dfrbp_1's setup, hold, recovery and removal from its
 check model at all 16 index points, its pulse widths by bisection at 4) is judged the same way:
 108 of 108 check entries and 24 of 24 leakage entries pass (`bench/check_values.py` on that
 file, 423 runs, 178 s on 6 processes with 2 more cores busy). Eight planted faults, each a patch in `tests/faults/`
 applied to a copy of the package whose `emit` writes the library (*Planted faults*),
 are caught on every entry they move by more than twice the bracket, on sg13g2_dfrbp_1 and
-sg13g2_dllrq_1: every check x2, every check and pulse width x1/2, every sign flipped, setup and
+sg13g2_dfrbpq_2 (sg13g2_dllrq_1 until the typ library left it out): every check x2, every check and pulse width x1/2, every sign flipped, setup and
 hold (recovery and removal) written under each other's name, `rise_constraint` and
 `fall_constraint` swapped, the least state's value taken for the greatest (four pulse-width
 entries move 15-39 ps and fail; the setup and hold checks there have one state), every
@@ -1338,7 +1379,7 @@ tests/faults     planted faults: patches the tests apply to a copy of the packag
   max(5%, 2 ps).
 - `reports/supply_typ.md`, `reports/supply_floor_typ.md`: the supply search (above).
 - `reports/check_values_typ.md` (`python3 bench/check_values.py`): every timing-check entry of
-  the library CI writes bracketed at +-max(5 ps, 5%) over every state, every leakage entry against
+  the library CI wrote before issue 54 (with sg13g2_dllrq_1 and sg13g2_slgcp_1) bracketed at +-max(5 ps, 5%) over every state, every leakage entry against
   its state's own `.op`: 52 of 52 and 110 of 110 pass.
 - `reports/emit_typ.md` (`--grid small --checks spice`, as at every corner): the emitted library
   at typ: OpenSTA reads it with no warning; every arc and state group against direct ngspice at

@@ -8,12 +8,12 @@ leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
-| 46 | the CSM of sg13g2_slgcp_1 CLK->GCLK rise under a CLK edge that stops near the NAND's threshold (0.54 VDD for 300 ps, 1 fF, typ), whatever the clock did before it | 5% on slew and delay | the model starts from one clock history (CLK fell 3 ns before the waveform): slew within 5% of direct ngspice when CLK fell 1 to 50 ns before; -5.41% at 0.3 ns, -5.11% at 0.5 ns, +7.33% from the settled state (a clock that stood still); delay within 0.6% throughout. The cell stays in the libraries: `validate`'s families and the issue's cases pass with the walk of `arc_events` | `python3 bench/clock_history.py` |
+| 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.41% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where slgcp_1 (and at slow dllrq_1) is still written; the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
 | 46 | validation and playback reports, and the left-out rows they measured, with today's walk into the previous state (the related pin's own previous edge last), each arc's cases in every state of its group, and the release arcs of issue 48 | re-run with the command beside each | re-run: every shipped corner's `reports/validation_C.md` and `validation_comb_C.md` (the sequential ones at slow, fast, typ_1p50V and fast_1p65V before the release arcs were added, which were then run at those corners four cases an arc: `ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`, rows below); not re-run: `reports/playback_typ.md`, the custom-VDD and extracted-view reports and their rows (earlier walk) | `ifstac validate --corner C --report reports/validation_C.md` |
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
 | 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were stopped by hand after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
-| 37 | the committed one-cell samples (`samples/ifstac_typ_sg13g2_dfrbp_1.lib`, `samples/ifstac_typ_sg13g2_slgcp_1.lib`) written with today's code | re-emitted with the command beside them | not re-emitted: they predate the power window of issue 36 (sg13g2_dfrbp_1's power tables measured since within 0.23 fJ of the sample's) and the pin capacitances over every state (the samples hold the quietest state's, no `_range`) | `ifstac emit --lib --checks spice --cells C --out DIR` |
+| 37 | the committed one-cell samples (`samples/ifstac_typ_sg13g2_dfrbp_1.lib`, `samples/ifstac_typ_sg13g2_slgcp_1.lib`) written with today's code | re-emitted with the command beside them | not re-emitted (and sg13g2_slgcp_1 is left out of the typ library since issue 54: its sample is a sample of the format only): they predate the power window of issue 36 (sg13g2_dfrbp_1's power tables measured since within 0.23 fJ of the sample's) and the pin capacitances over every state (the samples hold the quietest state's, no `_range`) | `ifstac emit --lib --checks spice --cells C --out DIR` |
 | 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
 | 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
 | 21 | CI's CSM gate at a second shipped corner over the whole fixed sample of cell kinds | every sample cell written there, against direct ngspice on unseen waveforms, 5% | run at fast_1p65V over the cells written there, sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_buf_1 (`tests/sim/test_leftout_gates.py`, 4 cases an arc); a corner writing nine (slow, fast) costs about 18 more min of 2-core CI to build, past the 60-minute bar with today's build cost (issue 11) | `taskset -c 0,1 bash .ci/run` |
@@ -58,12 +58,16 @@ row").
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | liberty | 5% | 19.16% | `ifstac emit --lib --compare --grid small --checks spice --report reports/emit_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | validate | 5% | 26.46% | `ifstac validate --corner typ --report reports/validation_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ | schematic | validate | 5% | 19.05% | `ifstac validate --corner typ --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
+| sg13g2_dllrq_1 | RESET_B:Q:rise | typ | schematic | validate | 5% | 18.23% | `ifstac calc --cell sg13g2_dllrq_1 --arc RESET_B:Q --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
+| sg13g2_dllrq_1 | D:Q:rise | typ | schematic | validate | 5% | 5.30% | `ifstac calc --cell sg13g2_dllrq_1 --arc D:Q --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
+| sg13g2_slgcp_1 | CLK:GCLK:rise | typ | schematic | validate | 5% | 7.27% | `ifstac calc --cell sg13g2_slgcp_1 --arc CLK:GCLK --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
 | sg13g2_mux2_1 | S:X:fall | typ | schematic | validate | 5% | 5.21% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow | schematic | validate | 5% | 22.36% | `ifstac validate --corner slow --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | fast | schematic | validate | 5% | 16.97% | `ifstac validate --corner fast --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | typ_1p50V | schematic | validate | 5% | 14.61% | `ifstac validate --corner typ_1p50V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow_1p35V | schematic | validate | 5% | 22.58% | `ifstac validate --corner slow_1p35V --report reports/validation_slow_1p35V.md` |
 | sg13g2_sdfbbp_1 | SET_B:Q_N:rise | slow_1p35V | schematic | validate | 5% | 14.85% | `ifstac validate --corner slow_1p35V --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1` |
+| sg13g2_dllrq_1 | D:Q:rise | slow_1p35V | schematic | validate | 5% | 5.01% | `python3 bench/clock_history.py --cell sg13g2_dllrq_1 --arc D:Q:rise --corner slow_1p35V --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --wave-vdd 1.2 --leads 0.5` |
 | sg13g2_mux2_1 | S:X:fall | slow | schematic | validate | 5% | 6.31% | `ifstac validate --corner slow --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_slow.md` |
 | sg13g2_inv_1 | A:Y:fall | fast_1p65V | schematic | validate | 5% | 5.39% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
 | sg13g2_nand2_1 | B:Y:fall | fast_1p65V | schematic | validate | 5% | 5.91% | `ifstac validate --corner fast_1p65V --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_fast_1p65V.md` |
