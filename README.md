@@ -170,7 +170,10 @@ tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --wave-vdd 1.2 --leads 0.5`
 and dllrq_1's D->Q rise delay is -5.01% held (-3.67% 0.5 ns after a toggle), so dllrq_1 is left
 out there too. The other corners leave both cells out already. These are one waveform and one
 load; `validate` with the held pin was run at typ only (below). `validate`'s families at typ,
-each case also run from the held pin: VALIDATE_FIGURE. Under plain ramps the history moves the timing far
+each case whose walk moves the related pin also run from the state settled (`reports/validation_typ.md`,
+`reports/validation_comb_typ.md`): dllrq_1's and slgcp_1's arcs stay within 3.7% there (their
+plateaus are not the case's), but sg13g2_sdfrbp_2's CLK->Q_N rise misses settled (5.18%, left out
+at typ), and sg13g2_nand2_1's B->Y fall by 14.50% (still written; `UNMET.md`'s first table says why). Under plain ramps the history moves the timing far
 less (`python3 bench/clock_history.py --slew 100e-12 --leads 0.3,1,10`, 1 fF): a 100 ps ramp's
 delay by 1.7% between CLK fallen 0.3 ns before and settled, the CSM within 1.1% of each; a 2.5 ns
 ramp's not at all.
@@ -1078,9 +1081,12 @@ sg13g2_inv_1: the resistance alone (against the same netlist with every R at 1 m
 capacitors to VSS, which moves the delays by -3.8..+1.9% against the C-only extraction, so
 it is not used (see `reports/extracted_typ.md`).
 
-### What the libraries leave out: only models that passed are written
+### What the libraries leave out: only models that passed are written, but one
 
-A model that misses its bar at a corner is not written there. `UNMET.md` holds, under its own
+A model that misses its bar at a corner is not written there, with one exception today:
+sg13g2_nand2_1 at typ, whose B->Y fall misses by 14.50% from the state settled (B held low) and
+which the typ library still writes, because every netlist CI times at typ is built on it
+(`UNMET.md`'s first table; *Reports*, `reports/validation_comb_C.md`). `UNMET.md` holds, under its own
 heading *Left out of the written libraries*, one machine-readable row per miss: the cell, the
 arc (`PIN:OUTPUT:edge`, or `*`), the corner (a shipped one, a custom one as `--corner` takes it,
 or `tt:<1.00V:25C` for every custom VDD below 1.00 V at mos_tt 25 C), the view, the figure that
@@ -1120,11 +1126,11 @@ Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left
 
 | corner | view | dfrbp_1 | dfrbpq_2 | sdfrbp_2 | sdfbbp_1 | dllrq_1 | slgcp_1 | inv_1 | buf_1 | nand2_1 | mux2_1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 26.46%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.21% |
+| typ | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 5.18% | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 27.15%, SET_B:Q:fall CSM vs direct ngspice 5.54%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | **left out**: RESET_B:Q:rise CSM vs direct ngspice 18.23%, D:Q:rise CSM vs direct ngspice 5.30% | **left out**: CLK:GCLK:rise CSM vs direct ngspice 7.27% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.99%, S:X:rise CSM vs direct ngspice 5.38%, A0:X:fall CSM vs direct ngspice 6.09%, A1:X:fall CSM vs direct ngspice 6.22% |
 | slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
 | fast | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 16.97% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.34%, CLK:GCLK:fall CSM vs direct ngspice 6.16% | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 14.61% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.51% | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | written (V, L) |
-| slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.58%, SET_B:Q_N:rise CSM vs direct ngspice 14.85% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
+| slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.58%, SET_B:Q_N:rise CSM vs direct ngspice 14.85% | **left out**: D:Q:rise CSM vs direct ngspice 5.01% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | fast_1p65V | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.37% | **left out**: SET_B:Q_N:fall CSM vs direct ngspice 6.98% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.73% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 9.17% | **left out**: A:Y:fall CSM vs direct ngspice 5.39% | written (V, L) | **left out**: B:Y:fall CSM vs direct ngspice 5.91%, B:Y:rise CSM vs direct ngspice 6.51% | written (V, L) |
 | typ | extracted | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.36%, CLK:Q_N:fall CSM vs direct ngspice 8.39%, RESET_B:Q_N:rise CSM vs direct ngspice 6.50% | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 7.08%, CLK:Q_N:fall CSM vs direct ngspice 7.13%, RESET_B:Q_N:rise CSM vs direct ngspice 8.37%, SET_B:Q_N:fall CSM vs direct ngspice 9.23% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | tt:0.70V:25C | schematic | **left out**: RESET_B:Q_N:rise CSM vs direct ngspice 5.16%, CLK:Q_N:fall CSM vs direct ngspice 6.62% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
@@ -1132,6 +1138,9 @@ Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left
 | tt:0.90V:25C | schematic | **left out**: CLK:Q_N:fall CSM vs direct ngspice 5.74% | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
 | tt:1.00V:25C | schematic | written (V) | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
 | tt:1.10V:25C | schematic | written (V) | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here | written, not measured here |
+
+sg13g2_nand2_1 at typ is written although its `reports/validation_comb_typ.md` (V) shows B:Y:fall
+14.50% off from the state settled: the one exception, *What the libraries leave out* above.
 
 ### Corners
 
@@ -1168,7 +1177,7 @@ writes is the table under *What the libraries leave out* above:
 
 | corner | CSM vs ngspice, worst delay / slew (`validation_C.md`) | OpenSTA warnings | vs shipped, median (`emit_C.md`) | Liberty vs ngspice per arc, worst delay / slew | paths, CSM vs SPICE (`path_C.md`) | checks, CSM vs bisection (`checks_C.md`) |
 |---|---|---|---|---|---|---|
-| typ | **FAIL** 7.47% / 26.46% (2112 cases); above: sg13g2_sdfbbp_1 SET_B:Q_N:rise (26.46%), left out; the others within 4.15% / 4.07% | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
+| typ | **FAIL** 7.47% / 27.15% (3840 cases: 2112 from the model's walk, 1728 from the state settled); above: sg13g2_sdfbbp_1 SET_B:Q_N:rise (27.15%) and SET_B:Q:fall (5.54%, settled), sg13g2_sdfrbp_2 CLK:Q_N:rise (5.18%, settled), left out; the others within 3.84% / 4.17% | 0 | 4.0% (270 delays) | 2.76% / 2.08%: every arc passes (8 cells written; sg13g2_sdfbbp_1 and sg13g2_mux2_1 left out) | worst +2.2% (76 edges, within 10%: yes) | 330/330 within max(5%, 2 ps), worst 8.28 ps |
 | slow | **PASS** 3.14% / 4.66% (1920 cases) | 0 | 3.8% (414 delays) | 2.82% / 2.76%: every arc passes | worst -1.9% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 6.90 ps |
 | fast | **FAIL** 3.82% / 6.34% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.02%), sg13g2_slgcp_1 CLK:GCLK:fall (6.34%, in another state of its group) | 0 | 3.5% (414 delays) | 2.57% / 1.75%: every arc passes | worst +2.8% (76 edges, within 10%: yes) | 48/48 within max(5%, 2 ps), worst 4.83 ps |
 | typ_1p50V | **FAIL** 3.48% / 6.51% (1920 cases); above: sg13g2_dllrq_1 RESET_B:Q:fall (5.24%), sg13g2_slgcp_1 CLK:GCLK:fall (6.51%) | 0 | 3.4% (414 delays) | 2.38% / 1.87%: every arc passes | not run | not run |
@@ -1183,8 +1192,11 @@ writes is the table under *What the libraries leave out* above:
   at typ, slow and slow_1p35V and failed at the three faster corners,
   always on slews at the smallest loads (1 fF, or the pi 4f-300-12f): fast 5.02% and typ_1p50V
   5.24% on one arc (sg13g2_dllrq_1 RESET_B:Q:fall), fast_1p65V 5.38-6.98% on four arcs. Since,
-  typ fails on sg13g2_sdfbbp_1's SET_B release arc (26.46%) and fast on sg13g2_slgcp_1's CLK->GCLK
-  fall in the state GATE = SCE = 1 (6.34%, 100 fF, 2.5 ns ramp), both cells left out there. Each
+  typ fails on sg13g2_sdfbbp_1's SET_B release arc (27.15%) and fast on sg13g2_slgcp_1's CLK->GCLK
+  fall in the state GATE = SCE = 1 (6.34%, 100 fF, 2.5 ns ramp), both cells left out there; and
+  at typ, with each case run from the state settled too (issue 54), sg13g2_sdfrbp_2's
+  CLK:Q_N:rise (5.18%, settled) and sdfbbp_1's SET_B:Q:fall (5.54%); the other corners' reports
+  were not re-run so (a row in `UNMET.md`). Each
   report's *Where the error arises* (`ifstac.locate`: the worst case of each failing arc run again
   with its chain nodes recorded) puts four of them in the output stage, whose input node matches
   SPICE: the output's C(V), fitted by NNLS beside the voltage-dependent Miller capacitance on the
@@ -1349,14 +1361,15 @@ tests/faults     planted faults: patches the tests apply to a copy of the packag
 - `reports/worst_typ.md`: `worst` on the six cells at typ (12 to 80 stable
   states, 70 to 5,040 transitions each; no transition or state with a note).
 - `reports/validation_typ.md` and `reports/figures/`: the CSM against direct
-  ngspice at typ, 2,112 cases over the 33 arcs of the six cells, each arc's cases in
-  the states its model stands for in turn (1,034 cases in another state of the group
-  than the model's own): every case within 5% but those of sg13g2_sdfbbp_1's SET_B
-  release arc (SET_B:Q_N:rise, up to 26.46%, left out: `UNMET.md`); over the others
-  worst delay error 4.15%, worst slew error 4.07% (from the report's CSV). From an
-  empty cache the command took 17.4 min with `--jobs 4` on the 8-core machine while
-  other runs used the other cores (30 arcs then); the report's own run re-ran the 309
-  decks that changed since, 4.7 min. These are the cases of one draw (`ifstac.cases`,
+  ngspice at typ, 3,840 cases over the 33 arcs of the six cells: 2,112 from the model's own
+  walk, each arc's cases in the states its model stands for in turn, and 1,728 of them again
+  from the state settled (issue 54; the arcs whose walk moves the related pin). Every case
+  within 5% but sg13g2_sdfbbp_1's SET_B release arc (SET_B:Q_N:rise, up to 27.15%) and its
+  SET_B:Q:fall (5.54%, settled, plateau at 0.30 VDD for 50 ps, 1 fF) and sg13g2_sdfrbp_2's
+  CLK:Q_N:rise (slew 5.18%, settled, 1 fF; 3.98% from its own walk), all three left out at typ
+  (`UNMET.md`); over the others worst delay error 3.84%, worst slew error 4.17% (from the
+  report's CSV). The run took 39.6 min with `--jobs 6` on the 8-core machine while other
+  runs used the rest (3,839 ngspice runs). These are the cases of one draw (`ifstac.cases`,
   8 waveforms of each family): not every waveform of the families. The issue's cases
   (`tests/fixtures/c-*`, run by CI) found two misses elsewhere: sg13g2_slgcp_1 CLK->GCLK
   fall at fast in another state of its group (6.16%) and sg13g2_sdfrbp_2 CLK->Q rise at
@@ -1365,7 +1378,14 @@ tests/faults     planted faults: patches the tests apply to a copy of the packag
   combinational cells, 896 cases a corner (`ifstac validate --corner C --cells
   sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1`, 3-10 min each on 2 cores):
   pass at fast and slow_1p35V; the misses at typ, slow, typ_1p50V and fast_1p65V stand
-  on `UNMET.md`'s left-out table.
+  on `UNMET.md`'s left-out table. At typ, re-run with each case also from the state settled
+  (issue 54; 1,792 cases, 896 of them settled, 4.2 min on 6 processes): inv_1 and buf_1 give the
+  same figures in both histories; mux2_1's A0/A1->X fall (6.09%, 6.22%) and S->X rise (5.38%)
+  now miss too, settled (the cell was left out at typ already); **sg13g2_nand2_1's B->Y fall
+  misses settled, slew +14.50%** (plateau at 0.53 VDD for 193 ps, 1 fF; 3.73% at worst from the
+  model's own walk, where B fell 3 ns before), and the typ library still writes the cell: it is
+  the only 2-input gate of every netlist CI times at typ, and moving those netlists is not done
+  (`UNMET.md`, the first table). Its typ figures hold for the model's own history of B only.
 - `reports/leftout.md` (`python3 bench/report_leftout.py`): corner by cell, what each
   library writes and what it leaves out, with the reports that measured it.
 
