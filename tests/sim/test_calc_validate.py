@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import validate_copy
+from conftest import own_and_settled, pin_moving_arcs, validate_copy
 from ifstac.csm.build import build_cells
 from ifstac.validate import failures, validate
 

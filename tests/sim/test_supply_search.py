@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import own_and_settled
 from ifstac.path import open_design
 from ifstac.supply import Supply
 from ifstac.validate import BAR, failures, validate

@@ -133,18 +133,19 @@ charges in weak inversion after CLK falls, to 0.78 V 1 ns later and 1.03 V only 
 Under a CLK edge that stops at 0.54 VDD for 300 ps (1 fF, typ) GCLK's slew depends on how long
 CLK was low before it, and the models built from the settled state (before this walk) gave
 33.06 ps against 38.37 ps direct with CLK low for about 2 ns (-13.8%, `tests/fixtures/c-gclk-plateau`).
-Today's model gives 36.61 ps; against direct runs with CLK's previous fall 0.3 ns to 50 ns before
-the waveform's first point (its edge starts 1 ns later), `python3 bench/clock_history.py`:
+Today's model gives 36.61 ps; against direct runs with the end of CLK's previous fall 0.3 ns to
+50 ns before the waveform's first point (its edge starts 1 ns later), `python3 bench/clock_history.py`:
 
 | CLK fell before the waveform | direct slew | CSM slew error |
 |---|---|---|
-| 0.3 ns | 38.71 ps | -5.41% |
-| 0.5 ns | 38.58 ps | -5.11% |
-| 1 ns | 38.34 ps | -4.49% |
-| 3 ns | 37.80 ps | -3.15% |
-| 10 ns | 37.12 ps | -1.35% |
+| 0.3 ns | 38.70 ps | -5.38% |
+| 0.5 ns | 38.57 ps | -5.08% |
+| 1 ns | 38.33 ps | -4.47% |
+| 2 ns | 38.00 ps | -3.64% |
+| 4 ns | 37.65 ps | -2.75% |
+| 10 ns | 37.11 ps | -1.35% |
 | 50 ns | 36.17 ps | +1.22% |
-| never (the state's operating point) | 34.11 ps | +7.33% |
+| never (held from the state's operating point) | 34.11 ps | +7.33% |
 
 The delay stays within 0.6% throughout. One model answer cannot hold 5% for every history of the
 pin under such an edge, and the written libraries now say so by leaving the cells out: at typ,

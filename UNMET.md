@@ -8,7 +8,7 @@ leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
-| 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.41% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where slgcp_1 (and at slow dllrq_1) is still written; the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
+| 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where slgcp_1 (and at slow dllrq_1) is still written; the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
 | 54 | sg13g2_nand2_1 B->Y fall at typ from the state settled (B held low from the operating point on), and sg13g2_nand2_1 left out of the typ library while it misses | 5% on delay and slew at every point; a model that misses is not written | **not met, and the cell is still written**: `validate`'s settled run of the plateau at 0.53 VDD for 193 ps into 1 fF gives slew +14.50% (and a 373 ps tail -5.10% delay); from the model's own walk (B fell 3 ns before) 3.73% at worst: the stack node between the two NMOS holds a different charge after B has stood still. The left-out table does not list it because leaving sg13g2_nand2_1 out at typ takes the only 2-input gate out of every netlist CI times at typ (`tests/cases/pipe4.v`, `reconv.v`, ORFS's gcd mapped onto the library, the Yosys counters); moving those onto cells that pass is not done. Every figure of nand2_1 at typ holds for the model's own history only | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | 46 | validation and playback reports, and the left-out rows they measured, with today's walk into the previous state (the related pin's own previous edge last), each arc's cases in every state of its group, and the release arcs of issue 48 | re-run with the command beside each | re-run: every shipped corner's `reports/validation_C.md` and `validation_comb_C.md` (the sequential ones at slow, fast, typ_1p50V and fast_1p65V before the release arcs were added, which were then run at those corners four cases an arc: `ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`, rows below); not re-run: `reports/playback_typ.md`, the custom-VDD and extracted-view reports and their rows (earlier walk). With issue 54's second history (each case also from the state settled), re-run at typ only (`reports/validation_typ.md`, `reports/validation_comb_typ.md`); every other corner's reports, and the rows they measured, are from the model's own walk alone | `ifstac validate --corner C --report reports/validation_C.md` |
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
