@@ -57,7 +57,8 @@ def measured(emitted, kit, typ, runner):
 
 def test_written_ranges_against_direct_runs(measured):
     lib, cells, meas = measured
-    assert len(meas) >= 2 * 20            # every input pin of the eight cells, both edges
+    pins = sum(1 for c in lib.find_groups("cell") for q in c.find_groups("pin") if q.get("direction") == "input")
+    assert len(cells) >= 4 and pins >= 8 and len(meas) == 2 * pins     # every input pin of the written cells, both edges
     assert cap_misses(written_caps(lib, cells), meas) == []
 
 
