@@ -119,7 +119,8 @@ and within 3.5% of the issue's table (`tests/fixtures/c-dllrq-reset-release`, CI
 
 **How the previous state is entered** (`ifstac/csm/direct.py`, `arc_events`). Every deck of an
 arc (its state run, training and screen runs, and the direct references of `validate`, `emit
---compare` and `--playback`) walks into the previous state with the related pin's own previous
+--compare` and `--playback`; `validate` runs each of its cases from the state settled as well,
+*`ifstac calc` and `ifstac validate`*) walks into the previous state with the related pin's own previous
 edge last, wherever the cell has a state from which that change alone leads there (a clock arc:
 CLK falls, then rises; a clear arc, whose pin's other level forces another stored state, keeps
 the shortest walk from a forced state). The edge comes 1.5 ns after it, or 3 ns where that
@@ -1016,7 +1017,12 @@ fanouts and see the real slews, not the bench's.
 0.50-0.80 V (`reports/supply_floor_typ.md`): the adders' path arcs (CLK->Q and every gate arc)
 pass the 5% bar down to 0.55 V (worst 1.6% there) and fail at 0.50 V (35% on CLK:Q:rise), so
 0.55 V is the search's floor for mos_tt at 25 C (`ifstac.supply.FLOORS`): the lowest VDD at
-which the adders' path arcs pass, not a floor for a library. Other arcs of the same cells miss
+which the adders' path arcs pass, not a floor for a library. That sweep and the table above
+were run from the model's own walk only, before `validate` also ran each case from the state
+settled (issue 54), and were not run again: at 0.60 V CI now finds sg13g2_a21oi_1's A1:Y:rise
+and A2:Y:rise 5.28% and 5.68% off from the state settled (`ifstac validate --corner
+tt:0.60V:25C --cells sg13g2_a21oi_1 --per-family 1 --loads 1`; within the bar from its own walk),
+two rows of the left-out table, so the floor may lie higher for a history of a gate input held still. Other arcs of the same cells miss
 well above it (below), and `emit` at a custom VDD leaves out what misses there like at any
 corner (`UNMET.md`, *Left out of the written libraries*: sg13g2_dfrbp_1 below 1.00 V). In this sweep (one load per
 waveform) every arc of the cells passes down to 0.70 V; the full validation of sg13g2_dfrbp_1
@@ -1474,15 +1480,23 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) from a clean clone on 2 cores **misses the user's 60-minute bar**: with the
+CI (`.ci/run`) **misses the user's 60-minute bar** since issue 54 even on 8 cores of this
+session's machine (Xeon at 2.0 GHz): on a clean clone with an empty `HOME` and the guard raised
+to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`), 538 tests passed and 1 failed (the 0.60 V
+a21oi_1 test, mended after: its settled misses are listed) in 68 min 0 s (68 min 15 s with the
+install and preflight); at the 60-minute guard an earlier run stopped with 128 tests done. The
+slowest parts are those below (the default-grid emit alone 13.2 min, the left-out cells' typ
+tables, now five cells, 5.9 min); what the settled runs add is their share of the CSM gates
+(`test_kinds`, the fast_1p65V gate, the planted-fault copies). On 2 cores it was not run
+again. Before issue 54, on the machine of that session, the figures were these: from a clean clone on 2 cores, with the
 guard raised to measure it (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, an empty
 `HOME`, the other 6 cores busy with other test runs for most of it), 499 tests passed in 1 h 52
 min 52 s (1 h 53 min 4 s with the install and preflight); with the guard at its 60 minutes the
 same run stops there (exit 124), 57 tests done. On 6 cores of the same machine (`taskset -c 2-7
 python3 -m pytest -q`, 2 more cores busy) the suite took 52 min 28 s, and `bash .ci/run` on a
 clean clone with all 8 cores idle and an empty `HOME` passed 513 tests in 41 min 52 s (42 min 4 s
-with the install and preflight). So `.ci/run` passes only on a machine with more than 2 such
-cores; a row in `UNMET.md` says so. The earlier figures
+with the install and preflight). So `.ci/run` passed then only on a machine with more than 2 such
+cores, and today not on 8 cores of this one; a row in `UNMET.md` says so. The earlier figures
 (449 tests in 49 min 49 s on 2 cores, 388 in 37 min 23 s) were measured before the walk into
 each arc's previous state, the release arcs and the check-value brackets, and no longer hold.
 `pytest --durations=20` (on in `pyproject.toml`) names where the 2-core run goes: 19.7 min the
