@@ -306,12 +306,13 @@ def cmd_calc(args) -> int:
     from .views import view_from_args
     view = view_from_args(args)
     kit = Kit()
-    corner_name = kit.corner_name(args.corner)
+    corner = kit.corner(args.corner)
+    corner_name = corner.name
     # a model file already there is used only when its key is today's (netlist, corner, thresholds,
     # build settings): build_cells reuses a current file and rebuilds a stale one, as validate does
     from .csm.build import build_cells
     from .sim import Runner
-    (path,) = build_cells(kit, kit.corner(args.corner), [args.cell], Runner.from_args(kit, args), Path(args.build),
+    (path,) = build_cells(kit, corner, [args.cell], Runner.from_args(kit, args), Path(args.build),
                           view=view)
     m = load(path)
     edges = [a.edge for a in m.arcs if (a.pin, a.output) == tuple(parts)]

@@ -65,7 +65,7 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
     """One Located per arc above the bar (its worst finite case)."""
     from .csm.arcs import find_arcs
     from .csm.build import build_cells
-    from .csm.direct import direct_deck, settled_seed
+    from .csm.direct import direct_deck, settled_deck
     from .csm.model import load
     from .dcalc.csm import calc
     from .kit import reference_step
@@ -94,13 +94,14 @@ def locate(kit, corner, runner, build: Path, points: list[Point], per_family: in
         arc = case_arc(bench, states, arc, st)
         nodes = [s.node for s in am.stages]
         name = f"locate_{cell}_{corner.name}_{am.pin}-{am.output}-{am.edge}_{wname}_{ld.label()}"
-        seed = None
+        step = reference_step(kit, corner)
         if p.history == "settled":          # the worst case started from the state settled
             own, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, name + "_seed",
-                                  list(bench.cell.internal_nets), step=reference_step(kit, corner))
-            seed = settled_seed(bench, read_wrdata(runner.run(own).wave), te)
-        deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, name + ("_settled" if seed else ""),
-                                   nodes, step=reference_step(kit, corner), nodeset=seed)
+                                  list(bench.cell.internal_nets), step=step)
+            deck, t_edge = settled_deck(bench, parent, arc, t, v, {arc.output: ld}, name,
+                                        read_wrdata(runner.run(own).wave), te, nodes, step=step)
+        else:
+            deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, name, nodes, step=step)
         w = read_wrdata(runner.run(deck).wave)
         thr = load_thresholds(corner)
         _, res = calc(am, thr, t + t_edge, v, ld)

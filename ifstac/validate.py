@@ -16,7 +16,7 @@ import numpy as np
 
 from .cases import family_waves
 from .csm.build import build_cells
-from .csm.direct import Load, direct_deck, moves_pin, settled_seed
+from .csm.direct import Load, arc_events, direct_deck, moves_pin, settled_deck
 from .csm.model import CellModel, load
 from .errors import MeasureError
 from .measure import arc_timing
@@ -113,10 +113,10 @@ def spice_timing(res, am, corner, t_edge: float):
 
 
 def validate(kit, corner, cells: list[str], runner: Runner, build: Path, per_family: int = 8, loads_per_wave: int = 2, jobs: int | None = None, view=None,
-             only: set | None = None, histories: bool = True) -> list[Point]:
+             only: set | None = None) -> list[Point]:
     """view: ifstac.views.View; the CSM and the direct runs both use its netlists.
     only: the (cell, 'PIN:OUTPUT:edge') arcs to check (default every arc of the cells).
-    histories: where the model's walk into the state moves the related pin (its own edge a few ns
+    Where the model's walk into the state moves the related pin (its own edge a few ns
     before: ifstac.csm.direct.moves_pin), each case is also run from the state settled (the pin
     and the cell stood still: `direct_deck(nodeset=...)`, seeded by the own run's node voltages
     before the edge): one more point, judged as the others, against the same CSM answer (a model
@@ -137,23 +137,21 @@ def validate(kit, corner, cells: list[str], runner: Runner, build: Path, per_fam
                 continue
             arc = case_arc(bench, states, arcs[f"{am.pin}:{am.output}:{am.edge}"], st)
             tag = "val_" + case_tag(bench.cell.deck_name, corner, am, wname, ld, st)
-            settle = histories and moves_pin(bench, parent, arc)
+            walk = arc_events(bench, parent, arc)
+            settle = moves_pin(bench, parent, arc, walk)
             deck, t_edge = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag,
-                                       list(bench.cell.internal_nets) if settle else [], step=step)
+                                       list(bench.cell.internal_nets) if settle else [], step=step, walk=walk)
             decks.append(deck)
             meta.append((name, am, fam, wname, ld, t_edge, st, "", len(csm_jobs)))
-            if settle:
-                later.append((len(decks) - 1, bench, parent, arc, t, v, ld, tag, t_edge, name, am, fam, wname, st,
-                              len(csm_jobs)))
+            if settle:      # its own run's index, what the settled deck is made of, and its meta
+                later.append((len(decks) - 1, (bench, parent, arc, t, v, {arc.output: ld}, tag), meta[-1]))
             csm_jobs.append((am, model.thresholds, t + t_edge, v, ld))
     results = runner.run_all(decks, desc="direct ngspice")
     # the same cases from the settled state: seeded by each own run's node voltages before its edge
-    for k, bench, parent, arc, t, v, ld, tag, t_edge, name, am, fam, wname, st, j in later:
-        seed = settled_seed(bench, read_wrdata(results[k].wave), t_edge)
-        deck, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag + "_settled", [], step=step,
-                               nodeset=seed)
+    for k, args, m in later:
+        deck, te = settled_deck(*args, read_wrdata(results[k].wave), m[5], step=step)
         decks.append(deck)
-        meta.append((name, am, fam, wname, ld, te, st, "settled", j))
+        meta.append(m[:5] + (te, m[6], "settled", m[8]))
     results += runner.run_all(decks[len(results):], desc="direct ngspice, settled")
     csm = csm_points(csm_jobs, jobs or cores())
     for (name, am, fam, wname, ld, t_edge, st, label, k), res in zip(meta, results):

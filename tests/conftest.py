@@ -163,6 +163,16 @@ def copy_build(build: Path, dest: Path, models: bool) -> Path:
     return dest
 
 
+def not_ifstacs(text: str) -> str:
+    """A library a test edited is the test's, not ifstac's output: its comment says so, and the
+    session's check that OpenSTA reads every file ifstac wrote (test_written_files.py, by that
+    comment) passes it by (a values line cut short is meant to draw OpenSTA's warning)."""
+    import re
+    out = re.sub(r'comment : "Ifstac', 'comment : "A test\'s edited copy of an Ifstac', text, count=1)
+    assert out != text and 'comment : "Ifstac' not in out
+    return out
+
+
 def validate_points(csv: Path) -> list:
     """The cases of an `ifstac validate --csv` file as ifstac.validate.Point (a CSM value left
     empty: the model made no output edge)."""

@@ -159,19 +159,23 @@ def _timed(bench, start, path, settle: float):
     return start, events, t + (settle - TSEP) * ts if path else (T0 + settle) * ts
 
 
-def moves_pin(bench, parent, arc) -> bool:
-    """Does the model's own walk into the arc's state (`arc_events`) move the related pin?  Where
-    it does, the pin's edge under test follows one of its own a few ns before; a pin that has
-    stood still ('settled', `direct_deck(nodeset=...)`) is another history of it, which the
-    direct references that judge the model try too (ifstac.validate)."""
-    _, events, _ = arc_events(bench, parent, arc)
+def moves_pin(bench, parent, arc, walk: tuple | None = None) -> bool:
+    """Does the model's own walk into the arc's state (`arc_events`, or `walk` where the caller
+    has it already) move the related pin?  Where it does, the pin's edge under test follows one
+    of its own a few ns before; a pin that has stood still ('settled', `settled_deck`) is another
+    history of it, which the direct references that judge the model try too (ifstac.validate)."""
+    _, events, _ = walk if walk is not None else arc_events(bench, parent, arc)
     return any(arc.pin in ch for _, ch in events)
 
 
-def settled_seed(bench, wave: dict, t_edge: float) -> dict[str, float]:
-    """The node voltages a deck that walked into the state holds 1 ps before its edge (`wave`: its
-    wrdata, recording every internal net): the seed of that state's 'settled' deck."""
-    return node_voltages(bench, wave, t_edge - 1e-12)
+def settled_deck(bench, parent, arc, wave_t, wave_v, loads: dict, name: str, own_wave: dict, own_edge: float,
+                 record: list[str] = (), step: float = 2e-12):
+    """The case's deck from the state settled (`direct_deck(nodeset=...)`, named NAME_settled),
+    seeded by the node voltages its own-walk deck held 1 ps before its edge (`own_wave`: that
+    deck's wrdata, recording every internal net; `own_edge`: its t_edge).  Returns (Deck, t_edge)."""
+    seed = node_voltages(bench, own_wave, own_edge - 1e-12)
+    return direct_deck(bench, parent, arc, wave_t, wave_v, loads, name + "_settled", list(record), step=step,
+                       nodeset=seed)
 
 
 def lead_events(bench, parent, arc, lead: float):

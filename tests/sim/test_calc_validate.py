@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import own_and_settled, pin_moving_arcs, validate_copy
+from conftest import copy_build, own_and_settled, pin_moving_arcs, validate_copy
 from ifstac.csm.build import build_cells
 from ifstac.validate import failures, validate
 
@@ -70,7 +70,6 @@ def test_calc_rebuilds_a_stale_model_file(build_dir, built, tmp_path):
     """A model file in the build folder whose key is not today's (another netlist, corner or
     build setting) is rebuilt by `calc`, not used: here the session's sg13g2_dfrbp_1 model with
     its key changed and its output stages' current tables scaled x3 (what a stale file could hold)."""
-    from conftest import copy_build
     from ifstac.csm.model import model_path
     b = copy_build(build_dir, tmp_path / "build", models=True)
     f = model_path(b, "sg13g2_dfrbp_1", "typ")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import copy_build, patched_copy, run_copy
+from conftest import copy_build, not_ifstacs, patched_copy, run_copy
 from ifstac.check_values import (CHECK_ABS, CHECK_REL, LEAK_REL, bracket, check_entries, half_width,
                                  leakage_check, leakage_entries, missing_tables)
 from ifstac.constraint import candidate_checks
@@ -154,15 +154,6 @@ def test_half_width_is_the_larger_term():
     assert half_width(-200e-12) == pytest.approx(CHECK_REL * 200e-12)
 
 
-def _not_ifstacs(text: str) -> str:
-    """A library a test edited is the test's, not ifstac's output: its comment says so, and the
-    session's check that OpenSTA reads every file ifstac wrote (test_written_files.py, by that
-    comment) passes it by (a values line cut short is meant to draw OpenSTA's warning)."""
-    out = re.sub(r'comment : "Ifstac', 'comment : "A test\'s edited copy of an Ifstac', text, count=1)
-    assert out != text and 'comment : "Ifstac' not in out
-    return out
-
-
 def _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale):
     """The library with one check entry scaled: the one test-side edit of emitted text here."""
     lines = emitted.read_text().split("\n")
@@ -171,7 +162,7 @@ def _entry_lib(emitted, tmp_path, cell, pin, tt, edge, scale):
     lines[i] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(f"{float(x) * scale:.6g}" for x in m.group(1).split(","))
                       + '"', lines[i], count=1)
     p = tmp_path / "one.lib"
-    p.write_text(_not_ifstacs("\n".join(lines)))
+    p.write_text(not_ifstacs("\n".join(lines)))
     return p, e
 
 
@@ -206,7 +197,7 @@ def test_a_removed_check_table_is_missing(kit, typ, emitted, tmp_path):
             break
         j += 1
     p = tmp_path / "nohold.lib"
-    p.write_text(_not_ifstacs(text[:a] + text[j + 1:]))
+    p.write_text(not_ifstacs(text[:a] + text[j + 1:]))
     assert sorted(missing_tables(kit, typ, p, ["sg13g2_dfrbp_1"])) == ["sg13g2_dfrbp_1 hold D fall",
                                                                          "sg13g2_dfrbp_1 hold D rise"]
 
@@ -216,7 +207,7 @@ def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path
     i = text.index("cell_leakage_power")
     j = text.index("\n", i)
     p = tmp_path / "noleak.lib"
-    p.write_text(_not_ifstacs(text[:i] + text[j + 1:]))
+    p.write_text(not_ifstacs(text[:i] + text[j + 1:]))
     cell = leakage_entries(emitted)
     first = next(iter(cell))
     res = leakage_check(kit, typ, {first: leakage_entries(p)[first]}, runner)
@@ -231,7 +222,7 @@ def test_a_missing_or_unreadable_entry_fails(kit, typ, emitted, runner, tmp_path
                      r'values \("[^"]*"\);', r'\1', text, count=1)
     assert garbled != text
     g = tmp_path / "novalues.lib"
-    g.write_text(_not_ifstacs(garbled))
+    g.write_text(not_ifstacs(garbled))
     from ifstac.errors import InputError
     with pytest.raises(InputError, match="expected index_1 and values"):
         check_entries(g)

@@ -11,6 +11,7 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import not_ifstacs
 from ifstac.liberty.reader import read_liberty
 from ifstac.power import power_points
 from ifstac.sta.compare import read_warnings
@@ -122,11 +123,7 @@ def _garble(text: str, kind: str) -> str:
 def test_a_garbled_library_is_not_measured_in_full(default_lib, typ, tmp_path, kind):
     bad = tmp_path / "garbled.lib"
     text = _garble(default_lib.read_text(), kind)
-    # the copy is the test's, not ifstac's output: its comment says so, and the session's check that
-    # OpenSTA reads every file ifstac wrote (test_written_files.py, by that comment) passes it by
-    text = re.sub(r'comment : "Ifstac', 'comment : "A test\'s garbled copy of an Ifstac', text, count=1)
-    assert 'comment : "Ifstac' not in text
-    bad.write_text(text)
+    bad.write_text(not_ifstacs(text))
     assert unmeasured(bad, typ, DEFAULT_CELLS) != []
 
 

@@ -12,7 +12,7 @@ import pytest
 from test_calc_cases import FIXTURES, calc_rows
 
 from ifstac.csm.arcs import find_arcs
-from ifstac.csm.direct import Load, direct_deck, held_events, lead_events, moves_pin, settled_seed
+from ifstac.csm.direct import Load, direct_deck, held_events, lead_events, moves_pin, settled_deck
 from ifstac.measure import arc_timing
 from ifstac.sim import read_wrdata
 from ifstac.waveform import read_wave
@@ -62,13 +62,12 @@ def history_deck(kit, row: dict, step: float = STEP):
 
 def settled_decks(kit, row: dict, step: float = STEP):
     """`validate`'s second history of the row's arc: the model's own walk recording every node,
-    and a function of its result giving the settled deck (`direct_deck(nodeset=...)`)."""
+    and a function of its result giving the settled deck (`settled_deck`)."""
     corner, bench, parent, arc, t, v, ld, tag, where = _case(kit, row)
     own, te = direct_deck(bench, parent, arc, t, v, ld, tag + "_own", list(bench.cell.internal_nets), step=step)
 
     def then(res):
-        seed = settled_seed(bench, read_wrdata(res.wave), te)
-        deck, t_edge = direct_deck(bench, parent, arc, t, v, ld, tag + "_settled", [], step=step, nodeset=seed)
+        deck, t_edge = settled_deck(bench, parent, arc, t, v, ld, tag, read_wrdata(res.wave), te, step=step)
         return deck, (bench, arc, corner, t_edge)
     return own, then
 
