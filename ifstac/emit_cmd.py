@@ -57,18 +57,23 @@ def characterise_cells(kit, corner, cells, models, runner, small=False, view=Non
     benches = {c: open_bench(kit, corner, c, view) for c in cells}
     by_csm = [c for c in cells if how[c] == "csm"]
     by_spice = [c for c in cells if how[c] == "spice"]
-    checks = characterise([benches[c] for c in by_spice], runner, cidx, midx) if by_spice else {}
-    if by_csm:
-        from .dcalc.checks import characterise as csm_characterise
-        checks.update(characterise([benches[c] for c in by_csm], runner, cidx, midx, kinds={"mpw"}))
-        for cell, tabs in csm_characterise([benches[c] for c in by_csm], runner, cidx, build).items():
-            checks[cell] = tabs + checks.get(cell, [])
+    from .dcalc.checks import characterise as csm_characterise
+    from .sim import side_by_side
     jobs = []
     for m in models:
         b = benches[m.cell]
         arcs = {a.name: a for a in find_arcs(b)}
         jobs.append((b, [arcs[f"{a.pin}:{a.output}:{a.edge}"] for a in m.arcs]))
-    power = {m.cell: tabs for m, tabs in zip(models, internal_power_many(jobs, runner, pslews, ploads))}
+    # the transistor searches, the check models and the power runs are independent: side by side
+    by_spice_t, mpw_t, csm_t, pw = side_by_side(
+        lambda: characterise([benches[c] for c in by_spice], runner, cidx, midx) if by_spice else {},
+        lambda: characterise([benches[c] for c in by_csm], runner, cidx, midx, kinds={"mpw"}) if by_csm else {},
+        lambda: csm_characterise([benches[c] for c in by_csm], runner, cidx, build) if by_csm else {},
+        lambda: internal_power_many(jobs, runner, pslews, ploads))
+    checks = dict(by_spice_t) | mpw_t
+    for cell, tabs in csm_t.items():
+        checks[cell] = tabs + checks.get(cell, [])
+    power = {m.cell: tabs for m, tabs in zip(models, pw)}
     return checks, power
 
 
@@ -146,10 +151,12 @@ def cmd_emit(args) -> int:
             return 0
     cells = written
     models = [load(p) for p in build_cells(kit, corner, cells, runner, Path(args.build), view=view)]
-    leak = leakage_many(kit, corner, cells, runner, view)
-    pincaps = pin_caps_many(kit, corner, cells, runner, view)
-    checks, power = characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
-                                       method=args.checks, build=Path(args.build))
+    from .sim import side_by_side
+    leak, pincaps, (checks, power) = side_by_side(
+        lambda: leakage_many(kit, corner, cells, runner, view),
+        lambda: pin_caps_many(kit, corner, cells, runner, view),
+        lambda: characterise_cells(kit, corner, cells, models, runner, small=args.grid == "small", view=view,
+                                   method=args.checks, build=Path(args.build)))
     how = check_method(cells, corner, view, args.checks)
     text = library(kit, corner, models, leak, jobs=args.jobs, checks=checks, power=power, view=view,
                    csm_checks=[c for c in cells if how[c] == "csm"], left=left, pincaps=pincaps)

@@ -21,6 +21,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -142,7 +143,12 @@ def execute(text: str, spiceinit: bytes, env: dict, timeout: float,
 
 
 class Runner:
-    """Runs decks in a pool of ngspice processes, with a cache under ``build``."""
+    """Runs decks in a pool of ngspice processes, with a cache under ``build``.
+
+    One runner may be used from several threads at once (independent searches that each step in
+    rounds, run side by side so that together they keep the pool busy): at most ``jobs`` ngspice
+    processes run at any time, whoever asked for them, and a deck asked for by two threads at
+    once runs once (the second waits for the first's result)."""
 
     def __init__(self, kit, build: Path, jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT,
                  progress: bool | None = None, executor: str = "local", scheduler: str | None = None):
@@ -160,6 +166,9 @@ class Runner:
         self.progress = sys.stderr.isatty() if progress is None else progress
         self.runs = 0          # ngspice processes started (cache misses)
         self.hits = 0
+        self._slots = threading.BoundedSemaphore(self.jobs)    # ngspice processes at once
+        self._lock = threading.Lock()                           # counters, in-flight decks, client
+        self._inflight: dict[Path, threading.Event] = {}
 
     def key(self, deck: Deck) -> str:
         h = hashlib.sha256()
@@ -181,7 +190,8 @@ class Runner:
         if not done.is_file():
             return None
         r = json.loads(done.read_text())
-        self.hits += 1
+        with self._lock:
+            self.hits += 1
         if r.get("rerun"):               # see _tstop_abort: the run that stands for this deck
             return self.run(_with_tmax(deck))
         return Result(d / "deck.sp", r["measures"], r["prints"], d / deck.wave if deck.wave else None, cached=True)
@@ -198,10 +208,26 @@ class Runner:
         hit = self._cached(deck)
         if hit is not None:
             return hit
-        d = self._prepare(deck)
-        self.runs += 1
-        rc, _ = execute(deck.text, b"", self.kit.env(), self.timeout, folder=str(d))
-        return self._finish(deck, rc)
+        d = self.folder(deck)
+        with self._lock:
+            ev = self._inflight.get(d)
+            mine = ev is None
+            if mine:
+                ev = self._inflight[d] = threading.Event()
+        if not mine:                  # another thread runs this deck: its result, once written
+            ev.wait()
+            return self.run(deck)
+        try:
+            with self._slots:
+                self._prepare(deck)
+                with self._lock:
+                    self.runs += 1
+                rc, _ = execute(deck.text, b"", self.kit.env(), self.timeout, folder=str(d))
+            return self._finish(deck, rc)
+        finally:
+            with self._lock:
+                del self._inflight[d]
+            ev.set()
 
     def _prepare(self, deck: Deck, files: dict[str, bytes] | None = None) -> Path:
         d = self.folder(deck)
@@ -290,6 +316,10 @@ class Runner:
 
     def client(self):
         """The dask.distributed client (started on first use)."""
+        with self._lock:
+            return self._client_locked()
+
+    def _client_locked(self):
         if self._client is None:
             from distributed import Client, LocalCluster
             if self.scheduler:
@@ -332,7 +362,8 @@ class Runner:
             for f in dask_completed(list(futs)):
                 i = futs[f]
                 rc, files = f.result()
-                self.runs += 1
+                with self._lock:
+                    self.runs += 1
                 self._prepare(decks[i], files)
                 results[i] = self._finish(decks[i], rc)
                 if bar:
@@ -341,6 +372,17 @@ class Runner:
             for f in futs:
                 f.cancel()
             raise
+
+
+def side_by_side(*calls):
+    """Run independent calls at once, each in a thread of its own (each steps its own searches
+    or batches through one Runner, whose pool caps the ngspice processes): their results in
+    order.  The first error is raised once every call has stopped."""
+    if len(calls) <= 1:
+        return [c() for c in calls]
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futs = [pool.submit(c) for c in calls]
+        return [f.result() for f in futs]
 
 
 _TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.M | re.I)

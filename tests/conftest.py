@@ -192,7 +192,7 @@ def validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: boo
     root = patched_copy(name, tmp_path / "copy")
     b = copy_build(build, tmp_path / "build", models=models)
     csv = tmp_path / "cases.csv"
-    r = run_copy(root, ["validate", "--cells", cell, "--per-family", "1", "--loads", "1", "--jobs", "2",
+    r = run_copy(root, ["validate", "--cells", cell, "--per-family", "1", "--loads", "1",
                         "--csv", str(csv), "--build", str(b), *extra])
     assert csv.is_file(), r.stderr
     return r, validate_points(csv), b

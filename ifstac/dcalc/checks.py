@@ -595,6 +595,20 @@ def run_points(points: list[Point], rtol=RTOL, atol=ATOL) -> list[float]:
                 p.search.feed(x, p.cs.outcome(r, x), f"CSM run of {cs.name}")
 
 
+def check_families(bench, states) -> tuple[dict, dict]:
+    """The cell's candidate checks but pulse widths ({(kind, pin, edge): [Check]}) and the
+    families one check model serves each ({family key: [Check]}, ifstac.csm.checkmodel.family_key),
+    in the order `characterise` builds them (a family's model file is keyed by its checks)."""
+    from ..constraint import candidate_checks
+    from ..csm.checkmodel import family_key
+    cands = {k: v for k, v in candidate_checks(bench, states).items() if k[0] != "mpw"}
+    fams: dict = {}
+    for v in cands.values():
+        for c in v:
+            fams.setdefault(family_key(c, bench), []).append(c)
+    return cands, fams
+
+
 def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
     """Setup, hold, recovery and removal tables of every bench's cell through the CSM, the
     counterpart of ifstac.constraint.characterise for those kinds (pulse widths stay there):
@@ -602,20 +616,23 @@ def characterise(benches: list, runner, idx: list[float], build=None) -> dict:
     candidate state is searched at every point of idx x idx and each entry is the largest of them
     (the worst state at one point need not be the worst at another), the table named by the
     worst state at the index's second point.  Returns {cell: [constraint.CheckTable]}."""
-    from ..constraint import CheckTable, candidate_checks, pick_point, table_check
-    from ..csm.checkmodel import build_family, family_key
+    from ..constraint import CheckTable, pick_point, table_check
+    from ..csm.checkmodel import build_family
+    from ..sim import side_by_side
     s = pick_point(idx)
     out: dict = {}
+    per = []
     for b in benches:
         states, parent = b.explore()
-        cands = {k: v for k, v in candidate_checks(b, states).items() if k[0] != "mpw"}
-        fams: dict = {}
-        for v in cands.values():
-            for c in v:
-                fams.setdefault(family_key(c, b), []).append(c)
+        cands, fams = check_families(b, states)
+        per.append((b, parent, cands, fams))
+    # every family's model of every cell built side by side (each steps its own training searches)
+    built = iter(side_by_side(*[lambda b=b, parent=parent, checks=checks: build_family(b, parent, checks, runner, build)
+                                for b, parent, _, fams in per for checks in fams.values()]))
+    for b, parent, cands, fams in per:
         packed = {}
         for fk, checks in fams.items():
-            P = Packed(build_family(b, parent, checks, runner, build))
+            P = Packed(next(built))
             for c in checks:
                 packed[c] = P
         # every candidate state at every index point (a CSM bisection is cheap): each entry the

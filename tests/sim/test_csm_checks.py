@@ -1,13 +1,16 @@
 """Setup through the CSM (ifstac.csm.checkmodel, ifstac.dcalc.checks) against the
 transistor-level bisection (ifstac.constraint): sg13g2_dfrbp_1, setup of D rising against
 CLK rising, at two points of the kit's constraint index, same state and slews, bar
-max(5%, 2 ps).  The check model is built for this one check (its training: the transistor
-bisections at the model's training slews, none an index point)."""
+max(5%, 2 ps).  The check model is the one `emit --checks csm` builds for the check's family
+(ifstac.dcalc.checks.check_families; the same model file the default-grid emit of
+tests/sim/test_default_emit.py reads from the session's build folder): its training is the
+transistor bisections of the family's checks at the model's training slews, none an index point."""
 import pytest
 
 from ifstac.constraint import CheckBench, candidate_checks, run_searches, start_search
 from ifstac.csm.checkmodel import TRAIN_SLEWS, build_family
-from ifstac.dcalc.checks import Packed, run_points, start_point
+from ifstac.csm.checkmodel import family_key
+from ifstac.dcalc.checks import Packed, check_families, run_points, start_point
 from ifstac.emit import template_indices
 from ifstac.worst import open_bench
 
@@ -19,7 +22,7 @@ def setup_rise(kit, typ, runner, build_dir):
     b = open_bench(kit, typ, "sg13g2_dfrbp_1")
     states, parent = b.explore()
     check = candidate_checks(b, states)[("setup", "D", "rise")][0]
-    model = build_family(b, parent, [check], runner, build_dir)
+    model = build_family(b, parent, check_families(b, states)[1][family_key(check, b)], runner, build_dir)
     idx = [x * typ.header.time_unit for x in template_indices(typ)["constraint"][0]]
     return b, parent, check, model, idx
 
