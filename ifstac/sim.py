@@ -167,7 +167,7 @@ class Runner:
         self.runs = 0          # ngspice processes started (cache misses)
         self.hits = 0
         self._slots = threading.BoundedSemaphore(self.jobs)    # ngspice processes at once
-        self._lock = threading.Lock()                           # counters, in-flight decks, client
+        self._lock = threading.RLock()                          # counters, in-flight decks, client
         self._inflight: dict[Path, threading.Event] = {}
 
     def key(self, deck: Deck) -> str:
@@ -362,10 +362,13 @@ class Runner:
             for f in dask_completed(list(futs)):
                 i = futs[f]
                 rc, files = f.result()
-                with self._lock:
-                    self.runs += 1
-                self._prepare(decks[i], files)
-                results[i] = self._finish(decks[i], rc)
+                with self._lock:          # another thread may have asked for the same deck
+                    hit = self._cached(decks[i])
+                    if hit is None:
+                        self.runs += 1
+                        self._prepare(decks[i], files)
+                        hit = self._finish(decks[i], rc)
+                results[i] = hit
                 if bar:
                     bar.update(1)
         except BaseException:

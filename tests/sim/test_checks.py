@@ -63,11 +63,14 @@ def test_worst_state_search_is_the_largest_single_bisection(kit, typ, runner):
     """The one bisection on the maximum over a check's candidate states finds the largest of
     the single bisections (to TOL) and a state whose own value is that largest."""
     from ifstac.constraint import run_worst_searches
+    from ifstac.sim import side_by_side
     b = open_bench(kit, typ, "sg13g2_dfrbp_1")
     states, parent = b.explore()
     cands = candidate_checks(b, states)[("mpw", "RESET_B", "fall")]
     assert len(cands) >= 2
-    singles = run_searches([start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands], runner)
-    ((w, v),) = run_worst_searches([[start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands]], runner)
+    # side by side through the one runner (the two share their first decks: each runs once)
+    singles, ((w, v),) = side_by_side(
+        lambda: run_searches([start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands], runner),
+        lambda: run_worst_searches([[start_search(CheckBench(b, c, SLEW, SLEW, parent)) for c in cands]], runner))
     assert abs(v - max(singles)) <= TOL + 1e-15
     assert abs(singles[w] - max(singles)) <= TOL + 1e-15

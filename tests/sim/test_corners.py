@@ -25,11 +25,13 @@ endmodule
 
 def test_six_corners_in_one_sta_session(kit, build_dir, runner, tmp_path):
     libs = {}
+    # the six emits at once (one corner's decks and model file each; the cache is shared by content)
+    procs = {c: subprocess.Popen([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_buf_1",
+                                  "--grid", "small", "--corner", c, "--out", str(tmp_path), "--build", str(build_dir)],
+                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for c in CORNERS}
+    done = {c: p.communicate(timeout=1800) for c, p in procs.items()}
     for c in CORNERS:
-        r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_buf_1",
-                            "--grid", "small", "--corner", c, "--out", str(tmp_path), "--build", str(build_dir)],
-                           capture_output=True, text=True, timeout=1800)
-        assert r.returncode == 0, r.stderr
+        assert procs[c].returncode == 0, done[c][1]
         libs[c] = tmp_path / f"ifstac_{c}.lib"
         assert read_warnings(libs[c]) == []
         # each file carries its own corner's operating conditions, from the shipped file of that corner

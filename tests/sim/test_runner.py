@@ -51,3 +51,46 @@ def test_run_that_simulates_nothing_is_an_error(kit, tmp_path):
     r = Runner(kit, tmp_path, progress=False)
     with pytest.raises(SimulationError, match="empty netlist|no simulations run"):
         r.run(Deck("empty", RC.replace(".measure tran tmid when v(out)=0.5 rise=1\n", "")))
+
+
+def test_threads_share_one_pool(kit, tmp_path, monkeypatch):
+    """Several threads on one runner (ifstac.sim.side_by_side): never more ngspice processes at
+    once than `jobs`, and a deck two threads ask for at the same time runs once; each thread gets
+    its own results, in its order."""
+    import threading
+    import time
+
+    import ifstac.sim as sim
+    from ifstac.sim import side_by_side
+    now, most, lock = [0], [0], threading.Lock()
+    real = sim.execute
+
+    def counted(*a, **k):
+        with lock:
+            now[0] += 1
+            most[0] = max(most[0], now[0])
+        try:
+            time.sleep(0.05)                 # long enough for the other threads to ask for slots
+            return real(*a, **k)
+        finally:
+            with lock:
+                now[0] -= 1
+    monkeypatch.setattr(sim, "execute", counted)
+    r = Runner(kit, tmp_path, jobs=2, progress=False)
+    decks = [Deck(f"rc_{k}", RC.replace("100f", f"{50 + 10 * k}f"), measures=["tmid"]) for k in range(6)]
+    a, b, c = side_by_side(lambda: r.run_all(decks[:4]), lambda: r.run_all(decks[2:]),
+                           lambda: r.run_all(decks[::-1]))
+    assert most[0] == 2 and r.runs == 6                  # six distinct decks, two at a time
+    assert [x.measures for x in a] == [x.measures for x in c[::-1][:4]]
+    assert [x.measures for x in b] == [x.measures for x in c[::-1][2:]]
+    assert len({x.measures["tmid"] for x in c}) == 6
+
+
+def test_side_by_side_raises_the_error_of_a_call():
+    from ifstac.sim import side_by_side
+
+    def bad():
+        raise SimulationError("deck.sp: planted")
+    with pytest.raises(SimulationError, match="planted"):
+        side_by_side(lambda: 1, bad)
+    assert side_by_side(lambda: 1, lambda: 2) == [1, 2] and side_by_side(lambda: 3) == [3]
