@@ -17,10 +17,17 @@ def cell_list(text: str | None, default: list[str]) -> list[str]:
     return cells
 
 
+def temp_beside(path: Path) -> Path:
+    """A temporary file's name beside `path`, of this process and thread alone."""
+    import threading
+    return path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+
+
 def write_atomic(path: Path, text: str) -> None:
-    """Write to a temporary file beside `path`, then rename: never a half-written file."""
+    """Write to a temporary file beside `path`, then rename: never a half-written file (the
+    temporary file is this process's and thread's own, so two writers never share one)."""
     path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = temp_beside(path)
     try:
         tmp.write_text(text)
         os.replace(tmp, path)

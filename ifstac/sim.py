@@ -8,12 +8,18 @@ num_threads=1``).  The hash covers the deck text, the kit files and linked
 files it reads and the ngspice version, so
 an unchanged deck is never run twice.  A finished run leaves ``result.json``
 (written to a temporary file, then renamed); its presence is the cache hit.
+Processes may share a build folder (two commands at once, or a test's copy of
+the package beside the session): a deck is run and judged under an exclusive
+``flock`` of ``<folder>.lock``, and the cache is read again once it is held, so
+a deck two processes ask for at once runs once.
 
 A run that exits non-zero, times out, prints one of ngspice's failure lines or
 misses a requested measurement raises SimulationError naming the deck.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -142,6 +148,19 @@ def execute(text: str, spiceinit: bytes, env: dict, timeout: float,
                     if p.is_file() and p.name not in ("deck.sp", ".spiceinit")}
 
 
+@contextlib.contextmanager
+def folder_lock(d: Path):
+    """An exclusive lock on the run folder `d` across processes (fcntl.flock of the file
+    ``<d>.lock`` beside it, which stays: removing it would race with a process that opened it)."""
+    d.parent.mkdir(parents=True, exist_ok=True)
+    with open(d.with_name(d.name + ".lock"), "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
 class Runner:
     """Runs decks in a pool of ngspice processes, with a cache under ``build``.
 
@@ -218,12 +237,16 @@ class Runner:
             ev.wait()
             return self.run(deck)
         try:
-            with self._slots:
-                self._prepare(deck)
-                with self._lock:
-                    self.runs += 1
-                rc, _ = execute(deck.text, b"", self.kit.env(), self.timeout, folder=str(d))
-            return self._finish(deck, rc)
+            with folder_lock(d):
+                hit = self._cached(deck)          # another process may have run it meanwhile
+                if hit is not None:
+                    return hit
+                with self._slots:
+                    self._prepare(deck)
+                    with self._lock:
+                        self.runs += 1
+                    rc, _ = execute(deck.text, b"", self.kit.env(), self.timeout, folder=str(d))
+                return self._finish(deck, rc)
         finally:
             with self._lock:
                 del self._inflight[d]
@@ -362,7 +385,8 @@ class Runner:
             for f in dask_completed(list(futs)):
                 i = futs[f]
                 rc, files = f.result()
-                with self._lock:          # another thread may have asked for the same deck
+                # another thread, or another process, may have finished the same deck meanwhile
+                with folder_lock(self.folder(decks[i])), self._lock:
                     hit = self._cached(decks[i])
                     if hit is None:
                         self.runs += 1

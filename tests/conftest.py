@@ -50,36 +50,82 @@ SEQUENTIAL = ["sg13g2_dfrbp_1",      # flop with Q and Q_N
               "sg13g2_slgcp_1"]      # clock gate
 COMBINATIONAL = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_mux2_1"]
 CELLS = ",".join(SEQUENTIAL + COMBINATIONAL)
+DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1", "sg13g2_dfrbp_1"]   # test_default_emit's
 PIPE4 = Path(__file__).resolve().parent / "cases" / "pipe4.v"
 
 
+# --- commands started at the first test ----------------------------------------------------
+# The suite runs one test at a time, and many tests leave most cores idle (a search stepping in
+# rounds, a Python fit, a planted-fault copy).  The heaviest commands, which read nothing but
+# the session's build folder, start at the first test, each in a process of its own, when a
+# selected test needs the fixture that reads them; that fixture waits for its command.  A deck
+# two processes ask for at once runs once (ifstac.sim.folder_lock).  Each process runs as many
+# ngspice at once as there are cores (the default), so that whichever is left running alone
+# uses the whole machine; while all run, a deck takes up to about four times as long as alone,
+# far inside a deck's time limit (ifstac.sim.DEFAULT_TIMEOUT, 300 s; a deck takes seconds).
+def left_at_typ(kit) -> list[str]:
+    """The sample's cells that UNMET.md's left-out table keeps out of the typ library."""
+    from ifstac.leftout import left_out, read_table
+    left = left_out(read_table(kit=kit), kit.corner("typ"), "schematic")
+    return [c for c in CELLS.split(",") if c in left]
+
+
+EARLY = {
+    # fixture: (kit, its own --out folder) -> the command's arguments (its --build is added)
+    "emitted": lambda kit, out: ["emit", "--lib", "--sdf", "--netlist", str(PIPE4), "--grid", "small", "--checks",
+                                 "spice", "--cells", CELLS, "--out", str(out)],
+    "lib_1p65": lambda kit, out: ["emit", "--lib", "--corner", "fast_1p65V", "--grid", "small", "--checks", "spice",
+                                  "--cells", CELLS, "--out", str(out)],
+    "default_lib": lambda kit, out: ["emit", "--lib", "--cells", ",".join(DEFAULT_CELLS), "--out", str(out)],
+    # the left-out cells' typ models, which left_typ writes tables from
+    "left_typ": lambda kit, out: ["build", "--cells", ",".join(left_at_typ(kit))],
+}
+
+
+@pytest.fixture(scope="session", autouse=True)
+def early(request, kit, build_dir, tmp_path_factory):
+    """fixture name -> (its command, started, its own folder), for the EARLY fixtures that a
+    selected test needs; what is still running at the end is stopped."""
+    need = set().union(*(set(getattr(it, "fixturenames", ())) for it in request.session.items))
+    started = {}
+    for name, args in EARLY.items():
+        if name in need:
+            out = tmp_path_factory.mktemp(name)
+            started[name] = (Started([*args(kit, out), "--build", str(build_dir)]), out)
+    yield started
+    for run, _ in started.values():
+        run.stop()
+
+
+def early_result(early, name: str):
+    """The finished process of EARLY command `name` and its --out folder; the command must have
+    exited 0."""
+    run, out = early[name]
+    r = run.result()
+    assert r.returncode == 0, f"{' '.join(run.args)}: {r.stderr}"
+    return r, out
+
+
 @pytest.fixture(scope="session")
-def emitted(build_dir, tmp_path_factory, kit):
+def emitted(early):
     """`ifstac emit --lib --sdf` on the path cells and pipe4.v, small check/power grid, checks by
     transistor bisection (at one index point that is cheaper than building the check models,
     which tests/sim/test_csm_checks.py covers)."""
-    import subprocess
-    import sys
-    out = tmp_path_factory.mktemp("lib")
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--sdf", "--netlist", str(PIPE4),
-                        "--grid", "small", "--checks", "spice", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
-                       capture_output=True, text=True, timeout=3000)
-    assert r.returncode == 0, r.stderr
+    r, out = early_result(early, "emitted")
     (out / "emit.stdout").write_text(r.stdout)      # what it printed (the left-out cells among it)
     return out / "ifstac_typ.lib"
 
 
 @pytest.fixture(scope="session")
-def left_typ(kit, typ, runner, build_dir):
+def left_typ(kit, typ, runner, build_dir, early):
     """The typ tables of the sample's cells that UNMET.md's left-out table keeps out of the
     written library, as `emit` would write them (ifstac.emit_cmd.left_out_tables, in
     BUILD/leftout): not a library; what the gates and the tests of those cells' timing groups
-    read."""
+    read.  Their models are built by `ifstac build`, started at the first test (EARLY)."""
     from ifstac.emit_cmd import left_out_tables
-    from ifstac.leftout import left_out, read_table
     from ifstac.views import SCHEMATIC
-    left = [c for c in CELLS.split(",") if c in left_out(read_table(kit=kit), typ, "schematic")]
-    path, _ = left_out_tables(kit, typ, left, runner, build_dir, SCHEMATIC)
+    early_result(early, "left_typ")
+    path, _ = left_out_tables(kit, typ, left_at_typ(kit), runner, build_dir, SCHEMATIC)
     return path
 
 
@@ -136,16 +182,53 @@ def patched_copy(name: str, dest: Path) -> Path:
     return dest
 
 
+class Started:
+    """`python -m ifstac.cli ARGS` started now in a process of its own (with the copy of the
+    package at `root` imported instead of the installed one, when given); `result()` waits for
+    it and gives the finished process."""
+
+    def __init__(self, args: list[str], timeout: float = 3000, root: Path | None = None):
+        import subprocess
+        import sys
+        env = dict(os.environ)
+        if root is not None:
+            env["PYTHONPATH"] = str(root)
+            who = subprocess.run([sys.executable, "-c", "import ifstac; print(ifstac.__file__)"], env=env,
+                                 cwd=root, capture_output=True, text=True)
+            assert who.stdout.strip().startswith(str(root)), f"the copy is not what runs: {who.stdout}{who.stderr}"
+        self.args, self.timeout = [sys.executable, "-m", "ifstac.cli", *args], timeout
+        self.proc = subprocess.Popen(self.args, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                     text=True)
+        self._done = None
+
+    def result(self):
+        import subprocess
+        if self._done is None:
+            try:
+                out, err = self.proc.communicate(timeout=self.timeout)
+            except subprocess.TimeoutExpired:
+                self.stop()
+                raise
+            self._done = subprocess.CompletedProcess(self.args, self.proc.returncode, out, err)
+        return self._done
+
+    def stop(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.communicate()
+
+
+class CopyRun(Started):
+    """A planted-fault copy's command (a module starts all its faults' copies together, so that
+    they run side by side)."""
+
+    def __init__(self, root: Path, args: list[str], timeout: float = 3000):
+        super().__init__(args, timeout, root)
+
+
 def run_copy(root: Path, args: list[str], timeout: float = 3000):
     """`python -m ifstac.cli ARGS` with the copy at `root` imported instead of the installed package."""
-    import subprocess
-    import sys
-    env = {**os.environ, "PYTHONPATH": str(root)}
-    who = subprocess.run([sys.executable, "-c", "import ifstac; print(ifstac.__file__)"], env=env, cwd=root,
-                         capture_output=True, text=True)
-    assert who.stdout.strip().startswith(str(root)), f"the copy is not what runs: {who.stdout}{who.stderr}"
-    return subprocess.run([sys.executable, "-m", "ifstac.cli", *args], env=env, cwd=root, capture_output=True,
-                          text=True, timeout=timeout)
+    return CopyRun(root, args, timeout).result()
 
 
 def copy_build(build: Path, dest: Path, models: bool) -> Path:
@@ -188,14 +271,25 @@ def validate_points(csv: Path) -> list:
 
 def validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: bool, *extra: str):
     """`ifstac validate --cells CELL --per-family 1 --loads 1` run by a copy with tests/faults/NAME.patch
-    applied, in a build folder of its own (copy_build): (the finished process, its cases)."""
+    applied, in a build folder of its own (copy_build): (the finished process, its cases, its
+    build folder)."""
+    return start_validate_copy(name, tmp_path, build, cell, models, *extra)()
+
+
+def start_validate_copy(name: str, tmp_path: Path, build: Path, cell: str, models: bool, *extra: str):
+    """validate_copy started now: a call that waits for it and gives (the finished process, its
+    cases, its build folder)."""
     root = patched_copy(name, tmp_path / "copy")
     b = copy_build(build, tmp_path / "build", models=models)
     csv = tmp_path / "cases.csv"
-    r = run_copy(root, ["validate", "--cells", cell, "--per-family", "1", "--loads", "1",
-                        "--csv", str(csv), "--build", str(b), *extra])
-    assert csv.is_file(), r.stderr
-    return r, validate_points(csv), b
+    run = CopyRun(root, ["validate", "--cells", cell, "--per-family", "1", "--loads", "1",
+                         "--csv", str(csv), "--build", str(b), *extra])
+
+    def finish():
+        r = run.result()
+        assert csv.is_file(), r.stderr
+        return r, validate_points(csv), b
+    return finish
 
 
 def own_and_settled(pts):

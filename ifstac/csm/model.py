@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import InputError
+from ..fileio import temp_beside
 from .extract import ArcModel, Stage
 from .tables import Table
 
@@ -126,7 +127,7 @@ def save(model: CellModel, path: Path) -> None:
            "state_arcs": [_arc_json(a) for a in model.state_arcs]}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = temp_beside(path)
     tmp.write_text(json.dumps(doc, indent=None, separators=(",", ":")))
     os.replace(tmp, path)
 

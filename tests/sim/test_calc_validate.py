@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import copy_build, own_and_settled, pin_moving_arcs, validate_copy
+from conftest import copy_build, own_and_settled, pin_moving_arcs, start_validate_copy
 from ifstac.csm.build import build_cells
 from ifstac.validate import failures, validate
 
@@ -117,15 +117,27 @@ def test_validation_small(kit, typ, runner, build_dir, built):
     assert max(abs(p.delay_err) for p in pts) < 0.05
 
 
+FAULTS = {"miller-x1000": "sg13g2_dfrbp_1", "length-2x": "sg13g2_dfrbpq_2", "wrong-q-state": "sg13g2_dfrbp_1"}
+
+
+@pytest.fixture(scope="module")
+def fault_runs(build_dir, built, tmp_path_factory):
+    """The planted faults' `validate` copies, all started at once (after `built`, whose runs they
+    share): fault -> a call that waits for its copy."""
+    return {f: start_validate_copy(f, tmp_path_factory.mktemp(f"fault-{f}"), build_dir, c, False)
+            for f, c in FAULTS.items()}
+
+
 @pytest.mark.parametrize("fault,cell,failing", [
     ("miller-x1000", "sg13g2_dfrbp_1", {"CLK:Q:rise"}),
     ("length-2x", "sg13g2_dfrbpq_2", {"CLK:Q:fall", "RESET_B:Q:fall", "CLK:Q:rise"}),
 ])
-def test_planted_faults_fail_on_value(build_dir, built, tmp_path, fault, cell, failing):
+def test_planted_faults_fail_on_value(fault_runs, fault, cell, failing):
     """A patch (tests/faults) applied to a copy of the package whose `validate` builds the model
     (its model files its own) and checks it against direct ngspice of the kit's netlist."""
     from ifstac.validate import caught, no_edge
-    r, pts, _ = validate_copy(fault, tmp_path, build_dir, cell, models=False)
+    assert FAULTS[fault] == cell
+    r, pts, _ = fault_runs[fault]()
     assert r.returncode == 1, r.stdout + r.stderr
     got = {k.split(" ", 1)[1]: v for k, v in caught(pts).items()}
     # every arc the fault touches is caught by a finite error above the bar, on its own arc
@@ -136,13 +148,13 @@ def test_planted_faults_fail_on_value(build_dir, built, tmp_path, fault, cell, f
     assert {k.split(" ", 1)[1] for k in failures(pts)} == failing
 
 
-def test_wrong_q_state_output_stage_is_not_observable(build_dir, built, tmp_path):
+def test_wrong_q_state_output_stage_is_not_observable(built, fault_runs):
     """The output-stage table taken from the twin arc built in the opposite stored state (a patch
     on a copy) is the same table: the output inverter's DC sweep does not depend on the stored
     state, so both arcs' tables come from one deck, bit for bit; the planted model is the built
     one and validates."""
     from ifstac.csm.model import load
-    r, pts, b = validate_copy("wrong-q-state", tmp_path, build_dir, "sg13g2_dfrbp_1", models=False)
+    r, pts, b = fault_runs["wrong-q-state"]()
     m, planted = load(built[0]), load(b / "models" / built[0].name)
     twins = [(a, t) for a in m.arcs for t in m.arcs
              if (t.pin, t.output) == (a.pin, a.output) and t.edge != a.edge]

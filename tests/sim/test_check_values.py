@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import copy_build, not_ifstacs, patched_copy, run_copy
+from conftest import CopyRun, copy_build, not_ifstacs, patched_copy
 from ifstac.check_values import (CHECK_ABS, CHECK_REL, LEAK_REL, bracket, check_entries, half_width,
                                  leakage_check, leakage_entries, missing_tables)
 from ifstac.constraint import candidate_checks
@@ -233,27 +233,31 @@ FAULT_CELLS = "sg13g2_dfrbp_1,sg13g2_dfrbpq_2"      # two flops the typ library 
 
 
 @pytest.fixture(scope="module")
-def faulted(build_dir, tmp_path_factory):
+def faulted(build_dir, emitted, tmp_path_factory):
     """name -> the library a patched copy writes, in a build folder of its own that shares the
     session's runs (every run of the writer's faults is there already; the least-state fault
-    runs searches of its own) and a copy of its model files (no patch here alters a model)."""
-    done = {}
+    runs searches of its own) and a copy of its model files (no patch here alters a model).
+    Every fault's copy is started at once, when the first test asks for one."""
+    runs = {}
+    for name, cells in [(f, FAULT_CELLS) for f in CHECK_FAULTS] + [(f, LEAK_CELLS) for f in LEAK_FAULTS]:
+        root = patched_copy(name, tmp_path_factory.mktemp(f"copy-{name}"))
+        out = tmp_path_factory.mktemp(f"lib-{name}")
+        build = copy_build(build_dir, tmp_path_factory.mktemp(f"build-{name}"), models=True)
+        runs[name] = (CopyRun(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells", cells,
+                                     "--out", str(out), "--build", str(build)]), out / "ifstac_typ.lib")
 
-    def make(name: str, cells: str = FAULT_CELLS) -> Path:
-        if name not in done:
-            root = patched_copy(name, tmp_path_factory.mktemp(f"copy-{name}"))
-            out = tmp_path_factory.mktemp(f"lib-{name}")
-            build = copy_build(build_dir, tmp_path_factory.mktemp(f"build-{name}"), models=True)
-            r = run_copy(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells", cells,
-                                "--out", str(out), "--build", str(build)])
-            assert r.returncode == 0, r.stderr
-            done[name] = out / "ifstac_typ.lib"
-        return done[name]
-    return make
+    def wait(name: str) -> Path:
+        run, lib = runs[name]
+        r = run.result()
+        assert r.returncode == 0, r.stderr
+        return lib
+    return wait
 
 
 CHECK_FAULTS = ["check-x2", "check-half", "check-sign", "check-setup-for-hold", "check-edge-swap",
                 "check-least-state"]
+LEAK_FAULTS = {"leakage-x1000": "states", "leakage-least": "cell"}     # fault -> the entries it touches
+LEAK_CELLS = "sg13g2_inv_1,sg13g2_dfrbp_1"
 
 
 @pytest.mark.parametrize("fault", CHECK_FAULTS)
@@ -275,9 +279,9 @@ def test_check_fault_caught_on_the_entries_it_touches(kit, typ, emitted, runner,
     assert touched >= 1
 
 
-@pytest.mark.parametrize("fault,touch", [("leakage-x1000", "states"), ("leakage-least", "cell")])
+@pytest.mark.parametrize("fault,touch", sorted(LEAK_FAULTS.items()))
 def test_leakage_fault_caught_on_the_entries_it_touches(kit, typ, runner, faulted, fault, touch):
-    lib = faulted(fault, "sg13g2_inv_1,sg13g2_dfrbp_1")
+    lib = faulted(fault)
     res = leakage_check(kit, typ, leakage_entries(lib), runner)
     for r in res:
         hit = bool(r.entry.when) == (touch == "states")

@@ -5,28 +5,24 @@ full index, every value finite).  The internal-power points at which the default
 stopped are compared with runs of their own with a fixed long tail."""
 import math
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import not_ifstacs
+from conftest import DEFAULT_CELLS, early_result, not_ifstacs
 from ifstac.liberty.reader import read_liberty
 from ifstac.power import power_points
 from ifstac.sta.compare import read_warnings
 
-DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1", "sg13g2_dfrbp_1"]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint",
           "rise_power", "fall_power")
 
 
 @pytest.fixture(scope="session")
-def default_lib(build_dir, tmp_path_factory):
-    out = tmp_path_factory.mktemp("default_lib")
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", ",".join(DEFAULT_CELLS),
-                        "--out", str(out), "--build", str(build_dir)], capture_output=True, text=True, timeout=3000)
-    assert r.returncode == 0, r.stderr
+def default_lib(early):
+    """`ifstac emit --lib --cells DEFAULT_CELLS` with every other option at its default (started
+    at the first test: conftest.EARLY)."""
+    _, out = early_result(early, "default_lib")
     return out / "ifstac_typ.lib"
 
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import CELLS, own_and_settled
+from conftest import CELLS, early_result, own_and_settled
 
 from ifstac.compare import compare_spice
 from ifstac.csm.model import load, model_path
@@ -84,15 +84,11 @@ def test_liberty_against_direct_ngspice_gate(kit, typ, liberty_results):
     assert bad.startswith("passes now: remove its row") and "sg13g2_sdfbbp_1 SET_B:Q_N:fall" in bad
 
 
-@pytest.fixture(scope="module")
-def lib_1p65(kit, build_dir, tmp_path_factory):
+@pytest.fixture(scope="session")
+def lib_1p65(early):
     """`ifstac emit --lib` of the sample at fast_1p65V, the second shipped corner CI runs (the one
-    where the table leaves out the most: five cells)."""
-    out = tmp_path_factory.mktemp("lib_fast_1p65V")
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--corner", "fast_1p65V", "--grid",
-                        "small", "--checks", "spice", "--cells", CELLS, "--out", str(out), "--build", str(build_dir)],
-                       capture_output=True, text=True, timeout=3000)
-    assert r.returncode == 0, r.stderr
+    where the table leaves out the most: five cells), started at the first test (conftest.EARLY)."""
+    r, out = early_result(early, "lib_1p65")
     return out / "ifstac_fast_1p65V.lib", r.stdout
 
 

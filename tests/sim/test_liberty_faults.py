@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import copy_build, patched_copy, run_copy
+from conftest import CopyRun, copy_build, patched_copy
 from ifstac.compare import BAR, compare_shipped, compare_spice
 from ifstac.csm.arcs import find_arcs
 from ifstac.liberty.reader import read_liberty
@@ -156,18 +156,34 @@ LIB_FAULTS = {
 }
 
 
+@pytest.fixture(scope="module")
+def fault_libs(emitted, build_dir, tmp_path_factory):
+    """Each fault's copy `emit` (its own build folder: the session's runs shared, the model files
+    copied; the length-2x copy builds sg13g2_inv_1 from its altered netlist into a model file of
+    its own), all started at once: fault -> a call that waits for it and gives its library."""
+    runs = {}
+    for fault in sorted(LIB_FAULTS):
+        d = tmp_path_factory.mktemp(f"libfault-{fault}")
+        root = patched_copy(fault, d / "copy")
+        b = copy_build(build_dir, d / "build", models=True)
+        runs[fault] = (CopyRun(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells",
+                                      ",".join(CELLS), "--out", str(d / "lib"), "--build", str(b)]),
+                       d / "lib" / "ifstac_typ.lib")
+
+    def wait(fault: str):
+        run, lib = runs[fault]
+        r = run.result()
+        assert r.returncode == 0, r.stderr
+        return lib
+    return wait
+
+
 @pytest.mark.parametrize("fault", sorted(LIB_FAULTS))
-def test_liberty_fault_caught_on_its_arc(kit, typ, emitted, runner, tmp_path, build_dir, fault):
-    """The copy's `emit` (its own build folder: the session's runs shared, the model files copied;
-    the length-2x copy builds sg13g2_inv_1 from its altered netlist into a model file of its own)
-    writes the library; the product's per-arc check against direct ngspice of the kit netlist
-    fails every arc the fault touches by a finite error above the bar and passes every other."""
-    root = patched_copy(fault, tmp_path / "copy")
-    b = copy_build(build_dir, tmp_path / "build", models=True)
-    r = run_copy(root, ["emit", "--lib", "--grid", "small", "--checks", "spice", "--cells", ",".join(CELLS),
-                        "--out", str(tmp_path / "lib"), "--build", str(b)])
-    assert r.returncode == 0, r.stderr
-    lib = tmp_path / "lib" / "ifstac_typ.lib"
+def test_liberty_fault_caught_on_its_arc(kit, typ, runner, build_dir, fault_libs, fault):
+    """The copy's `emit` writes the library; the product's per-arc check against direct ngspice
+    of the kit netlist fails every arc the fault touches by a finite error above the bar and
+    passes every other."""
+    lib = fault_libs(fault)
     _check(compare_spice(kit, typ, lib, CELLS, runner, models=_models(build_dir, typ)), LIB_FAULTS[fault])
 
 

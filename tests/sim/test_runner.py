@@ -94,3 +94,36 @@ def test_side_by_side_raises_the_error_of_a_call():
     with pytest.raises(SimulationError, match="planted"):
         side_by_side(lambda: 1, bad)
     assert side_by_side(lambda: 1, lambda: 2) == [1, 2] and side_by_side(lambda: 3) == [3]
+
+
+def test_processes_sharing_a_build_folder_run_a_deck_once(kit, tmp_path):
+    """Four processes on one build folder ask for the same slow deck at the same moment: it runs
+    once (the others wait on its folder's lock and read the cache) and all get its value."""
+    import json
+    import subprocess
+    import sys
+    slow = RC.replace(".tran 1p 1n", ".tran 0.01p 1n")          # ~1 s of ngspice: the asks overlap
+    go = tmp_path / "go"
+    code = f"""
+import json, os, sys, time
+from pathlib import Path
+from ifstac.kit import Kit
+from ifstac.sim import Deck, Runner
+r = Runner(Kit({str(kit.root.parent)!r}, "ihp-sg13g2"), Path({str(tmp_path / 'b')!r}), jobs=1, progress=False)
+while not os.path.exists({str(go)!r}):
+    time.sleep(0.005)
+res = r.run(Deck("slow_rc", {slow!r}, measures=["tmid"]))
+print(json.dumps([r.runs, res.measures["tmid"]]))
+"""
+    procs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+             for _ in range(4)]
+    import time
+    time.sleep(2.0)                       # all four imported and waiting
+    go.write_text("")
+    got = []
+    for p in procs:
+        out, err = p.communicate(timeout=300)
+        assert p.returncode == 0, err
+        got.append(json.loads(out))
+    assert sum(n for n, _ in got) == 1, got
+    assert len({v for _, v in got}) == 1
