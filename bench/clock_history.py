@@ -9,7 +9,9 @@ then holds a voltage that depends on that time.  This runs the kit netlist direc
 waveform with the end of the previous edge `lead` before the waveform's first point (its t = 0;
 the case files' edges start 1 ns later; `ifstac.csm.direct.lead_events`), for several leads, and
 once with the pin held from the operating point on (`held_events`: the node settled), and sets
-the CSM's one answer beside each.
+the CSM's one answer beside each.  An arc whose state the model enters by other pins (its own
+pin does not move in the walk) gets the model's own walk, as `validate` runs it, and the pin
+held from the operating point where the state allows it.
 
     python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:rise \\
         --wave tests/fixtures/c-gclk-plateau/plateau_054_300p.csv --load c:1f
@@ -30,7 +32,7 @@ from ifstac.csm.direct import direct_deck, held_events, lead_events, parse_load,
 from ifstac.csm.model import load
 from ifstac.kit import Kit, reference_step
 from ifstac.sim import Runner
-from ifstac.validate import csm_points, spice_timing
+from ifstac.validate import case_arc, csm_points, spice_timing
 from ifstac.waveform import read_wave
 from ifstac.worst import open_bench
 
@@ -47,6 +49,8 @@ def main():
     ap.add_argument("--load", default="c:1f")
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--leads", default="0.3,0.5,1,1.5,2,4,10,50", help="ns from the previous pin edge to the waveform's first point")
+    ap.add_argument("--state", default="", help="start in this state of the arc's group (its label: the inputs' "
+                    "levels in the kit's pin order, then the stored bits, e.g. 110_1) instead of the model's own")
     ap.add_argument("--build", default="build")
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args()
@@ -58,7 +62,9 @@ def main():
     am = next(x for x in model.arcs if f"{x.pin}:{x.output}:{x.edge}" == a.arc)
     bench = open_bench(kit, corner, a.cell)
     states, parent = bench.explore()
-    arc = {x.name: x for x in find_arcs(bench, states)}[a.arc]
+    arc = case_arc(bench, states, {x.name: x for x in find_arcs(bench, states)}[a.arc], a.state)
+    if a.state and a.state not in am.states:
+        raise SystemExit(f"{a.cell} {a.arc}: the model stands for {', '.join(am.states)}, not {a.state}")
     if a.slew is None:
         t, v, _ = read_wave(Path(a.wave))
         if a.wave_vdd:
@@ -72,30 +78,37 @@ def main():
     ld = parse_load(a.load)
     ts = bench.ts
     if previous_edge(bench, parent, arc.state, arc.pin) is None:
-        raise SystemExit(f"{a.cell} {a.arc}: no state from which {arc.pin}'s own edge leads into the arc's state")
-    runs = [(lead, lead_events(bench, parent, arc, lead * ts)) for lead in
-            [float(x) * 1e-9 for x in a.leads.split(",")]]
+        # the model's walk does not move the pin (its state is entered by other pins): that walk
+        # alone, as `validate` runs it, with the pin held from the operating point where it can be
+        runs = [("own", None)]
+        print(f"{a.cell} {a.arc}: no state from which {arc.pin}'s own edge leads into the arc's state; "
+              "the model's own walk (ifstac.csm.direct.arc_events) instead of --leads")
+    else:
+        runs = [(lead, lead_events(bench, parent, arc, lead * ts)) for lead in
+                [float(x) * 1e-9 for x in a.leads.split(",")]]
     held = held_events(bench, arc)
-    if held is None:
-        raise SystemExit(f"{a.cell} {a.arc}: the state cannot be entered with {arc.pin} held: no settled reference")
-    runs.append((None, held))
+    if held is not None:
+        runs.append((None, held))
+    else:
+        print(f"{a.cell} {a.arc}: the state cannot be entered with {arc.pin} held: no settled reference")
     decks, edges = [], []
     for lead, walk in runs:
         tag = f"history_{a.cell}_{corner.name}_{a.arc.replace(':', '-')}_{wname.replace(' ', '')}_{ld.label()}_" + \
-              ("settled" if lead is None else f"{lead * 1e9:g}ns")
+              ("settled" if lead is None else "own" if lead == "own" else f"{lead * 1e9:g}ns")
         d, te = direct_deck(bench, parent, arc, t, v, {arc.output: ld}, tag, [], step=reference_step(kit, corner),
                             walk=walk)
         decks.append(d)
         edges.append((lead, te))
     res = runner.run_all(decks, desc="history")
     (cd, cs), = csm_points([(am, model.thresholds, t, v, ld)])
-    print(f"{a.cell} {a.arc} at {corner.name}, {wname}, {ld.label()}; CSM (`ifstac calc`): "
+    print(f"{a.cell} {a.arc} at {corner.name} in {bench.state_label(arc.state)}, {wname}, {ld.label()}; CSM (`ifstac calc`): "
           f"delay {cd * 1e12:.2f} ps, slew {cs * 1e12:.2f} ps")
     print("| previous pin edge before the waveform's first point | direct delay | direct slew | CSM delay error | CSM slew error |")
     print("|---|---|---|---|---|")
     for (lead, te), r in zip(edges, res):
         tm = spice_timing(r, am, corner, te)
-        what = "none (the state's operating point)" if lead is None else f"{lead * 1e9:g} ns"
+        what = "none (the state's operating point)" if lead is None else \
+            "the model's own walk" if lead == "own" else f"{lead * 1e9:g} ns"
         print(f"| {what} | {tm.delay * 1e12:.2f} ps | {tm.slew * 1e12:.2f} ps | {cd / tm.delay - 1:+.2%} | "
               f"{cs / tm.slew - 1:+.2%} |")
 

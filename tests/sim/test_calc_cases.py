@@ -17,7 +17,7 @@ import pytest
 from ifstac.leftout import BAR, Item, judge, read_table
 
 FIXTURES = Path(__file__).resolve().parent.parent / "fixtures"
-CASES = ["c-gclk-plateau", "c-sdfrbp-slow", "c-pin-history"]
+CASES = ["c-gclk-plateau", "c-sdfrbp-slow", "c-pin-history", "c-typ-unseen"]
 
 
 def _cells(line: str) -> list[str]:
@@ -67,13 +67,28 @@ def _opt(words: list[str], name: str, default=None):
     return words[words.index(name) + 1] if name in words else default
 
 
-def run_case(case: str, row: dict, build: Path) -> tuple[Item, str]:
-    """The README's command in the case's folder, with --json and the session's build folder: the
-    item (cell, PIN:OUTPUT:edge, worst |error|; NaN where calc gave no finite value) and the corner."""
+def start_case(case: str, row: dict, build: Path):
+    """The README's command started in the case's folder, with --json and the session's build
+    folder; a call that waits for it and gives judge_row's answer."""
     words = shlex.split(row["command"])
     assert words[:2] == ["ifstac", "calc"], row
-    r = subprocess.run([sys.executable, "-m", "ifstac.cli", *words[1:], "--json", "--build", str(build)],
-                       capture_output=True, text=True, timeout=1800, cwd=FIXTURES / case)
+    p = subprocess.Popen([sys.executable, "-m", "ifstac.cli", *words[1:], "--json", "--build", str(build)],
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=FIXTURES / case)
+
+    def finish():
+        try:
+            out, err = p.communicate(timeout=1800)
+        except subprocess.TimeoutExpired:
+            p.kill()
+            p.communicate()
+            raise
+        return judge_row(case, row, words, subprocess.CompletedProcess(p.args, p.returncode, out, err))
+    return finish
+
+
+def judge_row(case: str, row: dict, words: list[str], r) -> tuple[Item, str]:
+    """The finished command's item (cell, PIN:OUTPUT:edge, worst |error|; NaN where calc gave no
+    finite value) and its corner."""
     assert r.returncode == 0, f"{case} line {row['line']}: {r.stderr.strip()}"
     got = json.loads(r.stdout)
     errs = [(got.get(k, math.nan) - row[k]) / row[k] for k in ("delay", "slew")]
@@ -105,11 +120,20 @@ def test_readme_garbled_is_an_error(tmp_path):
 
 @pytest.fixture(scope="module")
 def case_items(build_dir):
-    out = []
-    for case in CASES:
-        for row in calc_rows(FIXTURES / case / "README.md"):
-            out.append((case, *run_case(case, row, build_dir)))
-    return out
+    """Every row of every case, the rows of one cell and corner started at once (the first row of
+    each builds the model the others read)."""
+    rows = [(case, row) for case in CASES for row in calc_rows(FIXTURES / case / "README.md")]
+    key = lambda row: (_opt(shlex.split(row["command"]), "--cell"), _opt(shlex.split(row["command"]), "--corner", "typ"))
+    out = {}
+    firsts = {}
+    for i, (case, row) in enumerate(rows):             # one row of each model first, all at once
+        firsts.setdefault(key(row), (i, start_case(case, row, build_dir)))
+    for i, finish in firsts.values():
+        out[i] = (rows[i][0], *finish())
+    rest = {i: start_case(case, row, build_dir) for i, (case, row) in enumerate(rows) if i not in out}
+    for i, finish in rest.items():
+        out[i] = (rows[i][0], *finish())
+    return [out[i] for i in range(len(rows))]
 
 
 def test_calc_cases_against_their_references(kit, case_items):

@@ -40,8 +40,10 @@ def test_dask_matches_local_pool(kit, typ, runner, build_dir, emitted, tmp_path)
     sb = json.dumps(dask_worst, sort_keys=True).replace(str(far_dir), "BUILD")
     assert sa == sb
     # and the run folders hold the same files, byte for byte, for every deck
-    runs = sorted((far_dir / "runs").iterdir())
+    runs = sorted(d for d in (far_dir / "runs").iterdir() if d.is_dir())
     assert len(runs) == far.runs
+    # beside each run folder its lock file (ifstac.sim.folder_lock), and nothing else
+    assert sorted(f.name for f in (far_dir / "runs").iterdir() if not f.is_dir()) == [d.name + ".lock" for d in runs]
     for d in runs:
         twin = local_dir / "runs" / d.name
         for f in ("deck.sp", "result.json"):

@@ -168,7 +168,8 @@ are not written in the typ library. The project's own decks for each history
 scaled to the corner's VDD (`python3 bench/clock_history.py --corner C --cell CELL --arc ARC --wave
 tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --wave-vdd 1.2 --leads 0.5`, and `--leads
 0.3,3,50` for the clock gate): at slow (1.08 V) dllrq_1 RESET_B->Q is within 1.6%, D->Q within
-2.5% and slgcp_1 CLK->GCLK within 0.9% held and toggled; at slow_1p35V slgcp_1 is within 1.8%,
+2.5% and slgcp_1 CLK->GCLK (rise) within 0.9% held and toggled (slgcp_1 is now left out at slow
+for its fall arc: *What the libraries leave out*); at slow_1p35V slgcp_1 is within 1.8%,
 and dllrq_1's D->Q rise delay is -5.01% held (-3.67% 0.5 ns after a toggle), so dllrq_1 is left
 out there too. The other corners leave both cells out already. These are one waveform and one
 load; `validate` with the held pin was run at typ only (below). `validate`'s families at typ,
@@ -610,7 +611,8 @@ patch's first lines say it is a deliberate test bug; a patch that no longer appl
 test), runs the copy's command in a build folder of its own (the session's ngspice runs shared,
 content-addressed, so a deck the patch changes runs under a key of its own; model files copied
 only where the patch leaves model building alone), and judges what the copy wrote with the
-product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `run_copy`). CI
+product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `CopyRun`; a test
+module starts all its faults' copies at once, so that they run side by side). CI
 applies the same fixed list of sixteen on every run: the four below, the three model faults
 and the playback fault (above), the eight check and leakage faults (*Check and leakage entries
 by value*), and a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
@@ -1102,6 +1104,23 @@ Liberty against direct ngspice at the template's index points), its bar, the mea
 and the command that measured it (`ifstac/leftout.py` reads it; a garbled row is one error line
 naming its line).
 
+One model per state group can miss where the group's states part. An arc whose states differ
+by at most 2% in the build's screen (a ramp into a capacitor, at two opposite corners of the
+delay template) gets one CSM, built in one
+of them, that `calc` and the Liberty use in all. sg13g2_slgcp_1's CLK->GCLK fall is built with
+GATE = 0 (state 010_1) and stands for four states; with GATE = 1 (110_1, the gate enabled, how
+a running design uses it) and a resistive load the direct slew is lower: under
+`tests/fixtures/c-typ-unseen`'s clocks (a copy of the case, every row run in CI) into
+`pi:6f,800,15f` the CSM's slew is +5.27% to +7.31% off at typ and +4.70% to +6.84% at slow
+(the same clocks scaled to 1.08 V), the delays within 0.7%, while against its own state it holds
+(+1.71% at slow on the slow-tail clock: `python3 bench/clock_history.py --cell sg13g2_slgcp_1
+--arc CLK:GCLK:fall --corner slow --wave tests/fixtures/c-typ-unseen/tail_f45_tau2n_fall.csv
+--wave-vdd 1.2 --load pi:6f,800,15f`, and with `--state 110_1` +6.84%; the histories of CLK,
+0.5 or 20 ns high before, give the same within 0.01 ps). The cell is left out at typ and slow
+(rows in `UNMET.md`); splitting such a group by a screen with a resistive load is not done.
+sg13g2_sdfrbp_2's CLK->Q rise misses +5.57% in slew under the case's slow-tail clock (1 fF,
+typ): left out at typ.
+
 - `ifstac emit` does not write a cell that has a row at the corner and view being written: a
   library with one of a cell's arcs missing would let STA time that path as free, so the whole
   cell goes. The header's `comment` names each left-out cell with its arc, figure and error, and
@@ -1133,8 +1152,8 @@ Corner by cell (`python3 bench/report_leftout.py`, `reports/leftout.md`): **left
 
 | corner | view | dfrbp_1 | dfrbpq_2 | sdfrbp_2 | sdfbbp_1 | dllrq_1 | slgcp_1 | inv_1 | buf_1 | nand2_1 | mux2_1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 5.18% | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 27.15%, SET_B:Q:fall CSM vs direct ngspice 5.54%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | **left out**: RESET_B:Q:rise CSM vs direct ngspice 18.23%, D:Q:rise CSM vs direct ngspice 5.30% | **left out**: CLK:GCLK:rise CSM vs direct ngspice 7.27% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.99%, S:X:rise CSM vs direct ngspice 5.38%, A0:X:fall CSM vs direct ngspice 6.09%, A1:X:fall CSM vs direct ngspice 6.22% |
-| slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
+| typ | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 5.18%, CLK:Q:rise CSM vs direct ngspice 5.57% | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 27.15%, SET_B:Q:fall CSM vs direct ngspice 5.54%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | **left out**: RESET_B:Q:rise CSM vs direct ngspice 18.23%, D:Q:rise CSM vs direct ngspice 5.30% | **left out**: CLK:GCLK:rise CSM vs direct ngspice 7.27%, CLK:GCLK:fall CSM vs direct ngspice 7.31% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.99%, S:X:rise CSM vs direct ngspice 5.38%, A0:X:fall CSM vs direct ngspice 6.09%, A1:X:fall CSM vs direct ngspice 6.22% |
+| slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.84% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
 | fast | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 16.97% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.34%, CLK:GCLK:fall CSM vs direct ngspice 6.16% | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 14.61% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.51% | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | written (V, L) |
 | slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.58%, SET_B:Q_N:rise CSM vs direct ngspice 14.85% | **left out**: D:Q:rise CSM vs direct ngspice 5.01% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
@@ -1279,7 +1298,14 @@ played-back model's tables), and run as `ngspice -b` with
 The hash covers the deck, the kit files and linked files it reads (by content)
 and the ngspice version; a
 finished run leaves `result.json` (written to a temporary file, then renamed),
-so a rerun skips it and an interrupted run resumes. A failed, non-converged or
+so a rerun skips it and an interrupted run resumes. Within one command the pool's
+`--jobs` slots are shared by every part that runs side by side (emit's leakage, pin
+capacitances, timing checks and power; the check models' families), and a deck two parts ask
+for at once runs once. Commands may share a build folder at once (two runs, or a test's copy
+of the package beside the test session): a deck is run and judged under an exclusive lock of
+its folder (`flock` of `<folder>.lock`), and the cache is read again once the lock is held, so
+a deck two processes ask for at once runs once (`tests/sim/test_runner.py`: four processes,
+one slow deck, one run; without the lock the same test fails). A failed, non-converged or
 unmeasured run stops the command with one line naming the deck and quoting
 ngspice; nothing is filled in. Bad input (an unknown cell, corner or option, a
 missing kit or ngspice) gives one line on stderr and a non-zero exit.
@@ -1480,37 +1506,26 @@ sides of each ratio were measured under the same load. Before the batch
 integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
-CI (`.ci/run`) **misses the user's 60-minute bar** since issue 54 even on 8 cores of this
-session's machine (Xeon at 2.0 GHz): on a clean clone with an empty `HOME` and the guard raised
-to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`), 538 tests passed and 1 failed (the 0.60 V
-a21oi_1 test, mended after: its settled misses are listed) in 68 min 0 s (68 min 15 s with the
-install and preflight); at the 60-minute guard an earlier run stopped with 128 tests done. The
-slowest parts are those below (the default-grid emit alone 13.2 min, the left-out cells' typ
-tables, now five cells, 5.9 min); what the settled runs add is their share of the CSM gates
-(`test_kinds`, the fast_1p65V gate, the planted-fault copies). On 2 cores it was not run
-again. Before issue 54, on the machine of that session, the figures were these: from a clean clone on 2 cores, with the
-guard raised to measure it (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, an empty
-`HOME`, the other 6 cores busy with other test runs for most of it), 499 tests passed in 1 h 52
-min 52 s (1 h 53 min 4 s with the install and preflight); with the guard at its 60 minutes the
-same run stops there (exit 124), 57 tests done. On 6 cores of the same machine (`taskset -c 2-7
-python3 -m pytest -q`, 2 more cores busy) the suite took 52 min 28 s, and `bash .ci/run` on a
-clean clone with all 8 cores idle and an empty `HOME` passed 513 tests in 41 min 52 s (42 min 4 s
-with the install and preflight). So `.ci/run` passed then only on a machine with more than 2 such
-cores, and today not on 8 cores of this one; a row in `UNMET.md` says so. The earlier figures
-(449 tests in 49 min 49 s on 2 cores, 388 in 37 min 23 s) were measured before the walk into
-each arc's previous state, the release arcs and the check-value brackets, and no longer hold.
-`pytest --durations=20` (on in `pyproject.toml`) names where the 2-core run goes: 19.7 min the
-default-grid emit of four cells (`tests/sim/test_default_emit.py`'s fixture: sg13g2_dfrbp_1's
-check models, its pulse widths by bisection at four index points, power on the full grid) and
-7.8 min its check and leakage brackets; 14.9 min the session's `emitted` fixture with the typ
-library's brackets (the eight cells the typ library writes, built in every state group and
-emitted from an empty cache: state runs and screens, tables, training runs and receivers, the
-leakage tours, timing checks and pulse widths at one index point, power in every state; every
-later sim test reuses it); 10.6 min the left-out cells' typ tables (sg13g2_sdfbbp_1 and
-sg13g2_mux2_1 built for `BUILD/leftout/`, asked for first by the mux's SDF test); 9.8 min the
-fast_1p65V library of the sample and 3.8 min its CSM gate; 6.7 min the typ Liberty gate against
-direct ngspice; 4.7 min the calc cases' references; 3.7 min the rca2 supply probe at 0.70 V;
-2.9 min the check model of `test_csm_checks`; 2.3 min the extracted view; 2.1 min dfrbp_1's
-power in every settled state; 1.8 min the LSODA comparison's models.
-At the limit `.ci/run` sends SIGINT first, so that pytest still prints its summary and these
-durations.
+CI (`.ci/run`) on 8 cores of this session's machine (Xeon at 2.0 GHz), a clean clone and an
+empty `HOME`, with the guard raised to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`): 541
+tests passed and 1 failed in 45 min 13 s (45 min 30 s with the install and preflight; the
+failure was `tests/sim/test_dask.py` counting the runs folder's new lock files as runs, mended
+after). The same machine took 68 min 0 s before (issue 54's settled runs on top of a suite that
+ran one test at a time and kept 3.9 of the 8 cores busy on average: searches stepping in
+rounds, Python fits, a planted-fault copy's one process, an emit's parts one after another).
+No gate was dropped and no tolerance touched; what changed is how the work is spread over the
+cores: the runner's `--jobs` slots are shared by every thread of a command, and `emit` runs its
+leakage, pin capacitances, timing checks, check models and power side by side (the default
+command's typ library of four cells diffed identical to before); the heaviest test commands (the typ library of the `emitted`
+fixture, the fast_1p65V library, the default-grid emit, the left-out cells' typ models) start
+at the first test in processes of their own beside the serial tests (`tests/conftest.py`,
+`EARLY`), each module's planted-fault copies start at once, and so do the calc cases' rows and
+the six corner emits. In that run the cores were busy (7.3 to 8 of 8) for the first 25 minutes;
+what is left is serial stretches late in the run (gcd's path decks at 1.3 cores, the dask
+comparison at 2.7). On 2 cores it was not run again: before issue 54, on the machine of that
+session, `IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run` (an empty `HOME`, the other cores
+busy) passed 499 tests in 1 h 53 min 4 s, and with the guard at its 60 minutes it stops there
+(exit 124); a row in `UNMET.md` says so. `pytest --durations=20` (on in `pyproject.toml`)
+names the slowest tests; since the early commands overlap the tests, a test's time now includes
+waiting for its command and no longer adds up to its own cost. At the limit `.ci/run` sends
+SIGINT first, so that pytest still prints its summary and these durations.

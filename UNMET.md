@@ -8,7 +8,8 @@ leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
-| 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where slgcp_1 (and at slow dllrq_1) is still written; the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
+| 55 | the CSMs of sg13g2_slgcp_1 CLK->GCLK fall and sg13g2_sdfrbp_2 CLK->Q rise under `tests/fixtures/c-typ-unseen`'s clocks and loads (a copy of the case, every row run in CI) | 5% on delay and slew at every point | not met: at typ slgcp_1's fall slew +5.27% to +7.31% into pi:6f,800,15f (the delays within 0.7%), sdfrbp_2's rise slew +5.57% (1 fF, the slow-tail clock); both cells are left out of the typ library (rows below). At slow the same clocks scaled to 1.08 V give slgcp_1's fall slew +6.84%, +5.28%, +5.29%, +4.70%: left out at slow (row below). The cause is the state group, not the history: the fall arc's one CSM is built in GATE = 0 (state 010_1) and stands for four states the build's screen put within 2%; against its own state it holds (+1.71% at slow on the slow-tail clock), but with GATE = 1 (state 110_1, the clock gate enabled) the direct slew is 4.8% lower into this load (166.71 against 175.12 ps at slow). Splitting the group by a screen with a resistive load is not done | `python3 -m pytest tests/sim/test_calc_cases.py`, `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner C --state 110_1 --wave tests/fixtures/c-typ-unseen/F --wave-vdd 1.2 --load pi:6f,800,15f` |
+| 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where dllrq_1 at slow and slgcp_1 at slow_1p35V are still written (slgcp_1 is left out at slow since issue 55, for its fall arc); the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
 | 54 | sg13g2_nand2_1 B->Y fall at typ from the state settled (B held low from the operating point on), and sg13g2_nand2_1 left out of the typ library while it misses | 5% on delay and slew at every point; a model that misses is not written | **not met, and the cell is still written**: `validate`'s settled run of the plateau at 0.53 VDD for 193 ps into 1 fF gives slew +14.50% (and a 373 ps tail -5.10% delay); from the model's own walk (B fell 3 ns before) 3.73% at worst: the stack node between the two NMOS holds a different charge after B has stood still. The left-out table does not list it because leaving sg13g2_nand2_1 out at typ takes the only 2-input gate out of every netlist CI times at typ (`tests/cases/pipe4.v`, `reconv.v`, ORFS's gcd mapped onto the library, the Yosys counters); moving those onto cells that pass is not done. Every figure of nand2_1 at typ holds for the model's own history only | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | 54 | the supply search's floor and `reports/supply_typ.md`, `supply_floor_typ.md` with `validate`'s settled history | re-run with the command beside them | not re-run: measured from the model's own walk only; at 0.60 V sg13g2_a21oi_1's A1:Y:rise and A2:Y:rise miss from the state settled (5.28%, 5.68%; rows below), so the 0.55 V floor may not hold for a held gate input | `python3 bench/supply_floor.py`, `python3 bench/report_supply.py` |
 | 46 | validation and playback reports, and the left-out rows they measured, with today's walk into the previous state (the related pin's own previous edge last), each arc's cases in every state of its group, and the release arcs of issue 48 | re-run with the command beside each | re-run: every shipped corner's `reports/validation_C.md` and `validation_comb_C.md` (the sequential ones at slow, fast, typ_1p50V and fast_1p65V before the release arcs were added, which were then run at those corners four cases an arc: `ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`, rows below); not re-run: `reports/playback_typ.md`, the custom-VDD and extracted-view reports and their rows (earlier walk). With issue 54's second history (each case also from the state settled), re-run at typ only (`reports/validation_typ.md`, `reports/validation_comb_typ.md`); every other corner's reports, and the rows they measured, are from the model's own walk alone | `ifstac validate --corner C --report reports/validation_C.md` |
@@ -26,7 +27,7 @@ leaves only when the command beside it shows the bar met.
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not computed over every endpoint; `reports/design_typ.md` times ORFS's gcd's 10 worst setup and 10 worst hold paths (40 path edges) against SPICE: OpenSTA with the written library within 7.5%, with the shipped file within 8.0% | `python3 bench/report_design.py --worst 10` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | plants nothing: the output stage's DC sweep is one deck in both stored states, so the twin arcs' tables are the same bit for bit and the planted model is the built one (it validates); the state lives in the latch stage, whose wrong-state table gives no edge, not an error by value | `tests/sim/test_calc_validate.py` (`tests/faults/wrong-q-state.patch` on a copy) |
-| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met**: since issue 54 not even on 8 cores of this session's machine: `IFSTAC_CI_LIMIT=7200 bash .ci/run`, clean clone, empty `HOME`, 538 passed and 1 failed (mended after) in 68 min 0 s; at the 60-minute guard 128 tests done. Before issue 54, on the machine of that session: 1 h 53 min 4 s, 499 passed (`IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run`, empty `HOME`, the other cores busy with other test runs); at the 60-minute guard the run stops with 57 tests done (exit 124). 52 min 28 s on 6 cores; on 8 idle cores `bash .ci/run` passed 513 tests in 42 min 4 s. Where it goes: the default-grid emit of four cells 19.7 min and its brackets 7.8 min, the `emitted` fixture with the typ brackets 14.9 min, the left-out typ tables 10.6 min, the fast_1p65V library 9.8 min and its CSM gate 3.8 min, the typ Liberty gate 6.7 min (README, Benchmarks). Nothing was moved out of CI to meet it: each of these is a gate an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
+| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met on 2 cores** (not run there since issue 54; before it, on the machine of that session, 1 h 53 min 4 s, 499 passed, `IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run` with the other cores busy, and at the 60-minute guard the run stops, exit 124). On 8 cores of this session's machine: `IFSTAC_CI_LIMIT=7200 bash .ci/run`, clean clone, empty `HOME`, 541 passed and 1 failed (mended after) in 45 min 13 s (68 min 0 s before the work was spread over the cores: README, Benchmarks). The aim of 30 min is not met on any machine measured. Nothing was moved out of CI to meet it: each gate is one an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
 
 ## Left out of the written libraries
 
@@ -65,6 +66,8 @@ row").
 | sg13g2_dllrq_1 | RESET_B:Q:rise | typ | schematic | validate | 5% | 18.23% | `ifstac calc --cell sg13g2_dllrq_1 --arc RESET_B:Q --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
 | sg13g2_dllrq_1 | D:Q:rise | typ | schematic | validate | 5% | 5.30% | `ifstac calc --cell sg13g2_dllrq_1 --arc D:Q --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
 | sg13g2_slgcp_1 | CLK:GCLK:rise | typ | schematic | validate | 5% | 7.27% | `ifstac calc --cell sg13g2_slgcp_1 --arc CLK:GCLK --edge rise --wave tests/fixtures/c-pin-history/plat_056_h250p_rise.csv --load c:1f --corner typ` |
+| sg13g2_slgcp_1 | CLK:GCLK:fall | typ | schematic | validate | 5% | 7.31% | `ifstac calc --cell sg13g2_slgcp_1 --arc CLK:GCLK --edge fall --wave tests/fixtures/c-typ-unseen/plat_062_h350p_fall.csv --load pi:6f,800,15f --corner typ` |
+| sg13g2_sdfrbp_2 | CLK:Q:rise | typ | schematic | validate | 5% | 5.57% | `ifstac calc --cell sg13g2_sdfrbp_2 --arc CLK:Q --edge rise --wave tests/fixtures/c-typ-unseen/tail_f45_tau2n_rise.csv --load c:1f --corner typ` |
 | sg13g2_mux2_1 | S:X:fall | typ | schematic | validate | 5% | 5.99% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | sg13g2_mux2_1 | S:X:rise | typ | schematic | validate | 5% | 5.38% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
 | sg13g2_mux2_1 | A0:X:fall | typ | schematic | validate | 5% | 6.09% | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
@@ -83,6 +86,7 @@ row").
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast | schematic | validate | 5% | 6.34% | `ifstac validate --corner fast --report reports/validation_fast.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | fast | schematic | validate | 5% | 6.16% | `ifstac calc --cell sg13g2_slgcp_1 --arc CLK:GCLK --edge fall --wave tests/fixtures/c-gclk-plateau/fast_fall_plateau_058_150p.csv --load pi:3f,500,8f --corner fast` |
 | sg13g2_sdfrbp_2 | CLK:Q:rise | slow | schematic | validate | 5% | 5.19% | `ifstac calc --cell sg13g2_sdfrbp_2 --arc CLK:Q --edge rise --wave tests/fixtures/c-sdfrbp-slow/ramp_2p5n_slow.csv --load c:1f --corner slow` |
+| sg13g2_slgcp_1 | CLK:GCLK:fall | slow | schematic | validate | 5% | 6.84% | `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner slow --state 110_1 --leads 0.5,20 --wave tests/fixtures/c-typ-unseen/tail_f45_tau2n_fall.csv --wave-vdd 1.2 --load pi:6f,800,15f` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | fast | schematic | validate | 5% | 5.02% | `ifstac validate --corner fast --report reports/validation_fast.md` |
 | sg13g2_slgcp_1 | CLK:GCLK:fall | typ_1p50V | schematic | validate | 5% | 6.51% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |
 | sg13g2_dllrq_1 | RESET_B:Q:fall | typ_1p50V | schematic | validate | 5% | 5.24% | `ifstac validate --corner typ_1p50V --report reports/validation_typ_1p50V.md` |

@@ -4,8 +4,8 @@ Each entry: **left out** (a row of `UNMET.md`'s table *Left out of the written l
 
 | corner | view | dfrbp_1 | dfrbpq_2 | sdfrbp_2 | sdfbbp_1 | dllrq_1 | slgcp_1 | inv_1 | buf_1 | nand2_1 | mux2_1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 5.18% | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 27.15%, SET_B:Q:fall CSM vs direct ngspice 5.54%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | **left out**: RESET_B:Q:rise CSM vs direct ngspice 18.23%, D:Q:rise CSM vs direct ngspice 5.30% | **left out**: CLK:GCLK:rise CSM vs direct ngspice 7.27% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.99%, S:X:rise CSM vs direct ngspice 5.38%, A0:X:fall CSM vs direct ngspice 6.09%, A1:X:fall CSM vs direct ngspice 6.22% |
-| slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
+| typ | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q_N:rise CSM vs direct ngspice 5.18%, CLK:Q:rise CSM vs direct ngspice 5.57% | **left out**: SET_B:Q_N:fall Liberty vs direct ngspice 7.59%, SET_B:Q_N:rise Liberty vs direct ngspice 19.16%, SET_B:Q_N:rise CSM vs direct ngspice 27.15%, SET_B:Q:fall CSM vs direct ngspice 5.54%, SET_B:Q_N:rise CSM vs direct ngspice 19.05% | **left out**: RESET_B:Q:rise CSM vs direct ngspice 18.23%, D:Q:rise CSM vs direct ngspice 5.30% | **left out**: CLK:GCLK:rise CSM vs direct ngspice 7.27%, CLK:GCLK:fall CSM vs direct ngspice 7.31% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 5.99%, S:X:rise CSM vs direct ngspice 5.38%, A0:X:fall CSM vs direct ngspice 6.09%, A1:X:fall CSM vs direct ngspice 6.22% |
+| slow | schematic | written (V, L) | written (V, L) | **left out**: CLK:Q:rise CSM vs direct ngspice 5.19% | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.36% | written (V, L) | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.84% | written (V, L) | written (V, L) | written (V, L) | **left out**: S:X:fall CSM vs direct ngspice 6.31% |
 | fast | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 16.97% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.02% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.34%, CLK:GCLK:fall CSM vs direct ngspice 6.16% | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
 | typ_1p50V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 14.61% | **left out**: RESET_B:Q:fall CSM vs direct ngspice 5.24% | **left out**: CLK:GCLK:fall CSM vs direct ngspice 6.51% | written (V, L) | written (V, L) | **left out**: B:Y:rise CSM vs direct ngspice 5.46% | written (V, L) |
 | slow_1p35V | schematic | written (V, L) | written (V, L) | written (V, L) | **left out**: SET_B:Q_N:rise CSM vs direct ngspice 22.58%, SET_B:Q_N:rise CSM vs direct ngspice 14.85% | **left out**: D:Q:rise CSM vs direct ngspice 5.01% | written (V, L) | written (V, L) | written (V, L) | written (V, L) | written (V, L) |
