@@ -117,6 +117,31 @@ def emitted(early):
 
 
 @pytest.fixture(scope="session")
+def lib_1p65(early):
+    """`ifstac emit --lib` of the sample at fast_1p65V, the second shipped corner CI runs (the one
+    where the table leaves out the most: five cells), started at the first test (EARLY)."""
+    r, out = early_result(early, "lib_1p65")
+    return out / "ifstac_fast_1p65V.lib", r.stdout
+
+
+SHIPPED_CORNERS = ["typ", "slow", "fast", "typ_1p50V", "slow_1p35V", "fast_1p65V"]
+
+
+@pytest.fixture(scope="session")
+def corner_libs(build_dir, tmp_path_factory):
+    """corner -> the library `ifstac emit --lib --cells sg13g2_buf_1 --grid small --corner C`
+    writes at each shipped corner; the six run at once (one corner's decks and model file each;
+    the cache is shared by content)."""
+    out = tmp_path_factory.mktemp("corner_libs")
+    runs = {c: Started(["emit", "--lib", "--cells", "sg13g2_buf_1", "--grid", "small", "--corner", c,
+                        "--out", str(out), "--build", str(build_dir)], timeout=1800) for c in SHIPPED_CORNERS}
+    for c, run in runs.items():
+        r = run.result()
+        assert r.returncode == 0, f"{c}: {r.stderr}"
+    return {c: out / f"ifstac_{c}.lib" for c in SHIPPED_CORNERS}
+
+
+@pytest.fixture(scope="session")
 def left_typ(kit, typ, runner, build_dir, early):
     """The typ tables of the sample's cells that UNMET.md's left-out table keeps out of the
     written library, as `emit` would write them (ifstac.emit_cmd.left_out_tables, in

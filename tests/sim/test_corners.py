@@ -1,16 +1,15 @@
 """Six corners in one OpenSTA session: `ifstac emit --lib` of sg13g2_buf_1 at each shipped
 corner, read together with define_corners, a chain of buffers timed at each; the arrivals
 order as the corners' supplies and processes do.  (sg13g2_buf_1: a sample cell that UNMET.md's
-left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at fast_1p65V.)"""
-import subprocess
-import sys
-
+left-out table keeps in the library at all six corners; sg13g2_inv_1 misses at fast_1p65V.)  The
+six libraries' values against decks of each corner's own models: tests/sim/test_corner_reference.py."""
+from conftest import SHIPPED_CORNERS
 from ifstac.check_values import leakage_check, leakage_entries
 from ifstac.liberty.reader import read_header
 from ifstac.sta.compare import read_warnings
 from ifstac.sta.corners import multi_corner
 
-CORNERS = ["typ", "slow", "fast", "typ_1p50V", "slow_1p35V", "fast_1p65V"]
+CORNERS = SHIPPED_CORNERS
 CHAIN = """module chain (a, y);
   input a;
   output y;
@@ -23,16 +22,9 @@ endmodule
 """
 
 
-def test_six_corners_in_one_sta_session(kit, build_dir, runner, tmp_path):
-    libs = {}
-    # the six emits at once (one corner's decks and model file each; the cache is shared by content)
-    procs = {c: subprocess.Popen([sys.executable, "-m", "ifstac.cli", "emit", "--lib", "--cells", "sg13g2_buf_1",
-                                  "--grid", "small", "--corner", c, "--out", str(tmp_path), "--build", str(build_dir)],
-                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for c in CORNERS}
-    done = {c: p.communicate(timeout=1800) for c, p in procs.items()}
+def test_six_corners_in_one_sta_session(kit, runner, corner_libs, tmp_path):
+    libs = corner_libs
     for c in CORNERS:
-        assert procs[c].returncode == 0, done[c][1]
-        libs[c] = tmp_path / f"ifstac_{c}.lib"
         assert read_warnings(libs[c]) == []
         # each file carries its own corner's operating conditions, from the shipped file of that corner
         assert read_header(libs[c]).operating_conditions == kit.corner(c).header.operating_conditions

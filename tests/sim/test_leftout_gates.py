@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import CELLS, early_result, own_and_settled
+from conftest import CELLS, own_and_settled
 
 from ifstac.compare import compare_spice
 from ifstac.csm.model import load, model_path
@@ -82,14 +82,6 @@ def test_liberty_against_direct_ngspice_gate(kit, typ, liberty_results):
     fixed = [Item(it.cell, it.arc, 0.0499, it.where) if k in listed else it for k, it in enumerate(items)]
     (bad,) = judge(rows, "liberty", typ, "schematic", fixed, written=written)
     assert bad.startswith("passes now: remove its row") and "sg13g2_sdfbbp_1 SET_B:Q_N:fall" in bad
-
-
-@pytest.fixture(scope="session")
-def lib_1p65(early):
-    """`ifstac emit --lib` of the sample at fast_1p65V, the second shipped corner CI runs (the one
-    where the table leaves out the most: five cells), started at the first test (conftest.EARLY)."""
-    r, out = early_result(early, "lib_1p65")
-    return out / "ifstac_fast_1p65V.lib", r.stdout
 
 
 def test_fast_1p65V_check_and_leakage_entries_by_value(kit, lib_1p65, runner):

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def test_sixteen_patches():
-    assert len(PATCHES) == 16
+def test_seventeen_patches():
+    assert len(PATCHES) == 17
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)

@@ -613,10 +613,11 @@ content-addressed, so a deck the patch changes runs under a key of its own; mode
 only where the patch leaves model building alone), and judges what the copy wrote with the
 product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `CopyRun`; a test
 module starts all its faults' copies at once, so that they run side by side). CI
-applies the same fixed list of sixteen on every run: the four below, the three model faults
+applies the same fixed list of seventeen on every run: the four below, the three model faults
 and the playback fault (above), the eight check and leakage faults (*Check and leakage entries
-by value*), and a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
-copy's `build` exits 1 with one line naming the failed deck and writes no model). The Liberty
+by value*), a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
+copy's `build` exits 1 with one line naming the failed deck and writes no model), and a bench
+that loads `mos_tt` at every corner (`bench-mos-tt.patch`, *Corners*). The Liberty
 faults are written by the copy's `emit --lib --grid small --checks spice --cells
 sg13g2_dfrbp_1,sg13g2_inv_1`, and the per-arc check against direct ngspice
 (`tests/sim/test_liberty_faults.py`) must catch each **by a finite error above the bar on the
@@ -1175,6 +1176,24 @@ sg13g2_nand2_1 at typ is written although its `reports/validation_comb_typ.md` (
 The kind (typ/slow/fast) names the section of `cornerMOSlv.lib` (mos_tt,
 mos_ss, mos_ff, checked to exist there); voltage and temperature come from
 the `operating_conditions` of the matching shipped Liberty file.
+
+**Each corner against its own models, independently of the bench.** Every other check of a
+library against direct ngspice runs decks of the project's own bench, so a bench that loaded
+the wrong section would be judged by decks with the same wrong section. CI therefore also
+runs a deck that owes nothing to the bench (`tests/sim/test_corner_reference.py`: the deck
+text, the section, VDD and temperature of each corner written in the test and checked
+against the kit's shipped Liberty of that corner, the kit's transistor netlist, a linear ramp
+of the Liberty transition, a capacitor): sg13g2_buf_1 A->X in the library CI writes at each
+of the six shipped corners, and sg13g2_dfrbp_1 CLK->Q (after CLK's previous fall 1.5 ns
+before) in the fast_1p65V library CI writes, delay and transition of both edges at two index
+points of each table, bar 5% (measured: buf_1 within 0.3% at every corner, dfrbp_1 within 0.8%
+at fast_1p65V), and the fast_1p65V library against `tests/fixtures/c-corner-models` (a copy of
+the case, bar 5%; the test's deck reproduces the case's eight references within 0.5%). A copy
+whose bench loads `mos_tt` at every corner (`tests/faults/bench-mos-tt.patch`) writes a
+fast_1p65V buf_1 that this test fails on every value (+13.5% to +22.3%). What it does not
+cover: the other cells and arcs of the fast_1p65V library, its timing checks (the check
+models and bisections run decks of their own) and leakage and power away from typ are compared
+with the bench's own decks only (`UNMET.md`).
 
 A custom corner `SECTION:VOLTS:TEMP` (`tt:0.75V:25C`, named `tt_0p75V_25C`; a VDD off the
 10 mV grid keeps its third decimal: `tt_0p755V_25C`) takes its header from the nearest

@@ -8,6 +8,7 @@ leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
+| 56 | every library CI writes away from typ compared with a reference that does not come from the project's bench | every value within 5% of decks that owe nothing to the bench | met for the arcs the test covers (`tests/sim/test_corner_reference.py`, its own deck text, section, VDD and temperature): sg13g2_buf_1 A->X at the six shipped corners within 0.3%, sg13g2_dfrbp_1 CLK->Q at fast_1p65V within 0.8%, `tests/fixtures/c-corner-models` within 0.3%; a bench loading mos_tt at every corner fails it by +13.5% to +22.3% (a planted patch). **Not covered**: the other cells and arcs of the fast_1p65V library (its reset arcs, the conditional groups), its timing checks (the check models' and bisections' own decks), leakage and power away from typ: compared with the bench's own decks only | `python3 -m pytest tests/sim/test_corner_reference.py` |
 | 55 | the CSMs of sg13g2_slgcp_1 CLK->GCLK fall and sg13g2_sdfrbp_2 CLK->Q rise under `tests/fixtures/c-typ-unseen`'s clocks and loads (a copy of the case, every row run in CI) | 5% on delay and slew at every point | not met: at typ slgcp_1's fall slew +5.27% to +7.31% into pi:6f,800,15f (the delays within 0.7%), sdfrbp_2's rise slew +5.57% (1 fF, the slow-tail clock); both cells are left out of the typ library (rows below). At slow the same clocks scaled to 1.08 V give slgcp_1's fall slew +6.84%, +5.28%, +5.29%, +4.70%: left out at slow (row below). The cause is the state group, not the history: the fall arc's one CSM is built in GATE = 0 (state 010_1) and stands for four states the build's screen put within 2%; against its own state it holds (+1.71% at slow on the slow-tail clock), but with GATE = 1 (state 110_1, the clock gate enabled) the direct slew is 4.8% lower into this load (166.71 against 175.12 ps at slow). Splitting the group by a screen with a resistive load is not done | `python3 -m pytest tests/sim/test_calc_cases.py`, `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner C --state 110_1 --wave tests/fixtures/c-typ-unseen/F --wave-vdd 1.2 --load pi:6f,800,15f` |
 | 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where dllrq_1 at slow and slgcp_1 at slow_1p35V are still written (slgcp_1 is left out at slow since issue 55, for its fall arc); the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
 | 54 | sg13g2_nand2_1 B->Y fall at typ from the state settled (B held low from the operating point on), and sg13g2_nand2_1 left out of the typ library while it misses | 5% on delay and slew at every point; a model that misses is not written | **not met, and the cell is still written**: `validate`'s settled run of the plateau at 0.53 VDD for 193 ps into 1 fF gives slew +14.50% (and a 373 ps tail -5.10% delay); from the model's own walk (B fell 3 ns before) 3.73% at worst: the stack node between the two NMOS holds a different charge after B has stood still. The left-out table does not list it because leaving sg13g2_nand2_1 out at typ takes the only 2-input gate out of every netlist CI times at typ (`tests/cases/pipe4.v`, `reconv.v`, ORFS's gcd mapped onto the library, the Yosys counters); moving those onto cells that pass is not done. Every figure of nand2_1 at typ holds for the model's own history only | `ifstac validate --corner typ --cells sg13g2_inv_1,sg13g2_buf_1,sg13g2_nand2_1,sg13g2_mux2_1 --report reports/validation_comb_typ.md` |
