@@ -338,8 +338,16 @@ is followed by a 13-row time/voltage table of the output's edge. `--out` writes
 input, Vint and output; `--plot` draws them. `--drive R` puts the waveform behind a resistance: the pin node is
 then integrated too, charged through the cell's receiver C(V) (the one measured
 in the arc's state), and the delay is timed from the pin. Against ngspice with
-the same resistor (500 ohm and 3 kohm, four families, three arcs) the delay
-was within 3.2% and the slew within 1%; a test holds one case to 5%.
+the same resistor it **misses the 5% bar** on some inputs (`python3 bench/drive_check.py --cell
+sg13g2_dfrbp_1 --arc CLK:Q --rs 500,3000 --loads 1f,45f --per-family 2`: CLK->Q rise and fall
+at typ, two waveforms of each of `validate`'s four families, 500 ohm and 3 kohm, 1 fF and
+45 fF, 64 cases): worst delay error -5.66% (CLK rising with a plateau at 0.70 VDD for 300 ps
+behind 3 kohm, 1 fF: 249.96 ps against 264.96 ps; -4.69% on the fall), worst slew error
++4.00%; behind 500 ohm within 2.4% in delay. The CSM is faster there; the cause was not
+established (the pin node is integrated through one receiver C(V) per edge, measured in the
+arc's state) and is not mended (`UNMET.md`). An earlier version's figure (within 3.2% delay, 1% slew, on four families and
+three arcs) no longer holds. A test holds one case (the committed RC-tail clock behind 2 kohm)
+to 5%.
 
 `validate` runs every arc of the cells on four waveform families the build
 never saw (`ifstac/cases.py`: slow tails, RC lines of 1-3 sections, mid-swing
@@ -456,11 +464,15 @@ A planted fault, `tests/faults/spice-cap-x10.patch` applied to a copy of the pac
 subcircuit writer give every output ten times its C(V); the copy's `validate --playback` must
 fail on value on every arc of sg13g2_dfrbp_1 (`tests/sim/test_playback.py`).
 
-Measured (`reports/playback_typ.md`, `ifstac validate --playback --per-family 2
---loads 2 --jobs 3 --report reports/playback_typ.md`; 480 cases, 30 arcs of the
-six cells): **every case within 5%**; worst delay error 3.84%, worst slew
-error 4.27%, medians 0.43% / 0.21%; playback against calc at most 0.46% over delay and slew (median
-over arcs 0.22%). From an empty build folder the command took 39.8 min with
+Measured on an earlier version, not re-run with today's models (`UNMET.md`: before the walk
+into each arc's previous state through its related pin's own edge, the release arcs of issue
+48, the state groups and issue 54's settled runs; the bar it is held to is 5% on every case)
+(`reports/playback_typ.md`, `ifstac validate --playback --per-family 2 --loads 2 --jobs 3
+--report reports/playback_typ.md`; 480 cases, 30 arcs of the six cells): every case within 5%
+then; worst delay error 3.84%, worst slew error 4.27%, medians 0.43% / 0.21%; playback against
+calc at most 0.46% over delay and slew (median over arcs 0.22%). What CI runs today is
+`tests/sim/test_playback.py` (sg13g2_dfrbp_1 and sg13g2_dllrq_1, one case a family and load,
+each within 5% and within 1% of `calc`). From an empty build folder the command took 39.8 min with
 `--jobs 3` (the six model builds included) on the 8-core machine while other
 jobs kept its load near 12. Behind 2 kohm (the committed RC-tail clock,
 pi load), the playback's pin is charged through its receiver C(V): delay
@@ -855,8 +867,8 @@ far, each from an empty folder on the 8-core machine while other runs shared it:
 - fast_1p65V: `python3 bench/bench_emit_corners.py ROOT --corners fast_1p65V --jobs 2` (five
   corners at once on the 8 cores): exit 0 in 140.4 min, 3,766 runs, 3 of 10 written as listed;
   once more after the power change: 40.9 s, no new run. Before the pin capacitances; not run since.
-- slow, slow_1p35V, fast, typ_1p50V (`--jobs 2` each, the four at once with other work): stopped
-  by hand after 3 h 55 min at 13,149 to 14,196 ngspice runs each, still in the timing checks, which at these corners come
+- slow, slow_1p35V, fast, typ_1p50V (`--jobs 2` each, the four at once with other work): killed
+  unfinished after 3 h 55 min at 13,149 to 14,196 ngspice runs each, still in the timing checks, which at these corners come
   from the transistor bisection at every point for all but sg13g2_dfrbp_1 and sg13g2_dllrq_1 at
   slow and fast (the cells whose check models were compared with it there); not
   finished, so no exit code or wall time yet (`UNMET.md`).
@@ -946,7 +958,7 @@ slack_csm, in seconds). Report: `reports/path_typ.md`.
 ### `ifstac supply`: the lowest VDD that meets a clock
 
 `ifstac supply tests/cases/rca8.v --clock 5n --against spice` does what
-*Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.4, does by hand: it lowers VDD until a ripple-carry path just
+*Subthreshold CMOS Cell Library by 22 nm FDSOI Technology*, section 4.4, describes: it lowers VDD until a ripple-carry path just
 meets a stated clock, and checks the answer against direct ngspice only
 (`ifstac/supply.py`, `supply_report.py`, `supply_cmd.py`).
 
@@ -1215,7 +1227,7 @@ byte for byte what they were.
 `python3 bench/report_corners.py`; each report names its own command; the typ row's emit columns
 re-read from `reports/emit_typ.md` as re-emitted with the left-out table, the other rows and
 `reports/corners.md` from before it, a row in `UNMET.md`; the validation column of typ, slow and
-fast (and typ_1p50V, slow_1p35V, fast_1p65V) re-read by hand from their reports as re-run with the walk through the related pin's
+fast (and typ_1p50V, slow_1p35V, fast_1p65V) copied from their reports as re-run with the walk through the related pin's
 previous edge, at slow, fast, typ_1p50V and fast_1p65V before the release arcs: `reports/corners.md` was not regenerated,
 its multi-corner run needs every corner's library). Which cells each corner's library
 writes is the table under *What the libraries leave out* above:
@@ -1442,9 +1454,9 @@ tests/faults     planted faults: patches the tests apply to a copy of the packag
   library writes and what it leaves out, with the reports that measured it.
 
 - `reports/playback_typ.md`: the CSM played back in ngspice (`emit --spice`
-  subcircuits) against direct ngspice at typ, 480 cases over the 30 arcs:
-  **every case within 5%** (worst 3.84% delay, 4.27% slew); within 0.46% of
-  `calc` on every case.
+  subcircuits) against direct ngspice at typ, 480 cases over the 30 arcs, measured on an
+  earlier version and not re-run since (`UNMET.md`, the row of issue 46): every case within 5%
+  then (worst 3.84% delay, 4.27% slew); within 0.46% of `calc` on every case.
 
 - `reports/checks_typ.md` (`python3 bench/report_checks.py`): setup, hold, recovery and removal
   through the check models against the transistor bisection, six cells, 330 points: all within

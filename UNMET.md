@@ -8,6 +8,8 @@ leaves only when the command beside it shows the bar met.
 
 | issue | figure | bar | measured now | command |
 |---|---|---|---|---|
+| 59 | `ifstac calc --drive R` (the waveform behind a series resistor) against direct ngspice with the same resistor | 5% on delay and slew at every point, as `calc` | **not met**: sg13g2_dfrbp_1 CLK->Q at typ, two waveforms of each of `validate`'s four families, 500 ohm and 3 kohm, 1 fF and 45 fF, both edges (64 cases): worst delay -5.66% (a plateau at 0.70 VDD for 300 ps behind 3 kohm into 1 fF), -4.69% on the fall, worst slew +4.00%; the cause was not established (the pin is integrated through one receiver C(V) per edge); not mended, and no CI gate runs it beyond one case held to 5% | `python3 bench/drive_check.py --cell sg13g2_dfrbp_1 --arc CLK:Q --rs 500,3000 --loads 1f,45f --per-family 2` |
+| 59 | README figures measured on an earlier version | each re-measured with today's code, or marked as earlier | re-measured: `calc --drive` (above); marked as earlier and not re-run: `reports/playback_typ.md` (README, `ifstac emit --spice`; the row of issue 46); the README's other figures were not audited one by one for this | the command beside each figure |
 | 56 | every library CI writes away from typ compared with a reference that does not come from the project's bench | every value within 5% of decks that owe nothing to the bench | met for the arcs the test covers (`tests/sim/test_corner_reference.py`, its own deck text, section, VDD and temperature): sg13g2_buf_1 A->X at the six shipped corners within 0.3%, sg13g2_dfrbp_1 CLK->Q at fast_1p65V within 0.8%, `tests/fixtures/c-corner-models` within 0.3%; a bench loading mos_tt at every corner fails it by +13.5% to +22.3% (a planted patch). **Not covered**: the other cells and arcs of the fast_1p65V library (its reset arcs, the conditional groups), its timing checks (the check models' and bisections' own decks), leakage and power away from typ: compared with the bench's own decks only | `python3 -m pytest tests/sim/test_corner_reference.py` |
 | 55 | the CSMs of sg13g2_slgcp_1 CLK->GCLK fall and sg13g2_sdfrbp_2 CLK->Q rise under `tests/fixtures/c-typ-unseen`'s clocks and loads (a copy of the case, every row run in CI) | 5% on delay and slew at every point | not met: at typ slgcp_1's fall slew +5.27% to +7.31% into pi:6f,800,15f (the delays within 0.7%), sdfrbp_2's rise slew +5.57% (1 fF, the slow-tail clock); both cells are left out of the typ library (rows below). At slow the same clocks scaled to 1.08 V give slgcp_1's fall slew +6.84%, +5.28%, +5.29%, +4.70%: left out at slow (row below). The cause is the state group, not the history: the fall arc's one CSM is built in GATE = 0 (state 010_1) and stands for four states the build's screen put within 2%; against its own state it holds (+1.71% at slow on the slow-tail clock), but with GATE = 1 (state 110_1, the clock gate enabled) the direct slew is 4.8% lower into this load (166.71 against 175.12 ps at slow). Splitting the group by a screen with a resistive load is not done | `python3 -m pytest tests/sim/test_calc_cases.py`, `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner C --state 110_1 --wave tests/fixtures/c-typ-unseen/F --wave-vdd 1.2 --load pi:6f,800,15f` |
 | 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where dllrq_1 at slow and slgcp_1 at slow_1p35V are still written (slgcp_1 is left out at slow since issue 55, for its fall arc); the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
@@ -16,7 +18,7 @@ leaves only when the command beside it shows the bar met.
 | 46 | validation and playback reports, and the left-out rows they measured, with today's walk into the previous state (the related pin's own previous edge last), each arc's cases in every state of its group, and the release arcs of issue 48 | re-run with the command beside each | re-run: every shipped corner's `reports/validation_C.md` and `validation_comb_C.md` (the sequential ones at slow, fast, typ_1p50V and fast_1p65V before the release arcs were added, which were then run at those corners four cases an arc: `ifstac validate --corner C --cells sg13g2_sdfbbp_1,sg13g2_dllrq_1 --per-family 1 --loads 1`, rows below); not re-run: `reports/playback_typ.md`, the custom-VDD and extracted-view reports and their rows (earlier walk). With issue 54's second history (each case also from the state settled), re-run at typ only (`reports/validation_typ.md`, `reports/validation_comb_typ.md`); every other corner's reports, and the rows they measured, are from the model's own walk alone | `ifstac validate --corner C --report reports/validation_C.md` |
 | 19 | timing checks written per state: a `when` group per group of the check's states where they differ by more than 2% | `when` groups where states differ, beside the default | every check table's entry is the largest over the check's states at that index point (the worst-state search at every point; a test holds RESET_B's low min_pulse_width within max(5%, 2 ps) of its worst state's transistor bisection); the per-state groups are not built (they need a bisection per state and point) | `ifstac emit --lib --checks spice` |
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
-| 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were stopped by hand after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
+| 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were killed unfinished after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
 | 37 | the committed one-cell samples (`samples/ifstac_typ_sg13g2_dfrbp_1.lib`, `samples/ifstac_typ_sg13g2_slgcp_1.lib`) written with today's code | re-emitted with the command beside them | not re-emitted (and sg13g2_slgcp_1 is left out of the typ library since issue 54: its sample is a sample of the format only): they predate the power window of issue 36 (sg13g2_dfrbp_1's power tables measured since within 0.23 fJ of the sample's) and the pin capacitances over every state (the samples hold the quietest state's, no `_range`) | `ifstac emit --lib --checks spice --cells C --out DIR` |
 | 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
 | 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
