@@ -37,6 +37,16 @@ from ifstac.waveform import read_wave
 from ifstac.worst import open_bench
 
 
+def open_cell(a):
+    """(kit, corner, runner, the cell's model, built first where missing) of the arguments'
+    --cell, --corner, --build and --jobs."""
+    kit = Kit()
+    corner = kit.corner(a.corner)
+    runner = Runner(kit, Path(a.build), jobs=a.jobs, progress=False)
+    (path,) = build_cells(kit, corner, [a.cell], runner, Path(a.build))
+    return kit, corner, runner, load(path)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cell", default="sg13g2_slgcp_1")
@@ -54,11 +64,7 @@ def main():
     ap.add_argument("--build", default="build")
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args()
-    kit = Kit()
-    corner = kit.corner(a.corner)
-    runner = Runner(kit, Path(a.build), jobs=a.jobs, progress=False)
-    (path,) = build_cells(kit, corner, [a.cell], runner, Path(a.build))
-    model = load(path)
+    kit, corner, runner, model = open_cell(a)
     am = next(x for x in model.arcs if f"{x.pin}:{x.output}:{x.edge}" == a.arc)
     bench = open_bench(kit, corner, a.cell)
     states, parent = bench.explore()

@@ -10,17 +10,15 @@ families (`ifstac/cases.py`, `--per-family` each), each resistor, each load, bot
 from __future__ import annotations
 
 import argparse
-from pathlib import Path
 
+from clock_history import open_cell   # bench/, beside this file
 from ifstac.cases import family_waves
 from ifstac.csm.arcs import find_arcs
-from ifstac.csm.build import build_cells
 from ifstac.csm.direct import Load, direct_deck
-from ifstac.csm.model import load
 from ifstac.dcalc.csm import calc
-from ifstac.kit import Kit, reference_step
+from ifstac.kit import reference_step
 from ifstac.measure import arc_timing
-from ifstac.sim import Runner, read_wrdata
+from ifstac.sim import read_wrdata
 from ifstac.units import parse_spice
 from ifstac.worst import open_bench
 
@@ -36,11 +34,7 @@ def main():
     ap.add_argument("--build", default="build")
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args()
-    kit = Kit()
-    corner = kit.corner(a.corner)
-    runner = Runner(kit, Path(a.build), jobs=a.jobs, progress=False)
-    (path,) = build_cells(kit, corner, [a.cell], runner, Path(a.build))
-    model = load(path)
+    kit, corner, runner, model = open_cell(a)
     bench = open_bench(kit, corner, a.cell)
     states, parent = bench.explore()
     arcs = {x.name: x for x in find_arcs(bench, states)}

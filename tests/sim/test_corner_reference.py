@@ -28,30 +28,25 @@ CORNER_MODELS = {
     "fast_1p65V": ("mos_ff", 1.65, -40, "sg13g2_stdcell_fast_1p65V_m40C.lib"),
 }
 CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-corner-models" / "README.md"
-DECK = """* tests/sim/test_corner_reference.py: sg13g2_buf_1 A->X, {corner}
-.lib '{models}' {section}
+HEAD = """.lib '{models}' {section}
 .include '{cells}'
 .options num_threads=1
 .temp {temp:g}
 VDD vdd 0 {vdd:g}
+"""
+TAIL = """.tran 0.5p {tstop:.6g} 0 0.5p
+.measure tran tin when v(%(inp)s)={half:.6g} %(nth)s
+.measure tran tout when v(%(out)s)={half:.6g} {dir}=1
+.measure tran tlo when v(%(out)s)={lo:.6g} {dir}=1
+.measure tran thi when v(%(out)s)={hi:.6g} {dir}=1
+.end
+"""
+DECK = ("* tests/sim/test_corner_reference.py: sg13g2_buf_1 A->X, {corner}\n" + HEAD + """\
 VA a 0 PWL(0 {v0:g} 100p {v0:g} {t1:.6g} {v1:g})
 X1 x a vdd 0 sg13g2_buf_1
 C1 x 0 {load:.6g}
-.tran 0.5p {tstop:.6g} 0 0.5p
-.measure tran tin when v(a)={half:.6g} {dir}=1
-.measure tran tout when v(x)={half:.6g} {dir}=1
-.measure tran tlo when v(x)={lo:.6g} {dir}=1
-.measure tran thi when v(x)={hi:.6g} {dir}=1
-.end
-"""
-
-
-FLOP_DECK = """* tests/sim/test_corner_reference.py: sg13g2_dfrbp_1 CLK->Q, {corner}
-.lib '{models}' {section}
-.include '{cells}'
-.options num_threads=1
-.temp {temp:g}
-VDD vdd 0 {vdd:g}
+""" + TAIL % dict(inp="a", out="x", nth="{dir}=1"))
+FLOP_DECK = ("* tests/sim/test_corner_reference.py: sg13g2_dfrbp_1 CLK->Q, {corner}\n" + HEAD + """\
 * reset until 0.5 ns; a first 20 ps clock edge at 1 ns loads Q = {q0}; CLK falls at 2 ns, D goes
 * to {q1} at 2.5 ns, and the clock edge under test starts at 3.5 ns
 VR rb 0 PWL(0 0 0.5n 0 0.52n {vdd:g})
@@ -59,13 +54,7 @@ VD d 0 PWL(0 {d0:g} 2.5n {d0:g} 2.52n {d1:g})
 VC clk 0 PWL(0 0 1n 0 1.02n {vdd:g} 2n {vdd:g} 2.02n 0 3.5n 0 {t1:.6g} {vdd:g})
 X1 q qn clk d rb vdd 0 sg13g2_dfrbp_1
 C1 q 0 {load:.6g}
-.tran 0.5p {tstop:.6g} 0 0.5p
-.measure tran tin when v(clk)={half:.6g} rise=2
-.measure tran tout when v(q)={half:.6g} {dir}=1
-.measure tran tlo when v(q)={lo:.6g} {dir}=1
-.measure tran thi when v(q)={hi:.6g} {dir}=1
-.end
-"""
+""" + TAIL % dict(inp="clk", out="q", nth="rise=2"))
 
 
 def kit_paths(kit):
