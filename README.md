@@ -1525,6 +1525,8 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 | `check_batch.py` | the batch integrator against its tolerance and LSODA (above) | default within 0.05% of LSODA |
 | `check_step.py` | the timing-check bisections with a 1 ps step instead of 5 ps | same values (within the 1 ps tolerance) |
 | `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
+| `drive_check.py` | `calc --drive R` against direct ngspice with the same resistor (`ifstac calc`, above) | sg13g2_dfrbp_1 CLK->Q at typ, 64 cases: worst delay -5.66% (3 kohm, 1 fF), slew +4.00%: misses the 5% bar |
+| `clock_history.py` | an arc against direct runs after several histories of its pin, or in another state of its group (`--state`) | the tables under *How the previous state is entered* and *What the libraries leave out* |
 
 The direct ngspice time includes walking the cell into its previous state,
 which every direct run of an arc needs.
