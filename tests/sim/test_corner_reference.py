@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CopyRun, copy_build, patched_copy
+from conftest import CopyRun, copy_build, not_ifstacs, patched_copy
 from ifstac.liberty.reader import read_header, read_liberty
 from ifstac.sim import Deck
 
@@ -191,7 +191,7 @@ def test_a_garbled_library_fails(kit, corner_libs, tmp_path):
     text = corner_libs["fast_1p65V"].read_text()
     for cut, what in (("rise_transition", "no rise_transition"), ("sg13g2_buf_1", "no sg13g2_buf_1")):
         bad = tmp_path / f"{cut}.lib"
-        bad.write_text(text.replace(cut, "nothing_here"))
+        bad.write_text(not_ifstacs(text.replace(cut, "nothing_here")))
         with pytest.raises(AssertionError, match=what):
             arc_tables(bad)
 

@@ -1540,10 +1540,11 @@ integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
 CI (`.ci/run`) on 8 cores of this session's machine (Xeon at 2.0 GHz), a clean clone and an
-empty `HOME`, with the guard raised to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`): 541
-tests passed and 1 failed in 45 min 13 s (45 min 30 s with the install and preflight; the
-failure was `tests/sim/test_dask.py` counting the runs folder's new lock files as runs, mended
-after). The same machine took 68 min 0 s before (issue 54's settled runs on top of a suite that
+empty `HOME`, with the guard raised to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`): 550
+tests passed and 1 failed in 48 min 43 s (48 min 58 s with the install and preflight; the
+failure was a test's garbled library lacking the comment that tells `test_written_files` it is
+not ifstac's, mended after); 45 min 13 s before issues 55 and 56 added their cases and the
+corner reference. The same machine took 68 min 0 s before (issue 54's settled runs on top of a suite that
 ran one test at a time and kept 3.9 of the 8 cores busy on average: searches stepping in
 rounds, Python fits, a planted-fault copy's one process, an emit's parts one after another).
 No gate was dropped and no tolerance touched; what changed is how the work is spread over the
@@ -1553,9 +1554,9 @@ command's typ library of four cells diffed identical to before); the heaviest te
 fixture, the fast_1p65V library, the default-grid emit, the left-out cells' typ models) start
 at the first test in processes of their own beside the serial tests (`tests/conftest.py`,
 `EARLY`), each module's planted-fault copies start at once, and so do the calc cases' rows and
-the six corner emits. In that run the cores were busy (7.3 to 8 of 8) for the first 25 minutes;
-what is left is serial stretches late in the run (gcd's path decks at 1.3 cores, the dask
-comparison at 2.7). On 2 cores it was not run again: before issue 54, on the machine of that
+the six corner emits. In the 45-minute run the cores were busy (7.3 to 8 of 8) for the first
+25 minutes; what is left is serial stretches late in the run (gcd's path decks at 1.3 cores,
+the dask comparison at 2.7). On 2 cores it was not run again: before issue 54, on the machine of that
 session, `IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run` (an empty `HOME`, the other cores
 busy) passed 499 tests in 1 h 53 min 4 s, and with the guard at its 60 minutes it stops there
 (exit 124); a row in `UNMET.md` says so. `pytest --durations=20` (on in `pyproject.toml`)
