@@ -101,9 +101,7 @@ def early_result(early, name: str):
     """The finished process of EARLY command `name` and its --out folder; the command must have
     exited 0."""
     run, out = early[name]
-    r = run.result()
-    assert r.returncode == 0, f"{' '.join(run.args)}: {r.stderr}"
-    return r, out
+    return run.ok(), out
 
 
 @pytest.fixture(scope="session")
@@ -135,9 +133,8 @@ def corner_libs(build_dir, tmp_path_factory):
     out = tmp_path_factory.mktemp("corner_libs")
     runs = {c: Started(["emit", "--lib", "--cells", "sg13g2_buf_1", "--grid", "small", "--corner", c,
                         "--out", str(out), "--build", str(build_dir)], timeout=1800) for c in SHIPPED_CORNERS}
-    for c, run in runs.items():
-        r = run.result()
-        assert r.returncode == 0, f"{c}: {r.stderr}"
+    for run in runs.values():
+        run.ok()
     return {c: out / f"ifstac_{c}.lib" for c in SHIPPED_CORNERS}
 
 
@@ -210,9 +207,9 @@ def patched_copy(name: str, dest: Path) -> Path:
 class Started:
     """`python -m ifstac.cli ARGS` started now in a process of its own (with the copy of the
     package at `root` imported instead of the installed one, when given); `result()` waits for
-    it and gives the finished process."""
+    it and gives the finished process; `cwd`: the folder it runs in (default the copy's)."""
 
-    def __init__(self, args: list[str], timeout: float = 3000, root: Path | None = None):
+    def __init__(self, args: list[str], timeout: float = 3000, root: Path | None = None, cwd: Path | None = None):
         import subprocess
         import sys
         env = dict(os.environ)
@@ -222,8 +219,8 @@ class Started:
                                  cwd=root, capture_output=True, text=True)
             assert who.stdout.strip().startswith(str(root)), f"the copy is not what runs: {who.stdout}{who.stderr}"
         self.args, self.timeout = [sys.executable, "-m", "ifstac.cli", *args], timeout
-        self.proc = subprocess.Popen(self.args, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                     text=True)
+        self.proc = subprocess.Popen(self.args, env=env, cwd=cwd or root, stdout=subprocess.PIPE,
+                                     stderr=subprocess.PIPE, text=True)
         self._done = None
 
     def result(self):
@@ -236,6 +233,12 @@ class Started:
                 raise
             self._done = subprocess.CompletedProcess(self.args, self.proc.returncode, out, err)
         return self._done
+
+    def ok(self):
+        """result(), which must have exited 0 (else an AssertionError naming the command)."""
+        r = self.result()
+        assert r.returncode == 0, f"{' '.join(self.args)}: {r.stderr}"
+        return r
 
     def stop(self) -> None:
         if self.proc.poll() is None:

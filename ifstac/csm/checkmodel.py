@@ -76,6 +76,7 @@ import numpy as np
 from ..constraint import CheckBench, Check, Search, start_search, LOAD
 from ..decks import render
 from ..errors import FitError, MeasureError
+from ..fileio import temp_beside
 from ..sim import Deck, Runner, read_wrdata
 from .extract import CAP_KNOTS, hat
 from .tables import Table
@@ -586,7 +587,7 @@ def save_model(m: CheckModel, path: Path, key: str) -> None:
     doc["groups"] = [{"name": g.name, "mos": [x.name for x in g.mos], "axes": g.axes, "fixed": g.fixed,
                       "outputs": g.outputs, "deck": g.deck} for g in m.groups]
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp = temp_beside(path)
     with open(tmp, "wb") as fh:
         np.savez(fh, key=np.array(key), doc=np.array(json.dumps(doc)), **arrays)
     os.replace(tmp, path)

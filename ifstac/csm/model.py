@@ -184,7 +184,7 @@ def _save_binary(path: Path, key: str, d: dict) -> None:
     for k, t in enumerate(_tables(doc)):
         arrays[f"t{k}"] = np.asarray(t.pop("values"), float)
     out = binary_path(path)
-    tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    tmp = temp_beside(out)
     try:
         with open(tmp, "wb") as fh:
             np.savez(fh, key=np.array(key), doc=np.array(json.dumps(doc)), **arrays)

@@ -8,12 +8,11 @@ import json
 import math
 import re
 import shlex
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import Started
 from ifstac.leftout import BAR, Item, judge, read_table
 
 FIXTURES = Path(__file__).resolve().parent.parent / "fixtures"
@@ -72,18 +71,8 @@ def start_case(case: str, row: dict, build: Path):
     folder; a call that waits for it and gives judge_row's answer."""
     words = shlex.split(row["command"])
     assert words[:2] == ["ifstac", "calc"], row
-    p = subprocess.Popen([sys.executable, "-m", "ifstac.cli", *words[1:], "--json", "--build", str(build)],
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=FIXTURES / case)
-
-    def finish():
-        try:
-            out, err = p.communicate(timeout=1800)
-        except subprocess.TimeoutExpired:
-            p.kill()
-            p.communicate()
-            raise
-        return judge_row(case, row, words, subprocess.CompletedProcess(p.args, p.returncode, out, err))
-    return finish
+    run = Started([*words[1:], "--json", "--build", str(build)], timeout=1800, cwd=FIXTURES / case)
+    return lambda: judge_row(case, row, words, run.result())
 
 
 def judge_row(case: str, row: dict, words: list[str], r) -> tuple[Item, str]:

@@ -248,8 +248,7 @@ def faulted(build_dir, emitted, tmp_path_factory):
 
     def wait(name: str) -> Path:
         run, lib = runs[name]
-        r = run.result()
-        assert r.returncode == 0, r.stderr
+        run.ok()
         return lib
     return wait
 

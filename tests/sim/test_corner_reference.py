@@ -252,9 +252,8 @@ def test_planted_typical_models_at_every_corner_fail(kit, runner, build_dir, tmp
     10%."""
     root = patched_copy("bench-mos-tt", tmp_path / "copy")
     b = copy_build(build_dir, tmp_path / "build", models=False)
-    r = CopyRun(root, ["emit", "--lib", "--cells", "sg13g2_buf_1", "--grid", "small", "--corner", "fast_1p65V",
-                       "--out", str(tmp_path / "lib"), "--build", str(b)]).result()
-    assert r.returncode == 0, r.stderr
+    CopyRun(root, ["emit", "--lib", "--cells", "sg13g2_buf_1", "--grid", "small", "--corner", "fast_1p65V",
+            "--out", str(tmp_path / "lib"), "--build", str(b)]).ok()
     got = items(kit, runner, {"fast_1p65V": tmp_path / "lib" / "ifstac_fast_1p65V.lib"})
     print("\n".join(misses(got)))
     assert len(misses(got)) == len(got) == 8

@@ -172,8 +172,7 @@ def fault_libs(emitted, build_dir, tmp_path_factory):
 
     def wait(fault: str):
         run, lib = runs[fault]
-        r = run.result()
-        assert r.returncode == 0, r.stderr
+        run.ok()
         return lib
     return wait
 
