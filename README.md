@@ -625,11 +625,12 @@ content-addressed, so a deck the patch changes runs under a key of its own; mode
 only where the patch leaves model building alone), and judges what the copy wrote with the
 product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `CopyRun`; a test
 module starts all its faults' copies at once, so that they run side by side). CI
-applies the same fixed list of seventeen on every run: the four below, the three model faults
+applies the same fixed list of twenty-one on every run: the four below, the three model faults
 and the playback fault (above), the eight check and leakage faults (*Check and leakage entries
 by value*), a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
-copy's `build` exits 1 with one line naming the failed deck and writes no model), and a bench
-that loads `mos_tt` at every corner (`bench-mos-tt.patch`, *Corners*). The Liberty
+copy's `build` exits 1 with one line naming the failed deck and writes no model), a bench
+that loads `mos_tt` at every corner (`bench-mos-tt.patch`, *Corners*), and four of the SDF
+writer (`sdf-*.patch`, *SDF*). The Liberty
 faults are written by the copy's `emit --lib --grid small --checks spice --cells
 sg13g2_dfrbp_1,sg13g2_inv_1`, and the per-arc check against direct ngspice
 (`tests/sim/test_liberty_faults.py`) must catch each **by a finite error above the bar on the
@@ -840,6 +841,34 @@ arrives there (propagated in topological order from 60 ps at the inputs), and
 `SETUP`/`HOLD`/`RECOVERY`/`REMOVAL`/`WIDTH` from the emitted check tables at
 the pins' slews. OpenSTA `read_sdf` reads it without a warning and annotates
 every check and every cell arc (a test).
+
+The IOPATH values against the design at transistor level (issue 57;
+`tests/sim/test_sdf_reference.py`, in CI): `tests/cases/pipe4.v` simulated whole by ngspice 45
+from the test's own deck (the kit's transistor netlists, `mos_tt`, 25 C, 1.2 V, the design's
+own fanout, the primary inputs ideal ramps of 60 ps transition, 1 ps step) under a walk of its
+inputs that makes each flop's Q rise and fall on the clock, clears it with CLK low and with CLK
+high, and moves every gate input that is not tied. Each of the SDF's 56 entry edges (plain and
+`COND`; u6's B is tied to 1'b1 and makes no event) is judged against the greatest delay the
+design makes for it (50% to 50%), bar 5%; a value without an event, an edge the design makes
+where the SDF writes `()`, and a plain entry below one of its `COND` entries fail. Measured:
+all 40 flop entry edges within 1.61% (CLK->Q, CLK->Q_N, RESET_B->Q and ->Q_N, plain and both
+`COND`s); `tests/fixtures/c-sdf-iopath` (the four flops' CLK->Q) within 1.61% of the case's
+reference, and the test's reference within 0.05% of the case's. **Of the 16 gate entry edges
+9 miss, up to -15.97%** (u6 A->Y rise, 20.74 against 24.68 ps; u2 -14.15% and -11.62%, u4
++6.61%, u3, u5 -5.5% to -8.0%): they are listed on `UNMET.md` (*SDF IOPATH entries that miss
+their transistor reference*) and **still written**; the test fails on a miss not listed, on a
+listed one that passes and on a listed error that moves by more than 0.5 points. The causes,
+measured, not mended: a gate's input is a ramp of the propagated 20-80% slew, while the real
+waveform's last 20% is slow (u2's sg13g2_nand2_1 A->Y fall: 31.72 ps from the CSM under a ramp
+of the design's 20.4 ps slew, 35.26 ps under the design's own waveform, 34.24 ps by direct
+ngspice); and the slews come from receivers that are not the design's: sg13g2_nand2_1's A is
+measured with B low (no Miller charge), so u1's output slew is 16.9/14.3 ps against 20.4/18.7
+in the design, and sg13g2_inv_1's A (a Miller peak of 8.3 fF at 0.86 V under the receivers'
+100 ps ramp) makes a flop's Q slower than in the design (q0 rise 32.8 against 25.4 ps).
+Propagating the CSM's own output waveforms instead of ramps was tried: worst +17.26% (u4's
+inverter, from the flop's slow Q), not kept. Four planted faults of the SDF writer (patches on
+a copy) fail the test on every entry they move: every IOPATH x2 and x1/2, rise and fall
+swapped, and the plain IOPATH from the least state group instead of the greatest.
 
 `--grid small` computes the check and power tables at their index's first
 point only; most tests emit with it. One test emits with the default grid and checks

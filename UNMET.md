@@ -10,6 +10,7 @@ leaves only when the command beside it shows the bar met.
 |---|---|---|---|---|
 | 59 | `ifstac calc --drive R` (the waveform behind a series resistor) against direct ngspice with the same resistor | 5% on delay and slew at every point, as `calc` | **not met**: sg13g2_dfrbp_1 CLK->Q at typ, two waveforms of each of `validate`'s four families, 500 ohm and 3 kohm, 1 fF and 45 fF, both edges (64 cases): worst delay -5.66% (a plateau at 0.70 VDD for 300 ps behind 3 kohm into 1 fF), -4.69% on the fall, worst slew +4.00%; the cause was not established (the pin is integrated through one receiver C(V) per edge); not mended, and no CI gate runs it beyond one case held to 5% | `python3 bench/drive_check.py --cell sg13g2_dfrbp_1 --arc CLK:Q --rs 500,3000 --loads 1f,45f --per-family 2` |
 | 59 | README figures measured on an earlier version | each re-measured with today's code, or marked as earlier | re-measured: `calc --drive` (above); marked as earlier and not re-run: `reports/playback_typ.md` (README, `ifstac emit --spice`; the row of issue 46); the README's other figures were not audited one by one for this | the command beside each figure |
+| 57 | SDF IOPATH values, plain and conditional (`COND`), against the design at transistor level (`tests/cases/pipe4.v` simulated whole, each entry against the greatest delay the design makes for it) | 5% on every entry edge, as the CSM | **not met, and the SDF is still written**: the 40 flop entry edges within 1.61%, and 7 of the 16 gate entry edges; 9 miss, up to -15.97% (u6 sg13g2_nand2_1 A->Y rise; each listed under *SDF IOPATH entries that miss their transistor reference* below). Causes measured, not mended: the gate's input is a ramp of the propagated 20-80% slew where the design's waveform has a slow last 20% (u2 A->Y fall: 31.72 ps from the CSM under the ramp, 35.26 under the design's waveform, 34.24 direct), and the receivers are not the design's (sg13g2_nand2_1 A measured with B low, no Miller charge: u1's slew 16.9 ps against 20.4; sg13g2_inv_1 A's C(V) from a 100 ps ramp makes q0's rise 32.8 ps against 25.4); propagating the CSM's output waveforms instead was tried (worst +17.26%) and not kept; a receiver per state, or one that depends on the input slew, is not built. Only pipe4.v at typ is simulated: other netlists and corners are not compared | `python3 -m pytest tests/sim/test_sdf_reference.py` |
 | 56 | every library CI writes away from typ compared with a reference that does not come from the project's bench | every value within 5% of decks that owe nothing to the bench | met for the arcs the test covers (`tests/sim/test_corner_reference.py`, its own deck text, section, VDD and temperature): sg13g2_buf_1 A->X at the six shipped corners within 0.3%, sg13g2_dfrbp_1 CLK->Q at fast_1p65V within 0.8%, `tests/fixtures/c-corner-models` within 0.3%; a bench loading mos_tt at every corner fails it by +13.5% to +22.3% (a planted patch). **Not covered**: the other cells and arcs of the fast_1p65V library (its reset arcs, the conditional groups), its timing checks (the check models' and bisections' own decks), leakage and power away from typ: compared with the bench's own decks only | `python3 -m pytest tests/sim/test_corner_reference.py` |
 | 55 | the CSMs of sg13g2_slgcp_1 CLK->GCLK fall and sg13g2_sdfrbp_2 CLK->Q rise under `tests/fixtures/c-typ-unseen`'s clocks and loads (a copy of the case, every row run in CI) | 5% on delay and slew at every point | not met: at typ slgcp_1's fall slew +5.27% to +7.31% into pi:6f,800,15f (the delays within 0.7%), sdfrbp_2's rise slew +5.57% (1 fF, the slow-tail clock); both cells are left out of the typ library (rows below). At slow the same clocks scaled to 1.08 V give slgcp_1's fall slew +6.84%, +5.28%, +5.29%, +4.70%: left out at slow (row below). The cause is the state group, not the history: the fall arc's one CSM is built in GATE = 0 (state 010_1) and stands for four states the build's screen put within 2%; against its own state it holds (+1.71% at slow on the slow-tail clock), but with GATE = 1 (state 110_1, the clock gate enabled) the direct slew is 4.8% lower into this load (166.71 against 175.12 ps at slow). Splitting the group by a screen with a resistive load is not done | `python3 -m pytest tests/sim/test_calc_cases.py`, `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner C --state 110_1 --wave tests/fixtures/c-typ-unseen/F --wave-vdd 1.2 --load pi:6f,800,15f` |
 | 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where dllrq_1 at slow and slgcp_1 at slow_1p35V are still written (slgcp_1 is left out at slow since issue 55, for its fall arc); the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
@@ -20,7 +21,6 @@ leaves only when the command beside it shows the bar met.
 | 19 | reports written before every-state tables: emit and check reports at slow, fast, typ_1p50V, slow_1p35V, fast_1p65V, the extracted view, the corner pages | re-emitted with the command that wrote each | `reports/emit_typ.md` and the samples re-emitted (README); the others still show single-state reset arcs and the fixed 2.5 ns power window. Also stale since the left-out table (issue 21): `reports/path_typ.md`, `path_slow.md`, `path_fast.md`, `path_extracted_typ.md` time pipe4.v with its former mux stage (u3, now a nand) and reconv.v through sg13g2_mux2_1, which the typ and slow libraries now leave out, so `bench/report_path.py` cannot run OpenSTA on reconv.v there; `reports/emit_C.md` at the other corners still write cells the table now leaves out; not re-run | `ifstac emit --lib --compare --corner C --grid small --checks spice --report reports/emit_C.md` |
 | 36 | `ifstac emit --lib --corner C` with its defaults from an empty folder at slow, slow_1p35V, fast and typ_1p50V, and at typ and fast_1p65V with today's code (pin capacitances over every state) | exit 0 writing the default cells less the left-out table's, wall time in the README | typ and fast_1p65V: exit 0 (119.1 and 140.4 min) before the pin capacitances; the other four were killed unfinished after 3 h 55 min (13,149 to 14,196 ngspice runs each, still in the transistor-bisection timing checks, power not begun) | `python3 bench/bench_emit_corners.py ROOT --corners C --jobs 2` |
 | 37 | the committed one-cell samples (`samples/ifstac_typ_sg13g2_dfrbp_1.lib`, `samples/ifstac_typ_sg13g2_slgcp_1.lib`) written with today's code | re-emitted with the command beside them | not re-emitted (and sg13g2_slgcp_1 is left out of the typ library since issue 54: its sample is a sample of the format only): they predate the power window of issue 36 (sg13g2_dfrbp_1's power tables measured since within 0.23 fJ of the sample's) and the pin capacitances over every state (the samples hold the quietest state's, no `_range`) | `ifstac emit --lib --checks spice --cells C --out DIR` |
-| 20 | SDF IOPATH values, plain and conditional (`COND`), against direct ngspice at each instance's load and input slew | within 5%, as the CSM | not compared: a test checks that each plain IOPATH is the greatest of its COND ones (pipe4.v's mux2 S->X) and that OpenSTA annotates every cell arc from them; the values are `calc` runs of the CSMs, whose error `validate` measures | `ifstac emit --sdf --netlist tests/cases/pipe4.v` |
 | 21 | the CSMs of an arc's other state groups (`state_arcs`, among them a non-unate arc's other input edge: mux2 S->X from S falling) through `validate` (1,920-case waveform families) and as playback subcircuits | at most 5% worst, as the arcs' own | checked only by `emit --compare`: each conditional group against direct ngspice in its own state at the template's 4 index points (dfrbp_1: within 1.2%; mux2_1 S->X: within 2.50%), the default group against the slowest state; `validate` runs each arc in its own state alone, and `emit --spice` writes a subcircuit for that state only | `ifstac validate --cells ...`, `ifstac emit --spice` |
 | 21 | CI's CSM gate at a second shipped corner over the whole fixed sample of cell kinds | every sample cell written there, against direct ngspice on unseen waveforms, 5% | run at fast_1p65V over the cells written there, sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_buf_1 (`tests/sim/test_leftout_gates.py`, 4 cases an arc); a corner writing nine (slow, fast) costs about 18 more min of 2-core CI to build, past the 60-minute bar with today's build cost (issue 11) | `taskset -c 0,1 bash .ci/run` |
 | 14 | emitted Liberty from extracted netlists vs shipped typ, report_dcalc median (aim) | aim 5% (bar 10%: met, 8.0%) | median absolute error 8.0% (signed +7.9%, extracted now slower than shipped), 396 delays over 44 arc edges; OpenSTA 0 warnings (`reports/emit_extracted_typ.md`, --grid small) | `ifstac emit --lib --view extracted --compare --grid small` |
@@ -110,3 +110,27 @@ row").
 | sg13g2_dfrbp_1 | CLK:Q_N:fall | tt:0.70V:25C | schematic | validate | 5% | 6.62% | `ifstac validate --corner tt:0.70V:25C --cells sg13g2_dfrbp_1 --per-family 8 --loads 2` |
 | sg13g2_a21oi_1 | A1:Y:rise | tt:0.60V:25C | schematic | validate | 5% | 5.28% | `ifstac validate --corner tt:0.60V:25C --cells sg13g2_a21oi_1 --per-family 1 --loads 1` |
 | sg13g2_a21oi_1 | A2:Y:rise | tt:0.60V:25C | schematic | validate | 5% | 5.68% | `ifstac validate --corner tt:0.60V:25C --cells sg13g2_a21oi_1 --per-family 1 --loads 1` |
+
+## SDF IOPATH entries that miss their transistor reference
+
+The SDF that CI writes for `tests/cases/pipe4.v` at typ (`ifstac emit --lib --sdf --netlist
+tests/cases/pipe4.v --grid small --checks spice`) against the whole design simulated at
+transistor level (`tests/sim/test_sdf_reference.py`: its own deck, the kit's netlists, the
+design's own fanout, a walk of its inputs): each entry's value against the greatest delay the
+design makes for it, bar 5%. These entries miss and **are still written**: the SDF has no way
+to leave one IOPATH out that would not let STA take the Liberty's figure instead, and the cause
+is not mended (README, *SDF*; the row of issue 57 above). The test fails CI on a miss not
+listed here, on a listed entry that passes ("passes now: remove its row") and on a listed
+error that moves by more than 0.5 points.
+
+| design | entry | written | reference | error | command |
+|---|---|---|---|---|---|
+| pipe4.v | `u2 A->Y rise` | 21.23 ps | 24.73 ps | -14.15% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u2 A->Y fall` | 30.00 ps | 33.95 ps | -11.62% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u3 A->Y rise` | 24.26 ps | 25.67 ps | -5.49% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u3 A->Y fall` | 32.04 ps | 34.41 ps | -6.90% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u4 A->Y rise` | 29.07 ps | 27.27 ps | +6.61% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u5 A->Y rise` | 24.65 ps | 26.09 ps | -5.51% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u5 A->Y fall` | 24.19 ps | 26.30 ps | -8.01% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u6 A->Y rise` | 20.74 ps | 24.68 ps | -15.97% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| pipe4.v | `u6 A->Y fall` | 29.73 ps | 33.94 ps | -12.41% | `python3 -m pytest tests/sim/test_sdf_reference.py` |
