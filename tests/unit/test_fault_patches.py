@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def test_twenty_one_patches():
-    assert len(PATCHES) == 21
+def test_twenty_two_patches():
+    assert len(PATCHES) == 22
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)

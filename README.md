@@ -28,7 +28,7 @@ conditions) and as the comparison target of `emit --compare`.
 | `ifstac show --cell C [--plot DIR]` | done (issue 3) |
 | `ifstac calc --cell C --arc CLK:Q (--wave W.csv \| --slew 80p) --load pi:C1,R,C2 [--edge] [--drive R] [--json] [--out] [--plot]` | done (issue 4) |
 | `ifstac validate [--cells] [--report MD]` | done (issue 4; where a failing arc departs: issue 13) |
-| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare] [--report MD]` | done (issue 5; per-arc check: issue 10; faults as patches on a copy: issue 50; checks through the CSM: issue 11) |
+| `ifstac emit --lib [--sdf --netlist V] [--cells] [--out DIR] [--grid full\|small] [--checks csm\|spice] [--compare] [--report MD]` | done (issue 5; per-arc check: issue 10; faults as patches on a copy: issue 50; checks through the CSM: issue 11); the SDF's gate IOPATHs miss the design at transistor level by up to 16% (issue 57, `UNMET.md`) |
 | `ifstac path NETLIST.v [--against spice,sta] [--clock-slew 60p \| --wave W.csv] [--wire LOAD [--spef F]] [--period 2n] [--lib F] [--sdf F] [--worst K] [--json]` | done (issue 6; SPEF wires: issue 10; Yosys netlists and `--worst`: issue 37, its design gate not yet) |
 | `ifstac emit --spice [--cells] [--out DIR]`, `ifstac validate --playback` | done (issue 10) |
 | every command: `--corner SECTION:VOLTS:TEMP` (e.g. `tt:0.90V:25C`), `--executor dask [--scheduler ADDR]` | done (issues 13, 11) |
@@ -491,7 +491,7 @@ corner, with `voltage_map` for VDD and VSS. Per cell: area from the kit's LEF;
 (with `clear_preset_var1/2` where a cell has both, from the model's own
 answer), `latch`, or for the clock gate `clock_gating_integrated_cell`,
 `statetable`, the internal node and the `clock_gate_*_pin` attributes; the
-function from the kit's Verilog model; `leakage_power` per stable state with
+function from the kit's Verilog model (checked: below); `leakage_power` per stable state with
 the `when` of `worst` and `cell_leakage_power` (the mean of the states); one `timing` group per related
 pin and `timing_type` (`rising_edge`, `clear`/`preset` swapped on a
 complementary output, `falling_edge`, `combinational`), a `test_cell` for the
@@ -625,12 +625,13 @@ content-addressed, so a deck the patch changes runs under a key of its own; mode
 only where the patch leaves model building alone), and judges what the copy wrote with the
 product's own check (`tests/conftest.py`: `patched_copy`, `copy_build`, `CopyRun`; a test
 module starts all its faults' copies at once, so that they run side by side). CI
-applies the same fixed list of twenty-one on every run: the four below, the three model faults
+applies the same fixed list of twenty-two on every run: the four below, the three model faults
 and the playback fault (above), the eight check and leakage faults (*Check and leakage entries
 by value*), a netlist naming a transistor model the kit lacks (`unknown-model.patch`: the
 copy's `build` exits 1 with one line naming the failed deck and writes no model), a bench
-that loads `mos_tt` at every corner (`bench-mos-tt.patch`, *Corners*), and four of the SDF
-writer (`sdf-*.patch`, *SDF*). The Liberty
+that loads `mos_tt` at every corner (`bench-mos-tt.patch`, *Corners*), four of the SDF
+writer (`sdf-*.patch`, *SDF*), and sg13g2_dllrq_1's latch enable inverted
+(`latch-enable-inverted.patch`, *Functions and storage groups*). The Liberty
 faults are written by the copy's `emit --lib --grid small --checks spice --cells
 sg13g2_dfrbp_1,sg13g2_inv_1`, and the per-arc check against direct ngspice
 (`tests/sim/test_liberty_faults.py`) must catch each **by a finite error above the bar on the
@@ -869,6 +870,23 @@ Propagating the CSM's own output waveforms instead of ramps was tried: worst +17
 inverter, from the flop's slow Q), not kept. Four planted faults of the SDF writer (patches on
 a copy) fail the test on every entry they move: every IOPATH x2 and x1/2, rise and fall
 swapped, and the plain IOPATH from the least state group instead of the greatest.
+
+**Functions and storage groups against the kit's Verilog** (issue 58;
+`tests/sim/test_storage_functions.py`, in CI): every cell of the typ library CI writes, of the
+left-out cells' typ groups (written by the same code; the typ library leaves the latch, the
+clock gate, both scan flops and the mux out) and of the fast_1p65V library is turned into a Verilog
+module by the test's own reader (each pin's direction, each output's `function` or
+`state_function` by Liberty's operator precedence, the `ff` with its clear and preset as levels
+and `clear_preset_var1/2`, the `latch`, the clock gate's `statetable`) and simulated by Icarus
+beside the kit's model of the cell (`sg13g2_stdcell.v` and its UDPs) under 3000 single input
+changes drawn with a fixed seed: every output equal wherever the kit's is 0 or 1, and every
+output moving. All 10 sample cells agree. `tests/fixtures/c-latch-map` (latch4.v, four
+transparent-low latches with a reset, mapped by Yosys `dfflibmap` and `abc`, simulated beside
+its RTL): four sg13g2_dllrq_1, MISMATCHES 0, 276 changes, with the latch taken from the left-out
+typ groups, since the typ library CI writes has no latch (sg13g2_dllrq_1 is left out at typ:
+`UNMET.md`). The latch written with its enable inverted (`latch-enable-inverted.patch` on a
+copy) fails both: sg13g2_dllrq_1's Q differs in 545 of 3000 steps, and Yosys refuses the latch
+("D latches with async set or reset are not supported").
 
 `--grid small` computes the check and power tables at their index's first
 point only; most tests emit with it. One test emits with the default grid and checks
