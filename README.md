@@ -859,15 +859,17 @@ reference, and the test's reference within 0.05% of the case's. **Of the 16 gate
 +6.61%, u3, u5 -5.5% to -8.0%): they are listed on `UNMET.md` (*SDF IOPATH entries that miss
 their transistor reference*) and **still written**; the test fails on a miss not listed, on a
 listed one that passes and on a listed error that moves by more than 0.5 points. The causes,
-measured, not mended: a gate's input is a ramp of the propagated 20-80% slew, while the real
-waveform's last 20% is slow (u2's sg13g2_nand2_1 A->Y fall: 31.72 ps from the CSM under a ramp
-of the design's 20.4 ps slew, 35.26 ps under the design's own waveform, 34.24 ps by direct
-ngspice); and the slews come from receivers that are not the design's: sg13g2_nand2_1's A is
-measured with B low (no Miller charge), so u1's output slew is 16.9/14.3 ps against 20.4/18.7
-in the design, and sg13g2_inv_1's A (a Miller peak of 8.3 fF at 0.86 V under the receivers'
-100 ps ramp) makes a flop's Q slower than in the design (q0 rise 32.8 against 25.4 ps).
-Propagating the CSM's own output waveforms instead of ramps was tried: worst +17.26% (u4's
-inverter, from the flop's slow Q), not kept. Four planted faults of the SDF writer (patches on
+measured (`python3 bench/sdf_causes.py --build build --waveforms`), not mended: a gate's input
+is a ramp of the propagated 20-80% slew, while the design's waveform has a slow last 20% (u2's
+sg13g2_nand2_1 A->Y fall: 31.24 ps from the CSM under a ramp of the design's 20.6 ps slew, 34.62
+ps under the design's own waveform, 34.22 ps by direct ngspice under it, 33.95 ps in the
+design); and the slews come from receivers that are not the design's: sg13g2_nand2_1's A is
+measured with B low (no Miller charge), so u1's output slew is 16.9/14.3 ps against 20.6/18.7
+in the design, and sg13g2_inv_1's A (a Miller peak of 8.3 fF under the receivers' 100 ps ramp)
+makes a flop's Q slower than in the design (q0 rise 32.8 against 25.4 ps). Propagating the
+CSM's own output waveforms instead of ramps (`bench/sdf_waveforms.patch`, applied by that
+command to a copy) was tried: worst +15.78% (u4's inverter, behind the flop's slow Q), not
+kept. Four planted faults of the SDF writer (patches on
 a copy) fail the test on every entry they move: every IOPATH x2 and x1/2, rise and fall
 swapped, and the plain IOPATH from the least state group instead of the greatest.
 
@@ -1574,6 +1576,7 @@ Measured on this project's 8-core machine (`bench/`, each from an empty cache):
 | `grid_check.py` | the tables' interpolation error (above) | 0.12% (2-D), 9.1% (3-D, one point); timing 0.12% |
 | `drive_check.py` | `calc --drive R` against direct ngspice with the same resistor (`ifstac calc`, above) | sg13g2_dfrbp_1 CLK->Q at typ, 64 cases: worst delay -5.66% (3 kohm, 1 fF), slew +4.00%: misses the 5% bar |
 | `clock_history.py` | an arc against direct runs after several histories of its pin, or in another state of its group (`--state`) | the tables under *How the previous state is entered* and *What the libraries leave out* |
+| `sdf_causes.py` | pipe4.v's net slews in the design at transistor level beside the SDF writer's; u2's nand2 A->Y under a ramp, the design's waveform and direct ngspice; `--waveforms`: the writer propagating waveforms (`sdf_waveforms.patch` on a copy) | the figures under *SDF*: slews 16.9 against 20.6 ps (u1), 32.8 against 25.4 ps (q0); 31.24 / 34.62 / 34.22 / 33.95 ps; worst +15.78% with waveforms |
 
 The direct ngspice time includes walking the cell into its previous state,
 which every direct run of an arc needs.

@@ -11,7 +11,7 @@ leaves only when the command beside it shows the bar met.
 | 59 | `ifstac calc --drive R` (the waveform behind a series resistor) against direct ngspice with the same resistor | 5% on delay and slew at every point, as `calc` | **not met**: sg13g2_dfrbp_1 CLK->Q at typ, two waveforms of each of `validate`'s four families, 500 ohm and 3 kohm, 1 fF and 45 fF, both edges (64 cases): worst delay -5.66% (a plateau at 0.70 VDD for 300 ps behind 3 kohm into 1 fF), -4.69% on the fall, worst slew +4.00%; the cause was not established (the pin is integrated through one receiver C(V) per edge); not mended, and no CI gate runs it beyond one case held to 5% | `python3 bench/drive_check.py --cell sg13g2_dfrbp_1 --arc CLK:Q --rs 500,3000 --loads 1f,45f --per-family 2` |
 | 59 | README figures measured on an earlier version | each re-measured with today's code, or marked as earlier | re-measured: `calc --drive` (above); marked as earlier and not re-run: `reports/playback_typ.md` (README, `ifstac emit --spice`; the row of issue 46); the README's other figures were not audited one by one for this | the command beside each figure |
 | 58 | `tests/fixtures/c-latch-map` as its README states it: latch4.v mapped by Yosys onto the typ library CI writes, four sg13g2_dllrq_1, Icarus MISMATCHES 0 | four latches mapped, 0 mismatches | **not met with the written typ library**: it has no latch (sg13g2_dllrq_1 is left out at typ, rows below), and Yosys stops ("D latches with async set or reset are not supported"). With the latch from the left-out cells' typ groups, written by the same code, and the gates from the typ library: four sg13g2_dllrq_1, MISMATCHES 0, 276 changes (`tests/sim/test_storage_functions.py`, in CI). Every function and storage group of the 10 sample cells agrees with the kit's Verilog in that test; the other 74 cells of the kit are not written (row of issue 12) | `python3 -m pytest tests/sim/test_storage_functions.py` |
-| 57 | SDF IOPATH values, plain and conditional (`COND`), against the design at transistor level (`tests/cases/pipe4.v` simulated whole, each entry against the greatest delay the design makes for it) | 5% on every entry edge, as the CSM | **not met, and the SDF is still written**: the 40 flop entry edges within 1.61%, and 7 of the 16 gate entry edges; 9 miss, up to -15.97% (u6 sg13g2_nand2_1 A->Y rise; each listed under *SDF IOPATH entries that miss their transistor reference* below). Causes measured, not mended: the gate's input is a ramp of the propagated 20-80% slew where the design's waveform has a slow last 20% (u2 A->Y fall: 31.72 ps from the CSM under the ramp, 35.26 under the design's waveform, 34.24 direct), and the receivers are not the design's (sg13g2_nand2_1 A measured with B low, no Miller charge: u1's slew 16.9 ps against 20.4; sg13g2_inv_1 A's C(V) from a 100 ps ramp makes q0's rise 32.8 ps against 25.4); propagating the CSM's output waveforms instead was tried (worst +17.26%) and not kept; a receiver per state, or one that depends on the input slew, is not built. Only pipe4.v at typ is simulated: other netlists and corners are not compared | `python3 -m pytest tests/sim/test_sdf_reference.py` |
+| 57 | SDF IOPATH values, plain and conditional (`COND`), against the design at transistor level (`tests/cases/pipe4.v` simulated whole, each entry against the greatest delay the design makes for it) | 5% on every entry edge, as the CSM | **not met, and the SDF is still written**: the 40 flop entry edges within 1.61%, and 7 of the 16 gate entry edges; 9 miss, up to -15.97% (u6 sg13g2_nand2_1 A->Y rise; each listed under *SDF IOPATH entries that miss their transistor reference* below). Causes measured (`python3 bench/sdf_causes.py --build build --waveforms`), not mended: the gate's input is a ramp of the propagated 20-80% slew where the design's waveform has a slow last 20% (u2 A->Y fall: 31.24 ps from the CSM under the ramp, 34.62 under the design's waveform, 34.22 direct, 33.95 in the design), and the receivers are not the design's (sg13g2_nand2_1 A measured with B low, no Miller charge: u1's slew 16.9 ps against 20.6; sg13g2_inv_1 A's C(V) from a 100 ps ramp makes q0's rise 32.8 ps against 25.4); propagating the CSM's output waveforms instead was tried (`bench/sdf_waveforms.patch`, worst +15.78%) and not kept; a receiver per state, or one that depends on the input slew, is not built. Only pipe4.v at typ is simulated: other netlists and corners are not compared | `python3 -m pytest tests/sim/test_sdf_reference.py`, `python3 bench/sdf_causes.py --build build --waveforms` |
 | 56 | every library CI writes away from typ compared with a reference that does not come from the project's bench | every value within 5% of decks that owe nothing to the bench | met for the arcs the test covers (`tests/sim/test_corner_reference.py`, its own deck text, section, VDD and temperature): sg13g2_buf_1 A->X at the six shipped corners within 0.3%, sg13g2_dfrbp_1 CLK->Q at fast_1p65V within 0.8%, `tests/fixtures/c-corner-models` within 0.3%; a bench loading mos_tt at every corner fails it by +13.5% to +22.3% (a planted patch). **Not covered**: the other cells and arcs of the fast_1p65V library (its reset arcs, the conditional groups), its timing checks (the check models' and bisections' own decks), leakage and power away from typ: compared with the bench's own decks only | `python3 -m pytest tests/sim/test_corner_reference.py` |
 | 55 | the CSMs of sg13g2_slgcp_1 CLK->GCLK fall and sg13g2_sdfrbp_2 CLK->Q rise under `tests/fixtures/c-typ-unseen`'s clocks and loads (a copy of the case, every row run in CI) | 5% on delay and slew at every point | not met: at typ slgcp_1's fall slew +5.27% to +7.31% into pi:6f,800,15f (the delays within 0.7%), sdfrbp_2's rise slew +5.57% (1 fF, the slow-tail clock); both cells are left out of the typ library (rows below). At slow the same clocks scaled to 1.08 V give slgcp_1's fall slew +6.84%, +5.28%, +5.29%, +4.70%: left out at slow (row below). The cause is the state group, not the history: the fall arc's one CSM is built in GATE = 0 (state 010_1) and stands for four states the build's screen put within 2%; against its own state it holds (+1.71% at slow on the slow-tail clock), but with GATE = 1 (state 110_1, the clock gate enabled) the direct slew is 4.8% lower into this load (166.71 against 175.12 ps at slow). Splitting the group by a screen with a resistive load is not done | `python3 -m pytest tests/sim/test_calc_cases.py`, `python3 bench/clock_history.py --cell sg13g2_slgcp_1 --arc CLK:GCLK:fall --corner C --state 110_1 --wave tests/fixtures/c-typ-unseen/F --wave-vdd 1.2 --load pi:6f,800,15f` |
 | 54 | the CSMs of sg13g2_dllrq_1 and sg13g2_slgcp_1 under a related-pin edge that stops near the switching threshold, for every history of that pin (held from the operating point, or toggled at any earlier time) | 5% on delay and slew at every point | one model answer per waveform, the cell several (`tests/fixtures/c-pin-history`, typ, 1 fF, an edge stopping at 0.56 VDD for 250 ps): dllrq_1 RESET_B->Q rise slew +18.23% against the pin held, within 1% 0.5 ns after a toggle; D->Q rise delay -5.30% held, -3.7% after a toggle; slgcp_1 CLK->GCLK rise slew +7.27% held, -3.50% 0.3 ns after CLK fell (and +7.33% held, -5.38% at 0.3 ns under c-gclk-plateau's edge). No one slew is within 5% of both histories' (37.15 and 44.13 ps; 54.18 and 60.22 ps): a table of one value per point cannot meet it. Both cells are left out of the typ library (rows below). The same edge scaled to the corner's VDD (`bench/clock_history.py --corner C`): at slow all three arcs within 2.5% in both histories; at slow_1p35V dllrq_1 D->Q rise -5.01% held (left out there, row below), slgcp_1 within 1.8%; `validate` with the held pin not run at slow and slow_1p35V, where dllrq_1 at slow and slgcp_1 at slow_1p35V are still written (slgcp_1 is left out at slow since issue 55, for its fall arc); the other corners leave both out already | `python3 -m pytest tests/sim/test_calc_cases.py tests/sim/test_pin_history.py` |
