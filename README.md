@@ -869,9 +869,12 @@ in the design, and sg13g2_inv_1's A (a Miller peak of 8.3 fF under the receivers
 makes a flop's Q slower than in the design (q0 rise 32.8 against 25.4 ps). Propagating the
 CSM's own output waveforms instead of ramps (`bench/sdf_waveforms.patch`, applied by that
 command to a copy) was tried: worst +15.78% (u4's inverter, behind the flop's slow Q), not
-kept. Four planted faults of the SDF writer (patches on
-a copy) fail the test on every entry they move: every IOPATH x2 and x1/2, rise and fall
-swapped, and the plain IOPATH from the least state group instead of the greatest.
+kept. Four planted faults of the SDF writer (patches on a copy, `tests/faults/sdf-*.patch`)
+fail the test on every entry they move by more than twice the bar or empty or fill (every
+IOPATH x2 and x1/2: all 56; rise and fall swapped: among others every flop's CLK->Q and every
+RESET_B entry), and the plain IOPATH from the least state group instead of the greatest on
+every plain entry it moves (below its `COND`); a swap that moves an entry by less than the
+bar (sg13g2_inv_1's rise and fall are within 4.3% of each other) is not caught there.
 
 **Functions and storage groups against the kit's Verilog** (issue 58;
 `tests/sim/test_storage_functions.py`, in CI): every cell of the typ library CI writes, of the
