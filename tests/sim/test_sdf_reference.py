@@ -519,7 +519,8 @@ def test_garbled_inputs_are_errors(emitted, tmp_path):
     """An SDF line that does not read, an SDF without IOPATH, a netlist statement this reader
     does not know, the case's README or UNMET.md's section garbled: each an error naming the
     file and line."""
-    sdf = (emitted.parent / "pipe4.sdf").read_text()
+    # a test's edited copy, not ifstac's output (test_written_files reads every SDF whose VENDOR is ifstac)
+    sdf = (emitted.parent / "pipe4.sdf").read_text().replace('(VENDOR "ifstac")', '(VENDOR "a test")')
     for bad, match in ((sdf.replace("(IOPATH A Y (", "(IOPATH A Y ((", 1), r"pipe4.sdf:\d+: expected"),
                        (re.sub(r".*IOPATH.*\n", "", sdf), "no IOPATH"),
                        (sdf.replace("(0.20316::0.20316)", "(0.20316::0.30316)", 1), r"pipe4.sdf:\d+: min and max")):

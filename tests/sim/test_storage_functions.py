@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import patched_copy
+from conftest import not_ifstacs, patched_copy
 from test_sdf_reference import cell_ports, strip_comments
 
 STEPS, SEED = 3000, 20261221
@@ -375,6 +375,6 @@ def test_a_garbled_library_fails(kit, left_typ, tmp_path):
                        (head + cell.replace('function : "IQ";', 'nothing : "IQ";', 1),
                         r"sg13g2_dllrq_1: output Q has no function")):
         f = tmp_path / "bad.lib"
-        f.write_text(bad)
+        f.write_text(not_ifstacs(bad))
         with pytest.raises(AssertionError, match=match):
             check_library(kit, f, tmp_path / "w")
