@@ -319,7 +319,11 @@ def test_case_latch_map(kit, emitted, left_typ, tmp_path):
     assert used.get("sg13g2_dllrq_1") == 4, used
     mism, changes = map(int, re.findall(r"\d+", line))
     assert mism == 0 and changes > 0, line
-    assert "sg13g2_dllrq_1" not in cells_of(emitted)              # why the latch comes from the left-out groups
+    # the case as its README states it, onto the typ library alone: a listed miss (UNMET.md, row of
+    # issue 58) while the library has no latch; once it maps, its row must go
+    assert "sg13g2_dllrq_1" not in cells_of(emitted), "the typ library writes the latch now: remove UNMET's row 58"
+    with pytest.raises(AssertionError, match="D latches with async set or reset are not supported"):
+        map_latch4(kit, [emitted, emitted], tmp_path / "typ_alone")
 
 
 def test_planted_inverted_latch_enable_fails(kit, emitted, faulted_groups, tmp_path):
