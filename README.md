@@ -1593,11 +1593,10 @@ integrator: `calc` 0.145 s per waveform (7.7x), one `ifstac calc` about 2.7 s,
 path timing 6-8x.
 
 CI (`.ci/run`) on 8 cores of this session's machine (Xeon at 2.0 GHz), a clean clone and an
-empty `HOME`, with the guard raised to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`): 550
-tests passed and 1 failed in 48 min 43 s (48 min 58 s with the install and preflight; the
-failure was a test's garbled library lacking the comment that tells `test_written_files` it is
-not ifstac's, mended after); 45 min 13 s before issues 55 and 56 added their cases and the
-corner reference. The same machine took 68 min 0 s before (issue 54's settled runs on top of a suite that
+empty `HOME`, with the guard raised to measure it (`IFSTAC_CI_LIMIT=7200 bash .ci/run`): 571
+tests passed in 49 min 34 s (49 min 45 s with the install and preflight) with issues 57 and 58's
+tests (a clean clone of b205c5d); 48 min 43 s for 551 before them, 45 min 13 s before issues 55
+and 56 added their cases and the corner reference. The same machine took 68 min 0 s before (issue 54's settled runs on top of a suite that
 ran one test at a time and kept 3.9 of the 8 cores busy on average: searches stepping in
 rounds, Python fits, a planted-fault copy's one process, an emit's parts one after another).
 No gate was dropped and no tolerance touched; what changed is how the work is spread over the

@@ -31,7 +31,7 @@ leaves only when the command beside it shows the bar met.
 | 12 | every arc kind vs direct ngspice (tri-states, wide gates, ...) | at most 5% worst | 10 cells' arcs only | `ifstac validate --cells all` |
 | 12 | real design: per-endpoint STA arrivals, emitted vs shipped Liberty | median at most 10% | not computed over every endpoint; `reports/design_typ.md` times ORFS's gcd's 10 worst setup and 10 worst hold paths (40 path edges) against SPICE: OpenSTA with the written library within 7.5%, with the shipped file within 8.0% | `python3 bench/report_design.py --worst 10` |
 | 10 | planted CSM fault `wrong-q-state` (output-stage table only, as worded) caught by a finite error | above 5% on its arcs | plants nothing: the output stage's DC sweep is one deck in both stored states, so the twin arcs' tables are the same bit for bit and the planted model is the built one (it validates); the state lives in the latch stage, whose wrong-state table gives no edge, not an error by value | `tests/sim/test_calc_validate.py` (`tests/faults/wrong-q-state.patch` on a copy) |
-| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met on 2 cores** (not run there since issue 54; before it, on the machine of that session, 1 h 53 min 4 s, 499 passed, `IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run` with the other cores busy, and at the 60-minute guard the run stops, exit 124). On 8 cores of this session's machine: `IFSTAC_CI_LIMIT=7200 bash .ci/run`, clean clone, empty `HOME`, 550 passed and 1 failed (mended after) in 48 min 43 s (68 min 0 s before the work was spread over the cores: README, Benchmarks). The aim of 30 min is not met on any machine measured. Nothing was moved out of CI to meet it: each gate is one an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
+| 10 | CI from a clean clone on 2 cores | at most 60 min (the user's bar; aim 30) | **not met on 2 cores** (not run there since issue 54; before it, on the machine of that session, 1 h 53 min 4 s, 499 passed, `IFSTAC_CI_LIMIT=9000 taskset -c 4,5 bash .ci/run` with the other cores busy, and at the 60-minute guard the run stops, exit 124). On 8 cores of this session's machine: `IFSTAC_CI_LIMIT=7200 bash .ci/run`, clean clone, empty `HOME`, 571 passed in 49 min 34 s (with issues 57 and 58's tests) (68 min 0 s before the work was spread over the cores: README, Benchmarks). The aim of 30 min is not met on any machine measured. Nothing was moved out of CI to meet it: each gate is one an issue put there | `IFSTAC_CI_LIMIT=9000 taskset -c 0,1 bash .ci/run` |
 
 ## Left out of the written libraries
 
