@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PIPE4, Started, copy_build, patched_copy
+from conftest import PIPE4, patched_copy
 from ifstac.liberty.reader import read_header
 from ifstac.sim import Deck
 
@@ -544,3 +544,20 @@ def test_garbled_inputs_are_errors(emitted, tmp_path):
     with pytest.raises(AssertionError, match=r"UNMET.md:\d+: expected"):
         listed_misses(un)
     assert listed_misses()                    # the section is there and has rows
+
+
+def test_the_deck_measures_as_the_sdf_is_written(emitted):
+    """The reference's ramps and thresholds are those the SDF is written with: write_sdf's
+    clock and input transitions are TRANSITION, and the typ library's header has the 50%
+    delay thresholds, the 20-80% slew thresholds and derate 1 that RAMP and the 50% crossings
+    assume (and VDD and temperature those of the deck)."""
+    import inspect
+    from ifstac.sdf import write_sdf
+    sig = inspect.signature(write_sdf).parameters
+    assert sig["clk_slew"].default == sig["in_slew"].default == TRANSITION
+    h = read_header(emitted)
+    assert (h.input_threshold_rise, h.input_threshold_fall, h.output_threshold_rise, h.output_threshold_fall) == \
+        (0.5, 0.5, 0.5, 0.5)
+    assert (h.slew_lower_rise, h.slew_upper_rise, h.slew_lower_fall, h.slew_upper_fall, h.slew_derate) == \
+        (0.2, 0.8, 0.2, 0.8, 1.0)
+    assert math.isclose(h.nom_voltage, VDD) and math.isclose(h.nom_temperature, TEMP)

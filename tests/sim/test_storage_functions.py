@@ -22,7 +22,7 @@ from pathlib import Path
 import pytest
 
 from conftest import not_ifstacs, patched_copy
-from test_sdf_reference import cell_ports, strip_comments
+from test_sdf_reference import cell_ports
 
 STEPS, SEED = 3000, 20261221
 CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-latch-map"
@@ -30,8 +30,8 @@ UDP = {"L": "1'b0", "H": "1'b1", "X": "1'bx"}
 
 
 def liberty_groups(text: str) -> list:
-    """A Liberty file as nested (name, args, attrs {name: value}, children) tuples; a brace or a
-    statement that does not close is an AssertionError naming the line."""
+    """A Liberty file as nested (name, args, attrs {name: value}, children) tuples; a statement
+    that does not read is an AssertionError naming its line, a group left open one saying so."""
     text = re.sub(r"/\*.*?\*/", lambda m: " " * len(m.group(0)), text, flags=re.S).replace("\\\n", " ")
     tok = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*\{|(\w+)\s*:\s*("(?:[^"\\]|\\.)*"|[^;{}]*?)\s*;|(\w+)\s*\(([^)]*)\)\s*;|(\}))',
                      re.S)
