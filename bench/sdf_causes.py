@@ -95,7 +95,7 @@ def main():
     rt, rv = ramp(vdd, real["n_n1"]["rise"], True, thr["slew_lower_rise"], thr["slew_upper_rise"], thr["slew_derate"])
     (tm_ramp, _), (tm_wave, _) = calc_many([Case(arc, rt, rv, Load(0.0), receivers=(d_rcv,)),
                                             Case(arc, tw, vw, Load(0.0), receivers=(d_rcv,))], thr)
-    models_dir, cells = ref.kit_files(kit)[:2]
+    models_dir, cells = kit.corner_lib, kit.cell_spice
     pw = " ".join(f"{x:.6e} {y:.6f}" for x, y in zip(tw[::2], vw[::2]))
     text = (f"* bench/sdf_causes.py: u2 sg13g2_nand2_1 A->Y fall under pipe4's own n1 waveform\n"
             f".lib '{models_dir}' {ref.SECTION}\n.include '{cells}'\n.options num_threads=1\n.temp {ref.TEMP}\n"
@@ -130,7 +130,7 @@ def main():
                       "write_sdf(kit, typ, Path(sys.argv[3]), out / 'x.lib', ms, out)\n")
             subprocess.run([sys.executable, "-c", script, str(Path(kit.root).parent), str(build), str(ref.PIPE4),
                             str(lib), *CELLS], env=dict(os.environ, PYTHONPATH=str(copy)), cwd=copy, check=True)
-            evs = ref.events(res.wave, nl, ref.cell_ports(ref.kit_files(kit)[2]))
+            evs = ref.events(res.wave, nl, ref.cell_ports(kit.cell_verilog))
             checked, bad, _ = ref.judge(ref.iopaths(lib / "pipe4.sdf"), evs, nl)
             print("\nwith the CSM's output waveforms propagated (bench/sdf_waveforms.patch):")
             for w_, v, r, _ in checked:

@@ -205,11 +205,13 @@ def patched_copy(name: str, dest: Path) -> Path:
 
 
 class Started:
-    """`python -m ifstac.cli ARGS` started now in a process of its own (with the copy of the
-    package at `root` imported instead of the installed one, when given); `result()` waits for
-    it and gives the finished process; `cwd`: the folder it runs in (default the copy's)."""
+    """`python -m ifstac.cli ARGS` (or with `code`, `python -c CODE ARGS`) started now in a process
+    of its own (with the copy of the package at `root` imported instead of the installed one,
+    when given); `result()` waits for it and gives the finished process; `cwd`: the folder it
+    runs in (default the copy's)."""
 
-    def __init__(self, args: list[str], timeout: float = 3000, root: Path | None = None, cwd: Path | None = None):
+    def __init__(self, args: list[str], timeout: float = 3000, root: Path | None = None, cwd: Path | None = None,
+                 code: str | None = None):
         import subprocess
         import sys
         env = dict(os.environ)
@@ -218,7 +220,8 @@ class Started:
             who = subprocess.run([sys.executable, "-c", "import ifstac; print(ifstac.__file__)"], env=env,
                                  cwd=root, capture_output=True, text=True)
             assert who.stdout.strip().startswith(str(root)), f"the copy is not what runs: {who.stdout}{who.stderr}"
-        self.args, self.timeout = [sys.executable, "-m", "ifstac.cli", *args], timeout
+        self.args = [sys.executable, *(["-c", code] if code else ["-m", "ifstac.cli"]), *args]
+        self.timeout = timeout
         self.proc = subprocess.Popen(self.args, env=env, cwd=cwd or root, stdout=subprocess.PIPE,
                                      stderr=subprocess.PIPE, text=True)
         self._done = None

@@ -42,13 +42,21 @@ def _run(cmd, cwd, what):
     return p.stdout
 
 
+def sim_cells(kit, where: Path) -> Path:
+    """WHERE/cells_sim.v: the kit's cell models as Icarus compiles them (the specify blocks left
+    out, their `delayed_<pin>` nets tied to the pins); the kit's UDPs go beside it."""
+    cells = re.sub(r"\bspecify\b.*?\bendspecify\b", "", kit.cell_verilog.read_text(), flags=re.S)
+    out = Path(where) / "cells_sim.v"
+    out.write_text(re.sub(r"\bdelayed_(\w+)", r"\1", cells))
+    return out
+
+
 def check(kit, lib: Path, rtl: Path) -> list[MapResult]:
     lib, rtl = Path(lib).resolve(), Path(rtl).resolve()
     out = []
     with tempfile.TemporaryDirectory(prefix="ifstac-yosys-") as d:
         d = Path(d)
-        cells = re.sub(r"\bspecify\b.*?\bendspecify\b", "", kit.cell_verilog.read_text(), flags=re.S)
-        (d / "cells_sim.v").write_text(re.sub(r"\bdelayed_(\w+)", r"\1", cells))
+        sim_cells(kit, d)
         for design, ports in PORTS.items():
             script = (f"read_verilog {rtl}\nsynth -top {design}\ndfflibmap -liberty {lib}\n"
                       f"abc -liberty {lib}\nopt_clean\nrename {design} {design}_mapped\n"

@@ -58,10 +58,7 @@ C1 q 0 {load:.6g}
 
 
 def kit_paths(kit):
-    root = Path(kit.root)
-    return (root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
-            root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
-            root / "libs.ref" / "sg13g2_stdcell" / "lib")
+    return kit.corner_lib, kit.cell_spice, kit.stdcell / "lib"
 
 
 def reference_deck(kit, corner: str, tr: float, load: float, rise: bool, cell: str = "sg13g2_buf_1") -> Deck:

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PIPE4, patched_copy
+from conftest import PIPE4, Started, patched_copy
 from ifstac.liberty.reader import read_header
 from ifstac.sim import Deck
 
@@ -35,7 +35,6 @@ PIN = 0.005                  # a listed miss must stay within this of its listed
 CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-sdf-iopath" / "README.md"
 UNMET = Path(__file__).resolve().parents[2] / "UNMET.md"
 UNMET_SECTION = "## SDF IOPATH entries that miss their transistor reference"
-KIT_CELLS = ("libs.ref", "sg13g2_stdcell")
 
 # pipe4.v's inputs, walked on a 2 ns clock (rising at 1 ns + 2k ns).  din is sampled at each edge
 # (it changes 0.5 ns before it): 1,0,1,0,1,0 toggles every flop each cycle (the gates' A inputs
@@ -53,13 +52,6 @@ STIMULUS = {
     "din": [(0.0, DIN[0])] + [(FIRST + k * PERIOD - 0.5e-9, v) for k, v in enumerate(DIN) if k],
 }
 TSTOP = FIRST + len(DIN) * PERIOD
-
-
-def kit_files(kit):
-    root = Path(kit.root)
-    cells = root.joinpath(*KIT_CELLS)
-    return (root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib", cells / "spice" / "sg13g2_stdcell.spice",
-            cells / "verilog" / "sg13g2_stdcell.v")
 
 
 def strip_comments(text: str) -> str:
@@ -132,6 +124,12 @@ def node(net: str) -> str:
     return {"0": "0", "1": "vdd"}.get(net, "n_" + net)
 
 
+def pin_node(nl: dict, inst: str, conns: dict, pin: str) -> str:
+    """The deck's node on an instance's pin: its net's, or a node of its own where it is open."""
+    net = resolve(nl, conns.get(pin))
+    return node(net) if net else f"nc_{inst}_{pin}"
+
+
 def pwl(events: list) -> str:
     pts, level = [], events[0][1]
     pts.append(f"0 {level * VDD:g}")
@@ -152,9 +150,9 @@ def clock() -> str:
 
 def design_deck(kit, netlist: Path = PIPE4) -> tuple[Deck, dict, list]:
     """The whole design at transistor level (this file's deck), its netlist and the nodes written."""
-    models, spice, verilog = kit_files(kit)
+    models, spice = kit.corner_lib, kit.cell_spice
     nl = read_netlist(netlist)
-    order, ports = subckt_pins(spice), cell_ports(verilog)
+    order, ports = subckt_pins(spice), cell_ports(kit.cell_verilog)
     clk = [n for n in nl["inputs"] if n not in STIMULUS]
     assert len(clk) == 1 and set(STIMULUS) | set(clk) == set(nl["inputs"]), (nl["inputs"], list(STIMULUS))
     lines = [f"* tests/sim/test_sdf_reference.py: {netlist.name} at transistor level", f".lib '{models}' {SECTION}",
@@ -170,8 +168,7 @@ def design_deck(kit, netlist: Path = PIPE4) -> tuple[Deck, dict, list]:
                 pins.append("vdd" if p == "VDD" else "0")
                 continue
             assert p in ports[cell], f"{cell}: pin {p} of its .subckt is not in its Verilog model"
-            net = resolve(nl, conns.get(p))
-            n = node(net) if net else f"nc_{name}_{p}"
+            n = pin_node(nl, name, conns, p)
             pins.append(n)
             if n not in ("0", "vdd"):
                 nodes.add(n)
@@ -205,19 +202,18 @@ def events(wave: Path, nl: dict, ports: dict) -> list[dict]:
     level = lambda n, tc: (1 if n == "vdd" else 0) if n in ("0", "vdd") else int(np.interp(tc, t, col[n]) > half)
     out = []
     for name, cell, conns in nl["instances"]:
-        pin_node = {p: (node(resolve(nl, conns.get(p))) if resolve(nl, conns.get(p)) else f"nc_{name}_{p}")
-                    for p in ports[cell]}
+        at_pin = {p: pin_node(nl, name, conns, p) for p in ports[cell]}
         ins = [p for p, d in ports[cell].items() if d == "input"]
         outs = [p for p, d in ports[cell].items() if d == "output"]
         for p in ins:
-            for tin, ein in cross.get(pin_node[p], []):
+            for tin, ein in cross.get(at_pin[p], []):
                 # the next crossing of any input of the instance (this one's included) ends the event
-                others = [tc for q in ins for tc, _ in cross.get(pin_node[q], []) if tc > tin]
+                others = [tc for q in ins for tc, _ in cross.get(at_pin[q], []) if tc > tin]
                 for o in outs:
-                    nxt = [(tc, e) for tc, e in cross[pin_node[o]] if tin < tc < tin + WINDOW]
+                    nxt = [(tc, e) for tc, e in cross[at_pin[o]] if tin < tc < tin + WINDOW]
                     if nxt and not any(tc < nxt[0][0] for tc in others):
                         out.append(dict(inst=name, pin=p, pin_edge=ein, out=o, edge=nxt[0][1], delay=nxt[0][0] - tin,
-                                        at={q: level(pin_node[q], tin - 1e-12) for q in ins}))
+                                        at={q: level(at_pin[q], tin - 1e-12) for q in ins}))
     return out
 
 
@@ -370,7 +366,7 @@ def reference(kit, runner):
     """pipe4.v at transistor level (this file's deck, run once): its netlist and events."""
     deck, nl, _ = design_deck(kit)
     (res,) = runner.run_all([deck])
-    return nl, events(res.wave, nl, cell_ports(kit_files(kit)[2]))
+    return nl, events(res.wave, nl, cell_ports(kit.cell_verilog))
 
 
 FAULTS = ["sdf-iopath-x2", "sdf-iopath-half", "sdf-rise-fall-swap", "sdf-cond-least"]
@@ -391,24 +387,16 @@ write_sdf(kit, typ, Path(netlist), Path(lib), models, Path(out))
 def fault_sdfs(kit, emitted, build_dir, tmp_path_factory):
     """name -> pipe4.sdf written by the copy of the package with tests/faults/<name>.patch, from the
     typ library CI writes and its models; the copies run at once."""
-    import os
-    import subprocess
-    import sys
     cells = sorted({c for _, c, _ in read_netlist(PIPE4)["instances"]})
     runs = {}
     for name in FAULTS:
         root = patched_copy(name, tmp_path_factory.mktemp(name) / "copy")
         out = root.parent / "sdf"
-        env = dict(os.environ, PYTHONPATH=str(root))
-        args = [sys.executable, "-c", WRITE, str(kit.root), str(build_dir), str(PIPE4), str(emitted), str(out), *cells]
-        runs[name] = (subprocess.Popen(args, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                       text=True), out, root)
-    got = {}
-    for name, (p, out, root) in runs.items():
-        so, se = p.communicate(timeout=1200)
-        assert p.returncode == 0, f"{name}: {se}"
-        got[name] = out / "pipe4.sdf"
-    return got
+        runs[name] = (Started([str(kit.root), str(build_dir), str(PIPE4), str(emitted), str(out), *cells],
+                              timeout=1200, root=root, code=WRITE), out)
+    for run, _ in runs.values():
+        run.ok()
+    return {name: out / "pipe4.sdf" for name, (_, out) in runs.items()}
 
 
 def test_every_iopath_against_the_design_at_transistor_level(emitted, reference):

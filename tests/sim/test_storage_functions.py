@@ -1,8 +1,9 @@
 """Every cell's function in the libraries CI writes, against the kit's Verilog model: each pin's
 direction, each output's `function` / `state_function`, and each storage group (`ff`, `latch`,
-the clock gate's `statetable`) are turned into a Verilog module by this file's own reader and
-writer, and Icarus simulates it beside the kit's model of the cell (`sg13g2_stdcell.v` and its
-UDPs, the specify blocks left out and their `delayed_` nets tied to the pins) under 3000 single
+the clock gate's `statetable`), read by the project's Liberty reader, are turned into a Verilog
+module by this file's own writer, and Icarus simulates it beside the kit's model of the cell
+(`sg13g2_stdcell.v` and its UDPs, the specify blocks left out and their `delayed_` nets tied to
+the pins: ifstac.synth.check.sim_cells) under 3000 single
 input changes drawn with a fixed seed: an output that differs wherever the kit's is 0 or 1
 fails, and every output must move (the check is not vacuous).  The typ library CI writes, the
 left-out cells' typ groups (written by the same code: the latch and the clock gate are left
@@ -13,15 +14,17 @@ onto the written cells and simulated beside its RTL: four sg13g2_dllrq_1, MISMAT
 latch written with its enable inverted (tests/faults/latch-enable-inverted.patch on a copy)
 must fail both."""
 import functools
-import os
 import re
 import subprocess
-import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from conftest import not_ifstacs, patched_copy
+from conftest import Started, copy_build, left_at_typ, not_ifstacs, patched_copy
+from ifstac.errors import LibertySyntaxError
+from ifstac.liberty.reader import parse_liberty, read_liberty
+from ifstac.synth.check import sim_cells
 from test_sdf_reference import cell_ports
 
 STEPS, SEED = 3000, 20261221
@@ -29,37 +32,10 @@ CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-latch-map"
 UDP = {"L": "1'b0", "H": "1'b1", "X": "1'bx"}
 
 
-def liberty_groups(text: str) -> list:
-    """A Liberty file as nested (name, args, attrs {name: value}, children) tuples; a statement
-    that does not read is an AssertionError naming its line, a group left open one saying so."""
-    text = re.sub(r"/\*.*?\*/", lambda m: " " * len(m.group(0)), text, flags=re.S).replace("\\\n", " ")
-    tok = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*\{|(\w+)\s*:\s*("(?:[^"\\]|\\.)*"|[^;{}]*?)\s*;|(\w+)\s*\(([^)]*)\)\s*;|(\}))',
-                     re.S)
-    root = ("", [], {}, [])
-    stack, pos = [root], 0
-    while pos < len(text) and text[pos:].strip():
-        m = tok.match(text, pos)
-        assert m, f"line {text[:pos].count(chr(10)) + 1}: expected a group, an attribute or a closing brace"
-        pos = m.end()
-        if m.group(1):
-            g = (m.group(1), [a.strip().strip('"') for a in m.group(2).split(",") if a.strip()], {}, [])
-            stack[-1][3].append(g)
-            stack.append(g)
-        elif m.group(3):
-            stack[-1][2][m.group(3)] = m.group(4).strip().strip('"')
-        elif m.group(5):
-            stack[-1][2].setdefault(m.group(5), m.group(6))
-        else:
-            stack.pop()
-            assert stack, f"line {text[:pos].count(chr(10)) + 1}: a brace closes nothing"
-    assert len(stack) == 1, "a group is not closed"
-    return root[3]
-
-
 def cells_of(lib: Path) -> dict:
-    """cell name -> its group (name, args, attrs, children), from a Liberty file."""
-    (library,) = liberty_groups(lib.read_text())
-    return {g[1][0]: g for g in library[3] if g[0] == "cell"}
+    """cell name -> its group, from a Liberty file (the project's reader: a file that does not
+    read is a LibertySyntaxError naming its line)."""
+    return {g.name: g for g in read_liberty(lib).find_groups("cell")}
 
 
 def expr(s: str) -> str:
@@ -121,18 +97,18 @@ def expr(s: str) -> str:
     return out
 
 
-def verilog_of(cell: tuple, kit_ports: dict) -> str:
+def verilog_of(cell, kit_ports: dict) -> str:
     """The Verilog module `lib_<cell>` that the cell's Liberty group describes."""
-    name, attrs, kids = cell[1][0], cell[2], cell[3]
-    pins = {g[1][0]: g for g in kids if g[0] == "pin"}
-    dirs = {p: g[2].get("direction") for p, g in pins.items() if g[2].get("direction") in ("input", "output")}
+    name = cell.name
+    pins = {g.name: g for g in cell.find_groups("pin")}
+    dirs = {p: g.get("direction") for p, g in pins.items() if g.get("direction") in ("input", "output")}
     assert dirs == kit_ports, f"{name}: pins {dirs} against the kit's {kit_ports}"
     lines = [f"module lib_{name} ({', '.join(dirs)});"]
     lines += [f"  {d} {p};" for p, d in dirs.items()]
-    store = [g for g in kids if g[0] in ("ff", "latch", "statetable")]
+    store = [g for g in cell.groups if g.kind in ("ff", "latch", "statetable")]
     assert len(store) <= 1, f"{name}: {len(store)} storage groups"
     for g in store:
-        kind, args, a = g[0], g[1], g[2]
+        kind, args, a = g.kind, g.args, {x.name: g.get(x.name) for x in g.attrs}
         if kind in ("ff", "latch"):
             q, qn = args
             lines.append(f"  reg {q}, {qn};")
@@ -164,7 +140,7 @@ def verilog_of(cell: tuple, kit_ports: dict) -> str:
                 first = False
     for p, g in pins.items():
         if dirs.get(p) == "output":
-            f = g[2].get("function") or g[2].get("state_function")
+            f = g.get("function") or g.get("state_function")
             assert f, f"{name}: output {p} has no function"
             lines.append(f"  assign {p} = {expr(f)};")
     return "\n".join(lines + ["endmodule", ""])
@@ -201,12 +177,9 @@ def bench_text(name: str, ports: dict) -> str:
 
 
 def kit_sim_models(kit, where: Path) -> list[Path]:
-    """The kit's cell models as Icarus compiles them: the specify blocks left out and their
-    `delayed_<pin>` nets tied to the pins (else undriven), beside the kit's UDPs."""
-    cells = re.sub(r"\bspecify\b.*?\bendspecify\b", "", kit.cell_verilog.read_text(), flags=re.S)
-    f = where / "cells_sim.v"
-    f.write_text(re.sub(r"\bdelayed_(\w+)", r"\1", cells))
-    return [f, Path(kit.udp_verilog)]
+    """The kit's cell models as Icarus compiles them (ifstac.synth.check.sim_cells) and its UDPs."""
+    where.mkdir(parents=True, exist_ok=True)
+    return [sim_cells(kit, where), Path(kit.udp_verilog)]
 
 
 @functools.lru_cache(maxsize=4)
@@ -214,16 +187,17 @@ def kit_ports(path: str) -> dict:
     return cell_ports(Path(path))
 
 
-def check_cell(kit, cell: tuple, where: Path) -> list[str]:
-    """The cell's Liberty function against the kit's model: one line per output that differs
-    (with its count) or never moves; an error naming the cell if a tool fails."""
-    name = cell[1][0]
+def check_cell(kit, cell, where: Path, models: list[Path]) -> list[str]:
+    """The cell's Liberty function against the kit's model (`models`: kit_sim_models): one line
+    per output that differs (with its count) or never moves; an error naming the cell if a tool
+    fails."""
+    name = cell.name
     ports = kit_ports(str(kit.cell_verilog))[name]
     d = where / name
     d.mkdir(parents=True, exist_ok=True)
     (d / "lib.v").write_text(verilog_of(cell, ports))
     (d / "tb.v").write_text(bench_text(name, ports))
-    r = subprocess.run(["iverilog", "-o", "sim", "tb.v", "lib.v", *map(str, kit_sim_models(kit, d))], cwd=d,
+    r = subprocess.run(["iverilog", "-o", "sim", "tb.v", "lib.v", *map(str, models)], cwd=d,
                        capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, f"{name}: iverilog: {r.stderr[-500:]}"
     r = subprocess.run(["vvp", "-n", "sim"], cwd=d, capture_output=True, text=True, timeout=300)
@@ -243,9 +217,10 @@ def check_library(kit, lib: Path, where: Path) -> tuple[list[str], list[str]]:
     """(cells checked, lines of misses) of every cell in a Liberty file."""
     cells = cells_of(lib)
     assert cells, f"{lib}: no cells"
+    models = kit_sim_models(kit, where)
     bad = []
-    for name, cell in cells.items():
-        bad += check_cell(kit, cell, where)
+    for cell in cells.values():
+        bad += check_cell(kit, cell, where, models)
     return sorted(cells), bad
 
 
@@ -253,7 +228,7 @@ def map_latch4(kit, libs: list[Path], where: Path) -> tuple[dict, str]:
     """tests/fixtures/c-latch-map's commands: ({cell: count} of the mapped netlist, the
     simulation's MISMATCHES line); a Yosys, Icarus or simulation failure is an AssertionError
     with the tool's first error line."""
-    where.mkdir(parents=True, exist_ok=True)
+    models = kit_sim_models(kit, where)
     flop_lib, gate_lib = libs
     y = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASE / 'latch4.v'}; synth -top latch4; dfflibmap -liberty "
                         f"{flop_lib}; abc -liberty {gate_lib}; opt_clean; write_verilog -noattr mapped.v"],
@@ -262,11 +237,9 @@ def map_latch4(kit, libs: list[Path], where: Path) -> tuple[dict, str]:
     assert y.returncode == 0, f"yosys: {err}"
     mapped = (where / "mapped.v").read_text()
     (where / "mapped_r.v").write_text(re.sub(r"^module latch4\b", "module mapped", mapped, flags=re.M))
-    used = {}
-    for c in re.findall(r"^\s*(sg13g2_\w+)\s", mapped, re.M):
-        used[c] = used.get(c, 0) + 1
+    used = dict(Counter(re.findall(r"^\s*(sg13g2_\w+)\s", mapped, re.M)))
     r = subprocess.run(["iverilog", "-o", "sim", str(CASE / "latch4.v"), "mapped_r.v", str(CASE / "tb.v"),
-                        *map(str, kit_sim_models(kit, where))], cwd=where, capture_output=True, text=True, timeout=300)
+                        *map(str, models)], cwd=where, capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, f"iverilog: {r.stderr[-300:]}"
     r = subprocess.run(["vvp", "-n", "sim"], cwd=where, capture_output=True, text=True, timeout=300)
     m = re.search(r"^MISMATCHES \d+ CHANGES \d+$", r.stdout, re.M)
@@ -275,11 +248,9 @@ def map_latch4(kit, libs: list[Path], where: Path) -> tuple[dict, str]:
 
 
 @pytest.fixture(scope="module")
-def faulted_groups(kit, typ, build_dir, left_typ, tmp_path_factory):
+def faulted_groups(kit, build_dir, left_typ, tmp_path_factory):
     """The left-out cells' typ groups written by the copy with latch-enable-inverted.patch (the
     models the session built, copied into a build folder of the copy's own)."""
-    import shutil
-    from conftest import copy_build, left_at_typ
     root = patched_copy("latch-enable-inverted", tmp_path_factory.mktemp("latchfault") / "copy")
     b = copy_build(build_dir, root.parent / "build", models=True)
     script = ("import sys\nfrom pathlib import Path\nfrom ifstac.kit import Kit\nfrom ifstac.sim import Runner\n"
@@ -287,12 +258,10 @@ def faulted_groups(kit, typ, build_dir, left_typ, tmp_path_factory):
               "kit = Kit(sys.argv[1], 'ihp-sg13g2')\nb = Path(sys.argv[2])\n"
               "print(left_out_tables(kit, kit.corner('typ'), sys.argv[3].split(','), Runner(kit, b, progress=False), b, "
               "SCHEMATIC)[0])\n")
-    r = subprocess.run([sys.executable, "-c", script, str(Path(kit.root).parent), str(b), ",".join(left_at_typ(kit))],
-                       env=dict(os.environ, PYTHONPATH=str(root)), cwd=root, capture_output=True, text=True, timeout=1800)
-    assert r.returncode == 0, r.stderr[-2000:]
+    r = Started([str(Path(kit.root).parent), str(b), ",".join(left_at_typ(kit))], timeout=1800, root=root,
+                code=script).ok()
     out = Path(r.stdout.strip().splitlines()[-1])
     assert out.is_file() and str(out).startswith(str(root.parent)), out
-    shutil.rmtree(b / "models")
     return out
 
 
@@ -305,7 +274,7 @@ def test_every_cell_function_is_the_kits(kit, emitted, left_typ, lib_1p65, tmp_p
         seen[tag] = cells
         assert bad == [], (tag, bad)
     print(seen)
-    kinds = {g[0] for lib in (emitted, left_typ) for c in cells_of(lib).values() for g in c[3]}
+    kinds = {g.kind for lib in (emitted, left_typ) for c in cells_of(lib).values() for g in c.groups}
     assert {"ff", "latch", "statetable"} <= kinds
     assert {"sg13g2_dllrq_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_1", "sg13g2_mux2_1"} <= \
         set(seen["typ"]) | set(seen["left_typ"])
@@ -330,8 +299,7 @@ def test_planted_inverted_latch_enable_fails(kit, emitted, faulted_groups, tmp_p
     """The copy's sg13g2_dllrq_1 says `enable : "!(!GATE_N)"`: its function check fails on Q
     (every other cell of the file passes), and latch4.v either does not map or simulates wrong."""
     cells = cells_of(faulted_groups)
-    assert cells["sg13g2_dllrq_1"] and any(g[0] == "latch" and g[2]["enable"] == "!(!GATE_N)"
-                                           for g in cells["sg13g2_dllrq_1"][3])
+    assert cells["sg13g2_dllrq_1"].find_group("latch").get("enable") == "!(!GATE_N)"
     _, bad = check_library(kit, faulted_groups, tmp_path / "fn")
     print("\n".join(bad))
     assert len(bad) == 1 and bad[0].startswith("sg13g2_dllrq_1 Q: ") and not bad[0].startswith("sg13g2_dllrq_1 Q: 0 ")
@@ -357,15 +325,15 @@ def test_expressions_and_groups_turn_into_verilog():
            ' clear_preset_var1 : H; clear_preset_var2 : L; }\n  pin (D) { direction : input; }\n'
            '  pin (G) { direction : input; }\n  pin (R) { direction : input; }\n  pin (S) { direction : input; }\n'
            '  pin (Q) { direction : output; function : "IQ"; }\n }\n}\n')
-    (lib_g,) = liberty_groups(lib)
-    v = verilog_of(lib_g[3][0], {"D": "input", "G": "input", "R": "input", "S": "input", "Q": "output"})
+    cell = parse_liberty(lib).find_group("cell")
+    v = verilog_of(cell, {"D": "input", "G": "input", "R": "input", "S": "input", "Q": "output"})
     assert "if (((~R)) && ((~S))) begin IQ = 1'b1; IQN = 1'b0; end" in v and "else if ((~G)) begin IQ = D;" in v
     with pytest.raises(AssertionError, match="pins"):
-        verilog_of(lib_g[3][0], {"D": "input", "G": "input", "Q": "output"})
-    with pytest.raises(AssertionError, match=r"line \d+: expected"):
-        liberty_groups(lib.replace("function : \"IQ\";", "function \"IQ\""))
-    with pytest.raises(AssertionError, match="not closed"):
-        liberty_groups(lib[:-2])
+        verilog_of(cell, {"D": "input", "G": "input", "Q": "output"})
+    with pytest.raises(LibertySyntaxError, match=r":8:\d+: expected"):
+        parse_liberty(lib.replace("function : \"IQ\";", "function \"IQ\""))
+    with pytest.raises(LibertySyntaxError, match=r"expected .* found end of file"):
+        parse_liberty(lib[:-2])
 
 
 def test_a_garbled_library_fails(kit, left_typ, tmp_path):

@@ -879,8 +879,9 @@ bar (sg13g2_inv_1's rise and fall are within 4.3% of each other) is not caught t
 **Functions and storage groups against the kit's Verilog** (issue 58;
 `tests/sim/test_storage_functions.py`, in CI): every cell of the typ library CI writes, of the
 left-out cells' typ groups (written by the same code; the typ library leaves the latch, the
-clock gate, both scan flops and the mux out) and of the fast_1p65V library is turned into a Verilog
-module by the test's own reader (each pin's direction, each output's `function` or
+clock gate, both scan flops and the mux out) and of the fast_1p65V library is read by the
+project's Liberty reader and turned into a Verilog module by the test's own writer (each pin's
+direction, each output's `function` or
 `state_function` by Liberty's operator precedence, the `ff` with its clear and preset as levels
 and `clear_preset_var1/2`, the `latch`, the clock gate's `statetable`) and simulated by Icarus
 beside the kit's model of the cell (`sg13g2_stdcell.v` and its UDPs) under 3000 single input
